@@ -1,0 +1,83 @@
+Static phase error of the detector and pump
+.include ../../ip/pfd.spice
+.include ../../ip/pump.spice
+.include ../../ip/loop_filter.spice
+.include ../../ip/bias.spice
+.param vdd=1.8
+.param offset=0
+
+* Supply and controls
+vdd vdd 0 {vdd}
+ven ensrc 0 {vdd}
+ren ensrc en 1k
+vsel sel 0 0
+vcode code 0 {vdd}
+vholdsrc holdsrc 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+rhold holdsrc hold 1k
+
+* Clocks through 100 Ohm, the divider edge late by offset
+vrefsrc refsrc 0 pulse(0 {vdd} 22.5n 60p 60p 6.19n 12.5n)
+rref refsrc ref 100
+vdivsrc divsrc 0 pulse(0 {vdd} {22.5n+offset} 60p 60p 6.19n 12.5n)
+rdiv divsrc div 100
+
+* Wire loads
+cref ref 0 5f
+cdiv div 0 5f
+cup up 0 3f
+cupb upb 0 3f
+cdn dn 0 3f
+cdnb dnb 0 3f
+
+* Bias, detector, pump at code 16 and filter
+xbias en sel sel iref vbp vbn vset vdd 0 bias
+xpfd ref div up upb dn dnb vdd 0 pfd
+xpump up upb dn dnb pumpout iref sel sel sel sel code hold vset vdd 0 pump
+vsense pumpout vtune 0
+xfilter vtune 0 loop_filter
+
+* Oscillator loads on vtune, vbp and vbn
+cvaractor vtune 0 0.3p
+cvbp vbp 0 4p
+cvbn vbn 0 0.5p
+
+.options method=trap
+.tran 2p 150n 0 10p
+
+.control
+let cycles = 4
+let low = -20e-12
+let high = 20e-12
+
+* Net pump charge per cycle at two offsets
+echo "static phase: offset -20 ps"
+alterparam offset = $&low
+reset
+run
+meas tran charge_low integ i(vsense) from=100n to=150n
+set qlow = $&charge_low
+echo "static phase: offset +20 ps"
+alterparam offset = $&high
+reset
+run
+meas tran charge_high integ i(vsense) from=100n to=150n
+set qhigh = $&charge_high
+
+* Zero crossing, then one secant step from it
+let zero = low - $qlow * (high - low) / ($qhigh - $qlow)
+set offsetzero = $&zero
+echo "static phase: refining at the zero crossing"
+alterparam offset = $offsetzero
+reset
+run
+meas tran charge_zero integ i(vsense) from=100n to=150n
+meas tran supply_current avg i(vdd) from=100n to=150n
+let supply_ua = -supply_current * 1e6
+let slope = ($qhigh - $qlow) / (high - low)
+let phase = ($offsetzero - charge_zero / slope) * 1e12
+let gain_ua = slope / cycles * 1e6
+echo "static phase: signed offset $&phase ps, pump gain $&gain_ua uA, supply $&supply_ua uA"
+let static_phase_ps = abs(phase)
+print static_phase_ps
+.endc
+.end

@@ -1,0 +1,93 @@
+* Pump and oscillator bias
+
+.subckt bias en vsel0 vsel1 iref vbp vbn vset vdd vss
+
+* Enable inverter
+xmeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
+xmeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum inverter
+
+* Ladder
+* Eighteen equal segments give taps at 4/18 (vref), 7/18 (vlo), 9/18 (vmid) and 11/18 (vhi) of VDD.
+xmladtop ltop enb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; about 100 Ohm, matches mladbot so vmid stays centred
+xrlad1 lad1 lbot vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; 1.2 kOhm segments, 22 kOhm in all, so vmid is about 6 kOhm
+xrlad2 lad2 lad1 vss sky130_fd_pr__res_high_po_0p69 l=1.5
+xrlad3 lad3 lad2 vss sky130_fd_pr__res_high_po_0p69 l=1.5
+xrlad4 vref lad3 vss sky130_fd_pr__res_high_po_0p69 l=1.5
+xrlad5 lad5 vref vss sky130_fd_pr__res_high_po_0p69 l=1.5
+xrlad6 lad6 lad5 vss sky130_fd_pr__res_high_po_0p69 l=1.5
+xrlad7 vlo lad6 vss sky130_fd_pr__res_high_po_0p69 l=1.5
+xrlad8 lad8 vlo vss sky130_fd_pr__res_high_po_0p69 l=1.5
+xrlad9 vmid lad8 vss sky130_fd_pr__res_high_po_0p69 l=1.5
+xrlad10 lad10 vmid vss sky130_fd_pr__res_high_po_0p69 l=1.5
+xrlad11 vhi lad10 vss sky130_fd_pr__res_high_po_0p69 l=1.5
+xrlad12 lad12 vhi vss sky130_fd_pr__res_high_po_0p69 l=1.5
+xrlad13 lad13 lad12 vss sky130_fd_pr__res_high_po_0p69 l=1.5
+xrlad14 lad14 lad13 vss sky130_fd_pr__res_high_po_0p69 l=1.5
+xrlad15 lad15 lad14 vss sky130_fd_pr__res_high_po_0p69 l=1.5
+xrlad16 lad16 lad15 vss sky130_fd_pr__res_high_po_0p69 l=1.5
+xrlad17 lad17 lad16 vss sky130_fd_pr__res_high_po_0p69 l=1.5
+xrlad18 ltop lad17 vss sky130_fd_pr__res_high_po_0p69 l=1.5
+xmladbot lbot en vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; about 100 Ohm, under 0.5 % of the ladder
+
+* Reference amplifier tail
+xrtail tbias tbiasr vss sky130_fd_pr__res_high_po_0p35 l=100 ; about 100 kOhm for 10 uA
+xmtailen tbiasr en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch in series with the tail resistor
+xmtaild tbias tbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; diode, 10 uA
+xmtailoff tbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; parks the tail gate at vdd when off
+xmtail tail tbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half the diode, 5 uA tail
+
+* Reference amplifier
+xmin1 a1 vref tail vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; pmos pair for the 0.4 V input
+xmin2 a2 sense tail vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; matches min1
+xmload1 a1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror load
+xmload2 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror load
+xmgoff a2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; turns the follower off when disabled
+xcg a2 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.46 pF dominant pole
+
+* Reference current
+* The current is vref over a res_high_po resistor of the filter's own width, so the pump current times the
+* filter resistor follows VDD alone and not the resistor corner.
+xmfollow pref a2 sense vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; follower, drain current is the reference
+xrref sense vss vss sky130_fd_pr__res_high_po_0p35 l=39 ; about 40 kOhm for 10 uA at 0.4 V
+xmpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; reference diode, 10 uA
+xmprefoff pref en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; parks the mirror gates at vdd when off
+
+* Reference outputs
+xmirefout iref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; 1:1, sources 10 uA into the pump
+xmvbnfeed vbn pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 ; 5:1, 50 uA into the vbn diode
+
+* Oscillator and buffer bias diodes
+xmvbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; vbn contract device
+xmvbnoff vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls vbn to vss when off
+xmvbpfeed vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; twice mvbn, sinks 100 uA from the vbp diode
+xmvbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; vbp contract device
+xmvbpoff vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls vbp to vdd when off
+
+* Level select
+xms0invn vsel0b vsel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
+xms0invp vsel0b vsel0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum inverter
+xms1invn vsel1b vsel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
+xms1invp vsel1b vsel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum inverter
+* selmid = not vsel0 and not vsel1
+xmmidnor1 midnorm vsel0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; nor series pair
+xmmidnor2 selmid vsel1 midnorm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; nor series pair
+xmmidnor3 selmid vsel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nor pull-down
+xmmidnor4 selmid vsel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nor pull-down
+xmmidinvn selmidb selmid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
+xmmidinvp selmidb selmid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum inverter
+* sello = vsel0 and not vsel1
+xmlonor1 lonorm vsel0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; nor series pair
+xmlonor2 sello vsel1 lonorm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; nor series pair
+xmlonor3 sello vsel0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nor pull-down
+xmlonor4 sello vsel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nor pull-down
+xmloinvn sellob sello vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
+xmloinvp sellob sello vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum inverter
+* vsel1 alone selects vhi, and code 11 falls to vhi too
+xmmidtgn vset selmid vmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 1 kOhm with the pmos, small beside the ladder
+xmmidtgp vset selmidb vmid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; about 1 kOhm with the nmos
+xmlotgn vset sello vlo vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 1 kOhm with the pmos, small beside the ladder
+xmlotgp vset sellob vlo vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; about 1 kOhm with the nmos
+xmhitgn vset vsel1 vhi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 1 kOhm with the pmos, small beside the ladder
+xmhitgp vset vsel1b vhi vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; about 1 kOhm with the nmos
+
+.ends bias

@@ -1,0 +1,55 @@
+* Oscillator core
+
+.subckt vco_core outp outn vtune vbp vdd vss
+
+* tail
+* The stack leaves the tail little room. At the operating point the pairs take 0.66 V of Vgs plus 0.85 to
+* 0.90 V of Vsg, so the tail has only 0.2 V and runs near triode, giving 3.2 mA at tt and 2.6 mA at ss_hot
+* instead of K times 100 uA. The pairs are wide to keep their drop small, and K is set by the loop gain.
+xtail top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1440 l=0.5 nf=288 ad=208.8 as=210.2 pd=1524 ps=1534 $ 36 vbp units, loop gain 2.7 at ss_hot in band 15
+
+* cross-coupled pairs
+xpp outp outn top vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 $ wide for low Vsg, leaves the tail its 0.2 V
+xpn outn outp top vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 $ wide for low Vsg, leaves the tail its 0.2 V
+xnp outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 $ lvt and wide for gm at ss_hot, tank common mode 0.66 V
+xnn outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 $ lvt and wide for gm at ss_hot, tank common mode 0.66 V
+
+* varactor bias
+xladdertop vdd vbias vss sky130_fd_pr__res_high_po_0p35 l=6 $ 0.97 VDD tap, about 190 kOhm in all
+xladderbottom vbias vss vss sky130_fd_pr__res_high_po_0p35 l=194 $ lower leg of the tap
+
+* varactor segments
+* Each pfet_01v8 works in inversion with its gate on vtune and its channel AC-coupled to the tank. The channel
+* is biased just under VDD, because the inversion step sits at Vgx of about -0.85 V and must land on vmid.
+* Keep the bias below VDD: at VDD the drain junctions forward-bias at the swing peaks and pull the bias down.
+xcouplep0 outp xp0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF, three times the varactor in full inversion
+xbiasp0 xp0 vbias vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5 kOhm, settles a common-mode step in 3 ns
+xvarp0 xp0 vtune xp0 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ four per side give 70 MHz/V at vmid and tt
+xcouplep1 outp xp1 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF, three times the varactor in full inversion
+xbiasp1 xp1 vbias vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5 kOhm, settles a common-mode step in 3 ns
+xvarp1 xp1 vtune xp1 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ four per side give 70 MHz/V at vmid and tt
+xcouplep2 outp xp2 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF, three times the varactor in full inversion
+xbiasp2 xp2 vbias vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5 kOhm, settles a common-mode step in 3 ns
+xvarp2 xp2 vtune xp2 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ four per side give 70 MHz/V at vmid and tt
+xcouplep3 outp xp3 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF, three times the varactor in full inversion
+xbiasp3 xp3 vbias vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5 kOhm, settles a common-mode step in 3 ns
+xvarp3 xp3 vtune xp3 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ four per side give 70 MHz/V at vmid and tt
+xcouplen0 outn xn0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF, three times the varactor in full inversion
+xbiasn0 xn0 vbias vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5 kOhm, settles a common-mode step in 3 ns
+xvarn0 xn0 vtune xn0 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ four per side give 70 MHz/V at vmid and tt
+xcouplen1 outn xn1 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF, three times the varactor in full inversion
+xbiasn1 xn1 vbias vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5 kOhm, settles a common-mode step in 3 ns
+xvarn1 xn1 vtune xn1 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ four per side give 70 MHz/V at vmid and tt
+xcouplen2 outn xn2 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF, three times the varactor in full inversion
+xbiasn2 xn2 vbias vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5 kOhm, settles a common-mode step in 3 ns
+xvarn2 xn2 vtune xn2 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ four per side give 70 MHz/V at vmid and tt
+xcouplen3 outn xn3 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF, three times the varactor in full inversion
+xbiasn3 xn3 vbias vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5 kOhm, settles a common-mode step in 3 ns
+xvarn3 xn3 vtune xn3 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ four per side give 70 MHz/V at vmid and tt
+
+* centring capacitor
+* Two plates in opposite directions keep the bottom-plate load equal on both sides.
+xfixedp outp outn sky130_fd_pr__cap_mim_m3_1 w=20.1 l=20.1 $ 0.82 pF each, centres the bands on the channels
+xfixedn outn outp sky130_fd_pr__cap_mim_m3_1 w=20.1 l=20.1 $ matches xfixedp
+
+.ends vco_core

@@ -1,0 +1,33 @@
+#!/usr/bin/env bash
+# Tool set-up
+set -euo pipefail
+
+# Install missing Debian packages
+packages=()
+command -v make >/dev/null 2>&1 || packages+=(make)
+command -v g++ >/dev/null 2>&1 || packages+=(g++)
+command -v python3 >/dev/null 2>&1 || packages+=(python3 python3-pip)
+if [ ${#packages[@]} -gt 0 ]; then
+    echo "setup: installing ${packages[*]}"
+    apt-get update -qq
+    apt-get install -y -qq "${packages[@]}"
+fi
+
+# Check the EDA tools
+for tool in ngspice signoff; do
+    if ! command -v "$tool" >/dev/null 2>&1; then
+        echo "setup: $tool is not on PATH, and the project needs it" >&2
+        exit 1
+    fi
+done
+if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/sky130A/libs.tech/combined" ]; then
+    echo "setup: PDK_ROOT must hold sky130A with its combined ngspice models" >&2
+    exit 1
+fi
+
+# Install pytest
+if ! python3 -m pytest --version >/dev/null 2>&1; then
+    echo "setup: installing pytest"
+    python3 -m pip install --quiet pytest
+fi
+echo "setup: tools ready"
