@@ -40,5 +40,9 @@ check: test
 	    echo "signoff run $$config, ended $$(date -u +%H:%M:%S)"; \
 	done
 
+# Close the whole transistor loop at tt
+loop: tools
+	benches/loop/run
+
 clean:
 	rm -rf $(BUILD)

@@ -9,24 +9,24 @@ xmeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=
 * Ladder
 * Eighteen equal segments give taps at 4/18 (vref), 7/18 (vlo), 9/18 (vmid) and 11/18 (vhi) of VDD.
 xmladtop ltop enb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; about 100 Ohm, matches mladbot so vmid stays centred
-xrlad1 lad1 lbot vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; 1.2 kOhm segments, 22 kOhm in all, so vmid is about 6 kOhm
-xrlad2 lad2 lad1 vss sky130_fd_pr__res_high_po_0p69 l=1.5
-xrlad3 lad3 lad2 vss sky130_fd_pr__res_high_po_0p69 l=1.5
-xrlad4 vref lad3 vss sky130_fd_pr__res_high_po_0p69 l=1.5
-xrlad5 lad5 vref vss sky130_fd_pr__res_high_po_0p69 l=1.5
-xrlad6 lad6 lad5 vss sky130_fd_pr__res_high_po_0p69 l=1.5
-xrlad7 vlo lad6 vss sky130_fd_pr__res_high_po_0p69 l=1.5
-xrlad8 lad8 vlo vss sky130_fd_pr__res_high_po_0p69 l=1.5
-xrlad9 vmid lad8 vss sky130_fd_pr__res_high_po_0p69 l=1.5
-xrlad10 lad10 vmid vss sky130_fd_pr__res_high_po_0p69 l=1.5
-xrlad11 vhi lad10 vss sky130_fd_pr__res_high_po_0p69 l=1.5
-xrlad12 lad12 vhi vss sky130_fd_pr__res_high_po_0p69 l=1.5
-xrlad13 lad13 lad12 vss sky130_fd_pr__res_high_po_0p69 l=1.5
-xrlad14 lad14 lad13 vss sky130_fd_pr__res_high_po_0p69 l=1.5
-xrlad15 lad15 lad14 vss sky130_fd_pr__res_high_po_0p69 l=1.5
-xrlad16 lad16 lad15 vss sky130_fd_pr__res_high_po_0p69 l=1.5
-xrlad17 lad17 lad16 vss sky130_fd_pr__res_high_po_0p69 l=1.5
-xrlad18 ltop lad17 vss sky130_fd_pr__res_high_po_0p69 l=1.5
+xrlad1 lad1 lbot vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; 1.2 kOhm segments, 22 kOhm in all, so each tap drives about 6 kOhm
+xrlad2 lad2 lad1 vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
+xrlad3 lad3 lad2 vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
+xrlad4 vref lad3 vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
+xrlad5 lad5 vref vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
+xrlad6 lad6 lad5 vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
+xrlad7 vlo lad6 vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
+xrlad8 lad8 vlo vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
+xrlad9 vmid lad8 vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
+xrlad10 lad10 vmid vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
+xrlad11 vhi lad10 vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
+xrlad12 lad12 vhi vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
+xrlad13 lad13 lad12 vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
+xrlad14 lad14 lad13 vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
+xrlad15 lad15 lad14 vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
+xrlad16 lad16 lad15 vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
+xrlad17 lad17 lad16 vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
+xrlad18 ltop lad17 vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
 xmladbot lbot en vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; about 100 Ohm, under 0.5 % of the ladder
 
 * Reference amplifier tail

@@ -5,7 +5,7 @@
 * Reference flip-flop
 * x is precharged while the clock is low and reset is off, y falls on the clock's rising edge while x is
 * high, and reset discharges x, so a reset that ends with the clock still high cannot fire it again.
-xmupx1 upxm rst vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series precharge, minimum-ish for low clock load
+xmupx1 upxm rst vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series precharge, small for a light clock load
 xmupx2 upx ref upxm vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series precharge
 xmupx3 upx rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; reset discharge, fast so the overlap stays short
 xmupy1 upy upx vdd vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; pulls y high on reset
@@ -27,7 +27,7 @@ xmupob1 upb uppass vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.
 xmupob2 upb uppass vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; output stage
 
 * Divider flip-flop
-xmdnx1 dnxm rst vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series precharge, minimum-ish for low clock load
+xmdnx1 dnxm rst vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series precharge, small for a light clock load
 xmdnx2 dnx div dnxm vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series precharge
 xmdnx3 dnx rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; reset discharge, fast so the overlap stays short
 xmdny1 dny dnx vdd vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; pulls y high on reset
@@ -53,8 +53,8 @@ xmand1 bothb upq vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=1 ad=0.58 as=
 xmand2 bothb dnq vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nand pull-up
 xmand3 bothb upq andm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nand series pair
 xmand4 andm dnq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nand series pair
-xmand5 both bothb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the delay resistor
-xmand6 both bothb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives the delay resistor
+xmand5 both bothb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the delay stage
+xmand6 both bothb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives the delay stage
 
 * Reset delay
 * Build the delay from inverters with hvt pull-ups. Their delay spreads less over the corners than that of

@@ -15,41 +15,41 @@ xnp outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30
 xnn outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 $ lvt and wide for gm at ss_hot, tank common mode 0.66 V
 
 * varactor bias
-xladdertop vdd vbias vss sky130_fd_pr__res_high_po_0p35 l=6 $ 0.97 VDD tap, about 190 kOhm in all
-xladderbottom vbias vss vss sky130_fd_pr__res_high_po_0p35 l=194 $ lower leg of the tap
+xladdertop vdd vbias vss sky130_fd_pr__res_high_po_0p35 l=1.29 $ 0.97 VDD tap, 40 kOhm in all for a quick common-mode recovery
+xladderbottom vbias vss vss sky130_fd_pr__res_high_po_0p35 l=41.71 $ lower leg of the tap
 
 * varactor segments
 * Each pfet_01v8 works in inversion with its gate on vtune and its channel AC-coupled to the tank. The channel
 * is biased just under VDD, because the inversion step sits at Vgx of about -0.85 V and must land on vmid.
 * Keep the bias below VDD: at VDD the drain junctions forward-bias at the swing peaks and pull the bias down.
-xcouplep0 outp xp0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF, three times the varactor in full inversion
-xbiasp0 xp0 vbias vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5 kOhm, settles a common-mode step in 3 ns
-xvarp0 xp0 vtune xp0 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ four per side give 70 MHz/V at vmid and tt
-xcouplep1 outp xp1 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF, three times the varactor in full inversion
-xbiasp1 xp1 vbias vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5 kOhm, settles a common-mode step in 3 ns
-xvarp1 xp1 vtune xp1 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ four per side give 70 MHz/V at vmid and tt
-xcouplep2 outp xp2 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF, three times the varactor in full inversion
-xbiasp2 xp2 vbias vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5 kOhm, settles a common-mode step in 3 ns
-xvarp2 xp2 vtune xp2 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ four per side give 70 MHz/V at vmid and tt
-xcouplep3 outp xp3 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF, three times the varactor in full inversion
-xbiasp3 xp3 vbias vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5 kOhm, settles a common-mode step in 3 ns
-xvarp3 xp3 vtune xp3 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ four per side give 70 MHz/V at vmid and tt
-xcouplen0 outn xn0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF, three times the varactor in full inversion
-xbiasn0 xn0 vbias vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5 kOhm, settles a common-mode step in 3 ns
-xvarn0 xn0 vtune xn0 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ four per side give 70 MHz/V at vmid and tt
-xcouplen1 outn xn1 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF, three times the varactor in full inversion
-xbiasn1 xn1 vbias vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5 kOhm, settles a common-mode step in 3 ns
-xvarn1 xn1 vtune xn1 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ four per side give 70 MHz/V at vmid and tt
-xcouplen2 outn xn2 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF, three times the varactor in full inversion
-xbiasn2 xn2 vbias vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5 kOhm, settles a common-mode step in 3 ns
-xvarn2 xn2 vtune xn2 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ four per side give 70 MHz/V at vmid and tt
-xcouplen3 outn xn3 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF, three times the varactor in full inversion
-xbiasn3 xn3 vbias vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5 kOhm, settles a common-mode step in 3 ns
-xvarn3 xn3 vtune xn3 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ four per side give 70 MHz/V at vmid and tt
+xcouplep0 outp xp0 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.07 pF, eight times the varactor in full inversion
+xbiasp0 xp0 vbias vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5 kOhm, 6 ns to settle for about 7 % of the tank loss
+xvarp0 xp0 vtune xp0 vdd sky130_fd_pr__pfet_01v8 w=66 l=0.25 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32 $ four per side give 68 MHz/V at vmid and tt
+xcouplep1 outp xp1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.07 pF, eight times the varactor in full inversion
+xbiasp1 xp1 vbias vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5 kOhm, 6 ns to settle for about 7 % of the tank loss
+xvarp1 xp1 vtune xp1 vdd sky130_fd_pr__pfet_01v8 w=66 l=0.25 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32 $ four per side give 68 MHz/V at vmid and tt
+xcouplep2 outp xp2 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.07 pF, eight times the varactor in full inversion
+xbiasp2 xp2 vbias vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5 kOhm, 6 ns to settle for about 7 % of the tank loss
+xvarp2 xp2 vtune xp2 vdd sky130_fd_pr__pfet_01v8 w=66 l=0.25 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32 $ four per side give 68 MHz/V at vmid and tt
+xcouplep3 outp xp3 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.07 pF, eight times the varactor in full inversion
+xbiasp3 xp3 vbias vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5 kOhm, 6 ns to settle for about 7 % of the tank loss
+xvarp3 xp3 vtune xp3 vdd sky130_fd_pr__pfet_01v8 w=66 l=0.25 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32 $ four per side give 68 MHz/V at vmid and tt
+xcouplen0 outn xn0 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.07 pF, eight times the varactor in full inversion
+xbiasn0 xn0 vbias vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5 kOhm, 6 ns to settle for about 7 % of the tank loss
+xvarn0 xn0 vtune xn0 vdd sky130_fd_pr__pfet_01v8 w=66 l=0.25 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32 $ four per side give 68 MHz/V at vmid and tt
+xcouplen1 outn xn1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.07 pF, eight times the varactor in full inversion
+xbiasn1 xn1 vbias vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5 kOhm, 6 ns to settle for about 7 % of the tank loss
+xvarn1 xn1 vtune xn1 vdd sky130_fd_pr__pfet_01v8 w=66 l=0.25 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32 $ four per side give 68 MHz/V at vmid and tt
+xcouplen2 outn xn2 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.07 pF, eight times the varactor in full inversion
+xbiasn2 xn2 vbias vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5 kOhm, 6 ns to settle for about 7 % of the tank loss
+xvarn2 xn2 vtune xn2 vdd sky130_fd_pr__pfet_01v8 w=66 l=0.25 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32 $ four per side give 68 MHz/V at vmid and tt
+xcouplen3 outn xn3 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.07 pF, eight times the varactor in full inversion
+xbiasn3 xn3 vbias vss sky130_fd_pr__res_high_po_0p35 l=5 $ 5 kOhm, 6 ns to settle for about 7 % of the tank loss
+xvarn3 xn3 vtune xn3 vdd sky130_fd_pr__pfet_01v8 w=66 l=0.25 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32 $ four per side give 68 MHz/V at vmid and tt
 
 * centring capacitor
 * Two plates in opposite directions keep the bottom-plate load equal on both sides.
-xfixedp outp outn sky130_fd_pr__cap_mim_m3_1 w=20.1 l=20.1 $ 0.82 pF each, centres the bands on the channels
-xfixedn outn outp sky130_fd_pr__cap_mim_m3_1 w=20.1 l=20.1 $ matches xfixedp
+xfixedp outp outn sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3 $ 0.84 pF each, centres the bands on the channels
+xfixedn outn outp sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3 $ matches xfixedp
 
 .ends vco_core

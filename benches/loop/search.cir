@@ -1,7 +1,6 @@
 Band search at N = {{modulus}}
 .include "{{header}}"
 .include "{{netlist}}"
-{{parents}}
 
 * Supply
 vdd vdd 0 {vdd}
@@ -11,35 +10,35 @@ vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
 vb3 b3 0 0
-vtune vtune 0 {{vmid}}
+vtune level 0 {{vmid}}
 
-* Control pins
-rref ref 0 1k
-rchan chan {{chan}} 1k
-rt0 t0 0 1k
-rt1 t1 0 1k
-rt2 t2 0 1k
-rt3 t3 0 1k
-rt4 t4 vdd 1k
-rhold hold vdd 1k
+* Feed vtune through a resistor, as the filter does, so that it carries the varactors' ripple
+rtune level vtune 5k
+
+* Bias on with vset at vmid
 ren en vdd 1k
 rvsel0 vsel0 0 1k
 rvsel1 vsel1 0 1k
-rfcen fc_en 0 1k
-rfcclr fc_clr 0 1k
+xbias en vsel0 vsel1 iref vbp vbn vset vdd 0 bias
 
-* Synthesizer, coil and output loads
-xsynth ref chan b0 b1 b2 b3 t0 t1 t2 t3 t4 hold en vsel0 vsel1 fc_en fc_clr
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 tank_p tank_n lo_p lo_n div vtune vdd 0 synth
+* Oscillator, bank, buffer and coil
+xcore tank_p tank_n vtune vbp vdd 0 vco_core
+xbank tank_p tank_n b0 b1 b2 b3 vdd 0 capbank
+xbuffer tank_p tank_n lo_p lo_n dclk vbn vdd 0 lo_buffer
 xcoil tank_p tank_n coil
+
+* Loads the synthesizer puts on these nets
+ctank_p tank_p 0 10f
+ctank_n tank_n 0 10f
 clo_p lo_p 0 100f
 clo_n lo_n 0 100f
+cdclk dclk 0 30f
+
+* Stand in for the pump's reference diode, which takes about 10 uA at 0.73 V
+riref iref 0 73k
 
 * Start the tank with a short differential current kick, which leaves its common mode alone
 ikick tank_n tank_p pulse(0 5m 0 10p 10p 80p 1)
-
-* Preset PFD and divider
-{{start}}
 
 .options method=trap
 .save v(tank_p) v(tank_n)

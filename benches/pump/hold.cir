@@ -19,7 +19,7 @@ vcode code 0 {vdd}
 xbias en vsel0 vsel1 iref vbp vbn vset vdd 0 bias
 xpump low vdd low vdd vtune iref low low low low code hold vset vdd 0 pump
 xfilter vtune 0 loop_filter
-cvaractor vtune 0 0.3p
+cvaractor vtune 0 0.5p
 .ic v(xfilter.zero)=0
 
 .options method=trap

@@ -37,7 +37,7 @@ vsense pumpout vtune 0
 xfilter vtune 0 loop_filter
 
 * Oscillator loads on vtune, vbp and vbn
-cvaractor vtune 0 0.3p
+cvaractor vtune 0 0.5p
 cvbp vbp 0 4p
 cvbn vbn 0 0.5p
 

@@ -1,0 +1,184 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. They are grouped by block.
+
+Oscillator, bank and buffer
+---------------------------
+
+Varactor channel biased at VDD drifted the frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first varactor bias put the channel of each inversion-mode pfet_01v8 at VDD, to centre its C-V step on vmid. At
+a tank swing of 0.45 V a side the drain junctions to the VDD well forward-biased at every peak and pulled the bias
+node down through its 20 kOhm resistor, so the frequency and the vtune charge were still moving 20 ns in. The bias
+is now 0.97 VDD through 5 kOhm, which keeps the peaks below the junction knee and settles in about 6 ns.
+
+Accumulation-mode varactor folded back into inversion
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the gate on the tank and source, drain and well on vtune, the pfet_01v8 has only about 1 V between its
+accumulation step and its inversion onset. The tank swing reached both, and the band tuned 12 MHz with a reversal
+near the top of the window. The core uses the inversion-mode connection (gate on vtune) instead.
+
+Phase-point charge gave a wrong vtune load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Integrating the vtune current between two rising zero crossings measures the varactor charge at that phase of the
+cycle, not its cycle average, and read 0.27 pF where the loop sees about 0.8 pF. The bench now averages the
+integrated charge over one whole cycle at each end of a slow ramp, and was checked against a 1 pF capacitor.
+
+Start-up from .ic stepped the common mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An .ic of vdd/2 +/- 0.1 V on the tank put its common mode 0.4 V above its operating level. The step coupled into
+the varactor bias nodes and took over 10 ns to relax. A 100 ps differential current kick now starts the tank at its
+own common mode.
+
+Loop gain at ss_hot fell short in the lowest band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 24 tail units and 80 um nfets the small-signal loop gain was 2.5 at tt in band 15 but 1.7 at ss_hot. The
+coil's parallel loss grows as the frequency falls (band 15 runs near 1.65 GHz there), and at 1.71 V the tail sits
+in triode, so the core current drops by a fifth. The core now has 36 tail units and 200 um nfets, which gives 2.7
+at ss_hot in band 15 for about 1 mA more at tt.
+
+ngspice reads gt as an operator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A control-block vector named gt (tank conductance) made ``let gain = -gc/gt`` a syntax error. The vectors are now
+gactive and gloss.
+
+LO buffer lost cycles at slow and cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss, 1.71 V and -40 C the first self-biased inverter (1 um / 2.5 um) could not pull its output across the next
+stage's threshold at 1.7 GHz, so lo_p and lo_n skipped cycles. The first stage is now 2 um / 5 um with the keeper
+kept at a quarter of it, and the second stage P/N was retrimmed to 2.9. The duty is 48.2 to 51.6 % over tt, ss_hot,
+ff_cold, ss at -40 C and ff at 85 C and 1.71 V.
+
+Divider and frequency counter
+-----------------------------
+
+Ripple stages came out of clear at all ones
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first fcounter cut cleared both latches of each static ripple stage with a NOR, forcing the master output low.
+A stage whose clock was high during clear then passed that low master output to the slave when clear was released,
+and the slave inverted it to a 1, so the count in effect started at 16382 and a 200-count window read 198. The
+master now clears through a NAND on clrb, so its output is high during clear and the slave keeps q = 0 after
+release.
+
+TSPC outputs dipped when they stayed high
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A TSPC flop whose output stays high across a clock edge pulls it down until the precharged y node has discharged.
+In the first prescaler at ss_hot this dip took q3b down to about 0.5 V, well through the threshold, and q1 in the
+counters fell to 0.98 V, which left almost no margin against a false edge in the gates they drive. The output stack
+now has the y nfet next to the output and the clock nfet at the bottom, and the evaluate pair is wider than the
+output pull-down. At ss_hot the worst high levels are now 1.24 V (q1b, q3b) and 1.40 V (q2), and pclk and div stay
+above 1.3 V.
+
+A forced start counted one spurious edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fcounter preset testbench first set only the count latches with .ic and left the retiming flops at 0 V. The
+retiming flops then produced one ensync pulse at ff_cold, the count started at 0 instead of 16383, and the result
+was one high. The testbench now also sets the retiming and clock-gate nodes. In use the count is cleared before
+every window, so a count at power-up does no harm.
+
+Transmission-gate ripple stage raced at 1.3 GHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first static ripple stages were transmission-gate master-slave flops clocked by the previous stage's q and its
+inverse. The inverter between them gave an overlap in which both latches conducted, and at ss_hot with a 2.6 GHz
+input the second stage toggled twice on some edges (a 5 ns window read 9 instead of 13 counts, and a 100 ns window
+lost bit 8). At 2 GHz every corner still passed, so the margin was small. The ripple stages are now C2MOS flops,
+which tolerate either kind of clock overlap because only one pull direction is enabled in both latches during it.
+
+PFD, pump, filter and bias
+--------------------------
+
+PFD complement output shorted to an internal node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first PFD netlist named the pass-gate node of the complement path ``upb`` (tag ``up`` plus ``b``), which is
+also the port ``upb``. The pass gate and the output inverter then fought on one net, and the flip-flop state node
+sat at 1.5 V instead of 1.8 V. Internal nodes are now named ``uptrue``/``uppass`` (and ``dn...``), never a tag plus
+one letter.
+
+Reset delay from a poly RC spread wider than the gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An RC (res_high_po into a MIM) in the PFD reset path was meant to steady the overlap over the corners. Its share of
+the delay moved from 152 ps (ff_cold) to 305 ps (ss_hot) against 219 ps at tt, more than the gates, because the res
+and cap corners move with the transistor corner and the detecting inverter sees a slow edge. The RC was removed and
+every pull-up in the PFD is an hvt pfet, which brought the overlap to 266/303/389 ps (ff_cold/tt/ss_hot).
+
+Control-block measures lost after reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.meas`` results and ``let`` vectors made after one ``run`` are not visible once ``reset`` and the next ``run``
+have made a new plot, so the static phase search read empty values. The search now keeps each charge in a ``set``
+variable.
+
+Timestep too small in the overlap sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The PFD plus pump transient stopped with "timestep too small" at two of nine skews under the default integration.
+Adding ``.options method=trap`` and a 10 ps maximum step (the project's setting) cleared it.
+
+Static phase spread under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first pump (1 um2 sink units, an 8-unit replica, amplifier and follower pairs of about 2 um2) gave static phase
+errors from -38 to +4 ps over four tt mismatch samples, around a nominal -13.6 ps. Trial offsets showed that 5 mV
+at the follower moves the result by only 1.5 ps and 5 mV at the replica amplifier by 0.4 ps, so the spread came
+from the skew of the switch drive (the dn switch turned on 16 ps late) and from array-to-replica current mismatch.
+The gating NOR was widened, the sink units grown to 2 by 2 um and the replica doubled, giving -7.7 to 18.3 ps over
+eight tt samples.
+
+Closed loop
+-----------
+
+Stand-in tank capacitance written as a current source
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first behavioural varactor and bank were B sources of the form ``i = C(v)*ddt(v(outp,outn))``. With the tank
+kicked by ``.ic``, every transient stopped within 2 ps with "timestep too small". The fix was to write them as
+behavioural capacitors (``c = '...'``), which ngspice integrates with the same trap formula as a plain capacitor.
+
+Divider output high at the start of the loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The XSPICE divider stand-in first started with ``i_count = 0`` and rose on the first oscillator edge, 0.3 ns into
+the run. With ``i_count = 1`` and 12 its output sat high at t = 0 instead. The transistor PFD, preset idle, saw div
+already high and fired dn at once, and vtune fell by 0.7 V before the first reference edge. ``i_count = 13`` starts
+div low with its first rise near 6 ns. The bench now stops when div starts above 10% of VDD or when vtune moves
+more than 25 mV while the loop is still open.
+
+Open-loop edge run that was not open
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first-edge run and the loop run shared the same faulty start (the PFD powering up with up or dn high, or div
+starting high), so the first divider edge was found with vtune already moving and the loop then began hundreds of
+picoseconds away from the planned error (428 ps peak instead of 20 ps at N = 25). The fix was the drift check
+above, together with a preset idle state for the PFD (upx, upy, dnx and dny at VDD).
+
+Measurement tool
+----------------
+
+Rows with equal times in a synthetic waveform
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The test waveform builder merged a fixed time grid with the corners of each PWL signal. Some grid and corner times
+differed by less than the printed precision, so two rows carried the same time and the tool rejected the file as
+non-increasing. The builder now rounds every time to 0.1 fs before merging. A long ngspice record written with the
+default 8 digits can meet the same limit, so the error message suggests ``set numdgt=12``.
+
+Interpolation across an unsampled corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the chatter test, only the divider corners were merged into the grid, so the reference ramp was sampled across
+its corners and linear interpolation put its edge 0.08 ps late. Every signal's corners now go into the grid, and
+the expected edge times are exact to the printed precision.
