@@ -30,6 +30,20 @@ setup:
 test: setup tools
 	python3 -m pytest -v tests
 
+# Run the two transistor loops at the typical corner
+loop: setup tools
+	python3 benches/loop/run --out build/loop/tt
+
+# Run the oscillator bench at the typical corner
+vco: setup tools
+	@mkdir -p build/vco/tt
+	SIGNOFF_DIR=$(CURDIR)/build/vco/tt bash benches/vco/run
+
+# Remake the committed plots from the last standalone runs
+plots:
+	python3 scripts/plots.py tuning build/vco/tt/tuning_table.txt doc/img/tuning.png --title "Tuning curves, tt, schematic"
+	python3 scripts/plots.py lock build/loop/tt/lock_n24.csv doc/img/lock_n24.png --title "Lock transient, N = 24, tt, schematic"
+
 # Sign off every configuration, printing the open items first
 check: test
 	@echo "Open items in signoff/pending:"
@@ -39,10 +53,6 @@ check: test
 	    signoff run $$config || exit 1; \
 	    echo "signoff run $$config, ended $$(date -u +%H:%M:%S)"; \
 	done
-
-# Close the whole transistor loop at tt
-loop: tools
-	benches/loop/run
 
 clean:
 	rm -rf $(BUILD)

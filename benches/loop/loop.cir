@@ -55,5 +55,8 @@ linearize v(ref) v(div) v(vtune)
 set wr_singlescale
 set wr_vecnames
 wrdata {{wave}} v(ref) v(div) v(vtune)
+
+* Quit here, or batch mode runs the whole transient again
+quit
 .endc
 .end

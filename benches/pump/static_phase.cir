@@ -79,5 +79,8 @@ let gain_ua = slope / cycles * 1e6
 echo "static phase: signed offset $&phase ps, pump gain $&gain_ua uA, supply $&supply_ua uA"
 let static_phase_ps = abs(phase)
 print static_phase_ps
+
+* Quit here, or batch mode runs the transient once more
+quit
 .endc
 .end
