@@ -21,8 +21,10 @@ with a failing case. The plan now carries every fix, and each fault has a test o
      - The varactors are C2 and no MIM is added. The oscillator gain is raised to about 70 MHz/V by placing the
        swing in about 0.6 V around vmid, with R about 46 kOhm and C1 about 12 pF.
      - The vco bench prints the vtune load at both ends of the window (``vtune_load_lo_pf``,
-       ``vtune_load_hi_pf``), and the filter is set from it. The margin itself waits for the model bench
-       (``pm_deg``, ``bw_mhz`` at ss_hot and ff_cold), listed in ``signoff/pending``.
+       ``vtune_load_hi_pf``). On the schematic it reads 0.80 to 0.95 pF at 0.35 V and 0.50 to 0.55 pF at
+       VDD - 0.35 V, above the planned 0.15 to 0.5 pF, so the filter must be set for it once the model exists.
+       The margin itself waits for the model bench (``pm_deg``, ``bw_mhz`` at ss_hot and ff_cold), listed in
+       ``signoff/pending``.
    * - 2
      - An 80 fF LSB against a 0.11 pF swing gives 27 % overlap at tt, and 10 to 20 % at ss_hot, where the small
        MIM units grow 14 % and the window shrinks to 1.01 V.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and the fix. They are grouped by block.
+Each note gives what failed, its cause and the fix, grouped by block.
 
 Oscillator, bank and buffer
 ---------------------------
@@ -56,6 +56,37 @@ At ss, 1.71 V and -40 C the first self-biased inverter (1 um / 2.5 um) could not
 stage's threshold at 1.7 GHz, so lo_p and lo_n skipped cycles. The first stage is now 2 um / 5 um with the keeper
 kept at a quarter of it, and the second stage P/N was retrimmed to 2.9. The duty is 48.2 to 51.6 % over tt, ss_hot,
 ff_cold, ss at -40 C and ff at 85 C and 1.71 V.
+
+Shared varactor bias tap drifted the frequency for 100 ns after start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the closed loop at tt, band 8 and vtune 0.81 V, the frequency fell from 1.9200 to 1.9127 GHz over the first 100
+ns. At start-up the tank common mode drops from 0.66 V to 0.51 V, and the 1.07 pF coupling plates carry the step
+onto every varactor channel. The eight channels recovered through their 5 kOhm returns and the 1.2 kOhm source of
+one shared 0.95 VDD tap, which counts eight times, so the time constant was near 30 ns. Each segment now has its
+own divider (3.3 kOhm up, 63 kOhm down), and the frequency holds within 0.2 MHz from 10 ns on.
+
+Varactor channel returned to VDD moved the tuning curve
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Returning each channel straight to VDD through 3.2 kOhm also settled the start-up within 10 ns, but it moved the
+C-V step 90 mV up the window. At tt the gain fell to 65 MHz/V, the bands moved 7 MHz down at a given vtune, and the
+vtune load at vmid read 0.70 pF against 0.66 pF with the channel at 0.95 VDD. The channel stays at 0.95 VDD.
+
+Varactor well on its own channel cut the tuning gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Tying each varactor well to its channel removed the junction rectification, but it put the gate-to-well depletion
+capacitance on the tank. At tt the gain fell from 68 to 43 MHz/V and the least band overlap from 62 % to 37 %. The
+wells stay on VDD.
+
+vtune load read low while the channels recovered
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The vco bench takes the vtune load from 14 to 28 ns. With the shared tap the varactor channels were still rising
+then, so part of the gate charge came from the channel side and the load read 0.664 pF in band 0 at 0.35 V at tt,
+against 0.847 pF for the same core measured from 70 to 84 ns. With a divider per segment the two windows read 0.878
+and 0.947 pF, so the early window still reads about 7 % low.
 
 Divider and frequency counter
 -----------------------------
@@ -164,6 +195,50 @@ The first-edge run and the loop run shared the same faulty start (the PFD poweri
 starting high), so the first divider edge was found with vtune already moving and the loop then began hundreds of
 picoseconds away from the planned error (428 ps peak instead of 20 ps at N = 25). The fix was the drift check
 above, together with a preset idle state for the PFD (upx, upy, dnx and dny at VDD).
+
+Preset vtune taken from an oscillator that had not settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first transistor loop (x2) started about 0.1 V below the vtune it settled at, so the oscillator ran about 7 MHz
+(3500 ppm) away from the channel, and after 500 ns the error was still 113 ps at N = 24 and 184 ps at N = 25. The
+tuning points had been measured 5 to 15 ns after start-up with vtune held by an ideal source. Two effects biased
+them: the varactor bias tap recovers from start-up with a time constant of about 40 ns, and an ideal source removes
+the second-harmonic ripple that the varactors put on vtune, which raises the frequency by 5 to 8 MHz at the same
+average vtune. The characterisation now feeds vtune through 5 kOhm and measures the tuning points 115 to 150 ns
+after start-up.
+
+Aliased ripple read as a vtune oscillation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+vtune sampled every 1 ns seemed to oscillate by 0.15 V with a 6.7 ns period. It was the 3.85 GHz ripple aliased by
+the sampling (2 x 1.926 GHz against 2 GHz). Look at vtune at the solver's own points, or average it over whole
+reference cycles, before you call it an instability.
+
+Start-up lift of vtune read as a frequency error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the settled preset (x3) the first divided period still ran 18 MHz fast. As the oscillation builds up, the
+varactors lift the average of vtune by 60 to 100 mV within 5 ns, and the lift decays through the 46 kOhm over about
+30 ns, so the loop started with a frequency pulse and spent the run on the slow tail of the filter zero. The
+characterisation now measures the lift with vtune fed through 46 kOhm, and the deck presets vtune below C1 by that
+amount.
+
+Device bypass gave a false static phase error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To cut run time, the loop decks were run with ``.options bypass=1 klu``. The N = 24 loop then settled to a steady
+80 to 95 ps phase error at tt, and the N = 25 loop ended near 230 ps, although the pump's own static phase run gave
+under 1 ps. The same decks without those options settled to 5 ps (N = 24) and 59 ps on the slow tail of the
+frequency step (N = 25). Bypass skips the evaluation of a device whose terminal voltages moved little, which loses
+charge in the pump and varactors over thousands of 10 ps steps. The loop decks run without bypass and with the
+default solver, at about twice the run time.
+
+Batch ngspice ran the transient twice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A deck with both a ``.tran`` card and a ``.control`` block that calls ``run`` simulates once in the control block
+and again when the block ends, because batch mode then runs the deck's own analyses. Every loop took 41 min instead
+of 20. The control blocks of the loop and static phase decks now end with ``quit``.
 
 Measurement tool
 ----------------

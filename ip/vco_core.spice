@@ -23,35 +23,35 @@ xnn outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30
 xcouplep0 outp xp0 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.07 pF, eight times the varactor in full inversion
 xupperp0 xp0 vdd vss sky130_fd_pr__res_high_po_0p35 l=2.7 $ 3.3 kOhm, settles the channel within 5 ns for 1 % of the loop gain
 xlowerp0 xp0 vss vss sky130_fd_pr__res_high_po_0p35 l=68.3 $ 63 kOhm, holds the channel at 0.95 VDD
-xvarp0 xp0 vtune xp0 vdd sky130_fd_pr__pfet_01v8 w=66 l=0.25 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32 $ four per side give 68 MHz/V at vmid and tt
+xvarp0 xp0 vtune xp0 vdd sky130_fd_pr__pfet_01v8 w=66 l=0.25 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32 $ four per side give 70 MHz/V at vmid and tt
 xcouplep1 outp xp1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.07 pF, eight times the varactor in full inversion
 xupperp1 xp1 vdd vss sky130_fd_pr__res_high_po_0p35 l=2.7 $ 3.3 kOhm, settles the channel within 5 ns for 1 % of the loop gain
 xlowerp1 xp1 vss vss sky130_fd_pr__res_high_po_0p35 l=68.3 $ 63 kOhm, holds the channel at 0.95 VDD
-xvarp1 xp1 vtune xp1 vdd sky130_fd_pr__pfet_01v8 w=66 l=0.25 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32 $ four per side give 68 MHz/V at vmid and tt
+xvarp1 xp1 vtune xp1 vdd sky130_fd_pr__pfet_01v8 w=66 l=0.25 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32 $ four per side give 70 MHz/V at vmid and tt
 xcouplep2 outp xp2 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.07 pF, eight times the varactor in full inversion
 xupperp2 xp2 vdd vss sky130_fd_pr__res_high_po_0p35 l=2.7 $ 3.3 kOhm, settles the channel within 5 ns for 1 % of the loop gain
 xlowerp2 xp2 vss vss sky130_fd_pr__res_high_po_0p35 l=68.3 $ 63 kOhm, holds the channel at 0.95 VDD
-xvarp2 xp2 vtune xp2 vdd sky130_fd_pr__pfet_01v8 w=66 l=0.25 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32 $ four per side give 68 MHz/V at vmid and tt
+xvarp2 xp2 vtune xp2 vdd sky130_fd_pr__pfet_01v8 w=66 l=0.25 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32 $ four per side give 70 MHz/V at vmid and tt
 xcouplep3 outp xp3 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.07 pF, eight times the varactor in full inversion
 xupperp3 xp3 vdd vss sky130_fd_pr__res_high_po_0p35 l=2.7 $ 3.3 kOhm, settles the channel within 5 ns for 1 % of the loop gain
 xlowerp3 xp3 vss vss sky130_fd_pr__res_high_po_0p35 l=68.3 $ 63 kOhm, holds the channel at 0.95 VDD
-xvarp3 xp3 vtune xp3 vdd sky130_fd_pr__pfet_01v8 w=66 l=0.25 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32 $ four per side give 68 MHz/V at vmid and tt
+xvarp3 xp3 vtune xp3 vdd sky130_fd_pr__pfet_01v8 w=66 l=0.25 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32 $ four per side give 70 MHz/V at vmid and tt
 xcouplen0 outn xn0 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.07 pF, eight times the varactor in full inversion
 xuppern0 xn0 vdd vss sky130_fd_pr__res_high_po_0p35 l=2.7 $ 3.3 kOhm, settles the channel within 5 ns for 1 % of the loop gain
 xlowern0 xn0 vss vss sky130_fd_pr__res_high_po_0p35 l=68.3 $ 63 kOhm, holds the channel at 0.95 VDD
-xvarn0 xn0 vtune xn0 vdd sky130_fd_pr__pfet_01v8 w=66 l=0.25 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32 $ four per side give 68 MHz/V at vmid and tt
+xvarn0 xn0 vtune xn0 vdd sky130_fd_pr__pfet_01v8 w=66 l=0.25 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32 $ four per side give 70 MHz/V at vmid and tt
 xcouplen1 outn xn1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.07 pF, eight times the varactor in full inversion
 xuppern1 xn1 vdd vss sky130_fd_pr__res_high_po_0p35 l=2.7 $ 3.3 kOhm, settles the channel within 5 ns for 1 % of the loop gain
 xlowern1 xn1 vss vss sky130_fd_pr__res_high_po_0p35 l=68.3 $ 63 kOhm, holds the channel at 0.95 VDD
-xvarn1 xn1 vtune xn1 vdd sky130_fd_pr__pfet_01v8 w=66 l=0.25 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32 $ four per side give 68 MHz/V at vmid and tt
+xvarn1 xn1 vtune xn1 vdd sky130_fd_pr__pfet_01v8 w=66 l=0.25 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32 $ four per side give 70 MHz/V at vmid and tt
 xcouplen2 outn xn2 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.07 pF, eight times the varactor in full inversion
 xuppern2 xn2 vdd vss sky130_fd_pr__res_high_po_0p35 l=2.7 $ 3.3 kOhm, settles the channel within 5 ns for 1 % of the loop gain
 xlowern2 xn2 vss vss sky130_fd_pr__res_high_po_0p35 l=68.3 $ 63 kOhm, holds the channel at 0.95 VDD
-xvarn2 xn2 vtune xn2 vdd sky130_fd_pr__pfet_01v8 w=66 l=0.25 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32 $ four per side give 68 MHz/V at vmid and tt
+xvarn2 xn2 vtune xn2 vdd sky130_fd_pr__pfet_01v8 w=66 l=0.25 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32 $ four per side give 70 MHz/V at vmid and tt
 xcouplen3 outn xn3 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.07 pF, eight times the varactor in full inversion
 xuppern3 xn3 vdd vss sky130_fd_pr__res_high_po_0p35 l=2.7 $ 3.3 kOhm, settles the channel within 5 ns for 1 % of the loop gain
 xlowern3 xn3 vss vss sky130_fd_pr__res_high_po_0p35 l=68.3 $ 63 kOhm, holds the channel at 0.95 VDD
-xvarn3 xn3 vtune xn3 vdd sky130_fd_pr__pfet_01v8 w=66 l=0.25 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32 $ four per side give 68 MHz/V at vmid and tt
+xvarn3 xn3 vtune xn3 vdd sky130_fd_pr__pfet_01v8 w=66 l=0.25 nf=6 ad=9.57 as=12.76 pd=67.74 ps=90.32 $ four per side give 70 MHz/V at vmid and tt
 
 * centring capacitor
 * Two plates in opposite directions keep the bottom-plate load equal on both sides.

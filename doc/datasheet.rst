@@ -1,0 +1,121 @@
+Datasheet
+=========
+
+The synthesizer is an integer-N charge-pump PLL on SKY130 that locks a complementary LC oscillator to an 80 MHz
+reference. It gives 1.920 GHz with ``chan`` low (N = 24) and 2.000 GHz with ``chan`` high (N = 25). Every figure
+below comes from the schematic (no layout has been drawn) and names the run that made it.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Supply
+     - 1.8 V +/- 5 %
+   * - Temperature
+     - -40 to 85 C
+   * - Reference
+     - 80 MHz CMOS clock
+   * - Corners simulated
+     - tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 85 C, res and cap high), ff_cold (ff, 1.89 V, -40 C, res and cap low)
+   * - LO load
+     - 100 fF on each of lo_p and lo_n
+
+Pins of ``synth``
+-----------------
+
+The coil is not inside ``synth``. Connect it across ``tank_p`` and ``tank_n``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - ref
+     - in
+     - 80 MHz reference clock
+   * - chan
+     - in
+     - Channel: 0 gives N = 24, 1 gives N = 25
+   * - b0 to b3
+     - in
+     - Band code of the switched bank; a 1 adds capacitance, so the frequency falls as the code rises
+   * - t0 to t4
+     - in
+     - Pump trim, 60 uA + 2.5 uA x code (100 uA at code 16), t4 is the MSB
+   * - hold
+     - in
+     - 1 turns the pump off and ties vtune to vset
+   * - en
+     - in
+     - 1 turns the bias cell on
+   * - vsel0, vsel1
+     - in
+     - vset level: 00 gives VDD/2, 01 gives VDD/2 - 0.2 V, 10 gives VDD/2 + 0.2 V
+   * - fc_en, fc_clr
+     - in
+     - Enable and clear of the 14-bit oscillator cycle counter
+   * - q0 to q13
+     - out
+     - Count of the oscillator cycle counter, static while fc_en is low
+   * - tank_p, tank_n
+     - inout
+     - Tank nodes, for the external coil
+   * - lo_p, lo_n
+     - out
+     - CMOS LO outputs
+   * - div
+     - out
+     - Divided clock, for the logic's counters
+   * - vtune
+     - out
+     - Tuning voltage, for test
+   * - vdd, vss
+     - supply
+     - 1.8 V and ground
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - coil
+     - 2.14 nH pi model, Q of 10 at 2 GHz across the ports, after "A 2 GHz, Low Noise, Low Power CMOS
+       Voltage-Controlled Oscillator Using an Optimized Spiral Inductor for Wireless Communications" (Korea
+       University), section II, table 3
+   * - vco_core
+     - nfet_01v8_lvt and pfet_01v8 cross-coupled pairs under a pfet_01v8 tail of 36 bias units, four
+       inversion-mode pfet_01v8 varactors a side on vtune, and a fixed MIM that centres the bands
+   * - capbank
+     - 15 repeated units of MIM, nfet_01v8_lvt switch and MIM, binary-weighted to 4 bits
+   * - lo_buffer
+     - AC-coupled CML pair, then self-biased CMOS converters for lo_p, lo_n and dclk
+   * - prescaler
+     - TSPC 4/5 dual-modulus prescaler, divide by 5 while mc is high
+   * - counters
+     - TSPC Johnson program counter (divide by 6) and a one-flop swallow counter
+   * - fcounter
+     - 14-bit counter, TSPC first stage and C2MOS ripple stages, with the enable retimed to the clock
+   * - pfd
+     - Tri-state phase-frequency detector with 266 to 389 ps of reset overlap over the corners
+   * - pump
+     - Replica-matched charge pump with a 5-bit trim, current steering and a hold switch
+   * - loop_filter
+     - res_high_po R of 46 kOhm in series with a MIM C1 of 12 pF; the varactors are C2
+   * - bias
+     - Pump reference of 4/18 VDD across res_high_po, so pump current times filter resistance is free of the
+       resistor corner; vbp, vbn and the vset ladder
+
+Performance
+-----------
+
+PERFORMANCE_TABLE
+
+Area is not reported yet, because no block is drawn. The drawn bank is the first layout planned.

@@ -21,7 +21,52 @@ turns the tank swing into CMOS LO outputs and the divider clock.
        └──► logic (not built yet): start-up, band search, pump trim, lock detect, registers
 ```
 
-STATUS_AND_RESULTS
+## Status
+
+This is the first complete loop. Every analog block is a first-cut transistor subcircuit of kit devices (the coil
+is an equivalent-circuit model, because the kit has no coil), and the whole loop locks on transistors at every
+corner on both channels. Nothing is drawn yet. The logic, the C++ loop model and the layout of the bank are the
+next parts, and every row that waits for them is listed in `signoff/pending`.
+
+## Results
+
+Every figure below comes from the schematic, from the benches of `signoff/synth.toml` as `signoff run` ran them on
+a clean clone (RUN_DATE). The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 85 C, resistors and capacitors
+high) and ff_cold (ff, 1.89 V, -40 C, resistors and capacitors low).
+
+| Row | Limit | tt | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|
+| Lowest frequency covered | at most 1.915 GHz | 1.753 | 1.669 | 1.830 | vco |
+| Highest frequency covered | at least 2.005 GHz | 2.169 | 2.092 | 2.240 | vco |
+| Least overlap of adjacent bands | at least 30 % | 61.9 | 54.7 | 68.5 | vco |
+| Static phase error, worst of 16 mismatch samples | at most 60 ps | STATIC_TT | STATIC_SS | STATIC_FF | pump |
+| Transistor loop holds lock (lock_ps) | at most 150 ps | 86.0 | 112.5 | 109.3 | loop |
+| Supply power in lock, N = 24 | at most 36 mW | 10.99 | 9.09 | 13.37 | loop |
+| Bandwidth, phase margin, lock time, jitter, spur, self-test | | open | open | open | model, spur (not built) |
+| Model against transistors | at most 20 % | open | open | open | loop (no model yet) |
+
+The vco bench also prints the load that the varactors put on vtune: 0.89 pF at 0.35 V and 0.53 pF at
+VDD - 0.35 V at tt, more than the 0.15 to 0.5 pF that the loop filter was planned for. The filter is kept at
+46 kOhm and 12 pF until the model can set it.
+
+The loop bench starts each whole transistor loop from a preset band, pump code 16 and vtune, found by its own
+band search and tuning run at the same corner. The N = 24 loop starts 200 ps from lock. The N = 25 loop starts
+20 ps from lock and takes a +1000 ppm reference step at 50 ns, so the step sets its excursion. Both run 500 ns
+with trap and a 10 ps step. lock_ps is the largest phase error over the last ten reference cycles, the worse of
+the two loops.
+
+![Tuning curves](doc/img/tuning.png)
+
+The tuning curves above come from `make vco` at tt on the schematic. The lock transient below comes from
+`make loop` at tt on the schematic (the N = 24 loop). The first reference edge, 200 ps ahead of the first divider
+edge, is not plotted, because the measurement needs a whole reference period around each edge.
+
+![Lock transient](doc/img/lock_n24.png)
+
+Not estimated yet: random jitter and phase noise (they need the model, .noise and the impulse sensitivity), the
+reference spur, the bandwidth and phase margin after trim, and the lock time from enable. The block benches at the
+crossings of the ranges (slow and cold, fast and hot at low supply) were run for the oscillator and the divider
+only, outside sign-off, and are listed as open.
 
 ## Running it
 
