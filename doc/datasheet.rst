@@ -116,6 +116,57 @@ Blocks
 Performance
 -----------
 
-PERFORMANCE_TABLE
+All figures come from the schematic, from the benches of ``signoff/synth.toml`` in the ``signoff run`` recorded
+in the README. Rows that need the loop model (bandwidth, phase margin, lock time, jitter, self-test reading) or the
+spur bench are not measured yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Lowest frequency covered (GHz)
+     - at most 1.915
+     - 1.753
+     - 1.669
+     - 1.830
+   * - Highest frequency covered (GHz)
+     - at least 2.005
+     - 2.169
+     - 2.092
+     - 2.240
+   * - Least overlap of adjacent bands (%)
+     - at least 30
+     - 61.9
+     - 54.7
+     - 68.5
+   * - Oscillator gain near vmid, band 7 (MHz/V)
+     -
+     - 69.8
+     - 65.7
+     - 73.3
+   * - Load of the varactors on vtune at 0.35 V and at VDD - 0.35 V (pF)
+     -
+     - 0.89, 0.53
+     - 0.80, 0.50
+     - 0.95, 0.55
+   * - Static phase error, worst of 16 mismatch samples (ps)
+     - at most 60
+     - 18.3
+     - 29.8
+     - 20.0
+   * - Largest phase error over the last ten reference cycles of the transistor loop (ps)
+     - at most 150
+     - 86.0
+     - 112.5
+     - 109.3
+   * - Supply power in lock at N = 24 (mW)
+     - at most 36
+     - 10.99
+     - 9.09
+     - 13.37
 
 Area is not reported yet, because no block is drawn. The drawn bank is the first layout planned.

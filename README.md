@@ -31,7 +31,7 @@ next parts, and every row that waits for them is listed in `signoff/pending`.
 ## Results
 
 Every figure below comes from the schematic, from the benches of `signoff/synth.toml` as `signoff run` ran them on
-a clean clone (RUN_DATE). The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 85 C, resistors and capacitors
+a clean clone on 2026-12-21 (the run timed below). The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 85 C, resistors and capacitors
 high) and ff_cold (ff, 1.89 V, -40 C, resistors and capacitors low).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
@@ -39,7 +39,7 @@ high) and ff_cold (ff, 1.89 V, -40 C, resistors and capacitors low).
 | Lowest frequency covered | at most 1.915 GHz | 1.753 | 1.669 | 1.830 | vco |
 | Highest frequency covered | at least 2.005 GHz | 2.169 | 2.092 | 2.240 | vco |
 | Least overlap of adjacent bands | at least 30 % | 61.9 | 54.7 | 68.5 | vco |
-| Static phase error, worst of 16 mismatch samples | at most 60 ps | STATIC_TT | STATIC_SS | STATIC_FF | pump |
+| Static phase error, worst of 16 mismatch samples | at most 60 ps | 18.3 | 29.8 | 20.0 | pump |
 | Transistor loop holds lock (lock_ps) | at most 150 ps | 86.0 | 112.5 | 109.3 | loop |
 | Supply power in lock, N = 24 | at most 36 mW | 10.99 | 9.09 | 13.37 | loop |
 | Bandwidth, phase margin, lock time, jitter, spur, self-test | | open | open | open | model, spur (not built) |
@@ -84,6 +84,14 @@ Two commands do all set-up on a fresh machine:
 `make vco` runs the oscillator bench alone at the typical corner, and `make plots` remakes the plots in
 `doc/img/` from the last standalone runs. While you design, `signoff sim signoff/synth.toml BENCH --corner tt` runs
 one bench at one corner.
+
+## Run time
+
+`.ci/run` on a clean clone of this revision, on the 8-core development machine with an empty HOME, took 20 minutes
+of wall time on 2026-12-21: under a minute to build and test, and 19 minutes 52 seconds for `signoff run` on
+`signoff/synth.toml` (129 CPU-minutes). The loop bench ran its three corners side by side, each with its two
+transistor loops as their own ngspice processes, and set 45 minutes as its limit. On a machine with 2 cores, expect
+about three times as long.
 
 ## Files
 
