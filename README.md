@@ -31,8 +31,8 @@ next parts, and every row that waits for them is listed in `signoff/pending`.
 ## Results
 
 Every figure below comes from the schematic, from the benches of `signoff/synth.toml` as `signoff run` ran them on
-a clean clone on 2026-12-21 (the run timed below). The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 85 C, resistors and capacitors
-high) and ff_cold (ff, 1.89 V, -40 C, resistors and capacitors low).
+a clean clone on 2026-12-21 (the run timed below). The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V,
+85 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, resistors and capacitors low).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -51,7 +51,7 @@ VDD - 0.35 V at tt, more than the 0.15 to 0.5 pF that the loop filter was planne
 
 The loop bench starts each whole transistor loop from a preset band, pump code 16 and vtune, found by its own
 band search and tuning run at the same corner. The N = 24 loop starts 200 ps from lock. The N = 25 loop starts
-20 ps from lock and takes a +1000 ppm reference step at 50 ns, so the step sets its excursion. Both run 500 ns
+20 ps from lock and takes a +1000 ppm reference step at 50 ns. Both run 500 ns
 with trap and a 10 ps step. lock_ps is the largest phase error over the last ten reference cycles, the worse of
 the two loops.
 
