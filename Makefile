@@ -36,8 +36,7 @@ loop: setup tools
 
 # Run the oscillator bench at the typical corner
 vco: setup tools
-	@mkdir -p build/vco/tt
-	SIGNOFF_DIR=$(CURDIR)/build/vco/tt bash benches/vco/run
+	bash benches/vco/run
 
 # Remake the committed plots from the last standalone runs
 plots:

@@ -82,7 +82,7 @@ Two commands do all set-up on a fresh machine:
 | `make check` | Builds the measurement tool, runs its unit tests under pytest, and runs `signoff run` on every configuration in `signoff/`. This is what CI runs. |
 
 `make vco` runs the oscillator bench alone at the typical corner, and `make plots` remakes the plots in
-`doc/img/` from the last standalone runs. While you design, `signoff sim signoff/synth.toml BENCH --corner tt` runs
+`doc/img/` from the last standalone runs (it needs matplotlib, which the tests do not install). While you design, `signoff sim signoff/synth.toml BENCH --corner tt` runs
 one bench at one corner.
 
 ## Run time
