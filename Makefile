@@ -22,6 +22,9 @@ $(BUILD)/measure/%.o: tools/measure/%.cpp $(MEASURE_HEADERS)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -c -o $@ $<
 
+# Block rules
+include $(wildcard mk/*.mk)
+
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 setup:
