@@ -75,3 +75,103 @@ with a failing case. The plan now carries every fix, and each fault has a test o
      - The two transistor loops run as their own ngspice processes beside each other, the loop bench sets
        45 minutes, and vtune is swept only on the bands that the channels use.
      - The whole ``signoff run`` on 8 cores, with its wall time recorded in the README.
+   * - 9
+     - In lock the divided and reference edges are tens of ps apart, so the reference flip-flops can sample the
+       divided-clock count as it changes from 0111 to 1000 and read 1111 or 0000. The difference jumps by about 8
+       and a good LO is flagged as lost.
+     - High
+     - The divided clock is counted in Gray code in its own domain, and the count passes through two reference
+       flip-flops before it is decoded and subtracted.
+     - Logic bench case ``crossing_random``: every Gray bit that changes at a crossing is resolved at random
+       (fixed seed) over many windows in lock, and no loss of lock may be reported.
+   * - 10
+     - With recalibration off, a 1 us reference stop leaves the running difference at about +79 after the loop
+       reacquires, so lock is never reported again.
+     - High
+     - While unlocked, a failed 256-cycle window zeroes the difference and restarts the count of four good
+       windows. Loss of lock is a sticky flag, apart from the live lock state.
+     - Logic bench case ``reference_stop``: lock is reported again within eight windows of reacquisition, and
+       the sticky flag stays set until it is cleared.
+   * - 11
+     - Locked at 1.920 GHz with recalibration off, a change to 2.000 GHz leaves the band four steps away, so
+       vtune rails and the LO stays near 1.94 GHz.
+     - High
+     - Every change of channel opens the loop and runs the band search and pump trim again, whatever the
+       recalibration setting.
+     - Logic bench case ``channel_change``: both directions with recalibration off, each locked on the new
+       channel within 40 us.
+   * - 12
+     - With out held at VDD - 0.35 V, the static-phase deck gave 98.7 ps at tt, because the dump node fell 90 mV
+       below out and each up edge first recharged the source's drain.
+     - High
+     - The dump follower's input range reaches VDD - 0.35 V at ss_hot.
+     - The pump bench measures the static phase at 0.35 V, vmid and VDD - 0.35 V under 16 mismatch samples at
+       every corner (row static_phase), and the characterisation gives the model the pump current against vtune.
+   * - 13
+     - The varactor channels followed VDD, so supply pushing was -118 MHz/V against 71 MHz/V of tuning gain, and
+       1 mV of ripple at 10 MHz gave -44.6 dBc sidebands.
+     - High
+     - The varactor channel bias comes from a node filtered well below the loop bandwidth and decoupled by MIM.
+     - The vco bench prints the pushing at DC and for a 10 MHz supply tone (``pushing_dc_mhz_per_v``,
+       ``pushing_tone_mhz_per_v``) at every corner, and the datasheet reports both.
+   * - 14
+     - At ss, -40 C, 1.71 V with passives high, the small-signal loop gain in band 15 was 1.94, with 40 mV left
+       across the tail.
+     - Medium
+     - The stack is rebalanced so that the tail keeps about 0.2 V there, with loop gain at least 2.5.
+     - The row ``tank_cold_gain`` of the project's own configuration runs the vco bench's loop gain at ss_hot
+       with the temperature at -40 C.
+   * - 15
+     - vtune carries about 225 mV of ripple at twice the oscillator frequency, so curves taken from an ideal
+       source are 5 to 10 MHz off what the loop sees, and the first filter gave 53 degrees with the measured load.
+     - Medium
+     - The oscillator is characterised through the loop's own vtune impedance, and the filter is re-set from the
+       model with a MIM share of C2 at the varactor gates.
+     - The characterisation prints the ripple on vtune, and the model bench's ``pm_deg`` at every corner.
+   * - 16
+     - The measure tool gave 145.9 ps on a synthetic record 2600 ppm off frequency, inside the 150 ps limit.
+     - Medium
+     - Divided and reference edges are paired one to one, and the frequency error over the last ten cycles is
+       printed with a row of its own.
+     - The 2600 ppm record is a unit test of the measure tool that must fail the lock figures, and the row
+       ``lock_frequency`` of the project's own configuration holds ``loop.last_ppm``.
+   * - 17
+     - The N = 25 transistor run started about 1000 ppm off frequency, so its largest excursion came before the
+       reference step.
+     - Medium
+     - The presets come from the characterisation through the loop's vtune impedance, and each run's measured
+       starting state starts the model.
+     - The loop bench prints ``start_error_ps`` and ``start_error_ppm`` for both runs at every corner.
+   * - 18
+     - At the first cut's loop gain (100 uA, 70 MHz/V) no filter reaches 55 degrees with 0.95 pF of varactor
+       load at a 2 MHz crossover.
+     - High
+     - The varactor segments are packed into about 0.3 V around vmid, which doubles the oscillator gain, with
+       R, C1, a MIM share of C2 and trim points at vmid -/+ 0.1 V to match.
+     - The model bench's ``pm_deg`` and ``bw_mhz`` at every corner.
+   * - 19
+     - At 200 ppm off, the running difference drifts only 0.2 cycles over four windows, so lock is declared on a
+       loop that slips cycles.
+     - Medium
+     - The lock window block flags a cycle in which either clock led by more than about 1 ns, and lock needs four
+       windows free of such flags.
+     - Logic bench cases ``offset_200ppm`` and ``offset_100ppm_drift``, and the lockwin bench at every corner.
+   * - 20
+     - With b0 stuck open at ss_hot on 2.000 GHz, calibration ends on a band 15 to 41 MHz above the channel and
+       reports done.
+     - Medium
+     - The trim's fresh vmid count is compared with the channel, and more than 0.7 of a nominal step stops
+       calibration with the band out of range.
+     - Logic bench cases ``stuck_bit``: each bank bit stuck open and closed on both channels.
+   * - 21
+     - The self-test reading compared curves taken through the loop's vtune impedance with an oscillator bench
+       driven from an ideal source, 0.52 % apart from that alone.
+     - Medium
+     - The oscillator bench drives vtune as the self-test does, and the model's curves come from the same runs.
+     - The model bench's ``selftest_err_pct`` at every corner.
+   * - 22
+     - With noise or the pump's per-cycle ripple, the instantaneous frequency never stays within 1 ppm, so lock
+       time cannot be read.
+     - Medium
+     - Lock time is read in a run without noise, from the divided-edge interval over whole reference periods.
+     - A model unit test of the settling measure on a known exponential with a periodic ripple.

@@ -1,0 +1,191 @@
+Loop model
+==========
+
+The loop model is an event-driven C++17 simulator of the whole synthesizer around the Verilated logic. It gives
+the bandwidth, phase margin, lock time and self-test reading of the datasheet, and the fixed-code step responses
+that are compared with the transistor loop. It takes every analog figure from the characterisation file of one
+corner, so a model figure belongs to that corner.
+
+How it works
+------------
+
+The simulator advances from event to event. The events are reference edges, divided-clock edges, the end of each
+pump pulse (the PFD reset), the lock-window samples and the clock falls that the logic needs. Between two events
+the pump current, the pump code, the band and the hold state are constant, so the filter is advanced by its exact
+solution and no time step is involved.
+
+The filter has C1 in series with R from vtune to ground, and C2 on vtune. C2 is ``filter_c2_f`` plus the varactor
+load ``vtune_load_f`` at the vtune of the interval's start. With the pump current I on vtune, the total charge and
+the voltage across R are
+
+.. math::
+
+   C_1 v_1 + C_2 v_2 = Q_0 + I t, \qquad
+   v_2 - v_1 = d_\infty + (d_0 - d_\infty)\, e^{-t/\tau}, \qquad
+   \tau = R \frac{C_1 C_2}{C_1 + C_2}, \quad d_\infty = \frac{I R C_1}{C_1 + C_2}
+
+so that vtune is :math:`v_2 = (Q_0 + I t + C_1 (v_2 - v_1)) / (C_1 + C_2)`. While ``hold`` is high the pump is off
+and vtune is tied to the vset level through ``hold_r_ohm``. The two node voltages then relax to vset along the two
+eigenvalues of the network, and the model uses that solution in the same closed form.
+
+The oscillator phase, in cycles, is the integral of the band curve along vtune:
+
+.. math::
+
+   \theta(t_1) - \theta(t_0) = \int_{t_0}^{t_1} f\bigl(\mathrm{band}, v_2(t)\bigr)\, dt
+
+The integral is taken by eight-point Gauss-Legendre quadrature on pieces that start at half the fastest time
+constant of the filter and double in length, so the fast settling through the hold switch is resolved. The
+divider counts whole cycles of :math:`\theta`. When the count reaches N (24 with ``chan`` low, 25 with ``chan``
+high), the crossing time is found by Newton iteration inside a bracket, and the divided edge rises
+``divider_delay_s`` later. fcounter counts the cycles of :math:`\theta` while ``fc_en`` is high and clears on
+``fc_clr``.
+
+The PFD is tri-state. A reference edge turns up on, a divided edge turns dn on, and once both are on they stay on
+for ``pfd_overlap_s`` before both reset. The pump drives ``pump_up_a`` while up is on and draws ``pump_dn_a`` while
+dn is on, both taken at the trim code in use and at the vtune of the interval's start. The lock window samples up
+``lockwin_s`` after each reference edge and dn ``lockwin_s`` after each divided edge. A clock that is still alone
+at its sample has led by more than the window, and its flag (``lead_ref`` or ``lead_div``) is held until the next
+sample of that clock. The window is 1 ns when the characterisation has no ``lockwin_s`` record.
+
+The logic sees the same pins as on the chip. It is clocked on each reference edge and evaluated again after every
+input change, so the divided clock drives its own Gray counter inside the logic. Host writes are applied with
+``we`` high across one reference edge.
+
+Characterisation
+----------------
+
+The model reads the characterisation file written by the characterisation bench. The reader fails on a missing,
+repeated, unknown or garbled record, and names the line.
+
+The band curves and the pump currents are given at five vtune points. They are interpolated with monotone piecewise
+cubic Hermite polynomials (PCHIP), which never overshoot the measured values, so the oscillator gain never changes
+sign between points. Beyond the window the band curve continues with its end slope, decaying over one segment width,
+because the varactors flatten there. The load and the pump currents keep their end values beyond the window, and the
+pump currents fall linearly to zero at the rails. The ripple on vtune (``vtune_ripple_v``) is read but not added,
+because the band curves are characterised with the same ripple on the node.
+
+Figures
+-------
+
+``model run PARAMS [--trace DIR]`` enables each channel from reset, runs start-up, band search, pump trim and lock
+without noise, and runs the self-test sweep on the N = 24 channel after lock. It exits non-zero if a channel fails
+to calibrate or lock. Progress goes to stderr and the figures to stdout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - bw_mhz
+     - Open-loop unity-gain frequency after trim, of the channel further from 2.0 MHz
+   * - pm_deg
+     - Phase margin after trim, the smaller of the two channels
+   * - bw_mhz_n24, bw_mhz_n25, pm_deg_n24, pm_deg_n25
+     - The same for each channel
+   * - lock_us, lock_us_n24, lock_us_n25
+     - Time from the enable write to the first time after which the frequency stays within 1 ppm, the slower
+       channel
+   * - band_n24, band_n25, trim_n24, trim_n25
+     - Band and pump code in use after calibration
+   * - pm_deg_span, bw_mhz_span_low, bw_mhz_span_high
+     - Smallest margin and the bandwidth's extremes, with the codes in use, over the vtune span in which the band
+       runs within 0.7 of a nominal step (59 counts) of its vmid frequency, which is where calibration can leave
+       the loop settling
+   * - selftest_err_pct, selftest_band
+     - Largest error of the logic's fcounter reading of a band at vmid against the band curve at the vmid level,
+       and the band that gave it
+
+The open-loop gain is read at the trimmed operating point, the vtune at which the chosen band gives the channel.
+There the pump current is the mean of the up and down currents at the code in use, the oscillator gain is the
+slope of the band curve, and C2 includes the varactor load:
+
+.. math::
+
+   G(s) = \frac{I_{cp} K_{vco}}{N s} \cdot \frac{1 + s R C_1}{s (C_1 + C_2)(1 + s R C_s)} \cdot e^{-s T_{ref}/2},
+   \qquad C_s = \frac{C_1 C_2}{C_1 + C_2}
+
+The bandwidth is the frequency where :math:`|G| = 1`, and the phase margin is :math:`180^\circ + \arg G` there,
+with half a reference period of delay for the sampling of the PFD.
+
+The lock time reads the frequency as N over the interval between successive divided edges. Each interval spans a
+whole reference period, so the pump's ripple, which repeats every reference period, averages out of it. The run
+continues 20 us after the logic reports lock, and the lock time is the end of the last interval outside 1 ppm,
+which must leave at least 10 us of record inside it. With ``--trace DIR`` the frequency from enable to 2 us past
+that time is written to ``frequency_n24.csv`` and ``frequency_n25.csv`` for a plot.
+
+The self-test reading is the 14-bit count of registers 4 and 5 for the band of register 6, as the logic shows it
+during the sweep, converted to frequency over 320 reference periods.
+
+Step runs
+---------
+
+``model step`` closes the loop on fixed codes with the logic bypassed, for the comparison with the transistor
+loop.
+
+::
+
+   model step PARAMS --modulus 24|25 --band B --trim T --vtune V --start-phase-ps P --start-ppm F
+              --step-ppm S --step-at-ns T --stop-ns T --out FILE [--first-edge-ns T]
+
+Both filter nodes start at V. The band curve is slid so that the oscillator runs F ppm from N times the reference
+at V, which keeps the loop's gain, load and pump current those of V while it starts from the measured frequency
+error. The first divided edge is placed so that the first reference edge minus it is P, with no divided edge
+before it, and the first reference edge is at 6.25 ns unless ``--first-edge-ns`` moves it. The reference takes a step of S ppm at the given time with
+its phase kept. FILE gets ``cycle,t_ref_ns,error_ps`` for each reference edge up to the stop, where the error is
+the reference edge minus its divided edge. Each reference edge must have exactly one divided edge within half a
+period, so a missing or extra divided edge stops the run with an error instead of shifting the pairing.
+
+Scenarios
+---------
+
+The logic bench drives the model through ``model::Loop`` and ``model::Scenario`` in ``model/loop.hpp``. A scenario
+holds the faults and actions below, and the loop gives the register values, vtune, band, trim, lock state, the
+edge lists, the fcounter windows and the frequency history.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Effect
+   * - band_offset_hz
+     - Every band curve slid by this frequency
+   * - held_offset_hz
+     - Oscillator held this far from the channel, whatever vtune and band
+   * - bank_bits
+     - Each bank bit free, stuck open (0) or stuck closed (1)
+   * - dead_bands
+     - Bands, as set in the bank, that do not oscillate
+   * - forced_modulus
+     - Divider stuck at this modulus whatever ``chan``
+   * - step_at_s, step_ppm
+     - Reference frequency step with its phase kept
+   * - stop_at_s, stop_length_s
+     - Reference stopped for this long, the logic clock with it
+   * - fcounter_errors
+     - Counts added to the fcounter, element k to the k-th window of the run
+   * - writes
+     - Register writes, each on the first reference edge at or after its time
+   * - crossing
+     - Random resolution, with a fixed seed, of the Gray bits that change when a divided edge falls within the
+       window of a reference edge. The first synchroniser stage is overwritten through VPI after the edge.
+   * - bypass
+     - Fixed codes and start phase with the logic left out, as in ``model step``
+
+Building and testing
+--------------------
+
+``make model`` verilates ``rtl/`` under ``build/model/logic`` and builds ``build/bin/model`` and the unit-test
+program ``build/model/model_tests``. ``python3 -m pytest tests/test_model.py`` runs every unit-test group and the
+command-line cases with known answers. ``make model-test`` runs the frequency-step response alone. It compares the
+model's phase error after a +1000 ppm reference step at N = 25 with the continuous linear loop, solved exactly by
+the matrix exponential, and fails when they differ by more than 15% of the linear peak. On the test
+characterisation they differ by 0.7 ps against a 59 ps peak. The response to a 200 ps phase step at N = 24
+differs from the linear loop by 5.1 ps at most.
+
+Limits
+------
+
+The model has no noise yet, so it gives no jitter figure. The pump current and C2 are taken at the vtune of each
+interval's start, which is exact for the short pulses in lock and close during acquisition, when vtune moves a few
+millivolts in a reference period.

@@ -1,0 +1,47 @@
+// Logic pins
+#pragma once
+
+#include <cstdint>
+#include <memory>
+#include <string>
+
+namespace model {
+
+struct LogicInputs {
+    bool clk = false;
+    bool rst_n = false;
+    bool div = false;
+    int fc_q = 0;
+    bool lead_ref = false;
+    bool lead_div = false;
+    int addr = 0;
+    int wdata = 0;
+    bool we = false;
+};
+
+struct LogicOutputs {
+    bool fc_en = false;
+    bool fc_clr = false;
+    bool en = false;
+    int band = 0;
+    int trim = 0;
+    bool hold = true;
+    int vsel = 0;
+    int chan = 0;
+    int rdata = 0;
+};
+
+class Logic {
+public:
+    virtual ~Logic() = default;
+
+    virtual LogicOutputs evaluate(const LogicInputs& inputs) = 0;
+
+    // Inner registers by path below synth_logic
+    virtual std::uint64_t peek(const std::string& path, int& width) = 0;
+    virtual void poke(const std::string& path, std::uint64_t value) = 0;
+};
+
+std::unique_ptr<Logic> make_logic();
+
+}  // namespace model

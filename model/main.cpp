@@ -1,0 +1,356 @@
+// Loop model command line
+#include "curve.hpp"
+#include "loop.hpp"
+#include "measures.hpp"
+#include "params.hpp"
+#include "step.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+namespace {
+
+const char* usage_text =
+    "usage:\n"
+    "  model run PARAMS [--trace DIR]\n"
+    "  model step PARAMS --modulus 24|25 --band B --trim T --vtune V --start-phase-ps P --start-ppm F\n"
+    "             --step-ppm S --step-at-ns T --stop-ns T --out FILE [--first-edge-ns T]\n"
+    "The phase error is the reference edge minus the divided edge; --start-phase-ps sets it at the first\n"
+    "reference edge, and --start-ppm sets the oscillator's error at the preset vtune.\n";
+
+class UsageError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+void say(const std::string& text)
+{
+    std::cerr << "model: " << text << "\n" << std::flush;
+}
+
+struct Arguments {
+    std::vector<std::string> positional;
+    std::map<std::string, std::string> options;
+
+    Arguments(const std::vector<std::string>& words, const std::set<std::string>& known)
+    {
+        for (std::size_t k = 0; k < words.size(); ++k) {
+            const std::string& word = words[k];
+            if (word.rfind("--", 0) != 0) {
+                positional.push_back(word);
+                continue;
+            }
+            if (!known.count(word))
+                throw UsageError("unknown option " + word);
+            if (k + 1 >= words.size())
+                throw UsageError(word + " needs a value");
+            if (options.count(word))
+                throw UsageError(word + " is given twice");
+            options[word] = words[++k];
+        }
+    }
+
+    bool has(const std::string& name) const { return options.count(name) > 0; }
+
+    std::string text(const std::string& name) const
+    {
+        const auto found = options.find(name);
+        if (found == options.end())
+            throw UsageError("missing " + name);
+        return found->second;
+    }
+
+    double number(const std::string& name) const
+    {
+        const std::string value = text(name);
+        std::size_t used = 0;
+        double result = 0.0;
+        try {
+            result = std::stod(value, &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (used != value.size() || !std::isfinite(result))
+            throw UsageError(name + " takes a number, not '" + value + "'");
+        return result;
+    }
+
+    int integer(const std::string& name) const
+    {
+        const double value = number(name);
+        if (value != std::floor(value))
+            throw UsageError(name + " takes a whole number, not '" + text(name) + "'");
+        return static_cast<int>(value);
+    }
+};
+
+void print(const std::string& name, double value, int decimals)
+{
+    std::printf("%s = %.*f\n", name.c_str(), decimals, value);
+}
+
+// Start-up, calibration and lock of one channel
+
+struct ChannelResult {
+    int modulus = 24;
+    int band = 0;
+    int trim = 0;
+    double lock_us = 0.0;
+    model::Margin margin;
+    model::Span span;
+    std::vector<std::pair<int, int>> readings;
+};
+
+// Calibration stops when the vmid count is this far from the channel, 0.7 of a nominal step
+constexpr int calibration_limit_counts = 59;
+
+const char* causes[] = {"none", "band out of range", "divider fault", "slope not positive",
+                        "dead band", "stuck code", "channel outside every band", "unknown"};
+
+ChannelResult run_channel(const model::Params& params, int chan, bool selftest, const std::string& trace)
+{
+    ChannelResult result;
+    result.modulus = chan ? 25 : 24;
+    const std::string name = "n" + std::to_string(result.modulus);
+    const double period = 1.0 / params.reference_hz;
+    const double target = result.modulus * params.reference_hz;
+
+    // Enable on a reference edge after reset
+    model::Scenario scenario;
+    const double enable_request = 99e-9;
+    scenario.writes.push_back({enable_request, model::reg_control, model::control_enable | (chan ? model::control_channel : 0)});
+    model::Loop loop(params, scenario);
+    loop.run_until(enable_request + 2 * period);
+    double enable_time = 0.0;
+    for (double edge : loop.reference_edges()) {
+        if (edge >= enable_request) {
+            enable_time = edge;
+            break;
+        }
+    }
+
+    // Run to calibration and lock
+    say(name + ": enabled at " + std::to_string(enable_time * 1e6) + " us");
+    int last_status = -1;
+    const auto settled = [&](model::Loop& running) {
+        const int status = running.status();
+        if (status != last_status) {
+            char text[160];
+            std::snprintf(text, sizeof text, "%s: status 0x%02x at %.3f us from enable, band %d, trim %d, vtune %.4f V",
+                          name.c_str(), status, (running.time() - enable_time) * 1e6, running.band(), running.trim(),
+                          running.vtune());
+            say(text);
+            last_status = status;
+        }
+        return (status & model::status_failed) || ((status & model::status_calibrated) && (status & model::status_locked));
+    };
+    const bool finished = loop.run_until(settled, enable_time + 150e-6);
+    const int status = loop.status();
+    if (!finished)
+        throw model::Error(name + ": no lock within 150 us of enable (status " + std::to_string(status) + ")");
+    if (status & model::status_failed)
+        throw model::Error(name + ": calibration failed, cause " + causes[(status >> 5) & 7]);
+
+    // Keep running to show the frequency stays within 1 ppm
+    loop.run_until(loop.time() + 20e-6);
+    if (!loop.locked())
+        throw model::Error(name + ": lock was lost within 20 us of being reported");
+    std::vector<model::FrequencyPoint> points;
+    for (const auto& point : loop.frequency_history()) {
+        if (point.time > enable_time)
+            points.push_back(point);
+    }
+    const double settle = model::settle_time(points, target, 1.0, 10e-6);
+    result.lock_us = (settle - enable_time) * 1e6;
+
+    // Read the codes in use and the loop gain there
+    result.band = loop.read_register(model::reg_band) & 0xf;
+    result.trim = loop.read_register(model::reg_trim) & 0x1f;
+    const model::LoopGain gain = model::operating_point(params, result.band, result.trim, result.modulus);
+    result.margin = model::loop_margin(gain);
+    result.span = model::margin_span(params, result.band, result.trim, result.modulus,
+                                     calibration_limit_counts * params.reference_hz / 320.0, 41);
+    say(name + ": band " + std::to_string(result.band) + ", trim " + std::to_string(result.trim) + ", lock vtune " +
+        std::to_string(gain.vtune) + " V, Icp " + std::to_string(gain.icp * 1e6) + " uA, Kvco " +
+        std::to_string(gain.kvco * 1e-6) + " MHz/V, C2 " + std::to_string(gain.c2 * 1e12) + " pF, final vtune " +
+        std::to_string(loop.vtune()) + " V");
+
+    // Write the frequency from enable to lock
+    if (!trace.empty()) {
+        std::filesystem::create_directories(trace);
+        const std::string path = trace + "/frequency_" + name + ".csv";
+        std::ofstream file(path);
+        file << "time_us,frequency_hz,error_ppm\n";
+        char line[96];
+        for (const auto& point : points) {
+            if (point.time > settle + 2e-6)
+                break;
+            std::snprintf(line, sizeof line, "%.6f,%.3f,%.4f\n", (point.time - enable_time) * 1e6, point.frequency,
+                          (point.frequency / target - 1.0) * 1e6);
+            file << line;
+        }
+        if (!file)
+            throw model::Error(path + ": cannot write file");
+    }
+
+    if (!selftest)
+        return result;
+
+    // Sweep every band at vmid, taking each reading as the registers show it
+    say(name + ": self-test sweep");
+    loop.write_register(model::reg_control, model::control_enable | (chan ? model::control_channel : 0) |
+                                                model::control_selftest);
+    loop.run_until(loop.time() + 2 * period);
+    std::map<int, int> readings;
+    int last_key = -1;
+    const auto swept = [&](model::Loop& running) {
+        const int count = running.read_register(model::reg_frequency_low) |
+                          (running.read_register(model::reg_frequency_high) & 0x3f) << 8;
+        const int band = running.read_register(model::reg_frequency_band) & 0xf;
+        // Take a reading once it has held for a whole cycle, so a half-updated pair is never kept
+        const int key = band << 16 | count;
+        if (key == last_key)
+            readings[band] = count;
+        last_key = key;
+        return (running.status() & model::status_selftest_done) != 0;
+    };
+    if (!loop.run_until(swept, loop.time() + 200e-6))
+        throw model::Error(name + ": the self-test sweep did not finish within 200 us");
+    for (const auto& [band, count] : readings)
+        result.readings.emplace_back(band, count);
+    return result;
+}
+
+int run(const std::vector<std::string>& words)
+{
+    const Arguments arguments(words, {"--trace"});
+    if (arguments.positional.size() != 1)
+        throw UsageError("run takes one PARAMS file");
+    const model::Params params = model::read_params(arguments.positional[0]);
+    const std::string trace = arguments.has("--trace") ? arguments.text("--trace") : "";
+
+    std::vector<ChannelResult> channels;
+    for (int chan = 0; chan < 2; ++chan)
+        channels.push_back(run_channel(params, chan, chan == 0, trace));
+
+    // Take the worse channel
+    const ChannelResult& n24 = channels[0];
+    const ChannelResult& n25 = channels[1];
+    const double bandwidth_24 = n24.margin.crossover_hz * 1e-6;
+    const double bandwidth_25 = n25.margin.crossover_hz * 1e-6;
+    const double bandwidth = model::furthest_from(bandwidth_24, bandwidth_25, 2.0);
+
+    // Compare each band's reading with its curve at the vmid level
+    if (n24.readings.size() != model::band_count)
+        throw model::Error("the self-test sweep showed readings of " + std::to_string(n24.readings.size()) +
+                           " bands, not 16");
+    double worst = -1.0;
+    int worst_band = 0;
+    for (const auto& [band, count] : n24.readings) {
+        const model::Curve curve(params.vtune_points, params.band[band], model::Extend::saturate);
+        const double error = model::reading_error_pct(count, 320, params.reference_hz, curve.value(params.vmid()));
+        say("self-test band " + std::to_string(band) + ": count " + std::to_string(count) + ", error " +
+            std::to_string(error) + " %");
+        if (error > worst) {
+            worst = error;
+            worst_band = band;
+        }
+    }
+
+    print("bw_mhz", bandwidth, 3);
+    print("pm_deg", std::min(n24.margin.phase_margin_deg, n25.margin.phase_margin_deg), 2);
+    print("lock_us", std::max(n24.lock_us, n25.lock_us), 3);
+    print("bw_mhz_n24", bandwidth_24, 3);
+    print("bw_mhz_n25", bandwidth_25, 3);
+    print("pm_deg_n24", n24.margin.phase_margin_deg, 2);
+    print("pm_deg_n25", n25.margin.phase_margin_deg, 2);
+    print("lock_us_n24", n24.lock_us, 3);
+    print("lock_us_n25", n25.lock_us, 3);
+    print("band_n24", n24.band, 0);
+    print("band_n25", n25.band, 0);
+    print("trim_n24", n24.trim, 0);
+    print("trim_n25", n25.trim, 0);
+    print("pm_deg_span", std::min(n24.span.worst_margin_deg, n25.span.worst_margin_deg), 2);
+    print("bw_mhz_span_low", std::min(n24.span.bandwidth_low_hz, n25.span.bandwidth_low_hz) * 1e-6, 3);
+    print("bw_mhz_span_high", std::max(n24.span.bandwidth_high_hz, n25.span.bandwidth_high_hz) * 1e-6, 3);
+    print("selftest_err_pct", worst, 4);
+    print("selftest_band", worst_band, 0);
+    return 0;
+}
+
+int step(const std::vector<std::string>& words)
+{
+    const Arguments arguments(words, {"--modulus", "--band", "--trim", "--vtune", "--start-phase-ps", "--start-ppm",
+                                      "--step-ppm", "--step-at-ns", "--stop-ns", "--out", "--first-edge-ns"});
+    if (arguments.positional.size() != 1)
+        throw UsageError("step takes one PARAMS file");
+    const model::Params params = model::read_params(arguments.positional[0]);
+
+    model::StepOptions options;
+    options.modulus = arguments.integer("--modulus");
+    options.band = arguments.integer("--band");
+    options.trim = arguments.integer("--trim");
+    options.vtune = arguments.number("--vtune");
+    options.start_phase_s = arguments.number("--start-phase-ps") * 1e-12;
+    options.start_ppm = arguments.number("--start-ppm");
+    options.step_ppm = arguments.number("--step-ppm");
+    options.step_at_s = arguments.number("--step-at-ns") * 1e-9;
+    options.stop_s = arguments.number("--stop-ns") * 1e-9;
+    if (arguments.has("--first-edge-ns"))
+        options.first_edge_s = arguments.number("--first-edge-ns") * 1e-9;
+    const std::string out = arguments.text("--out");
+
+    say("step: N = " + std::to_string(options.modulus) + ", band " + std::to_string(options.band) + ", trim " +
+        std::to_string(options.trim));
+    const auto edges = model::run_step(params, options);
+
+    std::ofstream file(out);
+    file << "cycle,t_ref_ns,error_ps\n";
+    char line[96];
+    double peak = 0.0;
+    for (const auto& edge : edges) {
+        std::snprintf(line, sizeof line, "%zu,%.6f,%.4f\n", edge.cycle, edge.reference * 1e9, edge.error * 1e12);
+        file << line;
+        peak = std::max(peak, std::abs(edge.error));
+    }
+    file.close();
+    if (!file)
+        throw model::Error(out + ": cannot write file");
+    print("edges", static_cast<double>(edges.size()), 0);
+    print("peak_ps", peak * 1e12, 3);
+    print("last_ps", edges.back().error * 1e12, 3);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    std::vector<std::string> words(argv + 1, argv + argc);
+    if (words.empty()) {
+        std::cerr << usage_text;
+        return 2;
+    }
+    const std::string command = words[0];
+    words.erase(words.begin());
+    try {
+        if (command == "run")
+            return run(words);
+        if (command == "step")
+            return step(words);
+        throw UsageError("unknown command '" + command + "'");
+    } catch (const UsageError& error) {
+        std::cerr << "model " << command << ": " << error.what() << "\n" << usage_text;
+        return 2;
+    } catch (const std::exception& error) {
+        std::cerr << "model " << command << ": " << error.what() << "\n";
+        return 1;
+    }
+}

@@ -1,0 +1,238 @@
+// Characterisation file reader
+#include "params.hpp"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <vector>
+
+namespace model {
+
+namespace {
+
+struct Record {
+    std::string key;
+    std::vector<std::string> fields;
+    int line = 0;
+};
+
+class Reader {
+public:
+    explicit Reader(std::string name) : name(std::move(name)) {}
+
+    [[noreturn]] void fail(int line, const std::string& text) const
+    {
+        throw Error(name + (line > 0 ? ":" + std::to_string(line) : std::string()) + ": " + text);
+    }
+
+    double number(const Record& record, const std::string& field) const
+    {
+        const char* begin = field.c_str();
+        char* end = nullptr;
+        errno = 0;
+        const double value = std::strtod(begin, &end);
+        if (end == begin || *end != '\0' || errno == ERANGE || !std::isfinite(value))
+            fail(record.line, record.key + ": '" + field + "' is not a number");
+        return value;
+    }
+
+    std::vector<double> numbers(const Record& record, std::size_t first, std::size_t count) const
+    {
+        if (record.fields.size() != first + count)
+            fail(record.line, record.key + " takes " + std::to_string(first + count) + " fields, not " +
+                                  std::to_string(record.fields.size()));
+        std::vector<double> values;
+        for (std::size_t index = first; index < record.fields.size(); ++index)
+            values.push_back(number(record, record.fields[index]));
+        return values;
+    }
+
+    Points points(const Record& record, std::size_t first) const
+    {
+        const auto values = numbers(record, first, vtune_point_count);
+        Points result{};
+        std::copy(values.begin(), values.end(), result.begin());
+        return result;
+    }
+
+    double scalar(const Record& record) const { return numbers(record, 0, 1)[0]; }
+
+    int code(const Record& record, int limit) const
+    {
+        if (record.fields.empty())
+            fail(record.line, record.key + " needs a code");
+        const std::string& field = record.fields[0];
+        if (field.empty() || field.size() > 3 || field.find_first_not_of("0123456789") != std::string::npos)
+            fail(record.line, record.key + ": code '" + field + "' is not a whole number");
+        const int value = std::stoi(field);
+        if (value >= limit)
+            fail(record.line, record.key + ": code " + field + " is outside 0 to " + std::to_string(limit - 1));
+        return value;
+    }
+
+    void positive(const Record& record, double value) const
+    {
+        if (!(value > 0.0))
+            fail(record.line, record.key + " must be positive");
+    }
+
+    std::string name;
+};
+
+std::vector<Record> split(const std::string& text)
+{
+    std::vector<Record> records;
+    std::istringstream stream(text);
+    std::string line;
+    int number = 0;
+    while (std::getline(stream, line)) {
+        ++number;
+        const auto hash = line.find('#');
+        if (hash != std::string::npos)
+            line.erase(hash);
+        std::istringstream words(line);
+        Record record;
+        record.line = number;
+        if (!(words >> record.key))
+            continue;
+        std::string word;
+        while (words >> word)
+            record.fields.push_back(word);
+        records.push_back(record);
+    }
+    return records;
+}
+
+}  // namespace
+
+Params parse_params(const std::string& text, const std::string& name)
+{
+    const Reader reader(name);
+    Params params;
+    std::map<std::string, int> seen;
+    std::set<int> bands;
+    std::set<int> ups;
+    std::set<int> downs;
+
+    for (const Record& record : split(text)) {
+        const std::string& key = record.key;
+
+        // Coded records
+        if (key == "band" || key == "pump_up_a" || key == "pump_dn_a") {
+            const bool band = key == "band";
+            const int code = reader.code(record, band ? band_count : trim_count);
+            auto& codes = band ? bands : key == "pump_up_a" ? ups : downs;
+            if (!codes.insert(code).second)
+                reader.fail(record.line, key + " " + std::to_string(code) + " is repeated");
+            const Points values = reader.points(record, 1);
+            for (double value : values) {
+                if (band ? !(value > 0.0) : value < 0.0)
+                    reader.fail(record.line, key + " " + std::to_string(code) +
+                                                 (band ? " needs positive frequencies" : " needs currents of zero or more"));
+            }
+            auto& table = band ? params.band[code] : key == "pump_up_a" ? params.pump_up_a[code] : params.pump_dn_a[code];
+            table = values;
+            continue;
+        }
+
+        // Single records
+        if (seen.count(key))
+            reader.fail(record.line, key + " is repeated (first on line " + std::to_string(seen[key]) + ")");
+        seen[key] = record.line;
+
+        if (key == "corner") {
+            if (record.fields.size() != 1)
+                reader.fail(record.line, "corner takes one name");
+            params.corner = record.fields[0];
+        } else if (key == "vdd") {
+            params.vdd = reader.scalar(record);
+            reader.positive(record, params.vdd);
+        } else if (key == "reference_hz") {
+            params.reference_hz = reader.scalar(record);
+            reader.positive(record, params.reference_hz);
+        } else if (key == "vtune_points") {
+            params.vtune_points = reader.points(record, 0);
+            for (int index = 1; index < vtune_point_count; ++index) {
+                if (!(params.vtune_points[index] > params.vtune_points[index - 1]))
+                    reader.fail(record.line, "vtune_points must ascend");
+            }
+        } else if (key == "vtune_load_f") {
+            params.vtune_load_f = reader.points(record, 0);
+            for (double value : params.vtune_load_f) {
+                if (value < 0.0)
+                    reader.fail(record.line, "vtune_load_f must not be negative");
+            }
+        } else if (key == "vtune_ripple_v") {
+            params.vtune_ripple_v = reader.scalar(record);
+            if (params.vtune_ripple_v < 0.0)
+                reader.fail(record.line, "vtune_ripple_v must not be negative");
+        } else if (key == "pfd_overlap_s") {
+            params.pfd_overlap_s = reader.scalar(record);
+            reader.positive(record, params.pfd_overlap_s);
+        } else if (key == "divider_delay_s") {
+            params.divider_delay_s = reader.scalar(record);
+            if (params.divider_delay_s < 0.0)
+                reader.fail(record.line, "divider_delay_s must not be negative");
+        } else if (key == "filter_r_ohm") {
+            params.filter_r_ohm = reader.scalar(record);
+            reader.positive(record, params.filter_r_ohm);
+        } else if (key == "filter_c1_f") {
+            params.filter_c1_f = reader.scalar(record);
+            reader.positive(record, params.filter_c1_f);
+        } else if (key == "filter_c2_f") {
+            params.filter_c2_f = reader.scalar(record);
+            if (params.filter_c2_f < 0.0)
+                reader.fail(record.line, "filter_c2_f must not be negative");
+        } else if (key == "hold_r_ohm") {
+            params.hold_r_ohm = reader.scalar(record);
+            reader.positive(record, params.hold_r_ohm);
+        } else if (key == "vset_v") {
+            const auto values = reader.numbers(record, 0, 3);
+            if (!(values[0] < values[1] && values[1] < values[2]))
+                reader.fail(record.line, "vset_v must give vlo < vmid < vhi");
+            std::copy(values.begin(), values.end(), params.vset_v.begin());
+        } else if (key == "lockwin_s") {
+            params.lockwin_s = reader.scalar(record);
+            reader.positive(record, *params.lockwin_s);
+        } else {
+            reader.fail(record.line, "unknown record '" + key + "'");
+        }
+    }
+
+    // Check completeness
+    const char* required[] = {"corner", "vdd", "reference_hz", "vtune_points", "vtune_load_f", "vtune_ripple_v",
+                              "pfd_overlap_s", "divider_delay_s", "filter_r_ohm", "filter_c1_f", "filter_c2_f",
+                              "hold_r_ohm", "vset_v"};
+    for (const char* key : required) {
+        if (!seen.count(key))
+            reader.fail(0, std::string("missing record ") + key);
+    }
+    auto complete = [&](const std::set<int>& codes, int count, const std::string& key) {
+        for (int code = 0; code < count; ++code) {
+            if (!codes.count(code))
+                reader.fail(0, "missing record " + key + " " + std::to_string(code));
+        }
+    };
+    complete(bands, band_count, "band");
+    complete(ups, trim_count, "pump_up_a");
+    complete(downs, trim_count, "pump_dn_a");
+    if (params.vtune_points.back() >= params.vdd)
+        reader.fail(0, "vtune_points must lie below vdd");
+    return params;
+}
+
+Params read_params(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw Error(path + ": cannot read file");
+    std::ostringstream text;
+    text << file.rdbuf();
+    return parse_params(text.str(), path);
+}
+
+}  // namespace model

@@ -1,0 +1,48 @@
+// Characterisation parameters
+#pragma once
+
+#include <array>
+#include <optional>
+#include <stdexcept>
+#include <string>
+
+namespace model {
+
+constexpr int vtune_point_count = 5;
+constexpr int band_count = 16;
+constexpr int trim_count = 32;
+
+using Points = std::array<double, vtune_point_count>;
+
+class Error : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+struct Params {
+    std::string corner;
+    double vdd = 0.0;
+    double reference_hz = 0.0;
+    Points vtune_points{};
+    std::array<Points, band_count> band{};
+    Points vtune_load_f{};
+    double vtune_ripple_v = 0.0;
+    std::array<Points, trim_count> pump_up_a{};
+    std::array<Points, trim_count> pump_dn_a{};
+    double pfd_overlap_s = 0.0;
+    double divider_delay_s = 0.0;
+    double filter_r_ohm = 0.0;
+    double filter_c1_f = 0.0;
+    double filter_c2_f = 0.0;
+    double hold_r_ohm = 0.0;
+    std::array<double, 3> vset_v{};
+    std::optional<double> lockwin_s;
+
+    double lock_window() const { return lockwin_s.value_or(1.0e-9); }
+    double vmid() const { return vset_v[1]; }
+};
+
+Params read_params(const std::string& path);
+Params parse_params(const std::string& text, const std::string& name);
+
+}  // namespace model

@@ -1,0 +1,26 @@
+// Loop on fixed codes
+#pragma once
+
+#include "measures.hpp"
+#include "params.hpp"
+
+#include <vector>
+
+namespace model {
+
+struct StepOptions {
+    int modulus = 24;
+    int band = 0;
+    int trim = 16;
+    double vtune = 0.9;
+    double start_phase_s = 0.0;
+    double start_ppm = 0.0;
+    double step_ppm = 0.0;
+    double step_at_s = 50e-9;
+    double stop_s = 500e-9;
+    double first_edge_s = 6.25e-9;
+};
+
+std::vector<PhaseEdge> run_step(const Params& params, const StepOptions& options);
+
+}  // namespace model

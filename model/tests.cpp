@@ -1,0 +1,741 @@
+// Loop model unit tests
+#include "curve.hpp"
+#include "filter.hpp"
+#include "loop.hpp"
+#include "measures.hpp"
+#include "params.hpp"
+#include "step.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+std::string cases = "tests/cases";
+int failures = 0;
+std::string group;
+
+void check(bool condition, const std::string& text)
+{
+    if (!condition) {
+        ++failures;
+        std::cout << "FAIL " << group << ": " << text << "\n";
+    }
+}
+
+std::string number(double value)
+{
+    std::ostringstream stream;
+    stream.precision(8);
+    stream << value;
+    return stream.str();
+}
+
+void near(double value, double expected, double tolerance, const std::string& what)
+{
+    check(std::abs(value - expected) <= tolerance,
+          what + " is " + number(value) + ", expected " + number(expected) + " within " + number(tolerance));
+}
+
+template <typename Function>
+void throws(Function function, const std::string& fragment, const std::string& what)
+{
+    try {
+        function();
+    } catch (const model::Error& error) {
+        check(std::string(error.what()).find(fragment) != std::string::npos,
+              what + " failed with '" + error.what() + "', which does not mention '" + fragment + "'");
+        return;
+    }
+    check(false, what + " did not fail");
+}
+
+std::string read_text(const std::string& path)
+{
+    std::ifstream file(path);
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+std::string params_path()
+{
+    return cases + "/model_params.txt";
+}
+
+std::string replace_line(const std::string& text, const std::string& key, const std::string& line)
+{
+    std::istringstream stream(text);
+    std::string current;
+    std::string result;
+    bool done = false;
+    while (std::getline(stream, current)) {
+        if (!done && current.rfind(key, 0) == 0) {
+            done = true;
+            if (!line.empty())
+                result += line + "\n";
+            continue;
+        }
+        result += current + "\n";
+    }
+    return result;
+}
+
+// Characterisation reader
+
+void test_params()
+{
+    const model::Params params = model::read_params(params_path());
+    check(params.corner == "tt", "corner is " + params.corner);
+    near(params.reference_hz, 80e6, 0.0, "reference_hz");
+    near(params.band[8][2], 2130e6 - 8 * 20.8e6, 1e3, "band 8 at vmid");
+    near(params.pump_up_a[16][2], 100e-6, 1e-12, "pump_up_a 16 at vmid");
+    near(params.vset_v[1], 0.9, 0.0, "vmid");
+    near(params.lock_window(), 1e-9, 0.0, "lockwin_s");
+
+    const std::string text = read_text(params_path());
+    const auto parse = [](const std::string& body) { return [body] { model::parse_params(body, "case"); }; };
+    throws(parse(replace_line(text, "hold_r_ohm", "")), "missing record hold_r_ohm", "missing hold_r_ohm");
+    throws(parse(replace_line(text, "band 7 ", "")), "missing record band 7", "missing band 7");
+    throws(parse(replace_line(text, "pump_dn_a 31 ", "")), "missing record pump_dn_a 31", "missing pump_dn_a 31");
+    throws(parse(text + "vdd 1.8\n"), "vdd is repeated", "repeated vdd");
+    throws(parse(text + "band 3 1e9 1e9 1e9 1e9 1e9\n"), "band 3 is repeated", "repeated band 3");
+    throws(parse(text + "nokit 1\n"), "unknown record 'nokit'", "unknown record");
+    throws(parse(replace_line(text, "vdd", "vdd 1.8x")), "is not a number", "garbled vdd");
+    throws(parse(replace_line(text, "filter_r_ohm", "filter_r_ohm 23500 1")), "takes 1 fields", "extra field");
+    throws(parse(replace_line(text, "vtune_points", "vtune_points 0.35 0.9 0.8 1.0 1.45")), "must ascend",
+           "descending vtune points");
+    throws(parse(replace_line(text, "band 2 ", "band 2 1e9 1e9 nan 1e9 1e9")), "is not a number", "nan frequency");
+    throws(parse(text + "band 16 1e9 1e9 1e9 1e9 1e9\n"), "outside 0 to 15", "band code 16");
+    throws(parse(replace_line(text, "vset_v", "vset_v 0.9 0.8 1.0")), "vlo < vmid < vhi", "vset order");
+    throws([] { model::read_params("tests/cases/model_absent.txt"); }, "cannot read", "absent file");
+
+    // Take the lock window as 1 ns when the record is absent
+    const model::Params without = model::parse_params(replace_line(text, "lockwin_s", ""), "case");
+    near(without.lock_window(), 1e-9, 0.0, "default lockwin_s");
+}
+
+// Tuning-curve interpolation
+
+void test_curve()
+{
+    const model::Points x = {0.35, 0.8, 0.9, 1.0, 1.45};
+    const model::Points y = {1.90e9, 1.93e9, 1.945e9, 1.96e9, 1.99e9};
+    const model::Curve curve(x, y, model::Extend::saturate);
+
+    for (int k = 0; k < 5; ++k)
+        near(curve.value(x[k]), y[k], 1e-3, "curve at point " + std::to_string(k));
+
+    // Rise everywhere, through the window and beyond it
+    double previous = curve.value(-0.5);
+    bool monotone = true;
+    for (double v = -0.5; v <= 2.3; v += 0.001) {
+        const double value = curve.value(v);
+        monotone = monotone && value >= previous;
+        previous = value;
+    }
+    check(monotone, "curve falls somewhere between -0.5 and 2.3 V");
+
+    // Slope matches the derivative of the values
+    for (double v : {0.2, 0.5, 0.85, 0.9, 1.2, 1.6}) {
+        const double numeric = (curve.value(v + 1e-6) - curve.value(v - 1e-6)) / 2e-6;
+        near(curve.slope(v), numeric, 1e-3 * std::abs(numeric) + 1.0, "slope at " + number(v) + " V");
+    }
+    near(curve.slope(0.9), 150e6, 5e6, "slope at vmid");
+
+    // Flatten beyond the window, within one segment's reach of the end slope
+    const double end_slope = curve.slope(1.45);
+    check(curve.value(5.0) < y[4] + end_slope * 0.45 + 1.0, "curve grows without bound above the window");
+    check(curve.value(5.0) >= y[4], "curve falls above the window");
+
+    // Carry a positive end slope on, decaying over one segment width
+    const model::Curve straight(x, {1.90e9, 1.935e9, 1.945e9, 1.955e9, 1.99e9}, model::Extend::saturate);
+    const double top_slope = straight.slope(1.45);
+    check(top_slope > 0.0, "end slope of a straight curve is " + number(top_slope));
+    near(straight.value(1.46), 1.99e9 + top_slope * 0.45 * (1.0 - std::exp(-0.01 / 0.45)), 1.0, "just above the window");
+    near(straight.value(10.0), 1.99e9 + top_slope * 0.45, 1.0, "far above the window");
+    check(curve.value(-5.0) > y[0] - curve.slope(0.35) * 0.45 - 1.0, "curve grows without bound below the window");
+    near(curve.value(1.45 + 1e-9), y[4], 1.0, "curve is continuous at the top end");
+
+    // Keep a flat stretch flat, where a cubic spline would overshoot
+    const model::Curve step(x, {0.0, 0.0, 1.0, 1.0, 1.0}, model::Extend::hold);
+    double low = 1.0;
+    double high = 0.0;
+    for (double v = 0.35; v <= 1.45; v += 0.0005) {
+        low = std::min(low, step.value(v));
+        high = std::max(high, step.value(v));
+    }
+    check(low >= 0.0 && high <= 1.0, "step data overshoots: " + number(low) + " to " + number(high));
+    near(step.value(2.0), 1.0, 0.0, "held curve above the window");
+}
+
+// Filter closed form against a fine numerical integration
+
+void test_filter()
+{
+    for (bool hold : {false, true}) {
+        model::FilterInputs in;
+        in.r = 23500.0;
+        in.c1 = 20e-12;
+        in.c2 = 0.9e-12;
+        in.current = hold ? 0.0 : 100e-6;
+        in.hold_conductance = hold ? 1.0 / 400.0 : 0.0;
+        in.vset = 0.9;
+        const model::FilterState start{0.7, 1.1};
+        const model::FilterSegment segment(start, in);
+
+        // Integrate with fourth-order Runge-Kutta
+        const auto derivative = [&](const model::FilterState& s) {
+            const double through = (s.vtune - s.v1) / in.r;
+            const double hold_current = in.hold_conductance * (in.vset - s.vtune);
+            return model::FilterState{through / in.c1, (in.current - through + hold_current) / in.c2};
+        };
+        model::FilterState state = start;
+        const double dt = 1e-13;
+        double integral = 0.0;
+        const std::string name = hold ? "held filter" : "pumped filter";
+        for (int k = 1; k <= 50000; ++k) {
+            const auto k1 = derivative(state);
+            const auto k2 = derivative({state.v1 + 0.5 * dt * k1.v1, state.vtune + 0.5 * dt * k1.vtune});
+            const auto k3 = derivative({state.v1 + 0.5 * dt * k2.v1, state.vtune + 0.5 * dt * k2.vtune});
+            const auto k4 = derivative({state.v1 + dt * k3.v1, state.vtune + dt * k3.vtune});
+            const double before = state.vtune;
+            state.v1 += dt / 6.0 * (k1.v1 + 2.0 * k2.v1 + 2.0 * k3.v1 + k4.v1);
+            state.vtune += dt / 6.0 * (k1.vtune + 2.0 * k2.vtune + 2.0 * k3.vtune + k4.vtune);
+            integral += 0.5 * dt * (before + state.vtune);
+            if (k % 10000 == 0) {
+                const double t = k * dt;
+                const auto exact = segment.state(t);
+                near(exact.vtune, state.vtune, 1e-9, name + " vtune at " + number(t * 1e9) + " ns");
+                near(exact.v1, state.v1, 1e-9, name + " C1 voltage at " + number(t * 1e9) + " ns");
+            }
+        }
+        const double t = 50000 * dt;
+        const double exact_integral = segment.integrate([](double v) { return v; }, 0.0, t);
+        near(exact_integral, integral, 1e-6 * std::abs(integral), name + " integral of vtune");
+    }
+
+    // Conserve charge while pumping
+    model::FilterInputs in;
+    in.r = 23500.0;
+    in.c1 = 20e-12;
+    in.c2 = 0.5e-12;
+    in.current = -80e-6;
+    const model::FilterSegment segment({0.9, 0.9}, in);
+    const auto end = segment.state(3e-9);
+    near(in.c1 * end.v1 + in.c2 * end.vtune, 20.5e-12 * 0.9 - 80e-6 * 3e-9, 1e-20, "charge after a pump pulse");
+}
+
+// Open-loop gain
+
+void test_margin()
+{
+    // Without C2 or delay the crossover solves a quadratic in w squared
+    model::LoopGain gain;
+    gain.icp = 100e-6;
+    gain.kvco = 140e6;
+    gain.modulus = 24;
+    gain.r = 23500;
+    gain.c1 = 20e-12;
+    gain.c2 = 0.0;
+    gain.delay = 0.0;
+    const double k = gain.icp * gain.kvco / gain.modulus / gain.c1;
+    const double b = k * gain.r * gain.c1;
+    const double w2 = 0.5 * (b * b + std::sqrt(b * b * b * b + 4.0 * k * k));
+    const double w = std::sqrt(w2);
+    model::Margin margin = model::loop_margin(gain);
+    near(margin.crossover_hz, w / (2 * pi), 1e-6 * w, "crossover without C2");
+    near(margin.phase_margin_deg, std::atan(w * gain.r * gain.c1) * 180 / pi, 1e-6, "margin without C2");
+
+    // The delay costs w T / 2 of margin and leaves the crossover alone
+    gain.delay = 6.25e-9;
+    const model::Margin delayed = model::loop_margin(gain);
+    near(delayed.crossover_hz, margin.crossover_hz, 1e-3, "crossover with delay");
+    near(delayed.phase_margin_deg, margin.phase_margin_deg - w * 6.25e-9 * 180 / pi, 1e-6, "margin with delay");
+
+    // With C2 the gain is unity at the crossover, and the pole takes its phase
+    gain.c2 = 0.9e-12;
+    margin = model::loop_margin(gain);
+    near(std::abs(model::open_loop(gain, margin.crossover_hz)), 1.0, 1e-9, "gain at the crossover");
+    const double wc = 2 * pi * margin.crossover_hz;
+    const double series = gain.c1 * gain.c2 / (gain.c1 + gain.c2);
+    const double expected = (std::atan(wc * gain.r * gain.c1) - std::atan(wc * gain.r * series) - wc * gain.delay) * 180 / pi;
+    near(margin.phase_margin_deg, expected, 1e-6, "margin with C2");
+    near(margin.crossover_hz, 2.03e6, 0.05e6, "crossover at 100 uA and 140 MHz/V");
+    check(margin.phase_margin_deg > 50 && margin.phase_margin_deg < 70,
+          "margin at 100 uA and 140 MHz/V is " + number(margin.phase_margin_deg));
+
+    // Double the gain and the crossover nearly doubles
+    model::LoopGain doubled = gain;
+    doubled.icp *= 2;
+    const double ratio = model::loop_margin(doubled).crossover_hz / margin.crossover_hz;
+    check(ratio > 1.6 && ratio < 2.1, "crossover ratio for twice the pump is " + number(ratio));
+
+    gain.icp = 0.0;
+    throws([&] { model::loop_margin(gain); }, "positive pump current", "zero pump current");
+
+    // Take the operating point from the curves
+    const model::Params params = model::read_params(params_path());
+    const model::LoopGain point = model::operating_point(params, 10, 16, 24);
+    const model::Curve curve(params.vtune_points, params.band[10], model::Extend::saturate);
+    near(curve.value(point.vtune), 1.92e9, 1.0, "band 10 at the lock vtune");
+    near(point.icp, 100e-6, 0.1e-6, "Icp at code 16");
+    check(point.kvco > 100e6 && point.kvco < 200e6, "Kvco is " + number(point.kvco));
+    near(point.delay, 6.25e-9, 1e-15, "delay of half a reference period");
+    throws([&] { model::operating_point(params, 0, 16, 24); }, "cannot reach", "band 0 at 1.92 GHz");
+
+    // Span the vtune where the band stays within 14.75 MHz of its vmid frequency
+    const model::Span span = model::margin_span(params, 10, 16, 24, 14.75e6, 41);
+    near(curve.value(span.vtune_low), curve.value(0.9) - 14.75e6, 1.0, "frequency at the span's low end");
+    near(curve.value(span.vtune_high), curve.value(0.9) + 14.75e6, 1.0, "frequency at the span's high end");
+    const model::LoopGain centre = model::operating_point(params, 10, 16, 24);
+    const model::Margin at_lock = model::loop_margin(centre);
+    check(span.worst_margin_deg <= at_lock.phase_margin_deg + 1e-9, "span margin above the lock point's");
+    check(span.bandwidth_low_hz <= at_lock.crossover_hz && at_lock.crossover_hz <= span.bandwidth_high_hz,
+          "lock point's bandwidth outside the span's");
+    check(span.bandwidth_high_hz > span.bandwidth_low_hz * 1.05, "bandwidth barely moves across the span");
+}
+
+// Settling over whole reference periods
+
+void test_settle()
+{
+    // Divided edges of an exponential approach with a ripple at the reference period
+    const double reference = 80e6;
+    const double period = 1.0 / reference;
+    const int modulus = 25;
+    const double target = modulus * reference;
+    const double amplitude = 1e-3;
+    const double tau = 1e-6;
+    const double ripple = 100e-6;
+    const auto phase = [&](double t) {
+        return target * (t - amplitude * tau * std::expm1(-t / tau)) -
+               target * ripple * period / (2 * pi) * (std::cos(2 * pi * t / period) - 1.0);
+    };
+    std::vector<double> edges;
+    double t = 0.0;
+    for (int k = 1; k <= 2400; ++k) {
+        double low = t;
+        double high = t + 2 * period;
+        for (int iteration = 0; iteration < 200; ++iteration) {
+            const double middle = 0.5 * (low + high);
+            (phase(middle) < k * modulus ? low : high) = middle;
+        }
+        t = 0.5 * (low + high);
+        edges.push_back(t);
+    }
+    const auto points = model::divided_frequency(edges, modulus);
+    const double expected = tau * std::log(amplitude / 1e-6);
+    const double settled = model::settle_time(points, target, 1.0, 5e-6);
+    near(settled, expected, 2 * period, "settling time of the exponential");
+
+    // A tenth of the ripple read edge to edge would never settle
+    std::vector<model::FrequencyPoint> instantaneous;
+    for (double time = 0.0; time < 30e-6; time += period / 4)
+        instantaneous.push_back({time, target * (1.0 + ripple * std::sin(2 * pi * time / period + 0.3))});
+    throws([&] { model::settle_time(instantaneous, target, 1.0, 5e-6); }, "never settles", "ripple read per edge");
+    throws([&] { model::settle_time(points, target, 1.0, 40e-6); }, "too soon", "short tail");
+    throws([&] { model::settle_time({}, target, 1.0, 0.0); }, "at least two", "empty record");
+    throws([&] { model::divided_frequency({1e-9, 1e-9}, modulus); }, "must rise", "repeated edge");
+}
+
+// Phase error pairing
+
+void test_pairing()
+{
+    const double period = 12.5e-9;
+    std::vector<double> reference;
+    std::vector<double> divided;
+    for (int k = 0; k < 10; ++k) {
+        reference.push_back(1e-9 + k * period);
+        divided.push_back(1e-9 + k * period - (k < 5 ? 37e-12 : -20e-12));
+    }
+    const auto pairs = model::pair_edges(reference, divided, period);
+    check(pairs.size() == 10, "pairs " + std::to_string(pairs.size()));
+    near(pairs[2].error, 37e-12, 1e-18, "divided edge 37 ps early");
+    near(pairs[7].error, -20e-12, 1e-18, "divided edge 20 ps late");
+
+    auto missing = divided;
+    missing.erase(missing.begin() + 4);
+    throws([&] { model::pair_edges(reference, missing, period); }, "missing divided edge", "missing edge");
+    auto extra = divided;
+    extra.insert(extra.begin() + 6, divided[5] + 1e-9);
+    throws([&] { model::pair_edges(reference, extra, period); }, "extra divided edge", "extra edge");
+    throws([&] { model::pair_edges({}, divided, period); }, "no reference edges", "no reference");
+}
+
+// Self-test reading
+
+void test_reading()
+{
+    near(model::reading_error_pct(8000, 320, 80e6, 2.0e9), 0.0, 1e-12, "exact reading");
+    near(model::reading_error_pct(8001, 320, 80e6, 2.0e9), 0.0125, 1e-9, "one count high");
+    near(model::reading_error_pct(7680, 320, 80e6, 1.93e9), 0.518135, 1e-5, "1.92 against 1.93 GHz");
+    throws([] { model::reading_error_pct(8000, 0, 80e6, 2e9); }, "needs a window", "no window");
+
+    // Pick the bandwidth further from 2 MHz in either order
+    near(model::furthest_from(2.3, 1.8, 2.0), 2.3, 0.0, "2.3 against 1.8 MHz");
+    near(model::furthest_from(1.8, 2.3, 2.0), 2.3, 0.0, "1.8 against 2.3 MHz");
+    near(model::furthest_from(1.6, 2.1, 2.0), 1.6, 0.0, "1.6 against 2.1 MHz");
+    near(model::furthest_from(2.1, 1.6, 2.0), 1.6, 0.0, "2.1 against 1.6 MHz");
+}
+
+// Linear loop response against its own numerical integration
+
+void test_linear()
+{
+    model::LoopGain gain;
+    gain.icp = 100e-6;
+    gain.kvco = 140e6;
+    gain.modulus = 25;
+    gain.r = 23500;
+    gain.c1 = 20e-12;
+    gain.c2 = 0.9e-12;
+    std::vector<double> times;
+    for (int k = 0; k <= 40; ++k)
+        times.push_back(k * 12.5e-9);
+    const auto response = model::linear_step_response(gain, 80e6, 1000.0, 50e-9, times);
+
+    double p = 0.0;
+    double u2 = 0.0;
+    double u1 = 0.0;
+    const double dt = 1e-12;
+    std::size_t next = 0;
+    for (int k = 0; k <= 500000; ++k) {
+        const double t = k * dt;
+        while (next < times.size() && times[next] <= t + 0.5 * dt) {
+            near(response[next], p, 0.02e-12, "linear response at " + number(t * 1e9) + " ns");
+            ++next;
+        }
+        const double step = t >= 50e-9 ? 1000e-6 : 0.0;
+        const double dp = gain.kvco * u2 / (gain.modulus * 80e6) - step;
+        const double du2 = (-gain.icp * p * 80e6 - (u2 - u1) / gain.r) / gain.c2;
+        const double du1 = (u2 - u1) / gain.r / gain.c1;
+        p += dp * dt;
+        u2 += du2 * dt;
+        u1 += du1 * dt;
+    }
+    double peak = 0.0;
+    for (double value : response)
+        peak = std::min(peak, value);
+    check(peak < -40e-12 && peak > -120e-12, "linear peak for +1000 ppm is " + number(peak * 1e12) + " ps");
+}
+
+// Frequency-step response of the model against the linear loop
+
+void test_step_response()
+{
+    const model::Params params = model::read_params(params_path());
+    model::StepOptions options;
+    options.modulus = 25;
+    options.band = 6;
+    options.trim = 16;
+    options.vtune = model::lock_vtune(params, options.band, options.modulus);
+    options.step_ppm = 1000.0;
+    options.step_at_s = 50e-9;
+    options.stop_s = 500e-9;
+    const auto edges = model::run_step(params, options);
+
+    model::LoopGain gain = model::operating_point(params, options.band, options.trim, options.modulus);
+    std::vector<double> times;
+    for (const auto& edge : edges)
+        times.push_back(edge.reference);
+    const auto linear = model::linear_step_response(gain, params.reference_hz, options.step_ppm, options.step_at_s, times);
+
+    double linear_peak = 0.0;
+    double model_peak = 0.0;
+    double difference = 0.0;
+    double worst_time = 0.0;
+    for (std::size_t k = 0; k < edges.size(); ++k) {
+        linear_peak = std::max(linear_peak, std::abs(linear[k]));
+        model_peak = std::max(model_peak, std::abs(edges[k].error));
+        if (std::abs(edges[k].error - linear[k]) > difference) {
+            difference = std::abs(edges[k].error - linear[k]);
+            worst_time = edges[k].reference;
+        }
+    }
+    std::cerr << "step response: " << edges.size() << " edges, model peak " << model_peak * 1e12
+              << " ps, linear peak " << linear_peak * 1e12 << " ps, largest difference " << difference * 1e12
+              << " ps at " << worst_time * 1e9 << " ns\n";
+    check(edges.size() == 40, "the 500 ns run paired " + std::to_string(edges.size()) + " reference edges, not 40");
+    check(difference <= 0.15 * linear_peak,
+          "the model's response to a +1000 ppm reference step differs from the linear loop by " +
+              number(difference * 1e12) + " ps at " + number(worst_time * 1e9) + " ns, more than 15% of its " +
+              number(linear_peak * 1e12) + " ps peak (model peak " + number(model_peak * 1e12) + " ps)");
+}
+
+// Phase-step response of the model against the linear loop
+
+void test_phase_response()
+{
+    const model::Params params = model::read_params(params_path());
+    model::StepOptions options;
+    options.modulus = 24;
+    options.band = 10;
+    options.trim = 16;
+    options.vtune = model::lock_vtune(params, options.band, options.modulus);
+    options.start_phase_s = -200e-12;
+    options.stop_s = 500e-9;
+    const auto edges = model::run_step(params, options);
+
+    const model::LoopGain gain = model::operating_point(params, options.band, options.trim, options.modulus);
+    std::vector<double> times;
+    for (const auto& edge : edges)
+        times.push_back(edge.reference);
+    const auto linear = model::linear_step_response(gain, params.reference_hz, 0.0, 0.0, times, -200e-12, times[0]);
+    double difference = 0.0;
+    double worst_time = 0.0;
+    for (std::size_t k = 0; k < edges.size(); ++k) {
+        if (std::abs(edges[k].error - linear[k]) > difference) {
+            difference = std::abs(edges[k].error - linear[k]);
+            worst_time = edges[k].reference;
+        }
+    }
+    std::cerr << "phase response: largest difference " << difference * 1e12 << " ps at " << worst_time * 1e9
+              << " ns, against a 200 ps start\n";
+    check(difference <= 0.15 * 200e-12, "the model's response to a 200 ps phase step differs from the linear loop by " +
+                                            number(difference * 1e12) + " ps at " + number(worst_time * 1e9) + " ns");
+}
+
+// Start state of a bypassed run
+
+void test_start()
+{
+    const model::Params params = model::read_params(params_path());
+    model::StepOptions options;
+    options.modulus = 24;
+    options.band = 10;
+    options.trim = 16;
+    options.vtune = 0.95;
+    options.start_phase_s = -200e-12;
+    options.stop_s = 100e-9;
+    auto edges = model::run_step(params, options);
+    near(edges.front().error, -200e-12, 0.01e-12, "first phase error with the reference 200 ps ahead");
+
+    // Give no divided edge before the first one, however late the first reference edge
+    options.first_edge_s = 40e-9;
+    options.stop_s = 100e-9;
+    {
+        model::Scenario scenario;
+        scenario.bypass.enabled = true;
+        scenario.bypass.band = 10;
+        scenario.bypass.trim = 16;
+        scenario.bypass.start_phase_s = -200e-12;
+        scenario.first_reference_edge_s = 40e-9;
+        scenario.start_vtune = 0.9;
+        model::Loop loop(params, scenario);
+        loop.run_until(45e-9);
+        check(loop.divider_edges().size() == 1, std::to_string(loop.divider_edges().size()) +
+                                                    " divided edges by 45 ns with the first reference edge at 40 ns");
+        if (!loop.divider_edges().empty())
+            near(loop.divider_edges()[0], 40.2e-9, 1e-15, "first divided edge");
+    }
+    edges = model::run_step(params, options);
+    near(edges.front().error, -200e-12, 0.01e-12, "first phase error with the first reference edge at 40 ns");
+    options.first_edge_s = 6.25e-9;
+
+    // A frequency error drifts the phase by its share of a period each cycle
+    options.start_phase_s = 0.0;
+    options.start_ppm = 500.0;
+    options.stop_s = 20e-9;
+    edges = model::run_step(params, options);
+    check(edges.size() == 2, "edges in 20 ns: " + std::to_string(edges.size()));
+    near(edges[1].error - edges[0].error, 500e-6 * 12.5e-9, 0.3e-12, "drift over the first cycle at +500 ppm");
+}
+
+// Scenario faults on the oscillator, divider and reference, with the loop held open
+
+double open_interval(const model::Params& params, model::Scenario scenario)
+{
+    scenario.bypass.enabled = true;
+    scenario.bypass.hold = true;
+    scenario.bypass.trim = 16;
+    if (scenario.bypass.band == 0)
+        scenario.bypass.band = 8;
+    scenario.start_vtune = params.vmid();
+    model::Loop loop(params, scenario);
+    loop.run_until(300e-9);
+    const auto& edges = loop.divider_edges();
+    if (edges.size() < 3)
+        return 0.0;
+    return edges.back() - edges[edges.size() - 2];
+}
+
+void test_scenario()
+{
+    const model::Params params = model::read_params(params_path());
+    const auto band_hz = [&](int band) { return params.band[band][2]; };
+
+    model::Scenario plain;
+    near(open_interval(params, plain), 24 / band_hz(8), 1e-16, "band 8 held at vmid");
+
+    model::Scenario slid;
+    slid.band_offset_hz = 5e6;
+    near(open_interval(params, slid), 24 / (band_hz(8) + 5e6), 1e-16, "band 8 slid 5 MHz up");
+
+    model::Scenario held;
+    held.held_offset_hz = 1e6;
+    held.bypass.band = 3;
+    near(open_interval(params, held), 24 / (1.92e9 + 1e6), 1e-16, "oscillator held 1 MHz above the channel");
+
+    model::Scenario open_bit;
+    open_bit.bank_bits[3] = model::BitFault::open;
+    near(open_interval(params, open_bit), 24 / band_hz(0), 1e-16, "band 8 with bit 3 stuck open");
+
+    model::Scenario closed_bit;
+    closed_bit.bank_bits[0] = model::BitFault::closed;
+    near(open_interval(params, closed_bit), 24 / band_hz(9), 1e-16, "band 8 with bit 0 stuck closed");
+
+    model::Scenario dead;
+    dead.dead_bands = 1 << 8;
+    near(open_interval(params, dead), 0.0, 0.0, "dead band 8");
+
+    model::Scenario swallow;
+    swallow.forced_modulus = 25;
+    near(open_interval(params, swallow), 25 / band_hz(8), 1e-16, "divider stuck at 25 on N = 24");
+
+    // Stop the reference, then resume on its own grid
+    model::Scenario stop;
+    stop.bypass.enabled = true;
+    stop.bypass.hold = true;
+    stop.bypass.band = 8;
+    stop.start_vtune = params.vmid();
+    stop.first_reference_edge_s = 6.25e-9;
+    stop.stop_at_s = 100e-9;
+    stop.stop_length_s = 200e-9;
+    {
+        model::Loop loop(params, stop);
+        loop.run_until(400e-9);
+        int inside = 0;
+        for (double edge : loop.reference_edges()) {
+            inside += edge >= 100e-9 && edge < 300e-9;
+        }
+        check(inside == 0, std::to_string(inside) + " reference edges during the stop");
+        const double after = loop.reference_edges()[8];
+        near(after, 6.25e-9 + 24 * 12.5e-9, 1e-15, "first reference edge after the stop");
+    }
+
+    // Step the reference frequency with its phase kept
+    model::Scenario step = stop;
+    step.stop_at_s = -1.0;
+    step.step_at_s = 50e-9;
+    step.step_ppm = 1000.0;
+    {
+        model::Loop loop(params, step);
+        loop.run_until(200e-9);
+        const auto& edges = loop.reference_edges();
+        near(edges[10] - edges[9], 12.5e-9 / 1.001, 1e-18, "reference period after the step");
+        near(edges[2] - edges[1], 12.5e-9, 1e-18, "reference period before the step");
+        near(edges[4], 50e-9 + (6.25e-9 + 4 * 12.5e-9 - 50e-9) / 1.001, 1e-18, "first edge after the step");
+    }
+}
+
+// Scenario actions that reach into the Verilated logic
+
+void test_logic()
+{
+    const model::Params params = model::read_params(params_path());
+
+    // Add a count error to the first window alone
+    std::vector<int> counts;
+    for (int error : {0, 40}) {
+        model::Scenario scenario;
+        scenario.writes.push_back({99e-9, model::reg_control, model::control_enable});
+        if (error)
+            scenario.fcounter_errors.push_back(error);
+        model::Loop loop(params, scenario);
+        loop.run_until(12e-6);
+        check(loop.count_windows().size() >= 2, "fewer than two count windows in 12 us");
+        if (loop.count_windows().size() >= 2) {
+            counts.push_back(loop.count_windows()[0].count);
+            counts.push_back(loop.count_windows()[1].count);
+        }
+    }
+    if (counts.size() == 4) {
+        check(counts[2] - counts[0] == 40, "first window moved by " + std::to_string(counts[2] - counts[0]));
+        check(counts[3] == counts[1], "second window moved by " + std::to_string(counts[3] - counts[1]));
+    }
+
+    // Resolve Gray bits at the crossing at random, in lock
+    model::Scenario scenario;
+    scenario.writes.push_back({99e-9, model::reg_control, model::control_enable});
+    scenario.crossing.enabled = true;
+    scenario.crossing.window_s = 30e-12;
+    scenario.crossing.seed = 7;
+    scenario.crossing.counter_path = "u_divided.u_gray.gray";
+    scenario.crossing.first_stage_path = "u_divided.u_sync.first";
+    model::Loop loop(params, scenario);
+    const bool locked = loop.run_until([](model::Loop& running) { return running.locked(); }, 80e-6);
+    check(locked, "no lock within 80 us with the crossing resolved at random");
+    loop.run_until(loop.time() + 40e-6);
+    check(loop.crossings_resolved() > 100, "only " + std::to_string(loop.crossings_resolved()) + " crossings resolved");
+    const int status = loop.status();
+    check((status & model::status_locked) && !(status & model::status_lost),
+          "status after 40 us of random crossings is " + std::to_string(status));
+
+    model::Scenario wrong = scenario;
+    wrong.crossing.first_stage_path = "u_divided.nokit";
+    throws([&] {
+        model::Loop broken(params, wrong);
+        broken.run_until(80e-6);
+    }, "not visible through VPI", "unknown first stage");
+}
+
+const std::map<std::string, std::function<void()>> groups = {
+    {"params", test_params},   {"curve", test_curve},     {"filter", test_filter},
+    {"margin", test_margin},   {"settle", test_settle},   {"pairing", test_pairing},
+    {"reading", test_reading}, {"linear", test_linear},   {"start", test_start},
+    {"step_response", test_step_response}, {"phase_response", test_phase_response}, {"scenario", test_scenario}, {"logic", test_logic},
+};
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    std::vector<std::string> names;
+    for (int k = 1; k < argc; ++k) {
+        const std::string word = argv[k];
+        if (word == "--cases" && k + 1 < argc) {
+            cases = argv[++k];
+        } else if (word == "--list") {
+            for (const auto& entry : groups)
+                std::cout << entry.first << "\n";
+            return 0;
+        } else {
+            names.push_back(word);
+        }
+    }
+    if (names.empty() || (names.size() == 1 && names[0] == "all")) {
+        names.clear();
+        for (const auto& entry : groups)
+            names.push_back(entry.first);
+    }
+
+    for (const std::string& name : names) {
+        const auto found = groups.find(name);
+        if (found == groups.end()) {
+            std::cout << "FAIL " << name << ": no such test group\n";
+            return 2;
+        }
+        group = name;
+        std::cerr << "model test " << name << "\n";
+        const int before = failures;
+        try {
+            found->second();
+        } catch (const std::exception& error) {
+            check(false, std::string("stopped by an error: ") + error.what());
+        }
+        if (failures == before)
+            std::cout << "PASS " << name << "\n";
+    }
+    return failures == 0 ? 0 : 1;
+}

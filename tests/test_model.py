@@ -1,0 +1,245 @@
+# loop model known answers
+
+import cmath
+import csv
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+PARAMS = CASES / "model_params.txt"
+MODEL = ROOT / "build" / "bin" / "model"
+UNITS = ROOT / "build" / "model" / "model_tests"
+
+GROUPS = ["params", "curve", "filter", "margin", "settle", "pairing", "reading", "linear", "start", "phase_response",
+          "step_response", "scenario", "logic"]
+
+
+def say(text):
+    print(f"test_model: {text}", file=sys.stderr, flush=True)
+
+
+@pytest.fixture(scope="session")
+def model():
+    say("building the model and its unit tests")
+    subprocess.run(["make", "--no-print-directory", "-j2", "model"], cwd=ROOT, check=True,
+                   stdout=subprocess.DEVNULL)
+
+    def run(*arguments):
+        say("model " + " ".join(map(str, arguments)))
+        return subprocess.run([str(MODEL), *map(str, arguments)], cwd=ROOT, capture_output=True, text=True)
+
+    return run
+
+
+def figures(stdout):
+    values = {}
+    for line in stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            values[name.strip()] = float(value)
+    return values
+
+
+def read_params(path):
+    records = {}
+    for line in path.read_text().splitlines():
+        words = line.split("#")[0].split()
+        if words:
+            records.setdefault(words[0], []).append(words[1:])
+    return records
+
+
+def rewrite(tmp_path, change):
+    lines = PARAMS.read_text().splitlines()
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(change(lines)) + "\n")
+    return path
+
+
+# Unit tests of the C++ measurements and model
+
+@pytest.mark.parametrize("group", GROUPS)
+def test_unit_group(model, group):
+    result = subprocess.run([str(UNITS), group], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert f"PASS {group}" in result.stdout
+
+
+def test_every_group_listed(model):
+    result = subprocess.run([str(UNITS), "--list"], capture_output=True, text=True, check=True)
+    assert sorted(result.stdout.split()) == sorted(GROUPS)
+
+
+def test_model_test_target(model):
+    result = subprocess.run(["make", "--no-print-directory", "model-test"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "PASS step_response" in result.stdout
+
+
+# Whole run from enable
+
+def crossover(icp, kvco, modulus, r, c1, c2, delay):
+    series = c1 * c2 / (c1 + c2)
+
+    def gain(hz):
+        s = 2j * math.pi * hz
+        return icp * kvco / modulus * (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * series)) / s
+
+    low, high = 1e3, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(gain(middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    w = 2 * math.pi * low
+    margin = 180 + math.degrees(cmath.phase(gain(low))) - math.degrees(w * delay)
+    return low, margin
+
+
+def test_run_figures(model, tmp_path):
+    result = model("run", PARAMS, "--trace", tmp_path / "trace")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    for name in ["bw_mhz", "pm_deg", "lock_us", "selftest_err_pct", "bw_mhz_n24", "bw_mhz_n25", "pm_deg_n24",
+                 "pm_deg_n25", "band_n24", "band_n25", "trim_n24", "trim_n25", "pm_deg_span", "bw_mhz_span_low",
+                 "bw_mhz_span_high"]:
+        assert name in values, f"{name} missing from {result.stdout}"
+
+    # Pick the worse channel
+    furthest = max(values["bw_mhz_n24"], values["bw_mhz_n25"], key=lambda value: abs(value - 2.0))
+    assert values["bw_mhz"] == furthest
+    assert values["pm_deg"] == min(values["pm_deg_n24"], values["pm_deg_n25"])
+    assert values["lock_us"] == max(values["lock_us_n24"], values["lock_us_n25"])
+    assert values["pm_deg_span"] <= values["pm_deg"]
+    assert values["bw_mhz_span_low"] <= min(values["bw_mhz_n24"], values["bw_mhz_n25"])
+    assert values["bw_mhz_span_high"] >= max(values["bw_mhz_n24"], values["bw_mhz_n25"])
+
+    # The chosen bands hold each channel within half a step at vmid
+    records = read_params(PARAMS)
+    bands = {int(fields[0]): [float(value) for value in fields[1:]] for fields in records["band"]}
+    for name, modulus in (("n24", 24), ("n25", 25)):
+        vmid_hz = bands[int(values[f"band_{name}"])][2]
+        assert abs(vmid_hz - modulus * 80e6) < 0.7 * 20.8e6, f"{name} band {values[f'band_{name}']}"
+
+    # Recompute each crossover from the operating point that the run reports
+    for name, modulus in (("n24", 24), ("n25", 25)):
+        match = re.search(name + r": band (\d+), trim (\d+), lock vtune ([\d.]+) V, Icp ([\d.]+) uA, "
+                          r"Kvco ([\d.]+) MHz/V, C2 ([\d.]+) pF", result.stderr)
+        assert match, f"no operating point for {name} in {result.stderr}"
+        band, trim = int(match[1]), int(match[2])
+        vtune, icp, kvco, c2 = (float(match[k]) for k in range(3, 7))
+        assert (band, trim) == (values[f"band_{name}"], values[f"trim_{name}"])
+        assert icp * 1e-6 == pytest.approx(60e-6 + 2.5e-6 * trim, rel=0.031)
+        assert 0.8 < vtune < 1.0
+        hz, margin = crossover(icp * 1e-6, kvco * 1e6, modulus, 23500, 20e-12, c2 * 1e-12, 6.25e-9)
+        assert values[f"bw_mhz_{name}"] == pytest.approx(hz * 1e-6, abs=0.002)
+        assert values[f"pm_deg_{name}"] == pytest.approx(margin, abs=0.02)
+
+        # The gain lies between the secants either side of vmid and the flatter outer ones
+        points = [float(value) for value in records["vtune_points"][0]]
+        curve = bands[band]
+        secants = [(curve[k + 1] - curve[k]) / (points[k + 1] - points[k]) for k in range(4)]
+        assert min(secants) <= kvco * 1e6 <= 1.15 * max(secants)
+
+    # Lock inside the plan's budget, and the self-test reading to a count or two
+    assert 20 < values["lock_us"] < 40
+    assert 0 <= values["selftest_err_pct"] < 0.03
+
+    # The trace runs from enable to lock and ends within 1 ppm
+    for name in ("n24", "n25"):
+        with open(tmp_path / "trace" / f"frequency_{name}.csv") as file:
+            rows = list(csv.DictReader(file))
+        assert len(rows) > 1000
+        assert float(rows[0]["time_us"]) < 1.5
+        assert abs(float(rows[-1]["error_ppm"])) < 1.0
+        assert float(rows[-1]["time_us"]) > values[f"lock_us_{name}"]
+
+
+def test_run_fails_outside_every_band(model, tmp_path):
+    def slide(lines):
+        changed = []
+        for line in lines:
+            words = line.split()
+            if words and words[0] == "band":
+                line = " ".join(words[:2] + [f"{float(value) + 400e6:.6e}" for value in words[2:]])
+            changed.append(line)
+        return changed
+
+    result = model("run", rewrite(tmp_path, slide))
+    assert result.returncode != 0
+    assert "calibration failed" in result.stderr
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: [line for line in lines if not line.startswith("filter_c1_f")], "missing record filter_c1_f"),
+    (lambda lines: lines + ["pfd_overlap_s 3e-10"], "pfd_overlap_s is repeated"),
+    (lambda lines: lines + ["nokit_delay_s 1e-9"], "unknown record"),
+    (lambda lines: [line.replace("hold_r_ohm 400", "hold_r_ohm 4OO") for line in lines], "is not a number"),
+])
+def test_run_rejects_params(model, tmp_path, change, message):
+    result = model("run", rewrite(tmp_path, change))
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def test_run_rejects_absent_file(model, tmp_path):
+    result = model("run", tmp_path / "absent.txt")
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+
+
+# Fixed-code step runs
+
+def step_arguments(out, **changes):
+    options = {"--modulus": 25, "--band": 6, "--trim": 16, "--vtune": 0.87, "--start-phase-ps": -20,
+               "--start-ppm": 0, "--step-ppm": 1000, "--step-at-ns": 50, "--stop-ns": 500, "--out": out}
+    options.update(changes)
+    arguments = ["step", PARAMS]
+    for name, value in options.items():
+        if value is not None:
+            arguments += [name, value]
+    return arguments
+
+
+def test_step_writes_each_reference_edge(model, tmp_path):
+    out = tmp_path / "step.csv"
+    result = model(*step_arguments(out))
+    assert result.returncode == 0, result.stderr
+    with open(out) as file:
+        rows = list(csv.DictReader(file))
+    assert [int(row["cycle"]) for row in rows] == list(range(40))
+    errors = [float(row["error_ps"]) for row in rows]
+    assert errors[0] == pytest.approx(-20.0, abs=0.05)
+
+    # A faster reference leads, so the error goes negative, and the loop pulls it back
+    assert min(errors) < -45
+    assert abs(errors[-1]) < 0.5 * abs(min(errors))
+    assert figures(result.stdout)["edges"] == 40
+
+
+def test_step_without_step_stays_put(model, tmp_path):
+    out = tmp_path / "flat.csv"
+    result = model(*step_arguments(out, **{"--step-ppm": 0, "--start-phase-ps": 0}))
+    assert result.returncode == 0, result.stderr
+    with open(out) as file:
+        errors = [float(row["error_ps"]) for row in csv.DictReader(file)]
+    assert max(abs(error) for error in errors) < 5
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"--modulus": 23}, "modulus must be 24 or 25"),
+    ({"--out": None}, "missing --out"),
+    ({"--vtune": "0.9V"}, "takes a number"),
+    ({"--band": 16}, "band must lie in 0 to 15"),
+])
+def test_step_rejects_options(model, tmp_path, changes, message):
+    result = model(*step_arguments(tmp_path / "step.csv", **changes))
+    assert result.returncode != 0
+    assert message in result.stderr
