@@ -12,7 +12,7 @@ MEASURE_OBJECTS = $(MEASURE_SOURCES:tools/measure/%.cpp=$(BUILD)/measure/%.o)
 
 all: tools
 
-tools: $(BUILD)/bin/measure
+tools: $(BUILD)/bin/measure $(BUILD)/bin/model $(BUILD)/bin/logic_bench
 
 $(BUILD)/bin/measure: $(MEASURE_OBJECTS)
 	@mkdir -p $(@D)
@@ -45,6 +45,7 @@ vco: setup tools
 plots:
 	python3 scripts/plots.py tuning build/vco/tt/tuning_table.txt doc/img/tuning.png --title "Tuning curves, tt, schematic"
 	python3 scripts/plots.py lock build/loop/tt/lock_n24.csv doc/img/lock_n24.png --title "Lock transient, N = 24, tt, schematic"
+	python3 scripts/plots.py acquisition build/model_bench/tt/trace doc/img/lock_model.png --title "Frequency from enable to lock, tt, model"
 
 # Sign off every configuration, printing the open items first
 check: test

@@ -173,14 +173,12 @@ and reads fcounter three cycles after the gate closes.
      - Count a fresh vmid window on the chosen band, then one at vlo if that count is above 320 N, else at vhi. The
        slope is the difference on the settling side.
      - 2 windows of 343
-   * - Code
-     - Divide, one quotient bit a cycle, and clamp to 0..31
-     - 21
-   * - Close
-     - Return vset to vmid for 20 cycles, then release ``hold``
-     - 20
+   * - Code and close
+     - Return vset to vmid and divide, one quotient bit a cycle, clamping to 0..31. Release ``hold`` once both the
+       division and 20 cycles at vmid are over.
+     - 23
 
-The whole calibration takes about 27.5 us. The trim keeps Icp Kvco / N at its nominal value. With the pump current
+The whole calibration takes about 27.2 us from the enable write, and 26.2 us from a change of channel. The trim keeps Icp Kvco / N at its nominal value. With the pump current
 in units of 2.5 uA (24 + code), the code is
 
     code = round(40 x S x N / (24 x slope)) - 24
@@ -192,9 +190,10 @@ Lock detection starts when the loop closes. The divided clock is counted in its 
 passes through two ``clk`` flip-flops before it is decoded, so a count caught changing is read as either its old or
 its new value. The difference between divided and reference cycles is kept from the moment the loop closes. Lock
 is reported after four consecutive 256-cycle windows in which the difference stays within +/-1 and neither lead
-flag is seen. While unlocked, a window that fails sets the difference to zero and restarts the count of four, so a
-loop that slipped cycles and settled again is reported locked. While locked, a drift of 2 or any lead flag is a
-loss of lock. Each loss sets the sticky flag, which stays set until you write 1 to status bit 1, and, with bit 2 of
+flag is seen. A window fails at the first cycle with a drift of 2 or a lead flag. The difference is then set to
+zero and the count of four restarts with a fresh window on the next cycle, so a loop that slipped cycles and
+settled again is reported locked 1024 cycles after its last failure. While locked, a drift of 2 or any lead flag is
+a loss of lock. Each loss sets the sticky flag, which stays set until you write 1 to status bit 1, and, with bit 2 of
 control set, restarts the calibration. A change of channel always opens the loop and calibrates afresh.
 
 When calibration fails, the loop stays open with vtune held at vmid, the failed bit is set and the cause is given.
@@ -219,8 +218,9 @@ open for the reading, and no loss of lock is reported.
 Verification
 ------------
 
-``make logic`` runs ``benches/logic/run``. It builds the Verilated logic with every Verilator warning fatal, runs
-the cases of ``benches/logic/bench.cpp`` around the C++ loop model, and runs the reset test
+``make logic`` runs ``benches/logic/run``. It builds the bench against the model's library and its Verilated logic
+from ``mk/model.mk``, verilated once with every Verilator warning fatal, runs the cases of
+``benches/logic/bench.cpp`` around the C++ loop model, and runs the reset test
 (``benches/logic/reset_test``) in Icarus. It prints ``failures``, the number of cases that failed, and
 ``unknown_outputs``, the number of output bits that are x or z after reset with every input defined. Each case's
 name and result go to stderr.
@@ -240,14 +240,18 @@ place a fault on a particular band assume the nominal curves.
        within 40 us, final vtune within 0.35 V to VDD - 0.35 V
    * - Bit 0 rejected, trim counts with errors of opposite sign
      - Trim code equal to the one its counts give, and within one code of the model's gain
-   * - Oscillator held 3 MHz and 100 ppm off after lock, and 200 ppm off from the start
+   * - Oscillator held 3 MHz and 100 ppm above and below the channel after a calibrated lock
+     - Loss reported as soon as the divided edge leaves the window, no lock while it is outside, loop left closed
+   * - Forced codes with the oscillator held on the channel and the reference stepped 3 MHz and 100 ppm, and the
+       oscillator held 200 ppm off from the start
      - Loss reported and no lock while the divided edge is outside the window, or no lock at all
    * - Channel outside every band, a dead band in use, an uneven step, a zero or negative slope, divider faults
      - Failure and its cause reported, loop open with vtune at vmid
    * - Each bank bit stuck open and closed on both channels
      - Locked on the channel, or failed with a cause
-   * - Random resolution of the Gray bit caught changing, 48 windows in lock
-     - No loss of lock
+   * - Random resolution of the Gray bits caught changing, 48 windows in lock, with the nominal pump and with the
+       pump mismatched by 3 %
+     - No loss of lock, and a crossing resolved at random on at least 90 % of the reference edges
    * - Reference stopped for 1 us, with and without recalibration
      - Loss reported, lock again within eight windows of reacquisition, sticky flag kept until a 1 is written to it
    * - Channel changed both ways

@@ -150,8 +150,9 @@ edge lists, the fcounter windows and the frequency history.
      - Effect
    * - band_offset_hz
      - Every band curve slid by this frequency
-   * - held_offset_hz
-     - Oscillator held this far from the channel, whatever vtune and band
+   * - held_offset_hz, held_from_s
+     - Oscillator held this far from the channel, whatever vtune and band, from the given time on (from the start
+       when it is zero), so that a loop can lock first and then be held off
    * - bank_bits
      - Each bank bit free, stuck open (0) or stuck closed (1)
    * - dead_bands
@@ -168,15 +169,17 @@ edge lists, the fcounter windows and the frequency history.
      - Register writes, each on the first reference edge at or after its time
    * - crossing
      - Random resolution, with a fixed seed, of the Gray bits that change when a divided edge falls within the
-       window of a reference edge. The first synchroniser stage is overwritten through VPI after the edge.
+       window of a reference edge, a divided edge at the same instant included. The first synchroniser stage is
+       overwritten through VPI after the edge.
    * - bypass
      - Fixed codes and start phase with the logic left out, as in ``model step``
 
 Building and testing
 --------------------
 
-``make model`` verilates ``rtl/`` under ``build/model/logic`` and builds ``build/bin/model`` and the unit-test
-program ``build/model/model_tests``. ``python3 -m pytest tests/test_model.py`` runs every unit-test group and the
+``make model`` verilates ``rtl/`` under ``build/model/logic``, with VPI access to the inner signals and every
+Verilator warning fatal, and builds ``build/bin/model`` and the unit-test program ``build/model/model_tests``. The
+logic bench links the same library and Verilated logic. ``python3 -m pytest tests/test_model.py`` runs every unit-test group and the
 command-line cases with known answers. ``make model-test`` runs the frequency-step response alone. It compares the
 model's phase error after a +1000 ppm reference step at N = 25 with the continuous linear loop, solved exactly by
 the matrix exponential, and fails when they differ by more than 15% of the linear peak. On the test

@@ -8,7 +8,8 @@ MODEL_VERILATOR_ROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null
 
 MODEL_CPPFLAGS = -Imodel -I$(MODEL_LOGIC) -isystem $(MODEL_VERILATOR_ROOT)/include \
                  -isystem $(MODEL_VERILATOR_ROOT)/include/vltstd
-MODEL_LIBS = $(MODEL_BUILD)/libmodel.a $(MODEL_LOGIC)/libVsynth_logic.a $(MODEL_LOGIC)/libverilated.a -lpthread
+MODEL_ARCHIVES = $(MODEL_BUILD)/libmodel.a $(MODEL_LOGIC)/libVsynth_logic.a $(MODEL_LOGIC)/libverilated.a
+MODEL_LIBS = $(MODEL_ARCHIVES) -lpthread
 
 MODEL_LIBRARY_SOURCES = params curve filter loop measures step verilated_logic
 MODEL_LIBRARY_OBJECTS = $(MODEL_LIBRARY_SOURCES:%=$(MODEL_BUILD)/%.o)
@@ -29,9 +30,10 @@ $(MODEL_LOGIC)/sources.txt: model-logic-sources
 	@mkdir -p $(@D)
 	@echo "$(MODEL_RTL)" | cmp -s - $@ || echo "$(MODEL_RTL)" > $@
 
-$(MODEL_LOGIC)/Vsynth_logic.mk: $(MODEL_LOGIC)/sources.txt $(MODEL_RTL)
+# Verilate once for the model and the logic bench, every lint warning fatal and the inner signals visible
+$(MODEL_LOGIC)/Vsynth_logic.mk: $(MODEL_LOGIC)/sources.txt $(MODEL_RTL) mk/model.mk
 	@test -n "$(MODEL_VERILATOR_ROOT)" || { echo "model: verilator is not on PATH" >&2; exit 1; }
-	rm -rf $(MODEL_LOGIC)/obj && $(VERILATOR) --cc --vpi --public-flat-rw -Wno-fatal -O3 \
+	rm -rf $(MODEL_LOGIC)/obj && $(VERILATOR) --cc --vpi --public-flat-rw -Wall -O3 \
 	    --top-module synth_logic --Mdir $(MODEL_LOGIC) $(MODEL_RTL)
 
 $(MODEL_LOGIC)/libVsynth_logic.a $(MODEL_LOGIC)/libverilated.a &: $(MODEL_LOGIC)/Vsynth_logic.mk

@@ -19,6 +19,7 @@ namespace {
 constexpr double never = std::numeric_limits<double>::infinity();
 
 enum class Kind {
+    held_start,
     reset_release,
     pfd_reset,
     reference,
@@ -106,6 +107,7 @@ public:
     std::deque<RegisterWrite> host_writes;
     std::mt19937 random;
     int crossings = 0;
+    bool held = false;
 
     std::vector<double> reference_edges;
     std::vector<double> divider_edges;
@@ -141,6 +143,12 @@ Engine::Engine(const Params& params_in, const Scenario& scenario_in)
 
     const double start = scenario.start_vtune.value_or(params.vmid());
     filter = {start, start};
+    if (scenario.held_offset_hz) {
+        if (scenario.held_from_s > 0.0)
+            schedule(scenario.held_from_s, Kind::held_start);
+        else
+            held = true;
+    }
     std::stable_sort(scenario.writes.begin(), scenario.writes.end(),
               [](const RegisterWrite& a, const RegisterWrite& b) { return a.time < b.time; });
 
@@ -221,7 +229,7 @@ bool Engine::oscillating() const
 
 double Engine::frequency(double v) const
 {
-    if (scenario.held_offset_hz)
+    if (held)
         return (out.chan ? 25 : 24) * params.reference_hz + *scenario.held_offset_hz;
     return bands[physical_band()].value(v) + scenario.band_offset_hz;
 }
@@ -387,6 +395,9 @@ void Engine::handle(const Event& event)
 {
     now = event.time;
     switch (event.kind) {
+    case Kind::held_start:
+        held = true;
+        break;
     case Kind::reset_release:
         in.rst_n = true;
         evaluate();
@@ -476,7 +487,8 @@ void Engine::on_reference()
 
 void Engine::resolve_crossing()
 {
-    // Find a divided edge inside the window on either side of this clock edge
+    // Find a divided edge inside the window on either side of this clock edge. A divided edge at this very instant
+    // is still pending, since a reference edge is handled first at a tie, so it counts as one just after.
     const Crossing& crossing = scenario.crossing;
     const bool before = now - last_divider_rise < crossing.window_s;
     bool after = false;

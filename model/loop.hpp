@@ -77,6 +77,7 @@ struct Scenario {
     // Oscillator faults
     double band_offset_hz = 0.0;
     std::optional<double> held_offset_hz;
+    double held_from_s = 0.0;
     std::array<BitFault, 4> bank_bits{};
     std::uint16_t dead_bands = 0;
 

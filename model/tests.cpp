@@ -6,6 +6,7 @@
 #include "params.hpp"
 #include "step.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -587,6 +588,24 @@ void test_scenario()
     held.bypass.band = 3;
     near(open_interval(params, held), 24 / (1.92e9 + 1e6), 1e-16, "oscillator held 1 MHz above the channel");
 
+    // Hold the oscillator off only from a given time
+    model::Scenario late = held;
+    late.held_from_s = 150e-9;
+    late.bypass.enabled = true;
+    late.bypass.hold = true;
+    late.start_vtune = params.vmid();
+    {
+        model::Loop loop(params, late);
+        loop.run_until(300e-9);
+        const auto& edges = loop.divider_edges();
+        check(edges.size() >= 8, "fewer than eight divided edges in 300 ns");
+        if (edges.size() >= 8) {
+            near(edges[2] - edges[1], 24 / band_hz(3), 1e-16, "band 3 before the oscillator is held");
+            near(edges.back() - edges[edges.size() - 2], 24 / (1.92e9 + 1e6), 1e-16,
+                 "oscillator held 1 MHz above the channel from 150 ns");
+        }
+    }
+
     model::Scenario open_bit;
     open_bit.bank_bits[3] = model::BitFault::open;
     near(open_interval(params, open_bit), 24 / band_hz(0), 1e-16, "band 8 with bit 3 stuck open");
@@ -681,6 +700,28 @@ void test_logic()
     const int status = loop.status();
     check((status & model::status_locked) && !(status & model::status_lost),
           "status after 40 us of random crossings is " + std::to_string(status));
+
+    // Count a divided edge that lands exactly on a reference edge as a crossing
+    model::Scenario exact = scenario;
+    exact.crossing.window_s = 1e-15;
+    {
+        model::Loop matched(params, exact);
+        matched.run_until([](model::Loop& running) { return running.locked(); }, 80e-6);
+        const double from = matched.time();
+        const int before = matched.crossings_resolved();
+        matched.run_until(from + 10e-6);
+        int coincident = 0;
+        const auto& references = matched.reference_edges();
+        const auto& divided = matched.divider_edges();
+        for (double edge : references) {
+            if (edge > from && std::binary_search(divided.begin(), divided.end(), edge))
+                ++coincident;
+        }
+        const int resolved = matched.crossings_resolved() - before;
+        check(coincident > 100, "only " + std::to_string(coincident) + " coincident edges in 10 us of lock");
+        check(resolved >= coincident, std::to_string(resolved) + " crossings resolved for " +
+                                          std::to_string(coincident) + " coincident edges");
+    }
 
     model::Scenario wrong = scenario;
     wrong.crossing.first_stage_path = "u_divided.nokit";

@@ -21,7 +21,6 @@ module logic_lock_detect #(
     logic                   in_step;
     logic                   drift;
     logic [TIMER_WIDTH-1:0] timer;
-    logic                   window_bad;
     logic                   window_end;
     logic [2:0]             good;
 
@@ -33,51 +32,37 @@ module logic_lock_detect #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            expected   <= '0;
-            timer      <= '0;
-            window_bad <= 1'b0;
-            good       <= '0;
-            locked     <= 1'b0;
-            loss       <= 1'b0;
+            expected <= '0;
+            timer    <= '0;
+            good     <= '0;
+            locked   <= 1'b0;
+            loss     <= 1'b0;
         end else begin
             loss <= 1'b0;
 
             if (!active) begin
                 // Start from no difference when the loop closes
-                expected   <= divided + 1'b1;
-                timer      <= '0;
-                window_bad <= 1'b0;
-                good       <= '0;
-                locked     <= 1'b0;
+                expected <= divided + 1'b1;
+                timer    <= '0;
+                good     <= '0;
+                locked   <= 1'b0;
+            end else if (drift || lead) begin
+                // End the window at the cycle that fails, forget a slip and count four windows from the next cycle
+                expected <= divided + 1'b1;
+                timer    <= '0;
+                good     <= '0;
+                locked   <= 1'b0;
+                loss     <= locked;
             end else begin
                 expected <= expected + 1'b1;
                 timer    <= window_end ? '0 : timer + 1'b1;
-
-                if (locked) begin
-                    // Drop lock at a drift of two cycles or on any lead flag
-                    if (drift || lead) begin
-                        locked     <= 1'b0;
-                        loss       <= 1'b1;
-                        good       <= '0;
-                        window_bad <= 1'b1;
-                    end
-                    if (window_end) begin
-                        window_bad <= 1'b0;
-                    end
-                end else if (window_end) begin
-                    if (window_bad || drift || lead) begin
-                        // Forget a slip, so a loop that settled again can lock
-                        expected <= divided + 1'b1;
-                        good     <= '0;
-                    end else if (good == 3'(GOOD_WINDOWS - 1)) begin
+                if (window_end && !locked) begin
+                    if (good == 3'(GOOD_WINDOWS - 1)) begin
                         locked <= 1'b1;
                         good   <= '0;
                     end else begin
                         good <= good + 1'b1;
                     end
-                    window_bad <= 1'b0;
-                end else if (drift || lead) begin
-                    window_bad <= 1'b1;
                 end
             end
         end

@@ -382,17 +382,22 @@ module logic_sequencer #(
                                               + 20'(N_NOMINAL) * 20'(slope_limited);
                                 denominator  <= 20'(2 * N_NOMINAL) * 20'(slope_limited);
                                 divide_start <= 1'b1;
+                                timer        <= 7'(SETTLE_CYCLES - 1);
                                 state        <= DIVIDE_WAIT;
                             end
                         end
                     end
 
+                    // Let vtune return to vmid while the code is divided
                     DIVIDE_WAIT: begin
+                        if (timer != 0) begin
+                            timer <= timer - 1'b1;
+                        end
                         if (divide_done) begin
                             trim             <= trim_code;
                             calibration_done <= 1'b1;
                             state            <= SETTLE;
-                            timer            <= 7'(SETTLE_CYCLES - 1);
+                            timer            <= (timer == 0) ? '0 : timer - 1'b1;
                         end
                     end
 

@@ -61,6 +61,28 @@ def read_cycles(path):
     return cycles, errors
 
 
+def read_frequency(path):
+    times = []
+    frequencies = []
+    errors = []
+    with open(path, newline="") as file:
+        reader = csv.DictReader(file)
+        if reader.fieldnames != ["time_us", "frequency_hz", "error_ppm"]:
+            fail(f"{path}: header must be time_us,frequency_hz,error_ppm")
+        for row in reader:
+            try:
+                times.append(float(row["time_us"]))
+                frequencies.append(float(row["frequency_hz"]))
+                errors.append(float(row["error_ppm"]))
+            except (TypeError, ValueError):
+                fail(f"{path}:{reader.line_num}: unreadable row")
+    if not times:
+        fail(f"{path}: no samples")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        fail(f"{path}: times do not rise")
+    return times, frequencies, errors
+
+
 def save(figure, path):
     figure.tight_layout()
     buffer = io.BytesIO()
@@ -112,6 +134,34 @@ def plot_lock(cycles_file, output, title):
     save(figure, output)
 
 
+def plot_acquisition(trace, output, title):
+    channels = [(24, "frequency_n24.csv"), (25, "frequency_n25.csv")]
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(FIGURE_SIZE[0], 5.6),
+                                          gridspec_kw={"height_ratios": [3, 2]})
+
+    # Draw each channel's frequency and its distance from the channel
+    for modulus, name in channels:
+        path = Path(trace) / name
+        print(f"plots: reading frequency trace {path}")
+        times, frequencies, errors = read_frequency(path)
+        line, = upper.plot(times, [f * 1e-9 for f in frequencies], linewidth=1, label=f"N = {modulus}")
+        upper.axhline(modulus * 0.08, color=line.get_color(), linewidth=0.6, linestyle="--")
+        lower.plot(times, [max(abs(e), 1e-3) for e in errors], linewidth=1, color=line.get_color())
+        print(f"plots: N = {modulus}, {len(times)} samples to {times[-1]:.2f} us, last error {errors[-1]:.3f} ppm")
+
+    lower.axhline(1.0, color="grey", linewidth=0.6, linestyle="--")
+    lower.set_yscale("log")
+    lower.set_ylim(1e-3, 2e5)
+    lower.set_xlabel("time from enable (us)")
+    lower.set_ylabel("|error| (ppm)")
+    upper.set_ylabel("frequency (GHz)")
+    upper.set_title(title)
+    upper.legend(fontsize=8, frameon=False)
+    for axes in (upper, lower):
+        axes.grid(True, linewidth=0.4, alpha=0.5)
+    save(figure, output)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Make bench figures.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -126,10 +176,17 @@ def main():
     lock.add_argument("output")
     lock.add_argument("--title", default="Lock transient")
 
+    acquisition = commands.add_parser("acquisition", help="frequency from enable to lock, both channels")
+    acquisition.add_argument("trace", help="folder of frequency_n24.csv and frequency_n25.csv")
+    acquisition.add_argument("output")
+    acquisition.add_argument("--title", default="Frequency from enable to lock")
+
     arguments = parser.parse_args()
     try:
         if arguments.command == "tuning":
             plot_tuning(arguments.table, arguments.output, arguments.title)
+        elif arguments.command == "acquisition":
+            plot_acquisition(arguments.trace, arguments.output, arguments.title)
         else:
             plot_lock(arguments.cycles, arguments.output, arguments.title)
     except OSError as error:

@@ -284,6 +284,19 @@ void case_trim_errors(Outcome& outcome, int middle_error, int side_error)
     outcome.detail << ", clean trim " << clean_trim;
 }
 
+// Whether the last few reference edges each lacked a divided edge within the lock window
+bool outside_window(const Loop& loop, int edges)
+{
+    const auto& references = loop.reference_edges();
+    if (static_cast<int>(references.size()) < edges)
+        return false;
+    for (auto edge = references.end() - edges; edge != references.end(); ++edge) {
+        if (logic_bench::reacquired_time(references, loop.divider_edges(), *edge, *edge, params().lock_window()) >= 0)
+            return false;
+    }
+    return true;
+}
+
 // Lock detector cases: codes forced so the oscillator can be held on or off the channel
 Scenario forced_held(double held_offset_hz)
 {
@@ -316,16 +329,52 @@ void case_held_off_loss(Outcome& outcome, double ppm)
     loop.run_until(step_at + out_after + 2 * window_time);
     while (loop.time() < end) {
         loop.run_until(loop.time() + window_time / 4);
-        const double lead = std::fmod((loop.time() - step_at) * ppm * 1e-6, period);
-        const bool inside = lead < params().lock_window() - params().divider_delay_s ||
-                            lead > period - params().lock_window() - params().divider_delay_s;
-        if (!inside && loop.locked())
+        if (loop.locked() && outside_window(loop, 8))
             locked_late = true;
     }
     const int status = loop.status();
     outcome.require(status & status_lost, "no loss of lock reported");
     outcome.require(!locked_late, "lock reported while the divided edge was outside the window");
     outcome.detail << " out of the window " << format("%.1f", out_after / us) << " us after the step";
+}
+
+void case_held_after_lock(Outcome& outcome, int channel, double offset_hz)
+{
+    // Lock through calibration, then hold the oscillator off the channel
+    Scenario scenario = enabled(control_enable | (channel ? control_channel : 0));
+    const double held_from = enable_at + 60 * us;
+    scenario.held_offset_hz = offset_hz;
+    scenario.held_from_s = held_from;
+    Loop loop(params(), scenario);
+    loop.run_until(held_from - period);
+    const int before = loop.status();
+    outcome.require(before & status_locked, "not locked before the oscillator was held");
+    outcome.require(before & status_calibrated, "not calibrated before the oscillator was held");
+
+    // Lead of the divided edge grows by the offset over the channel frequency, in seconds a second
+    const double out_after = params().lock_window() / (std::abs(offset_hz) / channel_hz(channel));
+    const double end = held_from + std::min(out_after + 40 * window_time, 2000 * us);
+    double lost_at = -1.0;
+    bool locked_outside = false;
+    while (loop.time() < end) {
+        loop.run_until(loop.time() + window_time / 4);
+        const bool locked = loop.locked();
+        if (!locked && lost_at < 0.0)
+            lost_at = loop.time();
+
+        // Give the flag's synchroniser and sample eight cycles before a lock counts as late
+        if (locked && outside_window(loop, 8))
+            locked_outside = true;
+    }
+    const int status = loop.status();
+    outcome.require(status & status_lost, "no loss of lock reported");
+    outcome.require(lost_at > 0.0 && lost_at <= held_from + out_after + window_time / 2,
+                    lost_at > 0.0 ? "loss seen " + format("%.2f", (lost_at - held_from) / us) + " us after the hold"
+                                  : "lock never dropped");
+    outcome.require(!locked_outside, "lock reported while the divided edge was outside the window");
+    outcome.require(!loop.hold(), "loop opened with recalibration off");
+    outcome.detail << " out of the window " << format("%.2f", out_after / us) << " us after the hold, loss seen by "
+                   << format("%.2f", (lost_at - held_from) / us) << " us";
 }
 
 void case_held_off_no_lock(Outcome& outcome, double ppm)
@@ -407,15 +456,16 @@ void case_calibration_cause(Outcome& outcome, const Scenario& base, int cause, c
     outcome.detail << " band " << loop.band() << ", cause " << cause_of(status);
 }
 
-void case_crossing(Outcome& outcome)
+void case_crossing(Outcome& outcome, double mismatch)
 {
-    // Mismatch the pump by 3 %, so that the divided edge settles some picoseconds off the reference edge
+    // Split the pump currents by the mismatch. A matched pump lands most divided edges exactly on their reference
+    // edges, and 3 % settles them some picoseconds away.
     Params mismatched = params();
     for (int code = 0; code < trim_count; ++code) {
         for (double& current : mismatched.pump_up_a[code])
-            current *= 1.015;
+            current *= 1.0 + mismatch / 2;
         for (double& current : mismatched.pump_dn_a[code])
-            current *= 0.985;
+            current *= 1.0 - mismatch / 2;
     }
     Scenario scenario = enabled(control_enable);
     scenario.crossing.enabled = true;
@@ -642,9 +692,16 @@ std::vector<Case> cases()
     list.push_back({"bit0_rejected_trim", case_bit0_rejected});
     list.push_back({"trim_errors_mid+2_side-2", [](Outcome& o) { case_trim_errors(o, 2, -2); }});
     list.push_back({"trim_errors_mid-2_side+2", [](Outcome& o) { case_trim_errors(o, -2, 2); }});
-    list.push_back({"held_3MHz_off_loss", [](Outcome& o) { case_held_off_loss(o, 3e6 / channel_hz(0) * 1e6); }});
+    list.push_back({"held_3MHz_above_after_lock_n24", [](Outcome& o) { case_held_after_lock(o, 0, 3e6); }});
+    list.push_back({"held_3MHz_below_after_lock_n25", [](Outcome& o) { case_held_after_lock(o, 1, -3e6); }});
+    list.push_back({"held_100ppm_above_after_lock_n24",
+                    [](Outcome& o) { case_held_after_lock(o, 0, 100e-6 * channel_hz(0)); }});
+    list.push_back({"held_100ppm_below_after_lock_n25",
+                    [](Outcome& o) { case_held_after_lock(o, 1, -100e-6 * channel_hz(1)); }});
     list.push_back({"held_200ppm_no_lock", [](Outcome& o) { case_held_off_no_lock(o, 200); }});
-    list.push_back({"held_100ppm_drift_out", [](Outcome& o) { case_held_off_loss(o, 100); }});
+    list.push_back({"forced_reference_step_3MHz_loss",
+                    [](Outcome& o) { case_held_off_loss(o, 3e6 / channel_hz(0) * 1e6); }});
+    list.push_back({"forced_reference_step_100ppm_drift_out", [](Outcome& o) { case_held_off_loss(o, 100); }});
     list.push_back({"outside_every_band_n24_above", [](Outcome& o) { case_outside(o, 0, 600e6); }});
     list.push_back({"outside_every_band_n24_below", [](Outcome& o) { case_outside(o, 0, -400e6); }});
     list.push_back({"outside_every_band_n25_below", [](Outcome& o) { case_outside(o, 1, -400e6); }});
@@ -681,7 +738,8 @@ std::vector<Case> cases()
                         s.dead_bands = 1 << 10;
                         case_calibration_cause(o, s, cause_range);
                     }});
-    list.push_back({"gray_crossing_random", case_crossing});
+    list.push_back({"gray_crossing_random_matched", [](Outcome& o) { case_crossing(o, 0.0); }});
+    list.push_back({"gray_crossing_random_mismatch_3pct", [](Outcome& o) { case_crossing(o, 0.03); }});
     list.push_back({"reference_stop_1us", case_reference_stop});
     list.push_back({"loss_recalibrates", case_loss_recalibrates});
     list.push_back({"channel_switch_both_ways", case_channel_switch});
