@@ -257,3 +257,81 @@ Interpolation across an unsampled corner
 In the chatter test, only the divider corners were merged into the grid, so the reference ramp was sampled across
 its corners and linear interpolation put its edge 0.08 ps late. Every signal's corners now go into the grid, and
 the expected edge times are exact to the printed precision.
+
+Lock window
+-----------
+
+Window collapsed at ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first delays were long-channel inverter chains and a res_high_po into MIM. At ff_cold they fell to 0.70 to 0.75
+of their tt delay, while the PFD's up pulse fell only to 0.93 of it, and the window is the delay less that pulse, so
+it would have dropped to about 0.5 ns. Each delay is now two ramps, a w=4 l=0.15 pfet_01v8_hvt pull-up into a MIM,
+which the models make slower at ff_cold than at tt. Narrow hvt devices do not do this.
+
+Timestep too small with an ideal supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With an ideal source straight on vdd, the lockwin deck stopped near a source breakpoint while a flip-flop resolved
+a lead at the edge of the window. The bench now feeds vdd through 0.5 Ohm with 20 pF of decoupling, and ends with
+an error when a run stops early.
+
+Correct flag counted as false
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The quiet interval of the divided-clock flag was timed from reference edges, so with div 2 ns ahead it overlapped
+the flag's own sample. Each flag is now judged from 3 ns after its own clock's edge to that clock's next edge.
+
+Figure names with a plot prefix
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Printing several vectors from different plots on one ngspice ``print`` line gave names such as
+``tran18.flag_smallest_ns``. Each figure is printed on its own line.
+
+Logic
+-----
+
+Count errors read as a divider fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A count error above two divided cycles in any calibration window is a divider fault, and that check runs before the
+range and slope checks. The first slope and range cases injected count errors of 60 and so read cause 2. Those cases
+now use a reversed varactor curve and an uneven band step, which the counts see as they would on silicon.
+
+Band search checked against a predicted band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench first required the band that its own rule predicted from the model's curves. Near the threshold the
+count read by the logic differs by one, so the case failed on a sound search. Each decision is now checked against
+the count actually read, and each count against the model within two.
+
+Lock flag late after a channel change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lock windows were aligned on the loop's close, so a lead flag early in the first window wasted the rest of it
+and the flag came 42.4 us after a channel change. A window now ends at its first failed cycle and the count of four
+starts on the next one. The 20-cycle wait at vmid before close also runs during the trim division now. The flag
+comes 40.4 us after the change, with the frequency within 1 ppm at 30.7 us.
+
+Loop model
+----------
+
+Divided edge scheduled behind the present time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A divider count completed while advancing the phase scheduled its divided edge before the point that the advance
+had already reached. Time then went backwards at that edge, stretches of phase were integrated twice, and the counts
+came out 17 % high. The advance now returns at each completion, so events stay in time order.
+
+Verilator context of a freed model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With several Verilated models made one after another in one thread, Verilator's per-thread context still pointed at
+a freed model, and VPI look-ups and destruction hung on its lock. The model now sets the thread's context to its own
+before each VPI call and before destruction.
+
+Oscillator held off from time zero
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A held oscillator offset applied from the start, so no bench case could lock first and then drift. The scenario has
+a start time for the hold, applied at its own event so that the phase integral is split there.
