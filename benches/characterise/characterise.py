@@ -1,0 +1,726 @@
+# Block characterisation at one corner
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+REFERENCE_HZ = 80e6
+MODULUS = 24
+SLOTS = 3
+WINDOW_MARGIN_V = 0.35
+TRIM_STEP_V = 0.1
+TRIM_CODE = 16
+
+# Leaf cells that each part simulates
+LEAVES = ["coil", "vco_core", "capbank", "lo_buffer", "prescaler", "counters", "fcounter", "pfd", "pump",
+          "loop_filter", "bias"]
+PART_CELLS = {
+    "osc": ["coil", "vco_core", "capbank", "lo_buffer", "bias", "pump", "loop_filter", "prescaler", "counters",
+            "fcounter"],
+    "pump": ["bias", "pump"],
+    "pfd": ["bias", "pump", "pfd"],
+    "divider": ["prescaler", "counters", "fcounter", "pfd"],
+    "filter": ["loop_filter"],
+}
+
+# Oscillator runs. A curve run holds vset and measures once the varactor channel legs have mostly settled from
+# the start-up step of the tank common mode. A load run steps vset between two flat levels, each held for some
+# three time constants of those legs, so the load is the one that the loop sees and not the smaller one of a fast
+# ramp.
+OSC = {
+    "fastest_hz": 2.3e9, "steps_per_cycle": 50, "window": 20e-9, "stop": 30.5e-9, "save_from": 19.5e-9,
+    "min_cycles": 16, "drift_limit": 1e-3, "runs_per_deck": 7,
+    "load_step": 0.05, "load_windows": [(28e-9, 30e-9), (60e-9, 62e-9), (92e-9, 94e-9)],
+    "load_ramps": [30e-9, 62e-9], "load_ramp_time": 1e-9, "load_stop": 94e-9, "load_save_from": 27.5e-9,
+}
+CLOCK_EDGE = 40e-12
+REFERENCE_EDGE = 60e-12
+
+
+def say(text):
+    print(f"characterise: {text}", file=sys.stderr, flush=True)
+
+
+class Failure(Exception):
+    pass
+
+
+# Waveforms and measures
+
+def read_wrdata(path, complex_columns=False):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+    with open(path) as handle:
+        names = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if not names or not rows:
+        raise Failure(f"{path} holds no data")
+    width = len(names)
+    columns = [[] for _ in range(width)]
+    for number, row in enumerate(rows, 2):
+        if len(row) != width:
+            raise Failure(f"{path} line {number}: {len(row)} fields, expected {width}")
+        try:
+            values = [float(field) for field in row]
+        except ValueError:
+            raise Failure(f"{path} line {number}: not a number") from None
+        for column, value in zip(columns, values):
+            column.append(value)
+    if complex_columns:
+        # A complex vector takes two columns under one name
+        result = {names[0]: columns[0]}
+        for index in range(1, width, 2):
+            pairs = zip(columns[index], columns[index + 1])
+            result[names[index]] = [complex(real, imaginary) for real, imaginary in pairs]
+        return result
+    return dict(zip(names, columns))
+
+
+def crossings(times, values, level, rising=True, start=None, stop=None):
+    """Times at which values cross level in one direction, linearly interpolated between samples."""
+    found = []
+    for index in range(1, len(times)):
+        v0, v1 = values[index - 1] - level, values[index] - level
+        if rising and not (v0 < 0 <= v1):
+            continue
+        if not rising and not (v0 > 0 >= v1):
+            continue
+        t0, t1 = times[index - 1], times[index]
+        at = t0 + (t1 - t0) * v0 / (v0 - v1)
+        if (start is None or at >= start) and (stop is None or at <= stop):
+            found.append(at)
+    return found
+
+
+def window_average(times, values, start, stop):
+    """Time average of a sampled signal over [start, stop], trapezoidal, with the ends interpolated."""
+    if not times[0] <= start < stop <= times[-1]:
+        raise Failure(f"average window {start:.4e} to {stop:.4e} s lies outside the record")
+
+    def at(time):
+        index = max(1, min(len(times) - 1, _search(times, time)))
+        t0, t1 = times[index - 1], times[index]
+        return values[index - 1] + (values[index] - values[index - 1]) * (time - t0) / (t1 - t0)
+
+    points = [(start, at(start))]
+    points += [(t, v) for t, v in zip(times, values) if start < t < stop]
+    points.append((stop, at(stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def _search(times, time):
+    low, high = 0, len(times)
+    while low < high:
+        middle = (low + high) // 2
+        if times[middle] < time:
+            low = middle + 1
+        else:
+            high = middle
+    return low
+
+
+def curve_figures(wave, window_start, min_cycles, steps_per_cycle):
+    """Frequency, drift across the window, vtune ripple and mean, and tank swing of one curve run.
+
+    wave holds time, v(tank_p), v(tank_n) and v(vtune). The window runs over whole cycles from window_start.
+    """
+    times = wave["time"]
+    tank = [p - n for p, n in zip(wave["v(tank_p)"], wave["v(tank_n)"])]
+    rises = crossings(times, tank, 0.0, True, start=window_start)
+    cycles = len(rises) - 1
+    if cycles < min_cycles:
+        raise Failure(f"only {max(cycles, 0)} whole cycles in the frequency window, {min_cycles} needed "
+                      "(no oscillation, or too slow)")
+    first, last = rises[0], rises[-1]
+    frequency = cycles / (last - first)
+    half = cycles // 2
+    early = half / (rises[half] - first)
+    late = half / (rises[2 * half] - rises[half])
+    samples = sum(1 for t in times if first <= t <= last)
+    if samples < steps_per_cycle * cycles:
+        raise Failure(f"{samples / cycles:.1f} time points a cycle, fewer than {steps_per_cycle}")
+    inside = [index for index, t in enumerate(times) if first <= t <= last]
+    vtune = [wave["v(vtune)"][index] for index in inside]
+    swing = [tank[index] for index in inside]
+    return {"frequency": frequency, "drift": late - early, "ripple": max(vtune) - min(vtune),
+            "vtune_mean": window_average(times, wave["v(vtune)"], first, last), "swing": max(swing) - min(swing),
+            "cycles": cycles}
+
+
+def load_figure(wave, windows):
+    """Varactor load from the charge and vtune averaged over whole cycles in three flat windows, high, low, high.
+
+    wave holds time, v(tank_p), v(tank_n), v(vtune) and v(charge), the varactor charge in pC as volts. Taking the
+    mean of the two high windows cancels a charge drift that is linear in time.
+    """
+    times = wave["time"]
+    tank = [p - n for p, n in zip(wave["v(tank_p)"], wave["v(tank_n)"])]
+    averages = []
+    for start, stop in windows:
+        rises = crossings(times, tank, 0.0, True, start=start, stop=stop)
+        if len(rises) < 3:
+            raise Failure(f"fewer than two whole cycles in the load window {start:.3e} to {stop:.3e} s")
+        span = (rises[0], rises[-1])
+        averages.append((window_average(times, wave["v(charge)"], *span) * 1e-12,
+                         window_average(times, wave["v(vtune)"], *span)))
+    (q1, v1), (q2, v2), (q3, v3) = averages
+    step = (v1 + v3) / 2 - v2
+    if not step > 0:
+        raise Failure(f"vtune did not follow the steps ({v1:.4f}, {v2:.4f}, {v3:.4f} V)")
+    return ((q1 + q3) / 2 - q2) / step
+
+
+def charge_load(times, current, edges, period, vdd):
+    """Capacitance that a clock input presents, from the charge the driver gives on each rising edge."""
+    loads = []
+    for edge in edges:
+        start, stop = edge - 0.05 * period, edge + 0.45 * period
+        if start < times[0] or stop > times[-1]:
+            raise Failure(f"the edge at {edge:.3e} s is not inside the record")
+        charge = -window_average(times, current, start, stop) * (stop - start)
+        loads.append(charge / vdd)
+    if not loads:
+        raise Failure("no clock edge to measure the load on")
+    return sum(loads) / len(loads)
+
+
+def divider_delay(times, clock, divided, vdd, period, modulus):
+    """Delay from the clock edge that completes the count to the rising edge of the divided clock.
+
+    The edge taken is the last clock rise before the divided rise; the divider must be faster than one clock
+    period, and a delay under a tenth of a period is taken as the sign of an edge late by a whole period.
+    """
+    level = vdd / 2
+    clock_rises = crossings(times, clock, level, True)
+    divided_rises = crossings(times, divided, level, True)
+    if len(divided_rises) < 2:
+        raise Failure(f"the divider gave {len(divided_rises)} rising edges, at least 2 are needed")
+    measured = divided_rises[-1] - divided_rises[-2]
+    if abs(measured / (modulus * period) - 1) > 0.02:
+        raise Failure(f"the divided period is {measured:.4e} s, not {modulus} clock periods")
+    before = [t for t in clock_rises if t < divided_rises[-1]]
+    if not before:
+        raise Failure("no clock edge before the divided edge")
+    delay = divided_rises[-1] - before[-1]
+    if delay < 0.1 * period:
+        raise Failure(f"divider delay of {delay:.3e} s is under a tenth of a clock period, so the divider is "
+                      "probably slower than one period and the edge is ambiguous")
+    return delay
+
+
+def pfd_overlap(times, up, dn, vdd, start):
+    """Time that up and dn are both high after the first pair of coincident edges past start."""
+    level = vdd / 2
+    up_rise = crossings(times, up, level, True, start=start)
+    dn_rise = crossings(times, dn, level, True, start=start)
+    if not up_rise or not dn_rise:
+        raise Failure("up or dn did not rise after the coincident edges")
+    up_fall = crossings(times, up, level, False, start=up_rise[0])
+    dn_fall = crossings(times, dn, level, False, start=dn_rise[0])
+    if not up_fall or not dn_fall:
+        raise Failure("up or dn did not fall, so the PFD did not reset")
+    overlap = min(up_fall[0], dn_fall[0]) - max(up_rise[0], dn_rise[0])
+    if not overlap > 0:
+        raise Failure(f"up and dn were never high together (overlap {overlap:.3e} s)")
+    return overlap
+
+
+def filter_elements(frequencies, admittances, check_up_to):
+    """R, C1 and C2 of R in series with C1, beside C2, from the admittance at frequencies in hertz.
+
+    The lowest frequency must lie far below the corner of R and C1. The fit is checked against every point up
+    to check_up_to and fails beyond a 2 % misfit.
+    """
+    pairs = sorted(zip(frequencies, admittances), key=lambda pair: pair[0])
+    usable = [pair for pair in pairs if pair[0] <= check_up_to]
+    if len(usable) < 3:
+        raise Failure("the filter sweep holds fewer than three points below the fit limit")
+    f_low, y_low = usable[0]
+    f_high, y_high = usable[-1]
+    total = y_low.imag / (2 * math.pi * f_low)
+    if not total > 0:
+        raise Failure(f"the filter shows no capacitance at {f_low:g} Hz")
+
+    # Take R near the corner and C2 at the top, in turn, until they settle
+    c2 = 0.0
+    resistance = (1 / y_high).real
+    for _ in range(50):
+        c1 = total - c2
+        if not (c1 > 0 and resistance > 0):
+            raise Failure(f"the filter fit left R {resistance:.4g} or C1 {c1:.4g} not positive")
+        corner = 1 / (2 * math.pi * resistance * c1)
+        f_mid, y_mid = min(usable, key=lambda pair: abs(math.log(pair[0] / corner)))
+        resistance = (1 / (y_mid - 2j * math.pi * f_mid * c2)).real
+        omega = 2 * math.pi * f_high
+        c2 = (y_high - 1 / (resistance + 1 / (1j * omega * c1))).imag / omega
+    c1 = total - c2
+    for frequency, measured in usable:
+        omega = 2 * math.pi * frequency
+        model = 1j * omega * c2 + 1 / (resistance + 1 / (1j * omega * c1))
+        if abs(model - measured) > 0.02 * abs(measured):
+            raise Failure(f"the filter does not fit R {resistance:.4g} in series with C1 {c1:.4g} beside C2 "
+                          f"{c2:.4g} at {frequency:.4g} Hz ({measured:.4g} S measured, {model:.4g} S fitted)")
+    return resistance, c1, c2
+
+
+def tone_pushing(rises, tone_hz, amplitude):
+    """Supply pushing from the phase modulation that a supply tone puts on the zero crossings.
+
+    Fits t_k = a + b k + c k^2 + s sin(w t_k) + d cos(w t_k) over whole tone periods, so the modulation is the
+    sideband pair at the tone offset. Returns pushing in Hz/V and the level of each sideband in dBc.
+    """
+    if len(rises) < 20:
+        raise Failure(f"{len(rises)} zero crossings are too few for the tone fit")
+    span = rises[-1] - rises[0]
+    if span * tone_hz < 0.999:
+        raise Failure(f"the record holds {span * tone_hz:.2f} tone periods, at least one is needed")
+    omega = 2 * math.pi * tone_hz
+    rows = [[1.0, k, k * k, math.sin(omega * t), math.cos(omega * t)] for k, t in enumerate(rises)]
+    coefficients = least_squares(rows, rises)
+    deviation = math.hypot(coefficients[3], coefficients[4])
+    period = coefficients[1]
+    beta = 2 * math.pi * deviation / period
+    pushing = beta * tone_hz / amplitude
+    sideband = 20 * math.log10(beta / 2) if beta > 0 else -math.inf
+    return pushing, sideband
+
+
+def loop_gain(frequencies, susceptance, core, tank):
+    """Small-signal loop gain, -Gcore/Gtank, where the total susceptance first crosses zero."""
+    for index in range(1, len(frequencies)):
+        b0, b1 = susceptance[index - 1], susceptance[index]
+        if (b0 < 0 <= b1) or (b0 > 0 >= b1):
+            share = b0 / (b0 - b1)
+            g_core = core[index - 1] + share * (core[index] - core[index - 1])
+            g_tank = tank[index - 1] + share * (tank[index] - tank[index - 1])
+            if not g_tank > 0:
+                raise Failure(f"the tank conductance {g_tank:.4g} S at resonance is not positive")
+            return -g_core / g_tank
+    raise Failure("the susceptance does not cross zero in the sweep")
+
+
+def least_squares(rows, values):
+    """Least-squares solution of rows x = values, by the normal equations with scaled columns."""
+    width = len(rows[0])
+    scales = [max(abs(row[j]) for row in rows) or 1.0 for j in range(width)]
+    scaled = [[row[j] / scales[j] for j in range(width)] for row in rows]
+    matrix = [[sum(row[i] * row[j] for row in scaled) for j in range(width)] for i in range(width)]
+    vector = [sum(row[i] * value for row, value in zip(scaled, values)) for i in range(width)]
+    for column in range(width):
+        pivot = max(range(column, width), key=lambda row: abs(matrix[row][column]))
+        if abs(matrix[pivot][column]) < 1e-300:
+            raise Failure("the fit is singular")
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        vector[column], vector[pivot] = vector[pivot], vector[column]
+        for row in range(column + 1, width):
+            factor = matrix[row][column] / matrix[column][column]
+            for j in range(column, width):
+                matrix[row][j] -= factor * matrix[column][j]
+            vector[row] -= factor * vector[column]
+    solution = [0.0] * width
+    for row in reversed(range(width)):
+        solution[row] = (vector[row] - sum(matrix[row][j] * solution[j] for j in range(row + 1, width))) / \
+            matrix[row][row]
+    return [value / scale for value, scale in zip(solution, scales)]
+
+
+def osc_summary(points, bands, figures, loads, drift_limit=None):
+    """Band curves, the largest varactor load at each point over the load bands and the largest ripple.
+
+    figures maps (band, vtune, None) to the figures of that curve run, and loads maps (band, vtune) to a load.
+    Fails when a run's frequency still moved by more than drift_limit, as a share, across its window.
+    """
+    drift_limit = OSC["drift_limit"] if drift_limit is None else drift_limit
+    missing = [(band, point) for band in bands for point in points if (band, point, None) not in figures]
+    if missing:
+        raise Failure(f"no oscillator run at band and vtune {missing}")
+    load_bands = sorted({band for band, _ in loads})
+    if not load_bands or any((band, point) not in loads for band in load_bands for point in points):
+        raise Failure(f"the load runs do not cover every vtune point: {sorted(loads)}")
+    runs = [figures[(band, point, None)] for band in bands for point in points]
+    curves = {band: [figures[(band, point, None)]["frequency"] for point in points] for band in bands}
+    largest = [max(loads[(band, point)] for band in load_bands) for point in points]
+    ripple = max(run["ripple"] for run in runs)
+    worst = max(runs, key=lambda run: abs(run["drift"]) / run["frequency"])
+    offset = max(abs(figures[(band, point, None)]["vtune_mean"] - point) for band in bands for point in points)
+    for band in bands:
+        say(f"band {band}: " + " ".join(f"{value / 1e9:.5f}" for value in curves[band]) + " GHz")
+        if any(b <= a for a, b in zip(curves[band], curves[band][1:])):
+            say(f"warning: band {band} does not rise with vtune at every point")
+    for band in load_bands:
+        say(f"varactor load on band {band}: " + " ".join(f"{loads[(band, point)] * 1e12:.3f}" for point in points)
+            + " pF")
+    say(f"vtune ripple {ripple * 1e3:.1f} mV peak to peak, largest mean offset from vset {offset * 1e3:.2f} mV")
+    say(f"largest frequency drift across the window {worst['drift'] / 1e6:+.3f} MHz")
+    if abs(worst["drift"]) / worst["frequency"] > drift_limit:
+        raise Failure(f"the frequency still moves by {worst['drift'] / 1e6:.2f} MHz across the window, so the "
+                      "varactor bias has not settled")
+    return {"band": curves, "vtune_load_f": largest, "vtune_ripple_v": ripple}
+
+
+# Set-up
+
+class Setup:
+    """Corner, supply, header, leaf netlist and run folder."""
+
+    def __init__(self, folder, parts):
+        self.folder = Path(folder).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST"):
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+            self.corner = os.environ.get("SIGNOFF_CORNER", "")
+            if not self.corner:
+                raise Failure("signoff set a header but no SIGNOFF_CORNER")
+            try:
+                self.vdd = float(os.environ["SIGNOFF_VDD"])
+            except (KeyError, ValueError):
+                raise Failure("signoff set a header but no readable SIGNOFF_VDD") from None
+        else:
+            pdk = os.environ.get("PDK_ROOT")
+            if not pdk:
+                raise Failure("PDK_ROOT is not set, and signoff gave no header")
+            library = Path(pdk) / "sky130A/libs.tech/combined/sky130.lib.spice"
+            if not library.exists():
+                raise Failure(f"{library} is missing")
+            self.corner, self.vdd = "tt", 1.8
+            self.header = self.folder / "header.spice"
+            self.header.write_text(f"* typical corner\n.lib {library} tt\n.temp 27\n.param vdd=1.8\n")
+            self.netlist = self.folder / "netlist.spice"
+            pieces = []
+            for leaf in LEAVES:
+                path = ROOT / "ip" / f"{leaf}.spice"
+                if not path.exists():
+                    raise Failure(f"{path} is missing")
+                pieces.append(path.read_text())
+            self.netlist.write_text("\n".join(pieces))
+        for path in (self.header, self.netlist):
+            if not path.exists():
+                raise Failure(f"{path} is missing")
+        text = self.netlist.read_text()
+        defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+        needed = sorted({cell for part in parts for cell in PART_CELLS.get(part, [])})
+        missing = [cell for cell in needed if cell not in defined]
+        if missing:
+            raise Failure(f"the netlist {self.netlist} lacks {', '.join(missing)}, which "
+                          f"{', '.join(parts)} need; list them as cells of the bench")
+        self.parent = ROOT / "ip" / "divider.spice"
+        if not self.parent.exists():
+            raise Failure(f"{self.parent} is missing")
+        self.vmid = self.vdd / 2
+        self.points = [WINDOW_MARGIN_V, self.vmid - TRIM_STEP_V, self.vmid, self.vmid + TRIM_STEP_V,
+                       self.vdd - WINDOW_MARGIN_V]
+
+    def fields(self, name):
+        return {"name": name, "header": self.header, "netlist": self.netlist, "vdd": f"{self.vdd:g}",
+                "vmid": f"{self.vmid:.4f}", "parents": f'.include "{self.parent}"'}
+
+
+def fill(template, values, folder=HERE):
+    text = (Path(folder) / template).read_text()
+
+    def field(match):
+        if match.group(1) not in values:
+            raise Failure(f"{template} asks for {match.group(1)}, which the bench does not set")
+        return str(values[match.group(1)])
+
+    return re.sub(r"\{\{(\w+)\}\}", field, text)
+
+
+# Running ngspice
+
+PROBLEMS = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|fatal|failed|no such vector|"
+                      r"could not find a valid modelname|unknown subckt", re.I | re.M)
+
+
+GMIN_STEPPING = re.compile(r"^warning: (dynamic|true) gmin stepping failed$", re.I)
+
+
+class Job:
+    """One ngspice deck in its own folder, with the jobs it waits for and what reads its results."""
+
+    def __init__(self, name, folder, deck, read, after=(), markers=1):
+        self.name, self.folder, self.deck, self.read = name, Path(folder), deck, read
+        self.after, self.markers = list(after), markers
+        self.process = self.log = self.started = None
+        self.result = None
+
+    def start(self, done):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        text = self.deck(done) if callable(self.deck) else self.deck
+        (self.folder / "deck.cir").write_text(text)
+        self.log = open(self.folder / "ngspice.log", "w")
+        self.started = time.monotonic()
+        self.process = subprocess.Popen(["ngspice", "-b", "deck.cir"], cwd=self.folder, stdout=self.log,
+                                        stderr=subprocess.STDOUT)
+
+    def finish(self, done):
+        status = self.process.returncode
+        self.log.close()
+        text = (self.folder / "ngspice.log").read_text(errors="replace")
+        # Gmin stepping may fail on the way to an operating point that source stepping then finds
+        problems = [line for line in text.splitlines()
+                    if PROBLEMS.search(line) and not GMIN_STEPPING.search(line)]
+        if status != 0 or problems:
+            detail = "\n".join(problems[:5] or text.splitlines()[-10:])
+            raise Failure(f"ngspice {self.name} in {self.folder} ended with status {status}:\n{detail}")
+        count = len(re.findall(r"^done ", text, re.M))
+        if count != self.markers:
+            raise Failure(f"ngspice {self.name} finished {count} of {self.markers} runs, see {self.folder}")
+        self.result = self.read(self.folder, text, done)
+        return self.result
+
+
+def run_jobs(jobs, slots=SLOTS):
+    """Run jobs at most slots at a time, longest first, each after the jobs it waits for."""
+    waiting = list(jobs)
+    running, done = [], {}
+    started = time.monotonic()
+    try:
+        while waiting or running:
+            ready = [job for job in waiting if all(name in done for name in job.after)]
+            while ready and len(running) < slots:
+                job = ready.pop(0)
+                waiting.remove(job)
+                job.start(done)
+                running.append(job)
+            if not running:
+                raise Failure(f"jobs {[job.name for job in waiting]} wait for jobs that never ran")
+            time.sleep(0.2)
+            for job in [job for job in running if job.process.poll() is not None]:
+                running.remove(job)
+                done[job.name] = job.finish(done)
+                say(f"{job.name} done in {time.monotonic() - job.started:.0f} s "
+                    f"({(time.monotonic() - started) / 60:.1f} min in)")
+    finally:
+        for job in running:
+            if job.process.poll() is None:
+                job.process.kill()
+                job.process.wait()
+    return done
+
+
+# Jobs of each part
+
+def clock_fields(setup, stop, step):
+    period = 1.0 / (MODULUS * REFERENCE_HZ)
+    return {"delay": "0.2n", "edge": f"{CLOCK_EDGE:.4e}", "width": f"{period / 2 - CLOCK_EDGE:.6e}",
+            "period": f"{period:.6e}", "stop": stop, "step": step}
+
+
+def dclk_load_job(setup):
+    period = 1.0 / (MODULUS * REFERENCE_HZ)
+    deck = fill("dclk_load.cir", {**setup.fields("dclk_load"), **clock_fields(setup, "4n", "2p")})
+
+    def read(folder, text, done):
+        wave = read_wrdata(folder / "dclk_load.txt")
+        edges = [0.2e-9 + k * period for k in range(3, 7)]
+        load = charge_load(wave["time"], wave["i(vclk)"], edges, period, setup.vdd)
+        if not 1e-15 < load < 1e-12:
+            raise Failure(f"the divider and fcounter clock load of {load:.3e} F is not credible")
+        say(f"divider and fcounter clock load {load * 1e15:.2f} fF")
+        return load
+
+    return Job("dclk_load", setup.folder / "dclk_load", deck, read)
+
+
+def oscillator_step():
+    return 1.0 / (OSC["steps_per_cycle"] * OSC["fastest_hz"])
+
+
+def osc_run_block(setup, tag, band, vtune, supply, stop, save_from, probes):
+    lines = [f"alter vbit{bit} dc={setup.vdd if (band >> bit) & 1 else 0:g}" for bit in range(4)]
+    lines.append(f"alter vsetlevel dc={vtune:.5f}")
+    lines.append(f"alter vsupply dc={supply if supply is not None else setup.vdd:.5f}")
+    lines.append(f"tran {oscillator_step():.4e} {stop:.4e} {save_from:.4e} {oscillator_step():.4e}")
+    lines.append(f"wrdata {tag}.txt {probes}")
+    lines.append(f"echo \"done {tag}\"")
+    lines.append("destroy all")
+    return "\n".join(lines)
+
+
+def load_ramp():
+    """PWL of the vset offset in a load run: high, low, then high again."""
+    step, rise = OSC["load_step"], OSC["load_ramp_time"]
+    down, up = OSC["load_ramps"]
+    corners = [(0, step), (down, step), (down + rise, -step), (up, -step), (up + rise, step)]
+    return "pwl(" + " ".join(f"{time:.4e} {value:g}" for time, value in corners) + ")"
+
+
+def osc_fields(setup, name, done, supply=None, ramp="0"):
+    return {**setup.fields(name), "dclk_load": f"{done['dclk_load']:.4e}",
+            "supply": supply if supply is not None else f"{setup.vdd:g}", "ramp": ramp}
+
+
+def _osc_chunks(runs):
+    size = max(1, min(OSC["runs_per_deck"], math.ceil(len(runs) / SLOTS)))
+    return [runs[index:index + size] for index in range(0, len(runs), size)]
+
+
+def osc_jobs(setup, runs, prefix="osc"):
+    """Curve decks for runs given as (band, vtune, supply or None), a few runs to each deck."""
+    jobs = []
+    for number, chunk in enumerate(_osc_chunks(runs)):
+        name = f"{prefix}{number}"
+        tags = [f"run_{band}_{vtune:.4f}" + ("" if supply is None else f"_{supply:.4f}")
+                for band, vtune, supply in chunk]
+
+        def deck(done, chunk=chunk, tags=tags, name=name):
+            blocks = [osc_run_block(setup, tag, band, vtune, supply, OSC["stop"], OSC["save_from"],
+                                    "v(tank_p) v(tank_n) v(vtune)")
+                      for tag, (band, vtune, supply) in zip(tags, chunk)]
+            return fill("osc.cir", {**osc_fields(setup, name, done), "runs": "\n\n".join(blocks)})
+
+        def read(folder, text, done, chunk=chunk, tags=tags):
+            figures = {}
+            for run, tag in zip(chunk, tags):
+                try:
+                    figures[run] = curve_figures(read_wrdata(folder / f"{tag}.txt"), OSC["window"],
+                                                 OSC["min_cycles"], OSC["steps_per_cycle"])
+                except Failure as error:
+                    raise Failure(f"{tag} in {folder}: {error}") from None
+            return figures
+
+        jobs.append(Job(name, setup.folder / name, deck, read, after=["dclk_load"], markers=len(chunk)))
+    return jobs
+
+
+def load_jobs(setup, runs, prefix="load"):
+    """Load decks for runs given as (band, vtune)."""
+    jobs = []
+    for number, chunk in enumerate(_osc_chunks(runs)):
+        name = f"{prefix}{number}"
+        tags = [f"load_{band}_{vtune:.4f}" for band, vtune in chunk]
+
+        def deck(done, chunk=chunk, tags=tags, name=name):
+            blocks = [osc_run_block(setup, tag, band, vtune, None, OSC["load_stop"], OSC["load_save_from"],
+                                    "v(tank_p) v(tank_n) v(vtune) v(charge)")
+                      for tag, (band, vtune) in zip(tags, chunk)]
+            return fill("osc.cir", {**osc_fields(setup, name, done, ramp=load_ramp()),
+                                    "runs": "\n\n".join(blocks)})
+
+        def read(folder, text, done, chunk=chunk, tags=tags):
+            loads = {}
+            for run, tag in zip(chunk, tags):
+                try:
+                    loads[run] = load_figure(read_wrdata(folder / f"{tag}.txt"), OSC["load_windows"])
+                except Failure as error:
+                    raise Failure(f"{tag} in {folder}: {error}") from None
+            return loads
+
+        jobs.append(Job(name, setup.folder / name, deck, read, after=["dclk_load"], markers=len(chunk)))
+    return jobs
+
+
+def load_bands(bands):
+    """Bands that the load runs use: the ends of the tank capacitance range among those asked for."""
+    return sorted({min(bands), max(bands)})
+
+
+def pump_job(setup):
+    vdd, vmid = setup.vdd, setup.vmid
+    steps = []
+
+    # vset levels from the bias ladder
+    for name, sel0, sel1 in (("vlo", vdd, 0), ("vmid", 0, 0), ("vhi", 0, vdd)):
+        steps += [f"alter vsel0 dc={sel0:g}", f"alter vsel1 dc={sel1:g}", "op", "let level = v(vsetbias)",
+                  f"echo \"vset {name} $&level\""]
+    steps += ["alter vsel0 dc=0", "alter vsel1 dc=0"]
+
+    # Hold switch at vmid, from the current at 10 mV either side
+    steps.append(f"alter vhold dc={vdd:g}")
+    for side, offset in (("high", 0.01), ("low", -0.01)):
+        steps += [f"alter vout dc={vmid + offset:.5f}", "op", "let current = i(vout)*1e6",
+                  f"echo \"hold {side} $&current\""]
+    steps.append("alter vhold dc=0")
+
+    # Pump currents against trim code and out
+    for code in range(32):
+        steps += [f"alter vt{bit} dc={vdd if (code >> bit) & 1 else 0:g}" for bit in range(5)]
+        for direction in ("up", "dn"):
+            on = direction == "up"
+            steps += [f"alter vup dc={vdd if on else 0:g}", f"alter vupb dc={0 if on else vdd:g}",
+                      f"alter vdn dc={0 if on else vdd:g}", f"alter vdnb dc={vdd if on else 0:g}"]
+            for index, point in enumerate(setup.points):
+                steps += [f"alter vout dc={point:.5f}", "op", "let current = i(vout)*1e6",
+                          f"echo \"pump {direction} {code} {index} $&current\""]
+    steps.append('echo "done pump"')
+    deck = fill("pump.cir", {**setup.fields("pump"), "steps": "\n".join(steps)})
+
+    def read(folder, text, done):
+        levels = dict(re.findall(r"^vset (\w+) (\S+)$", text, re.M))
+        holds = dict(re.findall(r"^hold (\w+) (\S+)$", text, re.M))
+        currents = re.findall(r"^pump (up|dn) (\d+) (\d) (\S+)$", text, re.M)
+        if set(levels) != {"vlo", "vmid", "vhi"} or set(holds) != {"high", "low"} or len(currents) != 320:
+            raise Failure(f"the pump deck printed {len(levels)} levels, {len(holds)} hold points and "
+                          f"{len(currents)} currents, not 3, 2 and 320")
+        up = {code: [0.0] * 5 for code in range(32)}
+        dn = {code: [0.0] * 5 for code in range(32)}
+        for direction, code, index, value in currents:
+            # Current into the out source is current into vtune; dn is reported as a positive sink
+            amperes = float(value) * 1e-6
+            (up if direction == "up" else dn)[int(code)][int(index)] = amperes if direction == "up" else -amperes
+        for table, name in ((up, "up"), (dn, "dn")):
+            if not all(value > 0 for values in table.values() for value in values):
+                raise Failure(f"a pump {name} current is not positive: {table}")
+        # The source takes current out of the switch when out sits above vset
+        step = (float(holds["low"]) - float(holds["high"])) * 1e-6
+        if not step > 0:
+            raise Failure("the hold switch conducts no current")
+        hold = 0.02 / step
+        vset = [float(levels[name]) for name in ("vlo", "vmid", "vhi")]
+        say(f"pump {up[TRIM_CODE][2] * 1e6:.2f} uA up, {dn[TRIM_CODE][2] * 1e6:.2f} uA down at code "
+            f"{TRIM_CODE} and vmid; hold {hold:.0f} Ohm; vset {vset}")
+        return {"pump_up_a": up, "pump_dn_a": dn, "hold_r_ohm": hold, "vset_v": vset}
+
+    return Job("pump", setup.folder / "pump", deck, read)
+
+
+def pfd_job(setup):
+    period = 1.0 / REFERENCE_HZ
+    fields = {**setup.fields("pfd"), "delay": "2n", "edge": f"{REFERENCE_EDGE:.4e}",
+              "width": f"{period / 2 - REFERENCE_EDGE:.6e}", "period": f"{period:.6e}",
+              "stop": f"{2e-9 + 2.5 * period:.4e}", "step": "2p"}
+    deck = fill("pfd.cir", fields)
+
+    def read(folder, text, done):
+        wave = read_wrdata(folder / "pfd.txt")
+        overlap = pfd_overlap(wave["time"], wave["v(up)"], wave["v(dn)"], setup.vdd, 2e-9 + 2 * period - 1e-9)
+        say(f"PFD overlap {overlap * 1e12:.1f} ps")
+        return overlap
+
+    return Job("pfd", setup.folder / "pfd", deck, read)
+
+
+def divider_job(setup):
+    period = 1.0 / (MODULUS * REFERENCE_HZ)
+    stop = 0.2e-9 + 2.6 * MODULUS * period
+    deck = fill("divider.cir", {**setup.fields("divider"), **clock_fields(setup, f"{stop:.4e}", "2p")})
+
+    def read(folder, text, done):
+        wave = read_wrdata(folder / "divider.txt")
+        delay = divider_delay(wave["time"], wave["v(dclk)"], wave["v(div)"], setup.vdd, period, MODULUS)
+        say(f"divider delay {delay * 1e12:.1f} ps")
+        return delay
+
+    return Job("divider", setup.folder / "divider", deck, read)
+
+
+def filter_job(setup):
+    deck = fill("filter.cir", {**setup.fields("filter"), "fstart": "100", "fstop": "1e9"})
+
+    def read(folder, text, done):
+        wave = read_wrdata(folder / "filter.txt", complex_columns=True)
+        admittance = [-value for value in wave["i(vdrive)"]]
+        resistance, c1, c2 = filter_elements(wave["frequency"], admittance, check_up_to=20e6)
+        say(f"filter R {resistance / 1e3:.2f} kOhm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF")
+        return {"filter_r_ohm": resistance, "filter_c1_f": c1, "filter_c2_f": c2}
+
+    return Job("filter", setup.folder / "filter", deck, read)

@@ -1,0 +1,17 @@
+Loop filter admittance {{name}}
+.include "{{header}}"
+.include "{{netlist}}"
+
+* Filter driven at vmid
+vdrive vtune 0 dc {{vmid}} ac 1
+xfilter vtune 0 loop_filter
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 20 {{fstart}} {{fstop}}
+wrdata filter.txt i(vdrive)
+echo "done filter"
+quit
+.endc
+.end

@@ -1,0 +1,82 @@
+Oscillator fixture {{name}}
+.include "{{header}}"
+.include "{{netlist}}"
+.options method=trap
+
+* Supply
+vsupply vdd 0 {{supply}}
+
+* Bias, enabled, with its own vset unused
+ven ensrc 0 {{vdd}}
+ren ensrc en 1k
+rvsel0 vsel0 0 1k
+rvsel1 vsel1 0 1k
+xbias en vsel0 vsel1 iref vbp vbn vsetbias vdd 0 bias
+
+* Tank, bank and buffer
+xcore tank_p tank_n varactor vbp vdd 0 vco_core
+xcoil tank_p tank_n coil
+xbank tank_p tank_n b0 b1 b2 b3 vdd 0 capbank
+xbuffer tank_p tank_n lo_p lo_n dclk vbn vdd 0 lo_buffer
+
+* vtune driven as the loop and the self-test drive it, from vset through the held pump with the filter on the node
+vsetlevel vsetmid 0 {{vmid}}
+vsetramp vset vsetmid {{ramp}}
+xpump up upb dn dnb vtune iref t0 t1 t2 t3 t4 hold vset vdd 0 pump
+xfilter vtune 0 loop_filter
+vvaractor vtune varactor 0
+
+* Pump held at code 16, controls through a driver resistance
+rup up 0 1k
+rupb upb vdd 1k
+rdn dn 0 1k
+rdnb dnb vdd 1k
+rhold hold vdd 1k
+rt0 t0 0 1k
+rt1 t1 0 1k
+rt2 t2 0 1k
+rt3 t3 0 1k
+rt4 t4 vdd 1k
+
+* Band bits through a driver resistance
+vbit0 bitsrc0 0 0
+rbit0 bitsrc0 b0 1k
+vbit1 bitsrc1 0 0
+rbit1 bitsrc1 b1 1k
+vbit2 bitsrc2 0 0
+rbit2 bitsrc2 b2 1k
+vbit3 bitsrc3 0 0
+rbit3 bitsrc3 b3 1k
+
+* Next stages: LO loads, and the divider and fcounter clock input as measured at this corner
+clo_p lo_p 0 100f
+clo_n lo_n 0 100f
+cdclkload dclk 0 {{dclk_load}}
+
+* Estimated wire loads of the synthesizer
+cw_tank_p tank_p 0 10f
+cw_tank_n tank_n 0 10f
+cw_vtune vtune 0 8f
+cw_dclk dclk 0 8f
+cw_vbp vbp 0 6f
+cw_vbn vbn 0 6f
+cw_iref iref 0 3f
+cw_vset vsetbias 0 3f
+
+* Varactor charge, 1 V per pC
+fcharge 0 charge vvaractor 1
+ccharge charge 0 1p
+rcharge charge 0 1e12
+
+* Start with a short differential current kick, which leaves the tank common mode alone
+ikick tank_n tank_p pulse(0 5m 0 10p 10p 80p 1)
+
+.save v(tank_p) v(tank_n) v(vtune) v(charge)
+
+.control
+set wr_singlescale
+set wr_vecnames
+{{runs}}
+quit
+.endc
+.end

@@ -1,0 +1,151 @@
+# Characterisation file
+
+import math
+
+BANDS = 16
+CODES = 32
+POINTS = 5
+
+# Records of each part: name, count of numbers (None when the record is keyed by a code)
+PART_RECORDS = {
+    "osc": ["band", "vtune_load_f", "vtune_ripple_v"],
+    "pump": ["pump_up_a", "pump_dn_a", "hold_r_ohm", "vset_v"],
+    "pfd": ["pfd_overlap_s"],
+    "divider": ["divider_delay_s"],
+    "filter": ["filter_r_ohm", "filter_c1_f", "filter_c2_f"],
+}
+PARTS = tuple(PART_RECORDS)
+COMMON_RECORDS = ["corner", "vdd", "reference_hz", "vtune_points"]
+OPTIONAL_RECORDS = ["lockwin_s"]
+KEYED = {"band": BANDS, "pump_up_a": CODES, "pump_dn_a": CODES}
+WIDTHS = {
+    "vdd": 1, "reference_hz": 1, "vtune_points": POINTS, "band": POINTS, "vtune_load_f": POINTS,
+    "vtune_ripple_v": 1, "pump_up_a": POINTS, "pump_dn_a": POINTS, "pfd_overlap_s": 1, "divider_delay_s": 1,
+    "filter_r_ohm": 1, "filter_c1_f": 1, "filter_c2_f": 1, "hold_r_ohm": 1, "vset_v": 3, "lockwin_s": 1,
+}
+
+
+class ParamsError(ValueError):
+    pass
+
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ParamsError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ParamsError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def _code(text, limit, where):
+    if not text.isdigit() or int(text) >= limit:
+        raise ParamsError(f"{where}: code {text!r} is not an integer from 0 to {limit - 1}")
+    return int(text)
+
+
+def parse(text, parts=PARTS, bands=range(BANDS)):
+    """Read the records of a characterisation file, failing on any missing, repeated, unknown or garbled one."""
+    unknown_parts = set(parts) - set(PARTS)
+    if unknown_parts:
+        raise ParamsError(f"unknown parts {sorted(unknown_parts)}")
+    params = {}
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#", 1)[0].split()
+        if not line:
+            continue
+        name, fields = line[0], line[1:]
+        where = f"line {number} ({name})"
+        if name not in WIDTHS and name != "corner":
+            raise ParamsError(f"{where}: unknown record")
+        if name == "corner":
+            if len(fields) != 1:
+                raise ParamsError(f"{where}: expected one corner name")
+            if "corner" in params:
+                raise ParamsError(f"{where}: repeated record")
+            params["corner"] = fields[0]
+            continue
+        width = WIDTHS[name]
+        if name in KEYED:
+            if len(fields) != width + 1:
+                raise ParamsError(f"{where}: expected a code and {width} numbers, found {len(fields)} fields")
+            code = _code(fields[0], KEYED[name], where)
+            table = params.setdefault(name, {})
+            if code in table:
+                raise ParamsError(f"{where}: code {code} repeated")
+            table[code] = [_number(field, where) for field in fields[1:]]
+            continue
+        if len(fields) != width:
+            raise ParamsError(f"{where}: expected {width} numbers, found {len(fields)}")
+        if name in params:
+            raise ParamsError(f"{where}: repeated record")
+        values = [_number(field, where) for field in fields]
+        params[name] = values[0] if width == 1 else values
+
+    # Check that every record of the chosen parts is there
+    required = COMMON_RECORDS + [name for part in parts for name in PART_RECORDS[part]]
+    for name in required:
+        if name not in params:
+            raise ParamsError(f"record {name} is missing")
+    for name in params:
+        if name not in required and name not in OPTIONAL_RECORDS:
+            raise ParamsError(f"record {name} belongs to a part that was not asked for")
+    expected = {"band": set(bands), "pump_up_a": set(range(CODES)), "pump_dn_a": set(range(CODES))}
+    for name, codes in expected.items():
+        if name in params and set(params[name]) != codes:
+            missing = sorted(codes - set(params[name]))
+            extra = sorted(set(params[name]) - codes)
+            raise ParamsError(f"record {name}: codes missing {missing}, codes not expected {extra}")
+
+    points = params["vtune_points"]
+    if any(b <= a for a, b in zip(points, points[1:])):
+        raise ParamsError(f"vtune_points must rise: {points}")
+    if params["vdd"] <= 0:
+        raise ParamsError(f"vdd must be positive: {params['vdd']}")
+    if "vset_v" in params and not params["vset_v"][0] < params["vset_v"][1] < params["vset_v"][2]:
+        raise ParamsError(f"vset_v must hold vlo < vmid < vhi: {params['vset_v']}")
+    return params
+
+
+def read(path, parts=PARTS, bands=range(BANDS)):
+    with open(path) as handle:
+        return parse(handle.read(), parts, bands)
+
+
+def _numbers(values):
+    return " ".join(f"{value:.6e}" for value in values)
+
+
+def format_params(params, parts=PARTS, bands=range(BANDS)):
+    """Write the records in the file's order, and read them back so that nothing garbled is written."""
+    lines = [
+        f"corner {params['corner']}",
+        f"vdd {params['vdd']:g}",
+        f"reference_hz {params['reference_hz']:g}",
+        "vtune_points " + " ".join(f"{value:.4f}" for value in params["vtune_points"]),
+    ]
+    if "osc" in parts:
+        lines += [f"band {code} {_numbers(params['band'][code])}" for code in sorted(bands)]
+        lines.append(f"vtune_load_f {_numbers(params['vtune_load_f'])}")
+        lines.append(f"vtune_ripple_v {params['vtune_ripple_v']:.6e}")
+    if "pump" in parts:
+        for name in ("pump_up_a", "pump_dn_a"):
+            lines += [f"{name} {code} {_numbers(params[name][code])}" for code in range(CODES)]
+    for part in ("pfd", "divider", "filter"):
+        if part in parts:
+            lines += [f"{name} {params[name]:.6e}" for name in PART_RECORDS[part]]
+    if "pump" in parts:
+        lines.append(f"hold_r_ohm {params['hold_r_ohm']:.6e}")
+        lines.append(f"vset_v {_numbers(params['vset_v'])}")
+    if "lockwin_s" in params:
+        lines.append(f"lockwin_s {params['lockwin_s']:.6e}")
+    text = "\n".join(lines) + "\n"
+    parse(text, parts, bands)
+    return text
+
+
+def write(path, params, parts=PARTS, bands=range(BANDS)):
+    text = format_params(params, parts, bands)
+    with open(path, "w") as handle:
+        handle.write(text)

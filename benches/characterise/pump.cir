@@ -1,0 +1,33 @@
+Pump currents, hold switch and vset levels {{name}}
+.include "{{header}}"
+.include "{{netlist}}"
+
+* Supply
+vsupply vdd 0 {{vdd}}
+
+* Bias, its vset open as the held pump leaves it at DC
+ven en 0 {{vdd}}
+vsel0 vsel0 0 0
+vsel1 vsel1 0 0
+xbias en vsel0 vsel1 iref vbp vbn vsetbias vdd 0 bias
+
+* Pump alone, out and vset held by sources
+xpump up upb dn dnb out iref t0 t1 t2 t3 t4 hold vset vdd 0 pump
+vset vset 0 {{vmid}}
+vout out 0 {{vmid}}
+vup up 0 0
+vupb upb 0 {{vdd}}
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+vhold hold 0 0
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 0
+
+.control
+{{steps}}
+quit
+.endc
+.end

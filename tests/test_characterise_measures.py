@@ -1,0 +1,296 @@
+# Characterisation measure known answers
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "characterise"))
+
+import characterise as bench  # noqa: E402
+
+Failure = bench.Failure
+
+
+def grid(stop, step):
+    return [index * step for index in range(int(round(stop / step)) + 1)]
+
+
+def test_crossings_both_directions():
+    times = grid(4e-9, 1e-12)
+    wave = [math.sin(2 * math.pi * 1e9 * t + 0.3) for t in times]
+    rising = bench.crossings(times, wave, 0.0, True)
+    falling = bench.crossings(times, wave, 0.0, False)
+    assert rising[0] == pytest.approx((2 * math.pi - 0.3) / (2 * math.pi * 1e9), abs=1e-15)
+    assert falling[0] == pytest.approx((math.pi - 0.3) / (2 * math.pi * 1e9), abs=1e-15)
+    assert len(bench.crossings(times, wave, 0.0, True, start=1.5e-9, stop=3.5e-9)) == 2
+
+
+def test_window_average():
+    times = grid(10e-9, 0.3e-9)
+    values = [2 * t / 1e-9 for t in times]
+    assert bench.window_average(times, values, 1.05e-9, 5.05e-9) == pytest.approx(6.1)
+    with pytest.raises(Failure):
+        bench.window_average(times, values, 1e-9, 11e-9)
+
+
+def steps(time):
+    """vset offset of a load run: +1, then -1, then +1, with the bench's ramps."""
+    down, up = bench.OSC["load_ramps"]
+    rise = bench.OSC["load_ramp_time"]
+    if time < down:
+        return 1.0
+    if time < down + rise:
+        return 1 - 2 * (time - down) / rise
+    if time < up:
+        return -1.0
+    if time < up + rise:
+        return -1 + 2 * (time - up) / rise
+    return 1.0
+
+
+def oscillator_wave(frequency=2e9, load=0.8e-12, ripple=0.05, step=5e-12, chirp=0.0, vtune=0.9,
+                    stop=None, shape=None, drift=0.0):
+    stop = bench.OSC["stop"] if stop is None else stop
+    times = grid(stop, step)
+    phase = [2 * math.pi * (frequency * t + 0.5 * chirp * t * t) for t in times]
+    tank_p = [0.5 * math.sin(p) + 0.6 for p in phase]
+    tank_n = [-0.5 * math.sin(p) + 0.6 for p in phase]
+    offset = [0.05 * shape(t) if shape else 0.0 for t in times]
+    line = [vtune + r + ripple / 2 * math.cos(2 * p) for r, p in zip(offset, phase)]
+    charge = [load * 1e12 * (r + ripple / 2 * math.cos(2 * p)) + 0.3 + drift * t for r, p, t in
+              zip(offset, phase, times)]
+    return {"time": times, "v(tank_p)": tank_p, "v(tank_n)": tank_n, "v(vtune)": line, "v(charge)": charge}
+
+
+def figures(wave, steps_per_cycle=50):
+    return bench.curve_figures(wave, bench.OSC["window"], 16, steps_per_cycle)
+
+
+def test_curve_figures():
+    result = figures(oscillator_wave())
+    assert result["frequency"] == pytest.approx(2e9, rel=1e-6)
+    assert result["ripple"] == pytest.approx(0.05, rel=0.01)
+    assert result["vtune_mean"] == pytest.approx(0.9, abs=1e-4)
+    assert result["swing"] == pytest.approx(2.0, rel=0.01)
+    assert abs(result["drift"]) < 1e3
+    assert figures(oscillator_wave(frequency=1.8e9, step=4e-12))["frequency"] == pytest.approx(1.8e9, rel=1e-6)
+
+
+def test_curve_drift_sign():
+    assert figures(oscillator_wave(chirp=1e16))["drift"] > 0
+    assert figures(oscillator_wave(chirp=-1e16))["drift"] < 0
+
+
+def test_curve_refuses_coarse_steps_and_no_oscillation():
+    with pytest.raises(Failure, match="time points a cycle"):
+        figures(oscillator_wave(step=12e-12))
+    wave = oscillator_wave()
+    wave["v(tank_p)"] = [0.6] * len(wave["time"])
+    wave["v(tank_n)"] = [0.6] * len(wave["time"])
+    with pytest.raises(Failure, match="whole cycles"):
+        figures(wave)
+
+
+def load(wave):
+    return bench.load_figure(wave, bench.OSC["load_windows"])
+
+
+def test_load_figure():
+    stop = bench.OSC["load_stop"]
+    assert load(oscillator_wave(stop=stop, shape=steps)) == pytest.approx(0.8e-12, rel=1e-3)
+    assert load(oscillator_wave(stop=stop, shape=steps, load=1.6e-12)) == pytest.approx(1.6e-12, rel=1e-3)
+
+    # A charge drift linear in time cancels
+    drifting = oscillator_wave(stop=stop, shape=steps, drift=2e6)
+    assert load(drifting) == pytest.approx(0.8e-12, rel=1e-3)
+
+
+def test_load_figure_fails_without_steps():
+    with pytest.raises(Failure, match="did not follow"):
+        load(oscillator_wave(stop=bench.OSC["load_stop"]))
+    with pytest.raises(Failure, match="whole cycles"):
+        load(oscillator_wave(stop=bench.OSC["load_stop"], frequency=0.5e9, shape=steps))
+
+
+def test_osc_summary_takes_the_largest_in_either_order():
+    points = [0.35, 0.9, 1.45]
+    run = {"frequency": 2e9, "drift": 0.0, "ripple": 0.1, "vtune_mean": 0.0}
+    for first, second in ((0.9e-12, 0.6e-12), (0.6e-12, 0.9e-12)):
+        results, loads = {}, {}
+        for band, value, ripple in ((3, first, 0.2 if first > second else 0.05),
+                                    (4, second, 0.05 if first > second else 0.2)):
+            for point in points:
+                results[(band, point, None)] = dict(run, ripple=ripple, vtune_mean=point,
+                                                    frequency=2e9 + 1e8 * point - 2e7 * band)
+                loads[(band, point)] = value
+        summary = bench.osc_summary(points, [3, 4], results, loads)
+        assert summary["vtune_load_f"] == pytest.approx([0.9e-12] * 3)
+        assert summary["vtune_ripple_v"] == pytest.approx(0.2)
+        assert summary["band"][4][0] == pytest.approx(2e9 + 0.35e8 - 8e7)
+
+
+def test_osc_summary_fails_on_drift_and_missing_runs():
+    points = [0.9]
+    results = {(0, 0.9, None): {"frequency": 2e9, "drift": 5e6, "ripple": 0.1, "vtune_mean": 0.9}}
+    loads = {(0, 0.9): 1e-12}
+    with pytest.raises(Failure, match="still moves"):
+        bench.osc_summary(points, [0], results, loads)
+    results[(0, 0.9, None)]["drift"] = 1e4
+    assert bench.osc_summary(points, [0], results, loads)["vtune_load_f"] == [1e-12]
+    with pytest.raises(Failure, match="no oscillator run"):
+        bench.osc_summary(points, [0, 1], results, loads)
+    with pytest.raises(Failure, match="load runs"):
+        bench.osc_summary(points, [0], results, {})
+
+
+def test_load_bands():
+    assert bench.load_bands(range(16)) == [0, 15]
+    assert bench.load_bands([9, 4, 6]) == [4, 9]
+    assert bench.load_bands([7]) == [7]
+
+
+def test_charge_load():
+    period = 500e-12
+    times = grid(3e-9, 1e-12)
+    edges = [0.2e-9 + k * period for k in range(5)]
+
+    # 30 fF charged by a 20 ps square pulse of current at each rise, discharged at each fall
+    def current(t):
+        for edge in edges:
+            if edge <= t < edge + 20e-12:
+                return -30e-15 * 1.8 / 20e-12
+            if edge + period / 2 <= t < edge + period / 2 + 20e-12:
+                return 30e-15 * 1.8 / 20e-12
+        return 0.0
+
+    values = [current(t) for t in times]
+    assert bench.charge_load(times, values, edges[1:4], period, 1.8) == pytest.approx(30e-15, rel=0.05)
+    with pytest.raises(Failure):
+        bench.charge_load(times, values, [2.9e-9], period, 1.8)
+
+
+def square(times, rises, width, high=1.8, edge=20e-12):
+    values = []
+    for t in times:
+        value = 0.0
+        for rise in rises:
+            if rise - edge / 2 <= t < rise + edge / 2:
+                value = high * (t - rise + edge / 2) / edge
+            elif rise + edge / 2 <= t < rise + width - edge / 2:
+                value = high
+            elif rise + width - edge / 2 <= t < rise + width + edge / 2:
+                value = high * (1 - (t - rise - width + edge / 2) / edge)
+        values.append(value)
+    return values
+
+
+def test_divider_delay():
+    period = 500e-12
+    times = grid(30e-9, 2e-12)
+    clock = square(times, [0.1e-9 + k * period for k in range(60)], period / 2)
+    divided = square(times, [0.1e-9 + k * 24 * period + 370e-12 for k in range(3)], 12 * period)
+    assert bench.divider_delay(times, clock, divided, 1.8, period, 24) == pytest.approx(370e-12, abs=1e-12)
+    with pytest.raises(Failure, match="not 25 clock periods"):
+        bench.divider_delay(times, clock, divided, 1.8, period, 25)
+    late = square(times, [0.1e-9 + k * 24 * period + 520e-12 for k in range(3)], 12 * period)
+    with pytest.raises(Failure, match="tenth"):
+        bench.divider_delay(times, clock, late, 1.8, period, 24)
+
+
+def test_pfd_overlap_in_either_order():
+    times = grid(5e-9, 1e-12)
+    early = square(times, [1.0e-9], 500e-12)
+    late = square(times, [1.1e-9], 300e-12)
+    assert bench.pfd_overlap(times, early, late, 1.8, 0.5e-9) == pytest.approx(300e-12, abs=2e-12)
+    assert bench.pfd_overlap(times, late, early, 1.8, 0.5e-9) == pytest.approx(300e-12, abs=2e-12)
+    never = [0.0] * len(times)
+    with pytest.raises(Failure):
+        bench.pfd_overlap(times, early, never, 1.8, 0.5e-9)
+
+
+def admittance(frequency, resistance, c1, c2):
+    omega = 2 * math.pi * frequency
+    return 1j * omega * c2 + 1 / (resistance + 1 / (1j * omega * c1))
+
+
+@pytest.mark.parametrize("resistance, c1, c2", [(23.5e3, 20e-12, 0.2e-12), (46e3, 12e-12, 0.0),
+                                                (11.75e3, 40e-12, 0.1e-12)])
+def test_filter_elements(resistance, c1, c2):
+    frequencies = [10 ** (2 + k / 20) for k in range(141)]
+    values = [admittance(f, resistance, c1, c2) for f in frequencies]
+    fitted = bench.filter_elements(frequencies, values, 20e6)
+    assert fitted[0] == pytest.approx(resistance, rel=1e-3)
+    assert fitted[1] == pytest.approx(c1, rel=1e-3)
+    assert fitted[2] == pytest.approx(c2, abs=2e-15)
+
+
+def test_filter_that_is_no_rc_fails():
+    frequencies = [10 ** (2 + k / 20) for k in range(141)]
+    with pytest.raises(Failure):
+        bench.filter_elements(frequencies, [1 / 1e3 + 0j for _ in frequencies], 20e6)
+    lossy = [admittance(f, 23.5e3, 20e-12, 0.2e-12) + 1e-5 for f in frequencies]
+    with pytest.raises(Failure, match="does not fit"):
+        bench.filter_elements(frequencies, lossy, 20e6)
+
+
+def modulated_rises(f0, deviation, tone, stop):
+    """Zero crossings of a carrier whose frequency is f0 + deviation sin(2 pi tone t)."""
+    def phase(t):
+        return f0 * t - deviation / (2 * math.pi * tone) * math.cos(2 * math.pi * tone * t)
+
+    rises, t = [], 0.0
+    for k in range(1, int(f0 * stop)):
+        target = k + phase(0.0)
+        for _ in range(30):
+            t -= (phase(t) - target) / (f0 + deviation * math.sin(2 * math.pi * tone * t))
+        rises.append(t)
+    return rises
+
+
+def test_tone_pushing():
+    rises = modulated_rises(2e9, 1e6, 10e6, 200e-9)
+    rises = [t for t in rises if t <= rises[0] + 200e-9]
+    pushing, sideband = bench.tone_pushing(rises, 10e6, 0.01)
+    assert pushing == pytest.approx(100e6, rel=0.01)
+    assert sideband == pytest.approx(20 * math.log10(0.1 / 2), abs=0.1)
+    half = bench.tone_pushing(modulated_rises(2e9, 0.5e6, 10e6, 200e-9), 10e6, 0.01)[0]
+    assert half == pytest.approx(50e6, rel=0.02)
+    with pytest.raises(Failure, match="tone periods"):
+        bench.tone_pushing(rises[:100], 10e6, 0.01)
+
+
+def test_loop_gain():
+    frequencies = [1.2e9 + k * 5e6 for k in range(281)]
+    susceptance = [(f - 2.0e9) * 1e-12 for f in frequencies]
+    core = [-3e-3 - 1e-12 * (f - 2.0e9) for f in frequencies]
+    tank = [1e-3] * len(frequencies)
+    assert bench.loop_gain(frequencies, susceptance, core, tank) == pytest.approx(3.0)
+    with pytest.raises(Failure, match="cross"):
+        bench.loop_gain(frequencies, [1.0] * len(frequencies), core, tank)
+    with pytest.raises(Failure, match="not positive"):
+        bench.loop_gain(frequencies, susceptance, core, [-1e-3] * len(frequencies))
+
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(a) v(b) \n 0.0 1.0 2.0 \n 1.0e-9 1.5 2.5 \n")
+    assert bench.read_wrdata(path)["v(b)"] == [2.0, 2.5]
+    path.write_text(" frequency i(v1) i(v1) \n 1e3 -1e-9 2e-6 \n")
+    assert bench.read_wrdata(path, complex_columns=True)["i(v1)"] == [complex(-1e-9, 2e-6)]
+    path.write_text(" time v(a) \n 0.0 1.0 \n 1e-9 \n")
+    with pytest.raises(Failure):
+        bench.read_wrdata(path)
+    path.write_text(" time v(a) \n 0.0 x \n")
+    with pytest.raises(Failure):
+        bench.read_wrdata(path)
+    path.write_text("")
+    with pytest.raises(Failure):
+        bench.read_wrdata(path)
+
+
+def test_least_squares():
+    rows = [[1.0, x, x * x] for x in (0.0, 1.0, 2.0, 3.0, 4.0)]
+    values = [2 - 3 * x + 0.5 * x * x for x in (0.0, 1.0, 2.0, 3.0, 4.0)]
+    assert bench.least_squares(rows, values) == pytest.approx([2, -3, 0.5])

@@ -1,0 +1,141 @@
+# Characterisation file known answers
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "characterise"))
+
+import params  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def full_values():
+    points = [0.35, 0.8, 0.9, 1.0, 1.45]
+    return {
+        "corner": "tt", "vdd": 1.8, "reference_hz": 80e6, "vtune_points": points,
+        "band": {band: [2.13e9 - 21e6 * band + 70e6 * (v - 0.9) for v in points] for band in range(16)},
+        "vtune_load_f": [0.9e-12, 0.7e-12, 0.66e-12, 0.63e-12, 0.5e-12], "vtune_ripple_v": 0.17,
+        "pump_up_a": {code: [60e-6 + 2.5e-6 * code] * 5 for code in range(32)},
+        "pump_dn_a": {code: [61e-6 + 2.5e-6 * code] * 5 for code in range(32)},
+        "pfd_overlap_s": 3.0e-10, "divider_delay_s": 3.7e-10, "filter_r_ohm": 23500, "filter_c1_f": 20e-12,
+        "filter_c2_f": 0.2e-12, "hold_r_ohm": 400, "vset_v": [0.8, 0.9, 1.0],
+    }
+
+
+def lines_of(text):
+    return text.splitlines()
+
+
+def test_round_trip_keeps_every_value():
+    values = full_values()
+    read = params.parse(params.format_params(values))
+    assert read["corner"] == "tt"
+    assert read["band"][15][2] == pytest.approx(2.13e9 - 315e6, rel=1e-6)
+    assert read["pump_up_a"][16][0] == pytest.approx(100e-6, rel=1e-6)
+    assert read["pump_dn_a"][0][4] == pytest.approx(61e-6, rel=1e-6)
+    assert read["vset_v"] == pytest.approx([0.8, 0.9, 1.0])
+    assert read["filter_c2_f"] == pytest.approx(0.2e-12)
+    assert "lockwin_s" not in read
+
+
+def test_shipped_example_reads():
+    read = params.read(CASES / "characterise_params.txt")
+    assert read["vtune_points"] == pytest.approx([0.35, 0.8, 0.9, 1.0, 1.45])
+    assert read["band"][8][2] == pytest.approx(1.925405e9)
+    assert read["lockwin_s"] == pytest.approx(1e-9)
+    assert read["hold_r_ohm"] == pytest.approx(902.0467)
+
+
+def test_comments_and_blank_lines_are_ignored():
+    text = params.format_params(full_values())
+    text = "# header\n\n" + text.replace("vdd 1.8\n", "vdd 1.8   # supply\n")
+    assert params.parse(text)["vdd"] == 1.8
+
+
+@pytest.mark.parametrize("record", ["vtune_ripple_v", "hold_r_ohm", "corner", "vset_v", "filter_c2_f"])
+def test_missing_record_fails(record):
+    text = "\n".join(line for line in lines_of(params.format_params(full_values()))
+                     if not line.startswith(record + " "))
+    with pytest.raises(params.ParamsError, match=record):
+        params.parse(text)
+
+
+def test_missing_band_fails():
+    text = "\n".join(line for line in lines_of(params.format_params(full_values())) if not line.startswith("band 7 "))
+    with pytest.raises(params.ParamsError, match="missing \\[7\\]"):
+        params.parse(text)
+
+
+def test_missing_pump_code_fails():
+    text = "\n".join(line for line in lines_of(params.format_params(full_values()))
+                     if not line.startswith("pump_dn_a 31 "))
+    with pytest.raises(params.ParamsError, match="pump_dn_a"):
+        params.parse(text)
+
+
+@pytest.mark.parametrize("record", ["hold_r_ohm", "band 3", "pump_up_a 0", "corner"])
+def test_repeated_record_fails(record):
+    text = params.format_params(full_values())
+    line = next(line for line in lines_of(text) if line.startswith(record + " "))
+    with pytest.raises(params.ParamsError, match="repeated"):
+        params.parse(text + line + "\n")
+
+
+@pytest.mark.parametrize("bad, good", [
+    ("hold_r_ohm 4.000000e+02", "hold_r_ohm 4.0.0e+02"),
+    ("hold_r_ohm 4.000000e+02", "hold_r_ohm nan"),
+    ("hold_r_ohm 4.000000e+02", "hold_r_ohm 400 1"),
+    ("vdd 1.8", "vdd"),
+    ("vdd 1.8", "vdd_volts 1.8"),
+    ("band 0 ", "band 16 "),
+    ("band 0 ", "band x "),
+    ("pump_up_a 5 ", "pump_up_a 32 "),
+    ("vtune_points 0.3500 0.8000", "vtune_points 0.8000 0.3500"),
+    ("vset_v 8.000000e-01 9.000000e-01", "vset_v 9.000000e-01 8.000000e-01"),
+])
+def test_garbled_record_fails(bad, good):
+    text = params.format_params(full_values())
+    assert bad in text
+    with pytest.raises(params.ParamsError):
+        params.parse(text.replace(bad, good, 1))
+
+
+def test_garbled_band_line_fails():
+    text = params.format_params(full_values())
+    line = next(line for line in lines_of(text) if line.startswith("band 4 "))
+    with pytest.raises(params.ParamsError, match="band"):
+        params.parse(text.replace(line, " ".join(line.split()[:-1])))
+
+
+def test_parts_and_bands_subset():
+    values = full_values()
+    text = params.format_params(values, parts=["osc"], bands=[10, 6])
+    read = params.parse(text, parts=["osc"], bands=[6, 10])
+    assert sorted(read["band"]) == [6, 10]
+    assert "pump_up_a" not in read
+    with pytest.raises(params.ParamsError, match="missing"):
+        params.parse(text)
+    with pytest.raises(params.ParamsError, match="band"):
+        params.parse(text, parts=["osc"])
+
+
+def test_record_of_an_unasked_part_fails():
+    text = params.format_params(full_values())
+    with pytest.raises(params.ParamsError, match="not asked"):
+        params.parse(text, parts=["osc", "pump", "pfd", "divider"])
+
+
+def test_lockwin_is_optional():
+    values = dict(full_values(), lockwin_s=1.0e-9)
+    assert params.parse(params.format_params(values))["lockwin_s"] == pytest.approx(1e-9)
+
+
+def test_writer_refuses_an_incomplete_set(tmp_path):
+    values = full_values()
+    del values["pump_dn_a"][3]
+    with pytest.raises(KeyError):
+        params.write(tmp_path / "params.txt", values)
+    assert not (tmp_path / "params.txt").exists()
