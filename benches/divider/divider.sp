@@ -1,5 +1,5 @@
 Divider ratios 24 and 25 and supply current
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../ip/prescaler.spice
 .include ../../ip/counters.spice
 .include ../../ip/divider.spice

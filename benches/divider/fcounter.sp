@@ -1,5 +1,5 @@
 Frequency counter gated count, hold and clear
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../ip/fcounter.spice
 
 .param vsupply=1.8 fclk=2e9 tstart=10.13n window=100n tstop=280n

@@ -1,5 +1,5 @@
 Frequency counter carry from a preset count
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../ip/fcounter.spice
 
 .param vsupply=1.8 fclk=2e9 edge=50p preset=16383 tstart=3.13n window=5n tstop=20n

@@ -1,5 +1,5 @@
 Divider and frequency counter supply current with dclk stopped
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../ip/prescaler.spice
 .include ../../ip/counters.spice
 .include ../../ip/divider.spice

@@ -1,5 +1,5 @@
 Prescaler ratios 4 and 5 at the top input frequency
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../ip/prescaler.spice
 
 .param vsupply=1.8 fclk=2.6e9 edge=50p tswitch=40n tstop=90n

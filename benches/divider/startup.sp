@@ -1,5 +1,5 @@
 Divider start-up from a forced state without reset
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../ip/prescaler.spice
 .include ../../ip/counters.spice
 .include ../../ip/divider.spice
