@@ -103,7 +103,10 @@ def test_phase_sign(measure, tmp_path, error_ps):
     values = ok(measure("phase", path, "--ref", "v(xs.ref)", "--div", "v(xs.div)", "--vth", 0.9))
     assert values["lock_ps"] == pytest.approx(37.0, abs=0.01)
     assert values["last_ps"] == pytest.approx(error_ps, abs=0.01)
+    assert values["start_error_ps"] == pytest.approx(error_ps, abs=0.01)
+    assert values["last_ppm"] == pytest.approx(0.0, abs=0.5)
     assert values["edges"] == 12
+    assert values["slipped_cycles"] == 0
 
 
 def test_phase_window_and_cycles(measure, tmp_path):
@@ -136,7 +139,8 @@ def test_phase_ngspice_case(measure):
     assert late["last_ps"] == pytest.approx(37.0, abs=0.01)
     assert early["last_ps"] == pytest.approx(-37.0, abs=0.01)
     assert late["lock_ps"] == early["lock_ps"] == pytest.approx(37.0, abs=0.01)
-    assert late["edges"] == 4
+    assert late["start_error_ps"] == pytest.approx(37.0, abs=0.01)
+    assert late["edges"] == 5
 
 
 def test_phase_unlocked_fails(measure, tmp_path):
@@ -152,6 +156,287 @@ def test_phase_window_longer_than_record_fails(measure, tmp_path):
     result = measure("phase", path, "--ref", "v(xs.ref)", "--div", "v(xs.div)", "--vth", 0.9)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def drifting_errors(count, ppm, zero_at):
+    """Errors of a divider running ppm fast, whose edge meets the reference at edge zero_at."""
+    divider_period = REFERENCE_PERIOD / (1 + ppm * 1e-6)
+    return [(index - zero_at) * (divider_period - REFERENCE_PERIOD) for index in range(count)]
+
+
+def holds_lock(values, max_ps=150.0, max_ppm=160.0):
+    """Judge lock on phase and frequency together, with the lock window's 160 ppm as the frequency bound."""
+    return values["lock_ps"] <= max_ps and abs(values["last_ppm"]) <= max_ppm
+
+
+def phase(measure, path, *extra, reference="v(xs.ref)", divider="v(xs.div)"):
+    return measure("phase", path, "--ref", reference, "--div", divider, "--vth", 0.9, *extra)
+
+
+def test_phase_fast_divider_fails_lock(measure, tmp_path):
+    # Divider 2600 ppm fast, crossing the reference in the middle of the last ten of 40 edges
+    errors = drifting_errors(40, 2600.0, 34.5)
+    values = ok(phase(measure, clock_pair(tmp_path, errors)))
+    step_ps = 1e12 * REFERENCE_PERIOD * 2600e-6 / 1.0026
+    assert values["lock_ps"] == pytest.approx(4.5 * step_ps, abs=0.05)
+    assert values["lock_ps"] < 150.0
+    assert values["last_ppm"] == pytest.approx(2600.0, abs=1.0)
+    assert values["start_error_ps"] == pytest.approx(34.5 * step_ps, abs=0.05)
+    assert values["start_error_ppm"] == pytest.approx(2600.0, abs=1.0)
+    assert values["edges"] == 40
+    assert not holds_lock(values)
+
+    locked = ok(phase(measure, clock_pair(tmp_path, [37e-12] * 40)))
+    assert holds_lock(locked)
+
+
+@pytest.mark.parametrize("ppm", [1300.0, -1300.0])
+def test_phase_frequency_sign_and_scale(measure, tmp_path, ppm):
+    errors = drifting_errors(30, ppm, 25.0)
+    values = ok(phase(measure, clock_pair(tmp_path, errors)))
+    assert values["last_ppm"] == pytest.approx(ppm, abs=1.0)
+    assert values["start_error_ppm"] == pytest.approx(ppm, abs=1.0)
+    assert values["last_ps"] == pytest.approx(errors[-1] * 1e12, abs=0.05)
+
+
+def test_phase_start_and_last_windows(measure, tmp_path):
+    # Start 2000 ppm slow for five cycles, then hold the phase reached
+    errors = [index * REFERENCE_PERIOD * 2000e-6 for index in range(6)]
+    errors += [errors[-1]] * 18
+    values = ok(phase(measure, clock_pair(tmp_path, errors)))
+    expected_ppm = (1 / (1 + 2000e-6) - 1) * 1e6
+    assert values["start_error_ppm"] == pytest.approx(expected_ppm, abs=1.0)
+    assert values["start_error_ps"] == pytest.approx(0.0, abs=0.01)
+    assert values["last_ppm"] == pytest.approx(0.0, abs=0.5)
+    assert values["lock_ps"] == pytest.approx(errors[-1] * 1e12, abs=0.05)
+
+    # Take the start over two cycles only
+    values = ok(phase(measure, clock_pair(tmp_path, errors), "--start", 2))
+    assert values["start_error_ppm"] == pytest.approx(expected_ppm, abs=1.0)
+
+
+def test_phase_swapped_clocks(measure, tmp_path):
+    errors = [200e-12 - index * 15e-12 for index in range(14)] + [10e-12 * (-1) ** index for index in range(12)]
+    path = clock_pair(tmp_path, errors, divider_width=REFERENCE_PERIOD / 2 - 100e-12)
+    straight = ok(phase(measure, path))
+    swapped = ok(phase(measure, path, reference="v(xs.div)", divider="v(xs.ref)"))
+    assert straight["start_error_ps"] == pytest.approx(200.0, abs=0.01)
+    assert swapped["start_error_ps"] == pytest.approx(-200.0, abs=0.01)
+    assert straight["last_ps"] == pytest.approx(-10.0, abs=0.01)
+    assert swapped["last_ps"] == pytest.approx(10.0, abs=0.01)
+    assert straight["start_error_ppm"] == pytest.approx(-swapped["start_error_ppm"], rel=0.01)
+    assert straight["start_error_ppm"] > 1000.0
+
+
+def test_phase_worst_late_in_window(measure, tmp_path):
+    errors = [5e-12] * 20 + [-90e-12]
+    values = ok(phase(measure, clock_pair(tmp_path, errors)))
+    assert values["lock_ps"] == pytest.approx(90.0, abs=0.01)
+    errors = [5e-12] * 11 + [90e-12] + [5e-12] * 9
+    values = ok(phase(measure, clock_pair(tmp_path, errors)))
+    assert values["lock_ps"] == pytest.approx(90.0, abs=0.01)
+
+
+def test_phase_first_edge_near_record_start(measure, tmp_path):
+    # The first reference edge, 1 ns into the record, keeps its divider edge 200 ps later
+    errors = [200e-12 - index * 10e-12 for index in range(20)]
+    values = ok(phase(measure, clock_pair(tmp_path, errors, first_edge=1e-9)))
+    assert values["start_error_ps"] == pytest.approx(200.0, abs=0.01)
+    assert values["edges"] == 20
+
+
+def test_phase_partner_before_record_dropped(measure, tmp_path):
+    # The first divider edge would lie before the record, so its reference edge is left out
+    errors = [-300e-12] * 20
+    path = clock_pair(tmp_path, errors, first_edge=0.2e-9)
+    cycles = tmp_path / "cycles.csv"
+    values = ok(phase(measure, path, "--cycles", cycles))
+    assert values["edges"] == 19
+    assert values["start_error_ps"] == pytest.approx(-300.0, abs=0.01)
+    with cycles.open() as file:
+        assert int(next(csv.DictReader(file))["cycle"]) == 1
+
+
+def edited_pair(tmp_path, errors, drop=(), extra=()):
+    """Clock pair with divider edges removed or added, by index and by time."""
+    reference_edges = [8e-9 + index * REFERENCE_PERIOD for index in range(len(errors))]
+    divider_edges = [edge + error for index, (edge, error) in enumerate(zip(reference_edges, errors))
+                     if index not in drop]
+    divider_edges = sorted(divider_edges + list(extra))
+    reference = pulse_corners(reference_edges, REFERENCE_PERIOD / 2 - 100e-12)
+    divider = pulse_corners(divider_edges, 1e-9)
+    stop = reference_edges[-1] + REFERENCE_PERIOD
+    times = grid(stop, 47e-12, reference + divider)
+    return write_wrdata(tmp_path / "edited.txt", ["time", "v(xs.ref)", "v(xs.div)"],
+                        [times, pwl(reference, times), pwl(divider, times)])
+
+
+@pytest.mark.parametrize("drop,extra", [
+    ((5,), ()),
+    ((), (8e-9 + 5.5 * REFERENCE_PERIOD,)),
+    ((0,), ()),
+    ((), (3e-9,)),
+    ((), (8e-9 + 19.5 * REFERENCE_PERIOD,)),
+    ((20,), ()),
+], ids=["missing", "extra", "missing first", "extra first", "extra last", "missing last"])
+def test_phase_missing_or_extra_edge_fails(measure, tmp_path, drop, extra):
+    path = edited_pair(tmp_path, [20e-12] * 21, drop, extra)
+    result = phase(measure, path)
+    assert result.returncode == 1, result.stdout
+    assert result.stdout == ""
+    assert "missing" in result.stderr
+
+
+def test_phase_slip_reported(measure, tmp_path):
+    # A missing edge and a later extra one leave the end of the record paired again
+    extra = (8e-9 + 10.3 * REFERENCE_PERIOD,)
+    values = ok(phase(measure, edited_pair(tmp_path, [20e-12] * 24, (6,), extra)))
+    assert values["slipped_cycles"] == 4
+    assert values["lock_ps"] == pytest.approx(20.0, abs=0.01)
+    assert values["edges"] == 24
+
+
+# Model against transistors
+
+def edge_file(tmp_path, name, errors_ps, header=True):
+    path = tmp_path / name
+    if header:
+        rows = ["cycle,t_ref_ns,error_ps"]
+        rows += [f"{index},{8.0 + 12.5 * index:.4f},{error:.6f}" for index, error in enumerate(errors_ps)]
+    else:
+        rows = [f"{error:.6f}" for error in errors_ps]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def compare(measure, transistor, model):
+    return measure("compare", transistor, "--model", model)
+
+
+TRANSISTOR_PS = [200.0, 140.0, 60.0, -20.0, -45.0, -30.0, -10.0, 2.0, 4.0, 1.0]
+
+
+def test_compare_identical(measure, tmp_path):
+    transistor = edge_file(tmp_path, "t.csv", TRANSISTOR_PS)
+    model = edge_file(tmp_path, "m.txt", TRANSISTOR_PS, header=False)
+    values = ok(compare(measure, transistor, model))
+    assert values["diff_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert values["excursion_ps"] == pytest.approx(200.0, abs=1e-6)
+    assert values["edges"] == 10
+
+
+def test_compare_factor_of_two(measure, tmp_path):
+    transistor = edge_file(tmp_path, "t.csv", TRANSISTOR_PS)
+    model = edge_file(tmp_path, "m.txt", [2 * error for error in TRANSISTOR_PS], header=False)
+    values = ok(compare(measure, transistor, model))
+    assert values["diff_pct"] == pytest.approx(100.0, abs=1e-6)
+    assert values["worst_edge"] == 0
+
+    # Share of the transistor run's excursion, so the order of the files matters
+    values = ok(compare(measure, model, transistor))
+    assert values["diff_pct"] == pytest.approx(50.0, abs=1e-6)
+    assert values["excursion_ps"] == pytest.approx(400.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("edge,offset,share", [(0, 30.0, 15.0), (9, -45.0, 22.5), (4, 12.0, 6.0)])
+def test_compare_worst_edge(measure, tmp_path, edge, offset, share):
+    model_ps = list(TRANSISTOR_PS)
+    model_ps[edge] += offset
+    model_ps[(edge + 5) % 10] += offset / 3
+    transistor = edge_file(tmp_path, "t.csv", TRANSISTOR_PS)
+    model = edge_file(tmp_path, "m.csv", model_ps)
+    values = ok(compare(measure, transistor, model))
+    assert values["diff_pct"] == pytest.approx(share, abs=1e-6)
+    assert values["diff_ps"] == pytest.approx(abs(offset), abs=1e-6)
+    assert values["worst_edge"] == edge
+
+
+def test_compare_sign_of_model(measure, tmp_path):
+    transistor = edge_file(tmp_path, "t.csv", TRANSISTOR_PS)
+    model = edge_file(tmp_path, "m.txt", [-error for error in TRANSISTOR_PS], header=False)
+    assert ok(compare(measure, transistor, model))["diff_pct"] == pytest.approx(200.0, abs=1e-6)
+
+
+def test_compare_model_sign(measure, tmp_path):
+    transistor = edge_file(tmp_path, "t.csv", TRANSISTOR_PS)
+    model = edge_file(tmp_path, "m.csv", [-error for error in TRANSISTOR_PS])
+    values = ok(measure("compare", transistor, "--model", model, "--model-sign", -1))
+    assert values["diff_pct"] == pytest.approx(0.0, abs=1e-6)
+    values = ok(measure("compare", transistor, "--model", model, "--model-sign", 1))
+    assert values["diff_pct"] == pytest.approx(200.0, abs=1e-6)
+    for sign in ("2", "0", "minus"):
+        assert measure("compare", transistor, "--model", model, "--model-sign", sign).returncode == 2
+
+
+def test_compare_start_drift(measure, tmp_path):
+    # Divider 12.5 ps a cycle early in the transistor run, 25 ps a cycle late in the model
+    transistor = edge_file(tmp_path, "t.csv", [100.0 - 12.5 * index for index in range(10)])
+    model = edge_file(tmp_path, "m.csv", [-(100.0 + 25.0 * index) for index in range(10)])
+    values = ok(measure("compare", transistor, "--model", model, "--model-sign", -1, "--start", 3))
+    assert values["start_ppm"] == pytest.approx((1 / (1 - 0.001) - 1) * 1e6, abs=0.1)
+    assert values["model_start_ppm"] == pytest.approx((1 / (1 + 0.002) - 1) * 1e6, abs=0.1)
+
+    # Take the drift over the first cycle alone
+    values = ok(measure("compare", model, "--model", transistor, "--model-sign", -1, "--start", 1))
+    assert values["start_ppm"] == pytest.approx((1 / (1 - 0.002) - 1) * 1e6, abs=0.1)
+
+
+def test_compare_start_needs_times(measure, tmp_path):
+    transistor = edge_file(tmp_path, "t.csv", TRANSISTOR_PS)
+    model = edge_file(tmp_path, "m.txt", TRANSISTOR_PS, header=False)
+    result = measure("compare", transistor, "--model", model, "--start", 3)
+    assert result.returncode == 1
+    assert "t_ref_ns" in result.stderr
+    result = measure("compare", transistor, "--model", transistor, "--start", 10)
+    assert result.returncode == 1
+    assert result.stdout == ""
+
+
+def test_compare_edge_counts(measure, tmp_path):
+    transistor = edge_file(tmp_path, "t.csv", TRANSISTOR_PS)
+    shorter = edge_file(tmp_path, "short.txt", TRANSISTOR_PS[:9], header=False)
+    assert ok(compare(measure, transistor, shorter))["edges"] == 9
+    longer = edge_file(tmp_path, "long.txt", TRANSISTOR_PS + [0.0], header=False)
+    assert ok(compare(measure, transistor, longer))["edges"] == 10
+
+    for name, errors in [("shorter.txt", TRANSISTOR_PS[:8]), ("longer.txt", TRANSISTOR_PS + [0.0, 0.0])]:
+        result = compare(measure, transistor, edge_file(tmp_path, name, errors, header=False))
+        assert result.returncode == 1
+        assert result.stdout == ""
+        assert "one to one" in result.stderr
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "# no rows\n",
+    "cycle,t_ref_ns,phase_ps\n0,8,1.0\n1,20.5,2.0\n",
+    "cycle,t_ref_ns,error_ps\n0,8,1.0\n1,20.5\n",
+    "cycle,t_ref_ns,error_ps\n0,8,1.0\n1,20.5,2.0x\n",
+    "1.0\n2.0\nlate\n",
+    "1.0\n2.0 3.0\n",
+    "1.0\nnan\n",
+    "cycle,t_ref_ns,error_ps\n0,8,1.0\n1,8,2.0\n",
+    None,
+], ids=["empty", "comment only", "no error column", "short row", "bad number", "word", "two fields",
+        "not finite", "time stands still", "missing file"])
+def test_compare_garbled_fails(measure, tmp_path, text):
+    good = edge_file(tmp_path, "good.csv", TRANSISTOR_PS[:2])
+    garbled = tmp_path / "garbled.txt"
+    if text is not None:
+        garbled.write_text(text)
+    for transistor, model in [(good, garbled), (garbled, good)]:
+        result = compare(measure, transistor, model)
+        assert result.returncode == 1, result.stdout
+        assert result.stdout == ""
+        assert result.stderr
+
+
+def test_compare_flat_transistor_run_fails(measure, tmp_path):
+    flat = edge_file(tmp_path, "flat.csv", [0.0] * 10)
+    model = edge_file(tmp_path, "m.txt", TRANSISTOR_PS, header=False)
+    result = compare(measure, flat, model)
+    assert result.returncode == 1
+    assert "excursion" in result.stderr
 
 
 # Frequency
@@ -376,6 +661,9 @@ def test_good_rows_pass(measure, tmp_path):
 @pytest.mark.parametrize("arguments", [
     ["phase", "x.txt", "--ref", "v(a)", "--div", "v(b)"],
     ["phase", "x.txt", "--ref", "v(a)", "--div", "v(b)", "--vth", "0.9", "--last", "0"],
+    ["phase", "x.txt", "--ref", "v(a)", "--div", "v(b)", "--vth", "0.9", "--start", "-1"],
+    ["compare", "x.csv"],
+    ["compare", "x.csv", "--model", "y.txt", "--scale", "2"],
     ["freq", "x.txt", "--signal", "v(a)", "--vth", "high"],
     ["freq", "x.txt", "--signal", "v(a)", "--vth", "0.9", "--period", "1"],
     ["bands"],

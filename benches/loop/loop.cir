@@ -31,8 +31,11 @@ rfcen fc_en 0 1k
 rfcclr fc_clr 0 1k
 
 * Synthesizer, coil and output loads
+* Keep one group of ports a line, in the order of the synth subcircuit.
 xsynth ref chan b0 b1 b2 b3 t0 t1 t2 t3 t4 hold en vsel0 vsel1 fc_en fc_clr
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 tank_p tank_n lo_p lo_n div vtune vdd 0 synth
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13
++ tank_p tank_n lo_p lo_n div vtune
++ vdd 0 synth
 xcoil tank_p tank_n coil
 clo_p lo_p 0 100f
 clo_n lo_n 0 100f
@@ -41,20 +44,21 @@ clo_n lo_n 0 100f
 ikick tank_n tank_p pulse(0 5m 0 10p 10p 80p 1)
 
 * Preset tuning voltage, filter, PFD and divider
-.ic v(vtune)={{vtune}} v(xsynth.xfilter.zero)={{vtune}}
+* vtune starts below C1 by the lift that the varactors give it as the oscillation builds.
+.ic v(vtune)={{vtune}} v(xsynth.xfilter.zero)={{vtune_c1}}
 {{start}}
 
 .options method=trap
-.save v(ref) v(div) v(vtune) i(vdd)
+.save {{waves}} i(vdd)
 .tran {{sample}} {{stop}} 0 10p
 {{measures}}
 
 .control
 run
-linearize v(ref) v(div) v(vtune)
+linearize {{waves}}
 set wr_singlescale
 set wr_vecnames
-wrdata {{wave}} v(ref) v(div) v(vtune)
+wrdata {{wave}} {{waves}}
 
 * Quit here, or batch mode runs the whole transient again
 quit

@@ -17,7 +17,8 @@ namespace {
 
 const char* usage_text =
     "usage:\n"
-    "  measure phase FILE --ref NAME --div NAME --vth VOLTS [--last N] [--cycles OUT.csv]\n"
+    "  measure phase FILE --ref NAME --div NAME --vth VOLTS [--last N] [--start N] [--cycles OUT.csv]\n"
+    "  measure compare CYCLES.csv --model FILE [--model-sign 1|-1] [--start N]\n"
     "  measure freq FILE --signal NAME [--minus NAME] --vth VOLTS [--from SECONDS] [--to SECONDS]\n"
     "  measure bands FILE\n";
 
@@ -103,8 +104,6 @@ void write_cycles(const std::string& path, const std::vector<measure::PhaseCycle
     char row[96];
     file << "cycle,t_ref_ns,error_ps\n";
     for (const auto& cycle : cycles) {
-        if (!cycle.matched)
-            continue;
         std::snprintf(row, sizeof row, "%zu,%.9g,%.9g\n", cycle.cycle, cycle.reference_time * 1e9,
                       cycle.error * 1e12);
         file << row;
@@ -115,23 +114,65 @@ void write_cycles(const std::string& path, const std::vector<measure::PhaseCycle
 
 int run_phase(const std::vector<std::string>& words)
 {
-    const Arguments arguments = parse(words, {"--ref", "--div", "--vth", "--last", "--cycles"});
+    const Arguments arguments = parse(words, {"--ref", "--div", "--vth", "--last", "--start", "--cycles"});
     const std::string& reference = arguments.text("--ref");
     const std::string& divider = arguments.text("--div");
     const double threshold = arguments.number("--vth");
     const std::size_t window = arguments.has("--last") ? arguments.count("--last") : 10;
+    const std::size_t start = arguments.has("--start") ? arguments.count("--start") : 3;
 
     const measure::Waveform waveform = measure::read_waveform(arguments.file);
-    const auto cycles = measure::phase_cycles(waveform, reference, divider, threshold);
+    const measure::PhaseRecord record = measure::phase_cycles(waveform, reference, divider, threshold);
 
     // Write the cycles first so that an unlocked run can still be plotted
     if (arguments.has("--cycles"))
-        write_cycles(arguments.text("--cycles"), cycles);
+        write_cycles(arguments.text("--cycles"), record.cycles);
 
-    const measure::PhaseResult result = measure::summarize_phase(cycles, window);
+    const measure::PhaseResult result = measure::summarize_phase(record, window, start);
     print("lock_ps", result.lock * 1e12);
     print("last_ps", result.last * 1e12);
+    print("last_ppm", result.last_ppm);
+    print("start_error_ps", result.start_error * 1e12);
+    print("start_error_ppm", result.start_ppm);
     print("edges", static_cast<long>(result.edges));
+    print("slipped_cycles", static_cast<long>(result.slips));
+    return 0;
+}
+
+int run_compare(const std::vector<std::string>& words)
+{
+    const Arguments arguments = parse(words, {"--model", "--model-sign", "--start"});
+    const std::string& model_path = arguments.text("--model");
+    double sign = 1.0;
+    if (arguments.has("--model-sign")) {
+        const std::string& text = arguments.text("--model-sign");
+        if (text != "1" && text != "-1")
+            throw UsageError("--model-sign takes 1 or -1, not '" + text + "'");
+        sign = text == "1" ? 1.0 : -1.0;
+    }
+    const std::size_t start = arguments.has("--start") ? arguments.count("--start") : 0;
+    const auto transistor = measure::read_edge_errors(arguments.file);
+    auto model = measure::read_edge_errors(model_path);
+
+    // Turn the model's errors round where it takes them the other way
+    for (double& error : model.errors)
+        error *= sign;
+    const measure::Comparison result = measure::compare_edges(transistor.errors, model.errors);
+    double start_ppm = 0.0;
+    double model_start_ppm = 0.0;
+    if (start) {
+        start_ppm = measure::start_drift_ppm(transistor, start);
+        model_start_ppm = measure::start_drift_ppm(model, start);
+    }
+    print("diff_pct", result.share);
+    print("diff_ps", result.difference * 1e12);
+    print("excursion_ps", result.excursion * 1e12);
+    print("worst_edge", static_cast<long>(result.worst_edge));
+    print("edges", static_cast<long>(result.edges));
+    if (start) {
+        print("start_ppm", start_ppm);
+        print("model_start_ppm", model_start_ppm);
+    }
     return 0;
 }
 
@@ -189,6 +230,8 @@ int main(int argc, char** argv)
     try {
         if (command == "phase")
             return run_phase(rest);
+        if (command == "compare")
+            return run_compare(rest);
         if (command == "freq")
             return run_freq(rest);
         if (command == "bands")

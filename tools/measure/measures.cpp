@@ -50,8 +50,8 @@ struct Band {
 
 }  // namespace
 
-std::vector<PhaseCycle> phase_cycles(const Waveform& waveform, const std::string& reference,
-                                     const std::string& divider, double threshold)
+PhaseRecord phase_cycles(const Waveform& waveform, const std::string& reference,
+                         const std::string& divider, double threshold)
 {
     const auto& time = waveform.time();
     const Edges reference_edges = rising_edges(time, waveform.column(reference), threshold);
@@ -66,54 +66,215 @@ std::vector<PhaseCycle> phase_cycles(const Waveform& waveform, const std::string
     std::vector<double> periods;
     for (std::size_t index = 1; index < reference_edges.times.size(); ++index)
         periods.push_back(reference_edges.times[index] - reference_edges.times[index - 1]);
-    const double half_period = 0.5 * median(periods);
+    PhaseRecord record;
+    record.period = median(periods);
+    const double half_period = 0.5 * record.period;
 
-    // Pair every reference edge with its nearest divider edge.
-    // Skip a reference edge closer than half a period to either end of the record,
-    // because its divider edge may lie outside the record.
+    // Drop a leading edge only where its partner can lie before the record
+    const auto& references = reference_edges.times;
     const auto& dividers = divider_edges.times;
-    std::vector<PhaseCycle> cycles;
-    for (std::size_t index = 0; index < reference_edges.times.size(); ++index) {
-        const double edge = reference_edges.times[index];
-        if (edge - half_period < time.front() || edge + half_period > time.back())
-            continue;
-
-        auto after = std::lower_bound(dividers.begin(), dividers.end(), edge);
-        double nearest = after != dividers.end() ? *after : dividers.back();
-        if (after != dividers.begin() && std::abs(*(after - 1) - edge) < std::abs(nearest - edge))
-            nearest = *(after - 1);
-
-        PhaseCycle cycle;
-        cycle.cycle = index;
-        cycle.reference_time = edge;
-        cycle.error = nearest - edge;
-        cycle.matched = std::abs(cycle.error) <= half_period;
-        cycles.push_back(cycle);
+    std::size_t first_reference = 0;
+    std::size_t first_divider = 0;
+    while (first_reference < references.size() && first_divider < dividers.size() &&
+           std::abs(dividers[first_divider] - references[first_reference]) > half_period) {
+        const bool divider_first = dividers[first_divider] < references[first_reference];
+        const double edge = divider_first ? dividers[first_divider] : references[first_reference];
+        if (edge - time.front() > half_period)
+            throw Error(waveform.path + ": the " + (divider_first ? divider : reference) + " edge at " +
+                        format(edge * 1e9) + " ns has no partner within half a reference period, "
+                        "so an edge is missing or extra at the start of the record");
+        if (divider_first)
+            ++first_divider;
+        else
+            ++first_reference;
     }
-    return cycles;
+
+    // Pair the edges one to one from there
+    std::size_t count = 0;
+    while (first_reference + count < references.size() && first_divider + count < dividers.size()) {
+        PhaseCycle cycle;
+        cycle.cycle = first_reference + count;
+        cycle.reference_time = references[first_reference + count];
+        cycle.divider_time = dividers[first_divider + count];
+        cycle.error = cycle.divider_time - cycle.reference_time;
+        cycle.slipped = std::abs(cycle.error) > half_period;
+        record.slips += cycle.slipped;
+        record.cycles.push_back(cycle);
+        ++count;
+    }
+    if (record.cycles.empty())
+        throw Error(waveform.path + ": no reference edge has a divider edge within half a reference period");
+
+    // Count an unpaired trailing edge as a slip unless its partner can lie after the record
+    auto trailing = [&](const std::vector<double>& edges, std::size_t from, const std::string& name) {
+        for (std::size_t index = from; index < edges.size(); ++index) {
+            if (time.back() - edges[index] <= half_period)
+                continue;
+            record.unpaired.push_back("the " + name + " edge at " + format(edges[index] * 1e9) +
+                                      " ns has no partner, so an edge is missing or extra");
+            ++record.slips;
+        }
+    };
+    trailing(references, first_reference + count, reference);
+    trailing(dividers, first_divider + count, divider);
+    return record;
 }
 
-PhaseResult summarize_phase(const std::vector<PhaseCycle>& cycles, std::size_t window)
+double frequency_ppm(const PhaseCycle& first, const PhaseCycle& last)
 {
-    if (window == 0)
-        throw Error("the lock window must hold at least one edge");
-    if (cycles.size() < window)
+    const double reference_span = last.reference_time - first.reference_time;
+    const double divider_span = last.divider_time - first.divider_time;
+    if (!(reference_span > 0.0) || !(divider_span > 0.0))
+        throw Error("no frequency, the edges from " + format(first.reference_time * 1e9) + " to " +
+                    format(last.reference_time * 1e9) + " ns span no time");
+    return (reference_span / divider_span - 1.0) * 1e6;
+}
+
+PhaseResult summarize_phase(const PhaseRecord& record, std::size_t window, std::size_t start_cycles)
+{
+    const auto& cycles = record.cycles;
+    if (window == 0 || start_cycles == 0)
+        throw Error("the lock and start windows must hold at least one cycle");
+    if (cycles.size() < window + 1 || cycles.size() < start_cycles + 1)
         throw Error("too few edges, " + std::to_string(cycles.size()) +
-                    " reference edges lie inside the record and the lock window needs " +
-                    std::to_string(window));
+                    " reference edges are paired and the windows need " +
+                    std::to_string(std::max(window, start_cycles) + 1));
+    if (!record.unpaired.empty())
+        throw Error("no result, " + record.unpaired.front());
+
+    auto check = [&](std::size_t first, std::size_t last) {
+        for (std::size_t index = first; index < last; ++index) {
+            if (cycles[index].slipped)
+                throw Error("no result, the reference edge at " + format(cycles[index].reference_time * 1e9) +
+                            " ns is paired with a divider edge " + format(cycles[index].error * 1e12) +
+                            " ps away, more than half a reference period, so a cycle slipped or an edge is missing");
+        }
+    };
 
     PhaseResult result;
-    result.edges = std::count_if(cycles.begin(), cycles.end(),
-                                 [](const PhaseCycle& cycle) { return cycle.matched; });
+    result.edges = cycles.size();
+    result.slips = record.slips;
 
-    // Take the largest error over the window
-    for (auto cycle = cycles.end() - window; cycle != cycles.end(); ++cycle) {
-        if (!cycle->matched)
-            throw Error("no result, the reference edge at " + format(cycle->reference_time * 1e9) +
-                        " ns has no divider edge within half a reference period");
+    // Take the largest error and the frequency error over the last cycles
+    check(cycles.size() - window - 1, cycles.size());
+    for (auto cycle = cycles.end() - window; cycle != cycles.end(); ++cycle)
         result.lock = std::max(result.lock, std::abs(cycle->error));
-    }
     result.last = cycles.back().error;
+    result.last_ppm = frequency_ppm(cycles[cycles.size() - window - 1], cycles.back());
+
+    // Take the starting state from the first cycles
+    check(0, start_cycles + 1);
+    result.start_error = cycles.front().error;
+    result.start_ppm = frequency_ppm(cycles.front(), cycles[start_cycles]);
+    return result;
+}
+
+EdgeSeries read_edge_errors(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw Error(path + ": cannot open file");
+
+    EdgeSeries series;
+    std::string line;
+    std::size_t line_number = 0;
+    std::size_t width = 1;
+    std::size_t column = 0;
+    std::optional<std::size_t> time_column;
+    bool header_read = false;
+    while (std::getline(file, line)) {
+        ++line_number;
+        const std::string where = path + ":" + std::to_string(line_number) + ": ";
+
+        // Drop comments and split on commas or blanks
+        line = line.substr(0, line.find('#'));
+        std::replace(line.begin(), line.end(), ',', ' ');
+        std::istringstream stream(line);
+        std::vector<std::string> tokens;
+        std::string token;
+        while (stream >> token)
+            tokens.push_back(token);
+        if (tokens.empty())
+            continue;
+
+        // Take a header naming error_ps, or else one number a line
+        double value;
+        if (!header_read && series.errors.empty() && !parse_number(tokens.front(), value)) {
+            auto found = std::find(tokens.begin(), tokens.end(), "error_ps");
+            if (found == tokens.end())
+                throw Error(where + "header names no error_ps column");
+            width = tokens.size();
+            column = found - tokens.begin();
+            auto time = std::find(tokens.begin(), tokens.end(), "t_ref_ns");
+            if (time != tokens.end())
+                time_column = time - tokens.begin();
+            header_read = true;
+            continue;
+        }
+        if (tokens.size() != width)
+            throw Error(where + "row holds " + std::to_string(tokens.size()) + " fields, expected " +
+                        std::to_string(width));
+        for (const auto& field : tokens) {
+            if (!parse_number(field, value))
+                throw Error(where + "'" + field + "' is not a number");
+        }
+        parse_number(tokens[column], value);
+        series.errors.push_back(value * 1e-12);
+        if (time_column) {
+            parse_number(tokens[*time_column], value);
+            if (!series.times.empty() && !(value * 1e-9 > series.times.back()))
+                throw Error(where + "t_ref_ns does not increase");
+            series.times.push_back(value * 1e-9);
+        }
+    }
+
+    if (series.errors.empty())
+        throw Error(path + ": no edges");
+    return series;
+}
+
+double start_drift_ppm(const EdgeSeries& series, std::size_t cycles)
+{
+    if (series.times.empty())
+        throw Error("the edges carry no t_ref_ns column, so their drift cannot be taken");
+    if (cycles == 0 || series.times.size() < cycles + 1)
+        throw Error("the start drift over " + std::to_string(cycles) + " cycles needs " +
+                    std::to_string(cycles + 1) + " edges");
+
+    auto edge = [&](std::size_t index) {
+        PhaseCycle cycle;
+        cycle.reference_time = series.times[index];
+        cycle.error = series.errors[index];
+        cycle.divider_time = cycle.reference_time + cycle.error;
+        return cycle;
+    };
+    return frequency_ppm(edge(0), edge(cycles));
+}
+
+Comparison compare_edges(const std::vector<double>& transistor, const std::vector<double>& model)
+{
+    // Allow one edge more or less at the end of the run, where the two stop times can split an edge
+    if (transistor.size() < 2)
+        throw Error("the transistor run holds fewer than two edges");
+    if (model.size() + 1 < transistor.size() || model.size() > transistor.size() + 1)
+        throw Error("the model gives " + std::to_string(model.size()) + " edges and the transistor run " +
+                    std::to_string(transistor.size()) + ", so they cannot be paired one to one");
+
+    Comparison result;
+    for (double error : transistor)
+        result.excursion = std::max(result.excursion, std::abs(error));
+    if (!(result.excursion > 0.0))
+        throw Error("the transistor run has no excursion to compare against");
+
+    result.edges = std::min(transistor.size(), model.size());
+    for (std::size_t index = 0; index < result.edges; ++index) {
+        const double difference = std::abs(model[index] - transistor[index]);
+        if (difference > result.difference) {
+            result.difference = difference;
+            result.worst_edge = index;
+        }
+    }
+    result.share = 100.0 * result.difference / result.excursion;
     return result;
 }
 

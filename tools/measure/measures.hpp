@@ -13,13 +13,38 @@ namespace measure {
 struct PhaseCycle {
     std::size_t cycle = 0;
     double reference_time = 0.0;
+    double divider_time = 0.0;
     double error = 0.0;
-    bool matched = false;
+    bool slipped = false;
+};
+
+struct PhaseRecord {
+    std::vector<PhaseCycle> cycles;
+    double period = 0.0;
+    std::size_t slips = 0;
+    std::vector<std::string> unpaired;
 };
 
 struct PhaseResult {
     double lock = 0.0;
     double last = 0.0;
+    double last_ppm = 0.0;
+    double start_error = 0.0;
+    double start_ppm = 0.0;
+    std::size_t edges = 0;
+    std::size_t slips = 0;
+};
+
+struct EdgeSeries {
+    std::vector<double> times;
+    std::vector<double> errors;
+};
+
+struct Comparison {
+    double difference = 0.0;
+    double excursion = 0.0;
+    double share = 0.0;
+    std::size_t worst_edge = 0;
     std::size_t edges = 0;
 };
 
@@ -43,10 +68,18 @@ struct BandsResult {
     std::vector<std::string> warnings;
 };
 
-std::vector<PhaseCycle> phase_cycles(const Waveform& waveform, const std::string& reference,
-                                     const std::string& divider, double threshold);
+PhaseRecord phase_cycles(const Waveform& waveform, const std::string& reference,
+                         const std::string& divider, double threshold);
 
-PhaseResult summarize_phase(const std::vector<PhaseCycle>& cycles, std::size_t window);
+double frequency_ppm(const PhaseCycle& first, const PhaseCycle& last);
+
+PhaseResult summarize_phase(const PhaseRecord& record, std::size_t window, std::size_t start_cycles);
+
+EdgeSeries read_edge_errors(const std::string& path);
+
+double start_drift_ppm(const EdgeSeries& series, std::size_t cycles);
+
+Comparison compare_edges(const std::vector<double>& transistor, const std::vector<double>& model);
 
 FrequencyResult measure_frequency(const Waveform& waveform, const std::string& signal,
                                   const std::string& minus, double threshold,
