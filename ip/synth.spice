@@ -1,6 +1,6 @@
 * Synthesizer
 .subckt synth ref chan b0 b1 b2 b3 t0 t1 t2 t3 t4 hold en vsel0 vsel1 fc_en fc_clr
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 tank_p tank_n lo_p lo_n div vtune vdd vss
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 tank_p tank_n lo_p lo_n div vtune lead_ref lead_div vdd vss
 
 * Bias
 xbias en vsel0 vsel1 iref vbp vbn vset vdd vss bias
@@ -19,6 +19,9 @@ xpfd ref div up upb dn dnb vdd vss pfd
 xpump up upb dn dnb vtune iref t0 t1 t2 t3 t4 hold vset vdd vss pump
 xfilter vtune vss loop_filter
 
+* Lock window
+xlockwin ref div up dn lead_ref lead_div vdd vss lockwin
+
 * Estimated wire loads
 cw_tank_p tank_p vss 10f   $ estimated wire load: 50 um of wide top metal joining core, bank and buffer input
 cw_tank_n tank_n vss 10f   $ estimated wire load: same route as tank_p, kept equal for symmetry
@@ -34,4 +37,6 @@ cw_vbp vbp vss 6f          $ estimated wire load: bias line of about 100 um to t
 cw_vbn vbn vss 6f          $ estimated wire load: bias line of about 100 um to the buffer tails
 cw_iref iref vss 3f        $ estimated wire load: bias cell placed next to the pump
 cw_vset vset vss 3f        $ estimated wire load: bias cell placed next to the pump
+cw_lead_ref lead_ref vss 3f $ estimated wire load: flag route to the logic
+cw_lead_div lead_div vss 3f $ estimated wire load: flag route to the logic
 .ends
