@@ -294,3 +294,21 @@ def test_least_squares():
     rows = [[1.0, x, x * x] for x in (0.0, 1.0, 2.0, 3.0, 4.0)]
     values = [2 - 3 * x + 0.5 * x * x for x in (0.0, 1.0, 2.0, 3.0, 4.0)]
     assert bench.least_squares(rows, values) == pytest.approx([2, -3, 0.5])
+
+
+STEPPING = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+            "Note: Starting source stepping\nWarning: source stepping failed\n")
+
+
+def test_log_accepts_stepping_rescued_by_the_transient_operating_point():
+    text = STEPPING + "Note: Transient op started\nNote: Transient op finished successfully\ndone divider\n"
+    assert bench.log_problems(text) == []
+
+
+def test_log_refuses_source_stepping_that_nothing_rescued():
+    assert bench.log_problems(STEPPING + "done divider\n") == ["Warning: source stepping failed"]
+
+
+def test_log_refuses_errors_even_after_a_rescue():
+    text = STEPPING + "Note: Transient op finished successfully\nError: no such vector v(div)\n"
+    assert bench.log_problems(text) == ["Error: no such vector v(div)"]

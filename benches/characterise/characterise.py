@@ -440,6 +440,17 @@ PROBLEMS = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|fat
 
 
 GMIN_STEPPING = re.compile(r"^warning: (dynamic|true) gmin stepping failed$", re.I)
+SOURCE_STEPPING = re.compile(r"^warning: source stepping failed$", re.I)
+TRANSIENT_OP = re.compile(r"^note: transient op finished successfully$", re.I | re.M)
+
+
+def log_problems(text):
+    """Lines of an ngspice log that void its run."""
+    # Gmin and source stepping may fail on the way to an operating point that a later method finds
+    rescued = bool(TRANSIENT_OP.search(text))
+    return [line for line in text.splitlines()
+            if PROBLEMS.search(line) and not GMIN_STEPPING.search(line)
+            and not (rescued and SOURCE_STEPPING.search(line))]
 
 
 class Job:
@@ -465,9 +476,7 @@ class Job:
         status = self.process.returncode
         self.log.close()
         text = (self.folder / "ngspice.log").read_text(errors="replace")
-        # Gmin stepping may fail on the way to an operating point that source stepping then finds
-        problems = [line for line in text.splitlines()
-                    if PROBLEMS.search(line) and not GMIN_STEPPING.search(line)]
+        problems = log_problems(text)
         if status != 0 or problems:
             detail = "\n".join(problems[:5] or text.splitlines()[-10:])
             raise Failure(f"ngspice {self.name} in {self.folder} ended with status {status}:\n{detail}")
