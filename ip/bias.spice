@@ -7,7 +7,7 @@ xmeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 xmeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum inverter
 
 * Ladder
-* Eighteen equal segments give taps at 4/18 (vref), 7/18 (vlo), 9/18 (vmid) and 11/18 (vhi) of VDD.
+* Eighteen equal segments give taps at 4/18 (vref), 8/18 (vlo), 9/18 (vmid) and 10/18 (vhi) of VDD.
 xmladtop ltop enb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; about 100 Ohm, matches mladbot so vmid stays centred
 xrlad1 lad1 lbot vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; 1.2 kOhm segments, 22 kOhm in all, so each tap drives about 6 kOhm
 xrlad2 lad2 lad1 vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
@@ -15,12 +15,12 @@ xrlad3 lad3 lad2 vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
 xrlad4 vref lad3 vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
 xrlad5 lad5 vref vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
 xrlad6 lad6 lad5 vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
-xrlad7 vlo lad6 vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
-xrlad8 lad8 vlo vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
-xrlad9 vmid lad8 vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
-xrlad10 lad10 vmid vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
-xrlad11 vhi lad10 vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
-xrlad12 lad12 vhi vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
+xrlad7 lad7 lad6 vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
+xrlad8 vlo lad7 vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
+xrlad9 vmid vlo vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
+xrlad10 vhi vmid vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
+xrlad11 lad11 vhi vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
+xrlad12 lad12 lad11 vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
 xrlad13 lad13 lad12 vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
 xrlad14 lad14 lad13 vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment
 xrlad15 lad15 lad14 vss sky130_fd_pr__res_high_po_0p69 l=1.5 ; one equal segment

@@ -99,11 +99,13 @@ xmfoldp3 vbpc cp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd
 * Dump follower
 * Hold the dump node at out so the steered-off current does not disturb the replica node. The follower sinks or
 * sources only 5 uA, so a long single-sided pulse drives dump to a rail without touching out or rep.
+* The nmos half alone follows out near the top of the window, where a standard pfet diode load (1.2 V of
+* gate drive) would push mfinn1 into triode and leave dump 90 mV low, so its loads are lvt.
 xmftailn ftn iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; 5 uA tail
 xmfinn1 fan out ftn vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; large area, its offset sets the charge shared at each switch
 xmfinn2 dump dump ftn vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; matches mfinn1
-xmfloadn1 fan fan vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; diode load, long for offset
-xmfloadn2 dump fan vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matches mfloadn1
+xmfloadn1 fan fan vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; diode load, lvt so fan sits high enough for mfinn1 to stay saturated at VDD - 0.35 V
+xmfloadn2 dump fan vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matches mfloadn1
 xmftailp ftp vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; 5 uA tail
 xmfinp1 fbp1 out ftp vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; large area, its offset sets the charge shared at each switch
 xmfinp2 fbp2 dump ftp vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; matches mfinp1
@@ -132,8 +134,10 @@ xmupnand2 upnandm holdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 
 xmupnand3 upbi up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand pull-up
 xmupnand4 upbi holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand pull-up
 * dni = dn and not hold, dnbi its complement
-xmdnnor1 dnnorm dnb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; series pair in the nor, wide so its rise keeps pace with the nand fall
-xmdnnor2 dni hold dnnorm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; series pair in the nor
+* The static phase drifts from positive at 0.35 V to negative at VDD - 0.35 V (16 to -6 ps at ss_hot with equal
+* nor pull-ups). Narrower dn nor pull-ups delay the dn turn-on and centre that drift on zero over the window.
+xmdnnor1 dnnorm dnb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; series pair in the nor, 3 um against 4 um on the up side, moves the static phase about -10 ps
+xmdnnor2 dni hold dnnorm vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; series pair in the nor
 xmdnnor3 dni dnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nor pull-down
 xmdnnor4 dni hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nor pull-down
 xmdnnand1 dnbi dn dnnandm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series pair in the nand
