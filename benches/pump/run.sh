@@ -7,9 +7,9 @@ corner=$2
 seed=${3:-}
 here=$(dirname "$(realpath "$0")")
 ip=$(realpath "$here/../../ip")
-pdk=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined
+pdk=${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}/sky130A/libs.tech/combined
 name=$(basename "$deck" .cir)${seed:+_seed$seed}
-folder=${SCRATCH:-/tmp/pump-benches}/${name}_$corner
+folder=${SCRATCH:-$here/../../build/pump}/${name}_$corner
 
 # Pick process, supply, temperature and passive corner
 case $corner in
