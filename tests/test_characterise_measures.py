@@ -312,3 +312,54 @@ def test_log_refuses_source_stepping_that_nothing_rescued():
 def test_log_refuses_errors_even_after_a_rescue():
     text = STEPPING + "Note: Transient op finished successfully\nError: no such vector v(div)\n"
     assert bench.log_problems(text) == ["Error: no such vector v(div)"]
+
+
+# Bias presets
+
+def bias_wave(offsets, target=1.75, frequency=2e9, stop=10e-9, step=5e-12):
+    """Tank at 2 GHz and bias nodes at target plus their offsets, the plates swinging 0.4 V in opposite phase."""
+    times = grid(stop, step)
+    phase = [2 * math.pi * frequency * t for t in times]
+    wave = {"time": times, "v(tank_p)": [0.5 + 0.4 * math.sin(p) for p in phase],
+            "v(tank_n)": [0.5 - 0.4 * math.sin(p) for p in phase]}
+    for node, offset in offsets.items():
+        swing = 0.4 if node.startswith("xp") else -0.4 if node.startswith("xn") else 0.0
+        wave[f"v(xcore.{node})"] = [target + offset + swing * math.sin(p + 0.2) for p in phase]
+    return wave
+
+
+def test_bias_offsets_share_each_plate_pair():
+    nodes = ["quiet", "xp0", "xn0", "xp1", "xn1"]
+    wave = bias_wave({"quiet": -0.002, "xp0": 0.004, "xn0": 0.002, "xp1": -0.010, "xn1": -0.010})
+    offsets = bench.bias_offsets(wave, nodes, 1.75, 3.1e-9, 5.3e-9)
+    assert offsets["quiet"] == pytest.approx(-0.002, abs=2e-5)
+    assert offsets["xp0"] == pytest.approx(0.003, abs=2e-5)
+    assert offsets["xn0"] == pytest.approx(0.003, abs=2e-5)
+    assert offsets["xp1"] == pytest.approx(-0.010, abs=2e-5)
+
+
+def test_bias_offsets_fail_without_a_node_or_a_cycle():
+    wave = bias_wave({"quiet": 0.0})
+    with pytest.raises(Failure, match="no v"):
+        bench.bias_offsets(wave, ["quiet", "xp0"], 1.75, 3e-9, 5e-9)
+    with pytest.raises(Failure, match="whole tank cycle"):
+        bench.bias_offsets(wave, ["quiet"], 1.75, 3e-9, 3.2e-9)
+
+
+def test_band_presets_first_against_the_offset_then_by_the_secant():
+    assert bench.band_presets([]) == {}
+    first = {"quiet": (0.0, -0.003), "xp0": (0.0, -0.080)}
+    assert bench.band_presets([first]) == pytest.approx({"quiet": 0.003, "xp0": 0.080})
+    second = {"quiet": (0.003, 0.0), "xp0": (0.080, -0.032)}
+    presets = bench.band_presets([first, second])
+    assert presets["quiet"] == pytest.approx(0.003)
+    assert presets["xp0"] == pytest.approx(0.080 + 0.032 / 0.6)
+
+
+def test_bias_lines_and_commands():
+    lines = bench.bias_lines(["quiet", "xp0"]).splitlines()
+    assert lines == [".param bias_quiet=0", ".param bias_xp0=0",
+                     ".ic v(xcore.quiet)={bias_quiet}", ".ic v(xcore.xp0)={bias_xp0}"]
+    assert bench.bias_commands(None) == []
+    assert bench.bias_commands({"quiet": 1.75, "xp0": 1.8812345}) == [
+        "alterparam bias_quiet=1.75000", "alterparam bias_xp0=1.88123", "reset"]

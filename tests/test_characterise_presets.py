@@ -125,3 +125,153 @@ def test_presets_from_a_characterisation():
         assert presets.pick_band(vmid, modulus)[0] == band
         points = list(zip(read["vtune_points"], read["band"][band]))
         assert presets.interpolate_vtune(points, modulus * 80e6, read["vdd"]) == pytest.approx(vtune, abs=1e-4)
+
+
+# Model start offset
+
+CURVE = [(0.35, 1.90e9), (0.8, 1.95e9), (0.9, 1.96e9), (1.0, 1.97e9), (1.45, 2.02e9)]
+
+
+def test_start_offset_is_zero_at_the_preset_vtune():
+    vtune = presets.interpolate_vtune(CURVE, 1.964e9, 1.8)
+    assert presets.start_offset_ppm(CURVE, vtune, 24, 1.964e9 / 24) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_start_offset_known_answers_and_sign():
+    # 1.96 GHz against 24 x 80 MHz is 40 MHz high, 1.95 GHz against 25 x 80 MHz is 50 MHz low
+    assert presets.start_offset_ppm(CURVE, 0.9, 24) == pytest.approx(40e6 / 1.92e9 * 1e6)
+    assert presets.start_offset_ppm(CURVE, 0.8, 25) == pytest.approx(-50e6 / 2.0e9 * 1e6)
+    assert presets.start_offset_ppm(CURVE, 0.85, 25) == pytest.approx(-45e6 / 2.0e9 * 1e6)
+
+
+def test_start_offset_takes_the_curve_in_any_order():
+    assert presets.start_offset_ppm(list(reversed(CURVE)), 0.95, 24) == pytest.approx(45e6 / 1.92e9 * 1e6)
+
+
+def test_start_offset_fails_off_the_curve_or_on_a_bad_modulus():
+    with pytest.raises(presets.PresetError):
+        presets.start_offset_ppm(CURVE, 1.5, 24)
+    with pytest.raises(presets.PresetError):
+        presets.start_offset_ppm(CURVE[:1], 0.35, 24)
+    with pytest.raises(presets.PresetError):
+        presets.start_offset_ppm(CURVE, 0.9, 0)
+
+
+# Bias nodes and their presets
+
+CORE = """* core
+.subckt vco_core outp outn vtune vbp vdd vss
+xquietup quiet vdd vss sky130_fd_pr__res_high_po_0p35 l=0.8 $ divider
+xdecap vss quiet vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=1 as=1 pd=1 ps=1
+xcouple outp xp0 sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xlegp0 xp0 quiet vss sky130_fd_pr__res_high_po_0p35 l=2.7
+xlegn0 quiet
++ xn0 vss sky130_fd_pr__res_high_po_0p35 l=2.7
+xvar xp0 vtune xp0 vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5
+.ends vco_core
+.subckt other a quiet
+xr a quiet vss sky130_fd_pr__res_high_po_0p35 l=1
+.ends other
+"""
+
+
+def test_bias_nodes_are_the_node_and_its_legs():
+    assert presets.bias_nodes(CORE) == ["quiet", "xp0", "xn0"]
+
+
+def test_bias_nodes_empty_without_the_node_and_failing_without_the_cell():
+    assert presets.bias_nodes(CORE.replace("quiet", "calm")) == []
+    with pytest.raises(presets.PresetError):
+        presets.bias_nodes(CORE.replace("vco_core", "nokit_core"))
+
+
+def test_next_preset_solves_a_leaking_node():
+    # The node keeps 0.6 of its preset at the edge and sits 50 mV low unpreset
+    def offset(preset):
+        return 0.6 * preset - 0.05
+
+    preset = presets.next_preset(0.0, offset(0.0), 0.05, offset(0.05))
+    assert preset == pytest.approx(0.05 / 0.6)
+    assert offset(preset) == pytest.approx(0.0, abs=1e-12)
+    assert presets.next_preset(0.05, offset(0.05), 0.0, offset(0.0)) == pytest.approx(0.05 / 0.6)
+
+
+def test_next_preset_for_a_node_that_keeps_its_preset_and_one_that_barely_moves():
+    assert presets.next_preset(0.0, 0.01, -0.01, 0.0) == pytest.approx(-0.01)
+    assert presets.next_preset(0.0, -0.002, 0.0, 0.0005) == pytest.approx(-0.0005)
+    assert presets.next_preset(0.002, -0.004, 0.004, -0.001) == pytest.approx(0.004 + 0.001 / 1.5)
+
+
+
+def test_next_preset_takes_the_offset_off_in_full_when_neighbours_moved_the_node():
+    # Gains of 0.02, 5 and -1 are not the node's own, so the last offset is simply taken off
+    assert presets.next_preset(0.0, -0.05, 0.05, -0.049) == pytest.approx(0.099)
+    assert presets.next_preset(0.0, -0.05, 0.05, 0.2) == pytest.approx(-0.15)
+    assert presets.next_preset(0.0, -0.05, 0.05, -0.1) == pytest.approx(0.15)
+    assert presets.next_preset(0.00296, 0.00173, 0.00187, 0.00197) == pytest.approx(-0.0001)
+
+
+def test_plate_pairs():
+    assert presets.plate_pairs(["quiet", "xp0", "xp1", "xn0", "xn1"]) == [("xp0", "xn0"), ("xp1", "xn1")]
+    assert presets.plate_pairs(["quiet", "xp0"]) == []
+
+
+def test_cycle_average_keeps_whole_cycles():
+    # A 1 GHz tone of 0.5 V on 1.2 V, sampled every 10 ps, averaged from 0.25 ns to 3.1 ns
+    import math
+    times = [index * 1e-11 for index in range(400)]
+    tank = [math.sin(2 * math.pi * 1e9 * t + 0.3) for t in times]
+    values = [1.2 + 0.5 * math.sin(2 * math.pi * 1e9 * t + 1.0) for t in times]
+    assert presets.cycle_average(times, values, tank, 0.25e-9, 3.1e-9) == pytest.approx(1.2, abs=2e-4)
+    plain = [value for t, value in zip(times, values) if 0.25e-9 <= t <= 3.1e-9]
+    assert abs(sum(plain) / len(plain) - 1.2) > 0.01
+    ramp = [2.0 * t / 1e-9 for t in times]
+    assert presets.cycle_average(times, ramp, tank, 0.0, 3.99e-9) == pytest.approx(2.0 * 2.45, rel=2e-3)
+
+
+def test_cycle_average_fails_without_a_whole_cycle():
+    times = [index * 1e-11 for index in range(100)]
+    with pytest.raises(presets.PresetError):
+        presets.cycle_average(times, [1.0] * 100, [1.0] * 100, 0.0, 1e-9)
+
+
+# Held offsets of the vtune node
+
+def test_held_setting_undoes_a_flat_and_a_sloped_offset():
+    points = [0.35, 0.8, 0.9, 1.0, 1.45]
+    assert presets.held_setting(points, [0.01] * 5, 0.9) == pytest.approx(0.89)
+    # Offset 0.1 * (level - 0.35): level * 1.1 - 0.035 = 0.9
+    sloped = [0.1 * (point - 0.35) for point in points]
+    assert presets.held_setting(points, sloped, 0.9) == pytest.approx(0.935 / 1.1)
+    assert presets.held_setting(points, [0.0] * 5, 1.2) == pytest.approx(1.2)
+
+
+def test_held_setting_flat_beyond_the_points_and_failing_on_bad_input():
+    points = [0.35, 0.8, 0.9, 1.0, 1.45]
+    assert presets.held_setting(points, [-0.02, 0, 0, 0, 0.03], 0.3) == pytest.approx(0.32)
+    with pytest.raises(presets.PresetError):
+        presets.held_setting(points, [0.0] * 4, 0.9)
+    with pytest.raises(presets.PresetError):
+        presets.held_setting(points, [0.0, 0.0, -2.0, 2.0, 0.0], 0.95)
+
+
+def test_start_offset_reads_the_curve_at_the_held_level():
+    # The node sits 13 mV above the held level, so a node at 0.9 V is the curve at 0.887 V: 1.9587 GHz
+    held = [0.0, 0.013, 0.013, 0.013, 0.0]
+    expected = (1.95e9 + 0.087 * 1e8) / 1.92e9 - 1.0
+    assert presets.start_offset_ppm(CURVE, 0.9, 24, held=held) == pytest.approx(expected * 1e6)
+    assert presets.start_offset_ppm(CURVE, 0.9, 24, held=[-x for x in held]) == pytest.approx(
+        ((1.96e9 + 0.013 * 1e8) / 1.92e9 - 1.0) * 1e6)
+
+
+def test_read_held_offsets(tmp_path):
+    path = tmp_path / "held_offsets.txt"
+    path.write_text("# comment\nband 4 0.0003 0.0087 0.013 0.0013 -0.0003\nband 8 0 0 0 0 0\n")
+    offsets = presets.read_held_offsets(path)
+    assert offsets[4] == [0.0003, 0.0087, 0.013, 0.0013, -0.0003]
+    assert sorted(offsets) == [4, 8]
+    for text in ("band 4 0 0 0 0\n", "band 4 0 0 0 0 x\n", "band 4 0 0 0 0 0\nband 4 0 0 0 0 0\n",
+                 "band 16 0 0 0 0 0\n", "bands 4 0 0 0 0 0\n"):
+        path.write_text(text)
+        with pytest.raises(presets.PresetError):
+            presets.read_held_offsets(path)

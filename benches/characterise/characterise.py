@@ -10,6 +10,10 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
+sys.path.insert(0, str(HERE))
+
+import presets  # noqa: E402
+
 REFERENCE_HZ = 80e6
 MODULUS = 24
 SLOTS = 3
@@ -39,6 +43,13 @@ OSC = {
     "load_step": 0.05, "load_windows": [(28e-9, 30e-9), (60e-9, 62e-9), (92e-9, 94e-9)],
     "load_ramps": [30e-9, 62e-9], "load_ramp_time": 1e-9, "load_stop": 94e-9, "load_save_from": 27.5e-9,
 }
+
+# Bias presets. The start-up step of the tank common mode pulls the varactor channels and the slow bias node
+# behind them away from their operating point, and that node takes microseconds to recover. Each band's runs
+# therefore start those nodes at the levels that leave them settled once the tank swings, found at vmid by
+# short runs that refine the presets from the offsets seen just after the swing builds up.
+BIAS = {"stop": 6e-9, "window": (3.5e-9, 5.5e-9), "start_window": 0.1e-9, "passes": 6, "limit": 1e-3,
+        "curve_limit": 2e-3, "instance": "xcore"}
 CLOCK_EDGE = 40e-12
 REFERENCE_EDGE = 60e-12
 
@@ -413,13 +424,63 @@ class Setup:
         self.parent = ROOT / "ip" / "divider.spice"
         if not self.parent.exists():
             raise Failure(f"{self.parent} is missing")
+        try:
+            self.bias = presets.bias_nodes(text)
+        except presets.PresetError as error:
+            raise Failure(f"{self.netlist}: {error}") from None
         self.vmid = self.vdd / 2
         self.points = [WINDOW_MARGIN_V, self.vmid - TRIM_STEP_V, self.vmid, self.vmid + TRIM_STEP_V,
                        self.vdd - WINDOW_MARGIN_V]
 
     def fields(self, name):
         return {"name": name, "header": self.header, "netlist": self.netlist, "vdd": f"{self.vdd:g}",
-                "vmid": f"{self.vmid:.4f}", "parents": f'.include "{self.parent}"'}
+                "vmid": f"{self.vmid:.4f}", "parents": f'.include "{self.parent}"', "bias": "",
+                "bias_save": self.bias_probes()}
+
+    def bias_probes(self):
+        return " ".join(f"v({BIAS['instance']}.{node})" for node in self.bias)
+
+
+def bias_lines(nodes):
+    """Parameters and initial conditions that preset the bias nodes, set for each run by alterparam."""
+    lines = [f".param bias_{node}=0" for node in nodes]
+    lines += [f".ic v({BIAS['instance']}.{node})={{bias_{node}}}" for node in nodes]
+    return "\n".join(lines)
+
+
+def bias_commands(levels):
+    """Control lines that set the preset levels of one run, or none when the run starts unpreset."""
+    if not levels:
+        return []
+    return [f"alterparam bias_{node}={value:.5f}" for node, value in levels.items()] + ["reset"]
+
+
+def bias_offsets(wave, nodes, target, start, stop):
+    """Offsets of the bias nodes from target over the whole tank cycles in a window, each plate pair at its mean."""
+    tank = [p - n for p, n in zip(wave["v(tank_p)"], wave["v(tank_n)"])]
+    offsets = {}
+    for node in nodes:
+        if f"v({BIAS['instance']}.{node})" not in wave:
+            raise Failure(f"the record holds no v({BIAS['instance']}.{node})")
+        try:
+            offsets[node] = presets.cycle_average(wave["time"], wave[f"v({BIAS['instance']}.{node})"], tank,
+                                                  start, stop) - target
+        except presets.PresetError as error:
+            raise Failure(f"{node}: {error}") from None
+    for plus, minus in presets.plate_pairs(nodes):
+        offsets[plus] = offsets[minus] = 0.5 * (offsets[plus] + offsets[minus])
+    return offsets
+
+
+def band_presets(history):
+    """Next preset of each bias node from a band's passes, each a dict of node to (preset, offset)."""
+    if not history:
+        return {}
+    last = history[-1]
+    if len(history) == 1:
+        return {node: -offset for node, (_, offset) in last.items()}
+    before = history[-2]
+    return {node: presets.next_preset(*before[node], *last[node]) for node in last}
 
 
 def fill(template, values, folder=HERE):
@@ -544,8 +605,9 @@ def oscillator_step():
     return 1.0 / (OSC["steps_per_cycle"] * OSC["fastest_hz"])
 
 
-def osc_run_block(setup, tag, band, vtune, supply, stop, save_from, probes):
-    lines = [f"alter vbit{bit} dc={setup.vdd if (band >> bit) & 1 else 0:g}" for bit in range(4)]
+def osc_run_block(setup, tag, band, vtune, supply, stop, save_from, probes, levels=None):
+    lines = bias_commands(levels)
+    lines += [f"alter vbit{bit} dc={setup.vdd if (band >> bit) & 1 else 0:g}" for bit in range(4)]
     lines.append(f"alter vsetlevel dc={vtune:.5f}")
     lines.append(f"alter vsupply dc={supply if supply is not None else setup.vdd:.5f}")
     lines.append(f"tran {oscillator_step():.4e} {stop:.4e} {save_from:.4e} {oscillator_step():.4e}")
@@ -563,9 +625,92 @@ def load_ramp():
     return "pwl(" + " ".join(f"{time:.4e} {value:g}" for time, value in corners) + ")"
 
 
-def osc_fields(setup, name, done, supply=None, ramp="0"):
+def osc_fields(setup, name, done, supply=None, ramp="0", preset=False):
     return {**setup.fields(name), "dclk_load": f"{done['dclk_load']:.4e}",
-            "supply": supply if supply is not None else f"{setup.vdd:g}", "ramp": ramp}
+            "supply": supply if supply is not None else f"{setup.vdd:g}", "ramp": ramp,
+            "bias": bias_lines(setup.bias) if preset and setup.bias else ""}
+
+
+def bias_jobs(setup, bands):
+    """Passes of short runs at vmid that refine each band's bias presets, and the names of the last pass."""
+    if not setup.bias:
+        return [], None
+    jobs, names = [], []
+    chunks = _osc_chunks(list(bands))
+    for number in range(BIAS["passes"]):
+        previous = list(names)
+        names = []
+        for index, chunk in enumerate(chunks):
+            name = f"bias{number}_{index}"
+            names.append(name)
+
+            def history(done, band, passes=number):
+                return [done[f"bias{k}_{i}"][band] for k in range(passes)
+                        for i in range(len(chunks)) if band in done[f"bias{k}_{i}"]]
+
+            def deck(done, chunk=chunk, name=name, number=number, history=history):
+                blocks = []
+                for band in chunk:
+                    runs = history(done, band)
+                    levels = None
+                    if runs:
+                        target = runs[0]["target"]
+                        levels = {node: target + value
+                                  for node, value in band_presets([run["offsets"] for run in runs]).items()}
+                    blocks.append(osc_run_block(setup, f"bias_{band}", band, setup.vmid, None, BIAS["stop"], 0.0,
+                                                f"v(tank_p) v(tank_n) {setup.bias_probes()}", levels))
+                return fill("osc.cir", {**osc_fields(setup, name, done, preset=number > 0),
+                                        "runs": "\n\n".join(blocks)})
+
+            def read(folder, text, done, chunk=chunk, history=history):
+                result = {}
+                for band in chunk:
+                    runs = history(done, band)
+                    wave = read_wrdata(folder / f"bias_{band}.txt")
+                    if runs:
+                        target = runs[0]["target"]
+                        used = band_presets([run["offsets"] for run in runs])
+                    else:
+                        # Take the settled level from the operating point, before the tank swings
+                        column = wave.get(f"v({BIAS['instance']}.{setup.bias[0]})", [])
+                        level = [value for time, value in zip(wave["time"], column) if time <= BIAS["start_window"]]
+                        if not level:
+                            raise Failure(f"band {band} in {folder}: no {setup.bias[0]} at the start")
+                        target = sum(level) / len(level)
+                        used = {node: 0.0 for node in setup.bias}
+                    try:
+                        offsets = bias_offsets(wave, setup.bias, target, *BIAS["window"])
+                    except Failure as error:
+                        raise Failure(f"band {band} in {folder}: {error}") from None
+                    result[band] = {"target": target,
+                                    "offsets": {node: (used[node], offsets[node]) for node in setup.bias}}
+                return result
+
+            jobs.append(Job(name, setup.folder / name, deck, read, after=["dclk_load"] + previous,
+                            markers=len(chunk)))
+
+    return jobs, names
+
+
+def kept_bias_levels(setup, done, names):
+    """Settled level and preset levels of each band from the last bias pass, checked, and kept for later decks."""
+    if "bias_levels" in done:
+        return done["bias_levels"]
+    levels = {}
+    for name in names:
+        for band, run in done[name].items():
+            worst = max(setup.bias, key=lambda node: abs(run["offsets"][node][1]))
+            offset = run["offsets"][worst][1]
+            say(f"band {band} bias preset " + ", ".join(f"{node} {value * 1e3:+.2f}" for node, (value, _)
+                                                         in run["offsets"].items())
+                + f" mV, worst start offset {worst} {offset * 1e3:+.2f} mV")
+            if abs(offset) > BIAS["limit"]:
+                raise Failure(f"band {band}: {worst} starts {offset * 1e3:+.2f} mV from its settled level after "
+                              f"{BIAS['passes']} preset passes")
+            levels[band] = (run["target"],
+                            {node: run["target"] + value for node, (value, _) in run["offsets"].items()})
+    done["bias_levels"] = levels
+    return levels
 
 
 def _osc_chunks(runs):
@@ -573,46 +718,63 @@ def _osc_chunks(runs):
     return [runs[index:index + size] for index in range(0, len(runs), size)]
 
 
-def osc_jobs(setup, runs, prefix="osc"):
-    """Curve decks for runs given as (band, vtune, supply or None), a few runs to each deck."""
+def osc_jobs(setup, runs, prefix="osc", bias=None):
+    """Curve decks for runs given as (band, vtune, supply or None), a few runs to each deck.
+
+    bias names the last bias pass. With it each run starts its bias nodes at its band's presets, and the read
+    fails when they stray from their settled level in the frequency window.
+    """
     jobs = []
     for number, chunk in enumerate(_osc_chunks(runs)):
         name = f"{prefix}{number}"
         tags = [f"run_{band}_{vtune:.4f}" + ("" if supply is None else f"_{supply:.4f}")
                 for band, vtune, supply in chunk]
+        probes = "v(tank_p) v(tank_n) v(vtune)" + (f" {setup.bias_probes()}" if bias and setup.bias else "")
 
-        def deck(done, chunk=chunk, tags=tags, name=name):
-            blocks = [osc_run_block(setup, tag, band, vtune, supply, OSC["stop"], OSC["save_from"],
-                                    "v(tank_p) v(tank_n) v(vtune)")
+        def deck(done, chunk=chunk, tags=tags, name=name, probes=probes):
+            levels = kept_bias_levels(setup, done, bias) if bias and setup.bias else {}
+            blocks = [osc_run_block(setup, tag, band, vtune, supply, OSC["stop"], OSC["save_from"], probes,
+                                    levels[band][1] if levels else None)
                       for tag, (band, vtune, supply) in zip(tags, chunk)]
-            return fill("osc.cir", {**osc_fields(setup, name, done), "runs": "\n\n".join(blocks)})
+            return fill("osc.cir", {**osc_fields(setup, name, done, preset=bool(levels)),
+                                    "runs": "\n\n".join(blocks)})
 
         def read(folder, text, done, chunk=chunk, tags=tags):
+            levels = kept_bias_levels(setup, done, bias) if bias and setup.bias else {}
             figures = {}
             for run, tag in zip(chunk, tags):
                 try:
-                    figures[run] = curve_figures(read_wrdata(folder / f"{tag}.txt"), OSC["window"],
-                                                 OSC["min_cycles"], OSC["steps_per_cycle"])
+                    wave = read_wrdata(folder / f"{tag}.txt")
+                    figures[run] = curve_figures(wave, OSC["window"], OSC["min_cycles"], OSC["steps_per_cycle"])
+                    if levels:
+                        offsets = bias_offsets(wave, setup.bias, levels[run[0]][0], OSC["window"], OSC["stop"])
+                        worst = max(offsets, key=lambda node: abs(offsets[node]))
+                        figures[run]["bias_offset"] = offsets[worst]
+                        if abs(offsets[worst]) > BIAS["curve_limit"]:
+                            raise Failure(f"{worst} sits {offsets[worst] * 1e3:+.2f} mV from its settled level in "
+                                          "the frequency window")
                 except Failure as error:
                     raise Failure(f"{tag} in {folder}: {error}") from None
             return figures
 
-        jobs.append(Job(name, setup.folder / name, deck, read, after=["dclk_load"], markers=len(chunk)))
+        jobs.append(Job(name, setup.folder / name, deck, read, after=["dclk_load"] + list(bias or []),
+                        markers=len(chunk)))
     return jobs
 
 
-def load_jobs(setup, runs, prefix="load"):
-    """Load decks for runs given as (band, vtune)."""
+def load_jobs(setup, runs, prefix="load", bias=None):
+    """Load decks for runs given as (band, vtune), each starting at its band's bias presets when bias is given."""
     jobs = []
     for number, chunk in enumerate(_osc_chunks(runs)):
         name = f"{prefix}{number}"
         tags = [f"load_{band}_{vtune:.4f}" for band, vtune in chunk]
 
         def deck(done, chunk=chunk, tags=tags, name=name):
+            levels = kept_bias_levels(setup, done, bias) if bias and setup.bias else {}
             blocks = [osc_run_block(setup, tag, band, vtune, None, OSC["load_stop"], OSC["load_save_from"],
-                                    "v(tank_p) v(tank_n) v(vtune) v(charge)")
+                                    "v(tank_p) v(tank_n) v(vtune) v(charge)", levels[band][1] if levels else None)
                       for tag, (band, vtune) in zip(tags, chunk)]
-            return fill("osc.cir", {**osc_fields(setup, name, done, ramp=load_ramp()),
+            return fill("osc.cir", {**osc_fields(setup, name, done, ramp=load_ramp(), preset=bool(levels)),
                                     "runs": "\n\n".join(blocks)})
 
         def read(folder, text, done, chunk=chunk, tags=tags):
@@ -624,7 +786,8 @@ def load_jobs(setup, runs, prefix="load"):
                     raise Failure(f"{tag} in {folder}: {error}") from None
             return loads
 
-        jobs.append(Job(name, setup.folder / name, deck, read, after=["dclk_load"], markers=len(chunk)))
+        jobs.append(Job(name, setup.folder / name, deck, read, after=["dclk_load"] + list(bias or []),
+                        markers=len(chunk)))
     return jobs
 
 

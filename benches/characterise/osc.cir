@@ -68,10 +68,13 @@ fcharge 0 charge vvaractor 1
 ccharge charge 0 1p
 rcharge charge 0 1e12
 
+* Bias presets
+{{bias}}
+
 * Start with a short differential current kick, which leaves the tank common mode alone
 ikick tank_n tank_p pulse(0 5m 0 10p 10p 80p 1)
 
-.save v(tank_p) v(tank_n) v(vtune) v(charge)
+.save v(tank_p) v(tank_n) v(vtune) v(charge) {{bias_save}}
 
 .control
 set wr_singlescale

@@ -88,3 +88,165 @@ def reference_pwl(first_edge, stop, vdd, step_at=None, step_ppm=0.0, reference_h
         falling = 0.5 * (start + following)
         points += [(start - half, 0.0), (start + half, vdd), (falling - half, vdd), (falling + half, 0.0)]
     return "\n".join(f"+ {time:.6e} {value:g}" for time, value in points)
+
+
+def curve_value(points, vtune):
+    """Frequency of a band's curve, given as (vtune, frequency) pairs, at vtune by straight lines between points."""
+    points = sorted(points)
+    if len(points) < 2:
+        raise PresetError("a curve needs at least two points")
+    if not points[0][0] - 1e-9 <= vtune <= points[-1][0] + 1e-9:
+        raise PresetError(f"{vtune:.4f} V lies outside the curve, {points[0][0]:.3f} V to {points[-1][0]:.3f} V")
+    for (v0, f0), (v1, f1) in zip(points, points[1:]):
+        if vtune <= v1 + 1e-12:
+            return f0 + (vtune - v0) * (f1 - f0) / (v1 - v0)
+    return points[-1][1]
+
+
+def held_setting(points, offsets, vtune):
+    """Held level that leaves the vtune node's mean at vtune.
+
+    offsets are the node's mean minus the held level, measured at the held levels in points, and taken as
+    straight lines between them and flat beyond them.
+    """
+    if len(points) != len(offsets) or len(points) < 2:
+        raise PresetError("a held offset needs one offset at each of at least two points")
+    pairs = sorted(zip(points, offsets))
+
+    def offset(level):
+        if level <= pairs[0][0]:
+            return pairs[0][1]
+        for (v0, o0), (v1, o1) in zip(pairs, pairs[1:]):
+            if level <= v1:
+                return o0 + (level - v0) * (o1 - o0) / (v1 - v0)
+        return pairs[-1][1]
+
+    setting = vtune
+    for _ in range(50):
+        setting = vtune - offset(setting)
+    if abs(setting + offset(setting) - vtune) > 1e-9:
+        raise PresetError(f"no held level gives a mean of {vtune:.4f} V, the offsets change too fast: {pairs}")
+    return setting
+
+
+def start_offset_ppm(points, vtune, modulus, reference_hz=REFERENCE_HZ, held=None):
+    """Oscillator frequency error at the preset vtune, as a share of N times the reference.
+
+    points is the band's curve as (held level, frequency) pairs. held, when given, is the vtune node's mean minus
+    the held level at each curve point, since the loop presets the node's mean and the curve was taken through
+    the hold switch. This is the model's start offset. The loop bench presets vtune and the slow bias nodes to
+    their settled levels, so the transistor oscillator starts at this offset and any drift of its first cycles
+    is the loop's own.
+    """
+    if modulus <= 0 or not reference_hz > 0:
+        raise PresetError("the modulus and the reference must be positive")
+    setting = vtune if held is None else held_setting([v for v, _ in points], held, vtune)
+    return (curve_value(points, setting) / (modulus * reference_hz) - 1.0) * 1e6
+
+
+def read_held_offsets(path, bands=range(16), count=5):
+    """Offsets of the vtune node's mean from the held level, one line 'band B o0 .. o4' a band, in volts."""
+    offsets = {}
+    for number, line in enumerate(open(path).read().splitlines(), 1):
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        try:
+            if words[0] != "band" or len(words) != count + 2:
+                raise ValueError
+            band, values = int(words[1]), [float(word) for word in words[2:]]
+        except ValueError:
+            raise PresetError(f"{path} line {number}: expected 'band B' and {count} offsets") from None
+        if band in offsets or band not in bands:
+            raise PresetError(f"{path} line {number}: band {band} repeated or unknown")
+        offsets[band] = values
+    return offsets
+
+
+def bias_nodes(netlist, cell="vco_core", node="quiet"):
+    """The slow bias node of the oscillator core and every node that a resistor leg ties to it.
+
+    Returns an empty list when the cell has no such node. Fails when the cell is missing.
+    """
+    text = join_lines(netlist)
+    lines, inside, found = [], False, False
+    for line in text.splitlines():
+        words = line.split("$")[0].split(";")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell:
+            inside, found = True, True
+            ports = {word.lower() for word in words[2:]}
+            continue
+        if inside and words[0].lower() == ".ends":
+            break
+        if inside:
+            lines.append([word.lower() for word in words])
+    if not found:
+        raise PresetError(f"the netlist holds no subcircuit {cell}")
+    if not any(node in words[1:] for words in lines):
+        return []
+    legs = []
+    for words in lines:
+        if not words[0].startswith("x"):
+            continue
+        model = words[-1] if "=" not in words[-1] else next(word for word in reversed(words) if "=" not in word)
+        terminals = [word for word in words[1:] if "=" not in word][:-1]
+        if "res_" in model and node in terminals[:2]:
+            other = terminals[1] if terminals[0] == node else terminals[0]
+            if other != node and other not in ports and other not in legs:
+                legs.append(other)
+    return [node] + legs
+
+
+def join_lines(text):
+    """Netlist text with its continuation lines joined."""
+    return "\n".join(text.replace("\r", "").replace("\n+", " ").splitlines())
+
+
+def next_preset(previous_preset, previous_offset, preset, offset, least_gain=0.1, most_gain=3.0):
+    """Preset that brings a node's offset at the first divider edge to zero, from its last two runs.
+
+    The offset is taken as straight in the preset between the two runs. A node leaks part of its preset away
+    before the edge, so the gain is usually under one. When the presets of its neighbours moved it more than its
+    own did, the gain falls outside least_gain to most_gain and the offset is taken off in full instead, as it is
+    after two runs at the same preset.
+    """
+    gain = 1.0
+    if abs(preset - previous_preset) > 1e-6:
+        gain = (offset - previous_offset) / (preset - previous_preset)
+        if not least_gain <= gain <= most_gain:
+            gain = 1.0
+    return preset - offset / gain
+
+
+def plate_pairs(nodes):
+    """Pairs of segment nodes that differ only in the side letter, p before n, in the order of nodes."""
+    return [(node, node.replace("p", "n", 1)) for node in nodes
+            if "p" in node and node.replace("p", "n", 1) in nodes]
+
+
+def cycle_average(times, values, tank, start, stop):
+    """Average of values over the whole tank cycles between start and stop, from rising zero crossings of tank.
+
+    Whole cycles keep the tank ripple out of the average. Fails with fewer than one whole cycle in the window.
+    """
+    rises = []
+    for index in range(1, len(times)):
+        if tank[index - 1] < 0.0 <= tank[index] and start <= times[index - 1] and times[index] <= stop:
+            share = -tank[index - 1] / (tank[index] - tank[index - 1])
+            rises.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    if len(rises) < 2:
+        raise PresetError(f"fewer than one whole tank cycle from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    first, last = rises[0], rises[-1]
+
+    def at(time):
+        for index in range(1, len(times)):
+            if times[index] >= time:
+                share = (time - times[index - 1]) / (times[index] - times[index - 1])
+                return values[index - 1] + share * (values[index] - values[index - 1])
+        return values[-1]
+
+    points = [(first, at(first))] + [(t, v) for t, v in zip(times, values) if first < t < last] + [(last, at(last))]
+    area = sum(0.5 * (v0 + v1) * (t1 - t0) for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (last - first)
