@@ -7,6 +7,8 @@ packages=()
 command -v make >/dev/null 2>&1 || packages+=(make)
 command -v g++ >/dev/null 2>&1 || packages+=(g++)
 command -v python3 >/dev/null 2>&1 || packages+=(python3 python3-pip)
+command -v verilator >/dev/null 2>&1 || packages+=(verilator)
+command -v iverilog >/dev/null 2>&1 || packages+=(iverilog)
 if [ ${#packages[@]} -gt 0 ]; then
     echo "setup: installing ${packages[*]}"
     apt-get update -qq
