@@ -335,3 +335,123 @@ Oscillator held off from time zero
 
 A held oscillator offset applied from the start, so no bench case could lock first and then drift. The scenario has
 a start time for the hold, applied at its own event so that the phase integral is split there.
+
+Oscillator repairs
+------------------
+
+Packing the varactor offsets could not double the gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every segment already shared one channel offset, and a tank swing of about 0.5 V a side spreads each C-V step over
+more than 0.6 V of vtune, so spreading or packing offsets only reshapes a curve that is already one step wide. The
+gain was doubled with larger 70/0.5 um varactors and the channel at 0.97 VDD, which gives 136 to 139 MHz/V over
+vmid +/- 0.15 V at every corner. The cost is a vtune load of about 1.25 pF at vmid, against the 0.95 pF planned.
+
+Halving the tail current lost loop gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A smaller tank swing would narrow the C-V step, but half the tail current gave only 107 MHz/V and a loop gain of
+1.58 at ss_hot, and wider pairs did not recover it. It was rejected.
+
+pfet_01v8 pair left the tail no room at slow and cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss, -40 C and 1.71 V a pfet_01v8 pair needs about 0.96 V of Vsg even at 960 um, so the tail kept 40 to 60 mV
+and the loop gain was 1.94. A pfet_01v8_lvt pair needs about 0.65 V, which leaves the tail 0.24 V and a loop gain
+of 4.47 in band 15 there.
+
+Filtered channel bias takes the start-up charge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tank common mode falls from about 0.66 V to 0.50 V at start-up, which pulls the eight channel nodes about
+85 mV low. They recover through their legs in about 9 ns and take the charge from the filtered bias node, which dips
+5.6 mV and recovers over microseconds at its 280 kHz corner. The node has 331 pF of decoupling to keep the dip
+small, and every bench now starts the oscillator from measured presets of the bias node and the channel nodes.
+
+Filtering the tail gate drifted the frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 23 kOhm resistor into the tail gate cut the 10 MHz supply pushing to 33 MHz/V, but the gate-drain capacitance
+carried the start-up step onto the gate, and the frequency drifted 5 MHz over 350 ns. It was removed. The pushing
+at 10 MHz is 57 MHz/V at tt, and most of what is left comes from the tail current, which follows VDD through the
+bias cell's VDD-proportional reference.
+
+Fast vtune ramp read the varactor load low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The varactor channel legs settle in about 9 ns, so a ramp a few ns long, or one that starts during start-up, reads
+the load low (0.90 to 0.99 pF at vmid against 1.25 pF). The characterisation holds flat vset levels of +50, -50 and
++50 mV for 30 ns each after start-up and averages the two high levels to cancel linear drift.
+
+Hold switch rectifies the vtune ripple
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pump's hold switch is 902 Ohm at vmid, not the 400 Ohm its comment gave, and with 0.2 V of ripple on vtune it
+rectifies, so vtune averages 8 to 15 mV above vset near vmid, about 1000 ppm. The curves are taken through the
+real held pump and keyed to vset, and the characterisation writes the offset of the node for the loop bench.
+
+Pump and bias
+-------------
+
+Dump follower clipped at the top of the vtune window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The standard pfet diode loads of the follower's nmos half needed about 1.2 V of gate drive, so the input device
+went into triode above about 1.25 V. The dump node then sat 115 mV below out at VDD - 0.35 V, each up edge first
+recharged the source's drain, and the static phase error there was 98.6 ps at tt. pfet_01v8_lvt loads bring dump
+within 5 to 7 mV of out at every corner, and the nominal static phase at VDD - 0.35 V falls to 8.6 ps.
+
+Static phase at the bottom of the window under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the pump bench held out at both ends of the window, the nominal static phase at ss_hot drifted from +16 ps at
+0.35 V to -6 ps at VDD - 0.35 V, and one mismatch sample reached 60.1 ps. Narrowing the dn gating nor pull-ups from
+4 to 3 um moves the static phase by about -10 ps and centres the drift. The worst of 16 samples is 54.3 ps at ss_hot.
+
+Up and down currents differ in long pulses
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With pulses extended by 100 and 300 ps, the effective up and down currents differ by 3.8 % at tt and by 5.4 to
+10.7 % at ss_hot, against the 3 % of the plan, because the current ramps up over most of each pulse. Four times the
+dump capacitance, lvt steering switches and two to three times faster gating did not close the gap, and the
+faster gating made the static phase worse. The item is open in ``signoff/pending``.
+
+Loop bench and measurement
+--------------------------
+
+Nearest-edge pairing passed an off-frequency loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each reference edge took its nearest divider edge and only the phase was judged, so a record with the divider
+2600 ppm fast read 145.9 ps, and a missing edge would have shifted the pairing without notice. Edges are now paired
+one to one with slips reported, and the frequency error over the last ten reference periods is a figure.
+
+First divider edge during tank start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The counters were preset at 000, so div rose 0.87 ns after the kick and the first divided cycle ran about 120 ps
+short, and both runs began thousands of ppm off. The counter ring is now preset at 011, so div first rises at 4.7
+to 4.9 ns.
+
+Model start fitted to a start-up transient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench searched a starting frequency offset until the model's first three cycles drifted like the transistors'.
+The drift was the start-up of the varactor bias, so at N = 25 the fitted offset nearly cancelled the +1000 ppm step
+and the model rows read 85 % and 97 %. The model now starts from the measured phase error and the offset read from
+the band's curve at the preset state, with no fit to the transistor run, and the transistor runs start from
+settled bias presets. The rows then read 20.24 % and 20.82 % at tt.
+
+Averages over part of a tank cycle
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The vtune lift was first averaged over a 1 ns window with 0.2 V of ripple, which is not a whole number of cycles,
+and the two plates of one segment read up to 33 mV apart. Every bias and vtune level is now averaged over whole
+tank cycles, and each plate pair is taken as its mean.
+
+Operating point found only by the transient fallback
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss_hot the divider deck's operating point fails gmin and source stepping and is found by ngspice's transient
+operating point. The characterisation refused the source-stepping warning and stopped. It now accepts that warning
+only when the log also shows the transient operating point finished.
