@@ -55,7 +55,7 @@ The coil is not inside ``synth``. Connect it across ``tank_p`` and ``tank_n``.
      - 1 turns the bias cell on
    * - vsel0, vsel1
      - in
-     - vset level: 00 gives VDD/2, 01 gives VDD/2 - 0.2 V, 10 gives VDD/2 + 0.2 V
+     - vset level: 00 gives VDD/2, 01 gives 8/18 VDD (vmid - 0.1 V at 1.8 V), 10 gives 10/18 VDD
    * - fc_en, fc_clr
      - in
      - Enable and clear of the 14-bit oscillator cycle counter
@@ -71,12 +71,158 @@ The coil is not inside ``synth``. Connect it across ``tank_p`` and ``tank_n``.
    * - div
      - out
      - Divided clock, for the logic's counters
+   * - lead_ref, lead_div
+     - out
+     - Lock-window flags: high for a reference cycle in which that clock led the other by more than about 1 ns
    * - vtune
      - out
      - Tuning voltage, for test
    * - vdd, vss
      - supply
      - 1.8 V and ground
+
+Logic ports
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ``clk``
+     - in
+     - 1
+     - Reference clock, 80 MHz
+   * - ``rst_n``
+     - in
+     - 1
+     - Reset, active low
+   * - ``div``
+     - in
+     - 1
+     - Divided clock, asynchronous to ``clk``
+   * - ``fc_q``
+     - in
+     - 14
+     - fcounter count, read only while ``fc_en`` is low
+   * - ``lead_ref``, ``lead_div``
+     - in
+     - 1 each
+     - Lock-window flags, asynchronous to ``clk``
+   * - ``fc_en``, ``fc_clr``
+     - out
+     - 1 each
+     - fcounter gate and clear
+   * - ``en``
+     - out
+     - 1
+     - Bias and oscillator enable
+   * - ``band``
+     - out
+     - 4
+     - Bank code b3..b0; a set bit adds capacitance, so the frequency falls as the code rises
+   * - ``trim``
+     - out
+     - 5
+     - Pump code t4..t0, 60 + 2.5 x code uA (100 uA at 16)
+   * - ``hold``
+     - out
+     - 1
+     - Pump hold: both sources off and vtune tied to vset
+   * - ``vsel``
+     - out
+     - 2
+     - vset level: 0 vmid, 1 vlo, 2 or 3 vhi
+   * - ``chan``
+     - out
+     - 1
+     - 0 for N = 24 (1.920 GHz), 1 for N = 25 (2.000 GHz)
+   * - ``addr``, ``wdata``, ``we``
+     - in
+     - 4, 8, 1
+     - Host write port, taken on the rising edge of ``clk``
+   * - ``rdata``
+     - out
+     - 8
+     - Host read data, combinational from ``addr``
+
+Logic registers
+---------------
+
+Every register is eight bits wide, and unused bits read 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+   * - 0
+     - control
+     - read, write
+     - 0 enable, 1 channel, 2 recalibrate on loss of lock, 3 start the self-test sweep, 4 use the written band and
+       trim, 5 measure the frequency once. Bits 3 and 5 clear themselves when the request is taken.
+   * - 1
+     - status
+     - read; write 1 to bit 1 to clear it
+     - 0 live lock, 1 sticky loss of lock, 2 calibration done, 3 calibration failed, 4 self-test done, 7:5 cause
+   * - 2
+     - band
+     - read the code in use, write the forced code
+     - 3:0
+   * - 3
+     - trim
+     - read the code in use, write the forced code (16 after reset)
+     - 4:0
+   * - 4
+     - frequency low
+     - read
+     - 7:0 of the last fcounter reading taken at vmid
+   * - 5
+     - frequency high
+     - read
+     - 5:0 hold bits 13:8 of that reading
+   * - 6
+     - frequency band
+     - read
+     - 3:0 band the reading was taken on
+   * - 7
+     - dead bands low
+     - read
+     - bands 7..0, 1 for a band that does not oscillate
+   * - 8
+     - dead bands high
+     - read
+     - bands 15..8
+   * - 9
+     - stuck bits
+     - read
+     - 3:0, 1 for a bank bit that moved the frequency by less than half a nominal step
+
+.. list-table:: Causes in status bits 7:5
+   :header-rows: 1
+
+   * - Cause
+     - Meaning
+   * - 0
+     - none
+   * - 1
+     - band out of range: the fresh vmid count on the chosen band is more than 59 counts (0.7 of a step) from
+       320 N
+   * - 2
+     - divider fault: N times the divided count differs from the fcounter count by more than 2 N
+   * - 3
+     - slope not positive
+   * - 4
+     - dead band found by the self-test sweep
+   * - 5
+     - stuck bank bit found by the self-test sweep
+   * - 6
+     - channel outside every band: the search ended on code 0 with the count at or below 320 N - 40, or on code 15
+       with the count at or above 320 N + 40
 
 Blocks
 ------
@@ -91,8 +237,9 @@ Blocks
        Voltage-Controlled Oscillator Using an Optimized Spiral Inductor for Wireless Communications" (Korea
        University), section II, table 3
    * - vco_core
-     - nfet_01v8_lvt and pfet_01v8 cross-coupled pairs under a pfet_01v8 tail of 36 bias units, four
-       inversion-mode pfet_01v8 varactors a side on vtune, and a fixed MIM that centres the bands
+     - nfet_01v8_lvt and pfet_01v8_lvt cross-coupled pairs under a pfet_01v8 tail of 40 bias units, four
+       inversion-mode pfet_01v8 varactors a side on vtune whose channels sit on a bias node filtered at about
+       280 kHz, and a fixed MIM that centres the bands
    * - capbank
      - 15 repeated units of MIM, nfet_01v8_lvt switch and MIM, binary-weighted to 4 bits
    * - lo_buffer
@@ -108,7 +255,11 @@ Blocks
    * - pump
      - Replica-matched charge pump with a 5-bit trim, current steering and a hold switch
    * - loop_filter
-     - res_high_po R of 46 kOhm in series with a MIM C1 of 12 pF; the varactors are C2
+     - res_high_po R of 23.5 kOhm in series with a MIM C1 of 24 pF, and 0.1 pF of MIM from vtune to ground; the
+       varactors add about 1.25 pF at vmid to C2
+   * - lockwin
+     - Two static master-slave flip-flops that sample up on the reference delayed about 1 ns, and dn on the
+       divided clock delayed the same, with each delay a hvt pull-up ramp into a MIM
    * - bias
      - Pump reference of 4/18 VDD across res_high_po, so pump current times filter resistance is free of the
        resistor corner; vbp, vbn and the vset ladder

@@ -6,148 +6,7 @@ powers the blocks up in order, picks the band of the capacitor bank, trims the p
 oscillator gain, closes the loop and watches lock. A host reads and writes it through a small register port that is
 synchronous to ``clk``. The reset ``rst_n`` is asserted asynchronously and released on the second ``clk`` edge.
 
-Ports
------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - Direction
-     - Width
-     - Function
-   * - ``clk``
-     - in
-     - 1
-     - Reference clock, 80 MHz
-   * - ``rst_n``
-     - in
-     - 1
-     - Reset, active low
-   * - ``div``
-     - in
-     - 1
-     - Divided clock, asynchronous to ``clk``
-   * - ``fc_q``
-     - in
-     - 14
-     - fcounter count, read only while ``fc_en`` is low
-   * - ``lead_ref``, ``lead_div``
-     - in
-     - 1 each
-     - Lock-window flags, asynchronous to ``clk``
-   * - ``fc_en``, ``fc_clr``
-     - out
-     - 1 each
-     - fcounter gate and clear
-   * - ``en``
-     - out
-     - 1
-     - Bias and oscillator enable
-   * - ``band``
-     - out
-     - 4
-     - Bank code b3..b0; a set bit adds capacitance, so the frequency falls as the code rises
-   * - ``trim``
-     - out
-     - 5
-     - Pump code t4..t0, 60 + 2.5 x code uA (100 uA at 16)
-   * - ``hold``
-     - out
-     - 1
-     - Pump hold: both sources off and vtune tied to vset
-   * - ``vsel``
-     - out
-     - 2
-     - vset level: 0 vmid, 1 vlo, 2 or 3 vhi
-   * - ``chan``
-     - out
-     - 1
-     - 0 for N = 24 (1.920 GHz), 1 for N = 25 (2.000 GHz)
-   * - ``addr``, ``wdata``, ``we``
-     - in
-     - 4, 8, 1
-     - Host write port, taken on the rising edge of ``clk``
-   * - ``rdata``
-     - out
-     - 8
-     - Host read data, combinational from ``addr``
-
-Registers
----------
-
-Every register is eight bits wide, and unused bits read 0.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Address
-     - Name
-     - Access
-     - Bits
-   * - 0
-     - control
-     - read, write
-     - 0 enable, 1 channel, 2 recalibrate on loss of lock, 3 start the self-test sweep, 4 use the written band and
-       trim, 5 measure the frequency once. Bits 3 and 5 clear themselves when the request is taken.
-   * - 1
-     - status
-     - read; write 1 to bit 1 to clear it
-     - 0 live lock, 1 sticky loss of lock, 2 calibration done, 3 calibration failed, 4 self-test done, 7:5 cause
-   * - 2
-     - band
-     - read the code in use, write the forced code
-     - 3:0
-   * - 3
-     - trim
-     - read the code in use, write the forced code (16 after reset)
-     - 4:0
-   * - 4
-     - frequency low
-     - read
-     - 7:0 of the last fcounter reading taken at vmid
-   * - 5
-     - frequency high
-     - read
-     - 5:0 hold bits 13:8 of that reading
-   * - 6
-     - frequency band
-     - read
-     - 3:0 band the reading was taken on
-   * - 7
-     - dead bands low
-     - read
-     - bands 7..0, 1 for a band that does not oscillate
-   * - 8
-     - dead bands high
-     - read
-     - bands 15..8
-   * - 9
-     - stuck bits
-     - read
-     - 3:0, 1 for a bank bit that moved the frequency by less than half a nominal step
-
-.. list-table:: Causes in status bits 7:5
-   :header-rows: 1
-
-   * - Cause
-     - Meaning
-   * - 0
-     - none
-   * - 1
-     - band out of range: the fresh vmid count on the chosen band is more than 59 counts (0.7 of a step) from
-       320 N
-   * - 2
-     - divider fault: N times the divided count differs from the fcounter count by more than 2 N
-   * - 3
-     - slope not positive
-   * - 4
-     - dead band found by the self-test sweep
-   * - 5
-     - stuck bank bit found by the self-test sweep
-   * - 6
-     - channel outside every band: the search ended on code 0 with the count at or below 320 N - 40, or on code 15
-       with the count at or above 320 N + 40
+The ports and registers are listed in the datasheet.
 
 Operation
 ---------
