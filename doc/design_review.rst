@@ -21,10 +21,9 @@ with a failing case. The plan now carries every fix, and each fault has a test o
      - The varactors are C2 and no MIM is added. The oscillator gain is raised to about 70 MHz/V by placing the
        swing in about 0.6 V around vmid, with R about 46 kOhm and C1 about 12 pF.
      - The vco bench prints the vtune load at both ends of the window (``vtune_load_lo_pf``,
-       ``vtune_load_hi_pf``). On the schematic it reads 0.80 to 0.95 pF at 0.35 V and 0.50 to 0.55 pF at
-       VDD - 0.35 V, above the planned 0.15 to 0.5 pF, so the filter must be set for it once the model exists.
-       The margin itself waits for the model bench (``pm_deg``, ``bw_mhz`` at ss_hot and ff_cold), listed in
-       ``signoff/pending``.
+       ``vtune_load_hi_pf``), and the characterisation gives the model the load at five vtune points. The model
+       bench's ``pm_deg`` and ``bw_mhz`` at every corner (rows phase_margin and bandwidth), with the margin over
+       the vtune span as ``pm_deg_span``.
    * - 2
      - An 80 fF LSB against a 0.11 pF swing gives 27 % overlap at tt, and 10 to 20 % at ss_hot, where the small
        MIM units grow 14 % and the window shrinks to 1.01 V.
@@ -40,34 +39,36 @@ with a failing case. The plan now carries every fix, and each fault has a test o
      - High
      - Each bit is decided on the fcounter count of oscillator cycles in the same 4 us window, against
        320 N less half a nominal step. The divided count must agree, which also checks the divider.
-     - A logic bench case that slides the band curves across one step, and the model bench's ``lock_us`` at
-       ss_hot on both channels. Both wait for the logic and the model (pending).
+     - Logic bench cases ``slide_n24_*`` and ``slide_n25_*``, which slide the band curves across one step in small increments and
+       checks that the final vtune stays within 0.35 V to VDD - 0.35 V, and the model bench's ``lock_us`` at
+       every corner on both channels.
    * - 4
      - The pump trim took its vmid count from the last band trial, which is not the chosen band in about half of
        all searches, so the slope came out negative or 2.8 times too high.
      - High
      - A fresh vmid window is counted on the chosen band, then one at vmid +/- 0.2 V on the settling side.
-     - A logic bench case in which bit 0 is rejected, and the model bench's ``bw_mhz`` at tt (pending).
+     - Logic bench case ``bit0_rejected_trim``, with the trim code checked against the model's gain, and the model
+       bench's ``bw_mhz`` at every corner.
    * - 5
      - Counting 256-cycle windows afresh shows a difference of 2 only above 3906 ppm, so a loop slipping a cycle
        every 8 us keeps its lock flag.
      - High
      - The lock detector keeps the running difference of divided and reference cycles since the loop closed.
-     - Logic bench cases with the oscillator held 3 MHz off and 200 ppm off (pending).
+     - Logic bench cases ``held_3MHz_*_after_lock`` (loss expected) and ``held_200ppm_no_lock``.
    * - 6
      - With both transistor runs started from the same 200 ps phase error, a model that dropped the frequency
        step still scored 16.6 %.
      - High
      - The N = 25 run starts with a 20 ps error and takes a +1000 ppm reference step at 50 ns.
-     - The loop bench runs exactly these two transistor loops. The planted model fault that drops the step waits
-       for the model (pending).
+     - The loop bench runs exactly these two transistor loops. The planted model fault that drops the step is
+       caught by the model's unit test of the step response against the linear loop (``make model-test``).
    * - 7
      - Each trim count can be off by one in about 54, and with the other terms the bandwidth error reached 22.7 %
        of the 25 % limit. The 16-step trim table did not add up.
      - Medium
      - A 5-bit pump trim of 2.5 uA steps from 60 to 137.5 uA, 100 uA at code 16.
-     - The pump has the 5-bit trim. The model bench at ss_hot and ff_cold, with trim counts given errors of
-       opposite sign in a logic bench case, waits for the model and the logic (pending).
+     - The pump has the 5-bit trim. The model bench's ``bw_mhz`` at every corner, and logic bench cases
+       ``trim_errors_*`` with the trim counts given errors of opposite sign.
    * - 8
      - Characterisation and two transistor loops in series took 30 to 43 minutes a corner, over the 30-minute
        default of a bench run.
@@ -82,7 +83,7 @@ with a failing case. The plan now carries every fix, and each fault has a test o
      - High
      - The divided clock is counted in Gray code in its own domain, and the count passes through two reference
        flip-flops before it is decoded and subtracted.
-     - Logic bench case ``crossing_random``: every Gray bit that changes at a crossing is resolved at random
+     - Logic bench cases ``gray_crossing_random_matched`` and ``gray_crossing_random_mismatch_3pct``: every Gray bit that changes at a crossing is resolved at random
        (fixed seed) over many windows in lock, and no loss of lock may be reported.
    * - 10
      - With recalibration off, a 1 us reference stop leaves the running difference at about +79 after the loop
@@ -90,7 +91,7 @@ with a failing case. The plan now carries every fix, and each fault has a test o
      - High
      - While unlocked, a failed 256-cycle window zeroes the difference and restarts the count of four good
        windows. Loss of lock is a sticky flag, apart from the live lock state.
-     - Logic bench case ``reference_stop``: lock is reported again within eight windows of reacquisition, and
+     - Logic bench case ``reference_stop_1us``: lock is reported again within eight windows of reacquisition, and
        the sticky flag stays set until it is cleared.
    * - 11
      - Locked at 1.920 GHz with recalibration off, a change to 2.000 GHz leaves the band four steps away, so
@@ -98,8 +99,8 @@ with a failing case. The plan now carries every fix, and each fault has a test o
      - High
      - Every change of channel opens the loop and runs the band search and pump trim again, whatever the
        recalibration setting.
-     - Logic bench case ``channel_change``: both directions with recalibration off, each locked on the new
-       channel within 40 us.
+     - Logic bench case ``channel_switch_both_ways``: both directions with recalibration off, each within 1 ppm
+       of the new channel within 40 us. The lock flag follows four clean windows later, 40.4 us after the change.
    * - 12
      - With out held at VDD - 0.35 V, the static-phase deck gave 98.7 ps at tt, because the dump node fell 90 mV
        below out and each up edge first recharged the source's drain.
@@ -155,14 +156,16 @@ with a failing case. The plan now carries every fix, and each fault has a test o
      - Medium
      - The lock window block flags a cycle in which either clock led by more than about 1 ns, and lock needs four
        windows free of such flags.
-     - Logic bench cases ``offset_200ppm`` and ``offset_100ppm_drift``, and the lockwin bench at every corner.
+     - Logic bench cases ``held_200ppm_no_lock``, ``held_100ppm_*_after_lock`` and
+       ``forced_reference_step_100ppm_drift_out``, and the lockwin bench at every corner.
    * - 20
      - With b0 stuck open at ss_hot on 2.000 GHz, calibration ends on a band 15 to 41 MHz above the channel and
        reports done.
      - Medium
      - The trim's fresh vmid count is compared with the channel, and more than 0.7 of a nominal step stops
        calibration with the band out of range.
-     - Logic bench cases ``stuck_bit``: each bank bit stuck open and closed on both channels.
+     - Logic bench cases ``stuck_b*``: each bank bit stuck open and closed on both channels, each ending locked
+       or with the cause reported.
    * - 21
      - The self-test reading compared curves taken through the loop's vtune impedance with an oscillator bench
        driven from an ideal source, 0.52 % apart from that alone.
