@@ -3,3 +3,9 @@
 `phase_pair.txt` is generated: ngspice writes it when you run `ngspice -b phase_pair.cir` in this folder. It holds a
 reference clock and two copies delayed by +37 ps and -37 ps, so the phase measurement can be checked on a real
 ngspice record as well as on the waveforms that the tests build themselves.
+
+`model_params.txt` is a characterisation file written for the model's tests, with values near the plan's typical
+ones (about 140 MHz/V at vmid, 100 uA at code 16). It is not a corner of the design.
+
+`characterise_params.txt` is a characterisation file in the form that `benches/characterise/run` writes, with the
+optional lockwin_s record added, for the tests of the file's reader and writer.
