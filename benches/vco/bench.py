@@ -89,14 +89,10 @@ def main():
         runs = [(band, point, None) for band in range(16) for point in (vlo, vmid, vhi)]
         runs += [(GAIN_BAND, setup.points[1], None), (GAIN_BAND, setup.points[3], None)]
         pushed = [(PUSH_BAND, vmid, setup.vdd - PUSH_STEP_V), (PUSH_BAND, vmid, setup.vdd + PUSH_STEP_V)]
-        # Start every run from its band's settled varactor bias, as the characterisation does
-        presets, last = fixture.bias_jobs(setup, list(range(16)))
-        # Pushing runs keep the supply's own bias, which the presets at nominal supply would contradict
-        osc = fixture.osc_jobs(setup, runs, bias=last) + fixture.osc_jobs(setup, pushed, prefix="push")
+        osc = fixture.osc_jobs(setup, runs + pushed)
         load = fixture.load_jobs(setup, [(band, point) for band in fixture.load_bands(range(16))
-                                         for point in (vlo, vhi)], bias=last)
-        done = fixture.run_jobs([fixture.dclk_load_job(setup), tone_job(setup), *presets, *load, *osc,
-                                 loop_gain_job(setup)])
+                                         for point in (vlo, vhi)])
+        done = fixture.run_jobs([fixture.dclk_load_job(setup), tone_job(setup), *load, *osc, loop_gain_job(setup)])
         figures = {run: value for job in osc for run, value in done[job.name].items()}
         loads = {run: value for job in load for run, value in done[job.name].items()}
 
