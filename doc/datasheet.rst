@@ -3,7 +3,8 @@ Datasheet
 
 The synthesizer is an integer-N charge-pump PLL on SKY130 that locks a complementary LC oscillator to an 80 MHz
 reference. It gives 1.920 GHz with ``chan`` low (N = 24) and 2.000 GHz with ``chan`` high (N = 25). Every figure
-below comes from the schematic (no layout has been drawn) and names the run that made it.
+below comes from the schematic (no layout has been drawn) or from the loop model on the schematic's
+characterisation, says which, and names the run that made it.
 
 Operating conditions
 --------------------
@@ -267,9 +268,10 @@ Blocks
 Performance
 -----------
 
-All figures come from the schematic, from the benches of ``signoff/synth.toml`` in the ``signoff run`` recorded
-in the README. Rows that need the loop model (bandwidth, phase margin, lock time, jitter, self-test reading) or the
-spur bench are not measured yet.
+The runs are named in the README: CI is the clean-clone ``.ci/run`` started 2026-12-22 02:53 UTC, loop-tt the loop
+bench at tt on 2026-12-22, and pump and lockwin their benches at each corner on the same day. Model figures take
+every parameter from the characterisation of the schematic blocks at that corner. The last four rows are the
+project's own.
 
 .. list-table::
    :header-rows: 1
@@ -279,45 +281,130 @@ spur bench are not measured yet.
      - tt
      - ss_hot
      - ff_cold
+     - Source, run
    * - Lowest frequency covered (GHz)
      - at most 1.915
-     - 1.753
-     - 1.669
-     - 1.830
+     - 1.723
+     - 1.666
+     - 1.767
+     - schematic, CI
    * - Highest frequency covered (GHz)
      - at least 2.005
-     - 2.169
-     - 2.092
-     - 2.240
+     - 2.185
+     - 2.147
+     - 2.204
+     - schematic, CI
    * - Least overlap of adjacent bands (%)
      - at least 30
-     - 61.9
-     - 54.7
-     - 68.5
-   * - Oscillator gain near vmid, band 7 (MHz/V)
-     -
-     - 69.8
-     - 65.7
-     - 73.3
-   * - Load of the varactors on vtune at 0.35 V and at VDD - 0.35 V (pF)
-     -
-     - 0.89, 0.53
-     - 0.80, 0.50
-     - 0.95, 0.55
-   * - Static phase error, worst of 16 mismatch samples (ps)
+     - 81.3
+     - 78.3
+     - 83.8
+     - schematic, CI
+   * - Loop bandwidth after trim (MHz)
+     - 1.5 to 2.5
+     - 1.990
+     - 1.929
+     - 1.975
+     - model, CI
+   * - Phase margin after trim (deg)
+     - at least 55
+     - 56.66
+     - 55.06
+     - 57.93
+     - model, CI
+   * - Lock time, enable to 1 ppm (us)
+     - at most 40
+     - 31.50
+     - 31.71
+     - 30.21
+     - model, CI
+   * - Self-test reading against the oscillator bench (%)
+     - at most 0.5
+     - 0.011
+     - 0.010
+     - 0.009
+     - model, CI
+   * - Reference spur at 80 MHz (dBc)
+     - at most -42
+     - -94.8
+     - -93.8
+     - -90.2
+     - schematic, CI
+   * - Static phase error, worst of 16 samples at three vtune levels (ps)
      - at most 60
-     - 18.3
-     - 29.8
-     - 20.0
-   * - Largest phase error over the last ten reference cycles of the transistor loop (ps)
+     - 41.4
+     - 54.3
+     - 31.3
+     - schematic, pump
+   * - Transistor loop holds lock, lock_ps (ps)
      - at most 150
-     - 86.0
-     - 112.5
-     - 109.3
-   * - Supply power in lock at N = 24 (mW)
+     - 63.4
+     - not run
+     - not run
+     - schematic, loop-tt
+   * - Model against transistors, phase step (%)
+     - at most 20
+     - 20.24
+     - not run
+     - not run
+     - model and schematic, loop-tt
+   * - Model against transistors, frequency step (%)
+     - at most 20
+     - 20.82
+     - not run
+     - not run
+     - model and schematic, loop-tt
+   * - Supply power in lock, N = 24 (mW)
      - at most 36
-     - 10.99
-     - 9.09
-     - 13.37
+     - 11.86
+     -
+     -
+     - schematic, loop-tt
+   * - Failed cases of the logic bench, of 80
+     - 0
+     - 0
+     -
+     -
+     - register level
+   * - Outputs unknown after reset, Icarus
+     - 0
+     - 0
+     -
+     -
+     - register level
+   * - Jitter, 10 kHz to 40 MHz
+     - at most 1.5 ps
+     - open
+     -
+     -
+     - the model has no noise yet
+   * - Least phase margin over the vtune span that calibration can leave (deg)
+     - at least 55
+     - 53.64
+     - 54.71
+     - 53.20
+     - model, CI
+   * - Frequency error over the loop's last ten cycles, worse channel (ppm)
+     - at most 160
+     - 180.1
+     - not run
+     - not run
+     - schematic, loop-tt
+   * - Oscillator loop gain, band 15, at ss, 1.71 V, -40 C
+     - at least 2.5
+     -
+     - 4.47
+     -
+     - schematic, own deck of the oscillator repair
+   * - Lock window, reference ahead and divided clock ahead (ns)
+     - 0.7 to 1.5
+     - 0.91
+     - 1.31
+     - 1.00
+     - schematic, lockwin
+
+Supply pushing, from the CI run's oscillator bench, is -243, -194 and -289 MHz/V at DC and 67, 86 and 88 MHz/V for
+a 10 MHz supply tone at tt, ss_hot and ff_cold. The loop removes the DC part. The tone part is close to the tuning
+gain, because the tail current follows VDD through the bias cell's reference.
 
 Area is not reported yet, because no block is drawn. The drawn bank is the first layout planned.
