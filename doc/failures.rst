@@ -455,3 +455,19 @@ Operating point found only by the transient fallback
 At ss_hot the divider deck's operating point fails gmin and source stepping and is found by ngspice's transient
 operating point. The characterisation refused the source-stepping warning and stopped. It now accepts that warning
 only when the log also shows the transient operating point finished.
+
+Loop filter
+-----------
+
+Margin over the vtune span short of 55 degrees
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the filter at 23.5 kOhm, 24 pF and a 0.1 pF MIM shunt, the model gives 55.1 to 57.9 degrees at the trimmed
+point of every corner, but 53.2 to 54.7 degrees at the worst point of the vtune span that calibration can leave.
+Three attempts fell short. The filter was first sized on the oscillator bench's 0.95 pF load, which a fast vtune
+ramp had read low. R of 23 kOhm with C1 of 33.6 pF and a 0.05 pF shunt held 55.1 degrees up to a 1.45 pF load in
+the hand calculation, but a linear lock model scaled to the transistor run put lock_ps near 159 ps, so it was
+reverted. Half the tail current narrowed the varactor curve only to 107 MHz/V and cost loop gain (1.58 at ss_hot).
+The cause is that the trim fixes Icp Kvco, while the tank swing fixes how much gain each pF of varactor load buys,
+and that rose only 1.2 times (70 MHz/V at 0.89 pF to 140 MHz/V at 1.25 pF). A larger pump current at the trim
+target, or a smaller tank swing with its loop gain recovered elsewhere, is the next step.
