@@ -120,8 +120,8 @@ not install). While you design, `signoff sim signoff/synth.toml BENCH --corner t
 
 The CI run named above ran on the 8-core development machine with an empty HOME. Under sign-off's eight parallel
 jobs, the oscillator bench took 26 to 29 minutes a corner, the model bench about 40 minutes, and the spur bench
-about 25 to 40 minutes, and the loop bench had not started 46 minutes in, so the whole run takes more than the
-30 minutes aimed at. The transistor loops alone take about 20 minutes a corner. The whole run's wall time has not
+about 25 to 40 minutes. The loop bench started 52 minutes in, behind the 48 static-phase samples, and its
+characterisation alone took 12 minutes a corner, so the whole run takes far more than the 30 minutes aimed at. The transistor loops alone take about 20 minutes a corner. The whole run's wall time has not
 been measured to its end yet; on a machine with 2 cores, expect about three times as long.
 
 ## Files
