@@ -471,3 +471,10 @@ reverted. Half the tail current narrowed the varactor curve only to 107 MHz/V an
 The cause is that the trim fixes Icp Kvco, while the tank swing fixes how much gain each pF of varactor load buys,
 and that rose only 1.2 times (70 MHz/V at 0.89 pF to 140 MHz/V at 1.25 pF). A larger pump current at the trim
 target, or a smaller tank swing with its loop gain recovered elsewhere, is the next step.
+
+Start window held a single tank cycle at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench averaged vtune and the bias nodes over the 1 ns before the first divider edge. At about 1.9 GHz that
+window holds one or two rising tank crossings depending on its phase, and at ss_hot it held one, so the bench
+stopped before the transistor loops. The window is now 1.5 ns, two periods of the slowest band at ss_hot.
