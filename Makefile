@@ -37,13 +37,13 @@ test: setup tools
 loop: setup tools
 	python3 benches/loop/run --out build/loop/tt
 
-# Run the oscillator bench at the typical corner
+# Run the oscillator bench at the typical corner, through signoff for the corner's models
 vco: setup tools
-	bash benches/vco/run
+	signoff sim signoff/synth.toml vco --corner tt
 
 # Remake the committed plots from the last standalone runs
 plots:
-	python3 scripts/plots.py tuning build/vco/tt/tuning_table.txt doc/img/tuning.png --title "Tuning curves, tt, schematic"
+	python3 scripts/plots.py tuning build/signoff/synth.sim.vco/spec/vco/tt/tuning_table.txt doc/img/tuning.png --title "Tuning curves, tt, schematic"
 	python3 scripts/plots.py lock build/loop/tt/lock_n24.csv doc/img/lock_n24.png --title "Lock transient, N = 24, tt, schematic"
 	python3 scripts/plots.py acquisition build/model_bench/tt/trace doc/img/lock_model.png --title "Frequency from enable to lock, tt, model"
 

@@ -88,6 +88,21 @@ then, so part of the gate charge came from the channel side and the load read 0.
 against 0.847 pF for the same core measured from 70 to 84 ns. With a divider per segment the two windows read 0.878
 and 0.947 pF, so the early window still reads about 7 % low.
 
+Varactor legs counted as gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop-gain deck drove a copy of the whole core and took its conductance as the active part, so the varactor
+segments' bias legs, which are loss, reduced the core's side instead of adding to the tank's. It read 4.50 in band
+15 at tt. The tank bench now drives a third copy with its tail and pair off (tank nodes at 0 V, varactor channels
+still at their bias), adds its conductance to the tank's and takes it from the core's, and reads 4.14 at tt.
+
+Dynamic divider with no operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first tank deck hung the real divider and fcounter on the clock output for its AC sweep. The TSPC stages have
+no DC solution, so gmin and source stepping failed and the transient operating point ran for minutes. Their clock
+input stands in the deck as the 22 fF that the characterisation measures at tt.
+
 Divider and frequency counter
 -----------------------------
 

@@ -25,8 +25,10 @@ the voltage across R are
    \tau = R \frac{C_1 C_2}{C_1 + C_2}, \quad d_\infty = \frac{I R C_1}{C_1 + C_2}
 
 so that vtune is :math:`v_2 = (Q_0 + I t + C_1 (v_2 - v_1)) / (C_1 + C_2)`. While ``hold`` is high the pump is off
-and vtune is tied to the vset level through ``hold_r_ohm``. The two node voltages then relax to vset along the two
-eigenvalues of the network, and the model uses that solution in the same closed form.
+and vtune is tied to the vset level through ``hold_r_ohm``. The two node voltages then relax along the two
+eigenvalues of the network to vset plus the offset of the band in use, and the model uses that solution in the same
+closed form. The offset is interpolated linearly between the vtune points and held flat beyond them. It is left out
+while the oscillator is off, since it comes from the tank's ripple.
 
 The oscillator phase, in cycles, is the integral of the band curve along vtune:
 
@@ -57,6 +59,15 @@ Characterisation
 
 The model reads the characterisation file written by the characterisation bench. The reader fails on a missing,
 repeated, unknown or garbled record, and names the line.
+
+The hold switch rectifies the ripple on vtune, so while the curves are taken the node's mean sits above the held
+point, by about 11 mV at vmid and under 1 mV at the window's ends at tt. The characterisation records that offset
+for each band and point as ``vtune_offset_v``, and the model keys each band's curve to the node voltage, the vtune
+points plus the band's offsets. The closed loop then reads the frequency at the filter's node voltage, and a held
+loop settles on the node voltage that gave the curve's point, so calibration and the self-test see the frequencies
+that were measured. The reader fails when the offsets leave a band's node voltages out of order. A curve keyed to
+vset instead would read the gain near vmid about 10% low, because the offset falls from 11 mV to 1 mV between vmid
+and vmid + 0.1 V.
 
 The band curves and the pump currents are given at five vtune points. They are interpolated with monotone piecewise
 cubic Hermite polynomials (PCHIP), which never overshoot the measured values, so the oscillator gain never changes
@@ -93,8 +104,8 @@ to calibrate or lock. Progress goes to stderr and the figures to stdout.
        runs within 0.7 of a nominal step (59 counts) of its vmid frequency, which is where calibration can leave
        the loop settling
    * - selftest_err_pct, selftest_band
-     - Largest error of the logic's fcounter reading of a band at vmid against the band curve at the vmid level,
-       and the band that gave it
+     - Largest error of the logic's fcounter reading of a band at vmid against the band curve at the node voltage
+       that the vmid level holds, and the band that gave it
 
 The open-loop gain is read at the trimmed operating point, the vtune at which the chosen band gives the channel.
 There the pump current is the mean of the up and down currents at the code in use, the oscillator gain is the
@@ -125,12 +136,13 @@ loop.
 
 ::
 
-   model step PARAMS --modulus 24|25 --band B --trim T --vtune V --start-phase-ps P --start-ppm F
-              --step-ppm S --step-at-ns T --stop-ns T --out FILE [--first-edge-ns T]
+   model step PARAMS --modulus 24|25 --band B --trim T --vtune V --start-phase-ps P [--start-ppm F]
+              --step-ppm S --step-at-ns T --stop-ns T --out FILE [--first-edge-ns T] [--vtune-c1 V1]
 
-Both filter nodes start at V. The band curve is slid so that the oscillator runs F ppm from N times the reference
-at V, which keeps the loop's gain, load and pump current those of V while it starts from the measured frequency
-error. The first divided edge is placed so that the first reference edge minus it is P, with no divided edge
+The vtune node starts at V and C1 at V1, or at V without ``--vtune-c1``. The oscillator starts on its band's curve
+at V. With ``--start-ppm`` the band curve is slid so that the oscillator runs F ppm from N times the reference at V
+instead, which keeps the loop's gain, load and pump current those of V. The run prints the start error as
+``start_ppm``. The first divided edge is placed so that the first reference edge minus it is P, with no divided edge
 before it, and the first reference edge is at 6.25 ns unless ``--first-edge-ns`` moves it. The reference takes a step of S ppm at the given time with
 its phase kept. FILE gets ``cycle,t_ref_ns,error_ps`` for each reference edge up to the stop, where the error is
 the reference edge minus its divided edge. Each reference edge must have exactly one divided edge within half a
@@ -171,6 +183,8 @@ edge lists, the fcounter windows and the frequency history.
      - Random resolution, with a fixed seed, of the Gray bits that change when a divided edge falls within the
        window of a reference edge, a divided edge at the same instant included. The first synchroniser stage is
        overwritten through VPI after the edge.
+   * - start_vtune, start_c1
+     - Start voltage of the vtune node (vmid when empty) and of C1 (the node's when empty)
    * - bypass
      - Fixed codes and start phase with the logic left out, as in ``model step``
 

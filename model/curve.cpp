@@ -2,6 +2,7 @@
 #include "curve.hpp"
 
 #include <cmath>
+#include <string>
 
 namespace model {
 
@@ -97,6 +98,42 @@ double Curve::slope(double v) const
     const double t2 = t * t;
     return (6.0 * t2 - 6.0 * t) / h * y[k] + (3.0 * t2 - 4.0 * t + 1.0) * d[k] + (-6.0 * t2 + 6.0 * t) / h * y[k + 1] +
            (3.0 * t2 - 2.0 * t) * d[k + 1];
+}
+
+Points band_points(const Params& params, int band)
+{
+    if (band < 0 || band >= band_count)
+        throw Error("band " + std::to_string(band) + " is outside 0 to 15");
+    Points points{};
+    for (int k = 0; k < vtune_point_count; ++k)
+        points[k] = params.vtune_points[k] + params.vtune_offset_v[band][k];
+    for (int k = 1; k < vtune_point_count; ++k) {
+        if (!(points[k] > points[k - 1]))
+            throw Error("band " + std::to_string(band) + ": the node voltages of its curve do not ascend");
+    }
+    return points;
+}
+
+Curve band_curve(const Params& params, int band)
+{
+    return Curve(band_points(params, band), params.band.at(band), Extend::saturate);
+}
+
+double held_vtune(const Params& params, int band, double vset)
+{
+    if (band < 0 || band >= band_count)
+        throw Error("band " + std::to_string(band) + " is outside 0 to 15");
+    const Points& held = params.vtune_points;
+    const Points& offset = params.vtune_offset_v[band];
+    if (vset <= held[0])
+        return vset + offset[0];
+    for (int k = 1; k < vtune_point_count; ++k) {
+        if (vset <= held[k]) {
+            const double share = (vset - held[k - 1]) / (held[k] - held[k - 1]);
+            return vset + offset[k - 1] + share * (offset[k] - offset[k - 1]);
+        }
+    }
+    return vset + offset[last];
 }
 
 }  // namespace model

@@ -24,4 +24,12 @@ private:
     Extend extend = Extend::hold;
 };
 
+// A band's curve against the node voltage, which sits above the held level by the band's offset
+Points band_points(const Params& params, int band);
+Curve band_curve(const Params& params, int band);
+
+// Node voltage that the hold switch leaves on the band's oscillator, the offset taken as straight lines
+// between the held points and flat beyond them
+double held_vtune(const Params& params, int band, double vset);
+
 }  // namespace model

@@ -134,7 +134,7 @@ Engine::Engine(const Params& params_in, const Scenario& scenario_in)
     : params(params_in), scenario(scenario_in), random(scenario_in.crossing.seed)
 {
     for (int code = 0; code < band_count; ++code)
-        bands[code] = Curve(params.vtune_points, params.band[code], Extend::saturate);
+        bands[code] = band_curve(params, code);
     load = Curve(params.vtune_points, params.vtune_load_f, Extend::hold);
     for (int code = 0; code < trim_count; ++code) {
         up_curves[code] = Curve(params.vtune_points, params.pump_up_a[code], Extend::hold);
@@ -142,7 +142,7 @@ Engine::Engine(const Params& params_in, const Scenario& scenario_in)
     }
 
     const double start = scenario.start_vtune.value_or(params.vmid());
-    filter = {start, start};
+    filter = {scenario.start_c1.value_or(start), start};
     if (scenario.held_offset_hz) {
         if (scenario.held_from_s > 0.0)
             schedule(scenario.held_from_s, Kind::held_start);
@@ -330,8 +330,10 @@ void Engine::advance(double end)
         inputs.c1 = params.filter_c1_f;
         inputs.c2 = c2(v);
         if (out.hold) {
+            // Settle where the hold switch leaves the node, above vset by the ripple it rectifies
+            const double vset = params.vset_v[out.vsel == 0 ? 1 : out.vsel == 1 ? 0 : 2];
             inputs.hold_conductance = 1.0 / params.hold_r_ohm;
-            inputs.vset = params.vset_v[out.vsel == 0 ? 1 : out.vsel == 1 ? 0 : 2];
+            inputs.vset = oscillating() ? held_vtune(params, physical_band(), vset) : vset;
         } else if (out.en) {
             double current = 0.0;
             if (up)

@@ -100,8 +100,9 @@ struct Scenario {
 
     Crossing crossing;
 
-    // Start state, vtune and C1 charged to it (vmid when empty)
+    // Start state, vtune and C1 charged to it (vmid when empty), or C1 to its own level
     std::optional<double> start_vtune;
+    std::optional<double> start_c1;
 
     Bypass bypass;
 };

@@ -20,10 +20,11 @@ namespace {
 const char* usage_text =
     "usage:\n"
     "  model run PARAMS [--trace DIR]\n"
-    "  model step PARAMS --modulus 24|25 --band B --trim T --vtune V --start-phase-ps P --start-ppm F\n"
-    "             --step-ppm S --step-at-ns T --stop-ns T --out FILE [--first-edge-ns T]\n"
+    "  model step PARAMS --modulus 24|25 --band B --trim T --vtune V --start-phase-ps P [--start-ppm F]\n"
+    "             --step-ppm S --step-at-ns T --stop-ns T --out FILE [--first-edge-ns T] [--vtune-c1 V]\n"
     "The phase error is the reference edge minus the divided edge; --start-phase-ps sets it at the first\n"
-    "reference edge, and --start-ppm sets the oscillator's error at the preset vtune.\n";
+    "reference edge. The oscillator starts on its band's curve at the vtune node's voltage, or --start-ppm off\n"
+    "the channel. C1 starts at the node's voltage unless --vtune-c1 gives its own.\n";
 
 class UsageError : public std::runtime_error {
 public:
@@ -254,8 +255,9 @@ int run(const std::vector<std::string>& words)
     double worst = -1.0;
     int worst_band = 0;
     for (const auto& [band, count] : n24.readings) {
-        const model::Curve curve(params.vtune_points, params.band[band], model::Extend::saturate);
-        const double error = model::reading_error_pct(count, 320, params.reference_hz, curve.value(params.vmid()));
+        const model::Curve curve = model::band_curve(params, band);
+        const double held = curve.value(model::held_vtune(params, band, params.vmid()));
+        const double error = model::reading_error_pct(count, 320, params.reference_hz, held);
         say("self-test band " + std::to_string(band) + ": count " + std::to_string(count) + ", error " +
             std::to_string(error) + " %");
         if (error > worst) {
@@ -288,7 +290,8 @@ int run(const std::vector<std::string>& words)
 int step(const std::vector<std::string>& words)
 {
     const Arguments arguments(words, {"--modulus", "--band", "--trim", "--vtune", "--start-phase-ps", "--start-ppm",
-                                      "--step-ppm", "--step-at-ns", "--stop-ns", "--out", "--first-edge-ns"});
+                                      "--step-ppm", "--step-at-ns", "--stop-ns", "--out", "--first-edge-ns",
+                                      "--vtune-c1"});
     if (arguments.positional.size() != 1)
         throw UsageError("step takes one PARAMS file");
     const model::Params params = model::read_params(arguments.positional[0]);
@@ -299,7 +302,11 @@ int step(const std::vector<std::string>& words)
     options.trim = arguments.integer("--trim");
     options.vtune = arguments.number("--vtune");
     options.start_phase_s = arguments.number("--start-phase-ps") * 1e-12;
-    options.start_ppm = arguments.number("--start-ppm");
+    options.start_ppm.reset();
+    if (arguments.has("--start-ppm"))
+        options.start_ppm = arguments.number("--start-ppm");
+    if (arguments.has("--vtune-c1"))
+        options.vtune_c1 = arguments.number("--vtune-c1");
     options.step_ppm = arguments.number("--step-ppm");
     options.step_at_s = arguments.number("--step-at-ns") * 1e-9;
     options.stop_s = arguments.number("--stop-ns") * 1e-9;
@@ -324,6 +331,7 @@ int step(const std::vector<std::string>& words)
     if (!file)
         throw model::Error(out + ": cannot write file");
     print("edges", static_cast<double>(edges.size()), 0);
+    print("start_ppm", model::start_error_ppm(params, options), 3);
     print("peak_ps", peak * 1e12, 3);
     print("last_ps", edges.back().error * 1e12, 3);
     return 0;

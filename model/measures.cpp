@@ -117,7 +117,7 @@ Margin loop_margin(const LoopGain& gain)
 
 double lock_vtune(const Params& params, int band, int modulus, double offset_hz)
 {
-    const Curve curve(params.vtune_points, params.band.at(band), Extend::saturate);
+    const Curve curve = band_curve(params, band);
     const double target = modulus * params.reference_hz - offset_hz;
     double low = 0.0;
     double high = params.vdd;
@@ -134,7 +134,7 @@ namespace {
 
 LoopGain gain_at(const Params& params, int band, int trim, int modulus, double v)
 {
-    const Curve frequency(params.vtune_points, params.band.at(band), Extend::saturate);
+    const Curve frequency = band_curve(params, band);
     const Curve load(params.vtune_points, params.vtune_load_f, Extend::hold);
     const Curve up(params.vtune_points, params.pump_up_a.at(trim), Extend::hold);
     const Curve down(params.vtune_points, params.pump_dn_a.at(trim), Extend::hold);
@@ -162,8 +162,8 @@ Span margin_span(const Params& params, int band, int trim, int modulus, double h
 {
     if (samples < 2)
         throw Error("a margin span needs at least two samples");
-    const Curve curve(params.vtune_points, params.band.at(band), Extend::saturate);
-    const double centre = curve.value(params.vmid());
+    const Curve curve = band_curve(params, band);
+    const double centre = curve.value(held_vtune(params, band, params.vmid()));
 
     // Find the span's ends on the monotone curve
     const auto solve = [&](double target) {

@@ -117,9 +117,21 @@ Params parse_params(const std::string& text, const std::string& name)
     std::set<int> bands;
     std::set<int> ups;
     std::set<int> downs;
+    std::set<int> offsets;
+    std::array<int, band_count> offset_lines{};
 
     for (const Record& record : split(text)) {
         const std::string& key = record.key;
+
+        // Offsets of each band's node from its held points
+        if (key == "vtune_offset_v") {
+            const int code = reader.code(record, band_count);
+            if (!offsets.insert(code).second)
+                reader.fail(record.line, key + " " + std::to_string(code) + " is repeated");
+            params.vtune_offset_v[code] = reader.points(record, 1);
+            offset_lines[code] = record.line;
+            continue;
+        }
 
         // Coded records
         if (key == "band" || key == "pump_up_a" || key == "pump_dn_a") {
@@ -220,6 +232,17 @@ Params parse_params(const std::string& text, const std::string& name)
     complete(bands, band_count, "band");
     complete(ups, trim_count, "pump_up_a");
     complete(downs, trim_count, "pump_dn_a");
+    complete(offsets, band_count, "vtune_offset_v");
+
+    // Check that each band's node voltages still ascend
+    for (int code = 0; code < band_count; ++code) {
+        for (int k = 1; k < vtune_point_count; ++k) {
+            if (!(params.vtune_points[k] + params.vtune_offset_v[code][k] >
+                  params.vtune_points[k - 1] + params.vtune_offset_v[code][k - 1]))
+                reader.fail(offset_lines[code], "vtune_offset_v " + std::to_string(code) +
+                                                    " leaves the band's node voltages out of order");
+        }
+    }
     if (params.vtune_points.back() >= params.vdd)
         reader.fail(0, "vtune_points must lie below vdd");
     return params;

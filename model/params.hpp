@@ -25,6 +25,7 @@ struct Params {
     double reference_hz = 0.0;
     Points vtune_points{};
     std::array<Points, band_count> band{};
+    std::array<Points, band_count> vtune_offset_v{};
     Points vtune_load_f{};
     double vtune_ripple_v = 0.0;
     std::array<Points, trim_count> pump_up_a{};

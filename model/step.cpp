@@ -6,6 +6,14 @@
 
 namespace model {
 
+double start_error_ppm(const Params& params, const StepOptions& options)
+{
+    if (options.start_ppm)
+        return *options.start_ppm;
+    const double channel = options.modulus * params.reference_hz;
+    return (band_curve(params, options.band).value(options.vtune) / channel - 1.0) * 1e6;
+}
+
 std::vector<PhaseEdge> run_step(const Params& params, const StepOptions& options)
 {
     if (options.modulus != 24 && options.modulus != 25)
@@ -15,9 +23,11 @@ std::vector<PhaseEdge> run_step(const Params& params, const StepOptions& options
     if (!(options.stop_s > options.first_edge_s))
         throw Error("the run must stop after the first reference edge");
 
-    // Slide the band curve so that the preset vtune gives the start frequency error
-    const Curve curve(params.vtune_points, params.band[options.band], Extend::saturate);
-    const double start_hz = options.modulus * params.reference_hz * (1.0 + options.start_ppm * 1e-6);
+    // Slide the band curve when the preset vtune must give a set start frequency error
+    const Curve curve = band_curve(params, options.band);
+    const double start_hz = options.start_ppm
+                                ? options.modulus * params.reference_hz * (1.0 + *options.start_ppm * 1e-6)
+                                : curve.value(options.vtune);
 
     Scenario scenario;
     scenario.bypass.enabled = true;
@@ -26,6 +36,7 @@ std::vector<PhaseEdge> run_step(const Params& params, const StepOptions& options
     scenario.bypass.modulus = options.modulus;
     scenario.bypass.start_phase_s = options.start_phase_s;
     scenario.start_vtune = options.vtune;
+    scenario.start_c1 = options.vtune_c1;
     scenario.band_offset_hz = start_hz - curve.value(options.vtune);
     scenario.first_reference_edge_s = options.first_edge_s;
     scenario.step_at_s = options.step_at_s;

@@ -4,6 +4,7 @@
 #include "measures.hpp"
 #include "params.hpp"
 
+#include <optional>
 #include <vector>
 
 namespace model {
@@ -13,14 +14,17 @@ struct StepOptions {
     int band = 0;
     int trim = 16;
     double vtune = 0.9;
+    std::optional<double> vtune_c1;
     double start_phase_s = 0.0;
-    double start_ppm = 0.0;
+    std::optional<double> start_ppm = 0.0;
     double step_ppm = 0.0;
     double step_at_s = 50e-9;
     double stop_s = 500e-9;
     double first_edge_s = 6.25e-9;
 };
 
+// The oscillator starts on its band's curve at vtune, or start_ppm off the channel when that is given
+double start_error_ppm(const Params& params, const StepOptions& options);
 std::vector<PhaseEdge> run_step(const Params& params, const StepOptions& options);
 
 }  // namespace model

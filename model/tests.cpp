@@ -73,6 +73,22 @@ std::string params_path()
     return cases + "/model_params.txt";
 }
 
+// Give the case's curves zero offsets from their held points, unless it holds its own
+std::string case_text()
+{
+    std::string text = read_text(params_path());
+    if (text.find("\nvtune_offset_v") == std::string::npos) {
+        for (int band = 0; band < model::band_count; ++band)
+            text += "vtune_offset_v " + std::to_string(band) + " 0 0 0 0 0\n";
+    }
+    return text;
+}
+
+model::Params case_params()
+{
+    return model::parse_params(case_text(), params_path());
+}
+
 std::string replace_line(const std::string& text, const std::string& key, const std::string& line)
 {
     std::istringstream stream(text);
@@ -95,7 +111,7 @@ std::string replace_line(const std::string& text, const std::string& key, const 
 
 void test_params()
 {
-    const model::Params params = model::read_params(params_path());
+    const model::Params params = case_params();
     check(params.corner == "tt", "corner is " + params.corner);
     near(params.reference_hz, 80e6, 0.0, "reference_hz");
     near(params.band[8][2], 2130e6 - 8 * 20.8e6, 1e3, "band 8 at vmid");
@@ -103,7 +119,7 @@ void test_params()
     near(params.vset_v[1], 0.9, 0.0, "vmid");
     near(params.lock_window(), 1e-9, 0.0, "lockwin_s");
 
-    const std::string text = read_text(params_path());
+    const std::string text = case_text();
     const auto parse = [](const std::string& body) { return [body] { model::parse_params(body, "case"); }; };
     throws(parse(replace_line(text, "hold_r_ohm", "")), "missing record hold_r_ohm", "missing hold_r_ohm");
     throws(parse(replace_line(text, "band 7 ", "")), "missing record band 7", "missing band 7");
@@ -123,6 +139,145 @@ void test_params()
     // Take the lock window as 1 ns when the record is absent
     const model::Params without = model::parse_params(replace_line(text, "lockwin_s", ""), "case");
     near(without.lock_window(), 1e-9, 0.0, "default lockwin_s");
+}
+
+// Band curves keyed to the node voltage
+
+std::string offsets_line(int band, const model::Points& offsets)
+{
+    std::string line = "vtune_offset_v " + std::to_string(band);
+    for (double offset : offsets)
+        line += " " + number(offset);
+    return line;
+}
+
+double settled_hold(const model::Params& params, int band, int vsel, std::uint16_t dead_bands, double& interval)
+{
+    model::Scenario scenario;
+    scenario.bypass.enabled = true;
+    scenario.bypass.hold = true;
+    scenario.bypass.band = band;
+    scenario.bypass.vsel = vsel;
+    scenario.dead_bands = dead_bands;
+    scenario.start_vtune = params.vmid();
+    model::Loop loop(params, scenario);
+    loop.run_until(6e-6);
+    const auto& edges = loop.divider_edges();
+    interval = edges.size() < 2 ? 0.0 : edges.back() - edges[edges.size() - 2];
+    return loop.vtune();
+}
+
+void test_keying()
+{
+    const std::string text = case_text();
+    const model::Params plain = case_params();
+    const auto parse = [](const std::string& body) { return [body] { model::parse_params(body, "case"); }; };
+
+    // Read the record and fail on a missing, repeated or garbled one
+    const model::Points lift = {0.02, 0.02, 0.02, 0.02, 0.02};
+    const std::string shifted_text =
+        replace_line(replace_line(text, "vtune_offset_v 8 ", offsets_line(8, lift)), "vtune_offset_v 10 ",
+                     offsets_line(10, lift));
+    const model::Params shifted = model::parse_params(shifted_text, "case");
+    near(shifted.vtune_offset_v[8][2], 0.02, 0.0, "offset of band 8 at vmid");
+    near(shifted.vtune_offset_v[7][2], 0.0, 0.0, "offset of band 7 at vmid");
+    std::string without = text;
+    for (int band = 0; band < model::band_count; ++band)
+        without = replace_line(without, "vtune_offset_v " + std::to_string(band) + " ", "");
+    throws(parse(without), "missing record vtune_offset_v 0", "no vtune_offset_v record");
+    throws(parse(replace_line(text, "vtune_offset_v 11 ", "")), "missing record vtune_offset_v 11", "missing band 11");
+    throws(parse(text + "vtune_offset_v 4 0 0 0 0 0\n"), "vtune_offset_v 4 is repeated", "repeated offsets");
+    throws(parse(replace_line(text, "vtune_offset_v 2 ", "vtune_offset_v 2 0 0 0.01x 0 0")), "is not a number",
+           "garbled offset");
+    throws(parse(replace_line(text, "vtune_offset_v 2 ", "vtune_offset_v 2 0 0 0 0")), "takes 6 fields",
+           "four offsets");
+    throws(parse(text + "vtune_offset_v 16 0 0 0 0 0\n"), "outside 0 to 15", "offsets of band 16");
+
+    // Refuse offsets that put a band's node voltages out of order
+    const std::string crossed = replace_line(text, "vtune_offset_v 5 ", offsets_line(5, {0.0, 0.11, 0.0, 0.0, 0.0}));
+    throws(parse(crossed), "vtune_offset_v 5 leaves the band's node voltages out of order", "descending curve");
+    model::Params forced = plain;
+    forced.vtune_offset_v[5] = {0.0, 0.0, -0.1, 0.0, 0.0};
+    throws([&] { model::band_curve(forced, 5); }, "do not ascend", "descending curve built directly");
+
+    // Shift band 8's curve by 20 mV and leave band 7's alone
+    const model::Curve held(plain.vtune_points, plain.band[8], model::Extend::saturate);
+    const model::Curve node = model::band_curve(shifted, 8);
+    for (double v : {0.3, 0.35, 0.62, 0.9, 0.97, 1.45, 1.6})
+        near(node.value(v + 0.02), held.value(v), 1e-3, "shifted band 8 at " + number(v) + " V plus 20 mV");
+    near(node.value(0.9), held.value(0.88), 1e-3, "shifted band 8 at 0.9 V");
+    check(std::abs(node.value(0.9) - held.value(0.9)) > 2e6, "a 20 mV shift barely moves band 8");
+    near(model::band_curve(shifted, 7).value(0.9), plain.band[7][2], 1e-3, "band 7 at vmid");
+
+    // Steepen the curve where the offsets close up the points
+    model::Params squeezed = plain;
+    squeezed.vtune_offset_v[8] = {0.0, 0.01, 0.0, 0.0, 0.0};
+    const model::Curve close = model::band_curve(squeezed, 8);
+    near(close.value(0.81), plain.band[8][1], 1e-3, "squeezed band 8 at its second point");
+    near((close.value(0.9) - close.value(0.81)) / 0.09, (plain.band[8][2] - plain.band[8][1]) / 0.09, 1e-3,
+         "mean slope of the squeezed segment");
+
+    // Interpolate the held target between the held points, flat beyond them
+    model::Params sloped = plain;
+    sloped.vtune_offset_v[3] = {0.001, 0.01, 0.02, 0.004, -0.002};
+    near(model::held_vtune(sloped, 3, 0.9), 0.92, 1e-12, "held target at vmid");
+    near(model::held_vtune(sloped, 3, 0.85), 0.865, 1e-12, "held target halfway between 0.8 and 0.9 V");
+    near(model::held_vtune(sloped, 3, 0.95), 0.962, 1e-12, "held target halfway between 0.9 and 1.0 V");
+    near(model::held_vtune(sloped, 3, 0.2), 0.201, 1e-12, "held target below the window");
+    near(model::held_vtune(sloped, 3, 1.6), 1.598, 1e-12, "held target above the window");
+    near(model::held_vtune(sloped, 4, 0.9), 0.9, 0.0, "held target of a band without offsets");
+
+    // Settle the held node 20 mV above vset, where the shifted curve gives the held point's frequency
+    double interval = 0.0;
+    near(settled_hold(shifted, 8, 0, 0, interval), 0.92, 0.2e-3, "band 8 held at vmid");
+    near(interval, 24 / plain.band[8][2], 1e-16, "divided period of band 8 held at vmid");
+    near(settled_hold(shifted, 8, 1, 0, interval), 0.82, 0.2e-3, "band 8 held at vlo");
+    near(interval, 24 / plain.band[8][1], 1e-16, "divided period of band 8 held at vlo");
+    near(settled_hold(shifted, 7, 0, 0, interval), 0.9, 0.2e-3, "band 7 held at vmid");
+    near(settled_hold(shifted, 8, 0, 1 << 8, interval), 0.9, 0.2e-3, "band 8 held at vmid without oscillation");
+
+    // Lock on the node voltage, 20 mV above the held curve's, at the same gain
+    const model::LoopGain before = model::operating_point(plain, 10, 16, 24);
+    const model::LoopGain after = model::operating_point(shifted, 10, 16, 24);
+    near(after.vtune, before.vtune + 0.02, 1e-9, "lock vtune of the shifted band");
+    near(after.kvco, before.kvco, 1e-3 * before.kvco, "Kvco of the shifted band");
+
+    // Start C1 10 mV above the node, which then relaxes towards the charge-weighted mean before the first edge
+    {
+        model::Scenario scenario;
+        scenario.bypass.enabled = true;
+        scenario.bypass.band = 10;
+        scenario.first_reference_edge_s = 40e-9;
+        scenario.start_vtune = 0.9;
+        scenario.start_c1 = 0.91;
+        model::Loop loop(plain, scenario);
+        near(loop.vtune(), 0.9, 0.0, "node at the start");
+        loop.run_until(30e-9);
+        const double c2 = plain.filter_c2_f + plain.vtune_load_f[2];
+        const double total = plain.filter_c1_f + c2;
+        const double mean = (plain.filter_c1_f * 0.91 + c2 * 0.9) / total;
+        const double tau = plain.filter_r_ohm * plain.filter_c1_f * c2 / total;
+        near(loop.vtune(), mean - (mean - 0.9) * std::exp(-30e-9 / tau), 0.05e-3, "node 30 ns after the start");
+    }
+
+    // Start a step run at the node voltage that gives the start error. The varactor load and the pump stay keyed
+    // to the held points, so the runs differ by the 16 fF that 20 mV takes off C2.
+    model::StepOptions options;
+    options.band = 10;
+    options.vtune = 0.9;
+    options.start_ppm.reset();
+    options.start_phase_s = -100e-12;
+    options.stop_s = 200e-9;
+    near(model::start_error_ppm(plain, options), (plain.band[10][2] / 1.92e9 - 1.0) * 1e6, 1e-6,
+         "start error on band 10's curve at vmid");
+    const auto reference = model::run_step(plain, options);
+    options.vtune = 0.92;
+    near(model::start_error_ppm(shifted, options), (plain.band[10][2] / 1.92e9 - 1.0) * 1e6, 1e-6,
+         "start error on the shifted curve 20 mV above vmid");
+    const auto moved = model::run_step(shifted, options);
+    check(reference.size() == moved.size() && !reference.empty(), "step runs of different lengths");
+    for (std::size_t k = 0; k < std::min(reference.size(), moved.size()); ++k)
+        near(moved[k].error, reference[k].error, 0.5e-12, "phase error " + std::to_string(k) + " of the shifted run");
 }
 
 // Tuning-curve interpolation
@@ -285,7 +440,7 @@ void test_margin()
     throws([&] { model::loop_margin(gain); }, "positive pump current", "zero pump current");
 
     // Take the operating point from the curves
-    const model::Params params = model::read_params(params_path());
+    const model::Params params = case_params();
     const model::LoopGain point = model::operating_point(params, 10, 16, 24);
     const model::Curve curve(params.vtune_points, params.band[10], model::Extend::saturate);
     near(curve.value(point.vtune), 1.92e9, 1.0, "band 10 at the lock vtune");
@@ -435,7 +590,7 @@ void test_linear()
 
 void test_step_response()
 {
-    const model::Params params = model::read_params(params_path());
+    const model::Params params = case_params();
     model::StepOptions options;
     options.modulus = 25;
     options.band = 6;
@@ -478,7 +633,7 @@ void test_step_response()
 
 void test_phase_response()
 {
-    const model::Params params = model::read_params(params_path());
+    const model::Params params = case_params();
     model::StepOptions options;
     options.modulus = 24;
     options.band = 10;
@@ -511,7 +666,7 @@ void test_phase_response()
 
 void test_start()
 {
-    const model::Params params = model::read_params(params_path());
+    const model::Params params = case_params();
     model::StepOptions options;
     options.modulus = 24;
     options.band = 10;
@@ -573,7 +728,7 @@ double open_interval(const model::Params& params, model::Scenario scenario)
 
 void test_scenario()
 {
-    const model::Params params = model::read_params(params_path());
+    const model::Params params = case_params();
     const auto band_hz = [&](int band) { return params.band[band][2]; };
 
     model::Scenario plain;
@@ -662,7 +817,7 @@ void test_scenario()
 
 void test_logic()
 {
-    const model::Params params = model::read_params(params_path());
+    const model::Params params = case_params();
 
     // Add a count error to the first window alone
     std::vector<int> counts;
@@ -732,7 +887,7 @@ void test_logic()
 }
 
 const std::map<std::string, std::function<void()>> groups = {
-    {"params", test_params},   {"curve", test_curve},     {"filter", test_filter},
+    {"params", test_params},   {"keying", test_keying},   {"curve", test_curve},     {"filter", test_filter},
     {"margin", test_margin},   {"settle", test_settle},   {"pairing", test_pairing},
     {"reading", test_reading}, {"linear", test_linear},   {"start", test_start},
     {"step_response", test_step_response}, {"phase_response", test_phase_response}, {"scenario", test_scenario}, {"logic", test_logic},

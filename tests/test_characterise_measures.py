@@ -288,6 +288,11 @@ def test_read_wrdata(tmp_path):
     path.write_text("")
     with pytest.raises(Failure):
         bench.read_wrdata(path)
+    path.write_text(" time v(a) \n 0.0 nan \n 1e-9 inf \n")
+    with pytest.raises(Failure, match="not finite"):
+        bench.read_wrdata(path)
+    with pytest.raises(Failure, match="can't be read"):
+        bench.read_wrdata(tmp_path / "absent.txt")
 
 
 def test_least_squares():

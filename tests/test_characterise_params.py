@@ -17,6 +17,7 @@ def full_values():
     return {
         "corner": "tt", "vdd": 1.8, "reference_hz": 80e6, "vtune_points": points,
         "band": {band: [2.13e9 - 21e6 * band + 70e6 * (v - 0.9) for v in points] for band in range(16)},
+        "vtune_offset_v": {band: [0.0004, 0.009 - 2e-4 * band, 0.013, 0.0015, -0.0003] for band in range(16)},
         "vtune_load_f": [0.9e-12, 0.7e-12, 0.66e-12, 0.63e-12, 0.5e-12], "vtune_ripple_v": 0.17,
         "pump_up_a": {code: [60e-6 + 2.5e-6 * code] * 5 for code in range(32)},
         "pump_dn_a": {code: [61e-6 + 2.5e-6 * code] * 5 for code in range(32)},
@@ -29,6 +30,14 @@ def lines_of(text):
     return text.splitlines()
 
 
+def shipped_example():
+    """The shipped example, with zero offsets for its curves unless it holds its own."""
+    text = (CASES / "characterise_params.txt").read_text()
+    if "\nvtune_offset_v " not in text:
+        text += "".join(f"vtune_offset_v {band} 0 0 0 0 0\n" for band in range(16))
+    return text
+
+
 def test_round_trip_keeps_every_value():
     values = full_values()
     read = params.parse(params.format_params(values))
@@ -38,11 +47,13 @@ def test_round_trip_keeps_every_value():
     assert read["pump_dn_a"][0][4] == pytest.approx(61e-6, rel=1e-6)
     assert read["vset_v"] == pytest.approx([0.8, 0.9, 1.0])
     assert read["filter_c2_f"] == pytest.approx(0.2e-12)
+    assert read["vtune_offset_v"][15][1] == pytest.approx(0.006)
+    assert read["vtune_offset_v"][0][4] == pytest.approx(-0.0003)
     assert "lockwin_s" not in read
 
 
 def test_shipped_example_reads():
-    read = params.read(CASES / "characterise_params.txt")
+    read = params.parse(shipped_example())
     assert read["vtune_points"] == pytest.approx([0.35, 0.8, 0.9, 1.0, 1.45])
     assert read["band"][8][2] == pytest.approx(1.925405e9)
     assert read["lockwin_s"] == pytest.approx(1e-9)
@@ -55,7 +66,8 @@ def test_comments_and_blank_lines_are_ignored():
     assert params.parse(text)["vdd"] == 1.8
 
 
-@pytest.mark.parametrize("record", ["vtune_ripple_v", "hold_r_ohm", "corner", "vset_v", "filter_c2_f"])
+@pytest.mark.parametrize("record", ["vtune_ripple_v", "hold_r_ohm", "corner", "vset_v", "filter_c2_f",
+                                    "vtune_offset_v"])
 def test_missing_record_fails(record):
     text = "\n".join(line for line in lines_of(params.format_params(full_values()))
                      if not line.startswith(record + " "))
@@ -76,7 +88,7 @@ def test_missing_pump_code_fails():
         params.parse(text)
 
 
-@pytest.mark.parametrize("record", ["hold_r_ohm", "band 3", "pump_up_a 0", "corner"])
+@pytest.mark.parametrize("record", ["hold_r_ohm", "band 3", "pump_up_a 0", "corner", "vtune_offset_v 9"])
 def test_repeated_record_fails(record):
     text = params.format_params(full_values())
     line = next(line for line in lines_of(text) if line.startswith(record + " "))
@@ -93,6 +105,9 @@ def test_repeated_record_fails(record):
     ("band 0 ", "band 16 "),
     ("band 0 ", "band x "),
     ("pump_up_a 5 ", "pump_up_a 32 "),
+    ("vtune_offset_v 2 ", "vtune_offset_v 16 "),
+    ("vtune_offset_v 2 4.000000e-04", "vtune_offset_v 2 4.0e-04x"),
+    ("vtune_offset_v 2 4.000000e-04", "vtune_offset_v 2"),
     ("vtune_points 0.3500 0.8000", "vtune_points 0.8000 0.3500"),
     ("vset_v 8.000000e-01 9.000000e-01", "vset_v 9.000000e-01 8.000000e-01"),
 ])
@@ -115,6 +130,7 @@ def test_parts_and_bands_subset():
     text = params.format_params(values, parts=["osc"], bands=[10, 6])
     read = params.parse(text, parts=["osc"], bands=[6, 10])
     assert sorted(read["band"]) == [6, 10]
+    assert sorted(read["vtune_offset_v"]) == [6, 10]
     assert "pump_up_a" not in read
     with pytest.raises(params.ParamsError, match="missing"):
         params.parse(text)
@@ -139,3 +155,20 @@ def test_writer_refuses_an_incomplete_set(tmp_path):
     with pytest.raises(KeyError):
         params.write(tmp_path / "params.txt", values)
     assert not (tmp_path / "params.txt").exists()
+
+
+def test_missing_offsets_of_one_band_fail():
+    text = "\n".join(line for line in lines_of(params.format_params(full_values()))
+                     if not line.startswith("vtune_offset_v 12 "))
+    with pytest.raises(params.ParamsError, match="vtune_offset_v: codes missing \\[12\\]"):
+        params.parse(text)
+
+
+def test_offsets_that_put_the_node_voltages_out_of_order_fail():
+    # 0.8 V lifted by 0.12 V passes 0.9 V lifted by 0.013 V
+    values = full_values()
+    values["vtune_offset_v"][6] = [0.0, 0.12, 0.013, 0.0, 0.0]
+    with pytest.raises(params.ParamsError, match="vtune_offset_v 6 .*out of order"):
+        params.format_params(values)
+    values["vtune_offset_v"][6] = [0.0, 0.099, 0.0, 0.0, 0.0]
+    assert params.parse(params.format_params(values))["vtune_offset_v"][6][1] == pytest.approx(0.099)

@@ -56,6 +56,37 @@ def test_vtune_interpolation():
     assert presets.interpolate_vtune(points, 1.955e9, 1.8) == pytest.approx(1.225)
 
 
+def test_vtune_on_the_node_moves_by_a_flat_offset():
+    offsets = [0.02] * 5
+    assert presets.interpolate_vtune(curve(), 1.945e9, 1.8, offsets) == pytest.approx(0.97)
+    assert presets.interpolate_vtune(curve(), 1.935e9, 1.8, offsets) == pytest.approx(0.87)
+    assert presets.interpolate_vtune(curve(), 1.945e9, 1.8, [0.0] * 5) == pytest.approx(0.95)
+
+
+def test_vtune_on_the_node_with_offsets_that_close_up_the_points():
+    # 0.8 V lifts to 0.808 V and 0.9 V to 0.912 V, so 1.935 GHz, halfway between them, is at 0.86 V
+    offsets = [0.0004, 0.008, 0.012, 0.001, -0.0003]
+    assert presets.interpolate_vtune(curve(), 1.935e9, 1.8, offsets) == pytest.approx(0.86)
+    # 0.9 V lifts to 0.912 V and 1.0 V to 1.001 V, so 1.9425 GHz, a quarter of the way, is at 0.93425 V
+    assert presets.interpolate_vtune(curve(), 1.9425e9, 1.8, offsets) == pytest.approx(0.93425)
+    # The offsets follow their points into any order
+    reordered = list(reversed(curve()))
+    assert presets.interpolate_vtune(reordered, 1.935e9, 1.8, list(reversed(offsets))) == pytest.approx(0.86)
+
+
+def test_vtune_on_the_node_moves_the_window_with_the_end_points():
+    offsets = [0.01, 0.0, 0.0, 0.0, -0.01]
+    assert presets.interpolate_vtune(curve(), curve()[0][1], 1.8, offsets) == pytest.approx(0.36)
+    assert presets.interpolate_vtune(curve(), curve()[-1][1], 1.8, offsets) == pytest.approx(1.44)
+
+
+def test_vtune_on_the_node_fails_on_bad_offsets():
+    with pytest.raises(presets.PresetError, match="out of order"):
+        presets.interpolate_vtune(curve(), 1.94e9, 1.8, [0.0, 0.11, 0.0, 0.0, 0.0])
+    with pytest.raises(presets.PresetError, match="4 offsets"):
+        presets.interpolate_vtune(curve(), 1.94e9, 1.8, [0.0] * 4)
+
+
 def test_vtune_outside_the_window_fails():
     with pytest.raises(presets.PresetError, match="outside"):
         presets.interpolate_vtune(curve(), 1.80e9, 1.8)
@@ -118,43 +149,21 @@ def test_reference_pwl_refuses_an_edge_at_zero():
         presets.reference_pwl(10e-12, 30e-9, 1.8)
 
 
+def shipped_example():
+    """The shipped example, with zero offsets for its curves unless it holds its own."""
+    text = (Path(__file__).resolve().parent / "cases" / "characterise_params.txt").read_text()
+    if "\nvtune_offset_v " not in text:
+        text += "".join(f"vtune_offset_v {band} 0 0 0 0 0\n" for band in range(16))
+    return text
+
+
 def test_presets_from_a_characterisation():
-    read = params.read(Path(__file__).resolve().parent / "cases" / "characterise_params.txt")
+    read = params.parse(shipped_example())
     vmid = {band: curve[2] for band, curve in read["band"].items()}
     for modulus, band, vtune in ((24, 8, 0.82489), (25, 5, 0.93842)):
         assert presets.pick_band(vmid, modulus)[0] == band
         points = list(zip(read["vtune_points"], read["band"][band]))
         assert presets.interpolate_vtune(points, modulus * 80e6, read["vdd"]) == pytest.approx(vtune, abs=1e-4)
-
-
-# Model start offset
-
-CURVE = [(0.35, 1.90e9), (0.8, 1.95e9), (0.9, 1.96e9), (1.0, 1.97e9), (1.45, 2.02e9)]
-
-
-def test_start_offset_is_zero_at_the_preset_vtune():
-    vtune = presets.interpolate_vtune(CURVE, 1.964e9, 1.8)
-    assert presets.start_offset_ppm(CURVE, vtune, 24, 1.964e9 / 24) == pytest.approx(0.0, abs=1e-6)
-
-
-def test_start_offset_known_answers_and_sign():
-    # 1.96 GHz against 24 x 80 MHz is 40 MHz high, 1.95 GHz against 25 x 80 MHz is 50 MHz low
-    assert presets.start_offset_ppm(CURVE, 0.9, 24) == pytest.approx(40e6 / 1.92e9 * 1e6)
-    assert presets.start_offset_ppm(CURVE, 0.8, 25) == pytest.approx(-50e6 / 2.0e9 * 1e6)
-    assert presets.start_offset_ppm(CURVE, 0.85, 25) == pytest.approx(-45e6 / 2.0e9 * 1e6)
-
-
-def test_start_offset_takes_the_curve_in_any_order():
-    assert presets.start_offset_ppm(list(reversed(CURVE)), 0.95, 24) == pytest.approx(45e6 / 1.92e9 * 1e6)
-
-
-def test_start_offset_fails_off_the_curve_or_on_a_bad_modulus():
-    with pytest.raises(presets.PresetError):
-        presets.start_offset_ppm(CURVE, 1.5, 24)
-    with pytest.raises(presets.PresetError):
-        presets.start_offset_ppm(CURVE[:1], 0.35, 24)
-    with pytest.raises(presets.PresetError):
-        presets.start_offset_ppm(CURVE, 0.9, 0)
 
 
 # Bias nodes and their presets
@@ -233,45 +242,3 @@ def test_cycle_average_fails_without_a_whole_cycle():
     times = [index * 1e-11 for index in range(100)]
     with pytest.raises(presets.PresetError):
         presets.cycle_average(times, [1.0] * 100, [1.0] * 100, 0.0, 1e-9)
-
-
-# Held offsets of the vtune node
-
-def test_held_setting_undoes_a_flat_and_a_sloped_offset():
-    points = [0.35, 0.8, 0.9, 1.0, 1.45]
-    assert presets.held_setting(points, [0.01] * 5, 0.9) == pytest.approx(0.89)
-    # Offset 0.1 * (level - 0.35): level * 1.1 - 0.035 = 0.9
-    sloped = [0.1 * (point - 0.35) for point in points]
-    assert presets.held_setting(points, sloped, 0.9) == pytest.approx(0.935 / 1.1)
-    assert presets.held_setting(points, [0.0] * 5, 1.2) == pytest.approx(1.2)
-
-
-def test_held_setting_flat_beyond_the_points_and_failing_on_bad_input():
-    points = [0.35, 0.8, 0.9, 1.0, 1.45]
-    assert presets.held_setting(points, [-0.02, 0, 0, 0, 0.03], 0.3) == pytest.approx(0.32)
-    with pytest.raises(presets.PresetError):
-        presets.held_setting(points, [0.0] * 4, 0.9)
-    with pytest.raises(presets.PresetError):
-        presets.held_setting(points, [0.0, 0.0, -2.0, 2.0, 0.0], 0.95)
-
-
-def test_start_offset_reads_the_curve_at_the_held_level():
-    # The node sits 13 mV above the held level, so a node at 0.9 V is the curve at 0.887 V: 1.9587 GHz
-    held = [0.0, 0.013, 0.013, 0.013, 0.0]
-    expected = (1.95e9 + 0.087 * 1e8) / 1.92e9 - 1.0
-    assert presets.start_offset_ppm(CURVE, 0.9, 24, held=held) == pytest.approx(expected * 1e6)
-    assert presets.start_offset_ppm(CURVE, 0.9, 24, held=[-x for x in held]) == pytest.approx(
-        ((1.96e9 + 0.013 * 1e8) / 1.92e9 - 1.0) * 1e6)
-
-
-def test_read_held_offsets(tmp_path):
-    path = tmp_path / "held_offsets.txt"
-    path.write_text("# comment\nband 4 0.0003 0.0087 0.013 0.0013 -0.0003\nband 8 0 0 0 0 0\n")
-    offsets = presets.read_held_offsets(path)
-    assert offsets[4] == [0.0003, 0.0087, 0.013, 0.0013, -0.0003]
-    assert sorted(offsets) == [4, 8]
-    for text in ("band 4 0 0 0 0\n", "band 4 0 0 0 0 x\n", "band 4 0 0 0 0 0\nband 4 0 0 0 0 0\n",
-                 "band 16 0 0 0 0 0\n", "bands 4 0 0 0 0 0\n"):
-        path.write_text(text)
-        with pytest.raises(presets.PresetError):
-            presets.read_held_offsets(path)

@@ -12,12 +12,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-PARAMS = CASES / "model_params.txt"
+CASE = CASES / "model_params.txt"
 MODEL = ROOT / "build" / "bin" / "model"
 UNITS = ROOT / "build" / "model" / "model_tests"
 
-GROUPS = ["params", "curve", "filter", "margin", "settle", "pairing", "reading", "linear", "start", "phase_response",
-          "step_response", "scenario", "logic"]
+GROUPS = ["params", "keying", "curve", "filter", "margin", "settle", "pairing", "reading", "linear", "start",
+          "phase_response", "step_response", "scenario", "logic"]
 
 
 def say(text):
@@ -46,6 +46,21 @@ def figures(stdout):
     return values
 
 
+def case_lines():
+    """The model's case, with zero offsets for its curves unless it holds its own."""
+    lines = CASE.read_text().splitlines()
+    if not any(line.startswith("vtune_offset_v ") for line in lines):
+        lines += [f"vtune_offset_v {band} 0 0 0 0 0" for band in range(16)]
+    return lines
+
+
+@pytest.fixture(scope="session")
+def params_file(tmp_path_factory):
+    path = tmp_path_factory.mktemp("case") / "model_params.txt"
+    path.write_text("\n".join(case_lines()) + "\n")
+    return path
+
+
 def read_params(path):
     records = {}
     for line in path.read_text().splitlines():
@@ -56,7 +71,7 @@ def read_params(path):
 
 
 def rewrite(tmp_path, change):
-    lines = PARAMS.read_text().splitlines()
+    lines = case_lines()
     path = tmp_path / "params.txt"
     path.write_text("\n".join(change(lines)) + "\n")
     return path
@@ -103,8 +118,8 @@ def crossover(icp, kvco, modulus, r, c1, c2, delay):
     return low, margin
 
 
-def test_run_figures(model, tmp_path):
-    result = model("run", PARAMS, "--trace", tmp_path / "trace")
+def test_run_figures(model, params_file, tmp_path):
+    result = model("run", params_file, "--trace", tmp_path / "trace")
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     for name in ["bw_mhz", "pm_deg", "lock_us", "selftest_err_pct", "bw_mhz_n24", "bw_mhz_n25", "pm_deg_n24",
@@ -122,7 +137,7 @@ def test_run_figures(model, tmp_path):
     assert values["bw_mhz_span_high"] >= max(values["bw_mhz_n24"], values["bw_mhz_n25"])
 
     # The chosen bands hold each channel within half a step at vmid
-    records = read_params(PARAMS)
+    records = read_params(params_file)
     bands = {int(fields[0]): [float(value) for value in fields[1:]] for fields in records["band"]}
     for name, modulus in (("n24", 24), ("n25", 25)):
         vmid_hz = bands[int(values[f"band_{name}"])][2]
@@ -182,6 +197,11 @@ def test_run_fails_outside_every_band(model, tmp_path):
     (lambda lines: lines + ["pfd_overlap_s 3e-10"], "pfd_overlap_s is repeated"),
     (lambda lines: lines + ["nokit_delay_s 1e-9"], "unknown record"),
     (lambda lines: [line.replace("hold_r_ohm 400", "hold_r_ohm 4OO") for line in lines], "is not a number"),
+    (lambda lines: [line for line in lines if not line.startswith("vtune_offset_v")],
+     "missing record vtune_offset_v 0"),
+    (lambda lines: lines + ["vtune_offset_v 7 0 0 0 0 0"], "vtune_offset_v 7 is repeated"),
+    (lambda lines: [line.replace("vtune_offset_v 3 0 0 0 0 0", "vtune_offset_v 3 0 0.2 0 0 0") for line in lines],
+     "vtune_offset_v 3 leaves the band's node voltages out of order"),
 ])
 def test_run_rejects_params(model, tmp_path, change, message):
     result = model("run", rewrite(tmp_path, change))
@@ -197,20 +217,20 @@ def test_run_rejects_absent_file(model, tmp_path):
 
 # Fixed-code step runs
 
-def step_arguments(out, **changes):
+def step_arguments(params, out, **changes):
     options = {"--modulus": 25, "--band": 6, "--trim": 16, "--vtune": 0.87, "--start-phase-ps": -20,
                "--start-ppm": 0, "--step-ppm": 1000, "--step-at-ns": 50, "--stop-ns": 500, "--out": out}
     options.update(changes)
-    arguments = ["step", PARAMS]
+    arguments = ["step", params]
     for name, value in options.items():
         if value is not None:
             arguments += [name, value]
     return arguments
 
 
-def test_step_writes_each_reference_edge(model, tmp_path):
+def test_step_writes_each_reference_edge(model, params_file, tmp_path):
     out = tmp_path / "step.csv"
-    result = model(*step_arguments(out))
+    result = model(*step_arguments(params_file, out))
     assert result.returncode == 0, result.stderr
     with open(out) as file:
         rows = list(csv.DictReader(file))
@@ -224,9 +244,9 @@ def test_step_writes_each_reference_edge(model, tmp_path):
     assert figures(result.stdout)["edges"] == 40
 
 
-def test_step_without_step_stays_put(model, tmp_path):
+def test_step_without_step_stays_put(model, params_file, tmp_path):
     out = tmp_path / "flat.csv"
-    result = model(*step_arguments(out, **{"--step-ppm": 0, "--start-phase-ps": 0}))
+    result = model(*step_arguments(params_file, out, **{"--step-ppm": 0, "--start-phase-ps": 0}))
     assert result.returncode == 0, result.stderr
     with open(out) as file:
         errors = [float(row["error_ps"]) for row in csv.DictReader(file)]
@@ -239,7 +259,50 @@ def test_step_without_step_stays_put(model, tmp_path):
     ({"--vtune": "0.9V"}, "takes a number"),
     ({"--band": 16}, "band must lie in 0 to 15"),
 ])
-def test_step_rejects_options(model, tmp_path, changes, message):
-    result = model(*step_arguments(tmp_path / "step.csv", **changes))
+def test_step_rejects_options(model, params_file, tmp_path, changes, message):
+    result = model(*step_arguments(params_file, tmp_path / "step.csv", **changes))
     assert result.returncode != 0
     assert message in result.stderr
+
+
+# Curves keyed to the vtune node
+
+def lift_band(lines, band, offset):
+    return [f"vtune_offset_v {band} " + " ".join([f"{offset:g}"] * 5) if line.startswith(f"vtune_offset_v {band} ")
+            else line for line in lines]
+
+
+def test_step_starts_on_the_curve_at_the_node_voltage(model, params_file, tmp_path):
+    # Band 6 gives 2.0052 GHz at vmid, 2600 ppm above N = 25, with or without a 20 mV lift read 20 mV higher
+    lifted = rewrite(tmp_path, lambda lines: lift_band(lines, 6, 0.02))
+    runs = {}
+    for name, path, vtune in (("plain", params_file, 0.9), ("lifted", lifted, 0.92)):
+        out = tmp_path / f"{name}.csv"
+        result = model(*step_arguments(path, out, **{"--start-ppm": None, "--vtune": vtune, "--step-ppm": 0,
+                                                     "--stop-ns": 200}))
+        assert result.returncode == 0, result.stderr
+        assert figures(result.stdout)["start_ppm"] == pytest.approx(2600.0, abs=0.01)
+        with open(out) as file:
+            runs[name] = [float(row["error_ps"]) for row in csv.DictReader(file)]
+
+    # The load stays keyed to the held points, so the two runs differ by a few femtofarads of C2
+    assert runs["lifted"] == pytest.approx(runs["plain"], abs=1.0)
+    assert max(runs["plain"]) > 20
+
+    # At 0.9 V the lifted curve gives the held curve's frequency at 0.88 V, 3 MHz lower
+    result = model(*step_arguments(lifted, tmp_path / "low.csv", **{"--start-ppm": None, "--vtune": 0.9}))
+    assert figures(result.stdout)["start_ppm"] < 2600.0 - 1000.0
+
+
+def test_step_starts_c1_at_its_own_level(model, params_file, tmp_path):
+    # C1 10 mV above the node pulls the node up, so the oscillator runs faster and the divided edge comes early
+    errors = {}
+    for name, c1 in (("same", None), ("above", 0.88)):
+        out = tmp_path / f"{name}.csv"
+        result = model(*step_arguments(params_file, out, **{"--vtune-c1": c1, "--step-ppm": 0,
+                                                             "--start-phase-ps": 0, "--stop-ns": 100}))
+        assert result.returncode == 0, result.stderr
+        with open(out) as file:
+            errors[name] = [float(row["error_ps"]) for row in csv.DictReader(file)]
+    assert max(abs(error) for error in errors["same"]) < 1
+    assert errors["above"][3] > 5

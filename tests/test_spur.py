@@ -1,6 +1,9 @@
 # Reference spur measures with known answers
 
+import importlib.machinery
+import importlib.util
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -8,8 +11,12 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches" / "spur"))
+sys.path.insert(0, str(ROOT / "benches" / "characterise"))
 
+import params  # noqa: E402
+import shared  # noqa: E402
 import spur  # noqa: E402
 
 REFERENCE = 80e6
@@ -87,76 +94,200 @@ def test_sparse_record_fails():
         spur.tone_amplitude(times, values, REFERENCE, 0.0, 4)
 
 
-def test_wrdata_reads_columns(tmp_path):
+def test_sample_that_is_not_finite_fails():
+    times, values = waveform(lambda t: math.sin(2 * math.pi * REFERENCE * t))
+    values[37] = float("nan")
+    with pytest.raises(spur.SpurError, match="finite"):
+        spur.tone_amplitude(times, values, REFERENCE, 0.0, 4)
+    times[2000] = float("inf")
+    with pytest.raises(spur.SpurError, match="finite"):
+        spur.tone_amplitude(times, values, REFERENCE, 0.0, 4)
+
+
+def test_window_mean_of_a_ramp():
+    times, values = [0.0, 1e-9, 3e-9], [0.5, 0.7, 1.1]
+    assert spur.window_mean(times, values, 0.5e-9, 2e-9) == pytest.approx(0.75)
+
+
+def test_vtune_record_reads_its_columns(tmp_path):
     path = tmp_path / "vtune.txt"
     path.write_text(" time                     v(vtune)\n 0.0 0.9\n 1e-12 0.91\n")
-    assert spur.read_wrdata(path) == {"time": [0.0, 1e-12], "v(vtune)": [0.9, 0.91]}
+    assert spur.vtune_record(path) == ([0.0, 1e-12], [0.9, 0.91])
 
 
 @pytest.mark.parametrize("text", ["", "time v(vtune)\n", "time v(vtune)\n0 0.9\n1e-12\n",
-                                  "time v(vtune)\n0 0.9\n1e-12 nan\n", "time v(vtune)\n0 0.9\n1e-12 0.9x\n"])
-def test_wrdata_refuses_garbled_files(tmp_path, text):
+                                  "time v(vtune)\n0 0.9\n1e-12 0.9x\n", "time v(tank)\n0 0.9\n1e-12 0.91\n"])
+def test_vtune_record_refuses_garbled_files(tmp_path, text):
     path = tmp_path / "vtune.txt"
     path.write_text(text)
     with pytest.raises(spur.SpurError):
-        spur.read_wrdata(path)
+        spur.vtune_record(path)
 
 
-def test_wrdata_missing_file(tmp_path):
+def test_vtune_record_missing_file(tmp_path):
     with pytest.raises(spur.SpurError):
-        spur.read_wrdata(tmp_path / "absent.txt")
+        spur.vtune_record(tmp_path / "absent.txt")
 
 
 def curve(vmid_hz, gain=140e6):
     return [vmid_hz + gain * (point - 0.9) for point in POINTS]
 
 
-def test_band_search_keeps_the_highest_code_above_the_margin():
-    # Band 8 clears 1.910 GHz at vmid and band 9 does not
-    curves = {8: curve(1.925e9), 9: curve(1.904e9)}
-    assert spur.search_band(curves, POINTS, 1.92e9) == 8
-    curves = {8: curve(1.935e9), 9: curve(1.912e9)}
-    with pytest.raises(spur.SpurError):
-        spur.search_band(curves, POINTS, 1.92e9)
-    curves = {8: curve(1.905e9), 9: curve(1.884e9)}
-    with pytest.raises(spur.SpurError):
-        spur.search_band(curves, POINTS, 1.92e9)
-
-
-def test_lock_vtune_and_gain():
+def test_gain_is_the_slope_of_the_nearest_parabola():
     bent = [1.87e9, 1.905e9, 1.92e9, 1.934e9, 1.96e9]
-    assert spur.lock_vtune(bent, POINTS, 1.92e9) == pytest.approx(0.9)
-    assert spur.lock_vtune(bent, POINTS, 1.9125e9) == pytest.approx(0.85)
     # Parabola through vlo, vmid and vhi: slope at vmid is (f(vhi) - f(vlo)) / 0.2 V
     assert spur.local_gain(bent, POINTS, 0.9) == pytest.approx(145e6)
     parabola = [1.9e9 + 1e8 * (p - 0.9) + 3e8 * (p - 0.9) ** 2 for p in POINTS]
     assert spur.local_gain(parabola, POINTS, 0.95) == pytest.approx(1e8 + 6e8 * 0.05, rel=1e-9)
+    assert spur.local_gain(parabola, POINTS, 0.85) == pytest.approx(1e8 - 6e8 * 0.05, rel=1e-9)
     with pytest.raises(spur.SpurError):
-        spur.lock_vtune(bent, POINTS, 2.0e9)
+        spur.local_gain(bent[:2], POINTS[:2], 0.9)
 
 
 def test_trim_code_follows_the_slope_on_the_settling_side():
-    assert spur.trim_code(curve(1.925e9), POINTS, 1.92e9) == 16
+    assert spur.trim_code(curve(1.925e9), 2, 1.92e9) == 16
     # Twice the gain halves the pump current to 50 uA, below the 60 uA floor
-    assert spur.trim_code(curve(1.925e9, 280e6), POINTS, 1.92e9) == 0
+    assert spur.trim_code(curve(1.925e9, 280e6), 2, 1.92e9) == 0
     # vmid below the channel: the loop settles above vmid, so the slope is taken towards vhi (7 MHz, code 31)
     below = [1.85e9, 1.901e9, 1.915e9, 1.922e9, 1.95e9]
-    assert spur.trim_code(below, POINTS, 1.92e9) == 31
+    assert spur.trim_code(below, 2, 1.92e9) == 31
     # vmid above the channel: towards vlo (14 MHz, code 16), though the vhi side would give 31
     above = [1.85e9, 1.91e9, 1.924e9, 1.931e9, 1.95e9]
-    assert spur.trim_code(above, POINTS, 1.92e9) == 16
+    assert spur.trim_code(above, 2, 1.92e9) == 16
 
 
-def test_interpolate_holds_the_ends():
-    assert spur.interpolate(POINTS, [5, 4, 3, 2, 1], 0.85) == pytest.approx(3.5)
-    assert spur.interpolate(POINTS, [5, 4, 3, 2, 1], 0.1) == 5
-    assert spur.interpolate(POINTS, [5, 4, 3, 2, 1], 1.7) == 1
+def test_trim_code_refuses_a_flat_curve_or_an_end_point():
+    with pytest.raises(spur.SpurError, match="not positive"):
+        spur.trim_code([1.92e9] * 5, 2, 1.92e9)
+    with pytest.raises(spur.SpurError, match="either side"):
+        spur.trim_code(curve(1.925e9), 4, 1.92e9)
 
 
-def test_bench_fails_without_characterisation(tmp_path):
-    result = subprocess.run([sys.executable, str(ROOT / "benches/spur/run"), "--out", str(tmp_path),
-                             "--characterise", str(tmp_path / "absent")], capture_output=True, text=True,
-                            env={"PATH": "/usr/bin:/bin", "PDK_ROOT": str(tmp_path)})
+def linear_records(top=2.135e9, step=21e6, gain=140e6, offsets=(0.0,) * 5):
+    """Records of a characterisation whose bands are straight lines, vmid at top less step a code."""
+    return {"corner": "tt", "vdd": 1.8, "reference_hz": REFERENCE, "vtune_points": list(POINTS),
+            "band": {code: curve(top - step * code, gain) for code in range(16)},
+            "vtune_offset_v": {code: list(offsets) for code in range(16)},
+            "vtune_load_f": [1.0e-12, 0.8e-12, 0.7e-12, 0.6e-12, 0.4e-12]}
+
+
+def test_lock_point_on_straight_bands():
+    # Band 10 sits at 1.925 GHz at vmid, 15 counts above 320 N less 40, and band 11 below it
+    found = spur.lock_point(linear_records(), 24)
+    assert found["band"] == 10
+    assert found["vtune"] == pytest.approx(0.9 - 5e6 / 140e6)
+    assert found["gain"] == pytest.approx(140e6)
+    assert found["load"] == pytest.approx(0.8e-12 - 0.1e-12 * (0.1 - 5e6 / 140e6) / 0.1)
+    assert found["code"] == 16
+    assert [code for code, _, kept in found["trials"] if kept] == [8, 10]
+
+
+def test_lock_point_follows_the_gain_and_the_channel():
+    doubled = spur.lock_point(linear_records(gain=280e6), 24)
+    assert doubled["gain"] == pytest.approx(280e6)
+    assert doubled["vtune"] == pytest.approx(0.9 - 5e6 / 280e6)
+    assert doubled["code"] == 0
+    # 2.000 GHz: band 6 is at 2.009 GHz at vmid and band 7 at 1.988 GHz, under 320 N less 40
+    upper = spur.lock_point(linear_records(), 25)
+    assert upper["band"] == 6
+    assert upper["vtune"] == pytest.approx(0.9 - 9e6 / 140e6)
+
+
+def test_lock_point_is_keyed_to_the_node_mean():
+    # A flat lift of 10 mV moves the lock vtune by 10 mV and leaves the gain and the trim alone
+    lifted = spur.lock_point(linear_records(offsets=(0.01,) * 5), 24)
+    assert lifted["vtune"] == pytest.approx(0.9 - 5e6 / 140e6 + 0.01)
+    assert lifted["gain"] == pytest.approx(140e6)
+    assert (lifted["band"], lifted["code"]) == (10, 16)
+    # Lifts of 7, 11 and 1 mV at vlo, vmid and vhi spread the 14 MHz below vmid over 104 mV and squeeze the
+    # 14 MHz above it into 90 mV, so the parabola through them has a slope of 137.8 MHz/V at the lock point
+    moved = spur.lock_point(linear_records(offsets=(0.0, 0.007, 0.011, 0.001, 0.0)), 24)
+    assert moved["vtune"] == pytest.approx(0.911 - 0.104 * 5 / 14)
+    assert moved["gain"] == pytest.approx(137.82e6, rel=1e-3)
+    assert moved["code"] == 16
+
+
+def test_lock_point_from_a_characterisation_file():
+    found = spur.lock_point(params.read(CASES / "characterise_params.txt"), 24)
+    assert found["band"] == 8
+    assert found["vtune"] == pytest.approx(0.8 + 0.1 * (1.92e9 - 1.918209e9) / (1.925405e9 - 1.918209e9))
+    assert 60e6 < found["gain"] < 80e6
+    # 7.2 MHz from vlo to vmid is 29 counts, so the pump would need 193 uA and the code stops at 31
+    assert found["code"] == 31
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda records: records.pop("vtune_load_f"), "vtune_load_f"),
+    (lambda records: records.pop("vtune_offset_v"), "vtune_offset_v"),
+    (lambda records: records["vtune_offset_v"].pop(10), "vtune_offset_v of band 10"),
+    (lambda records: records["vtune_offset_v"].update({10: [0.0, 0.0, 0.2, 0.0, 0.0]}), "out of order"),
+    (lambda records: records["band"].pop(12), "band 12"),
+    (lambda records: records.update(vtune_load_f=[1e-12] * 4), "4 varactor loads"),
+    (lambda records: records.update(band={code: curve(2.4e9 - 10e6 * code) for code in range(16)}),
+     "outside"),
+])
+def test_lock_point_refuses_missing_or_unusable_records(change, message):
+    records = linear_records()
+    change(records)
+    with pytest.raises(spur.SpurError, match=message):
+        spur.lock_point(records, 24)
+
+
+def bench_module():
+    loader = importlib.machinery.SourceFileLoader("spur_bench", str(ROOT / "benches" / "spur" / "run"))
+    specification = importlib.util.spec_from_loader(loader.name, loader)
+    module = importlib.util.module_from_spec(specification)
+    loader.exec_module(module)
+    return module
+
+
+def test_bench_reads_the_shared_characterisation(tmp_path, monkeypatch):
+    bench = bench_module()
+    monkeypatch.setattr(bench.shared, "params", lambda folder: CASES / "characterise_params.txt")
+    found = bench.lock_point(tmp_path)
+    assert (found["band"], found["code"]) == (8, 31)
+
+
+def test_bench_fails_when_the_characterisation_fails(tmp_path, monkeypatch):
+    bench = bench_module()
+
+    def failing(folder):
+        raise shared.SharedError("the characterisation exited with 1")
+
+    monkeypatch.setattr(bench.shared, "params", failing)
+    with pytest.raises(SystemExit) as stop:
+        bench.lock_point(tmp_path)
+    assert stop.value.code != 0
+
+
+def test_bench_fails_on_a_missing_record(tmp_path, monkeypatch, capsys):
+    lines = (CASES / "characterise_params.txt").read_text().splitlines()
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(line for line in lines if not line.startswith("vtune_load_f")) + "\n")
+    bench = bench_module()
+    monkeypatch.setattr(bench.shared, "params", lambda folder: path)
+    with pytest.raises(SystemExit) as stop:
+        bench.lock_point(tmp_path)
+    assert stop.value.code != 0
+    assert "vtune_load_f" in capsys.readouterr().err
+
+
+def test_bench_fails_outside_signoff(tmp_path):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(ROOT / "benches/spur/run")], capture_output=True, text=True,
+                            cwd=tmp_path, env=environment)
     assert result.returncode != 0
-    assert "missing" in result.stderr
+    assert "SIGNOFF_HEADER" in result.stderr
+    assert "spur_dbc" not in result.stdout
+
+
+def test_bench_fails_on_a_missing_header(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in ("pfd", "pump", "loop_filter", "bias")))
+    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "absent.spice"),
+                   "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}
+    result = subprocess.run([sys.executable, str(ROOT / "benches/spur/run")], capture_output=True, text=True,
+                            cwd=tmp_path, env=environment)
+    assert result.returncode != 0
+    assert "absent.spice is missing" in result.stderr
     assert "spur_dbc" not in result.stdout

@@ -66,9 +66,12 @@ class Failure(Exception):
 
 def read_wrdata(path, complex_columns=False):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
-    with open(path) as handle:
-        names = handle.readline().split()
-        rows = [line.split() for line in handle if line.strip()]
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise Failure(f"{path} can't be read: {error.strerror}") from None
     if not names or not rows:
         raise Failure(f"{path} holds no data")
     width = len(names)
@@ -80,6 +83,8 @@ def read_wrdata(path, complex_columns=False):
             values = [float(field) for field in row]
         except ValueError:
             raise Failure(f"{path} line {number}: not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise Failure(f"{path} line {number}: a value is not finite")
         for column, value in zip(columns, values):
             column.append(value)
     if complex_columns:

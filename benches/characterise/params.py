@@ -8,7 +8,7 @@ POINTS = 5
 
 # Records of each part: name, count of numbers (None when the record is keyed by a code)
 PART_RECORDS = {
-    "osc": ["band", "vtune_load_f", "vtune_ripple_v"],
+    "osc": ["band", "vtune_offset_v", "vtune_load_f", "vtune_ripple_v"],
     "pump": ["pump_up_a", "pump_dn_a", "hold_r_ohm", "vset_v"],
     "pfd": ["pfd_overlap_s"],
     "divider": ["divider_delay_s"],
@@ -17,11 +17,12 @@ PART_RECORDS = {
 PARTS = tuple(PART_RECORDS)
 COMMON_RECORDS = ["corner", "vdd", "reference_hz", "vtune_points"]
 OPTIONAL_RECORDS = ["lockwin_s"]
-KEYED = {"band": BANDS, "pump_up_a": CODES, "pump_dn_a": CODES}
+KEYED = {"band": BANDS, "vtune_offset_v": BANDS, "pump_up_a": CODES, "pump_dn_a": CODES}
 WIDTHS = {
-    "vdd": 1, "reference_hz": 1, "vtune_points": POINTS, "band": POINTS, "vtune_load_f": POINTS,
-    "vtune_ripple_v": 1, "pump_up_a": POINTS, "pump_dn_a": POINTS, "pfd_overlap_s": 1, "divider_delay_s": 1,
-    "filter_r_ohm": 1, "filter_c1_f": 1, "filter_c2_f": 1, "hold_r_ohm": 1, "vset_v": 3, "lockwin_s": 1,
+    "vdd": 1, "reference_hz": 1, "vtune_points": POINTS, "band": POINTS, "vtune_offset_v": POINTS,
+    "vtune_load_f": POINTS, "vtune_ripple_v": 1, "pump_up_a": POINTS, "pump_dn_a": POINTS, "pfd_overlap_s": 1,
+    "divider_delay_s": 1, "filter_r_ohm": 1, "filter_c1_f": 1, "filter_c2_f": 1, "hold_r_ohm": 1, "vset_v": 3,
+    "lockwin_s": 1,
 }
 
 
@@ -91,7 +92,8 @@ def parse(text, parts=PARTS, bands=range(BANDS)):
     for name in params:
         if name not in required and name not in OPTIONAL_RECORDS:
             raise ParamsError(f"record {name} belongs to a part that was not asked for")
-    expected = {"band": set(bands), "pump_up_a": set(range(CODES)), "pump_dn_a": set(range(CODES))}
+    expected = {"band": set(bands), "vtune_offset_v": set(bands), "pump_up_a": set(range(CODES)),
+                "pump_dn_a": set(range(CODES))}
     for name, codes in expected.items():
         if name in params and set(params[name]) != codes:
             missing = sorted(codes - set(params[name]))
@@ -101,6 +103,10 @@ def parse(text, parts=PARTS, bands=range(BANDS)):
     points = params["vtune_points"]
     if any(b <= a for a, b in zip(points, points[1:])):
         raise ParamsError(f"vtune_points must rise: {points}")
+    for code, offsets in sorted(params.get("vtune_offset_v", {}).items()):
+        nodes = [point + offset for point, offset in zip(points, offsets)]
+        if any(b <= a for a, b in zip(nodes, nodes[1:])):
+            raise ParamsError(f"vtune_offset_v {code} leaves the band's node voltages out of order: {nodes}")
     if params["vdd"] <= 0:
         raise ParamsError(f"vdd must be positive: {params['vdd']}")
     if "vset_v" in params and not params["vset_v"][0] < params["vset_v"][1] < params["vset_v"][2]:
@@ -127,6 +133,7 @@ def format_params(params, parts=PARTS, bands=range(BANDS)):
     ]
     if "osc" in parts:
         lines += [f"band {code} {_numbers(params['band'][code])}" for code in sorted(bands)]
+        lines += [f"vtune_offset_v {code} {_numbers(params['vtune_offset_v'][code])}" for code in sorted(bands)]
         lines.append(f"vtune_load_f {_numbers(params['vtune_load_f'])}")
         lines.append(f"vtune_ripple_v {params['vtune_ripple_v']:.6e}")
     if "pump" in parts:

@@ -36,9 +36,16 @@ def pick_band(vmid_hz, modulus, reference_hz=REFERENCE_HZ):
     return code, trials
 
 
-def interpolate_vtune(points, target, vdd):
-    """vtune at which a band's curve, given as (vtune, frequency) pairs, reaches the target frequency."""
-    points = sorted(points)
+def interpolate_vtune(points, target, vdd, offsets=None):
+    """vtune at which a band's curve, given as (vtune, frequency) pairs, reaches the target frequency.
+
+    offsets, when given, are the vtune node's mean minus the held level at each point, in the order of points. The
+    curve is then taken against the node's mean, and so is the vtune returned.
+    """
+    if offsets is not None and len(offsets) != len(points):
+        raise PresetError(f"{len(offsets)} offsets for a curve of {len(points)} points")
+    shifts = sorted(zip(points, offsets if offsets is not None else [0.0] * len(points)))
+    points = [point for point, _ in shifts]
     if len(points) < 2:
         raise PresetError("a curve needs at least two points")
     for (v0, f0), (v1, f1) in zip(points, points[1:]):
@@ -47,6 +54,14 @@ def interpolate_vtune(points, target, vdd):
     low, high = WINDOW_MARGIN_V, vdd - WINDOW_MARGIN_V
     if points[0][0] > low + 1e-9 or points[-1][0] < high - 1e-9:
         raise PresetError(f"the curve must span {low:.3f} V to {high:.3f} V: {points}")
+
+    # Move each point to the node's mean, and the window's ends with the end points
+    low, high = low + shifts[0][1], high + shifts[-1][1]
+    points = [(v + offset, f) for (v, f), offset in shifts]
+    for (v0, _), (v1, _) in zip(points, points[1:]):
+        if not v1 > v0:
+            raise PresetError(f"the offsets put the node voltages out of order: {points}")
+
     for (v0, f0), (v1, f1) in zip(points, points[1:]):
         if f0 <= target <= f1:
             vtune = v0 + (target - f0) * (v1 - v0) / (f1 - f0)
@@ -101,66 +116,6 @@ def curve_value(points, vtune):
         if vtune <= v1 + 1e-12:
             return f0 + (vtune - v0) * (f1 - f0) / (v1 - v0)
     return points[-1][1]
-
-
-def held_setting(points, offsets, vtune):
-    """Held level that leaves the vtune node's mean at vtune.
-
-    offsets are the node's mean minus the held level, measured at the held levels in points, and taken as
-    straight lines between them and flat beyond them.
-    """
-    if len(points) != len(offsets) or len(points) < 2:
-        raise PresetError("a held offset needs one offset at each of at least two points")
-    pairs = sorted(zip(points, offsets))
-
-    def offset(level):
-        if level <= pairs[0][0]:
-            return pairs[0][1]
-        for (v0, o0), (v1, o1) in zip(pairs, pairs[1:]):
-            if level <= v1:
-                return o0 + (level - v0) * (o1 - o0) / (v1 - v0)
-        return pairs[-1][1]
-
-    setting = vtune
-    for _ in range(50):
-        setting = vtune - offset(setting)
-    if abs(setting + offset(setting) - vtune) > 1e-9:
-        raise PresetError(f"no held level gives a mean of {vtune:.4f} V, the offsets change too fast: {pairs}")
-    return setting
-
-
-def start_offset_ppm(points, vtune, modulus, reference_hz=REFERENCE_HZ, held=None):
-    """Oscillator frequency error at the preset vtune, as a share of N times the reference.
-
-    points is the band's curve as (held level, frequency) pairs. held, when given, is the vtune node's mean minus
-    the held level at each curve point, since the loop presets the node's mean and the curve was taken through
-    the hold switch. This is the model's start offset. The loop bench presets vtune and the slow bias nodes to
-    their settled levels, so the transistor oscillator starts at this offset and any drift of its first cycles
-    is the loop's own.
-    """
-    if modulus <= 0 or not reference_hz > 0:
-        raise PresetError("the modulus and the reference must be positive")
-    setting = vtune if held is None else held_setting([v for v, _ in points], held, vtune)
-    return (curve_value(points, setting) / (modulus * reference_hz) - 1.0) * 1e6
-
-
-def read_held_offsets(path, bands=range(16), count=5):
-    """Offsets of the vtune node's mean from the held level, one line 'band B o0 .. o4' a band, in volts."""
-    offsets = {}
-    for number, line in enumerate(open(path).read().splitlines(), 1):
-        words = line.split("#")[0].split()
-        if not words:
-            continue
-        try:
-            if words[0] != "band" or len(words) != count + 2:
-                raise ValueError
-            band, values = int(words[1]), [float(word) for word in words[2:]]
-        except ValueError:
-            raise PresetError(f"{path} line {number}: expected 'band B' and {count} offsets") from None
-        if band in offsets or band not in bands:
-            raise PresetError(f"{path} line {number}: band {band} repeated or unknown")
-        offsets[band] = values
-    return offsets
 
 
 def bias_nodes(netlist, cell="vco_core", node="quiet"):

@@ -89,11 +89,12 @@ int target_count(int channel)
     return count_cycles * modulus_of(channel);
 }
 
-// Count that a window would give at a band and vtune
-int model_count(int code, double vtune, double offset_hz = 0.0)
+// Count that a window would give at a band, vtune held at vset
+int model_count(int code, double vset, double offset_hz = 0.0)
 {
-    const Curve curve(params().vtune_points, params().band[code], Extend::saturate);
-    return static_cast<int>(std::floor((curve.value(vtune) + offset_hz) * count_cycles / reference_hz));
+    const double node = held_vtune(params(), code, vset);
+    return static_cast<int>(std::floor((band_curve(params(), code).value(node) + offset_hz) * count_cycles /
+                                       reference_hz));
 }
 
 // Pump code for the model's own gain around vmid on the settling side

@@ -2,49 +2,45 @@
 
 import cmath
 import math
+import sys
+from pathlib import Path
 
-COUNT_WINDOW_S = 4e-6
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "characterise"))
+
+import characterise  # noqa: E402
+import presets  # noqa: E402
+
 TRIM_NOMINAL_COUNTS = 56
 TRIM_CODES = 32
 PUMP_FLOOR_A = 60e-6
 PUMP_STEP_A = 2.5e-6
 PUMP_NOMINAL_A = 100e-6
-SEARCH_MARGIN_HZ = 40 / COUNT_WINDOW_S
 
 
 class SpurError(ValueError):
     pass
 
 
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+def vtune_record(path):
+    """Times and vtune of the lock run's wrdata file."""
     try:
-        with open(path) as handle:
-            names = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
+        columns = characterise.read_wrdata(path)
     except OSError as error:
         raise SpurError(f"{path}: {error.strerror}") from None
-    if not names or not rows:
-        raise SpurError(f"{path} holds no data")
-    columns = [[] for _ in names]
-    for number, row in enumerate(rows, 2):
-        if len(row) != len(names):
-            raise SpurError(f"{path} line {number}: {len(row)} fields, expected {len(names)}")
-        for column, field in zip(columns, row):
-            try:
-                value = float(field)
-            except ValueError:
-                raise SpurError(f"{path} line {number}: {field!r} is not a number") from None
-            if not math.isfinite(value):
-                raise SpurError(f"{path} line {number}: {field!r} is not finite")
-            column.append(value)
-    return dict(zip(names, columns))
+    except characterise.Failure as error:
+        raise SpurError(str(error)) from None
+    for name in ("time", "v(vtune)"):
+        if name not in columns:
+            raise SpurError(f"{path} holds no {name} column")
+    return columns["time"], columns["v(vtune)"]
 
 
 def _window(times, values, start, stop):
     """Samples of the piecewise-linear waveform from start to stop, with both ends interpolated."""
     if len(times) != len(values) or len(times) < 2:
         raise SpurError("the waveform needs at least two samples and as many values as times")
+    if not all(math.isfinite(value) for value in list(times) + list(values)):
+        raise SpurError("the waveform holds a sample that is not finite")
     if any(b <= a for a, b in zip(times, times[1:])):
         raise SpurError("the waveform's times must rise")
     if start < times[0] or stop > times[-1]:
@@ -103,43 +99,17 @@ def tone_amplitude(times, values, frequency, start, periods, min_points=20):
     return abs(_coefficient(flat, omega)) * 2 / (stop - start)
 
 
+def window_mean(times, values, start, stop):
+    """Time average of the piecewise-linear waveform from start to stop."""
+    return _mean(_window(times, values, start, stop))
+
+
 def spur_dbc(gain_hz_per_v, amplitude_v, reference_hz):
     """First sideband against the carrier for a tone of amplitude_v on vtune, narrowband FM."""
     for name, value in (("gain", gain_hz_per_v), ("amplitude", amplitude_v), ("reference", reference_hz)):
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise SpurError(f"the {name} must be a positive number, not {value!r}")
     return 20 * math.log10(gain_hz_per_v * amplitude_v / (2 * reference_hz))
-
-
-def search_band(curves, points, channel_hz):
-    """Band that the search settles on: the highest code whose vmid frequency clears the channel less 40 counts.
-
-    curves maps codes to frequencies at the points, and needs that code and the next one (or the previous one
-    at the ends) to tell.  Returns the code, or raises SpurError with the direction to look.
-    """
-    middle = len(points) // 2
-    threshold = channel_hz - SEARCH_MARGIN_HZ
-    codes = sorted(curves)
-    kept = [code for code in codes if curves[code][middle] > threshold]
-    if not kept:
-        raise SpurError(f"no band given clears {threshold / 1e9:.5f} GHz at vmid; look at lower codes")
-    band = max(kept)
-    if band == codes[-1] and band < 15:
-        raise SpurError(f"band {band} clears {threshold / 1e9:.5f} GHz at vmid, and the next code was not given")
-    if any(curves[code][middle] <= threshold for code in codes if code < band):
-        raise SpurError("the vmid frequencies do not fall as the code rises")
-    return band
-
-
-def lock_vtune(curve, points, channel_hz):
-    """vtune at which the band's piecewise-linear curve crosses the channel."""
-    for (v0, f0), (v1, f1) in zip(zip(points, curve), zip(points[1:], curve[1:])):
-        if f1 <= f0:
-            raise SpurError("the tuning curve does not rise with vtune")
-        if f0 <= channel_hz <= f1:
-            return v0 + (channel_hz - f0) * (v1 - v0) / (f1 - f0)
-    raise SpurError(f"the band reaches {curve[0] / 1e9:.5f} to {curve[-1] / 1e9:.5f} GHz, not the channel "
-                    f"{channel_hz / 1e9:.5f} GHz")
 
 
 def local_gain(curve, points, vtune):
@@ -154,22 +124,50 @@ def local_gain(curve, points, vtune):
             + y2 * (2 * vtune - x0 - x1) / ((x2 - x0) * (x2 - x1)))
 
 
-def interpolate(points, values, vtune):
-    """Piecewise-linear value at vtune, held flat beyond the end points."""
-    if vtune <= points[0]:
-        return values[0]
-    for (v0, y0), (v1, y1) in zip(zip(points, values), zip(points[1:], values[1:])):
-        if vtune <= v1:
-            return y0 + (y1 - y0) * (vtune - v0) / (v1 - v0)
-    return values[-1]
+def trim_code(curve, middle, channel_hz, reference_hz=presets.REFERENCE_HZ):
+    """Pump code that the trim gives from the vmid count and the count at vlo or vhi on the settling side.
 
-
-def trim_code(curve, points, channel_hz):
-    """Pump code that the trim gives from the vmid count and the count at vlo or vhi on the settling side."""
-    middle = len(points) // 2
+    middle is the index of vmid among the curve's points.
+    """
+    if not 0 < middle < len(curve) - 1:
+        raise SpurError(f"vmid must have a point on either side, not index {middle} of {len(curve)}")
     side = middle - 1 if curve[middle] > channel_hz else middle + 1
-    counts = round(abs(curve[middle] - curve[side]) * COUNT_WINDOW_S)
+    counts = round(abs(presets.window_count(curve[middle], reference_hz)
+                       - presets.window_count(curve[side], reference_hz)))
     if counts <= 0:
         raise SpurError("the trim slope is not positive")
     current = PUMP_NOMINAL_A * TRIM_NOMINAL_COUNTS / counts
     return min(TRIM_CODES - 1, max(0, round((current - PUMP_FLOOR_A) / PUMP_STEP_A)))
+
+
+def lock_point(params, modulus):
+    """Band, lock vtune, gain, varactor load and trim code of a channel, from a characterisation's records.
+
+    The search and the trim see the band curves at the held points, as the logic does with vtune held at vset.
+    The lock vtune and the gain come from the curve keyed to the vtune node's mean, since the hold switch lifts
+    the node above the held point while the tank swings, and the locked loop sets that mean.
+    """
+    try:
+        points, vdd, reference = params["vtune_points"], params["vdd"], params["reference_hz"]
+        curves, offsets, loads = params["band"], params["vtune_offset_v"], params["vtune_load_f"]
+    except KeyError as error:
+        raise SpurError(f"the characterisation holds no record {error.args[0]}") from None
+    if len(loads) != len(points):
+        raise SpurError(f"{len(loads)} varactor loads for {len(points)} vtune points")
+    middle = min(range(len(points)), key=lambda index: abs(points[index] - vdd / 2))
+    target = modulus * reference
+    try:
+        band, trials = presets.pick_band({code: curve[middle] for code, curve in curves.items()}, modulus,
+                                         reference)
+        if band not in offsets:
+            raise SpurError(f"the characterisation holds no vtune_offset_v of band {band}")
+        curve, shift = curves[band], offsets[band]
+        vtune = presets.interpolate_vtune(list(zip(points, curve)), target, vdd, offsets=shift)
+        load = presets.curve_value(list(zip(points, loads)), vtune)
+    except presets.PresetError as error:
+        raise SpurError(str(error)) from None
+    gain = local_gain(curve, [point + offset for point, offset in zip(points, shift)], vtune)
+    if not gain > 0:
+        raise SpurError(f"the oscillator gain at {vtune:.4f} V on band {band} is not positive")
+    return {"band": band, "vtune": vtune, "gain": gain, "load": load,
+            "code": trim_code(curve, middle, target, reference), "trials": trials}

@@ -12,16 +12,15 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "characterise"))
 
 import characterise as fixture  # noqa: E402
+import params as params_file  # noqa: E402
+import shared  # noqa: E402
 
 GAIN_BAND = 8
 PUSH_BAND = 8
-LOOP_GAIN_BAND = 15
 PUSH_STEP_V = 0.05
 TONE_HZ = 10e6
 TONE_V = 0.01
 TONE_PERIODS = 2
-CELLS = ["coil", "vco_core", "capbank", "lo_buffer", "bias", "pump", "loop_filter", "prescaler", "counters",
-         "fcounter"]
 
 
 def say(text):
@@ -59,20 +58,6 @@ def tone_job(setup):
     return fixture.Job("tone", setup.folder / "tone", deck, read, after=["dclk_load"])
 
 
-def loop_gain_job(setup):
-    bits = {f"b{bit}": f"{setup.vdd if (LOOP_GAIN_BAND >> bit) & 1 else 0:g}" for bit in range(4)}
-
-    def deck(done):
-        return fixture.fill("loop_gain.cir", {**setup.fields("loop_gain"), **bits, "band": LOOP_GAIN_BAND,
-                                              "dclk_load": f"{done['dclk_load']:.4e}"}, HERE)
-
-    def read(folder, text, done):
-        wave = fixture.read_wrdata(folder / "loop_gain.txt")
-        return fixture.loop_gain(wave["frequency"], wave["susceptance"], wave["gcore"], wave["gtank"])
-
-    return fixture.Job("loop_gain", setup.folder / "loop_gain", deck, read, after=["dclk_load"])
-
-
 def main():
     started = time.monotonic()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "vco" / "tt")
@@ -81,27 +66,30 @@ def main():
         if not measure.exists():
             raise fixture.Failure(f"{measure} is missing (run make tools)")
         setup = fixture.Setup(folder, ["osc"])
-        vlo, vmid, vhi = setup.points[0], setup.points[2], setup.points[4]
-        say(f"corner {setup.corner}, vdd {setup.vdd} V, every band at {vlo:.3f}, {vmid:.3f} and {vhi:.3f} V, "
+        vmid = setup.vmid
+        say(f"corner {setup.corner}, vdd {setup.vdd} V, pushing on band {PUSH_BAND} at {vmid:.3f} V, "
             f"folder {setup.folder}")
 
-        # Every band at the window's ends and vmid, gain and pushing points
-        runs = [(band, point, None) for band in range(16) for point in (vlo, vmid, vhi)]
-        runs += [(GAIN_BAND, setup.points[1], None), (GAIN_BAND, setup.points[3], None)]
+        # Pushing at DC and for a supply tone
         pushed = [(PUSH_BAND, vmid, setup.vdd - PUSH_STEP_V), (PUSH_BAND, vmid, setup.vdd + PUSH_STEP_V)]
-        osc = fixture.osc_jobs(setup, runs + pushed)
-        load = fixture.load_jobs(setup, [(band, point) for band in fixture.load_bands(range(16))
-                                         for point in (vlo, vhi)])
-        done = fixture.run_jobs([fixture.dclk_load_job(setup), tone_job(setup), *load, *osc, loop_gain_job(setup)])
+        osc = fixture.osc_jobs(setup, pushed)
+        done = fixture.run_jobs([fixture.dclk_load_job(setup), tone_job(setup), *osc])
         figures = {run: value for job in osc for run, value in done[job.name].items()}
-        loads = {run: value for job in load for run, value in done[job.name].items()}
+        pushing = (figures[pushed[1]]["frequency"] - figures[pushed[0]]["frequency"]) / (2 * PUSH_STEP_V)
+        swing = (figures[pushed[0]]["swing"] + figures[pushed[1]]["swing"]) / 2
+        tone_pushing, sideband = done["tone"]
+        say(f"supply tone sidebands {sideband:.1f} dBc for {TONE_V * 1e3:g} mV")
 
-        # Tuning table and band figures
+        # Band curves against the vtune node, loads and ripple of the corner's characterisation
+        path = shared.params(setup.folder)
+        values = params_file.read(path)
+        node = {band: [point + offset for point, offset in zip(values["vtune_points"],
+                                                               values["vtune_offset_v"][band])]
+                for band in range(16)}
         table = setup.folder / "tuning_table.txt"
-        rows = sorted((band, point, figures[(band, point, None)]["frequency"])
-                      for band in range(16) for point in (vlo, vmid, vhi))
-        table.write_text("# code vtune_volts freq_ghz\n" +
-                         "".join(f"{band} {point:.4f} {frequency / 1e9:.6f}\n" for band, point, frequency in rows))
+        table.write_text("# code vtune_volts freq_ghz\n" + "".join(
+            f"{band} {point:.4f} {frequency / 1e9:.6f}\n"
+            for band in range(16) for point, frequency in zip(node[band], values["band"][band])))
         result = subprocess.run([str(measure), "bands", str(table)], capture_output=True, text=True)
         if result.returncode != 0:
             raise fixture.Failure(f"measure bands: {result.stderr.strip()}")
@@ -110,36 +98,23 @@ def main():
         for name in ("f_low_ghz", "f_high_ghz", "overlap_pct"):
             if name not in bands:
                 raise fixture.Failure(f"measure bands printed no {name}")
-
-        gain = (figures[(GAIN_BAND, setup.points[3], None)]["frequency"] -
-                figures[(GAIN_BAND, setup.points[1], None)]["frequency"]) / (setup.points[3] - setup.points[1])
-        pushing = (figures[(PUSH_BAND, vmid, setup.vdd + PUSH_STEP_V)]["frequency"] -
-                   figures[(PUSH_BAND, vmid, setup.vdd - PUSH_STEP_V)]["frequency"]) / (2 * PUSH_STEP_V)
-        load_lo = max(value for (band, point), value in loads.items() if point == vlo)
-        load_hi = max(value for (band, point), value in loads.items() if point == vhi)
-        ripple = max(value["ripple"] for value in figures.values())
-        tone_pushing, sideband = done["tone"]
-        worst = max(figures.values(), key=lambda value: abs(value["drift"]) / value["frequency"])
-        drift = worst["drift"]
-        if abs(drift) / worst["frequency"] > fixture.OSC["drift_limit"]:
-            raise fixture.Failure(f"the frequency still moves by {drift / 1e6:.2f} MHz across the window")
-        say(f"largest drift across the window {drift / 1e6:+.3f} MHz; supply tone sidebands {sideband:.1f} dBc "
-            f"for {TONE_V * 1e3:g} mV")
-    except fixture.Failure as error:
+        curve, points = values["band"][GAIN_BAND], node[GAIN_BAND]
+        gain = (curve[3] - curve[1]) / (points[3] - points[1])
+        loads = values["vtune_load_f"]
+    except (fixture.Failure, params_file.ParamsError, shared.SharedError) as error:
         say(f"error: {error}")
         sys.exit(1)
 
     for name in ("f_low_ghz", "f_high_ghz", "overlap_pct"):
         print(f"{name} = {bands[name]}")
     print(f"gain_mhz_per_v = {gain / 1e6:.2f}")
-    print(f"vtune_load_lo_pf = {load_lo * 1e12:.4f}")
-    print(f"vtune_load_hi_pf = {load_hi * 1e12:.4f}")
-    print(f"vtune_ripple_mv = {ripple * 1e3:.1f}")
+    print(f"vtune_load_lo_pf = {loads[0] * 1e12:.4f}")
+    print(f"vtune_load_hi_pf = {loads[-1] * 1e12:.4f}")
+    print(f"vtune_ripple_mv = {values['vtune_ripple_v'] * 1e3:.1f}")
     print(f"pushing_dc_mhz_per_v = {pushing / 1e6:.2f}")
     print(f"pushing_tone_mhz_per_v = {tone_pushing / 1e6:.2f}")
     print(f"tone_sideband_dbc = {sideband:.2f}")
-    print(f"tank_swing_vpp = {figures[(GAIN_BAND, vmid, None)]['swing']:.3f}")
-    print(f"loop_gain_band15 = {done['loop_gain']:.3f}")
+    print(f"tank_swing_vpp = {swing:.3f}")
     say(f"done in {(time.monotonic() - started) / 60:.1f} min")
 
 
