@@ -328,6 +328,14 @@ and the flag came 42.4 us after a channel change. A window now ends at its first
 starts on the next one. The 20-cycle wait at vmid before close also runs during the trim division now. The flag
 comes 40.4 us after the change, with the frequency within 1 ppm at 30.7 us.
 
+Trim target read on the held slope
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the model read each band's curve at the vtune node, the calibrated loop at tt crossed over at 2.24 MHz with
+55.5 degrees at N = 24. The trim measures the slope with vtune held, where the hold switch lifts the node by about
+11 mV at vmid and 1 mV at vmid + 0.1 V, so the held slope reads about a tenth below the gain that the closed loop
+sees. ``SLOPE_NOMINAL`` went from 56 to 50 counts, which gives 2.02 and 1.80 MHz with 57.2 and 58.3 degrees at tt.
+
 Loop model
 ----------
 
@@ -430,6 +438,15 @@ With pulses extended by 100 and 300 ps, the effective up and down currents diffe
 10.7 % at ss_hot, against the 3 % of the plan, because the current ramps up over most of each pulse. Four times the
 dump capacitance, lvt steering switches and two to three times faster gating did not close the gap, and the
 faster gating made the static phase worse. The item is open in ``signoff/pending``.
+
+Static-phase figures carried step error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The static-phase deck ran at a fixed 10 ps maximum step, which leaves the net charge per cycle about 0.03 fC off
+and moved the figure by up to 1.35 ps (ff_cold, high level) against a fixed 5 ps step. The deck now steps by
+truncation error with trtol=1 and chgtol=1e-16, which stays within 0.005 fC of a 2.5 ps step and takes 70 s a run
+against 176 s. Releasing the hold at 2 ns instead of 20 ns was tried and moved the low-level figure by 0.9 ps,
+because the pump's nor series nodes start above VDD while the detector leaves its metastable operating point.
 
 Loop bench and measurement
 --------------------------

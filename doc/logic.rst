@@ -42,8 +42,10 @@ in units of 2.5 uA (24 + code), the code is
 
     code = round(40 x S x N / (24 x slope)) - 24
 
-where S is the module parameter ``SLOPE_NOMINAL`` (56 counts, the 0.1 V step at 140 MHz/V), so that a slope of 56
-counts gives code 16 at N = 24 and 18 at N = 25.
+where S is the module parameter ``SLOPE_NOMINAL``, so that a slope of S counts gives code 16 at N = 24 and 18 at
+N = 25. S is 50 counts, the 0.1 V step at 125 MHz/V as the held windows read it. The hold switch rectifies the vtune
+ripple and lifts the node most at vmid, so the held slope reads about a tenth below the gain at the node in the
+closed loop, and 50 counts put the loop's crossover near 2 MHz.
 
 Lock detection starts when the loop closes. The divided clock is counted in its own Gray-coded counter, which
 passes through two ``clk`` flip-flops before it is decoded, so a count caught changing is read as either its old or

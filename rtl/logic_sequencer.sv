@@ -6,7 +6,7 @@ module logic_sequencer #(
     parameter int COUNT_CYCLES  = 320,
     parameter int HALF_STEP     = 40,
     parameter int RANGE_LIMIT   = 59,
-    parameter int SLOPE_NOMINAL = 56,
+    parameter int SLOPE_NOMINAL = 50,
     parameter int TRIM_NOMINAL  = 16,
     parameter int TRIM_OFFSET   = 24,
     parameter int N_NOMINAL     = 24,

@@ -1,7 +1,7 @@
 // Synthesizer logic
 
 module synth_logic #(
-    parameter int SLOPE_NOMINAL = 56
+    parameter int SLOPE_NOMINAL = 50
 ) (
     input  logic        clk,
     input  logic        rst_n,

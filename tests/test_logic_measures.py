@@ -29,7 +29,7 @@ def write(path, rows):
 
 
 @pytest.mark.parametrize("slope, modulus, code", [
-    (56, 24, 16), (56, 25, 18), (57, 24, 15), (55, 24, 17), (70, 24, 8), (28, 24, 31), (112, 24, 0),
+    (50, 24, 16), (50, 25, 18), (51, 24, 15), (49, 24, 17), (70, 24, 5), (28, 24, 31), (112, 24, 0),
     (0, 24, -1), (-5, 24, -1)])
 def test_trim_code(slope, modulus, code):
     assert run("trim", slope, modulus) == (0, code)

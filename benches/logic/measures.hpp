@@ -60,7 +60,7 @@ inline double reacquired_time(const std::vector<double>& references, const std::
 // Pump code that the logic gives for a slope in counts, rounded to nearest and clamped; -1 for no slope
 inline int trim_for_slope(int slope, int modulus)
 {
-    constexpr long slope_nominal = 56;
+    constexpr long slope_nominal = 50;
     constexpr long units_nominal = 40;
     constexpr long trim_offset = 24;
     constexpr long n_nominal = 24;

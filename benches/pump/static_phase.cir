@@ -13,6 +13,8 @@ ven ensrc 0 {vdd}
 ren ensrc en 1k
 vsel sel 0 0
 vcode code 0 {vdd}
+* The detector leaves its metastable operating point in the first 1.4 ns and lifts the nor series nodes of the
+* pump above VDD. Keep the hold to 20 ns, because a 2 ns hold moves the low-level figure by 0.9 ps at ss_hot.
 vholdsrc holdsrc 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 rhold holdsrc hold 1k
 
@@ -49,8 +51,11 @@ cvbp vbp 0 4p
 cvbn vbn 0 0.5p
 cvset vset 0 20f
 
-.options method=trap
-.tran 2p 150n 0 10p
+* Step by truncation error
+* Tight trtol and chgtol hold the charge per cycle within 0.005 fC of a fixed 2.5 ps step, where a fixed 10 ps
+* step is 0.03 fC off, and let the step grow to 200 ps between edges, at a third of the points.
+.options method=trap trtol=1 chgtol=1e-16
+.tran 10p 150n 0 200p
 
 .control
 let cycles = 4
