@@ -474,6 +474,26 @@ and the model rows read 85 % and 97 %. The model now starts from the measured ph
 the band's curve at the preset state, with no fit to the transistor run, and the transistor runs start from
 settled bias presets. The rows then read 20.24 % and 20.82 % at tt.
 
+Model rows after three attempts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model rows stay open after three attempts. Fitting the model's start to the first cycles read 85 and 97 %.
+Starting it from the measured phase and the curve's offset at the preset read 20.24 and 20.82 % at tt. Keying the
+curves to the vtune node and starting the model from the node voltage measured before the first divider edge read
+14.99 / 21.98 / 22.66 % on the phase step and 40.40 / 40.08 / 44.72 % on the frequency step (tt / ss_hot /
+ff_cold, loop bench runs of 2026-12-22 from 06:46 UTC). With presets on the node's curve, the N = 25 run starts
+within about 500 ppm, so its excursion shrank from 134 to 62 ps at tt and the same differences weigh twice as much.
+
+Three causes were found in short transistor runs at tt, band 8, and none is in the model yet. The first divided
+cycle of every transistor run is about 20 ps longer than the model's, in both channels and at both start errors,
+because the first divided edge leaves the counters' preset state earlier than a steady edge. The transistor loop
+settles with a static phase error of about -19 ps that the model lacks: -6.4 ps from the detector and pump, -7.3 ps
+from the real divided-clock edge and -5.1 ps from the lock window's load on ref and div. The loop deck's 10 ps step
+adds about -10 ps more, because trap integration of the 83 mV vtune ripple at 3.84 GHz leaves a false charge at the
+pump output, which shrinks to about -3 ps at a 1.25 ps step. The next step is a characterisation part for the static
+offset (detector, pump, filter and lock window with the real divider on an ideal clock, which reads -18.7 ps at a
+5 ps and a 2.5 ps step alike), a loop start after the first divided edge, and a finer step in the loop decks.
+
 Averages over part of a tank cycle
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -131,10 +131,11 @@ been measured to its end yet; on a machine with 2 cores, expect about three time
 | `ip/` | One hand-written SPICE subcircuit per block, and the parents `divider` and `synth` |
 | `rtl/` | The logic, one SystemVerilog module a file, top `synth_logic` |
 | `model/` | The event-driven C++17 loop model around the Verilated logic, and its unit tests |
-| `benches/characterise/` | One script that characterises every block at a corner for the model and the benches |
+| `benches/characterise/` | One script that characterises every block at a corner, run once a corner and shared by the oscillator, model, spur and loop benches |
 | `benches/model/`, `benches/spur/`, `benches/lockwin/`, `benches/logic/` | Model, reference spur, lock window and logic benches |
-| `benches/vco/` | Oscillator bench on the characterisation's fixture: every band at vmid and the window's ends, load, ripple, pushing, loop gain |
-| `benches/loop/` | Loop bench: characterisation, the two transistor loops, and the model on the same two cases |
+| `benches/vco/` | Oscillator bench: range and overlap from the characterisation's curves, load, ripple, and supply pushing at DC and for a tone |
+| `benches/tank/` | Small-signal loop gain of the oscillator in band 15, for the cold corner |
+| `benches/loop/` | Loop bench: the two transistor loops from the characterisation's presets, and the model on the same two cases |
 | `benches/divider/`, `benches/pump/` | Block benches used while designing |
 | `benches/behavioural/` | Behavioural stand-ins used to close the loop first; never part of the IP |
 | `tools/measure/` | C++ measurement tool (phase error, frequency, band coverage) |
