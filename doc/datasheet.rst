@@ -268,10 +268,10 @@ Blocks
 Performance
 -----------
 
-The runs are named in the README: CI is the clean-clone ``.ci/run`` started 2026-12-22 02:53 UTC, loop-tt the loop
-bench at tt on 2026-12-22, and pump and lockwin their benches at each corner on the same day. Model figures take
-every parameter from the characterisation of the schematic blocks at that corner. The last four rows are the
-project's own.
+The runs are named in the README: loop-C is the loop bench at each corner on 2026-12-22 from 06:46 UTC, with the
+corner characterisation that it made, model-C the model on those characterisations, and spur-tt, tank, pump and
+lockwin their benches. Model figures take every parameter from the characterisation of the schematic blocks at that
+corner. The last four rows are the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -284,82 +284,88 @@ project's own.
      - Source, run
    * - Lowest frequency covered (GHz)
      - at most 1.915
-     - 1.723
-     - 1.666
-     - 1.767
-     - schematic, CI
+     - 1.722
+     - 1.664
+     - 1.766
+     - schematic, loop-C
    * - Highest frequency covered (GHz)
      - at least 2.005
-     - 2.185
-     - 2.147
-     - 2.204
-     - schematic, CI
+     - 2.183
+     - 2.144
+     - 2.203
+     - schematic, loop-C
    * - Least overlap of adjacent bands (%)
      - at least 30
-     - 81.3
-     - 78.3
-     - 83.8
-     - schematic, CI
-   * - Loop bandwidth after trim (MHz)
+     - 81.4
+     - 78.4
+     - 83.9
+     - schematic, loop-C
+   * - Loop bandwidth after trim, worse channel (MHz)
      - 1.5 to 2.5
-     - 1.990
-     - 1.929
-     - 1.975
-     - model, CI
+     - 1.798
+     - 1.726
+     - 2.074
+     - model, model-C
    * - Phase margin after trim (deg)
      - at least 55
-     - 56.66
-     - 55.06
-     - 57.93
-     - model, CI
+     - 57.21
+     - 56.98
+     - 57.64
+     - model, model-C
    * - Lock time, enable to 1 ppm (us)
      - at most 40
-     - 31.50
+     - 31.46
      - 31.71
-     - 30.21
-     - model, CI
+     - 30.29
+     - model, model-C
    * - Self-test reading against the oscillator bench (%)
      - at most 0.5
-     - 0.011
      - 0.010
-     - 0.009
-     - model, CI
+     - 0.012
+     - 0.011
+     - model, model-C
    * - Reference spur at 80 MHz (dBc)
      - at most -42
-     - -94.8
-     - -93.8
-     - -90.2
-     - schematic, CI
+     - -94.5
+     -
+     -
+     - schematic, spur-tt
    * - Static phase error, worst of 16 samples at three vtune levels (ps)
      - at most 60
      - 41.4
      - 54.3
      - 31.3
+     - schematic, 2026-12-21 deck
+   * - Static phase error, nominal, worst of three vtune levels (ps)
+     -
+     - 15.9
+     - 14.3
+     - 10.7
      - schematic, pump
    * - Transistor loop holds lock, lock_ps (ps)
      - at most 150
-     - 63.4
-     - not run
-     - not run
-     - schematic, loop-tt
+     - 42.1
+     - 43.8
+     - 68.0
+     - schematic, loop-C
    * - Model against transistors, phase step (%)
      - at most 20
-     - 20.24
-     - not run
-     - not run
-     - model and schematic, loop-tt
+     - 14.99
+     - 21.98
+     - 22.66
+     - model and schematic, loop-C
    * - Model against transistors, frequency step (%)
      - at most 20
-     - 20.82
-     - not run
-     - not run
-     - model and schematic, loop-tt
+     - 40.40
+     - 40.08
+     - 44.72
+     - model and schematic, loop-C
    * - Supply power in lock, N = 24 (mW)
      - at most 36
      - 11.86
-     -
-     -
-     - schematic, loop-tt
+     - 9.88
+     - 14.37
+     - schematic, loop-C
    * - Failed cases of the logic bench, of 80
      - 0
      - 0
@@ -380,22 +386,22 @@ project's own.
      - the model has no noise yet
    * - Least phase margin over the vtune span that calibration can leave (deg)
      - at least 55
-     - 53.64
-     - 54.71
-     - 53.20
-     - model, CI
+     - 56.41
+     - 56.72
+     - 56.93
+     - model, model-C
    * - Frequency error over the loop's last ten cycles, worse channel (ppm)
      - at most 160
-     - 180.1
-     - not run
-     - not run
-     - schematic, loop-tt
+     - 91.1
+     - 55.5
+     - 183.2
+     - schematic, loop-C
    * - Oscillator loop gain, band 15, at ss, 1.71 V, -40 C
      - at least 2.5
      -
-     - 4.47
+     - 4.12
      -
-     - schematic, own deck of the oscillator repair
+     - schematic, tank
    * - Lock window, reference ahead and divided clock ahead (ns)
      - 0.7 to 1.5
      - 0.91
@@ -403,8 +409,8 @@ project's own.
      - 1.00
      - schematic, lockwin
 
-Supply pushing, from the CI run's oscillator bench, is -243, -194 and -289 MHz/V at DC and 67, 86 and 88 MHz/V for
-a 10 MHz supply tone at tt, ss_hot and ff_cold. The loop removes the DC part. The tone part is close to the tuning
-gain, because the tail current follows VDD through the bias cell's reference.
+Supply pushing at tt, from the oscillator bench (vco-tt), is -243 MHz/V at DC and 67 MHz/V for a 10 MHz supply
+tone. The loop removes the DC part. The tone part is about half the tuning gain, because the tail current follows
+VDD through the bias cell's reference.
 
 Area is not reported yet, because no block is drawn. The drawn bank is the first layout planned.

@@ -40,29 +40,33 @@ The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 85 C, resistors and capaci
 schematic or from the model. The model takes every parameter from the characterisation of the schematic blocks
 that the same bench runs at that corner.
 
-Runs:
-- CI: the `.ci/run` on a clean clone of the revision before this one's documents, started 2026-12-22 02:53 UTC
-  (benches vco, model and spur at all three corners; the run was still going when these tables were written).
-- loop-tt: `signoff sim signoff/synth.toml loop --corner tt` on 2026-12-22, 01:53 to 02:26 UTC, on the same
-  circuits and benches except two extra preset passes added after it.
-- pump: `signoff sim signoff/synth.toml pump --corner C --samples 16`, and lockwin: `signoff sim ... lockwin
-  --corner C`, on 2026-12-22 on the same circuits.
+Runs, all on 2026-12-22 on commit 6f4162c's circuits and benches:
+- loop-C: `signoff sim signoff/synth.toml loop --corner C`, started 06:46 UTC at each corner, which also
+  characterised each corner once. The range, overlap, load and ripple figures at ss_hot and ff_cold are those
+  characterisations read by `measure bands` as the oscillator bench reads them; at tt the oscillator bench itself
+  (vco-tt, `signoff sim ... vco --corner tt`, 06:11 UTC) gave the same figures.
+- model-C: `build/bin/model run` on the params.txt of the same three characterisations, with the logic's trim target
+  of 50 counts, which is what the model bench runs.
+- spur-tt, tank, pump: `signoff sim signoff/synth.toml spur --corner tt`, `... tank --corner ss_hot` (at -40 C) and
+  `... pump --corner C --samples 0`. The static phase under 16 mismatch samples is from the 2026-12-21 deck with a
+  fixed 10 ps step, whose figures moved by up to 1.35 ps when the deck was made to step by truncation error.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
-| Lowest frequency covered (GHz) | at most 1.915 | 1.723 | 1.666 | 1.767 | schematic, CI |
-| Highest frequency covered (GHz) | at least 2.005 | 2.185 | 2.147 | 2.204 | schematic, CI |
-| Least overlap of adjacent bands (%) | at least 30 | 81.3 | 78.3 | 83.8 | schematic, CI |
-| Loop bandwidth after trim (MHz) | 1.5 to 2.5 | 1.990 | 1.929 | 1.975 | model, CI |
-| Phase margin after trim (deg) | at least 55 | 56.66 | 55.06 | 57.93 | model, CI |
-| Lock time, enable to 1 ppm (us) | at most 40 | 31.50 | 31.71 | 30.21 | model, CI |
-| Self-test reading against the oscillator bench (%) | at most 0.5 | 0.011 | 0.010 | 0.009 | model, CI |
-| Reference spur at 80 MHz (dBc) | at most -42 | -94.8 | -93.8 | -90.2 | schematic, CI |
-| Static phase error, worst of 16 samples at three vtune levels (ps) | at most 60 | 41.4 | 54.3 | 31.3 | schematic, pump |
-| Transistor loop holds lock, lock_ps (ps) | at most 150 | 63.4 | not run | not run | schematic, loop-tt |
-| Model against transistors, phase step (%) | at most 20 | 20.24 | not run | not run | model and schematic, loop-tt |
-| Model against transistors, frequency step (%) | at most 20 | 20.82 | not run | not run | model and schematic, loop-tt |
-| Supply power in lock, N = 24 (mW) | at most 36 | 11.86 | | | schematic, loop-tt |
+| Lowest frequency covered (GHz) | at most 1.915 | 1.722 | 1.664 | 1.766 | schematic, loop-C |
+| Highest frequency covered (GHz) | at least 2.005 | 2.183 | 2.144 | 2.203 | schematic, loop-C |
+| Least overlap of adjacent bands (%) | at least 30 | 81.4 | 78.4 | 83.9 | schematic, loop-C |
+| Loop bandwidth after trim, worse channel (MHz) | 1.5 to 2.5 | 1.798 | 1.726 | 2.074 | model, model-C |
+| Phase margin after trim (deg) | at least 55 | 57.21 | 56.98 | 57.64 | model, model-C |
+| Lock time, enable to 1 ppm (us) | at most 40 | 31.46 | 31.71 | 30.29 | model, model-C |
+| Self-test reading against the oscillator bench (%) | at most 0.5 | 0.010 | 0.012 | 0.011 | model, model-C |
+| Reference spur at 80 MHz (dBc) | at most -42 | -94.5 | | | schematic, spur-tt |
+| Static phase error, worst of 16 samples at three vtune levels (ps) | at most 60 | 41.4 | 54.3 | 31.3 | schematic, 2026-12-21 deck |
+| Static phase error, nominal, worst of three vtune levels (ps) | | 15.9 | 14.3 | 10.7 | schematic, pump |
+| Transistor loop holds lock, lock_ps (ps) | at most 150 | 42.1 | 43.8 | 68.0 | schematic, loop-C |
+| Model against transistors, phase step (%) | at most 20 | 14.99 | 21.98 | 22.66 | model and schematic, loop-C |
+| Model against transistors, frequency step (%) | at most 20 | 40.40 | 40.08 | 44.72 | model and schematic, loop-C |
+| Supply power in lock, N = 24 (mW) | at most 36 | 11.86 | 9.88 | 14.37 | schematic, loop-C |
 | Failed cases of the logic bench, of 80 | 0 | 0 | | | register level |
 | Outputs unknown after reset, Icarus | 0 | 0 | | | register level |
 | Jitter, 10 kHz to 40 MHz | at most 1.5 ps | open | | | the model has no noise yet |
@@ -71,26 +75,29 @@ The project adds rows of its own:
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
-| Least phase margin over the vtune span that calibration can leave (deg) | at least 55 | 53.64 | 54.71 | 53.20 | model, CI |
-| Frequency error over the loop's last ten cycles, worse channel (ppm) | at most 160 | 180.1 | not run | not run | schematic, loop-tt |
-| Oscillator loop gain, band 15, at ss, 1.71 V, -40 C | at least 2.5 | | 4.47 | | schematic, own deck of the oscillator repair |
+| Least phase margin over the vtune span that calibration can leave (deg) | at least 55 | 56.41 | 56.72 | 56.93 | model, model-C |
+| Frequency error over the loop's last ten cycles, worse channel (ppm) | at most 160 | 91.1 | 55.5 | 183.2 | schematic, loop-C |
+| Oscillator loop gain, band 15, at ss, 1.71 V, -40 C | at least 2.5 | | 4.12 | | schematic, tank |
 | Lock window, reference ahead and divided clock ahead (ns) | 0.7 to 1.5 | 0.91 | 1.31 | 1.00 | schematic, lockwin |
 
-The rows that are not met, and the parts not built, stand in `signoff/pending`. The first three own rows and
-both model rows miss by little: the margin over the vtune span is set by the varactor load (1.2 to 1.3 pF near
-vmid), which is twice the plan's, and the model's residual difference from the transistors is likely the hold switch,
-which lifts vtune 8 to 15 mV above vset when the curves are taken, a cause not yet tested.
+The rows that are not met, and the parts not built, stand in `signoff/pending`. The model rows miss for three
+causes found in short transistor runs and not yet in the model: the first divided edge after the counters' preset
+comes about 20 ps early, the transistor loop settles with a static phase error of about -19 ps (detector and pump,
+the real divided-clock edge, and the lock window's load), and the loop deck's 10 ps step adds about -10 ps more.
+`doc/failures.rst` keeps the three attempts. The frequency error over the last ten cycles misses at ff_cold, where
+the N = 25 loop is still on the slow tail of the reference step at 500 ns.
 
-Other figures from the CI run's oscillator bench: oscillator gain 133.9 / 137.1 / 122.9 MHz/V near vmid, vtune
-load 1.91 pF at 0.35 V and 0.83 pF at VDD - 0.35 V at tt, vtune ripple 200.7 / 150.8 / 274.0 mV peak to peak, and
-supply pushing of -243 / -194 / -289 MHz/V at DC and 67 / 86 / 88 MHz/V for a 10 MHz tone (tt / ss_hot /
-ff_cold). The loop removes the DC pushing. The tone pushing is still close to the tuning gain, because the tail
-current follows VDD through the bias cell's VDD-proportional reference.
+Other figures: oscillator gain 140.1 MHz/V near vmid on band 8 at tt (vco-tt), vtune load 1.88 pF at 0.35 V and
+0.83 pF at VDD - 0.35 V at tt, vtune ripple 203 / 153 / 273 mV peak to peak (tt / ss_hot / ff_cold, loop-C), and
+supply pushing of -243 MHz/V at DC and 67 MHz/V for a 10 MHz tone at tt (vco-tt). The loop removes the DC pushing.
+The tone pushing is still about half the tuning gain, because the tail current follows VDD through the bias cell's
+VDD-proportional reference.
 
 ![Tuning curves](doc/img/tuning.png)
 
 The tuning curves above come from the first cut's `make vco` at tt and have not been redrawn for the new core. The
-plot below comes from the model bench at tt in the CI run: frequency from enable through start-up, band search,
+plot below comes from the model bench at tt in the clean-clone run of 2026-12-22 02:53 UTC, before the trim target
+changed: frequency from enable through start-up, band search,
 pump trim and close, to within 1 ppm on both channels.
 
 ![Acquisition from enable](doc/img/lock_model.png)
@@ -118,11 +125,16 @@ not install). While you design, `signoff sim signoff/synth.toml BENCH --corner t
 
 ## Run time
 
-The CI run named above ran on the 8-core development machine with an empty HOME. Under sign-off's eight parallel
-jobs, the oscillator bench took 26 to 29 minutes a corner, the model bench about 40 minutes, and the spur bench
-about 25 to 40 minutes. The loop bench started 52 minutes in, behind the 48 static-phase samples, and its
-characterisation alone took 12 minutes a corner, so the whole run takes far more than the 30 minutes aimed at. The transistor loops alone take about 20 minutes a corner. The whole run's wall time has not
-been measured to its end yet; on a machine with 2 cores, expect about three times as long.
+CI's last landed run, on 2026-12-22 before this change, passed in 5936 s (99 minutes) on 8 cores. Every bench then
+characterised its corner again, twelve characterisations in all. Now the first bench at a corner characterises it
+once under a file lock, keyed on the corner's header, the leaf circuits and the characterisation's code, and the
+oscillator, model, spur and loop benches at that corner reuse it. Alone on the machine, a characterisation takes
+about 11 minutes with three ngspice runs at once, and 15 minutes with the three corners side by side. The
+static-phase deck takes 70 s a run instead of 176 s, and the cold loop gain is a 3 s AC deck instead of a whole
+oscillator bench at -40 C. The transistor loops still take about 17 to 20 minutes a corner, and sign-off starts
+them only after the 48 static-phase samples, so the run is still well over the 30 minutes aimed at. A clean-clone
+run of this revision was started at 09:30 UTC on 2026-12-22; its wall time is recorded in the closing note of this
+change when it ends. On a machine with 2 cores, expect about three times as long.
 
 ## Files
 
