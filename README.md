@@ -133,8 +133,8 @@ about 11 minutes with three ngspice runs at once, and 15 minutes with the three 
 static-phase deck takes 70 s a run instead of 176 s, and the cold loop gain is a 3 s AC deck instead of a whole
 oscillator bench at -40 C. The transistor loops still take about 17 to 20 minutes a corner, and sign-off starts
 them only after the 48 static-phase samples, so the run is still well over the 30 minutes aimed at. A clean-clone
-run of this revision was started at 09:30 UTC on 2026-12-22; its wall time is recorded in the closing note of this
-change when it ends. On a machine with 2 cores, expect about three times as long.
+`.ci/run` of commit 6f4162c, started at 09:30 UTC on 2026-12-22 with an empty HOME, ended SIGNOFF OPEN with all four
+planted faults caught and took 59 minutes on 8 cores. On a machine with 2 cores, expect about three times as long.
 
 ## Files
 
