@@ -8,7 +8,7 @@ MEASURE_SOURCES = $(wildcard tools/measure/*.cpp)
 MEASURE_HEADERS = $(wildcard tools/measure/*.hpp)
 MEASURE_OBJECTS = $(MEASURE_SOURCES:tools/measure/%.cpp=$(BUILD)/measure/%.o)
 
-.PHONY: all setup tools test check loop vco plots clean
+.PHONY: all setup tools test check loop vco vco-schematic plots clean
 
 all: tools
 
@@ -41,14 +41,19 @@ loop: setup tools
 vco: setup tools
 	signoff sim signoff/synth.toml vco --corner tt
 
+# Run the oscillator bench at the typical corner on the schematic bank, for the plot's comparison
+vco-schematic: setup tools
+	signoff sim signoff/synth.toml vco --corner tt --schematic --out build/signoff/vco_schematic
+
 # Remake the committed plots from the last standalone runs
 plots:
-	python3 scripts/plots.py tuning build/signoff/synth.sim.vco/spec/vco/tt/tuning_table.txt doc/img/tuning.png --title "Tuning curves, tt, schematic"
+	python3 scripts/plots.py tuning build/signoff/synth.sim.vco/spec/vco/tt/tuning_table.txt doc/img/tuning.png \
+	    --against build/signoff/vco_schematic/spec/vco/tt/tuning_table.txt --title "Tuning curves, tt, extracted bank"
 	python3 scripts/plots.py lock build/loop/tt/lock_n24.csv doc/img/lock_n24.png --title "Lock transient, N = 24, tt, schematic"
 	python3 scripts/plots.py acquisition build/model_bench/tt/trace doc/img/lock_model.png --title "Frequency from enable to lock, tt, model"
 
 # Sign off every configuration, printing the open items first
-check: test
+check: test gds
 	@echo "Open items in signoff/pending:"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
 	@for config in $(CONFIGS); do \

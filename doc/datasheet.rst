@@ -413,4 +413,47 @@ Supply pushing at tt, from the oscillator bench (vco-tt), is -243 MHz/V at DC an
 tone. The loop removes the DC part. The tone part is about half the tuning gain, because the tail current follows
 VDD through the bias cell's reference.
 
-Area is not reported yet, because no block is drawn. The drawn bank is the first layout planned.
+Drawn bank
+----------
+
+The switched bank is the one drawn block, because its parasitics set the range and its share of the tank's loss.
+``layout/capbank.py`` draws it with klayout.db (``make gds``) and, with ``--png``, the picture below. The 15 units
+sit in one row in the order 3 2 3 3 2 3 1 0 1 3 2 3 3 2 3, so that every bit's centroid is the row's centre, with the
+outp plates above the switches and the outn plates mirrored below. Each unit's switch is an nfet_01v8_lvt of 16
+fingers of 4 um between the two bottom plates, and the top plates join in a met4 and met5 sheet a side.
+
+.. image:: img/capbank_layout.png
+
+The figures below come from ``signoff run signoff/capbank.toml`` on 2026-12-22 at 16:00 UTC, on the extracted
+layout with wire resistance. The bank passes Magic's full DRC rules and the kit's KLayout deck, and matches its
+schematic in netgen LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Least differential Q at 2 GHz over the 16 codes
+     - at least 30
+     - 47.4
+     - 35.1
+     - 65.0
+   * - Differential capacitance, code 0 (fF)
+     -
+     - 342.8
+     - 359.2
+     - 325.7
+   * - Differential capacitance, code 15 (fF)
+     -
+     - 1398.6
+     - 1579.7
+     - 1230.5
+
+The bank measures 171.8 by 35.8 um (6149 um2) and carries 1147 fF of extracted wiring capacitance, summed over
+its nets. Its code 0 capacitance is 343 fF at tt, against 97 fF for the first schematic with a 32 um switch, so
+the bands sit lower than the first plan's. The synthesizer's benches simulate the bank's capacitance-only extraction (``parasitics = "c"`` in
+``signoff/synth.toml``), because the 2,700 wire resistors made each oscillator run about seven times slower. The
+bank's Q is judged with them.

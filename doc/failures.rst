@@ -103,6 +103,51 @@ The first tank deck hung the real divider and fcounter on the clock output for i
 no DC solution, so gmin and source stepping failed and the transient operating point ran for minutes. Their clock
 input stands in the deck as the 22 fF that the characterisation measures at tt.
 
+Drawn bank
+----------
+
+Contact arrays off the manufacturing grid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawing centred each contact array by halving the space left over, which put half of a 5 nm step on
+each side. Single cuts in 0.17 um li strips then stood 5 nm outside their strip, and the KLayout deck (ct.4, m1.4,
+m1.5, li.5) and Magic (licon.1, met1.4, met1.5, li.5) each flagged about 4,000 places. The script now rounds the
+leftover down to the grid before it halves it.
+
+Tap contacts too near the strip ends
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic's licon.7 failed on the inverter row's tap strips, whose end contacts were 0.06 um from the ends. A tap must
+reach 0.12 um past a contact in one direction, so the strips now keep that margin along their length.
+
+Via4 over the MIM contact array
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Filling the met4 and met5 output sheets with via4 put cuts over the plates' via3 arrays. Magic flagged via3.1 and
+via3.4 there and extracted 13 top plates on each side as separate nets, so LVS failed. Via4 now sits only in the
+gaps between plates and along the outer edge.
+
+Bank Q set by the switch's contacts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the planned 32 um switch the bank's Q at ss_hot was 26.6 on the schematic and 25.5 extracted, against at
+least 30. A 48 um switch gave 38.8 with capacitance alone, but 23.7 once wire resistance was extracted, because
+Magic charges about 185 Ohm for each licon cut on diffusion and each finger's strip had only 11 of them. Shorting
+groups of extracted resistors showed that the switch nodes cost 9 points of Q and the output wiring 3. Met4 and
+met5 output sheets and a twelfth cut a strip brought it to 26.6, which was still short, so the switch is now
+64 um in 16 fingers. The bank's Q is 47.4, 35.1 and 65.0 at tt, ss_hot and ff_cold with wire resistance
+extracted, and its code 0 capacitance rose from 97 fF on the first schematic to 359 fF at ss_hot.
+
+Oscillator bench past its time-out with the extracted bank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The capacitance-only extraction has a transistor for each of the 240 switch fingers and the wiring's
+capacitors, so an oscillator deck with it runs about 2.3 times as long as with the schematic bank (28 s against
+12 s for the operating point and 5 ns). Six characterisations side by side on 8 cores, two at the locked corners
+and four at the crossings, were still in their curve decks when the oscillator bench's 60-minute time-out
+stopped them. Merging the fingers into one device a unit gave 22 s and dropping the small capacitors nothing, so
+the extraction stays whole and the time-outs of the oscillator, model, spur and loop benches were raised instead.
+
 Divider and frequency counter
 -----------------------------
 

@@ -2,11 +2,12 @@
 
 .subckt lockwin ref div up dn lead_ref lead_div vdd vss
 
-* Each half samples its detector output about 1.4 ns after its own clock edge. The output is
-* still high then only when that clock led by more than the window. The delay is two ramps of a
+* Each half samples its detector output about 1.05 ns after its own clock edge at tt. The output
+* is still high then only when that clock led by more than the window. The delay is two ramps of a
 * wide hvt pull-up into a MIM capacitor, because at w=4 l=0.15 the hvt device is slower at ff_cold
 * than at tt, like the detector's reset path, and so the window holds within 0.7 to 1.5 ns over
-* the corners.
+* the corners. The ramps are sized to centre the window between tt (shortest) and ss at -40 C
+* with cap high (longest).
 
 * Reference delay, first half
 xmri1n rx1 ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; input inverter, minimum for a light clock load
@@ -17,7 +18,7 @@ xmri3n rx3 rx2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 xmri3p rx3 rx2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; only the falling edge is timed
 xmrs1p rx4 rx3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; timed pull-up, hvt at w=4 for its corner behaviour
 xmrs1n rx4 rx3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; resets the ramp on the falling clock edge
-xcr1 rx4 vss sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3 ; ramp capacitor, about 0.3 pF, sets the window
+xcr1 rx4 vss sky130_fd_pr__cap_mim_m3_1 w=11.45 l=11.45 ; ramp capacitor, about 0.26 pF, sets the window; at 12.3 um the window reached 1.71 ns at ss, -40 C, 1.71 V, cap high
 xmrt1n rx5 rx4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; senses the ramp
 xmrt1p rx5 rx4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; senses the ramp
 xmri5n rx6 rx5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; taper
@@ -28,7 +29,7 @@ xmri6p rx7 rx6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * Reference delay, second half
 xmrs2p rx8 rx7 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; timed pull-up, as in the first half
 xmrs2n rx8 rx7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; resets the ramp
-xcr2 rx8 vss sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3 ; ramp capacitor, about 0.3 pF, sets the window
+xcr2 rx8 vss sky130_fd_pr__cap_mim_m3_1 w=11.45 l=11.45 ; ramp capacitor, as in the first half
 xmrt2n rcn rx8 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; senses the ramp, drives four clock gates
 xmrt2p rcn rx8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; senses the ramp
 xmrcpn rcp rcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; true clock, four gates
@@ -67,7 +68,7 @@ xmdi3n dx3 dx2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 xmdi3p dx3 dx2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; only the falling edge is timed
 xmds1p dx4 dx3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; timed pull-up, hvt at w=4 for its corner behaviour
 xmds1n dx4 dx3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; resets the ramp on the falling clock edge
-xcd1 dx4 vss sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3 ; ramp capacitor, about 0.3 pF, sets the window
+xcd1 dx4 vss sky130_fd_pr__cap_mim_m3_1 w=11.45 l=11.45 ; ramp capacitor, about 0.26 pF, sets the window; at 12.3 um the window reached 1.73 ns at ss, -40 C, 1.71 V, cap high
 xmdt1n dx5 dx4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; senses the ramp
 xmdt1p dx5 dx4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; senses the ramp
 xmdi5n dx6 dx5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; taper
@@ -78,7 +79,7 @@ xmdi6p dx7 dx6 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * Divided-clock delay, second half
 xmds2p dx8 dx7 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; timed pull-up, as in the first half
 xmds2n dx8 dx7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; resets the ramp
-xcd2 dx8 vss sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3 ; ramp capacitor, about 0.3 pF, sets the window
+xcd2 dx8 vss sky130_fd_pr__cap_mim_m3_1 w=11.45 l=11.45 ; ramp capacitor, as in the first half
 xmdt2n dcn dx8 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; senses the ramp, drives four clock gates
 xmdt2p dcn dx8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; senses the ramp
 xmdcpn dcp dcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; true clock, four gates

@@ -23,8 +23,8 @@ xfilter vtune vss loop_filter
 xlockwin ref div up dn lead_ref lead_div vdd vss lockwin
 
 * Estimated wire loads
-cw_tank_p tank_p vss 10f   $ estimated wire load: 50 um of wide top metal joining core, bank and buffer input
-cw_tank_n tank_n vss 10f   $ estimated wire load: same route as tank_p, kept equal for symmetry
+cw_tank_p tank_p vss 5f    $ estimated wire load: about 25 um of top metal from the bank's ports to core and buffer
+cw_tank_n tank_n vss 5f    $ estimated wire load: same route as tank_p, kept equal for symmetry
 cw_vtune vtune vss 8f      $ estimated wire load: about 150 um from pump and filter across to the varactors
 cw_dclk dclk vss 8f        $ estimated wire load: about 80 um from the buffer to prescaler and fcounter
 cw_div div vss 4f          $ estimated wire load: short run from the counters to the PFD and the port

@@ -97,11 +97,19 @@ def save(figure, path):
     print(f"plots: wrote {path} ({Path(path).stat().st_size // 1024} kB)")
 
 
-def plot_tuning(table, output, title):
+def plot_tuning(table, output, title, against=None):
     print(f"plots: reading tuning table {table}")
     bands = read_tuning_table(table)
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     colours = plt.get_cmap("viridis", len(bands))
+
+    # Draw the schematic bank's curves in grey behind the extracted ones
+    if against:
+        print(f"plots: reading tuning table {against}")
+        for code, points in sorted(read_tuning_table(against).items()):
+            points = sorted(points)
+            axes.plot([point[0] for point in points], [point[1] for point in points], linewidth=0.8,
+                      linestyle="--", color="grey", label="schematic" if code == 0 else None)
 
     # Draw one curve per band code
     for index, code in enumerate(sorted(bands)):
@@ -170,6 +178,7 @@ def main():
     tuning.add_argument("table")
     tuning.add_argument("output")
     tuning.add_argument("--title", default="Oscillator tuning curves")
+    tuning.add_argument("--against", help="a second table, drawn dashed in grey")
 
     lock = commands.add_parser("lock", help="phase error against reference cycle")
     lock.add_argument("cycles")
@@ -184,7 +193,7 @@ def main():
     arguments = parser.parse_args()
     try:
         if arguments.command == "tuning":
-            plot_tuning(arguments.table, arguments.output, arguments.title)
+            plot_tuning(arguments.table, arguments.output, arguments.title, arguments.against)
         elif arguments.command == "acquisition":
             plot_acquisition(arguments.trace, arguments.output, arguments.title)
         else:

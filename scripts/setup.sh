@@ -16,7 +16,7 @@ if [ ${#packages[@]} -gt 0 ]; then
 fi
 
 # Check the EDA tools
-for tool in ngspice signoff; do
+for tool in ngspice signoff magic netgen klayout; do
     if ! command -v "$tool" >/dev/null 2>&1; then
         echo "setup: $tool is not on PATH, and the project needs it" >&2
         exit 1
@@ -25,6 +25,12 @@ done
 if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/sky130A/libs.tech/combined" ]; then
     echo "setup: PDK_ROOT must hold sky130A with its combined ngspice models" >&2
     exit 1
+fi
+
+# The layout script draws with KLayout's Python module
+if ! "${PYTHON_EXE:-python3}" -c "import klayout.db" >/dev/null 2>&1; then
+    echo "setup: installing klayout for ${PYTHON_EXE:-python3}"
+    "${PYTHON_EXE:-python3}" -m pip install --quiet klayout
 fi
 
 # Install pytest

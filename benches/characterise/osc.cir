@@ -54,8 +54,8 @@ clo_n lo_n 0 100f
 cdclkload dclk 0 {{dclk_load}}
 
 * Estimated wire loads of the synthesizer
-cw_tank_p tank_p 0 10f
-cw_tank_n tank_n 0 10f
+cw_tank_p tank_p 0 5f
+cw_tank_n tank_n 0 5f
 cw_vtune vtune 0 8f
 cw_dclk dclk 0 8f
 cw_vbp vbp 0 6f

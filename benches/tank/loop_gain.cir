@@ -29,8 +29,8 @@ xcore outp outn vtune vbp vdd 0 vco_core
 xcoil outp outn coil
 xbank outp outn b0 b1 b2 b3 vdd 0 capbank
 xbuffer outp outn lo_p lo_n dclk vbn vdd 0 lo_buffer
-cw_tank_p outp 0 10f
-cw_tank_n outn 0 10f
+cw_tank_p outp 0 5f
+cw_tank_n outn 0 5f
 clo_p lo_p 0 100f
 clo_n lo_n 0 100f
 cw_dclk dclk 0 8f
@@ -54,8 +54,8 @@ vtankn tankn 0 dc 0.6 ac 0.5 180
 xcoilcopy tankp tankn coil
 xbankcopy tankp tankn b0 b1 b2 b3 vdd 0 capbank
 xbuffercopy tankp tankn lo_pcopy lo_ncopy dclkcopy vbn vdd 0 lo_buffer
-cw_tank_pcopy tankp 0 10f
-cw_tank_ncopy tankn 0 10f
+cw_tank_pcopy tankp 0 5f
+cw_tank_ncopy tankn 0 5f
 clo_pcopy lo_pcopy 0 100f
 clo_ncopy lo_ncopy 0 100f
 cw_dclkcopy dclkcopy 0 8f

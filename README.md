@@ -29,9 +29,10 @@ measured oscillator gain, closes the loop, watches lock and serves a small regis
 Every analog block is a transistor subcircuit of kit devices (the coil is an equivalent-circuit model, because the
 kit has no coil). The logic, its self-checking bench and the C++ loop model around the Verilated logic are built,
 and the model sets bandwidth, phase margin, lock time and the self-test reading at every corner from
-characterisation runs of the transistor blocks at that corner. Nothing is drawn yet. The drawn bank, the jitter
-estimate and the logic's OpenROAD flow are the next parts, and every row that waits for them, or is not met yet, is
-listed in `signoff/pending`.
+characterisation runs of the transistor blocks at that corner. The switched capacitor bank is drawn
+(`layout/capbank.py`), passes DRC and LVS under `signoff/capbank.toml`, and every bench that holds the oscillator
+simulates its extraction. The other blocks are schematics. The jitter estimate and the logic's OpenROAD flow are
+the next parts, and every row that waits for them, or is not met yet, is listed in `signoff/pending`.
 
 ## Results
 
@@ -108,8 +109,8 @@ The lock transient above is the first cut's N = 24 transistor loop at tt, and ha
 
 ## Running it
 
-The project needs the `signoff` command on PATH, ngspice 45, Verilator 5, Icarus Verilog, g++ and the SKY130 kit
-under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Until every row of the
+The project needs the `signoff` command on PATH, ngspice 45, Verilator 5, Icarus Verilog, g++, Magic, Netgen,
+KLayout with its Python module (under `$PYTHON_EXE`, or `python3`) and the SKY130 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Until every row of the
 specification is met, the run ends SIGNOFF OPEN, with every open item listed in `signoff/pending`.
 
 Two commands do all set-up on a fresh machine:
@@ -119,6 +120,8 @@ Two commands do all set-up on a fresh machine:
 | `make loop` | Builds the tools and the model, then runs the characterisation and the two whole transistor loops at the typical corner, with the model comparison. |
 | `make check` | Builds the measurement tool, the model and the logic bench, runs their unit tests under pytest, and runs `signoff run` on every configuration in `signoff/`. This is what CI runs. |
 
+`make gds` draws the bank into `build/gds/capbank.gds` and `make layout-png` redraws its picture.
+`make crossings` runs each block's shortest bench once at the crossing corners, outside CI (`doc/crossings.rst`).
 `make vco` runs the oscillator bench alone at the typical corner, `make logic` runs the logic bench, and
 `make plots` remakes the plots in `doc/img/` from the last standalone runs (it needs matplotlib, which the tests do
 not install). While you design, `signoff sim signoff/synth.toml BENCH --corner tt` runs one bench at one corner.
@@ -141,6 +144,7 @@ planted faults caught and took 59 minutes on 8 cores. On a machine with 2 cores,
 | Path | Contents |
 |---|---|
 | `ip/` | One hand-written SPICE subcircuit per block, and the parents `divider` and `synth` |
+| `layout/` | `capbank.py`, the klayout.db script that draws the switched bank |
 | `rtl/` | The logic, one SystemVerilog module a file, top `synth_logic` |
 | `model/` | The event-driven C++17 loop model around the Verilated logic, and its unit tests |
 | `benches/characterise/` | One script that characterises every block at a corner, run once a corner and shared by the oscillator, model, spur and loop benches |
@@ -148,9 +152,12 @@ planted faults caught and took 59 minutes on 8 cores. On a machine with 2 cores,
 | `benches/vco/` | Oscillator bench: range and overlap from the characterisation's curves, load, ripple, and supply pushing at DC and for a tone |
 | `benches/tank/` | Small-signal loop gain of the oscillator in band 15, for the cold corner |
 | `benches/loop/` | Loop bench: the two transistor loops from the characterisation's presets, and the model on the same two cases |
+| `benches/bank/` | The bank's Q and capacitance at 2 GHz over the 16 codes, on its extraction |
+| `benches/crossings/` | The crossing corners and the runner of `make crossings` |
 | `benches/divider/`, `benches/pump/` | Block benches used while designing |
 | `benches/behavioural/` | Behavioural stand-ins used to close the loop first; never part of the IP |
 | `tools/measure/` | C++ measurement tool (phase error, frequency, band coverage) |
 | `tests/` | pytest unit tests with known answers of every measurement the project writes, and the planted faults in `tests/faults/` |
-| `signoff/` | Sign-off configuration, the locked limits and the list of open items |
+| `signoff/` | Sign-off configurations of the synthesizer and the drawn bank, the locked limits and the list of open items |
+| `mk/` | The Makefile's parts: logic, model, layout and crossings |
 | `doc/` | Datasheet, logic and model notes, design review, design failures, bring-up notes and plots |
