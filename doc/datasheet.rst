@@ -3,8 +3,8 @@ Datasheet
 
 The synthesizer is an integer-N charge-pump PLL on SKY130 that locks a complementary LC oscillator to an 80 MHz
 reference. It gives 1.920 GHz with ``chan`` low (N = 24) and 2.000 GHz with ``chan`` high (N = 25). Every figure
-below comes from the schematic (no layout has been drawn) or from the loop model on the schematic's
-characterisation, says which, and names the run that made it.
+below comes from the schematic, with the drawn bank's extraction where the oscillator is simulated, or from the
+loop model on that characterisation, says which, and names the run that made it.
 
 Operating conditions
 --------------------
@@ -424,8 +424,9 @@ fingers of 4 um between the two bottom plates, and the top plates join in a met4
 
 .. image:: img/capbank_layout.png
 
-The figures below come from ``signoff run signoff/capbank.toml`` on 2026-12-22 at 16:00 UTC, on the extracted
-layout with wire resistance. The bank passes Magic's full DRC rules and the kit's KLayout deck, and matches its
+The figures below come from ``signoff run signoff/capbank.toml`` in the clean-clone CI run of commit 01149e3
+(ci-1, 2026-12-22 from 18:31 UTC), on the extracted layout with wire resistance; an earlier run at 16:00 UTC on
+the same layout gave the same figures. The bank passes Magic's full DRC rules and the kit's KLayout deck, and matches its
 schematic in netgen LVS.
 
 .. list-table::

@@ -148,6 +148,20 @@ and four at the crossings, were still in their curve decks when the oscillator b
 stopped them. Merging the fingers into one device a unit gave 22 s and dropping the small capacitors nothing, so
 the extraction stays whole and the time-outs of the oscillator, model, spur and loop benches were raised instead.
 
+Calibration outside every band at ss_hot with the extracted bank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI run of commit 01149e3 (2026-12-22 from 18:31 UTC) characterised the three corners with the
+extracted bank. range_high was met (band 0 reaches 2.053 GHz at ss_hot), but band 0 at vmid gave only 1.988 GHz
+at ss_hot, and the logic keeps a band for the 2.000 GHz channel only when its vmid count is within half a band
+step (1.990 GHz). The model bench at ss_hot ended with "channel outside every band", so the model rows were not
+measured there. At tt and ff_cold the model gave 1.745 and 1.729 MHz of bandwidth and 58.5 and 58.6 degrees of
+phase margin. The cause is the bank's off state, about 0.25 pF more than the first schematic's, which moved every
+band down by about 2 %, while the centring capacitor was still sized for the first bank. The two centring plates
+went from 17.1 to 16 um square (0.6 to 0.52 pF each), which takes about 0.15 pF from the tank and should put band
+0 at vmid near 2.04 GHz at ss_hot and the lowest frequency near 1.78 GHz at ff_cold, against at most 1.915 GHz.
+The run was stopped during its transistor loops to start the next one.
+
 Divider and frequency counter
 -----------------------------
 

@@ -88,8 +88,10 @@ xlegn3 xn3 quiet vss sky130_fd_pr__res_high_po_0p35 l=2.7 $ segment leg
 xvarn3 xn3 vtune xn3 vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=8 ad=10.15 as=12.687 pd=72.32 ps=90.4 $ varactor
 
 * centring capacitor
-* Two plates in opposite directions keep the bottom-plate load equal on both sides.
-xfixedp outp outn sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1 $ 0.6 pF each, centres the bands on the channels
-xfixedn outn outp sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1 $ matches xfixedp
+* Two plates in opposite directions keep the bottom-plate load equal on both sides. The drawn bank's off state
+* carries about 0.25 pF more than its first schematic, which left band 0 at vmid 1.988 GHz at ss_hot, under the
+* logic's keep floor of 1.990 GHz for the 2.000 GHz channel, so the plates lost about 0.15 pF between them.
+xfixedp outp outn sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF each, puts band 0 at vmid near 2.04 GHz at ss_hot
+xfixedn outn outp sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ matches xfixedp
 
 .ends vco_core
