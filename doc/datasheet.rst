@@ -268,10 +268,13 @@ Blocks
 Performance
 -----------
 
-The runs are named in the README: loop-C is the loop bench at each corner on 2026-12-22 from 06:46 UTC, with the
-corner characterisation that it made, model-C the model on those characterisations, and spur-tt, tank, pump and
-lockwin their benches. Model figures take every parameter from the characterisation of the schematic blocks at that
-corner. The last four rows are the project's own.
+The figures come from ci-2, the clean-clone CI run of commit 5b7dfd3 on 2026-12-22 from 19:48 UTC, named in the
+README. Every bench that holds the oscillator simulated the drawn bank's capacitance-only extraction, and every
+other block its schematic. Model figures take every parameter from the characterisation that the same run made at
+that corner. The nominal static phase row comes from the pump bench without mismatch on 2026-12-22 (pump), on the
+same pump and detector. Rows marked loop-C are not yet from ci-2: they come from the loop bench on 2026-12-22 from
+06:46 UTC on commit 6f4162c, with the schematic bank and the larger centring capacitor. The last four rows are
+the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -284,58 +287,58 @@ corner. The last four rows are the project's own.
      - Source, run
    * - Lowest frequency covered (GHz)
      - at most 1.915
-     - 1.722
-     - 1.664
-     - 1.766
-     - schematic, loop-C
+     - 1.732
+     - 1.677
+     - 1.773
+     - schematic with extracted bank, ci-2
    * - Highest frequency covered (GHz)
      - at least 2.005
-     - 2.183
-     - 2.144
-     - 2.203
-     - schematic, loop-C
+     - 2.145
+     - 2.111
+     - 2.159
+     - schematic with extracted bank, ci-2
    * - Least overlap of adjacent bands (%)
      - at least 30
-     - 81.4
-     - 78.4
-     - 83.9
-     - schematic, loop-C
+     - 83.5
+     - 80.5
+     - 85.9
+     - schematic with extracted bank, ci-2
    * - Loop bandwidth after trim, worse channel (MHz)
      - 1.5 to 2.5
-     - 1.798
-     - 1.726
-     - 2.074
-     - model, model-C
+     - 1.763
+     - 1.900
+     - 1.944
+     - model, ci-2
    * - Phase margin after trim (deg)
      - at least 55
-     - 57.21
-     - 56.98
-     - 57.64
-     - model, model-C
+     - 58.21
+     - 56.49
+     - 57.88
+     - model, ci-2
    * - Lock time, enable to 1 ppm (us)
      - at most 40
-     - 31.46
-     - 31.71
-     - 30.29
-     - model, model-C
+     - 30.40
+     - 31.70
+     - 30.31
+     - model, ci-2
    * - Self-test reading against the oscillator bench (%)
      - at most 0.5
-     - 0.010
      - 0.012
      - 0.011
-     - model, model-C
+     - 0.011
+     - model, ci-2
    * - Reference spur at 80 MHz (dBc)
      - at most -42
-     - -94.5
-     -
-     -
-     - schematic, spur-tt
+     - -98.2
+     - -94.1
+     - -89.1
+     - schematic with extracted bank, ci-2
    * - Static phase error, worst of 16 samples at three vtune levels (ps)
      - at most 60
-     - 41.4
-     - 54.3
-     - 31.3
-     - schematic, 2026-12-21 deck
+     - 42.3
+     - 51.8
+     - 32.2
+     - schematic, ci-2
    * - Static phase error, nominal, worst of three vtune levels (ps)
      -
      - 15.9
@@ -347,25 +350,25 @@ corner. The last four rows are the project's own.
      - 42.1
      - 43.8
      - 68.0
-     - schematic, loop-C
+     - schematic bank, loop-C
    * - Model against transistors, phase step (%)
      - at most 20
      - 14.99
      - 21.98
      - 22.66
-     - model and schematic, loop-C
+     - model and schematic bank, loop-C
    * - Model against transistors, frequency step (%)
      - at most 20
      - 40.40
      - 40.08
      - 44.72
-     - model and schematic, loop-C
+     - model and schematic bank, loop-C
    * - Supply power in lock, N = 24 (mW)
      - at most 36
      - 11.86
      - 9.88
      - 14.37
-     - schematic, loop-C
+     - schematic bank, loop-C
    * - Failed cases of the logic bench, of 80
      - 0
      - 0
@@ -386,30 +389,30 @@ corner. The last four rows are the project's own.
      - the model has no noise yet
    * - Least phase margin over the vtune span that calibration can leave (deg)
      - at least 55
-     - 56.41
-     - 56.72
-     - 56.93
-     - model, model-C
+     - 58.19
+     - 55.42
+     - 56.58
+     - model, ci-2
    * - Frequency error over the loop's last ten cycles, worse channel (ppm)
      - at most 160
      - 91.1
      - 55.5
      - 183.2
-     - schematic, loop-C
+     - schematic bank, loop-C
    * - Oscillator loop gain, band 15, at ss, 1.71 V, -40 C
      - at least 2.5
      -
-     - 4.12
+     - 4.32
      -
-     - schematic, tank
+     - schematic with extracted bank, ci-2
    * - Lock window, reference ahead and divided clock ahead (ns)
      - 0.7 to 1.5
-     - 0.91
-     - 1.31
-     - 1.00
-     - schematic, lockwin
+     - 0.746 / 0.746
+     - 1.098 / 1.098
+     - 0.840 / 0.840
+     - schematic, ci-2
 
-Supply pushing at tt, from the oscillator bench (vco-tt), is -243 MHz/V at DC and 67 MHz/V for a 10 MHz supply
+Supply pushing at tt, from the oscillator bench in ci-2, is -242 MHz/V at DC and 65 MHz/V for a 10 MHz supply
 tone. The loop removes the DC part. The tone part is about half the tuning gain, because the tail current follows
 VDD through the bias cell's reference.
 

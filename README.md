@@ -41,33 +41,32 @@ The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 85 C, resistors and capaci
 schematic or from the model. The model takes every parameter from the characterisation of the schematic blocks
 that the same bench runs at that corner.
 
-Runs, all on 2026-12-22 on commit 6f4162c's circuits and benches:
-- loop-C: `signoff sim signoff/synth.toml loop --corner C`, started 06:46 UTC at each corner, which also
-  characterised each corner once. The range, overlap, load and ripple figures at ss_hot and ff_cold are those
-  characterisations read by `measure bands` as the oscillator bench reads them; at tt the oscillator bench itself
-  (vco-tt, `signoff sim ... vco --corner tt`, 06:11 UTC) gave the same figures.
-- model-C: `build/bin/model run` on the params.txt of the same three characterisations, with the logic's trim target
-  of 50 counts, which is what the model bench runs.
-- spur-tt, tank, pump: `signoff sim signoff/synth.toml spur --corner tt`, `... tank --corner ss_hot` (at -40 C) and
-  `... pump --corner C --samples 0`. The static phase under 16 mismatch samples is from the 2026-12-21 deck with a
-  fixed 10 ps step, whose figures moved by up to 1.35 ps when the deck was made to step by truncation error.
+Run ci-2 is the clean-clone `.ci/run` of commit 5b7dfd3, started 2026-12-22 at 19:48 UTC with an empty HOME.
+It ran `signoff run` on `signoff/capbank.toml` and `signoff/synth.toml`, and every figure below with a tt, ss_hot
+and ff_cold column comes from it. Every bench that holds the oscillator simulated the drawn bank's
+capacitance-only extraction; every other block is its schematic. The model takes every parameter from the
+characterisation that the same run made at that corner. The nominal static phase row alone comes from an earlier
+run, pump: `signoff sim signoff/synth.toml pump --corner C --samples 0` on 2026-12-22 on commit 6f4162c, whose
+pump and detector are unchanged. Rows marked loop-C are not yet from ci-2: they come from
+`signoff sim signoff/synth.toml loop --corner C` on 2026-12-22 from 06:46 UTC on commit 6f4162c, with the
+schematic bank and the larger centring capacitor.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
-| Lowest frequency covered (GHz) | at most 1.915 | 1.722 | 1.664 | 1.766 | schematic, loop-C |
-| Highest frequency covered (GHz) | at least 2.005 | 2.183 | 2.144 | 2.203 | schematic, loop-C |
-| Least overlap of adjacent bands (%) | at least 30 | 81.4 | 78.4 | 83.9 | schematic, loop-C |
-| Loop bandwidth after trim, worse channel (MHz) | 1.5 to 2.5 | 1.798 | 1.726 | 2.074 | model, model-C |
-| Phase margin after trim (deg) | at least 55 | 57.21 | 56.98 | 57.64 | model, model-C |
-| Lock time, enable to 1 ppm (us) | at most 40 | 31.46 | 31.71 | 30.29 | model, model-C |
-| Self-test reading against the oscillator bench (%) | at most 0.5 | 0.010 | 0.012 | 0.011 | model, model-C |
-| Reference spur at 80 MHz (dBc) | at most -42 | -94.5 | | | schematic, spur-tt |
-| Static phase error, worst of 16 samples at three vtune levels (ps) | at most 60 | 41.4 | 54.3 | 31.3 | schematic, 2026-12-21 deck |
+| Lowest frequency covered (GHz) | at most 1.915 | 1.732 | 1.677 | 1.773 | schematic with extracted bank, ci-2 |
+| Highest frequency covered (GHz) | at least 2.005 | 2.145 | 2.111 | 2.159 | schematic with extracted bank, ci-2 |
+| Least overlap of adjacent bands (%) | at least 30 | 83.5 | 80.5 | 85.9 | schematic with extracted bank, ci-2 |
+| Loop bandwidth after trim, worse channel (MHz) | 1.5 to 2.5 | 1.763 | 1.900 | 1.944 | model, ci-2 |
+| Phase margin after trim (deg) | at least 55 | 58.21 | 56.49 | 57.88 | model, ci-2 |
+| Lock time, enable to 1 ppm (us) | at most 40 | 30.40 | 31.70 | 30.31 | model, ci-2 |
+| Self-test reading against the oscillator bench (%) | at most 0.5 | 0.012 | 0.011 | 0.011 | model, ci-2 |
+| Reference spur at 80 MHz (dBc) | at most -42 | -98.2 | -94.1 | -89.1 | schematic with extracted bank, ci-2 |
+| Static phase error, worst of 16 samples at three vtune levels (ps) | at most 60 | 42.3 | 51.8 | 32.2 | schematic, ci-2 |
 | Static phase error, nominal, worst of three vtune levels (ps) | | 15.9 | 14.3 | 10.7 | schematic, pump |
-| Transistor loop holds lock, lock_ps (ps) | at most 150 | 42.1 | 43.8 | 68.0 | schematic, loop-C |
-| Model against transistors, phase step (%) | at most 20 | 14.99 | 21.98 | 22.66 | model and schematic, loop-C |
-| Model against transistors, frequency step (%) | at most 20 | 40.40 | 40.08 | 44.72 | model and schematic, loop-C |
-| Supply power in lock, N = 24 (mW) | at most 36 | 11.86 | 9.88 | 14.37 | schematic, loop-C |
+| Transistor loop holds lock, lock_ps (ps) | at most 150 | 42.1 | 43.8 | 68.0 | schematic bank, loop-C |
+| Model against transistors, phase step (%) | at most 20 | 14.99 | 21.98 | 22.66 | model and schematic bank, loop-C |
+| Model against transistors, frequency step (%) | at most 20 | 40.40 | 40.08 | 44.72 | model and schematic bank, loop-C |
+| Supply power in lock, N = 24 (mW) | at most 36 | 11.86 | 9.88 | 14.37 | schematic bank, loop-C |
 | Failed cases of the logic bench, of 80 | 0 | 0 | | | register level |
 | Outputs unknown after reset, Icarus | 0 | 0 | | | register level |
 | Jitter, 10 kHz to 40 MHz | at most 1.5 ps | open | | | the model has no noise yet |
@@ -76,10 +75,10 @@ The project adds rows of its own:
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
-| Least phase margin over the vtune span that calibration can leave (deg) | at least 55 | 56.41 | 56.72 | 56.93 | model, model-C |
-| Frequency error over the loop's last ten cycles, worse channel (ppm) | at most 160 | 91.1 | 55.5 | 183.2 | schematic, loop-C |
-| Oscillator loop gain, band 15, at ss, 1.71 V, -40 C | at least 2.5 | | 4.12 | | schematic, tank |
-| Lock window, reference ahead and divided clock ahead (ns) | 0.7 to 1.5 | 0.91 | 1.31 | 1.00 | schematic, lockwin |
+| Least phase margin over the vtune span that calibration can leave (deg) | at least 55 | 58.19 | 55.42 | 56.58 | model, ci-2 |
+| Frequency error over the loop's last ten cycles, worse channel (ppm) | at most 160 | 91.1 | 55.5 | 183.2 | schematic bank, loop-C |
+| Oscillator loop gain, band 15, at ss, 1.71 V, -40 C | at least 2.5 |  | 4.32 |  | schematic with extracted bank, ci-2 |
+| Lock window, reference ahead and divided clock ahead (ns) | 0.7 to 1.5 | 0.746 / 0.746 | 1.098 / 1.098 | 0.840 / 0.840 | schematic, ci-2 |
 
 The rows that are not met, and the parts not built, stand in `signoff/pending`. The model rows miss for three
 causes found in short transistor runs and not yet in the model: the first divided edge after the counters' preset
@@ -88,18 +87,20 @@ the real divided-clock edge, and the lock window's load), and the loop deck's 10
 `doc/failures.rst` keeps the three attempts. The frequency error over the last ten cycles misses at ff_cold, where
 the N = 25 loop is still on the slow tail of the reference step at 500 ns.
 
-Other figures: oscillator gain 140.1 MHz/V near vmid on band 8 at tt (vco-tt), vtune load 1.88 pF at 0.35 V and
-0.83 pF at VDD - 0.35 V at tt, vtune ripple 203 / 153 / 273 mV peak to peak (tt / ss_hot / ff_cold, loop-C), and
-supply pushing of -243 MHz/V at DC and 67 MHz/V for a 10 MHz tone at tt (vco-tt). The loop removes the DC pushing.
+Other figures from ci-2: oscillator gain 137.6 MHz/V near vmid on band 8 at tt, vtune load 1.87 pF at 0.35 V and
+0.83 pF at VDD - 0.35 V at tt, vtune ripple 200 / 151 / 269 mV peak to peak (tt / ss_hot / ff_cold), tank swing
+2.04 / 1.84 / 2.27 V peak to peak, and supply pushing of -242 MHz/V at DC and 65 MHz/V for a 10 MHz tone at tt.
+The loop removes the DC pushing.
 The tone pushing is still about half the tuning gain, because the tail current follows VDD through the bias cell's
 VDD-proportional reference.
 
 ![Tuning curves](doc/img/tuning.png)
 
-The tuning curves above come from the first cut's `make vco` at tt and have not been redrawn for the new core. The
-plot below comes from the model bench at tt in the clean-clone run of 2026-12-22 02:53 UTC, before the trim target
-changed: frequency from enable through start-up, band search,
-pump trim and close, to within 1 ppm on both channels.
+The tuning curves above are the oscillator bench's at tt in ci-2, on the extracted bank. The schematic bank's
+curves are not drawn beside them yet: `make vco-schematic` and `make plots` draw both, and that run has not been
+made. The plot below comes from the model bench at tt in the clean-clone run of 2026-12-22 02:53 UTC, before the
+trim target changed and before the bank was drawn: frequency from enable through start-up, band search, pump
+trim and close, to within 1 ppm on both channels.
 
 ![Acquisition from enable](doc/img/lock_model.png)
 
@@ -128,16 +129,12 @@ not install). While you design, `signoff sim signoff/synth.toml BENCH --corner t
 
 ## Run time
 
-CI's last landed run, on 2026-12-22 before this change, passed in 5936 s (99 minutes) on 8 cores. Every bench then
-characterised its corner again, twelve characterisations in all. Now the first bench at a corner characterises it
-once under a file lock, keyed on the corner's header, the leaf circuits and the characterisation's code, and the
-oscillator, model, spur and loop benches at that corner reuse it. Alone on the machine, a characterisation takes
-about 11 minutes with three ngspice runs at once, and 15 minutes with the three corners side by side. The
-static-phase deck takes 70 s a run instead of 176 s, and the cold loop gain is a 3 s AC deck instead of a whole
-oscillator bench at -40 C. The transistor loops still take about 17 to 20 minutes a corner, and sign-off starts
-them only after the 48 static-phase samples, so the run is still well over the 30 minutes aimed at. A clean-clone
-`.ci/run` of commit 6f4162c, started at 09:30 UTC on 2026-12-22 with an empty HOME, ended SIGNOFF OPEN with all four
-planted faults caught and took 59 minutes on 8 cores. On a machine with 2 cores, expect about three times as long.
+The clean-clone run ci-2 (commit 5b7dfd3, 2026-12-22 from 19:48 UTC, empty HOME, 8 cores) @CITIME@
+The drawn bank made it longer than the 59 minutes of the last landed run: the bank's capacitance-only extraction
+has a device for each switch finger, and an oscillator deck with it runs about 2.3 times as long as with the
+schematic bank, so a corner's shared characterisation now takes about an hour with the three corners side by
+side. The bank's own configuration, with DRC, LVS, extraction and the bank bench at three corners, takes under a
+minute. On a machine with 2 cores, expect about three times as long.
 
 ## Files
 
