@@ -272,8 +272,7 @@ The figures come from ci-2, the clean-clone CI run of commit 5b7dfd3 on 2026-12-
 README. Every bench that holds the oscillator simulated the drawn bank's capacitance-only extraction, and every
 other block its schematic. Model figures take every parameter from the characterisation that the same run made at
 that corner. The nominal static phase row comes from the pump bench without mismatch on 2026-12-22 (pump), on the
-same pump and detector. Rows marked loop-C are not yet from ci-2: they come from the loop bench on 2026-12-22 from
-06:46 UTC on commit 6f4162c, with the schematic bank and the larger centring capacitor. The last four rows are
+same pump and detector. The last four rows are
 the project's own.
 
 .. list-table::
@@ -347,28 +346,28 @@ the project's own.
      - schematic, pump
    * - Transistor loop holds lock, lock_ps (ps)
      - at most 150
-     - 42.1
-     - 43.8
-     - 68.0
-     - schematic bank, loop-C
+     - 35.8
+     - 39.0
+     - 70.3
+     - schematic with extracted bank, ci-2
    * - Model against transistors, phase step (%)
      - at most 20
-     - 14.99
-     - 21.98
-     - 22.66
-     - model and schematic bank, loop-C
+     - 15.99
+     - 21.02
+     - 15.61
+     - model and schematic with extracted bank, ci-2
    * - Model against transistors, frequency step (%)
      - at most 20
-     - 40.40
-     - 40.08
-     - 44.72
-     - model and schematic bank, loop-C
+     - 37.64
+     - 44.46
+     - 48.40
+     - model and schematic with extracted bank, ci-2
    * - Supply power in lock, N = 24 (mW)
      - at most 36
-     - 11.86
-     - 9.88
-     - 14.37
-     - schematic bank, loop-C
+     - 11.81
+     -
+     -
+     - schematic with extracted bank, ci-2
    * - Failed cases of the logic bench, of 80
      - 0
      - 0
@@ -395,10 +394,10 @@ the project's own.
      - model, ci-2
    * - Frequency error over the loop's last ten cycles, worse channel (ppm)
      - at most 160
-     - 91.1
-     - 55.5
-     - 183.2
-     - schematic bank, loop-C
+     - 102.7
+     - 70.9
+     - 186.4
+     - schematic with extracted bank, ci-2
    * - Oscillator loop gain, band 15, at ss, 1.71 V, -40 C
      - at least 2.5
      -

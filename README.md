@@ -47,9 +47,7 @@ and ff_cold column comes from it. Every bench that holds the oscillator simulate
 capacitance-only extraction; every other block is its schematic. The model takes every parameter from the
 characterisation that the same run made at that corner. The nominal static phase row alone comes from an earlier
 run, pump: `signoff sim signoff/synth.toml pump --corner C --samples 0` on 2026-12-22 on commit 6f4162c, whose
-pump and detector are unchanged. Rows marked loop-C are not yet from ci-2: they come from
-`signoff sim signoff/synth.toml loop --corner C` on 2026-12-22 from 06:46 UTC on commit 6f4162c, with the
-schematic bank and the larger centring capacitor.
+pump and detector are unchanged.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
@@ -63,10 +61,10 @@ schematic bank and the larger centring capacitor.
 | Reference spur at 80 MHz (dBc) | at most -42 | -98.2 | -94.1 | -89.1 | schematic with extracted bank, ci-2 |
 | Static phase error, worst of 16 samples at three vtune levels (ps) | at most 60 | 42.3 | 51.8 | 32.2 | schematic, ci-2 |
 | Static phase error, nominal, worst of three vtune levels (ps) | | 15.9 | 14.3 | 10.7 | schematic, pump |
-| Transistor loop holds lock, lock_ps (ps) | at most 150 | 42.1 | 43.8 | 68.0 | schematic bank, loop-C |
-| Model against transistors, phase step (%) | at most 20 | 14.99 | 21.98 | 22.66 | model and schematic bank, loop-C |
-| Model against transistors, frequency step (%) | at most 20 | 40.40 | 40.08 | 44.72 | model and schematic bank, loop-C |
-| Supply power in lock, N = 24 (mW) | at most 36 | 11.86 | 9.88 | 14.37 | schematic bank, loop-C |
+| Transistor loop holds lock, lock_ps (ps) | at most 150 | 35.8 | 39.0 | 70.3 | schematic with extracted bank, ci-2 |
+| Model against transistors, phase step (%) | at most 20 | 15.99 | 21.02 | 15.61 | model and schematic with extracted bank, ci-2 |
+| Model against transistors, frequency step (%) | at most 20 | 37.64 | 44.46 | 48.40 | model and schematic with extracted bank, ci-2 |
+| Supply power in lock, N = 24 (mW) | at most 36 | 11.81 |  |  | schematic with extracted bank, ci-2 |
 | Failed cases of the logic bench, of 80 | 0 | 0 | | | register level |
 | Outputs unknown after reset, Icarus | 0 | 0 | | | register level |
 | Jitter, 10 kHz to 40 MHz | at most 1.5 ps | open | | | the model has no noise yet |
@@ -76,7 +74,7 @@ The project adds rows of its own:
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
 | Least phase margin over the vtune span that calibration can leave (deg) | at least 55 | 58.19 | 55.42 | 56.58 | model, ci-2 |
-| Frequency error over the loop's last ten cycles, worse channel (ppm) | at most 160 | 91.1 | 55.5 | 183.2 | schematic bank, loop-C |
+| Frequency error over the loop's last ten cycles, worse channel (ppm) | at most 160 | 102.7 | 70.9 | 186.4 | schematic with extracted bank, ci-2 |
 | Oscillator loop gain, band 15, at ss, 1.71 V, -40 C | at least 2.5 |  | 4.32 |  | schematic with extracted bank, ci-2 |
 | Lock window, reference ahead and divided clock ahead (ns) | 0.7 to 1.5 | 0.746 / 0.746 | 1.098 / 1.098 | 0.840 / 0.840 | schematic, ci-2 |
 
@@ -84,7 +82,7 @@ The rows that are not met, and the parts not built, stand in `signoff/pending`. 
 causes found in short transistor runs and not yet in the model: the first divided edge after the counters' preset
 comes about 20 ps early, the transistor loop settles with a static phase error of about -19 ps (detector and pump,
 the real divided-clock edge, and the lock window's load), and the loop deck's 10 ps step adds about -10 ps more.
-`doc/failures.rst` keeps the three attempts. The frequency error over the last ten cycles misses at ff_cold, where
+`doc/failures.rst` keeps the three attempts. The frequency error over the last ten cycles misses at ff_cold (186.4 ppm in ci-2), where
 the N = 25 loop is still on the slow tail of the reference step at 500 ns.
 
 Other figures from ci-2: oscillator gain 137.6 MHz/V near vmid on band 8 at tt, vtune load 1.87 pF at 0.35 V and
@@ -129,7 +127,11 @@ not install). While you design, `signoff sim signoff/synth.toml BENCH --corner t
 
 ## Run time
 
-The clean-clone run ci-2 (commit 5b7dfd3, 2026-12-22 from 19:48 UTC, empty HOME, 8 cores) @CITIME@
+The clean-clone run ci-2 (commit 5b7dfd3, 2026-12-22 from 19:48 UTC, empty HOME, 8 cores) finished its tests and `signoff run signoff/capbank.toml` (SIGNOFF PASS) in about a minute, and the
+specification rows of `signoff/synth.toml` in 6741 s (112 minutes), all met but the open items of
+`signoff/pending`. Its planted faults were still running when this was written, 2 hours after its start: the
+filter fault changes a leaf circuit, so the model bench characterises that corner again with the extracted bank.
+Whether ci-2 ends SIGNOFF OPEN with every fault caught is not known yet.
 The drawn bank made it longer than the 59 minutes of the last landed run: the bank's capacitance-only extraction
 has a device for each switch finger, and an oscillator deck with it runs about 2.3 times as long as with the
 schematic bank, so a corner's shared characterisation now takes about an hour with the three corners side by
