@@ -127,10 +127,10 @@ not install). While you design, `signoff sim signoff/synth.toml BENCH --corner t
 
 ## Run time
 
-The clean-clone run ci-2 (commit 5b7dfd3, 2026-12-22 from 19:48 UTC, empty HOME, 8 cores) finished its tests and `signoff run signoff/capbank.toml` (SIGNOFF PASS) in about a minute, and the
-specification rows of `signoff/synth.toml` in 6741 s (112 minutes), all met but the open items of
+The clean-clone run ci-2 (commit 5b7dfd3, 2026-12-22 from 19:48 UTC, empty HOME, 8 cores)
+finished its tests and `signoff run signoff/capbank.toml` (SIGNOFF PASS) in about a minute, and the specification rows of `signoff/synth.toml` in 6741 s (112 minutes), all met but the open items of
 `signoff/pending`. Its planted faults were still running when this was written, 2 hours after its start: the
-filter fault changes a leaf circuit, so the model bench characterises that corner again with the extracted bank.
+filter fault changes a leaf circuit, so the model bench characterises tt and ss_hot again with the extracted bank.
 Whether ci-2 ends SIGNOFF OPEN with every fault caught is not known yet.
 The drawn bank made it longer than the 59 minutes of the last landed run: the bank's capacitance-only extraction
 has a device for each switch finger, and an oscillator deck with it runs about 2.3 times as long as with the
