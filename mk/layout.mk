@@ -1,6 +1,7 @@
 # Drawn blocks
 
-# KLayout's Python module lives with the EDA tools, not in the system Python
+# The layout script needs KLayout's Python module: PYTHON_EXE where the tools set it, else python3, to which
+# scripts/setup.sh adds the module when it is missing
 PYTHON_EXE ?= python3
 LAYOUT_GDS = $(BUILD)/gds/capbank.gds
 
