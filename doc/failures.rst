@@ -162,6 +162,15 @@ went from 17.1 to 16 um square (0.6 to 0.52 pF each), which takes about 0.15 pF 
 0 at vmid near 2.04 GHz at ss_hot and the lowest frequency near 1.78 GHz at ff_cold, against at most 1.915 GHz.
 The run was stopped during its transistor loops to start the next one.
 
+Lock window too long at ss, -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the crossing ss_cold (ss, 1.71 V, -40 C, cap high) the lock window reached 1.71 ns (reference ahead) and 1.73
+ns (divided clock ahead) against at most 1.5 ns, because slow devices, the hvt pull-up's threshold in the cold,
+the low supply and the larger MIM all slow its ramps (crossings-0 of the crossings notes). The four ramp
+capacitors went from 12.3 to 11.45 um square, which gave 1.449 ns there and 0.746 ns at tt. The case is kept as
+the rows lock_window_ref_cold and lock_window_div_cold, both met in the clean-clone run of 5b7dfd3.
+
 Divider and frequency counter
 -----------------------------
 
