@@ -576,6 +576,16 @@ At ss_hot the divider deck's operating point fails gmin and source stepping and 
 operating point. The characterisation refused the source-stepping warning and stopped. It now accepts that warning
 only when the log also shows the transient operating point finished.
 
+Spur bench's trim rule behind the logic's
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The spur bench picks its own pump code from the characterised curves, and at ff_cold in ci-2 it reached code 31,
+the top, where the logic in the model bench chose 23 and 19. The bench still used the first trim rule, 56 nominal
+counts and no factor for the modulus, after the logic moved to 50 counts scaled by N / 24. The bench now follows the
+sequencer's rounded division. On the characterisations of ci-3 it gives codes 10, 12 and 25 at N = 24 (tt, ss_hot,
+ff_cold) against the model's 10, 14 and 23. The remaining two codes come from the held slope, which the logic reads
+with the hold switch lifting the node and the bench reads from the curves at the nominal points.
+
 Loop filter
 -----------
 

@@ -145,15 +145,19 @@ def test_gain_is_the_slope_of_the_nearest_parabola():
 
 
 def test_trim_code_follows_the_slope_on_the_settling_side():
-    assert spur.trim_code(curve(1.925e9), 2, 1.92e9) == 16
-    # Twice the gain halves the pump current to 50 uA, below the 60 uA floor
-    assert spur.trim_code(curve(1.925e9, 280e6), 2, 1.92e9) == 0
+    # 125 MHz/V over the 0.1 V step reads the nominal 50 counts: code 16 at N = 24, 18 at N = 25
+    assert spur.trim_code(curve(1.925e9, 125e6), 2, 1.92e9) == 16
+    assert spur.trim_code(curve(2.005e9, 125e6), 2, 2.0e9) == 18
+    # 140 MHz/V reads 56 counts and lowers the current to 36 units
+    assert spur.trim_code(curve(1.925e9), 2, 1.92e9) == 12
+    # Twice the nominal gain asks for 20 units, below the 24-unit floor
+    assert spur.trim_code(curve(1.925e9, 250e6), 2, 1.92e9) == 0
     # vmid below the channel: the loop settles above vmid, so the slope is taken towards vhi (7 MHz, code 31)
     below = [1.85e9, 1.901e9, 1.915e9, 1.922e9, 1.95e9]
     assert spur.trim_code(below, 2, 1.92e9) == 31
-    # vmid above the channel: towards vlo (14 MHz, code 16), though the vhi side would give 31
+    # vmid above the channel: towards vlo (14 MHz, code 12), though the vhi side would give 31
     above = [1.85e9, 1.91e9, 1.924e9, 1.931e9, 1.95e9]
-    assert spur.trim_code(above, 2, 1.92e9) == 16
+    assert spur.trim_code(above, 2, 1.92e9) == 12
 
 
 def test_trim_code_refuses_a_flat_curve_or_an_end_point():
@@ -178,7 +182,7 @@ def test_lock_point_on_straight_bands():
     assert found["vtune"] == pytest.approx(0.9 - 5e6 / 140e6)
     assert found["gain"] == pytest.approx(140e6)
     assert found["load"] == pytest.approx(0.8e-12 - 0.1e-12 * (0.1 - 5e6 / 140e6) / 0.1)
-    assert found["code"] == 16
+    assert found["code"] == 12
     assert [code for code, _, kept in found["trials"] if kept] == [8, 10]
 
 
@@ -198,13 +202,13 @@ def test_lock_point_is_keyed_to_the_node_mean():
     lifted = spur.lock_point(linear_records(offsets=(0.01,) * 5), 24)
     assert lifted["vtune"] == pytest.approx(0.9 - 5e6 / 140e6 + 0.01)
     assert lifted["gain"] == pytest.approx(140e6)
-    assert (lifted["band"], lifted["code"]) == (10, 16)
+    assert (lifted["band"], lifted["code"]) == (10, 12)
     # Lifts of 7, 11 and 1 mV at vlo, vmid and vhi spread the 14 MHz below vmid over 104 mV and squeeze the
     # 14 MHz above it into 90 mV, so the parabola through them has a slope of 137.8 MHz/V at the lock point
     moved = spur.lock_point(linear_records(offsets=(0.0, 0.007, 0.011, 0.001, 0.0)), 24)
     assert moved["vtune"] == pytest.approx(0.911 - 0.104 * 5 / 14)
     assert moved["gain"] == pytest.approx(137.82e6, rel=1e-3)
-    assert moved["code"] == 16
+    assert moved["code"] == 12
 
 
 def test_lock_point_from_a_characterisation_file():

@@ -10,11 +10,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "characterise"))
 import characterise  # noqa: E402
 import presets  # noqa: E402
 
-TRIM_NOMINAL_COUNTS = 56
+SLOPE_NOMINAL_COUNTS = 50
+UNITS_NOMINAL = 40
+UNITS_OFFSET = 24
+MODULUS_NOMINAL = 24
 TRIM_CODES = 32
-PUMP_FLOOR_A = 60e-6
-PUMP_STEP_A = 2.5e-6
-PUMP_NOMINAL_A = 100e-6
+SLOPE_LIMIT_COUNTS = 4095
 
 
 class SpurError(ValueError):
@@ -125,9 +126,10 @@ def local_gain(curve, points, vtune):
 
 
 def trim_code(curve, middle, channel_hz, reference_hz=presets.REFERENCE_HZ):
-    """Pump code that the trim gives from the vmid count and the count at vlo or vhi on the settling side.
+    """Pump code that the logic's trim gives from the vmid count and the count at vlo or vhi on the settling side.
 
-    middle is the index of vmid among the curve's points.
+    middle is the index of vmid among the curve's points. The code follows the sequencer's rounded division,
+    round(UNITS_NOMINAL x S x N / (24 x slope)) - 24, clamped to the code range.
     """
     if not 0 < middle < len(curve) - 1:
         raise SpurError(f"vmid must have a point on either side, not index {middle} of {len(curve)}")
@@ -136,8 +138,13 @@ def trim_code(curve, middle, channel_hz, reference_hz=presets.REFERENCE_HZ):
                        - presets.window_count(curve[side], reference_hz)))
     if counts <= 0:
         raise SpurError("the trim slope is not positive")
-    current = PUMP_NOMINAL_A * TRIM_NOMINAL_COUNTS / counts
-    return min(TRIM_CODES - 1, max(0, round((current - PUMP_FLOOR_A) / PUMP_STEP_A)))
+    counts = min(counts, SLOPE_LIMIT_COUNTS)
+    modulus = round(channel_hz / reference_hz)
+
+    # Integer division with half the divisor added, as the sequencer's divider does it
+    numerator = 2 * UNITS_NOMINAL * SLOPE_NOMINAL_COUNTS * modulus + MODULUS_NOMINAL * counts
+    units = numerator // (2 * MODULUS_NOMINAL * counts)
+    return min(TRIM_CODES - 1, max(0, units - UNITS_OFFSET))
 
 
 def lock_point(params, modulus):
