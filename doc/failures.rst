@@ -404,6 +404,15 @@ Once the model read each band's curve at the vtune node, the calibrated loop at 
 11 mV at vmid and 1 mV at vmid + 0.1 V, so the held slope reads about a tenth below the gain that the closed loop
 sees. ``SLOPE_NOMINAL`` went from 56 to 50 counts, which gives 2.02 and 1.80 MHz with 57.2 and 58.3 degrees at tt.
 
+Stuck-bit check missed setup at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first flow run kept the platform's full-adder map, which built the stuck-bit scan's 15-bit margin subtraction
+as a ripple of fa, ha and maj3 cells behind the 16-way count multiplexer. From the pair counter to the cause
+register the path took 16.4 ns at ss, 1.60 V, -40 C with the 5% derate, and the flow's repair left -4.55 ns.
+With the adders left to ABC (``ADDER_MAP_FILE`` empty) the path is about 11 ns before placement, and the routed
+logic meets setup at both corners. The RTL is unchanged.
+
 Loop model
 ----------
 

@@ -16,7 +16,7 @@ if [ ${#packages[@]} -gt 0 ]; then
 fi
 
 # Check the EDA tools
-for tool in ngspice signoff magic netgen klayout; do
+for tool in ngspice signoff magic netgen klayout yosys openroad; do
     if ! command -v "$tool" >/dev/null 2>&1; then
         echo "setup: $tool is not on PATH, and the project needs it" >&2
         exit 1
@@ -24,6 +24,11 @@ for tool in ngspice signoff magic netgen klayout; do
 done
 if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/sky130A/libs.tech/combined" ]; then
     echo "setup: PDK_ROOT must hold sky130A with its combined ngspice models" >&2
+    exit 1
+fi
+
+if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
+    echo "setup: FLOW_HOME must name the OpenROAD flow's folder" >&2
     exit 1
 fi
 
