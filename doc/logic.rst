@@ -121,3 +121,5 @@ place a fault on a particular band assume the nominal curves.
      - Dead bands, stuck bits and cause as planted
    * - Single reading, forced codes, reset values, disable and enable again
      - Reading within 2 counts of the model, codes and registers as written
+
+The logic's placement, routing and timing on sky130hd are described in ``doc/flow.rst``.
