@@ -2,6 +2,7 @@
 #include "curve.hpp"
 #include "loop.hpp"
 #include "measures.hpp"
+#include "noise.hpp"
 #include "params.hpp"
 #include "step.hpp"
 
@@ -20,11 +21,14 @@ namespace {
 const char* usage_text =
     "usage:\n"
     "  model run PARAMS [--trace DIR]\n"
+    "  model noise PARAMS NOISE [--table FILE]\n"
     "  model step PARAMS --modulus 24|25 --band B --trim T --vtune V --start-phase-ps P [--start-ppm F]\n"
     "             --step-ppm S --step-at-ns T --stop-ns T --out FILE [--first-edge-ns T] [--vtune-c1 V]\n"
     "The phase error is the reference edge minus the divided edge; --start-phase-ps sets it at the first\n"
     "reference edge. The oscillator starts on its band's curve at the vtune node's voltage, or --start-ppm off\n"
-    "the channel. C1 starts at the node's voltage unless --vtune-c1 gives its own.\n";
+    "the channel. C1 starts at the node's voltage unless --vtune-c1 gives its own.\n"
+    "noise takes each channel's band and trim code from NOISE, and gives the random jitter from 10 kHz to 40 MHz,\n"
+    "an estimate from simulated device noise and sensitivities without the reference source's own noise.\n";
 
 class UsageError : public std::runtime_error {
 public:
@@ -103,6 +107,7 @@ struct ChannelResult {
     int modulus = 24;
     int band = 0;
     int trim = 0;
+    double vtune = 0.0;
     double lock_us = 0.0;
     model::Margin margin;
     model::Span span;
@@ -175,6 +180,7 @@ ChannelResult run_channel(const model::Params& params, int chan, bool selftest, 
     result.band = loop.read_register(model::reg_band) & 0xf;
     result.trim = loop.read_register(model::reg_trim) & 0x1f;
     const model::LoopGain gain = model::operating_point(params, result.band, result.trim, result.modulus);
+    result.vtune = gain.vtune;
     result.margin = model::loop_margin(gain);
     result.span = model::margin_span(params, result.band, result.trim, result.modulus,
                                      calibration_limit_counts * params.reference_hz / 320.0, 41);
@@ -279,11 +285,91 @@ int run(const std::vector<std::string>& words)
     print("band_n25", n25.band, 0);
     print("trim_n24", n24.trim, 0);
     print("trim_n25", n25.trim, 0);
+    print("vtune_n24", n24.vtune, 4);
+    print("vtune_n25", n25.vtune, 4);
     print("pm_deg_span", std::min(n24.span.worst_margin_deg, n25.span.worst_margin_deg), 2);
     print("bw_mhz_span_low", std::min(n24.span.bandwidth_low_hz, n25.span.bandwidth_low_hz) * 1e-6, 3);
     print("bw_mhz_span_high", std::max(n24.span.bandwidth_high_hz, n25.span.bandwidth_high_hz) * 1e-6, 3);
     print("selftest_err_pct", worst, 4);
     print("selftest_band", worst_band, 0);
+    return 0;
+}
+
+// Random jitter from the noise densities, at each channel's trimmed operating point
+
+constexpr double jitter_low_hz = 10e3;
+constexpr double jitter_high_hz = 40e6;
+constexpr double offset_hz = 1e6;
+constexpr int points_per_decade = 50;
+
+int noise(const std::vector<std::string>& words)
+{
+    const Arguments arguments(words, {"--table"});
+    if (arguments.positional.size() != 2)
+        throw UsageError("noise takes a PARAMS file and a NOISE file");
+    const model::Params params = model::read_params(arguments.positional[0]);
+    const model::Noise noise = model::read_noise(arguments.positional[1]);
+    if (noise.corner != params.corner)
+        throw model::Error("the noise file is of corner " + noise.corner + ", the characterisation of " + params.corner);
+
+    struct Result {
+        model::NoiseChannel channel;
+        model::LoopGain gain;
+        double jitter_s = 0.0;
+    };
+    std::vector<Result> results;
+    for (const auto& channel : noise.channels) {
+        Result result{channel, model::operating_point(params, channel.band, channel.trim, channel.modulus), 0.0};
+        const auto density = [&](double hz) {
+            return model::output_phase_noise(noise, params, result.gain, channel.trim, hz).total();
+        };
+        const double variance = model::integrate_log(density, jitter_low_hz, jitter_high_hz, points_per_decade);
+        result.jitter_s = model::rms_jitter_s(variance, channel.modulus * params.reference_hz);
+        say("n" + std::to_string(channel.modulus) + ": band " + std::to_string(channel.band) + ", trim " +
+            std::to_string(channel.trim) + ", Icp " + std::to_string(result.gain.icp * 1e6) + " uA, Kvco " +
+            std::to_string(result.gain.kvco * 1e-6) + " MHz/V, phase variance " + std::to_string(variance * 1e6) +
+            " urad^2, jitter " + std::to_string(result.jitter_s * 1e12) + " ps");
+        results.push_back(result);
+    }
+    const Result& worse = results[0].jitter_s >= results[1].jitter_s ? results[0] : results[1];
+    const Result& n24 = results[0].channel.modulus == 24 ? results[0] : results[1];
+    const Result& n25 = results[0].channel.modulus == 25 ? results[0] : results[1];
+    const model::PhaseNoise at_offset =
+        model::output_phase_noise(noise, params, worse.gain, worse.channel.trim, offset_hz);
+
+    // Free-running oscillator at its own operating point, the 2.00 GHz channel
+    const double free_running = model::ssb_dbc(model::oscillator_phase(noise, n25.gain.kvco, offset_hz));
+    const double merit = model::figure_of_merit_dbc(free_running, noise.osc_hz, offset_hz, noise.osc_power_w);
+
+    // Write each source's output phase noise of the worse channel
+    if (arguments.has("--table")) {
+        const std::string path = arguments.text("--table");
+        std::ofstream file(path);
+        file << "# Output phase noise by source, N = " << worse.channel.modulus
+             << ", an estimate from simulated device noise and sensitivities, reference source left out\n";
+        file << "offset_hz,oscillator_dbc,varactor_dbc,pump_dbc,filter_dbc,pfd_dbc,divider_dbc,total_dbc\n";
+        char line[256];
+        const int steps = static_cast<int>(std::round(std::log10(jitter_high_hz / jitter_low_hz) * 20));
+        for (int k = 0; k <= steps; ++k) {
+            const double hz = jitter_low_hz * std::pow(jitter_high_hz / jitter_low_hz, static_cast<double>(k) / steps);
+            const auto parts = model::output_phase_noise(noise, params, worse.gain, worse.channel.trim, hz);
+            std::snprintf(line, sizeof line, "%.6e,%.3f,%.3f,%.3f,%.3f,%.3f,%.3f,%.3f\n", hz,
+                          model::ssb_dbc(parts.oscillator), model::ssb_dbc(parts.varactor), model::ssb_dbc(parts.pump),
+                          model::ssb_dbc(parts.filter), model::ssb_dbc(parts.pfd), model::ssb_dbc(parts.divider),
+                          model::ssb_dbc(parts.total()));
+            file << line;
+        }
+        if (!file)
+            throw model::Error(path + ": cannot write file");
+    }
+
+    print("jitter_ps", worse.jitter_s * 1e12, 4);
+    print("jitter_ps_n24", n24.jitter_s * 1e12, 4);
+    print("jitter_ps_n25", n25.jitter_s * 1e12, 4);
+    print("jitter_modulus", worse.channel.modulus, 0);
+    print("pn_1mhz_dbc", model::ssb_dbc(at_offset.total()), 2);
+    print("osc_pn_1mhz_dbc", free_running, 2);
+    print("osc_fom_dbc", merit, 2);
     return 0;
 }
 
@@ -353,6 +439,8 @@ int main(int argc, char** argv)
             return run(words);
         if (command == "step")
             return step(words);
+        if (command == "noise")
+            return noise(words);
         throw UsageError("unknown command '" + command + "'");
     } catch (const UsageError& error) {
         std::cerr << "model " << command << ": " << error.what() << "\n" << usage_text;

@@ -3,6 +3,7 @@
 #include "filter.hpp"
 #include "loop.hpp"
 #include "measures.hpp"
+#include "noise.hpp"
 #include "params.hpp"
 #include "step.hpp"
 
@@ -886,11 +887,82 @@ void test_logic()
     }, "not visible through VPI", "unknown first stage");
 }
 
+// Phase noise and jitter
+
+std::string noise_text()
+{
+    return read_text(cases + "/model_noise.txt");
+}
+
+void test_noise()
+{
+    const model::Params params = case_params();
+    const model::Noise noise = model::parse_noise(noise_text(), "case");
+    near(noise.osc_white_rad2hz, 2e-2, 0.0, "osc_white_rad2hz");
+    check(noise.channels.size() == 2, "two channels");
+    near(noise.at(noise.pump_on_a2hz.at(16), 3.3e5), 4e-22, 1e-30, "flat pump table between points");
+
+    // A white floor of 1e-12 rad^2/Hz from 10 kHz to 40 MHz at 2 GHz is 0.5033 ps
+    const double floor_variance = model::integrate_log([](double) { return 1e-12; }, 1e4, 4e7, 50);
+    near(floor_variance, 1e-12 * (4e7 - 1e4), 1e-3 * 4e-5, "white floor integral");
+    near(model::rms_jitter_s(floor_variance, 2e9) * 1e12, 0.50330, 0.0005, "white floor jitter");
+    near(model::integrate_log([](double f) { return 1e-2 / (f * f); }, 1e4, 4e7, 50), 1e-2 * (1e-4 - 1 / 4e7),
+         1e-3 * 1e-6, "1/f^2 integral");
+
+    // Single sideband is half the one-sided phase density
+    near(model::ssb_dbc(2e-12), -120.0, 1e-9, "ssb of 2e-12 rad^2/Hz");
+    near(model::figure_of_merit_dbc(-120.0, 2e9, 1e6, 7.2e-3), -120.0 - 66.0206 + 8.5733, 1e-3, "figure of merit");
+
+    // One 1 ps edge a reference period at 80 MHz
+    near(model::edge_phase(1e-12, 80e6), 2.0 * std::pow(2 * pi * 80e6 * 1e-12, 2) / 80e6, 1e-25, "edge phase");
+    near(model::edge_phase(1e-12, 80e6), 6.3165e-15, 1e-18, "edge phase value");
+
+    // In band the pump's on-share, referred through Icp / 2 pi, reaches the output times N^2
+    model::LoopGain gain;
+    gain.icp = 100e-6;
+    gain.kvco = 140e6;
+    gain.modulus = 25;
+    gain.r = 23500;
+    gain.c1 = 20e-12;
+    gain.c2 = 1e-12;
+    gain.delay = 6.25e-9;
+    const double duty = 3.2e-10 * 80e6;
+    const double in_band = duty * 4e-22 * std::pow(2 * pi / 100e-6, 2) * 625;
+    const auto low = model::output_phase_noise(noise, params, gain, 16, 1e3);
+    near(low.pump / in_band, 1.0, 0.01, "pump in band against N^2 S_i d (2 pi / Icp)^2");
+    check(low.oscillator < 1e-6 * 2e-2 / 1e6, "the loop suppresses the oscillator in band");
+
+    // Far above the bandwidth the oscillator passes and the pump is filtered
+    const auto high = model::output_phase_noise(noise, params, gain, 16, 1e8);
+    near(high.oscillator / (2e-2 / 1e16), 1.0, 0.01, "oscillator far out of band");
+    check(high.pump < 1e-3 * low.pump, "the loop filters the pump far out of band");
+
+    // The varactor bias tunes as vtune does
+    near(model::varactor_phase(noise, 140e6, 1e6), 140e6 * 140e6 * 1e-30 / 1e12, 1e-40, "varactor phase");
+
+    // A missing or garbled noise file fails
+    const std::string text = noise_text();
+    const auto parse = [](const std::string& body) { return [body] { model::parse_noise(body, "case"); }; };
+    throws([] { model::read_noise(cases + "/absent_noise.txt"); }, "cannot read file", "absent noise file");
+    throws(parse(replace_line(text, "osc_white_rad2hz", "")), "missing record osc_white_rad2hz", "missing white");
+    throws(parse(replace_line(text, "noise_hz", "")), "missing record noise_hz", "missing grid");
+    throws(parse(replace_line(text, "pump_on_a2hz 16", "pump_on_a2hz 17 4e-22 4e-22 4e-22 4e-22 4e-22 4e-22")),
+           "pump_on_a2hz or pump_off_a2hz 16", "pump table at another code");
+    throws(parse(replace_line(text, "filter_a2hz", "filter_a2hz 1e-30 1e-30")), "takes 6 values", "short table");
+    throws(parse(replace_line(text, "channel 24", "")), "both moduli", "missing channel");
+    throws(parse(text + "pfd_edge_s 1e-16\n"), "pfd_edge_s is repeated", "repeated record");
+    throws(parse(text + "nokit_noise 1\n"), "unknown record 'nokit_noise'", "unknown record");
+    throws(parse(replace_line(text, "pfd_edge_s", "pfd_edge_s 1e-16s")), "is not a number", "garbled number");
+    throws(parse(replace_line(text, "pfd_edge_s", "pfd_edge_s -1e-16")), "must be positive", "negative edge");
+    throws([&] { noise.at(noise.filter_a2hz, 2e8); }, "the noise tables cover", "beyond the grid");
+}
+
 const std::map<std::string, std::function<void()>> groups = {
     {"params", test_params},   {"keying", test_keying},   {"curve", test_curve},     {"filter", test_filter},
     {"margin", test_margin},   {"settle", test_settle},   {"pairing", test_pairing},
     {"reading", test_reading}, {"linear", test_linear},   {"start", test_start},
     {"step_response", test_step_response}, {"phase_response", test_phase_response}, {"scenario", test_scenario}, {"logic", test_logic},
+    {"noise", test_noise},
 };
 
 }  // namespace

@@ -83,6 +83,27 @@ def read_frequency(path):
     return times, frequencies, errors
 
 
+PHASE_NOISE_COLUMNS = ["offset_hz", "oscillator_dbc", "varactor_dbc", "pump_dbc", "filter_dbc", "pfd_dbc",
+                       "divider_dbc", "total_dbc"]
+
+
+def read_phase_noise(path):
+    rows = []
+    with open(path, newline="") as file:
+        lines = [line for line in file if not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    if reader.fieldnames != PHASE_NOISE_COLUMNS:
+        fail(f"{path}: header must be {','.join(PHASE_NOISE_COLUMNS)}")
+    for row in reader:
+        try:
+            rows.append({name: float(row[name]) for name in PHASE_NOISE_COLUMNS})
+        except (TypeError, ValueError):
+            fail(f"{path}: unreadable row {row}")
+    if len(rows) < 2:
+        fail(f"{path}: fewer than two offsets")
+    return rows
+
+
 def save(figure, path):
     figure.tight_layout()
     buffer = io.BytesIO()
@@ -170,6 +191,32 @@ def plot_acquisition(trace, output, title):
     save(figure, output)
 
 
+def plot_phase_noise(table, output, title):
+    print(f"plots: reading phase noise table {table}")
+    rows = read_phase_noise(table)
+    offsets = [row["offset_hz"] for row in rows]
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+
+    # Draw each source, then the total on top
+    sources = [("oscillator_dbc", "oscillator"), ("varactor_dbc", "varactor bias"), ("pump_dbc", "pump"),
+               ("filter_dbc", "filter resistor"), ("pfd_dbc", "PFD"), ("divider_dbc", "divider")]
+    for column, label in sources:
+        axes.semilogx(offsets, [row[column] for row in rows], linewidth=1, label=label)
+    axes.semilogx(offsets, [row["total_dbc"] for row in rows], linewidth=2, color="black", label="total")
+
+    axes.set_xlabel("offset from the carrier (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_ylim(-170, -80)
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which="both", linewidth=0.4, alpha=0.5)
+    axes.legend(fontsize=7, frameon=False, loc="lower left")
+    axes.text(0.99, 0.98, "estimate from simulated sensitivities and device noise,\nreference source left out",
+              transform=axes.transAxes, fontsize=7, ha="right", va="top")
+    at = min(rows, key=lambda row: abs(row["offset_hz"] - 1e6))
+    print(f"plots: {len(rows)} offsets, total {at['total_dbc']:.1f} dBc/Hz at {at['offset_hz']:.3g} Hz")
+    save(figure, output)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Make bench figures.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -190,12 +237,20 @@ def main():
     acquisition.add_argument("output")
     acquisition.add_argument("--title", default="Frequency from enable to lock")
 
+    noise = commands.add_parser("phase-noise", help="output phase noise by source, from the model's table")
+    noise.add_argument("table")
+    noise.add_argument("output")
+    noise.add_argument("--title", default="Phase noise by source, estimate from simulated sensitivities and "
+                                          "device noise, reference source left out")
+
     arguments = parser.parse_args()
     try:
         if arguments.command == "tuning":
             plot_tuning(arguments.table, arguments.output, arguments.title, arguments.against)
         elif arguments.command == "acquisition":
             plot_acquisition(arguments.trace, arguments.output, arguments.title)
+        elif arguments.command == "phase-noise":
+            plot_phase_noise(arguments.table, arguments.output, arguments.title)
         else:
             plot_lock(arguments.cycles, arguments.output, arguments.title)
     except OSError as error:

@@ -1,0 +1,19 @@
+Loop filter noise current into vtune {{name}}
+.include "{{header}}"
+.include "{{netlist}}"
+
+* Filter with vtune held, its current sensed
+xfilter vtune 0 loop_filter
+vtune vtune 0 dc {{vmid}} ac 1
+hsense sense 0 vtune 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(sense) vtune {{sweep}} 1
+setplot noise1
+wrdata filter_noise.txt onoise_spectrum
+echo "done filter"
+quit
+.endc
+.end

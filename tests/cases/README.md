@@ -9,3 +9,6 @@ ones (about 140 MHz/V at vmid, 100 uA at code 16). It is not a corner of the des
 
 `characterise_params.txt` is a characterisation file in the form that `benches/characterise/run` writes, with the
 optional lockwin_s record added, for the tests of the file's reader and writer.
+
+`model_noise.txt` is a noise file for the model's tests, with flat tables so that the closed-loop densities and the
+integrated jitter have known answers. It is not a corner of the design.
