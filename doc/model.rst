@@ -200,9 +200,130 @@ the matrix exponential, and fails when they differ by more than 15% of the linea
 characterisation they differ by 0.7 ps against a 59 ps peak. The response to a 200 ps phase step at N = 24
 differs from the linear loop by 5.1 ps at most.
 
+Random jitter
+-------------
+
+The jitter figure is an estimate from simulated device noise and sensitivities, because ngspice has no periodic
+noise analysis and its devices are silent in transient. The reference source's own noise is left out of it, and of
+every phase noise figure below. After ``model run`` has calibrated both channels, the model bench runs the noise
+decks of ``benches/noise/`` at the same corner, at each channel's band, trim code and lock vtune, and writes their
+densities to ``noise.txt``. ``model noise PARAMS NOISE [--table FILE]`` then takes them through the closed loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Deck
+     - Record in ``noise.txt``
+     - Path to the output
+   * - Oscillator core and tank
+     - ``isf.cir``, ``core_noise.cir``, ``tank_noise.cir``
+     - ``osc_white_rad2hz`` (a), ``osc_flicker_rad2hz2`` (b): :math:`S_\phi = a/f^2 + b/f^3`
+     - :math:`|1 - H|^2`
+   * - Varactor bias
+     - ``tank_noise.cir``
+     - ``varactor_bias_v2hz``, the mean of the varactor channels against vtune
+     - :math:`K_{vco}^2 / f^2 \cdot |1 - H|^2`
+   * - Pump
+     - ``pump_noise.cir``
+     - ``pump_on_a2hz``, ``pump_off_a2hz`` at each channel's trim code
+     - :math:`(2\pi / I_{cp})^2 \, |N H|^2`
+   * - Filter resistor
+     - ``filter_noise.cir``
+     - ``filter_a2hz``, the filter's short-circuit current into vtune
+     - :math:`(2\pi / I_{cp})^2 \, |N H|^2`
+   * - PFD and divider
+     - ``edge_noise.cir`` and the PFD deck of the characterisation
+     - ``pfd_edge_s``, ``divider_edge_s``, rms timing noise of one edge
+     - :math:`8 \pi^2 f_{ref} \sigma^2 \, |N H|^2`
+
+Here :math:`H = G/(1+G)` with the open-loop gain :math:`G` of the margin figures, at the trimmed operating point.
+All densities are one-sided and the phase noise is :math:`\mathcal{L} = S_\phi / 2`. The model integrates the sum of
+the sources from 10 kHz to 40 MHz on a logarithmic grid and gives :math:`\sigma_t = \sqrt{\int S_\phi\,df}\,/\,(2\pi
+N f_{ref})`.
+
+In lock both pump sources are on only for the PFD's reset pulse, so the pump's density with up and down on is
+weighted by the overlap's share of the reference period, :math:`d = t_{overlap} f_{ref}`, and the density with both
+off by :math:`1 - d`. This is exact for white noise and errs high for flicker, whose low-frequency part a pulsed
+source passes with :math:`d^2`. The filter's noise current lands on the same node as the pump's, so it is referred
+through the same pump gain. The PFD counts twice, once for each input path.
+
+The timing noise of a PFD or divider edge comes from its output pull-up, switched fully on with its output at half
+the supply. Every stage of the path moves its node with about that current, and its white noise charge over its own
+transition shifts the edge, so :math:`\sigma^2 = S_i \, t_d / (2 I^2)` over the path's delay :math:`t_d` (reference
+edge to up for the PFD, clock edge to divided edge for the divider).
+
+Oscillator
+~~~~~~~~~~
+
+Two transients of the oscillator fixture, at the 2.00 GHz channel's band and lock vtune with the bias nodes preset
+as the characterisation does, run side by side at 200 steps a cycle with trap. After 5 ns one of them takes 20
+differential charge kicks of 30 fC (about 1 % of the tank's largest charge), about six cycles apart at golden-ratio
+steps of the cycle phase, so the phases stay spread even if the oscillator runs a little off 2.00 GHz. The other
+carries the same breakpoints with no charge. The difference between their rising zero crossings holds the kicks
+alone and no drift. It is averaged over the crossings between kicks, leaving out the three after each kick while the
+amplitude settles, and each step of that average gives the phase shift per unit charge :math:`h(\theta)` at the
+kick's phase. A Fourier series up to the third harmonic is fitted through them. With :math:`q_{max} = C A`
+(:math:`C` from the coil's inductance at the carrier, :math:`A` the differential amplitude),
+:math:`\Gamma = h \, q_{max}`. The bench fails when the settled crossings spread by more than 20 fs.
+
+The settled cycle before the first kick gives 16 bias points. At each, ``core_noise.cir`` holds the tank nodes at
+their voltages and sets the tail node and tail gate at theirs through large inductors, so they float at the noise
+frequencies. ``.noise`` then gives each device's share of the differential current :math:`(i_p - i_n)/2` into the
+held nodes: the tail, the four cross-coupled devices and, as the remainder, the bias cell. Each share is split into
+its white level at the carrier and a flicker constant from its excess at 10 kHz. The tank's own noise (coil, bank,
+varactors and their legs, buffer load) comes from ``tank_noise.cir``, the core without its tail and pair at the
+cycle's common mode, and is stationary. Following Hajimiri and Lee with the cyclostationary weighting inside the
+cycle average,
+
+.. math::
+
+   a = \frac{1}{4\pi^2}\Bigl(h_{rms}^2 S_{tank} + \sum_{dev} \bigl\langle h(\theta)^2 S_{dev}(\theta) \bigr\rangle\Bigr),
+   \qquad
+   b = \frac{1}{4\pi^2}\Bigl(h_{dc}^2 K_{tank} + \sum_{dev} \bigl\langle h(\theta)\, s_{dev}(\theta) \sqrt{K_{dev}(\theta)}
+   \bigr\rangle^2\Bigr)
+
+which is :math:`\mathcal{L}(\Delta f) = \Gamma_{rms}^2 \, \overline{i_n^2}/\Delta f \,/\, (2 q_{max}^2 \Delta\omega^2)`
+for a stationary source. The sign :math:`s` is the sign with which a slow current of that device reaches the tank. It
+is +1 for the cross-coupled devices, and for the tail and bias cell it is the sign of the AC transfer from a current
+into the tail node, which flips each half cycle as the pair steers it.
+
+The varactors tune on their gate-to-channel voltage, so noise on their channels (the quiet divider, the decoupling
+and each segment's leg) moves the frequency as vtune would. ``tank_noise.cir`` gives the density of the mean of the
+eight channels with vtune held, and the model multiplies it by the oscillator gain at the operating point. The
+filter's noise on vtune itself is the filter row above. The N = 24 channel uses the densities of the 2.00 GHz
+operating point, which errs high by about 0.4 dB (Leeson's :math:`f_0^2`).
+
+The bench checks the result against Leeson's formula with the tank's Q, :math:`Q = 1/(\omega_0 L G)` from the tank's
+loss conductance :math:`G` at the carrier, and the power in that loss, :math:`A^2 G / 2`, with a noise factor of 1.
+The difference is the core's excess noise. The figure of merit is
+:math:`\mathrm{FoM} = \mathcal{L}(\Delta f) - 20 \log(f_0/\Delta f) + 10 \log(P / 1\,\mathrm{mW})` with P the core's
+supply power, VDD times the tail current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - jitter_ps, jitter_ps_n24, jitter_ps_n25, jitter_modulus
+     - Integrated random jitter from 10 kHz to 40 MHz, the worse channel, each channel, and the worse one's modulus
+   * - pn_1mhz_dbc
+     - Output phase noise of the worse channel at 1 MHz
+   * - osc_pn_1mhz_dbc, osc_fom_dbc
+     - Free-running oscillator at 1 MHz, with the varactor bias, and its figure of merit
+   * - osc_isf_pn_1mhz_dbc, osc_leeson_pn_1mhz_dbc, osc_excess_noise_db, osc_tank_q, osc_gamma_rms, osc_gamma_dc,
+       osc_power_mw, osc_isf_fom_dbc
+     - The bench's oscillator figures without the varactor bias: the impulse sensitivity result, Leeson with F = 1,
+       their difference, the tank's Q, :math:`\Gamma_{rms}` and :math:`\Gamma_{dc}`, the core's power and its figure
+       of merit
+
+FIGURES_AT_TT
+
+.. image:: img/phase_noise.png
+
 Limits
 ------
 
-The model has no noise yet, so it gives no jitter figure. The pump current and C2 are taken at the vtune of each
+The pump current and C2 are taken at the vtune of each
 interval's start, which is exact for the short pulses in lock and close during acquisition, when vtune moves a few
 millivolts in a reference period.

@@ -23,9 +23,15 @@ def say(text):
 # Impulse sensitivity
 
 def test_kick_charge():
-    times = noise.kick_times(6e-9, 0.5e-9, 4, 6)
-    assert times[1] - times[0] == pytest.approx(6.25 * 0.5e-9)
-    assert times[0] == pytest.approx(6e-9 + 0.125 * 0.5e-9)
+    times = noise.kick_times(6e-9, 0.5e-9, 20, 6)
+    assert times[0] == pytest.approx(6e-9 + 0.5 * 0.5e-9)
+    assert times[1] - times[0] == pytest.approx((6 + 0.118034 - 0.5) * 0.5e-9, rel=1e-6)
+
+    # The phases spread over the cycle, even when the oscillator runs 1 % slower than assumed
+    for slower in (1.0, 1.01):
+        phases = sorted((time / (0.5e-9 * slower)) % 1.0 for time in times)
+        gaps = [b - a for a, b in zip(phases, phases[1:])] + [1 + phases[0] - phases[-1]]
+        assert max(gaps) < 0.15
     words = noise.kick_pwl(times[:1], 30e-15, 5e-12, 5e-12).split()
     points = list(zip(map(float, words[0::2]), map(float, words[1::2])))
     charge = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
@@ -51,20 +57,21 @@ def synthetic_crossings(sensitivity, count=24, spacing=6, period=0.5e-9, charge=
         phase = 2 * math.pi * ((kick - before) / period % 1.0)
         steps.append(-sensitivity(phase) * charge * period / (2 * math.pi))
 
+    reference = [k * period + drift(k) for k in range(total)]
     rises = []
     for k in range(total):
         shift = sum(step * min(1.0, (k * period - kick) / period / settle)
                     for kick, step in zip(kicks, steps) if k * period > kick)
-        rises.append(k * period + drift(k) + shift)
-    return rises, kicks
+        rises.append(reference[k] + shift)
+    return rises, reference, kicks
 
 
 def test_impulse_sensitivity_recovers_a_known_function():
     def sensitivity(phase):
         return 1e11 * math.cos(phase) + 2e10
 
-    rises, kicks = synthetic_crossings(sensitivity)
-    samples, period, residual = noise.impulse_sensitivity(rises, kicks, 30e-15, guard=3, order=3)
+    rises, reference, kicks = synthetic_crossings(sensitivity)
+    samples, period, residual = noise.impulse_sensitivity(rises, reference, kicks, 30e-15, guard=3)
     assert period == pytest.approx(0.5e-9, rel=1e-4)
     assert residual < 1e-17
     assert len(samples) == 24
@@ -82,13 +89,20 @@ def test_impulse_sensitivity_recovers_a_known_function():
 
 
 def test_impulse_sensitivity_fails_on_bad_records():
-    rises, kicks = synthetic_crossings(lambda phase: 1e11 * math.cos(phase))
+    rises, reference, kicks = synthetic_crossings(lambda phase: 1e11 * math.cos(phase))
     with pytest.raises(Failure, match="closer than the guard"):
-        noise.impulse_sensitivity(rises, kicks, 30e-15, guard=7, order=3)
+        noise.impulse_sensitivity(rises, reference, kicks, 30e-15, guard=7)
     with pytest.raises(Failure, match="no crossing on both sides"):
-        noise.impulse_sensitivity(rises, [rises[-1] + 1e-9], 30e-15, guard=3, order=3)
+        noise.impulse_sensitivity(rises, reference, [rises[-1] + 1e-9], 30e-15, guard=3)
     with pytest.raises(Failure, match="zero crossings"):
-        noise.impulse_sensitivity(rises[:3], kicks[:1], 30e-15, guard=3, order=3)
+        noise.impulse_sensitivity(rises[:3], reference[:3], kicks[:1], 30e-15, guard=3)
+    with pytest.raises(Failure, match="same crossing"):
+        noise.impulse_sensitivity(rises[1:], reference, kicks, 30e-15, guard=3)
+
+    # An unsettled amplitude shows as spread in the settled crossings
+    _, _, settled = noise.impulse_sensitivity(rises, reference, kicks, 30e-15, guard=3)
+    _, _, early = noise.impulse_sensitivity(rises, reference, kicks, 30e-15, guard=1)
+    assert settled < 1e-18 < early
 
 
 def test_fourier_of_a_cosine():

@@ -68,6 +68,7 @@ iisf tank_n tank_p pwl({{kicks}})
 .control
 set wr_singlescale
 set wr_vecnames
+{{presets}}
 tran {{step}} {{stop}} {{save_from}} {{step}}
 wrdata isf.txt v(tank_p) v(tank_n) v(vtune) v(vbp) v(xcore.top)
 echo "done isf"

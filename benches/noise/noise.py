@@ -19,8 +19,8 @@ BOLTZMANN = 1.380649e-23
 
 # Impulse sensitivity run. The kicks carry about 1 % of the tank's largest charge, so the phase response stays
 # linear, and each is followed by cycles in which the amplitude settles before the next one.
-ISF = {"steps_per_cycle": 200, "kicks": 24, "spacing_cycles": 6, "guard_cycles": 3, "warm_up": 6e-9,
-       "charge": 30e-15, "edge": 5e-12, "flat": 5e-12, "harmonics": 3, "bias_points": 16, "drift_order": 3,
+ISF = {"steps_per_cycle": 200, "kicks": 20, "spacing_cycles": 6, "guard_cycles": 3, "warm_up": 5e-9,
+       "charge": 30e-15, "edge": 5e-12, "flat": 5e-12, "harmonics": 3, "bias_points": 16,
        "frequency_tolerance": 0.01, "residual_limit": 20e-15}
 
 # Devices of the core whose noise follows the cycle, and the tail among them
@@ -48,8 +48,13 @@ def say(text):
 # Impulse sensitivity
 
 def kick_times(start, period, count, spacing):
-    """Centre of each kick, one every spacing cycles, stepping through the cycle phase."""
-    return [start + (index * spacing + (index + 0.5) / count) * period for index in range(count)]
+    """Centre of each kick, one every spacing cycles, at golden-ratio steps of the cycle phase.
+
+    The golden-ratio sequence keeps the phases spread over the cycle even when the oscillator runs a little off the
+    period assumed here, which a plain 1 / count step would bunch.
+    """
+    step = (math.sqrt(5) - 1) / 2
+    return [start + (index * spacing + (0.5 + index * step) % 1.0) * period for index in range(count)]
 
 
 def kick_pwl(times, charge, edge, flat):
@@ -64,49 +69,46 @@ def kick_pwl(times, charge, edge, flat):
     return " ".join(points)
 
 
-def impulse_sensitivity(rises, kicks, charge, guard, order):
+def impulse_sensitivity(rises, reference, kicks, charge, guard):
     """Phase step per unit charge of each kick, and the phase of the cycle at which it came.
 
-    rises are the rising zero crossings of the differential tank voltage. Each kick moves every later crossing by
-    the same time once the amplitude has settled, so the crossings are fitted by a slow polynomial drift plus one
-    step for each kick, leaving out the guard crossings after each kick. A kick that makes later crossings early
-    advances the phase. Returns the samples as (phase in rad, sensitivity in rad/C), the mean period and the rms
-    residual of the fit in seconds.
+    rises are the rising zero crossings of the differential tank voltage in the kicked run and reference those of
+    the same run without kicks, so their difference holds the kicks alone and no drift. Each kick moves every later
+    crossing by the same time once the amplitude has settled, so the step is the change in the mean difference over
+    the settled crossings, leaving out the guard crossings after each kick. A kick that makes the later crossings
+    early advances the phase. Returns the samples as (phase in rad, sensitivity in rad/C), the mean period and the
+    rms spread of the settled differences in seconds.
     """
-    if len(rises) < 4:
-        raise Failure(f"only {len(rises)} zero crossings in the impulse sensitivity run")
-    period = (rises[-1] - rises[0]) / (len(rises) - 1)
+    count = min(len(rises), len(reference))
+    if count < 4:
+        raise Failure(f"only {count} zero crossings in the impulse sensitivity runs")
+    if abs(rises[0] - reference[0]) > 1e-12:
+        raise Failure("the kicked and reference runs do not start on the same crossing")
+    period = (reference[count - 1] - reference[0]) / (count - 1)
     firsts = []
     for kick in kicks:
-        later = [index for index, rise in enumerate(rises) if rise > kick]
+        later = [index for index in range(count) if reference[index] > kick]
         if not later or later[0] == 0:
             raise Failure(f"the kick at {kick:.4e} s has no crossing on both sides")
         firsts.append(later[0])
-    if any(b - a <= guard for a, b in zip(firsts, firsts[1:])):
+    if any(b - a <= guard for a, b in zip(firsts, firsts[1:])) or count - firsts[-1] <= guard:
         raise Failure("kicks come closer than the guard cycles, so no settled crossing lies between them")
 
-    # Fit drift and steps to the settled crossings
-    half = (len(rises) - 1) / 2
-    rows, values = [], []
-    for index, rise in enumerate(rises):
-        if any(first <= index < first + guard for first in firsts):
-            continue
-        u = (index - half) / half
-        rows.append([u ** power for power in range(order + 1)] + [1.0 if index >= first else 0.0 for first in firsts])
-        values.append(rise - rises[0] - index * period)
-    if len(rows) < len(rows[0]) + 4:
-        raise Failure(f"{len(rows)} settled crossings are too few to fit {len(rows[0])} terms")
-    solution = fixture.least_squares(rows, values)
-    residuals = [sum(a * b for a, b in zip(row, solution)) - value for row, value in zip(rows, values)]
-    residual = math.sqrt(sum(r * r for r in residuals) / len(residuals))
+    # Mean shift over the settled crossings of each interval
+    bounds = [(0, firsts[0])] + [(first + guard, after) for first, after in zip(firsts, firsts[1:] + [count])]
+    means, spread = [], []
+    for low, high in bounds:
+        shifts = [rises[index] - reference[index] for index in range(low, high)]
+        mean = sum(shifts) / len(shifts)
+        means.append(mean)
+        spread += [(shift - mean) ** 2 for shift in shifts]
+    residual = math.sqrt(sum(spread) / len(spread))
 
     samples = []
-    for kick, first, shift in zip(kicks, firsts, solution[order + 1:]):
-        before = rises[first - 1]
-        local = period + sum(power * solution[power] * ((first - half) / half) ** (power - 1) / half
-                             for power in range(1, order + 1))
-        phase = 2 * math.pi * ((kick - before) / local % 1.0)
-        samples.append((phase, -2 * math.pi * shift / local / charge))
+    for kick, first, before, after in zip(kicks, firsts, means, means[1:]):
+        local = reference[first] - reference[first - 1]
+        phase = 2 * math.pi * ((kick - rises[first - 1]) / local % 1.0)
+        samples.append((phase, -2 * math.pi * (after - before) / local / charge))
     return samples, period, residual
 
 
@@ -277,7 +279,8 @@ def vset_for(values, band, node):
     return node - (offsets[index - 1] + share * (offsets[index] - offsets[index - 1]))
 
 
-def isf_job(setup, band, vset, carrier, bias_names):
+def isf_job(setup, band, vset, carrier, bias_names, charge, name):
+    """The impulse sensitivity run, or with no charge the reference run with the same breakpoints."""
     period = 1.0 / carrier
     kicks = kick_times(ISF["warm_up"], period, ISF["kicks"], ISF["spacing_cycles"])
     stop = kicks[-1] + ISF["spacing_cycles"] * period
@@ -289,62 +292,67 @@ def isf_job(setup, band, vset, carrier, bias_names):
         presets = fixture.bias_commands(levels[band][1]) if levels else []
         bits = "\n".join(f"vbit{bit} bit{bit} 0 {setup.vdd if (band >> bit) & 1 else 0:g}\nrbit{bit} bit{bit} b{bit} 1k"
                          for bit in range(4))
-        text = fixture.fill("isf.cir", {**setup.fields("isf"), "vset": f"{vset:.5f}", "bits": bits,
+        return fixture.fill("isf.cir", {**setup.fields(name), "vset": f"{vset:.5f}", "bits": bits,
                                         "dclk_load": f"{done['dclk_load']:.4e}", "bias": bias,
-                                        "kicks": kick_pwl(kicks, ISF["charge"], ISF["edge"], ISF["flat"]),
+                                        "presets": "\n".join(presets),
+                                        "kicks": kick_pwl(kicks, charge, ISF["edge"], ISF["flat"]),
                                         "step": f"{step:.4e}", "stop": f"{stop:.4e}",
                                         "save_from": f"{ISF['warm_up'] - 4 * period:.4e}"}, folder=HERE)
-        if presets:
-            # Preset the slow bias nodes before the run
-            text = text.replace("tran ", "\n".join(presets) + "\ntran ", 1)
-        return text
 
     def read(folder, text, done):
         wave = fixture.read_wrdata(folder / "isf.txt")
-        times = wave["time"]
         tank = [p - n for p, n in zip(wave["v(tank_p)"], wave["v(tank_n)"])]
-        rises = fixture.crossings(times, tank, 0.0, True, start=ISF["warm_up"] - 3 * period)
-        samples, measured, residual = impulse_sensitivity(rises, kicks, ISF["charge"], ISF["guard_cycles"],
-                                                          ISF["drift_order"])
-        if abs(measured * carrier - 1) > ISF["frequency_tolerance"]:
-            raise Failure(f"the oscillator ran at {1 / measured / 1e9:.4f} GHz, not near {carrier / 1e9:.4f} GHz")
-        if residual > ISF["residual_limit"]:
-            raise Failure(f"the crossings miss the drift and step fit by {residual * 1e15:.1f} fs rms, so the "
-                          "amplitude has not settled between kicks")
-        coefficients = fourier_fit(samples, ISF["harmonics"])
+        return {"wave": wave, "rises": fixture.crossings(wave["time"], tank, 0.0, True,
+                                                         start=ISF["warm_up"] - 3 * period), "kicks": kicks}
 
-        # Sample the settled cycle before the first kick at the bias points
-        before = [rise for rise in rises if rise < kicks[0]]
-        if len(before) < 2:
-            raise Failure("no whole cycle before the first kick")
-        start, end = before[-2], before[-1]
-        points = []
-        for index in range(ISF["bias_points"]):
-            phase = 2 * math.pi * (index + 0.5) / ISF["bias_points"]
-            at = start + (end - start) * phase / (2 * math.pi)
-            points.append({"phase": phase, **{name: interpolate(times, wave[f"v({name})"], at)
-                                              for name in ("tank_p", "tank_n", "xcore.top", "vbp", "vtune")}})
-        inside = [index for index, t in enumerate(times) if start <= t <= end]
-        amplitude = (max(tank[i] for i in inside) - min(tank[i] for i in inside)) / 2
-        common = sum((wave["v(tank_p)"][i] + wave["v(tank_n)"][i]) / 2 for i in inside) / len(inside)
-        vtune = sum(wave["v(vtune)"][i] for i in inside) / len(inside)
-        say(f"impulse sensitivity: {len(samples)} kicks at {1 / measured / 1e9:.4f} GHz, fit residual "
-            f"{residual * 1e15:.2f} fs rms, h rms {fourier_rms(coefficients):.4e} rad/C, h dc {coefficients[0]:.4e} "
-            f"rad/C, amplitude {amplitude:.3f} V")
-        return {"samples": samples, "isf": coefficients, "frequency": 1 / measured, "residual": residual,
-                "points": points, "amplitude": amplitude, "common": common, "vtune": vtune}
-
-    return fixture.Job("isf", setup.folder / "isf", deck, read, after=["dclk_load"] + list(bias_names))
+    return fixture.Job(name, setup.folder / name, deck, read, after=["dclk_load"] + list(bias_names))
 
 
-def core_noise_job(setup):
+def isf_figures(kicked, reference, carrier):
+    """Sensitivity, bias points and tank figures from the kicked and reference runs."""
+    kicks = kicked["kicks"]
+    samples, measured, residual = impulse_sensitivity(kicked["rises"], reference["rises"], kicks, ISF["charge"],
+                                                      ISF["guard_cycles"])
+    if abs(measured * carrier - 1) > ISF["frequency_tolerance"]:
+        raise Failure(f"the oscillator ran at {1 / measured / 1e9:.4f} GHz, not near {carrier / 1e9:.4f} GHz")
+    if residual > ISF["residual_limit"]:
+        raise Failure(f"the settled crossings spread by {residual * 1e15:.1f} fs rms, so the amplitude has not "
+                      "settled between kicks")
+    coefficients = fourier_fit(samples, ISF["harmonics"])
+
+    # Sample the settled cycle before the first kick at the bias points
+    wave, rises = reference["wave"], reference["rises"]
+    times = wave["time"]
+    tank = [p - n for p, n in zip(wave["v(tank_p)"], wave["v(tank_n)"])]
+    before = [rise for rise in rises if rise < kicks[0]]
+    if len(before) < 2:
+        raise Failure("no whole cycle before the first kick")
+    start, end = before[-2], before[-1]
+    points = []
+    for index in range(ISF["bias_points"]):
+        phase = 2 * math.pi * (index + 0.5) / ISF["bias_points"]
+        at = start + (end - start) * phase / (2 * math.pi)
+        points.append({"phase": phase, **{name: interpolate(times, wave[f"v({name})"], at)
+                                          for name in ("tank_p", "tank_n", "xcore.top", "vbp", "vtune")}})
+    inside = [index for index, t in enumerate(times) if start <= t <= end]
+    amplitude = (max(tank[i] for i in inside) - min(tank[i] for i in inside)) / 2
+    common = sum((wave["v(tank_p)"][i] + wave["v(tank_n)"][i]) / 2 for i in inside) / len(inside)
+    vtune = sum(wave["v(vtune)"][i] for i in inside) / len(inside)
+    say(f"impulse sensitivity: {len(samples)} kicks at {1 / measured / 1e9:.4f} GHz, settled spread "
+        f"{residual * 1e15:.2f} fs rms, h rms {fourier_rms(coefficients):.4e} rad/C, h dc {coefficients[0]:.4e} "
+        f"rad/C, amplitude {amplitude:.3f} V")
+    return {"samples": samples, "isf": coefficients, "frequency": 1 / measured, "residual": residual,
+            "points": points, "amplitude": amplitude, "common": common, "vtune": vtune}
+
+
+def core_noise_job(setup, isf):
     devices = device_lines(setup.netlist, "vco_core", ACTIVE)
     mapping = {"outp": "p", "outn": "n", "top": "top", "vbp": "vbp", "vdd": "vdd", "vss": "0"}
     models = {name: [word for word in words[1:] if "=" not in word][-1] for name, words in devices.items()}
 
     def deck(done):
-        points = done["isf"]["points"]
-        carrier = done["isf"]["frequency"]
+        points = isf["points"]
+        carrier = isf["frequency"]
         lines = []
         for index, point in enumerate(points):
             lines += [f"alter vholdp dc={point['tank_p']:.6f}", f"alter vholdn dc={point['tank_n']:.6f}",
@@ -361,7 +369,6 @@ def core_noise_job(setup):
                                                "steps": "\n".join(lines)}, folder=HERE)
 
     def read(folder, text, done):
-        isf = done["isf"]
         carrier = isf["frequency"]
         tails = dict(re.findall(r"^point (\d+) tail (\S+)$", text, re.M))
         transfers = dict(re.findall(r"^point (\d+) transfer (\S+)$", text, re.M))
@@ -382,15 +389,13 @@ def core_noise_job(setup):
             result.append({"phase": point["phase"], "devices": entry, "tail": abs(float(tails[str(index)]))})
         return result
 
-    return fixture.Job("core_noise", setup.folder / "core_noise", deck, read, after=["isf"],
-                       markers=ISF["bias_points"])
+    return fixture.Job("core_noise", setup.folder / "core_noise", deck, read, markers=ISF["bias_points"])
 
 
-def tank_noise_job(setup, band):
+def tank_noise_job(setup, band, isf, dclk_load):
     channels = varactor_channels(setup.netlist)
 
     def deck(done):
-        isf = done["isf"]
         carrier = isf["frequency"]
         bits = "\n".join(f"vbit{bit} b{bit} 0 {setup.vdd if (band >> bit) & 1 else 0:g}" for bit in range(4))
         average = "(" + "+".join(f"v(xcore.{node})" for node in channels) + f")/{len(channels)}"
@@ -398,10 +403,10 @@ def tank_noise_job(setup, band):
                                                "common": f"{isf['common']:.6f}", "vtune": f"{isf['vtune']:.6f}",
                                                "bits": bits, "average": average, "sweep": SWEEP,
                                                "low": f"{carrier * 0.99:.6e}", "high": f"{carrier * 1.01:.6e}",
-                                               "dclk_load": f"{done['dclk_load']:.4e}"}, folder=HERE)
+                                               "dclk_load": f"{dclk_load:.4e}"}, folder=HERE)
 
     def read(folder, text, done):
-        carrier = done["isf"]["frequency"]
+        carrier = isf["frequency"]
         sense = fixture.read_wrdata(folder / "tank_sense.txt")
         varactor = fixture.read_wrdata(folder / "tank_varactor.txt")
         admittance = fixture.read_wrdata(folder / "tank_ac.txt", complex_columns=True)
@@ -416,7 +421,7 @@ def tank_noise_job(setup, band):
         return {"white": white, "flicker": constant, "conductance": conductance,
                 "varactor_hz": varactor["frequency"], "varactor": [value ** 2 for value in varactor["onoise_spectrum"]]}
 
-    return fixture.Job("tank_noise", setup.folder / "tank_noise", deck, read, after=["isf", "dclk_load"])
+    return fixture.Job("tank_noise", setup.folder / "tank_noise", deck, read)
 
 
 def pump_noise_job(setup, codes, vtune):
@@ -557,10 +562,15 @@ def characterise_noise(folder, params_path, channels):
         f"pump codes {codes}, folder {setup.folder}")
 
     presets, last = fixture.bias_jobs(setup, [band])
-    jobs = [fixture.dclk_load_job(setup), *presets, isf_job(setup, band, vset, carrier, last or []),
-            core_noise_job(setup), tank_noise_job(setup, band), pump_noise_job(setup, codes, vtune),
-            filter_noise_job(setup), edge_noise_job(setup), pfd_delay_job(setup)]
+    jobs = [fixture.dclk_load_job(setup), *presets,
+            isf_job(setup, band, vset, carrier, last or [], ISF["charge"], "isf_kicked"),
+            isf_job(setup, band, vset, carrier, last or [], 0.0, "isf_reference"),
+            pump_noise_job(setup, codes, vtune), filter_noise_job(setup), edge_noise_job(setup),
+            pfd_delay_job(setup)]
     done = fixture.run_jobs(jobs, slots=2)
+    done["isf"] = isf_figures(done["isf_kicked"], done["isf_reference"], carrier)
+    done.update(fixture.run_jobs([core_noise_job(setup, done["isf"]),
+                                  tank_noise_job(setup, band, done["isf"], done["dclk_load"])], slots=2))
 
     # Oscillator from the impulse sensitivity and the device noise at the bias points
     isf, points, tank = done["isf"], done["core_noise"], done["tank_noise"]
