@@ -427,6 +427,17 @@ Oscillator held off from time zero
 A held oscillator offset applied from the start, so no bench case could lock first and then drift. The scenario has
 a start time for the hold, applied at its own event so that the phase integral is split there.
 
+Kicks bunched in phase and a drift fit that swallowed them
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first impulse sensitivity run stepped its kicks by a twentieth of the assumed period each time and fitted the
+crossings of that one run by a cubic drift plus a step at each kick. In a trial on the schematic bank the oscillator
+ran 0.7 % below the assumed 2.00 GHz, which over six cycles between kicks cancelled most of the phase step, so all 20
+kicks landed between 50 and 90 degrees. Steps of nearly equal size then looked like a frequency offset, the drift
+absorbed them, and the sensitivity came out with the wrong sign. The kicks now step by the golden ratio of a cycle,
+which stays spread for any small period error, and a second run with the same breakpoints and no charge gives the
+reference crossings, so no drift is fitted.
+
 Oscillator repairs
 ------------------
 

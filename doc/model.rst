@@ -324,6 +324,8 @@ FIGURES_AT_TT
 Limits
 ------
 
-The pump current and C2 are taken at the vtune of each
+The jitter estimate leaves out the reference source, supply noise, the buffer's own timing noise on the divider
+clock, and the bias cell's and tail's low-frequency noise reaching the frequency through the tank's amplitude and the
+varactors. The 1/f up-conversion is only the part that the impulse sensitivity's average carries. The pump current and C2 are taken at the vtune of each
 interval's start, which is exact for the short pulses in lock and close during acquisition, when vtune moves a few
 millivolts in a reference period.

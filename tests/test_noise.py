@@ -38,10 +38,10 @@ def test_kick_charge():
     assert charge == pytest.approx(30e-15, rel=1e-6)
 
 
-def synthetic_crossings(sensitivity, count=24, spacing=6, period=0.5e-9, charge=30e-15, settle=2):
+def synthetic_crossings(sensitivity, count=24, spacing=6, period=0.5e-9, charge=30e-15, ratio=0.55):
     """Crossings of an oscillator that drifts slowly and takes a phase step at each kick.
 
-    The step builds up over settle cycles after each kick, as an amplitude transient would do.
+    The step settles geometrically, by the ratio each cycle, as the amplitude recovers.
     """
     kicks = noise.kick_times(3e-9, period, count, spacing)
     total = int(kicks[-1] / period) + spacing + 2
@@ -60,7 +60,7 @@ def synthetic_crossings(sensitivity, count=24, spacing=6, period=0.5e-9, charge=
     reference = [k * period + drift(k) for k in range(total)]
     rises = []
     for k in range(total):
-        shift = sum(step * min(1.0, (k * period - kick) / period / settle)
+        shift = sum(step * (1 - 0.5 * ratio ** ((k * period - kick) / period))
                     for kick, step in zip(kicks, steps) if k * period > kick)
         rises.append(reference[k] + shift)
     return rises, reference, kicks
@@ -71,9 +71,9 @@ def test_impulse_sensitivity_recovers_a_known_function():
         return 1e11 * math.cos(phase) + 2e10
 
     rises, reference, kicks = synthetic_crossings(sensitivity)
-    samples, period, residual = noise.impulse_sensitivity(rises, reference, kicks, 30e-15, guard=3)
+    samples, period, share = noise.impulse_sensitivity(rises, reference, kicks, 30e-15)
     assert period == pytest.approx(0.5e-9, rel=1e-4)
-    assert residual < 1e-17
+    assert 0.001 < share < 0.05
     assert len(samples) == 24
     for phase, value in samples:
         assert value == pytest.approx(sensitivity(phase), abs=2e8)
@@ -90,19 +90,26 @@ def test_impulse_sensitivity_recovers_a_known_function():
 
 def test_impulse_sensitivity_fails_on_bad_records():
     rises, reference, kicks = synthetic_crossings(lambda phase: 1e11 * math.cos(phase))
-    with pytest.raises(Failure, match="closer than the guard"):
-        noise.impulse_sensitivity(rises, reference, kicks, 30e-15, guard=7)
+    with pytest.raises(Failure, match="fewer than three crossings"):
+        noise.impulse_sensitivity(rises, reference, kicks[:-1] + [kicks[-2] + 1e-9], 30e-15)
     with pytest.raises(Failure, match="no crossing on both sides"):
-        noise.impulse_sensitivity(rises, reference, [rises[-1] + 1e-9], 30e-15, guard=3)
+        noise.impulse_sensitivity(rises, reference, [rises[-1] + 1e-9], 30e-15)
     with pytest.raises(Failure, match="zero crossings"):
-        noise.impulse_sensitivity(rises[:3], reference[:3], kicks[:1], 30e-15, guard=3)
+        noise.impulse_sensitivity(rises[:3], reference[:3], kicks[:1], 30e-15)
     with pytest.raises(Failure, match="same crossing"):
-        noise.impulse_sensitivity(rises[1:], reference, kicks, 30e-15, guard=3)
+        noise.impulse_sensitivity(rises[1:], reference, kicks, 30e-15)
 
-    # An unsettled amplitude shows as spread in the settled crossings
-    _, _, settled = noise.impulse_sensitivity(rises, reference, kicks, 30e-15, guard=3)
-    _, _, early = noise.impulse_sensitivity(rises, reference, kicks, 30e-15, guard=1)
-    assert settled < 1e-18 < early
+    # A slower recovery leaves more to extrapolate
+    slow, slow_reference, _ = synthetic_crossings(lambda phase: 1e11 * math.cos(phase), ratio=0.8)
+    _, _, quick = noise.impulse_sensitivity(rises, reference, kicks, 30e-15)
+    _, _, late = noise.impulse_sensitivity(slow, slow_reference, kicks, 30e-15)
+    assert late > 4 * quick
+
+
+def test_settled_limit():
+    assert noise.settled([1 - 0.5 ** k for k in range(6)]) == pytest.approx(1.0, abs=1e-12)
+    assert noise.settled([2.0, 2.0, 2.0]) == 2.0
+    assert noise.settled([0.0, 1.0, 3.0]) == 3.0
 
 
 def test_fourier_of_a_cosine():

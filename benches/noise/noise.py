@@ -18,10 +18,10 @@ Failure = fixture.Failure
 BOLTZMANN = 1.380649e-23
 
 # Impulse sensitivity run. The kicks carry about 1 % of the tank's largest charge, so the phase response stays
-# linear, and each is followed by cycles in which the amplitude settles before the next one.
-ISF = {"steps_per_cycle": 200, "kicks": 20, "spacing_cycles": 6, "guard_cycles": 3, "warm_up": 5e-9,
+# linear, and each is followed by cycles in which the amplitude settles far enough to extrapolate its phase.
+ISF = {"steps_per_cycle": 200, "kicks": 20, "spacing_cycles": 6, "warm_up": 5e-9,
        "charge": 30e-15, "edge": 5e-12, "flat": 5e-12, "harmonics": 3, "bias_points": 16,
-       "frequency_tolerance": 0.01, "residual_limit": 20e-15}
+       "frequency_tolerance": 0.01, "extrapolation_limit": 0.25}
 
 # Devices of the core whose noise follows the cycle, and the tail among them
 ACTIVE = ("xtail", "xpp", "xpn", "xnp", "xnn")
@@ -69,15 +69,27 @@ def kick_pwl(times, charge, edge, flat):
     return " ".join(points)
 
 
-def impulse_sensitivity(rises, reference, kicks, charge, guard):
+def settled(values):
+    """Limit of a sequence that settles geometrically, by Aitken's extrapolation of its last three values.
+
+    A sequence that no longer moves, or does not shrink geometrically, gives its last value.
+    """
+    x0, x1, x2 = values[-3:]
+    first, second = x2 - x1, (x2 - x1) - (x1 - x0)
+    if second == 0 or not 0 < first / (x1 - x0 or math.inf) < 1:
+        return x2
+    return x2 - first * first / second
+
+
+def impulse_sensitivity(rises, reference, kicks, charge):
     """Phase step per unit charge of each kick, and the phase of the cycle at which it came.
 
     rises are the rising zero crossings of the differential tank voltage in the kicked run and reference those of
-    the same run without kicks, so their difference holds the kicks alone and no drift. Each kick moves every later
-    crossing by the same time once the amplitude has settled, so the step is the change in the mean difference over
-    the settled crossings, leaving out the guard crossings after each kick. A kick that makes the later crossings
-    early advances the phase. Returns the samples as (phase in rad, sensitivity in rad/C), the mean period and the
-    rms spread of the settled differences in seconds.
+    the same run without kicks, so their difference holds the kicks alone and no drift. After each kick the
+    difference settles geometrically as the amplitude recovers, and its limit, extrapolated from the last three
+    crossings before the next kick, is the kick's lasting shift. A kick that makes the later crossings early advances
+    the phase. Returns the samples as (phase in rad, sensitivity in rad/C), the mean period and the largest
+    extrapolation as a share of its step.
     """
     count = min(len(rises), len(reference))
     if count < 4:
@@ -91,25 +103,23 @@ def impulse_sensitivity(rises, reference, kicks, charge, guard):
         if not later or later[0] == 0:
             raise Failure(f"the kick at {kick:.4e} s has no crossing on both sides")
         firsts.append(later[0])
-    if any(b - a <= guard for a, b in zip(firsts, firsts[1:])) or count - firsts[-1] <= guard:
-        raise Failure("kicks come closer than the guard cycles, so no settled crossing lies between them")
+    if any(b - a < 3 for a, b in zip(firsts, firsts[1:])) or count - firsts[-1] < 3:
+        raise Failure("fewer than three crossings follow a kick before the next one")
 
-    # Mean shift over the settled crossings of each interval
-    bounds = [(0, firsts[0])] + [(first + guard, after) for first, after in zip(firsts, firsts[1:] + [count])]
-    means, spread = [], []
-    for low, high in bounds:
-        shifts = [rises[index] - reference[index] for index in range(low, high)]
-        mean = sum(shifts) / len(shifts)
-        means.append(mean)
-        spread += [(shift - mean) ** 2 for shift in shifts]
-    residual = math.sqrt(sum(spread) / len(spread))
+    # Lasting shift after each kick
+    shifts = [rises[index] - reference[index] for index in range(count)]
+    levels, shares = [shifts[firsts[0] - 1]], []
+    for first, after in zip(firsts, firsts[1:] + [count]):
+        level = settled(shifts[first:after])
+        shares.append(abs(level - shifts[after - 1]) / max(abs(level - levels[-1]), 1e-18))
+        levels.append(level)
 
     samples = []
-    for kick, first, before, after in zip(kicks, firsts, means, means[1:]):
+    for kick, first, before, after in zip(kicks, firsts, levels, levels[1:]):
         local = reference[first] - reference[first - 1]
         phase = 2 * math.pi * ((kick - rises[first - 1]) / local % 1.0)
         samples.append((phase, -2 * math.pi * (after - before) / local / charge))
-    return samples, period, residual
+    return samples, period, max(shares)
 
 
 def fourier_fit(samples, harmonics):
@@ -311,13 +321,12 @@ def isf_job(setup, band, vset, carrier, bias_names, charge, name):
 def isf_figures(kicked, reference, carrier):
     """Sensitivity, bias points and tank figures from the kicked and reference runs."""
     kicks = kicked["kicks"]
-    samples, measured, residual = impulse_sensitivity(kicked["rises"], reference["rises"], kicks, ISF["charge"],
-                                                      ISF["guard_cycles"])
+    samples, measured, residual = impulse_sensitivity(kicked["rises"], reference["rises"], kicks, ISF["charge"])
     if abs(measured * carrier - 1) > ISF["frequency_tolerance"]:
         raise Failure(f"the oscillator ran at {1 / measured / 1e9:.4f} GHz, not near {carrier / 1e9:.4f} GHz")
-    if residual > ISF["residual_limit"]:
-        raise Failure(f"the settled crossings spread by {residual * 1e15:.1f} fs rms, so the amplitude has not "
-                      "settled between kicks")
+    if residual > ISF["extrapolation_limit"]:
+        raise Failure(f"a kick's shift still had {residual * 100:.0f} % of its step to go before the next kick, so the "
+                      "amplitude has not settled far enough to extrapolate")
     coefficients = fourier_fit(samples, ISF["harmonics"])
 
     # Sample the settled cycle before the first kick at the bias points
