@@ -380,12 +380,12 @@ the project's own.
      -
      -
      - register level
-   * - Jitter, 10 kHz to 40 MHz
-     - at most 1.5 ps
-     - open
+   * - Jitter, 10 kHz to 40 MHz, estimate without the reference source (ps)
+     - at most 1.5
+     - 2.04
      -
      -
-     - the model has no noise yet
+     - model on the schematic with extracted bank, noise-1 (``doc/model.rst``)
    * - Least phase margin over the vtune span that calibration can leave (deg)
      - at least 55
      - 58.19

@@ -427,6 +427,9 @@ Oscillator held off from time zero
 A held oscillator offset applied from the start, so no bench case could lock first and then drift. The scenario has
 a start time for the hold, applied at its own event so that the phase integral is split there.
 
+Noise estimate
+--------------
+
 Kicks bunched in phase and a drift fit that swallowed them
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -437,6 +440,17 @@ kicks landed between 50 and 90 degrees. Steps of nearly equal size then looked l
 absorbed them, and the sensitivity came out with the wrong sign. The kicks now step by the golden ratio of a cycle,
 which stays spread for any small period error, and a second run with the same breakpoints and no charge gives the
 reference crossings, so no drift is fitted.
+
+Bias cell flicker noise on the tail set the jitter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first jitter estimate at tt (run noise-1 in ``doc/model.rst``) gave 2.04 ps against the 1.5 ps limit. The bias
+cell's flicker noise reaches the 1600 um tail device through vbp unfiltered below a few MHz, and the oscillator turns
+a slow tail current into frequency at about 23 MHz/mA through its amplitude. That path alone puts the oscillator at
+-95.6 dBc/Hz at 1 MHz, where the rest of the core and tank give about -117 dBc/Hz, and without it the estimate is
+0.84 ps. It is not fixed yet. A series resistor into vbp that, with the tail's gate capacitance and some added
+capacitance, puts a corner of a few kHz there would remove most of it. So would a bias reference with less flicker
+noise. Either changes the oscillator, so every oscillator row must be run again.
 
 Oscillator repairs
 ------------------

@@ -97,8 +97,8 @@ to calibrate or lock. Progress goes to stderr and the figures to stdout.
    * - lock_us, lock_us_n24, lock_us_n25
      - Time from the enable write to the first time after which the frequency stays within 1 ppm, the slower
        channel
-   * - band_n24, band_n25, trim_n24, trim_n25
-     - Band and pump code in use after calibration
+   * - band_n24, band_n25, trim_n24, trim_n25, vtune_n24, vtune_n25
+     - Band and pump code in use after calibration, and the vtune node voltage at which the band gives the channel
    * - pm_deg_span, bw_mhz_span_low, bw_mhz_span_high
      - Smallest margin and the bandwidth's extremes, with the codes in use, over the vtune span in which the band
        runs within 0.7 of a nominal step (59 counts) of its vmid frequency, which is where calibration can leave
@@ -317,7 +317,50 @@ supply power, VDD times the tail current.
        their difference, the tank's Q, :math:`\Gamma_{rms}` and :math:`\Gamma_{dc}`, the core's power and its figure
        of merit
 
-FIGURES_AT_TT
+Figures at tt
+~~~~~~~~~~~~~
+
+Run noise-1 is ``signoff sim signoff/synth.toml model --corner tt`` on commit e986e5a, 2026-12-23 from 02:59 UTC,
+on the schematic with the drawn bank's capacitance-only extraction. It reused this corner's characterisation, and its
+noise decks took 9.5 minutes beside other runs on the machine. The loop model calibrated band 7, trim 10 for
+N = 24 and band 3, trim 9 for N = 25 (lock vtune 0.871 V), with the bandwidth and margin of the other rows. Every
+figure below is an estimate from simulated sensitivities and device noise, with the reference source left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - Random jitter, 10 kHz to 40 MHz, N = 24 / N = 25 (ps)
+     - 2.04 / 1.96
+   * - Output phase noise at 1 MHz, N = 24 (dBc/Hz)
+     - -99.3
+   * - Free-running oscillator at 1 MHz, with the varactor bias (dBc/Hz)
+     - -95.6
+   * - Its white part alone, from the core's and tank's thermal noise (dBc/Hz)
+     - -118.0
+   * - Leeson with F = 1 from the tank's Q of 8.97 and 1.06 V of differential amplitude (dBc/Hz)
+     - -133.5
+   * - :math:`\Gamma_{rms}`, :math:`\Gamma_{dc}`
+     - 1.22, -0.005
+   * - Core power (mW), figure of merit at 1 MHz (dBc/Hz)
+     - 6.96, -153.2
+   * - Timing noise of one edge, PFD / divider (fs)
+     - 58 / 208
+
+The jitter misses the 1.5 ps limit. The largest contributor is the oscillator's 1/f\ :sup:`3` noise from the bias
+cell's flicker noise on the tail gate (vbp). A slow change of the tail current is steered by the pair in step with
+the tank voltage, and the sensitivity measured here is about 32 degrees away from quadrature with it, because the
+amplitude moves the frequency. So a slow tail current moves the frequency by about 23 MHz/mA. The 3.9 mA tail
+current follows VDD through the bias cell, so this is about 50 MHz/V of supply pushing, close to the oscillator
+bench's tone pushing of 65 MHz/V.
+This path alone gives -95.6 dBc/Hz at 1 MHz, 22 dB above the rest of the oscillator, and it dominates the output
+from about 50 kHz to 40 MHz. With that path left out of the same densities, the model gives 0.84 ps (N = 25), an oscillator at -116.9 dBc/Hz at
+1 MHz and a figure of merit of -174.5 dBc/Hz. The next contributor is the pump, about -109 dBc/Hz in band, with its
+flicker noise raising the lowest decade. The white part of the oscillator matches the plan's -118 dBc/Hz budget.
+It stands about 15 dB above Leeson's floor because the kicks show a :math:`\Gamma_{rms}` of 1.22 rather than the
+0.71 of an ideal tank, and the NMOS pair adds its channel noise while it conducts.
+
 
 .. image:: img/phase_noise.png
 

@@ -193,6 +193,7 @@ def plot_acquisition(trace, output, title):
 
 def plot_phase_noise(table, output, title):
     print(f"plots: reading phase noise table {table}")
+    title = title.replace("\\n", "\n")
     rows = read_phase_noise(table)
     offsets = [row["offset_hz"] for row in rows]
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)

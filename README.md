@@ -31,8 +31,9 @@ kit has no coil). The logic, its self-checking bench and the C++ loop model arou
 and the model sets bandwidth, phase margin, lock time and the self-test reading at every corner from
 characterisation runs of the transistor blocks at that corner. The switched capacitor bank is drawn
 (`layout/capbank.py`), passes DRC and LVS under `signoff/capbank.toml`, and every bench that holds the oscillator
-simulates its extraction. The other blocks are schematics. The jitter estimate and the logic's OpenROAD flow are
-the next parts, and every row that waits for them, or is not met yet, is listed in `signoff/pending`.
+simulates its extraction. The other blocks are schematics. The model gives a random jitter estimate from `.noise`
+of the blocks and the oscillator's impulse sensitivity (`doc/model.rst`). The logic's OpenROAD flow is the next part,
+and every row that waits for it, or is not met yet, is listed in `signoff/pending`.
 
 ## Results
 
@@ -47,7 +48,10 @@ and ff_cold column comes from it. Every bench that holds the oscillator simulate
 capacitance-only extraction; every other block is its schematic. The model takes every parameter from the
 characterisation that the same run made at that corner. The nominal static phase row alone comes from an earlier
 run, pump: `signoff sim signoff/synth.toml pump --corner C --samples 0` on 2026-12-22 on commit 6f4162c, whose
-pump and detector are unchanged.
+pump and detector are unchanged. The jitter row comes from run noise-1, `signoff sim signoff/synth.toml model --corner
+tt` on commit e986e5a, 2026-12-23 from 02:59 UTC, with the extracted bank, and is an estimate from simulated
+sensitivities and device noise with the reference source left out. It misses, mostly through the bias cell's flicker
+noise on the oscillator's tail (`doc/model.rst`, Random jitter).
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
@@ -67,7 +71,7 @@ pump and detector are unchanged.
 | Supply power in lock, N = 24 (mW) | at most 36 | 11.81 |  |  | schematic with extracted bank, ci-2 |
 | Failed cases of the logic bench, of 80 | 0 | 0 | | | register level |
 | Outputs unknown after reset, Icarus | 0 | 0 | | | register level |
-| Jitter, 10 kHz to 40 MHz | at most 1.5 ps | open | | | the model has no noise yet |
+| Jitter, 10 kHz to 40 MHz, estimate without the reference source (ps) | at most 1.5 | 2.04 | | | model on the schematic with extracted bank, noise-1 |
 
 The project adds rows of its own:
 
@@ -148,6 +152,7 @@ minute. On a machine with 2 cores, expect about three times as long.
 | `model/` | The event-driven C++17 loop model around the Verilated logic, and its unit tests |
 | `benches/characterise/` | One script that characterises every block at a corner, run once a corner and shared by the oscillator, model, spur and loop benches |
 | `benches/model/`, `benches/spur/`, `benches/lockwin/`, `benches/logic/` | Model, reference spur, lock window and logic benches |
+| `benches/noise/` | Noise decks that the model bench runs for the jitter estimate: impulse sensitivity, device noise at the cycle's bias points, pump, filter and edges |
 | `benches/vco/` | Oscillator bench: range and overlap from the characterisation's curves, load, ripple, and supply pushing at DC and for a tone |
 | `benches/tank/` | Small-signal loop gain of the oscillator in band 15, for the cold corner |
 | `benches/loop/` | Loop bench: the two transistor loops from the characterisation's presets, and the model on the same two cases |
