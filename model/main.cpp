@@ -310,7 +310,8 @@ int noise(const std::vector<std::string>& words)
     const model::Params params = model::read_params(arguments.positional[0]);
     const model::Noise noise = model::read_noise(arguments.positional[1]);
     if (noise.corner != params.corner)
-        throw model::Error("the noise file is of corner " + noise.corner + ", the characterisation of " + params.corner);
+        throw model::Error("the noise file is of corner " + noise.corner + ", the characterisation of " +
+                           params.corner);
 
     struct Result {
         model::NoiseChannel channel;

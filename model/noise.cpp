@@ -68,7 +68,7 @@ public:
     std::vector<double> density(const Line& line, std::size_t first, std::size_t count) const
     {
         if (line.fields.size() != first + count)
-            fail(line.number, line.key + " takes " + std::to_string(count) + " values, one for each noise_hz point, not " +
+            fail(line.number, line.key + " takes " + std::to_string(count) + " values, one a noise_hz point, not " +
                                   std::to_string(line.fields.size() - first));
         const auto values = numbers(line, first);
         for (double value : values) {

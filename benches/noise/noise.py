@@ -1,6 +1,5 @@
 # Noise characterisation
 
-import cmath
 import math
 import re
 import sys
@@ -133,8 +132,8 @@ def fourier_fit(samples, harmonics):
 
 def fourier_value(coefficients, phase):
     harmonics = (len(coefficients) - 1) // 2
-    return coefficients[0] + sum(coefficients[2 * k - 1] * math.cos(k * phase) + coefficients[2 * k] * math.sin(k * phase)
-                                 for k in range(1, harmonics + 1))
+    return coefficients[0] + sum(coefficients[2 * k - 1] * math.cos(k * phase)
+                                 + coefficients[2 * k] * math.sin(k * phase) for k in range(1, harmonics + 1))
 
 
 def fourier_rms(coefficients):
