@@ -436,6 +436,31 @@ Oscillator held off from time zero
 A held oscillator offset applied from the start, so no bench case could lock first and then drift. The scenario has
 a start time for the hold, applied at its own event so that the phase integral is split there.
 
+Noise estimate
+--------------
+
+Kicks bunched in phase and a drift fit that swallowed them
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first impulse sensitivity run stepped its kicks by a twentieth of the assumed period each time and fitted the
+crossings of that one run by a cubic drift plus a step at each kick. In a trial on the schematic bank the oscillator
+ran 0.7 % below the assumed 2.00 GHz, which over six cycles between kicks cancelled most of the phase step, so all 20
+kicks landed between 50 and 90 degrees. Steps of nearly equal size then looked like a frequency offset, the drift
+absorbed them, and the sensitivity came out with the wrong sign. The kicks now step by the golden ratio of a cycle,
+which stays spread for any small period error, and a second run with the same breakpoints and no charge gives the
+reference crossings, so no drift is fitted.
+
+Bias cell flicker noise on the tail set the jitter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first jitter estimate at tt (run noise-1 in ``doc/model.rst``) gave 2.04 ps against the 1.5 ps limit. The bias
+cell's flicker noise reaches the 1600 um tail device through vbp unfiltered below a few MHz, and the oscillator turns
+a slow tail current into frequency at about 23 MHz/mA through its amplitude. That path alone puts the oscillator at
+-95.6 dBc/Hz at 1 MHz, where the rest of the core and tank give about -117 dBc/Hz, and without it the estimate is
+0.84 ps. It is not fixed yet. A series resistor into vbp that, with the tail's gate capacitance and some added
+capacitance, puts a corner of a few kHz there would remove most of it. So would a bias reference with less flicker
+noise. Either changes the oscillator, so every oscillator row must be run again.
+
 Oscillator repairs
 ------------------
 
