@@ -98,9 +98,11 @@ VDD-proportional reference.
 
 ![Tuning curves](doc/img/tuning.png)
 
-The tuning curves above are the oscillator bench's at tt in ci-2, on the extracted bank. The schematic bank's
-curves are not drawn beside them yet: `make vco-schematic` and `make plots` draw both, and that run has not been
-made. The plot below comes from the model bench at tt in the clean-clone run of 2026-12-22 02:53 UTC, before the
+The solid tuning curves above are the oscillator bench's at tt in ci-3 (the clean-clone run of efe4b8a), on the
+extracted bank. The dashed ones are the same bench on the schematic bank, run by `make vco-schematic` on
+2026-12-23 at 03:23 UTC on d302ea9, whose oscillator circuits equal efe4b8a's. The schematic bank covers 1.749 to
+2.211 GHz with 82.0 % least overlap at tt, against 1.732 to 2.145 GHz and 83.5 % with the extracted bank: the
+extracted wiring and switch loads lower the top band most, by 66 MHz, and the bottom band by 17 MHz. The plot below comes from the model bench at tt in the clean-clone run of 2026-12-22 02:53 UTC, before the
 trim target changed and before the bank was drawn: frequency from enable through start-up, band search, pump
 trim and close, to within 1 ppm on both channels.
 
