@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -519,28 +520,40 @@ def log_problems(text):
             and not (rescued and SOURCE_STEPPING.search(line))]
 
 
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+
 class Job:
     """One ngspice deck in its own folder, with the jobs it waits for and what reads its results."""
 
     def __init__(self, name, folder, deck, read, after=(), markers=1):
         self.name, self.folder, self.deck, self.read = name, Path(folder), deck, read
         self.after, self.markers = list(after), markers
+        self.command = ["ngspice", "-b", "deck.cir"]
         self.process = self.log = self.started = None
+        self.text = self.key = self.claim = None
         self.result = None
 
-    def start(self, done):
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-        text = self.deck(done) if callable(self.deck) else self.deck
-        (self.folder / "deck.cir").write_text(text)
+    def prepare(self, done, store=None):
+        self.text = self.deck(done) if callable(self.deck) else self.deck
+        if store is not None:
+            self.key = store.key(self.text, self.folder)
+
+    def start(self):
+        if self.folder.exists():
+            shutil.rmtree(self.folder)
+        self.folder.mkdir(parents=True)
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        (self.folder / "deck.cir").write_text(self.text)
         self.log = open(self.folder / "ngspice.log", "w")
         self.started = time.monotonic()
-        self.process = subprocess.Popen(["ngspice", "-b", "deck.cir"], cwd=self.folder, stdout=self.log,
-                                        stderr=subprocess.STDOUT)
+        self.process = subprocess.Popen(self.command, cwd=self.folder, stdout=self.log, stderr=subprocess.STDOUT)
 
     def finish(self, done):
-        status = self.process.returncode
         self.log.close()
+        return self.check(done, self.process.returncode)
+
+    def check(self, done, status=0):
         text = (self.folder / "ngspice.log").read_text(errors="replace")
         problems = log_problems(text)
         if status != 0 or problems:
@@ -552,26 +565,72 @@ class Job:
         self.result = self.read(self.folder, text, done)
         return self.result
 
+    def reuse(self, store, done):
+        """Read the stored outputs of the job's key in its folder, or return False when none are kept."""
+        if not store.fetch(self.key, self.folder):
+            return False
+        self.check(done)
+        return True
 
-def run_jobs(jobs, slots=SLOTS):
-    """Run jobs at most slots at a time, longest first, each after the jobs it waits for."""
+    def release(self):
+        if self.claim is not None:
+            self.claim.close()
+            self.claim = None
+
+
+def run_jobs(jobs, slots=SLOTS, store=None):
+    """Run jobs at most slots at a time, longest first, each after the jobs it waits for.
+
+    With a store, a job whose key holds a stored result reads it in place of running ngspice, a job that another
+    characterisation is running waits for that one's result, and a job that succeeds is stored.
+    """
     waiting = list(jobs)
-    running, done = [], {}
+    running, done, reused, held = [], {}, [], set()
     started = time.monotonic()
     try:
         while waiting or running:
-            ready = [job for job in waiting if all(name in done for name in job.after)]
-            while ready and len(running) < slots:
-                job = ready.pop(0)
+            for job in [job for job in waiting if all(name in done for name in job.after)]:
+                if job.text is None:
+                    job.prepare(done, store)
+                if store is not None and job.reuse(store, done):
+                    waiting.remove(job)
+                    done[job.name] = job.result
+                    reused.append(job.name)
+                    say(f"{job.name} reused from {store.folder / job.key} ({(time.monotonic() - started) / 60:.1f} "
+                        "min in)")
+                    continue
+                if len(running) >= slots:
+                    continue
+                if store is not None:
+                    job.claim = store.claim(job.key)
+                    if job.claim is None:
+                        if job.name not in held:
+                            say(f"{job.name} waits for another characterisation that runs {job.key}")
+                            held.add(job.name)
+                        continue
+
+                    # Take the result that another run stored between the first look and the lock
+                    if job.reuse(store, done):
+                        job.release()
+                        waiting.remove(job)
+                        done[job.name] = job.result
+                        reused.append(job.name)
+                        say(f"{job.name} reused from {store.folder / job.key} after waiting")
+                        continue
                 waiting.remove(job)
-                job.start(done)
+                job.start()
                 running.append(job)
-            if not running:
+            if not running and waiting and not any(all(name in done for name in job.after) for job in waiting):
                 raise Failure(f"jobs {[job.name for job in waiting]} wait for jobs that never ran")
             time.sleep(0.2)
             for job in [job for job in running if job.process.poll() is not None]:
                 running.remove(job)
-                done[job.name] = job.finish(done)
+                try:
+                    done[job.name] = job.finish(done)
+                    if store is not None:
+                        store.keep(job.key, job.folder)
+                finally:
+                    job.release()
                 say(f"{job.name} done in {time.monotonic() - job.started:.0f} s "
                     f"({(time.monotonic() - started) / 60:.1f} min in)")
     finally:
@@ -579,6 +638,9 @@ def run_jobs(jobs, slots=SLOTS):
             if job.process.poll() is None:
                 job.process.kill()
                 job.process.wait()
+            job.release()
+    if store is not None:
+        say(f"reused {len(reused)} of {len(jobs)} jobs" + (f": {', '.join(reused)}" if reused else ""))
     return done
 
 

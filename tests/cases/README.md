@@ -9,3 +9,7 @@ ones (about 140 MHz/V at vmid, 100 uA at code 16). It is not a corner of the des
 
 `characterise_params.txt` is a characterisation file in the form that `benches/characterise/run` writes, with the
 optional lockwin_s record added, for the tests of the file's reader and writer.
+
+`job_cells.spice` is a small netlist for the job store's tests: `top` holds `mid`, which holds `leaf`, so a deck
+that instantiates `top` reaches a cell two levels down, and `spare` is reached by nothing. `job_kit.spice` stands in
+for a kit file that the corner header includes, with one device subcircuit.
