@@ -119,6 +119,19 @@ def test_places_leave_the_key_and_the_corner_changes_it(tmp_path):
     assert store.key(DECK.format(header=header, netlist=netlist, value=1), tmp_path / "job") != first
 
 
+def test_spice_variables(tmp_path):
+    header, netlist, environment = corner(tmp_path)
+    text = DECK.format(header=header, netlist=netlist, value=1)
+
+    def key(**more):
+        store = shared.JobStore(tmp_path / "store", header, netlist, dict(environment, **more), bench.SPICEINIT,
+                                simulator="stand-in")
+        return store.key(text, tmp_path / "job")
+
+    assert key(SPICE_USERINIT_DIR="/one/spice") == key(SPICE_USERINIT_DIR="/two/spice") == key()
+    assert key(SPICE_LIB_DIR="/one/lib") != key()
+
+
 def test_kit_file_content_changes_the_key(tmp_path):
     kit = tmp_path / "kit.spice"
     kit.write_text((CASES / "job_kit.spice").read_text())
@@ -283,7 +296,7 @@ def test_later_deck_follows_the_earlier_result(tmp_path):
     assert runs(tmp_path) == 4
 
 
-def test_concurrent_requests_run_the_job_once(tmp_path):
+def test_concurrent_requests_run_the_job_once(tmp_path, capsys):
     store, header, netlist = store_for(tmp_path)
     script = stand_in(tmp_path, pause=1.0)
     results, errors = {}, []
@@ -303,6 +316,8 @@ def test_concurrent_requests_run_the_job_once(tmp_path):
     assert not errors
     assert results == {"first": 7, "second": 7}
     assert runs(tmp_path) == 1
+    log = capsys.readouterr().err
+    assert "waits for another characterisation" in log and "reused from" in log
 
 
 def test_store_is_complete_or_absent(tmp_path):

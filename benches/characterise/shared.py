@@ -16,6 +16,10 @@ ROOT = HERE.parents[1]
 STORE = ROOT / "build" / "characterise" / "shared"
 JOBS = ROOT / "build" / "characterise" / "jobs"
 PLACES = {"SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"}
+
+# ngspice 45 reads the .spiceinit of its working folder and then no other, and every job writes its own, so the
+# one in signoff's SPICE_USERINIT_DIR (which names the project's folder) never reaches a job
+UNREAD = {"SPICE_USERINIT_DIR"}
 DONE = "complete"
 
 # Raise this when the rules of the job key change, so that no result keyed by the old rules is reused
@@ -291,7 +295,8 @@ class JobStore:
         for path in sources():
             base.update(f"\n{path.name}\n".encode() + path.read_bytes())
         for name in sorted(environment):
-            if (name.startswith("SIGNOFF_") and name not in PLACES) or name.startswith(("SPICE_", "NGSPICE")):
+            if ((name.startswith("SIGNOFF_") and name not in PLACES)
+                    or (name.startswith(("SPICE_", "NGSPICE")) and name not in UNREAD)):
                 base.update(f"\n{name}={environment[name]}".encode())
         base.update(f"\nspiceinit\n{spiceinit}\nngspice {simulator or simulator_identity()}".encode())
         self.base = base.hexdigest()
