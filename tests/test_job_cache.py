@@ -250,7 +250,7 @@ def test_cached_result_equals_the_fresh_one(tmp_path, capsys):
     again = bench.run_jobs([job(tmp_path, store, header, netlist, "second", script, value=2.5)], store=store)
     assert runs(tmp_path) == 1
     assert fresh["first"] == again["second"] == 2.5
-    for name in ("out.txt", "ngspice.log", "deck.cir"):
+    for name in ("out.txt", "ngspice.log", "deck.cir", ".spiceinit"):
         assert (tmp_path / "runs" / "first" / name).read_text() == (tmp_path / "runs" / "second" / name).read_text()
     assert "reused 1 of 1 jobs: second" in capsys.readouterr().err
     assert len(stored(store)) == 1
@@ -334,3 +334,14 @@ def test_store_is_complete_or_absent(tmp_path):
     assert list(store.folder.glob(".k1.*")) == []
     assert store.lookup("k2") is None
     assert not store.fetch("k2", tmp_path / "target")
+
+
+def test_bench_at_the_same_corner_reuses_the_job(tmp_path):
+    script = stand_in(tmp_path)
+    results = {}
+    for name in ("model", "spur"):
+        store, header, netlist = store_for(tmp_path, bench_name=name)
+        results.update(bench.run_jobs([job(tmp_path, store, header, netlist, name, script)], store=store))
+    assert runs(tmp_path) == 1
+    assert results == {"model": 1, "spur": 1}
+    assert str(tmp_path / "spur" / "header.spice") in (tmp_path / "runs" / "spur" / "deck.cir").read_text()

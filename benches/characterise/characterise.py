@@ -569,6 +569,9 @@ class Job:
         """Read the stored outputs of the job's key in its folder, or return False when none are kept."""
         if not store.fetch(self.key, self.folder):
             return False
+
+        # Show this run's own header and netlist in the deck, which the stored one names by another run's folders
+        (self.folder / "deck.cir").write_text(self.text)
         self.check(done)
         return True
 
