@@ -148,6 +148,17 @@ and four at the crossings, were still in their curve decks when the oscillator b
 stopped them. Merging the fingers into one device a unit gave 22 s and dropping the small capacitors nothing, so
 the extraction stays whole and the time-outs of the oscillator, model, spur and loop benches were raised instead.
 
+Filter fault past its 60 minutes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In ci-3, the clean-clone run of efe4b8a, the specification rows ran as in ci-2, but the planted filter fault did
+not end within the 60 minutes that signoff gives a fault run. The shared characterisation was keyed on every leaf
+circuit, so the patched filter sent tt, ss_hot and ff_cold through the whole oscillator characterisation again
+with the extracted bank (about 42 minutes a corner with other work on the machine). The characterisation now keeps
+each ngspice job under a key of its own deck and the circuits it reaches, and the copy that signoff makes for a
+fault carries the build, so the fault should run only the filter deck and the decks that depend on it. The job
+store's unit tests show this on a small netlist; no fault run on the real characterisation has been made with it.
+
 Calibration outside every band at ss_hot with the extracted bank
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -133,16 +133,22 @@ not install). While you design, `signoff sim signoff/synth.toml BENCH --corner t
 
 ## Run time
 
-The clean-clone run ci-2 (commit 5b7dfd3, 2026-12-22 from 19:48 UTC, empty HOME, 8 cores)
-finished its tests and `signoff run signoff/capbank.toml` (SIGNOFF PASS) in about a minute, and the specification rows of `signoff/synth.toml` in 6741 s (112 minutes), all met but the open items of
-`signoff/pending`. Its planted faults were still running when this was written, 2 hours after its start: the
-filter fault changes a leaf circuit, so the model bench characterises tt and ss_hot again with the extracted bank.
-Whether ci-2 ends SIGNOFF OPEN with every fault caught is not known yet.
-The drawn bank made it longer than the 59 minutes of the last landed run: the bank's capacitance-only extraction
-has a device for each switch finger, and an oscillator deck with it runs about 2.3 times as long as with the
-schematic bank, so a corner's shared characterisation now takes about an hour with the three corners side by
+The last clean-clone run, ci-3, ran `.ci/run` on commit efe4b8a from 2026-12-22 at 23:55 UTC, with
+an empty HOME on 8 cores that other simulations shared for most of the run. It took 3 hours 11 minutes and ended
+SIGNOFF FAIL. The tests and `signoff run signoff/capbank.toml` (SIGNOFF PASS) took about a minute, and the
+specification rows of `signoff/synth.toml` took 7776 s (130 minutes), with the same figures as ci-2 and no miss
+outside `signoff/pending`. Three of the four planted faults were caught. The filter fault was not: its run had
+not ended after the 60 minutes that signoff gives a fault, because the characterisation was then keyed on every
+leaf circuit, so a patched filter re-ran the whole oscillator characterisation at each corner. The characterisation
+now keeps each ngspice job under its own key, so that fault should run only the decks that reach the filter. No
+clean-clone run has been made since.
+
+The drawn bank made the runs longer than the 59 minutes of the last landed run: the bank's capacitance-only
+extraction has a device for each switch finger, and an oscillator deck with it runs about 2.3 times as long as with
+the schematic bank, so a corner's shared characterisation now takes about an hour with the three corners side by
 side. The bank's own configuration, with DRC, LVS, extraction and the bank bench at three corners, takes under a
-minute. On a machine with 2 cores, expect about three times as long.
+minute. The logic's flow bench took 12 to 22 minutes in its own runs. On a machine with 2 cores, expect about three
+times as long.
 
 ## Files
 
