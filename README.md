@@ -32,8 +32,9 @@ and the model sets bandwidth, phase margin, lock time and the self-test reading 
 characterisation runs of the transistor blocks at that corner. The switched capacitor bank is drawn
 (`layout/capbank.py`), passes DRC and LVS under `signoff/capbank.toml`, and every bench that holds the oscillator
 simulates its extraction. The other blocks are schematics. The model gives a random jitter estimate from `.noise`
-of the blocks and the oscillator's impulse sensitivity (`doc/model.rst`). The logic's OpenROAD flow is the next part,
-and every row that waits for it, or is not met yet, is listed in `signoff/pending`.
+of the blocks and the oscillator's impulse sensitivity (`doc/model.rst`). The logic goes through the kit's stock
+OpenROAD flow on sky130hd as the `flow` bench (`flow/`, `doc/flow.rst`). Every row that is not met yet is listed in
+`signoff/pending`.
 
 ## Results
 
@@ -52,6 +53,9 @@ pump and detector are unchanged. The jitter row comes from run noise-1, `signoff
 tt` on commit e986e5a, 2026-12-23 from 02:59 UTC, with the extracted bank, and is an estimate from simulated
 sensitivities and device noise with the reference source left out. It misses, mostly through the bias cell's flicker
 noise on the oscillator's tail (`doc/model.rst`, Random jitter).
+The logic's flow rows come from run flow-2, `signoff sim signoff/synth.toml flow --corner tt` on commit 65945f6
+from 2026-12-23 at 03:03 UTC (`doc/flow.rst`). They stand in the tt column, but the flow times its own slow and fast
+corners.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
@@ -72,6 +76,9 @@ noise on the oscillator's tail (`doc/model.rst`, Random jitter).
 | Failed cases of the logic bench, of 80 | 0 | 0 | | | register level |
 | Outputs unknown after reset, Icarus | 0 | 0 | | | register level |
 | Jitter, 10 kHz to 40 MHz, estimate without the reference source (ps) | at most 1.5 | 2.04 | | | model on the schematic with extracted bank, noise-1 |
+| Routing and antenna violations of the logic after the stock flow | 0 | 0 | | | routed logic, flow-2 |
+| Worst setup slack of the logic, slow and fast, 5 % derate (ns) | at least 0 | 0.345 | | | routed logic, flow-2 |
+| Worst hold slack of the logic, slow and fast, 5 % derate (ns) | at least 0 | 0.140 | | | routed logic, flow-2 |
 
 The project adds rows of its own:
 
@@ -160,6 +167,7 @@ times as long.
 | `model/` | The event-driven C++17 loop model around the Verilated logic, and its unit tests |
 | `benches/characterise/` | One script that characterises every block at a corner, run once a corner and shared by the oscillator, model, spur and loop benches |
 | `benches/model/`, `benches/spur/`, `benches/lockwin/`, `benches/logic/` | Model, reference spur, lock window and logic benches |
+| `flow/` | The logic's stock OpenROAD flow on sky130hd, its constraints and the script that prints violations and slack |
 | `benches/noise/` | Noise decks that the model bench runs for the jitter estimate: impulse sensitivity, device noise at the cycle's bias points, pump, filter and edges |
 | `benches/vco/` | Oscillator bench: range and overlap from the characterisation's curves, load, ripple, and supply pushing at DC and for a tone |
 | `benches/tank/` | Small-signal loop gain of the oscillator in band 15, for the cold corner |
