@@ -122,7 +122,8 @@ The lock transient above is the first cut's N = 24 transistor loop at tt, and ha
 ## Running it
 
 The project needs the `signoff` command on PATH, ngspice 45, Verilator 5, Icarus Verilog, g++, Magic, Netgen,
-KLayout with its Python module (under `$PYTHON_EXE`, or `python3`) and the SKY130 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Until every row of the
+KLayout with its Python module (under `$PYTHON_EXE`, or `python3`), Yosys and OpenROAD with the stock OpenROAD
+flow under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Until every row of the
 specification is met, the run ends SIGNOFF OPEN, with every open item listed in `signoff/pending`.
 
 Two commands do all set-up on a fresh machine:
