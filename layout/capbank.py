@@ -47,16 +47,19 @@ BAR_HALF = SWITCH_HALF - 0.005
 NODE_BAR = (2.65, 3.55)
 
 # Bias resistor
-# LVS merges the six 5 um segments in series into the schematic's single l = 30 device.
-SEGMENTS = 6
-SEGMENT_LENGTH = 5.0
+# One xhigh_po body folded over six lanes, with a head at each end on the right. The folds sit inside the
+# body, so the extraction keeps one kit device instead of a chain of six.
+LANES = 6
 RES_WIDTH = 0.35
 LANE_PITCH = 0.56
 LANE_BASE = 3.2
 # Magic wants 2.16 um of contact past the body and counts 0.08 um of the body into it.
 HEAD = 2.08
-BODY_END = SEGMENT_LENGTH / 2
+BODY_END = 2.5
 HEAD_END = BODY_END + HEAD
+# Magic counts the lanes end to end and each fold's gap, less half a square for each of the ten corners:
+# 6 * 5.115 + 5 * 0.21 - 10 * 0.175 = 29.99 um.
+FOLD_X = BODY_END - 5.115
 BIAS_PAD_X = 4.03
 
 # MIM plates and output sheets
@@ -185,27 +188,29 @@ def lane_y(side, lane):
 
 
 def resistor(cell, side):
-    # Draw the segments with a contact in each head
-    for lane in range(SEGMENTS):
+    # Draw the lanes, folded at alternate ends
+    for lane in range(LANES):
         y0 = lane_y(side, lane)
         y1 = y0 + side * RES_WIDTH
-        rect(cell, "poly", -HEAD_END, y0, HEAD_END, y1)
-        rect(cell, "polyres", -BODY_END, y0, BODY_END, y1)
-        for sign in (1, -1):
-            rect(cell, "licon", sign * BODY_END, y0 + side * 0.08, sign * (BODY_END + 2.0), y1 - side * 0.08)
+        for layer in ("poly", "polyres"):
+            rect(cell, layer, FOLD_X, y0, BODY_END, y1)
+    for lane in range(LANES - 1):
+        x = FOLD_X if lane % 2 == 0 else BODY_END - RES_WIDTH
+        for layer in ("poly", "polyres"):
+            rect(cell, layer, x, lane_y(side, lane), x + RES_WIDTH, lane_y(side, lane + 1) + side * RES_WIDTH)
 
-    # Chain the segments with li, alternating ends
+    # Put a contacted head on the first and last lanes
     # The li reaches 0.08 um into the body, as far as Magic takes the contact.
-    for lane in range(SEGMENTS - 1):
-        sign = -1 if lane % 2 == 0 else 1
-        rect(cell, "li", sign * (BODY_END - 0.08), lane_y(side, lane), sign * HEAD_END,
-             lane_y(side, lane + 1) + side * RES_WIDTH)
-    for lane in (0, SEGMENTS - 1):
-        rect(cell, "li", BODY_END - 0.08, lane_y(side, lane), HEAD_END, lane_y(side, lane) + side * RES_WIDTH)
+    for lane in (0, LANES - 1):
+        y0 = lane_y(side, lane)
+        y1 = y0 + side * RES_WIDTH
+        rect(cell, "poly", BODY_END, y0, HEAD_END, y1)
+        rect(cell, "licon", BODY_END, y0 + side * 0.08, BODY_END + 2.0, y1 - side * 0.08)
+        rect(cell, "li", BODY_END - 0.08, y0, HEAD_END, y1)
 
     # Land the first lane on the node bar and the last on the bias pad
     cuts(cell, "mcon", BODY_END - 0.08, lane_y(side, 0), HEAD_END, lane_y(side, 0) + side * RES_WIDTH, margin=0.0)
-    y0 = lane_y(side, SEGMENTS - 1)
+    y0 = lane_y(side, LANES - 1)
     rect(cell, "mcon", BIAS_PAD_X - 0.085, y0 + side * 0.09, BIAS_PAD_X + 0.085, y0 + side * 0.26)
     rect(cell, "met1", BIAS_PAD_X - 0.13, y0, BIAS_PAD_X + 0.13, y0 + side * RES_WIDTH)
 
@@ -288,13 +293,13 @@ def build():
         for side in (1, -1):
             y = side * OFF_Y[bit]
             rect(top, "met1", x + BIAS_PAD_X - 0.13, y - side * 0.16, x + BIAS_PAD_X + 0.13,
-                 lane_y(side, SEGMENTS - 1))
+                 lane_y(side, LANES - 1))
             stack(top, x + BIAS_PAD_X, y, "met1", "met2", half_width=0.13, half_height=BUS_WIDTH / 2)
 
     # Cover the resistor lanes with one implant strip a side
     for side in (1, -1):
         low = lane_y(side, 0)
-        high = lane_y(side, SEGMENTS - 1) + side * RES_WIDTH
+        high = lane_y(side, LANES - 1) + side * RES_WIDTH
         for layer, grow in (("urpm", 0.2), ("psdm", 0.11), ("npc", 0.095)):
             rect(top, layer, -HEAD_END - grow, low - side * grow, last + HEAD_END + grow, high + side * grow)
 
