@@ -422,14 +422,16 @@ The switched bank is the one drawn block, because its parasitics set the range a
 ``layout/capbank.py`` draws it with klayout.db (``make gds``) and, with ``--png``, the picture below. The 15 units
 sit in one row in the order 3 2 3 3 2 3 1 0 1 3 2 3 3 2 3, so that every bit's centroid is the row's centre, with the
 outp plates above the switches and the outn plates mirrored below. Each unit's switch is an nfet_01v8_lvt of 16
-fingers of 4 um between the two bottom plates, and the top plates join in a met4 and met5 sheet a side.
+fingers of 4 um between the two bottom plates, and the top plates join in a met4 and met5 sheet a side. Each
+switch node is biased through one xhigh_po body folded over six lanes beside the switch, with a contacted head at
+each end, so the extraction holds one kit resistor for each of the schematic's 30.
 
 .. image:: img/capbank_layout.png
 
-The figures below come from ``signoff run signoff/capbank.toml`` in the clean-clone CI run of commit 01149e3
-(ci-1, 2026-12-22 from 18:31 UTC), on the extracted layout with wire resistance; an earlier run at 16:00 UTC on
-the same layout gave the same figures. The bank passes Magic's full DRC rules and the kit's KLayout deck, and matches its
-schematic in netgen LVS.
+The figures below come from run bias-1, ``signoff run signoff/capbank.toml`` on commit 704fa12 on 2026-12-23 at
+07:31 UTC, on the extracted layout with wire resistance. The bank passes Magic's full DRC rules and the kit's
+KLayout deck, and matches its schematic in netgen LVS. The clean-clone run ci-1 (commit 01149e3), whose bias
+resistors were each drawn as six segments in series, gave figures within 0.9 fF and 0.02 of Q of these.
 
 .. list-table::
    :header-rows: 1
@@ -443,20 +445,20 @@ schematic in netgen LVS.
      - at least 30
      - 47.4
      - 35.1
-     - 65.0
+     - 65.1
    * - Differential capacitance, code 0 (fF)
      -
-     - 342.8
-     - 359.2
-     - 325.7
+     - 342.2
+     - 358.9
+     - 324.8
    * - Differential capacitance, code 15 (fF)
      -
-     - 1398.6
-     - 1579.7
-     - 1230.5
+     - 1398.4
+     - 1579.4
+     - 1230.3
 
-The bank measures 171.8 by 35.8 um (6149 um2) and carries 1147 fF of extracted wiring capacitance, summed over
-its nets. Its code 0 capacitance is 343 fF at tt, against 97 fF for the first schematic with a 32 um switch, so
+The bank measures 171.8 by 35.8 um (6149 um2) and carries 1053 fF of extracted wiring capacitance, summed over
+its nets. Its code 0 capacitance is 342 fF at tt, against 97 fF for the first schematic with a 32 um switch, so
 the bands sit lower than the first plan's. The synthesizer's benches simulate the bank's capacitance-only extraction (``parasitics = "c"`` in
 ``signoff/synth.toml``), because the 2,700 wire resistors made each oscillator run about seven times slower. The
 bank's Q is judged with them.

@@ -148,6 +148,20 @@ and four at the crossings, were still in their curve decks when the oscillator b
 stopped them. Merging the fingers into one device a unit gave 22 s and dropping the small capacitors nothing, so
 the extraction stays whole and the time-outs of the oscillator, model, spur and loop benches were raised instead.
 
+Most of the extra time was in the bias resistors. Each was drawn as six 5 um segments chained in li, so the extraction
+held 180 xhigh_po devices, and every one evaluates the kit's voltage-coefficient expression at each Newton
+iteration. Each resistor is now one body folded over the same six lanes, and one oscillator curve deck at tt runs
+in 17.7 s instead of 53.3 s on the same loaded machine (12.2 s with the schematic bank, run speed-1 in
+``README.md``).
+
+Folded bias resistor extracted short
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first folded bias resistor was drawn to 30 um along its centre line (six lanes of 4.825 um and five fold
+gaps of 0.21 um), and LVS failed with 28.25 um in the layout against 30 um in the schematic. Magic counts each
+corner of a bent body as half a square, so the ten corners took 1.75 um off. The lanes are now 5.115 um, which
+Magic reads as 29.99 um.
+
 Filter fault past its 60 minutes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

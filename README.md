@@ -154,9 +154,14 @@ clean-clone run has been made since.
 The drawn bank made the runs longer than the 59 minutes of the last landed run: the bank's capacitance-only
 extraction has a device for each switch finger, and an oscillator deck with it runs about 2.3 times as long as with
 the schematic bank, so a corner's shared characterisation now takes about an hour with the three corners side by
-side. The bank's own configuration, with DRC, LVS, extraction and the bank bench at three corners, takes under a
-minute. The logic's flow bench took 12 to 22 minutes in its own runs. On a machine with 2 cores, expect about three
-times as long.
+side. Those figures predate commit 704fa12, which draws each bias resistor as one folded body instead of six
+segments in series, so the extraction holds 30 kit resistors instead of 180. In run speed-1 (2026-12-23 at 07:29
+UTC, the layout of 704fa12) one oscillator curve deck at tt (band 0, vtune 0.35 V, 30.5 ns, KLU) took 17.7 s of
+analysis on the new extraction, 53.3 s on the six-segment one and 12.2 s on the schematic bank, run one after
+another on the shared machine. Its frequency moved from 1.99171 to 1.99141 GHz. No characterisation or clean-clone
+run has been made with the new extraction yet. The bank's own configuration, with DRC, LVS, extraction and the bank
+bench at three corners, takes under a minute. The logic's flow bench took 12 to 22 minutes in its own runs. On a
+machine with 2 cores, expect about three times as long.
 
 ## Files
 
