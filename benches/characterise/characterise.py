@@ -13,6 +13,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
 
+import netlist as netlists  # noqa: E402
 import presets  # noqa: E402
 
 REFERENCE_HZ = 80e6
@@ -420,6 +421,14 @@ class Setup:
         for path in (self.header, self.netlist):
             if not path.exists():
                 raise Failure(f"{path} is missing")
+
+        # Simulate the extracted fingers of a switch as one instance, which gives the same waveforms
+        try:
+            self.netlist, changes = netlists.merged(self.netlist, self.folder)
+        except netlists.NetlistError as error:
+            raise Failure(str(error)) from None
+        for cell, (before, after) in sorted(changes.items()):
+            say(f"{cell}: {before} transistor fingers merged into {after} instances")
         text = self.netlist.read_text()
         defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
         needed = sorted({cell for part in parts for cell in PART_CELLS.get(part, [])})

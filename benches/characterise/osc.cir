@@ -1,7 +1,7 @@
 Oscillator fixture {{name}}
 .include "{{header}}"
 .include "{{netlist}}"
-.options method=trap
+.options method=trap klu
 
 * Supply
 vsupply vdd 0 {{supply}}

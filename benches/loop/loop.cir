@@ -51,7 +51,7 @@ ikick tank_n tank_p pulse(0 5m 0 10p 10p 80p 1)
 .ic v(vtune)={{vtune}} v(xsynth.xfilter.zero)={{vtune_c1}}
 {{start}}
 
-.options method=trap
+.options method=trap klu
 .save {{waves}} i(vdd)
 .tran {{sample}} {{stop}} 0 10p
 {{measures}}

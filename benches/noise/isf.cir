@@ -1,7 +1,7 @@
 Oscillator impulse sensitivity {{name}}
 .include "{{header}}"
 .include "{{netlist}}"
-.options method=trap
+.options method=trap klu
 
 * Supply
 vsupply vdd 0 {{vdd}}

@@ -54,7 +54,7 @@ cvaractor vtune 0 {{load}}
 cvbp vbp 0 4p
 cvbn vbn 0 0.5p
 
-.options method=trap
+.options method=trap klu
 .save v(vtune) i(vsense)
 
 .control
