@@ -1,6 +1,7 @@
 # Noise characterisation
 
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -569,16 +570,23 @@ def characterise_noise(folder, params_path, channels):
     say(f"corner {setup.corner}: oscillator on band {band} at vtune {vtune:.4f} V (held at {vset:.4f} V), "
         f"pump codes {codes}, folder {setup.folder}")
 
+    # Keep each deck in the job store, so a change elsewhere runs again only the decks that reach it
+    try:
+        store = shared.JobStore(shared.JOBS, setup.header, setup.netlist, os.environ, fixture.SPICEINIT)
+    except shared.SharedError as error:
+        raise Failure(str(error)) from None
+
     presets, last = fixture.bias_jobs(setup, [band])
     jobs = [fixture.dclk_load_job(setup), *presets,
             isf_job(setup, band, vset, carrier, last or [], ISF["charge"], "isf_kicked"),
             isf_job(setup, band, vset, carrier, last or [], 0.0, "isf_reference"),
             pump_noise_job(setup, codes, vtune), filter_noise_job(setup), edge_noise_job(setup),
             pfd_delay_job(setup)]
-    done = fixture.run_jobs(jobs, slots=2)
+    done = fixture.run_jobs(jobs, slots=2, store=store)
     done["isf"] = isf_figures(done["isf_kicked"], done["isf_reference"], carrier)
     done.update(fixture.run_jobs([core_noise_job(setup, done["isf"]),
-                                  tank_noise_job(setup, band, done["isf"], done["dclk_load"])], slots=2))
+                                  tank_noise_job(setup, band, done["isf"], done["dclk_load"])], slots=2,
+                                 store=store))
 
     # Oscillator from the impulse sensitivity and the device noise at the bias points
     isf, points, tank = done["isf"], done["core_noise"], done["tank_noise"]
