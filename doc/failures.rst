@@ -154,6 +154,13 @@ iteration. Each resistor is now one body folded over the same six lanes, and one
 in 17.7 s instead of 53.3 s on the same loaded machine (12.2 s with the schematic bank, run speed-1 in
 ``README.md``).
 
+The benches now also simulate each set of equal switch fingers on the same nets as one instance with a
+multiplier (``benches/characterise/netlist.py``), 248 transistors of the bank becoming 38, and solve the
+oscillator transients with KLU. On the six-segment extraction a curve deck at tt gave 1.9917120456 GHz with and
+without the merge, and 1.9917120456 GHz with either solver, so both change only the run time. With the folded
+resistors, the merge and KLU, the shared characterisation at tt took 9.2 minutes and the whole model bench 11
+(``signoff sim signoff/synth.toml model --corner tt`` on commit de39e7f, 2026-12-23 from 07:33 UTC).
+
 Folded bias resistor extracted short
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
