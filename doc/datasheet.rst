@@ -211,8 +211,7 @@ Every register is eight bits wide, and unused bits read 0.
    * - 0
      - none
    * - 1
-     - band out of range: the fresh vmid count on the chosen band is more than 59 counts (0.7 of a step) from
-       320 N
+     - band out of range: the fresh vmid count on the chosen band is more than 64 counts (16 MHz) from 320 N
    * - 2
      - divider fault: N times the divided count differs from the fcounter count by more than 2 N
    * - 3
@@ -414,6 +413,26 @@ the project's own.
 Supply pushing at tt, from the oscillator bench in ci-2, is -242 MHz/V at DC and 65 MHz/V for a 10 MHz supply
 tone. The loop removes the DC part. The tone part is about half the tuning gain, because the tail current follows
 VDD through the bias cell's reference.
+
+Routed logic
+------------
+
+The logic goes through the kit's stock OpenROAD flow on sky130hd (``doc/flow.rst``). Run flow-2,
+``signoff sim signoff/synth.toml flow --corner tt`` on commit 65945f6 on 2026-12-23 from 03:03 UTC, routed it with
+no routing or antenna violation, 0.345 ns of setup slack at the slow corner and 0.140 ns of hold slack at the fast
+one, timed on the flow's own extraction with a 5 % derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Die
+     - 299.2 x 299.2 um (0.0895 mm2)
+   * - Standard cell area, without fill
+     - 42,060 um2 in 5,248 cells, 48 % of the core
+   * - Flip-flops
+     - 565
 
 Drawn bank
 ----------

@@ -162,7 +162,7 @@ with a failing case. The plan now carries every fix, and each fault has a test o
      - With b0 stuck open at ss_hot on 2.000 GHz, calibration ends on a band 15 to 41 MHz above the channel and
        reports done.
      - Medium
-     - The trim's fresh vmid count is compared with the channel, and more than 0.7 of a nominal step stops
+     - The trim's fresh vmid count is compared with the channel, and more than 64 counts (16 MHz) stops
        calibration with the band out of range.
      - Logic bench cases ``stuck_b*``: each bank bit stuck open and closed on both channels, each ending locked
        or with the cause reported.

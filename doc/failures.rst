@@ -445,6 +445,20 @@ register the path took 16.4 ns at ss, 1.60 V, -40 C with the 5% derate, and the 
 With the adders left to ABC (``ADDER_MAP_FILE`` empty) the path is about 11 ns before placement, and the routed
 logic meets setup at both corners. The RTL is unchanged.
 
+Range limit tighter than the drawn bank's step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the bias resistors were redrawn as folded bodies, the model's calibration of 2.000 GHz at ss_hot failed with
+the band out of range in the clean-clone rehearsal ci-4 (commit 191e967). The search had kept band 1, whose fresh
+vmid count was 59.6 counts above 8000 against a limit of 59. The limit had been set to 0.7 of a nominal 80-count
+step, but the search keeps any band whose count lies above the channel less HALF_STEP (40 counts), so a kept band
+can sit a whole step less 40 counts above the channel, and the drawn bank's steps near 2 GHz reach 103 counts
+(25.8 MHz, bands 0 to 1 at ss_hot). ci-3 had passed on the same rule with 59 counts by a fraction of a count.
+RANGE_LIMIT is now 64 counts, and the model's margin span follows it. On ci-4's characterisations the model then
+calibrates both channels at every corner, with the least margin over the span 55.57 deg at ss_hot (55.42 with the
+old limit in ci-2) and the lowest bandwidth over the span 1.508 MHz at ff_cold, and the logic bench passes all 80
+cases.
+
 Loop model
 ----------
 

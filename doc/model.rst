@@ -101,8 +101,8 @@ to calibrate or lock. Progress goes to stderr and the figures to stdout.
      - Band and pump code in use after calibration, and the vtune node voltage at which the band gives the channel
    * - pm_deg_span, bw_mhz_span_low, bw_mhz_span_high
      - Smallest margin and the bandwidth's extremes, with the codes in use, over the vtune span in which the band
-       runs within 0.7 of a nominal step (59 counts) of its vmid frequency, which is where calibration can leave
-       the loop settling
+       runs within 64 counts (16 MHz) of its vmid frequency, the logic's range limit, which is where calibration
+       can leave the loop settling
    * - selftest_err_pct, selftest_band
      - Largest error of the logic's fcounter reading of a band at vmid against the band curve at the node voltage
        that the vmid level holds, and the band that gave it

@@ -114,8 +114,8 @@ struct ChannelResult {
     std::vector<std::pair<int, int>> readings;
 };
 
-// Calibration stops when the vmid count is this far from the channel, 0.7 of a nominal step
-constexpr int calibration_limit_counts = 59;
+// Calibration stops when the vmid count is this far from the channel, the logic's RANGE_LIMIT
+constexpr int calibration_limit_counts = 64;
 
 const char* causes[] = {"none", "band out of range", "divider fault", "slope not positive",
                         "dead band", "stuck code", "channel outside every band", "unknown"};

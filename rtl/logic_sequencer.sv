@@ -5,7 +5,9 @@ module logic_sequencer #(
     parameter int SETTLE_CYCLES = 20,
     parameter int COUNT_CYCLES  = 320,
     parameter int HALF_STEP     = 40,
-    parameter int RANGE_LIMIT   = 59,
+    // The kept band can sit a step less HALF_STEP above the channel, and the drawn bank's steps near 2 GHz
+    // reach 103 counts at ss_hot
+    parameter int RANGE_LIMIT   = 64,
     parameter int SLOPE_NOMINAL = 50,
     parameter int TRIM_NOMINAL  = 16,
     parameter int TRIM_OFFSET   = 24,
