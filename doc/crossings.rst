@@ -63,6 +63,13 @@ Runs
 
    * - Run
      - What was run
+   * - crossings-3
+     - The oscillator's two benches, ``make crossings CROSSINGS_BLOCKS=oscillator CROSSINGS_CORNERS=C`` for one
+       crossing at a time in two chains (ss_cold then ff_hot_low, ff_rc_high then ss_rc_low), started 2026-12-23
+       08:00 UTC on commit 1d8d3c4. The bank inside both benches is the capacitance-only extraction of the drawn
+       bank, with the folded bias resistors, the merged switch fingers and KLU. Every other block is the
+       schematic. The four curve runs at ss_cold that its failure cut short were run again at 08:55 UTC with
+       ngspice alone, from the characterisation's own deck.
    * - crossings-2
      - The oscillator's two benches on their own, started 2026-12-22 17:11 UTC on the circuits of this change:
        ``signoff sim benches/crossings/crossings.toml tank`` and then ``... vco``, each with ``--corner C --at
@@ -83,52 +90,74 @@ Runs
 Oscillator
 ----------
 
-The tank bench gives the small-signal loop gain in band 15 at vmid, on the extracted bank, and ran to the end at
-every crossing (crossings-2). The oscillator bench, which would give the range, the least band overlap and the
-swing, did not finish at any crossing. In crossings-2 the four ran side by side with the oscillator bench at tt
-and ss_hot, eighteen ngspice runs on 8 cores. Three were stopped after 57 minutes to let the others on, and the
-one at ss_cold reached the bench's 60-minute time-out during its characterisation, as did the two at the locked
-corners. The only curve points they left are those of band 0, the highest band, read here with ``measure freq``
-from the characterisation's own waveforms. Band 0 at the top of the tuning window is the highest frequency that
-the oscillator covers, and the row ``range_high`` asks for at least 2.005 GHz.
+The tank bench gives the small-signal loop gain in band 15 at vmid. The oscillator bench gives the lowest and
+highest frequency that the bands cover over the tuning window (0.35 V to VDD - 0.35 V), the least overlap of
+adjacent bands and the tank swing, all from the shared characterisation of that crossing. The swing has no row. In
+crossings-3 the tank bench met its row at every crossing, and the oscillator bench ran to the end and met every row
+at ff_hot_low and ff_rc_high. At ss_cold and ss_rc_low the characterisation stopped on one of its own settling
+checks, so the bench printed no figure and signoff marked its rows not measured.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Loop gain, band 15
-     - Band 0 at vtune 0.35 V and at the highest vtune reached (GHz)
-     - Rows
+     - Lowest and highest frequency (GHz)
+     - Least overlap (%)
+     - Tank swing (Vpp)
      - Result
      - Run
    * - ss_cold
-     - 4.187
-     - 1.976; 2.112 at 1.36 V
-     - tank_cold_gain (at least 2.5); range_high, band_overlap and range_low not measured
-     - loop gain met; band 0 reaches 2.112 GHz; range and overlap open
-     - crossings-2
+     - 4.321
+     - (1.718, 2.173)
+     - (79.2)
+     - 2.037
+     - loop gain met; bench failed its own check, range and overlap not measured
+     - crossings-3
    * - ff_hot_low
-     - 3.945
-     - 1.954; 2.035 at 0.955 V (run stopped)
-     - tank_cold_gain; range rows not measured
-     - loop gain met; range and overlap open
-     - crossings-2
+     - 4.051
+     - 1.763, 2.135
+     - 84.7
+     - 1.918
+     - met
+     - crossings-3
    * - ff_rc_high
-     - 4.386
-     - none (run stopped before its first curve deck ended)
-     - tank_cold_gain; range rows not measured
-     - loop gain met; range and overlap open
-     - crossings-2
+     - 4.528
+     - 1.683, 2.129
+     - 82.5
+     - 1.925
+     - met
+     - crossings-3
    * - ss_rc_low
-     - 4.139
-     - 1.979; 2.032 at 0.755 V (run stopped)
-     - tank_cold_gain; range rows not measured
-     - loop gain met; range and overlap open
-     - crossings-2
+     - 4.246
+     - not measured
+     - not measured
+     - 2.183
+     - loop gain met; bench failed its own check, range and overlap not measured
+     - crossings-3
 
-For comparison, the same partial runs at the locked corners gave band 0 from 1.948 to 2.092 GHz at tt and from
-1.918 to 2.053 GHz at ss_hot, at the ends of the tuning window. The oscillator bench at the crossings stays open
-in ``signoff/pending``.
+The rows are ``range_low`` (at most 1.915 GHz), ``range_high`` (at least 2.005 GHz), ``band_overlap`` (at least 30
+%) and ``tank_cold_gain`` (at least 2.5). At ff_hot_low and ff_rc_high the tuning gain in band 8 was 141.7 and
+136.0 MHz/V, and the supply pushing -250 and -244 MHz/V at DC and 66 and 57 MHz/V for a 10 MHz tone. The whole
+oscillator bench took 27 and 40 minutes, against its 150-minute time-out, with the rest of the machine loaded.
+
+At ss_cold the characterisation stopped in its last curve deck, because in band 15 at vtune 1.36 V the channel
+nodes sat 2.0006 mV from their settled level in the frequency window, against the 2 mV that a curve run may leave
+(``doc/failures.rst``, Channel nodes still settling at the top of the window at ss_cold). The figures in
+parentheses are not the bench's. They were read with the characterisation's own curve and band measures from its 76
+finished curve runs and from the four runs of the deck that the failure cut short, run again by hand from the same
+deck. They include the run that failed the check, whose 2 mV moves its frequency by about 0.1 MHz. At ss_rc_low the
+characterisation failed before its curve runs, because after six preset passes the quiet node of band 3 still
+started 1.06 mV from its settled level, against 1 mV (``doc/failures.rst``, Quiet node preset overshot at
+ss_rc_low). The swing at both comes from the bench's own pushing runs in band 8 at vmid, which finished before the
+characterisation, read as the bench reads them.
+
+Both failures are in the characterisation's presets of the varactor bias nodes, not in the oscillator, and neither
+was mended here, because either mend changes the shared characterisation and so every oscillator figure at the
+locked corners. The oscillator bench therefore stays open at ss_cold and ss_rc_low in ``signoff/pending``.
+
+In crossings-2, before the speed-up, the oscillator bench finished at no crossing. The run at ss_cold reached the
+bench's time-out, then 60 minutes, and the other three were stopped.
 
 Pump and PFD
 ------------

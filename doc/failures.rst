@@ -194,6 +194,31 @@ went from 17.1 to 16 um square (0.6 to 0.52 pF each), which takes about 0.15 pF 
 0 at vmid near 2.04 GHz at ss_hot and the lowest frequency near 1.78 GHz at ff_cold, against at most 1.915 GHz.
 The run was stopped during its transistor loops to start the next one.
 
+Channel nodes still settling at the top of the window at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In crossings-3 (``doc/crossings.rst``) the characterisation at ss_cold stopped in its last curve deck, because in
+band 15 at vtune 1.36 V the channel nodes sat 2.0006 mV below their settled level in the frequency window, against
+the 2 mV that a curve run may leave. Each band's presets are found at vmid, and the start-up charge that the
+channels take depends on the varactor capacitance, so the runs at the top of the window start further off. At
+ss_cold they still relax through the window with a time constant of about 12 ns (-2.3 mV in its first half, -1.7 mV
+in its second), and every run at 1.36 V sits 1.5 to 2.0 mV low (at most 1.02 mV at ff_hot_low and 1.11 mV at
+ff_rc_high). The frequency error that 2 mV gives there is about 0.1 MHz. It is not mended yet. Either each band
+needs presets at the window's ends as well as at vmid, or a run past the limit must run again from presets
+corrected by the offset it measured. Both change the characterisation and therefore every corner's oscillator
+figures.
+
+Quiet node preset overshot at ss_rc_low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In crossings-3 (``doc/crossings.rst``) the characterisation at ss_rc_low failed after its six preset passes,
+because the quiet node of band 3 started 1.06 mV from its settled level against 1 mV (band 0 reached 0.91 mV). In
+the fifth pass the channel presets rose by 5.1 mV and the quiet preset fell by 0.15 mV. The channels' charge held
+the quiet offset almost still, so the secant step read a quiet gain of 0.107. That is just above the 0.1 floor
+below which the full offset is taken off, so the sixth pass moved the quiet preset by 1.15 mV and overshot. The
+quiet node keeps most of its preset through a 6 ns run, so its own gain should be near 1, and the step must allow
+for the channel presets that moved with it. This is not mended yet either.
+
 Lock window too long at ss, -40 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
