@@ -267,7 +267,7 @@ Blocks
 Performance
 -----------
 
-The figures come from ci-2, the clean-clone CI run of commit 5b7dfd3 on 2026-12-22 from 19:48 UTC, named in the
+The figures come from ci-6, the clean-clone CI run of commit 3f807ba on 2026-12-23 from 09:31 UTC, named in the
 README. Every bench that holds the oscillator simulated the drawn bank's capacitance-only extraction, and every
 other block its schematic. Model figures take every parameter from the characterisation that the same run made at
 that corner. The nominal static phase row comes from the pump bench without mismatch on 2026-12-22 (pump), on the
@@ -288,55 +288,55 @@ the project's own.
      - 1.732
      - 1.677
      - 1.773
-     - schematic with extracted bank, ci-2
+     - schematic with extracted bank, ci-6
    * - Highest frequency covered (GHz)
      - at least 2.005
      - 2.145
-     - 2.111
+     - 2.110
      - 2.159
-     - schematic with extracted bank, ci-2
+     - schematic with extracted bank, ci-6
    * - Least overlap of adjacent bands (%)
      - at least 30
      - 83.5
-     - 80.5
-     - 85.9
-     - schematic with extracted bank, ci-2
+     - 80.6
+     - 86.0
+     - schematic with extracted bank, ci-6
    * - Loop bandwidth after trim, worse channel (MHz)
      - 1.5 to 2.5
-     - 1.763
-     - 1.900
-     - 1.944
-     - model, ci-2
+     - 1.761
+     - 1.688
+     - 1.705
+     - model, ci-6
    * - Phase margin after trim (deg)
      - at least 55
-     - 58.21
+     - 58.24
      - 56.49
-     - 57.88
-     - model, ci-2
+     - 57.72
+     - model, ci-6
    * - Lock time, enable to 1 ppm (us)
      - at most 40
-     - 30.40
-     - 31.70
-     - 30.31
-     - model, ci-2
+     - 30.39
+     - 32.33
+     - 30.18
+     - model, ci-6
    * - Self-test reading against the oscillator bench (%)
      - at most 0.5
      - 0.012
-     - 0.011
-     - 0.011
-     - model, ci-2
+     - 0.010
+     - 0.010
+     - model, ci-6
    * - Reference spur at 80 MHz (dBc)
      - at most -42
-     - -98.2
-     - -94.1
-     - -89.1
-     - schematic with extracted bank, ci-2
+     - -98.7
+     - -96.5
+     - -90.6
+     - schematic with extracted bank, ci-6
    * - Static phase error, worst of 16 samples at three vtune levels (ps)
      - at most 60
      - 42.3
      - 51.8
      - 32.2
-     - schematic, ci-2
+     - schematic, ci-6
    * - Static phase error, nominal, worst of three vtune levels (ps)
      -
      - 15.9
@@ -345,28 +345,28 @@ the project's own.
      - schematic, pump
    * - Transistor loop holds lock, lock_ps (ps)
      - at most 150
-     - 35.8
-     - 39.0
-     - 70.3
-     - schematic with extracted bank, ci-2
+     - 35.6
+     - 43.7
+     - 71.2
+     - schematic with extracted bank, ci-6
    * - Model against transistors, phase step (%)
      - at most 20
-     - 15.99
-     - 21.02
-     - 15.61
-     - model and schematic with extracted bank, ci-2
+     - 15.96
+     - 21.07
+     - 15.69
+     - model and schematic with extracted bank, ci-6
    * - Model against transistors, frequency step (%)
      - at most 20
-     - 37.64
-     - 44.46
-     - 48.40
-     - model and schematic with extracted bank, ci-2
+     - 37.61
+     - 42.68
+     - 48.17
+     - model and schematic with extracted bank, ci-6
    * - Supply power in lock, N = 24 (mW)
      - at most 36
-     - 11.81
+     - 11.82
      -
      -
-     - schematic with extracted bank, ci-2
+     - schematic with extracted bank, ci-6
    * - Failed cases of the logic bench, of 80
      - 0
      - 0
@@ -381,36 +381,36 @@ the project's own.
      - register level
    * - Jitter, 10 kHz to 40 MHz, estimate without the reference source (ps)
      - at most 1.5
-     - 2.04
+     - 2.05
      -
      -
-     - model on the schematic with extracted bank, noise-1 (``doc/model.rst``)
+     - model on the schematic with extracted bank, ci-6 (``doc/model.rst``)
    * - Least phase margin over the vtune span that calibration can leave (deg)
      - at least 55
-     - 58.19
-     - 55.42
-     - 56.58
-     - model, ci-2
+     - 58.20
+     - 55.57
+     - 56.78
+     - model, ci-6
    * - Frequency error over the loop's last ten cycles, worse channel (ppm)
      - at most 160
-     - 102.7
-     - 70.9
-     - 186.4
-     - schematic with extracted bank, ci-2
+     - 104.5
+     - 52.0
+     - 188.9
+     - schematic with extracted bank, ci-6
    * - Oscillator loop gain, band 15, at ss, 1.71 V, -40 C
      - at least 2.5
      -
      - 4.32
      -
-     - schematic with extracted bank, ci-2
+     - schematic with extracted bank, ci-6
    * - Lock window, reference ahead and divided clock ahead (ns)
      - 0.7 to 1.5
      - 0.746 / 0.746
      - 1.098 / 1.098
      - 0.840 / 0.840
-     - schematic, ci-2
+     - schematic, ci-6
 
-Supply pushing at tt, from the oscillator bench in ci-2, is -242 MHz/V at DC and 65 MHz/V for a 10 MHz supply
+Supply pushing at tt, from the oscillator bench in ci-6, is -242 MHz/V at DC and 65 MHz/V for a 10 MHz supply
 tone. The loop removes the DC part. The tone part is about half the tuning gain, because the tail current follows
 VDD through the bias cell's reference.
 

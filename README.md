@@ -43,62 +43,59 @@ The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 85 C, resistors and capaci
 schematic or from the model. The model takes every parameter from the characterisation of the schematic blocks
 that the same bench runs at that corner.
 
-Run ci-2 is the clean-clone `.ci/run` of commit 5b7dfd3, started 2026-12-22 at 19:48 UTC with an empty HOME.
-It ran `signoff run` on `signoff/capbank.toml` and `signoff/synth.toml`, and every figure below with a tt, ss_hot
-and ff_cold column comes from it. Every bench that holds the oscillator simulated the drawn bank's
-capacitance-only extraction; every other block is its schematic. The model takes every parameter from the
-characterisation that the same run made at that corner. The nominal static phase row alone comes from an earlier
-run, pump: `signoff sim signoff/synth.toml pump --corner C --samples 0` on 2026-12-22 on commit 6f4162c, whose
-pump and detector are unchanged. The jitter row comes from run noise-1, `signoff sim signoff/synth.toml model --corner
-tt` on commit e986e5a, 2026-12-23 from 02:59 UTC, with the extracted bank, and is an estimate from simulated
-sensitivities and device noise with the reference source left out. It misses, mostly through the bias cell's flicker
-noise on the oscillator's tail (`doc/model.rst`, Random jitter).
-The logic's flow rows come from run flow-2, `signoff sim signoff/synth.toml flow --corner tt` on commit 65945f6
-from 2026-12-23 at 03:03 UTC (`doc/flow.rst`). They stand in the tt column, but the flow times its own slow and fast
-corners.
+Run ci-6 is a clean-clone `.ci/run` of commit 3f807ba, started 2026-12-23 at 09:31 UTC with an empty HOME on the
+8-core development machine, which other simulations shared for most of it. It ran `signoff run` on
+`signoff/capbank.toml` and `signoff/synth.toml`, and every figure below with a tt, ss_hot and ff_cold column comes
+from it. Every bench that holds the oscillator simulated the drawn bank's capacitance-only extraction; every other
+block is its schematic. The model takes every parameter from the characterisation that the same run made at that
+corner. The nominal static phase row alone comes from an earlier run, pump: `signoff sim signoff/synth.toml pump
+--corner C --samples 0` on 2026-12-22 on commit 6f4162c, whose pump and detector are unchanged. The jitter row is an
+estimate from simulated sensitivities and device noise with the reference source left out, made at tt alone. It
+misses, mostly through the bias cell's flicker noise on the oscillator's tail (`doc/model.rst`, Random jitter).
+The logic's flow rows stand in the tt column, but the flow times its own slow and fast corners (`doc/flow.rst`).
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
-| Lowest frequency covered (GHz) | at most 1.915 | 1.732 | 1.677 | 1.773 | schematic with extracted bank, ci-2 |
-| Highest frequency covered (GHz) | at least 2.005 | 2.145 | 2.111 | 2.159 | schematic with extracted bank, ci-2 |
-| Least overlap of adjacent bands (%) | at least 30 | 83.5 | 80.5 | 85.9 | schematic with extracted bank, ci-2 |
-| Loop bandwidth after trim, worse channel (MHz) | 1.5 to 2.5 | 1.763 | 1.900 | 1.944 | model, ci-2 |
-| Phase margin after trim (deg) | at least 55 | 58.21 | 56.49 | 57.88 | model, ci-2 |
-| Lock time, enable to 1 ppm (us) | at most 40 | 30.40 | 31.70 | 30.31 | model, ci-2 |
-| Self-test reading against the oscillator bench (%) | at most 0.5 | 0.012 | 0.011 | 0.011 | model, ci-2 |
-| Reference spur at 80 MHz (dBc) | at most -42 | -98.2 | -94.1 | -89.1 | schematic with extracted bank, ci-2 |
-| Static phase error, worst of 16 samples at three vtune levels (ps) | at most 60 | 42.3 | 51.8 | 32.2 | schematic, ci-2 |
+| Lowest frequency covered (GHz) | at most 1.915 | 1.732 | 1.677 | 1.773 | schematic with extracted bank, ci-6 |
+| Highest frequency covered (GHz) | at least 2.005 | 2.145 | 2.110 | 2.159 | schematic with extracted bank, ci-6 |
+| Least overlap of adjacent bands (%) | at least 30 | 83.5 | 80.6 | 86.0 | schematic with extracted bank, ci-6 |
+| Loop bandwidth after trim, worse channel (MHz) | 1.5 to 2.5 | 1.761 | 1.688 | 1.705 | model, ci-6 |
+| Phase margin after trim (deg) | at least 55 | 58.24 | 56.49 | 57.72 | model, ci-6 |
+| Lock time, enable to 1 ppm (us) | at most 40 | 30.39 | 32.33 | 30.18 | model, ci-6 |
+| Self-test reading against the oscillator bench (%) | at most 0.5 | 0.012 | 0.010 | 0.010 | model, ci-6 |
+| Reference spur at 80 MHz (dBc) | at most -42 | -98.7 | -96.5 | -90.6 | schematic with extracted bank, ci-6 |
+| Static phase error, worst of 16 samples at three vtune levels (ps) | at most 60 | 42.3 | 51.8 | 32.2 | schematic, ci-6 |
 | Static phase error, nominal, worst of three vtune levels (ps) | | 15.9 | 14.3 | 10.7 | schematic, pump |
-| Transistor loop holds lock, lock_ps (ps) | at most 150 | 35.8 | 39.0 | 70.3 | schematic with extracted bank, ci-2 |
-| Model against transistors, phase step (%) | at most 20 | 15.99 | 21.02 | 15.61 | model and schematic with extracted bank, ci-2 |
-| Model against transistors, frequency step (%) | at most 20 | 37.64 | 44.46 | 48.40 | model and schematic with extracted bank, ci-2 |
-| Supply power in lock, N = 24 (mW) | at most 36 | 11.81 |  |  | schematic with extracted bank, ci-2 |
-| Failed cases of the logic bench, of 80 | 0 | 0 | | | register level |
-| Outputs unknown after reset, Icarus | 0 | 0 | | | register level |
-| Jitter, 10 kHz to 40 MHz, estimate without the reference source (ps) | at most 1.5 | 2.04 | | | model on the schematic with extracted bank, noise-1 |
-| Routing and antenna violations of the logic after the stock flow | 0 | 0 | | | routed logic, flow-2 |
-| Worst setup slack of the logic, slow and fast, 5 % derate (ns) | at least 0 | 0.345 | | | routed logic, flow-2 |
-| Worst hold slack of the logic, slow and fast, 5 % derate (ns) | at least 0 | 0.140 | | | routed logic, flow-2 |
+| Transistor loop holds lock, lock_ps (ps) | at most 150 | 35.6 | 43.7 | 71.2 | schematic with extracted bank, ci-6 |
+| Model against transistors, phase step (%) | at most 20 | 15.96 | 21.07 | 15.69 | model and schematic with extracted bank, ci-6 |
+| Model against transistors, frequency step (%) | at most 20 | 37.61 | 42.68 | 48.17 | model and schematic with extracted bank, ci-6 |
+| Supply power in lock, N = 24 (mW) | at most 36 | 11.82 |  |  | schematic with extracted bank, ci-6 |
+| Failed cases of the logic bench, of 80 | 0 | 0 | | | register level, ci-6 |
+| Outputs unknown after reset, Icarus | 0 | 0 | | | register level, ci-6 |
+| Jitter, 10 kHz to 40 MHz, estimate without the reference source (ps) | at most 1.5 | 2.05 | | | model on the schematic with extracted bank, ci-6 |
+| Routing and antenna violations of the logic after the stock flow | 0 | 0 | | | routed logic, ci-6 |
+| Worst setup slack of the logic, slow and fast, 5 % derate (ns) | at least 0 | 0.298 | | | routed logic, ci-6 |
+| Worst hold slack of the logic, slow and fast, 5 % derate (ns) | at least 0 | 0.147 | | | routed logic, ci-6 |
 
 The project adds rows of its own:
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
-| Least phase margin over the vtune span that calibration can leave (deg) | at least 55 | 58.19 | 55.42 | 56.58 | model, ci-2 |
-| Frequency error over the loop's last ten cycles, worse channel (ppm) | at most 160 | 102.7 | 70.9 | 186.4 | schematic with extracted bank, ci-2 |
-| Oscillator loop gain, band 15, at ss, 1.71 V, -40 C | at least 2.5 |  | 4.32 |  | schematic with extracted bank, ci-2 |
-| Lock window, reference ahead and divided clock ahead (ns) | 0.7 to 1.5 | 0.746 / 0.746 | 1.098 / 1.098 | 0.840 / 0.840 | schematic, ci-2 |
+| Least phase margin over the vtune span that calibration can leave (deg) | at least 55 | 58.20 | 55.57 | 56.78 | model, ci-6 |
+| Frequency error over the loop's last ten cycles, worse channel (ppm) | at most 160 | 104.5 | 52.0 | 188.9 | schematic with extracted bank, ci-6 |
+| Oscillator loop gain, band 15, at ss, 1.71 V, -40 C | at least 2.5 |  | 4.32 |  | schematic with extracted bank, ci-6 |
+| Lock window, reference ahead and divided clock ahead (ns) | 0.7 to 1.5 | 0.746 / 0.746 | 1.098 / 1.098 | 0.840 / 0.840 | schematic, ci-6 |
 
 The rows that are not met, and the parts not built, stand in `signoff/pending`. The model rows miss for three
 causes found in short transistor runs and not yet in the model: the first divided edge after the counters' preset
 comes about 20 ps early, the transistor loop settles with a static phase error of about -19 ps (detector and pump,
 the real divided-clock edge, and the lock window's load), and the loop deck's 10 ps step adds about -10 ps more.
-`doc/failures.rst` keeps the three attempts. The frequency error over the last ten cycles misses at ff_cold (186.4 ppm in ci-2), where
+`doc/failures.rst` keeps the three attempts. The frequency error over the last ten cycles misses at ff_cold (188.9 ppm in ci-6), where
 the N = 25 loop is still on the slow tail of the reference step at 500 ns.
 
-Other figures from ci-2: oscillator gain 137.6 MHz/V near vmid on band 8 at tt, vtune load 1.87 pF at 0.35 V and
+Other figures from ci-2, on the six-segment bias resistors of the bank: oscillator gain 137.6 MHz/V near vmid on band 8 at tt, vtune load 1.87 pF at 0.35 V and
 0.83 pF at VDD - 0.35 V at tt, vtune ripple 200 / 151 / 269 mV peak to peak (tt / ss_hot / ff_cold), tank swing
-2.04 / 1.84 / 2.27 V peak to peak, and supply pushing of -242 MHz/V at DC and 65 MHz/V for a 10 MHz tone at tt.
+2.04 / 1.84 / 2.27 V peak to peak, and supply pushing of -242 MHz/V at DC and 65 MHz/V for a 10 MHz tone at tt (-241.6 and 65.1 in ci-6).
 The loop removes the DC pushing.
 The tone pushing is still about half the tuning gain, because the tail current follows VDD through the bias cell's
 VDD-proportional reference.
@@ -141,27 +138,17 @@ not install). While you design, `signoff sim signoff/synth.toml BENCH --corner t
 
 ## Run time
 
-The last clean-clone run, ci-3, ran `.ci/run` on commit efe4b8a from 2026-12-22 at 23:55 UTC, with
-an empty HOME on 8 cores that other simulations shared for most of the run. It took 3 hours 11 minutes and ended
-SIGNOFF FAIL. The tests and `signoff run signoff/capbank.toml` (SIGNOFF PASS) took about a minute, and the
-specification rows of `signoff/synth.toml` took 7776 s (130 minutes), with the same figures as ci-2 and no miss
-outside `signoff/pending`. Three of the four planted faults were caught. The filter fault was not: its run had
-not ended after the 60 minutes that signoff gives a fault, because the characterisation was then keyed on every
-leaf circuit, so a patched filter re-ran the whole oscillator characterisation at each corner. The characterisation
-now keeps each ngspice job under its own key, so that fault should run only the decks that reach the filter. No
-clean-clone run has been made since.
+The last clean-clone run, ci-6, ran `.ci/run` on commit 3f807ba from 2026-12-23 at 09:31 UTC with an empty HOME,
+on 8 cores that two other simulation jobs shared for most of the run. It took 68 minutes (4088 s) and exited 0. The
+tests and `signoff run signoff/capbank.toml` (SIGNOFF PASS) took about 1.5 minutes, the specification rows of
+`signoff/synth.toml` 2988 s with every miss in `signoff/pending`, and the four planted faults, all caught, 1024 s.
+`signoff/synth.toml` ended SIGNOFF OPEN.
 
-The drawn bank made the runs longer than the 59 minutes of the last landed run: the bank's capacitance-only
-extraction has a device for each switch finger, and an oscillator deck with it runs about 2.3 times as long as with
-the schematic bank, so a corner's shared characterisation now takes about an hour with the three corners side by
-side. Those figures predate commit 704fa12, which draws each bias resistor as one folded body instead of six
-segments in series, so the extraction holds 30 kit resistors instead of 180. In run speed-1 (2026-12-23 at 07:29
-UTC, the layout of 704fa12) one oscillator curve deck at tt (band 0, vtune 0.35 V, 30.5 ns, KLU) took 17.7 s of
-analysis on the new extraction, 53.3 s on the six-segment one and 12.2 s on the schematic bank, run one after
-another on the shared machine. Its frequency moved from 1.99171 to 1.99141 GHz. No characterisation or clean-clone
-run has been made with the new extraction yet. The bank's own configuration, with DRC, LVS, extraction and the bank
-bench at three corners, takes under a minute. The logic's flow bench took 12 to 22 minutes in its own runs. On a
-machine with 2 cores, expect about three times as long.
+The run is about a third of ci-3's 3 hours 11 minutes. The bank's bias resistors are now each one folded body, so
+the extraction holds 30 kit resistors instead of 180, the benches merge the equal fingers of each switch into one
+instance and solve the oscillator transients with KLU (`doc/failures.rst`, oscillator time-out), and the
+characterisation keeps each ngspice job under its own key. The longest bench is the transistor loop, which starts
+after the corner's shared characterisation. On a machine with 2 cores, expect about three times as long.
 
 ## Files
 
