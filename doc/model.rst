@@ -208,8 +208,9 @@ noise analysis and its devices are silent in transient. The reference source's o
 every phase noise figure below. After ``model run`` has calibrated both channels, the model bench runs the noise
 decks of ``benches/noise/`` at the same corner, at each channel's band, trim code and lock vtune, and writes their
 densities to ``noise.txt``. It does so at tt alone, where the specification sets random jitter, and says so at the
-other corners. At ss_hot the impulse sensitivity run failed its settling check in rehearsal ci-4 (a kick's phase
-shift was still far from its final value at the next kick), which is listed in ``signoff/pending``. ``model noise PARAMS NOISE [--table FILE]`` then takes them through the closed loop.
+other corners. At ss_hot the impulse sensitivity run failed its settling check in the filter fault's copy of
+rehearsal ci-4 (a kick's phase shift was still far from its final value at the next kick), which is listed in
+``signoff/pending``. ``model noise PARAMS NOISE [--table FILE]`` then takes them through the closed loop.
 
 .. list-table::
    :header-rows: 1
