@@ -38,10 +38,11 @@ def test_kick_charge():
     assert charge == pytest.approx(30e-15, rel=1e-6)
 
 
-def synthetic_crossings(sensitivity, count=24, spacing=6, period=0.5e-9, charge=30e-15, ratio=0.55):
+def synthetic_crossings(sensitivity, count=24, spacing=6, period=0.5e-9, charge=30e-15, ratio=0.55, transient=0.0):
     """Crossings of an oscillator that drifts slowly and takes a phase step at each kick.
 
-    The step settles geometrically, by the ratio each cycle, as the amplitude recovers.
+    The step settles geometrically, by the ratio each cycle, as the amplitude recovers, and every kick adds a
+    passing shift of the transient's size, whatever its step, that dies away at the same ratio.
     """
     kicks = noise.kick_times(3e-9, period, count, spacing)
     total = int(kicks[-1] / period) + spacing + 2
@@ -61,6 +62,7 @@ def synthetic_crossings(sensitivity, count=24, spacing=6, period=0.5e-9, charge=
     rises = []
     for k in range(total):
         shift = sum(step * (1 - 0.5 * ratio ** ((k * period - kick) / period))
+                    + transient * ratio ** ((k * period - kick) / period)
                     for kick, step in zip(kicks, steps) if k * period > kick)
         rises.append(reference[k] + shift)
     return rises, reference, kicks
@@ -104,6 +106,35 @@ def test_impulse_sensitivity_fails_on_bad_records():
     _, _, quick = noise.impulse_sensitivity(rises, reference, kicks, 30e-15)
     _, _, late = noise.impulse_sensitivity(slow, slow_reference, kicks, 30e-15)
     assert late > 4 * quick
+
+
+def test_extrapolation_judged_against_the_rms_step():
+    # Put one kick's phase almost on a zero of the sensitivity, where its own step is tiny
+    rises, reference, kicks = synthetic_crossings(lambda phase: 1e11 * math.cos(phase))
+    samples, _, _ = noise.impulse_sensitivity(rises, reference, kicks, 30e-15)
+    nearest = min(samples, key=lambda sample: abs(math.cos(sample[0])))
+    offset = math.pi / 2 - nearest[0] if math.cos(nearest[0]) >= 0 else -math.pi / 2 - nearest[0] + 2 * math.pi
+
+    def shifted(phase):
+        return 1e11 * math.cos(phase + offset - 0.01)
+
+    rises, reference, kicks = synthetic_crossings(shifted, transient=30e-15)
+    samples, _, share = noise.impulse_sensitivity(rises, reference, kicks, 30e-15)
+    assert min(abs(value) for _, value in samples) < 0.03 * 1e11
+    assert 0.001 < share < 0.05
+    for phase, value in samples:
+        assert value == pytest.approx(shifted(phase), abs=2e8)
+
+    # A slower recovery still reads far more
+    slow, slow_reference, _ = synthetic_crossings(shifted, ratio=0.8, transient=30e-15)
+    _, _, late = noise.impulse_sensitivity(slow, slow_reference, kicks, 30e-15)
+    assert late > 4 * share
+
+
+def test_kicks_without_steps_fail():
+    rises, reference, kicks = synthetic_crossings(lambda phase: 0.0)
+    with pytest.raises(Failure, match="by nothing"):
+        noise.impulse_sensitivity(rises, reference, kicks, 30e-15)
 
 
 def test_settled_limit():

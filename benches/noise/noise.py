@@ -89,7 +89,7 @@ def impulse_sensitivity(rises, reference, kicks, charge):
     difference settles geometrically as the amplitude recovers, and its limit, extrapolated from the last three
     crossings before the next kick, is the kick's lasting shift. A kick that makes the later crossings early advances
     the phase. Returns the samples as (phase in rad, sensitivity in rad/C), the mean period and the largest
-    extrapolation as a share of its step.
+    extrapolation as a share of the rms step of all kicks.
     """
     count = min(len(rises), len(reference))
     if count < 4:
@@ -108,18 +108,24 @@ def impulse_sensitivity(rises, reference, kicks, charge):
 
     # Lasting shift after each kick
     shifts = [rises[index] - reference[index] for index in range(count)]
-    levels, shares = [shifts[firsts[0] - 1]], []
+    levels, extrapolations = [shifts[firsts[0] - 1]], []
     for first, after in zip(firsts, firsts[1:] + [count]):
         level = settled(shifts[first:after])
-        shares.append(abs(level - shifts[after - 1]) / max(abs(level - levels[-1]), 1e-18))
+        extrapolations.append(abs(level - shifts[after - 1]))
         levels.append(level)
+
+    # Judge the extrapolation against the rms step, since a kick near a zero of the sensitivity has almost no step
+    steps = [after - before for before, after in zip(levels, levels[1:])]
+    rms_step = math.sqrt(sum(step * step for step in steps) / len(steps))
+    if rms_step == 0:
+        raise Failure("the kicks moved the phase by nothing")
 
     samples = []
     for kick, first, before, after in zip(kicks, firsts, levels, levels[1:]):
         local = reference[first] - reference[first - 1]
         phase = 2 * math.pi * ((kick - rises[first - 1]) / local % 1.0)
         samples.append((phase, -2 * math.pi * (after - before) / local / charge))
-    return samples, period, max(shares)
+    return samples, period, max(extrapolations) / rms_step
 
 
 def fourier_fit(samples, harmonics):
@@ -325,8 +331,8 @@ def isf_figures(kicked, reference, carrier):
     if abs(measured * carrier - 1) > ISF["frequency_tolerance"]:
         raise Failure(f"the oscillator ran at {1 / measured / 1e9:.4f} GHz, not near {carrier / 1e9:.4f} GHz")
     if residual > ISF["extrapolation_limit"]:
-        raise Failure(f"a kick's shift still had {residual * 100:.0f} % of its step to go before the next kick, so the "
-                      "amplitude has not settled far enough to extrapolate")
+        raise Failure(f"a kick's shift still had {residual * 100:.0f} % of the rms step to go before the next kick, so "
+                      "the amplitude has not settled far enough to extrapolate")
     coefficients = fourier_fit(samples, ISF["harmonics"])
 
     # Sample the settled cycle before the first kick at the bias points
