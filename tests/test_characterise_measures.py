@@ -351,14 +351,22 @@ def test_bias_offsets_fail_without_a_node_or_a_cycle():
         bench.bias_offsets(wave, ["quiet"], 1.75, 3e-9, 3.2e-9)
 
 
-def test_band_presets_first_against_the_offset_then_by_the_secant():
+def test_band_presets_first_against_the_offset_then_solved_together():
     assert bench.band_presets([]) == {}
-    first = {"quiet": (0.0, -0.003), "xp0": (0.0, -0.080)}
+
+    # The quiet node keeps its preset and the channel 0.6 of its own, so a joint step closes both at once
+    def offsets(quiet, channel):
+        return {"quiet": (quiet, quiet - 0.003), "xp0": (channel, 0.6 * channel - 0.080)}
+
+    first = offsets(0.0, 0.0)
     assert bench.band_presets([first]) == pytest.approx({"quiet": 0.003, "xp0": 0.080})
-    second = {"quiet": (0.003, 0.0), "xp0": (0.080, -0.032)}
-    presets = bench.band_presets([first, second])
-    assert presets["quiet"] == pytest.approx(0.003)
-    assert presets["xp0"] == pytest.approx(0.080 + 0.032 / 0.6)
+    second = offsets(0.003, 0.080)
+    third = offsets(*bench.band_presets([first, second]).values())
+    fourth = offsets(*bench.band_presets([first, second, third]).values())
+    assert fourth["xp0"] == pytest.approx((0.080 / 0.6, 0.0), abs=1e-9)
+    assert fourth["quiet"] == pytest.approx((0.003, 0.0), abs=1e-9)
+    with pytest.raises(Failure, match="nodes"):
+        bench.band_presets([first, {"quiet": (0.003, 0.0)}])
 
 
 def test_bias_lines_and_commands():

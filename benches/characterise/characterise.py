@@ -48,10 +48,13 @@ OSC = {
 
 # Bias presets. The start-up step of the tank common mode pulls the varactor channels and the slow bias node
 # behind them away from their operating point, and that node takes microseconds to recover. Each band's runs
-# therefore start those nodes at the levels that leave them settled once the tank swings, found at vmid by
-# short runs that refine the presets from the offsets seen just after the swing builds up.
-BIAS = {"stop": 6e-9, "window": (3.5e-9, 5.5e-9), "start_window": 0.1e-9, "passes": 6, "limit": 1e-3,
-        "curve_limit": 2e-3, "instance": "xcore"}
+# therefore start those nodes at the levels that leave them settled once the tank swings, found by short runs
+# that refine the presets from the offsets seen just after the swing builds up. The runs find them at vmid, and
+# in the last end_passes passes also at the two ends of the tuning window, since the start-up charge follows the
+# varactor capacitance; a curve run between levels takes its presets straight between the nearest two. Each step
+# solves the quiet node and the channels together, since each moves the other.
+BIAS = {"stop": 6e-9, "window": (3.5e-9, 5.5e-9), "start_window": 0.1e-9, "passes": 6, "end_passes": 3,
+        "limit": 1e-3, "curve_limit": 2e-3, "instance": "xcore"}
 CLOCK_EDGE = 40e-12
 REFERENCE_EDGE = 60e-12
 
@@ -488,14 +491,20 @@ def bias_offsets(wave, nodes, target, start, stop):
 
 
 def band_presets(history):
-    """Next preset of each bias node from a band's passes, each a dict of node to (preset, offset)."""
+    """Next preset of each bias node from a band's passes, each a dict of node to (preset, offset).
+
+    The first pass takes each offset off in full. Later ones solve all nodes together, from Broyden's estimate of
+    how each node's offset moves with every node's preset (presets.coupled_presets).
+    """
     if not history:
         return {}
     last = history[-1]
     if len(history) == 1:
         return {node: -offset for node, (_, offset) in last.items()}
-    before = history[-2]
-    return {node: presets.next_preset(*before[node], *last[node]) for node in last}
+    try:
+        return presets.coupled_presets(history)
+    except presets.PresetError as error:
+        raise Failure(str(error)) from None
 
 
 def fill(template, values, folder=HERE):
@@ -710,86 +719,134 @@ def osc_fields(setup, name, done, supply=None, ramp="0", preset=False):
             "bias": bias_lines(setup.bias) if preset and setup.bias else ""}
 
 
-def bias_jobs(setup, bands):
-    """Passes of short runs at vmid that refine each band's bias presets, and the names of the last pass."""
+def bias_jobs(setup, bands, ends=False):
+    """Passes of short runs that refine each band's bias presets, and the names of the last pass.
+
+    The passes run at vmid. With ends, the last END_PASSES passes also run each band at the two ends of the tuning
+    window, starting from the vmid presets and from what the vmid passes learned of how the nodes move each other,
+    since the start-up charge that the channels take follows the varactor capacitance and so vtune.
+    """
     if not setup.bias:
         return [], None
-    jobs, names = [], []
-    chunks = _osc_chunks(list(bands))
+    jobs, names, passes = [], [], []
+    end_levels = [setup.points[0], setup.points[-1]] if ends else []
     for number in range(BIAS["passes"]):
         previous = list(names)
+        runs = [(band, setup.vmid) for band in bands]
+        if number >= BIAS["passes"] - BIAS["end_passes"]:
+            runs += [(band, level) for level in end_levels for band in bands]
         names = []
-        for index, chunk in enumerate(chunks):
+        for index, chunk in enumerate(_osc_chunks(runs)):
             name = f"bias{number}_{index}"
             names.append(name)
 
-            def history(done, band, passes=number):
-                return [done[f"bias{k}_{i}"][band] for k in range(passes)
-                        for i in range(len(chunks)) if band in done[f"bias{k}_{i}"]]
-
-            def deck(done, chunk=chunk, name=name, number=number, history=history):
+            def deck(done, chunk=chunk, name=name, number=number, before=list(passes)):
                 blocks = []
-                for band in chunk:
-                    runs = history(done, band)
-                    levels = None
-                    if runs:
-                        target = runs[0]["target"]
-                        levels = {node: target + value
-                                  for node, value in band_presets([run["offsets"] for run in runs]).items()}
-                    blocks.append(osc_run_block(setup, f"bias_{band}", band, setup.vmid, None, BIAS["stop"], 0.0,
-                                                f"v(tank_p) v(tank_n) {setup.bias_probes()}", levels))
+                for band, level in chunk:
+                    target, preset = bias_preset(done, before, band, level, setup.vmid)
+                    values = None if preset is None else {node: target + value for node, value in preset.items()}
+                    blocks.append(osc_run_block(setup, bias_tag(band, level, setup.vmid), band, level, None,
+                                                BIAS["stop"], 0.0, f"v(tank_p) v(tank_n) {setup.bias_probes()}",
+                                                values))
                 return fill("osc.cir", {**osc_fields(setup, name, done, preset=number > 0),
                                         "runs": "\n\n".join(blocks)})
 
-            def read(folder, text, done, chunk=chunk, history=history):
+            def read(folder, text, done, chunk=chunk, before=list(passes)):
                 result = {}
-                for band in chunk:
-                    runs = history(done, band)
-                    wave = read_wrdata(folder / f"bias_{band}.txt")
-                    if runs:
-                        target = runs[0]["target"]
-                        used = band_presets([run["offsets"] for run in runs])
-                    else:
+                for band, level in chunk:
+                    target, used = bias_preset(done, before, band, level, setup.vmid)
+                    wave = read_wrdata(folder / f"{bias_tag(band, level, setup.vmid)}.txt")
+                    if used is None:
                         # Take the settled level from the operating point, before the tank swings
                         column = wave.get(f"v({BIAS['instance']}.{setup.bias[0]})", [])
-                        level = [value for time, value in zip(wave["time"], column) if time <= BIAS["start_window"]]
-                        if not level:
+                        start = [value for time, value in zip(wave["time"], column) if time <= BIAS["start_window"]]
+                        if not start:
                             raise Failure(f"band {band} in {folder}: no {setup.bias[0]} at the start")
-                        target = sum(level) / len(level)
+                        target = sum(start) / len(start)
                         used = {node: 0.0 for node in setup.bias}
                     try:
                         offsets = bias_offsets(wave, setup.bias, target, *BIAS["window"])
                     except Failure as error:
-                        raise Failure(f"band {band} in {folder}: {error}") from None
-                    result[band] = {"target": target,
-                                    "offsets": {node: (used[node], offsets[node]) for node in setup.bias}}
+                        raise Failure(f"band {band} at {level:.4f} V in {folder}: {error}") from None
+                    result[(band, level)] = {"target": target,
+                                             "offsets": {node: (used[node], offsets[node]) for node in setup.bias}}
                 return result
 
             jobs.append(Job(name, setup.folder / name, deck, read, after=["dclk_load"] + previous,
                             markers=len(chunk)))
-
+        passes.append(list(names))
     return jobs, names
 
 
+def bias_tag(band, level, vmid):
+    return f"bias_{band}" if level == vmid else f"bias_{band}_{level:.4f}"
+
+
+def bias_history(done, passes, band, level):
+    """A band's runs at one vtune level, in the order of the passes named in passes (a list of job name lists)."""
+    return [done[name][(band, level)] for names in passes for name in names if (band, level) in done[name]]
+
+
+def bias_preset(done, passes, band, level, vmid):
+    """Target and presets of the next run of a band at a level, from the passes so far, or None to run unpreset.
+
+    At vmid the presets come from the band's own runs there. A window end starts from the vmid presets and from
+    the vmid runs' estimate of how the offsets move with the presets, which its own runs then correct.
+    """
+    middle = bias_history(done, passes, band, vmid)
+    if not middle:
+        return None, None
+    target = middle[0]["target"]
+    if level == vmid:
+        return target, band_presets([run["offsets"] for run in middle])
+    own = bias_history(done, passes, band, level)
+    if not own:
+        return target, band_presets([run["offsets"] for run in middle])
+    nodes = list(middle[-1]["offsets"])
+    start = presets.secant_jacobian([run["offsets"] for run in middle], nodes)
+    try:
+        return target, presets.coupled_presets([run["offsets"] for run in own], start=start)
+    except presets.PresetError as error:
+        raise Failure(f"band {band} at {level:.4f} V: {error}") from None
+
+
 def kept_bias_levels(setup, done, names):
-    """Settled level and preset levels of each band from the last bias pass, checked, and kept for later decks."""
+    """Settled level and vmid preset levels of each band from the last bias pass, checked, and kept for later decks.
+
+    Every level that the last pass ran, vmid and the window ends when they ran, must start within the limit. The
+    presets at each level are kept in done["bias_levels_at"] for run_bias_levels.
+    """
     if "bias_levels" in done:
         return done["bias_levels"]
-    levels = {}
+    levels, at = {}, {}
     for name in names:
-        for band, run in done[name].items():
-            worst = max(setup.bias, key=lambda node: abs(run["offsets"][node][1]))
-            offset = run["offsets"][worst][1]
-            say(f"band {band} bias preset " + ", ".join(f"{node} {value * 1e3:+.2f}" for node, (value, _)
-                                                         in run["offsets"].items())
+        for (band, level), run in sorted(done[name].items()):
+            worst, offset = presets.worst_offset({node: value for node, (_, value) in run["offsets"].items()})
+            say(f"band {band} at {level:.4f} V bias preset " +
+                ", ".join(f"{node} {value * 1e3:+.2f}" for node, (value, _) in run["offsets"].items())
                 + f" mV, worst start offset {worst} {offset * 1e3:+.2f} mV")
             if abs(offset) > BIAS["limit"]:
-                raise Failure(f"band {band}: {worst} starts {offset * 1e3:+.2f} mV from its settled level after "
-                              f"{BIAS['passes']} preset passes")
-            levels[band] = (run["target"],
-                            {node: run["target"] + value for node, (value, _) in run["offsets"].items()})
+                raise Failure(f"band {band} at {level:.4f} V: {worst} starts {offset * 1e3:+.2f} mV from its settled "
+                              f"level after {BIAS['passes']} preset passes")
+            values = {node: run["target"] + value for node, (value, _) in run["offsets"].items()}
+            at.setdefault(band, {})[level] = values
+            if level == setup.vmid:
+                levels[band] = (run["target"], values)
+    missing = sorted(band for band in at if band not in levels)
+    if missing:
+        raise Failure(f"the last bias pass ran bands {missing} without vmid")
     done["bias_levels"] = levels
+    done["bias_levels_at"] = at
     return levels
+
+
+def run_bias_levels(setup, done, names, band, vtune):
+    """Preset levels of a run of band at vtune, straight between those found at the nearest levels either side."""
+    kept_bias_levels(setup, done, names)
+    try:
+        return presets.level_presets(done["bias_levels_at"][band], vtune)
+    except (KeyError, presets.PresetError) as error:
+        raise Failure(f"band {band} at {vtune:.4f} V: no bias presets ({error})") from None
 
 
 def _osc_chunks(runs):
@@ -811,11 +868,11 @@ def osc_jobs(setup, runs, prefix="osc", bias=None):
         probes = "v(tank_p) v(tank_n) v(vtune)" + (f" {setup.bias_probes()}" if bias and setup.bias else "")
 
         def deck(done, chunk=chunk, tags=tags, name=name, probes=probes):
-            levels = kept_bias_levels(setup, done, bias) if bias and setup.bias else {}
+            preset = bool(bias and setup.bias)
             blocks = [osc_run_block(setup, tag, band, vtune, supply, OSC["stop"], OSC["save_from"], probes,
-                                    levels[band][1] if levels else None)
+                                    run_bias_levels(setup, done, bias, band, vtune) if preset else None)
                       for tag, (band, vtune, supply) in zip(tags, chunk)]
-            return fill("osc.cir", {**osc_fields(setup, name, done, preset=bool(levels)),
+            return fill("osc.cir", {**osc_fields(setup, name, done, preset=preset),
                                     "runs": "\n\n".join(blocks)})
 
         def read(folder, text, done, chunk=chunk, tags=tags):
@@ -827,10 +884,10 @@ def osc_jobs(setup, runs, prefix="osc", bias=None):
                     figures[run] = curve_figures(wave, OSC["window"], OSC["min_cycles"], OSC["steps_per_cycle"])
                     if levels:
                         offsets = bias_offsets(wave, setup.bias, levels[run[0]][0], OSC["window"], OSC["stop"])
-                        worst = max(offsets, key=lambda node: abs(offsets[node]))
-                        figures[run]["bias_offset"] = offsets[worst]
-                        if abs(offsets[worst]) > BIAS["curve_limit"]:
-                            raise Failure(f"{worst} sits {offsets[worst] * 1e3:+.2f} mV from its settled level in "
+                        worst, offset = presets.worst_offset(offsets)
+                        figures[run]["bias_offset"] = offset
+                        if abs(offset) > BIAS["curve_limit"]:
+                            raise Failure(f"{worst} sits {offset * 1e3:+.2f} mV from its settled level in "
                                           "the frequency window")
                 except Failure as error:
                     raise Failure(f"{tag} in {folder}: {error}") from None
@@ -849,11 +906,12 @@ def load_jobs(setup, runs, prefix="load", bias=None):
         tags = [f"load_{band}_{vtune:.4f}" for band, vtune in chunk]
 
         def deck(done, chunk=chunk, tags=tags, name=name):
-            levels = kept_bias_levels(setup, done, bias) if bias and setup.bias else {}
+            preset = bool(bias and setup.bias)
             blocks = [osc_run_block(setup, tag, band, vtune, None, OSC["load_stop"], OSC["load_save_from"],
-                                    "v(tank_p) v(tank_n) v(vtune) v(charge)", levels[band][1] if levels else None)
+                                    "v(tank_p) v(tank_n) v(vtune) v(charge)",
+                                    run_bias_levels(setup, done, bias, band, vtune) if preset else None)
                       for tag, (band, vtune) in zip(tags, chunk)]
-            return fill("osc.cir", {**osc_fields(setup, name, done, ramp=load_ramp(), preset=bool(levels)),
+            return fill("osc.cir", {**osc_fields(setup, name, done, ramp=load_ramp(), preset=preset),
                                     "runs": "\n\n".join(blocks)})
 
         def read(folder, text, done, chunk=chunk, tags=tags):

@@ -1,5 +1,7 @@
 # Loop presets from the characterisation
 
+import math
+
 REFERENCE_HZ = 80e6
 WINDOW_CYCLES = 320
 HALF_STEP_COUNTS = 40
@@ -205,3 +207,136 @@ def cycle_average(times, values, tank, start, stop):
     points = [(first, at(first))] + [(t, v) for t, v in zip(times, values) if first < t < last] + [(last, at(last))]
     area = sum(0.5 * (v0 + v1) * (t1 - t0) for (t0, v0), (t1, v1) in zip(points, points[1:]))
     return area / (last - first)
+
+
+# Coupled presets of the bias nodes
+
+STEP_LIMIT = 10.0
+
+
+def _pass_vectors(history, nodes):
+    """Presets and offsets of each pass as lists in the order of nodes, checked."""
+    vectors = []
+    for number, run in enumerate(history):
+        if not isinstance(run, dict) or set(run) != set(nodes):
+            found = sorted(run) if isinstance(run, dict) else run
+            raise PresetError(f"pass {number} gives the nodes {found}, not {sorted(nodes)}")
+        presets, offsets = [], []
+        for node in nodes:
+            try:
+                preset, offset = (float(value) for value in run[node])
+            except (TypeError, ValueError):
+                raise PresetError(f"pass {number}: {node} has no preset and offset pair: {run[node]!r}") from None
+            if not (math.isfinite(preset) and math.isfinite(offset)):
+                raise PresetError(f"pass {number}: {node} has a preset or offset that is not finite")
+            presets.append(preset)
+            offsets.append(offset)
+        vectors.append((presets, offsets))
+    return vectors
+
+
+def secant_jacobian(history, nodes, start=None):
+    """Broyden's estimate of how every node's offset moves with every node's preset, from consecutive passes.
+
+    history holds a band's passes in order, each a dict of node to (preset, offset). The estimate starts from
+    start, a matrix in the order of nodes, or from the identity (each node keeps its own preset and no other's),
+    and each step between passes corrects it in the direction of that step only, so that it gives the offset change
+    that the step gave. The quiet node and the channel nodes move each other, so a step that moves the channels
+    far and the quiet node little is read as mostly the channels' doing, not as a small gain of the quiet node.
+    """
+    size = len(nodes)
+    matrix = [list(map(float, row)) for row in start] if start is not None else \
+        [[1.0 if i == j else 0.0 for j in range(size)] for i in range(size)]
+    if len(matrix) != size or any(len(row) != size for row in matrix):
+        raise PresetError(f"the starting estimate is not {size} by {size}")
+    vectors = _pass_vectors(history, nodes)
+    for (p0, o0), (p1, o1) in zip(vectors, vectors[1:]):
+        step = [b - a for a, b in zip(p0, p1)]
+        change = [b - a for a, b in zip(o0, o1)]
+        length = sum(value * value for value in step)
+        if length < 1e-18:
+            continue
+        predicted = [sum(row[j] * step[j] for j in range(size)) for row in matrix]
+        for i in range(size):
+            miss = (change[i] - predicted[i]) / length
+            for j in range(size):
+                matrix[i][j] += miss * step[j]
+    return matrix
+
+
+def solve(matrix, vector):
+    """Solution of matrix x = vector by Gaussian elimination with partial pivoting, or None when singular."""
+    size = len(vector)
+    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
+    scale = max((abs(value) for row in matrix for value in row), default=0.0)
+    if not scale > 0:
+        return None
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if abs(rows[pivot][column]) < 1e-9 * scale:
+            return None
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            for j in range(column, size + 1):
+                rows[row][j] -= factor * rows[column][j]
+    solution = [0.0] * size
+    for row in reversed(range(size)):
+        solution[row] = (rows[row][size] - sum(rows[row][j] * solution[j] for j in range(row + 1, size))) / \
+            rows[row][row]
+    return solution
+
+
+def coupled_presets(history, start=None, step_limit=STEP_LIMIT):
+    """Presets of every node that bring all their offsets to zero together, from a band's passes so far.
+
+    history holds the passes in order, each a dict of node to (preset, offset), and start an estimate of the
+    offsets' dependence on the presets to begin from (see secant_jacobian). The step solves the estimate for all
+    nodes at once. When the estimate is singular, or its step is more than step_limit times the largest offset,
+    the offsets are taken off in full instead, as the first pass does.
+    """
+    if not history:
+        raise PresetError("no pass to take the presets from")
+    nodes = list(history[-1]) if isinstance(history[-1], dict) else []
+    if not nodes:
+        raise PresetError(f"the last pass holds no nodes: {history[-1]!r}")
+    matrix = secant_jacobian(history, nodes, start)
+    presets, offsets = _pass_vectors(history[-1:], nodes)[0]
+    step = solve(matrix, [-value for value in offsets])
+    largest = max(abs(value) for value in offsets)
+    if step is None or max(abs(value) for value in step) > step_limit * largest:
+        step = [-value for value in offsets]
+    return {node: preset + change for node, preset, change in zip(nodes, presets, step)}
+
+
+def worst_offset(offsets):
+    """The node whose offset is largest in size, and that offset, from a dict of node to offset.
+
+    Equal sizes go to the node named first in sorted order, so the pick does not depend on the dict's order.
+    """
+    if not offsets:
+        raise PresetError("no offsets to pick the worst from")
+    node = min(sorted(offsets), key=lambda name: -abs(offsets[name]))
+    return node, offsets[node]
+
+
+def level_presets(levels, vtune):
+    """Presets at vtune, straight between the presets found at the nearest vtune levels on either side.
+
+    levels maps a vtune level to a dict of node to preset level. Outside the levels the nearest one is kept.
+    """
+    if not levels:
+        raise PresetError("no presets to take the level from")
+    points = sorted(levels)
+    nodes = set(levels[points[0]])
+    if any(set(levels[point]) != nodes for point in points):
+        raise PresetError("the presets at the vtune levels do not name the same nodes")
+    if vtune <= points[0]:
+        return dict(levels[points[0]])
+    if vtune >= points[-1]:
+        return dict(levels[points[-1]])
+    for v0, v1 in zip(points, points[1:]):
+        if v0 <= vtune <= v1:
+            share = (vtune - v0) / (v1 - v0)
+            return {node: levels[v0][node] + share * (levels[v1][node] - levels[v0][node]) for node in nodes}
+    raise PresetError(f"no presets around {vtune}")
