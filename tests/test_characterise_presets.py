@@ -242,3 +242,155 @@ def test_cycle_average_fails_without_a_whole_cycle():
     times = [index * 1e-11 for index in range(100)]
     with pytest.raises(presets.PresetError):
         presets.cycle_average(times, [1.0] * 100, [1.0] * 100, 0.0, 1e-9)
+
+
+# Coupled presets of the quiet node and the channels
+
+def linear_plant(gains, unpreset):
+    """Offsets of a linear system of nodes, offset = unpreset + gains . preset, as a pass dict."""
+    nodes = list(unpreset)
+
+    def run(preset):
+        return {node: (preset[node], unpreset[node] + sum(gains[node][other] * preset[other] for other in nodes))
+                for node in nodes}
+
+    return run
+
+
+# The quiet node keeps its own preset and takes a little of the channels' charge; a channel keeps 0.6 of its own
+# preset over the quiet node's and follows the quiet node for the rest
+COUPLED = {"quiet": {"quiet": 0.98, "xp0": 0.0257}, "xp0": {"quiet": 0.4, "xp0": 0.6}}
+UNPRESET = {"quiet": -0.0005, "xp0": -0.150}
+
+
+def passes_to_converge(plant, nodes, limit=1e-9, most=6):
+    history = [plant({node: 0.0 for node in nodes})]
+    while max(abs(offset) for _, offset in history[-1].values()) > limit:
+        if len(history) >= most:
+            return None, history
+        nxt = presets.coupled_presets(history) if len(history) > 1 else \
+            {node: -offset for node, (_, offset) in history[-1].items()}
+        history.append(plant(nxt))
+    return len(history), history
+
+
+def test_coupled_presets_solve_a_coupled_linear_system_in_five_passes():
+    # Broyden's steps end on a linear system of two unknowns within twice two steps, so the fifth pass is exact,
+    # and the fourth is already within 0.02 mV
+    count, history = passes_to_converge(linear_plant(COUPLED, UNPRESET), ["quiet", "xp0"])
+    assert count == 5
+    assert max(abs(offset) for _, offset in history[3].values()) < 2e-5
+    assert max(abs(offset) for _, offset in history[2].values()) > 1e-3
+    solved = presets.solve([[0.98, 0.0257], [0.4, 0.6]], [0.0005, 0.150])
+    assert history[-1]["quiet"][0] == pytest.approx(solved[0], abs=1e-9)
+    assert history[-1]["xp0"][0] == pytest.approx(solved[1], abs=1e-9)
+
+
+def test_coupled_presets_with_eight_channels_in_plate_pairs():
+    nodes = ["quiet"] + [f"x{side}{index}" for side in "pn" for index in range(4)]
+    gains = {node: {other: 0.0 for other in nodes} for node in nodes}
+    gains["quiet"]["quiet"] = 0.98
+    for node in nodes[1:]:
+        gains["quiet"][node] = 0.0032
+        gains[node]["quiet"] = 0.4
+        gains[node][node] = 0.6
+    unpreset = {node: -0.150 for node in nodes}
+    unpreset["quiet"] = -0.0005
+    count, history = passes_to_converge(linear_plant(gains, unpreset), nodes)
+    assert count is not None and count <= 6
+    assert max(abs(offset) for _, offset in history[-1].values()) < 1e-9
+
+
+def test_coupled_step_reads_a_channel_move_as_the_channels_doing():
+    # The fifth pass at ss_rc_low: the channels rose 5.1 mV and the quiet preset fell 0.15 mV, which held the quiet
+    # offset almost still. Taken alone that reads as a quiet gain of 0.107, and the old step overshot by far.
+    plant = linear_plant(COUPLED, UNPRESET)
+    first = plant({"quiet": 0.0, "xp0": 0.25})
+    second = plant({"quiet": -0.00015, "xp0": 0.2551})
+    old_gain = (second["quiet"][1] - first["quiet"][1]) / (-0.00015)
+    assert 0.1 < old_gain < 0.2
+    old = presets.next_preset(*first["quiet"], *second["quiet"])
+    new = presets.coupled_presets([first, second])
+    old_offset = plant({"quiet": old, "xp0": new["xp0"]})["quiet"][1]
+    new_offsets = plant(new)
+    assert abs(old_offset) > 2 * abs(second["quiet"][1])
+    assert abs(new_offsets["quiet"][1]) < 0.05 * abs(second["quiet"][1])
+    assert abs(new_offsets["xp0"][1]) < abs(second["xp0"][1])
+    # The next step, which has learned the channels' own gain as well, brings both under the 1 mV check
+    last = plant(presets.coupled_presets([first, second, new_offsets]))
+    assert max(abs(offset) for _, offset in last.values()) < 1e-3
+    assert max(abs(offset) for _, offset in last.values()) < max(abs(offset) for _, offset in new_offsets.values()) / 3
+
+
+def test_secant_jacobian_starts_from_the_identity_or_a_given_estimate():
+    plant = linear_plant(COUPLED, UNPRESET)
+    assert presets.secant_jacobian([plant({"quiet": 0.0, "xp0": 0.0})], ["quiet", "xp0"]) == [[1.0, 0.0], [0.0, 1.0]]
+    start = [[0.98, 0.0257], [0.4, 0.6]]
+    history = [plant({"quiet": 0.001, "xp0": 0.2})]
+    assert presets.secant_jacobian(history, ["quiet", "xp0"], start) == start
+    # With the true gains to start from, one pass is enough
+    nxt = presets.coupled_presets(history, start=start)
+    assert all(abs(offset) < 1e-12 for _, offset in plant(nxt).values())
+    # A step along one node corrects the estimate along that node only
+    two = [plant({"quiet": 0.0, "xp0": 0.0}), plant({"quiet": 0.0, "xp0": 0.1})]
+    matrix = presets.secant_jacobian(two, ["quiet", "xp0"])
+    assert matrix[0] == pytest.approx([1.0, 0.0257])
+    assert matrix[1] == pytest.approx([0.0, 0.6])
+    with pytest.raises(presets.PresetError, match="2 by 2"):
+        presets.secant_jacobian(two, ["quiet", "xp0"], [[1.0]])
+
+
+def test_coupled_presets_take_the_offsets_off_in_full_when_the_estimate_fails():
+    # Two passes that moved the presets and left the offsets where they were give a singular estimate
+    first = {"quiet": (0.0, -0.002), "xp0": (0.0, -0.05)}
+    second = {"quiet": (0.002, -0.002), "xp0": (0.05, -0.05)}
+    assert presets.coupled_presets([first, second]) == pytest.approx({"quiet": 0.004, "xp0": 0.1})
+    # A step far beyond the offsets is not taken either
+    third = {"quiet": (0.002, -0.002), "xp0": (0.05, -0.0499)}
+    step = presets.coupled_presets([first, third], step_limit=10.0)
+    assert step == pytest.approx({"quiet": 0.004, "xp0": 0.0999})
+
+
+def test_coupled_presets_fail_on_garbled_or_missing_passes():
+    good = {"quiet": (0.0, -0.002), "xp0": (0.0, -0.05)}
+    with pytest.raises(presets.PresetError, match="no pass"):
+        presets.coupled_presets([])
+    with pytest.raises(presets.PresetError, match="nodes"):
+        presets.coupled_presets([good, {"quiet": (0.002, 0.0)}])
+    with pytest.raises(presets.PresetError, match="nodes"):
+        presets.coupled_presets([{"quiet": (0.0, -0.002)}, good])
+    with pytest.raises(presets.PresetError, match="pair"):
+        presets.coupled_presets([good, {"quiet": (0.002, 0.0), "xp0": "0.05 -0.01"}])
+    with pytest.raises(presets.PresetError, match="pair"):
+        presets.coupled_presets([good, {"quiet": (0.002, 0.0), "xp0": (0.05,)}])
+    with pytest.raises(presets.PresetError, match="finite"):
+        presets.coupled_presets([good, {"quiet": (0.002, float("nan")), "xp0": (0.05, 0.0)}])
+    with pytest.raises(presets.PresetError, match="no nodes"):
+        presets.coupled_presets([{}])
+
+
+def test_worst_offset_in_either_order():
+    assert presets.worst_offset({"quiet": 0.5e-3, "xp0": -0.9e-3}) == ("xp0", -0.9e-3)
+    assert presets.worst_offset({"xp0": -0.9e-3, "quiet": 0.5e-3}) == ("xp0", -0.9e-3)
+    assert presets.worst_offset({"quiet": -1.06e-3, "xp0": 0.91e-3}) == ("quiet", -1.06e-3)
+    assert presets.worst_offset({"xp0": 0.91e-3, "quiet": -1.06e-3}) == ("quiet", -1.06e-3)
+    # Equal sizes go to the first name in sorted order, whatever the dict's order
+    assert presets.worst_offset({"xp0": 1e-3, "quiet": -1e-3}) == ("quiet", -1e-3)
+    assert presets.worst_offset({"quiet": -1e-3, "xp0": 1e-3}) == ("quiet", -1e-3)
+    with pytest.raises(presets.PresetError):
+        presets.worst_offset({})
+
+
+def test_level_presets_straight_between_the_nearest_levels():
+    levels = {0.35: {"quiet": 1.65, "xp0": 1.80}, 0.9: {"quiet": 1.66, "xp0": 1.82},
+              1.45: {"quiet": 1.67, "xp0": 1.90}}
+    assert presets.level_presets(levels, 0.9) == pytest.approx({"quiet": 1.66, "xp0": 1.82})
+    assert presets.level_presets(levels, 1.0) == pytest.approx({"quiet": 1.66 + 0.01 / 5.5, "xp0": 1.82 + 0.08 / 5.5})
+    assert presets.level_presets(levels, 0.8) == pytest.approx({"quiet": 1.66 - 0.01 / 5.5, "xp0": 1.82 - 0.02 / 5.5})
+    assert presets.level_presets(levels, 0.35) == pytest.approx(levels[0.35])
+    assert presets.level_presets(levels, 1.5) == pytest.approx(levels[1.45])
+    assert presets.level_presets({0.9: levels[0.9]}, 1.2) == pytest.approx(levels[0.9])
+    with pytest.raises(presets.PresetError, match="same nodes"):
+        presets.level_presets({0.35: {"quiet": 1.65}, 0.9: levels[0.9]}, 0.5)
+    with pytest.raises(presets.PresetError):
+        presets.level_presets({}, 0.9)
