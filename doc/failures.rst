@@ -203,10 +203,23 @@ the 2 mV that a curve run may leave. Each band's presets are found at vmid, and 
 channels take depends on the varactor capacitance, so the runs at the top of the window start further off. At
 ss_cold they still relax through the window with a time constant of about 12 ns (-2.3 mV in its first half, -1.7 mV
 in its second), and every run at 1.36 V sits 1.5 to 2.0 mV low (at most 1.02 mV at ff_hot_low and 1.11 mV at
-ff_rc_high). The frequency error that 2 mV gives there is about 0.1 MHz. It is not mended yet. Either each band
-needs presets at the window's ends as well as at vmid, or a run past the limit must run again from presets
-corrected by the offset it measured. Both change the characterisation and therefore every corner's oscillator
-figures.
+ff_rc_high). The frequency error that 2 mV gives there is about 0.1 MHz.
+
+Mended in the characterisation (``benches/characterise``): in the last three of its six preset passes each band also
+runs at the two ends of the tuning window, starting from its vmid presets and from what the vmid passes learned of
+how the nodes move each other (next note), and a curve or load run takes its presets straight between those found at
+the nearest levels either side of its vtune. Each end then starts within 1 mV as vmid does. At ss_cold the top end
+needs the channels about 4 mV higher than vmid in band 15 (227.3 against 222.9 mV above the quiet level) and the
+bottom end about 12 mV lower. The 2 mV and 1 mV checks and the six passes are unchanged. In crossings-4 every start
+offset at ss_cold was within 0.09 mV at all three levels, and the oscillator bench ran to the end and met every row.
+The channels still move after the start window (3.5 to 5.5 ns): even at vmid, where every band starts within 0.01
+mV, they sit 0.94 to 1.46 mV low in the frequency window. The runs at 1.36 V now sit 1.32 to 1.60 mV low (2.0006 mV
+before), and the worst run is band 0 at vmid + 0.1 V, 1.80 mV low, whose presets lie between vmid's and the top
+end's. The margin to the 2 mV check is
+therefore about 10 % at ss_cold, and a later start window or presets at vmid + 0.1 V are the next steps if it
+closes. The ends add 96 runs of 6 ns to the 96 at vmid, 21 decks in the last three passes instead of 9: at ss_cold
+those passes took 2.7 minutes where three vmid passes take about 1.2, so about 1.5 minutes on a characterisation of
+14.5 minutes, about 4 minutes of processor time. The noise bench's presets stay at vmid.
 
 Quiet node preset overshot at ss_rc_low
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -217,7 +230,19 @@ the fifth pass the channel presets rose by 5.1 mV and the quiet preset fell by 0
 the quiet offset almost still, so the secant step read a quiet gain of 0.107. That is just above the 0.1 floor
 below which the full offset is taken off, so the sixth pass moved the quiet preset by 1.15 mV and overshot. The
 quiet node keeps most of its preset through a 6 ns run, so its own gain should be near 1, and the step must allow
-for the channel presets that moved with it. This is not mended yet either.
+for the channel presets that moved with it.
+
+Mended in the characterisation: after the first pass, which takes each offset off in full, every pass solves all the
+bias nodes of a band together (``presets.coupled_presets``). It keeps Broyden's estimate of how each node's offset
+moves with every node's preset, starting from the identity and corrected along each step between passes, so a step
+that moved the channels 5.1 mV and the quiet node 0.15 mV is put down mostly to the channels, and the quiet node's
+own gain stays near 1 instead of being read as 0.107 (a unit test replays that pass on a linear system). On a linear
+system of the quiet node and the channels this ends exactly in four steps, the fifth pass, and the fourth pass is
+already within 0.02 mV (``tests/test_characterise_presets.py``). When the estimate is singular or asks for a step
+more than ten times the largest offset, the offsets are taken off in full as before. The 1 mV check and the six
+passes are unchanged. In crossings-4 (``doc/crossings.rst``) every band started within 0.11 mV at ss_rc_low at all
+three levels, band 3's quiet node within 0.01 mV, and the oscillator bench ran to the end and met every row there
+(1.785 and 2.161 GHz, 84.3 %); at ss_cold every band started within 0.09 mV.
 
 Lock window too long at ss, -40 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
