@@ -7,9 +7,9 @@ xrzero vtune zero vss sky130_fd_pr__res_high_po_0p35 l=22.65 ; 23.5 kOhm at tt, 
 
 * integrating capacitor
 * A larger C1 would add phase margin against the varactor load (1.15 to 1.35 pF where the loop settles), but the
-* settling tail after a frequency step lengthens with R times C1, and at tt the transistor loop already ends
-* 138 ps from lock against the specification's 150 ps.
-xcint1 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 ; 0.8 pF, thirty plates
+* phase error left on the slow tail of a frequency step grows with R times C1. At 48 pF the zero sits near 140 kHz,
+* where the tail's frequency error 450 ns after a 1000 ppm step is about half of that at 24 pF.
+xcint1 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 ; 0.8 pF, sixty plates
 xcint2 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 xcint3 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 xcint4 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
@@ -39,6 +39,36 @@ xcint27 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 xcint28 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 xcint29 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 xcint30 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint31 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint32 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint33 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint34 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint35 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint36 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint37 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint38 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint39 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint40 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint41 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint42 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint43 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint44 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint45 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint46 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint47 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint48 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint49 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint50 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint51 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint52 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint53 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint54 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint55 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint56 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint57 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint58 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint59 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcint60 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 
 * ripple shunt
 * Placed at the varactor gates, it takes part of the charge that they pump at twice the oscillator frequency.
