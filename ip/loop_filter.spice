@@ -8,7 +8,7 @@ xrzero vtune zero vss sky130_fd_pr__res_high_po_0p35 l=22.65 ; 23.5 kOhm at tt, 
 * integrating capacitor
 * A larger C1 would add phase margin against the varactor load (1.15 to 1.35 pF where the loop settles), but the
 * phase error left on the slow tail of a frequency step grows with R times C1. At 48 pF the zero sits near 140 kHz,
-* where the tail's frequency error 450 ns after a 1000 ppm step is about half of that at 24 pF.
+* which cuts the tail's frequency error 450 ns after a 1000 ppm step to about two thirds of that at 24 pF.
 xcint1 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 ; 0.8 pF, sixty plates
 xcint2 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 xcint3 zero vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
