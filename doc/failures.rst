@@ -707,6 +707,82 @@ The cause is that the trim fixes Icp Kvco, while the tank swing fixes how much g
 and that rose only 1.2 times (70 MHz/V at 0.89 pF to 140 MHz/V at 1.25 pF). A larger pump current at the trim
 target, or a smaller tank swing with its loop gain recovered elsewhere, is the next step.
 
+Frequency error on the slow tail of the reference step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With C1 at 24 pF the N = 25 transistor loop ended 188.9 ppm off over its last ten cycles at ff_cold, against the
+lock window's 160 ppm. The figure comes from run lf-ff-1, ``signoff sim signoff/synth.toml loop --corner ff_cold -j 3``
+on commit 75aff16, started 2026-12-23 at 13:45 UTC (schematic with the extracted bank), and equals ci-6's.
+
+Its phase record is the linear loop's slow tail, loaded by a start error. The closed loop has a slow pole just
+above the filter zero (R C1 is 0.43 us at ff_cold), and the phase error decays on it with a fitted time constant
+of 365 ns and no static offset to speak of (the N = 24 loop ends within 1.6 ps). The model on the same
+characterisation, started as the bench starts it, gives 115 ppm from the +1000 ppm step alone. The transistor loop
+also starts off. Its first divided cycle comes out 20 ps long, and the oscillator then falls behind by 4 and 2 ps a
+cycle before the step, about 700 ppm slow, which has the sign of the step. The model started 35 ps late and 700 ppm
+slow follows the transistor record within 3.8 ps rms and gives 202 ppm, so the start error adds about 80 ppm on
+the same tail. The N = 24 loop shows the same 700 ppm against the model's band curve at its preset, so the start
+error lies in the preset state, not in this channel.
+
+The tail's frequency error near 450 ns after the step scales with the zero over the crossover and falls as the
+zero moves down, while the phase left on the tail grows. C1 was doubled to 48 pF (sixty plates), which puts the
+zero near 140 kHz at tt and also adds phase margin. The model on lf-ff-1's characterisation with C1 doubled
+predicted 127 ppm from the fitted start. The loop bench was then run with the same command at each corner, and the
+model bench (``signoff sim signoff/synth.toml model --corner C``) on each corner's new characterisation. The loop
+rows below come from the schematic with the extracted bank, and the rest from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Frequency error over the last ten cycles (ppm), at most 160
+     - 60.2 (104.5)
+     - 9.8 (52.0)
+     - 125.7 (188.9)
+   * - lock_ps (ps), at most 150
+     - 42.4 (35.6)
+     - 55.0 (43.7)
+     - 97.9 (71.2)
+   * - Model against transistors, phase step (%)
+     - 15.86 (15.96)
+     - 20.91 (21.07)
+     - 17.60 (15.69)
+   * - Model against transistors, frequency step (%)
+     - 36.68 (37.61)
+     - 41.54 (42.68)
+     - 47.53 (48.17)
+   * - Phase margin after trim, model (deg)
+     - 61.50 (58.24)
+     - 58.99 (56.49)
+     - 61.75 (57.72)
+   * - Least phase margin over the vtune span, model (deg)
+     - 61.48 (58.20)
+     - 57.97 (55.57)
+     - 60.69 (56.78)
+   * - Bandwidth after trim, model (MHz)
+     - 1.785 (1.761)
+     - 1.712 (1.688)
+     - 1.721 (1.705)
+   * - Lock time, model (us), at most 40
+     - 31.58 (30.39)
+     - 35.09 (32.33)
+     - 32.35 (30.18)
+
+The figures in brackets are ci-6's, with C1 at 24 pF. The loop bench runs were lf-tt-2 (commit 5afb801, from
+14:45 UTC), lf-ss-2 (commit f067b80, whose circuits equal 5afb801's, from 15:10 UTC) and lf-ff-2 (commit 5afb801,
+from 14:17 UTC), all on 2026-12-23. The model bench ran on f067b80 from 15:11 UTC at ff_cold and from 15:40 UTC at
+tt and ss_hot. The row is met at every corner. The cost is the phase held at the end of the run, which rises by
+7 to 27 ps, and the model's phase-step row at ff_cold, which moves from 15.69 to 17.6 %. The lock time at ss_hot
+keeps 4.9 us to its limit. The jitter estimate at tt rises from 2.05 to 2.12 ps (model bench at tt, 15:40 UTC),
+because the lower zero leaves the loop less gain against the oscillator's flicker noise below about 300 kHz. In the
+model, raising R by a tenth as well brings the jitter estimate back to 2.03 ps, but takes the least margin over the
+vtune span at ss_hot to 54.3 degrees, so R was left alone. The spur, static phase and oscillator benches, which
+also hold the filter, were not run on 48 pF. The start error itself is not mended, and it still takes about 80 ppm
+of the ff_cold figure.
+
 Start window held a single tank cycle at ss_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
