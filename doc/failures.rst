@@ -778,8 +778,8 @@ tt and ss_hot. The row is met at every corner. The cost is the phase held at the
 7 to 27 ps, and the model's phase-step row at ff_cold, which moves from 15.69 to 17.6 %. The lock time at ss_hot
 keeps 4.9 us to its limit. The jitter estimate at tt rises from 2.05 to 2.12 ps (model bench at tt, 15:40 UTC),
 because the lower zero leaves the loop less gain against the oscillator's flicker noise below about 300 kHz. In the
-model, raising R by a tenth as well brings the jitter estimate back to 2.03 ps, but takes the least margin over the
-vtune span at ss_hot to 54.3 degrees, so R was left alone. The spur, static phase and oscillator benches, which
+model, a tenth more R with C1 at 42 pF gives 2.03 ps and about 118 ppm at ff_cold, but takes the least margin over
+the vtune span at ss_hot to 54.3 degrees, so R was left alone. The spur, static phase and oscillator benches, which
 also hold the filter, were not run on 48 pF. The start error itself is not mended, and it still takes about 80 ppm
 of the ff_cold figure.
 
