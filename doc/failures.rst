@@ -724,8 +724,8 @@ slow follows the transistor record within 3.8 ps rms and gives 202 ppm, so the s
 the same tail. The N = 24 loop shows the same 700 ppm against the model's band curve at its preset, so the start
 error lies in the preset state, not in this channel.
 
-The tail's frequency error near 450 ns after the step scales with the zero over the crossover and falls as the
-zero moves down, while the phase left on the tail grows. C1 was doubled to 48 pF (sixty plates), which puts the
+The tail's frequency error starts in proportion to the zero over the crossover and decays at about the zero, so
+near 450 ns after the step it falls as the zero moves down, while the phase left on the tail grows. C1 was doubled to 48 pF (sixty plates), which puts the
 zero near 140 kHz at tt and also adds phase margin. The model on lf-ff-1's characterisation with C1 doubled
 predicted 127 ppm from the fitted start. The loop bench was then run with the same command at each corner, and the
 model bench (``signoff sim signoff/synth.toml model --corner C``) on each corner's new characterisation. The loop
