@@ -779,8 +779,10 @@ tt and ss_hot. The row is met at every corner. The cost is the phase held at the
 keeps 4.9 us to its limit. The jitter estimate at tt rises from 2.05 to 2.12 ps (model bench at tt, 15:40 UTC),
 because the lower zero leaves the loop less gain against the oscillator's flicker noise below about 300 kHz. In the
 model, a tenth more R with C1 at 42 pF gives 2.03 ps and about 118 ppm at ff_cold, but takes the least margin over
-the vtune span at ss_hot to 54.3 degrees, so R was left alone. The spur, static phase and oscillator benches, which
-also hold the filter, were not run on 48 pF. The start error itself is not mended, and it still takes about 80 ppm
+the vtune span at ss_hot to 54.3 degrees, so R was left alone. The static phase bench without mismatch gave
+14.12 ps at ss_hot against 14.3 ps at 24 pF (``signoff sim signoff/synth.toml pump --corner ss_hot --samples 0`` on
+6f26822, 15:43 UTC). Its mismatch samples, the other corners, and the spur and oscillator benches, which also hold
+the filter, were not run on 48 pF. The start error itself is not mended, and it still takes about 80 ppm
 of the ff_cold figure.
 
 Start window held a single tank cycle at ss_hot
