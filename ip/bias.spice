@@ -39,8 +39,8 @@ xmtail tail tbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 p
 * Reference amplifier
 xmin1 a1 vref tail vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; pmos pair for the 0.4 V input
 xmin2 a2 sense tail vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; matches min1
-xmload1 a1 a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror load
-xmload2 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror load
+xmload1 a1 a1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mirror load, 2/1 at four times the area for a quarter of the flicker noise
+xmload2 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches mload1
 xmgoff a2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; turns the follower off when disabled
 xcg a2 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.46 pF dominant pole
 
@@ -59,8 +59,15 @@ xmvbnfeed vbn pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=20 ad=5.8 as=6.38
 * Oscillator and buffer bias diodes
 xmvbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; vbn contract device
 xmvbnoff vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls vbn to vss when off
-xmvbpfeed vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; twice mvbn, sinks 100 uA from the vbp diode
-xmvbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; vbp contract device
+* Oscillator tail bias
+* The tail's own branch from the reference, apart from vbn. Flicker noise relative to the current goes as
+* (gm/I)^2 / (W L), and the 5/0.5 and 10/0.5 nfets that fed vbp from vbn gave over 80 % of the tail's noise at
+* 10 kHz, so the nfets here are long, large and well in strong inversion.
+xmvbpsrc vbpn pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 ; 5:1 with the 1 um reference diode, 50 uA
+xmvbpn vbpn vbpn vss vss sky130_fd_pr__nfet_01v8 w=24 l=6 nf=4 ad=3.48 as=5.22 pd=26.32 ps=39.48 ; 144 um2 at about 0.3 V overdrive, sixty times the area of mvbn
+xmvbpnoff vbpn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls the branch gate to vss when off
+xmvbpfeed vbp vbpn vss vss sky130_fd_pr__nfet_01v8 w=96 l=6 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22 ; four times mvbpn, sinks 200 uA from the vbp diode
+xmvbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; vbp contract device at 200 uA, the tail is 20 units, twice the area of the 40/0.5 diode
 xmvbpoff vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls vbp to vdd when off
 
 * Level select
