@@ -67,7 +67,7 @@ xmvbpsrc vbpn pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=20 ad=5.8 as=6.38
 xmvbpn vbpn vbpn vss vss sky130_fd_pr__nfet_01v8 w=24 l=6 nf=4 ad=3.48 as=5.22 pd=26.32 ps=39.48 ; 144 um2 at about 0.3 V overdrive, sixty times the area of mvbn
 xmvbpnoff vbpn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls the branch gate to vss when off
 xmvbpfeed vbp vbpn vss vss sky130_fd_pr__nfet_01v8 w=96 l=6 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22 ; four times mvbpn, sinks 200 uA from the vbp diode
-xmvbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; vbp contract device at 200 uA, the tail is 20 units, twice the area of the 40/0.5 diode
+xmvbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80.8 l=0.5 nf=16 ad=11.716 as=13.181 pd=85.44 ps=96.12 ; vbp contract device at 200 uA, twice the old 40/0.5 diode, 1 % wider to hold the old tail current
 xmvbpoff vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls vbp to vdd when off
 
 * Level select
