@@ -324,17 +324,18 @@ supply power, VDD times the tail current.
 Figures at tt
 ~~~~~~~~~~~~~
 
-Run noise-2 is ``signoff sim signoff/synth.toml model --corner tt -j 3 --out build/signoff/jit_model_tt2_relaxed``
+Run noise-2 is ``signoff sim signoff/synth.toml model --corner tt -j 2 --out build/signoff/jit_model_tt2_relaxed``
 on commit cccaaaf, 2026-12-23 at 15:42 UTC, on the schematic with the drawn bank's capacitance-only extraction, with
 one local change that is not committed: the impulse sensitivity's extrapolation limit in ``benches/noise/noise.py``
-raised from 0.25 to 2.5. The same command without that change, begun at 15:25 UTC on the same commit, characterised
-the corner in 11.7 minutes and then stopped at the settling check: the eighth kick lands where the sensitivity is
-small, so its lasting step is about 30 fs while its shift still has about 36 fs to go before the next kick, 186 % of
-the step against the limit of 25 % (``doc/failures.rst``, impulse sensitivity check at tt). Run noise-2 reused that characterisation and both impulse
-sensitivity transients, so its figures come from those very runs. The loop model calibrated band 7, trim 10 for
-N = 24 and band 3, trim 9 for N = 25 (lock vtune 0.876 V), with bandwidth 1.761 MHz and margin 58.28 degrees. Every
-figure below is an estimate from simulated sensitivities and device noise, with the reference source left out. The
-earlier run noise-1 (commit e986e5a, 02:59 UTC, the old bias) is in the right-hand column.
+raised from 0.25 to 2.5. The same command with ``-j 3`` and without that change, begun at 15:25 UTC on the same
+commit, characterised the corner in 11.7 minutes and then stopped at the settling check: the eighth kick lands where
+the sensitivity is small, so its lasting step is about 30 fs while its shift still has about 36 fs to go before the
+next kick, 186 % of the step against the limit of 25 % (``doc/failures.rst``, impulse sensitivity check at tt). Run
+noise-2 reused that characterisation and both impulse sensitivity transients, so its figures come from those very
+runs. The loop model calibrated band 7, trim 10 for N = 24 and band 3, trim 9 for N = 25 (lock vtune 0.876 V), with
+bandwidth 1.761 MHz and margin 58.28 degrees. Every figure below is an estimate from simulated sensitivities and
+device noise, with the reference source left out. The earlier run noise-1 (commit e986e5a, 02:59 UTC, the old bias)
+is in the right-hand column.
 
 .. list-table::
    :header-rows: 1
