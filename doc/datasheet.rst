@@ -237,7 +237,7 @@ Blocks
        Voltage-Controlled Oscillator Using an Optimized Spiral Inductor for Wireless Communications" (Korea
        University), section II, table 3
    * - vco_core
-     - nfet_01v8_lvt and pfet_01v8_lvt cross-coupled pairs under a pfet_01v8 tail of 40 bias units, four
+     - nfet_01v8_lvt and pfet_01v8_lvt cross-coupled pairs under a pfet_01v8 tail of 20 bias units, four
        inversion-mode pfet_01v8 varactors a side on vtune whose channels sit on a bias node filtered at about
        280 kHz, and a fixed MIM that centres the bands
    * - capbank
@@ -255,14 +255,15 @@ Blocks
    * - pump
      - Replica-matched charge pump with a 5-bit trim, current steering and a hold switch
    * - loop_filter
-     - res_high_po R of 23.5 kOhm in series with a MIM C1 of 24 pF, and 0.1 pF of MIM from vtune to ground; the
+     - res_high_po R of 23.5 kOhm in series with a MIM C1 of 48 pF, and 0.1 pF of MIM from vtune to ground; the
        varactors add about 1.25 pF at vmid to C2
    * - lockwin
      - Two static master-slave flip-flops that sample up on the reference delayed about 1 ns, and dn on the
        divided clock delayed the same, with each delay a hvt pull-up ramp into a MIM
    * - bias
      - Pump reference of 4/18 VDD across res_high_po, so pump current times filter resistance is free of the
-       resistor corner; vbp, vbn and the vset ladder
+       resistor corner; vbn and the vset ladder; vbp from its own long-channel branch of the reference, for low
+       flicker noise on the oscillator tail
 
 Performance
 -----------

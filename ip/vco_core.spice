@@ -5,7 +5,7 @@
 * tail
 * At ss, -40 C and 1.71 V a pfet_01v8 pair needs about 0.97 V of Vsg, which left the tail 40 mV and a loop
 * gain of 1.9. The lvt pair needs about 0.3 V less, so the tail keeps about 0.24 V there.
-xtail top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1600 l=0.5 nf=320 ad=232 as=233.45 pd=1692.8 ps=1703.38 $ 40 vbp units, loop gain 3.1 at ss_hot in band 15
+xtail top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1600 l=0.5 nf=320 ad=232 as=233.45 pd=1692.8 ps=1703.38 $ about 20 units of the 80.8 um vbp diode, loop gain 3.1 at ss_hot in band 15
 
 * cross-coupled pairs
 xpp outp outn top vdd sky130_fd_pr__pfet_01v8_lvt w=360 l=0.35 nf=36 ad=52.2 as=55.1 pd=370.44 ps=391.02 $ lvt for headroom at ss and -40 C, at its minimum length
