@@ -551,12 +551,11 @@ nfet diode 8 %. The bias cell draws about 150 uA more (0.27 mW). After enable th
 
 Result. Run noise-2 (``doc/model.rst``, Figures at tt) gives 0.996 / 0.987 ps for N = 24 / N = 25, the free-running
 oscillator at -105.8 dBc/Hz at 1 MHz and a figure of merit of -163.4 dBc/Hz, an estimate from simulated
-sensitivities and device noise with the reference source left out. The oscillator bench at tt on commit cccaaaf
+sensitivities and device noise with the reference source left out. The oscillator bench on commit cccaaaf
 gives 1.732 / 2.144 GHz and 83.5 % overlap at tt and 1.678 / 2.111 GHz and 80.6 % at ss_hot (ci-6: 1.732 / 2.145,
 83.5 %, and 1.677 / 2.110, 80.6 %); ff_cold was not run. The tank bench gives 4.37 for the loop gain in band 15 at
-ss_hot, -40 C (4.32 in ci-6).
-Its supply pushing for a 10 MHz tone rose from 65.1 to 84.4 MHz/V, while the DC pushing went from -241.6 to
--228.3 MHz/V. The cause is not traced; the 96/6 nfet's drain adds capacitance from vbp to ground, which lets a fast
+ss_hot, -40 C (4.32 in ci-6). At tt the oscillator bench's supply pushing for a 10 MHz tone rose from 65.1 to
+84.4 MHz/V, while the DC pushing went from -241.6 to -228.3 MHz/V (99.6 and -185.0 MHz/V at ss_hot). The cause is not traced; the 96/6 nfet's drain adds capacitance from vbp to ground, which lets a fast
 supply step move the tail's gate-source voltage more than before.
 
 Impulse sensitivity check at tt with the new tail bias
