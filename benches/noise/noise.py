@@ -353,8 +353,8 @@ def isf_figures(kicked, reference, carrier):
     amplitude = (max(tank[i] for i in inside) - min(tank[i] for i in inside)) / 2
     common = sum((wave["v(tank_p)"][i] + wave["v(tank_n)"][i]) / 2 for i in inside) / len(inside)
     vtune = sum(wave["v(vtune)"][i] for i in inside) / len(inside)
-    say(f"impulse sensitivity: {len(samples)} kicks at {1 / measured / 1e9:.4f} GHz, settled spread "
-        f"{residual * 1e15:.2f} fs rms, h rms {fourier_rms(coefficients):.4e} rad/C, h dc {coefficients[0]:.4e} "
+    say(f"impulse sensitivity: {len(samples)} kicks at {1 / measured / 1e9:.4f} GHz, largest "
+        f"extrapolation {residual * 100:.1f} % of the rms step, h rms {fourier_rms(coefficients):.4e} rad/C, h dc {coefficients[0]:.4e} "
         f"rad/C, amplitude {amplitude:.3f} V")
     return {"samples": samples, "isf": coefficients, "frequency": 1 / measured, "residual": residual,
             "points": points, "amplitude": amplitude, "common": common, "vtune": vtune}
