@@ -574,8 +574,10 @@ VDD and the tail off when disabled, the new branch gate pulled to vss). The tail
 nfet diode 8 %. The bias cell draws about 150 uA more (0.27 mW). After enable the tail current settles to 0.1 % in
 321 ns (322 ns before), set by the reference amplifier.
 
-Result. Run noise-2 (``doc/model.rst``, Figures at tt) gives 0.996 / 0.987 ps for N = 24 / N = 25, the free-running
-oscillator at -105.8 dBc/Hz at 1 MHz and a figure of merit of -163.4 dBc/Hz, an estimate from simulated
+Result. Run noise-2, the model bench at tt on commit cccaaaf from 15:42 UTC with the impulse sensitivity's settling
+limit raised in a local copy (next note), gave 0.996 / 0.987 ps for N = 24 / N = 25. Run noise-3 (``doc/model.rst``,
+Figures at tt), the committed bench after the check's repair and with C1 of 48 pF, gives 0.986 / 0.982 ps, the
+free-running oscillator at -105.8 dBc/Hz at 1 MHz and a figure of merit of -163.4 dBc/Hz, an estimate from simulated
 sensitivities and device noise with the reference source left out. The oscillator bench on commit cccaaaf
 gives 1.732 / 2.144 GHz and 83.5 % overlap at tt and 1.678 / 2.111 GHz and 80.6 % at ss_hot (ci-6: 1.732 / 2.145,
 83.5 %, and 1.677 / 2.110, 80.6 %); ff_cold was not run. The tank bench gives 4.37 for the loop gain in band 15 at
@@ -593,8 +595,10 @@ still has about 36 fs to go at the last crossing before the next kick, 186 % of 
 about 320 fs (largest share 0.17). Run noise-2 takes the same two transients with the limit raised to 2.5 in a local,
 uncommitted copy of ``benches/noise/noise.py``; :math:`\Gamma_{rms}` comes out 1.20 against 1.22 before. The check
 judges each kick against its own step, so a kick near a zero of the sensitivity fails it whatever the residual's
-size. Judging the residual against the rms step of all kicks would be the bench's repair; it is not made here, and
-until it is the jitter row has no figure from the committed bench.
+size. The check now judges each kick's remaining shift against the rms step of all kicks (commit d1d22c3), with the
+same limit of a quarter, and a unit test puts a kick near a zero of a known sensitivity with a passing shift of its
+own that the old check read as 40 % and the new one as 4 %. In run noise-3 the largest remaining shift was 7.3 % of
+the rms step.
 
 Oscillator repairs
 ------------------

@@ -210,8 +210,7 @@ decks of ``benches/noise/`` at the same corner, at each channel's band, trim cod
 densities to ``noise.txt``. It does so at tt alone, where the specification sets random jitter, and says so at the
 other corners. At ss_hot the impulse sensitivity run failed its settling check in the filter fault's copy of
 rehearsal ci-4 (a kick's phase shift was still far from its final value at the next kick), which is listed in
-``signoff/pending``. With the tail bias of commit cccaaaf it fails at tt too, on a kick that lands where the
-sensitivity is small (Figures at tt below). ``model noise PARAMS NOISE [--table FILE]`` then takes them through the closed loop.
+``signoff/pending``. ``model noise PARAMS NOISE [--table FILE]`` then takes them through the closed loop.
 
 .. list-table::
    :header-rows: 1
@@ -269,7 +268,9 @@ alone and no drift. It is averaged over the crossings between kicks, leaving out
 amplitude settles, and each step of that average gives the phase shift per unit charge :math:`h(\theta)` at the
 kick's phase. A Fourier series up to the third harmonic is fitted through them. With :math:`q_{max} = C A`
 (:math:`C` from the coil's inductance at the carrier, :math:`A` the differential amplitude),
-:math:`\Gamma = h \, q_{max}`. The bench fails when the settled crossings spread by more than 20 fs.
+:math:`\Gamma = h \, q_{max}`. The bench fails when a kick's shift still has more than a quarter of the rms step
+of all kicks to go at the last crossing before the next kick. The rms step is the scale, because a kick that lands
+near a zero of the sensitivity has almost no step of its own.
 
 The settled cycle before the first kick gives 16 bias points. At each, ``core_noise.cir`` holds the tank nodes at
 their voltages and sets the tail node and tail gate at theirs through large inductors, so they float at the noise
@@ -324,30 +325,25 @@ supply power, VDD times the tail current.
 Figures at tt
 ~~~~~~~~~~~~~
 
-Run noise-2 is ``signoff sim signoff/synth.toml model --corner tt -j 2 --out build/signoff/jit_model_tt2_relaxed``
-on commit cccaaaf, 2026-12-23 at 15:42 UTC, on the schematic with the drawn bank's capacitance-only extraction, with
-one local change that is not committed: the impulse sensitivity's extrapolation limit in ``benches/noise/noise.py``
-raised from 0.25 to 2.5. The same command with ``-j 3`` and without that change, begun at 15:25 UTC on the same
-commit, characterised the corner in 11.7 minutes and then stopped at the settling check: the eighth kick lands where
-the sensitivity is small, so its lasting step is about 30 fs while its shift still has about 36 fs to go before the
-next kick, 186 % of the step against the limit of 25 % (``doc/failures.rst``, impulse sensitivity check at tt). Run
-noise-2 reused that characterisation and both impulse sensitivity transients, so its figures come from those very
-runs. The loop model calibrated band 7, trim 10 for N = 24 and band 3, trim 9 for N = 25 (lock vtune 0.876 V), with
-bandwidth 1.761 MHz and margin 58.28 degrees. Every figure below is an estimate from simulated sensitivities and
-device noise, with the reference source left out. The earlier run noise-1 (commit e986e5a, 02:59 UTC, the old bias)
-is in the right-hand column.
+Run noise-3 is ``signoff sim signoff/synth.toml model --corner tt -j 3 --out build/signoff/main_model_tt`` on commit
+53a083c, 2026-12-23 from 15:54 UTC, on the schematic with the drawn bank's capacitance-only extraction, with the
+oscillator tail's own bias branch and C1 of 48 pF. It characterised the corner in 13.1 minutes. The loop model
+calibrated band 7, trim 12 for N = 24 and band 3, trim 9 for N = 25 (lock vtune 0.876 V), with 1.808 MHz of
+bandwidth and 61.43 degrees of margin on the worse channel. Every figure below is an estimate from simulated
+sensitivities and device noise, with the reference source left out. The earlier run noise-1 (commit e986e5a,
+02:59 UTC, the old bias and C1 of 24 pF) is in the right-hand column.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt, noise-2
+     - tt, noise-3
      - tt, noise-1
    * - Random jitter, 10 kHz to 40 MHz, N = 24 / N = 25 (ps)
-     - 0.996 / 0.987
+     - 0.986 / 0.982
      - 2.04 / 1.96
    * - Output phase noise at 1 MHz, N = 24 (dBc/Hz)
-     - -106.2
+     - -107.0
      - -99.3
    * - Free-running oscillator at 1 MHz, with the varactor bias (dBc/Hz)
      - -105.8
@@ -371,23 +367,22 @@ is in the right-hand column.
      - 58 / 208
      - 58 / 208
 
-The jitter now meets the 1.5 ps limit and the 1.2 ps stretch, in this estimate. In noise-1 the largest contributor
-was the oscillator's 1/f\ :sup:`3` noise from the bias cell's flicker noise on the tail gate (vbp). A slow change of
-the tail current is steered by the pair in step with the tank voltage, and the sensitivity measured here is about 32
-degrees away from quadrature with it, because the amplitude moves the frequency. So a slow tail current moves the
-frequency by about 23 MHz/mA. The bias cell now feeds vbp through its own long-channel branch (``ip/bias.spice``,
-oscillator tail bias), which cuts the tail current's noise at 10 kHz by 10.4 dB in the cell's own noise deck, and the
+The jitter estimate meets the 1.5 ps limit and the 1.2 ps stretch. In noise-1 the largest contributor was the
+oscillator's 1/f\ :sup:`3` noise from the bias cell's flicker noise on the tail gate (vbp). A slow change of the tail
+current is steered by the pair in step with the tank voltage, and the sensitivity measured here is about 32 degrees
+away from quadrature with it, because the amplitude moves the frequency. So a slow tail current moves the frequency
+by about 23 MHz/mA. The bias cell now feeds vbp through its own long-channel branch (``ip/bias.spice``, oscillator
+tail bias), which cuts the tail current's noise at 10 kHz by 10.4 dB in the cell's own noise deck, and the
 oscillator's 1/f\ :sup:`3` part at 1 MHz falls by about 10 dB, to -106.1 dBc/Hz. It still sets the free-running
 figure, 12 dB above the white part. Its remaining sources are the bias reference itself: the reference diode and the
 reference amplifier's mirror loads give over 70 % of the tail current's noise at 10 kHz.
 
-In the closed loop the pump is now the largest source from 10 kHz to about 28 MHz (-98.2 dBc/Hz at 10 kHz, with its
-flicker noise raising the lowest decade), with the oscillator about 1 dB under it near 1 MHz (-110.1 against
--108.9 dBc/Hz) and above it only in the last decade.
-The white part of the oscillator matches the plan's -118 dBc/Hz budget. It stands about 15 dB above Leeson's floor
-because the kicks show a :math:`\Gamma_{rms}` of 1.20 rather than the 0.71 of an ideal tank, and the NMOS pair adds
-its channel noise while it conducts. The free-running oscillator is 27.7 dB above Leeson's floor with F = 1.
-
+In the closed loop the pump and the oscillator now share the output. The pump leads below about 140 kHz (-98.3 dBc/Hz
+at 10 kHz, with its flicker noise raising the lowest decade) and from about 500 kHz to 28 MHz (-109.6 against
+-111.2 dBc/Hz at 1 MHz), and the two are within 0.3 dB between. The white part of the oscillator matches the plan's
+-118 dBc/Hz budget. It stands about 15 dB above Leeson's floor because the kicks show a :math:`\Gamma_{rms}` of 1.20
+rather than the 0.71 of an ideal tank, and the NMOS pair adds its channel noise while it conducts. The free-running
+oscillator, with its flicker part, is 27.7 dB above Leeson's floor with F = 1.
 
 .. image:: img/phase_noise.png
 
