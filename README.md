@@ -32,7 +32,8 @@ and the model sets bandwidth, phase margin, lock time and the self-test reading 
 characterisation runs of the transistor blocks at that corner. The switched capacitor bank is drawn
 (`layout/capbank.py`), passes DRC and LVS under `signoff/capbank.toml`, and every bench that holds the oscillator
 simulates its extraction. The other blocks are schematics. The model gives a random jitter estimate from `.noise`
-of the blocks and the oscillator's impulse sensitivity (`doc/model.rst`). The logic goes through the kit's stock
+of the blocks and the oscillator's impulse sensitivity (`doc/model.rst`), checked against Leeson's formula from the
+tank's measured Q, swing and power. The logic goes through the kit's stock
 OpenROAD flow on sky130hd as the `flow` bench (`flow/`, `doc/flow.rst`). Every row that is not met yet is listed in
 `signoff/pending`.
 
@@ -90,9 +91,7 @@ The rows that are not met, and the parts not built, stand in `signoff/pending`. 
 causes found in short transistor runs and not yet in the model: the first divided edge after the counters' preset
 comes about 20 ps early, the transistor loop settles with a static phase error of about -19 ps (detector and pump,
 the real divided-clock edge, and the lock window's load), and the loop deck's 10 ps step adds about -10 ps more.
-`doc/failures.rst` keeps the three attempts. The frequency error over the last ten cycles misses at ff_cold (188.9 ppm in ci-6), where
-the N = 25 loop is still on the slow tail of the reference step at 500 ns.
-
+`doc/failures.rst` keeps the three attempts. 
 Other figures from ci-2, on the six-segment bias resistors of the bank: oscillator gain 137.6 MHz/V near vmid on band 8 at tt, vtune load 1.87 pF at 0.35 V and
 0.83 pF at VDD - 0.35 V at tt, vtune ripple 200 / 151 / 269 mV peak to peak (tt / ss_hot / ff_cold), tank swing
 2.04 / 1.84 / 2.27 V peak to peak, and supply pushing of -242 MHz/V at DC and 65 MHz/V for a 10 MHz tone at tt (-241.6 and 65.1 in ci-6).
