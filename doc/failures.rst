@@ -842,7 +842,7 @@ rows below come from the schematic with the extracted bank, and the rest from th
 The figures in brackets are ci-6's, with C1 at 24 pF. The loop bench runs were lf-tt-2 (commit 5afb801, from
 14:45 UTC), lf-ss-2 (commit f067b80, whose circuits equal 5afb801's, from 15:10 UTC) and lf-ff-2 (commit 5afb801,
 from 14:17 UTC), all on 2026-12-23. The model bench ran on f067b80 from 15:11 UTC at ff_cold and from 15:40 UTC at
-tt and ss_hot. The row is met at every corner. The cost is the phase held at the end of the run, which rises by
+tt and ss_hot. In those runs the row was met at every corner. The cost is the phase held at the end of the run, which rises by
 7 to 27 ps, and the model's phase-step row at ff_cold, which moves from 15.69 to 17.6 %. The lock time at ss_hot
 keeps 4.9 us to its limit. The jitter estimate at tt rises from 2.05 to 2.12 ps (model bench at tt, 15:40 UTC),
 because the lower zero leaves the loop less gain against the oscillator's flicker noise below about 300 kHz. In the
@@ -852,6 +852,14 @@ the vtune span at ss_hot to 54.3 degrees, so R was left alone. The static phase 
 6f26822, 15:43 UTC). Its mismatch samples, the other corners, and the spur and oscillator benches, which also hold
 the filter, were not run on 48 pF. The start error itself is not mended, and it still takes about 80 ppm
 of the ff_cold figure.
+
+In the clean-clone rehearsal ci-7 (commit 5954195, from 16:10 UTC), which also holds the oscillator tail's own bias
+branch and the characterisation's presets at the window ends, the row reads 64.5 / 74.4 / 161.1 ppm at tt / ss_hot /
+ff_cold, so it misses again at ff_cold by 1.1 ppm. The N = 25 run there starts 985 ppm slow (start_error_ppm_n25),
+against about 700 ppm in lf-ff-2, and the larger start error rides the same slow tail. Two attempts are recorded,
+C1 doubled (kept) and a tenth more R with C1 at 42 pF (model only, rejected for the margin). The start error is the
+remaining cause, and it is the same preset state that the model rows miss on, so the row stays open until the loop
+starts where its bench says.
 
 Start window held a single tank cycle at ss_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
