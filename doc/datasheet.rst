@@ -268,12 +268,12 @@ Blocks
 Performance
 -----------
 
-The figures come from ci-6, the clean-clone CI run of commit 3f807ba on 2026-12-23 from 09:31 UTC, named in the
-README. Every bench that holds the oscillator simulated the drawn bank's capacitance-only extraction, and every
-other block its schematic. Model figures take every parameter from the characterisation that the same run made at
-that corner. The nominal static phase row comes from the pump bench without mismatch on 2026-12-22 (pump), on the
-same pump and detector. The last four rows are
-the project's own.
+The figures come from ci-7, the clean-clone rehearsal of ``.ci/run`` on commit 5954195 on 2026-12-23 from 16:10
+UTC, named in the README. Every bench that holds the oscillator simulated the drawn bank's capacitance-only
+extraction, and every other block its schematic. Model figures take every parameter from the characterisation that
+the same run made at that corner. The nominal static phase row comes from the pump bench without mismatch on
+2026-12-22 (pump), with the filter and bias cell of that time. The jitter row is an estimate from simulated
+sensitivities and device noise, with the reference source left out. The last four rows are the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -287,57 +287,57 @@ the project's own.
    * - Lowest frequency covered (GHz)
      - at most 1.915
      - 1.732
-     - 1.677
-     - 1.773
-     - schematic with extracted bank, ci-6
+     - 1.678
+     - 1.771
+     - schematic with extracted bank, ci-7
    * - Highest frequency covered (GHz)
      - at least 2.005
-     - 2.145
-     - 2.110
-     - 2.159
-     - schematic with extracted bank, ci-6
+     - 2.144
+     - 2.111
+     - 2.155
+     - schematic with extracted bank, ci-7
    * - Least overlap of adjacent bands (%)
      - at least 30
      - 83.5
      - 80.6
-     - 86.0
-     - schematic with extracted bank, ci-6
+     - 85.9
+     - schematic with extracted bank, ci-7
    * - Loop bandwidth after trim, worse channel (MHz)
      - 1.5 to 2.5
-     - 1.761
-     - 1.688
-     - 1.705
-     - model, ci-6
+     - 1.808
+     - 1.843
+     - 1.732
+     - model, ci-7
    * - Phase margin after trim (deg)
      - at least 55
-     - 58.24
-     - 56.49
-     - 57.72
-     - model, ci-6
+     - 61.43
+     - 58.81
+     - 64.16
+     - model, ci-7
    * - Lock time, enable to 1 ppm (us)
      - at most 40
-     - 30.39
-     - 32.33
-     - 30.18
-     - model, ci-6
+     - 34.25
+     - 34.43
+     - 32.90
+     - model, ci-7
    * - Self-test reading against the oscillator bench (%)
      - at most 0.5
-     - 0.012
+     - 0.009
      - 0.010
-     - 0.010
-     - model, ci-6
+     - 0.011
+     - model, ci-7
    * - Reference spur at 80 MHz (dBc)
      - at most -42
-     - -98.7
-     - -96.5
-     - -90.6
-     - schematic with extracted bank, ci-6
+     - -99.2
+     - -98.3
+     - -94.7
+     - schematic with extracted bank, ci-7
    * - Static phase error, worst of 16 samples at three vtune levels (ps)
      - at most 60
-     - 42.3
-     - 51.8
-     - 32.2
-     - schematic, ci-6
+     - 43.6
+     - 58.0
+     - 37.3
+     - schematic, ci-7
    * - Static phase error, nominal, worst of three vtune levels (ps)
      -
      - 15.9
@@ -346,74 +346,92 @@ the project's own.
      - schematic, pump
    * - Transistor loop holds lock, lock_ps (ps)
      - at most 150
-     - 35.6
-     - 43.7
-     - 71.2
-     - schematic with extracted bank, ci-6
+     - 46.0
+     - 57.4
+     - 123.4
+     - schematic with extracted bank, ci-7
    * - Model against transistors, phase step (%)
      - at most 20
-     - 15.96
-     - 21.07
-     - 15.69
-     - model and schematic with extracted bank, ci-6
+     - 12.87
+     - 19.11
+     - 33.73
+     - model and schematic with extracted bank, ci-7
    * - Model against transistors, frequency step (%)
      - at most 20
-     - 37.61
-     - 42.68
-     - 48.17
-     - model and schematic with extracted bank, ci-6
+     - 22.39
+     - 38.16
+     - 56.34
+     - model and schematic with extracted bank, ci-7
    * - Supply power in lock, N = 24 (mW)
      - at most 36
-     - 11.82
+     - 12.11
      -
      -
-     - schematic with extracted bank, ci-6
+     - schematic with extracted bank, ci-7
    * - Failed cases of the logic bench, of 80
      - 0
      - 0
      -
      -
-     - register level
+     - register level, ci-7
    * - Outputs unknown after reset, Icarus
      - 0
      - 0
      -
      -
-     - register level
+     - register level, ci-7
    * - Jitter, 10 kHz to 40 MHz, estimate without the reference source (ps)
-     - at most 1.5
-     - 2.05
+     - at most 1.5 (stretch 1.2)
+     - 0.986
      -
      -
-     - model on the schematic with extracted bank, ci-6 (``doc/model.rst``)
+     - model on the schematic with extracted bank, ci-7
+   * - Routing and antenna violations of the logic after the stock flow
+     - 0
+     - 0
+     -
+     -
+     - routed logic, ci-7
+   * - Worst setup slack of the logic, slow and fast, 5 % derate (ns)
+     - at least 0
+     - 0.298
+     -
+     -
+     - routed logic, ci-7
+   * - Worst hold slack of the logic, slow and fast, 5 % derate (ns)
+     - at least 0
+     - 0.147
+     -
+     -
+     - routed logic, ci-7
    * - Least phase margin over the vtune span that calibration can leave (deg)
      - at least 55
-     - 58.20
-     - 55.57
-     - 56.78
-     - model, ci-6
+     - 61.39
+     - 57.26
+     - 64.09
+     - model, ci-7
    * - Frequency error over the loop's last ten cycles, worse channel (ppm)
      - at most 160
-     - 104.5
-     - 52.0
-     - 188.9
-     - schematic with extracted bank, ci-6
+     - 64.5
+     - 74.4
+     - 161.1
+     - schematic with extracted bank, ci-7
    * - Oscillator loop gain, band 15, at ss, 1.71 V, -40 C
      - at least 2.5
      -
-     - 4.32
+     - 4.37
      -
-     - schematic with extracted bank, ci-6
+     - schematic with extracted bank, ci-7
    * - Lock window, reference ahead and divided clock ahead (ns)
      - 0.7 to 1.5
      - 0.746 / 0.746
      - 1.098 / 1.098
      - 0.840 / 0.840
-     - schematic, ci-6
+     - schematic, ci-7
 
-Supply pushing at tt, from the oscillator bench in ci-6, is -242 MHz/V at DC and 65 MHz/V for a 10 MHz supply
-tone. The loop removes the DC part. The tone part is about half the tuning gain, because the tail current follows
-VDD through the bias cell's reference.
+Supply pushing at tt, from the oscillator bench in ci-7, is -228 MHz/V at DC and 84 MHz/V for a 10 MHz supply
+tone (-185 and 100 MHz/V at ss_hot, -264 and 84 MHz/V at ff_cold). The loop removes the DC part. The tone part is
+about 60 % of the tuning gain, because the tail current follows VDD through the bias cell's reference.
 
 Routed logic
 ------------

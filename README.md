@@ -44,60 +44,68 @@ The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 85 C, resistors and capaci
 schematic or from the model. The model takes every parameter from the characterisation of the schematic blocks
 that the same bench runs at that corner.
 
-Run ci-6 is a clean-clone `.ci/run` of commit 3f807ba, started 2026-12-23 at 09:31 UTC with an empty HOME on the
-8-core development machine, which other simulations shared for most of it. It ran `signoff run` on
+Run ci-7 is a clean-clone `.ci/run` of commit 5954195, started 2026-12-23 at 16:10 UTC with an empty HOME on the
+8-core development machine, which a crossing run shared for all of it. It ran `signoff run` on
 `signoff/capbank.toml` and `signoff/synth.toml`, and every figure below with a tt, ss_hot and ff_cold column comes
 from it. Every bench that holds the oscillator simulated the drawn bank's capacitance-only extraction; every other
 block is its schematic. The model takes every parameter from the characterisation that the same run made at that
-corner. The nominal static phase row alone comes from an earlier run, pump: `signoff sim signoff/synth.toml pump
---corner C --samples 0` on 2026-12-22 on commit 6f4162c, whose pump and detector are unchanged. The jitter row is an
-estimate from simulated sensitivities and device noise with the reference source left out, made at tt alone. It
-misses, mostly through the bias cell's flicker noise on the oscillator's tail (`doc/model.rst`, Random jitter).
-The logic's flow rows stand in the tt column, but the flow times its own slow and fast corners (`doc/flow.rst`).
+corner. The commits after 5954195 change the wording of one progress line of the noise bench, the docs and the
+reasons in `signoff/pending`, and put the lock frequency row back on that list. The nominal static phase row alone
+comes from an earlier run, pump: `signoff sim signoff/synth.toml pump --corner C --samples 0` on 2026-12-22 on commit
+6f4162c, with the filter and bias cell of that time. The jitter row is an estimate from simulated sensitivities and
+device noise with the reference source left out, made at tt alone (`doc/model.rst`, Random jitter). The logic's
+flow rows stand in the tt column, but the flow times its own slow and fast corners (`doc/flow.rst`).
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
-| Lowest frequency covered (GHz) | at most 1.915 | 1.732 | 1.677 | 1.773 | schematic with extracted bank, ci-6 |
-| Highest frequency covered (GHz) | at least 2.005 | 2.145 | 2.110 | 2.159 | schematic with extracted bank, ci-6 |
-| Least overlap of adjacent bands (%) | at least 30 | 83.5 | 80.6 | 86.0 | schematic with extracted bank, ci-6 |
-| Loop bandwidth after trim, worse channel (MHz) | 1.5 to 2.5 | 1.761 | 1.688 | 1.705 | model, ci-6 |
-| Phase margin after trim (deg) | at least 55 | 58.24 | 56.49 | 57.72 | model, ci-6 |
-| Lock time, enable to 1 ppm (us) | at most 40 | 30.39 | 32.33 | 30.18 | model, ci-6 |
-| Self-test reading against the oscillator bench (%) | at most 0.5 | 0.012 | 0.010 | 0.010 | model, ci-6 |
-| Reference spur at 80 MHz (dBc) | at most -42 | -98.7 | -96.5 | -90.6 | schematic with extracted bank, ci-6 |
-| Static phase error, worst of 16 samples at three vtune levels (ps) | at most 60 | 42.3 | 51.8 | 32.2 | schematic, ci-6 |
+| Lowest frequency covered (GHz) | at most 1.915 | 1.732 | 1.678 | 1.771 | schematic with extracted bank, ci-7 |
+| Highest frequency covered (GHz) | at least 2.005 | 2.144 | 2.111 | 2.155 | schematic with extracted bank, ci-7 |
+| Least overlap of adjacent bands (%) | at least 30 | 83.5 | 80.6 | 85.9 | schematic with extracted bank, ci-7 |
+| Loop bandwidth after trim, worse channel (MHz) | 1.5 to 2.5 | 1.808 | 1.843 | 1.732 | model, ci-7 |
+| Phase margin after trim (deg) | at least 55 | 61.43 | 58.81 | 64.16 | model, ci-7 |
+| Lock time, enable to 1 ppm (us) | at most 40 | 34.25 | 34.43 | 32.90 | model, ci-7 |
+| Self-test reading against the oscillator bench (%) | at most 0.5 | 0.009 | 0.010 | 0.011 | model, ci-7 |
+| Reference spur at 80 MHz (dBc) | at most -42 | -99.2 | -98.3 | -94.7 | schematic with extracted bank, ci-7 |
+| Static phase error, worst of 16 samples at three vtune levels (ps) | at most 60 | 43.6 | 58.0 | 37.3 | schematic, ci-7 |
 | Static phase error, nominal, worst of three vtune levels (ps) | | 15.9 | 14.3 | 10.7 | schematic, pump |
-| Transistor loop holds lock, lock_ps (ps) | at most 150 | 35.6 | 43.7 | 71.2 | schematic with extracted bank, ci-6 |
-| Model against transistors, phase step (%) | at most 20 | 15.96 | 21.07 | 15.69 | model and schematic with extracted bank, ci-6 |
-| Model against transistors, frequency step (%) | at most 20 | 37.61 | 42.68 | 48.17 | model and schematic with extracted bank, ci-6 |
-| Supply power in lock, N = 24 (mW) | at most 36 | 11.82 |  |  | schematic with extracted bank, ci-6 |
-| Failed cases of the logic bench, of 80 | 0 | 0 | | | register level, ci-6 |
-| Outputs unknown after reset, Icarus | 0 | 0 | | | register level, ci-6 |
-| Jitter, 10 kHz to 40 MHz, estimate without the reference source (ps) | at most 1.5 | 2.05 | | | model on the schematic with extracted bank, ci-6 |
-| Routing and antenna violations of the logic after the stock flow | 0 | 0 | | | routed logic, ci-6 |
-| Worst setup slack of the logic, slow and fast, 5 % derate (ns) | at least 0 | 0.298 | | | routed logic, ci-6 |
-| Worst hold slack of the logic, slow and fast, 5 % derate (ns) | at least 0 | 0.147 | | | routed logic, ci-6 |
+| Transistor loop holds lock, lock_ps (ps) | at most 150 | 46.0 | 57.4 | 123.4 | schematic with extracted bank, ci-7 |
+| Model against transistors, phase step (%) | at most 20 | 12.87 | 19.11 | 33.73 | model and schematic with extracted bank, ci-7 |
+| Model against transistors, frequency step (%) | at most 20 | 22.39 | 38.16 | 56.34 | model and schematic with extracted bank, ci-7 |
+| Supply power in lock, N = 24 (mW) | at most 36 | 12.11 |  |  | schematic with extracted bank, ci-7 |
+| Failed cases of the logic bench, of 80 | 0 | 0 | | | register level, ci-7 |
+| Outputs unknown after reset, Icarus | 0 | 0 | | | register level, ci-7 |
+| Jitter, 10 kHz to 40 MHz, estimate without the reference source (ps) | at most 1.5 (stretch 1.2) | 0.986 | | | model on the schematic with extracted bank, ci-7 |
+| Routing and antenna violations of the logic after the stock flow | 0 | 0 | | | routed logic, ci-7 |
+| Worst setup slack of the logic, slow and fast, 5 % derate (ns) | at least 0 | 0.298 | | | routed logic, ci-7 |
+| Worst hold slack of the logic, slow and fast, 5 % derate (ns) | at least 0 | 0.147 | | | routed logic, ci-7 |
 
 The project adds rows of its own:
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
-| Least phase margin over the vtune span that calibration can leave (deg) | at least 55 | 58.20 | 55.57 | 56.78 | model, ci-6 |
-| Frequency error over the loop's last ten cycles, worse channel (ppm) | at most 160 | 104.5 | 52.0 | 188.9 | schematic with extracted bank, ci-6 |
-| Oscillator loop gain, band 15, at ss, 1.71 V, -40 C | at least 2.5 |  | 4.32 |  | schematic with extracted bank, ci-6 |
-| Lock window, reference ahead and divided clock ahead (ns) | 0.7 to 1.5 | 0.746 / 0.746 | 1.098 / 1.098 | 0.840 / 0.840 | schematic, ci-6 |
+| Least phase margin over the vtune span that calibration can leave (deg) | at least 55 | 61.39 | 57.26 | 64.09 | model, ci-7 |
+| Frequency error over the loop's last ten cycles, worse channel (ppm) | at most 160 | 64.5 | 74.4 | 161.1 | schematic with extracted bank, ci-7 |
+| Oscillator loop gain, band 15, at ss, 1.71 V, -40 C | at least 2.5 |  | 4.37 |  | schematic with extracted bank, ci-7 |
+| Lock window, reference ahead and divided clock ahead (ns) | 0.7 to 1.5 | 0.746 / 0.746 | 1.098 / 1.098 | 0.840 / 0.840 | schematic, ci-7 |
 
 The rows that are not met, and the parts not built, stand in `signoff/pending`. The model rows miss for three
 causes found in short transistor runs and not yet in the model: the first divided edge after the counters' preset
 comes about 20 ps early, the transistor loop settles with a static phase error of about -19 ps (detector and pump,
 the real divided-clock edge, and the lock window's load), and the loop deck's 10 ps step adds about -10 ps more.
-`doc/failures.rst` keeps the three attempts. 
-Other figures from ci-2, on the six-segment bias resistors of the bank: oscillator gain 137.6 MHz/V near vmid on band 8 at tt, vtune load 1.87 pF at 0.35 V and
-0.83 pF at VDD - 0.35 V at tt, vtune ripple 200 / 151 / 269 mV peak to peak (tt / ss_hot / ff_cold), tank swing
-2.04 / 1.84 / 2.27 V peak to peak, and supply pushing of -242 MHz/V at DC and 65 MHz/V for a 10 MHz tone at tt (-241.6 and 65.1 in ci-6).
-The loop removes the DC pushing.
-The tone pushing is still about half the tuning gain, because the tail current follows VDD through the bias cell's
-VDD-proportional reference.
+`doc/failures.rst` keeps the three attempts. The frequency error over the last ten cycles misses by 1.1 ppm at
+ff_cold, where the N = 25 run starts 985 ppm slow and that start error rides the filter's slow tail. Doubling C1 to
+48 pF had taken it from 188.9 to 125.7 ppm in an earlier run with the old presets (`doc/failures.rst`).
+
+The static phase error under mismatch rose from 51.8 ps in ci-6 to 58.0 ps at ss_hot, 2 ps inside the limit, with
+the larger C1 and the new tail bias. Which of the two moved it has not been traced.
+
+Other figures from ci-7 at tt: oscillator gain 137.1 MHz/V near vmid on band 8, vtune load 1.87 pF at 0.35 V and
+0.83 pF at VDD - 0.35 V, vtune ripple 201 / 151 / 273 mV peak to peak (tt / ss_hot / ff_cold), tank swing
+2.04 / 1.84 / 2.28 V peak to peak, and supply pushing of -228 MHz/V at DC and 84 MHz/V for a 10 MHz tone at tt
+(-185 and 100 MHz/V at ss_hot, -264 and 84 MHz/V at ff_cold). The loop removes the DC pushing. The tone pushing is
+about 60 % of the tuning gain. It rose from 65 MHz/V in ci-6 with the tail's new bias branch, for a reason not yet
+traced, and most of it comes from the tail current, which follows VDD through the bias cell's VDD-proportional
+reference.
 
 ![Tuning curves](doc/img/tuning.png)
 
