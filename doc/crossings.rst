@@ -63,6 +63,11 @@ Runs
 
    * - Run
      - What was run
+   * - crossings-5
+     - ``make crossings CROSSINGS_BLOCKS=bias,oscillator``, every crossing, started 2026-12-23 16:11 UTC on commit
+       5954195, with the oscillator tail's own bias branch, C1 of 48 pF and the mended presets, beside the clean-clone
+       rehearsal ci-7. The bank is the capacitance-only extraction. The pump, lock window, divider, fcounter and
+       bank, whose circuits have not changed since, were not run again.
    * - crossings-4
      - The oscillator's two benches at ss_cold and ss_rc_low only, after the mend of the characterisation's
        presets (see below): ``make crossings CROSSINGS_BLOCKS=oscillator CROSSINGS_CORNERS=ss_cold``, started
@@ -103,7 +108,8 @@ crossings-3 the tank bench met its row at every crossing, and the oscillator ben
 at ff_hot_low and ff_rc_high. At ss_cold and ss_rc_low the characterisation stopped on one of its own settling
 checks, so the bench printed no figure and signoff marked its rows not measured. After the characterisation's
 presets were mended (below), crossings-4 ran both benches again at ss_cold and ss_rc_low, and the oscillator bench
-ran to the end and met every row at both.
+ran to the end and met every row at both. crossings-5 ran both benches at all four crossings on the final circuits,
+and every row was met.
 
 .. list-table::
    :header-rows: 1
@@ -115,6 +121,34 @@ ran to the end and met every row at both.
      - Tank swing (Vpp)
      - Result
      - Run
+   * - ss_cold
+     - 4.372
+     - 1.718, 2.169
+     - 79.2
+     - 2.050
+     - met
+     - crossings-5
+   * - ff_hot_low
+     - 4.066
+     - 1.763, 2.134
+     - 84.7
+     - 1.922
+     - met
+     - crossings-5
+   * - ff_rc_high
+     - 4.562
+     - 1.682, 2.126
+     - 82.5
+     - 1.933
+     - met
+     - crossings-5
+   * - ss_rc_low
+     - 4.249
+     - 1.785, 2.161
+     - 84.3
+     - 2.181
+     - met
+     - crossings-5
    * - ss_cold
      - 4.321
      - 1.718, 2.173
@@ -186,9 +220,12 @@ range and overlap at ss_cold are those read by hand from crossings-3's runs. The
 and 134.7 MHz/V, and the supply pushing -223 and -238 MHz/V at DC and 46 and 71 MHz/V for a 10 MHz tone. The
 oscillator bench took 16.1 and 14.2 minutes, its characterisation 14.5 and 12.4.
 
-The mend changes the shared characterisation, and so every oscillator figure at the locked corners. The typical
-corner was not run again after it in crossings-4 (its figures in ci-6 were 1.732 and 2.145 GHz and 83.5 %), nor
-were ff_hot_low and ff_rc_high, which crossings-3 measured with the old presets.
+The mend changes the shared characterisation, and so every oscillator figure at the locked corners. crossings-5
+and ci-7 ran it at the four crossings and the three locked corners with the final circuits. In crossings-5 the
+channels sat at most 0.87 mV from their settled level in the frequency windows (ss_cold), against the 2 mV check,
+and 0.18 to 0.52 mV at the other three crossings. The supply pushing was -210, -237, -227 and -227 MHz/V at DC and
+72, 85, 76 and 91 MHz/V for a 10 MHz tone (ss_cold, ff_hot_low, ff_rc_high, ss_rc_low). The oscillator bench took
+19.3, 22.2, 17.7 and 13.8 minutes beside the rehearsal.
 
 In crossings-2, before the speed-up, the oscillator bench finished at no crossing. The run at ss_cold reached the
 bench's time-out, then 60 minutes, and the other three were stopped.
@@ -388,6 +425,12 @@ of 98.6 mV.
      - 635, 0.004
      - as designed
      - crossings-1
+
+In crossings-5, with the oscillator tail's own bias branch, the deck gave iref 8.86, 10.55, 9.19 and 11.33 uA, vbp
+unit currents of 83.7, 101.3, 88.4 and 108.9 uA and supply currents of 625, 756, 657 and 805 uA (ss_cold,
+ff_hot_low, ff_rc_high, ss_rc_low), with vset and its steps as in crossings-1. The supply rose by 135 to 210 uA with
+the new branch. Its vbp unit device is still the old 40/0.5 um one, so that column reads about half the new diode's
+200 uA share of the tail.
 
 vset stays within 1.7 mV of VDD/2 and the steps stay within 2 % of VDD/18 at every crossing. iref moves from
 8.86 to 11.32 uA, 12 % below and 12 % above tt, with the res corner and VDD as designed.

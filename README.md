@@ -145,13 +145,17 @@ not install). While you design, `signoff sim signoff/synth.toml BENCH --corner t
 
 ## Run time
 
-The last clean-clone run, ci-6, ran `.ci/run` on commit 3f807ba from 2026-12-23 at 09:31 UTC with an empty HOME,
-on 8 cores that two other simulation jobs shared for most of the run. It took 68 minutes (4088 s) and exited 0. The
-tests and `signoff run signoff/capbank.toml` (SIGNOFF PASS) took about 1.5 minutes, the specification rows of
-`signoff/synth.toml` 2988 s with every miss in `signoff/pending`, and the four planted faults, all caught, 1024 s.
-`signoff/synth.toml` ended SIGNOFF OPEN.
+The last clean-clone rehearsal, ci-7, ran `.ci/run` on commit 5954195 from 2026-12-23 at 16:10:54 UTC with an
+empty HOME, on 8 cores that the crossing run crossings-5 shared for the first 74 minutes. It ended at 17:29:32 UTC,
+after 79 minutes (4718 s). The 370 tests and `signoff run signoff/capbank.toml` (SIGNOFF PASS) took about 1 minute,
+the specification rows of `signoff/synth.toml` 3202 s, and the four planted faults, all caught, 1453 s. It exited with
+status 2 after SIGNOFF FAIL, because the lock frequency row missed at ff_cold (161.1 ppm against 160) after it had been taken
+off `signoff/pending`; every other miss was on that list. The row is back on the list, and the commits since change
+no circuit or configuration and only one progress line of the noise bench, so the same figures give SIGNOFF OPEN. That has not been shown by a second
+whole run.
 
-The run is about a third of ci-3's 3 hours 11 minutes. The bank's bias resistors are now each one folded body, so
+ci-6, the clean-clone run of 3f807ba, took 68 minutes beside two other simulation jobs, and ci-3 took 3 hours
+11 minutes. The bank's bias resistors are now each one folded body, so
 the extraction holds 30 kit resistors instead of 180, the benches merge the equal fingers of each switch into one
 instance and solve the oscillator transients with KLU (`doc/failures.rst`, oscillator time-out), and the
 characterisation keeps each ngspice job under its own key. The longest bench is the transistor loop, which starts
