@@ -33,7 +33,7 @@ $(MODEL_LOGIC)/sources.txt: model-logic-sources
 # Verilate once for the model and the logic bench, every lint warning fatal and the inner signals visible
 $(MODEL_LOGIC)/Vsynth_logic.mk: $(MODEL_LOGIC)/sources.txt $(MODEL_RTL) mk/model.mk
 	@test -n "$(MODEL_VERILATOR_ROOT)" || { echo "model: verilator is not on PATH" >&2; exit 1; }
-	rm -rf $(MODEL_LOGIC)/obj && $(VERILATOR) --cc --vpi --public-flat-rw -Wall -O3 \
+	rm -rf $(MODEL_LOGIC)/obj && $(VERILATOR) --cc --vpi --public-flat-rw --public-params -Wall -O3 \
 	    --top-module synth_logic --Mdir $(MODEL_LOGIC) $(MODEL_RTL)
 
 $(MODEL_LOGIC)/libVsynth_logic.a $(MODEL_LOGIC)/libverilated.a &: $(MODEL_LOGIC)/Vsynth_logic.mk

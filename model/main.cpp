@@ -1,5 +1,6 @@
 // Loop model command line
 #include "curve.hpp"
+#include "logic.hpp"
 #include "loop.hpp"
 #include "measures.hpp"
 #include "noise.hpp"
@@ -114,8 +115,15 @@ struct ChannelResult {
     std::vector<std::pair<int, int>> readings;
 };
 
-// Calibration stops when the vmid count is this far from the channel, the logic's RANGE_LIMIT
-constexpr int calibration_limit_counts = 64;
+// Read the calibration's range limit from the logic itself, so the span follows the RTL
+int calibration_limit_counts()
+{
+    int width = 0;
+    const std::uint64_t limit = model::make_logic()->peek("u_sequencer.RANGE_LIMIT", width);
+    if (limit == 0 || limit > 4096)
+        throw model::Error("the logic's RANGE_LIMIT of " + std::to_string(limit) + " counts is not credible");
+    return static_cast<int>(limit);
+}
 
 const char* causes[] = {"none", "band out of range", "divider fault", "slope not positive",
                         "dead band", "stuck code", "channel outside every band", "unknown"};
@@ -183,7 +191,7 @@ ChannelResult run_channel(const model::Params& params, int chan, bool selftest, 
     result.vtune = gain.vtune;
     result.margin = model::loop_margin(gain);
     result.span = model::margin_span(params, result.band, result.trim, result.modulus,
-                                     calibration_limit_counts * params.reference_hz / 320.0, 41);
+                                     calibration_limit_counts() * params.reference_hz / 320.0, 41);
     say(name + ": band " + std::to_string(result.band) + ", trim " + std::to_string(result.trim) + ", lock vtune " +
         std::to_string(gain.vtune) + " V, Icp " + std::to_string(gain.icp * 1e6) + " uA, Kvco " +
         std::to_string(gain.kvco * 1e-6) + " MHz/V, C2 " + std::to_string(gain.c2 * 1e12) + " pF, final vtune " +

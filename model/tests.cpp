@@ -1,6 +1,7 @@
 // Loop model unit tests
 #include "curve.hpp"
 #include "filter.hpp"
+#include "logic.hpp"
 #include "loop.hpp"
 #include "measures.hpp"
 #include "noise.hpp"
@@ -816,6 +817,24 @@ void test_scenario()
 
 // Scenario actions that reach into the Verilated logic
 
+void test_range_limit()
+{
+    // Read the limit and the window that it opens around the target
+    const auto logic = model::make_logic();
+    model::LogicInputs inputs;
+    logic->evaluate(inputs);
+    int width = 0;
+    const std::uint64_t limit = logic->peek("u_sequencer.RANGE_LIMIT", width);
+    const std::uint64_t target = logic->peek("u_sequencer.target", width);
+    const std::uint64_t high = logic->peek("u_sequencer.range_high", width);
+    const std::uint64_t low = logic->peek("u_sequencer.range_low", width);
+    check(limit > 0, "RANGE_LIMIT reads " + std::to_string(limit));
+    check(high - target == limit && target - low == limit,
+          "range " + std::to_string(low) + " to " + std::to_string(high) + " around " + std::to_string(target) +
+              " is not RANGE_LIMIT " + std::to_string(limit) + " either side");
+    throws([&] { logic->peek("u_sequencer.NO_SUCH_LIMIT", width); }, "not visible", "an unknown parameter");
+}
+
 void test_logic()
 {
     const model::Params params = case_params();
@@ -961,7 +980,7 @@ const std::map<std::string, std::function<void()>> groups = {
     {"params", test_params},   {"keying", test_keying},   {"curve", test_curve},     {"filter", test_filter},
     {"margin", test_margin},   {"settle", test_settle},   {"pairing", test_pairing},
     {"reading", test_reading}, {"linear", test_linear},   {"start", test_start},
-    {"step_response", test_step_response}, {"phase_response", test_phase_response}, {"scenario", test_scenario}, {"logic", test_logic},
+    {"step_response", test_step_response}, {"phase_response", test_phase_response}, {"scenario", test_scenario}, {"logic", test_logic}, {"range_limit", test_range_limit},
     {"noise", test_noise},
 };
 
