@@ -178,3 +178,46 @@ with a failing case. The plan now carries every fix, and each fault has a test o
      - Medium
      - Lock time is read in a run without noise, from the divided-edge interval over whole reference periods.
      - A model unit test of the settling measure on a known exponential with a periodic ripple.
+   * - 23
+     - At ss, from -40 C to 85 C, the band edges fall by 41 to 63 MHz. A loop calibrated at one end of temperature
+       and taken to the other needs vtune 0.30 to 0.46 V from where calibration left it, against a half-window of
+       about 0.5 V at 1.71 V, and the logic has no vtune input to see it.
+     - High
+     - Calibration and varactor span keep the loop locked over the whole drift and over a 5 % supply move without
+       recalibration. A vtune monitor (two comparators near the window's ends) reports a loop that drifts toward
+       a rail, and the logic recalibrates on it when the control bit asks for it.
+     - Not built yet. The next issue adds the model bench's drift cases (calibrate at one end of temperature or
+       supply, move to the other over 1 ms, count losses of lock), the vtmon block with its own deck bench, and
+       logic bench cases for the monitor's flag. The item ``drift-after-calibration`` in ``signoff/pending``
+       stands for it.
+   * - 24
+     - The bias cell's flicker noise reaches the 3.9 mA tail through a 40:1 mirror. A small gate resistor adds
+       its own noise and carries the start-up step onto the gate, and a large RC returned to vss ramps the tail
+       through the band search and passes supply ripple to the tail's Vsg.
+     - High
+     - The tail gate is filtered by a large res_high_po with its capacitor returned to VDD, and a switch bypasses
+       the resistor while the logic holds vtune, so the gate settles before the first count window.
+     - Partly built. The tail now has its own long-channel bias branch, and ``jitter_ps`` at tt meets the stretch
+       row. The gate filter, the tone-pushing row and the start-up run from enable come with the next issue. The
+       item ``tail-gate-filter`` in ``signoff/pending`` stands for them.
+   * - 25
+     - Every transistor run's first divided edge after the counters' preset comes early, so a model started from
+       edge 0 carries up to 20 ps through the run. The transistor loop also settles at a static phase
+       (about -19 ps at tt from detector, pump, the real divided edge and the lock window's load, and about
+       -10 ps from the deck's 10 ps step on the 2f0 ripple) that the model lacked.
+     - High
+     - The model starts from the state at the second edge pair. A characterisation deck measures the static
+       phase of detector, pump, filter and lock window with the real divider on an ideal clock, and the model
+       applies it as the pump's offset. The loop decks take the static-phase deck's step control.
+     - The loop bench's ``model_phase_pct`` and ``model_freq_pct`` at every corner (rows model_phase_step and
+       model_frequency_step), with the applied static phase and each transistor run's settled phase printed, and
+       the planted model fault still caught.
+   * - 26
+     - The oscillator and pump characterisation drove vset from an ideal source, so the hold switch faced an AC
+       ground at 2f0 that the chip's ladder tap does not give, and C1 settled through about 24 kOhm instead of
+       31 kOhm.
+     - Medium
+     - vset is decoupled by about 2 pF of MIM in the bias cell, and the characterisation takes the held points
+       from the bias cell's own vset.
+     - The model bench at each corner, with the held vtune offsets and trim codes of the bias cell's vset set
+       against an ideal-source run of the same corner in the issue's closing note.
