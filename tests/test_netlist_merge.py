@@ -82,3 +82,35 @@ def test_merged_file_names_its_source(tmp_path):
     assert changes == {"bank": (2, 1)}
     with pytest.raises(netlist.NetlistError, match="can't be read"):
         netlist.merged(tmp_path / "missing.spice", tmp_path)
+
+
+# Subcircuit blocks
+
+BLOCKS = """* The cells of bench vco
+.subckt pump a b
+r1 a b 1k
+.ends
+* second block
+.subckt bias c d
+r2 c d 2k
+.ends
+"""
+
+
+def test_blocks_ignore_comments_and_order():
+    swapped = ".subckt bias c d\nr2 c d 2k\n.ends\n* other title\n.subckt pump a b\nr1 a b 1k\n.ends\n"
+    assert netlist.subcircuits(BLOCKS) == netlist.subcircuits(swapped)
+    assert sorted(netlist.subcircuits(BLOCKS)) == ["bias", "pump"]
+    assert netlist.subcircuits(BLOCKS)["pump"] == ".subckt pump a b\nr1 a b 1k\n.ends"
+
+
+@pytest.mark.parametrize("text, complaint", [
+    (".subckt pump a b\nr1 a b 1k\n", "no .ends"),
+    ("r1 a b 1k\n", "outside"),
+    (BLOCKS + ".subckt pump a b\n.ends\n", "twice"),
+    ("* nothing\n", "no subcircuit"),
+    (".subckt pump a b\n.subckt bias c d\n.ends\n", "not closed"),
+])
+def test_garbled_blocks_fail(text, complaint):
+    with pytest.raises(netlist.NetlistError, match=complaint):
+        netlist.subcircuits(text)

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -351,32 +352,35 @@ def least_squares(rows, values):
     return [value / scale for value, scale in zip(solution, scales)]
 
 
-def osc_summary(points, bands, figures, loads, drift_limit=None):
+def osc_summary(points, bands, figures, loads, drift_limit=None, plan=None, load_points=None):
     """Band curves, the largest varactor load at each point over the load bands and the largest ripple.
 
     figures maps (band, vtune, None) to the figures of that curve run, and loads maps (band, vtune) to a load.
+    plan maps each band to its own vtune points, and load_points gives those of the loads, both points by default.
     Fails when a run's frequency still moved by more than drift_limit, as a share, across its window.
     """
     drift_limit = OSC["drift_limit"] if drift_limit is None else drift_limit
-    missing = [(band, point) for band in bands for point in points if (band, point, None) not in figures]
+    plan = plan or {band: list(points) for band in bands}
+    load_points = list(points) if load_points is None else list(load_points)
+    missing = [(band, point) for band in bands for point in plan[band] if (band, point, None) not in figures]
     if missing:
         raise Failure(f"no oscillator run at band and vtune {missing}")
     load_bands = sorted({band for band, _ in loads})
-    if not load_bands or any((band, point) not in loads for band in load_bands for point in points):
+    if not load_bands or any((band, point) not in loads for band in load_bands for point in load_points):
         raise Failure(f"the load runs do not cover every vtune point: {sorted(loads)}")
-    runs = [figures[(band, point, None)] for band in bands for point in points]
-    curves = {band: [figures[(band, point, None)]["frequency"] for point in points] for band in bands}
-    largest = [max(loads[(band, point)] for band in load_bands) for point in points]
+    runs = [figures[(band, point, None)] for band in bands for point in plan[band]]
+    curves = {band: [figures[(band, point, None)]["frequency"] for point in plan[band]] for band in bands}
+    largest = [max(loads[(band, point)] for band in load_bands) for point in load_points]
     ripple = max(run["ripple"] for run in runs)
     worst = max(runs, key=lambda run: abs(run["drift"]) / run["frequency"])
-    offset = max(abs(figures[(band, point, None)]["vtune_mean"] - point) for band in bands for point in points)
+    offset = max(abs(figures[(band, point, None)]["vtune_mean"] - point) for band in bands for point in plan[band])
     for band in bands:
         say(f"band {band}: " + " ".join(f"{value / 1e9:.5f}" for value in curves[band]) + " GHz")
         if any(b <= a for a, b in zip(curves[band], curves[band][1:])):
             say(f"warning: band {band} does not rise with vtune at every point")
     for band in load_bands:
-        say(f"varactor load on band {band}: " + " ".join(f"{loads[(band, point)] * 1e12:.3f}" for point in points)
-            + " pF")
+        say(f"varactor load on band {band}: " + " ".join(f"{loads[(band, point)] * 1e12:.3f}"
+                                                         for point in load_points) + " pF")
     say(f"vtune ripple {ripple * 1e3:.1f} mV peak to peak, largest mean offset from vset {offset * 1e3:.2f} mV")
     say(f"largest frequency drift across the window {worst['drift'] / 1e6:+.3f} MHz")
     if abs(worst["drift"]) / worst["frequency"] > drift_limit:
@@ -386,6 +390,43 @@ def osc_summary(points, bands, figures, loads, drift_limit=None):
 
 
 # Set-up
+
+POINT_NAMES = ("lo", "down", "mid", "up", "hi")
+
+
+def parse_points(text, bands):
+    """Indices into the five vtune points of each band's curve runs and of the load runs.
+
+    text is groups split by semicolons, such as "lo,mid,hi;8=lo,down,mid,up,hi;load=lo,hi". The first group
+    gives every band's points, a group BAND=POINTS one band's own, and load=POINTS those of the load runs, which
+    take the first group's by default.
+    """
+    def names(group, where):
+        words = group.split(",")
+        unknown = [word for word in words if word not in POINT_NAMES]
+        if unknown or len(set(words)) != len(words):
+            raise Failure(f"--points {text!r}: {where} must list distinct points from {', '.join(POINT_NAMES)}")
+        return sorted(POINT_NAMES.index(word) for word in words)
+
+    groups = text.split(";")
+    if "=" in groups[0]:
+        raise Failure(f"--points {text!r}: the first group gives every band's points and names no band")
+    every = names(groups[0], "the first group")
+    plan, load = {band: every for band in bands}, None
+    seen = set()
+    for group in groups[1:]:
+        key, equals, value = group.partition("=")
+        if not equals or key in seen:
+            raise Failure(f"--points {text!r}: {group!r} must be BAND=POINTS or load=POINTS, each once")
+        seen.add(key)
+        if key == "load":
+            load = names(value, "load")
+        elif key.isdigit() and int(key) in plan:
+            plan[int(key)] = names(value, f"band {key}")
+        else:
+            raise Failure(f"--points {text!r}: {key!r} is not one of the bands {sorted(plan)}")
+    return plan, every if load is None else load
+
 
 class Setup:
     """Corner, supply, header, leaf netlist and run folder."""
@@ -549,13 +590,10 @@ class Job:
         self.after, self.markers = list(after), markers
         self.command = ["ngspice", "-b", "deck.cir"]
         self.process = self.log = self.started = None
-        self.text = self.key = self.claim = None
-        self.result = None
+        self.text = self.result = None
 
-    def prepare(self, done, store=None):
+    def prepare(self, done):
         self.text = self.deck(done) if callable(self.deck) else self.deck
-        if store is not None:
-            self.key = store.key(self.text, self.folder)
 
     def start(self):
         if self.folder.exists():
@@ -583,61 +621,19 @@ class Job:
         self.result = self.read(self.folder, text, done)
         return self.result
 
-    def reuse(self, store, done):
-        """Read the stored outputs of the job's key in its folder, or return False when none are kept."""
-        if not store.fetch(self.key, self.folder):
-            return False
 
-        # Show this run's own header and netlist in the deck, which the stored one names by another run's folders
-        (self.folder / "deck.cir").write_text(self.text)
-        self.check(done)
-        return True
-
-    def release(self):
-        if self.claim is not None:
-            self.claim.close()
-            self.claim = None
-
-
-def run_jobs(jobs, slots=SLOTS, store=None):
-    """Run jobs at most slots at a time, longest first, each after the jobs it waits for.
-
-    With a store, a job whose key holds a stored result reads it in place of running ngspice, a job that another
-    characterisation is running waits for that one's result, and a job that succeeds is stored.
-    """
+def run_jobs(jobs, slots=SLOTS):
+    """Run jobs at most slots at a time, in the order given, each after the jobs it waits for."""
     waiting = list(jobs)
-    running, done, reused, held = [], {}, [], set()
+    running, done = [], {}
     started = time.monotonic()
     try:
         while waiting or running:
             for job in [job for job in waiting if all(name in done for name in job.after)]:
-                if job.text is None:
-                    job.prepare(done, store)
-                if store is not None and job.reuse(store, done):
-                    waiting.remove(job)
-                    done[job.name] = job.result
-                    reused.append(job.name)
-                    say(f"{job.name} reused from {store.folder / job.key} ({(time.monotonic() - started) / 60:.1f} "
-                        "min in)")
-                    continue
                 if len(running) >= slots:
-                    continue
-                if store is not None:
-                    job.claim = store.claim(job.key)
-                    if job.claim is None:
-                        if job.name not in held:
-                            say(f"{job.name} waits for another characterisation that runs {job.key}")
-                            held.add(job.name)
-                        continue
-
-                    # Take the result that another run stored between the first look and the lock
-                    if job.reuse(store, done):
-                        job.release()
-                        waiting.remove(job)
-                        done[job.name] = job.result
-                        reused.append(job.name)
-                        say(f"{job.name} reused from {store.folder / job.key} after waiting")
-                        continue
+                    break
+                if job.text is None:
+                    job.prepare(done)
                 waiting.remove(job)
                 job.start()
                 running.append(job)
@@ -646,12 +642,7 @@ def run_jobs(jobs, slots=SLOTS, store=None):
             time.sleep(0.2)
             for job in [job for job in running if job.process.poll() is not None]:
                 running.remove(job)
-                try:
-                    done[job.name] = job.finish(done)
-                    if store is not None:
-                        store.keep(job.key, job.folder)
-                finally:
-                    job.release()
+                done[job.name] = job.finish(done)
                 say(f"{job.name} done in {time.monotonic() - job.started:.0f} s "
                     f"({(time.monotonic() - started) / 60:.1f} min in)")
     finally:
@@ -659,10 +650,51 @@ def run_jobs(jobs, slots=SLOTS, store=None):
             if job.process.poll() is None:
                 job.process.kill()
                 job.process.wait()
-            job.release()
-    if store is not None:
-        say(f"reused {len(reused)} of {len(jobs)} jobs" + (f": {', '.join(reused)}" if reused else ""))
     return done
+
+
+class Characterisation:
+    """The characterisation script, run by a bench into a folder of its own run folder, with its log beside it."""
+
+    def __init__(self, folder, options=()):
+        self.folder = Path(folder).resolve()
+        self.folder.parent.mkdir(parents=True, exist_ok=True)
+        self.log_path = self.folder.parent / f"{self.folder.name}.log"
+        self.started = time.monotonic()
+        command = [sys.executable, str(HERE / "run"), "--out", str(self.folder), *map(str, options)]
+        say(" ".join(command[1:]) + f", log {self.log_path}")
+        self.log = open(self.log_path, "w")
+        self.process = subprocess.Popen(command, cwd=ROOT, stdout=self.log, stderr=subprocess.STDOUT,
+                                        start_new_session=True)
+
+    def wait(self, name="params.txt"):
+        """Path of the file that the script wrote, once it has ended well."""
+        status = self.process.wait()
+        self.log.close()
+        if status != 0:
+            tail = self.log_path.read_text(errors="replace").strip().splitlines()[-3:] or ["no output"]
+            raise Failure(f"the characterisation in {self.folder} exited with {status}: " + " / ".join(tail))
+        path = self.folder / name
+        if not path.exists():
+            raise Failure(f"the characterisation wrote no {path}")
+        say(f"characterisation in {self.folder} took {(time.monotonic() - self.started) / 60:.1f} min")
+        return path
+
+    def stop(self):
+        # End the script's own ngspice runs with it, which share its process group
+        if self.process.poll() is None:
+            os.killpg(self.process.pid, signal.SIGKILL)
+            self.process.wait()
+        self.log.close()
+
+
+def characterise(folder, options=()):
+    """Run the characterisation script to its end and return the path of its params.txt."""
+    run = Characterisation(folder, options)
+    try:
+        return run.wait()
+    finally:
+        run.stop()
 
 
 # Jobs of each part

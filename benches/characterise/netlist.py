@@ -105,3 +105,30 @@ def merged(source, folder):
     target = Path(folder) / "cells_merged.spice"
     target.write_text(f"* {source.name} with parallel fingers merged by benches/characterise/netlist.py\n" + result)
     return target, changes
+
+
+def subcircuits(text):
+    """Each .subckt block by name, without comment lines or blank lines."""
+    blocks, name, lines = {}, None, []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        words = stripped.split()
+        if words[0].lower() == ".subckt":
+            if name is not None or len(words) < 2:
+                raise NetlistError(f"a .subckt line is not closed or has no name: {stripped[:60]}")
+            name, lines = words[1].lower(), []
+        if name is None:
+            raise NetlistError(f"a netlist line stands outside every .subckt: {stripped[:60]}")
+        lines.append(stripped)
+        if words[0].lower() == ".ends":
+            if name in blocks:
+                raise NetlistError(f"the subcircuit {name} is defined twice")
+            blocks[name] = "\n".join(lines)
+            name = None
+    if name is not None:
+        raise NetlistError(f"the subcircuit {name} has no .ends")
+    if not blocks:
+        raise NetlistError("the netlist defines no subcircuit")
+    return blocks

@@ -156,3 +156,76 @@ def write(path, params, parts=PARTS, bands=range(BANDS)):
     text = format_params(params, parts, bands)
     with open(path, "w") as handle:
         handle.write(text)
+
+
+# Curve table of a characterisation that leaves out vtune points
+
+def format_curves(values):
+    """Curve runs, loads and ripple of an oscillator part, read back so that nothing garbled is written."""
+    lines = [f"corner {values['corner']}", f"vdd {values['vdd']:g}"]
+    for band in sorted(values["curves"]):
+        lines += [f"curve {band} {held:.4f} {node:.6f} {frequency:.6e}" for held, node, frequency
+                  in values["curves"][band]]
+    lines += [f"load {held:.4f} {farad:.6e}" for held, farad in values["loads"]]
+    lines.append(f"ripple {values['ripple']:.6e}")
+    text = "\n".join(lines) + "\n"
+    parse_curves(text)
+    return text
+
+
+def parse_curves(text):
+    """Corner, vdd, each band's runs as (held vtune, node vtune, frequency), the loads and the ripple."""
+    values = {"curves": {}, "loads": []}
+    widths = {"corner": 1, "vdd": 1, "curve": 4, "load": 2, "ripple": 1}
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#", 1)[0].split()
+        if not line:
+            continue
+        name, fields = line[0], line[1:]
+        where = f"line {number} ({name})"
+        if name not in widths:
+            raise ParamsError(f"{where}: unknown record")
+        if len(fields) != widths[name]:
+            raise ParamsError(f"{where}: expected {widths[name]} fields, found {len(fields)}")
+        if name in ("corner", "vdd", "ripple") and name in values:
+            raise ParamsError(f"{where}: repeated record")
+        if name == "corner":
+            values["corner"] = fields[0]
+        elif name == "curve":
+            band = _code(fields[0], BANDS, where)
+            held, node, frequency = (_number(field, where) for field in fields[1:])
+            if not frequency > 0:
+                raise ParamsError(f"{where}: the frequency must be positive")
+            values["curves"].setdefault(band, []).append((held, node, frequency))
+        elif name == "load":
+            held, farad = (_number(field, where) for field in fields)
+            if farad < 0:
+                raise ParamsError(f"{where}: the load must not be negative")
+            values["loads"].append((held, farad))
+        else:
+            values[name] = _number(fields[0], where)
+    for name in ("corner", "vdd", "ripple"):
+        if name not in values:
+            raise ParamsError(f"record {name} is missing")
+    if not values["curves"] or not values["loads"]:
+        raise ParamsError("the table holds no curve run or no load")
+    for band, runs in values["curves"].items():
+        for name, index in (("held", 0), ("node", 1)):
+            levels = [run[index] for run in runs]
+            if any(b <= a for a, b in zip(levels, levels[1:])):
+                raise ParamsError(f"band {band}: the {name} vtune levels must rise: {levels}")
+    levels = [held for held, _ in values["loads"]]
+    if any(b <= a for a, b in zip(levels, levels[1:])):
+        raise ParamsError(f"the load levels must rise: {levels}")
+    return values
+
+
+def read_curves(path):
+    with open(path) as handle:
+        return parse_curves(handle.read())
+
+
+def write_curves(path, values):
+    text = format_curves(values)
+    with open(path, "w") as handle:
+        handle.write(text)

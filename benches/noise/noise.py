@@ -1,7 +1,6 @@
 # Noise characterisation
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -12,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches" / "characterise"))
 
 import characterise as fixture  # noqa: E402
 import params as params_file  # noqa: E402
-import shared  # noqa: E402
+import netlist as netlists  # noqa: E402
 
 Failure = fixture.Failure
 BOLTZMANN = 1.380649e-23
@@ -235,9 +234,17 @@ def temperature(header):
 
 # Netlist pieces
 
+def subcircuits(netlist):
+    """Each .subckt block of a netlist file by name."""
+    try:
+        return netlists.subcircuits(Path(netlist).read_text())
+    except netlists.NetlistError as error:
+        raise Failure(f"{netlist}: {error}") from None
+
+
 def device_lines(netlist, cell, names):
     """Instance lines of the named devices of a cell, by name, without their comments."""
-    blocks = shared.subcircuits(Path(netlist).read_text())
+    blocks = subcircuits(netlist)
     if cell not in blocks:
         raise Failure(f"the netlist holds no subcircuit {cell}")
     found = {}
@@ -253,7 +260,7 @@ def device_lines(netlist, cell, names):
 
 def passive_core(netlist):
     """The oscillator core without its tail and pair, as the subcircuit vco_core_passive."""
-    blocks = shared.subcircuits(Path(netlist).read_text())
+    blocks = subcircuits(netlist)
     if "vco_core" not in blocks:
         raise Failure("the netlist holds no subcircuit vco_core")
     lines = blocks["vco_core"].splitlines()
@@ -266,7 +273,7 @@ def passive_core(netlist):
 
 def varactor_channels(netlist):
     """Channel nodes of the varactors, the devices whose gate is vtune."""
-    blocks = shared.subcircuits(Path(netlist).read_text())
+    blocks = subcircuits(netlist)
     nodes = []
     for line in blocks["vco_core"].splitlines()[1:-1]:
         words = line.split("$")[0].split()
@@ -576,23 +583,16 @@ def characterise_noise(folder, params_path, channels):
     say(f"corner {setup.corner}: oscillator on band {band} at vtune {vtune:.4f} V (held at {vset:.4f} V), "
         f"pump codes {codes}, folder {setup.folder}")
 
-    # Keep each deck in the job store, so a change elsewhere runs again only the decks that reach it
-    try:
-        store = shared.JobStore(shared.JOBS, setup.header, setup.netlist, os.environ, fixture.SPICEINIT)
-    except shared.SharedError as error:
-        raise Failure(str(error)) from None
-
     presets, last = fixture.bias_jobs(setup, [band])
     jobs = [fixture.dclk_load_job(setup), *presets,
             isf_job(setup, band, vset, carrier, last or [], ISF["charge"], "isf_kicked"),
             isf_job(setup, band, vset, carrier, last or [], 0.0, "isf_reference"),
             pump_noise_job(setup, codes, vtune), filter_noise_job(setup), edge_noise_job(setup),
             pfd_delay_job(setup)]
-    done = fixture.run_jobs(jobs, slots=2, store=store)
+    done = fixture.run_jobs(jobs, slots=2)
     done["isf"] = isf_figures(done["isf_kicked"], done["isf_reference"], carrier)
     done.update(fixture.run_jobs([core_noise_job(setup, done["isf"]),
-                                  tank_noise_job(setup, band, done["isf"], done["dclk_load"])], slots=2,
-                                 store=store))
+                                  tank_noise_job(setup, band, done["isf"], done["dclk_load"])], slots=2))
 
     # Oscillator from the impulse sensitivity and the device noise at the bias points
     isf, points, tank = done["isf"], done["core_noise"], done["tank_noise"]
@@ -645,7 +645,7 @@ def characterise_noise(folder, params_path, channels):
 
 
 def coil_inductance(netlist):
-    blocks = shared.subcircuits(Path(netlist).read_text())
+    blocks = subcircuits(netlist)
     if "coil" not in blocks:
         raise Failure("the netlist holds no subcircuit coil")
     total = 0.0

@@ -13,7 +13,6 @@ sys.path.insert(0, str(ROOT / "benches" / "characterise"))
 
 import characterise as fixture  # noqa: E402
 import params as params_file  # noqa: E402
-import shared  # noqa: E402
 
 GAIN_BAND = 8
 PUSH_BAND = 8
@@ -21,6 +20,10 @@ PUSH_STEP_V = 0.05
 TONE_HZ = 10e6
 TONE_V = 0.01
 TONE_PERIODS = 2
+
+# Every band at vmid and the window's ends for the range and overlap, the gain band also a step either side of
+# vmid, and the loads at the window's ends
+POINTS = f"lo,mid,hi;{GAIN_BAND}=lo,down,mid,up,hi;load=lo,hi"
 
 
 def say(text):
@@ -58,6 +61,15 @@ def tone_job(setup):
     return fixture.Job("tone", setup.folder / "tone", deck, read, after=["dclk_load"])
 
 
+def gain_at(runs, vmid, step):
+    """Slope between the runs held a step below and above vmid, against the vtune node, in Hz/V."""
+    held = {round(level, 4): (node, frequency) for level, node, frequency in runs}
+    below, above = held.get(round(vmid - step, 4)), held.get(round(vmid + step, 4))
+    if below is None or above is None:
+        raise fixture.Failure(f"the gain band has no run held at {vmid - step:.4f} and {vmid + step:.4f} V")
+    return (above[1] - below[1]) / (above[0] - below[0])
+
+
 def main():
     started = time.monotonic()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "vco" / "tt")
@@ -70,26 +82,30 @@ def main():
         say(f"corner {setup.corner}, vdd {setup.vdd} V, pushing on band {PUSH_BAND} at {vmid:.3f} V, "
             f"folder {setup.folder}")
 
-        # Pushing at DC and for a supply tone
-        pushed = [(PUSH_BAND, vmid, setup.vdd - PUSH_STEP_V), (PUSH_BAND, vmid, setup.vdd + PUSH_STEP_V)]
-        osc = fixture.osc_jobs(setup, pushed)
-        done = fixture.run_jobs([fixture.dclk_load_job(setup), tone_job(setup), *osc])
+        # Characterise the oscillator on two slots while the pushing decks take the third
+        characterisation = fixture.Characterisation(setup.folder / "characterise",
+                                                    ["--parts", "osc", "--points", POINTS, "--slots", 2])
+        try:
+            pushed = [(PUSH_BAND, vmid, setup.vdd - PUSH_STEP_V), (PUSH_BAND, vmid, setup.vdd + PUSH_STEP_V)]
+            osc = fixture.osc_jobs(setup, pushed)
+            done = fixture.run_jobs([fixture.dclk_load_job(setup), tone_job(setup), *osc], slots=1)
+            path = characterisation.wait("curves.txt")
+        finally:
+            characterisation.stop()
         figures = {run: value for job in osc for run, value in done[job.name].items()}
         pushing = (figures[pushed[1]]["frequency"] - figures[pushed[0]]["frequency"]) / (2 * PUSH_STEP_V)
         swing = (figures[pushed[0]]["swing"] + figures[pushed[1]]["swing"]) / 2
         tone_pushing, sideband = done["tone"]
         say(f"supply tone sidebands {sideband:.1f} dBc for {TONE_V * 1e3:g} mV")
 
-        # Band curves against the vtune node, loads and ripple of the corner's characterisation
-        path = shared.params(setup.folder)
-        values = params_file.read(path)
-        node = {band: [point + offset for point, offset in zip(values["vtune_points"],
-                                                               values["vtune_offset_v"][band])]
-                for band in range(16)}
+        # Band curves against the vtune node, loads and ripple
+        values = params_file.read_curves(path)
+        curves = values["curves"]
+        if sorted(curves) != list(range(16)):
+            raise fixture.Failure(f"{path} holds bands {sorted(curves)}, not 0 to 15")
         table = setup.folder / "tuning_table.txt"
         table.write_text("# code vtune_volts freq_ghz\n" + "".join(
-            f"{band} {point:.4f} {frequency / 1e9:.6f}\n"
-            for band in range(16) for point, frequency in zip(node[band], values["band"][band])))
+            f"{band} {node:.4f} {frequency / 1e9:.6f}\n" for band in range(16) for _, node, frequency in curves[band]))
         result = subprocess.run([str(measure), "bands", str(table)], capture_output=True, text=True)
         if result.returncode != 0:
             raise fixture.Failure(f"measure bands: {result.stderr.strip()}")
@@ -98,10 +114,9 @@ def main():
         for name in ("f_low_ghz", "f_high_ghz", "overlap_pct"):
             if name not in bands:
                 raise fixture.Failure(f"measure bands printed no {name}")
-        curve, points = values["band"][GAIN_BAND], node[GAIN_BAND]
-        gain = (curve[3] - curve[1]) / (points[3] - points[1])
-        loads = values["vtune_load_f"]
-    except (fixture.Failure, params_file.ParamsError, shared.SharedError) as error:
+        gain = gain_at(curves[GAIN_BAND], vmid, fixture.TRIM_STEP_V)
+        loads = [farad for _, farad in values["loads"]]
+    except (fixture.Failure, params_file.ParamsError) as error:
         say(f"error: {error}")
         sys.exit(1)
 
@@ -110,7 +125,7 @@ def main():
     print(f"gain_mhz_per_v = {gain / 1e6:.2f}")
     print(f"vtune_load_lo_pf = {loads[0] * 1e12:.4f}")
     print(f"vtune_load_hi_pf = {loads[-1] * 1e12:.4f}")
-    print(f"vtune_ripple_mv = {values['vtune_ripple_v'] * 1e3:.1f}")
+    print(f"vtune_ripple_mv = {values['ripple'] * 1e3:.1f}")
     print(f"pushing_dc_mhz_per_v = {pushing / 1e6:.2f}")
     print(f"pushing_tone_mhz_per_v = {tone_pushing / 1e6:.2f}")
     print(f"tone_sideband_dbc = {sideband:.2f}")

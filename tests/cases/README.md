@@ -12,7 +12,3 @@ optional lockwin_s record added, for the tests of the file's reader and writer.
 
 `model_noise.txt` is a noise file for the model's tests, with flat tables so that the closed-loop densities and the
 integrated jitter have known answers. It is not a corner of the design.
-
-`job_cells.spice` is a small netlist for the job store's tests: `top` holds `mid`, which holds `leaf`, so a deck
-that instantiates `top` reaches a cell two levels down, and `spare` is reached by nothing. `job_kit.spice` stands in
-for a kit file that the corner header includes, with one device subcircuit.
