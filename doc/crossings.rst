@@ -103,7 +103,7 @@ Oscillator
 
 The tank bench gives the small-signal loop gain in band 15 at vmid. The oscillator bench gives the lowest and
 highest frequency that the bands cover over the tuning window (0.35 V to VDD - 0.35 V), the least overlap of
-adjacent bands and the tank swing, all from the shared characterisation of that crossing. The swing has no row. In
+adjacent bands and the tank swing, all from its own characterisation of that crossing. The swing has no row. In
 crossings-3 the tank bench met its row at every crossing, and the oscillator bench ran to the end and met every row
 at ff_hot_low and ff_rc_high. At ss_cold and ss_rc_low the characterisation stopped on one of its own settling
 checks, so the bench printed no figure and signoff marked its rows not measured. After the characterisation's
@@ -220,7 +220,7 @@ range and overlap at ss_cold are those read by hand from crossings-3's runs. The
 and 134.7 MHz/V, and the supply pushing -223 and -238 MHz/V at DC and 46 and 71 MHz/V for a 10 MHz tone. The
 oscillator bench took 16.1 and 14.2 minutes, its characterisation 14.5 and 12.4.
 
-The mend changes the shared characterisation, and so every oscillator figure at the locked corners. crossings-5
+The mend changes the characterisation, and so every oscillator figure at the locked corners. crossings-5
 and ci-7 ran it at the four crossings and the three locked corners with the final circuits. In crossings-5 the
 channels sat at most 0.87 mV from their settled level in the frequency windows (ss_cold), against the 2 mV check,
 and 0.18 to 0.52 mV at the other three crossings. The supply pushing was -210, -237, -227 and -227 MHz/V at DC and

@@ -177,8 +177,10 @@ not end within the 60 minutes that signoff gives a fault run. The shared charact
 circuit, so the patched filter sent tt, ss_hot and ff_cold through the whole oscillator characterisation again
 with the extracted bank (about 42 minutes a corner with other work on the machine). The characterisation now keeps
 each ngspice job under a key of its own deck and the circuits it reaches, and the copy that signoff makes for a
-fault carries the build, so the fault should run only the filter deck and the decks that depend on it. The job
-store's unit tests show this on a small netlist; no fault run on the real characterisation has been made with it.
+fault carries the build, so the fault should run only the filter deck and the decks that depend on it. That
+store has since been removed, because a figure must come from simulations that its own bench ran in its own run
+folder. The filter fault now runs the model bench at the three corners in full, each with its own
+characterisation.
 
 Calibration outside every band at ss_hot with the extracted bank
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -758,6 +760,17 @@ counts and no factor for the modulus, after the logic moved to 50 counts scaled 
 sequencer's rounded division. On the characterisations of ci-3 it gives codes 10, 12 and 25 at N = 24 (tt, ss_hot,
 ff_cold) against the model's 10, 14 and 23. The remaining two codes come from the held slope, which the logic reads
 with the hold switch lifting the node and the bench reads from the curves at the nominal points.
+
+In ci-7 the rule still gave 10, 9 and 14 against the model's 12, 12 and 13. On ci-7's characterisation at tt the
+logic keeps band 7 for N = 24. The rule reads the held slope from the curve at 0.9 and 0.8 V, 1.92525 and
+1.91059 GHz, or 58.6 counts of the 320-cycle window. The model holds the node at the pump's vset ladder, 0.8996 and
+0.8010 V, where its frequency history shows 1.92518 and about 1.9108 GHz after the node settles, or about 57.5
+counts, and the logic's whole counts of that window then gave code 12, which needs a counted slope of 56.3 counts
+or less. At this slope one count moves the code by 0.6, so the ladder levels, the node's settling at the start
+of the side window and the counter's whole counts together move it by two codes. The last 1.2 counts have not been
+traced to one of them. The spur bench therefore no longer applies the rule for its code. It runs the model's
+calibration, the Verilated logic, on its own characterisation and takes the band and trim code that the logic
+chose there. It still prints the rule's code in its log for comparison.
 
 Loop filter
 -----------

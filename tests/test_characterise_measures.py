@@ -376,3 +376,48 @@ def test_bias_lines_and_commands():
     assert bench.bias_commands(None) == []
     assert bench.bias_commands({"quiet": 1.75, "xp0": 1.8812345}) == [
         "alterparam bias_quiet=1.75000", "alterparam bias_xp0=1.88123", "reset"]
+
+
+def test_osc_summary_follows_each_band_points():
+    points = [0.35, 0.8, 0.9, 1.0, 1.45]
+    plan = {0: [0.35, 0.9, 1.45], 8: points}
+    results = {(band, point, None): {"frequency": 2e9 + 1e8 * point - 1e7 * band, "drift": 0.0,
+                                     "ripple": 0.1 + 0.01 * band, "vtune_mean": point}
+               for band in plan for point in plan[band]}
+    loads = {(band, point): 1e-12 * (1 + point) * (2 if band == 8 else 1) for band in (0, 8) for point in (0.35, 1.45)}
+    summary = bench.osc_summary(points, [0, 8], results, loads, plan=plan, load_points=[0.35, 1.45])
+    assert summary["band"][0] == pytest.approx([2.035e9, 2.09e9, 2.145e9])
+    assert len(summary["band"][8]) == 5
+    assert summary["vtune_load_f"] == pytest.approx([2.7e-12, 4.9e-12])
+    assert summary["vtune_ripple_v"] == pytest.approx(0.18)
+    del results[(8, 0.8, None)]
+    with pytest.raises(Failure, match="no oscillator run"):
+        bench.osc_summary(points, [0, 8], results, loads, plan=plan, load_points=[0.35, 1.45])
+    with pytest.raises(Failure, match="load runs"):
+        bench.osc_summary(points, [0], results, loads, plan=plan, load_points=[0.35, 0.9])
+
+
+def test_parse_points_known_answers():
+    plan, load = bench.parse_points("lo,down,mid,up,hi", range(16))
+    assert plan == {band: [0, 1, 2, 3, 4] for band in range(16)} and load == [0, 1, 2, 3, 4]
+    plan, load = bench.parse_points("hi,mid,lo;8=lo,down,mid,up,hi;load=hi,lo", range(16))
+    assert plan[0] == [0, 2, 4] and plan[15] == [0, 2, 4] and plan[8] == [0, 1, 2, 3, 4]
+    assert load == [0, 4]
+    plan, load = bench.parse_points("mid", [3, 7])
+    assert plan == {3: [2], 7: [2]} and load == [2]
+
+
+@pytest.mark.parametrize("text, complaint", [
+    ("", "distinct points"),
+    ("lo,middle", "distinct points"),
+    ("lo,lo", "distinct points"),
+    ("8=lo,mid", "names no band"),
+    ("lo,mid;8=lo;8=hi", "each once"),
+    ("lo,mid;8", "BAND=POINTS"),
+    ("lo,mid;16=lo", "not one of the bands"),
+    ("lo,mid;x=lo", "not one of the bands"),
+    ("lo,mid;load=", "distinct points"),
+])
+def test_parse_points_fails_on_garbled_text(text, complaint):
+    with pytest.raises(Failure, match=complaint):
+        bench.parse_points(text, range(16))

@@ -172,3 +172,39 @@ def test_offsets_that_put_the_node_voltages_out_of_order_fail():
         params.format_params(values)
     values["vtune_offset_v"][6] = [0.0, 0.099, 0.0, 0.0, 0.0]
     assert params.parse(params.format_params(values))["vtune_offset_v"][6][1] == pytest.approx(0.099)
+
+
+def curve_values():
+    return {"corner": "ss_hot", "vdd": 1.71, "ripple": 0.151,
+            "curves": {0: [(0.35, 0.3502, 2.05e9), (0.855, 0.867, 2.11e9), (1.36, 1.3597, 2.15e9)],
+                       8: [(0.35, 0.3502, 1.84e9), (0.755, 0.763, 1.89e9), (0.855, 0.867, 1.9e9),
+                           (0.955, 0.956, 1.91e9), (1.36, 1.3597, 1.96e9)]},
+            "loads": [(0.35, 1.87e-12), (1.36, 0.83e-12)]}
+
+
+def test_curves_round_trip(tmp_path):
+    path = tmp_path / "curves.txt"
+    params.write_curves(path, curve_values())
+    values = params.read_curves(path)
+    assert values["corner"] == "ss_hot" and values["vdd"] == pytest.approx(1.71)
+    assert values["ripple"] == pytest.approx(0.151)
+    assert values["curves"][8][2] == pytest.approx((0.855, 0.867, 1.9e9))
+    assert len(values["curves"][0]) == 3 and len(values["curves"][8]) == 5
+    assert values["loads"] == [pytest.approx((0.35, 1.87e-12)), pytest.approx((1.36, 0.83e-12))]
+
+
+@pytest.mark.parametrize("change, complaint", [
+    (lambda text: text.replace("ripple", "rippel"), "unknown record"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("ripple")), "ripple is missing"),
+    (lambda text: text + "corner tt\n", "repeated"),
+    (lambda text: text.replace("curve 8 0.8550", "curve 8 0.7000"), "must rise"),
+    (lambda text: text.replace("curve 0 0.3500 0.350200 2.050000e+09", "curve 0 0.3500 0.350200 -2e9"), "positive"),
+    (lambda text: text.replace("curve 0 0.3500", "curve 16 0.3500"), "code"),
+    (lambda text: text.replace("load 0.3500 1.870000e-12", "load 0.3500 nan"), "not finite"),
+    (lambda text: text.replace("load 0.3500 1.870000e-12", "load 0.3500"), "expected 2 fields"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("load")), "no load"),
+])
+def test_garbled_curves_fail(change, complaint):
+    text = params.format_curves(curve_values())
+    with pytest.raises(params.ParamsError, match=complaint):
+        params.parse_curves(change(text))

@@ -16,7 +16,6 @@ sys.path.insert(0, str(ROOT / "benches" / "spur"))
 sys.path.insert(0, str(ROOT / "benches" / "characterise"))
 
 import params  # noqa: E402
-import shared  # noqa: E402
 import spur  # noqa: E402
 
 REFERENCE = 80e6
@@ -245,20 +244,51 @@ def bench_module():
     return module
 
 
-def test_bench_reads_the_shared_characterisation(tmp_path, monkeypatch):
+class FakeModel:
+    """Stands in for the model run that the bench makes, printing the logic's codes."""
+
+    def __init__(self, stdout, returncode=0):
+        self.stdout, self.returncode, self.stderr = stdout, returncode, "model: done\n"
+
+
+def fake_bench(monkeypatch, tmp_path, path, stdout, returncode=0):
     bench = bench_module()
-    monkeypatch.setattr(bench.shared, "params", lambda folder: CASES / "characterise_params.txt")
+    monkeypatch.setattr(bench.characterise, "characterise", lambda folder: path)
+    monkeypatch.setattr(bench.subprocess, "run", lambda *words, **options: FakeModel(stdout, returncode))
+    model = tmp_path / "build" / "bin" / "model"
+    model.parent.mkdir(parents=True)
+    model.write_text("")
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    return bench
+
+
+def test_bench_takes_the_logic_codes_from_the_model(tmp_path, monkeypatch):
+    bench = fake_bench(monkeypatch, tmp_path, CASES / "characterise_params.txt", "band_n24 = 9\ntrim_n24 = 12\n")
     found = bench.lock_point(tmp_path)
-    assert (found["band"], found["code"]) == (8, 31)
+    assert (found["band"], found["code"]) == (9, 12)
+    rule = spur.lock_point(params.read(CASES / "characterise_params.txt"), 24)
+    assert (rule["band"], rule["code"]) == (8, 31)
 
 
 def test_bench_fails_when_the_characterisation_fails(tmp_path, monkeypatch):
-    bench = bench_module()
+    bench = fake_bench(monkeypatch, tmp_path, CASES / "characterise_params.txt", "band_n24 = 8\ntrim_n24 = 12\n")
 
     def failing(folder):
-        raise shared.SharedError("the characterisation exited with 1")
+        raise bench.characterise.Failure("the characterisation exited with 1")
 
-    monkeypatch.setattr(bench.shared, "params", failing)
+    monkeypatch.setattr(bench.characterise, "characterise", failing)
+    with pytest.raises(SystemExit) as stop:
+        bench.lock_point(tmp_path)
+    assert stop.value.code != 0
+
+
+@pytest.mark.parametrize("stdout, returncode", [
+    ("band_n24 = 8\ntrim_n24 = 12\n", 1),
+    ("band_n24 = 8\n", 0),
+    ("band_n24 = 8\ntrim_n24 = twelve\n", 0),
+])
+def test_bench_fails_on_a_failed_or_garbled_model(tmp_path, monkeypatch, stdout, returncode):
+    bench = fake_bench(monkeypatch, tmp_path, CASES / "characterise_params.txt", stdout, returncode)
     with pytest.raises(SystemExit) as stop:
         bench.lock_point(tmp_path)
     assert stop.value.code != 0
@@ -268,12 +298,30 @@ def test_bench_fails_on_a_missing_record(tmp_path, monkeypatch, capsys):
     lines = (CASES / "characterise_params.txt").read_text().splitlines()
     path = tmp_path / "params.txt"
     path.write_text("\n".join(line for line in lines if not line.startswith("vtune_load_f")) + "\n")
-    bench = bench_module()
-    monkeypatch.setattr(bench.shared, "params", lambda folder: path)
+    bench = fake_bench(monkeypatch, tmp_path, path, "band_n24 = 8\ntrim_n24 = 12\n")
     with pytest.raises(SystemExit) as stop:
         bench.lock_point(tmp_path)
     assert stop.value.code != 0
     assert "vtune_load_f" in capsys.readouterr().err
+
+
+def test_logic_codes_known_answers():
+    text = "bw_mhz = 1.8\nband_n24 = 7\nband_n25 = 3\ntrim_n24 = 12\ntrim_n25 = 9\n"
+    assert spur.logic_codes(text, 24) == (7, 12)
+    assert spur.logic_codes(text, 25) == (3, 9)
+
+
+@pytest.mark.parametrize("text, complaint", [
+    ("band_n24 = 7\n", "no trim_n24"),
+    ("trim_n24 = 12\n", "no band_n24"),
+    ("band_n24 = 7\ntrim_n24 = 1.5\n", "not a whole number"),
+    ("band_n24 = 16\ntrim_n24 = 12\n", "outside 0 to 15"),
+    ("band_n24 = 7\ntrim_n24 = 32\n", "outside 0 to 31"),
+    ("band_n24 = 7\nband_n24 = 8\ntrim_n24 = 12\n", "twice"),
+])
+def test_logic_codes_fail_on_garbled_figures(text, complaint):
+    with pytest.raises(spur.SpurError, match=complaint):
+        spur.logic_codes(text, 24)
 
 
 def test_bench_fails_outside_signoff(tmp_path):

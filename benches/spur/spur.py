@@ -147,10 +147,11 @@ def trim_code(curve, middle, channel_hz, reference_hz=presets.REFERENCE_HZ):
     return min(TRIM_CODES - 1, max(0, units - UNITS_OFFSET))
 
 
-def lock_point(params, modulus):
+def lock_point(params, modulus, band=None):
     """Band, lock vtune, gain, varactor load and trim code of a channel, from a characterisation's records.
 
     The search and the trim see the band curves at the held points, as the logic does with vtune held at vset.
+    A band given, such as the one that the logic picked in the model, replaces the search.
     The lock vtune and the gain come from the curve keyed to the vtune node's mean, since the hold switch lifts
     the node above the held point while the tank swings, and the locked loop sets that mean.
     """
@@ -164,8 +165,13 @@ def lock_point(params, modulus):
     middle = min(range(len(points)), key=lambda index: abs(points[index] - vdd / 2))
     target = modulus * reference
     try:
-        band, trials = presets.pick_band({code: curve[middle] for code, curve in curves.items()}, modulus,
-                                         reference)
+        if band is None:
+            band, trials = presets.pick_band({code: curve[middle] for code, curve in curves.items()}, modulus,
+                                             reference)
+        else:
+            trials = []
+        if band not in curves:
+            raise SpurError(f"the characterisation holds no curve of band {band}")
         if band not in offsets:
             raise SpurError(f"the characterisation holds no vtune_offset_v of band {band}")
         curve, shift = curves[band], offsets[band]
@@ -178,3 +184,22 @@ def lock_point(params, modulus):
         raise SpurError(f"the oscillator gain at {vtune:.4f} V on band {band} is not positive")
     return {"band": band, "vtune": vtune, "gain": gain, "load": load,
             "code": trim_code(curve, middle, target, reference), "trials": trials}
+
+
+def logic_codes(text, modulus):
+    """Band and trim code that the model's Verilated logic chose for a channel, from the model's figures."""
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name in (f"band_n{modulus}", f"trim_n{modulus}"):
+            if name in found:
+                raise SpurError(f"the model printed {name} twice")
+            if not value.strip().isdigit():
+                raise SpurError(f"the model printed {name} = {value!r}, not a whole number")
+            found[name] = int(value)
+    for name, limit in ((f"band_n{modulus}", 16), (f"trim_n{modulus}", TRIM_CODES)):
+        if name not in found:
+            raise SpurError(f"the model printed no {name}")
+        if found[name] >= limit:
+            raise SpurError(f"the model printed {name} = {found[name]}, outside 0 to {limit - 1}")
+    return found[f"band_n{modulus}"], found[f"trim_n{modulus}"]

@@ -157,9 +157,11 @@ whole run.
 ci-6, the clean-clone run of 3f807ba, took 68 minutes beside two other simulation jobs, and ci-3 took 3 hours
 11 minutes. The bank's bias resistors are now each one folded body, so
 the extraction holds 30 kit resistors instead of 180, the benches merge the equal fingers of each switch into one
-instance and solve the oscillator transients with KLU (`doc/failures.rst`, oscillator time-out), and the
-characterisation keeps each ngspice job under its own key. The longest bench is the transistor loop, which starts
-after the corner's shared characterisation. On a machine with 2 cores, expect about three times as long.
+instance and solve the oscillator transients with KLU (`doc/failures.rst`, oscillator time-out). ci-7 still ran
+one characterisation a corner for four benches. Each of those benches now characterises what it needs in its own
+run folder, three decks at a time, so a whole run simulates more than ci-7 did; no whole run has been made since.
+The longest bench is the transistor loop, which characterises every block before its own runs. On a machine with
+2 cores, expect about three times as long.
 
 ## Files
 
@@ -169,7 +171,7 @@ after the corner's shared characterisation. On a machine with 2 cores, expect ab
 | `layout/` | `capbank.py`, the klayout.db script that draws the switched bank |
 | `rtl/` | The logic, one SystemVerilog module a file, top `synth_logic` |
 | `model/` | The event-driven C++17 loop model around the Verilated logic, and its unit tests |
-| `benches/characterise/` | One script that characterises every block at a corner, run once a corner and shared by the oscillator, model, spur and loop benches |
+| `benches/characterise/` | The characterisation script, which the oscillator, model, spur and loop benches each run in their own run folder for the blocks, bands and vtune points that they need |
 | `benches/model/`, `benches/spur/`, `benches/lockwin/`, `benches/logic/` | Model, reference spur, lock window and logic benches |
 | `flow/` | The logic's stock OpenROAD flow on sky130hd, its constraints and the script that prints violations and slack |
 | `benches/noise/` | Noise decks that the model bench runs for the jitter estimate: impulse sensitivity, device noise at the cycle's bias points, pump, filter and edges |
