@@ -770,7 +770,9 @@ or less. At this slope one count moves the code by 0.6, so the ladder levels, th
 of the side window and the counter's whole counts together move it by two codes. The last 1.2 counts have not been
 traced to one of them. The spur bench therefore no longer applies the rule for its code. It runs the model's
 calibration, the Verilated logic, on its own characterisation and takes the band and trim code that the logic
-chose there. It still prints the rule's code in its log for comparison.
+chose there. It still prints the rule's code in its log for comparison. Run at tt on commit 21f10bb
+(``signoff sim signoff/synth.toml spur --corner tt -j 3``, 2026-12-23 from 20:53 UTC, schematic with the extracted
+bank), it took band 7 and code 12 from the logic, where the rule gives code 10, and gave -98.9 dBc.
 
 Loop filter
 -----------

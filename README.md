@@ -160,6 +160,8 @@ the extraction holds 30 kit resistors instead of 180, the benches merge the equa
 instance and solve the oscillator transients with KLU (`doc/failures.rst`, oscillator time-out). ci-7 still ran
 one characterisation a corner for four benches. Each of those benches now characterises what it needs in its own
 run folder, three decks at a time, so a whole run simulates more than ci-7 did; no whole run has been made since.
+At tt on commit 21f10bb, each bench alone on a machine that other simulations shared, the oscillator bench took
+18.7 minutes (2026-12-23 from 20:34 UTC) and the spur bench 18.8 minutes (from 20:53 UTC).
 The longest bench is the transistor loop, which characterises every block before its own runs. On a machine with
 2 cores, expect about three times as long.
 
