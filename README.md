@@ -161,7 +161,8 @@ instance and solve the oscillator transients with KLU (`doc/failures.rst`, oscil
 one characterisation a corner for four benches. Each of those benches now characterises what it needs in its own
 run folder, three decks at a time, so a whole run simulates more than ci-7 did; no whole run has been made since.
 At tt on commit 21f10bb, each bench alone on a machine that other simulations shared, the oscillator bench took
-18.7 minutes (2026-12-23 from 20:34 UTC) and the spur bench 18.8 minutes (from 20:53 UTC).
+18.7 minutes (2026-12-23 from 20:34 UTC), the spur bench 18.8 minutes (from 20:53 UTC) and the model bench
+17.7 minutes (from 21:11 UTC), of which its characterisation took 15.2 and the noise decks 2.5.
 The longest bench is the transistor loop, which characterises every block before its own runs. On a machine with
 2 cores, expect about three times as long.
 
