@@ -97,4 +97,10 @@ xmlotgp vset sellob vlo vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2
 xmhitgn vset vsel1 vhi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 1 kOhm with the pmos, small beside the ladder
 xmhitgp vset vsel1b vhi vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; about 1 kOhm with the nmos
 
+* vset decoupling
+* The hold switch rectifies the tank's ripple at twice the oscillator frequency, and behind the tap's 6 kOhm vset
+* would follow it, so vset carries its own capacitor to face the switch with an AC ground.
+xcset1 vset vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF, half of the 2 pF
+xcset2 vset vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; matches xcset1
+
 .ends bias

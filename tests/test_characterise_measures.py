@@ -376,3 +376,29 @@ def test_bias_lines_and_commands():
     assert bench.bias_commands(None) == []
     assert bench.bias_commands({"quiet": 1.75, "xp0": 1.8812345}) == [
         "alterparam bias_quiet=1.75000", "alterparam bias_xp0=1.88123", "reset"]
+
+
+class Held:
+    vdd = 1.8
+    points = [0.35, 0.8, 0.9, 1.0, 1.45]
+
+
+def test_vset_from_the_ladder_at_the_held_points():
+    for vtune, select0, select1 in ((0.8, "1.8", "0"), (0.9, "0", "0"), (1.0, "0", "1.8")):
+        lines = bench.vset_commands(Held, vtune)
+        assert f"alter vsel0 dc={select0}" in lines and f"alter vsel1 dc={select1}" in lines
+        assert "alter rsetladder 1e-3" in lines and "alter rsetcopy 1e12" in lines
+        assert lines.index("alter rsetpin 1e12") < lines.index("op") < lines.index("alter vsetpin dc=$&level")
+        assert lines[-1] == f"alter rsetpin {bench.VSET_PIN_OHM:g}"
+
+
+def test_vset_from_the_source_behind_the_tap_elsewhere():
+    for vtune, supply in ((0.35, None), (1.45, None), (0.9, 1.85)):
+        lines = bench.vset_commands(Held, vtune, supply)
+        assert f"alter vsetlevel dc={vtune:.5f}" in lines
+        assert "alter rsetladder 1e12" in lines and "alter rsetcopy 1e-3" in lines
+        assert f"alter rsettap {bench.VSET_TAP_OHM:g}" in lines and f"alter vsetpin dc={vtune:.5f}" in lines
+        assert "op" not in lines and lines[-1] == f"alter rsetpin {bench.VSET_PIN_OHM:g}"
+    lines = bench.vset_commands(Held, 0.9, load=True)
+    assert "alter rsetladder 1e12" in lines and "alter rsettap 1e-3" in lines
+    assert "alter rsetpin 1e12" in lines and f"alter rsetpin {bench.VSET_PIN_OHM:g}" not in lines

@@ -58,6 +58,11 @@ BIAS = {"stop": 6e-9, "window": (3.5e-9, 5.5e-9), "start_window": 0.1e-9, "passe
 CLOCK_EDGE = 40e-12
 REFERENCE_EDGE = 60e-12
 
+# Output impedance of the bias cell's vset at vmid and tt, ladder tap and transmission gate (6.5 kOhm at vlo and
+# 8.2 kOhm at vhi)
+VSET_TAP_OHM = 7.5e3
+VSET_PIN_OHM = 450
+
 
 def say(text):
     print(f"characterise: {text}", file=sys.stderr, flush=True)
@@ -693,10 +698,33 @@ def oscillator_step():
     return 1.0 / (OSC["steps_per_cycle"] * OSC["fastest_hz"])
 
 
-def osc_run_block(setup, tag, band, vtune, supply, stop, save_from, probes, levels=None):
+def vset_commands(setup, vtune, supply=None, load=False):
+    """Control lines that hold vset at vtune, from the bias cell's ladder at vlo, vmid and vhi.
+
+    The window's ends lie outside the ladder, so they come from a source behind the tap's impedance and a copy of
+    its decoupling, which leave the hold switch the same AC ground. A run at another supply takes the source too,
+    since the ladder would move vset with the supply. Either way the pin holds vset at its operating point below a
+    few MHz, as a loop held for microseconds does. A load run steps vset straight from the source, since the tap
+    would slow the steps past the load windows and the load is the varactor's own.
+    """
+    selects = {setup.points[1]: (setup.vdd, 0), setup.points[2]: (0, 0), setup.points[3]: (0, setup.vdd)}
+    lines = [f"alter vsetlevel dc={vtune:.5f}", "alter rsetpin 1e12"]
+    if vtune in selects and supply is None and not load:
+        select0, select1 = selects[vtune]
+        return lines + [f"alter vsel0 dc={select0:g}", f"alter vsel1 dc={select1:g}", "alter rsetladder 1e-3",
+                        "alter rsetcopy 1e12", "op", "let level = v(vset)", "alter vsetpin dc=$&level",
+                        f"alter rsetpin {VSET_PIN_OHM:g}"]
+    lines += ["alter vsel0 dc=0", "alter vsel1 dc=0", "alter rsetladder 1e12", "alter rsetcopy 1e-3"]
+    if load:
+        return lines + ["alter rsettap 1e-3"]
+    return lines + [f"alter rsettap {VSET_TAP_OHM:g}", f"alter vsetpin dc={vtune:.5f}",
+                    f"alter rsetpin {VSET_PIN_OHM:g}"]
+
+
+def osc_run_block(setup, tag, band, vtune, supply, stop, save_from, probes, levels=None, load=False):
     lines = bias_commands(levels)
     lines += [f"alter vbit{bit} dc={setup.vdd if (band >> bit) & 1 else 0:g}" for bit in range(4)]
-    lines.append(f"alter vsetlevel dc={vtune:.5f}")
+    lines += vset_commands(setup, vtune, supply, load)
     lines.append(f"alter vsupply dc={supply if supply is not None else setup.vdd:.5f}")
     lines.append(f"tran {oscillator_step():.4e} {stop:.4e} {save_from:.4e} {oscillator_step():.4e}")
     lines.append(f"wrdata {tag}.txt {probes}")
@@ -716,7 +744,7 @@ def load_ramp():
 def osc_fields(setup, name, done, supply=None, ramp="0", preset=False):
     return {**setup.fields(name), "dclk_load": f"{done['dclk_load']:.4e}",
             "supply": supply if supply is not None else f"{setup.vdd:g}", "ramp": ramp,
-            "bias": bias_lines(setup.bias) if preset and setup.bias else ""}
+            "tap_ohm": f"{VSET_TAP_OHM:g}", "bias": bias_lines(setup.bias) if preset and setup.bias else ""}
 
 
 def bias_jobs(setup, bands, ends=False):
@@ -865,7 +893,7 @@ def osc_jobs(setup, runs, prefix="osc", bias=None):
         name = f"{prefix}{number}"
         tags = [f"run_{band}_{vtune:.4f}" + ("" if supply is None else f"_{supply:.4f}")
                 for band, vtune, supply in chunk]
-        probes = "v(tank_p) v(tank_n) v(vtune)" + (f" {setup.bias_probes()}" if bias and setup.bias else "")
+        probes = "v(tank_p) v(tank_n) v(vtune) v(vset)" + (f" {setup.bias_probes()}" if bias and setup.bias else "")
 
         def deck(done, chunk=chunk, tags=tags, name=name, probes=probes):
             preset = bool(bias and setup.bias)
@@ -882,6 +910,10 @@ def osc_jobs(setup, runs, prefix="osc", bias=None):
                 try:
                     wave = read_wrdata(folder / f"{tag}.txt")
                     figures[run] = curve_figures(wave, OSC["window"], OSC["min_cycles"], OSC["steps_per_cycle"])
+                    if "v(vset)" not in wave:
+                        raise Failure("the record holds no v(vset)")
+                    figures[run]["vset_mean"] = window_average(wave["time"], wave["v(vset)"], OSC["window"],
+                                                               OSC["stop"])
                     if levels:
                         offsets = bias_offsets(wave, setup.bias, levels[run[0]][0], OSC["window"], OSC["stop"])
                         worst, offset = presets.worst_offset(offsets)
@@ -891,6 +923,9 @@ def osc_jobs(setup, runs, prefix="osc", bias=None):
                                           "the frequency window")
                 except Failure as error:
                     raise Failure(f"{tag} in {folder}: {error}") from None
+            worst = max(figures.items(), key=lambda item: abs(item[1]["vset_mean"] - item[0][1]))
+            say(f"{name}: vset sits at most {(worst[1]['vset_mean'] - worst[0][1]) * 1e3:+.2f} mV from its point "
+                f"(band {worst[0][0]} at {worst[0][1]:.4f} V)")
             return figures
 
         jobs.append(Job(name, setup.folder / name, deck, read, after=["dclk_load"] + list(bias or []),
@@ -909,7 +944,7 @@ def load_jobs(setup, runs, prefix="load", bias=None):
             preset = bool(bias and setup.bias)
             blocks = [osc_run_block(setup, tag, band, vtune, None, OSC["load_stop"], OSC["load_save_from"],
                                     "v(tank_p) v(tank_n) v(vtune) v(charge)",
-                                    run_bias_levels(setup, done, bias, band, vtune) if preset else None)
+                                    run_bias_levels(setup, done, bias, band, vtune) if preset else None, load=True)
                       for tag, (band, vtune) in zip(tags, chunk)]
             return fill("osc.cir", {**osc_fields(setup, name, done, ramp=load_ramp(), preset=preset),
                                     "runs": "\n\n".join(blocks)})
@@ -939,11 +974,11 @@ def pump_job(setup):
 
     # vset levels from the bias ladder
     for name, sel0, sel1 in (("vlo", vdd, 0), ("vmid", 0, 0), ("vhi", 0, vdd)):
-        steps += [f"alter vsel0 dc={sel0:g}", f"alter vsel1 dc={sel1:g}", "op", "let level = v(vsetbias)",
+        steps += [f"alter vsel0 dc={sel0:g}", f"alter vsel1 dc={sel1:g}", "op", "let level = v(vset)",
                   f"echo \"vset {name} $&level\""]
     steps += ["alter vsel0 dc=0", "alter vsel1 dc=0"]
 
-    # Hold switch at vmid, from the current at 10 mV either side
+    # Hold switch and ladder tap at vmid, from the current at 10 mV either side
     steps.append(f"alter vhold dc={vdd:g}")
     for side, offset in (("high", 0.01), ("low", -0.01)):
         steps += [f"alter vout dc={vmid + offset:.5f}", "op", "let current = i(vout)*1e6",

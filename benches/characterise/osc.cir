@@ -6,11 +6,13 @@ Oscillator fixture {{name}}
 * Supply
 vsupply vdd 0 {{supply}}
 
-* Bias, enabled, with its own vset unused
+* Bias, enabled, its level select through a driver resistance
 ven ensrc 0 {{vdd}}
 ren ensrc en 1k
-rvsel0 vsel0 0 1k
-rvsel1 vsel1 0 1k
+vsel0 selsrc0 0 0
+rvsel0 selsrc0 vsel0 1k
+vsel1 selsrc1 0 0
+rvsel1 selsrc1 vsel1 1k
 xbias en vsel0 vsel1 iref vbp vbn vsetbias vdd 0 bias
 
 * Tank, bank and buffer
@@ -20,11 +22,28 @@ xbank tank_p tank_n b0 b1 b2 b3 vdd 0 capbank
 xbuffer tank_p tank_n lo_p lo_n dclk vbn vdd 0 lo_buffer
 
 * vtune driven as the loop and the self-test drive it, from vset through the held pump with the filter on the node
-vsetlevel vsetmid 0 {{vmid}}
-vsetramp vset vsetmid {{ramp}}
 xpump up upb dn dnb vtune iref t0 t1 t2 t3 t4 hold vset vdd 0 pump
 xfilter vtune 0 loop_filter
 vvaractor vtune varactor 0
+
+* vset from the bias cell's ladder, or from a source behind the tap's impedance and a copy of its decoupling
+* The ladder has taps at vlo, vmid and vhi alone, so the window's ends and the load steps come from the source.
+* Each run opens one path with the two link resistors, and a deck that sets neither takes the source.
+rsetladder vsetbias vset 1e12
+vsetlevel vsetmid 0 {{vmid}}
+vsetramp vsetsrc vsetmid {{ramp}}
+rsettap vsetsrc vsetcopy {{tap_ohm}}
+xcsetcopy1 vsetcopy 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; as xcset1 of the bias cell
+xcsetcopy2 vsetcopy 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; as xcset2 of the bias cell
+rsetcopy vsetcopy vset 1e-3
+
+* Low-frequency pin on vset
+* Once held for microseconds C1 carries no current and vset sits at its own level, but a 30 ns run still carries
+* the start-up charge and C1's current through the tap, tens of mV. A source at vset's operating point pins it
+* through 1 uH, damped by 450 Ohm, which holds it below a few MHz and leaves the tap and its 2 pF at 2f0.
+vsetpin vsetpinsrc 0 {{vmid}}
+lsetpin vsetpinsrc vsetpinmid 1u
+rsetpin vsetpinmid vset 1e12
 
 * Pump held at code 16, controls through a driver resistance
 rup up 0 1k
@@ -74,7 +93,7 @@ rcharge charge 0 1e12
 * Start with a short differential current kick, which leaves the tank common mode alone
 ikick tank_n tank_p pulse(0 5m 0 10p 10p 80p 1)
 
-.save v(tank_p) v(tank_n) v(vtune) v(charge) {{bias_save}}
+.save v(tank_p) v(tank_n) v(vtune) v(vset) v(charge) {{bias_save}}
 
 .control
 set wr_singlescale

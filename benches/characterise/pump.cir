@@ -5,15 +5,15 @@ Pump currents, hold switch and vset levels {{name}}
 * Supply
 vsupply vdd 0 {{vdd}}
 
-* Bias, its vset open as the held pump leaves it at DC
+* Bias, its vset on the pump's hold switch as in the synthesizer
 ven en 0 {{vdd}}
 vsel0 vsel0 0 0
 vsel1 vsel1 0 0
-xbias en vsel0 vsel1 iref vbp vbn vsetbias vdd 0 bias
+xbias en vsel0 vsel1 iref vbp vbn vset vdd 0 bias
 
-* Pump alone, out and vset held by sources
+* Pump, out held by a source
+* The hold resistance is read through the ladder's tap, since C1 settles through both once the pump is held.
 xpump up upb dn dnb out iref t0 t1 t2 t3 t4 hold vset vdd 0 pump
-vset vset 0 {{vmid}}
 vout out 0 {{vmid}}
 vup up 0 0
 vupb upb 0 {{vdd}}
