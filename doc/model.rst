@@ -69,6 +69,17 @@ that were measured. The reader fails when the offsets leave a band's node voltag
 vset instead would read the gain near vmid about 10% low, because the offset falls from 11 mV to 1 mV between vmid
 and vmid + 0.1 V.
 
+The held points come from the bias cell. At vlo, vmid and vhi the oscillator runs take vset from the cell's ladder,
+selected through its vsel inputs, with the cell's 2 pF of decoupling on the node, so the hold switch faces the
+impedance that it has on the chip at twice the oscillator frequency. The window's ends lie outside the ladder, so
+there vset comes from an ideal source behind the tap's output impedance (7.5 kOhm, its value at vmid at tt) and a
+copy of the 2 pF. A loop held for microseconds leaves C1 with no current and vset at its level, which a 30 ns run
+cannot reach through the tap, so a source at the held point pins vset through 1 uH and 450 Ohm. The pin acts below
+a few MHz and leaves the tap and its capacitor to face the hold switch at twice the oscillator frequency. It also
+takes up the ladder's own error (+1.0, -0.4 and -1.9 mV at vlo, vmid and vhi at tt), because the model adds the
+recorded offset to the ladder's level ``vset_v``. The load runs step vset straight from the source. The pump deck reads ``hold_r_ohm`` through the ladder's tap, so in the model C1
+settles through the hold switch, the tap and R together, as it does on the chip.
+
 The band curves and the pump currents are given at five vtune points. They are interpolated with monotone piecewise
 cubic Hermite polynomials (PCHIP), which never overshoot the measured values, so the oscillator gain never changes
 sign between points. Beyond the window the band curve continues with its end slope, decaying over one segment width,

@@ -388,8 +388,7 @@ def test_vset_from_the_ladder_at_the_held_points():
         lines = bench.vset_commands(Held, vtune)
         assert f"alter vsel0 dc={select0}" in lines and f"alter vsel1 dc={select1}" in lines
         assert "alter rsetladder 1e-3" in lines and "alter rsetcopy 1e12" in lines
-        assert lines.index("alter rsetpin 1e12") < lines.index("op") < lines.index("alter vsetpin dc=$&level")
-        assert lines[-1] == f"alter rsetpin {bench.VSET_PIN_OHM:g}"
+        assert f"alter vsetpin dc={vtune:.5f}" in lines and lines[-1] == f"alter rsetpin {bench.VSET_PIN_OHM:g}"
 
 
 def test_vset_from_the_source_behind_the_tap_elsewhere():
@@ -398,7 +397,7 @@ def test_vset_from_the_source_behind_the_tap_elsewhere():
         assert f"alter vsetlevel dc={vtune:.5f}" in lines
         assert "alter rsetladder 1e12" in lines and "alter rsetcopy 1e-3" in lines
         assert f"alter rsettap {bench.VSET_TAP_OHM:g}" in lines and f"alter vsetpin dc={vtune:.5f}" in lines
-        assert "op" not in lines and lines[-1] == f"alter rsetpin {bench.VSET_PIN_OHM:g}"
+        assert lines[-1] == f"alter rsetpin {bench.VSET_PIN_OHM:g}"
     lines = bench.vset_commands(Held, 0.9, load=True)
     assert "alter rsetladder 1e12" in lines and "alter rsettap 1e-3" in lines
     assert "alter rsetpin 1e12" in lines and f"alter rsetpin {bench.VSET_PIN_OHM:g}" not in lines

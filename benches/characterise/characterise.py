@@ -703,22 +703,22 @@ def vset_commands(setup, vtune, supply=None, load=False):
 
     The window's ends lie outside the ladder, so they come from a source behind the tap's impedance and a copy of
     its decoupling, which leave the hold switch the same AC ground. A run at another supply takes the source too,
-    since the ladder would move vset with the supply. Either way the pin holds vset at its operating point below a
-    few MHz, as a loop held for microseconds does. A load run steps vset straight from the source, since the tap
-    would slow the steps past the load windows and the load is the varactor's own.
+    since the ladder would move vset with the supply. Either way the pin holds vset at vtune below a few MHz, as a
+    loop held for microseconds holds it at its level. The pin takes up the ladder's own error of a few mV, because
+    the model adds the recorded offset to the ladder's level (vset_v), so the offset must be taken from the point.
+    A load run steps vset straight from the source, since the tap would slow the steps past the load windows and
+    the load is the varactor's own.
     """
     selects = {setup.points[1]: (setup.vdd, 0), setup.points[2]: (0, 0), setup.points[3]: (0, setup.vdd)}
-    lines = [f"alter vsetlevel dc={vtune:.5f}", "alter rsetpin 1e12"]
+    lines = [f"alter vsetlevel dc={vtune:.5f}", f"alter vsetpin dc={vtune:.5f}"]
     if vtune in selects and supply is None and not load:
         select0, select1 = selects[vtune]
         return lines + [f"alter vsel0 dc={select0:g}", f"alter vsel1 dc={select1:g}", "alter rsetladder 1e-3",
-                        "alter rsetcopy 1e12", "op", "let level = v(vset)", "alter vsetpin dc=$&level",
-                        f"alter rsetpin {VSET_PIN_OHM:g}"]
+                        "alter rsetcopy 1e12", f"alter rsetpin {VSET_PIN_OHM:g}"]
     lines += ["alter vsel0 dc=0", "alter vsel1 dc=0", "alter rsetladder 1e12", "alter rsetcopy 1e-3"]
     if load:
-        return lines + ["alter rsettap 1e-3"]
-    return lines + [f"alter rsettap {VSET_TAP_OHM:g}", f"alter vsetpin dc={vtune:.5f}",
-                    f"alter rsetpin {VSET_PIN_OHM:g}"]
+        return lines + ["alter rsettap 1e-3", "alter rsetpin 1e12"]
+    return lines + [f"alter rsettap {VSET_TAP_OHM:g}", f"alter rsetpin {VSET_PIN_OHM:g}"]
 
 
 def osc_run_block(setup, tag, band, vtune, supply, stop, save_from, probes, levels=None, load=False):
@@ -903,7 +903,7 @@ def osc_jobs(setup, runs, prefix="osc", bias=None):
             return fill("osc.cir", {**osc_fields(setup, name, done, preset=preset),
                                     "runs": "\n\n".join(blocks)})
 
-        def read(folder, text, done, chunk=chunk, tags=tags):
+        def read(folder, text, done, chunk=chunk, tags=tags, name=name):
             levels = kept_bias_levels(setup, done, bias) if bias and setup.bias else {}
             figures = {}
             for run, tag in zip(chunk, tags):

@@ -38,12 +38,12 @@ xcsetcopy2 vsetcopy 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; as xcset2 of the bi
 rsetcopy vsetcopy vset 1e-3
 
 * Low-frequency pin on vset
-* Once held for microseconds C1 carries no current and vset sits at its own level, but a 30 ns run still carries
-* the start-up charge and C1's current through the tap, tens of mV. A source at vset's operating point pins it
-* through 1 uH, damped by 450 Ohm, which holds it below a few MHz and leaves the tap and its 2 pF at 2f0.
+* Once held for microseconds C1 carries no current and vset sits at its level, but a 30 ns run still carries the
+* start-up charge and C1's current through the tap, tens of mV. A source at the held level pins vset through 1 uH,
+* damped by 450 Ohm, which holds it below a few MHz and leaves the tap and its 2 pF to face the switch at 2f0.
 vsetpin vsetpinsrc 0 {{vmid}}
 lsetpin vsetpinsrc vsetpinmid 1u
-rsetpin vsetpinmid vset 1e12
+rsetpin vsetpinmid vset 450
 
 * Pump held at code 16, controls through a driver resistance
 rup up 0 1k
