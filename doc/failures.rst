@@ -689,6 +689,24 @@ truncation error with trtol=1 and chgtol=1e-16, which stays within 0.005 fC of a
 against 176 s. Releasing the hold at 2 ns instead of 20 ns was tried and moved the low-level figure by 0.9 ps,
 because the pump's nor series nodes start above VDD while the detector leaves its metastable operating point.
 
+Characterisation held vset from an ideal source
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The oscillator and pump characterisation decks drove vset from an ideal source, while on the chip vset is the ladder
+tap behind a transmission gate (6.5, 7.5 and 8.2 kOhm at vlo, vmid and vhi at tt) with nothing on the node. The hold
+switch then faced an AC ground at twice the oscillator frequency in the decks but not on the chip, and the recorded
+hold resistance (902 Ohm at tt) left out the tap, so the model's C1 settled through about 24.4 kOhm instead of about
+31.9 kOhm. The bias cell now decouples vset with 2 pF of MIM, the oscillator runs take vset from the cell's ladder
+at vlo, vmid and vhi, and the pump deck reads the hold resistance through the tap (8366 Ohm at tt).
+
+Taking vset through the tap in a 30 ns run left vset 15 to 20 mV above its level in the frequency window, from the
+start-up charge and C1's current through the tap, and the vmid offset read about 30 mV instead of about 12 mV. A
+damped inductive pin at the held point now holds vset below a few MHz, as a loop held for microseconds does. A
+first run pinned vset at the ladder's own level, whose error (+1.0, -0.4 and -1.9 mV at vlo, vmid and vhi at tt)
+then entered the recorded offsets as well as ``vset_v``, so the pin now sits at the point. The held offsets then
+differ from the ideal-source run by -0.4 to +0.1 mV at tt, while the slower settling of C1 through the tap moves the
+model's trim codes from 12 and 9 to 14 and 13 (N = 24 and 25) and the bandwidth from 1.81 to 1.93 MHz.
+
 Loop bench and measurement
 --------------------------
 
