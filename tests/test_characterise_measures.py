@@ -421,3 +421,28 @@ def test_parse_points_known_answers():
 def test_parse_points_fails_on_garbled_text(text, complaint):
     with pytest.raises(Failure, match=complaint):
         bench.parse_points(text, range(16))
+
+
+class Held:
+    vdd = 1.8
+    points = [0.35, 0.8, 0.9, 1.0, 1.45]
+
+
+def test_vset_from_the_ladder_at_the_held_points():
+    for vtune, select0, select1 in ((0.8, "1.8", "0"), (0.9, "0", "0"), (1.0, "0", "1.8")):
+        lines = bench.vset_commands(Held, vtune)
+        assert f"alter vsel0 dc={select0}" in lines and f"alter vsel1 dc={select1}" in lines
+        assert "alter rsetladder 1e-3" in lines and "alter rsetcopy 1e12" in lines
+        assert f"alter vsetpin dc={vtune:.5f}" in lines and lines[-1] == f"alter rsetpin {bench.VSET_PIN_OHM:g}"
+
+
+def test_vset_from_the_source_behind_the_tap_elsewhere():
+    for vtune, supply in ((0.35, None), (1.45, None), (0.9, 1.85)):
+        lines = bench.vset_commands(Held, vtune, supply)
+        assert f"alter vsetlevel dc={vtune:.5f}" in lines
+        assert "alter rsetladder 1e12" in lines and "alter rsetcopy 1e-3" in lines
+        assert f"alter rsettap {bench.VSET_TAP_OHM:g}" in lines and f"alter vsetpin dc={vtune:.5f}" in lines
+        assert lines[-1] == f"alter rsetpin {bench.VSET_PIN_OHM:g}"
+    lines = bench.vset_commands(Held, 0.9, load=True)
+    assert "alter rsetladder 1e12" in lines and "alter rsettap 1e-3" in lines
+    assert "alter rsetpin 1e12" in lines and f"alter rsetpin {bench.VSET_PIN_OHM:g}" not in lines
