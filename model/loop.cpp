@@ -68,6 +68,7 @@ public:
     int read_register(int address);
     double frequency(double v) const;
     double pump_current(int code, double v, bool up_side) const;
+    double offset_current(int code, double v) const;
     int physical_band() const;
     int modulus() const;
     double c2(double v) const;
@@ -251,6 +252,19 @@ double Engine::pump_current(int code, double v, bool up_side) const
     return current;
 }
 
+double Engine::offset_current(int code, double v) const
+{
+    if (!params.static_phase_s)
+        return 0.0;
+
+    // Add to the overlap's own charge what holds the loop at the measured static phase
+    const double phase = *params.static_phase_s;
+    const double up_current = pump_current(code, v, true);
+    const double down_current = pump_current(code, v, false);
+    const double gain = phase >= 0.0 ? up_current : down_current;
+    return -(gain * phase + params.pfd_overlap_s * (up_current - down_current)) * params.reference_hz;
+}
+
 int Engine::count_now() const
 {
     return count_base + (counting ? static_cast<int>(std::floor(count_phase)) : 0);
@@ -335,7 +349,7 @@ void Engine::advance(double end)
             inputs.hold_conductance = 1.0 / params.hold_r_ohm;
             inputs.vset = oscillating() ? held_vtune(params, physical_band(), vset) : vset;
         } else if (out.en) {
-            double current = 0.0;
+            double current = offset_current(out.trim, v);
             if (up)
                 current += pump_current(out.trim, v, true);
             if (down)
@@ -587,6 +601,7 @@ bool Loop::locked()
 
 double Loop::time() const { return engine->now; }
 double Loop::vtune() const { return engine->filter.vtune; }
+double Loop::c1() const { return engine->filter.v1; }
 double Loop::oscillator_hz() const { return engine->oscillating() ? engine->frequency(engine->filter.vtune) : 0.0; }
 int Loop::band() const { return engine->out.band; }
 int Loop::trim() const { return engine->out.trim; }

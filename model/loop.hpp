@@ -145,6 +145,7 @@ public:
     // Analog state
     double time() const;
     double vtune() const;
+    double c1() const;
     double oscillator_hz() const;
     int band() const;
     int trim() const;

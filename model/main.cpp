@@ -24,9 +24,12 @@ const char* usage_text =
     "  model noise PARAMS NOISE [--table FILE]\n"
     "  model step PARAMS --modulus 24|25 --band B --trim T --vtune V --start-phase-ps P [--start-ppm F]\n"
     "             --step-ppm S --step-at-ns T --stop-ns T --out FILE [--first-edge-ns T] [--vtune-c1 V]\n"
+    "             [--restart-phase-ps P1 --next-phase-ps P2]\n"
     "The phase error is the reference edge minus the divided edge; --start-phase-ps sets it at the first\n"
     "reference edge. The oscillator starts on its band's curve at the vtune node's voltage, or --start-ppm off\n"
-    "the channel. C1 starts at the node's voltage unless --vtune-c1 gives its own.\n"
+    "the channel. C1 starts at the node's voltage unless --vtune-c1 gives its own. With --restart-phase-ps the\n"
+    "run restarts at the second reference edge with that phase and the filter state that the first edge left,\n"
+    "the band curve moved so that the third edge comes at --next-phase-ps, and the edges are given from there.\n"
     "noise takes each channel's band and trim code from NOISE, and gives the random jitter from 10 kHz to 40 MHz,\n"
     "an estimate from simulated device noise and sensitivities without the reference source's own noise.\n";
 
@@ -378,7 +381,7 @@ int step(const std::vector<std::string>& words)
 {
     const Arguments arguments(words, {"--modulus", "--band", "--trim", "--vtune", "--start-phase-ps", "--start-ppm",
                                       "--step-ppm", "--step-at-ns", "--stop-ns", "--out", "--first-edge-ns",
-                                      "--vtune-c1"});
+                                      "--vtune-c1", "--restart-phase-ps", "--next-phase-ps"});
     if (arguments.positional.size() != 1)
         throw UsageError("step takes one PARAMS file");
     const model::Params params = model::read_params(arguments.positional[0]);
@@ -403,7 +406,23 @@ int step(const std::vector<std::string>& words)
 
     say("step: N = " + std::to_string(options.modulus) + ", band " + std::to_string(options.band) + ", trim " +
         std::to_string(options.trim));
-    const auto edges = model::run_step(params, options);
+    if (arguments.has("--restart-phase-ps") != arguments.has("--next-phase-ps"))
+        throw UsageError("--restart-phase-ps and --next-phase-ps go together");
+    double start_ppm = 0.0;
+    std::vector<model::PhaseEdge> edges;
+    if (arguments.has("--restart-phase-ps")) {
+        options.restart_phase_s = arguments.number("--restart-phase-ps") * 1e-12;
+        options.next_phase_s = arguments.number("--next-phase-ps") * 1e-12;
+        const auto result = model::run_restarted(params, options);
+        edges = result.edges;
+        start_ppm = result.start_ppm;
+        print("restart_vtune", result.restart_vtune, 5);
+        print("restart_c1", result.restart_c1, 5);
+    } else {
+        edges = model::run_step(params, options);
+        start_ppm = model::start_error_ppm(params, options);
+    }
+    print("static_phase_ps", params.static_phase_s.value_or(0.0) * 1e12, 3);
 
     std::ofstream file(out);
     file << "cycle,t_ref_ns,error_ps\n";
@@ -418,7 +437,7 @@ int step(const std::vector<std::string>& words)
     if (!file)
         throw model::Error(out + ": cannot write file");
     print("edges", static_cast<double>(edges.size()), 0);
-    print("start_ppm", model::start_error_ppm(params, options), 3);
+    print("start_ppm", start_ppm, 3);
     print("peak_ps", peak * 1e12, 3);
     print("last_ps", edges.back().error * 1e12, 3);
     return 0;

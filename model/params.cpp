@@ -210,6 +210,10 @@ Params parse_params(const std::string& text, const std::string& name)
         } else if (key == "lockwin_s") {
             params.lockwin_s = reader.scalar(record);
             reader.positive(record, *params.lockwin_s);
+        } else if (key == "static_phase_s") {
+            params.static_phase_s = reader.scalar(record);
+            if (!(std::abs(*params.static_phase_s) < 1e-9))
+                reader.fail(record.line, "static_phase_s must lie within 1 ns");
         } else {
             reader.fail(record.line, "unknown record '" + key + "'");
         }

@@ -39,6 +39,9 @@ struct Params {
     std::array<double, 3> vset_v{};
     std::optional<double> lockwin_s;
 
+    // Divided edge minus reference edge where detector, pump, filter and lock window leave no net charge
+    std::optional<double> static_phase_s;
+
     double lock_window() const { return lockwin_s.value_or(1.0e-9); }
     double vmid() const { return vset_v[1]; }
 };

@@ -376,3 +376,87 @@ def test_bias_lines_and_commands():
     assert bench.bias_commands(None) == []
     assert bench.bias_commands({"quiet": 1.75, "xp0": 1.8812345}) == [
         "alterparam bias_quiet=1.75000", "alterparam bias_xp0=1.88123", "reset"]
+
+
+# Static phase with the real divider
+
+def pulse_train(times, edges, vdd, width=2e-9, ramp=20e-12):
+    """Pulses of vdd that rise through vdd / 2 at each edge."""
+    values = []
+    for time in times:
+        level = 0.0
+        for edge in edges:
+            if edge - ramp / 2 <= time <= edge + width:
+                level = min(1.0, (time - edge + ramp / 2) / ramp)
+        values.append(level * vdd)
+    return values
+
+
+def static_case(lead, up=100e-6, down=100e-6):
+    """Reference at 80 MHz, divided edge lead later, pump current for the time between them."""
+    period = 12.5e-9
+    times = grid(60e-9, 5e-12)
+    references = [5e-9 + k * period for k in range(5)]
+    divided = [edge + lead for edge in references]
+    reference = pulse_train(times, references, 1.8)
+    divider = pulse_train(times, divided, 1.8)
+    current = []
+    for time in times:
+        value = 0.0
+        for edge in references:
+            if lead > 0 and edge <= time < edge + lead:
+                value = up
+            if lead < 0 and edge + lead <= time < edge:
+                value = -down
+        current.append(value)
+    return times, current, reference, divider
+
+
+def test_cycle_charge_known_answer():
+    times, current, reference, divider = static_case(30e-12)
+    phase, charge = bench.cycle_charge(times, current, 1.8, 4e-9, 3, reference, divider)
+    assert phase == pytest.approx(30e-12, abs=0.2e-12)
+    assert charge == pytest.approx(100e-6 * 30e-12, rel=0.05)
+
+
+def test_cycle_charge_divided_edge_first():
+    times, current, reference, divider = static_case(-20e-12, down=50e-6)
+    phase, charge = bench.cycle_charge(times, current, 1.8, 4e-9, 3, reference, divider)
+    assert phase == pytest.approx(-20e-12, abs=0.2e-12)
+    assert charge == pytest.approx(-50e-6 * 20e-12, rel=0.05)
+
+
+def test_cycle_charge_needs_cycles():
+    times, current, reference, divider = static_case(30e-12)
+    with pytest.raises(Failure, match="crosses"):
+        bench.cycle_charge(times, current, 1.8, 4e-9, 8, reference, divider)
+
+
+def test_cycle_charge_missing_divided_edge():
+    times, current, reference, _ = static_case(30e-12)
+    flat = [0.0] * len(times)
+    with pytest.raises(Failure, match="0 divided edges"):
+        bench.cycle_charge(times, current, 1.8, 4e-9, 3, reference, flat)
+
+
+def test_zero_charge_phase_between_runs():
+    # Charge of 1 fC per 10 ps through zero at -19 ps, in either order of the runs
+    points = [(-35e-12, -1.6e-15), (5e-12, 2.4e-15)]
+    assert bench.zero_charge_phase(points) == pytest.approx(-19e-12, abs=1e-16)
+    assert bench.zero_charge_phase(points[::-1]) == pytest.approx(-19e-12, abs=1e-16)
+
+
+def test_zero_charge_phase_not_bracketed():
+    with pytest.raises(Failure, match="does not rise through zero"):
+        bench.zero_charge_phase([(-35e-12, 0.5e-15), (5e-12, 2.4e-15)])
+    with pytest.raises(Failure, match="does not rise through zero"):
+        bench.zero_charge_phase([(-35e-12, 1.6e-15), (5e-12, -2.4e-15)])
+    with pytest.raises(Failure, match="at least two"):
+        bench.zero_charge_phase([(-35e-12, -1.6e-15)])
+
+
+def test_static_phase_reads_the_lead_runs():
+    done = {"static_lead_0": (-35e-12, -1.6e-15), "static_lead_1": (5e-12, 2.4e-15)}
+    assert bench.static_phase(done) == pytest.approx(-19e-12, abs=1e-16)
+    with pytest.raises(KeyError):
+        bench.static_phase({"static_lead_0": (-35e-12, -1.6e-15)})

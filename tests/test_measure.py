@@ -673,3 +673,37 @@ def test_bad_command_line(measure, arguments):
     result = measure(*arguments)
     assert result.returncode == 2
     assert result.stdout == ""
+
+
+def test_compare_skips_the_first_edges(measure, tmp_path):
+    # The model starts at the transistors' second edge, 10 ps off at the fourth
+    model_ps = list(TRANSISTOR_PS[1:])
+    model_ps[3] += 10.0
+    transistor = edge_file(tmp_path, "t.csv", TRANSISTOR_PS)
+    model = edge_file(tmp_path, "m.csv", model_ps)
+    values = ok(measure("compare", transistor, "--model", model, "--skip", 1))
+    assert values["diff_ps"] == pytest.approx(10.0, abs=1e-6)
+    assert values["worst_edge"] == 4
+    assert values["edges"] == 9
+
+    # The excursion still spans the whole transistor run
+    assert values["excursion_ps"] == pytest.approx(200.0, abs=1e-6)
+    assert values["diff_pct"] == pytest.approx(5.0, abs=1e-6)
+
+    # Without the skip the edges pair one off, and a skip of 2 leaves the model an edge too many
+    assert ok(compare(measure, transistor, model))["diff_ps"] == pytest.approx(80.0, abs=1e-6)
+    long_model = edge_file(tmp_path, "long.csv", TRANSISTOR_PS + [0.0])
+    assert measure("compare", transistor, "--model", long_model, "--skip", 2).returncode == 1
+    for skip in ("0", "x", "-1"):
+        assert measure("compare", transistor, "--model", model, "--skip", skip).returncode == 2
+
+
+def test_compare_skip_takes_the_drift_from_there(measure, tmp_path):
+    # Divider 12.5 ps a cycle early after a first edge 40 ps off the line
+    errors = [140.0] + [100.0 - 12.5 * index for index in range(1, 10)]
+    transistor = edge_file(tmp_path, "t.csv", errors)
+    model = edge_file(tmp_path, "m.csv", [-error for error in errors[1:]])
+    values = ok(measure("compare", transistor, "--model", model, "--model-sign", -1, "--start", 3, "--skip", 1))
+    assert values["start_ppm"] == pytest.approx((1 / (1 - 0.001) - 1) * 1e6, abs=0.1)
+    assert values["model_start_ppm"] == pytest.approx(values["start_ppm"], abs=0.1)
+    assert values["diff_pct"] == pytest.approx(0.0, abs=1e-6)

@@ -25,7 +25,7 @@ TRIM_CODE = 16
 
 # Leaf cells that each part simulates
 LEAVES = ["coil", "vco_core", "capbank", "lo_buffer", "prescaler", "counters", "fcounter", "pfd", "pump",
-          "loop_filter", "bias"]
+          "loop_filter", "bias", "lockwin"]
 PART_CELLS = {
     "osc": ["coil", "vco_core", "capbank", "lo_buffer", "bias", "pump", "loop_filter", "prescaler", "counters",
             "fcounter"],
@@ -33,6 +33,7 @@ PART_CELLS = {
     "pfd": ["bias", "pump", "pfd"],
     "divider": ["prescaler", "counters", "fcounter", "pfd"],
     "filter": ["loop_filter"],
+    "static": ["bias", "pump", "pfd", "loop_filter", "prescaler", "counters", "fcounter", "lockwin"],
 }
 
 # Oscillator runs. A curve run holds vset and measures once the varactor channel legs have mostly settled from
@@ -1033,3 +1034,118 @@ def filter_job(setup):
         return {"filter_r_ohm": resistance, "filter_c1_f": c1, "filter_c2_f": c2}
 
     return Job("filter", setup.folder / "filter", deck, read)
+
+
+# Static phase with the real divider on an ideal clock. A short run finds a steady divided edge with the reference held
+# low, and two runs then place the reference at leads 40 ps apart about it. The phase at which the pump's net
+# charge over whole reference cycles is zero is read between the two.
+STATIC = {"edge_stop": 40e-9, "hold_end": 12e-9, "measure_from": 20e-9, "cycles": 3, "stop": 65e-9,
+          "step": 10e-12, "max_step": 50e-12, "leads": (-35e-12, 5e-12), "varactor": 0.9e-12}
+
+# A fixed 10 ps step leaves about -10 ps of false charge from the pump's edges, so the lead runs take the
+# static phase bench's trtol and chgtol
+STATIC_OPTIONS = ".options method=trap trtol=1 chgtol=1e-16"
+
+
+def cycle_charge(times, current, vdd, start, cycles, reference, divided):
+    """Mean divided-minus-reference phase and net charge into vtune over whole reference cycles from start."""
+    period = 1.0 / REFERENCE_HZ
+    references = crossings(times, reference, vdd / 2, start=start)
+    if len(references) < cycles + 1:
+        raise Failure(f"the reference crosses {len(references)} times after {start * 1e9:.1f} ns, "
+                      f"not the {cycles + 1} that {cycles} cycles need")
+    references = references[:cycles + 1]
+    edges = crossings(times, divided, vdd / 2, start=references[0] - period / 2, stop=references[-1])
+    phases = []
+    for edge in references[:-1]:
+        near = [divided_edge - edge for divided_edge in edges if abs(divided_edge - edge) < period / 2]
+        if len(near) != 1:
+            raise Failure(f"the reference edge at {edge * 1e9:.3f} ns has {len(near)} divided edges within "
+                          "half a period")
+        phases.append(near[0])
+
+    # Integrate the current by trapezoids between the first and last reference edges
+    charge = 0.0
+    for index in range(1, len(times)):
+        low, high = max(times[index - 1], references[0]), min(times[index], references[-1])
+        if high <= low:
+            continue
+        span = times[index] - times[index - 1]
+        at_low = current[index - 1] + (current[index] - current[index - 1]) * (low - times[index - 1]) / span
+        at_high = current[index - 1] + (current[index] - current[index - 1]) * (high - times[index - 1]) / span
+        charge += 0.5 * (at_low + at_high) * (high - low)
+    return sum(phases) / len(phases), charge / cycles
+
+
+def zero_charge_phase(points):
+    """Phase at which the net charge per cycle crosses zero, between the two bracketing (phase, charge) points."""
+    if len(points) < 2:
+        raise Failure("the static phase needs at least two runs")
+    points = sorted(points)
+    for (phase0, charge0), (phase1, charge1) in zip(points, points[1:]):
+        if not phase1 > phase0:
+            raise Failure(f"two runs give the same phase of {phase0 * 1e12:.2f} ps")
+        if charge0 <= 0.0 <= charge1:
+            if charge1 == charge0:
+                raise Failure("the net charge does not change between two runs")
+            return phase0 - charge0 * (phase1 - phase0) / (charge1 - charge0)
+    raise Failure("the net charge does not rise through zero across the runs: " +
+                  ", ".join(f"{phase * 1e12:+.1f} ps {charge * 1e15:+.3f} fC" for phase, charge in points))
+
+
+def static_phase_jobs(setup):
+    reference_period = 1.0 / REFERENCE_HZ
+    common = {**setup.fields("static_phase"), **clock_fields(setup, "", f"{STATIC['step']:.3e}"),
+              "ref_edge": f"{REFERENCE_EDGE:.4e}", "ref_width": f"{reference_period / 2 - REFERENCE_EDGE:.6e}",
+              "ref_period": f"{reference_period:.6e}", "hold_end": f"{STATIC['hold_end']:.4e}",
+              "hold_release": f"{STATIC['hold_end'] + 0.1e-9:.4e}", "varactor": f"{STATIC['varactor']:.4e}",
+              "max_step": f"{STATIC['max_step']:.3e}"}
+
+    # Find the third divided edge with the reference held low, past any early edges of the start
+    edge_deck = fill("static_phase.cir", {
+        **common, "options": ".options method=trap", "stop": f"{STATIC['edge_stop']:.4e}", "refdelay": "1u",
+        "measure": f"meas tran divided when v(div)={setup.vmid:.4f} rise=3\n"
+                   'echo "static phase: divided edge at $&divided"'})
+
+    def read_edge(folder, text, done):
+        found = re.findall(r"^static phase: divided edge at (\S+)$", text, re.M)
+        if len(found) != 1:
+            raise Failure(f"the static phase edge run printed {len(found)} divided edges, not 1")
+        edge = float(found[0])
+        if not reference_period < edge < STATIC["edge_stop"]:
+            raise Failure(f"the third divided edge at {edge * 1e9:.3f} ns lies outside "
+                          f"{reference_period * 1e9:.1f} to {STATIC['edge_stop'] * 1e9:.1f} ns")
+        return edge
+
+    jobs = [Job("static_edge", setup.folder / "static_edge", edge_deck, read_edge)]
+
+    # Lead the divided edge by each reference delay
+    def lead_job(index, lead):
+        def deck(done):
+            delay = done["static_edge"] - reference_period + lead
+            return fill("static_phase.cir", {
+                **common, "options": STATIC_OPTIONS, "stop": f"{STATIC['stop']:.4e}", "refdelay": f"{delay:.6e}",
+                "measure": "wrdata static.txt v(ref) v(div) i(vsense)"})
+
+        def read(folder, text, done):
+            wave = read_wrdata(folder / "static.txt")
+            phase, charge = cycle_charge(wave["time"], wave["i(vsense)"], setup.vdd, STATIC["measure_from"],
+                                         STATIC["cycles"], wave["v(ref)"], wave["v(div)"])
+            say(f"static phase run {index}: divided edge {phase * 1e12:+.2f} ps from the reference, "
+                f"{charge * 1e15:+.4f} fC a cycle")
+            return phase, charge
+
+        return Job(f"static_lead_{index}", setup.folder / f"static_lead_{index}", deck, read, after=["static_edge"])
+
+    jobs += [lead_job(index, lead) for index, lead in enumerate(STATIC["leads"])]
+    return jobs
+
+
+def static_phase(done):
+    """Static phase from the lead runs, divided edge minus reference edge."""
+    points = [done[f"static_lead_{index}"] for index in range(len(STATIC["leads"]))]
+    phase = zero_charge_phase(points)
+    if not abs(phase) < 0.5e-9:
+        raise Failure(f"a static phase of {phase * 1e12:.1f} ps is not credible")
+    say(f"static phase {phase * 1e12:+.2f} ps (divided edge minus reference edge)")
+    return phase

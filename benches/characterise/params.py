@@ -13,6 +13,7 @@ PART_RECORDS = {
     "pfd": ["pfd_overlap_s"],
     "divider": ["divider_delay_s"],
     "filter": ["filter_r_ohm", "filter_c1_f", "filter_c2_f"],
+    "static": ["static_phase_s"],
 }
 PARTS = tuple(PART_RECORDS)
 COMMON_RECORDS = ["corner", "vdd", "reference_hz", "vtune_points"]
@@ -22,7 +23,7 @@ WIDTHS = {
     "vdd": 1, "reference_hz": 1, "vtune_points": POINTS, "band": POINTS, "vtune_offset_v": POINTS,
     "vtune_load_f": POINTS, "vtune_ripple_v": 1, "pump_up_a": POINTS, "pump_dn_a": POINTS, "pfd_overlap_s": 1,
     "divider_delay_s": 1, "filter_r_ohm": 1, "filter_c1_f": 1, "filter_c2_f": 1, "hold_r_ohm": 1, "vset_v": 3,
-    "lockwin_s": 1,
+    "lockwin_s": 1, "static_phase_s": 1,
 }
 
 
@@ -139,7 +140,7 @@ def format_params(params, parts=PARTS, bands=range(BANDS)):
     if "pump" in parts:
         for name in ("pump_up_a", "pump_dn_a"):
             lines += [f"{name} {code} {_numbers(params[name][code])}" for code in range(CODES)]
-    for part in ("pfd", "divider", "filter"):
+    for part in ("pfd", "divider", "filter", "static"):
         if part in parts:
             lines += [f"{name} {params[name]:.6e}" for name in PART_RECORDS[part]]
     if "pump" in parts:

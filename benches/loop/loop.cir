@@ -51,7 +51,10 @@ ikick tank_n tank_p pulse(0 5m 0 10p 10p 80p 1)
 .ic v(vtune)={{vtune}} v(xsynth.xfilter.zero)={{vtune_c1}}
 {{start}}
 
-.options method=trap klu
+* Step by truncation error
+* Tight trtol and chgtol as in the static phase bench, because a fixed 10 ps step leaves about -10 ps of false
+* charge from the 2f0 ripple at the pump output.
+.options method=trap klu trtol=1 chgtol=1e-16
 .save {{waves}} i(vdd)
 .tran {{sample}} {{stop}} 0 10p
 {{measures}}

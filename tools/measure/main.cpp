@@ -18,7 +18,7 @@ namespace {
 const char* usage_text =
     "usage:\n"
     "  measure phase FILE --ref NAME --div NAME --vth VOLTS [--last N] [--start N] [--cycles OUT.csv]\n"
-    "  measure compare CYCLES.csv --model FILE [--model-sign 1|-1] [--start N]\n"
+    "  measure compare CYCLES.csv --model FILE [--model-sign 1|-1] [--start N] [--skip N]\n"
     "  measure freq FILE --signal NAME [--minus NAME] --vth VOLTS [--from SECONDS] [--to SECONDS]\n"
     "  measure bands FILE\n";
 
@@ -141,7 +141,7 @@ int run_phase(const std::vector<std::string>& words)
 
 int run_compare(const std::vector<std::string>& words)
 {
-    const Arguments arguments = parse(words, {"--model", "--model-sign", "--start"});
+    const Arguments arguments = parse(words, {"--model", "--model-sign", "--start", "--skip"});
     const std::string& model_path = arguments.text("--model");
     double sign = 1.0;
     if (arguments.has("--model-sign")) {
@@ -151,17 +151,24 @@ int run_compare(const std::vector<std::string>& words)
         sign = text == "1" ? 1.0 : -1.0;
     }
     const std::size_t start = arguments.has("--start") ? arguments.count("--start") : 0;
-    const auto transistor = measure::read_edge_errors(arguments.file);
+    const std::size_t skip = arguments.has("--skip") ? arguments.count("--skip") : 0;
+    auto transistor = measure::read_edge_errors(arguments.file);
     auto model = measure::read_edge_errors(model_path);
 
     // Turn the model's errors round where it takes them the other way
     for (double& error : model.errors)
         error *= sign;
-    const measure::Comparison result = measure::compare_edges(transistor.errors, model.errors);
+    const measure::Comparison result = measure::compare_edges(transistor.errors, model.errors, skip);
     double start_ppm = 0.0;
     double model_start_ppm = 0.0;
     if (start) {
-        start_ppm = measure::start_drift_ppm(transistor, start);
+        // Take the transistors' drift from the edge that the model starts on
+        measure::EdgeSeries from = transistor;
+        const auto cut = static_cast<std::ptrdiff_t>(std::min(skip, from.errors.size()));
+        from.errors.erase(from.errors.begin(), from.errors.begin() + cut);
+        if (!from.times.empty())
+            from.times.erase(from.times.begin(), from.times.begin() + cut);
+        start_ppm = measure::start_drift_ppm(from, start);
         model_start_ppm = measure::start_drift_ppm(model, start);
     }
     print("diff_pct", result.share);

@@ -251,14 +251,18 @@ double start_drift_ppm(const EdgeSeries& series, std::size_t cycles)
     return frequency_ppm(edge(0), edge(cycles));
 }
 
-Comparison compare_edges(const std::vector<double>& transistor, const std::vector<double>& model)
+Comparison compare_edges(const std::vector<double>& transistor, const std::vector<double>& model,
+                         std::size_t skip)
 {
     // Allow one edge more or less at the end of the run, where the two stop times can split an edge
-    if (transistor.size() < 2)
-        throw Error("the transistor run holds fewer than two edges");
-    if (model.size() + 1 < transistor.size() || model.size() > transistor.size() + 1)
+    if (transistor.size() < skip + 2)
+        throw Error("the transistor run holds fewer than two edges after the " + std::to_string(skip) +
+                    " skipped");
+    const std::size_t compared = transistor.size() - skip;
+    if (model.size() + 1 < compared || model.size() > compared + 1)
         throw Error("the model gives " + std::to_string(model.size()) + " edges and the transistor run " +
-                    std::to_string(transistor.size()) + ", so they cannot be paired one to one");
+                    std::to_string(compared) + " after the " + std::to_string(skip) +
+                    " skipped, so they cannot be paired one to one");
 
     Comparison result;
     for (double error : transistor)
@@ -266,12 +270,12 @@ Comparison compare_edges(const std::vector<double>& transistor, const std::vecto
     if (!(result.excursion > 0.0))
         throw Error("the transistor run has no excursion to compare against");
 
-    result.edges = std::min(transistor.size(), model.size());
+    result.edges = std::min(compared, model.size());
     for (std::size_t index = 0; index < result.edges; ++index) {
-        const double difference = std::abs(model[index] - transistor[index]);
+        const double difference = std::abs(model[index] - transistor[index + skip]);
         if (difference > result.difference) {
             result.difference = difference;
-            result.worst_edge = index;
+            result.worst_edge = index + skip;
         }
     }
     result.share = 100.0 * result.difference / result.excursion;

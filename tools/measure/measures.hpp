@@ -79,7 +79,9 @@ EdgeSeries read_edge_errors(const std::string& path);
 
 double start_drift_ppm(const EdgeSeries& series, std::size_t cycles);
 
-Comparison compare_edges(const std::vector<double>& transistor, const std::vector<double>& model);
+// The model's first edge pairs with the transistor run's edge skip; the excursion spans the whole transistor run
+Comparison compare_edges(const std::vector<double>& transistor, const std::vector<double>& model,
+                         std::size_t skip = 0);
 
 FrequencyResult measure_frequency(const Waveform& waveform, const std::string& signal,
                                   const std::string& minus, double threshold,
