@@ -71,7 +71,6 @@ StepResult run_restarted(const Params& params, const StepOptions& options)
     const double restart_phase = *options.restart_phase_s;
     const double state_at =
         std::min(restart_edge, restart_edge - restart_phase - params.divider_delay_s) - 0.2e-9;
-    const Curve curve = band_curve(params, options.band);
     Scenario opening;
     opening.bypass.enabled = true;
     opening.bypass.band = options.band;
@@ -86,24 +85,15 @@ StepResult run_restarted(const Params& params, const StepOptions& options)
 
     // Restart on a time axis that begins at the state, with the band curve moved by the frequency error
     const auto restarted = [&](double ppm) {
-        Scenario scenario;
-        scenario.bypass = opening.bypass;
-        scenario.bypass.start_phase_s = restart_phase;
-        scenario.start_vtune = head.vtune();
-        scenario.start_c1 = head.c1();
-        const double start_hz = options.modulus * params.reference_hz * (1.0 + ppm * 1e-6);
-        scenario.band_offset_hz = start_hz - curve.value(head.vtune());
-        scenario.first_reference_edge_s = restart_edge - state_at;
-        scenario.step_at_s = options.step_at_s - state_at;
-        scenario.step_ppm = options.step_ppm;
-        Loop loop(params, scenario);
-        loop.run_until(options.stop_s - state_at + period);
-        std::vector<double> reference;
-        for (double edge : loop.reference_edges()) {
-            if (edge + state_at <= options.stop_s)
-                reference.push_back(edge);
-        }
-        auto edges = pair_edges(reference, loop.divider_edges(), period);
+        StepOptions shifted = options;
+        shifted.vtune = head.vtune();
+        shifted.vtune_c1 = head.c1();
+        shifted.start_phase_s = restart_phase;
+        shifted.start_ppm = ppm;
+        shifted.first_edge_s = restart_edge - state_at;
+        shifted.step_at_s = options.step_at_s - state_at;
+        shifted.stop_s = options.stop_s - state_at;
+        auto edges = run_step(params, shifted);
         for (auto& edge : edges)
             edge.reference += state_at;
         return edges;

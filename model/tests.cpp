@@ -709,6 +709,95 @@ void test_start()
     near(edges[1].error - edges[0].error, 500e-6 * 12.5e-9, 0.3e-12, "drift over the first cycle at +500 ppm");
 }
 
+// Restart at the second edge pair
+
+void test_restart()
+{
+    const model::Params params = case_params();
+    model::StepOptions options;
+    options.modulus = 25;
+    options.band = 6;
+    options.trim = 16;
+    options.vtune = model::lock_vtune(params, options.band, options.modulus) + 0.01;
+    options.start_phase_s = -20e-12;
+    options.step_ppm = 1000.0;
+    options.step_at_s = 50e-9;
+    options.stop_s = 500e-9;
+    options.start_ppm.reset();
+    const auto plain = model::run_step(params, options);
+
+    // Restarting on the model's own second and third pairs gives back its own run
+    options.restart_phase_s = plain[1].error;
+    options.next_phase_s = plain[2].error;
+    const auto restarted = model::run_restarted(params, options);
+    check(restarted.edges.size() + 1 == plain.size(), "the restarted run gives " +
+                                                           std::to_string(restarted.edges.size()) + " edges, not " +
+                                                           std::to_string(plain.size() - 1));
+    double difference = 0.0;
+    for (std::size_t k = 0; k + 1 < plain.size() && k < restarted.edges.size(); ++k) {
+        difference = std::max(difference, std::abs(restarted.edges[k].error - plain[k + 1].error));
+        near(restarted.edges[k].reference, plain[k + 1].reference, 1e-15, "restarted reference edge");
+    }
+    std::cerr << "restart: " << restarted.start_ppm << " ppm, largest difference from the plain run "
+              << difference * 1e12 << " ps\n";
+    near(difference, 0.0, 0.2e-12, "largest difference of the restarted run from the plain one");
+    model::StepOptions at_restart = options;
+    at_restart.vtune = restarted.restart_vtune;
+    at_restart.start_ppm.reset();
+    near(restarted.start_ppm, model::start_error_ppm(params, at_restart), 30.0, "frequency error at the restart");
+
+    // A divided edge 12.5 ps earlier at the third pair asks for the oscillator about 1000 ppm faster
+    options.next_phase_s = plain[2].error + 12.5e-12;
+    const auto faster = model::run_restarted(params, options);
+    near(faster.edges[0].error, plain[1].error, 0.01e-12, "phase at the restart");
+    near(faster.edges[1].error, options.next_phase_s, 0.01e-12, "phase at the next pair");
+    near(faster.start_ppm - restarted.start_ppm, 1000.0, 250.0, "frequency error for a divided edge 12.5 ps earlier");
+
+    // Refuse a restart without its phase, or with the step before the third pair
+    model::StepOptions missing = options;
+    missing.restart_phase_s.reset();
+    throws([&] { model::run_restarted(params, missing); }, "needs the phase", "restart without a phase");
+    model::StepOptions early = options;
+    early.step_at_s = 20e-9;
+    throws([&] { model::run_restarted(params, early); }, "after the third edge pair", "step before the restart");
+}
+
+// Static phase applied as the pump's offset current
+
+void test_static_phase()
+{
+    const std::string text = case_text();
+    const auto settled = [](const model::Params& params) {
+        model::StepOptions options;
+        options.modulus = 24;
+        options.band = 10;
+        options.trim = 16;
+        options.vtune = model::lock_vtune(params, options.band, options.modulus);
+        options.start_phase_s = 0.0;
+        options.stop_s = 4000e-9;
+        return model::run_step(params, options).back().error;
+    };
+
+    // The model takes the phase the other way round, so a divided edge 19 ps early settles at +19 ps
+    for (double phase : {-19e-12, 12e-12}) {
+        const model::Params params = model::parse_params(text + "static_phase_s " + number(phase) + "\n", "case");
+        near(*params.static_phase_s, phase, 1e-18, "static_phase_s read");
+        near(settled(params), -phase, 1.0e-12, "settled phase with static_phase_s " + number(phase * 1e12) + " ps");
+    }
+
+    // Without the record the loop settles where the overlap's own charge leaves it
+    const model::Params plain = case_params();
+    check(!plain.static_phase_s, "the case file holds no static_phase_s");
+    const double own = plain.pfd_overlap_s * (plain.pump_dn_a[16][2] - plain.pump_up_a[16][2]) / plain.pump_up_a[16][2];
+    near(settled(plain), -own, 1.0e-12, "settled phase without static_phase_s");
+
+    // Refuse a garbled or incredible static phase
+    const auto parse = [](const std::string& body) { return [body] { model::parse_params(body, "case"); }; };
+    throws(parse(text + "static_phase_s -19ps\n"), "is not a number", "garbled static_phase_s");
+    throws(parse(text + "static_phase_s 2e-9\n"), "within 1 ns", "static_phase_s of 2 ns");
+    throws(parse(text + "static_phase_s -1e-11\nstatic_phase_s -1e-11\n"), "is repeated", "repeated static_phase_s");
+}
+
 // Scenario faults on the oscillator, divider and reference, with the loop held open
 
 double open_interval(const model::Params& params, model::Scenario scenario)
@@ -962,7 +1051,7 @@ const std::map<std::string, std::function<void()>> groups = {
     {"margin", test_margin},   {"settle", test_settle},   {"pairing", test_pairing},
     {"reading", test_reading}, {"linear", test_linear},   {"start", test_start},
     {"step_response", test_step_response}, {"phase_response", test_phase_response}, {"scenario", test_scenario}, {"logic", test_logic},
-    {"noise", test_noise},
+    {"noise", test_noise},     {"restart", test_restart}, {"static_phase", test_static_phase},
 };
 
 }  // namespace
