@@ -50,6 +50,21 @@ dn is on, both taken at the trim code in use and at the vtune of the interval's 
 at its sample has led by more than the window, and its flag (``lead_ref`` or ``lead_div``) is held until the next
 sample of that clock. The window is 1 ns when the characterisation has no ``lockwin_s`` record.
 
+The transistor loop settles with a static phase that the PFD overlap and the pump mismatch alone do not give: the
+detector and pump, the real divided edge and the lock window's load on ref and div leave the divided edge about
+19 ps ahead of the reference at tt. The characterisation measures it as ``static_phase_s`` (divided edge minus
+reference edge) with the real divider on an ideal clock, and the model applies it as a constant offset current on
+vtune while the pump is enabled and not held. The offset is
+
+.. math::
+
+   I_{off} = -\frac{I_s \, \phi_s + t_{ov} (I_{up} - I_{dn})}{T_{ref}}
+
+where :math:`\phi_s` is ``static_phase_s``, :math:`t_{ov}` is ``pfd_overlap_s``, :math:`I_{up}` and :math:`I_{dn}`
+are the pump currents at the trim code and the present vtune, and :math:`I_s` is :math:`I_{up}` for a positive
+phase and :math:`I_{dn}` for a negative one. The net charge per reference period is then zero exactly at the
+measured phase, whatever the overlap's own share. Without the record there is no offset.
+
 The logic sees the same pins as on the chip. It is clocked on each reference edge and evaluated again after every
 input change, so the divided clock drives its own Gray counter inside the logic. Host writes are applied with
 ``we`` high across one reference edge.
@@ -75,6 +90,14 @@ sign between points. Beyond the window the band curve continues with its end slo
 because the varactors flatten there. The load and the pump currents keep their end values beyond the window, and the
 pump currents fall linearly to zero at the rails. The ripple on vtune (``vtune_ripple_v``) is read but not added,
 because the band curves are characterised with the same ripple on the node.
+
+The static phase part (``benches/characterise/static_phase.cir``) runs the bias cell, divider, fcounter, PFD, pump
+at code 16, filter and lock window with their wire loads, the divider clocked by an ideal 1.92 GHz source through
+100 Ohm and vtune held at vset for the first 12 ns. A short run with the reference held low finds the third divided
+edge. Two runs then place the reference so that the divided edge comes about 0 and 40 ps ahead of it, and each
+takes the mean divided-minus-reference phase and the net pump charge per cycle over three reference cycles from
+20 ns. The static phase is read where the charge crosses zero between the two, and the part fails when the two do not bracket zero.
+The lead runs take the static phase bench's step control (trap with trtol=1 and chgtol=1e-16).
 
 Figures
 -------
@@ -138,6 +161,7 @@ loop.
 
    model step PARAMS --modulus 24|25 --band B --trim T --vtune V --start-phase-ps P [--start-ppm F]
               --step-ppm S --step-at-ns T --stop-ns T --out FILE [--first-edge-ns T] [--vtune-c1 V1]
+              [--restart-phase-ps P1 --next-phase-ps P2]
 
 The vtune node starts at V and C1 at V1, or at V without ``--vtune-c1``. The oscillator starts on its band's curve
 at V. With ``--start-ppm`` the band curve is slid so that the oscillator runs F ppm from N times the reference at V
@@ -146,7 +170,17 @@ instead, which keeps the loop's gain, load and pump current those of V. The run 
 before it, and the first reference edge is at 6.25 ns unless ``--first-edge-ns`` moves it. The reference takes a step of S ppm at the given time with
 its phase kept. FILE gets ``cycle,t_ref_ns,error_ps`` for each reference edge up to the stop, where the error is
 the reference edge minus its divided edge. Each reference edge must have exactly one divided edge within half a
-period, so a missing or extra divided edge stops the run with an error instead of shifting the pairing.
+period, so a missing or extra divided edge stops the run with an error instead of shifting the pairing. The run
+prints the static phase that it applies as ``static_phase_ps``.
+
+The loop bench starts the model at the transistor run's second edge pair, because the first divided edge after the
+counters' preset comes early in every transistor run. With ``--restart-phase-ps`` the run first goes from the first
+reference edge with phase P to just before the second, and keeps the filter state there (C1 and the vtune node,
+which still carry the first pulse). It then restarts at the second reference edge with phase P1 and that state,
+and slides the band curve so that the third reference edge finds phase P2, solving the frequency error by secant
+steps to within 1 fs. FILE then begins at the second reference edge. The run prints the solved frequency error as
+``start_ppm`` and the state as ``restart_vtune`` and ``restart_c1``. The bench compares from the second edge pair
+on (``measure compare --skip 1``), while the excursion is still the largest of the whole transistor run.
 
 Scenarios
 ---------
