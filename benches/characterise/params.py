@@ -16,8 +16,12 @@ PART_RECORDS = {
     "static": ["static_phase_s"],
 }
 PARTS = tuple(PART_RECORDS)
+
+# The static phase part is run only when asked for, because its pump still settles from the start through the
+# window that its runs measure
+DEFAULT_PARTS = tuple(part for part in PARTS if part != "static")
 COMMON_RECORDS = ["corner", "vdd", "reference_hz", "vtune_points"]
-OPTIONAL_RECORDS = ["lockwin_s"]
+OPTIONAL_RECORDS = ["lockwin_s", "static_phase_s"]
 KEYED = {"band": BANDS, "vtune_offset_v": BANDS, "pump_up_a": CODES, "pump_dn_a": CODES}
 WIDTHS = {
     "vdd": 1, "reference_hz": 1, "vtune_points": POINTS, "band": POINTS, "vtune_offset_v": POINTS,
@@ -47,7 +51,7 @@ def _code(text, limit, where):
     return int(text)
 
 
-def parse(text, parts=PARTS, bands=range(BANDS)):
+def parse(text, parts=DEFAULT_PARTS, bands=range(BANDS)):
     """Read the records of a characterisation file, failing on any missing, repeated, unknown or garbled one."""
     unknown_parts = set(parts) - set(PARTS)
     if unknown_parts:
@@ -115,7 +119,7 @@ def parse(text, parts=PARTS, bands=range(BANDS)):
     return params
 
 
-def read(path, parts=PARTS, bands=range(BANDS)):
+def read(path, parts=DEFAULT_PARTS, bands=range(BANDS)):
     with open(path) as handle:
         return parse(handle.read(), parts, bands)
 
@@ -124,7 +128,7 @@ def _numbers(values):
     return " ".join(f"{value:.6e}" for value in values)
 
 
-def format_params(params, parts=PARTS, bands=range(BANDS)):
+def format_params(params, parts=DEFAULT_PARTS, bands=range(BANDS)):
     """Write the records in the file's order, and read them back so that nothing garbled is written."""
     lines = [
         f"corner {params['corner']}",
@@ -148,12 +152,14 @@ def format_params(params, parts=PARTS, bands=range(BANDS)):
         lines.append(f"vset_v {_numbers(params['vset_v'])}")
     if "lockwin_s" in params:
         lines.append(f"lockwin_s {params['lockwin_s']:.6e}")
+    if "static_phase_s" in params and "static" not in parts:
+        lines.append(f"static_phase_s {params['static_phase_s']:.6e}")
     text = "\n".join(lines) + "\n"
     parse(text, parts, bands)
     return text
 
 
-def write(path, params, parts=PARTS, bands=range(BANDS)):
+def write(path, params, parts=DEFAULT_PARTS, bands=range(BANDS)):
     text = format_params(params, parts, bands)
     with open(path, "w") as handle:
         handle.write(text)
