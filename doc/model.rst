@@ -93,11 +93,14 @@ because the band curves are characterised with the same ripple on the node.
 
 The static phase part (``benches/characterise/static_phase.cir``) runs the bias cell, divider, fcounter, PFD, pump
 at code 16, filter and lock window with their wire loads, the divider clocked by an ideal 1.92 GHz source through
-100 Ohm and vtune held at vset for the first 12 ns. A short run with the reference held low finds the third divided
+100 Ohm and vtune held at vset for the first 20 ns. A short run with the reference held low finds the third divided
 edge. Two runs then place the reference so that the divided edge comes about 0 and 40 ps ahead of it, and each
-takes the mean divided-minus-reference phase and the net pump charge per cycle over three reference cycles from
-20 ns. The static phase is read where the charge crosses zero between the two, and the part fails when the two do not bracket zero.
-The lead runs take the static phase bench's step control (trap with trtol=1 and chgtol=1e-16).
+takes the mean divided-minus-reference phase and the net pump charge per cycle over three whole reference cycles
+from 180 ns, since the pump's pulse charge settles for about 150 ns from its start state. The static phase is read
+where the charge crosses zero between the two runs, and the part fails when the two do not bracket zero. The lead
+runs take the static phase bench's step control (trap with trtol=1 and chgtol=1e-16). The part adds two 232 ns
+runs with the divider at full speed, so it runs only when asked for (``--parts`` with ``static``). A file without
+``static_phase_s`` gives no pump offset.
 
 Figures
 -------

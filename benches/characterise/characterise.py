@@ -1036,10 +1036,11 @@ def filter_job(setup):
     return Job("filter", setup.folder / "filter", deck, read)
 
 
-# Static phase with the real divider on an ideal clock. A short run finds a steady divided edge with the reference held
-# low, and two runs then place the reference at leads 40 ps apart about it. The phase at which the pump's net
-# charge over whole reference cycles is zero is read between the two.
-STATIC = {"edge_stop": 40e-9, "hold_end": 12e-9, "measure_from": 20e-9, "cycles": 3, "stop": 72e-9,
+# Static phase with the real divider on an ideal clock. A short run finds a steady divided edge with the reference
+# held low, and two runs then place the reference at leads 40 ps apart about it. The phase at which the pump's net
+# charge over whole reference cycles is zero is read between the two. The pump's pulse charge still settles by
+# several femtocoulombs a cycle until about 150 ns after the start (ff_cold), so the runs measure from 180 ns.
+STATIC = {"edge_stop": 40e-9, "hold_end": 20e-9, "measure_from": 180e-9, "cycles": 3, "stop": 232e-9,
           "step": 10e-12, "max_step": 50e-12, "leads": (-35e-12, 5e-12), "varactor": 0.9e-12}
 
 # A fixed 10 ps step leaves about -10 ps of false charge from the pump's edges, so the lead runs take the
@@ -1047,38 +1048,23 @@ STATIC = {"edge_stop": 40e-9, "hold_end": 12e-9, "measure_from": 20e-9, "cycles"
 STATIC_OPTIONS = ".options method=trap trtol=1 chgtol=1e-16"
 
 
-def cycle_charge(times, current, vdd, start, cycles, reference, divided, quiet=(1e-9, 3e-9), pulse=3e-9):
-    """Mean divided-minus-reference phase and net charge into vtune at each edge pair from start.
-
-    The pump's quiet current still settles from the start for tens of nanoseconds, by microamperes, which would
-    swamp the charge of the pulses. Each pair's charge is therefore taken over its pulses alone, from quiet[0]
-    before the earlier edge to pulse after the later one, less a baseline drawn straight between the mean quiet
-    currents over quiet[1] - quiet[0] on either side.
-    """
+def cycle_charge(times, current, vdd, start, cycles, reference, divided):
+    """Mean divided-minus-reference phase and net charge into vtune per cycle over whole reference cycles from start."""
     period = 1.0 / REFERENCE_HZ
     references = crossings(times, reference, vdd / 2, start=start)
     if len(references) < cycles + 1:
         raise Failure(f"the reference crosses {len(references)} times after {start * 1e9:.1f} ns, "
                       f"not the {cycles + 1} that {cycles} cycles need")
-    edges = crossings(times, divided, vdd / 2, start=references[0] - period / 2, stop=references[cycles])
-    phases, charges = [], []
-    for edge in references[:cycles]:
+    references = references[:cycles + 1]
+    edges = crossings(times, divided, vdd / 2, start=references[0] - period / 2, stop=references[-1])
+    phases = []
+    for edge in references[:-1]:
         near = [divided_edge - edge for divided_edge in edges if abs(divided_edge - edge) < period / 2]
         if len(near) != 1:
             raise Failure(f"the reference edge at {edge * 1e9:.3f} ns has {len(near)} divided edges within "
                           "half a period")
         phases.append(near[0])
-        first, last = min(edge, edge + near[0]), max(edge, edge + near[0])
-        low, high = first - quiet[0], last + pulse
-        before = window_average(times, current, first - quiet[1], first - quiet[0])
-        after = window_average(times, current, high, high + quiet[1] - quiet[0])
-        middle_before = first - 0.5 * (quiet[0] + quiet[1])
-        middle_after = high + 0.5 * (quiet[1] - quiet[0])
-        slope = (after - before) / (middle_after - middle_before)
-        baseline = lambda time: before + slope * (time - middle_before)
-        charges.append(_integral(times, current, low, high) -
-                       0.5 * (baseline(low) + baseline(high)) * (high - low))
-    return sum(phases) / len(phases), sum(charges) / len(charges)
+    return sum(phases) / len(phases), _integral(times, current, references[0], references[-1]) / cycles
 
 
 def _integral(times, values, start, stop):
