@@ -735,6 +735,35 @@ pump output, which shrinks to about -3 ps at a 1.25 ps step. The next step is a 
 offset (detector, pump, filter and lock window with the real divider on an ideal clock, which reads -18.7 ps at a
 5 ps and a 2.5 ps step alike), a loop start after the first divided edge, and a finer step in the loop decks.
 
+Static phase part measured on an unsettled pump
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first static phase part held vtune at vset for 12 ns and measured the pump charge over three reference cycles
+from 20 ns. At ff_cold its first run read -28 fC a cycle at a phase of -2.6 ps, where a settled pump gives well
+under 1 fC. A 250 ns run at ff_cold with the divided edge 22.6 ps ahead (build folder static_ff, commit c20bdf0's
+deck with the stop moved, 2026-12-23 from 21:05 UTC) shows why: the pulse charge a cycle is +14.0, +4.5, +1.9,
++0.1, -0.43, -0.57 and -0.61 fC at 31, 56, 81, 106, 144, 181 and 231 ns, and the quiet current between pulses falls
+from -4 uA to -24 nA over the same time. The pump leaves its start state (op with the hold on) over about 150 ns.
+The lead runs now measure over whole cycles from 180 ns to 232 ns. From the settled cycle of that run, with the
+down current of 123 uA, the static phase at ff_cold is about -15 ps (-0.91 fC a cycle at -22.6 ps, quiet current
+included). The part costs two runs of about 14 minutes each on the loaded machine, so it runs only when asked for,
+and no bench has run it yet.
+
+Model restarted at the second edge pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model now runs from the transistor run's first edge pair to just before the second, keeps the filter state
+there, and restarts at the second pair with the measured phase and the band curve moved so that the third pair
+falls where the transistors put it. The comparison starts at the second pair, with the excursion still taken over
+the whole transistor run. The loop decks take the static phase bench's step control (trtol=1, chgtol=1e-16). In
+run loop_ff2 (``signoff sim signoff/synth.toml loop --corner ff_cold -j 4`` on commit cbbb449, 2026-12-23 from
+21:04 UTC), which ran without the static phase part, each open-loop edge pass took 2.7 to 3.1 minutes for its
+20 ns runs, and the per-node preset rule moved the vtune offset from +116 mV to -10 / -20 mV and then to
+-29 / -28 mV at N = 24 / 25 in its first three passes, as the corrections of the varactor channel nodes pulled vtune
+along, and then swung between +2.1 / +2.5 mV and -3.5 / -2.2 mV while the channel nodes went from -1.0 to +2.1 mV
+against their 0.5 mV limit. The loop bench now presets all its nodes together with the characterisation's rule
+(Broyden's estimate of how each offset moves with every preset), which no bench run has used yet.
+
 Averages over part of a tank cycle
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

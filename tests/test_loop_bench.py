@@ -57,3 +57,42 @@ def test_read_cycles_refuses_garbled_files(tmp_path):
         bench.read_cycles(path)
     with pytest.raises(SystemExit):
         bench.read_cycles(cycles_file(tmp_path, []))
+
+
+def presets_module():
+    import sys
+    sys.path.insert(0, str(RUN.parents[1] / "characterise"))
+    import presets
+    return presets
+
+
+def coupled_offsets(levels):
+    # The channel nodes pull vtune at 1.5 times their own preset, and leak a fifth of it away
+    return {"vtune": 0.6 * levels["vtune"] + 1.5 * levels["xp0"] + 0.02,
+            "xp0": 0.8 * levels["xp0"] + 0.1 * levels["vtune"] - 0.03}
+
+
+def test_first_pass_takes_the_offsets_off():
+    history = {"vtune": [], "xp0": []}
+    bench.next_presets(history, {"vtune": 0.02, "xp0": -0.03}, presets_module())
+    assert history == {"vtune": [(0.0, 0.02), (-0.02, None)], "xp0": [(0.0, -0.03), (0.03, None)]}
+
+
+def test_coupled_presets_settle_every_node():
+    module = presets_module()
+    history = {"vtune": [], "xp0": []}
+    levels = {"vtune": 0.0, "xp0": 0.0}
+    for attempt in range(8):
+        offsets = coupled_offsets(levels)
+        if max(abs(value) for value in offsets.values()) < 1e-7:
+            break
+        bench.next_presets(history, offsets, module)
+        levels = {node: runs[-1][0] for node, runs in history.items()}
+    assert attempt <= 5
+    assert max(abs(value) for value in coupled_offsets(levels).values()) < 1e-7
+
+
+def test_coupled_presets_refuse_a_garbled_pass():
+    history = {"vtune": [(0.0, 0.02), (-0.02, None)], "xp0": [(0.0, -0.03)]}
+    with pytest.raises(Exception):
+        bench.next_presets(history, {"vtune": 0.01, "xp0": float("nan")}, presets_module())
