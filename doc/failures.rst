@@ -744,10 +744,11 @@ under 1 fC. A 250 ns run at ff_cold with the divided edge 22.6 ps ahead (build f
 deck with the stop moved, 2026-12-23 from 21:05 UTC) shows why: the pulse charge a cycle is +14.0, +4.5, +1.9,
 +0.1, -0.43, -0.57 and -0.61 fC at 31, 56, 81, 106, 144, 181 and 231 ns, and the quiet current between pulses falls
 from -4 uA to -24 nA over the same time. The pump leaves its start state (op with the hold on) over about 150 ns.
-The lead runs now measure over whole cycles from 180 ns to 232 ns. From the settled cycle of that run, with the
-down current of 123 uA, the static phase at ff_cold is about -15 ps (-0.91 fC a cycle at -22.6 ps, quiet current
-included). The part costs two runs of about 14 minutes each on the loaded machine, so it runs only when asked for,
-and no bench has run it yet.
+The lead runs now measure over whole cycles from 180 ns to 232 ns. Over the three cycles from 180 ns that run read
+-1.04 fC a cycle at -22.6 ps, and a second run with the divided edge 52.6 ps ahead read -4.74 fC, which puts the
+static phase at ff_cold near -14.2 ps on a slope of 123 uA (both points lie on the same side of zero, so the value
+is extrapolated, and the window three cycles earlier gave -1.40 and -5.10 fC). The part costs two runs of about
+13 minutes each on the loaded machine, so it runs only when asked for, and no bench has run it yet.
 
 Model restarted at the second edge pair
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
