@@ -740,8 +740,8 @@ Static phase part measured on an unsettled pump
 
 The first static phase part held vtune at vset for 12 ns and measured the pump charge over three reference cycles
 from 20 ns. At ff_cold its first run read -28 fC a cycle at a phase of -2.6 ps, where a settled pump gives well
-under 1 fC. A 250 ns run at ff_cold with the divided edge 22.6 ps ahead (build folder static_ff, commit c20bdf0's
-deck with the stop moved, 2026-12-23 from 21:05 UTC) shows why: the pulse charge a cycle is +14.0, +4.5, +1.9,
+under 1 fC. A 250 ns run at ff_cold with the divided edge 22.6 ps ahead (commit cbbb449's deck, 12 ns hold, with the stop
+moved to 250 ns, run by hand in build/static_ff on 2026-12-23 from 21:05 UTC) shows why: the pulse charge a cycle is +14.0, +4.5, +1.9,
 +0.1, -0.43, -0.57 and -0.61 fC at 31, 56, 81, 106, 144, 181 and 231 ns, and the quiet current between pulses falls
 from -4 uA to -24 nA over the same time. The pump leaves its start state (op with the hold on) over about 150 ns.
 The lead runs now measure over whole cycles from 180 ns to 232 ns. Over the three cycles from 180 ns that run read
