@@ -13,16 +13,20 @@ PART_RECORDS = {
     "pfd": ["pfd_overlap_s"],
     "divider": ["divider_delay_s"],
     "filter": ["filter_r_ohm", "filter_c1_f", "filter_c2_f"],
+    "static": ["static_phase_s"],
 }
 PARTS = tuple(PART_RECORDS)
+
+# The static phase part adds two runs of about 230 ns with the divider at full speed, so it runs only when asked for
+DEFAULT_PARTS = tuple(part for part in PARTS if part != "static")
 COMMON_RECORDS = ["corner", "vdd", "reference_hz", "vtune_points"]
-OPTIONAL_RECORDS = ["lockwin_s"]
+OPTIONAL_RECORDS = ["lockwin_s", "static_phase_s"]
 KEYED = {"band": BANDS, "vtune_offset_v": BANDS, "pump_up_a": CODES, "pump_dn_a": CODES}
 WIDTHS = {
     "vdd": 1, "reference_hz": 1, "vtune_points": POINTS, "band": POINTS, "vtune_offset_v": POINTS,
     "vtune_load_f": POINTS, "vtune_ripple_v": 1, "pump_up_a": POINTS, "pump_dn_a": POINTS, "pfd_overlap_s": 1,
     "divider_delay_s": 1, "filter_r_ohm": 1, "filter_c1_f": 1, "filter_c2_f": 1, "hold_r_ohm": 1, "vset_v": 3,
-    "lockwin_s": 1,
+    "lockwin_s": 1, "static_phase_s": 1,
 }
 
 
@@ -46,7 +50,7 @@ def _code(text, limit, where):
     return int(text)
 
 
-def parse(text, parts=PARTS, bands=range(BANDS)):
+def parse(text, parts=DEFAULT_PARTS, bands=range(BANDS)):
     """Read the records of a characterisation file, failing on any missing, repeated, unknown or garbled one."""
     unknown_parts = set(parts) - set(PARTS)
     if unknown_parts:
@@ -114,7 +118,7 @@ def parse(text, parts=PARTS, bands=range(BANDS)):
     return params
 
 
-def read(path, parts=PARTS, bands=range(BANDS)):
+def read(path, parts=DEFAULT_PARTS, bands=range(BANDS)):
     with open(path) as handle:
         return parse(handle.read(), parts, bands)
 
@@ -123,7 +127,7 @@ def _numbers(values):
     return " ".join(f"{value:.6e}" for value in values)
 
 
-def format_params(params, parts=PARTS, bands=range(BANDS)):
+def format_params(params, parts=DEFAULT_PARTS, bands=range(BANDS)):
     """Write the records in the file's order, and read them back so that nothing garbled is written."""
     lines = [
         f"corner {params['corner']}",
@@ -139,7 +143,7 @@ def format_params(params, parts=PARTS, bands=range(BANDS)):
     if "pump" in parts:
         for name in ("pump_up_a", "pump_dn_a"):
             lines += [f"{name} {code} {_numbers(params[name][code])}" for code in range(CODES)]
-    for part in ("pfd", "divider", "filter"):
+    for part in ("pfd", "divider", "filter", "static"):
         if part in parts:
             lines += [f"{name} {params[name]:.6e}" for name in PART_RECORDS[part]]
     if "pump" in parts:
@@ -147,12 +151,14 @@ def format_params(params, parts=PARTS, bands=range(BANDS)):
         lines.append(f"vset_v {_numbers(params['vset_v'])}")
     if "lockwin_s" in params:
         lines.append(f"lockwin_s {params['lockwin_s']:.6e}")
+    if "static_phase_s" in params and "static" not in parts:
+        lines.append(f"static_phase_s {params['static_phase_s']:.6e}")
     text = "\n".join(lines) + "\n"
     parse(text, parts, bands)
     return text
 
 
-def write(path, params, parts=PARTS, bands=range(BANDS)):
+def write(path, params, parts=DEFAULT_PARTS, bands=range(BANDS)):
     text = format_params(params, parts, bands)
     with open(path, "w") as handle:
         handle.write(text)
