@@ -786,7 +786,9 @@ against their 0.5 mV limit. The loop bench now presets all its nodes together wi
 (Broyden's estimate of how each offset moves with every preset), which no bench run has used yet. The two 500 ns
 loops of loop_ff2 reached 36 ns in 4.4 minutes, about 60 minutes for the whole run against 10 to 13 minutes at the
 fixed 10 ps step, so the step control costs about five times the loop time, and the run was still going when this
-note was written.
+note was written. That would put the loop bench alone past 90 minutes a corner
+and a whole CI run past its 120-minute limit, so the loop decks are back on the fixed 10 ps step, and the -10 ps of
+false charge stays in the transistor runs against the model.
 
 Averages over part of a tank cycle
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -51,10 +51,9 @@ ikick tank_n tank_p pulse(0 5m 0 10p 10p 80p 1)
 .ic v(vtune)={{vtune}} v(xsynth.xfilter.zero)={{vtune_c1}}
 {{start}}
 
-* Step by truncation error
-* Tight trtol and chgtol as in the static phase bench, because a fixed 10 ps step leaves about -10 ps of false
-* charge from the 2f0 ripple at the pump output.
-.options method=trap klu trtol=1 chgtol=1e-16
+* Fixed 10 ps step. The static phase bench's trtol=1 and chgtol=1e-16 would remove about -10 ps of false charge
+* from the 2f0 ripple at the pump output, but make the 500 ns loops about five times as long.
+.options method=trap klu
 .save {{waves}} i(vdd)
 .tran {{sample}} {{stop}} 0 10p
 {{measures}}
