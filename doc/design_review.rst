@@ -210,8 +210,11 @@ with a failing case. The plan now carries every fix, and each fault has a test o
        phase of detector, pump, filter and lock window with the real divider on an ideal clock, and the model
        applies it as the pump's offset. The loop decks take the static-phase deck's step control.
      - The loop bench's ``model_phase_pct`` and ``model_freq_pct`` at every corner (rows model_phase_step and
-       model_frequency_step), with the applied static phase and each transistor run's settled phase printed, and
-       the planted model fault still caught.
+       model_frequency_step), with each transistor run's settled phase printed, and the planted model fault still
+       caught. The restart is built and runs. The static phase part of the characterisation is built but runs only
+       when asked for, because its pump settles for about 150 ns, so no bench applies the offset yet. The step
+       control made the loops five times as long and is not used (``doc/failures.rst``). Both rows stay in
+       ``signoff/pending`` where missed.
    * - 26
      - The oscillator and pump characterisation drove vset from an ideal source, so the hold switch faced an AC
        ground at 2f0 that the chip's ladder tap does not give, and C1 settled through about 24 kOhm instead of
