@@ -782,8 +782,9 @@ run loop_ff2 (``signoff sim signoff/synth.toml loop --corner ff_cold -j 4`` on c
 20 ns runs, and the per-node preset rule moved the vtune offset from +116 mV to -10 / -20 mV and then to
 -29 / -28 mV at N = 24 / 25 in its first three passes, as the corrections of the varactor channel nodes pulled vtune
 along, and then swung between +2.1 / +2.5 mV and -3.5 / -2.2 mV while the channel nodes went from -1.0 to +2.1 mV
-against their 0.5 mV limit. The loop bench now presets all its nodes together with the characterisation's rule
-(Broyden's estimate of how each offset moves with every preset), which no bench run has used yet. The two 500 ns
+against their 0.5 mV limit, and it settled on the sixth pass. Presetting all the nodes together with the
+characterisation's rule (Broyden's estimate of how each offset moves with every preset) was written but had not
+been run in any bench when the whole CI run had to start, so the loop bench keeps the per-node rule. The two 500 ns
 loops of loop_ff2 reached 36 ns in 4.4 minutes, about 60 minutes for the whole run against 10 to 13 minutes at the
 fixed 10 ps step, so the step control costs about five times the loop time, and the run was still going when this
 note was written. That would put the loop bench alone past 90 minutes a corner
