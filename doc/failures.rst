@@ -179,8 +179,12 @@ with the extracted bank (about 42 minutes a corner with other work on the machin
 each ngspice job under a key of its own deck and the circuits it reaches, and the copy that signoff makes for a
 fault carries the build, so the fault should run only the filter deck and the decks that depend on it. That
 store has since been removed, because a figure must come from simulations that its own bench ran in its own run
-folder. The filter fault now runs the model bench at the three corners in full, each with its own
-characterisation.
+folder. Run that way, the filter fault would rerun the model bench at the three corners in full, each with its own
+characterisation, about 9000 CPU seconds. A deck bench (``benches/filter/filter.cir``) now reads the filter's zero
+resistance and integrating capacitance at each corner in under a second, with rows of the project's own on both,
+and the fault is aimed at the resistance row. On a patched copy, ``signoff sim signoff/synth.toml filter`` read
+11.14 / 12.88 / 9.40 kOhm at tt / ss_hot / ff_cold against 23.38 / 26.56 / 20.07 kOhm on the clean tree
+(2026-12-23 at 22:35 UTC), against the row's 18 to 30 kOhm.
 
 Calibration outside every band at ss_hot with the extracted bank
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
