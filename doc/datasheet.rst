@@ -275,6 +275,11 @@ the same run made at that corner. The nominal static phase row comes from the pu
 2026-12-22 (pump), with the filter and bias cell of that time. The jitter row is an estimate from simulated
 sensitivities and device noise, with the reference source left out. The last four rows are the project's own.
 
+The bias cell has changed since ci-7: vset is decoupled with 2 pF, and the characterisation takes it from the
+cell's own ladder. The README's Results section gives the model figures that moved with it (trim codes, bandwidth,
+phase margin and lock time at tt and ss_hot) and the two loop filter rows. No whole run of the current design has
+ended yet.
+
 .. list-table::
    :header-rows: 1
 

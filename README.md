@@ -49,8 +49,13 @@ Run ci-7 is a clean-clone `.ci/run` of commit 5954195, started 2026-12-23 at 16:
 `signoff/capbank.toml` and `signoff/synth.toml`, and every figure below with a tt, ss_hot and ff_cold column comes
 from it. Every bench that holds the oscillator simulated the drawn bank's capacitance-only extraction; every other
 block is its schematic. The model takes every parameter from the characterisation that the same run made at that
-corner. The commits after 5954195 change the wording of one progress line of the noise bench, the docs and the
-reasons in `signoff/pending`, and put the lock frequency row back on that list. The nominal static phase row alone
+corner. The design has changed since 5954195, and no whole run of the current design has ended yet (see Run
+time). The bias cell now decouples vset with 2 pF, and the characterisation takes vset from the cell's own ladder. At
+tt that moves the model's trim codes from 12 and 9 to 14 and 13 (N = 24 and 25), the bandwidth from 1.808 to
+1.928 MHz, the phase margin from 61.43 to 60.55 degrees and the lock time from 34.25 to 34.03 us
+(`signoff sim signoff/synth.toml model --corner tt` on commit cceae06, 2026-12-23 at 21:37 UTC, model). At ss_hot
+the stopped rehearsal ci-9 gave 2.134 MHz, 57.44 degrees, 56.15 degrees over the span and 35.40 us (model bench of
+ci-9, commit 61eda8d). Its oscillator benches gave the same band edges as ci-7 to within 0.1 MHz. The nominal static phase row alone
 comes from an earlier run, pump: `signoff sim signoff/synth.toml pump --corner C --samples 0` on 2026-12-22 on commit
 6f4162c, with the filter and bias cell of that time. The jitter row is an estimate from simulated sensitivities and
 device noise with the reference source left out, made at tt alone (`doc/model.rst`, Random jitter). The logic's
@@ -87,6 +92,8 @@ The project adds rows of its own:
 | Frequency error over the loop's last ten cycles, worse channel (ppm) | at most 160 | 64.5 | 74.4 | 161.1 | schematic with extracted bank, ci-7 |
 | Oscillator loop gain, band 15, at ss, 1.71 V, -40 C | at least 2.5 |  | 4.37 |  | schematic with extracted bank, ci-7 |
 | Lock window, reference ahead and divided clock ahead (ns) | 0.7 to 1.5 | 0.746 / 0.746 | 1.098 / 1.098 | 0.840 / 0.840 | schematic, ci-7 |
+| Loop filter zero resistance (kOhm) | 18 to 30 | 23.38 | 26.56 | 20.07 | schematic, `signoff sim signoff/synth.toml filter --corner C`, commit 8077118's tree, 2026-12-23 22:30 UTC |
+| Loop filter integrating capacitance (pF) | 38 to 60 | 48.10 | 54.15 | 42.40 | schematic, same runs |
 
 The rows that are not met, and the parts not built, stand in `signoff/pending`. The model rows miss for three
 causes found in short transistor runs and not yet in the model: the first divided edge after the counters' preset
@@ -145,26 +152,27 @@ not install). While you design, `signoff sim signoff/synth.toml BENCH --corner t
 
 ## Run time
 
-The last clean-clone rehearsal, ci-7, ran `.ci/run` on commit 5954195 from 2026-12-23 at 16:10:54 UTC with an
-empty HOME, on 8 cores that the crossing run crossings-5 shared for the first 74 minutes. It ended at 17:29:32 UTC,
-after 79 minutes (4718 s). The 370 tests and `signoff run signoff/capbank.toml` (SIGNOFF PASS) took about 1 minute,
-the specification rows of `signoff/synth.toml` 3202 s, and the four planted faults, all caught, 1453 s. It exited with
-status 2 after SIGNOFF FAIL, because the lock frequency row missed at ff_cold (161.1 ppm against 160) after it had been taken
-off `signoff/pending`; every other miss was on that list. The row is back on the list, and the commits since change
-no circuit or configuration and only one progress line of the noise bench, so the same figures give SIGNOFF OPEN. That has not been shown by a second
-whole run.
+Each bench now characterises the blocks that its figures need in its own run folder, three decks at a time, and
+nothing is kept between benches or runs. That costs far more simulation than the single shared characterisation a
+corner of earlier runs, and a whole CI run does not yet fit its 120-minute limit.
 
-ci-6, the clean-clone run of 3f807ba, took 68 minutes beside two other simulation jobs, and ci-3 took 3 hours
-11 minutes. The bank's bias resistors are now each one folded body, so
-the extraction holds 30 kit resistors instead of 180, the benches merge the equal fingers of each switch into one
-instance and solve the oscillator transients with KLU (`doc/failures.rst`, oscillator time-out). ci-7 still ran
-one characterisation a corner for four benches. Each of those benches now characterises what it needs in its own
-run folder, three decks at a time, so a whole run simulates more than ci-7 did; no whole run has been made since.
-At tt on commit 21f10bb, each bench alone on a machine that other simulations shared, the oscillator bench took
-18.7 minutes (2026-12-23 from 20:34 UTC), the spur bench 18.8 minutes (from 20:53 UTC) and the model bench
-17.7 minutes (from 21:11 UTC), of which its characterisation took 15.2 and the noise decks 2.5.
-The longest bench is the transistor loop, which characterises every block before its own runs. On a machine with
-2 cores, expect about three times as long.
+Rehearsal ci-9 ran `.ci/run` on a clean clone of commit 61eda8d from 2026-12-23 at 21:53 UTC with an empty HOME on
+the 8-core development machine, and was stopped at 22:57 UTC, 64 minutes in, because it could not end inside the
+limit. `signoff run` starts eight benches at a time in the order of the locked rows. The oscillator benches at the
+three corners ended 43 to 49 minutes in. The model and spur benches at tt and ss_hot each needed 60 to 62 minutes for
+their characterisation alone, the model bench at ss_hot ended at 61 minutes, and the 48 static phase samples were
+running. No loop bench had started, because they queue behind those samples, and each takes about 60 minutes after
+it starts. The whole run would have taken well over two hours. Its figures were not used for the tables above.
+
+Alone on a shared machine at tt (commit 21f10bb), the oscillator bench took 18.7 minutes, the spur bench 18.8 and
+the model bench 17.7, of which its characterisation took 15.2 and the noise decks 2.5. A whole characterisation
+costs about 2500 to 3300 CPU seconds at a corner, and the oscillator bench's reduced one about 2100. The loop bench
+now characterises in two stages, every band at vmid for the band search and then only the two picked bands at every
+point, which took 1937 CPU seconds against about 2474 for the whole at tt on a loaded machine (2026-12-23 from 21:48
+UTC). The planted filter fault now runs a deck bench of the loop filter in under a second a corner in place of the
+model bench at three corners.
+
+On a machine with 2 cores, expect about three times as long.
 
 ## Files
 
