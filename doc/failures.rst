@@ -940,3 +940,17 @@ Start window held a single tank cycle at ss_hot
 The loop bench averaged vtune and the bias nodes over the 1 ns before the first divider edge. At about 1.9 GHz that
 window holds one or two rising tank crossings depending on its phase, and at ss_hot it held one, so the bench
 stopped before the transistor loops. The window is now 1.5 ns, two periods of the slowest band at ss_hot.
+
+CI past its time limit with benches that share nothing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the characterisation store was removed, the oscillator, model, spur and loop benches each characterised the
+blocks at every corner, where ci-7 had characterised each corner once. Rehearsal ci-9 (commit 61eda8d, 2026-12-23
+from 21:53 UTC, clean clone, empty HOME, 8 cores) ran eight benches at a time with three decks each, so about 24
+ngspice runs shared 8 cores. The oscillator benches ended 43 to 49 minutes in, the model and spur characterisations
+at tt and ss_hot took 60 to 62 minutes, and the loop benches, which queue behind the 48 static phase samples in the
+order of the locked rows, had not started when the run was stopped at 64 minutes. The run would have taken well over
+two hours. The loop bench now characterises every band at vmid alone and then only its two picked bands in full,
+and the planted filter fault is aimed at a loop filter deck bench instead of the model bench at three corners. The
+spur bench still characterises in full so that the Verilated logic can choose its trim code. No whole run has been
+made with these changes.
