@@ -102,8 +102,7 @@ double Curve::slope(double v) const
 
 Points band_points(const Params& params, int band)
 {
-    if (band < 0 || band >= band_count)
-        throw Error("band " + std::to_string(band) + " is outside 0 to 15");
+    params.require_band(band);
     Points points{};
     for (int k = 0; k < vtune_point_count; ++k)
         points[k] = params.vtune_points[k] + params.vtune_offset_v[band][k];
@@ -116,13 +115,13 @@ Points band_points(const Params& params, int band)
 
 Curve band_curve(const Params& params, int band)
 {
-    return Curve(band_points(params, band), params.band.at(band), Extend::saturate);
+    const Points points = band_points(params, band);
+    return Curve(points, params.band[band], Extend::saturate);
 }
 
 double held_vtune(const Params& params, int band, double vset)
 {
-    if (band < 0 || band >= band_count)
-        throw Error("band " + std::to_string(band) + " is outside 0 to 15");
+    params.require_band(band);
     const Points& held = params.vtune_points;
     const Points& offset = params.vtune_offset_v[band];
     if (vset <= held[0])

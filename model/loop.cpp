@@ -133,8 +133,20 @@ private:
 Engine::Engine(const Params& params_in, const Scenario& scenario_in)
     : params(params_in), scenario(scenario_in), random(scenario_in.crossing.seed)
 {
-    for (int code = 0; code < band_count; ++code)
-        bands[code] = band_curve(params, code);
+    // Build the curves of the bands in the file, all of them when the calibration from enable searches
+    if (!scenario.bypass.enabled && !params.every_band()) {
+        for (int code = 0; code < band_count; ++code) {
+            if (!params.band_read[code])
+                throw Error("the calibration from enable visits every band, so it needs all 16 band curves, and band " +
+                            std::to_string(code) + " is not in the characterisation file");
+        }
+    }
+    if (scenario.bypass.enabled && scenario.bypass.band >= 0 && scenario.bypass.band < band_count)
+        params.require_band(scenario.bypass.band);
+    for (int code = 0; code < band_count; ++code) {
+        if (params.band_read[code])
+            bands[code] = band_curve(params, code);
+    }
     load = Curve(params.vtune_points, params.vtune_load_f, Extend::hold);
     for (int code = 0; code < trim_count; ++code) {
         up_curves[code] = Curve(params.vtune_points, params.pump_up_a[code], Extend::hold);

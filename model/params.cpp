@@ -1,6 +1,7 @@
 // Characterisation file reader
 #include "params.hpp"
 
+#include <algorithm>
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
@@ -229,13 +230,21 @@ Params parse_params(const std::string& text, const std::string& name)
                 reader.fail(0, "missing record " + key + " " + std::to_string(code));
         }
     };
-    complete(bands, band_count, "band");
     complete(ups, trim_count, "pump_up_a");
     complete(downs, trim_count, "pump_dn_a");
-    complete(offsets, band_count, "vtune_offset_v");
+
+    // Take the bands that have both their curve and their offsets, since a file may hold only some bands
+    if (bands.empty())
+        reader.fail(0, "missing record band: the file holds no band");
+    for (int code = 0; code < band_count; ++code) {
+        if (bands.count(code) != offsets.count(code))
+            reader.fail(0, std::string("missing record ") + (bands.count(code) ? "vtune_offset_v " : "band ") +
+                               std::to_string(code));
+        params.band_read[code] = bands.count(code) > 0;
+    }
 
     // Check that each band's node voltages still ascend
-    for (int code = 0; code < band_count; ++code) {
+    for (int code : bands) {
         for (int k = 1; k < vtune_point_count; ++k) {
             if (!(params.vtune_points[k] + params.vtune_offset_v[code][k] >
                   params.vtune_points[k - 1] + params.vtune_offset_v[code][k - 1]))
@@ -246,6 +255,25 @@ Params parse_params(const std::string& text, const std::string& name)
     if (params.vtune_points.back() >= params.vdd)
         reader.fail(0, "vtune_points must lie below vdd");
     return params;
+}
+
+bool Params::every_band() const
+{
+    return std::all_of(band_read.begin(), band_read.end(), [](bool read) { return read; });
+}
+
+void Params::require_band(int code) const
+{
+    if (code < 0 || code >= band_count)
+        throw Error("band " + std::to_string(code) + " is outside 0 to 15");
+    if (band_read[code])
+        return;
+    std::string held;
+    for (int other = 0; other < band_count; ++other) {
+        if (band_read[other])
+            held += (held.empty() ? "" : ", ") + std::to_string(other);
+    }
+    throw Error("band " + std::to_string(code) + " is not in the characterisation file, which holds band " + held);
 }
 
 Params read_params(const std::string& path)

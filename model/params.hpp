@@ -26,6 +26,7 @@ struct Params {
     Points vtune_points{};
     std::array<Points, band_count> band{};
     std::array<Points, band_count> vtune_offset_v{};
+    std::array<bool, band_count> band_read{};
     Points vtune_load_f{};
     double vtune_ripple_v = 0.0;
     std::array<Points, trim_count> pump_up_a{};
@@ -41,6 +42,8 @@ struct Params {
 
     double lock_window() const { return lockwin_s.value_or(1.0e-9); }
     double vmid() const { return vset_v[1]; }
+    bool every_band() const;
+    void require_band(int code) const;
 };
 
 Params read_params(const std::string& path);

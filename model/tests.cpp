@@ -15,6 +15,7 @@
 #include <functional>
 #include <iostream>
 #include <map>
+#include <set>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -167,6 +168,79 @@ double settled_hold(const model::Params& params, int band, int vsel, std::uint16
     const auto& edges = loop.divider_edges();
     interval = edges.size() < 2 ? 0.0 : edges.back() - edges[edges.size() - 2];
     return loop.vtune();
+}
+
+// Files with only some bands
+
+std::string only_bands(const std::string& text, const std::set<int>& kept)
+{
+    std::istringstream stream(text);
+    std::string line;
+    std::string result;
+    while (std::getline(stream, line)) {
+        std::istringstream words(line);
+        std::string key;
+        int code = -1;
+        words >> key >> code;
+        if ((key == "band" || key == "vtune_offset_v") && !kept.count(code))
+            continue;
+        result += line + "\n";
+    }
+    return result;
+}
+
+void test_partial()
+{
+    const std::string text = case_text();
+    const model::Params whole = model::parse_params(text, "case");
+    const std::string picked = only_bands(text, {8, 10});
+
+    // Read the two bands that the file holds
+    const model::Params partial = model::parse_params(picked, "partial");
+    check(partial.band_read[8] && partial.band_read[10], "bands 8 and 10 not read");
+    check(!partial.band_read[7] && !partial.band_read[9], "band 7 or 9 read from a file without them");
+    check(!partial.every_band() && whole.every_band(), "every_band is wrong");
+    near(partial.band[10][2], whole.band[10][2], 0.0, "band 10 at vmid");
+    near(model::band_curve(partial, 8).value(0.85), model::band_curve(whole, 8).value(0.85), 0.0,
+         "band 8 curve between points");
+
+    // Step a band that the file holds as the whole file would
+    model::StepOptions options;
+    options.band = 10;
+    options.stop_s = 200e-9;
+    options.start_phase_s = -100e-12;
+    const auto reference = model::run_step(whole, options);
+    const auto stepped = model::run_step(partial, options);
+    check(reference.size() == stepped.size() && !reference.empty(), "partial step run of a different length");
+    for (std::size_t k = 0; k < std::min(reference.size(), stepped.size()); ++k)
+        near(stepped[k].error, reference[k].error, 0.0, "phase error " + std::to_string(k) + " of the partial run");
+
+    // Fail at once on a band that the file lacks
+    options.band = 7;
+    throws([&] { model::run_step(partial, options); }, "band 7 is not in the characterisation file, which holds band 8, 10",
+           "step on an absent band");
+    throws([&] { model::band_curve(partial, 9); }, "band 9 is not in the characterisation file", "absent band curve");
+    throws([&] { model::held_vtune(partial, 0, 0.9); }, "band 0 is not in the characterisation file",
+           "held level of an absent band");
+    throws([&] { model::band_curve(partial, 16); }, "band 16 is outside 0 to 15", "band code 16");
+    double interval = 0.0;
+    throws([&] { settled_hold(partial, 3, 1, 0, interval); }, "band 3 is not in the characterisation file",
+           "bypass on an absent band");
+    throws([&] { model::Loop loop(partial, model::Scenario{}); }, "the calibration from enable visits every band",
+           "calibration with two bands");
+    throws([&] { model::Loop loop(partial, model::Scenario{}); }, "band 0 is not in the characterisation file",
+           "calibration names the first absent band");
+
+    // Fail on a garbled, unpaired or empty band record
+    const auto parse = [](const std::string& body) { return [body] { model::parse_params(body, "partial"); }; };
+    throws(parse(replace_line(picked, "band 8 ", "band 8 2e9 2e9 2e9x 2e9 2e9")), "is not a number", "garbled band 8");
+    throws(parse(replace_line(picked, "band 8 ", "band 8 2e9 2e9 2e9 2e9")), "band takes 6 fields", "short band 8");
+    throws(parse(replace_line(picked, "band 8 ", "band 8x 2e9 2e9 2e9 2e9 2e9")), "is not a whole number",
+           "garbled band code");
+    throws(parse(replace_line(picked, "vtune_offset_v 10 ", "")), "missing record vtune_offset_v 10",
+           "band 10 without offsets");
+    throws(parse(picked + "vtune_offset_v 3 0 0 0 0 0\n"), "missing record band 3", "offsets without band 3");
+    throws(parse(only_bands(text, {})), "the file holds no band", "no band at all");
 }
 
 void test_keying()
@@ -977,7 +1051,7 @@ void test_noise()
 }
 
 const std::map<std::string, std::function<void()>> groups = {
-    {"params", test_params},   {"keying", test_keying},   {"curve", test_curve},     {"filter", test_filter},
+    {"params", test_params},   {"partial", test_partial},   {"keying", test_keying},   {"curve", test_curve},     {"filter", test_filter},
     {"margin", test_margin},   {"settle", test_settle},   {"pairing", test_pairing},
     {"reading", test_reading}, {"linear", test_linear},   {"start", test_start},
     {"step_response", test_step_response}, {"phase_response", test_phase_response}, {"scenario", test_scenario}, {"logic", test_logic}, {"range_limit", test_range_limit},
