@@ -138,6 +138,42 @@ def test_parts_and_bands_subset():
         params.parse(text, parts=["osc"])
 
 
+@pytest.mark.parametrize("picked", [[9, 8], [7]])
+def test_picked_bands_with_every_other_part(tmp_path, picked):
+    values = full_values()
+    path = tmp_path / "params.txt"
+    params.write(path, values, bands=picked)
+    text = path.read_text()
+    assert [line.split()[1] for line in lines_of(text) if line.startswith("band ")] == [str(b) for b in sorted(picked)]
+    read = params.read(path, bands=picked)
+    assert sorted(read["band"]) == sorted(picked)
+    assert read["band"][picked[0]][0] == pytest.approx(2.13e9 - 21e6 * picked[0] - 38.5e6, rel=1e-6)
+    assert read["vtune_offset_v"][picked[-1]][1] == pytest.approx(0.009 - 2e-4 * picked[-1])
+    assert read["pump_dn_a"][31][2] == pytest.approx(61e-6 + 77.5e-6, rel=1e-6)
+    assert read["divider_delay_s"] == pytest.approx(3.7e-10)
+    assert read["filter_r_ohm"] == pytest.approx(23500)
+    assert read["vset_v"] == pytest.approx([0.8, 0.9, 1.0])
+    with pytest.raises(params.ParamsError, match="band: codes missing"):
+        params.read(path)
+    with pytest.raises(params.ParamsError, match="codes not expected \\[8\\]|codes missing \\[6\\]"):
+        params.read(path, bands=[6, 9] if 8 in picked else [6])
+
+
+def test_picked_band_without_its_curve_is_not_written(tmp_path):
+    values = full_values()
+    del values["band"][9]
+    with pytest.raises(KeyError):
+        params.write(tmp_path / "params.txt", values, bands=[8, 9])
+    assert not (tmp_path / "params.txt").exists()
+
+
+def test_garbled_line_of_a_picked_band_fails():
+    text = params.format_params(full_values(), bands=[8, 9])
+    line = next(line for line in lines_of(text) if line.startswith("band 9 "))
+    with pytest.raises(params.ParamsError, match="line 6 \\(band\\): '2.1x' is not a number"):
+        params.parse(text.replace(line, " ".join(line.split()[:3] + ["2.1x"] + line.split()[4:])), bands=[8, 9])
+
+
 def test_record_of_an_unasked_part_fails():
     text = params.format_params(full_values())
     with pytest.raises(params.ParamsError, match="not asked"):
