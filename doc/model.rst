@@ -58,7 +58,10 @@ Characterisation
 ----------------
 
 The model reads the characterisation file written by the characterisation bench. The reader fails on a missing,
-repeated, unknown or garbled record, and names the line.
+repeated, unknown or garbled record, and names the line. A file may hold only some bands, each with its curve and
+its offsets, as the loop bench's file holds only the two bands that the search picks. The model then fails as soon as
+it would use a band that the file lacks, and the calibration from enable (``run``) needs all 16 bands because its
+search can visit any of them.
 
 The hold switch rectifies the ripple on vtune, so while the curves are taken the node's mean sits above the held
 point, by about 11 mV at vmid and under 1 mV at the window's ends at tt. The characterisation records that offset

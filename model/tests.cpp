@@ -1051,7 +1051,8 @@ void test_noise()
 }
 
 const std::map<std::string, std::function<void()>> groups = {
-    {"params", test_params},   {"partial", test_partial},   {"keying", test_keying},   {"curve", test_curve},     {"filter", test_filter},
+    {"params", test_params},   {"partial", test_partial}, {"keying", test_keying},   {"curve", test_curve},
+    {"filter", test_filter},
     {"margin", test_margin},   {"settle", test_settle},   {"pairing", test_pairing},
     {"reading", test_reading}, {"linear", test_linear},   {"start", test_start},
     {"step_response", test_step_response}, {"phase_response", test_phase_response}, {"scenario", test_scenario}, {"logic", test_logic}, {"range_limit", test_range_limit},

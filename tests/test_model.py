@@ -16,8 +16,8 @@ CASE = CASES / "model_params.txt"
 MODEL = ROOT / "build" / "bin" / "model"
 UNITS = ROOT / "build" / "model" / "model_tests"
 
-GROUPS = ["params", "keying", "curve", "filter", "margin", "settle", "pairing", "reading", "linear", "start",
-          "phase_response", "step_response", "scenario", "logic", "noise"]
+GROUPS = ["params", "partial", "keying", "curve", "filter", "margin", "settle", "pairing", "reading", "linear", "start",
+          "phase_response", "step_response", "scenario", "logic", "range_limit", "noise"]
 
 
 def say(text):
