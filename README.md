@@ -164,11 +164,10 @@ At tt on commit 21f10bb, each bench alone on a machine that other simulations sh
 18.7 minutes (2026-12-23 from 20:34 UTC), the spur bench 18.8 minutes (from 20:53 UTC) and the model bench
 17.7 minutes (from 21:11 UTC), of which its characterisation took 15.2 and the noise decks 2.5.
 The longest bench is the transistor loop. It characterises every band at vmid for the band search, then only the two
-picked bands at every point with the other blocks. At tt on the `stages` branch (2026-12-23 from 21:48 UTC, both
-stages run alone without the loops, on a machine that a whole CI run shared), the two stages took 1937 CPU-seconds
-(`/usr/bin/time`, 529 of them for the first stage when run alone from 21:43 UTC), against about 2474 deck-seconds
-for the whole characterisation of the model bench's tt run. On a machine with 2 cores, expect about three times as
-long.
+picked bands at every point with the other blocks. At tt, the bench's two stages of commit 968ace8, run without the
+loops on a machine that a whole CI run shared (2026-12-23 from 21:48 UTC), took 1937 CPU-seconds by `/usr/bin/time`
+and 27.5 minutes. The whole characterisation of the model bench's tt run on commit c46fd5f (from 21:12 UTC) took
+about 2474 deck-seconds and 15.2 minutes. On a machine with 2 cores, expect about three times as long.
 
 ## Files
 
