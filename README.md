@@ -163,8 +163,11 @@ run folder, three decks at a time, so a whole run simulates more than ci-7 did; 
 At tt on commit 21f10bb, each bench alone on a machine that other simulations shared, the oscillator bench took
 18.7 minutes (2026-12-23 from 20:34 UTC), the spur bench 18.8 minutes (from 20:53 UTC) and the model bench
 17.7 minutes (from 21:11 UTC), of which its characterisation took 15.2 and the noise decks 2.5.
-The longest bench is the transistor loop, which characterises every block before its own runs. On a machine with
-2 cores, expect about three times as long.
+The longest bench is the transistor loop. It characterises every band at vmid for the band search, then only the two
+picked bands at every point with the other blocks. At tt, the bench's two stages of commit 968ace8, run without the
+loops on a machine that a whole CI run shared (2026-12-23 from 21:48 UTC), took 1937 CPU-seconds by `/usr/bin/time`
+and 27.5 minutes. The whole characterisation of the model bench's tt run on commit c46fd5f (from 21:12 UTC) took
+about 2474 deck-seconds and 15.2 minutes. On a machine with 2 cores, expect about three times as long.
 
 ## Files
 
