@@ -78,6 +78,14 @@ its offsets, as the loop bench's file holds only the two bands that the search p
 it would use a band that the file lacks, and the calibration from enable (``run``) needs all 16 bands because its
 search can visit any of them.
 
+A band can also be given at vmid alone, as ``band_vmid CODE HZ OFFSET_V``: its frequency and the node's offset above
+the held point there, both from a run held at vmid. The band search and the self-test hold every band at vmid while
+the logic counts, so a file with the picked band in full and the others as ``band_vmid`` records serves the
+calibration of that channel (``run --channel 24`` or ``--channel 25``). While the hold switch keeps such a band at
+vmid, the model gives it its vmid frequency whatever the node's settling. Any other use of the band (a hold at vlo
+or vhi for the trim, the closed loop, a step, the loop gain or the noise) fails at once and names the band, so a
+search that ends on a band other than the picked one stops the run. The spur bench calibrates on such a file.
+
 The hold switch rectifies the ripple on vtune, so while the curves are taken the node's mean sits above the held
 point, by about 11 mV at vmid and under 1 mV at the window's ends at tt. The characterisation records that offset
 for each band and point as ``vtune_offset_v``, and the model keys each band's curve to the node voltage, the vtune

@@ -102,7 +102,7 @@ double Curve::slope(double v) const
 
 Points band_points(const Params& params, int band)
 {
-    params.require_band(band);
+    params.require_curve(band, "as a curve");
     Points points{};
     for (int k = 0; k < vtune_point_count; ++k)
         points[k] = params.vtune_points[k] + params.vtune_offset_v[band][k];
@@ -122,6 +122,11 @@ Curve band_curve(const Params& params, int band)
 double held_vtune(const Params& params, int band, double vset)
 {
     params.require_band(band);
+    if (params.vmid_only[band]) {
+        if (vset != params.vmid())
+            params.require_curve(band, "a hold at " + std::to_string(vset) + " V");
+        return vset + params.vmid_offset_v[band];
+    }
     const Points& held = params.vtune_points;
     const Points& offset = params.vtune_offset_v[band];
     if (vset <= held[0])
@@ -133,6 +138,14 @@ double held_vtune(const Params& params, int band, double vset)
         }
     }
     return vset + offset[last];
+}
+
+double held_frequency(const Params& params, int band)
+{
+    params.require_band(band);
+    if (params.vmid_only[band])
+        return params.vmid_hz[band];
+    return band_curve(params, band).value(held_vtune(params, band, params.vmid()));
 }
 
 }  // namespace model

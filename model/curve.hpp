@@ -32,4 +32,7 @@ Curve band_curve(const Params& params, int band);
 // between the held points and flat beyond them
 double held_vtune(const Params& params, int band, double vset);
 
+// Frequency at the node voltage that a hold at vmid leaves, which a band known only at vmid also gives
+double held_frequency(const Params& params, int band);
+
 }  // namespace model

@@ -134,18 +134,19 @@ private:
 Engine::Engine(const Params& params_in, const Scenario& scenario_in)
     : params(params_in), scenario(scenario_in), random(scenario_in.crossing.seed)
 {
-    // Build the curves of the bands in the file, all of them when the calibration from enable searches
+    // Build the curves of the bands in the file, which must hold every band at least at vmid when the
+    // calibration from enable searches
     if (!scenario.bypass.enabled && !params.every_band()) {
         for (int code = 0; code < band_count; ++code) {
             if (!params.band_read[code])
-                throw Error("the calibration from enable visits every band, so it needs all 16 band curves, and band " +
-                            std::to_string(code) + " is not in the characterisation file");
+                throw Error("the calibration from enable visits every band, so it needs each band at least at vmid, "
+                            "and band " + std::to_string(code) + " is not in the characterisation file");
         }
     }
     if (scenario.bypass.enabled && scenario.bypass.band >= 0 && scenario.bypass.band < band_count)
         params.require_band(scenario.bypass.band);
     for (int code = 0; code < band_count; ++code) {
-        if (params.band_read[code])
+        if (params.band_read[code] && !params.vmid_only[code])
             bands[code] = band_curve(params, code);
     }
     load = Curve(params.vtune_points, params.vtune_load_f, Extend::hold);
@@ -244,7 +245,15 @@ double Engine::frequency(double v) const
 {
     if (held)
         return (out.chan ? 25 : 24) * params.reference_hz + *scenario.held_offset_hz;
-    return bands[physical_band()].value(v) + scenario.band_offset_hz;
+    const int band = physical_band();
+    if (params.vmid_only[band]) {
+        // Give a band known only at vmid its vmid frequency, and only while the hold switch keeps it there
+        if (!out.hold || out.vsel != 0)
+            params.require_curve(band, (out.hold ? "a hold away from vmid" : "the loop") + std::string(" at ") +
+                                           std::to_string(v) + " V");
+        return params.vmid_hz[band] + scenario.band_offset_hz;
+    }
+    return bands[band].value(v) + scenario.band_offset_hz;
 }
 
 double Engine::c2(double v) const

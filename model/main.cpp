@@ -21,7 +21,7 @@ namespace {
 
 const char* usage_text =
     "usage:\n"
-    "  model run PARAMS [--trace DIR]\n"
+    "  model run PARAMS [--trace DIR] [--channel 24|25]\n"
     "  model noise PARAMS NOISE [--table FILE]\n"
     "  model step PARAMS --modulus 24|25 --band B --trim T --vtune V --start-phase-ps P [--start-ppm F]\n"
     "             --step-ppm S --step-at-ns T --stop-ns T --out FILE [--first-edge-ns T] [--vtune-c1 V]\n"
@@ -31,6 +31,8 @@ const char* usage_text =
     "the channel. C1 starts at the node's voltage unless --vtune-c1 gives its own. With --restart-phase-ps the\n"
     "run restarts at the second reference edge with that phase and the filter state that the first edge left,\n"
     "the band curve moved so that the third edge comes at --next-phase-ps, and the edges are given from there.\n"
+    "run with --channel calibrates and locks that channel alone, so the file may hold its band's curve and the\n"
+    "other bands at vmid only, and gives that channel's figures and, for 24, the self-test.\n"
     "noise takes each channel's band and trim code from NOISE, and gives the random jitter from 10 kHz to 40 MHz,\n"
     "an estimate from simulated device noise and sensitivities without the reference source's own noise.\n";
 
@@ -246,13 +248,57 @@ ChannelResult run_channel(const model::Params& params, int chan, bool selftest, 
     return result;
 }
 
+// Compare each band's self-test reading with its frequency at the vmid level
+void selftest_figures(const model::Params& params, const ChannelResult& n24)
+{
+    if (n24.readings.size() != model::band_count)
+        throw model::Error("the self-test sweep showed readings of " + std::to_string(n24.readings.size()) +
+                           " bands, not 16");
+    double worst = -1.0;
+    int worst_band = 0;
+    for (const auto& [band, count] : n24.readings) {
+        const double held = model::held_frequency(params, band);
+        const double error = model::reading_error_pct(count, 320, params.reference_hz, held);
+        say("self-test band " + std::to_string(band) + ": count " + std::to_string(count) + ", error " +
+            std::to_string(error) + " %");
+        if (error > worst) {
+            worst = error;
+            worst_band = band;
+        }
+    }
+    print("selftest_err_pct", worst, 4);
+    print("selftest_band", worst_band, 0);
+}
+
 int run(const std::vector<std::string>& words)
 {
-    const Arguments arguments(words, {"--trace"});
+    const Arguments arguments(words, {"--trace", "--channel"});
     if (arguments.positional.size() != 1)
         throw UsageError("run takes one PARAMS file");
+    int only = 0;
+    if (arguments.has("--channel")) {
+        only = arguments.integer("--channel");
+        if (only != 24 && only != 25)
+            throw UsageError("--channel takes 24 or 25, not '" + arguments.text("--channel") + "'");
+    }
     const model::Params params = model::read_params(arguments.positional[0]);
     const std::string trace = arguments.has("--trace") ? arguments.text("--trace") : "";
+
+    // Run one channel alone
+    if (only) {
+        const int chan = only == 25 ? 1 : 0;
+        const ChannelResult result = run_channel(params, chan, chan == 0, trace);
+        const std::string name = "_n" + std::to_string(only);
+        print("bw_mhz" + name, result.margin.crossover_hz * 1e-6, 3);
+        print("pm_deg" + name, result.margin.phase_margin_deg, 2);
+        print("lock_us" + name, result.lock_us, 3);
+        print("band" + name, result.band, 0);
+        print("trim" + name, result.trim, 0);
+        print("vtune" + name, result.vtune, 4);
+        if (chan == 0)
+            selftest_figures(params, result);
+        return 0;
+    }
 
     std::vector<ChannelResult> channels;
     for (int chan = 0; chan < 2; ++chan)
@@ -264,24 +310,6 @@ int run(const std::vector<std::string>& words)
     const double bandwidth_24 = n24.margin.crossover_hz * 1e-6;
     const double bandwidth_25 = n25.margin.crossover_hz * 1e-6;
     const double bandwidth = model::furthest_from(bandwidth_24, bandwidth_25, 2.0);
-
-    // Compare each band's reading with its curve at the vmid level
-    if (n24.readings.size() != model::band_count)
-        throw model::Error("the self-test sweep showed readings of " + std::to_string(n24.readings.size()) +
-                           " bands, not 16");
-    double worst = -1.0;
-    int worst_band = 0;
-    for (const auto& [band, count] : n24.readings) {
-        const model::Curve curve = model::band_curve(params, band);
-        const double held = curve.value(model::held_vtune(params, band, params.vmid()));
-        const double error = model::reading_error_pct(count, 320, params.reference_hz, held);
-        say("self-test band " + std::to_string(band) + ": count " + std::to_string(count) + ", error " +
-            std::to_string(error) + " %");
-        if (error > worst) {
-            worst = error;
-            worst_band = band;
-        }
-    }
 
     print("bw_mhz", bandwidth, 3);
     print("pm_deg", std::min(n24.margin.phase_margin_deg, n25.margin.phase_margin_deg), 2);
@@ -301,8 +329,7 @@ int run(const std::vector<std::string>& words)
     print("pm_deg_span", std::min(n24.span.worst_margin_deg, n25.span.worst_margin_deg), 2);
     print("bw_mhz_span_low", std::min(n24.span.bandwidth_low_hz, n25.span.bandwidth_low_hz) * 1e-6, 3);
     print("bw_mhz_span_high", std::max(n24.span.bandwidth_high_hz, n25.span.bandwidth_high_hz) * 1e-6, 3);
-    print("selftest_err_pct", worst, 4);
-    print("selftest_band", worst_band, 0);
+    selftest_figures(params, n24);
     return 0;
 }
 

@@ -119,6 +119,7 @@ Params parse_params(const std::string& text, const std::string& name)
     std::set<int> ups;
     std::set<int> downs;
     std::set<int> offsets;
+    std::set<int> vmid_bands;
     std::array<int, band_count> offset_lines{};
 
     for (const Record& record : split(text)) {
@@ -131,6 +132,20 @@ Params parse_params(const std::string& text, const std::string& name)
                 reader.fail(record.line, key + " " + std::to_string(code) + " is repeated");
             params.vtune_offset_v[code] = reader.points(record, 1);
             offset_lines[code] = record.line;
+            continue;
+        }
+
+        // Bands known only at vmid, as the frequency and the node's offset there
+        if (key == "band_vmid") {
+            const int code = reader.code(record, band_count);
+            if (!vmid_bands.insert(code).second)
+                reader.fail(record.line, key + " " + std::to_string(code) + " is repeated");
+            const auto values = reader.numbers(record, 1, 2);
+            if (!(values[0] > 0.0))
+                reader.fail(record.line, key + " " + std::to_string(code) + " needs a positive frequency");
+            params.vmid_only[code] = true;
+            params.vmid_hz[code] = values[0];
+            params.vmid_offset_v[code] = values[1];
             continue;
         }
 
@@ -244,7 +259,9 @@ Params parse_params(const std::string& text, const std::string& name)
         if (bands.count(code) != offsets.count(code))
             reader.fail(0, std::string("missing record ") + (bands.count(code) ? "vtune_offset_v " : "band ") +
                                std::to_string(code));
-        params.band_read[code] = bands.count(code) > 0;
+        if (bands.count(code) && vmid_bands.count(code))
+            reader.fail(0, "band " + std::to_string(code) + " has both a curve and a band_vmid record");
+        params.band_read[code] = bands.count(code) > 0 || vmid_bands.count(code) > 0;
     }
 
     // Check that each band's node voltages still ascend
@@ -278,6 +295,13 @@ void Params::require_band(int code) const
             held += (held.empty() ? "" : ", ") + std::to_string(other);
     }
     throw Error("band " + std::to_string(code) + " is not in the characterisation file, which holds band " + held);
+}
+
+void Params::require_curve(int code, const std::string& use) const
+{
+    require_band(code);
+    if (vmid_only[code])
+        throw Error("band " + std::to_string(code) + " holds only its vmid point, so it cannot serve " + use);
 }
 
 Params read_params(const std::string& path)

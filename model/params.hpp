@@ -27,6 +27,11 @@ struct Params {
     std::array<Points, band_count> band{};
     std::array<Points, band_count> vtune_offset_v{};
     std::array<bool, band_count> band_read{};
+
+    // Bands known only at vmid, from the band search's own runs
+    std::array<bool, band_count> vmid_only{};
+    std::array<double, band_count> vmid_hz{};
+    std::array<double, band_count> vmid_offset_v{};
     Points vtune_load_f{};
     double vtune_ripple_v = 0.0;
     std::array<Points, trim_count> pump_up_a{};
@@ -47,6 +52,7 @@ struct Params {
     double vmid() const { return vset_v[1]; }
     bool every_band() const;
     void require_band(int code) const;
+    void require_curve(int code, const std::string& use) const;
 };
 
 Params read_params(const std::string& path);

@@ -243,6 +243,109 @@ void test_partial()
     throws(parse(only_bands(text, {})), "the file holds no band", "no band at all");
 }
 
+// Files with the picked band in full and the others at vmid only
+
+std::string vmid_bands(const std::string& text, int kept)
+{
+    const model::Params whole = model::parse_params(text, "case");
+    std::string result;
+    for (int band = 0; band < model::band_count; ++band) {
+        if (band != kept)
+            result += "band_vmid " + std::to_string(band) + " " + number(whole.band[band][2]) + " " +
+                      number(whole.vtune_offset_v[band][2]) + "\n";
+    }
+    return only_bands(text, {kept}) + result;
+}
+
+struct Calibration {
+    int band = -1;
+    int trim = -1;
+    std::vector<int> counts;
+};
+
+Calibration calibrate(const model::Params& params)
+{
+    model::Scenario scenario;
+    scenario.writes.push_back({99e-9, model::reg_control, model::control_enable});
+    model::Loop loop(params, scenario);
+    loop.run_until([](model::Loop& running) { return (running.status() & model::status_calibrated) != 0; }, 80e-6);
+    Calibration result;
+    if (loop.status() & model::status_calibrated) {
+        result.band = loop.band();
+        result.trim = loop.trim();
+    }
+    for (const auto& window : loop.count_windows())
+        result.counts.push_back(window.count);
+    return result;
+}
+
+void test_vmid_only()
+{
+    const std::string text = case_text();
+    const model::Params whole = model::parse_params(text, "case");
+    const Calibration reference = calibrate(whole);
+    check(reference.band == 10 && reference.trim == 14, "whole file calibrates to band " +
+                                                            std::to_string(reference.band) + ", trim " +
+                                                            std::to_string(reference.trim) + ", not 10 and 14");
+
+    // Read band 10 in full and the others at vmid
+    const std::string body = vmid_bands(text, 10);
+    const model::Params params = model::parse_params(body, "vmid");
+    check(params.every_band() && !params.vmid_only[10] && params.vmid_only[3], "bands read wrongly");
+    near(params.vmid_hz[3], 2067.6e6, 1e3, "band 3 at vmid");
+    near(model::held_frequency(params, 3), whole.band[3][2], 0.0, "held frequency of band 3");
+    near(model::held_frequency(params, 10), model::held_frequency(whole, 10), 0.0, "held frequency of band 10");
+    near(model::held_vtune(params, 3, params.vmid()), 0.9, 0.0, "held level of band 3");
+
+    // Calibrate to the same band and trim code, with the same counts
+    const Calibration found = calibrate(params);
+    check(found.band == reference.band && found.trim == reference.trim,
+          "vmid file calibrates to band " + std::to_string(found.band) + ", trim " + std::to_string(found.trim));
+    check(found.counts == reference.counts, "count windows differ from the whole file's");
+
+    // Hold band 3 at vmid where the whole file holds it, and lift its node by its offset
+    double interval = 0.0;
+    near(settled_hold(params, 3, 0, 0, interval), settled_hold(whole, 3, 0, 0, interval), 1e-9, "band 3 held at vmid");
+    const model::Params lifted = model::parse_params(replace_line(body, "band_vmid 3 ", "band_vmid 3 2.0676e9 0.012"),
+                                                     "vmid");
+    near(model::held_vtune(lifted, 3, lifted.vmid()), 0.912, 1e-12, "lifted held level of band 3");
+
+    // Fail on any use of a vmid band away from the held vmid level
+    throws([&] { model::band_curve(params, 3); }, "band 3 holds only its vmid point", "curve of band 3");
+    throws([&] { model::held_vtune(params, 3, params.vset_v[0]); }, "band 3 holds only its vmid point, so it cannot "
+           "serve a hold at 0.8", "held level of band 3 at vlo");
+    throws([&] { settled_hold(params, 3, 1, 0, interval); }, "band 3 holds only its vmid point", "band 3 held at vlo");
+    throws([&] { settled_hold(params, 3, 2, 0, interval); }, "band 3 holds only its vmid point", "band 3 held at vhi");
+    throws([&] { model::operating_point(params, 3, 16, 24); }, "band 3 holds only its vmid point", "loop gain of band 3");
+    model::StepOptions options;
+    options.band = 3;
+    options.stop_s = 200e-9;
+    throws([&] { model::run_step(params, options); }, "band 3 holds only its vmid point", "step on band 3");
+    model::Scenario closed;
+    closed.bypass.enabled = true;
+    closed.bypass.band = 3;
+    closed.bypass.trim = 16;
+    throws([&] {
+        model::Loop loop(params, closed);
+        loop.run_until(1e-6);
+    }, "band 3 holds only its vmid point, so it cannot serve the loop at 0.9", "closed loop on band 3");
+
+    // Fail when the logic settles on a band that the file holds at vmid only
+    throws([&] { calibrate(model::parse_params(vmid_bands(text, 9), "vmid")); },
+           "band 10 holds only its vmid point, so it cannot serve a hold at", "calibration with band 9 in full");
+
+    // Fail on a garbled or doubled vmid band record
+    const auto parse = [](const std::string& source) { return [source] { model::parse_params(source, "vmid"); }; };
+    throws(parse(body + "band_vmid 3 2e9 0\n"), "band_vmid 3 is repeated", "repeated band_vmid 3");
+    throws(parse(body + "band_vmid 10 2e9 0\n"), "band 10 has both a curve and a band_vmid record", "band 10 twice");
+    throws(parse(replace_line(body, "band_vmid 3 ", "band_vmid 3 2e9")), "band_vmid takes 3 fields", "short band_vmid");
+    throws(parse(replace_line(body, "band_vmid 3 ", "band_vmid 3 2e9x 0")), "is not a number", "garbled band_vmid");
+    throws(parse(replace_line(body, "band_vmid 3 ", "band_vmid 3 -2e9 0")), "needs a positive frequency",
+           "negative band_vmid");
+    throws([&] { calibrate(model::parse_params(replace_line(body, "band_vmid 3 ", ""), "vmid")); },
+           "band 3 is not in the characterisation file", "calibration without band 3");
+}
+
 void test_keying()
 {
     const std::string text = case_text();
@@ -1140,7 +1243,8 @@ void test_noise()
 }
 
 const std::map<std::string, std::function<void()>> groups = {
-    {"params", test_params},   {"partial", test_partial}, {"keying", test_keying},   {"curve", test_curve},
+    {"params", test_params},   {"partial", test_partial}, {"vmid_only", test_vmid_only},
+    {"keying", test_keying},   {"curve", test_curve},
     {"filter", test_filter},
     {"margin", test_margin},   {"settle", test_settle},   {"pairing", test_pairing},
     {"reading", test_reading}, {"linear", test_linear},   {"start", test_start},

@@ -16,7 +16,7 @@ CASE = CASES / "model_params.txt"
 MODEL = ROOT / "build" / "bin" / "model"
 UNITS = ROOT / "build" / "model" / "model_tests"
 
-GROUPS = ["params", "partial", "keying", "curve", "filter", "margin", "settle", "pairing", "reading", "linear", "start",
+GROUPS = ["params", "partial", "vmid_only", "keying", "curve", "filter", "margin", "settle", "pairing", "reading", "linear", "start",
           "phase_response", "step_response", "scenario", "logic", "range_limit", "noise", "restart", "static_phase"]
 
 
