@@ -247,38 +247,87 @@ def bench_module():
 class FakeModel:
     """Stands in for the model run that the bench makes, printing the logic's codes."""
 
-    def __init__(self, stdout, returncode=0):
-        self.stdout, self.returncode, self.stderr = stdout, returncode, "model: done\n"
+    def __init__(self, stdout, returncode=0, stderr="model: done\n"):
+        self.stdout, self.returncode, self.stderr = stdout, returncode, stderr
 
 
-def fake_bench(monkeypatch, tmp_path, path, stdout, returncode=0):
+def vmid_runs(records):
+    """Each band's run at vmid, as the band search stage reads it, from a whole characterisation."""
+    middle = records["vtune_points"].index(0.9)
+    return {band: (0.9, 0.9 + records["vtune_offset_v"][band][middle], curve[middle])
+            for band, curve in records["band"].items()}
+
+
+def fake_bench(monkeypatch, tmp_path, path, stdout, returncode=0, stderr="model: done\n"):
     bench = bench_module()
-    monkeypatch.setattr(bench.characterise, "characterise", lambda folder: path)
-    monkeypatch.setattr(bench.subprocess, "run", lambda *words, **options: FakeModel(stdout, returncode))
-    model = tmp_path / "build" / "bin" / "model"
-    model.parent.mkdir(parents=True)
-    model.write_text("")
+    whole = params.read(CASES / "characterise_params.txt")
+    calls = {}
+
+    def picked(folder, bands, say):
+        calls["bands"] = list(bands)
+        kept = tmp_path / "picked_params.txt"
+        kept.write_text("".join(line + "\n" for line in path.read_text().splitlines()
+                                if line.split()[:1] not in (["band"], ["vtune_offset_v"])
+                                or int(line.split()[1]) in bands))
+        try:
+            return kept, params.read(kept, bands=list(bands))
+        except params.ParamsError as error:
+            raise bench.stages.StageError(f"{path}: {error}") from None
+
+    def model(words, **options):
+        calls["model"] = [str(word) for word in words]
+        return FakeModel(stdout, returncode, stderr)
+
+    monkeypatch.setattr(bench.stages, "band_search", lambda folder, vdd, say: vmid_runs(whole))
+    monkeypatch.setattr(bench.stages, "picked_bands", picked)
+    monkeypatch.setattr(bench.subprocess, "run", model)
+    binary = tmp_path / "build" / "bin" / "model"
+    binary.parent.mkdir(parents=True)
+    binary.write_text("")
     monkeypatch.setattr(bench, "ROOT", tmp_path)
+    bench.calls = calls
     return bench
 
 
 def test_bench_takes_the_logic_codes_from_the_model(tmp_path, monkeypatch):
-    bench = fake_bench(monkeypatch, tmp_path, CASES / "characterise_params.txt", "band_n24 = 9\ntrim_n24 = 12\n")
-    found = bench.lock_point(tmp_path)
-    assert (found["band"], found["code"]) == (9, 12)
+    bench = fake_bench(monkeypatch, tmp_path, CASES / "characterise_params.txt", "band_n24 = 8\ntrim_n24 = 12\n")
+    found = bench.lock_point(tmp_path, 1.8)
+    assert (found["band"], found["code"]) == (8, 12)
+    assert bench.calls["bands"] == [8]
+    assert bench.calls["model"][-3:] == [str(tmp_path / "calibration_params.txt"), "--channel", "24"]
+    written = (tmp_path / "calibration_params.txt").read_text()
+    assert written.count("band_vmid ") == 15 and "band_vmid 8 " not in written
     rule = spur.lock_point(params.read(CASES / "characterise_params.txt"), 24)
     assert (rule["band"], rule["code"]) == (8, 31)
+
+
+def test_bench_fails_when_the_logic_leaves_the_picked_band(tmp_path, monkeypatch, capsys):
+    bench = fake_bench(monkeypatch, tmp_path, CASES / "characterise_params.txt", "band_n24 = 9\ntrim_n24 = 12\n")
+    with pytest.raises(SystemExit) as stop:
+        bench.lock_point(tmp_path, 1.8)
+    assert stop.value.code != 0
+    assert "the logic settled on band 9, and the band search picked band 8" in capsys.readouterr().err
+
+
+def test_bench_fails_when_the_model_meets_a_vmid_band(tmp_path, monkeypatch, capsys):
+    bench = fake_bench(monkeypatch, tmp_path, CASES / "characterise_params.txt", "", 1,
+                       "model run: band 9 holds only its vmid point, so it cannot serve a hold at 0.8 V\n")
+    with pytest.raises(SystemExit) as stop:
+        bench.lock_point(tmp_path, 1.8)
+    assert stop.value.code != 0
+    err = capsys.readouterr().err
+    assert "the logic left band 8" in err and "band 9 holds only its vmid point" in err
 
 
 def test_bench_fails_when_the_characterisation_fails(tmp_path, monkeypatch):
     bench = fake_bench(monkeypatch, tmp_path, CASES / "characterise_params.txt", "band_n24 = 8\ntrim_n24 = 12\n")
 
-    def failing(folder):
-        raise bench.characterise.Failure("the characterisation exited with 1")
+    def failing(folder, vdd, say):
+        raise bench.stages.StageError("band characterisation ended with status 1")
 
-    monkeypatch.setattr(bench.characterise, "characterise", failing)
+    monkeypatch.setattr(bench.stages, "band_search", failing)
     with pytest.raises(SystemExit) as stop:
-        bench.lock_point(tmp_path)
+        bench.lock_point(tmp_path, 1.8)
     assert stop.value.code != 0
 
 
@@ -290,7 +339,7 @@ def test_bench_fails_when_the_characterisation_fails(tmp_path, monkeypatch):
 def test_bench_fails_on_a_failed_or_garbled_model(tmp_path, monkeypatch, stdout, returncode):
     bench = fake_bench(monkeypatch, tmp_path, CASES / "characterise_params.txt", stdout, returncode)
     with pytest.raises(SystemExit) as stop:
-        bench.lock_point(tmp_path)
+        bench.lock_point(tmp_path, 1.8)
     assert stop.value.code != 0
 
 
@@ -300,7 +349,7 @@ def test_bench_fails_on_a_missing_record(tmp_path, monkeypatch, capsys):
     path.write_text("\n".join(line for line in lines if not line.startswith("vtune_load_f")) + "\n")
     bench = fake_bench(monkeypatch, tmp_path, path, "band_n24 = 8\ntrim_n24 = 12\n")
     with pytest.raises(SystemExit) as stop:
-        bench.lock_point(tmp_path)
+        bench.lock_point(tmp_path, 1.8)
     assert stop.value.code != 0
     assert "vtune_load_f" in capsys.readouterr().err
 

@@ -1,0 +1,84 @@
+# Characterisation in two stages
+
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import params as params_file
+
+HERE = Path(__file__).resolve().parent
+
+
+class StageError(Exception):
+    pass
+
+
+def run_script(arguments, what, say):
+    """Run the characterisation script, passing its progress through and its output lines to say."""
+    command = [sys.executable, str(HERE / "run"), *map(str, arguments)]
+    say(" ".join(command))
+    try:
+        result = subprocess.run(command, stdout=subprocess.PIPE, text=True, cwd=HERE.parents[1])
+    except OSError as error:
+        raise StageError(f"{what}: {error}") from None
+    for line in result.stdout.strip().splitlines():
+        say(f"{what}: {line}")
+    if result.returncode != 0:
+        raise StageError(f"{what} ended with status {result.returncode}")
+
+
+def vmid_runs(curves, vdd):
+    """Each band's run at vmid as (held vtune, node vtune, frequency), from a table with one run a band."""
+    missing = [band for band in range(params_file.BANDS) if band not in curves]
+    if missing:
+        raise StageError(f"no run of bands {missing}")
+    for band, runs in sorted(curves.items()):
+        if len(runs) != 1 or abs(runs[0][0] - vdd / 2) > 1e-4:
+            raise StageError(f"band {band} must have one run, at vmid {vdd / 2:g} V")
+    return {band: runs[0] for band, runs in curves.items()}
+
+
+def band_search(folder, vdd, say, slots=None):
+    """Run every band at vmid alone, for the band search. Returns each band's run there."""
+    started = time.monotonic()
+    run_script(["--out", folder, "--parts", "osc", "--points", "mid"] + ([] if slots is None else ["--slots", slots]),
+               "band characterisation", say)
+    path = Path(folder) / "curves.txt"
+    try:
+        runs = vmid_runs(params_file.read_curves(path)["curves"], vdd)
+    except (OSError, params_file.ParamsError, StageError) as error:
+        raise StageError(f"{path}: {error}") from None
+    say(f"band characterisation took {(time.monotonic() - started) / 60:.1f} min")
+    return runs
+
+
+def picked_bands(folder, bands, say, slots=None):
+    """Run the picked bands at every point with the pump, pfd, divider and filter. Returns the params file's path
+    and records."""
+    started = time.monotonic()
+    picked = sorted(set(bands))
+    run_script(["--out", folder, "--bands", ",".join(map(str, picked))] + ([] if slots is None else ["--slots", slots]),
+               "characterisation", say)
+    path = Path(folder) / "params.txt"
+    try:
+        records = params_file.read(path, bands=picked)
+    except (OSError, params_file.ParamsError) as error:
+        raise StageError(f"{path}: {error}") from None
+    say(f"characterisation of bands {', '.join(map(str, picked))} took {(time.monotonic() - started) / 60:.1f} min")
+    return path, records
+
+
+def vmid_records(runs, picked):
+    """band_vmid records of the bands left out of the picked ones, as frequency and node offset at vmid."""
+    return "".join(f"band_vmid {band} {frequency:.6e} {node - held:.6e}\n"
+                   for band, (held, node, frequency) in sorted(runs.items()) if band not in picked)
+
+
+def calibration_file(params_path, runs, picked, path):
+    """Write the picked bands' params file with the other bands at vmid, for the model's calibration."""
+    text = Path(params_path).read_text()
+    if not text.endswith("\n"):
+        text += "\n"
+    Path(path).write_text(text + vmid_records(runs, set(picked)))
+    return Path(path)

@@ -1,0 +1,111 @@
+# Two-stage characterisation known answers
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches" / "characterise"))
+
+import params  # noqa: E402
+import stages  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "model_params.txt"
+MODEL = ROOT / "build" / "bin" / "model"
+
+
+def say(text):
+    print(f"test_characterise_stages: {text}", file=sys.stderr, flush=True)
+
+
+def table(vdd=1.8):
+    return {band: [(vdd / 2, vdd / 2 + 0.012 - 2e-4 * band, 2.07e9 - 20e6 * band)] for band in range(16)}
+
+
+def test_vmid_runs_take_each_band_run():
+    runs = stages.vmid_runs(table(), 1.8)
+    assert runs[3] == pytest.approx((0.9, 0.9114, 2.01e9))
+    assert sorted(runs) == list(range(16))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda curves: curves.pop(5), "no run of bands \\[5\\]"),
+    (lambda curves: curves[2].append((1.0, 1.01, 2.1e9)), "band 2 must have one run"),
+    (lambda curves: curves.__setitem__(4, [(0.8, 0.81, 1.9e9)]), "band 4 must have one run, at vmid 0.9 V"),
+])
+def test_vmid_runs_refuse_a_band_missing_or_away_from_vmid(change, message):
+    curves = table()
+    change(curves)
+    with pytest.raises(stages.StageError, match=message):
+        stages.vmid_runs(curves, 1.8)
+
+
+def test_vmid_records_leave_out_the_picked_band():
+    runs = stages.vmid_runs(table(), 1.8)
+    lines = stages.vmid_records(runs, {7}).splitlines()
+    assert len(lines) == 15
+    assert "band_vmid 7 " not in "\n".join(lines)
+    assert lines[0] == "band_vmid 0 2.070000e+09 1.200000e-02"
+    assert lines[-1] == "band_vmid 15 1.770000e+09 9.000000e-03"
+
+
+def case_runs():
+    """Each band of the model's case at vmid, lifted by 1 mV above the held point."""
+    records = {}
+    for line in CASE.read_text().splitlines():
+        words = line.split("#")[0].split()
+        if words and words[0] == "band":
+            records[int(words[1])] = [(0.9, 0.901, float(words[4]))]
+    return stages.vmid_runs(records, 1.8)
+
+
+def only_band(band, path):
+    kept = [line for line in CASE.read_text().splitlines()
+            if not (line.split()[:1] in (["band"], ["vtune_offset_v"]) and line.split()[1] != str(band))]
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def model():
+    say("building the model")
+    subprocess.run(["make", "--no-print-directory", "-j2", "model"], cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+    return MODEL
+
+
+def calibrate(model, path):
+    result = subprocess.run([str(model), "run", str(path), "--channel", "24"], capture_output=True, text=True)
+    values = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            values[name] = float(value)
+    return result, values
+
+
+def test_calibration_file_gives_the_whole_file_codes(model, tmp_path):
+    whole, expected = calibrate(model, CASE)
+    assert whole.returncode == 0, whole.stderr
+    assert (expected["band_n24"], expected["trim_n24"]) == (10, 14)
+    path = stages.calibration_file(only_band(10, tmp_path / "picked.txt"), case_runs(), [10], tmp_path / "cal.txt")
+    assert path.read_text().count("band_vmid ") == 15
+    result, values = calibrate(model, path)
+    assert result.returncode == 0, result.stderr
+    assert (values["band_n24"], values["trim_n24"]) == (10, 14)
+    assert values["vtune_n24"] == pytest.approx(expected["vtune_n24"], abs=1e-4)
+
+
+def test_calibration_file_with_the_wrong_band_fails(model, tmp_path):
+    path = stages.calibration_file(only_band(9, tmp_path / "picked.txt"), case_runs(), [9], tmp_path / "cal.txt")
+    result, values = calibrate(model, path)
+    assert result.returncode != 0
+    assert "band 10 holds only its vmid point" in result.stderr
+    assert "band_n24" not in values
+
+
+def test_model_refuses_a_wrong_channel(model):
+    result = subprocess.run([str(model), "run", str(CASE), "--channel", "23"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "--channel takes 24 or 25" in result.stderr
