@@ -171,7 +171,8 @@ about 2474 deck-seconds and 15.2 minutes. On a machine with 2 cores, expect abou
 The spur bench characterises in the same two stages but keeps only the N = 24 band in full. The model calibrates
 channel 24 on that band's file with the other bands at vmid alone, and the bench fails when the logic settles on
 another band. At tt on commit b6f05a9 (`signoff sim signoff/synth.toml spur --corner tt -j 2`, 2026-12-23 from
-23:14 UTC, schematic with the extracted bank, two decks at a time), the bench took 1118 CPU-seconds by
+23:14 UTC, schematic with the extracted bank, the characterisation's slots cut from three to two for that run alone),
+the bench took 1118 CPU-seconds by
 `/usr/bin/time` and 11.2 minutes: 5.1 for every band at vmid, 4.1 for band 7 in full with the other blocks and 1.9
 for the lock run. It gave band 7, trim code 14 and -98.68 dBc.
 
