@@ -169,7 +169,11 @@ the model bench 17.7, of which its characterisation took 15.2 and the noise deck
 costs about 2500 to 3300 CPU seconds at a corner, and the oscillator bench's reduced one about 2100. The loop bench
 now characterises in two stages, every band at vmid for the band search and then only the two picked bands at every
 point, which took 1937 CPU seconds against about 2474 for the whole at tt on a loaded machine (2026-12-23 from 21:48
-UTC). The planted filter fault now runs a deck bench of the loop filter in under a second a corner in place of the
+UTC). The spur bench characterises in the same two stages but keeps only the N = 24 band in full, and the model
+calibrates channel 24 on that file with the other bands at vmid alone. The bench fails when the logic settles on
+another band. At tt on commit b6f05a9 (`signoff sim signoff/synth.toml spur --corner tt -j 2`, 2026-12-23 from
+23:14 UTC, schematic with the extracted bank, with the characterisation's slots cut from three to two for that run
+alone) it took 1118 CPU seconds and 11.2 minutes, and gave band 7, trim code 14 and -98.68 dBc. The planted filter fault now runs a deck bench of the loop filter in under a second a corner in place of the
 model bench at three corners.
 
 On a machine with 2 cores, expect about three times as long.
