@@ -952,5 +952,6 @@ at tt and ss_hot took 60 to 62 minutes, and the loop benches, which queue behind
 order of the locked rows, had not started when the run was stopped at 64 minutes. The run would have taken well over
 two hours. The loop bench now characterises every band at vmid alone and then only its two picked bands in full,
 and the planted filter fault is aimed at a loop filter deck bench instead of the model bench at three corners. The
-spur bench still characterises in full so that the Verilated logic can choose its trim code. No whole run has been
-made with these changes.
+spur bench characterises in the same two stages, and the model calibrates channel 24 on its file with the other
+bands at vmid alone, so that the Verilated logic still chooses the trim code (about 1040 CPU seconds for both stages
+at tt against about 3000 for the whole). No whole run has been made with these changes.
