@@ -49,7 +49,7 @@ vco-schematic: setup tools
 plots:
 	python3 scripts/plots.py tuning build/signoff/synth.sim.vco/spec/vco/tt/tuning_table.txt doc/img/tuning.png \
 	    --against build/signoff/vco_schematic/spec/vco/tt/tuning_table.txt --title "Tuning curves, tt, extracted bank"
-	python3 scripts/plots.py lock build/loop/tt/lock_n24.csv doc/img/lock_n24.png --title "Lock transient, N = 24, tt, schematic"
+	python3 scripts/plots.py lock build/loop/tt/lock_n24.csv doc/img/lock_n24.png --title "Lock transient, N = 24, tt, extracted bank"
 	python3 scripts/plots.py acquisition build/model_bench/tt/trace doc/img/lock_model.png --title "Frequency from enable to lock, tt, model"
 	python3 scripts/plots.py phase-noise build/signoff/synth.sim.model/spec/model/tt/phase_noise.csv doc/img/phase_noise.png \
 	    --title "Phase noise by source, N = 24, tt, model on the schematic with extracted bank:\nestimate from simulated sensitivities and device noise, reference source left out"

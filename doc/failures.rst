@@ -795,6 +795,21 @@ note was written. That would put the loop bench alone past 90 minutes a corner
 and a whole CI run past its 120-minute limit, so the loop decks are back on the fixed 10 ps step, and the -10 ps of
 false charge stays in the transistor runs against the model.
 
+The restarted model was then run against the transistor loops at every corner, on the fixed 10 ps step, with the
+per-node presets and without the static phase offset (runs loop13-tt, loop13-ss_hot and loop13-ff_cold,
+``signoff sim signoff/synth.toml loop --corner C -j 3`` on the tree of commit 8077118, 2026-12-23 from 22:57 UTC,
+schematic with the extracted bank). This is the first attempt of the model against the transistors after the
+restart. The phase step differed by 31.41 / 30.63 / 4.01 % and the frequency step by 45.79 / 54.82 / 17.10 % at
+tt / ss_hot / ff_cold, against 12.87 / 19.11 / 33.73 % and 22.39 / 38.16 / 56.34 % in ci-7. The restart mends
+ff_cold, where the early first edge had set the difference, and both rows are met there. At tt and ss_hot the
+settled phases now decide the rows: at tt the N = 24 transistor loop settles at -22.0 ps and the model at +27.0 ps,
+and at N = 25 the transistors settle at +42.8 ps and the model at +75.2 ps (ss_hot: -5.8 against +38.1 ps, and
++42.9 against +78.0 ps). The model settles about 30 to 50 ps above the transistors with no offset applied, so its
+own static phase, from the pump's up and down currents at the trim code and the detector's overlap, is larger than
+the transistors' and of the other sign. The next attempt must find that source in the model before the static
+phase part's offset is applied, or the offset would only add to it. The same runs met the lock frequency row at
+every corner (65.8 / 70.1 / 124.3 ppm), and it has left the pending list.
+
 Averages over part of a tank cycle
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

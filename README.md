@@ -55,7 +55,12 @@ tt that moves the model's trim codes from 12 and 9 to 14 and 13 (N = 24 and 25),
 1.928 MHz, the phase margin from 61.43 to 60.55 degrees and the lock time from 34.25 to 34.03 us
 (`signoff sim signoff/synth.toml model --corner tt` on commit cceae06, 2026-12-23 at 21:37 UTC, model). At ss_hot
 the stopped rehearsal ci-9 gave 2.134 MHz, 57.44 degrees, 56.15 degrees over the span and 35.40 us (model bench of
-ci-9, commit 61eda8d). Its oscillator benches gave the same band edges as ci-7 to within 0.1 MHz. The nominal static phase row alone
+ci-9, commit 61eda8d). Its oscillator benches gave the same band edges as ci-7 to within 0.1 MHz. The loop bench,
+run alone at each corner on the tree of commit 8077118 (`signoff sim signoff/synth.toml loop --corner C -j 3`, runs
+loop13-tt, loop13-ss_hot and loop13-ff_cold, 2026-12-23 from 22:57 UTC, schematic with the extracted bank), gave
+lock_ps 46.78 / 47.11 / 90.70 ps, a frequency error over the last ten cycles of 65.8 / 70.1 / 124.3 ppm, power
+12.11 mW at tt, and, with the model now restarted at the second edge pair, model differences of 31.41 / 30.63 /
+4.01 % on the phase step and 45.79 / 54.82 / 17.10 % on the frequency step (tt / ss_hot / ff_cold). The nominal static phase row alone
 comes from an earlier run, pump: `signoff sim signoff/synth.toml pump --corner C --samples 0` on 2026-12-22 on commit
 6f4162c, with the filter and bias cell of that time. The jitter row is an estimate from simulated sensitivities and
 device noise with the reference source left out, made at tt alone (`doc/model.rst`, Random jitter). The logic's
@@ -120,15 +125,20 @@ The solid tuning curves above are the oscillator bench's at tt in ci-3 (the clea
 extracted bank. The dashed ones are the same bench on the schematic bank, run by `make vco-schematic` on
 2026-12-23 at 03:23 UTC on d302ea9, whose oscillator circuits equal efe4b8a's. The schematic bank covers 1.749 to
 2.211 GHz with 82.0 % least overlap at tt, against 1.732 to 2.145 GHz and 83.5 % with the extracted bank: the
-extracted wiring and switch loads lower the top band most, by 66 MHz, and the bottom band by 17 MHz. The plot below comes from the model bench at tt in the clean-clone run of 2026-12-22 02:53 UTC, before the
-trim target changed and before the bank was drawn: frequency from enable through start-up, band search, pump
-trim and close, to within 1 ppm on both channels.
+extracted wiring and switch loads lower the top band most, by 66 MHz, and the bottom band by 17 MHz.
+
+The plot below is run model-vset-tt, `signoff sim signoff/synth.toml model --corner tt -j 3` on commit cceae06
+(2026-12-23, ended 21:37 UTC), whose circuits equal the current design's. It is the model on the characterisation of
+the schematic with the extracted bank: frequency from enable through start-up, band search, pump trim and close, to
+within 1 ppm on both channels.
 
 ![Acquisition from enable](doc/img/lock_model.png)
 
 ![Lock transient](doc/img/lock_n24.png)
 
-The lock transient above is the first cut's N = 24 transistor loop at tt, and has not been redrawn either.
+The lock transient above is run loop13-tt, `signoff sim signoff/synth.toml loop --corner tt -j 3` on the tree of
+commit 8077118 (2026-12-23 from 22:57 UTC), the N = 24 transistor loop on the schematic with the extracted bank,
+started 200 ps from lock. It settles at -22 ps of static phase.
 
 ## Running it
 
