@@ -186,6 +186,10 @@ another band. At tt on commit b6f05a9 (`signoff sim signoff/synth.toml spur --co
 alone) it took 1118 CPU seconds and 11.2 minutes, and gave band 7, trim code 14 and -98.68 dBc. The planted filter fault now runs a deck bench of the loop filter in under a second a corner in place of the
 model bench at three corners.
 
+On commit a5b69b6, run side by side at tt on 8 cores (`signoff sim signoff/synth.toml BENCH --corner tt -j 3`,
+2026-12-23 from 23:36 UTC), the spur bench took 10.8 minutes, the model bench 15.6 and the loop bench 26.4, of which
+its two characterisation stages took 10.2 and its loops 12.0. No whole CI run of that commit has been made.
+
 On a machine with 2 cores, expect about three times as long.
 
 ## Files
