@@ -17,6 +17,25 @@ double start_error_ppm(const Params& params, const StepOptions& options)
     return (band_curve(params, options.band).value(options.vtune) / channel - 1.0) * 1e6;
 }
 
+namespace {
+
+// Codes, start state and first edge of a run with the logic bypassed
+Scenario fixed_codes(const StepOptions& options)
+{
+    Scenario scenario;
+    scenario.bypass.enabled = true;
+    scenario.bypass.band = options.band;
+    scenario.bypass.trim = options.trim;
+    scenario.bypass.modulus = options.modulus;
+    scenario.bypass.start_phase_s = options.start_phase_s;
+    scenario.start_vtune = options.vtune;
+    scenario.start_c1 = options.vtune_c1;
+    scenario.first_reference_edge_s = options.first_edge_s;
+    return scenario;
+}
+
+}  // namespace
+
 std::vector<PhaseEdge> run_step(const Params& params, const StepOptions& options)
 {
     if (options.modulus != 24 && options.modulus != 25)
@@ -32,16 +51,8 @@ std::vector<PhaseEdge> run_step(const Params& params, const StepOptions& options
                                 ? options.modulus * params.reference_hz * (1.0 + *options.start_ppm * 1e-6)
                                 : curve.value(options.vtune);
 
-    Scenario scenario;
-    scenario.bypass.enabled = true;
-    scenario.bypass.band = options.band;
-    scenario.bypass.trim = options.trim;
-    scenario.bypass.modulus = options.modulus;
-    scenario.bypass.start_phase_s = options.start_phase_s;
-    scenario.start_vtune = options.vtune;
-    scenario.start_c1 = options.vtune_c1;
+    Scenario scenario = fixed_codes(options);
     scenario.band_offset_hz = start_hz - curve.value(options.vtune);
-    scenario.first_reference_edge_s = options.first_edge_s;
     scenario.step_at_s = options.step_at_s;
     scenario.step_ppm = options.step_ppm;
 
@@ -71,16 +82,7 @@ StepResult run_restarted(const Params& params, const StepOptions& options)
     const double restart_phase = *options.restart_phase_s;
     const double state_at =
         std::min(restart_edge, restart_edge - restart_phase - params.divider_delay_s) - 0.2e-9;
-    Scenario opening;
-    opening.bypass.enabled = true;
-    opening.bypass.band = options.band;
-    opening.bypass.trim = options.trim;
-    opening.bypass.modulus = options.modulus;
-    opening.bypass.start_phase_s = options.start_phase_s;
-    opening.start_vtune = options.vtune;
-    opening.start_c1 = options.vtune_c1;
-    opening.first_reference_edge_s = options.first_edge_s;
-    Loop head(params, opening);
+    Loop head(params, fixed_codes(options));
     head.run_until(state_at);
 
     // Restart on a time axis that begins at the state, with the band curve moved by the frequency error
