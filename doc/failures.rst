@@ -970,3 +970,29 @@ and the planted filter fault is aimed at a loop filter deck bench instead of the
 spur bench characterises in the same two stages, and the model calibrates channel 24 on its file with the other
 bands at vmid alone, so that the Verilated logic still chooses the trim code (about 1040 CPU seconds for both stages
 at tt against about 3000 for the whole). No whole run has been made with these changes.
+
+The next whole run, stop 16's CI on commit b45c219, ended in 5689 s, inside the 120-minute limit.
+
+Logic bench without bands after the partial-file change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Stop 16's CI failed all 80 logic bench cases with "band 0 is not in the characterisation file". The model had
+learned to read files that hold only some bands, and marks a band present only when it is read, but the logic
+bench builds its nominal parameter set in code and never marked its bands. The logic bench was not rerun after that
+change. Its nominal set now marks every band as read in full, and the bench passes its 80 cases again.
+
+Static phase under mismatch set by the dump follower
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The vset capacitors changed the bias cell's netlist and so the mismatch draws, and stop 16's CI read 70.8 ps at
+ss_hot sample 14, with 3 of the 16 ss_hot samples over 60 ps (``signoff sim signoff/synth.toml pump --corner
+ss_hot --samples 16`` on b45c219 gives the same figures). The earlier pass at 54.3 to 58 ps was a kinder draw of
+the same spread. Runs of the bench deck with mismatch kept on one group of devices at a time (eight seeds at ss_hot,
+other devices on copies of the kit's models with the mismatch term at zero, outside the project) put almost all
+of the spread in the source and sink arrays and their replica. The detector alone moved the phase by about 4 ps
+and the gating and switches by about 6 ps, against up to 90 ps for the arrays. The arrays' DC currents in the worst
+seed differ by only 0.54 uA (0.7 %), but that difference flows into dump between pulses, and the dump follower's
+output conductance was only 36 to 44 uS, so dump sat 11 to 13 mV below out. Each switch edge then shares that step
+with out through the array drains, about 8 ps a mV. Four times the follower current halved the spread, and eight
+times, with the input pairs at L = 1 um so that their gate area on out stays the same, raised the conductance to
+180 to 330 uS and cut the worst seed from -99 to -42 ps.

@@ -97,24 +97,28 @@ xmturn cp cp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.
 xmfoldp3 vbpc cp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; sources the minp2 current into vbpc
 
 * Dump follower
-* Hold the dump node at out so the steered-off current does not disturb the replica node. The follower sinks or
-* sources only 5 uA, so a long single-sided pulse drives dump to a rail without touching out or rep.
+* Hold the dump node at out so the steered-off current does not disturb the replica node. Between pulses the
+* source and sink arrays' mismatch (about 0.5 uA at 1 sigma) flows into dump, and every mV that it lifts dump off
+* out is shared with out at each switch edge, about 8 ps of static phase a mV at ss_hot with these arrays. So the
+* follower runs 40 uA a half, for about 0.3 mS, where 5 uA gave 40 uS and up to 70 ps under mismatch. It still
+* sinks or sources less than the array current, so a long single-sided pulse drives dump to a rail without
+* touching out or rep.
 * The nmos half alone follows out near the top of the window, where a standard pfet diode load (1.2 V of
 * gate drive) would push mfinn1 into triode and leave dump 90 mV low, so its loads are lvt.
-xmftailn ftn iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; 5 uA tail
-xmfinn1 fan out ftn vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; large area, its offset sets the charge shared at each switch
-xmfinn2 dump dump ftn vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; matches mfinn1
-xmfloadn1 fan fan vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; diode load, lvt so fan sits high enough for mfinn1 to stay saturated at VDD - 0.35 V
-xmfloadn2 dump fan vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matches mfloadn1
-xmftailp ftp vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; 5 uA tail
-xmfinp1 fbp1 out ftp vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; large area, its offset sets the charge shared at each switch
-xmfinp2 fbp2 dump ftp vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; matches mfinp1
-xmfloadp1 fbp1 fbp1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode load, long for offset
-xmffoldp1 dump fbp1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sinks the mfinp1 current
-xmfloadp2 fbp2 fbp2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode load, long for offset
-xmffoldp2 fcp fbp2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirrors mfinp2
-xmfturn fcp fcp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; turns the mfinp2 current round
-xmffoldp3 dump fcp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; sources the mfinp2 current into dump
+xmftailn ftn iref vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 ; 40 uA tail, sixteen iref units
+xmfinn1 fan out ftn vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; weak inversion at 20 uA for gm, same gate area on out as before
+xmfinn2 dump dump ftn vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; matches mfinn1
+xmfloadn1 fan fan vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; diode load, lvt so fan sits high enough for mfinn1 to stay saturated at VDD - 0.35 V
+xmfloadn2 dump fan vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; matches mfloadn1
+xmftailp ftp vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=16 ad=5.8 as=6.525 pd=46.32 ps=52.11 ; 40 uA tail, eight times mbiasp
+xmfinp1 fbp1 out ftp vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; weak inversion at 20 uA, same gate area on out as before
+xmfinp2 fbp2 dump ftp vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; matches mfinp1
+xmfloadp1 fbp1 fbp1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 ; diode load, long for offset
+xmffoldp1 dump fbp1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 ; sinks the mfinp1 current
+xmfloadp2 fbp2 fbp2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 ; diode load, long for offset
+xmffoldp2 fcp fbp2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 ; mirrors mfinp2
+xmfturn fcp fcp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; turns the mfinp2 current round
+xmffoldp3 dump fcp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; sources the mfinp2 current into dump
 xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF absorbs the charge of short single-sided pulses
 
 * Compensation

@@ -44,6 +44,7 @@ Params nominal_params()
         const double middle = 2.130e9 - 21e6 * code;
         p.band[code] = {middle - 28e6, middle - 14e6, middle, middle + 14e6, middle + 28e6};
     }
+    p.band_read.fill(true); // every band in full, as a whole characterisation file gives
     p.vtune_load_f = {0.89e-12, 0.75e-12, 0.70e-12, 0.65e-12, 0.53e-12};
     p.vtune_ripple_v = 0.0;
     for (int code = 0; code < trim_count; ++code) {
