@@ -996,3 +996,7 @@ output conductance was only 36 to 44 uS, so dump sat 11 to 13 mV below out. Each
 with out through the array drains, about 8 ps a mV. Four times the follower current halved the spread, and eight
 times, with the input pairs at L = 1 um so that their gate area on out stays the same, raised the conductance to
 180 to 330 uS and cut the worst seed from -99 to -42 ps.
+With the follower at 40 uA a half, the static phase row reads 34.3 / 37.5 / 27.6 ps, worst of 16 samples at three
+vtune levels, at tt / ss_hot / ff_cold (``signoff sim signoff/synth.toml pump --corner C --samples 16`` on 8e0b28c,
+schematic, 2026-12-24 from 02:40 UTC at ss_hot and 02:48 UTC at tt and ff_cold). The follower adds about 70 uA,
+about 0.13 mW.
