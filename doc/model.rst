@@ -186,7 +186,7 @@ loop.
 
    model step PARAMS --modulus 24|25 --band B --trim T --vtune V --start-phase-ps P [--start-ppm F]
               --step-ppm S --step-at-ns T --stop-ns T --out FILE [--first-edge-ns T] [--vtune-c1 V1]
-              [--restart-phase-ps P1 --next-phase-ps P2]
+              [--restart-phase-ps P1 --next-phase-ps P2 --curve-vtune VC --curve-hz FC]
 
 The vtune node starts at V and C1 at V1, or at V without ``--vtune-c1``. The oscillator starts on its band's curve
 at V. With ``--start-ppm`` the band curve is slid so that the oscillator runs F ppm from N times the reference at V
@@ -199,13 +199,20 @@ period, so a missing or extra divided edge stops the run with an error instead o
 prints the static phase that it applies as ``static_phase_ps``.
 
 The loop bench starts the model at the transistor run's second edge pair, because the first divided edge after the
-counters' preset comes early in every transistor run. With ``--restart-phase-ps`` the run first goes from the first
-reference edge with phase P to just before the second, and keeps the filter state there (C1 and the vtune node,
-which still carry the first pulse). It then restarts at the second reference edge with phase P1 and that state,
-and slides the band curve so that the third reference edge finds phase P2, solving the frequency error by secant
-steps to within 1 fs. FILE then begins at the second reference edge. The run prints the solved frequency error as
-``start_ppm`` and the state as ``restart_vtune`` and ``restart_c1``. The bench compares from the second edge pair
-on (``measure compare --skip 1``), while the excursion is still the largest of the whole transistor run.
+counters' preset comes early in every transistor run. With ``--restart-phase-ps`` the band curve is first moved
+so that it passes through frequency FC at node voltage VC, for the whole run. The bench takes that point from the
+transistor loop's own last ten reference cycles (the mean of vtune over those whole cycles and the frequency that
+their divided edges give), because the closed loop runs its band a few hundred ppm off the characterised curve.
+The run then goes from the first reference edge with phase P to just before the second, and keeps C1 there. It
+restarts at the second reference edge with phase P1, that C1 and the vtune node at the voltage that brings the
+third reference edge at phase P2, solved by secant steps to within 1 fs. The frequency that the second and third
+edges give is thus a state of the vtune node, which decays through the filter, and not a lasting move of the
+curve. This matters because the transistor oscillator is still leaving its start over the first 30 to 50 ns, and
+runs some 250 ppm below its settled curve at the second edge pair. FILE then begins at the second reference edge.
+The run prints the frequency error at the restart as ``start_ppm``, the state as ``restart_vtune`` and
+``restart_c1``, the node voltage that the first run left as ``head_vtune`` and the curve's move as
+``curve_offset_hz``. The bench compares from the second edge pair on (``measure compare --skip 1``), while the
+excursion is still the largest of the whole transistor run.
 
 Scenarios
 ---------

@@ -25,12 +25,13 @@ const char* usage_text =
     "  model noise PARAMS NOISE [--table FILE]\n"
     "  model step PARAMS --modulus 24|25 --band B --trim T --vtune V --start-phase-ps P [--start-ppm F]\n"
     "             --step-ppm S --step-at-ns T --stop-ns T --out FILE [--first-edge-ns T] [--vtune-c1 V]\n"
-    "             [--restart-phase-ps P1 --next-phase-ps P2]\n"
+    "             [--restart-phase-ps P1 --next-phase-ps P2 --curve-vtune V --curve-hz F]\n"
     "The phase error is the reference edge minus the divided edge; --start-phase-ps sets it at the first\n"
     "reference edge. The oscillator starts on its band's curve at the vtune node's voltage, or --start-ppm off\n"
     "the channel. C1 starts at the node's voltage unless --vtune-c1 gives its own. With --restart-phase-ps the\n"
-    "run restarts at the second reference edge with that phase and the filter state that the first edge left,\n"
-    "the band curve moved so that the third edge comes at --next-phase-ps, and the edges are given from there.\n"
+    "run restarts at the second reference edge with that phase and C1 as the first edge left it, the band curve\n"
+    "moved through the closed loop's node voltage and frequency (--curve-vtune, --curve-hz), and the vtune node\n"
+    "at the voltage that brings the third edge at --next-phase-ps. The edges are given from the restart.\n"
     "run with --channel calibrates and locks that channel alone, so the file may hold its band's curve and the\n"
     "other bands at vmid only, and gives that channel's figures and, for 24, the self-test.\n"
     "noise takes each channel's band and trim code from NOISE, and gives the random jitter from 10 kHz to 40 MHz,\n"
@@ -416,7 +417,8 @@ int step(const std::vector<std::string>& words)
 {
     const Arguments arguments(words, {"--modulus", "--band", "--trim", "--vtune", "--start-phase-ps", "--start-ppm",
                                       "--step-ppm", "--step-at-ns", "--stop-ns", "--out", "--first-edge-ns",
-                                      "--vtune-c1", "--restart-phase-ps", "--next-phase-ps"});
+                                      "--vtune-c1", "--restart-phase-ps", "--next-phase-ps", "--curve-vtune",
+                                      "--curve-hz"});
     if (arguments.positional.size() != 1)
         throw UsageError("step takes one PARAMS file");
     const model::Params params = model::read_params(arguments.positional[0]);
@@ -441,18 +443,24 @@ int step(const std::vector<std::string>& words)
 
     say("step: N = " + std::to_string(options.modulus) + ", band " + std::to_string(options.band) + ", trim " +
         std::to_string(options.trim));
-    if (arguments.has("--restart-phase-ps") != arguments.has("--next-phase-ps"))
-        throw UsageError("--restart-phase-ps and --next-phase-ps go together");
+    const bool restart = arguments.has("--restart-phase-ps");
+    for (const char* option : {"--next-phase-ps", "--curve-vtune", "--curve-hz"}) {
+        if (arguments.has(option) != restart)
+            throw UsageError("--restart-phase-ps, --next-phase-ps, --curve-vtune and --curve-hz go together");
+    }
     double start_ppm = 0.0;
     std::vector<model::PhaseEdge> edges;
     if (arguments.has("--restart-phase-ps")) {
         options.restart_phase_s = arguments.number("--restart-phase-ps") * 1e-12;
         options.next_phase_s = arguments.number("--next-phase-ps") * 1e-12;
+        options.curve_point = model::CurvePoint{arguments.number("--curve-vtune"), arguments.number("--curve-hz")};
         const auto result = model::run_restarted(params, options);
         edges = result.edges;
         start_ppm = result.start_ppm;
         print("restart_vtune", result.restart_vtune, 5);
         print("restart_c1", result.restart_c1, 5);
+        print("head_vtune", result.head_vtune, 5);
+        print("curve_offset_hz", result.curve_offset_hz, 0);
     } else {
         edges = model::run_step(params, options);
         start_ppm = model::start_error_ppm(params, options);

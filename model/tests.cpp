@@ -904,9 +904,13 @@ void test_restart()
     options.start_ppm.reset();
     const auto plain = model::run_step(params, options);
 
-    // Restarting on the model's own second and third pairs gives back its own run
+    // Restarting on the model's own second and third pairs, with the curve through its own lock point, gives back
+    // its own run and finds the node voltage that its own run had at the restart
+    const double channel_hz = options.modulus * params.reference_hz;
+    const double lock = model::lock_vtune(params, options.band, options.modulus);
     options.restart_phase_s = plain[1].error;
     options.next_phase_s = plain[2].error;
+    options.curve_point = model::CurvePoint{lock, channel_hz};
     const auto restarted = model::run_restarted(params, options);
     check(restarted.edges.size() + 1 == plain.size(), "the restarted run gives " +
                                                            std::to_string(restarted.edges.size()) + " edges, not " +
@@ -919,22 +923,56 @@ void test_restart()
     std::cerr << "restart: " << restarted.start_ppm << " ppm, largest difference from the plain run "
               << difference * 1e12 << " ps\n";
     near(difference, 0.0, 0.2e-12, "largest difference of the restarted run from the plain one");
+    near(restarted.curve_offset_hz, 0.0, 1.0, "curve offset through the model's own lock point");
+    near(restarted.restart_vtune, restarted.head_vtune, 20e-6, "node voltage found against the first run's");
     model::StepOptions at_restart = options;
     at_restart.vtune = restarted.restart_vtune;
     at_restart.start_ppm.reset();
-    near(restarted.start_ppm, model::start_error_ppm(params, at_restart), 30.0, "frequency error at the restart");
+    near(restarted.start_ppm, model::start_error_ppm(params, at_restart), 0.5, "frequency error at the restart");
 
-    // A divided edge 12.5 ps earlier at the third pair asks for the oscillator about 1000 ppm faster
+    // On a curve 1 MHz lower, restarting on that run's own pairs gives it back, from its own node voltage
+    const model::Curve curve = model::band_curve(params, options.band);
+    model::StepOptions low_curve = options;
+    low_curve.restart_phase_s.reset();
+    low_curve.curve_point.reset();
+    low_curve.vtune = options.vtune + 1e6 / curve.slope(lock);
+    low_curve.start_ppm = ((curve.value(low_curve.vtune) - 1e6) / channel_hz - 1.0) * 1e6;
+    const auto lower_plain = model::run_step(params, low_curve);
+    low_curve.restart_phase_s = lower_plain[1].error;
+    low_curve.next_phase_s = lower_plain[2].error;
+    low_curve.curve_point = model::CurvePoint{lock, channel_hz - 1e6};
+    const auto lower = model::run_restarted(params, low_curve);
+    near(lower.curve_offset_hz, -1e6, 1.0, "curve offset through a point 1 MHz below the curve");
+    difference = 0.0;
+    for (std::size_t k = 0; k + 1 < lower_plain.size() && k < lower.edges.size(); ++k)
+        difference = std::max(difference, std::abs(lower.edges[k].error - lower_plain[k + 1].error));
+    near(difference, 0.0, 0.2e-12, "largest difference of the restart on the lower curve from its plain run");
+    near(lower.restart_vtune, lower.head_vtune, 20e-6, "node voltage found on the lower curve");
+    near(lower.restart_vtune - restarted.restart_vtune, 1e6 / curve.slope(lock), 0.5e-3,
+         "node voltage at the restart on the lower curve against the plain curve");
+
+    // A divided edge 12.5 ps earlier at the third pair asks for the oscillator about 1000 ppm faster, from a node
+    // voltage higher by that share of the channel over the slope
     options.next_phase_s = plain[2].error + 12.5e-12;
     const auto faster = model::run_restarted(params, options);
     near(faster.edges[0].error, plain[1].error, 0.01e-12, "phase at the restart");
     near(faster.edges[1].error, options.next_phase_s, 0.01e-12, "phase at the next pair");
-    near(faster.start_ppm - restarted.start_ppm, 1000.0, 250.0, "frequency error for a divided edge 12.5 ps earlier");
+    // The node's step decays through the filter during the cycle, so it starts above the cycle's mean of 1000 ppm
+    check(faster.start_ppm - restarted.start_ppm > 1000.0 && faster.start_ppm - restarted.start_ppm < 2000.0,
+          "frequency error for a divided edge 12.5 ps earlier is " + number(faster.start_ppm - restarted.start_ppm) +
+              " ppm above the plain restart, expected 1000 to 2000 ppm");
+    check(faster.restart_vtune > restarted.restart_vtune, "a faster start takes a higher node voltage");
+    near(faster.restart_c1, restarted.restart_c1, 1e-9, "C1 from the first run");
 
     // Refuse a restart without its phase, or with the step before the third pair
     model::StepOptions missing = options;
     missing.restart_phase_s.reset();
     throws([&] { model::run_restarted(params, missing); }, "needs the phase", "restart without a phase");
+    model::StepOptions pointless = options;
+    pointless.curve_point.reset();
+    throws([&] { model::run_restarted(params, pointless); }, "closed-loop point", "restart without a curve point");
+    pointless.curve_point = model::CurvePoint{lock, 0.0};
+    throws([&] { model::run_restarted(params, pointless); }, "positive frequency", "curve point at 0 Hz");
     model::StepOptions early = options;
     early.step_at_s = 20e-9;
     throws([&] { model::run_restarted(params, early); }, "after the third edge pair", "step before the restart");

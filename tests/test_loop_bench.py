@@ -2,6 +2,7 @@
 
 import importlib.machinery
 import importlib.util
+import math
 from pathlib import Path
 
 import pytest
@@ -57,3 +58,60 @@ def test_read_cycles_refuses_garbled_files(tmp_path):
         bench.read_cycles(path)
     with pytest.raises(SystemExit):
         bench.read_cycles(cycles_file(tmp_path, []))
+
+
+def test_mean_over_a_ramp():
+    times = [float(t) for t in range(11)]
+    values = [2.0 * t for t in times]
+    assert bench.mean_over(times, values, 2.5, 7.5) == pytest.approx(10.0, abs=1e-12)
+    assert bench.mean_over(times, values, 0.0, 10.0) == pytest.approx(10.0, abs=1e-12)
+    assert bench.mean_over(times, values, 9.0, 10.0) == pytest.approx(19.0, abs=1e-12)
+
+
+def test_mean_over_refuses_a_window_off_the_wave():
+    times = [0.0, 1.0, 2.0]
+    values = [1.0, 1.0, 1.0]
+    for start, stop in ((1.5, 0.5), (-0.5, 1.0), (1.0, 2.5), (1.0, 1.0)):
+        with pytest.raises(SystemExit):
+            bench.mean_over(times, values, start, stop)
+
+
+def loop_wave(tmp_path, vtune, stop_ns=500.0, step_ps=5.0, name="v(vtune)"):
+    """A loop record with vtune given as a function of time in seconds."""
+    rows = [f" time v(ref) v(div) {name}"]
+    count = int(round(stop_ns * 1e3 / step_ps))
+    for index in range(count + 1):
+        time = index * step_ps * 1e-12
+        rows.append(f" {time:.6e} 0 0 {vtune(time):.9f}")
+    path = tmp_path / "loop.txt"
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_closed_loop_point_takes_the_last_ten_cycles(tmp_path):
+    # 40 cycles from 6.5 ns, vtune 0.5 V before the last eleven edges and 0.88 V with 3.84 GHz ripple after them.
+    # The divided edge falls 1.25 ps further back each cycle, so the oscillator runs 100 ppm slow at N = 24.
+    errors = [20.0 + 1.25 * index for index in range(40)]
+    cycles = bench.read_cycles(cycles_file(tmp_path, errors))
+    window = cycles[-11][0] * 1e-9
+    path = loop_wave(tmp_path, lambda t: 0.5 if t < window else 0.88 + 0.09 * math.sin(2 * math.pi * 3.84e9 * t))
+    vtune, frequency = bench.closed_loop_point(path, cycles, 24)
+    assert vtune == pytest.approx(0.88, abs=2e-4)
+    assert frequency == pytest.approx(24 / 12.50125e-9, abs=1.0)
+    assert frequency / (24 * 80e6) - 1 == pytest.approx(-100e-6, abs=0.1e-6)
+
+    # A divided edge drawing forward each cycle gives a fast oscillator, at N = 25 here
+    errors = [20.0 - 1.25 * index for index in range(40)]
+    vtune, frequency = bench.closed_loop_point(path, bench.read_cycles(cycles_file(tmp_path, errors)), 25)
+    assert frequency == pytest.approx(25 / 12.49875e-9, abs=1.0)
+
+
+def test_closed_loop_point_refuses_short_runs_and_missing_vtune(tmp_path):
+    path = loop_wave(tmp_path, lambda t: 0.9, stop_ns=200.0)
+    with pytest.raises(SystemExit):
+        bench.closed_loop_point(path, bench.read_cycles(cycles_file(tmp_path, [1.0] * 10)), 24)
+    with pytest.raises(SystemExit):
+        bench.closed_loop_point(path, bench.read_cycles(cycles_file(tmp_path, [1.0] * 40)), 24)
+    path = loop_wave(tmp_path, lambda t: 0.9, name="v(vtune_x)")
+    with pytest.raises(SystemExit):
+        bench.closed_loop_point(path, bench.read_cycles(cycles_file(tmp_path, [1.0] * 30)), 24)
