@@ -42,6 +42,32 @@ def test_vmid_runs_refuse_a_band_missing_or_away_from_vmid(change, message):
         stages.vmid_runs(curves, 1.8)
 
 
+@pytest.mark.parametrize("parts, expected", [(None, None), (params.DEFAULT_PARTS + ("static",),
+                                                          ",".join(params.DEFAULT_PARTS) + ",static")])
+def test_picked_bands_passes_the_parts(monkeypatch, tmp_path, parts, expected):
+    calls = []
+    monkeypatch.setattr(stages, "run_script", lambda arguments, what, say: calls.append(list(map(str, arguments))))
+    monkeypatch.setattr(stages.params_file, "read", lambda path, bands: {"band": {band: [] for band in bands}})
+    path, records = stages.picked_bands(tmp_path, [7, 3, 7], say, parts=parts)
+    assert path == tmp_path / "params.txt"
+    assert sorted(records["band"]) == [3, 7]
+    arguments = calls[0]
+    assert arguments[arguments.index("--bands") + 1] == "3,7"
+    if expected is None:
+        assert "--parts" not in arguments
+    else:
+        assert arguments[arguments.index("--parts") + 1] == expected
+
+
+def test_picked_bands_fails_with_its_script(monkeypatch, tmp_path):
+    def failed(arguments, what, say):
+        raise stages.StageError(f"{what} ended with status 1")
+
+    monkeypatch.setattr(stages, "run_script", failed)
+    with pytest.raises(stages.StageError, match="status 1"):
+        stages.picked_bands(tmp_path, [7], say, parts=("static",))
+
+
 def test_vmid_records_leave_out_the_picked_band():
     runs = stages.vmid_runs(table(), 1.8)
     lines = stages.vmid_records(runs, {7}).splitlines()

@@ -53,13 +53,14 @@ def band_search(folder, vdd, say, slots=None):
     return runs
 
 
-def picked_bands(folder, bands, say, slots=None):
-    """Run the picked bands at every point with the pump, pfd, divider and filter. Returns the params file's path
-    and records."""
+def picked_bands(folder, bands, say, slots=None, parts=None):
+    """Run the picked bands at every point with the pump, pfd, divider and filter, and any other parts asked for.
+    Returns the params file's path and records."""
     started = time.monotonic()
     picked = sorted(set(bands))
-    run_script(["--out", folder, "--bands", ",".join(map(str, picked))] + ([] if slots is None else ["--slots", slots]),
-               "characterisation", say)
+    run_script(["--out", folder, "--bands", ",".join(map(str, picked))] +
+               ([] if parts is None else ["--parts", ",".join(parts)]) +
+               ([] if slots is None else ["--slots", slots]), "characterisation", say)
     path = Path(folder) / "params.txt"
     try:
         records = params_file.read(path, bands=picked)
