@@ -810,6 +810,33 @@ the transistors' and of the other sign. The next attempt must find that source i
 phase part's offset is applied, or the offset would only add to it. The same runs met the lock frequency row at
 every corner (65.8 / 70.1 / 124.3 ppm), and it has left the pending list.
 
+The model has no settled phase of its own. Started from loop13-tt's restart at N = 24 and run for 12 us, it ends
+with the divided edge 0.085 ps ahead of the reference, where the closed form :math:`t_{ov} (I_{dn} - I_{up}) /
+I_{up}` gives 0.082 ps (300.8 ps of overlap, 101.054 and 101.027 uA at trim 16 and 0.884 V). At 500 ns it was still
+26 ps up the slow tail of the filter zero, whose time constant R C1 is 1.13 us. That tail came from the restart.
+Each reference cycle's mean vtune against the frequency of its divided edges puts the transistor oscillator at tt
+on a curve 5.28 mV above the characterised one from the sixth cycle on, but 8.8 mV above it at the second edge pair,
+because the oscillator is still leaving its start over the first 30 to 50 ns (at N = 25, 5.9 mV settled and about
+2.9 mV more at the second pair). The bench had taken the second pair's frequency as a lasting move of the band
+curve, so the model kept the curve about 3.5 mV too low for the whole run and had to charge C1 about 4.4 mV further
+than the transistors did (to 0.8843 V against 0.8799 V at N = 24). A millivolt of C1 left over holds the tail
+about 5.3 ps up, through the pump current and R, so the model ended about 30 ps above the transistors at 500 ns.
+The restart's second attempt moves the curve through the node voltage and frequency of the transistor loop's own
+last ten cycles (the mean of vtune over those whole reference cycles and the frequency that their divided edges
+give) and takes the frequency that the second and third pairs give as a state of the vtune node, solved at the
+restart, which then decays through the filter (commit 986d22a).
+
+Runs of the loop bench at tt (``signoff sim signoff/synth.toml loop --corner tt -j 3 --out build/signoff/NAME``,
+schematic with the extracted bank) give the following. m2-tt, on commit b45c219 from 01:50 UTC on 2026-12-24, gave
+back the first attempt's 31.44 / 45.82 %. m2a2-tt, the second attempt on commit 986d22a from 02:19 UTC, gave
+21.35 % on the phase step and 44.66 % on the frequency step, so both rows are still missed at tt. The curve moved
+by -0.695 / -0.749 MHz (N = 24 / 25), and the model now settles at +10.65 ps against -22.04 ps on transistors at
+N = 24, and at +74.42 ps against +42.77 ps at N = 25. The transistor loops are the same as in m2-tt. With the
+curve's start error gone, what is left is a near-constant 32 ps at both N, which matches the transistor loop's
+static phase (about -19 ps from detector, pump, the real divided edge and the lock window's load, and about
+-10 ps from the loop deck's 10 ps step). The same model, replayed on the transistor records of loop13-ss_hot and
+loop13-ff_cold (tree of 8077118, the model alone, not a bench run), gives 7.10 / 13.80 % and 2.00 / 4.94 %.
+
 Averages over part of a tank cycle
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

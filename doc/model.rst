@@ -121,8 +121,9 @@ takes the mean divided-minus-reference phase and the net pump charge per cycle o
 from 180 ns, since the pump's pulse charge settles for about 150 ns from its start state. The static phase is read
 where the charge crosses zero between the two runs, and the part fails when the two do not bracket zero. The lead
 runs take the static phase bench's step control (trap with trtol=1 and chgtol=1e-16). The part adds two 232 ns
-runs with the divider at full speed, so it runs only when asked for (``--parts`` with ``static``). A file without
-``static_phase_s`` gives no pump offset.
+runs with the divider at full speed, so it runs only when asked for (``--parts`` with ``static``). The loop bench
+asks for it in its second stage, and the model bench and the spur bench do not. A file without ``static_phase_s``
+gives no pump offset.
 
 Figures
 -------
