@@ -211,8 +211,9 @@ with a failing case. The plan now carries every fix, and each fault has a test o
        applies it as the pump's offset. The loop decks take the static-phase deck's step control.
      - The loop bench's ``model_phase_pct`` and ``model_freq_pct`` at every corner (rows model_phase_step and
        model_frequency_step), with each transistor run's settled phase printed, and the planted model fault still
-       caught. The restart is built and runs. The static phase part of the characterisation is built but runs only
-       when asked for, because its pump settles for about 150 ns, so no bench applies the offset yet. The step
+       caught. The restart is built and runs, with the band curve moved through the transistor loop's settled
+       point. The loop bench runs the static phase part in its own folder and the model applies it; both rows
+       are met at tt in the loop bench's run m2a3-tt, and ss_hot and ff_cold have not been run with it. The step
        control made the loops five times as long and is not used (``doc/failures.rst``). Both rows stay in
        ``signoff/pending`` where missed.
    * - 26

@@ -837,6 +837,15 @@ static phase (about -19 ps from detector, pump, the real divided edge and the lo
 -10 ps from the loop deck's 10 ps step). The same model, replayed on the transistor records of loop13-ss_hot and
 loop13-ff_cold (tree of 8077118, the model alone, not a bench run), gives 7.10 / 13.80 % and 2.00 / 4.94 %.
 
+The third attempt (commit 24d5154) has the loop bench ask its second characterisation stage for the static phase
+part, in its own run folder, so the model applies the transistor loop's static phase as the pump's offset. In run
+m2a3-tt (same command, from 02:52 UTC) the part read -20.30 ps (the two lead runs gave +2.166 fC a cycle at
++0.80 ps and -1.935 fC at -39.15 ps), and the model rows read 10.66 % on the phase step and 14.85 % on the frequency
+step, so both rows are met at tt. The model settles at -10.72 ps against -22.04 ps at N = 24 and at +53.06 ps
+against +42.77 ps at N = 25; the 10 ps left is about the loop deck's own step error, which the part does not see.
+The characterisation stage took 17.4 minutes and the whole bench about 50 minutes, against about 32 minutes
+without the part. ss_hot and ff_cold have not been run with either change.
+
 Averages over part of a tank cycle
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
