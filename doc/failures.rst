@@ -846,6 +846,14 @@ against +42.77 ps at N = 25; the 10 ps left is about the loop deck's own step er
 The characterisation stage took 17.4 minutes and the whole bench about 50 minutes, against about 32 minutes
 without the part. ss_hot and ff_cold have not been run with either change.
 
+The static phase part is not kept in the loop bench. The loop benches end last in a whole CI run, where
+stop 16's CI took 5689 s of its 7200, and the part's two 13-minute runs, slowed by the other benches, would put the
+run past its limit. The loop bench therefore applies no pump offset, and the item stays in ``signoff/pending``. With
+the stronger dump follower in the pump, the tt transistor loops settle at -23.81 and +36.88 ps (N = 24 / 25, run
+loop-f8-tt, ``signoff sim signoff/synth.toml loop --corner tt -j 3`` on 79b6d67, 2026-12-24 from 03:25 UTC,
+schematic with the extracted bank), and the second attempt's model, replayed on that run's transistor records,
+reads 23.73 % on the phase step and 54.98 % on the frequency step, settling at +9.01 and +73.09 ps.
+
 Averages over part of a tank cycle
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
