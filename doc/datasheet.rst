@@ -268,17 +268,13 @@ Blocks
 Performance
 -----------
 
-The figures come from ci-7, the clean-clone rehearsal of ``.ci/run`` on commit 5954195 on 2026-12-23 from 16:10
+The figures come from ci-10, the clean-clone rehearsal of ``.ci/run`` on commit 2500e4e on 2026-12-24 from 04:00
 UTC, named in the README. Every bench that holds the oscillator simulated the drawn bank's capacitance-only
-extraction, and every other block its schematic. Model figures take every parameter from the characterisation that
-the same run made at that corner. The nominal static phase row comes from the pump bench without mismatch on
-2026-12-22 (pump), with the filter and bias cell of that time. The jitter row is an estimate from simulated
-sensitivities and device noise, with the reference source left out. The last four rows are the project's own.
-
-The bias cell has changed since ci-7: vset is decoupled with 2 pF, and the characterisation takes it from the
-cell's own ladder. The README's Results section gives the model figures that moved with it (trim codes, bandwidth,
-phase margin and lock time at tt and ss_hot) and the two loop filter rows. No whole run of the current design has
-ended yet.
+extraction, and every other block its schematic. Each bench characterised the blocks that its figures need in its
+own run folder, and model figures take every parameter from that characterisation at that corner. The jitter row
+is an estimate from simulated sensitivities and device noise, with the reference source left out. The last rows
+are the project's own. The two model rows are missed and stand in ``signoff/pending``, and that run ended past CI's
+time limit (README, Run time).
 
 .. list-table::
    :header-rows: 1
@@ -294,147 +290,141 @@ ended yet.
      - 1.732
      - 1.678
      - 1.771
-     - schematic with extracted bank, ci-7
+     - schematic with extracted bank, ci-10
    * - Highest frequency covered (GHz)
      - at least 2.005
      - 2.144
      - 2.111
-     - 2.155
-     - schematic with extracted bank, ci-7
+     - 2.154
+     - schematic with extracted bank, ci-10
    * - Least overlap of adjacent bands (%)
      - at least 30
      - 83.5
      - 80.6
-     - 85.9
-     - schematic with extracted bank, ci-7
+     - 86.0
+     - schematic with extracted bank, ci-10
    * - Loop bandwidth after trim, worse channel (MHz)
      - 1.5 to 2.5
-     - 1.808
-     - 1.843
-     - 1.732
-     - model, ci-7
+     - 1.924
+     - 2.132
+     - 1.819
+     - model, ci-10
    * - Phase margin after trim (deg)
      - at least 55
-     - 61.43
-     - 58.81
-     - 64.16
-     - model, ci-7
+     - 60.84
+     - 57.07
+     - 63.42
+     - model, ci-10
    * - Lock time, enable to 1 ppm (us)
      - at most 40
-     - 34.25
-     - 34.43
-     - 32.90
-     - model, ci-7
+     - 32.41
+     - 34.98
+     - 31.45
+     - model, ci-10
    * - Self-test reading against the oscillator bench (%)
      - at most 0.5
-     - 0.009
+     - 0.019
      - 0.010
-     - 0.011
-     - model, ci-7
+     - 0.013
+     - model, ci-10
    * - Reference spur at 80 MHz (dBc)
      - at most -42
-     - -99.2
-     - -98.3
-     - -94.7
-     - schematic with extracted bank, ci-7
+     - -97.0
+     - -94.1
+     - -96.0
+     - schematic with extracted bank, ci-10
    * - Static phase error, worst of 16 samples at three vtune levels (ps)
      - at most 60
-     - 43.6
-     - 58.0
-     - 37.3
-     - schematic, ci-7
-   * - Static phase error, nominal, worst of three vtune levels (ps)
-     -
-     - 15.9
-     - 14.3
-     - 10.7
-     - schematic, pump
+     - 34.3
+     - 37.5
+     - 27.6
+     - schematic, ci-10
    * - Transistor loop holds lock, lock_ps (ps)
      - at most 150
-     - 46.0
-     - 57.4
-     - 123.4
-     - schematic with extracted bank, ci-7
+     - 40.14
+     - 38.60
+     - 79.16
+     - schematic with extracted bank, ci-10
    * - Model against transistors, phase step (%)
      - at most 20
-     - 12.87
-     - 19.11
-     - 33.73
-     - model and schematic with extracted bank, ci-7
+     - 23.73
+     - 9.99
+     - 4.24
+     - model and schematic with extracted bank, ci-10
    * - Model against transistors, frequency step (%)
      - at most 20
-     - 22.39
-     - 38.16
-     - 56.34
-     - model and schematic with extracted bank, ci-7
+     - 54.98
+     - 24.28
+     - 6.98
+     - model and schematic with extracted bank, ci-10
    * - Supply power in lock, N = 24 (mW)
      - at most 36
-     - 12.11
+     - 12.18
      -
      -
-     - schematic with extracted bank, ci-7
+     - schematic with extracted bank, ci-10
    * - Failed cases of the logic bench, of 80
      - 0
      - 0
      -
      -
-     - register level, ci-7
+     - register level, ci-10
    * - Outputs unknown after reset, Icarus
      - 0
      - 0
      -
      -
-     - register level, ci-7
+     - register level, ci-10
    * - Jitter, 10 kHz to 40 MHz, estimate without the reference source (ps)
      - at most 1.5 (stretch 1.2)
-     - 0.986
+     - 0.974
      -
      -
-     - model on the schematic with extracted bank, ci-7
+     - model on the schematic with extracted bank, ci-10
    * - Routing and antenna violations of the logic after the stock flow
      - 0
      - 0
      -
      -
-     - routed logic, ci-7
+     - routed logic, ci-10
    * - Worst setup slack of the logic, slow and fast, 5 % derate (ns)
      - at least 0
      - 0.298
      -
      -
-     - routed logic, ci-7
+     - routed logic, ci-10
    * - Worst hold slack of the logic, slow and fast, 5 % derate (ns)
      - at least 0
      - 0.147
      -
      -
-     - routed logic, ci-7
+     - routed logic, ci-10
    * - Least phase margin over the vtune span that calibration can leave (deg)
      - at least 55
-     - 61.39
-     - 57.26
-     - 64.09
-     - model, ci-7
+     - 60.77
+     - 56.11
+     - 63.34
+     - model, ci-10
    * - Frequency error over the loop's last ten cycles, worse channel (ppm)
      - at most 160
-     - 64.5
-     - 74.4
-     - 161.1
-     - schematic with extracted bank, ci-7
+     - 56.3
+     - 61.8
+     - 96.6
+     - schematic with extracted bank, ci-10
    * - Oscillator loop gain, band 15, at ss, 1.71 V, -40 C
      - at least 2.5
      -
      - 4.37
      -
-     - schematic with extracted bank, ci-7
+     - schematic with extracted bank, ci-10
    * - Lock window, reference ahead and divided clock ahead (ns)
      - 0.7 to 1.5
      - 0.746 / 0.746
      - 1.098 / 1.098
      - 0.840 / 0.840
-     - schematic, ci-7
+     - schematic, ci-10
 
-Supply pushing at tt, from the oscillator bench in ci-7, is -228 MHz/V at DC and 84 MHz/V for a 10 MHz supply
+Supply pushing at tt, from the oscillator bench in ci-7 (before the vset capacitors and the stronger dump follower), is -228 MHz/V at DC and 84 MHz/V for a 10 MHz supply
 tone (-185 and 100 MHz/V at ss_hot, -264 and 84 MHz/V at ff_cold). The loop removes the DC part. The tone part is
 about 60 % of the tuning gain, because the tail current follows VDD through the bias cell's reference.
 

@@ -1044,3 +1044,14 @@ With the follower at 40 uA a half, the static phase row reads 34.3 / 37.5 / 27.6
 vtune levels, at tt / ss_hot / ff_cold (``signoff sim signoff/synth.toml pump --corner C --samples 16`` on 8e0b28c,
 schematic, 2026-12-24 from 02:40 UTC at ss_hot and 02:48 UTC at tt and ff_cold). The follower adds about 70 uA,
 about 0.13 mW.
+
+CI past its time limit again with the slower loop decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Rehearsal ci-10 (commit 2500e4e, clean clone, empty HOME, 8 cores, from 2026-12-24 at 04:00 UTC) met every row
+outside the pending list, but the synthesizer's checks took 7068 s, and the whole run ends past its 120-minute
+limit, where stop 16's CI had taken 5689 s. The 500 ns loop decks of one corner now take about 18 minutes against
+12, which was first seen in run loop-f8-tt, after the pump's dump follower was made eight times as strong. The loop
+benches start only after the static phase samples, about an hour in, so their decks set the end of the run. Why the
+stronger follower slows the fixed-step loop decks has not been traced. The item ci-time is back in
+``signoff/pending``.

@@ -44,72 +44,59 @@ The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 85 C, resistors and capaci
 schematic or from the model. The model takes every parameter from the characterisation of the schematic blocks
 that the same bench runs at that corner.
 
-Run ci-7 is a clean-clone `.ci/run` of commit 5954195, started 2026-12-23 at 16:10 UTC with an empty HOME on the
-8-core development machine, which a crossing run shared for all of it. It ran `signoff run` on
-`signoff/capbank.toml` and `signoff/synth.toml`, and every figure below with a tt, ss_hot and ff_cold column comes
-from it. Every bench that holds the oscillator simulated the drawn bank's capacitance-only extraction; every other
-block is its schematic. The model takes every parameter from the characterisation that the same run made at that
-corner. The design has changed since 5954195, and no whole run of the current design has ended yet (see Run
-time). The bias cell now decouples vset with 2 pF, and the characterisation takes vset from the cell's own ladder. At
-tt that moves the model's trim codes from 12 and 9 to 14 and 13 (N = 24 and 25), the bandwidth from 1.808 to
-1.928 MHz, the phase margin from 61.43 to 60.55 degrees and the lock time from 34.25 to 34.03 us
-(`signoff sim signoff/synth.toml model --corner tt` on commit cceae06, 2026-12-23 at 21:37 UTC, model). At ss_hot
-the stopped rehearsal ci-9 gave 2.134 MHz, 57.44 degrees, 56.15 degrees over the span and 35.40 us (model bench of
-ci-9, commit 61eda8d). Its oscillator benches gave the same band edges as ci-7 to within 0.1 MHz. The loop bench,
-run alone at each corner on the tree of commit 8077118 (`signoff sim signoff/synth.toml loop --corner C -j 3`, runs
-loop13-tt, loop13-ss_hot and loop13-ff_cold, 2026-12-23 from 22:57 UTC, schematic with the extracted bank), gave
-lock_ps 46.78 / 47.11 / 90.70 ps, a frequency error over the last ten cycles of 65.8 / 70.1 / 124.3 ppm, power
-12.11 mW at tt, and, with the model now restarted at the second edge pair, model differences of 31.41 / 30.63 /
-4.01 % on the phase step and 45.79 / 54.82 / 17.10 % on the frequency step (tt / ss_hot / ff_cold). The nominal static phase row alone
-comes from an earlier run, pump: `signoff sim signoff/synth.toml pump --corner C --samples 0` on 2026-12-22 on commit
-6f4162c, with the filter and bias cell of that time. The jitter row is an estimate from simulated sensitivities and
-device noise with the reference source left out, made at tt alone (`doc/model.rst`, Random jitter). The logic's
-flow rows stand in the tt column, but the flow times its own slow and fast corners (`doc/flow.rst`).
+Run ci-10 is a clean-clone `.ci/run` of commit 2500e4e, started 2026-12-24 at 04:00 UTC with an empty HOME on the
+8-core development machine. It ran `signoff run` on `signoff/capbank.toml` and `signoff/synth.toml`, and every
+figure below comes from it. Every bench that holds the oscillator simulated the drawn bank's capacitance-only
+extraction, and every other block is its schematic. Each bench characterised the blocks that its figures need in its
+own run folder, and the model takes every parameter from the characterisation that its own bench made at that
+corner. The jitter row is an estimate from simulated sensitivities and device noise with the reference source left
+out, made at tt alone (`doc/model.rst`, Random jitter). The logic's flow rows stand in the tt column, but the flow
+times its own slow and fast corners (`doc/flow.rst`). The run's verdict was SIGNOFF OPEN, with only the two model
+rows missed, and both are in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
-| Lowest frequency covered (GHz) | at most 1.915 | 1.732 | 1.678 | 1.771 | schematic with extracted bank, ci-7 |
-| Highest frequency covered (GHz) | at least 2.005 | 2.144 | 2.111 | 2.155 | schematic with extracted bank, ci-7 |
-| Least overlap of adjacent bands (%) | at least 30 | 83.5 | 80.6 | 85.9 | schematic with extracted bank, ci-7 |
-| Loop bandwidth after trim, worse channel (MHz) | 1.5 to 2.5 | 1.808 | 1.843 | 1.732 | model, ci-7 |
-| Phase margin after trim (deg) | at least 55 | 61.43 | 58.81 | 64.16 | model, ci-7 |
-| Lock time, enable to 1 ppm (us) | at most 40 | 34.25 | 34.43 | 32.90 | model, ci-7 |
-| Self-test reading against the oscillator bench (%) | at most 0.5 | 0.009 | 0.010 | 0.011 | model, ci-7 |
-| Reference spur at 80 MHz (dBc) | at most -42 | -99.2 | -98.3 | -94.7 | schematic with extracted bank, ci-7 |
-| Static phase error, worst of 16 samples at three vtune levels (ps) | at most 60 | 43.6 | 58.0 | 37.3 | schematic, ci-7 |
-| Static phase error, nominal, worst of three vtune levels (ps) | | 15.9 | 14.3 | 10.7 | schematic, pump |
-| Transistor loop holds lock, lock_ps (ps) | at most 150 | 46.0 | 57.4 | 123.4 | schematic with extracted bank, ci-7 |
-| Model against transistors, phase step (%) | at most 20 | 12.87 | 19.11 | 33.73 | model and schematic with extracted bank, ci-7 |
-| Model against transistors, frequency step (%) | at most 20 | 22.39 | 38.16 | 56.34 | model and schematic with extracted bank, ci-7 |
-| Supply power in lock, N = 24 (mW) | at most 36 | 12.11 |  |  | schematic with extracted bank, ci-7 |
-| Failed cases of the logic bench, of 80 | 0 | 0 | | | register level, ci-7 |
-| Outputs unknown after reset, Icarus | 0 | 0 | | | register level, ci-7 |
-| Jitter, 10 kHz to 40 MHz, estimate without the reference source (ps) | at most 1.5 (stretch 1.2) | 0.986 | | | model on the schematic with extracted bank, ci-7 |
-| Routing and antenna violations of the logic after the stock flow | 0 | 0 | | | routed logic, ci-7 |
-| Worst setup slack of the logic, slow and fast, 5 % derate (ns) | at least 0 | 0.298 | | | routed logic, ci-7 |
-| Worst hold slack of the logic, slow and fast, 5 % derate (ns) | at least 0 | 0.147 | | | routed logic, ci-7 |
+| Lowest frequency covered (GHz) | at most 1.915 | 1.732 | 1.678 | 1.771 | schematic with extracted bank, ci-10 |
+| Highest frequency covered (GHz) | at least 2.005 | 2.144 | 2.111 | 2.154 | schematic with extracted bank, ci-10 |
+| Least overlap of adjacent bands (%) | at least 30 | 83.5 | 80.6 | 86.0 | schematic with extracted bank, ci-10 |
+| Loop bandwidth after trim, worse channel (MHz) | 1.5 to 2.5 | 1.924 | 2.132 | 1.819 | model, ci-10 |
+| Phase margin after trim (deg) | at least 55 | 60.84 | 57.07 | 63.42 | model, ci-10 |
+| Lock time, enable to 1 ppm (us) | at most 40 | 32.41 | 34.98 | 31.45 | model, ci-10 |
+| Self-test reading against the oscillator bench (%) | at most 0.5 | 0.019 | 0.010 | 0.013 | model, ci-10 |
+| Reference spur at 80 MHz (dBc) | at most -42 | -97.0 | -94.1 | -96.0 | schematic with extracted bank, ci-10 |
+| Static phase error, worst of 16 samples at three vtune levels (ps) | at most 60 | 34.3 | 37.5 | 27.6 | schematic, ci-10 |
+| Transistor loop holds lock, lock_ps (ps) | at most 150 | 40.14 | 38.60 | 79.16 | schematic with extracted bank, ci-10 |
+| Model against transistors, phase step (%) | at most 20 | 23.73 | 9.99 | 4.24 | model and schematic with extracted bank, ci-10 |
+| Model against transistors, frequency step (%) | at most 20 | 54.98 | 24.28 | 6.98 | model and schematic with extracted bank, ci-10 |
+| Supply power in lock, N = 24 (mW) | at most 36 | 12.18 |  |  | schematic with extracted bank, ci-10 |
+| Failed cases of the logic bench, of 80 | 0 | 0 |  |  | register level, ci-10 |
+| Outputs unknown after reset, Icarus | 0 | 0 |  |  | register level, ci-10 |
+| Jitter, 10 kHz to 40 MHz, estimate without the reference source (ps) | at most 1.5 (stretch 1.2) | 0.974 |  |  | model on the schematic with extracted bank, ci-10 |
+| Routing and antenna violations of the logic after the stock flow | 0 | 0 |  |  | routed logic, ci-10 |
+| Worst setup slack of the logic, slow and fast, 5 % derate (ns) | at least 0 | 0.298 |  |  | routed logic, ci-10 |
+| Worst hold slack of the logic, slow and fast, 5 % derate (ns) | at least 0 | 0.147 |  |  | routed logic, ci-10 |
 
 The project adds rows of its own:
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
-| Least phase margin over the vtune span that calibration can leave (deg) | at least 55 | 61.39 | 57.26 | 64.09 | model, ci-7 |
-| Frequency error over the loop's last ten cycles, worse channel (ppm) | at most 160 | 64.5 | 74.4 | 161.1 | schematic with extracted bank, ci-7 |
-| Oscillator loop gain, band 15, at ss, 1.71 V, -40 C | at least 2.5 |  | 4.37 |  | schematic with extracted bank, ci-7 |
-| Lock window, reference ahead and divided clock ahead (ns) | 0.7 to 1.5 | 0.746 / 0.746 | 1.098 / 1.098 | 0.840 / 0.840 | schematic, ci-7 |
-| Loop filter zero resistance (kOhm) | 18 to 30 | 23.38 | 26.56 | 20.07 | schematic, `signoff sim signoff/synth.toml filter --corner C`, commit 8077118's tree, 2026-12-23 22:30 UTC |
-| Loop filter integrating capacitance (pF) | 38 to 60 | 48.10 | 54.15 | 42.40 | schematic, same runs |
+| Least phase margin over the vtune span that calibration can leave (deg) | at least 55 | 60.77 | 56.11 | 63.34 | model, ci-10 |
+| Frequency error over the loop's last ten cycles, worse channel (ppm) | at most 160 | 56.3 | 61.8 | 96.6 | schematic with extracted bank, ci-10 |
+| Oscillator loop gain, band 15, at ss, 1.71 V, -40 C | at least 2.5 |  | 4.37 |  | schematic with extracted bank, ci-10 |
+| Lock window, reference ahead and divided clock ahead (ns) | 0.7 to 1.5 | 0.746 / 0.746 | 1.098 / 1.098 | 0.840 / 0.840 | schematic, ci-10 |
+| Loop filter zero resistance (kOhm) | 18 to 30 | 23.38 | 26.56 | 20.07 | schematic, ci-10 |
+| Loop filter integrating capacitance (pF) | 38 to 60 | 48.10 | 54.15 | 42.40 | schematic, ci-10 |
 
-The rows that are not met, and the parts not built, stand in `signoff/pending`. The model rows miss for three
-causes found in short transistor runs and not yet in the model: the first divided edge after the counters' preset
-comes about 20 ps early, the transistor loop settles with a static phase error of about -19 ps (detector and pump,
-the real divided-clock edge, and the lock window's load), and the loop deck's 10 ps step adds about -10 ps more.
-`doc/failures.rst` keeps the three attempts. The frequency error over the last ten cycles misses by 1.1 ppm at
-ff_cold, where the N = 25 run starts 985 ppm slow and that start error rides the filter's slow tail. Doubling C1 to
-48 pF had taken it from 188.9 to 125.7 ppm in an earlier run with the old presets (`doc/failures.rst`).
+The rows that are not met, and the parts not built, stand in `signoff/pending`. The model restarts at the second
+edge pair with its band curve through the transistor loop's settled point. It misses at tt on both steps and at
+ss_hot on the frequency step, because it settles 30 to 36 ps above the transistor loops at tt, which is about the
+transistor loop's own static phase. The static phase part of the characterisation, which the model can apply as
+the pump's offset, met both rows at tt in a single bench run (10.66 and 14.85 %), but it is left out of the loop
+bench because its runs would put CI past its time limit. `doc/failures.rst` keeps the three attempts.
 
-The static phase error under mismatch rose from 51.8 ps in ci-6 to 58.0 ps at ss_hot, 2 ps inside the limit, with
-the larger C1 and the new tail bias. Which of the two moved it has not been traced.
+The static phase error under mismatch had reached 70.8 ps at ss_hot once the vset capacitors changed the mismatch
+draws. The pump's dump follower now runs 40 uA a half, which holds dump within a few mV of out against the arrays'
+mismatch, and the row reads 34.3 / 37.5 / 27.6 ps.
 
 Other figures from ci-7 at tt: oscillator gain 137.1 MHz/V near vmid on band 8, vtune load 1.87 pF at 0.35 V and
 0.83 pF at VDD - 0.35 V, vtune ripple 201 / 151 / 273 mV peak to peak (tt / ss_hot / ff_cold), tank swing
@@ -162,33 +149,16 @@ not install). While you design, `signoff sim signoff/synth.toml BENCH --corner t
 
 ## Run time
 
-Each bench now characterises the blocks that its figures need in its own run folder, three decks at a time, and
-nothing is kept between benches or runs. That costs far more simulation than the single shared characterisation a
-corner of earlier runs, and a whole CI run does not yet fit its 120-minute limit.
+Each bench characterises the blocks that its figures need in its own run folder, three decks at a time, and nothing
+is kept between benches or runs. `signoff run` starts eight benches at a time in the order of the locked rows, so
+the loop benches start only after the 48 static phase samples, about an hour into a whole run.
 
-Rehearsal ci-9 ran `.ci/run` on a clean clone of commit 61eda8d from 2026-12-23 at 21:53 UTC with an empty HOME on
-the 8-core development machine, and was stopped at 22:57 UTC, 64 minutes in, because it could not end inside the
-limit. `signoff run` starts eight benches at a time in the order of the locked rows. The oscillator benches at the
-three corners ended 43 to 49 minutes in. The model and spur benches at tt and ss_hot each needed 60 to 62 minutes for
-their characterisation alone, the model bench at ss_hot ended at 61 minutes, and the 48 static phase samples were
-running. No loop bench had started, because they queue behind those samples, and each takes about 60 minutes after
-it starts. The whole run would have taken well over two hours. Its figures were not used for the tables above.
-
-Alone on a shared machine at tt (commit 21f10bb), the oscillator bench took 18.7 minutes, the spur bench 18.8 and
-the model bench 17.7, of which its characterisation took 15.2 and the noise decks 2.5. A whole characterisation
-costs about 2500 to 3300 CPU seconds at a corner, and the oscillator bench's reduced one about 2100. The loop bench
-now characterises in two stages, every band at vmid for the band search and then only the two picked bands at every
-point, which took 1937 CPU seconds against about 2474 for the whole at tt on a loaded machine (2026-12-23 from 21:48
-UTC). The spur bench characterises in the same two stages but keeps only the N = 24 band in full, and the model
-calibrates channel 24 on that file with the other bands at vmid alone. The bench fails when the logic settles on
-another band. At tt on commit b6f05a9 (`signoff sim signoff/synth.toml spur --corner tt -j 2`, 2026-12-23 from
-23:14 UTC, schematic with the extracted bank, with the characterisation's slots cut from three to two for that run
-alone) it took 1118 CPU seconds and 11.2 minutes, and gave band 7, trim code 14 and -98.68 dBc. The planted filter fault now runs a deck bench of the loop filter in under a second a corner in place of the
-model bench at three corners.
-
-On commit a5b69b6, run side by side at tt on 8 cores (`signoff sim signoff/synth.toml BENCH --corner tt -j 3`,
-2026-12-23 from 23:36 UTC), the spur bench took 10.8 minutes, the model bench 15.6 and the loop bench 26.4, of which
-its two characterisation stages took 10.2 and its loops 12.0. No whole CI run of that commit has been made.
+Stop 16's CI (commit b45c219) ran whole in 5689 s. Rehearsal ci-10 (commit 2500e4e, clean clone, empty HOME, 8
+cores, from 2026-12-24 at 04:00 UTC) needed 7068 s for the synthesizer's rows alone, and the whole run ends past
+the 120-minute limit, because the loop benches got slower. With the stronger dump follower in the pump, the two
+500 ns loop decks of one corner take about 18 minutes against 12 before (run loop-f8-tt against loop13-tt). The
+loop benches of ci-10 started about 60 minutes in and ended about 118 minutes in. A whole run inside the limit is
+open, as the item ci-time in `signoff/pending`.
 
 On a machine with 2 cores, expect about three times as long.
 
