@@ -1049,7 +1049,7 @@ CI past its time limit again with the slower loop decks
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Rehearsal ci-10 (commit 2500e4e, clean clone, empty HOME, 8 cores, from 2026-12-24 at 04:00 UTC) met every row
-outside the pending list, but the synthesizer's checks took 7068 s, and the whole run ends past its 120-minute
+outside the pending list, but it took 125.5 minutes whole (7068 s for the synthesizer's rows), past its 120-minute
 limit, where stop 16's CI had taken 5689 s. The 500 ns loop decks of one corner now take about 18 minutes against
 12, which was first seen in run loop-f8-tt, after the pump's dump follower was made eight times as strong. The loop
 benches start only after the static phase samples, about an hour in, so their decks set the end of the run. Why the
