@@ -1052,6 +1052,8 @@ Rehearsal ci-10 (commit 2500e4e, clean clone, empty HOME, 8 cores, from 2026-12-
 outside the pending list, but it took 125.5 minutes whole (7068 s for the synthesizer's rows), past its 120-minute
 limit, where stop 16's CI had taken 5689 s. The 500 ns loop decks of one corner now take about 18 minutes against
 12, which was first seen in run loop-f8-tt, after the pump's dump follower was made eight times as strong. The loop
-benches start only after the static phase samples, about an hour in, so their decks set the end of the run. Why the
-stronger follower slows the fixed-step loop decks has not been traced. The item ci-time is back in
+benches start only after the static phase samples, about an hour in, so their decks set the end of the run. A 40 ns copy of ci-10's
+tt N = 24 loop deck, run side by side with the same deck on the old follower (2026-12-24 at 06:09 UTC, outside
+the project), took 131 s against 115 s, so the follower explains about a seventh more time, not half. The rest of
+the slowdown, seen in runs made while the machine was loaded, has not been traced. The item ci-time is back in
 ``signoff/pending``.

@@ -155,8 +155,9 @@ the loop benches start only after the 48 static phase samples, about an hour int
 
 Stop 16's CI (commit b45c219) ran whole in 5689 s. Rehearsal ci-10 (commit 2500e4e, clean clone, empty HOME, 8
 cores, from 2026-12-24 at 04:00 UTC) ended SIGNOFF OPEN after 125.5 minutes (7068 s for the synthesizer's rows and 366 s for
-its four planted faults, which were all caught), past the 120-minute limit, because the loop benches got slower. With the stronger dump follower in the pump, the two
-500 ns loop decks of one corner take about 18 minutes against 12 before (run loop-f8-tt against loop13-tt). The
+its four planted faults, which were all caught), past the 120-minute limit, because the loop benches got slower. The two 500 ns loop decks of one corner took about 18 minutes in
+ci-10 and in run loop-f8-tt, against 12 in loop13-tt. The stronger dump follower accounts for about a seventh more
+time in a short copy of the deck, and the rest has not been traced. The
 loop benches of ci-10 started about 60 minutes in and ended about 118 minutes in. A whole run inside the limit is
 open, as the item ci-time in `signoff/pending`.
 
