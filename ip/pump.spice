@@ -97,12 +97,10 @@ xmturn cp cp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.
 xmfoldp3 vbpc cp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; sources the minp2 current into vbpc
 
 * Dump follower
-* Hold the dump node at out so the steered-off current does not disturb the replica node. Between pulses the
-* source and sink arrays' mismatch (about 0.5 uA at 1 sigma) flows into dump, and every mV that it lifts dump off
-* out is shared with out at each switch edge, about 8 ps of static phase a mV at ss_hot with these arrays. So the
-* follower runs 40 uA a half, for about 0.3 mS, where 5 uA gave 40 uS and up to 70 ps under mismatch. It still
-* sinks or sources less than the array current, so a long single-sided pulse drives dump to a rail without
-* touching out or rep.
+* Hold the dump node at out so the steered-off current does not disturb the replica node. The arrays' mismatch
+* current flows into dump between pulses, and each mV that it lifts dump off out costs about 8 ps of static phase
+* at ss_hot, so the follower runs 40 uA a half (0.2 to 0.3 mS). It still sinks or sources less than the array
+* current, so a long single-sided pulse drives dump to a rail without touching out or rep.
 * The nmos half alone follows out near the top of the window, where a standard pfet diode load (1.2 V of
 * gate drive) would push mfinn1 into triode and leave dump 90 mV low, so its loads are lvt.
 xmftailn ftn iref vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 ; 40 uA tail, sixteen iref units
