@@ -212,8 +212,9 @@ with a failing case. The plan now carries every fix, and each fault has a test o
      - The loop bench's ``model_phase_pct`` and ``model_freq_pct`` at every corner (rows model_phase_step and
        model_frequency_step), with each transistor run's settled phase printed, and the planted model fault still
        caught. The restart is built and runs, with the band curve moved through the transistor loop's settled
-       point. The loop bench runs the static phase part in its own folder and the model applies it; both rows
-       are met at tt in the loop bench's run m2a3-tt, and ss_hot and ff_cold have not been run with it. The step
+       point. The static phase part and the model's pump offset are built, and with them both rows were met at
+       tt in run m2a3-tt (commit 24d5154). The loop bench in CI leaves the part out, because its two runs would
+       put CI past its time limit, and ss_hot and ff_cold have not been run with it. The step
        control made the loops five times as long and is not used (``doc/failures.rst``). Both rows stay in
        ``signoff/pending`` where missed.
    * - 26
