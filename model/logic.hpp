@@ -14,6 +14,8 @@ struct LogicInputs {
     int fc_q = 0;
     bool lead_ref = false;
     bool lead_div = false;
+    bool vt_hi = false;
+    bool vt_lo = false;
     int addr = 0;
     int wdata = 0;
     bool we = false;
@@ -43,5 +45,18 @@ public:
 };
 
 std::unique_ptr<Logic> make_logic();
+
+// vtune monitor thresholds
+// Each comparator trips the margin inside its rail and releases the hysteresis further toward vmid.
+constexpr double monitor_margin_v = 0.45;
+constexpr double monitor_hysteresis_v = 0.030;
+
+struct MonitorFlags {
+    bool high = false;
+    bool low = false;
+};
+
+// Comparator outputs at a vtune, given their outputs just before
+MonitorFlags monitor_flags(double vtune, double vdd, MonitorFlags before);
 
 }  // namespace model

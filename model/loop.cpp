@@ -109,6 +109,7 @@ public:
     std::mt19937 random;
     int crossings = 0;
     bool held = false;
+    MonitorFlags monitor;
 
     std::vector<double> reference_edges;
     std::vector<double> divider_edges;
@@ -129,6 +130,7 @@ private:
     void apply_outputs();
     void resolve_crossing();
     int count_now() const;
+    double drift_offset() const;
 };
 
 Engine::Engine(const Params& params_in, const Scenario& scenario_in)
@@ -162,6 +164,10 @@ Engine::Engine(const Params& params_in, const Scenario& scenario_in)
             schedule(scenario.held_from_s, Kind::held_start);
         else
             held = true;
+    }
+    for (std::size_t k = 1; k < scenario.band_drift.size(); ++k) {
+        if (!(scenario.band_drift[k].time > scenario.band_drift[k - 1].time))
+            throw Error("the band drift's points must come in rising time order");
     }
     std::stable_sort(scenario.writes.begin(), scenario.writes.end(),
               [](const RegisterWrite& a, const RegisterWrite& b) { return a.time < b.time; });
@@ -251,9 +257,26 @@ double Engine::frequency(double v) const
         if (!out.hold || out.vsel != 0)
             params.require_curve(band, (out.hold ? "a hold away from vmid" : "the loop") + std::string(" at ") +
                                            std::to_string(v) + " V");
-        return params.vmid_hz[band] + scenario.band_offset_hz;
+        return params.vmid_hz[band] + scenario.band_offset_hz + drift_offset();
     }
-    return bands[band].value(v) + scenario.band_offset_hz;
+    return bands[band].value(v) + scenario.band_offset_hz + drift_offset();
+}
+
+double Engine::drift_offset() const
+{
+    // Interpolate the drift at the start of the segment, which is at most a reference period long
+    const std::vector<DriftPoint>& path = scenario.band_drift;
+    if (path.empty())
+        return 0.0;
+    if (now <= path.front().time)
+        return path.front().offset_hz;
+    if (now >= path.back().time)
+        return path.back().offset_hz;
+    const auto after = std::upper_bound(path.begin(), path.end(), now,
+                                        [](double time, const DriftPoint& point) { return time < point.time; });
+    const DriftPoint& before = *(after - 1);
+    const double share = (now - before.time) / (after->time - before.time);
+    return before.offset_hz + share * (after->offset_hz - before.offset_hz);
 }
 
 double Engine::c2(double v) const
@@ -295,6 +318,9 @@ void Engine::evaluate()
 {
     if (!logic)
         return;
+    monitor = monitor_flags(filter.vtune, params.vdd, monitor);
+    in.vt_hi = monitor.high;
+    in.vt_lo = monitor.low;
     out = logic->evaluate(in);
 }
 
@@ -632,6 +658,8 @@ bool Loop::hold() const { return engine->out.hold; }
 bool Loop::enabled() const { return engine->out.en; }
 bool Loop::lead_ref() const { return engine->in.lead_ref; }
 bool Loop::lead_div() const { return engine->in.lead_div; }
+bool Loop::vt_hi() const { return engine->in.vt_hi; }
+bool Loop::vt_lo() const { return engine->in.vt_lo; }
 const std::vector<double>& Loop::reference_edges() const { return engine->reference_edges; }
 const std::vector<double>& Loop::divider_edges() const { return engine->divider_edges; }
 const std::vector<FrequencyPoint>& Loop::frequency_history() const { return engine->history; }

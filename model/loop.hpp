@@ -25,6 +25,7 @@ enum Register : int {
     reg_dead_low = 7,
     reg_dead_high = 8,
     reg_stuck = 9,
+    reg_monitor = 10,
 };
 
 enum Control : int {
@@ -34,6 +35,7 @@ enum Control : int {
     control_selftest = 1 << 3,
     control_forced = 1 << 4,
     control_measure = 1 << 5,
+    control_rail_recalibrate = 1 << 6,
 };
 
 enum Status : int {
@@ -44,12 +46,25 @@ enum Status : int {
     status_selftest_done = 1 << 4,
 };
 
+enum Monitor : int {
+    monitor_rail = 1 << 0,
+    monitor_sticky = 1 << 1,
+    monitor_low = 1 << 2,
+    monitor_high = 1 << 3,
+};
+
 enum class BitFault { none, open, closed };
 
 struct RegisterWrite {
     double time = 0.0;
     int address = 0;
     int data = 0;
+};
+
+// Band offset at a time
+struct DriftPoint {
+    double time = 0.0;
+    double offset_hz = 0.0;
 };
 
 // Random resolution of the Gray bits caught changing by the first synchroniser stage.
@@ -76,6 +91,8 @@ struct Bypass {
 struct Scenario {
     // Oscillator faults
     double band_offset_hz = 0.0;
+    // Further offset, linear between points in time order and held beyond them
+    std::vector<DriftPoint> band_drift;
     std::optional<double> held_offset_hz;
     double held_from_s = 0.0;
     std::array<BitFault, 4> bank_bits{};
@@ -155,6 +172,8 @@ public:
     bool enabled() const;
     bool lead_ref() const;
     bool lead_div() const;
+    bool vt_hi() const;
+    bool vt_lo() const;
 
     // Histories
     const std::vector<double>& reference_edges() const;

@@ -6,6 +6,8 @@
 #include "verilated.h"
 #include "verilated_vpi.h"
 
+#include <cmath>
+
 namespace model {
 
 namespace {
@@ -36,6 +38,8 @@ public:
         top->fc_q = static_cast<std::uint16_t>(in.fc_q & 0x3fff);
         top->lead_ref = in.lead_ref;
         top->lead_div = in.lead_div;
+        top->vt_hi = in.vt_hi;
+        top->vt_lo = in.vt_lo;
         top->addr = static_cast<std::uint8_t>(in.addr & 0xf);
         top->wdata = static_cast<std::uint8_t>(in.wdata & 0xff);
         top->we = in.we;
@@ -102,6 +106,27 @@ private:
 std::unique_ptr<Logic> make_logic()
 {
     return std::make_unique<VerilatedLogic>();
+}
+
+MonitorFlags monitor_flags(double vtune, double vdd, MonitorFlags before)
+{
+    if (!std::isfinite(vtune))
+        throw Error("the vtune monitor was given a vtune of " + std::to_string(vtune) + " V");
+    if (!std::isfinite(vdd) || vdd <= 2 * (monitor_margin_v + monitor_hysteresis_v))
+        throw Error("the vtune monitor's thresholds cross at a supply of " + std::to_string(vdd) + " V");
+
+    // Trip at the margin, release past the hysteresis
+    MonitorFlags flags = before;
+    const double high_trip = vdd - monitor_margin_v;
+    if (vtune > high_trip)
+        flags.high = true;
+    else if (vtune < high_trip - monitor_hysteresis_v)
+        flags.high = false;
+    if (vtune < monitor_margin_v)
+        flags.low = true;
+    else if (vtune > monitor_margin_v + monitor_hysteresis_v)
+        flags.low = false;
+    return flags;
 }
 
 }  // namespace model

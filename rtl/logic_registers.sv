@@ -6,7 +6,7 @@ module logic_registers (
 
     // Host port
     input  logic [3:0]  addr,
-    // Bits 7:6 are written but hold no register, because every register is six bits or fewer
+    // Bit 7 is written but holds no register, because every register is seven bits or fewer
     /* verilator lint_off UNUSEDSIGNAL */
     input  logic [7:0]  wdata,
     /* verilator lint_on UNUSEDSIGNAL */
@@ -17,6 +17,7 @@ module logic_registers (
     output logic        enable,
     output logic        channel,
     output logic        recalibrate,
+    output logic        rail_recalibrate,
     output logic        force_codes,
     output logic [3:0]  force_band,
     output logic [4:0]  force_trim,
@@ -37,7 +38,12 @@ module logic_registers (
     input  logic [13:0] reading,
     input  logic [3:0]  reading_band,
     input  logic [15:0] dead,
-    input  logic [3:0]  stuck
+    input  logic [3:0]  stuck,
+
+    // vtune monitor
+    input  logic        rail,
+    input  logic        rail_high,
+    input  logic        rail_low
 );
 
     localparam logic [3:0] CONTROL      = 4'd0;
@@ -50,21 +56,25 @@ module logic_registers (
     localparam logic [3:0] DEAD_LOW     = 4'd7;
     localparam logic [3:0] DEAD_HIGH    = 4'd8;
     localparam logic [3:0] STUCK        = 4'd9;
+    localparam logic [3:0] MONITOR      = 4'd10;
 
     logic sticky_loss;
+    logic sticky_rail;
 
     // Writes
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            enable          <= 1'b0;
-            channel         <= 1'b0;
-            recalibrate     <= 1'b0;
-            force_codes     <= 1'b0;
-            force_band      <= '0;
-            force_trim      <= 5'd16;
-            sweep_request   <= 1'b0;
-            measure_request <= 1'b0;
-            sticky_loss     <= 1'b0;
+            enable           <= 1'b0;
+            channel          <= 1'b0;
+            recalibrate      <= 1'b0;
+            rail_recalibrate <= 1'b0;
+            force_codes      <= 1'b0;
+            force_band       <= '0;
+            force_trim       <= 5'd16;
+            sweep_request    <= 1'b0;
+            measure_request  <= 1'b0;
+            sticky_loss      <= 1'b0;
+            sticky_rail      <= 1'b0;
         end else begin
             if (sweep_accept) begin
                 sweep_request <= 1'b0;
@@ -76,10 +86,11 @@ module logic_registers (
             if (we) begin
                 case (addr)
                     CONTROL: begin
-                        enable      <= wdata[0];
-                        channel     <= wdata[1];
-                        recalibrate <= wdata[2];
-                        force_codes <= wdata[4];
+                        enable           <= wdata[0];
+                        channel          <= wdata[1];
+                        recalibrate      <= wdata[2];
+                        force_codes      <= wdata[4];
+                        rail_recalibrate <= wdata[6];
                         if (wdata[3]) begin
                             sweep_request <= 1'b1;
                         end
@@ -92,6 +103,11 @@ module logic_registers (
                             sticky_loss <= 1'b0;
                         end
                     end
+                    MONITOR: begin
+                        if (wdata[1]) begin
+                            sticky_rail <= 1'b0;
+                        end
+                    end
                     BAND:    force_band <= wdata[3:0];
                     TRIM:    force_trim <= wdata[4:0];
                     default: ;
@@ -101,6 +117,11 @@ module logic_registers (
             // A loss in the same cycle as a clear wins
             if (loss) begin
                 sticky_loss <= 1'b1;
+            end
+
+            // Keep the rail flag set while vtune stays near a rail, whatever is written
+            if (rail) begin
+                sticky_rail <= 1'b1;
             end
         end
     end
@@ -112,13 +133,16 @@ module logic_registers (
     logic [7:0] reading_high;
     logic [7:0] dead_low;
     logic [7:0] dead_high;
+    logic [7:0] monitor_value;
 
-    assign control_value = {2'b00, measure_request, force_codes, sweep_request, recalibrate, channel, enable};
+    assign control_value = {1'b0, rail_recalibrate, measure_request, force_codes, sweep_request, recalibrate, channel,
+                            enable};
     assign status_value  = {cause, selftest_done, calibration_failed, calibration_done, sticky_loss, locked};
     assign reading_low   = reading[7:0];
     assign reading_high  = {2'b00, reading[13:8]};
     assign dead_low      = dead[7:0];
     assign dead_high     = dead[15:8];
+    assign monitor_value = {4'b0000, rail_high, rail_low, sticky_rail, rail};
 
     always_comb begin
         case (addr)
@@ -132,6 +156,7 @@ module logic_registers (
             DEAD_LOW:     rdata = dead_low;
             DEAD_HIGH:    rdata = dead_high;
             STUCK:        rdata = {4'b0000, stuck};
+            MONITOR:      rdata = monitor_value;
             default:      rdata = 8'h00;
         endcase
     end

@@ -22,6 +22,7 @@ module logic_sequencer #(
     input  logic                 enable,
     input  logic                 channel,
     input  logic                 recalibrate,
+    input  logic                 rail_recalibrate,
     input  logic                 force_codes,
     input  logic [3:0]           force_band,
     input  logic [4:0]           force_trim,
@@ -44,9 +45,10 @@ module logic_sequencer #(
     input  logic                 divide_done,
     input  logic [19:0]          quotient,
 
-    // Lock detector
+    // Lock detector and vtune monitor
     output logic                 lock_active,
     input  logic                 loss,
+    input  logic                 rail_rise,
 
     // Analog controls
     output logic                 en,
@@ -190,10 +192,12 @@ module logic_sequencer #(
     logic channel_change;
     logic force_change;
     logic loss_restart;
+    logic rail_restart;
 
     assign channel_change = channel != chan;
     assign force_change   = force_codes != force_active;
     assign loss_restart   = (state == CLOSED) && loss && recalibrate && !force_active;
+    assign rail_restart   = (state == CLOSED) && rail_rise && rail_recalibrate && !force_active;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -260,7 +264,7 @@ module logic_sequencer #(
                 chan         <= channel;
                 force_active <= force_codes;
 
-            end else if (state != START && (channel_change || force_change || loss_restart)) begin
+            end else if (state != START && (channel_change || force_change || loss_restart || rail_restart)) begin
                 // Open the loop and calibrate afresh for the new channel or mode
                 chan               <= channel;
                 force_active       <= force_codes;

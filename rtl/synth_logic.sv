@@ -9,6 +9,8 @@ module synth_logic #(
     input  logic [13:0] fc_q,
     input  logic        lead_ref,
     input  logic        lead_div,
+    input  logic        vt_hi,
+    input  logic        vt_lo,
     output logic        fc_en,
     output logic        fc_clr,
     output logic        en,
@@ -33,6 +35,7 @@ module synth_logic #(
     logic        enable;
     logic        channel;
     logic        recalibrate;
+    logic        rail_recalibrate;
     logic        force_codes;
     logic [3:0]  force_band;
     logic [4:0]  force_trim;
@@ -56,6 +59,11 @@ module synth_logic #(
     logic        lock_active;
     logic        locked;
     logic        loss;
+
+    logic        rail;
+    logic        rail_high;
+    logic        rail_low;
+    logic        rail_rise;
 
     logic        calibration_done;
     logic        calibration_failed;
@@ -89,6 +97,18 @@ module synth_logic #(
 
     assign lead = |lead_sync;
 
+    logic_vtune_monitor u_monitor (
+        .clk       (clk),
+        .rst_n     (rst_sync_n),
+        .vt_hi     (vt_hi),
+        .vt_lo     (vt_lo),
+        .hold      (hold),
+        .rail_high (rail_high),
+        .rail_low  (rail_low),
+        .rail      (rail),
+        .rail_rise (rail_rise)
+    );
+
     // Registers
     logic_registers u_registers (
         .clk                (clk),
@@ -100,6 +120,7 @@ module synth_logic #(
         .enable             (enable),
         .channel            (channel),
         .recalibrate        (recalibrate),
+        .rail_recalibrate   (rail_recalibrate),
         .force_codes        (force_codes),
         .force_band         (force_band),
         .force_trim         (force_trim),
@@ -118,7 +139,10 @@ module synth_logic #(
         .reading            (reading),
         .reading_band       (reading_band),
         .dead               (dead),
-        .stuck              (stuck)
+        .stuck              (stuck),
+        .rail               (rail),
+        .rail_high          (rail_high),
+        .rail_low           (rail_low)
     );
 
     // Sequencer, count window, divider and lock detector
@@ -131,6 +155,7 @@ module synth_logic #(
         .enable             (enable),
         .channel            (channel),
         .recalibrate        (recalibrate),
+        .rail_recalibrate   (rail_recalibrate),
         .force_codes        (force_codes),
         .force_band         (force_band),
         .force_trim         (force_trim),
@@ -150,6 +175,7 @@ module synth_logic #(
         .quotient           (quotient),
         .lock_active        (lock_active),
         .loss               (loss),
+        .rail_rise          (rail_rise),
         .en                 (en),
         .band               (band),
         .trim               (trim),

@@ -10,6 +10,8 @@ module reset_tb;
     logic [13:0] fc_q = '0;
     logic        lead_ref = 1'b0;
     logic        lead_div = 1'b0;
+    logic        vt_hi = 1'b0;
+    logic        vt_lo = 1'b0;
     logic [3:0]  addr = '0;
     logic [7:0]  wdata = '0;
     logic        we = 1'b0;
