@@ -90,7 +90,7 @@ nets), so the flow repairs against the same timing that is reported.
    * - every output
      - output delay 3.75 ns max, 0 min, on ``clk``, 10 fF load
      - Host read port and the analog blocks' controls
-   * - ``rst_n``, ``lead_ref``, ``lead_div``
+   * - ``rst_n``, ``lead_ref``, ``lead_div``, ``vt_hi``, ``vt_lo``
      - at most 12.5 ns (``set_max_delay -ignore_clock_latency``), no hold check
      - Each reaches a two-flop synchroniser on ``clk``
    * - ``div`` to ``clk``

@@ -35,9 +35,9 @@ set_output_delay -clock clk -max $output_max [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
 
 # Bound the asynchronous inputs and drop their hold checks
-# The reset and both lock-window flags each reach a two-flop synchroniser on clk, so one period bounds them and a
-# hold check means nothing.
-set asynchronous_inputs [get_ports {rst_n lead_ref lead_div}]
+# The reset, both lock-window flags and both vtune monitor flags each reach a two-flop synchroniser on clk, so one
+# period bounds them and a hold check means nothing.
+set asynchronous_inputs [get_ports {rst_n lead_ref lead_div vt_hi vt_lo}]
 set_input_delay -clock clk 0 $asynchronous_inputs
 set_max_delay -ignore_clock_latency -from $asynchronous_inputs $period
 set_false_path -hold -from $asynchronous_inputs

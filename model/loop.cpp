@@ -319,8 +319,8 @@ void Engine::evaluate()
     if (!logic)
         return;
     monitor = monitor_flags(filter.vtune, params.vdd, monitor);
-    in.vt_hi = monitor.high;
-    in.vt_lo = monitor.low;
+    in.vt_hi = monitor.high || scenario.vt_hi_stuck;
+    in.vt_lo = monitor.low || scenario.vt_lo_stuck;
     out = logic->evaluate(in);
 }
 

@@ -98,6 +98,10 @@ struct Scenario {
     std::array<BitFault, 4> bank_bits{};
     std::uint16_t dead_bands = 0;
 
+    // vtune monitor faults, a comparator output stuck high
+    bool vt_hi_stuck = false;
+    bool vt_lo_stuck = false;
+
     // Divider fault, 0 follows chan
     int forced_modulus = 0;
 

@@ -6,6 +6,7 @@ module logic_vtune_monitor (
     input  logic vt_hi,
     input  logic vt_lo,
     input  logic hold,
+    input  logic locked,
     output logic rail_high,
     output logic rail_low,
     output logic rail,
@@ -13,7 +14,8 @@ module logic_vtune_monitor (
 );
 
     logic [1:0] flags;
-    logic       rail_before;
+    logic [1:0] flags_before;
+    logic       watching;
 
     // Take both comparator flags into the clock domain
     logic_sync #(.WIDTH(2)) u_sync (
@@ -23,20 +25,25 @@ module logic_vtune_monitor (
         .q     (flags)
     );
 
-    // Ignore the flags while the hold switch sets vtune, so calibration never raises them
-    assign rail_high = flags[1] && !hold;
-    assign rail_low  = flags[0] && !hold;
+    // Ignore the flags while vtune is held and until lock is reported
+    // After each close the pump's acquisition pulses through the filter resistor swing vtune well past both
+    // thresholds within a cycle, so a flag means drift only once the loop is locked.
+    assign watching  = locked && !hold;
+    assign rail_high = flags[1] && watching;
+    assign rail_low  = flags[0] && watching;
     assign rail      = rail_high || rail_low;
 
-    // Mark the cycle in which vtune first nears a rail
+    // Find rises ahead of the gate
+    // A flag already high when lock is reported is then no rise, so a comparator stuck high cannot restart the
+    // calibration after every lock.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            rail_before <= 1'b0;
+            flags_before <= '0;
         end else begin
-            rail_before <= rail;
+            flags_before <= flags;
         end
     end
 
-    assign rail_rise = rail && !rail_before;
+    assign rail_rise = |(flags & ~flags_before) && watching;
 
 endmodule

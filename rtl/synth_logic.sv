@@ -103,6 +103,7 @@ module synth_logic #(
         .vt_hi     (vt_hi),
         .vt_lo     (vt_lo),
         .hold      (hold),
+        .locked    (locked),
         .rail_high (rail_high),
         .rail_low  (rail_low),
         .rail      (rail),

@@ -73,6 +73,37 @@ def test_never_reacquired(tmp_path):
     assert reacquired(tmp_path, [2e-9] * 50) == (0, -1)
 
 
+def monitor(tmp_path, trip, release, samples):
+    return run("monitor", trip, release, write(tmp_path / "vtune.txt", [(v,) for v in samples]))
+
+
+@pytest.mark.parametrize("samples, expected", [
+    ([1.36, 1.37, 1.38, 1.36], 1), ([1.36, 1.34, 1.38, 1.36], -1), ([1.31, 1.30, 1.29, 1.31], 0),
+    ([1.31, 1.33, 1.29, 1.31], -1), ([0.90, 0.90, 0.90, 0.90], 0)])
+def test_monitor_high_comparator(tmp_path, samples, expected):
+    assert monitor(tmp_path, 1.35, 1.32, samples) == (0, expected)
+
+
+@pytest.mark.parametrize("samples, expected", [
+    ([0.44, 0.43, 0.44, 0.40], 1), ([0.44, 0.46, 0.44, 0.40], -1), ([0.49, 0.50, 0.90, 0.49], 0),
+    ([1.36, 1.37, 1.38, 1.36], 0)])
+def test_monitor_low_comparator(tmp_path, samples, expected):
+    assert monitor(tmp_path, 0.45, 0.48, samples) == (0, expected)
+
+
+def test_monitor_swapped_points_read_the_other_side(tmp_path):
+    assert monitor(tmp_path, 1.35, 1.32, [1.40] * 4) == (0, 1)
+    assert monitor(tmp_path, 1.32, 1.35, [1.40] * 4) == (0, 0)
+
+
+def test_monitor_rejects_equal_points_and_no_samples(tmp_path):
+    assert monitor(tmp_path, 1.35, 1.35, [1.40] * 4) == (1, None)
+    path = tmp_path / "empty.txt"
+    path.write_text("# nothing\n")
+    assert run("monitor", 1.35, 1.32, path) == (1, None)
+    assert run("monitor", 1.35, 1.32) == (2, None)
+
+
 @pytest.mark.parametrize("text", ["0 1.92e9\n1e-6 fast\n", "0 1.92e9 3\n", "# nothing\n\n"])
 def test_garbled_history_fails(tmp_path, text):
     path = tmp_path / "history.txt"

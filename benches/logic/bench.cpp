@@ -1,5 +1,6 @@
 // Logic bench around the loop model
 #include "curve.hpp"
+#include "logic.hpp"
 #include "loop.hpp"
 #include "measures.hpp"
 
@@ -7,6 +8,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <deque>
 #include <exception>
 #include <functional>
 #include <iostream>
@@ -672,6 +674,295 @@ void case_reset_values(Outcome& outcome)
     outcome.require(!loop.enabled() && loop.hold(), "powered or closed after reset");
 }
 
+// vtune monitor cases: the band curves drift after lock, so the loop moves vtune toward a rail
+constexpr double drift_start = enable_at + 60 * us;
+constexpr double drift_ramp = 100 * us;
+constexpr double drift_plateau = 40 * us;
+constexpr double monitor_guard_v = 0.005;
+
+// Band the calibration picks on a channel with the nominal curves
+int calibrated_band(int channel)
+{
+    Loop probe(params(), enabled(control_enable | (channel ? control_channel : 0)));
+    probe.run_until(enable_at + 30 * us);
+    return probe.band();
+}
+
+// Offset of the band curves that moves the locked vtune to a given voltage
+double offset_for_vtune(int band, int channel, double vtune)
+{
+    return channel_hz(channel) - band_curve(params(), band).value(vtune);
+}
+
+std::vector<DriftPoint> drift_path(double offset_hz, bool back)
+{
+    std::vector<DriftPoint> path = {{drift_start, 0.0}, {drift_start + drift_ramp, offset_hz}};
+    if (back) {
+        path.push_back({drift_start + drift_ramp + drift_plateau, offset_hz});
+        path.push_back({drift_start + 2 * drift_ramp + drift_plateau, 0.0});
+    }
+    return path;
+}
+
+// Monitor register read every reference period and held against the last four periods of vtune
+struct MonitorWatch {
+    std::vector<double> recent;
+    int mismatches = 0;
+    int value = 0;
+    double high_at = -1.0;
+    double low_at = -1.0;
+    double highest = 0.0;
+    double lowest = 10.0;
+    std::string first_mismatch;
+
+    void step(Loop& loop, Outcome& outcome)
+    {
+        loop.run_until(loop.time() + period);
+        const int before = value;
+        value = loop.read_register(reg_monitor);
+        recent.push_back(loop.vtune());
+        if (recent.size() > 4)
+            recent.erase(recent.begin());
+        highest = std::max(highest, loop.vtune());
+        lowest = std::min(lowest, loop.vtune());
+
+        // Compare each side with its comparator, all bits low while vtune is held or the loop unlocked
+        const double vdd = params().vdd;
+        const double high_trip = vdd - monitor_margin_v;
+        const double low_trip = monitor_margin_v;
+        const bool ignored = loop.hold() || !loop.locked();
+        const int expected_high = ignored ? 0 : recent.size() < 4 ? -1 :
+            logic_bench::monitor_expected(recent, high_trip + monitor_guard_v,
+                                          high_trip - monitor_hysteresis_v - monitor_guard_v);
+        const int expected_low = ignored ? 0 : recent.size() < 4 ? -1 :
+            logic_bench::monitor_expected(recent, low_trip - monitor_guard_v,
+                                          low_trip + monitor_hysteresis_v + monitor_guard_v);
+        const bool high = value & monitor_high;
+        const bool low = value & monitor_low;
+        if (high && high_at < 0.0)
+            high_at = loop.time();
+        if (low && low_at < 0.0)
+            low_at = loop.time();
+        const bool wrong = (expected_high >= 0 && high != (expected_high == 1)) ||
+                           (expected_low >= 0 && low != (expected_low == 1)) ||
+                           ((value & monitor_rail) != 0) != (high || low) ||
+                           ((before & monitor_rail) && !(value & monitor_sticky)) || (value & 0xf0);
+        if (wrong) {
+            if (mismatches == 0)
+                outcome.require(false, "monitor reads " + std::to_string(value) + " at " +
+                                           format("%.2f", loop.time() / us) + " us, vtune " +
+                                           format("%.3f", loop.vtune()) + " V, hold " +
+                                           std::to_string(loop.hold()));
+            ++mismatches;
+        }
+    }
+
+    void run_until(Loop& loop, Outcome& outcome, double end)
+    {
+        while (loop.time() < end)
+            step(loop, outcome);
+    }
+};
+
+// Drift to a vtune near one rail and back, with the recalibration bit clear
+void case_monitor_drift(Outcome& outcome, int channel, double target_vtune)
+{
+    const bool high_side = target_vtune > params().vmid();
+    const int band = calibrated_band(channel);
+    Scenario scenario = enabled(control_enable | (channel ? control_channel : 0));
+    scenario.band_drift = drift_path(offset_for_vtune(band, channel, target_vtune), true);
+    Loop loop(params(), scenario);
+    check_calibrated_lock(loop, outcome, channel, 0.0, enable_at);
+    const std::size_t windows = loop.count_windows().size();
+    outcome.require(loop.read_register(reg_monitor) == 0, "monitor set before the drift");
+
+    // Out to the rail and half the plateau
+    MonitorWatch watch;
+    bool opened = false;
+    bool unlocked = false;
+    const double plateau_middle = drift_start + drift_ramp + drift_plateau / 2;
+    while (loop.time() < plateau_middle) {
+        watch.step(loop, outcome);
+        opened = opened || loop.hold();
+        unlocked = unlocked || !loop.locked();
+    }
+    const int side = high_side ? monitor_high : monitor_low;
+    outcome.require((watch.value & side) && (watch.value & monitor_rail), "flag not raised near the rail");
+
+    // Clear the sticky bit while vtune is still near the rail
+    loop.write_register(reg_monitor, monitor_sticky);
+    for (int k = 0; k < 8; ++k)
+        watch.step(loop, outcome);
+    outcome.require(watch.value & monitor_sticky, "sticky bit cleared while vtune was still near the rail");
+
+    // Back to the lock point
+    const double end = drift_start + 2 * drift_ramp + drift_plateau + 10 * us;
+    while (loop.time() < end) {
+        watch.step(loop, outcome);
+        opened = opened || loop.hold();
+        unlocked = unlocked || !loop.locked();
+    }
+    outcome.require(!(watch.value & (monitor_rail | monitor_high | monitor_low)), "flag still raised after return");
+    outcome.require(watch.value & monitor_sticky, "sticky bit lost after return");
+    outcome.require(high_side ? watch.highest > params().vdd - monitor_margin_v + 2 * monitor_guard_v
+                              : watch.lowest < monitor_margin_v - 2 * monitor_guard_v,
+                    "vtune never passed the threshold");
+    outcome.require((high_side ? watch.low_at : watch.high_at) < 0.0, "the other rail's flag was raised");
+    outcome.require(watch.mismatches == 0, std::to_string(watch.mismatches) + " reads against vtune wrong");
+
+    // No recalibration and no loss of lock
+    outcome.require(!opened, "loop opened with the recalibration bit clear");
+    outcome.require(loop.count_windows().size() == windows, "a count window ran");
+    outcome.require(loop.band() == band, "band changed");
+    outcome.require(!unlocked && !(loop.status() & status_lost), "lock dropped during the drift");
+
+    // Sticky until a write of 1 to bit 1
+    loop.write_register(reg_monitor, 0xfd);
+    loop.write_register(reg_status, 0xff);
+    loop.run_until(loop.time() + 8 * period);
+    outcome.require(loop.read_register(reg_monitor) == monitor_sticky, "sticky bit cleared without a 1 in bit 1");
+    loop.write_register(reg_monitor, monitor_sticky);
+    loop.run_until(loop.time() + 8 * period);
+    outcome.require(loop.read_register(reg_monitor) == 0, "sticky bit not cleared");
+    outcome.detail << " vtune " << format("%.3f", high_side ? watch.highest : watch.lowest) << " V at the plateau, flag at "
+                   << format("%.2f", ((high_side ? watch.high_at : watch.low_at) - drift_start) / us)
+                   << " us into the drift, " << watch.mismatches << " wrong reads";
+}
+
+// Drift toward one rail with the recalibration bit set
+void case_monitor_recalibrates(Outcome& outcome, int channel, double target_vtune)
+{
+    const bool high_side = target_vtune > params().vmid();
+    const int band = calibrated_band(channel);
+    const int control = control_enable | control_rail_recalibrate | (channel ? control_channel : 0);
+    Scenario scenario = enabled(control);
+    scenario.band_drift = drift_path(offset_for_vtune(band, channel, target_vtune), false);
+    Loop loop(params(), scenario);
+    check_calibrated_lock(loop, outcome, channel, 0.0, enable_at);
+    const std::size_t windows = loop.count_windows().size();
+
+    // Follow vtune until the loop opens
+    MonitorWatch watch;
+    const double limit = drift_start + drift_ramp;
+    while (loop.time() < limit && !loop.hold())
+        watch.step(loop, outcome);
+    const double flag_at = high_side ? watch.high_at : watch.low_at;
+    outcome.require(loop.hold(), "loop never opened");
+    outcome.require(flag_at > 0.0, "flag never raised");
+    if (!loop.hold() || flag_at < 0.0)
+        return;
+    const double opened_at = loop.time();
+    outcome.require(opened_at - flag_at <= 2 * period,
+                    "loop opened " + format("%.1f", (opened_at - flag_at) / period) + " periods after the flag");
+
+    // Calibrate once more and lock
+    const double relock = run_to_lock(loop, opened_at + 80 * us);
+    outcome.require(relock > 0, "no lock after the recalibration");
+    loop.run_until(drift_start + drift_ramp + 10 * us);
+    const int status = loop.status();
+    const int monitor = loop.read_register(reg_monitor);
+    outcome.require(loop.count_windows().size() == windows + 6, std::to_string(loop.count_windows().size() - windows) +
+                                                                    " count windows after the flag, not 6");
+    outcome.require((status & status_locked) && (status & status_calibrated) && !(status & status_failed),
+                    "not calibrated and locked at the end of the drift");
+    outcome.require(!(status & status_lost), "the recalibration was taken as a loss of lock");
+    outcome.require(loop.band() != band, "band unchanged");
+    outcome.require(std::abs(loop.vtune() - params().vmid()) < 0.25,
+                    "vtune " + format("%.3f", loop.vtune()) + " V after the recalibration");
+    outcome.require(monitor == monitor_sticky, "monitor reads " + std::to_string(monitor) + ", not the sticky bit alone");
+    outcome.require(std::abs(loop.frequency_history().back().frequency - channel_hz(channel)) <
+                        1e-5 * channel_hz(channel), "off the channel after the recalibration");
+    outcome.require(watch.mismatches == 0, std::to_string(watch.mismatches) + " reads against vtune wrong");
+    outcome.detail << " flag at vtune " << format("%.3f", high_side ? watch.highest : watch.lowest) << " V, "
+                   << format("%.2f", (flag_at - drift_start) / us) << " us into the drift, loop opened "
+                   << format("%.0f", (opened_at - flag_at) / period) << " periods later, band " << band << " to "
+                   << loop.band() << ", vtune " << format("%.3f", loop.vtune()) << " V";
+}
+
+// A comparator stuck high from reset, with the recalibration bit set
+void case_monitor_stuck(Outcome& outcome, int channel, bool high_side)
+{
+    Scenario scenario = enabled(control_enable | control_rail_recalibrate | (channel ? control_channel : 0));
+    (high_side ? scenario.vt_hi_stuck : scenario.vt_lo_stuck) = true;
+    Loop loop(params(), scenario);
+    const int side = high_side ? monitor_high : monitor_low;
+
+    // Nothing raised while the calibration holds vtune or the loop acquires
+    bool raised_early = false;
+    bool reopened = false;
+    bool closed = false;
+    while (loop.time() < enable_at + 80 * us && !loop.locked()) {
+        loop.run_until(loop.time() + period);
+        raised_early = raised_early || (!loop.locked() && loop.read_register(reg_monitor) != 0);
+        closed = closed || (loop.enabled() && !loop.hold());
+        reopened = reopened || (closed && loop.hold());
+    }
+    outcome.require(!raised_early, "monitor raised before lock");
+    outcome.require(loop.locked(), "no lock with the flag stuck");
+    outcome.require(!reopened, "the stuck flag opened the loop");
+    outcome.require(loop.count_windows().size() == 6, std::to_string(loop.count_windows().size()) +
+                                                          " count windows before lock, not 6");
+
+    // Raised once lock is reported, with no restart
+    const double lock_limit = loop.time() + 20 * us;
+    loop.run_until(loop.time() + period);
+    outcome.require(loop.read_register(reg_monitor) == (monitor_rail | monitor_sticky | side),
+                    "monitor reads " + std::to_string(loop.read_register(reg_monitor)) + " once locked");
+    bool opened = false;
+    while (loop.time() < lock_limit) {
+        loop.run_until(loop.time() + period);
+        opened = opened || loop.hold();
+    }
+    outcome.require(!opened && loop.locked(), "the stuck flag opened the loop or lock was lost");
+
+    // Held again for a single reading, and raised again after it
+    loop.write_register(reg_control, control_enable | control_rail_recalibrate | control_measure |
+                                         (channel ? control_channel : 0));
+    bool held = false;
+    bool unlocked = false;
+    bool raised_in_reading = false;
+    while (loop.time() < lock_limit + 50 * us && !(unlocked && loop.locked())) {
+        loop.run_until(loop.time() + period);
+        held = held || loop.hold();
+        unlocked = unlocked || !loop.locked();
+        if (held && !loop.locked())
+            raised_in_reading = raised_in_reading || (loop.read_register(reg_monitor) & ~monitor_sticky);
+    }
+    outcome.require(held, "the reading never held vtune");
+    outcome.require(!raised_in_reading, "live flag raised during the reading or before lock again");
+    loop.run_until(loop.time() + period);
+    outcome.require(!loop.hold() && loop.read_register(reg_monitor) == (monitor_rail | monitor_sticky | side),
+                    "flag not raised again on lock after the reading");
+    outcome.require(loop.count_windows().size() == 7, std::to_string(loop.count_windows().size()) +
+                                                          " count windows, not 6 and the reading");
+    outcome.require(!(loop.status() & status_lost), "loss of lock reported");
+}
+
+// Forced codes with a drift to the rail and the recalibration bit set
+void case_monitor_forced(Outcome& outcome)
+{
+    Scenario scenario;
+    scenario.writes = {{enable_at, reg_band, 10},
+                       {enable_at + 2 * period, reg_trim, 16},
+                       {enable_at + 4 * period, reg_control, control_enable | control_forced | control_rail_recalibrate}};
+    const double target = params().vdd - monitor_margin_v + 0.025;
+    scenario.band_drift = drift_path(offset_for_vtune(10, 0, target), true);
+    Loop loop(params(), scenario);
+    MonitorWatch watch;
+    bool opened = false;
+    loop.run_until(drift_start);
+    while (loop.time() < drift_start + 2 * drift_ramp + drift_plateau + 10 * us) {
+        watch.step(loop, outcome);
+        opened = opened || loop.hold();
+    }
+    outcome.require(watch.high_at > 0.0, "flag never raised");
+    outcome.require(watch.mismatches == 0, std::to_string(watch.mismatches) + " reads against vtune wrong");
+    outcome.require(!opened && loop.count_windows().empty(), "forced codes recalibrated");
+    outcome.require(loop.band() == 10 && loop.trim() == 16, "forced codes not kept");
+    outcome.require(loop.read_register(reg_monitor) == monitor_sticky, "flag not cleared or sticky bit lost");
+    outcome.detail << " vtune " << format("%.3f", watch.highest) << " V at the plateau";
+}
+
 struct Case {
     std::string name;
     std::function<void(Outcome&)> run;
@@ -764,6 +1055,13 @@ std::vector<Case> cases()
     list.push_back({"measure_once", case_measure});
     list.push_back({"forced_codes", case_forced});
     list.push_back({"disable_and_enable_again", case_disable});
+    list.push_back({"vtune_monitor_high_n24", [](Outcome& o) { case_monitor_drift(o, 0, 1.375); }});
+    list.push_back({"vtune_monitor_low_n25", [](Outcome& o) { case_monitor_drift(o, 1, 0.425); }});
+    list.push_back({"vtune_monitor_recalibrates_high_n25", [](Outcome& o) { case_monitor_recalibrates(o, 1, 1.40); }});
+    list.push_back({"vtune_monitor_recalibrates_low_n24", [](Outcome& o) { case_monitor_recalibrates(o, 0, 0.40); }});
+    list.push_back({"vtune_monitor_stuck_high_n24", [](Outcome& o) { case_monitor_stuck(o, 0, true); }});
+    list.push_back({"vtune_monitor_stuck_low_n25", [](Outcome& o) { case_monitor_stuck(o, 1, false); }});
+    list.push_back({"vtune_monitor_forced_codes", case_monitor_forced});
     return list;
 }
 

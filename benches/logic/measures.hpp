@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cmath>
 #include <deque>
+#include <stdexcept>
 #include <vector>
 
 namespace logic_bench {
@@ -70,6 +71,24 @@ inline int trim_for_slope(int slope, int modulus)
     const long numerator = 2 * units_nominal * slope_nominal * modulus + n_nominal * limited;
     const long denominator = 2 * n_nominal * limited;
     return static_cast<int>(std::clamp(numerator / denominator - trim_offset, 0L, 31L));
+}
+
+// Monitor bit that vtune samples leave no doubt about: 1 when every sample is beyond the trip point, 0 when every
+// sample is back past the release point, else -1. A release below the trip is the high comparator's.
+inline int monitor_expected(const std::vector<double>& samples, double trip, double release)
+{
+    if (samples.empty())
+        throw std::invalid_argument("no vtune samples");
+    if (!(trip != release))
+        throw std::invalid_argument("the trip and release points must differ");
+    const bool high = release < trip;
+    const auto beyond = [&](double v) { return high ? v > trip : v < trip; };
+    const auto released = [&](double v) { return high ? v < release : v > release; };
+    if (std::all_of(samples.begin(), samples.end(), beyond))
+        return 1;
+    if (std::all_of(samples.begin(), samples.end(), released))
+        return 0;
+    return -1;
 }
 
 }  // namespace logic_bench

@@ -78,8 +78,13 @@ int run(const std::vector<std::string>& args)
                                                                static_cast<int>(number(args[2]))));
         return 0;
     }
+    if (args.size() == 4 && args[0] == "monitor") {
+        std::printf("expected = %d\n", logic_bench::monitor_expected(column(args[3]), number(args[1]),
+                                                                     number(args[2])));
+        return 0;
+    }
     std::cerr << "usage: logic_measures settle TARGET_HZ FROM_S HISTORY | reacquired FROM_S UNTIL_S WINDOW_S "
-                 "REFERENCES DIVIDERS | trim SLOPE MODULUS\n";
+                 "REFERENCES DIVIDERS | trim SLOPE MODULUS | monitor TRIP_V RELEASE_V SAMPLES\n";
     return 2;
 }
 
