@@ -112,6 +112,10 @@ Logic ports
      - in
      - 1 each
      - Lock-window flags, asynchronous to ``clk``
+   * - ``vt_hi``, ``vt_lo``
+     - in
+     - 1 each
+     - vtune monitor flags (vtune above VDD - 0.45 V, below 0.45 V), asynchronous to ``clk``
    * - ``fc_en``, ``fc_clr``
      - out
      - 1 each
@@ -165,7 +169,8 @@ Every register is eight bits wide, and unused bits read 0.
      - control
      - read, write
      - 0 enable, 1 channel, 2 recalibrate on loss of lock, 3 start the self-test sweep, 4 use the written band and
-       trim, 5 measure the frequency once. Bits 3 and 5 clear themselves when the request is taken.
+       trim, 5 measure the frequency once, 6 recalibrate when vtune nears a rail. Bits 3 and 5 clear themselves
+       when the request is taken.
    * - 1
      - status
      - read; write 1 to bit 1 to clear it
@@ -202,6 +207,11 @@ Every register is eight bits wide, and unused bits read 0.
      - stuck bits
      - read
      - 3:0, 1 for a bank bit that moved the frequency by less than half a nominal step
+   * - 10
+     - vtune monitor
+     - read; write 1 to bit 1 to clear it
+     - 0 vtune near a rail, 1 sticky near a rail, 2 near the low rail, 3 near the high rail. Bits 0, 2 and 3 are
+       live and read 0 while vtune is held or the loop is not locked. Bit 1 stays set while bit 0 is set.
 
 .. list-table:: Causes in status bits 7:5
    :header-rows: 1

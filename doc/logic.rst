@@ -57,6 +57,16 @@ settled again is reported locked 1024 cycles after its last failure. While locke
 a loss of lock. Each loss sets the sticky flag, which stays set until you write 1 to status bit 1, and, with bit 2 of
 control set, restarts the calibration. A change of channel always opens the loop and calibrates afresh.
 
+The vtune monitor's flags ``vt_hi`` and ``vt_lo`` each pass through two ``clk`` flip-flops, like the lead flags,
+and show in register 10 while the loop is locked. While vtune is held (start, search, trim, self-test, reading) and
+until lock is reported after each close, they are ignored, because the pump's acquisition pulses through the filter
+resistor swing vtune past both thresholds within a cycle. A flag that shows sets the sticky bit, which stays set
+until you write 1 to bit 1 of register 10 with the flag low. With bit 6 of control set, a flag that rises while the
+loop is locked restarts the calibration as a loss of lock does, without setting the loss-of-lock flag, so the loop
+is calibrated again where the drift has taken the bands. Only a rise counts, so a flag that is already high when
+lock is reported (a comparator stuck high, for example) is shown but starts no calibration. Under forced codes the
+flags are shown and never restart anything.
+
 When calibration fails, the loop stays open with vtune held at vmid, the failed bit is set and the cause is given.
 A new calibration starts on a change of channel or when you clear and set the enable bit.
 
@@ -121,5 +131,18 @@ place a fault on a particular band assume the nominal curves.
      - Dead bands, stuck bits and cause as planted
    * - Single reading, forced codes, reset values, disable and enable again
      - Reading within 2 counts of the model, codes and registers as written
+   * - Band curves drifted after lock until vtune passes the high threshold (N = 24) or the low one (N = 25) by
+       about 30 mV, held, and drifted back, with control bit 6 clear
+     - Each live bit read every cycle agrees with vtune over the last four cycles (5 mV guard either side of
+       each threshold), sticky bit kept while the flag is high and after it falls until a 1 is written to bit 1,
+       no recalibration and no loss of lock
+   * - The same drift with control bit 6 set, toward each rail
+     - Loop opened within two cycles of the flag, one full calibration, lock again near vmid on another band,
+       no loss of lock reported
+   * - Each comparator stuck high from reset with control bit 6 set, and a single reading after lock
+     - Register 10 reads 0 until lock, then the flag and the sticky bit, with no restart, and the sticky bit
+       alone from the reading's hold until lock again
+   * - Forced codes with the drift to the high threshold and control bit 6 set
+     - Flag raised and cleared with vtune, no calibration window
 
 The logic's placement, routing and timing on sky130hd are described in ``doc/flow.rst``.

@@ -50,6 +50,13 @@ dn is on, both taken at the trim code in use and at the vtune of the interval's 
 at its sample has led by more than the window, and its flag (``lead_ref`` or ``lead_div``) is held until the next
 sample of that clock. The window is 1 ns when the characterisation has no ``lockwin_s`` record.
 
+The vtune monitor's two comparators are evaluated on the vtune node at every event, before the logic is. ``vt_hi``
+rises above VDD - 0.45 V and falls below VDD - 0.48 V, and ``vt_lo`` rises below 0.45 V and falls above 0.48 V,
+with VDD from the characterisation. The margin and hysteresis are ``monitor_margin_v`` and
+``monitor_hysteresis_v`` in ``model/logic.hpp``, nominal values until the vtmon block is characterised. Because
+the comparators see the node itself, the pump pulses through the filter resistor reach them, which is what the logic
+must ride out after each close.
+
 The transistor loop settles with a static phase that the PFD overlap and the pump mismatch alone do not give: the
 detector and pump, the real divided edge and the lock window's load on ref and div leave the divided edge about
 19 ps ahead of the reference at tt. The characterisation measures it as ``static_phase_s`` (divided edge minus
@@ -229,6 +236,9 @@ edge lists, the fcounter windows and the frequency history.
      - Effect
    * - band_offset_hz
      - Every band curve slid by this frequency
+   * - band_drift
+     - Every band curve slid further along a path of times and offsets, linear between the points and held before
+       the first and after the last. The offset is taken at the start of each interval between events.
    * - held_offset_hz, held_from_s
      - Oscillator held this far from the channel, whatever vtune and band, from the given time on (from the start
        when it is zero), so that a loop can lock first and then be held off
@@ -238,6 +248,8 @@ edge lists, the fcounter windows and the frequency history.
      - Bands, as set in the bank, that do not oscillate
    * - forced_modulus
      - Divider stuck at this modulus whatever ``chan``
+   * - vt_hi_stuck, vt_lo_stuck
+     - vtune monitor comparator output stuck high
    * - step_at_s, step_ppm
      - Reference frequency step with its phase kept
    * - stop_at_s, stop_length_s

@@ -1280,6 +1280,96 @@ void test_noise()
     throws([&] { noise.at(noise.filter_a2hz, 2e8); }, "the noise tables cover", "beyond the grid");
 }
 
+// vtune monitor
+
+void test_monitor()
+{
+    using model::MonitorFlags;
+    using model::monitor_flags;
+    const MonitorFlags clear;
+    const MonitorFlags both{true, true};
+
+    // Trip and release of each comparator at 1.8 V
+    check(monitor_flags(1.36, 1.8, clear).high, "1.36 V does not trip the high flag at 1.8 V");
+    check(!monitor_flags(1.34, 1.8, clear).high, "1.34 V trips the high flag at 1.8 V");
+    check(monitor_flags(1.34, 1.8, both).high, "1.34 V releases the high flag inside the hysteresis");
+    check(monitor_flags(1.321, 1.8, both).high, "1.321 V releases the high flag inside the hysteresis");
+    check(!monitor_flags(1.319, 1.8, both).high, "1.319 V keeps the high flag");
+    check(monitor_flags(0.44, 1.8, clear).low, "0.44 V does not trip the low flag");
+    check(!monitor_flags(0.46, 1.8, clear).low, "0.46 V trips the low flag");
+    check(monitor_flags(0.479, 1.8, both).low, "0.479 V releases the low flag inside the hysteresis");
+    check(!monitor_flags(0.481, 1.8, both).low, "0.481 V keeps the low flag");
+
+    // Each flag on its own side alone
+    const MonitorFlags high = monitor_flags(1.5, 1.8, clear);
+    check(high.high && !high.low, "1.5 V raises the low flag or misses the high one");
+    const MonitorFlags low = monitor_flags(0.3, 1.8, clear);
+    check(low.low && !low.high, "0.3 V raises the high flag or misses the low one");
+    const MonitorFlags middle = monitor_flags(0.9, 1.8, both);
+    check(!middle.high && !middle.low, "vmid keeps a flag");
+
+    // High threshold follows the supply
+    check(monitor_flags(1.27, 1.71, clear).high, "1.27 V does not trip the high flag at 1.71 V");
+    check(!monitor_flags(1.27, 1.89, clear).high, "1.27 V trips the high flag at 1.89 V");
+    check(monitor_flags(0.44, 1.89, clear).low, "the low threshold moved with the supply");
+
+    throws([&] { monitor_flags(std::nan(""), 1.8, clear); }, "vtune", "a vtune that is not a number");
+    throws([&] { monitor_flags(0.9, 0.9, clear); }, "thresholds cross", "a supply below both thresholds");
+    throws([&] { monitor_flags(0.9, std::nan(""), clear); }, "thresholds cross", "a supply that is not a number");
+
+    // Band drift, held before its first point and after its last
+    const model::Params params = case_params();
+    const double band_hz = params.band[8][2];
+    model::Scenario settled;
+    settled.band_drift = {{0.0, 2e6}, {100e-9, 2e6}, {200e-9, 8e6}};
+    near(open_interval(params, settled), 24 / (band_hz + 8e6), 1e-16, "band 8 after a drift to 8 MHz");
+    model::Scenario later;
+    later.band_drift = {{400e-9, 0.0}, {500e-9, 10e6}};
+    near(open_interval(params, later), 24 / band_hz, 1e-16, "band 8 before its drift starts");
+    model::Scenario ramp;
+    ramp.band_drift = {{0.0, 0.0}, {600e-9, 6e6}};
+    {
+        model::Scenario held = ramp;
+        held.bypass.enabled = true;
+        held.bypass.hold = true;
+        held.bypass.band = 8;
+        held.start_vtune = params.vmid();
+        model::Loop loop(params, held);
+        loop.run_until(300e-9);
+        const auto& edges = loop.divider_edges();
+        check(edges.size() >= 3, "fewer than three divided edges on the ramp");
+        if (edges.size() >= 3) {
+            const double middle = 0.5 * (edges.back() + edges[edges.size() - 2]);
+            near(edges.back() - edges[edges.size() - 2], 24 / (band_hz + 6e6 * middle / 600e-9), 2e-13,
+                 "band 8 halfway up a 6 MHz ramp");
+        }
+    }
+    model::Scenario unordered;
+    unordered.band_drift = {{200e-9, 0.0}, {100e-9, 1e6}};
+    throws([&] { open_interval(params, unordered); }, "rising time order", "drift points out of order");
+
+    // Flags raised in the logic as a drift takes the locked loop up and back
+    model::Scenario scenario;
+    scenario.writes.push_back({99e-9, model::reg_control, model::control_enable});
+    model::Loop probe(params, scenario);
+    probe.run_until(40e-6);
+    const int band = probe.band();
+    const double rail_hz = model::band_curve(params, band).value(params.vdd - model::monitor_margin_v + 0.02);
+    scenario.band_drift = {{60e-6, 0.0}, {160e-6, 1.92e9 - rail_hz}, {180e-6, 1.92e9 - rail_hz}, {280e-6, 0.0}};
+    model::Loop loop(params, scenario);
+    loop.run_until(170e-6);
+    check(loop.vt_hi() && !loop.vt_lo(), "flags at " + number(loop.vtune()) + " V on the plateau are " +
+                                             std::to_string(loop.vt_hi()) + " and " + std::to_string(loop.vt_lo()));
+    const int raised = loop.read_register(model::reg_monitor);
+    check(raised == (model::monitor_rail | model::monitor_sticky | model::monitor_high),
+          "monitor reads " + std::to_string(raised) + " on the plateau");
+    loop.run_until(300e-6);
+    check(!loop.vt_hi() && !loop.vt_lo(), "a flag still raised at " + number(loop.vtune()) + " V after the return");
+    const int returned = loop.read_register(model::reg_monitor);
+    check(returned == model::monitor_sticky, "monitor reads " + std::to_string(returned) + " after the return");
+    check(loop.locked(), "lock lost on the drift");
+}
+
 const std::map<std::string, std::function<void()>> groups = {
     {"params", test_params},   {"partial", test_partial}, {"vmid_only", test_vmid_only},
     {"keying", test_keying},   {"curve", test_curve},
@@ -1288,6 +1378,7 @@ const std::map<std::string, std::function<void()>> groups = {
     {"reading", test_reading}, {"linear", test_linear},   {"start", test_start},
     {"step_response", test_step_response}, {"phase_response", test_phase_response}, {"scenario", test_scenario}, {"logic", test_logic}, {"range_limit", test_range_limit},
     {"noise", test_noise},     {"restart", test_restart}, {"static_phase", test_static_phase},
+    {"monitor", test_monitor},
 };
 
 }  // namespace
