@@ -520,7 +520,8 @@ vtune monitor restarted the calibration after every close
 
 The first monitor logic took the synchronised flags whenever vtune was not held. At each close the acquisition's
 pump pulses pass through the 23.5 kOhm filter resistor, and on the logic bench's nominal set the vtune node fell
-from 0.90 V to between 0.15 and 0.50 V within 20 ns of the close, so ``vt_lo`` rose in the first cycles. Every
+from 0.90 V to 0.41 V within 12 ns of the close and swung between 0.15 and 0.50 V over the next cycles, so
+``vt_lo`` rose at once. Every
 calibration set the sticky bit, and with control bit 6 set the rise restarted the calibration at once, over and
 over (18 count windows where 6 were due). The flags now count only while lock is reported, and a rise is found
 ahead of that gate, so a flag that is already high at lock, as from a comparator stuck high, starts no
