@@ -103,13 +103,13 @@ module logic_registers (
                             sticky_loss <= 1'b0;
                         end
                     end
+                    BAND:    force_band <= wdata[3:0];
+                    TRIM:    force_trim <= wdata[4:0];
                     MONITOR: begin
                         if (wdata[1]) begin
                             sticky_rail <= 1'b0;
                         end
                     end
-                    BAND:    force_band <= wdata[3:0];
-                    TRIM:    force_trim <= wdata[4:0];
                     default: ;
                 endcase
             end
