@@ -713,7 +713,6 @@ struct MonitorWatch {
     double low_at = -1.0;
     double highest = 0.0;
     double lowest = 10.0;
-    std::string first_mismatch;
 
     void step(Loop& loop, Outcome& outcome)
     {
@@ -755,12 +754,6 @@ struct MonitorWatch {
                                            std::to_string(loop.hold()));
             ++mismatches;
         }
-    }
-
-    void run_until(Loop& loop, Outcome& outcome, double end)
-    {
-        while (loop.time() < end)
-            step(loop, outcome);
     }
 };
 
@@ -824,7 +817,8 @@ void case_monitor_drift(Outcome& outcome, int channel, double target_vtune)
     loop.write_register(reg_monitor, monitor_sticky);
     loop.run_until(loop.time() + 8 * period);
     outcome.require(loop.read_register(reg_monitor) == 0, "sticky bit not cleared");
-    outcome.detail << " vtune " << format("%.3f", high_side ? watch.highest : watch.lowest) << " V at the plateau, flag at "
+    outcome.detail << " vtune " << format("%.3f", high_side ? watch.highest : watch.lowest)
+                   << " V at the plateau, flag at "
                    << format("%.2f", ((high_side ? watch.high_at : watch.low_at) - drift_start) / us)
                    << " us into the drift, " << watch.mismatches << " wrong reads";
 }
@@ -869,13 +863,15 @@ void case_monitor_recalibrates(Outcome& outcome, int channel, double target_vtun
     outcome.require(loop.band() != band, "band unchanged");
     outcome.require(std::abs(loop.vtune() - params().vmid()) < 0.25,
                     "vtune " + format("%.3f", loop.vtune()) + " V after the recalibration");
-    outcome.require(monitor == monitor_sticky, "monitor reads " + std::to_string(monitor) + ", not the sticky bit alone");
+    outcome.require(monitor == monitor_sticky,
+                    "monitor reads " + std::to_string(monitor) + ", not the sticky bit alone");
     outcome.require(std::abs(loop.frequency_history().back().frequency - channel_hz(channel)) <
                         1e-5 * channel_hz(channel), "off the channel after the recalibration");
     outcome.require(watch.mismatches == 0, std::to_string(watch.mismatches) + " reads against vtune wrong");
-    outcome.detail << " flag at vtune " << format("%.3f", high_side ? watch.highest : watch.lowest) << " V, "
-                   << format("%.2f", (flag_at - drift_start) / us) << " us into the drift, loop opened "
-                   << format("%.0f", (opened_at - flag_at) / period) << " periods later, band " << band << " to "
+    outcome.detail << " vtune read up to " << format("%.3f", high_side ? watch.highest : watch.lowest)
+                   << " V, flag at " << format("%.2f", (flag_at - drift_start) / us)
+                   << " us into the drift, loop opened " << format("%.0f", (opened_at - flag_at) / period)
+                   << " periods later, band " << band << " to "
                    << loop.band() << ", vtune " << format("%.3f", loop.vtune()) << " V";
 }
 
@@ -944,7 +940,8 @@ void case_monitor_forced(Outcome& outcome)
     Scenario scenario;
     scenario.writes = {{enable_at, reg_band, 10},
                        {enable_at + 2 * period, reg_trim, 16},
-                       {enable_at + 4 * period, reg_control, control_enable | control_forced | control_rail_recalibrate}};
+                       {enable_at + 4 * period, reg_control,
+                        control_enable | control_forced | control_rail_recalibrate}};
     const double target = params().vdd - monitor_margin_v + 0.025;
     scenario.band_drift = drift_path(offset_for_vtune(10, 0, target), true);
     Loop loop(params(), scenario);
