@@ -132,7 +132,7 @@ place a fault on a particular band assume the nominal curves.
    * - Single reading, forced codes, reset values, disable and enable again
      - Reading within 2 counts of the model, codes and registers as written
    * - Band curves drifted after lock until vtune passes the high threshold (N = 24) or the low one (N = 25) by
-       about 30 mV, held, and drifted back, with control bit 6 clear
+       about 35 mV, held, and drifted back, with control bit 6 clear
      - Each live bit read every cycle agrees with vtune over the last four cycles (5 mV guard either side of
        each threshold), sticky bit kept while the flag is high and after it falls until a 1 is written to bit 1,
        no recalibration and no loss of lock
