@@ -1,6 +1,7 @@
 * Synthesizer
 .subckt synth ref chan b0 b1 b2 b3 t0 t1 t2 t3 t4 hold en vsel0 vsel1 fc_en fc_clr
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 tank_p tank_n lo_p lo_n div vtune lead_ref lead_div vdd vss
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 tank_p tank_n lo_p lo_n div vtune lead_ref lead_div vt_hi vt_lo
++ vdd vss
 
 * Bias
 xbias en vsel0 vsel1 iref vbp vbn vset vdd vss bias
@@ -22,6 +23,9 @@ xfilter vtune vss loop_filter
 * Lock window
 xlockwin ref div up dn lead_ref lead_div vdd vss lockwin
 
+* Tuning voltage monitor, enabled with the bias
+xvtmon vtune en vdd vss vt_hi vt_lo vtmon
+
 * Estimated wire loads
 cw_tank_p tank_p vss 5f    $ estimated wire load: about 25 um of top metal from the bank's ports to core and buffer
 cw_tank_n tank_n vss 5f    $ estimated wire load: same route as tank_p, kept equal for symmetry
@@ -39,4 +43,7 @@ cw_iref iref vss 3f        $ estimated wire load: bias cell placed next to the p
 cw_vset vset vss 3f        $ estimated wire load: bias cell placed next to the pump
 cw_lead_ref lead_ref vss 3f $ estimated wire load: flag route to the logic
 cw_lead_div lead_div vss 3f $ estimated wire load: flag route to the logic
+cw_vtmon vtune vss 2f      $ estimated wire load: about 40 um branch from the filter to the monitor
+cw_vt_hi vt_hi vss 3f      $ estimated wire load: flag route to the logic
+cw_vt_lo vt_lo vss 3f      $ estimated wire load: flag route to the logic
 .ends

@@ -35,13 +35,15 @@ rfcclr fc_clr 0 1k
 xsynth ref chan b0 b1 b2 b3 t0 t1 t2 t3 t4 hold en vsel0 vsel1 fc_en fc_clr
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13
 + tank_p tank_n lo_p lo_n div vtune
-+ lead_ref lead_div
++ lead_ref lead_div vt_hi vt_lo
 + vdd 0 synth
 xcoil tank_p tank_n coil
 clo_p lo_p 0 100f
 clo_n lo_n 0 100f
 clead_ref lead_ref 0 2f
 clead_div lead_div 0 2f
+cvt_hi vt_hi 0 2f
+cvt_lo vt_lo 0 2f
 
 * Start the tank with a short differential current kick, which leaves its common mode alone
 ikick tank_n tank_p pulse(0 5m 0 10p 10p 80p 1)
