@@ -30,7 +30,7 @@ xmpboff pb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 
 * High comparator input filter
 * vtune carries about 190 mV of ripple at twice the oscillator frequency. The series resistor and the input
-* gate form a pole near 100 MHz, which leaves a few mV of it, and vtune sees only the gate through it.
+* gate form a pole near 200 MHz, which leaves about 10 mV of it, and vtune sees only the gate through it.
 xrinh vtune vinh vss sky130_fd_pr__res_xhigh_po_0p35 l=50 ; about 370 kOhm
 
 * High comparator

@@ -14,7 +14,8 @@ DECK = pathlib.Path(__file__).resolve().parents[1] / "benches" / "vtmon" / "vtmo
 # at low - low_hysteresis / 2 and falls at low + low_hysteresis / 2. While en is low both flags sit at off_level.
 MONITOR = """\
 .subckt vtmon vtune en vdd vss vt_hi vt_lo high=1.35 high_hysteresis=0.04 low=0.45 low_hysteresis=0.02
-+ tau=4n on_current=10u off_current=1n off_level=0
++ tau=4n on_current=10u off_current=1n off_level=0 load=5f
+cload vtune vss {load}
 bfollow follow vss v=v(vtune)
 rfilter follow filtered 1k
 cfilter filtered vss {tau/1k}
@@ -68,6 +69,7 @@ def test_unequal_hysteresis(tmp_path):
     assert figures["on_current_ua"] == pytest.approx(10, rel=0.02)
     assert figures["off_current_na"] == pytest.approx(1, rel=0.02)
     assert figures["off_flags_v"] < 0.01
+    assert figures["vtune_load_ff"] == pytest.approx(5, rel=0.02)
 
 
 def test_unequal_hysteresis_swapped(tmp_path):
@@ -80,6 +82,12 @@ def test_unequal_hysteresis_swapped(tmp_path):
     assert figures["hi_hysteresis_mv"] == pytest.approx(20, abs=4)
     assert figures["lo_hysteresis_mv"] == pytest.approx(40, abs=4)
     assert figures["false_toggles"] == 0
+
+
+def test_larger_load(tmp_path):
+    figures = monitor(tmp_path, load="12f", on_current="25u")
+    assert figures["vtune_load_ff"] == pytest.approx(12, rel=0.02)
+    assert figures["on_current_ua"] == pytest.approx(25, rel=0.02)
 
 
 def test_ripple_without_filter_toggles(tmp_path):

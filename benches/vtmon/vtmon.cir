@@ -18,7 +18,7 @@ vramp ramp 0 pwl(
 + 4800n {0.5*vdd})
 
 * Ripple of the varactors at twice the oscillator frequency, 190 mV peak to peak
-vripple vtune ramp sin(0 95m 4g)
+vripple vtune ramp dc 0 ac 1 sin(0 95m 4g)
 
 * Flag loads, a logic flip-flop input and its wire
 cvt_hi vt_hi 0 5f
@@ -27,7 +27,7 @@ cvt_lo vt_lo 0 5f
 xmon vtune en vdd 0 vt_hi vt_lo vtmon
 
 .options method=trap
-.save v(ramp) v(vt_hi) v(vt_lo) v(vdd) i(vsupply)
+.save v(ramp) v(vt_hi) v(vt_lo) v(vdd) i(vsupply) i(vripple)
 .tran 25p 5u 0 25p
 
 .control
@@ -98,6 +98,13 @@ print lo_hysteresis_mv
 * Toggles beyond one rise and one fall of each flag
 let false_toggles = toggles_hi + toggles_lo - 4
 print false_toggles
+
+* Load on vtune at 1 MHz, enabled, with vtune at vmid
+let enabled = vecmax(supply)
+alter @ven[pwl] = [ 0 $&enabled 1 $&enabled ]
+ac lin 1 1meg 1meg
+let vtune_load_ff = -imag(i(vripple)) / (2 * pi * 1e6) * 1e15
+print vtune_load_ff
 
 * Quit here, or batch mode runs the transient once more
 quit
