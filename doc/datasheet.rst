@@ -75,6 +75,10 @@ The coil is not inside ``synth``. Connect it across ``tank_p`` and ``tank_n``.
    * - lead_ref, lead_div
      - out
      - Lock-window flags: high for a reference cycle in which that clock led the other by more than about 1 ns
+   * - vt_hi, vt_lo
+     - out
+     - vtune monitor flags: vt_hi high while vtune is above about 3/4 VDD, vt_lo high while it is below about
+       1/4 VDD, both low while en is low
    * - vtune
      - out
      - Tuning voltage, for test
@@ -264,6 +268,9 @@ Blocks
      - Pump reference of 4/18 VDD across res_high_po, so pump current times filter resistance is free of the
        resistor corner; vbn and the vset ladder; vbp from its own long-channel branch of the reference, for low
        flicker noise on the oscillator tail
+   * - vtmon
+     - Two comparators with cross-coupled loads on vtune, each behind a 370 kOhm res_xhigh_po filter, against the
+       1/4 and 3/4 VDD taps of its own switched res_high_po ladder
 
 Performance
 -----------
@@ -427,6 +434,83 @@ time limit (README, Run time).
 Supply pushing at tt, from the oscillator bench in ci-7 (before the vset capacitors and the stronger dump follower), is -228 MHz/V at DC and 84 MHz/V for a 10 MHz supply
 tone (-185 and 100 MHz/V at ss_hot, -264 and 84 MHz/V at ff_cold). The loop removes the DC part. The tone part is
 about 60 % of the tuning gain, because the tail current follows VDD through the bias cell's reference.
+
+Tuning voltage monitor
+----------------------
+
+``vtmon`` flags a vtune that has drifted toward a rail since calibration. The logic does not read the flags yet. vt_hi rises when vtune climbs past
+about VDD - 0.45 V, and vt_lo rises when it falls below about 0.45 V. Both trip before vtune leaves the window of
+0.35 V to VDD - 0.35 V over which the oscillator and loop are characterised, and both release well away from the
+span around vmid where calibration leaves the loop. Each comparator sees vtune through its own series resistor into
+its input gate. That pole removes most of the ripple that the varactors leave on vtune at twice the oscillator
+frequency, and vtune carries only gate and resistor capacitance, with no DC current. The flags are low and the
+cell draws only leakage while ``en`` is low, and both flags start low at enable.
+
+The figures below come from run vtmon-2, ``signoff sim signoff/synth.toml vtmon --corner C -j 1`` for each
+corner C, on commit 05195c3 on 2026-12-24 from 08:14 UTC, on the schematic. The bench ramps vtune at 0.16 mV/ns
+across each threshold, up and then down, with a 4 GHz ripple of 190 mV peak to peak on it, and reads the ramp's
+level at each flag edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - vtune at which vt_hi rises (V)
+     -
+     - 1.368
+     - 1.304
+     - 1.432
+   * - VDD minus that level (V)
+     - 0.38 to 0.52
+     - 0.432
+     - 0.406
+     - 0.458
+   * - vtune at which vt_hi falls (V)
+     -
+     - 1.325
+     - 1.255
+     - 1.396
+   * - vtune at which vt_lo rises (V)
+     - 0.38 to 0.52
+     - 0.428
+     - 0.400
+     - 0.455
+   * - vtune at which vt_lo falls (V)
+     -
+     - 0.474
+     - 0.459
+     - 0.491
+   * - Hysteresis of vt_hi and vt_lo (mV)
+     - 20 to 80
+     - 42.8 / 45.6
+     - 48.6 / 59.2
+     - 36.2 / 35.1
+   * - False toggles
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Supply current, enabled (uA)
+     - at most 30
+     - 16.0
+     - 13.0
+     - 20.0
+   * - Supply current, en low (nA)
+     - at most 10
+     - 0.31
+     - 0.95
+     - 0.12
+   * - Load on vtune at 1 MHz, enabled, at vmid (fF)
+     - at most 10
+     - 5.79
+     - 6.53
+     - 5.07
+
+The thresholds follow VDD, because the taps are fractions of it. Mismatch was not simulated.
 
 Routed logic
 ------------

@@ -1057,3 +1057,31 @@ tt N = 24 loop deck, run side by side with the same deck on the old follower (20
 the project), took 131 s against 115 s, so the follower explains about a seventh more time, not half. The rest of
 the slowdown, seen in runs made while the machine was loaded, has not been traced. The item ci-time is back in
 ``signoff/pending``.
+
+Tuning voltage monitor
+----------------------
+
+One-sided output stage gave hysteresis only above the tap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first high comparator compared a mirror of one diode load against a fixed sink of half the tail. vt_hi rose
+25 mV above the tap but fell at the tap itself (scratch run at tt, 2026-12-24), because that diode load carries
+the input transistor's current continuously until the latch flips, so the stage tripped at the balance point on the
+way down. Both comparators now compare mirrors of both diode loads, which only change when the latch flips, and
+vt_hi trips 21 mV either side of the tap.
+
+Low flag rose for 10 ns at enable
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first low comparator drove its output from a fixed source on the pmos bias against a mirror of the pair. At
+enable the bias came up before the pair's tail had charged its source node, so the source won and vt_lo was high
+for about 10 ns with vtune at vmid, which the bench counted as two false toggles. The output is now held high while
+off and its sink follows the input side of the pair, so the stage starts from no flag.
+
+Pmos pair gave three times the hysteresis
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the same ratio of two between cross-coupled and diode loads as the nmos comparator, the low comparator's
+w=0.84 l=0.5 pmos pair, in moderate inversion at 1 uA a side, gave 132 mV of hysteresis at tt against 43 mV for the
+high one (scratch runs, 2026-12-24). A wider and shorter pair (w=2 l=0.25, the same gate area) brought it to 100 mV,
+and a load ratio of 1.35 to 46 mV.
