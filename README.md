@@ -10,6 +10,7 @@ channels sit on a bias node filtered at about 280 kHz. A TSPC 4/5 prescaler with
 closes the loop through a tri-state PFD, a replica-matched charge pump and a passive second-order filter. A bias
 cell feeds the oscillator tail, the buffer and the pump, a CML buffer turns the tank swing into CMOS LO outputs and
 the divider clock, and a lock window flags a reference cycle in which either clock led by more than about 1 ns.
+Two comparators with hysteresis flag a tuning voltage that has drifted within about a quarter of VDD of either rail.
 SystemVerilog logic on the reference clock starts the blocks, picks the band, trims the pump current to the
 measured oscillator gain, closes the loop, watches lock and serves a small register block with a self-test.
 
