@@ -41,7 +41,7 @@ Running the crossings
 ``make crossings`` runs every block at every crossing, three runs at a time, and prints one summary line per
 block, bench and crossing, with the rows that signoff judged. It keeps going after a failure and exits non-zero at
 the end if any run failed or missed a row. Set ``CROSSINGS_BLOCKS`` (oscillator, pump, lockwin, divider, fcounter,
-bias, bank) or ``CROSSINGS_CORNERS`` to run fewer, for example
+bias, vtmon, bank) or ``CROSSINGS_CORNERS`` to run fewer, for example
 ``make crossings CROSSINGS_BLOCKS=lockwin CROSSINGS_CORNERS=ss_cold``. Each run logs to
 ``build/crossings/BENCH_CROSSING.log``, and the summary is kept in ``build/crossings/summary.txt``.
 

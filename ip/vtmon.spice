@@ -20,7 +20,7 @@ xrlad8 ltop lad7 vss sky130_fd_pr__res_high_po_0p69 l=75 ; one equal segment
 xmladbot lbot en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 1 kOhm, under 0.5 % of the ladder
 
 * Bias current
-xmbsw bsw enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; switch in series with the bias resistor
+xmbsw bsw enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; switch in series with the bias resistor, long because at l=0.15 it leaked 22 nA at ff, 85 C
 xrbias bsw nb vss sky130_fd_pr__res_xhigh_po_0p35 l=80 ; about 590 kOhm for 2 uA
 xmbn nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nmos bias diode, long for matching with the tails
 xmbnoff nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; parks the nmos bias gates at vss when off

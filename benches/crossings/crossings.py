@@ -98,7 +98,8 @@ def judge_deck(deck, text):
 def signoff_tasks(corners, blocks):
     """signoff sim runs, one bench at one crossing each."""
     benches = [("oscillator", "tank", CONFIG), ("pump", "pump", CONFIG), ("lockwin", "lockwin", CONFIG),
-               ("bias", "bias", CONFIG), ("bank", "bank", BANK_CONFIG), ("oscillator", "vco", CONFIG)]
+               ("bias", "bias", CONFIG), ("vtmon", "vtmon", CONFIG), ("bank", "bank", BANK_CONFIG),
+               ("oscillator", "vco", CONFIG)]
     tasks = []
     for block, bench, config in benches:
         if block not in blocks:
@@ -175,7 +176,7 @@ def summary(tasks):
 
 
 def main():
-    blocks = ["oscillator", "pump", "lockwin", "divider", "fcounter", "bias", "bank"]
+    blocks = ["oscillator", "pump", "lockwin", "divider", "fcounter", "bias", "vtmon", "bank"]
     parser = argparse.ArgumentParser(description="run each block's shortest bench at the crossing corners")
     parser.add_argument("--blocks", default=",".join(blocks), help="blocks, with commas between them")
     parser.add_argument("--corners", default="", help="crossings, with commas between them (default: all)")
