@@ -63,6 +63,9 @@ Runs
 
    * - Run
      - What was run
+   * - crossings-6
+     - ``python3 benches/crossings/crossings.py --blocks vtmon -j 2``, every crossing, started 2026-12-24 08:24 UTC
+       on commit d2d9026, the vtune monitor alone, on its schematic. No other block was run.
    * - crossings-5
      - ``make crossings CROSSINGS_BLOCKS=bias,oscillator``, every crossing, started 2026-12-23 16:11 UTC on commit
        5954195, with the oscillator tail's own bias branch, C1 of 48 pF and the mended presets, beside the clean-clone
@@ -434,6 +437,55 @@ the new branch. Its vbp unit device is still the old 40/0.5 um one, so that colu
 
 vset stays within 1.7 mV of VDD/2 and the steps stay within 2 % of VDD/18 at every crossing. iref moves from
 8.86 to 11.32 uA, 12 % below and 12 % above tt, with the res corner and VDD as designed.
+
+vtune monitor
+-------------
+
+The vtmon bench ramps vtune across each comparator's threshold, up and then down, with 190 mV of ripple at 4 GHz
+on it. In crossings-6 every one of its rows was met at every crossing, with no false toggle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - VDD minus the vt_hi trip (V)
+     - vt_lo trip (V)
+     - Hysteresis, vt_hi / vt_lo (mV)
+     - Current on (uA)
+     - Current off (nA)
+     - Load on vtune (fF)
+   * - ss_cold
+     - 0.413
+     - 0.406
+     - 37.0 / 45.1
+     - 12.6
+     - 0.08
+     - 6.32
+   * - ff_hot_low
+     - 0.409
+     - 0.408
+     - 42.8 / 42.1
+     - 17.4
+     - 3.04
+     - 5.43
+   * - ff_rc_high
+     - 0.457
+     - 0.454
+     - 36.8 / 36.9
+     - 15.0
+     - 0.07
+     - 6.27
+   * - ss_rc_low
+     - 0.407
+     - 0.401
+     - 49.4 / 56.4
+     - 16.8
+     - 0.20
+     - 5.37
+
+An earlier pass on commit 05195c3 missed the off-current row at ff_hot_low with 25.5 nA, almost all of it leakage
+through the bias switch, a w=0.84 l=0.15 pfet with the whole supply across it while off. With the switch at l=1 the
+whole cell draws 3.0 nA there.
 
 Switched bank
 -------------

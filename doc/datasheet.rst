@@ -446,8 +446,8 @@ its input gate. That pole removes most of the ripple that the varactors leave on
 frequency, and vtune carries only gate and resistor capacitance, with no DC current. The flags are low and the
 cell draws only leakage while ``en`` is low, and both flags start low at enable.
 
-The figures below come from run vtmon-2, ``signoff sim signoff/synth.toml vtmon --corner C -j 1`` for each
-corner C, on commit 05195c3 on 2026-12-24 from 08:14 UTC, on the schematic. The bench ramps vtune at 0.16 mV/ns
+The figures below come from run vtmon-3, ``signoff sim signoff/synth.toml vtmon --corner C -j 1`` for each
+corner C, on commit d2d9026 on 2026-12-24 from 08:21 UTC, on the schematic. The bench ramps vtune at 0.16 mV/ns
 across each threshold, up and then down, with a 4 GHz ripple of 190 mV peak to peak on it, and reads the ramp's
 level at each flag edge.
 
@@ -477,7 +477,7 @@ level at each flag edge.
    * - vtune at which vt_lo rises (V)
      - 0.38 to 0.52
      - 0.428
-     - 0.400
+     - 0.399
      - 0.455
    * - vtune at which vt_lo falls (V)
      -
@@ -486,9 +486,9 @@ level at each flag edge.
      - 0.491
    * - Hysteresis of vt_hi and vt_lo (mV)
      - 20 to 80
-     - 42.8 / 45.6
-     - 48.6 / 59.2
-     - 36.2 / 35.1
+     - 42.7 / 45.8
+     - 48.5 / 59.6
+     - 36.2 / 35.2
    * - False toggles
      - 0
      - 0
@@ -496,21 +496,22 @@ level at each flag edge.
      - 0
    * - Supply current, enabled (uA)
      - at most 30
-     - 16.0
-     - 13.0
-     - 20.0
+     - 15.8
+     - 12.8
+     - 19.8
    * - Supply current, en low (nA)
      - at most 10
-     - 0.31
-     - 0.95
-     - 0.12
+     - 0.08
+     - 0.18
+     - 0.09
    * - Load on vtune at 1 MHz, enabled, at vmid (fF)
      - at most 10
-     - 5.79
-     - 6.53
-     - 5.07
+     - 5.78
+     - 6.52
+     - 5.06
 
-The thresholds follow VDD, because the taps are fractions of it. Mismatch was not simulated.
+The thresholds follow VDD, because the taps are fractions of it. Every row was also met at the four crossings
+(``doc/crossings.rst``, run crossings-6). Mismatch was not simulated.
 
 Routed logic
 ------------

@@ -1085,3 +1085,11 @@ With the same ratio of two between cross-coupled and diode loads as the nmos com
 w=0.84 l=0.5 pmos pair, in moderate inversion at 1 uA a side, gave 132 mV of hysteresis at tt against 43 mV for the
 high one (scratch runs, 2026-12-24). A wider and shorter pair (w=2 l=0.25, the same gate area) brought it to 100 mV,
 and a load ratio of 1.35 to 46 mV.
+
+Bias switch leaked while off at ff, 85 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With en low the bias resistor's switch, a w=0.84 l=0.15 pfet, holds the whole supply, because the node below the
+resistor is pulled to vss. At the ff_hot_low crossing it leaked 22 nA and the cell drew 25.5 nA, past the 10 nA
+off-current row (first crossing pass on commit 05195c3, 2026-12-24). The switch is now l=1, and the cell draws
+3.0 nA there (crossings-6).
