@@ -483,7 +483,7 @@ on it. In crossings-6 every one of its rows was met at every crossing, with no f
      - 0.20
      - 5.37
 
-An earlier pass on commit 05195c3 missed the off-current row at ff_hot_low with 25.5 nA, almost all of it leakage
+An earlier pass on the circuit of commit 05195c3 missed the off-current row at ff_hot_low with 25.5 nA, almost all of it leakage
 through the bias switch, a w=0.84 l=0.15 pfet with the whole supply across it while off. With the switch at l=1 the
 whole cell draws 3.0 nA there.
 

@@ -1091,5 +1091,5 @@ Bias switch leaked while off at ff, 85 C
 
 With en low the bias resistor's switch, a w=0.84 l=0.15 pfet, holds the whole supply, because the node below the
 resistor is pulled to vss. At the ff_hot_low crossing it leaked 22 nA and the cell drew 25.5 nA, past the 10 nA
-off-current row (first crossing pass on commit 05195c3, 2026-12-24). The switch is now l=1, and the cell draws
+off-current row (first crossing pass on the circuit of commit 05195c3, 2026-12-24). The switch is now l=1, and the cell draws
 3.0 nA there (crossings-6).
