@@ -511,7 +511,14 @@ level at each flag edge.
      - 5.06
 
 The thresholds follow VDD, because the taps are fractions of it. Every row was also met at the four crossings
-(``doc/crossings.rst``, run crossings-6). Mismatch was not simulated.
+(``doc/crossings.rst``, run crossings-6).
+
+Mismatch is not judged in CI. Run vtmon-mc, ten mismatch samples at tt with the same bench on commit 288bfdc
+(2026-12-24 from 08:27 UTC, from a configuration outside ``signoff/`` that adds sampled copies of the threshold and
+hysteresis rows), spread the vt_hi trip by a sigma of 11.5 mV and the vt_lo trip by 14.8 mV. Every sample met the
+rows, with no false toggle, the least VDD minus the vt_hi trip being 0.406 V and the lowest vt_lo trip 0.403 V. At
+ss_hot, where both trips sit closest to the 0.38 V bound, three sigma of that spread would cross it, though not the
+0.35 V window margin.
 
 Routed logic
 ------------
