@@ -47,9 +47,10 @@ public:
 std::unique_ptr<Logic> make_logic();
 
 // vtune monitor thresholds
-// Each comparator trips the margin inside its rail and releases the hysteresis further toward vmid.
-constexpr double monitor_margin_v = 0.45;
-constexpr double monitor_hysteresis_v = 0.030;
+// Each comparator trips the margin inside its rail and releases the hysteresis further toward vmid. The values
+// are vtmon's at tt in its own bench (run vtmon-3, schematic), the mean of its two sides.
+constexpr double monitor_margin_v = 0.43;
+constexpr double monitor_hysteresis_v = 0.044;
 
 struct MonitorFlags {
     bool high = false;
