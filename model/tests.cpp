@@ -1290,15 +1290,15 @@ void test_monitor()
     const MonitorFlags both{true, true};
 
     // Trip and release of each comparator at 1.8 V
-    check(monitor_flags(1.36, 1.8, clear).high, "1.36 V does not trip the high flag at 1.8 V");
-    check(!monitor_flags(1.34, 1.8, clear).high, "1.34 V trips the high flag at 1.8 V");
-    check(monitor_flags(1.34, 1.8, both).high, "1.34 V releases the high flag inside the hysteresis");
-    check(monitor_flags(1.321, 1.8, both).high, "1.321 V releases the high flag inside the hysteresis");
-    check(!monitor_flags(1.319, 1.8, both).high, "1.319 V keeps the high flag");
-    check(monitor_flags(0.44, 1.8, clear).low, "0.44 V does not trip the low flag");
-    check(!monitor_flags(0.46, 1.8, clear).low, "0.46 V trips the low flag");
-    check(monitor_flags(0.479, 1.8, both).low, "0.479 V releases the low flag inside the hysteresis");
-    check(!monitor_flags(0.481, 1.8, both).low, "0.481 V keeps the low flag");
+    check(monitor_flags(1.38, 1.8, clear).high, "1.38 V does not trip the high flag at 1.8 V");
+    check(!monitor_flags(1.36, 1.8, clear).high, "1.36 V trips the high flag at 1.8 V");
+    check(monitor_flags(1.36, 1.8, both).high, "1.36 V releases the high flag inside the hysteresis");
+    check(monitor_flags(1.327, 1.8, both).high, "1.327 V releases the high flag inside the hysteresis");
+    check(!monitor_flags(1.325, 1.8, both).high, "1.325 V keeps the high flag");
+    check(monitor_flags(0.42, 1.8, clear).low, "0.42 V does not trip the low flag");
+    check(!monitor_flags(0.44, 1.8, clear).low, "0.44 V trips the low flag");
+    check(monitor_flags(0.473, 1.8, both).low, "0.473 V releases the low flag inside the hysteresis");
+    check(!monitor_flags(0.475, 1.8, both).low, "0.475 V keeps the low flag");
 
     // Each flag on its own side alone
     const MonitorFlags high = monitor_flags(1.5, 1.8, clear);
@@ -1309,9 +1309,9 @@ void test_monitor()
     check(!middle.high && !middle.low, "vmid keeps a flag");
 
     // High threshold follows the supply
-    check(monitor_flags(1.27, 1.71, clear).high, "1.27 V does not trip the high flag at 1.71 V");
-    check(!monitor_flags(1.27, 1.89, clear).high, "1.27 V trips the high flag at 1.89 V");
-    check(monitor_flags(0.44, 1.89, clear).low, "the low threshold moved with the supply");
+    check(monitor_flags(1.29, 1.71, clear).high, "1.29 V does not trip the high flag at 1.71 V");
+    check(!monitor_flags(1.29, 1.89, clear).high, "1.29 V trips the high flag at 1.89 V");
+    check(monitor_flags(0.42, 1.89, clear).low, "the low threshold moved with the supply");
 
     throws([&] { monitor_flags(std::nan(""), 1.8, clear); }, "vtune", "a vtune that is not a number");
     throws([&] { monitor_flags(0.9, 0.9, clear); }, "thresholds cross", "a supply below both thresholds");
