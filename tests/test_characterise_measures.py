@@ -397,6 +397,40 @@ def test_osc_summary_follows_each_band_points():
         bench.osc_summary(points, [0], results, loads, plan=plan, load_points=[0.35, 0.9])
 
 
+def test_osc_summary_without_load_runs():
+    points = [0.35, 0.8, 0.9, 1.0, 1.45]
+    results = {(band, 0.9, None): {"frequency": 2e9 - 1e7 * band, "drift": 0.0, "ripple": 0.1, "vtune_mean": 0.9}
+               for band in (4, 8)}
+    summary = bench.osc_summary(points, [4, 8], results, {}, plan={4: [0.9], 8: [0.9]}, load_points=[])
+    assert summary["vtune_load_f"] == []
+    assert summary["band"][8] == pytest.approx([1.92e9])
+    with pytest.raises(Failure, match="load runs"):
+        bench.osc_summary(points, [4, 8], results, {}, plan={4: [0.9], 8: [0.9]}, load_points=[0.9])
+
+
+class BiasSetup:
+    bias = ["quiet", "xp0"]
+    vmid = 0.9
+    points = [0.35, 0.8, 0.9, 1.0, 1.45]
+    folder = Path("unused")
+
+
+@pytest.mark.parametrize("count, ends, expected", [(None, False, 6), (4, False, 4), (4, True, 4)])
+def test_bias_jobs_make_the_passes_asked_for(count, ends, expected):
+    jobs, last = bench.bias_jobs(BiasSetup(), [4, 8, 12], ends=ends, count=count)
+    numbers = sorted({int(job.name[4:].split("_")[0]) for job in jobs})
+    assert numbers == list(range(expected))
+    assert last == [job.name for job in jobs if job.name.startswith(f"bias{expected - 1}_")]
+    # Every pass but the first waits for the one before it
+    second = [job for job in jobs if job.name.startswith("bias1_")]
+    assert all("bias0_0" in job.after for job in second)
+
+
+def test_bias_jobs_refuse_too_few_passes_for_the_ends():
+    with pytest.raises(Failure, match="no pass at vmid alone"):
+        bench.bias_jobs(BiasSetup(), [4], ends=True, count=3)
+
+
 def test_parse_points_known_answers():
     plan, load = bench.parse_points("lo,down,mid,up,hi", range(16))
     assert plan == {band: [0, 1, 2, 3, 4] for band in range(16)} and load == [0, 1, 2, 3, 4]

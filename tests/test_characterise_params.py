@@ -229,6 +229,16 @@ def test_curves_round_trip(tmp_path):
     assert values["loads"] == [pytest.approx((0.35, 1.87e-12)), pytest.approx((1.36, 0.83e-12))]
 
 
+def test_curves_without_loads_read_back_with_none(tmp_path):
+    values = curve_values()
+    values["loads"] = []
+    path = tmp_path / "curves.txt"
+    params.write_curves(path, values)
+    read = params.read_curves(path)
+    assert read["loads"] == []
+    assert read["curves"][8][2] == pytest.approx((0.855, 0.867, 1.9e9))
+
+
 @pytest.mark.parametrize("change, complaint", [
     (lambda text: text.replace("ripple", "rippel"), "unknown record"),
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("ripple")), "ripple is missing"),
@@ -238,7 +248,7 @@ def test_curves_round_trip(tmp_path):
     (lambda text: text.replace("curve 0 0.3500", "curve 16 0.3500"), "code"),
     (lambda text: text.replace("load 0.3500 1.870000e-12", "load 0.3500 nan"), "not finite"),
     (lambda text: text.replace("load 0.3500 1.870000e-12", "load 0.3500"), "expected 2 fields"),
-    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("load")), "no load"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("curve")), "no curve run"),
 ])
 def test_garbled_curves_fail(change, complaint):
     text = params.format_curves(curve_values())

@@ -44,6 +44,33 @@ def test_band_search_needs_the_trial_bands():
         presets.pick_band(curves, 24)
 
 
+def test_search_trials_look_two_bits_ahead():
+    bands = linear_bands()
+    assert presets.search_trials({}, 24) == [4, 8, 12]
+    assert presets.search_trials({}, 24, levels=1) == [8]
+    assert presets.search_trials({}, 24, levels=4) == list(range(1, 16))
+    known = {band: bands[band] for band in (4, 8, 12)}
+    # N = 24 keeps 8 and drops 12, N = 25 drops 8 and keeps 4
+    assert presets.search_trials(known, 24) == [9, 10, 11]
+    assert presets.search_trials(known, 25) == [5, 6, 7]
+    known.update({band: bands[band] for band in (9, 10, 11)})
+    assert presets.search_trials(known, 24) == []
+    assert presets.pick_band(known, 24)[0] == 10
+
+
+def test_search_trials_follow_the_kept_bits_in_either_order():
+    # Band 12 kept moves the search up, dropped moves it down
+    bands = linear_bands(top=2.4e9)
+    assert presets.pick_band(bands, 24)[0] == 15
+    assert presets.search_trials({8: bands[8], 12: bands[12]}, 24) == [13, 14, 15]
+    assert presets.search_trials({8: bands[8], 12: 1.0e9}, 24) == [9, 10, 11]
+
+
+def test_search_trials_need_a_level():
+    with pytest.raises(presets.PresetError, match="at least one bit"):
+        presets.search_trials({}, 24, levels=0)
+
+
 def curve(gain=100e6, centre=1.94e9):
     return [(v, centre + gain * (v - 0.9)) for v in (0.35, 0.8, 0.9, 1.0, 1.45)]
 

@@ -42,6 +42,67 @@ def test_vmid_runs_refuse_a_band_missing_or_away_from_vmid(change, message):
         stages.vmid_runs(curves, 1.8)
 
 
+def test_vmid_runs_of_some_bands_refuse_a_band_not_asked_for():
+    curves = {band: runs for band, runs in table().items() if band in (4, 8, 12)}
+    assert sorted(stages.vmid_runs(curves, 1.8, [4, 8, 12])) == [4, 8, 12]
+    with pytest.raises(stages.StageError, match="no run of bands \\[6\\]"):
+        stages.vmid_runs(curves, 1.8, [4, 6, 8, 12])
+    with pytest.raises(stages.StageError, match="bands \\[12\\], which were not asked for"):
+        stages.vmid_runs(curves, 1.8, [4, 8])
+
+
+def test_vmid_stage_asks_for_the_bands_without_loads(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(stages, "run_script", lambda arguments, what, say: calls.append(list(map(str, arguments))))
+    monkeypatch.setattr(stages.params_file, "read_curves",
+                        lambda path: {"curves": {band: table()[band] for band in (8, 4, 12)}})
+    runs = stages.vmid_stage(tmp_path, [12, 8, 4, 8], 1.8, say)
+    assert sorted(runs) == [4, 8, 12]
+    assert "--no-loads" in calls[0]
+    assert calls[0][calls[0].index("--bands") + 1] == "4,8,12"
+    assert calls[0][calls[0].index("--points") + 1] == "mid"
+    assert calls[0][calls[0].index("--bias-passes") + 1] == "4"
+
+
+def test_searched_bands_run_only_the_trials_of_both_searches(monkeypatch, tmp_path):
+    # Bands 2.07 GHz less 20 MHz a code: N = 24 ends on band 7 and N = 25 on band 3
+    stages_run = []
+
+    def stage(folder, bands, vdd, say, slots=None):
+        stages_run.append((Path(folder).name, list(bands)))
+        return {band: table()[band][0] for band in bands}
+
+    monkeypatch.setattr(stages, "vmid_stage", stage)
+    runs = stages.searched_bands(tmp_path, 1.8, [24, 25], say)
+    assert stages_run == [("stage1", [4, 8, 12]), ("stage2", [1, 2, 3, 5, 6, 7])]
+    assert sorted(runs) == [1, 2, 3, 4, 5, 6, 7, 8, 12]
+    frequencies = {band: run[2] for band, run in runs.items()}
+    assert stages.presets.pick_band(frequencies, 24)[0] == 7
+    assert stages.presets.pick_band(frequencies, 25)[0] == 3
+
+
+def test_searched_bands_one_bit_a_stage(monkeypatch, tmp_path):
+    asked = []
+
+    def stage(folder, bands, vdd, say, slots=None):
+        asked.append(list(bands))
+        return {band: table()[band][0] for band in bands}
+
+    monkeypatch.setattr(stages, "vmid_stage", stage)
+    runs = stages.searched_bands(tmp_path, 1.8, [24], say, levels=1)
+    assert asked == [[8], [4], [6], [7]]
+    assert stages.presets.pick_band({band: run[2] for band, run in runs.items()}, 24)[0] == 7
+
+
+def test_searched_bands_fail_with_a_stage(monkeypatch, tmp_path):
+    def stage(folder, bands, vdd, say, slots=None):
+        raise stages.StageError(f"{folder}/curves.txt: no run of bands [8]")
+
+    monkeypatch.setattr(stages, "vmid_stage", stage)
+    with pytest.raises(stages.StageError, match="no run of bands \\[8\\]"):
+        stages.searched_bands(tmp_path, 1.8, [24], say)
+
+
 @pytest.mark.parametrize("parts, expected", [(None, None), (params.DEFAULT_PARTS + ("static",),
                                                           ",".join(params.DEFAULT_PARTS) + ",static")])
 def test_picked_bands_passes_the_parts(monkeypatch, tmp_path, parts, expected):

@@ -372,7 +372,8 @@ def osc_summary(points, bands, figures, loads, drift_limit=None, plan=None, load
     if missing:
         raise Failure(f"no oscillator run at band and vtune {missing}")
     load_bands = sorted({band for band, _ in loads})
-    if not load_bands or any((band, point) not in loads for band in load_bands for point in load_points):
+    if load_points and (not load_bands or any((band, point) not in loads for band in load_bands
+                                              for point in load_points)):
         raise Failure(f"the load runs do not cover every vtune point: {sorted(loads)}")
     runs = [figures[(band, point, None)] for band in bands for point in plan[band]]
     curves = {band: [figures[(band, point, None)]["frequency"] for point in plan[band]] for band in bands}
@@ -780,7 +781,7 @@ def osc_fields(setup, name, done, supply=None, ramp="0", preset=False):
             "tap_ohm": f"{VSET_TAP_OHM:g}", "bias": bias_lines(setup.bias) if preset and setup.bias else ""}
 
 
-def bias_jobs(setup, bands, ends=False):
+def bias_jobs(setup, bands, ends=False, count=None):
     """Passes of short runs that refine each band's bias presets, and the names of the last pass.
 
     The passes run at vmid. With ends, the last END_PASSES passes also run each band at the two ends of the tuning
@@ -791,10 +792,13 @@ def bias_jobs(setup, bands, ends=False):
         return [], None
     jobs, names, passes = [], [], []
     end_levels = [setup.points[0], setup.points[-1]] if ends else []
-    for number in range(BIAS["passes"]):
+    count = BIAS["passes"] if count is None else count
+    if ends and count <= BIAS["end_passes"]:
+        raise Failure(f"{count} bias passes leave no pass at vmid alone before the {BIAS['end_passes']} at the ends")
+    for number in range(count):
         previous = list(names)
         runs = [(band, setup.vmid) for band in bands]
-        if number >= BIAS["passes"] - BIAS["end_passes"]:
+        if number >= count - BIAS["end_passes"]:
             runs += [(band, level) for level in end_levels for band in bands]
         names = []
         for index, chunk in enumerate(_osc_chunks(runs)):
@@ -888,7 +892,7 @@ def kept_bias_levels(setup, done, names):
                 + f" mV, worst start offset {worst} {offset * 1e3:+.2f} mV")
             if abs(offset) > BIAS["limit"]:
                 raise Failure(f"band {band} at {level:.4f} V: {worst} starts {offset * 1e3:+.2f} mV from its settled "
-                              f"level after {BIAS['passes']} preset passes")
+                              f"level after the last preset pass")
             values = {node: run["target"] + value for node, (value, _) in run["offsets"].items()}
             at.setdefault(band, {})[level] = values
             if level == setup.vmid:

@@ -213,8 +213,8 @@ def parse_curves(text):
     for name in ("corner", "vdd", "ripple"):
         if name not in values:
             raise ParamsError(f"record {name} is missing")
-    if not values["curves"] or not values["loads"]:
-        raise ParamsError("the table holds no curve run or no load")
+    if not values["curves"]:
+        raise ParamsError("the table holds no curve run")
     for band, runs in values["curves"].items():
         for name, index in (("held", 0), ("node", 1)):
             levels = [run[index] for run in runs]

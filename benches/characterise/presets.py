@@ -38,6 +38,30 @@ def pick_band(vmid_hz, modulus, reference_hz=REFERENCE_HZ):
     return code, trials
 
 
+def search_trials(vmid_hz, modulus, levels=2, reference_hz=REFERENCE_HZ):
+    """Bands that the search may try over its next levels bits, from the bands in vmid_hz.
+
+    The search is followed as pick_band makes it up to its first trial band that vmid_hz lacks, and every band
+    that either outcome of that trial and of the trials after it could lead to is returned. Returns an empty list
+    once vmid_hz holds every trial of the search.
+    """
+    if levels < 1:
+        raise PresetError(f"the search must look at least one bit ahead, not {levels}")
+    threshold = WINDOW_CYCLES * modulus - HALF_STEP_COUNTS
+    bits = (8, 4, 2, 1)
+    code = 0
+    for index, bit in enumerate(bits):
+        if (code | bit) not in vmid_hz:
+            codes, trials = [code], set()
+            for later in bits[index:index + levels]:
+                trials |= {known | later for known in codes}
+                codes = [choice for known in codes for choice in (known, known | later)]
+            return sorted(trials)
+        if window_count(vmid_hz[code | bit], reference_hz) > threshold:
+            code |= bit
+    return []
+
+
 def interpolate_vtune(points, target, vdd, offsets=None):
     """vtune at which a band's curve, given as (vtune, frequency) pairs, reaches the target frequency.
 

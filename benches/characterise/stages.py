@@ -6,8 +6,13 @@ import time
 from pathlib import Path
 
 import params as params_file
+import presets
 
 HERE = Path(__file__).resolve().parent
+
+# The bias presets settle within about 0.03 mV of their levels after four passes, where the frequency moves by a few
+# ppm, far inside half a band step, so the band search's runs take four passes and not six
+SEARCH_PASSES = 4
 
 
 class StageError(Exception):
@@ -28,11 +33,14 @@ def run_script(arguments, what, say):
         raise StageError(f"{what} ended with status {result.returncode}")
 
 
-def vmid_runs(curves, vdd):
+def vmid_runs(curves, vdd, bands=range(params_file.BANDS)):
     """Each band's run at vmid as (held vtune, node vtune, frequency), from a table with one run a band."""
-    missing = [band for band in range(params_file.BANDS) if band not in curves]
+    missing = [band for band in bands if band not in curves]
     if missing:
         raise StageError(f"no run of bands {missing}")
+    extra = sorted(set(curves) - set(bands))
+    if extra:
+        raise StageError(f"runs of bands {extra}, which were not asked for")
     for band, runs in sorted(curves.items()):
         if len(runs) != 1 or abs(runs[0][0] - vdd / 2) > 1e-4:
             raise StageError(f"band {band} must have one run, at vmid {vdd / 2:g} V")
@@ -42,14 +50,45 @@ def vmid_runs(curves, vdd):
 def band_search(folder, vdd, say, slots=None):
     """Run every band at vmid alone, for the band search. Returns each band's run there."""
     started = time.monotonic()
-    run_script(["--out", folder, "--parts", "osc", "--points", "mid"] + ([] if slots is None else ["--slots", slots]),
-               "band characterisation", say)
+    runs = vmid_stage(folder, range(params_file.BANDS), vdd, say, slots)
+    say(f"band characterisation took {(time.monotonic() - started) / 60:.1f} min")
+    return runs
+
+
+def vmid_stage(folder, bands, vdd, say, slots=None):
+    """Run the given bands at vmid alone, without load runs. Returns each band's run there."""
+    bands = sorted(set(bands))
+    run_script(["--out", folder, "--parts", "osc", "--points", "mid", "--no-loads", "--bias-passes", SEARCH_PASSES] +
+               ([] if len(bands) == params_file.BANDS else ["--bands", ",".join(map(str, bands))]) +
+               ([] if slots is None else ["--slots", slots]), "band characterisation", say)
     path = Path(folder) / "curves.txt"
     try:
-        runs = vmid_runs(params_file.read_curves(path)["curves"], vdd)
+        runs = vmid_runs(params_file.read_curves(path)["curves"], vdd, bands)
     except (OSError, params_file.ParamsError, StageError) as error:
         raise StageError(f"{path}: {error}") from None
-    say(f"band characterisation took {(time.monotonic() - started) / 60:.1f} min")
+    return runs
+
+
+def searched_bands(folder, vdd, moduli, say, slots=None, levels=2):
+    """Run at vmid only the bands that the band search of each modulus tries, in stages that each cover the next
+    levels bits of every search. Returns each band's run there."""
+    started = time.monotonic()
+    runs = {}
+    # Four bits take at most four stages, and a fifth pass finds nothing left to run
+    for stage in range(5):
+        vmid_hz = {band: frequency for band, (_, _, frequency) in runs.items()}
+        try:
+            wanted = sorted({band for modulus in moduli
+                             for band in presets.search_trials(vmid_hz, modulus, levels)} - set(runs))
+        except presets.PresetError as error:
+            raise StageError(f"band search: {error}") from None
+        if not wanted:
+            break
+        say(f"band search stage {stage + 1}: bands {', '.join(map(str, wanted))}")
+        runs.update(vmid_stage(Path(folder) / f"stage{stage + 1}", wanted, vdd, say, slots))
+    else:
+        raise StageError(f"the band search still wants bands after five stages of bands {sorted(runs)}")
+    say(f"band characterisation of {len(runs)} bands took {(time.monotonic() - started) / 60:.1f} min")
     return runs
 
 

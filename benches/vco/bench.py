@@ -116,6 +116,8 @@ def main():
                 raise fixture.Failure(f"measure bands printed no {name}")
         gain = gain_at(curves[GAIN_BAND], vmid, fixture.TRIM_STEP_V)
         loads = [farad for _, farad in values["loads"]]
+        if len(loads) < 2:
+            raise fixture.Failure(f"{path} holds {len(loads)} load runs, and the loads at both window ends are needed")
     except (fixture.Failure, params_file.ParamsError) as error:
         say(f"error: {error}")
         sys.exit(1)
