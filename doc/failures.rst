@@ -1057,3 +1057,43 @@ tt N = 24 loop deck, run side by side with the same deck on the old follower (20
 the project), took 131 s against 115 s, so the follower explains about a seventh more time, not half. The rest of
 the slowdown, seen in runs made while the machine was loaded, has not been traced. The item ci-time is back in
 ``signoff/pending``.
+
+Decks that no figure read
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Three kinds of deck in the loop and spur benches did work that no figure read. The loop bench characterised all 16
+bands at vmid to pick one band a channel, where its two searches try at most nine. The band searches of both benches
+ran two 94 ns load decks that nothing reads. The open-loop edge runs went on to 20 ns, where the offsets are read
+before the first divider edge near 5 ns. The loop bench now runs only the bands that its searches can try, two bits
+a stage, the searches leave out the load runs and refine their bias presets in four passes instead of six, and the
+edge runs stop at 8 ns. At tt the loop bench's search costs about 5 CPU-minutes against 11, and an edge run 23.5
+CPU-seconds against 42.2. The loop bench at tt (``signoff sim signoff/synth.toml loop --corner tt -j 2 --out
+build/signoff/loop-tt``, 2026-12-24 from 07:55 UTC, six search passes, schematic with extracted bank) printed every
+figure exactly as ci-10 did at tt. Four search passes leave the bias nodes within 0.035 mV of their levels at tt and
+0.02 mV at ss_hot, and move the ss_hot vmid frequencies of bands 4, 8 and 12 by 1 kHz. The estimated saving is
+about 40 CPU-minutes a whole run, measured at tt only; no whole run has been made.
+
+Pump up and down currents apart in the long-pulse transient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The transient matching deck extends the up or the down pulse by 50 and 150 ps and takes each current from the
+difference of the net charge. On 09dbb00 (schematic, 2026-12-24 from 07:58 UTC, ``benches/pump/run.sh
+benches/pump/transient_matching.cir C``) the up current is larger than the down current by 3.89 / 3.30 / 3.74 % at
+ss_hot at 0.35 V, vmid and 1.36 V, against 3 % in the plan. At tt the worst level gives 2.72 % and at ff_cold
+2.46 %, so only ss_hot misses. Both currents also fall 2 to 9 % below their DC values at the window ends.
+
+The dump node leaves out by up to 12 mV after a 150 ps single-sided pulse and has not come back by the next
+reference edge, so the step between dump and out at the switch edges follows the pulse length. Three copies of the
+pump were run at ss_hot to find what sets the difference, none kept:
+
+- Three and four times the dump capacitance (2.4 and 3.2 pF) gave 6.1 and 6.6 % at 0.35 V and 0.9 and 0.4 % at
+  1.36 V, with vmid unchanged at 3.3 %, because the follower then takes longer to pull dump back.
+- Follower mirrors at half the length and width, to move their poles out, left all three levels within 0.2 % of
+  the design (4.08 / 3.31 / 3.61 %).
+- The sink array's gate driven from iref through an ideal buffer, so that the array's drain steps cannot move it,
+  gave 3.48 / 3.04 / 3.55 %.
+
+So neither the dump follower's settling nor the sink gate's coupling sets the vmid difference, and the cause is
+still open. The row stays in ``signoff/pending`` with these figures. The static phase bench was not rerun, because
+no change was kept.
+
