@@ -1070,8 +1070,11 @@ edge runs stop at 8 ns. At tt the loop bench's search costs about 5 CPU-minutes 
 CPU-seconds against 42.2. The loop bench at tt (``signoff sim signoff/synth.toml loop --corner tt -j 2 --out
 build/signoff/loop-tt``, 2026-12-24 from 07:55 UTC, six search passes, schematic with extracted bank) printed every
 figure exactly as ci-10 did at tt. Four search passes leave the bias nodes within 0.035 mV of their levels at tt and
-0.02 mV at ss_hot, and move the ss_hot vmid frequencies of bands 4, 8 and 12 by 1 kHz. The estimated saving is
-about 40 CPU-minutes a whole run, measured at tt only; no whole run has been made.
+0.02 mV at ss_hot, and move the ss_hot vmid frequencies of bands 4, 8 and 12 by 1 kHz. The spur bench at tt (``signoff sim
+signoff/synth.toml spur --corner tt -j 2 --out build/signoff/spur-tt`` on 271bb25, 2026-12-24 from 09:14 UTC)
+printed every figure as ci-10 did, with its search at 484.5 CPU-seconds against 659.0. The estimated saving is
+about 38 CPU-minutes a whole run (12 edge runs, 18 loop search, 9 spur search), from tt costs only; no whole run
+has been made.
 
 Pump up and down currents apart in the long-pulse transient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -164,9 +164,10 @@ open, as the item ci-time in `signoff/pending`.
 The loop bench runs at vmid only the bands that its two band searches can try, two bits of each search a stage,
 and the band searches of the loop and spur benches leave out the load runs, which they do not read, and refine their
 bias presets in four passes instead of six. The loop bench's open-loop edge runs stop at 8 ns, past the first
-divider edge that they read. Measured at tt, these take about 40 CPU-minutes out of a whole run (about 12 from the
-edge runs, 18 from the loop's band search and 10 from the spur's), with the loop bench's printed figures identical to
-ci-10's at tt (run loop-tt, the code of commit 271bb25 with six search passes, 2026-12-24 from 07:55 UTC). No whole run has
+divider edge that they read. Measured at tt, these take about 38 CPU-minutes out of a whole run (about 12 from the
+edge runs, 18 from the loop's band search and 9 from the spur's), with the loop bench's printed figures identical to
+ci-10's at tt (run loop-tt, the code of commit 271bb25 with six search passes, 2026-12-24 from 07:55 UTC), and so are the spur bench's (run spur-tt, commit 271bb25, 2026-12-24 from
+09:14 UTC). No whole run has
 been made with these changes.
 
 On a machine with 2 cores, expect about three times as long.
