@@ -11,7 +11,7 @@ MODEL_CPPFLAGS = -Imodel -I$(MODEL_LOGIC) -isystem $(MODEL_VERILATOR_ROOT)/inclu
 MODEL_ARCHIVES = $(MODEL_BUILD)/libmodel.a $(MODEL_LOGIC)/libVsynth_logic.a $(MODEL_LOGIC)/libverilated.a
 MODEL_LIBS = $(MODEL_ARCHIVES) -lpthread
 
-MODEL_LIBRARY_SOURCES = params curve filter loop measures noise step verilated_logic
+MODEL_LIBRARY_SOURCES = params curve filter loop measures noise step drift verilated_logic
 MODEL_LIBRARY_OBJECTS = $(MODEL_LIBRARY_SOURCES:%=$(MODEL_BUILD)/%.o)
 MODEL_HEADERS = $(wildcard model/*.hpp)
 

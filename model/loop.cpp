@@ -2,6 +2,7 @@
 #include "loop.hpp"
 
 #include "curve.hpp"
+#include "drift.hpp"
 #include "filter.hpp"
 #include "logic.hpp"
 
@@ -73,6 +74,8 @@ public:
     int modulus() const;
     double c2(double v) const;
     bool oscillating() const;
+    void build_curves();
+    void follow_drift();
 
     Params params;
     Scenario scenario;
@@ -110,6 +113,15 @@ public:
     int crossings = 0;
     bool held = false;
 
+    struct Drift {
+        Params home;
+        Params far;
+        double start_s = 0.0;
+        double length_s = 0.0;
+        double share = 0.0;
+    };
+    std::optional<Drift> drift;
+
     std::vector<double> reference_edges;
     std::vector<double> divider_edges;
     std::vector<FrequencyPoint> history;
@@ -145,15 +157,7 @@ Engine::Engine(const Params& params_in, const Scenario& scenario_in)
     }
     if (scenario.bypass.enabled && scenario.bypass.band >= 0 && scenario.bypass.band < band_count)
         params.require_band(scenario.bypass.band);
-    for (int code = 0; code < band_count; ++code) {
-        if (params.band_read[code] && !params.vmid_only[code])
-            bands[code] = band_curve(params, code);
-    }
-    load = Curve(params.vtune_points, params.vtune_load_f, Extend::hold);
-    for (int code = 0; code < trim_count; ++code) {
-        up_curves[code] = Curve(params.vtune_points, params.pump_up_a[code], Extend::hold);
-        down_curves[code] = Curve(params.vtune_points, params.pump_dn_a[code], Extend::hold);
-    }
+    build_curves();
 
     const double start = scenario.start_vtune.value_or(params.vmid());
     filter = {scenario.start_c1.value_or(start), start};
@@ -192,6 +196,31 @@ Engine::Engine(const Params& params_in, const Scenario& scenario_in)
         schedule(scenario.reset_release_s, Kind::reset_release);
     }
     schedule_reference();
+}
+
+void Engine::build_curves()
+{
+    for (int code = 0; code < band_count; ++code) {
+        if (params.band_read[code] && !params.vmid_only[code])
+            bands[code] = band_curve(params, code);
+    }
+    load = Curve(params.vtune_points, params.vtune_load_f, Extend::hold);
+    for (int code = 0; code < trim_count; ++code) {
+        up_curves[code] = Curve(params.vtune_points, params.pump_up_a[code], Extend::hold);
+        down_curves[code] = Curve(params.vtune_points, params.pump_dn_a[code], Extend::hold);
+    }
+}
+
+void Engine::follow_drift()
+{
+    if (!drift)
+        return;
+    const double share = std::clamp((now - drift->start_s) / drift->length_s, 0.0, 1.0);
+    if (share == drift->share)
+        return;
+    drift->share = share;
+    params = blend(drift->home, drift->far, share);
+    build_curves();
 }
 
 double Engine::reference_time(long index) const
@@ -483,6 +512,8 @@ void Engine::pfd_edge(bool reference_side)
 
 void Engine::on_reference()
 {
+    // Step the drifting tables once a reference period, far finer than the loop's settling
+    follow_drift();
     reference_edges.push_back(now);
     pfd_edge(true);
     schedule(now + params.lock_window(), Kind::sample_ref);
@@ -596,6 +627,19 @@ bool Loop::run_until(const std::function<bool(Loop&)>& done, double limit)
             return true;
     }
     return false;
+}
+
+void Loop::start_drift(const Params& far, double length_s)
+{
+    if (!(length_s > 0.0))
+        throw Error("a drift needs a positive length");
+    blend(engine->params, far, 0.0);
+    engine->drift = Engine::Drift{engine->params, far, engine->now, length_s, 0.0};
+}
+
+double Loop::drift_share() const
+{
+    return engine->drift ? engine->drift->share : 0.0;
 }
 
 void Loop::write_register(int address, int data)

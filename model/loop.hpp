@@ -136,6 +136,10 @@ public:
     void run_until(double time);
     bool run_until(const std::function<bool(Loop&)>& done, double limit);
 
+    // Move the tables linearly from the present ones to far's, starting now, stepped on reference edges
+    void start_drift(const Params& far, double length_s);
+    double drift_share() const;
+
     // Host port, a write lands on the next reference edge
     void write_register(int address, int data);
     int read_register(int address);

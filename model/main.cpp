@@ -1,5 +1,6 @@
 // Loop model command line
 #include "curve.hpp"
+#include "drift.hpp"
 #include "logic.hpp"
 #include "loop.hpp"
 #include "measures.hpp"
@@ -23,6 +24,7 @@ const char* usage_text =
     "usage:\n"
     "  model run PARAMS [--trace DIR] [--channel 24|25]\n"
     "  model noise PARAMS NOISE [--table FILE]\n"
+    "  model drift HOME FAR [--modulus 24|25] [--ms L] [--trace FILE]\n"
     "  model step PARAMS --modulus 24|25 --band B --trim T --vtune V --start-phase-ps P [--start-ppm F]\n"
     "             --step-ppm S --step-at-ns T --stop-ns T --out FILE [--first-edge-ns T] [--vtune-c1 V]\n"
     "             [--restart-phase-ps P1 --next-phase-ps P2 --curve-vtune V --curve-hz F]\n"
@@ -35,7 +37,11 @@ const char* usage_text =
     "run with --channel calibrates and locks that channel alone, so the file may hold its band's curve and the\n"
     "other bands at vmid only, and gives that channel's figures and, for 24, the self-test.\n"
     "noise takes each channel's band and trim code from NOISE, and gives the random jitter from 10 kHz to 40 MHz,\n"
-    "an estimate from simulated device noise and sensitivities without the reference source's own noise.\n";
+    "an estimate from simulated device noise and sensitivities without the reference source's own noise.\n"
+    "drift calibrates on HOME from enable, waits for lock, then moves the band curves, pump currents, varactor\n"
+    "load and filter linearly to FAR over L ms (1 unless given) and holds them 50 us, with the logic watching.\n"
+    "FAR may hold only the calibrated bands and leave out the divider and PFD, which stay at HOME. Both\n"
+    "channels run unless --modulus picks one, and --trace writes vtune and frequency against time.\n";
 
 class UsageError : public std::runtime_error {
 public:
@@ -413,6 +419,96 @@ int noise(const std::vector<std::string>& words)
     return 0;
 }
 
+int drift(const std::vector<std::string>& words)
+{
+    const Arguments arguments(words, {"--modulus", "--ms", "--trace"});
+    if (arguments.positional.size() != 2)
+        throw UsageError("drift takes a HOME and a FAR file");
+    const model::Params home = model::read_params(arguments.positional[0]);
+    const model::Params far = model::read_params(arguments.positional[1], model::Records::drift_end);
+    std::vector<int> moduli = {24, 25};
+    if (arguments.has("--modulus")) {
+        const int modulus = arguments.integer("--modulus");
+        if (modulus != 24 && modulus != 25)
+            throw UsageError("--modulus takes 24 or 25, not '" + arguments.text("--modulus") + "'");
+        moduli = {modulus};
+    }
+    model::DriftOptions options;
+    if (arguments.has("--ms")) {
+        options.length_s = arguments.number("--ms") * 1e-3;
+        if (!(options.length_s > 0.0))
+            throw UsageError("--ms takes a positive length");
+    }
+    const std::string trace = arguments.has("--trace") ? arguments.text("--trace") : "";
+    say("drift from " + home.corner + " at " + std::to_string(home.vdd) + " V to " + arguments.positional[1] +
+        " at " + std::to_string(far.vdd) + " V over " + std::to_string(options.length_s * 1e3) + " ms");
+
+    // Run each channel and keep its trace apart
+    std::vector<model::DriftResult> results;
+    for (int modulus : moduli) {
+        options.modulus = modulus;
+        options.trace = trace.empty() ? "" : trace + "_n" + std::to_string(modulus) + ".csv";
+        const model::DriftResult result = model::run_drift(home, far, options);
+        char text[200];
+        std::snprintf(text, sizeof text,
+                      "n%d: band %d, trim %d, vtune %.4f V at the start and %.4f V at the end, losses %d, slips %d",
+                      modulus, result.band, result.trim, result.vtune_start, result.vtune_end, result.losses,
+                      result.slips);
+        say(text);
+        if (result.unreachable > 0)
+            say("n" + std::to_string(modulus) + ": " + std::to_string(result.unreachable) +
+                " margin samples fell where the band cannot reach the channel");
+        if (!options.trace.empty()) {
+            std::ofstream file(options.trace);
+            file << "time_us,share,vtune_v,frequency_hz\n";
+            char line[96];
+            for (const auto& sample : result.trace) {
+                std::snprintf(line, sizeof line, "%.3f,%.5f,%.5f,%.1f\n", sample.time_s * 1e6, sample.share,
+                              sample.vtune, sample.frequency_hz);
+                file << line;
+            }
+            if (!file)
+                throw model::Error(options.trace + ": cannot write file");
+        }
+        results.push_back(result);
+    }
+
+    // Give each channel, then the worse
+    int losses = 0;
+    int slips = 0;
+    int unreachable = 0;
+    double furthest = 0.0;
+    double margin = 180.0;
+    double bandwidth_low = 1e30;
+    double bandwidth_high = 0.0;
+    for (const auto& result : results) {
+        const std::string name = "_n" + std::to_string(result.modulus);
+        print("drift_losses" + name, result.losses, 0);
+        print("drift_slips" + name, result.slips, 0);
+        print("drift_vtune_mv" + name, result.vtune_furthest * 1e3, 1);
+        print("drift_pm_min_deg" + name, result.pm_min_deg, 2);
+        print("drift_bw_min_mhz" + name, result.bw_min_hz * 1e-6, 3);
+        print("drift_bw_max_mhz" + name, result.bw_max_hz * 1e-6, 3);
+        print("drift_unreachable" + name, result.unreachable, 0);
+        losses += result.losses;
+        slips = std::max(slips, result.slips);
+        unreachable += result.unreachable;
+        if (std::abs(result.vtune_furthest) > std::abs(furthest))
+            furthest = result.vtune_furthest;
+        margin = std::min(margin, result.pm_min_deg);
+        bandwidth_low = std::min(bandwidth_low, result.bw_min_hz);
+        bandwidth_high = std::max(bandwidth_high, result.bw_max_hz);
+    }
+    print("drift_losses", losses, 0);
+    print("drift_slips", slips, 0);
+    print("drift_vtune_mv", furthest * 1e3, 1);
+    print("drift_pm_min_deg", margin, 2);
+    print("drift_bw_min_mhz", bandwidth_low * 1e-6, 3);
+    print("drift_bw_max_mhz", bandwidth_high * 1e-6, 3);
+    print("drift_unreachable", unreachable, 0);
+    return 0;
+}
+
 int step(const std::vector<std::string>& words)
 {
     const Arguments arguments(words, {"--modulus", "--band", "--trim", "--vtune", "--start-phase-ps", "--start-ppm",
@@ -504,6 +600,8 @@ int main(int argc, char** argv)
             return step(words);
         if (command == "noise")
             return noise(words);
+        if (command == "drift")
+            return drift(words);
         throw UsageError("unknown command '" + command + "'");
     } catch (const UsageError& error) {
         std::cerr << "model " << command << ": " << error.what() << "\n" << usage_text;

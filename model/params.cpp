@@ -110,7 +110,7 @@ std::vector<Record> split(const std::string& text)
 
 }  // namespace
 
-Params parse_params(const std::string& text, const std::string& name)
+Params parse_params(const std::string& text, const std::string& name, Records records)
 {
     const Reader reader(name);
     Params params;
@@ -240,6 +240,9 @@ Params parse_params(const std::string& text, const std::string& name)
                               "pfd_overlap_s", "divider_delay_s", "filter_r_ohm", "filter_c1_f", "filter_c2_f",
                               "hold_r_ohm", "vset_v"};
     for (const char* key : required) {
+        const bool kept_at_home = std::string(key) == "pfd_overlap_s" || std::string(key) == "divider_delay_s";
+        if (records == Records::drift_end && kept_at_home)
+            continue;
         if (!seen.count(key))
             reader.fail(0, std::string("missing record ") + key);
     }
@@ -304,14 +307,14 @@ void Params::require_curve(int code, const std::string& use) const
         throw Error("band " + std::to_string(code) + " holds only its vmid point, so it cannot serve " + use);
 }
 
-Params read_params(const std::string& path)
+Params read_params(const std::string& path, Records records)
 {
     std::ifstream file(path);
     if (!file)
         throw Error(path + ": cannot read file");
     std::ostringstream text;
     text << file.rdbuf();
-    return parse_params(text.str(), path);
+    return parse_params(text.str(), path, records);
 }
 
 }  // namespace model

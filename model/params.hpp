@@ -55,7 +55,10 @@ struct Params {
     void require_curve(int code, const std::string& use) const;
 };
 
-Params read_params(const std::string& path);
-Params parse_params(const std::string& text, const std::string& name);
+// A drift end holds only what moves with temperature and supply, and the model keeps the home divider and PFD
+enum class Records { full, drift_end };
+
+Params read_params(const std::string& path, Records records = Records::full);
+Params parse_params(const std::string& text, const std::string& name, Records records = Records::full);
 
 }  // namespace model

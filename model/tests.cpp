@@ -1,5 +1,6 @@
 // Loop model unit tests
 #include "curve.hpp"
+#include "drift.hpp"
 #include "filter.hpp"
 #include "logic.hpp"
 #include "loop.hpp"
@@ -1280,6 +1281,92 @@ void test_noise()
     throws([&] { noise.at(noise.filter_a2hz, 2e8); }, "the noise tables cover", "beyond the grid");
 }
 
+// Drift between two characterisations
+
+std::string far_path()
+{
+    return cases + "/model_drift_far.txt";
+}
+
+void test_drift()
+{
+    const model::Params home = case_params();
+    const model::Params far = model::read_params(far_path(), model::Records::drift_end);
+
+    // Read a far end without divider and PFD only as a drift end
+    check(far.band_read[6] && far.band_read[10] && !far.band_read[7], "the far file holds bands 6 and 10 alone");
+    throws([&] { model::read_params(far_path()); }, "missing record pfd_overlap_s", "a far end read as a full file");
+    throws([&] { model::read_params(cases + "/no_such_far.txt", model::Records::drift_end); }, "cannot read file",
+           "a missing far file");
+    const std::string far_text = read_text(far_path());
+    throws([&] { model::parse_params(replace_line(far_text, "filter_r_ohm", "filter_r_ohm 2.5e4x"), "far",
+                                     model::Records::drift_end); },
+           "is not a number", "a garbled far R");
+    throws([&] { model::parse_params(replace_line(far_text, "filter_c1_f", ""), "far", model::Records::drift_end); },
+           "missing record filter_c1_f", "a far end without C1");
+    throws([&] { model::parse_params(replace_line(far_text, "band 10", "band 10 1.9e9 1.9e9"), "far",
+                                     model::Records::drift_end); },
+           "takes 6 fields", "a short far band");
+
+    // Take the end values at the ends
+    const model::Params start = model::blend(home, far, 0.0);
+    const model::Params end = model::blend(home, far, 1.0);
+    near(start.band[10][2], 1.922e9, 1.0, "band 10 at vmid at the start");
+    near(end.band[10][2], 1.902e9, 1.0, "band 10 at vmid at the end");
+    near(end.filter_r_ohm, 24910.0, 1e-6, "R at the end");
+    near(end.pump_up_a[16][2], 0.92 * home.pump_up_a[16][2], 1e-12, "pump code 16 at the end");
+
+    // Take halfway values halfway
+    const model::Params half = model::blend(home, far, 0.5);
+    near(half.band[10][2], 1.912e9, 1.0, "band 10 at vmid halfway");
+    near(half.band[6][0], home.band[6][0] - 10e6, 1.0, "band 6 at the window's low end halfway");
+    near(half.filter_r_ohm, 24205.0, 1e-6, "R halfway");
+    near(half.filter_c1_f, 20.1e-12, 1e-18, "C1 halfway");
+    near(half.vtune_load_f[0], 0.91225e-12, 1e-18, "load at the low end halfway");
+    near(half.pump_dn_a[31][0], 0.96 * home.pump_dn_a[31][0], 1e-12, "pump down code 31 halfway");
+
+    // Keep the bands that far lacks, and the divider and PFD, at home
+    check(half.band[7] == home.band[7], "band 7, which far lacks, stays at home");
+    check(half.divider_delay_s == home.divider_delay_s && half.pfd_overlap_s == home.pfd_overlap_s,
+          "divider and PFD stay at home");
+
+    // Move the supply and the points with it, unequal ends either way
+    std::string low_text = replace_line(far_text, "vdd", "vdd 1.71");
+    low_text = replace_line(low_text, "vtune_points", "vtune_points 0.35 0.755 0.855 0.955 1.36");
+    const model::Params low = model::parse_params(low_text, "low", model::Records::drift_end);
+    near(model::blend(home, low, 0.5).vdd, 1.755, 1e-12, "vdd halfway down");
+    const model::Params low_home = model::parse_params(replace_line(case_text(), "vdd", "vdd 1.71"), "low home");
+    near(model::blend(low_home, far, 0.25).vdd, 1.7325, 1e-12, "vdd a quarter of the way up");
+    near(model::blend(home, low, 0.5).vtune_points[4], 1.405, 1e-12, "top point halfway down");
+
+    // Refuse a share outside the path and a far end that home cannot follow
+    throws([&] { model::blend(home, far, 1.5); }, "between 0 and 1", "a share past the far end");
+    throws([&] { model::blend(home, far, -0.1); }, "between 0 and 1", "a share before the start");
+    model::Params stranger = far;
+    stranger.reference_hz = 100e6;
+    throws([&] { model::blend(home, stranger, 0.5); }, "reference", "a far end at another reference");
+
+    // Follow a drift the loop can hold to the far curve's lock point
+    model::DriftOptions options;
+    options.length_s = 200e-6;
+    options.dwell_s = 30e-6;
+    const model::DriftResult held = model::run_drift(home, far, options);
+    check(held.losses == 0 && held.slips == 0, "the 20 MHz drift at N = 24 loses lock " +
+                                                   std::to_string(held.losses) + " times");
+    near(held.vtune_end, model::lock_vtune(far, held.band, 24), 0.01, "vtune at the far end");
+    check(held.vtune_furthest > 0.1, "vtune rises as the bands fall, furthest " + number(held.vtune_furthest));
+    check(held.pm_min_deg > 50.0 && held.pm_min_deg < 70.0, "least margin along the path");
+
+    // Lose lock when the band falls below the channel
+    model::Params beyond = far;
+    for (double& value : beyond.band[10])
+        value -= 40e6;
+    const model::DriftResult lost = model::run_drift(home, beyond, options);
+    check(lost.losses >= 1 && lost.slips > 2, "a 60 MHz drift loses lock (" + std::to_string(lost.losses) +
+                                                  " losses, " + std::to_string(lost.slips) + " slips)");
+    check(lost.unreachable > 0, "a 60 MHz drift leaves the band");
+}
+
 const std::map<std::string, std::function<void()>> groups = {
     {"params", test_params},   {"partial", test_partial}, {"vmid_only", test_vmid_only},
     {"keying", test_keying},   {"curve", test_curve},
@@ -1288,6 +1375,7 @@ const std::map<std::string, std::function<void()>> groups = {
     {"reading", test_reading}, {"linear", test_linear},   {"start", test_start},
     {"step_response", test_step_response}, {"phase_response", test_phase_response}, {"scenario", test_scenario}, {"logic", test_logic}, {"range_limit", test_range_limit},
     {"noise", test_noise},     {"restart", test_restart}, {"static_phase", test_static_phase},
+    {"drift", test_drift},
 };
 
 }  // namespace

@@ -662,7 +662,7 @@ def run_jobs(jobs, slots=SLOTS):
 class Characterisation:
     """The characterisation script, run by a bench into a folder of its own run folder, with its log beside it."""
 
-    def __init__(self, folder, options=()):
+    def __init__(self, folder, options=(), environment=None):
         self.folder = Path(folder).resolve()
         self.folder.parent.mkdir(parents=True, exist_ok=True)
         self.log_path = self.folder.parent / f"{self.folder.name}.log"
@@ -671,7 +671,7 @@ class Characterisation:
         say(" ".join(command[1:]) + f", log {self.log_path}")
         self.log = open(self.log_path, "w")
         self.process = subprocess.Popen(command, cwd=ROOT, stdout=self.log, stderr=subprocess.STDOUT,
-                                        start_new_session=True)
+                                        start_new_session=True, env=environment)
 
     def wait(self, name="params.txt"):
         """Path of the file that the script wrote, once it has ended well."""
