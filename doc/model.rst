@@ -255,6 +255,49 @@ edge lists, the fcounter windows and the frequency history.
    * - bypass
      - Fixed codes and start phase with the logic left out, as in ``model step``
 
+Drift after calibration
+-----------------------
+
+``model drift HOME FAR [--modulus 24|25] [--ms L] [--trace PREFIX]`` calibrates on HOME from enable as ``model run``
+does, waits for lock and 20 us more, and then moves the tables linearly from HOME to FAR over L ms (1 ms unless
+given). It holds the FAR tables for 50 us more, and the Verilated logic watches throughout. The band curves of the
+bands that FAR holds, their node offsets, the varactor load, the pump currents of every code, the filter's R, C1
+and C2, the hold switch, the vset levels, the vtune points and the supply move. The divider delay, the PFD overlap,
+the lock window and the static phase stay at HOME, so FAR may leave them out. The tables are stepped on every
+reference edge.
+
+FAR must hold the band that calibration chose, or the run fails. Both channels run unless ``--modulus`` picks
+one, and ``--trace PREFIX`` writes ``PREFIX_n24.csv`` and ``PREFIX_n25.csv`` with vtune and the divided frequency
+every microsecond from the start of the drift.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - drift_losses
+     - Losses of lock that the logic reports from the start of the drift to the end of the hold, summed over the
+       channels, either a fall of the locked bit or the sticky loss bit
+   * - drift_slips
+     - Largest count of reference cycles gained or lost against the divided clock, read in the middle of each
+       reference period, the worse channel
+   * - drift_vtune_mv
+     - Furthest excursion of vtune from the home vmid level, with its sign, the larger channel
+   * - drift_pm_min_deg, drift_bw_min_mhz, drift_bw_max_mhz
+     - Least phase margin and the bandwidth's extremes at the operating point of the drifting tables, sampled
+       every 10 us and at the end, over both channels
+   * - drift_unreachable
+     - Margin samples at which the drifting band could not give the channel between 0 V and VDD
+   * - the same with _n24 and _n25
+     - Each channel's own figures
+
+The model bench calibrates at its own corner and characterises the far end with the same process and supply
+(osc, pump and filter parts) on the two bands that calibration chose, with the varactor load taken on bands 0 and
+15 as at home. At ss_hot the far end is -40 C, at ff_cold it is 85 C, and at tt the far ends are -40 C, 85 C,
+1.71 V and 1.89 V. The far headers are copies of the corner's header with only ``.temp`` or the vdd parameter
+changed. The far runs go side by side and share the characterisation's three slots, so the four at tt take one
+each. The bench prints the cases' figures as ``drift_CASE_NAME`` and their sum or worst under the names above.
+
 Building and testing
 --------------------
 

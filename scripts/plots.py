@@ -83,6 +83,26 @@ def read_frequency(path):
     return times, frequencies, errors
 
 
+DRIFT_COLUMNS = ["time_us", "share", "vtune_v", "frequency_hz"]
+
+
+def read_drift(path):
+    columns = {name: [] for name in DRIFT_COLUMNS}
+    with open(path, newline="") as file:
+        reader = csv.DictReader(file)
+        if reader.fieldnames != DRIFT_COLUMNS:
+            fail(f"{path}: header must be {','.join(DRIFT_COLUMNS)}")
+        for row in reader:
+            try:
+                for name in DRIFT_COLUMNS:
+                    columns[name].append(float(row[name]))
+            except (TypeError, ValueError):
+                fail(f"{path}:{reader.line_num}: unreadable row")
+    if len(columns["time_us"]) < 2:
+        fail(f"{path}: fewer than two samples")
+    return columns
+
+
 PHASE_NOISE_COLUMNS = ["offset_hz", "oscillator_dbc", "varactor_dbc", "pump_dbc", "filter_dbc", "pfd_dbc",
                        "divider_dbc", "total_dbc"]
 
@@ -191,6 +211,28 @@ def plot_acquisition(trace, output, title):
     save(figure, output)
 
 
+def plot_drift(trace, modulus, output, title):
+    print(f"plots: reading drift trace {trace}")
+    columns = read_drift(trace)
+    target = modulus * 80e6
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(FIGURE_SIZE[0], 5.0))
+
+    # Draw vtune above and the frequency's distance from the channel below
+    times = [time * 1e-3 for time in columns["time_us"]]
+    upper.plot(times, columns["vtune_v"], linewidth=1)
+    upper.set_ylabel("vtune (V)")
+    upper.set_title(title, fontsize=9)
+    errors = [(frequency / target - 1.0) * 1e6 for frequency in columns["frequency_hz"]]
+    lower.plot(times, errors, linewidth=0.8)
+    lower.set_ylabel("frequency error (ppm)")
+    lower.set_xlabel("time from the start of the drift (ms)")
+    for axes in (upper, lower):
+        axes.grid(True, linewidth=0.4, alpha=0.5)
+    print(f"plots: {len(times)} samples, vtune {min(columns['vtune_v']):.3f} to {max(columns['vtune_v']):.3f} V, "
+          f"largest error {max(errors, key=abs):.2f} ppm")
+    save(figure, output)
+
+
 def plot_phase_noise(table, output, title):
     print(f"plots: reading phase noise table {table}")
     title = title.replace("\\n", "\n")
@@ -244,12 +286,20 @@ def main():
     noise.add_argument("--title", default="Phase noise by source, estimate from simulated sensitivities and "
                                           "device noise, reference source left out")
 
+    drift = commands.add_parser("drift", help="vtune and frequency through a drift case")
+    drift.add_argument("trace", help="the model's drift trace of one channel")
+    drift.add_argument("output")
+    drift.add_argument("--modulus", type=int, choices=(24, 25), required=True)
+    drift.add_argument("--title", default="Drift after calibration")
+
     arguments = parser.parse_args()
     try:
         if arguments.command == "tuning":
             plot_tuning(arguments.table, arguments.output, arguments.title, arguments.against)
         elif arguments.command == "acquisition":
             plot_acquisition(arguments.trace, arguments.output, arguments.title)
+        elif arguments.command == "drift":
+            plot_drift(arguments.trace, arguments.modulus, arguments.output, arguments.title)
         elif arguments.command == "phase-noise":
             plot_phase_noise(arguments.table, arguments.output, arguments.title)
         else:

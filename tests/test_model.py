@@ -17,7 +17,7 @@ MODEL = ROOT / "build" / "bin" / "model"
 UNITS = ROOT / "build" / "model" / "model_tests"
 
 GROUPS = ["params", "partial", "vmid_only", "keying", "curve", "filter", "margin", "settle", "pairing", "reading", "linear", "start",
-          "phase_response", "step_response", "scenario", "logic", "range_limit", "noise", "restart", "static_phase"]
+          "phase_response", "step_response", "scenario", "logic", "range_limit", "noise", "restart", "static_phase", "drift"]
 
 
 def say(text):
@@ -306,3 +306,33 @@ def test_step_starts_c1_at_its_own_level(model, params_file, tmp_path):
             errors[name] = [float(row["error_ps"]) for row in csv.DictReader(file)]
     assert max(abs(error) for error in errors["same"]) < 1
     assert errors["above"][3] > 5
+
+
+# Drift command
+
+FAR = CASES / "model_drift_far.txt"
+
+
+def test_drift_takes_the_worse_channel(model, params_file):
+    result = model("drift", params_file, FAR, "--ms", "0.3")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["drift_losses"] == values["drift_losses_n24"] + values["drift_losses_n25"] == 0
+    assert values["drift_pm_min_deg"] == min(values["drift_pm_min_deg_n24"], values["drift_pm_min_deg_n25"])
+    assert values["drift_bw_min_mhz"] == min(values["drift_bw_min_mhz_n24"], values["drift_bw_min_mhz_n25"])
+    assert values["drift_bw_max_mhz"] == max(values["drift_bw_max_mhz_n24"], values["drift_bw_max_mhz_n25"])
+    assert values["drift_vtune_mv"] == max(values["drift_vtune_mv_n24"], values["drift_vtune_mv_n25"], key=abs)
+
+    # The bands fall by 20 MHz at about 130 MHz/V, so vtune rises by about 150 mV
+    assert 100 < values["drift_vtune_mv"] < 250
+
+
+def test_drift_refuses_a_missing_or_garbled_far_end(model, params_file, tmp_path):
+    result = model("drift", params_file, tmp_path / "none.txt", "--modulus", "24")
+    assert result.returncode == 1 and "cannot read file" in result.stderr
+    garbled = tmp_path / "far.txt"
+    garbled.write_text(FAR.read_text().replace("filter_r_ohm 2.491000e+04", "filter_r_ohm 2.491000e+04 2"))
+    result = model("drift", params_file, garbled, "--modulus", "24")
+    assert result.returncode == 1 and "filter_r_ohm takes 1 fields" in result.stderr
+    result = model("drift", params_file, FAR, "--modulus", "26")
+    assert result.returncode == 2

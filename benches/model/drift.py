@@ -27,9 +27,9 @@ def far_header(text, temp=None, vdd=None):
     if (temp is None) == (vdd is None):
         raise DriftError("a far end changes exactly one of temperature and supply")
     if temp is not None:
-        pattern, line = r"^\.temp\s+\S+\s*$", f".temp {temp:g}"
+        pattern, line = r"^\.temp[ \t]+\S+[ \t]*$", f".temp {temp:g}"
     else:
-        pattern, line = r"^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd:g}"
+        pattern, line = r"^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", f".param vdd={vdd:g}"
     found = re.findall(pattern, text, re.M | re.I)
     if len(found) != 1:
         raise DriftError(f"the home header holds {len(found)} lines matching {pattern!r}, not one")

@@ -12,3 +12,7 @@ optional lockwin_s record added, for the tests of the file's reader and writer.
 
 `model_noise.txt` is a noise file for the model's tests, with flat tables so that the closed-loop densities and the
 integrated jitter have known answers. It is not a corner of the design.
+
+`model_drift_far.txt` is written by `make_drift_far.py` from `model_params.txt` for the model's drift tests: bands 6
+and 10 only, 20 MHz lower, the pump 8% weaker, the load 5% and R 6% higher, and no divider or PFD records. It is
+made up and is not a corner of the design.
