@@ -70,3 +70,12 @@ def test_combine_sums_losses_and_takes_the_worst(order):
 def test_combine_refuses_no_case():
     with pytest.raises(drift.DriftError, match="no drift case"):
         drift.combine({})
+
+
+def test_plan_slots_stays_within_the_budget():
+    assert drift.plan_slots(1, 3) == (1, 3)
+    assert drift.plan_slots(4, 3) == (3, 1)
+    assert drift.plan_slots(4, 2) == (2, 1)
+    assert drift.plan_slots(2, 5) == (2, 2)
+    with pytest.raises(drift.DriftError):
+        drift.plan_slots(4, 0)

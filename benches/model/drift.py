@@ -22,6 +22,14 @@ class DriftError(ValueError):
     pass
 
 
+def plan_slots(count, budget):
+    """Far runs side by side and slots of each, so that no more than budget decks run at once."""
+    if count < 1 or budget < 1:
+        raise DriftError(f"cannot share {budget} slots among {count} far runs")
+    side_by_side = min(count, budget)
+    return side_by_side, budget // side_by_side
+
+
 def far_header(text, temp=None, vdd=None):
     """The home header with its one .temp line or its one vdd parameter changed, and nothing else."""
     if (temp is None) == (vdd is None):
