@@ -428,6 +428,20 @@ Supply pushing at tt, from the oscillator bench in ci-7 (before the vset capacit
 tone (-185 and 100 MHz/V at ss_hot, -264 and 84 MHz/V at ff_cold). The loop removes the DC part. The tone part is
 about 60 % of the tuning gain, because the tail current follows VDD through the bias cell's reference.
 
+Drift after calibration
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop stays locked when the temperature drifts across the whole range after calibration, in the model on the
+schematic with the extracted bank. In run model-ss (``signoff sim signoff/synth.toml model --corner ss_hot -j 2``
+on commit e53c1b6, 2026-12-24 from 07:55 UTC) the bench calibrated at ss, 1.71 V, 85 C, characterised bands 5 and
+2 again at -40 C, and moved the tables from one end to the other over 1 ms. Neither channel lost lock or slipped a
+cycle. vtune fell from 0.860 to 0.436 V at N = 24 and from 0.923 to 0.496 V at N = 25, so the varactors' reach
+below the calibrated point is nearly used up at the slow corner. The least phase margin along the path was
+53.5 degrees, below the 55 degrees that the loop keeps after calibration, and the bandwidth stayed within 1.983
+to 2.194 MHz.
+
+.. image:: img/drift_ss_hot.png
+
 Routed logic
 ------------
 
