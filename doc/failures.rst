@@ -411,6 +411,19 @@ A deck with both a ``.tran`` card and a ``.control`` block that calls ``run`` si
 and again when the block ends, because batch mode then runs the deck's own analyses. Every loop took 41 min instead
 of 20. The control blocks of the loop and static phase decks now end with ``quit``.
 
+Phase margin falls below 55 degrees along the cold drift at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the model bench's first drift case at ss_hot (run model-ss, commit e53c1b6, 2026-12-24 from 07:55 UTC, model on
+the schematic with the extracted bank), the loop calibrated at 85 C held lock while the tables moved to -40 C over
+1 ms, but vtune fell from 0.860 to 0.436 V at N = 24, and the least phase margin along the path was 53.5 degrees
+against 57.07 at the calibrated point. Band 5 rises about 67 MHz at vmid from 85 C to -40 C. Near 0.44 V the cold
+band's slope is about 163 MHz/V against 143 MHz/V at the home point, and the varactor load is about 1.50 pF
+against 1.26 pF. A hand calculation of the open-loop gain puts about 3 degrees of the loss on the larger load and
+about 2.5 degrees on the steeper slope, while the 6% lower filter R at -40 C gives a little back. The fix is not
+made. The drift row counts losses of lock only, so it passes. Moving the calibration's target point toward the end that
+the drift leaves, or keeping the varactor load flatter at the low end of vtune, would hold the margin.
+
 Measurement tool
 ----------------
 
