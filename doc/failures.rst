@@ -421,8 +421,9 @@ against 57.07 at the calibrated point. Band 5 rises about 67 MHz at vmid from 85
 band's slope is about 163 MHz/V against 143 MHz/V at the home point, and the varactor load is about 1.50 pF
 against 1.26 pF. A hand calculation of the open-loop gain puts about 3 degrees of the loss on the larger load and
 about 2.5 degrees on the steeper slope, while the 6% lower filter R at -40 C gives a little back. The fix is not
-made. The drift row counts losses of lock only, so it passes. Moving the calibration's target point toward the end that
-the drift leaves, or keeping the varactor load flatter at the low end of vtune, would hold the margin.
+made, and the drift row, which counts losses of lock only, passes. The candidates are to move the calibration's
+target point by the band's measured temperature coefficient, so that vtune starts higher at the hot end, or to
+keep the varactor load flatter at the low end of vtune. Neither has been tried.
 
 Measurement tool
 ----------------
