@@ -295,8 +295,8 @@ The model bench calibrates at its own corner and characterises the far end with 
 (osc, pump and filter parts) on the two bands that calibration chose, with the varactor load taken on bands 0 and
 15 as at home. At ss_hot the far end is -40 C, at ff_cold it is 85 C, and at tt the far ends are -40 C, 85 C,
 1.71 V and 1.89 V. The far headers are copies of the corner's header with only ``.temp`` or the vdd parameter
-changed. The far runs go side by side within the characterisation's three slots, so three of the four at tt run
-with one slot each and the fourth follows. ``MODEL_DRIFT_SLOTS`` sets a smaller budget. The bench prints the cases' figures as ``drift_CASE_NAME`` and their sum or worst under the names above.
+changed. The far runs go side by side within the characterisation's three slots when there are no more runs than
+slots, and otherwise one at a time with all three, as at tt. ``MODEL_DRIFT_SLOTS`` sets a smaller budget. The bench prints the cases' figures as ``drift_CASE_NAME`` and their sum or worst under the names above.
 
 Building and testing
 --------------------

@@ -74,8 +74,9 @@ def test_combine_refuses_no_case():
 
 def test_plan_slots_stays_within_the_budget():
     assert drift.plan_slots(1, 3) == (1, 3)
-    assert drift.plan_slots(4, 3) == (3, 1)
-    assert drift.plan_slots(4, 2) == (2, 1)
+    assert drift.plan_slots(4, 3) == (1, 3)
+    assert drift.plan_slots(3, 3) == (3, 1)
+    assert drift.plan_slots(4, 2) == (1, 2)
     assert drift.plan_slots(2, 5) == (2, 2)
     with pytest.raises(drift.DriftError):
         drift.plan_slots(4, 0)

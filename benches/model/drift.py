@@ -26,8 +26,11 @@ def plan_slots(count, budget):
     """Far runs side by side and slots of each, so that no more than budget decks run at once."""
     if count < 1 or budget < 1:
         raise DriftError(f"cannot share {budget} slots among {count} far runs")
-    side_by_side = min(count, budget)
-    return side_by_side, budget // side_by_side
+    # Run more ends than slots one at a time with every slot, since a characterisation keeps its slots busy and a
+    # last end started alone on one slot would double the wall time
+    if count > budget:
+        return 1, budget
+    return count, budget // count
 
 
 def far_header(text, temp=None, vdd=None):
