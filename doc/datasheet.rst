@@ -440,6 +440,34 @@ below the calibrated point is nearly used up at the slow corner. The least phase
 53.5 degrees, below the 55 degrees that the loop keeps after calibration, and the bandwidth stayed within 1.983
 to 2.194 MHz.
 
+At tt (run model-tt, the same command with ``--corner tt`` on commit d05169f, 2026-12-24 from 08:26 UTC) the bench
+calibrated at 1.8 V, 27 C on bands 7 and 3 and drifted to -40 C, 85 C, 1.71 V and 1.89 V. No case lost lock or
+slipped a cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case, tt
+     - vtune furthest from vmid (mV)
+     - Least phase margin (deg)
+     - Bandwidth (MHz)
+   * - to -40 C
+     - -254.8
+     - 60.84
+     - 1.781 to 1.935
+   * - to 85 C
+     - +171.4
+     - 60.81
+     - 1.743 to 1.950
+   * - to 1.71 V
+     - -179.4
+     - 60.84
+     - 1.748 to 1.935
+   * - to 1.89 V
+     - +126.3
+     - 60.10
+     - 1.924 to 2.042
+
 .. image:: img/drift_ss_hot.png
 
 Routed logic
