@@ -468,6 +468,11 @@ slipped a cycle.
      - 60.10
      - 1.924 to 2.042
 
+At ff_cold (run model-ff, ``--corner ff_cold`` on commit af54736, 2026-12-24 from 09:17 UTC) the bench calibrated
+at 1.89 V, -40 C on bands 9 and 4 and drifted to 85 C without a loss or a slip. vtune rose from 0.955 to 1.348 V at
+N = 24, 405 mV above vmid and 0.54 V below VDD, the least phase margin was 63.42 degrees, and the bandwidth fell to
+1.53 MHz, just inside its 1.5 MHz limit.
+
 .. image:: img/drift_ss_hot.png
 
 Routed logic
