@@ -530,6 +530,53 @@ rows, with no false toggle, the least VDD minus the vt_hi trip being 0.406 V and
 ss_hot, where both trips sit closest to the 0.38 V bound, three sigma of that spread would cross it, though not the
 0.35 V window margin.
 
+Drift after calibration
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop stays locked when the temperature drifts across the whole range after calibration, in the model on the
+schematic with the extracted bank. In run model-ss (``signoff sim signoff/synth.toml model --corner ss_hot -j 2``
+on commit e53c1b6, 2026-12-24 from 07:55 UTC) the bench calibrated at ss, 1.71 V, 85 C, characterised bands 5 and
+2 again at -40 C, and moved the tables from one end to the other over 1 ms. Neither channel lost lock or slipped a
+cycle. vtune fell from 0.860 to 0.436 V at N = 24 and from 0.923 to 0.496 V at N = 25, so the varactors' reach
+below the calibrated point is nearly used up at the slow corner. The least phase margin along the path was
+53.5 degrees, below the 55 degrees that the loop keeps after calibration, and the bandwidth stayed within 1.983
+to 2.194 MHz.
+
+At tt (run model-tt, the same command with ``--corner tt`` on commit d05169f, 2026-12-24 from 08:26 UTC) the bench
+calibrated at 1.8 V, 27 C on bands 7 and 3 and drifted to -40 C, 85 C, 1.71 V and 1.89 V. No case lost lock or
+slipped a cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case, tt
+     - vtune furthest from vmid (mV)
+     - Least phase margin (deg)
+     - Bandwidth (MHz)
+   * - to -40 C
+     - -254.8
+     - 60.84
+     - 1.781 to 1.935
+   * - to 85 C
+     - +171.4
+     - 60.81
+     - 1.743 to 1.950
+   * - to 1.71 V
+     - -179.4
+     - 60.84
+     - 1.748 to 1.935
+   * - to 1.89 V
+     - +126.3
+     - 60.10
+     - 1.924 to 2.042
+
+At ff_cold (run model-ff, ``--corner ff_cold`` on commit af54736, 2026-12-24 from 09:17 UTC) the bench calibrated
+at 1.89 V, -40 C on bands 9 and 4 and drifted to 85 C without a loss or a slip. vtune rose from 0.955 to 1.348 V at
+N = 24, 405 mV above vmid and 0.54 V below VDD, the least phase margin was 63.42 degrees, and the bandwidth fell to
+1.53 MHz, just inside its 1.5 MHz limit.
+
+.. image:: img/drift_ss_hot.png
+
 Routed logic
 ------------
 
