@@ -3,7 +3,7 @@
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 tank_p tank_n lo_p lo_n div vtune lead_ref lead_div vdd vss
 
 * Bias
-xbias en vsel0 vsel1 iref vbp vbn vset vdd vss bias
+xbias en hold vsel0 vsel1 iref vbp vbn vset vdd vss bias
 
 * Oscillator, bank and output buffer on the tank
 xcore tank_p tank_n vtune vbp vdd vss vco_core

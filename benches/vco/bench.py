@@ -31,13 +31,17 @@ def say(text):
 
 
 def tone_job(setup):
-    """The pushing band at vmid with a small supply tone that starts with the frequency window."""
+    """The pushing band at vmid with a small supply tone that starts with the frequency window.
+
+    The bias hold is low, so the tail filter is in as in the closed loop, while the pump still holds vtune.
+    """
     window = fixture.OSC["window"]
     stop = window + TONE_PERIODS / TONE_HZ + 1e-9
     step = fixture.oscillator_step()
     block = "\n".join([
         *(f"alter vbit{bit} dc={setup.vdd if (PUSH_BAND >> bit) & 1 else 0:g}" for bit in range(4)),
         f"alter vsetlevel dc={setup.vmid:.5f}",
+        "alter vbiashold dc=0",
         f"tran {step:.4e} {stop:.4e} {window:.4e} {step:.4e}",
         "wrdata tone.txt v(tank_p) v(tank_n)",
         'echo "done tone"',
