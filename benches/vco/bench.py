@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Oscillator bench
 
+import math
 import os
 import subprocess
 import sys
@@ -74,6 +75,15 @@ def gain_at(runs, vmid, step):
     return (above[1] - below[1]) / (above[0] - below[0])
 
 
+def pushing_ratio(tone_pushing, gain):
+    """Tone pushing as a share of the tuning gain, both in Hz/V."""
+    if not (math.isfinite(tone_pushing) and tone_pushing >= 0):
+        raise fixture.Failure(f"the tone pushing reads {tone_pushing!r} Hz/V")
+    if not (math.isfinite(gain) and gain > 0):
+        raise fixture.Failure(f"the tuning gain reads {gain!r} Hz/V, not a positive slope")
+    return tone_pushing / gain
+
+
 def main():
     started = time.monotonic()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "vco" / "tt")
@@ -119,6 +129,7 @@ def main():
             if name not in bands:
                 raise fixture.Failure(f"measure bands printed no {name}")
         gain = gain_at(curves[GAIN_BAND], vmid, fixture.TRIM_STEP_V)
+        ratio = pushing_ratio(tone_pushing, gain)
         loads = [farad for _, farad in values["loads"]]
     except (fixture.Failure, params_file.ParamsError) as error:
         say(f"error: {error}")
@@ -132,6 +143,7 @@ def main():
     print(f"vtune_ripple_mv = {values['ripple'] * 1e3:.1f}")
     print(f"pushing_dc_mhz_per_v = {pushing / 1e6:.2f}")
     print(f"pushing_tone_mhz_per_v = {tone_pushing / 1e6:.2f}")
+    print(f"pushing_tone_over_kvco = {ratio:.4f}")
     print(f"tone_sideband_dbc = {sideband:.2f}")
     print(f"tank_swing_vpp = {swing:.3f}")
     say(f"done in {(time.monotonic() - started) / 60:.1f} min")
