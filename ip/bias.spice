@@ -90,9 +90,14 @@ xcvbp9 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; one equal unit
 xcvbp10 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; one equal unit
 
 * Filter bypass while hold is high
-* An nfet, because vbp sits near 0.6 V where a pfet switch would have under 0.2 V of overdrive at ss. When hold
-* falls, half its channel charge and its overlap step vbp by about 0.1 mV, which the filter takes back in about 18 us.
-xmvbpbypass vbpdiode hold vbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 1 kOhm, 20 ns against the filter capacitor
+* An nfet, because vbp sits near 0.6 V where a pfet switch would have under 0.2 V of overdrive at ss. Its
+* resistance with the diode's 1/gm sets how fast the filter capacitor follows the diode after enable, so it is
+* wide. When hold falls, the dummy on vbp takes back the channel charge and overlap step of the switch's vbp half,
+* which would otherwise step the tail current once as the loop closes. The step left is under 10 uV at tt.
+xmholdinvn holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
+xmholdinvp holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum inverter
+xmvbpbypass vbpdiode hold vbp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; about 300 Ohm at tt
+xmvbpdummy vbp holdb vbp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; half the switch, source and drain on vbp
 
 * Level select
 xms0invn vsel0b vsel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter

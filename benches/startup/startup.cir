@@ -41,8 +41,9 @@ cw_tank_p tank_p 0 5f
 cw_tank_n tank_n 0 5f
 cw_vtune vtune 0 8f
 
-* Start the tank with a short differential kick once enabled
-ikick tank_n tank_p pulse(0 5m 12n 10p 10p 80p 1)
+* Seed the start as the tank's own thermal noise would, about 1 uA rms over the step's bandwidth, since devices
+* are silent in transient. A single kick at enable dies away before the tail current is up.
+inoise tank_n tank_p dc 0 trrandom(2 22p 0 1u 0)
 
 * The run reads a cycle-averaged current and no frequency, so 20 steps of the fastest cycle suffice.
 .options method=trap
