@@ -41,16 +41,18 @@ cw_tank_p tank_p 0 5f
 cw_tank_n tank_n 0 5f
 cw_vtune vtune 0 8f
 
-* Seed the start as the tank's own thermal noise would, about 1 uA rms over the step's bandwidth, since devices
-* are silent in transient. A single kick at enable dies away before the tail current is up.
-inoise tank_n tank_p dc 0 trrandom(2 22p 0 1u 0)
+* Start the tank with small differential kicks every 100 ns
+* A single kick at enable dies away before the tail current is up, and devices are silent in transient. Each kick
+* is 16 fC, under 1 % of the tank's charge, so it leaves the running tail current alone. A seeded random source
+* in its place took over twice as long.
+ikick tank_n tank_p pulse(0 0.2m 12n 10p 10p 80p 100n)
 
 * The run reads a cycle-averaged current and no frequency, so 20 steps of the fastest cycle suffice.
 .options method=trap
 .save v(en) v(vdd) v(tank_p) v(tank_n) v(xcore.quiet) i(vsense)
 
 .control
-tran 22p 2.01u 0 22p
+tran 22p 1.61u 0 22p
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(en) v(vdd) v(tank_p) v(tank_n) v(xcore.quiet) i(vsense)
