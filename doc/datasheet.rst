@@ -463,13 +463,13 @@ bank's capacitance-only extraction, in these runs in the project's root:
      - at most 1.25
      - 0.478
      - 0.651
-     - FFCOLD
+     - 0.356
      - tail-startup-2
    * - Tail current once settled (mA)
      -
      - 3.813
      - 3.214
-     - FFCURRENT
+     - 4.601
      - tail-startup-2
    * - Pushing by a 10 mV, 10 MHz supply tone, filter in (MHz/V)
      -
@@ -496,8 +496,8 @@ bank's capacitance-only extraction, in these runs in the project's root:
      -
      - tail-model-tt
 
-The tone pushing fell from 84 MHz/V (ci-7) to 62.5 MHz/V at tt, and still misses its row, so the tail is no
-longer its main path (``doc/failures.rst``). DC pushing is -229.4 MHz/V at tt, which the loop removes. The jitter
+The tone pushing fell from 84 MHz/V (ci-7) to 62.5 MHz/V at tt, and still misses its row. Most of what is left
+comes through the varactor wells, which sit on VDD (``doc/failures.rst``). DC pushing is -229.4 MHz/V at tt, which the loop removes. The jitter
 estimate rose from 0.974 ps in ci-10, because the noise method reads the filter resistor's thermal noise below
 the corner as flicker noise (``doc/failures.rst``). tail-model-tt ran with the first, narrower bypass switch, which
 is off in the noise decks. Its loop figures at tt are 1.924 MHz of bandwidth, 60.88 degrees of margin and

@@ -663,6 +663,21 @@ carried the start-up step onto the gate, and the frequency drifted 5 MHz over 35
 at 10 MHz is 57 MHz/V at tt, and most of what is left comes from the tail current, which follows VDD through the
 bias cell's VDD-proportional reference.
 
+Tone pushing through the varactor wells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the tail gate filter in, run tail-vco-tt (commit 5e584f4) gives 62.52 MHz/V of pushing for a 10 mV, 10 MHz
+supply tone at tt, 0.4625 of the 135.16 MHz/V tuning gain against a row of 0.25. The filter took it from 84 MHz/V.
+
+Cause. The n-wells of the eight varactors sit on VDD, while their channels sit on the quiet node, filtered at
+280 kHz, so a fast supply tone moves each varactor's well-to-channel bias and its threshold by body effect. A
+diagnostic copy of the tone deck from that run, with the wells on a separate quiet 1.8 V source and nothing else
+changed, gave 7.88 MHz/V (0.058 of the gain), so the wells carry most of what is left.
+
+Fix. None yet. Returning the wells to a filtered node such as the quiet node would move the tuning curves and the
+loop gain, so the oscillator bench and the tank bench must be run again at every corner. The row stands in
+``signoff/pending``.
+
 Fast vtune ramp read the varactor load low
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -696,7 +711,7 @@ Fix (commits 0e5b65b and 5e584f4). The bypass is an 8/0.15 um nfet, with a 4/0.1
 complement of hold to take back the switch's charge when hold falls. In a deck of the bias cell and the tail
 device at tt, vbp steps by -8 uV as hold falls, a change of 0.002 % in the tail current. The start-up deck now
 kicks the tank with 16 fC every 100 ns. A seeded random current in place of the kicks made the runs over twice as
-long and was dropped. Run tail-startup-2 on commit 5e584f4 gives 0.478 us at tt and 0.651 us at ss_hot.
+long and was dropped. Run tail-startup-2 on commit 5e584f4 gives 0.478 / 0.651 / 0.356 us (tt / ss_hot / ff_cold).
 
 
 Dump follower clipped at the top of the vtune window
