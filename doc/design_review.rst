@@ -186,10 +186,12 @@ with a failing case. The plan now carries every fix, and each fault has a test o
      - Calibration and varactor span keep the loop locked over the whole drift and over a 5 % supply move without
        recalibration. A vtune monitor (two comparators near the window's ends) reports a loop that drifts toward
        a rail, and the logic recalibrates on it when the control bit asks for it.
-     - Not built yet. The next issue adds the model bench's drift cases (calibrate at one end of temperature or
-       supply, move to the other over 1 ms, count losses of lock), the vtmon block with its own deck bench, and
-       logic bench cases for the monitor's flag. The item ``drift-after-calibration`` in ``signoff/pending``
-       stands for it.
+     - Built. The model bench calibrates at its corner, characterises the two calibrated bands again at the
+       other end of temperature (and at tt at 1.71 and 1.89 V), moves the tables over 1 ms and counts losses of
+       lock (row ``drift_losses``, every corner). The vtmon block has its own deck bench and rows, and the logic
+       bench has cases for the monitor's flags, the sticky bit and the recalibration they start. The least
+       phase margin along the ss_hot cold drift is below 55 degrees, with no row on it yet (item
+       ``drift-phase-margin`` in ``signoff/pending``).
    * - 24
      - The bias cell's flicker noise reaches the 3.9 mA tail through a 40:1 mirror. A small gate resistor adds
        its own noise and carries the start-up step onto the gate, and a large RC returned to vss ramps the tail
