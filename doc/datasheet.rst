@@ -50,7 +50,7 @@ The coil is not inside ``synth``. Connect it across ``tank_p`` and ``tank_n``.
      - Pump trim, 60 uA + 2.5 uA x code (100 uA at code 16), t4 is the MSB
    * - hold
      - in
-     - 1 turns the pump off, ties vtune to vset and bypasses the oscillator tail's gate filter
+     - 1 turns the pump off and ties vtune to vset
    * - en
      - in
      - 1 turns the bias cell on
@@ -139,7 +139,7 @@ Logic ports
    * - ``hold``
      - out
      - 1
-     - Pump hold: both sources off and vtune tied to vset, and the tail gate filter bypassed
+     - Pump hold: both sources off and vtune tied to vset
    * - ``vsel``
      - out
      - 2
@@ -277,8 +277,7 @@ Blocks
    * - bias
      - Pump reference of 4/18 VDD across res_high_po, so pump current times filter resistance is free of the
        resistor corner; vbn and the vset ladder; vbp from its own long-channel branch of the reference, for low
-       flicker noise on the oscillator tail, through a 0.8 MOhm res_high_po and 18 pF MIM filter returned to VDD
-       (corner near 9 kHz) that an nfet switch bypasses while ``hold`` is high
+       flicker noise on the oscillator tail
    * - vtmon
      - Two comparators with cross-coupled loads on vtune, each behind a 370 kOhm res_xhigh_po filter, against the
        1/4 and 3/4 VDD taps of its own switched res_high_po ladder
@@ -442,83 +441,9 @@ time limit (README, Run time).
      - 0.840 / 0.840
      - schematic, ci-10
 
-Tail gate filter
-----------------
-
-The oscillator's tail gate (vbp) is filtered by 0.8 MOhm of res_high_po and 18 pF of MIM returned to VDD, so a
-supply tone above the 9 kHz corner moves vbp with VDD. While ``hold`` is high (start, band search, pump trim) an
-nfet switch bypasses the resistor, so vbp follows its diode within the first microsecond. When the loop closes,
-a dummy switch takes back the bypass switch's charge. The figures below come from the schematic with the drawn
-bank's capacitance-only extraction, in these runs in the project's root:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Command
-     - Commit, start (UTC, 2026-12-24)
-   * - tail-model-tt
-     - ``signoff sim signoff/synth.toml model --corner tt -j 2 --out build/signoff/model-tt``
-     - 3db0050, 07:54
-   * - tail-vco-tt
-     - ``signoff sim signoff/synth.toml vco --corner tt -j 2 --out build/signoff/vco-tt``
-     - 5e584f4, 09:16
-   * - tail-startup-2
-     - ``signoff sim signoff/synth.toml startup --corner C --out build/signoff/startup-C``
-     - 5e584f4, 09:07 (tt, ss_hot) and 09:33 (ff_cold)
-
-.. list-table::
-   :header-rows: 1
-
-   * - Quantity
-     - Limit
-     - tt
-     - ss_hot
-     - ff_cold
-     - Run
-   * - Tail current within 0.1 % of its final value, from enable with hold high (us)
-     - at most 1.25
-     - 0.478
-     - 0.651
-     - 0.356
-     - tail-startup-2
-   * - Tail current once settled (mA)
-     -
-     - 3.813
-     - 3.214
-     - 4.601
-     - tail-startup-2
-   * - Pushing by a 10 mV, 10 MHz supply tone, filter in (MHz/V)
-     -
-     - 62.52
-     -
-     -
-     - tail-vco-tt
-   * - Tuning gain near vmid, band 8 (MHz/V)
-     -
-     - 135.16
-     -
-     -
-     - tail-vco-tt
-   * - Tone pushing over tuning gain
-     - at most 0.25
-     - 0.4625
-     -
-     -
-     - tail-vco-tt
-   * - Jitter, 10 kHz to 40 MHz, estimate without the reference source (ps)
-     - at most 1.5 (stretch 1.2)
-     - 1.0285
-     -
-     -
-     - tail-model-tt
-
-The tone pushing fell from 84 MHz/V (ci-7) to 62.5 MHz/V at tt, and still misses its row. Most of what is left
-comes through the varactor wells, which sit on VDD (``doc/failures.rst``). DC pushing is -229.4 MHz/V at tt, which the loop removes. The jitter
-estimate rose from 0.974 ps in ci-10, because the noise method reads the filter resistor's thermal noise below
-the corner as flicker noise (``doc/failures.rst``). tail-model-tt ran with the first, narrower bypass switch, which
-is off in the noise decks. Its loop figures at tt are 1.924 MHz of bandwidth, 60.88 degrees of margin and
-34.2 us of lock time. The tone pushing and the jitter were not run at ss_hot or ff_cold.
+Supply pushing at tt, from the oscillator bench in ci-7 (before the vset capacitors and the stronger dump follower), is -228 MHz/V at DC and 84 MHz/V for a 10 MHz supply
+tone (-185 and 100 MHz/V at ss_hot, -264 and 84 MHz/V at ff_cold). The loop removes the DC part. The tone part is
+about 60 % of the tuning gain, because the tail current follows VDD through the bias cell's reference.
 
 Tuning voltage monitor
 ----------------------

@@ -199,10 +199,9 @@ with a failing case. The plan now carries every fix, and each fault has a test o
      - High
      - The tail gate is filtered by a large res_high_po with its capacitor returned to VDD, and a switch bypasses
        the resistor while the logic holds vtune, so the gate settles before the first count window.
-     - Built. The tail has its own long-channel bias branch and the gate filter with its hold bypass. The rows
-       ``tail_startup`` (start-up bench, every corner) and ``tone_pushing`` (oscillator bench, a quarter of the
-       tuning gain) test it, with ``jitter_ps`` and ``lock_us`` from the model bench. The tone pushing misses its
-       row at tt (``signoff/pending``).
+     - Partly built. The tail now has its own long-channel bias branch, and ``jitter_ps`` at tt meets the stretch
+       row. The gate filter, the tone-pushing row and the start-up run from enable come with the next issue. The
+       item ``tail-gate-filter`` in ``signoff/pending`` stands for them.
    * - 25
      - Every transistor run's first divided edge after the counters' preset comes early, so a model started from
        edge 0 carries up to 20 ps through the run. The transistor loop also settles at a static phase

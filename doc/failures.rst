@@ -632,23 +632,6 @@ same limit of a quarter, and a unit test puts a kick near a zero of a known sens
 own that the old check read as 40 % and the new one as 4 %. In run noise-3 the largest remaining shift was 7.3 % of
 the rms step.
 
-Filter resistor noise read as tail flicker noise
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With the tail gate filter in (hold low), run tail-model-tt, ``signoff sim signoff/synth.toml model --corner tt -j 2``
-on commit 3db0050 from 07:54 UTC on 2026-12-24, gave 1.0285 ps of jitter at tt against 0.974 ps in ci-10, and the
-oscillator's flicker constant rose from 4.95e7 to 6.73e7 rad2 Hz2.
-
-Cause. The core noise deck gives the bias cell's share as the remainder after the tail and the pair. At 10 kHz that
-share rose from 5.5e-19 to 7.0e-19 (first bias point), because the filter's 0.8 MOhm adds about 115 nV/rtHz of flat
-thermal noise on vbp below its 9 kHz corner, and the filter cuts the bias cell's own flicker noise by only about
-3 dB at 10 kHz. From 100 kHz to 10 MHz the same share fell by 12 to 20,000 times. The noise method takes each
-source's flicker constant from its excess at 10 kHz and extends it as 1/f, so it counts the resistor's noise as
-flicker and does not see the filter above its corner.
-
-Fix. None yet. The estimate is pessimistic for a filtered source and still meets the 1.2 ps stretch row. A fit of
-the bias share over the whole sweep, or a corner well below 10 kHz, would show the filter's effect.
-
 Oscillator repairs
 ------------------
 
@@ -689,21 +672,6 @@ carried the start-up step onto the gate, and the frequency drifted 5 MHz over 35
 at 10 MHz is 57 MHz/V at tt, and most of what is left comes from the tail current, which follows VDD through the
 bias cell's VDD-proportional reference.
 
-Tone pushing through the varactor wells
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With the tail gate filter in, run tail-vco-tt (commit 5e584f4) gives 62.52 MHz/V of pushing for a 10 mV, 10 MHz
-supply tone at tt, 0.4625 of the 135.16 MHz/V tuning gain against a row of 0.25. The filter took it from 84 MHz/V.
-
-Cause. The n-wells of the eight varactors sit on VDD, while their channels sit on the quiet node, filtered at
-280 kHz, so a fast supply tone moves each varactor's well-to-channel bias and its threshold by body effect. A
-diagnostic copy of the tone deck from that run, with the wells on a separate quiet 1.8 V source and nothing else
-changed, gave 7.88 MHz/V (0.058 of the gain), so the wells carry most of what is left.
-
-Fix. None yet. Returning the wells to a filtered node such as the quiet node would move the tuning curves and the
-loop gain, so the oscillator bench and the tank bench must be run again at every corner. The row stands in
-``signoff/pending``.
-
 Fast vtune ramp read the varactor load low
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -720,25 +688,6 @@ real held pump and keyed to vset, and the characterisation writes the offset of 
 
 Pump and bias
 -------------
-
-Tail gate filter slowed the start-up
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The first tail gate filter bypassed its 0.8 MOhm with a 2/0.15 um nfet. The start-up bench (``benches/startup``)
-on commit 2346cbd gave 0.672 us at tt and 1.102 us at ss_hot from enable to a tail current within 0.1 % of its
-final value, against 1.25 us before the first count window, where the bias cell alone had settled in 0.32 us.
-
-Cause. While disabled, vbp sits at VDD, so the filter's 18 pF and the tail gate start with no charge. After the
-reference starts (about 0.2 us), they discharge through the switch's resistance (about 1 kOhm at tt, more at
-ss_hot) and the vbp diode's 1/gm, a time constant of about 80 ns at ss_hot. The deck's single kick at 12 ns had also
-died away before the tail current rose, so the tank started only from numerical noise.
-
-Fix (commits 0e5b65b and 5e584f4). The bypass is an 8/0.15 um nfet, with a 4/0.15 um dummy on vbp driven by the
-complement of hold to take back the switch's charge when hold falls. In a deck of the bias cell and the tail
-device at tt, vbp steps by -8 uV as hold falls, a change of 0.002 % in the tail current. The start-up deck now
-kicks the tank with 16 fC every 100 ns. A seeded random current in place of the kicks made the runs over twice as
-long and was dropped. Run tail-startup-2 on commit 5e584f4 gives 0.478 / 0.651 / 0.356 us (tt / ss_hot / ff_cold).
-
 
 Dump follower clipped at the top of the vtune window
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

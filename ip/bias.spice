@@ -1,6 +1,6 @@
 * Pump and oscillator bias
 
-.subckt bias en hold vsel0 vsel1 iref vbp vbn vset vdd vss
+.subckt bias en vsel0 vsel1 iref vbp vbn vset vdd vss
 
 * Enable inverter
 xmeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
@@ -66,38 +66,9 @@ xmvbnoff vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as
 xmvbpsrc vbpn pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 ; 5:1 with the 1 um reference diode, 50 uA
 xmvbpn vbpn vbpn vss vss sky130_fd_pr__nfet_01v8 w=24 l=6 nf=4 ad=3.48 as=5.22 pd=26.32 ps=39.48 ; 144 um2 at about 0.3 V overdrive, sixty times the area of mvbn
 xmvbpnoff vbpn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls the branch gate to vss when off
-xmvbpfeed vbpdiode vbpn vss vss sky130_fd_pr__nfet_01v8 w=96 l=6 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22 ; four times mvbpn, sinks 200 uA from the vbp diode
-xmvbp vbpdiode vbpdiode vdd vdd sky130_fd_pr__pfet_01v8 w=80.8 l=0.5 nf=16 ad=11.716 as=13.181 pd=85.44 ps=96.12 ; vbp contract device at 200 uA, twice the old 40/0.5 diode, 1 % wider to hold the old tail current
+xmvbpfeed vbp vbpn vss vss sky130_fd_pr__nfet_01v8 w=96 l=6 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22 ; four times mvbpn, sinks 200 uA from the vbp diode
+xmvbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80.8 l=0.5 nf=16 ad=11.716 as=13.181 pd=85.44 ps=96.12 ; vbp contract device at 200 uA, twice the old 40/0.5 diode, 1 % wider to hold the old tail current
 xmvbpoff vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls vbp to vdd when off
-
-* Tail gate filter
-* The capacitor returns to VDD, so a supply tone above the corner moves vbp with VDD and leaves the tail's Vsg
-* alone. 18 pF of MIM (about 95 x 95 um) and the tail gate's 4 pF against 0.8 MOhm of res_high_po put the corner
-* near 9 kHz. The resistor's own noise integrates to kT/C at vbp, so a large C with a smaller R keeps it low.
-xrvbp1 vbpdiode vbpr1 vss sky130_fd_pr__res_high_po_0p35 l=200 ; four 200 kOhm segments, 0.8 MOhm in all
-xrvbp2 vbpr1 vbpr2 vss sky130_fd_pr__res_high_po_0p35 l=200 ; one equal segment
-xrvbp3 vbpr2 vbpr3 vss sky130_fd_pr__res_high_po_0p35 l=200 ; one equal segment
-xrvbp4 vbpr3 vbp vss sky130_fd_pr__res_high_po_0p35 l=200 ; one equal segment
-xcvbp1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; ten 1.8 pF units, about 22 pF with the tail gate
-xcvbp2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; one equal unit
-xcvbp3 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; one equal unit
-xcvbp4 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; one equal unit
-xcvbp5 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; one equal unit
-xcvbp6 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; one equal unit
-xcvbp7 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; one equal unit
-xcvbp8 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; one equal unit
-xcvbp9 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; one equal unit
-xcvbp10 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; one equal unit
-
-* Filter bypass while hold is high
-* An nfet, because vbp sits near 0.6 V where a pfet switch would have under 0.2 V of overdrive at ss. Its
-* resistance with the diode's 1/gm sets how fast the filter capacitor follows the diode after enable, so it is
-* wide. When hold falls, the dummy on vbp takes back the channel charge and overlap step of the switch's vbp half,
-* which would otherwise step the tail current once as the loop closes. The step left is under 10 uV at tt.
-xmholdinvn holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
-xmholdinvp holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum inverter
-xmvbpbypass vbpdiode hold vbp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; about 300 Ohm at tt
-xmvbpdummy vbp holdb vbp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; half the switch, source and drain on vbp
 
 * Level select
 xms0invn vsel0b vsel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter

@@ -24,16 +24,3 @@ def test_gain_fails_without_the_runs_either_side():
     print("vco gain: a band held at the window's ends alone has no gain")
     with pytest.raises(bench.fixture.Failure, match="no run held"):
         bench.gain_at([RUNS[0], RUNS[2], RUNS[4]], 0.9, 0.1)
-
-
-def test_pushing_ratio_against_the_gain():
-    print("vco pushing: 84 MHz/V of tone pushing on a 137 MHz/V gain")
-    assert bench.pushing_ratio(84e6, 137e6) == pytest.approx(0.6131, rel=1e-3)
-    assert bench.pushing_ratio(20e6, 160e6) == pytest.approx(0.125)
-
-
-@pytest.mark.parametrize("tone, gain", [(84e6, 0.0), (84e6, -137e6), (float("nan"), 137e6), (-1e6, 137e6)])
-def test_pushing_ratio_fails_on_a_bad_figure(tone, gain):
-    print(f"vco pushing: tone {tone} Hz/V on gain {gain} Hz/V must fail")
-    with pytest.raises(bench.fixture.Failure):
-        bench.pushing_ratio(tone, gain)

@@ -6,13 +6,12 @@ Oscillator impulse sensitivity {{name}}
 * Supply
 vsupply vdd 0 {{vdd}}
 
-* Bias, enabled, with its own vset unused and its tail filter in as once the loop closes
+* Bias, enabled, with its own vset unused
 ven ensrc 0 {{vdd}}
 ren ensrc en 1k
 rvsel0 vsel0 0 1k
 rvsel1 vsel1 0 1k
-rbiashold biashold 0 1k
-xbias en biashold vsel0 vsel1 iref vbp vbn vsetbias vdd 0 bias
+xbias en vsel0 vsel1 iref vbp vbn vsetbias vdd 0 bias
 
 * Tank, bank and buffer
 xcore tank_p tank_n vtune vbp vdd 0 vco_core

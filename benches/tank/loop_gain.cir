@@ -6,13 +6,12 @@ Oscillator small-signal loop gain in band 15
 .include ../../ip/bias.spice
 .param vdd=1.8
 
-* Supply, bias held for start-up and vtune at vmid, band 15
+* Supply, bias and vtune at vmid, band 15
 vsupply vdd 0 {vdd}
 ren en vdd 1k
 rvsel0 vsel0 0 1k
 rvsel1 vsel1 0 1k
-rbiashold biashold vdd 1k
-xbias en biashold vsel0 vsel1 iref vbp vbn vsetbias vdd 0 bias
+xbias en vsel0 vsel1 iref vbp vbn vsetbias vdd 0 bias
 vtune vtune 0 {vdd/2}
 vbit0 b0 0 {vdd}
 vbit1 b1 0 {vdd}

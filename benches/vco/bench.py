@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Oscillator bench
 
-import math
 import os
 import subprocess
 import sys
@@ -32,17 +31,13 @@ def say(text):
 
 
 def tone_job(setup):
-    """The pushing band at vmid with a small supply tone that starts with the frequency window.
-
-    The bias hold is low, so the tail filter is in as in the closed loop, while the pump still holds vtune.
-    """
+    """The pushing band at vmid with a small supply tone that starts with the frequency window."""
     window = fixture.OSC["window"]
     stop = window + TONE_PERIODS / TONE_HZ + 1e-9
     step = fixture.oscillator_step()
     block = "\n".join([
         *(f"alter vbit{bit} dc={setup.vdd if (PUSH_BAND >> bit) & 1 else 0:g}" for bit in range(4)),
         f"alter vsetlevel dc={setup.vmid:.5f}",
-        "alter vbiashold dc=0",
         f"tran {step:.4e} {stop:.4e} {window:.4e} {step:.4e}",
         "wrdata tone.txt v(tank_p) v(tank_n)",
         'echo "done tone"',
@@ -73,15 +68,6 @@ def gain_at(runs, vmid, step):
     if below is None or above is None:
         raise fixture.Failure(f"the gain band has no run held at {vmid - step:.4f} and {vmid + step:.4f} V")
     return (above[1] - below[1]) / (above[0] - below[0])
-
-
-def pushing_ratio(tone_pushing, gain):
-    """Tone pushing as a share of the tuning gain, both in Hz/V."""
-    if not (math.isfinite(tone_pushing) and tone_pushing >= 0):
-        raise fixture.Failure(f"the tone pushing reads {tone_pushing!r} Hz/V")
-    if not (math.isfinite(gain) and gain > 0):
-        raise fixture.Failure(f"the tuning gain reads {gain!r} Hz/V, not a positive slope")
-    return tone_pushing / gain
 
 
 def main():
@@ -129,7 +115,6 @@ def main():
             if name not in bands:
                 raise fixture.Failure(f"measure bands printed no {name}")
         gain = gain_at(curves[GAIN_BAND], vmid, fixture.TRIM_STEP_V)
-        ratio = pushing_ratio(tone_pushing, gain)
         loads = [farad for _, farad in values["loads"]]
         if len(loads) < 2:
             raise fixture.Failure(f"{path} holds {len(loads)} load runs, and the loads at both window ends are needed")
@@ -145,7 +130,6 @@ def main():
     print(f"vtune_ripple_mv = {values['ripple'] * 1e3:.1f}")
     print(f"pushing_dc_mhz_per_v = {pushing / 1e6:.2f}")
     print(f"pushing_tone_mhz_per_v = {tone_pushing / 1e6:.2f}")
-    print(f"pushing_tone_over_kvco = {ratio:.4f}")
     print(f"tone_sideband_dbc = {sideband:.2f}")
     print(f"tank_swing_vpp = {swing:.3f}")
     say(f"done in {(time.monotonic() - started) / 60:.1f} min")

@@ -187,7 +187,6 @@ On a machine with 2 cores, expect about three times as long.
 | `benches/noise/` | Noise decks that the model bench runs for the jitter estimate: impulse sensitivity, device noise at the cycle's bias points, pump, filter and edges |
 | `benches/vco/` | Oscillator bench: range and overlap from the characterisation's curves, load, ripple, and supply pushing at DC and for a tone |
 | `benches/tank/` | Small-signal loop gain of the oscillator in band 15, for the cold corner |
-| `benches/startup/` | Oscillator tail current from enable with hold high, settled against the first count window |
 | `benches/loop/` | Loop bench: the two transistor loops from the characterisation's presets, and the model on the same two cases |
 | `benches/bank/` | The bank's Q and capacitance at 2 GHz over the 16 codes, on its extraction |
 | `benches/crossings/` | The crossing corners and the runner of `make crossings` |
