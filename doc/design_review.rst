@@ -200,8 +200,9 @@ with a failing case. The plan now carries every fix, and each fault has a test o
      - The tail gate is filtered by a large res_high_po with its capacitor returned to VDD, and a switch bypasses
        the resistor while the logic holds vtune, so the gate settles before the first count window.
      - Partly built. The tail now has its own long-channel bias branch, and ``jitter_ps`` at tt meets the stretch
-       row. The gate filter, the tone-pushing row and the start-up run from enable come with the next issue. The
-       item ``tail-gate-filter`` in ``signoff/pending`` stands for them.
+       row. The gate filter with its bypass, a start-up bench and a tone-pushing row were built and run in
+       rehearsal ci-11, where the loop decks missed lock_frequency at ff_cold, so they are not in the product
+       yet. The item ``tail-gate-filter`` in ``signoff/pending`` stands for them.
    * - 25
      - Every transistor run's first divided edge after the counters' preset comes early, so a model started from
        edge 0 carries up to 20 ps through the run. The transistor loop also settles at a static phase

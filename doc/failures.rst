@@ -1165,3 +1165,15 @@ So neither the dump follower's settling nor the sink gate's coupling sets the vm
 still open. The row stays in ``signoff/pending`` with these figures. The static phase bench was not rerun, because
 no change was kept.
 
+
+Loop decks off frequency with the filtered tail gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the tail gate filtered (0.8 MOhm and 18 pF to VDD, bypassed while hold is high), rehearsal ci-11 (commit
+b3dbde5, 2026-12-24 from 10:43 UTC, schematic with the extracted bank) gave lock_frequency 196.6 ppm at ff_cold
+against 160, and lock_ps rose to 74.7 / 58.9 / 136.4 ps from 40.1 / 38.6 / 79.2 ps in ci-10. The loop decks start
+the oscillator with hold low, so the step that the starting oscillation couples onto vbp decays through the
+filter's 14 us instead of through the diode, and the frequency is still moving when the last ten cycles are read.
+On the chip the oscillator runs for about 30 us with the bypass on before the loop closes. The filter is taken out
+of the product again. The fix to try is to preset vbp in the loop decks' open-loop passes, as the varactor bias
+nodes are.
