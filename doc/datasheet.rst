@@ -448,7 +448,7 @@ about 60 % of the tuning gain, because the tail current follows VDD through the 
 Tuning voltage monitor
 ----------------------
 
-``vtmon`` flags a vtune that has drifted toward a rail since calibration. The logic does not read the flags yet. vt_hi rises when vtune climbs past
+``vtmon`` flags a vtune that has drifted toward a rail since calibration, and the logic reports it in register 10. vt_hi rises when vtune climbs past
 about VDD - 0.45 V, and vt_lo rises when it falls below about 0.45 V. Both trip before vtune leaves the window of
 0.35 V to VDD - 0.35 V over which the oscillator and loop are characterised, and both release well away from the
 span around vmid where calibration leaves the loop. Each comparator sees vtune through its own series resistor into
