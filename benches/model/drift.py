@@ -1,7 +1,12 @@
 # Drift cases of the model bench
 
-import math
 import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "characterise"))
+
+import params as params_file  # noqa: E402
 
 # Far ends of each corner: the other end of the temperature range, and at tt the supply's ends too
 FAR_ENDS = {
@@ -55,12 +60,9 @@ def parse_figures(lines):
         if not separator:
             raise DriftError(f"unreadable line {line!r}")
         try:
-            number = float(value)
-        except ValueError:
-            raise DriftError(f"{name}: {value!r} is not a number") from None
-        if not math.isfinite(number):
-            raise DriftError(f"{name}: {value!r} is not finite")
-        figures[name.strip()] = number
+            figures[name.strip()] = params_file._number(value, name)
+        except params_file.ParamsError as error:
+            raise DriftError(str(error)) from None
     missing = [f"drift_{name}" for name in CASE_FIGURES if f"drift_{name}" not in figures]
     if missing:
         raise DriftError(f"the model printed no {', '.join(missing)}")
