@@ -4,6 +4,8 @@ vdrive vtune 0 dc {vdd/2} ac 1
 xfilter vtune 0 loop_filter
 
 .control
+* One thread a run: the device loops' threads only spin while the other benches hold the cores
+set num_threads=1
 ac dec 20 1k 100meg
 let z = -1/i(vdrive)
 let zr = real(z)

@@ -45,6 +45,8 @@ xwin ref div up dn lead_ref lead_div vdd 0 lockwin
 .tran 2p 81n 0 5p
 
 .control
+* One thread a run: the device loops' threads only spin while the other benches hold the cores
+set num_threads=1
 * Fixed leads in ns, positive for the reference ahead
 let fixed = vector(6)
 let fixed[0] = 0.5

@@ -58,6 +58,8 @@ cvset vset 0 20f
 .tran 10p 150n 0 200p
 
 .control
+* One thread a run: the device loops' threads only spin while the other benches hold the cores
+set num_threads=1
 let cycles = 4
 let low = -20e-12
 let high = 20e-12

@@ -31,6 +31,8 @@ xmon vtune en vdd 0 vt_hi vt_lo vtmon
 .tran 25p 5u 0 25p
 
 .control
+* One thread a run: the device loops' threads only spin while the other benches hold the cores
+set num_threads=1
 run
 
 * Check that the run reached its end
