@@ -278,12 +278,7 @@ def fake_bench(monkeypatch, tmp_path, path, stdout, returncode=0, stderr="model:
         calls["model"] = [str(word) for word in words]
         return FakeModel(stdout, returncode, stderr)
 
-    def stage(folder, bands, vdd, say, slots=None):
-        calls.setdefault("searched", []).append(sorted(bands))
-        runs = vmid_runs(whole)
-        return {band: runs[band] for band in bands}
-
-    monkeypatch.setattr(bench.stages, "vmid_stage", stage)
+    monkeypatch.setattr(bench.stages, "band_search", lambda folder, vdd, say: vmid_runs(whole))
     monkeypatch.setattr(bench.stages, "picked_bands", picked)
     monkeypatch.setattr(bench.subprocess, "run", model)
     binary = tmp_path / "build" / "bin" / "model"
@@ -301,9 +296,7 @@ def test_bench_takes_the_logic_codes_from_the_model(tmp_path, monkeypatch):
     assert bench.calls["bands"] == [8]
     assert bench.calls["model"][-3:] == [str(tmp_path / "calibration_params.txt"), "--channel", "24"]
     written = (tmp_path / "calibration_params.txt").read_text()
-    searched = sorted({band for stage in bench.calls["searched"] for band in stage})
-    assert len(bench.calls["searched"]) == 2 and 8 in searched and len(searched) < 16
-    assert written.count("band_vmid ") == len(searched) - 1 and "band_vmid 8 " not in written
+    assert written.count("band_vmid ") == 15 and "band_vmid 8 " not in written
     rule = spur.lock_point(params.read(CASES / "characterise_params.txt"), 24)
     assert (rule["band"], rule["code"]) == (8, 31)
 
@@ -329,10 +322,10 @@ def test_bench_fails_when_the_model_meets_a_vmid_band(tmp_path, monkeypatch, cap
 def test_bench_fails_when_the_characterisation_fails(tmp_path, monkeypatch):
     bench = fake_bench(monkeypatch, tmp_path, CASES / "characterise_params.txt", "band_n24 = 8\ntrim_n24 = 12\n")
 
-    def failing(folder, bands, vdd, say, slots=None):
+    def failing(folder, vdd, say):
         raise bench.stages.StageError("band characterisation ended with status 1")
 
-    monkeypatch.setattr(bench.stages, "vmid_stage", failing)
+    monkeypatch.setattr(bench.stages, "band_search", failing)
     with pytest.raises(SystemExit) as stop:
         bench.lock_point(tmp_path, 1.8)
     assert stop.value.code != 0

@@ -47,6 +47,14 @@ def vmid_runs(curves, vdd, bands=range(params_file.BANDS)):
     return {band: runs[0] for band, runs in curves.items()}
 
 
+def band_search(folder, vdd, say, slots=None):
+    """Run every band at vmid alone, for the band search. Returns each band's run there."""
+    started = time.monotonic()
+    runs = vmid_stage(folder, range(params_file.BANDS), vdd, say, slots)
+    say(f"band characterisation took {(time.monotonic() - started) / 60:.1f} min")
+    return runs
+
+
 def vmid_stage(folder, bands, vdd, say, slots=None):
     """Run the given bands at vmid alone, without load runs. Returns each band's run there."""
     bands = sorted(set(bands))
