@@ -564,3 +564,89 @@ def test_static_phase_reads_the_lead_runs():
     assert bench.static_phase(done) == pytest.approx(-19e-12, abs=1e-16)
     with pytest.raises(KeyError):
         bench.static_phase({"static_lead_0": (-35e-12, -1.6e-15)})
+
+
+def test_runnable_tasks_known_answers():
+    assert bench.runnable_tasks("6.60 6.94 4.29 9/164 28201\n") == 8
+    assert bench.runnable_tasks("0.00 0.01 0.05 1/80 123") == 0
+
+
+@pytest.mark.parametrize("text", ["", "6.60 6.94 4.29 164 28201", "6.60 6.94 4.29 x/164 28201",
+                                  "6.60 6.94 4.29 0/164 28201", "6.60 6.94 4.29 170/164 28201",
+                                  "6.60 6.94 4.29 9/164"])
+def test_runnable_tasks_fail_on_garbled_text(text):
+    with pytest.raises(Failure, match="no count of running tasks"):
+        bench.runnable_tasks(text)
+
+
+def test_machine_full_at_a_task_a_core():
+    assert bench.machine_full(lambda: "1 1 1 9/300 5", cores=8)
+    assert not bench.machine_full(lambda: "1 1 1 8/300 5", cores=8)
+    assert bench.machine_full(lambda: "1 1 1 3/300 5", cores=2)
+
+
+def test_machine_full_fails_without_the_file():
+    def missing():
+        raise FileNotFoundError(2, "No such file or directory")
+
+    with pytest.raises(Failure, match="can't be read"):
+        bench.machine_full(missing, cores=8)
+
+
+class FakeProcess:
+    def __init__(self, log, name):
+        self.log, self.name = log, name
+
+    def poll(self):
+        return 0
+
+    def kill(self):
+        pass
+
+    def wait(self):
+        return 0
+
+
+class FakeJob:
+    def __init__(self, name, log, after=()):
+        self.name, self.after, self.text, self.log = name, list(after), None, log
+
+    def prepare(self, done):
+        self.text = "deck"
+
+    def start(self):
+        self.started = 0.0
+        self.process = FakeProcess(self.log, self.name)
+        self.log.append(("start", self.name))
+
+    def finish(self, done):
+        self.log.append(("end", self.name))
+        return self.name
+
+
+def test_run_jobs_start_one_at_a_time_while_the_machine_is_full(monkeypatch):
+    monkeypatch.setattr(bench.time, "sleep", lambda seconds: None)
+    log = []
+    jobs = [FakeJob(name, log) for name in ("a", "b", "c")]
+    done = bench.run_jobs(jobs, slots=3, full=lambda: True)
+    assert done == {"a": "a", "b": "b", "c": "c"}
+    assert log == [("start", "a"), ("end", "a"), ("start", "b"), ("end", "b"), ("start", "c"), ("end", "c")]
+
+
+def test_run_jobs_fill_their_slots_one_a_poll_while_cores_are_free(monkeypatch):
+    monkeypatch.setattr(bench.time, "sleep", lambda seconds: None)
+    log = []
+    jobs = [FakeJob(name, log) for name in ("a", "b", "c")]
+    bench.run_jobs(jobs, slots=3, full=lambda: False)
+    assert log[:2] == [("start", "a"), ("start", "b")]
+    assert log.count(("start", "c")) == 1
+
+
+def test_run_jobs_fail_when_the_load_cannot_be_read(monkeypatch):
+    monkeypatch.setattr(bench.time, "sleep", lambda seconds: None)
+
+    def unreadable():
+        raise Failure("/proc/loadavg can't be read: No such file or directory")
+
+    with pytest.raises(Failure, match="can't be read"):
+        bench.run_jobs([FakeJob(name, []) for name in ("a", "b")], slots=2, full=unreadable)

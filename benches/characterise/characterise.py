@@ -629,21 +629,50 @@ class Job:
         return self.result
 
 
-def run_jobs(jobs, slots=SLOTS):
-    """Run jobs at most slots at a time, in the order given, each after the jobs it waits for."""
+def runnable_tasks(text):
+    """Tasks running or ready to run now, from the fourth field of /proc/loadavg ("4/312"), less the reader."""
+    fields = text.split()
+    match = re.fullmatch(r"(\d+)/(\d+)", fields[3]) if len(fields) == 5 else None
+    if match is None or int(match.group(1)) < 1 or int(match.group(1)) > int(match.group(2)):
+        raise Failure(f"/proc/loadavg reads {text.strip()!r}, with no count of running tasks")
+    return int(match.group(1)) - 1
+
+
+def machine_full(read=lambda: Path("/proc/loadavg").read_text(), cores=None):
+    """True while the tasks running or ready to run fill every core that this process may use.
+
+    signoff runs eight benches at a time and each runs up to SLOTS decks, so the decks past a bench's first wait
+    while the cores are full: three runs a core cost each about a fifth more CPU time than one a core.
+    """
+    cores = len(os.sched_getaffinity(0)) if cores is None else cores
+    try:
+        text = read()
+    except OSError as error:
+        raise Failure(f"/proc/loadavg can't be read: {error.strerror}") from None
+    return runnable_tasks(text) >= cores
+
+
+def run_jobs(jobs, slots=SLOTS, full=machine_full):
+    """Run jobs at most slots at a time, in the order given, each after the jobs it waits for.
+
+    A job starts beside others only while the machine has a free core, and one a poll, so that benches started
+    together do not all take the same free core.
+    """
     waiting = list(jobs)
     running, done = [], {}
     started = time.monotonic()
     try:
         while waiting or running:
             for job in [job for job in waiting if all(name in done for name in job.after)]:
-                if len(running) >= slots:
+                if len(running) >= slots or (running and full()):
                     break
                 if job.text is None:
                     job.prepare(done)
                 waiting.remove(job)
                 job.start()
                 running.append(job)
+                if len(running) > 1:
+                    break
             if not running and waiting and not any(all(name in done for name in job.after) for job in waiting):
                 raise Failure(f"jobs {[job.name for job in waiting]} wait for jobs that never ran")
             time.sleep(0.2)
