@@ -285,13 +285,13 @@ Blocks
 Performance
 -----------
 
-The figures come from ci-10, the clean-clone rehearsal of ``.ci/run`` on commit 2500e4e on 2026-12-24 from 04:00
+The figures come from ci-12, the clean-clone rehearsal of ``.ci/run`` on commit a3fbc52 on 2026-12-24 from 16:51
 UTC, named in the README. Every bench that holds the oscillator simulated the drawn bank's capacitance-only
 extraction, and every other block its schematic. Each bench characterised the blocks that its figures need in its
 own run folder, and model figures take every parameter from that characterisation at that corner. The jitter row
 is an estimate from simulated sensitivities and device noise, with the reference source left out. The last rows
-are the project's own. The two model rows are missed and stand in ``signoff/pending``, and that run ended past CI's
-time limit (README, Run time).
+are the project's own. The two model rows are missed and stand in ``signoff/pending``. That run took 112.1 minutes
+whole, inside CI's 120-minute limit but over the 90 minutes aimed at (README, Run time).
 
 .. list-table::
    :header-rows: 1
@@ -307,143 +307,143 @@ time limit (README, Run time).
      - 1.732
      - 1.678
      - 1.771
-     - schematic with extracted bank, ci-10
+     - schematic with extracted bank, ci-12
    * - Highest frequency covered (GHz)
      - at least 2.005
      - 2.144
      - 2.111
      - 2.154
-     - schematic with extracted bank, ci-10
+     - schematic with extracted bank, ci-12
    * - Least overlap of adjacent bands (%)
      - at least 30
      - 83.5
      - 80.6
      - 86.0
-     - schematic with extracted bank, ci-10
+     - schematic with extracted bank, ci-12
    * - Loop bandwidth after trim, worse channel (MHz)
      - 1.5 to 2.5
      - 1.924
      - 2.132
      - 1.819
-     - model, ci-10
+     - model, ci-12
    * - Phase margin after trim (deg)
      - at least 55
      - 60.84
      - 57.07
      - 63.42
-     - model, ci-10
+     - model, ci-12
    * - Lock time, enable to 1 ppm (us)
      - at most 40
      - 32.41
      - 34.98
      - 31.45
-     - model, ci-10
+     - model, ci-12
    * - Self-test reading against the oscillator bench (%)
      - at most 0.5
      - 0.019
      - 0.010
      - 0.013
-     - model, ci-10
+     - model, ci-12
    * - Reference spur at 80 MHz (dBc)
      - at most -42
      - -97.0
      - -94.1
      - -96.0
-     - schematic with extracted bank, ci-10
+     - schematic with extracted bank, ci-12
    * - Static phase error, worst of 16 samples at three vtune levels (ps)
      - at most 60
      - 34.3
      - 37.5
      - 27.6
-     - schematic, ci-10
+     - schematic, ci-12
    * - Transistor loop holds lock, lock_ps (ps)
      - at most 150
-     - 40.14
-     - 38.60
-     - 79.16
-     - schematic with extracted bank, ci-10
+     - 40.46
+     - 38.96
+     - 79.78
+     - schematic with extracted bank, ci-12
    * - Model against transistors, phase step (%)
      - at most 20
-     - 23.73
-     - 9.99
-     - 4.24
-     - model and schematic with extracted bank, ci-10
+     - 23.68
+     - 10.23
+     - 4.25
+     - model and schematic with extracted bank, ci-12
    * - Model against transistors, frequency step (%)
      - at most 20
-     - 54.98
-     - 24.28
-     - 6.98
-     - model and schematic with extracted bank, ci-10
+     - 54.61
+     - 24.51
+     - 7.07
+     - model and schematic with extracted bank, ci-12
    * - Supply power in lock, N = 24 (mW)
      - at most 36
-     - 12.18
+     - 12.21
      -
      -
-     - schematic with extracted bank, ci-10
-   * - Failed cases of the logic bench, of 80
+     - schematic with extracted bank, ci-12
+   * - Failed cases of the logic bench, of 87
      - 0
      - 0
      -
      -
-     - register level, ci-10
+     - register level, ci-12
    * - Outputs unknown after reset, Icarus
      - 0
      - 0
      -
      -
-     - register level, ci-10
+     - register level, ci-12
    * - Jitter, 10 kHz to 40 MHz, estimate without the reference source (ps)
      - at most 1.5 (stretch 1.2)
      - 0.974
      -
      -
-     - model on the schematic with extracted bank, ci-10
+     - model on the schematic with extracted bank, ci-12
    * - Routing and antenna violations of the logic after the stock flow
      - 0
      - 0
      -
      -
-     - routed logic, ci-10
+     - routed logic, ci-12
    * - Worst setup slack of the logic, slow and fast, 5 % derate (ns)
      - at least 0
-     - 0.298
+     - 0.528
      -
      -
-     - routed logic, ci-10
+     - routed logic, ci-12
    * - Worst hold slack of the logic, slow and fast, 5 % derate (ns)
      - at least 0
-     - 0.147
+     - 0.112
      -
      -
-     - routed logic, ci-10
+     - routed logic, ci-12
    * - Least phase margin over the vtune span that calibration can leave (deg)
      - at least 55
      - 60.77
      - 56.11
      - 63.34
-     - model, ci-10
+     - model, ci-12
    * - Frequency error over the loop's last ten cycles, worse channel (ppm)
      - at most 160
-     - 56.3
-     - 61.8
-     - 96.6
-     - schematic with extracted bank, ci-10
+     - 54.6
+     - 63.8
+     - 98.9
+     - schematic with extracted bank, ci-12
    * - Oscillator loop gain, band 15, at ss, 1.71 V, -40 C
      - at least 2.5
      -
      - 4.37
      -
-     - schematic with extracted bank, ci-10
+     - schematic with extracted bank, ci-12
    * - Lock window, reference ahead and divided clock ahead (ns)
      - 0.7 to 1.5
      - 0.746 / 0.746
      - 1.098 / 1.098
      - 0.840 / 0.840
-     - schematic, ci-10
+     - schematic, ci-12
 
-Supply pushing at tt, from the oscillator bench in ci-7 (before the vset capacitors and the stronger dump follower), is -228 MHz/V at DC and 84 MHz/V for a 10 MHz supply
-tone (-185 and 100 MHz/V at ss_hot, -264 and 84 MHz/V at ff_cold). The loop removes the DC part. The tone part is
-about 60 % of the tuning gain, because the tail current follows VDD through the bias cell's reference.
+Supply pushing from the oscillator bench in ci-12 is -229 / -186 / -266 MHz/V at DC and 82.8 / 96.8 / 82.2 MHz/V
+for a 10 MHz supply tone (tt / ss_hot / ff_cold). The loop removes the DC part. The tone part is 61 to 72 % of the
+tuning gain, because the tail current follows VDD through the bias cell's reference.
 
 Tuning voltage monitor
 ----------------------

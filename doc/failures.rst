@@ -1141,6 +1141,32 @@ printed every figure as ci-10 did, with its search at 484.5 CPU-seconds against 
 about 38 CPU-minutes a whole run (12 edge runs, 18 loop search, 9 spur search), from tt costs only; no whole run
 has been made.
 
+CI past its time limit with the deck benches on two threads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Stop 17's CI on commit 1225fdf was stopped at its 7200 s limit while the planted faults ran, after the
+synthesizer's rows. Two causes were found on this machine (2026-12-24):
+
+- The decks that signoff itself runs (the 48 static phase samples, the lock window, monitor and filter decks) set
+  no thread count, so ngspice ran two threads. A static phase sample of ci-11 took 205 CPU-seconds for 110 s
+  alone, and 112 CPU-seconds with one thread, with the same figure (22.50 ps). Every deck bench now sets
+  ``num_threads=1`` in its control block, as the benches' own decks always did.
+- signoff runs eight benches at a time and each ran up to three decks, so about 24 ngspice runs shared 8 cores.
+  Twenty-four copies of one bias deck side by side took 37.5 CPU-seconds each against 30.8 for eight copies, and
+  in ci-11 the spur bench's 16-band search took 23.6 to 41.4 minutes against 3.9 minutes alone at tt. A bench now
+  starts its second and third decks only while the machine's running tasks are fewer than its cores.
+
+The spur bench at tt then printed every figure as ci-10 did (``signoff sim signoff/synth.toml spur --corner tt
+--out build/signoff/spur-tt3`` on a3fbc52, 2026-12-24 from 16:50 UTC, 13 minutes alone). A first attempt to run
+only the bands that the spur's search tries, as the loop bench does, stopped the bench: the model's calibration
+from enable starts with the self-test sweep, which needs every band at vmid, so the spur bench keeps all 16.
+
+Rehearsal ci-12 (commit a3fbc52, clean clone, empty HOME, 8 cores, 2026-12-24 from 16:51 UTC) then took 112.1
+minutes whole and 766 CPU-minutes, against 125.3 minutes and 912 CPU-minutes for ci-11, with every row met that was
+met before. That is inside the limit but over the 90 minutes aimed at, so ci-time stays in ``signoff/pending``.
+The planted faults took 500 s against 366 s, because the lock window deck on one thread now sets the end of that
+phase.
+
 Pump up and down currents apart in the long-pulse transient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -45,7 +45,7 @@ The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 85 C, resistors and capaci
 schematic or from the model. The model takes every parameter from the characterisation of the schematic blocks
 that the same bench runs at that corner.
 
-Run ci-10 is a clean-clone `.ci/run` of commit 2500e4e, started 2026-12-24 at 04:00 UTC with an empty HOME on the
+Run ci-12 is a clean-clone `.ci/run` of commit a3fbc52, started 2026-12-24 at 16:51 UTC with an empty HOME on the
 8-core development machine. It ran `signoff run` on `signoff/capbank.toml` and `signoff/synth.toml`, and every
 figure below comes from it. Every bench that holds the oscillator simulated the drawn bank's capacitance-only
 extraction, and every other block is its schematic. Each bench characterised the blocks that its figures need in its
@@ -57,36 +57,42 @@ rows missed, and both are in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
-| Lowest frequency covered (GHz) | at most 1.915 | 1.732 | 1.678 | 1.771 | schematic with extracted bank, ci-10 |
-| Highest frequency covered (GHz) | at least 2.005 | 2.144 | 2.111 | 2.154 | schematic with extracted bank, ci-10 |
-| Least overlap of adjacent bands (%) | at least 30 | 83.5 | 80.6 | 86.0 | schematic with extracted bank, ci-10 |
-| Loop bandwidth after trim, worse channel (MHz) | 1.5 to 2.5 | 1.924 | 2.132 | 1.819 | model, ci-10 |
-| Phase margin after trim (deg) | at least 55 | 60.84 | 57.07 | 63.42 | model, ci-10 |
-| Lock time, enable to 1 ppm (us) | at most 40 | 32.41 | 34.98 | 31.45 | model, ci-10 |
-| Self-test reading against the oscillator bench (%) | at most 0.5 | 0.019 | 0.010 | 0.013 | model, ci-10 |
-| Reference spur at 80 MHz (dBc) | at most -42 | -97.0 | -94.1 | -96.0 | schematic with extracted bank, ci-10 |
-| Static phase error, worst of 16 samples at three vtune levels (ps) | at most 60 | 34.3 | 37.5 | 27.6 | schematic, ci-10 |
-| Transistor loop holds lock, lock_ps (ps) | at most 150 | 40.14 | 38.60 | 79.16 | schematic with extracted bank, ci-10 |
-| Model against transistors, phase step (%) | at most 20 | 23.73 | 9.99 | 4.24 | model and schematic with extracted bank, ci-10 |
-| Model against transistors, frequency step (%) | at most 20 | 54.98 | 24.28 | 6.98 | model and schematic with extracted bank, ci-10 |
-| Supply power in lock, N = 24 (mW) | at most 36 | 12.18 |  |  | schematic with extracted bank, ci-10 |
-| Failed cases of the logic bench, of 80 | 0 | 0 |  |  | register level, ci-10 |
-| Outputs unknown after reset, Icarus | 0 | 0 |  |  | register level, ci-10 |
-| Jitter, 10 kHz to 40 MHz, estimate without the reference source (ps) | at most 1.5 (stretch 1.2) | 0.974 |  |  | model on the schematic with extracted bank, ci-10 |
-| Routing and antenna violations of the logic after the stock flow | 0 | 0 |  |  | routed logic, ci-10 |
-| Worst setup slack of the logic, slow and fast, 5 % derate (ns) | at least 0 | 0.298 |  |  | routed logic, ci-10 |
-| Worst hold slack of the logic, slow and fast, 5 % derate (ns) | at least 0 | 0.147 |  |  | routed logic, ci-10 |
+| Lowest frequency covered (GHz) | at most 1.915 | 1.732 | 1.678 | 1.771 | schematic with extracted bank, ci-12 |
+| Highest frequency covered (GHz) | at least 2.005 | 2.144 | 2.111 | 2.154 | schematic with extracted bank, ci-12 |
+| Least overlap of adjacent bands (%) | at least 30 | 83.5 | 80.6 | 86.0 | schematic with extracted bank, ci-12 |
+| Loop bandwidth after trim, worse channel (MHz) | 1.5 to 2.5 | 1.924 | 2.132 | 1.819 | model, ci-12 |
+| Phase margin after trim (deg) | at least 55 | 60.84 | 57.07 | 63.42 | model, ci-12 |
+| Lock time, enable to 1 ppm (us) | at most 40 | 32.41 | 34.98 | 31.45 | model, ci-12 |
+| Self-test reading against the oscillator bench (%) | at most 0.5 | 0.019 | 0.010 | 0.013 | model, ci-12 |
+| Reference spur at 80 MHz (dBc) | at most -42 | -97.0 | -94.1 | -96.0 | schematic with extracted bank, ci-12 |
+| Static phase error, worst of 16 samples at three vtune levels (ps) | at most 60 | 34.3 | 37.5 | 27.6 | schematic, ci-12 |
+| Transistor loop holds lock, lock_ps (ps) | at most 150 | 40.46 | 38.96 | 79.78 | schematic with extracted bank, ci-12 |
+| Model against transistors, phase step (%) | at most 20 | 23.68 | 10.23 | 4.25 | model and schematic with extracted bank, ci-12 |
+| Model against transistors, frequency step (%) | at most 20 | 54.61 | 24.51 | 7.07 | model and schematic with extracted bank, ci-12 |
+| Supply power in lock, N = 24 (mW) | at most 36 | 12.21 |  |  | schematic with extracted bank, ci-12 |
+| Failed cases of the logic bench, of 87 | 0 | 0 |  |  | register level, ci-12 |
+| Outputs unknown after reset, Icarus | 0 | 0 |  |  | register level, ci-12 |
+| Jitter, 10 kHz to 40 MHz, estimate without the reference source (ps) | at most 1.5 (stretch 1.2) | 0.974 |  |  | model on the schematic with extracted bank, ci-12 |
+| Routing and antenna violations of the logic after the stock flow | 0 | 0 |  |  | routed logic, ci-12 |
+| Worst setup slack of the logic, slow and fast, 5 % derate (ns) | at least 0 | 0.528 |  |  | routed logic, ci-12 |
+| Worst hold slack of the logic, slow and fast, 5 % derate (ns) | at least 0 | 0.112 |  |  | routed logic, ci-12 |
 
 The project adds rows of its own:
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
-| Least phase margin over the vtune span that calibration can leave (deg) | at least 55 | 60.77 | 56.11 | 63.34 | model, ci-10 |
-| Frequency error over the loop's last ten cycles, worse channel (ppm) | at most 160 | 56.3 | 61.8 | 96.6 | schematic with extracted bank, ci-10 |
-| Oscillator loop gain, band 15, at ss, 1.71 V, -40 C | at least 2.5 |  | 4.37 |  | schematic with extracted bank, ci-10 |
-| Lock window, reference ahead and divided clock ahead (ns) | 0.7 to 1.5 | 0.746 / 0.746 | 1.098 / 1.098 | 0.840 / 0.840 | schematic, ci-10 |
-| Loop filter zero resistance (kOhm) | 18 to 30 | 23.38 | 26.56 | 20.07 | schematic, ci-10 |
-| Loop filter integrating capacitance (pF) | 38 to 60 | 48.10 | 54.15 | 42.40 | schematic, ci-10 |
+| Least phase margin over the vtune span that calibration can leave (deg) | at least 55 | 60.77 | 56.11 | 63.34 | model, ci-12 |
+| Frequency error over the loop's last ten cycles, worse channel (ppm) | at most 160 | 54.6 | 63.8 | 98.9 | schematic with extracted bank, ci-12 |
+| Oscillator loop gain, band 15, at ss, 1.71 V, -40 C | at least 2.5 |  | 4.37 |  | schematic with extracted bank, ci-12 |
+| Lock window, reference ahead and divided clock ahead (ns) | 0.7 to 1.5 | 0.746 / 0.746 | 1.098 / 1.098 | 0.840 / 0.840 | schematic, ci-12 |
+| Loop filter zero resistance (kOhm) | 18 to 30 | 23.38 | 26.56 | 20.07 | schematic, ci-12 |
+| Loop filter integrating capacitance (pF) | 38 to 60 | 48.10 | 54.15 | 42.40 | schematic, ci-12 |
+| Losses of lock in the drift cases, both channels and directions | 0 | 0 | 0 | 0 | model on the schematic with extracted bank, ci-12 |
+| VDD minus the vtune at which vt_hi rises (V) | 0.38 to 0.52 | 0.432 | 0.406 | 0.458 | schematic, ci-12 |
+| vtune at which vt_lo rises (V) | 0.38 to 0.52 | 0.428 | 0.399 | 0.455 | schematic, ci-12 |
+| Hysteresis of vt_hi and vt_lo (mV) | 20 to 80 | 42.7 / 45.8 | 48.5 / 59.6 | 36.2 / 35.2 | schematic, ci-12 |
+| Monitor flag toggles with vtune held | 0 | 0 | 0 | 0 | schematic, ci-12 |
+| Monitor supply current (uA) | at most 30 | 15.8 | 12.8 | 19.8 | schematic, ci-12 |
 
 The rows that are not met, and the parts not built, stand in `signoff/pending`. The model restarts at the second
 edge pair with its band curve through the transistor loop's settled point. It misses at tt on both steps and at
@@ -99,13 +105,13 @@ The static phase error under mismatch had reached 70.8 ps at ss_hot once the vse
 draws. The pump's dump follower now runs 40 uA a half, which holds dump within a few mV of out against the arrays'
 mismatch, and the row reads 34.3 / 37.5 / 27.6 ps.
 
-Other figures from ci-7 at tt: oscillator gain 137.1 MHz/V near vmid on band 8, vtune load 1.87 pF at 0.35 V and
-0.83 pF at VDD - 0.35 V, vtune ripple 201 / 151 / 273 mV peak to peak (tt / ss_hot / ff_cold), tank swing
-2.04 / 1.84 / 2.28 V peak to peak, and supply pushing of -228 MHz/V at DC and 84 MHz/V for a 10 MHz tone at tt
-(-185 and 100 MHz/V at ss_hot, -264 and 84 MHz/V at ff_cold). The loop removes the DC pushing. The tone pushing is
-about 60 % of the tuning gain. It rose from 65 MHz/V in ci-6 with the tail's new bias branch, for a reason not yet
-traced, and most of it comes from the tail current, which follows VDD through the bias cell's VDD-proportional
-reference.
+Other figures from the oscillator bench in ci-12: oscillator gain 135.1 / 134.0 / 131.2 MHz/V near vmid on band 8
+(tt / ss_hot / ff_cold), vtune load 1.87 pF at 0.35 V and 0.83 pF at VDD - 0.35 V at tt, vtune ripple
+189 / 139 / 262 mV peak to peak, tank swing 2.04 / 1.84 / 2.28 V peak to peak, and supply pushing of -229 / -186 /
+-266 MHz/V at DC and 82.8 / 96.8 / 82.2 MHz/V for a 10 MHz tone. The loop removes the DC pushing. The tone pushing
+is 61 to 72 % of the tuning gain, and most of it comes from the tail current, which follows VDD through the bias
+cell's VDD-proportional reference. The tail gate filter that design review case 24 asks for is not in the product
+yet (`signoff/pending`, tail-gate-filter).
 
 ![Tuning curves](doc/img/tuning.png)
 
@@ -115,18 +121,18 @@ extracted bank. The dashed ones are the same bench on the schematic bank, run by
 2.211 GHz with 82.0 % least overlap at tt, against 1.732 to 2.145 GHz and 83.5 % with the extracted bank: the
 extracted wiring and switch loads lower the top band most, by 66 MHz, and the bottom band by 17 MHz.
 
-The plot below is run model-vset-tt, `signoff sim signoff/synth.toml model --corner tt -j 3` on commit cceae06
-(2026-12-23, ended 21:37 UTC), whose circuits equal the current design's. It is the model on the characterisation of
-the schematic with the extracted bank: frequency from enable through start-up, band search, pump trim and close, to
-within 1 ppm on both channels.
+The plot below is the model bench at tt in run ci-12 (commit a3fbc52), the model on the characterisation of the
+schematic with the extracted bank that the bench made: frequency from enable through start-up, band search, pump
+trim and close, to within 1 ppm on both channels. `python3 scripts/plots.py acquisition` draws it from the
+bench's trace folder.
 
 ![Acquisition from enable](doc/img/lock_model.png)
 
 ![Lock transient](doc/img/lock_n24.png)
 
-The lock transient above is run loop13-tt, `signoff sim signoff/synth.toml loop --corner tt -j 3` on the tree of
-commit 8077118 (2026-12-23 from 22:57 UTC), the N = 24 transistor loop on the schematic with the extracted bank,
-started 200 ps from lock. It settles at -22 ps of static phase.
+The lock transient above is the loop bench's N = 24 transistor loop at tt in run ci-12 (commit a3fbc52), on the
+schematic with the extracted bank, started 200 ps from lock. It settles at -24.4 ps of static phase.
+`python3 scripts/plots.py lock` draws it from the bench's lock_n24.csv.
 
 ## Running it
 
@@ -150,22 +156,17 @@ not install). While you design, `signoff sim signoff/synth.toml BENCH --corner t
 
 ## Run time
 
-Each bench characterises the blocks that its figures need in its own run folder, three decks at a time, and nothing
-is kept between benches or runs. `signoff run` starts eight benches at a time in the order of the locked rows, so
-the loop benches start only after the 48 static phase samples, about an hour into a whole run.
+Each bench characterises the blocks that its figures need in its own run folder, and nothing is kept between
+benches or runs. `signoff run` starts eight benches at a time in the order of the locked rows, so the loop benches
+start only after the 48 static phase samples. A bench runs up to three decks at once, and starts its second and
+third only while the machine has a free core. Every deck runs ngspice on one thread.
 
-Stop 16's CI (commit 09dbb00) ran whole in 5470 s. Rehearsal ci-11 (commit b3dbde5, clean clone, empty HOME, 8
-cores, 2026-12-24 from 10:43 UTC) took 125.3 minutes on this machine, 7060 s of it for the synthesizer's rows and
-366 s for its six planted faults, which were all caught. That is as long as rehearsal ci-10 (125.5 minutes), because
-the drift characterisations and the noise decks at every corner took back the time that the shorter band searches
-saved. ci-11 also held the tail gate filter, which has since been taken out again (`doc/failures.rst`), and the
-present commit has not been run whole. The item ci-time in `signoff/pending` stays open.
-
-The loop bench runs at vmid only the bands that its two band searches can try, and the band searches of the loop
-and spur benches leave out the load runs, which they do not read, and refine their bias presets in four passes
-instead of six. The loop bench's open-loop edge runs stop at 8 ns, past the first divider edge that they read.
-Measured at tt, these take about 38 CPU-minutes out of a whole run, with the loop and spur benches' printed figures
-identical to ci-10's at tt (runs loop-tt and spur-tt, commit 271bb25, 2026-12-24).
+Rehearsal ci-12 (commit a3fbc52, clean clone, empty HOME, 8 cores, 2026-12-24 from 16:51 UTC) took 112.1 minutes
+whole and 766 CPU-minutes, with 6116 s for the synthesizer's rows and 500 s for its six planted faults, which were
+all caught. The loop benches started 54 minutes into the rows and ended them 48 minutes later. Rehearsal ci-11
+(b3dbde5) had taken 125.3 minutes and 912 CPU-minutes, and stop 17's CI on 1225fdf was stopped at its 120-minute
+limit. The run is inside the limit but over the 90 minutes aimed at, and the item ci-time in `signoff/pending`
+stays open.
 
 On a machine with 2 cores, expect about three times as long.
 
