@@ -594,9 +594,6 @@ def test_machine_full_fails_without_the_file():
 
 
 class FakeProcess:
-    def __init__(self, log, name):
-        self.log, self.name = log, name
-
     def poll(self):
         return 0
 
@@ -616,7 +613,7 @@ class FakeJob:
 
     def start(self):
         self.started = 0.0
-        self.process = FakeProcess(self.log, self.name)
+        self.process = FakeProcess()
         self.log.append(("start", self.name))
 
     def finish(self, done):
