@@ -880,6 +880,14 @@ loop-f8-tt, ``signoff sim signoff/synth.toml loop --corner tt -j 3`` on 79b6d67,
 schematic with the extracted bank), and the second attempt's model, replayed on that run's transistor records,
 reads 23.73 % on the phase step and 54.98 % on the frequency step, settling at +9.01 and +73.09 ps.
 
+The third attempt's part was then run at the other corners, on the code of a3fbc52 with the part asked for
+(``signoff sim signoff/synth.toml loop --corner C -j 1 --out build/signoff/sp-C``, runs sp-ss_hot and sp-ff_cold,
+2026-12-24 from 19:02 UTC, schematic with the extracted bank). The model rows read 11.24 % and 35.24 % at ss_hot and
+7.56 % and 14.63 % at ff_cold, against 10.23 / 24.51 % and 4.25 / 7.07 % without the part in ci-12. So the pump
+offset meets both rows at tt but leaves the ss_hot frequency step missed and further off. The characterisation
+stage took 20 to 21.5 minutes against 10 to 12 without the part, which would add about 10 minutes to a whole run.
+The part stays out of the loop bench.
+
 Averages over part of a tank cycle
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
