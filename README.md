@@ -98,8 +98,9 @@ The rows that are not met, and the parts not built, stand in `signoff/pending`. 
 edge pair with its band curve through the transistor loop's settled point. It misses at tt on both steps and at
 ss_hot on the frequency step, because it settles 30 to 36 ps above the transistor loops at tt, which is about the
 transistor loop's own static phase. The static phase part of the characterisation, which the model can apply as
-the pump's offset, met both rows at tt in a single bench run (10.66 and 14.85 %), but it is left out of the loop
-bench because its runs would put CI past its time limit. `doc/failures.rst` keeps the three attempts.
+the pump's offset, met both rows at tt in a single bench run (10.66 and 14.85 %), but at ss_hot it left the
+frequency step at 35.24 % (runs m2a3-tt and sp-ss_hot), and it would add about 10 minutes to a whole run, so it is
+left out of the loop bench. `doc/failures.rst` keeps the three attempts and these runs.
 
 The static phase error under mismatch had reached 70.8 ps at ss_hot once the vset capacitors changed the mismatch
 draws. The pump's dump follower now runs 40 uA a half, which holds dump within a few mV of out against the arrays'
