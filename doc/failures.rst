@@ -1156,8 +1156,7 @@ Stop 17's CI on commit 1225fdf was stopped at its 7200 s limit while the planted
 synthesizer's rows. Two causes were found on this machine (2026-12-24):
 
 - The decks that signoff itself runs (the 48 static phase samples, the lock window, monitor and filter decks) set
-  no thread count, so ngspice ran two threads. A static phase sample of ci-11 took 205 CPU-seconds for 110 s
-  alone, and 112 CPU-seconds with one thread, with the same figure (22.50 ps). Every deck bench now sets
+  no thread count, so ngspice ran two threads. A static phase sample of ci-11, run alone, took 205 CPU-seconds in 110 s, and 112 CPU-seconds with one thread, with the same figure (22.50 ps). Every deck bench now sets
   ``num_threads=1`` in its control block, as the benches' own decks always did.
 - signoff runs eight benches at a time and each ran up to three decks, so about 24 ngspice runs shared 8 cores.
   Twenty-four copies of one bias deck side by side took 37.5 CPU-seconds each against 30.8 for eight copies, and
@@ -1165,7 +1164,7 @@ synthesizer's rows. Two causes were found on this machine (2026-12-24):
   starts its second and third decks only while the machine's running tasks are fewer than its cores.
 
 The spur bench at tt then printed every figure as ci-10 did (``signoff sim signoff/synth.toml spur --corner tt
---out build/signoff/spur-tt3`` on a3fbc52, 2026-12-24 from 16:50 UTC, 13 minutes alone). A first attempt to run
+--out build/signoff/spur-tt3`` on a3fbc52, 2026-12-24 from 16:41 UTC, 10 minutes alone). A first attempt to run
 only the bands that the spur's search tries, as the loop bench does, stopped the bench: the model's calibration
 from enable starts with the self-test sweep, which needs every band at vmid, so the spur bench keeps all 16.
 
