@@ -1156,7 +1156,8 @@ Stop 17's CI on commit 1225fdf was stopped at its 7200 s limit while the planted
 synthesizer's rows. Two causes were found on this machine (2026-12-24):
 
 - The decks that signoff itself runs (the 48 static phase samples, the lock window, monitor and filter decks) set
-  no thread count, so ngspice ran two threads. A static phase sample of ci-11, run alone, took 205 CPU-seconds in 110 s, and 112 CPU-seconds with one thread, with the same figure (22.50 ps). Every deck bench now sets
+  no thread count, so ngspice ran two threads. A static phase sample of ci-11, run alone, took 205 CPU-seconds in
+  110 s, and 112 CPU-seconds with one thread, with the same figure (22.50 ps). Every deck bench now sets
   ``num_threads=1`` in its control block, as the benches' own decks always did.
 - signoff runs eight benches at a time and each ran up to three decks, so about 24 ngspice runs shared 8 cores.
   Twenty-four copies of one bias deck side by side took 37.5 CPU-seconds each against 30.8 for eight copies, and
