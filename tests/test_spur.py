@@ -12,7 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-sys.path.insert(0, str(ROOT / "benches" / "spur"))
+sys.path.insert(0, str(ROOT / "benches" / "model"))
 sys.path.insert(0, str(ROOT / "benches" / "characterise"))
 
 import params  # noqa: E402
@@ -236,14 +236,6 @@ def test_lock_point_refuses_missing_or_unusable_records(change, message):
         spur.lock_point(records, 24)
 
 
-def bench_module():
-    loader = importlib.machinery.SourceFileLoader("spur_bench", str(ROOT / "benches" / "spur" / "run"))
-    specification = importlib.util.spec_from_loader(loader.name, loader)
-    module = importlib.util.module_from_spec(specification)
-    loader.exec_module(module)
-    return module
-
-
 class FakeModel:
     """Stands in for the model run that the bench makes, printing the logic's codes."""
 
@@ -251,107 +243,68 @@ class FakeModel:
         self.stdout, self.returncode, self.stderr = stdout, returncode, stderr
 
 
-def vmid_runs(records):
-    """Each band's run at vmid, as the band search stage reads it, from a whole characterisation."""
-    middle = records["vtune_points"].index(0.9)
-    return {band: (0.9, 0.9 + records["vtune_offset_v"][band][middle], curve[middle])
-            for band, curve in records["band"].items()}
+def bench_module():
+    loader = importlib.machinery.SourceFileLoader("model_bench", str(ROOT / "benches" / "model" / "run"))
+    specification = importlib.util.spec_from_loader(loader.name, loader)
+    module = importlib.util.module_from_spec(specification)
+    loader.exec_module(module)
+    return module
 
 
-def fake_bench(monkeypatch, tmp_path, path, stdout, returncode=0, stderr="model: done\n"):
+def picked_file(tmp_path, bands, drop=()):
+    """The characterisation case cut down to the picked bands, as the model bench's characterisation writes it."""
+    path = tmp_path / "params.txt"
+    path.write_text("".join(line + "\n" for line in (CASES / "characterise_params.txt").read_text().splitlines()
+                            if (line.split()[:1] not in (["band"], ["vtune_offset_v"]) or int(line.split()[1]) in bands)
+                            and line.split()[:1] not in [[name] for name in drop]))
+    return path
+
+
+def test_bench_takes_the_logic_codes_from_the_model(tmp_path):
+    print("model bench: the spur runs at the band and trim code that the model printed for N = 24")
     bench = bench_module()
-    whole = params.read(CASES / "characterise_params.txt")
-    calls = {}
-
-    def picked(folder, bands, say):
-        calls["bands"] = list(bands)
-        kept = tmp_path / "picked_params.txt"
-        kept.write_text("".join(line + "\n" for line in path.read_text().splitlines()
-                                if line.split()[:1] not in (["band"], ["vtune_offset_v"])
-                                or int(line.split()[1]) in bands))
-        try:
-            return kept, params.read(kept, bands=list(bands))
-        except params.ParamsError as error:
-            raise bench.stages.StageError(f"{path}: {error}") from None
-
-    def model(words, **options):
-        calls["model"] = [str(word) for word in words]
-        return FakeModel(stdout, returncode, stderr)
-
-    monkeypatch.setattr(bench.stages, "band_search", lambda folder, vdd, say: vmid_runs(whole))
-    monkeypatch.setattr(bench.stages, "picked_bands", picked)
-    monkeypatch.setattr(bench.subprocess, "run", model)
-    binary = tmp_path / "build" / "bin" / "model"
-    binary.parent.mkdir(parents=True)
-    binary.write_text("")
-    monkeypatch.setattr(bench, "ROOT", tmp_path)
-    bench.calls = calls
-    return bench
-
-
-def test_bench_takes_the_logic_codes_from_the_model(tmp_path, monkeypatch):
-    bench = fake_bench(monkeypatch, tmp_path, CASES / "characterise_params.txt", "band_n24 = 8\ntrim_n24 = 12\n")
-    found = bench.lock_point(tmp_path, 1.8)
+    path = picked_file(tmp_path, [8, 11])
+    found = bench.lock_point(path, [8, 11], "band_n24 = 8\ntrim_n24 = 12\nband_n25 = 11\ntrim_n25 = 20\n")
     assert (found["band"], found["code"]) == (8, 12)
-    assert bench.calls["bands"] == [8]
-    assert bench.calls["model"][-3:] == [str(tmp_path / "calibration_params.txt"), "--channel", "24"]
-    written = (tmp_path / "calibration_params.txt").read_text()
-    assert written.count("band_vmid ") == 15 and "band_vmid 8 " not in written
     rule = spur.lock_point(params.read(CASES / "characterise_params.txt"), 24)
     assert (rule["band"], rule["code"]) == (8, 31)
+    assert found["vtune"] == pytest.approx(rule["vtune"])
 
 
-def test_bench_fails_when_the_logic_leaves_the_picked_band(tmp_path, monkeypatch, capsys):
-    bench = fake_bench(monkeypatch, tmp_path, CASES / "characterise_params.txt", "band_n24 = 9\ntrim_n24 = 12\n")
-    with pytest.raises(SystemExit) as stop:
-        bench.lock_point(tmp_path, 1.8)
-    assert stop.value.code != 0
-    assert "the logic settled on band 9, and the band search picked band 8" in capsys.readouterr().err
+def test_bench_fails_when_the_logic_leaves_the_picked_bands(tmp_path):
+    print("model bench: a band that the characterisation did not pick fails the spur")
+    bench = bench_module()
+    path = picked_file(tmp_path, [8, 11])
+    with pytest.raises(bench.BenchError, match="settled on band 9 .* picked bands \\[8, 11\\]"):
+        bench.lock_point(path, [8, 11], "band_n24 = 9\ntrim_n24 = 12\n")
 
 
-def test_bench_fails_when_the_model_meets_a_vmid_band(tmp_path, monkeypatch, capsys):
-    bench = fake_bench(monkeypatch, tmp_path, CASES / "characterise_params.txt", "", 1,
-                       "model run: band 9 holds only its vmid point, so it cannot serve a hold at 0.8 V\n")
-    with pytest.raises(SystemExit) as stop:
-        bench.lock_point(tmp_path, 1.8)
-    assert stop.value.code != 0
-    err = capsys.readouterr().err
-    assert "the logic left band 8" in err and "band 9 holds only its vmid point" in err
+@pytest.mark.parametrize("output", ["band_n24 = 8\n", "band_n24 = 8\ntrim_n24 = twelve\n", ""])
+def test_bench_fails_on_garbled_model_figures(tmp_path, output):
+    print("model bench: garbled model figures fail the spur")
+    bench = bench_module()
+    with pytest.raises(bench.BenchError, match="model figures"):
+        bench.lock_point(picked_file(tmp_path, [8]), [8], output)
 
 
-def test_bench_fails_when_the_characterisation_fails(tmp_path, monkeypatch):
-    bench = fake_bench(monkeypatch, tmp_path, CASES / "characterise_params.txt", "band_n24 = 8\ntrim_n24 = 12\n")
-
-    def failing(folder, vdd, say):
-        raise bench.stages.StageError("band characterisation ended with status 1")
-
-    monkeypatch.setattr(bench.stages, "band_search", failing)
-    with pytest.raises(SystemExit) as stop:
-        bench.lock_point(tmp_path, 1.8)
-    assert stop.value.code != 0
+def test_bench_fails_on_a_missing_record(tmp_path):
+    print("model bench: a characterisation without its loads fails the spur")
+    bench = bench_module()
+    path = picked_file(tmp_path, [8], drop=["vtune_load_f"])
+    with pytest.raises(bench.BenchError, match="vtune_load_f"):
+        bench.lock_point(path, [8], "band_n24 = 8\ntrim_n24 = 12\n")
 
 
-@pytest.mark.parametrize("stdout, returncode", [
-    ("band_n24 = 8\ntrim_n24 = 12\n", 1),
-    ("band_n24 = 8\n", 0),
-    ("band_n24 = 8\ntrim_n24 = twelve\n", 0),
-])
-def test_bench_fails_on_a_failed_or_garbled_model(tmp_path, monkeypatch, stdout, returncode):
-    bench = fake_bench(monkeypatch, tmp_path, CASES / "characterise_params.txt", stdout, returncode)
-    with pytest.raises(SystemExit) as stop:
-        bench.lock_point(tmp_path, 1.8)
-    assert stop.value.code != 0
-
-
-def test_bench_fails_on_a_missing_record(tmp_path, monkeypatch, capsys):
-    lines = (CASES / "characterise_params.txt").read_text().splitlines()
-    path = tmp_path / "params.txt"
-    path.write_text("\n".join(line for line in lines if not line.startswith("vtune_load_f")) + "\n")
-    bench = fake_bench(monkeypatch, tmp_path, path, "band_n24 = 8\ntrim_n24 = 12\n")
-    with pytest.raises(SystemExit) as stop:
-        bench.lock_point(tmp_path, 1.8)
-    assert stop.value.code != 0
-    assert "vtune_load_f" in capsys.readouterr().err
+def test_model_failure_names_its_last_line(tmp_path, monkeypatch):
+    print("model bench: a model that exits non-zero fails with its last message")
+    bench = bench_module()
+    monkeypatch.setattr(bench.subprocess, "run", lambda *words, **options: FakeModel(
+        "", 1, "model run: band 9 holds only its vmid point, so it cannot serve a hold at 0.8 V\n"))
+    with pytest.raises(bench.BenchError, match="band 9 holds only its vmid point"):
+        bench.run_model(["model", "run", "calibration.txt"])
+    monkeypatch.setattr(bench.subprocess, "run", lambda *words, **options: FakeModel("model: no figures\n"))
+    with pytest.raises(bench.BenchError, match="printed no figures"):
+        bench.run_model(["model", "run", "calibration.txt"])
 
 
 def test_logic_codes_known_answers():
@@ -375,7 +328,7 @@ def test_logic_codes_fail_on_garbled_figures(text, complaint):
 
 def test_bench_fails_outside_signoff(tmp_path):
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, str(ROOT / "benches/spur/run")], capture_output=True, text=True,
+    result = subprocess.run([sys.executable, str(ROOT / "benches/model/run")], capture_output=True, text=True,
                             cwd=tmp_path, env=environment)
     assert result.returncode != 0
     assert "SIGNOFF_HEADER" in result.stderr
@@ -387,7 +340,7 @@ def test_bench_fails_on_a_missing_header(tmp_path):
     netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in ("pfd", "pump", "loop_filter", "bias")))
     environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "absent.spice"),
                    "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}
-    result = subprocess.run([sys.executable, str(ROOT / "benches/spur/run")], capture_output=True, text=True,
+    result = subprocess.run([sys.executable, str(ROOT / "benches/model/run")], capture_output=True, text=True,
                             cwd=tmp_path, env=environment)
     assert result.returncode != 0
     assert "absent.spice is missing" in result.stderr

@@ -954,84 +954,122 @@ def osc_jobs(setup, runs, prefix="osc", bias=None):
     bias names the last bias pass. With it each run starts its bias nodes at its band's presets, and the read
     fails when they stray from their settled level in the frequency window.
     """
-    jobs = []
-    for number, chunk in enumerate(_osc_chunks(runs)):
-        name = f"{prefix}{number}"
-        tags = [f"run_{band}_{vtune:.4f}" + ("" if supply is None else f"_{supply:.4f}")
+    return [curve_job(setup, f"{prefix}{number}", chunk, bias=bias) for number, chunk in enumerate(_osc_chunks(runs))]
+
+
+def curve_job(setup, name, runs, bias=None, after=(), count=None):
+    """One curve deck. runs is a list of (band, vtune, supply or None), or a function of the finished jobs that
+    gives count runs once the jobs named in after are done."""
+    choose = runs if callable(runs) else (lambda done: runs)
+    count = len(runs) if count is None else count
+    probes = "v(tank_p) v(tank_n) v(vtune) v(vset)" + (f" {setup.bias_probes()}" if bias and setup.bias else "")
+
+    def tags(chunk):
+        return [f"run_{band}_{vtune:.4f}" + ("" if supply is None else f"_{supply:.4f}")
                 for band, vtune, supply in chunk]
-        probes = "v(tank_p) v(tank_n) v(vtune) v(vset)" + (f" {setup.bias_probes()}" if bias and setup.bias else "")
 
-        def deck(done, chunk=chunk, tags=tags, name=name, probes=probes):
-            preset = bool(bias and setup.bias)
-            blocks = [osc_run_block(setup, tag, band, vtune, supply, OSC["stop"], OSC["save_from"], probes,
-                                    run_bias_levels(setup, done, bias, band, vtune) if preset else None)
-                      for tag, (band, vtune, supply) in zip(tags, chunk)]
-            return fill("osc.cir", {**osc_fields(setup, name, done, preset=preset),
-                                    "runs": "\n\n".join(blocks)})
+    def deck(done):
+        chunk = choose(done)
+        if len(chunk) != count:
+            raise Failure(f"{name} was planned for {count} runs and was given {len(chunk)}")
+        preset = bool(bias and setup.bias)
+        blocks = [osc_run_block(setup, tag, band, vtune, supply, OSC["stop"], OSC["save_from"], probes,
+                                run_bias_levels(setup, done, bias, band, vtune) if preset else None)
+                  for tag, (band, vtune, supply) in zip(tags(chunk), chunk)]
+        return fill("osc.cir", {**osc_fields(setup, name, done, preset=preset), "runs": "\n\n".join(blocks)})
 
-        def read(folder, text, done, chunk=chunk, tags=tags, name=name):
-            levels = kept_bias_levels(setup, done, bias) if bias and setup.bias else {}
-            figures = {}
-            for run, tag in zip(chunk, tags):
-                try:
-                    wave = read_wrdata(folder / f"{tag}.txt")
-                    figures[run] = curve_figures(wave, OSC["window"], OSC["min_cycles"], OSC["steps_per_cycle"])
-                    if "v(vset)" not in wave:
-                        raise Failure("the record holds no v(vset)")
-                    figures[run]["vset_mean"] = window_average(wave["time"], wave["v(vset)"], OSC["window"],
-                                                               OSC["stop"])
-                    if levels:
-                        offsets = bias_offsets(wave, setup.bias, levels[run[0]][0], OSC["window"], OSC["stop"])
-                        worst, offset = presets.worst_offset(offsets)
-                        figures[run]["bias_offset"] = offset
-                        if abs(offset) > BIAS["curve_limit"]:
-                            raise Failure(f"{worst} sits {offset * 1e3:+.2f} mV from its settled level in "
-                                          "the frequency window")
-                except Failure as error:
-                    raise Failure(f"{tag} in {folder}: {error}") from None
-            worst = max(figures.items(), key=lambda item: abs(item[1]["vset_mean"] - item[0][1]))
-            say(f"{name}: vset sits at most {(worst[1]['vset_mean'] - worst[0][1]) * 1e3:+.2f} mV from its point "
-                f"(band {worst[0][0]} at {worst[0][1]:.4f} V)")
-            return figures
+    def read(folder, text, done):
+        chunk = choose(done)
+        levels = kept_bias_levels(setup, done, bias) if bias and setup.bias else {}
+        figures = {}
+        for run, tag in zip(chunk, tags(chunk)):
+            try:
+                wave = read_wrdata(folder / f"{tag}.txt")
+                figures[run] = curve_figures(wave, OSC["window"], OSC["min_cycles"], OSC["steps_per_cycle"])
+                if "v(vset)" not in wave:
+                    raise Failure("the record holds no v(vset)")
+                figures[run]["vset_mean"] = window_average(wave["time"], wave["v(vset)"], OSC["window"],
+                                                           OSC["stop"])
+                if levels:
+                    offsets = bias_offsets(wave, setup.bias, levels[run[0]][0], OSC["window"], OSC["stop"])
+                    worst, offset = presets.worst_offset(offsets)
+                    figures[run]["bias_offset"] = offset
+                    if abs(offset) > BIAS["curve_limit"]:
+                        raise Failure(f"{worst} sits {offset * 1e3:+.2f} mV from its settled level in "
+                                      "the frequency window")
+            except Failure as error:
+                raise Failure(f"{tag} in {folder}: {error}") from None
+        worst = max(figures.items(), key=lambda item: abs(item[1]["vset_mean"] - item[0][1]))
+        say(f"{name}: vset sits at most {(worst[1]['vset_mean'] - worst[0][1]) * 1e3:+.2f} mV from its point "
+            f"(band {worst[0][0]} at {worst[0][1]:.4f} V)")
+        return figures
 
-        jobs.append(Job(name, setup.folder / name, deck, read, after=["dclk_load"] + list(bias or []),
-                        markers=len(chunk)))
-    return jobs
+    return Job(name, setup.folder / name, deck, read, after=["dclk_load"] + list(bias or []) + list(after),
+               markers=count)
 
 
 def load_jobs(setup, runs, prefix="load", bias=None):
     """Load decks for runs given as (band, vtune), each starting at its band's bias presets when bias is given."""
-    jobs = []
-    for number, chunk in enumerate(_osc_chunks(runs)):
-        name = f"{prefix}{number}"
-        tags = [f"load_{band}_{vtune:.4f}" for band, vtune in chunk]
+    return [load_job(setup, f"{prefix}{number}", chunk, bias=bias) for number, chunk in enumerate(_osc_chunks(runs))]
 
-        def deck(done, chunk=chunk, tags=tags, name=name):
-            preset = bool(bias and setup.bias)
-            blocks = [osc_run_block(setup, tag, band, vtune, None, OSC["load_stop"], OSC["load_save_from"],
-                                    "v(tank_p) v(tank_n) v(vtune) v(charge)",
-                                    run_bias_levels(setup, done, bias, band, vtune) if preset else None, load=True)
-                      for tag, (band, vtune) in zip(tags, chunk)]
-            return fill("osc.cir", {**osc_fields(setup, name, done, ramp=load_ramp(), preset=preset),
-                                    "runs": "\n\n".join(blocks)})
 
-        def read(folder, text, done, chunk=chunk, tags=tags):
-            loads = {}
-            for run, tag in zip(chunk, tags):
-                try:
-                    loads[run] = load_figure(read_wrdata(folder / f"{tag}.txt"), OSC["load_windows"])
-                except Failure as error:
-                    raise Failure(f"{tag} in {folder}: {error}") from None
-            return loads
+def load_job(setup, name, runs, bias=None, after=(), count=None):
+    """One load deck. runs is a list of (band, vtune), or a function of the finished jobs that gives count runs
+    once the jobs named in after are done."""
+    choose = runs if callable(runs) else (lambda done: runs)
+    count = len(runs) if count is None else count
 
-        jobs.append(Job(name, setup.folder / name, deck, read, after=["dclk_load"] + list(bias or []),
-                        markers=len(chunk)))
-    return jobs
+    def tags(chunk):
+        return [f"load_{band}_{vtune:.4f}" for band, vtune in chunk]
+
+    def deck(done):
+        chunk = choose(done)
+        if len(chunk) != count:
+            raise Failure(f"{name} was planned for {count} runs and was given {len(chunk)}")
+        preset = bool(bias and setup.bias)
+        blocks = [osc_run_block(setup, tag, band, vtune, None, OSC["load_stop"], OSC["load_save_from"],
+                                "v(tank_p) v(tank_n) v(vtune) v(charge)",
+                                run_bias_levels(setup, done, bias, band, vtune) if preset else None, load=True)
+                  for tag, (band, vtune) in zip(tags(chunk), chunk)]
+        return fill("osc.cir", {**osc_fields(setup, name, done, ramp=load_ramp(), preset=preset),
+                                "runs": "\n\n".join(blocks)})
+
+    def read(folder, text, done):
+        chunk = choose(done)
+        loads = {}
+        for run, tag in zip(chunk, tags(chunk)):
+            try:
+                loads[run] = load_figure(read_wrdata(folder / f"{tag}.txt"), OSC["load_windows"])
+            except Failure as error:
+                raise Failure(f"{tag} in {folder}: {error}") from None
+        return loads
+
+    return Job(name, setup.folder / name, deck, read, after=["dclk_load"] + list(bias or []) + list(after),
+               markers=count)
 
 
 def load_bands(bands):
     """Bands that the load runs use: the ends of the tank capacitance range among those asked for."""
     return sorted({min(bands), max(bands)})
+
+
+def search_picks(figures, moduli, vmid):
+    """Band that the logic's search keeps for each modulus, from every band's curve run held at vmid.
+
+    figures maps (band, vtune, supply) to the figures of a curve run, as the curve decks return them.
+    """
+    vmid_hz = {band: value["frequency"] for (band, vtune, supply), value in figures.items()
+               if supply is None and abs(vtune - vmid) < 1e-6}
+    picks = {}
+    for modulus in moduli:
+        try:
+            picks[modulus], trials = presets.pick_band(vmid_hz, modulus, REFERENCE_HZ)
+        except presets.PresetError as error:
+            raise Failure(f"band search for N = {modulus}: {error}") from None
+        say(f"band search for N = {modulus} keeps band {picks[modulus]} (" +
+            ", ".join(f"band {band} {count:.1f} counts {'kept' if kept else 'dropped'}"
+                      for band, count, kept in trials) + ")")
+    return picks
 
 
 def pump_job(setup):

@@ -567,14 +567,15 @@ def format_noise(values):
     return "\n".join(lines) + "\n"
 
 
-def characterise_noise(folder, params_path, channels):
+def characterise_noise(folder, params_path, channels, bands=range(params_file.BANDS)):
     """Run the noise decks at the corner signoff gives and write noise.txt into folder.
 
-    channels maps the modulus to (band, trim, lock vtune node voltage), as the model calibrated them. The oscillator
-    runs at the 2.00 GHz channel's band and vtune.
+    channels maps the modulus to (band, trim, lock vtune node voltage), as the model calibrated them, and bands
+    lists the bands that the characterisation file holds. The oscillator runs at the 2.00 GHz channel's band and
+    vtune.
     """
     setup = fixture.Setup(folder, ["osc", "pump", "pfd", "divider", "filter"])
-    values = params_file.read(params_path)
+    values = params_file.read(params_path, bands=bands)
     modulus = max(channels)
     band, _, vtune = channels[modulus]
     carrier = modulus * values["reference_hz"]

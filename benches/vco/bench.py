@@ -2,7 +2,6 @@
 # Oscillator bench
 
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -12,18 +11,12 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "characterise"))
 
 import characterise as fixture  # noqa: E402
-import params as params_file  # noqa: E402
 
-GAIN_BAND = 8
 PUSH_BAND = 8
 PUSH_STEP_V = 0.05
 TONE_HZ = 10e6
 TONE_V = 0.01
 TONE_PERIODS = 2
-
-# Every band at vmid and the window's ends for the range and overlap, the gain band also a step either side of
-# vmid, and the loads at the window's ends
-POINTS = f"lo,mid,hi;{GAIN_BAND}=lo,down,mid,up,hi;load=lo,hi"
 
 
 def say(text):
@@ -61,73 +54,28 @@ def tone_job(setup):
     return fixture.Job("tone", setup.folder / "tone", deck, read, after=["dclk_load"])
 
 
-def gain_at(runs, vmid, step):
-    """Slope between the runs held a step below and above vmid, against the vtune node, in Hz/V."""
-    held = {round(level, 4): (node, frequency) for level, node, frequency in runs}
-    below, above = held.get(round(vmid - step, 4)), held.get(round(vmid + step, 4))
-    if below is None or above is None:
-        raise fixture.Failure(f"the gain band has no run held at {vmid - step:.4f} and {vmid + step:.4f} V")
-    return (above[1] - below[1]) / (above[0] - below[0])
-
-
 def main():
     started = time.monotonic()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "vco" / "tt")
-    measure = ROOT / "build" / "bin" / "measure"
     try:
-        if not measure.exists():
-            raise fixture.Failure(f"{measure} is missing (run make tools)")
         setup = fixture.Setup(folder, ["osc"])
         vmid = setup.vmid
         say(f"corner {setup.corner}, vdd {setup.vdd} V, pushing on band {PUSH_BAND} at {vmid:.3f} V, "
             f"folder {setup.folder}")
 
-        # Characterise the oscillator on two slots while the pushing decks take the third
-        characterisation = fixture.Characterisation(setup.folder / "characterise",
-                                                    ["--parts", "osc", "--points", POINTS, "--slots", 2])
-        try:
-            pushed = [(PUSH_BAND, vmid, setup.vdd - PUSH_STEP_V), (PUSH_BAND, vmid, setup.vdd + PUSH_STEP_V)]
-            osc = fixture.osc_jobs(setup, pushed)
-            done = fixture.run_jobs([fixture.dclk_load_job(setup), tone_job(setup), *osc], slots=1)
-            path = characterisation.wait("curves.txt")
-        finally:
-            characterisation.stop()
+        # Supply a step either side of VDD, and a small tone on it
+        pushed = [(PUSH_BAND, vmid, setup.vdd - PUSH_STEP_V), (PUSH_BAND, vmid, setup.vdd + PUSH_STEP_V)]
+        osc = fixture.osc_jobs(setup, pushed)
+        done = fixture.run_jobs([fixture.dclk_load_job(setup), tone_job(setup), *osc])
         figures = {run: value for job in osc for run, value in done[job.name].items()}
         pushing = (figures[pushed[1]]["frequency"] - figures[pushed[0]]["frequency"]) / (2 * PUSH_STEP_V)
         swing = (figures[pushed[0]]["swing"] + figures[pushed[1]]["swing"]) / 2
         tone_pushing, sideband = done["tone"]
         say(f"supply tone sidebands {sideband:.1f} dBc for {TONE_V * 1e3:g} mV")
-
-        # Band curves against the vtune node, loads and ripple
-        values = params_file.read_curves(path)
-        curves = values["curves"]
-        if sorted(curves) != list(range(16)):
-            raise fixture.Failure(f"{path} holds bands {sorted(curves)}, not 0 to 15")
-        table = setup.folder / "tuning_table.txt"
-        table.write_text("# code vtune_volts freq_ghz\n" + "".join(
-            f"{band} {node:.4f} {frequency / 1e9:.6f}\n" for band in range(16) for _, node, frequency in curves[band]))
-        result = subprocess.run([str(measure), "bands", str(table)], capture_output=True, text=True)
-        if result.returncode != 0:
-            raise fixture.Failure(f"measure bands: {result.stderr.strip()}")
-        sys.stderr.write(result.stderr)
-        bands = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-        for name in ("f_low_ghz", "f_high_ghz", "overlap_pct"):
-            if name not in bands:
-                raise fixture.Failure(f"measure bands printed no {name}")
-        gain = gain_at(curves[GAIN_BAND], vmid, fixture.TRIM_STEP_V)
-        loads = [farad for _, farad in values["loads"]]
-        if len(loads) < 2:
-            raise fixture.Failure(f"{path} holds {len(loads)} load runs, and the loads at both window ends are needed")
-    except (fixture.Failure, params_file.ParamsError) as error:
+    except fixture.Failure as error:
         say(f"error: {error}")
         sys.exit(1)
 
-    for name in ("f_low_ghz", "f_high_ghz", "overlap_pct"):
-        print(f"{name} = {bands[name]}")
-    print(f"gain_mhz_per_v = {gain / 1e6:.2f}")
-    print(f"vtune_load_lo_pf = {loads[0] * 1e12:.4f}")
-    print(f"vtune_load_hi_pf = {loads[-1] * 1e12:.4f}")
-    print(f"vtune_ripple_mv = {values['ripple'] * 1e3:.1f}")
     print(f"pushing_dc_mhz_per_v = {pushing / 1e6:.2f}")
     print(f"pushing_tone_mhz_per_v = {tone_pushing / 1e6:.2f}")
     print(f"tone_sideband_dbc = {sideband:.2f}")
