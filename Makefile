@@ -8,7 +8,7 @@ MEASURE_SOURCES = $(wildcard tools/measure/*.cpp)
 MEASURE_HEADERS = $(wildcard tools/measure/*.hpp)
 MEASURE_OBJECTS = $(MEASURE_SOURCES:tools/measure/%.cpp=$(BUILD)/measure/%.o)
 
-.PHONY: all setup tools test check loop vco vco-schematic plots clean
+.PHONY: all setup tools test check loop model-bench noise-bench vco model-schematic plots clean
 
 all: tools
 
@@ -33,27 +33,35 @@ setup:
 test: setup tools
 	python3 -m pytest -v tests
 
-# Run the two transistor loops at the typical corner
-loop: setup tools
-	python3 benches/loop/run --out build/loop/tt
+# Run the two transistor loops at the typical corner on the extracted bank, as CI does
+loop: setup tools gds
+	signoff sim signoff/synth.toml loop --corner tt --out build/loop
 
-# Run the oscillator bench at the typical corner, through signoff for the corner's models
-vco: setup tools
+# Run the model bench at the typical corner
+model-bench: setup tools gds
+	signoff sim signoff/synth.toml model --corner tt --out build/model_bench
+
+# Run the noise bench at the typical corner
+noise-bench: setup tools gds
+	signoff sim signoff/synth.toml noise --corner tt --out build/noise_bench
+
+# Run the oscillator's supply pushing at the typical corner, through signoff for the corner's models
+vco: setup tools gds
 	signoff sim signoff/synth.toml vco --corner tt
 
-# Run the oscillator bench at the typical corner on the schematic bank, for the plot's comparison
-vco-schematic: setup tools
-	signoff sim signoff/synth.toml vco --corner tt --schematic --out build/signoff/vco_schematic
+# Run the model bench at the typical corner on the schematic bank, for the tuning plot's comparison
+model-schematic: setup tools
+	signoff sim signoff/synth.toml model --corner tt --schematic --out build/model_schematic
 
 # Remake the committed plots from the last standalone runs
 plots:
-	python3 scripts/plots.py tuning build/signoff/synth.sim.vco/spec/vco/tt/tuning_table.txt doc/img/tuning.png \
-	    --against build/signoff/vco_schematic/spec/vco/tt/tuning_table.txt --title "Tuning curves, tt, extracted bank"
-	python3 scripts/plots.py lock build/loop/tt/lock_n24.csv doc/img/lock_n24.png --title "Lock transient, N = 24, tt, extracted bank"
-	python3 scripts/plots.py acquisition build/model_bench/tt/trace doc/img/lock_model.png --title "Frequency from enable to lock, tt, model"
+	python3 scripts/plots.py tuning build/model_bench/spec/model/tt/tuning_table.txt doc/img/tuning.png \
+	    --against build/model_schematic/spec/model/tt/tuning_table.txt --title "Tuning curves, tt, extracted bank"
+	python3 scripts/plots.py lock build/loop/spec/loop/tt/lock_n24.csv doc/img/lock_n24.png --title "Lock transient, N = 24, tt, extracted bank"
+	python3 scripts/plots.py acquisition build/model_bench/spec/model/tt/trace doc/img/lock_model.png --title "Frequency from enable to lock, tt, model"
 	python3 scripts/plots.py drift build/signoff/synth.sim.model/spec/model/ss_hot/drift_cold_n24.csv doc/img/drift_ss_hot.png \
 	    --modulus 24 --title "Drift from 85 C to -40 C over 1 ms after calibration, N = 24, ss_hot, model"
-	python3 scripts/plots.py phase-noise build/signoff/synth.sim.model/spec/model/tt/phase_noise.csv doc/img/phase_noise.png \
+	python3 scripts/plots.py phase-noise build/noise_bench/spec/noise/tt/phase_noise.csv doc/img/phase_noise.png \
 	    --title "Phase noise by source, N = 24, tt, model on the schematic with extracted bank:\nestimate from simulated sensitivities and device noise, reference source left out"
 
 # Sign off every configuration, printing the open items first
