@@ -99,7 +99,7 @@ def signoff_tasks(corners, blocks):
     """signoff sim runs, one bench at one crossing each."""
     benches = [("oscillator", "tank", CONFIG), ("pump", "pump", CONFIG), ("lockwin", "lockwin", CONFIG),
                ("bias", "bias", CONFIG), ("vtmon", "vtmon", CONFIG), ("bank", "bank", BANK_CONFIG),
-               ("oscillator", "vco", CONFIG)]
+               ("oscillator", "model", CONFIG)]
     tasks = []
     for block, bench, config in benches:
         if block not in blocks:
@@ -116,8 +116,8 @@ def signoff_tasks(corners, blocks):
             # Leave the mismatch samples out; the nominal row of crossings.toml judges the pump
             if bench == "pump":
                 argv += ["--samples", "0"]
-            argv += ["-j", "3" if bench == "vco" else "1"]
-            tasks.append(Task(block, bench, corner, argv, OUT / f"{bench}_{corner}.log", heavy=bench == "vco"))
+            argv += ["-j", "3" if bench == "model" else "1"]
+            tasks.append(Task(block, bench, corner, argv, OUT / f"{bench}_{corner}.log", heavy=bench == "model"))
     return tasks
 
 

@@ -117,7 +117,7 @@ yet (`signoff/pending`, tail-gate-filter).
 ![Tuning curves](doc/img/tuning.png)
 
 The solid tuning curves above are the oscillator bench's at tt in ci-3 (the clean-clone run of efe4b8a), on the
-extracted bank. The dashed ones are the same bench on the schematic bank, run by `make vco-schematic` on
+extracted bank. The dashed ones are the same bench on the schematic bank, run on
 2026-12-23 at 03:23 UTC on d302ea9, whose oscillator circuits equal efe4b8a's. The schematic bank covers 1.749 to
 2.211 GHz with 82.0 % least overlap at tt, against 1.732 to 2.145 GHz and 83.5 % with the extracted bank: the
 extracted wiring and switch loads lower the top band most, by 66 MHz, and the bottom band by 17 MHz.
@@ -146,14 +146,26 @@ Two commands do all set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the tools and the model, then runs the characterisation and the two whole transistor loops at the typical corner, with the model comparison. |
+| `make loop` | Builds the tools, the model and the bank's layout, then runs the loop bench at the typical corner through `signoff sim`, on the extracted bank as CI does: its characterisation, the two whole transistor loops and the model comparison. |
 | `make check` | Builds the measurement tool, the model and the logic bench, runs their unit tests under pytest, and runs `signoff run` on every configuration in `signoff/`. This is what CI runs. |
 
-`make gds` draws the bank into `build/gds/capbank.gds` and `make layout-png` redraws its picture.
-`make crossings` runs each block's shortest bench once at the crossing corners, outside CI (`doc/crossings.rst`).
-`make vco` runs the oscillator bench alone at the typical corner, `make logic` runs the logic bench, and
-`make plots` remakes the plots in `doc/img/` from the last standalone runs (it needs matplotlib, which the tests do
-not install). While you design, `signoff sim signoff/synth.toml BENCH --corner tt` runs one bench at one corner.
+`make gds` draws the bank into `build/gds/capbank.gds` and `make layout-png` redraws its picture. The other
+targets each run one bench or sweep:
+
+| Command | What it runs |
+|---|---|
+| `make model-bench` | The model bench at tt: range, overlap, the loop model's figures and the reference spur |
+| `make noise-bench` | The noise bench at tt, the jitter estimate and its breakdown |
+| `make noise-corners` | The noise bench at ss_hot and ff_cold, outside CI, into `build/noise_corners/` |
+| `make vco` | The oscillator's supply pushing at DC and for a 10 MHz tone at tt, which no row reads yet |
+| `make model-schematic` | The model bench at tt on the schematic bank, for the tuning plot's comparison |
+| `make vtmon-mismatch` | Ten seeded mismatch samples of the vtune monitor's deck at tt, outside CI (`benches/vtmon/mismatch.toml`) |
+| `make crossings` | Each block's shortest bench once at the crossing corners, outside CI (`doc/crossings.rst`) |
+| `make logic` | The logic bench |
+| `make plots` | The plots in `doc/img/` from the last runs of the targets above (it needs matplotlib, which the tests do not install) |
+
+While you design, `signoff sim signoff/synth.toml BENCH --corner tt` runs one bench at one corner. `signoff run`
+runs only the benches that some row reads, so it leaves out the oscillator bench.
 
 ## Run time
 
@@ -179,11 +191,13 @@ On a machine with 2 cores, expect about three times as long.
 | `layout/` | `capbank.py`, the klayout.db script that draws the switched bank |
 | `rtl/` | The logic, one SystemVerilog module a file, top `synth_logic` |
 | `model/` | The event-driven C++17 loop model around the Verilated logic, and its unit tests |
-| `benches/characterise/` | The characterisation script, which the oscillator, model, spur and loop benches each run in their own run folder for the blocks, bands and vtune points that they need |
-| `benches/model/`, `benches/spur/`, `benches/lockwin/`, `benches/filter/`, `benches/logic/` | Model, reference spur, lock window, loop filter and logic benches |
+| `benches/characterise/` | The characterisation script, which the model, noise and loop benches each run in their own run folder for the blocks, bands and vtune points that they need |
+| `benches/model/` | Model bench: range and overlap from its own characterisation, the loop model from enable, and the detector, pump and filter in lock for the reference spur |
+| `benches/lockwin/`, `benches/filter/`, `benches/logic/` | Lock window, loop filter and logic benches |
 | `flow/` | The logic's stock OpenROAD flow on sky130hd, its constraints and the script that prints violations and slack |
-| `benches/noise/` | Noise decks that the model bench runs for the jitter estimate: impulse sensitivity, device noise at the cycle's bias points, pump, filter and edges |
-| `benches/vco/` | Oscillator bench: range and overlap from the characterisation's curves, load, ripple, and supply pushing at DC and for a tone |
+| `benches/noise/` | Noise bench for the jitter estimate: its own characterisation at the lock point, impulse sensitivity, device noise at the cycle's bias points, pump, filter and edges |
+| `benches/vco/` | Oscillator bench: supply pushing at DC and for a tone on one band at vmid |
+| `benches/vtmon/` | The vtune monitor's deck, and the configuration of its mismatch sweep |
 | `benches/tank/` | Small-signal loop gain of the oscillator in band 15, for the cold corner |
 | `benches/loop/` | Loop bench: the two transistor loops from the characterisation's presets, and the model on the same two cases |
 | `benches/bank/` | The bank's Q and capacitance at 2 GHz over the 16 codes, on its extraction |
@@ -193,5 +207,5 @@ On a machine with 2 cores, expect about three times as long.
 | `tools/measure/` | C++ measurement tool (phase error, frequency, band coverage) |
 | `tests/` | pytest unit tests with known answers of every measurement the project writes, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configurations of the synthesizer and the drawn bank, the locked limits and the list of open items |
-| `mk/` | The Makefile's parts: logic, model, layout and crossings |
+| `mk/` | The Makefile's parts: logic, model, layout, crossings and the sweeps outside CI |
 | `doc/` | Datasheet, logic and model notes, design review, design failures, bring-up notes and plots |
