@@ -91,7 +91,8 @@ the logic counts, so a file with the picked band in full and the others as ``ban
 calibration of that channel (``run --channel 24`` or ``--channel 25``). While the hold switch keeps such a band at
 vmid, the model gives it its vmid frequency whatever the node's settling. Any other use of the band (a hold at vlo
 or vhi for the trim, the closed loop, a step, the loop gain or the noise) fails at once and names the band, so a
-search that ends on a band other than the picked one stops the run. The spur bench calibrates on such a file.
+search that ends on a band other than the picked one stops the run. The model bench and the noise bench calibrate
+on such a file.
 
 The hold switch rectifies the ripple on vtune, so while the curves are taken the node's mean sits above the held
 point, by about 11 mV at vmid and under 1 mV at the window's ends at tt. The characterisation records that offset
@@ -129,8 +130,38 @@ from 180 ns, since the pump's pulse charge settles for about 150 ns from its sta
 where the charge crosses zero between the two runs, and the part fails when the two do not bracket zero. The lead
 runs take the static phase bench's step control (trap with trtol=1 and chgtol=1e-16). The part adds two 232 ns
 runs with the divider at full speed, so it runs only when asked for (``--parts`` with ``static``). The loop bench
-asks for it in its second stage, and the model bench and the spur bench do not. A file without ``static_phase_s``
+asks for it in its second stage, and the model and noise benches do not. A file without ``static_phase_s``
 gives no pump offset.
+
+The model bench
+~~~~~~~~~~~~~~~
+
+The model bench (``benches/model/run``) runs the characterisation script once with ``--pick 24,25 --points
+lo,mid,hi``. Every band runs at 0.35 V, vmid and VDD - 0.35 V, which gives the range and the overlap and, at vmid,
+the band search and the self-test. The vmid decks run first, and as soon as they are done the script picks each
+channel's band as the logic's search does and runs those bands at vmid ± 0.1 V, for the pump trim, and their
+varactor load at all five points. The runs at the window's ends go on beside them. The script writes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``params.txt``
+     - The picked bands in full, with the pump, PFD, divider and filter, and the larger of the two bands' loads at
+       each point
+   * - ``calibration.txt``
+     - ``params.txt`` with every other band as a ``band_vmid`` record, for ``model run``
+   * - ``curves.txt``
+     - Every curve run, from which the bench writes ``tuning_table.txt`` for ``measure bands``
+
+The bench then runs ``model run`` on ``calibration.txt`` from enable, on both channels, and the detector, pump and
+filter in lock (``benches/model/lock.cir``) at the band and trim code that the model's logic chose for N = 24. The
+lock deck's varactor load and the spur's oscillator gain are read from ``params.txt`` at the lock vtune. The bench
+prints ``f_low_ghz``, ``f_high_ghz`` and ``overlap_pct``, every figure of ``model run`` below, and ``spur_dbc``
+with ``spur_ripple_uv``, ``spur_kvco_mhz_per_v``, ``spur_vtune_v``, ``spur_load_pf`` and ``spur_static_offset_ps``.
+If the logic leaves the picked band in the model, the run fails at the first use of a band that is held at vmid
+only.
 
 Figures
 -------
@@ -327,12 +358,14 @@ Random jitter
 
 The jitter figure is an estimate from simulated device noise and sensitivities, because ngspice has no periodic
 noise analysis and its devices are silent in transient. The reference source's own noise is left out of it, and of
-every phase noise figure below. After ``model run`` has calibrated both channels, the model bench runs the noise
-decks of ``benches/noise/`` at the same corner, at each channel's band, trim code and lock vtune, and writes their
-densities to ``noise.txt``. It does so at tt alone, where the specification sets random jitter, and says so at the
-other corners. At ss_hot the impulse sensitivity run failed its settling check in the filter fault's copy of
-rehearsal ci-4 (a kick's phase shift was still far from its final value at the next kick), which is listed in
-``signoff/pending``. ``model noise PARAMS NOISE [--table FILE]`` then takes them through the closed loop.
+every phase noise figure below. The noise bench (``benches/noise/run``) makes its own characterisation at the lock
+point: every band at vmid alone for the band search, then the two bands that the search keeps in full with the
+pump, PFD, divider and filter (the loop bench's stages in ``benches/characterise/stages.py``). ``model run`` on that
+file, with the other bands at vmid, calibrates both channels, and the bench runs the noise decks of
+``benches/noise/`` at each channel's band, trim code and lock vtune and writes their densities to ``noise.txt``.
+``model noise PARAMS NOISE [--table FILE]`` then takes them through the closed loop. The locked jitter rows read the
+bench at tt alone, where the specification sets random jitter, and ``make noise-corners`` runs it at ss_hot and
+ff_cold outside CI.
 
 .. list-table::
    :header-rows: 1
