@@ -1175,6 +1175,38 @@ met before. That is inside the limit but over the 90 minutes aimed at, so ci-tim
 The planted faults took 500 s against 366 s, because the lock window deck on one thread now sets the end of that
 phase.
 
+Model, spur and oscillator benches each characterising every band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the last clean-clone run the model bench at tt ran 64.6 minutes: its characterisation of every band at five
+points (about 32 minutes under CI load), then four drift ends with their own characterisations, then the noise
+decks. The spur bench (24 to 28.5 minutes a corner) searched the bands again and characterised its picked band, and
+the oscillator bench (19 to 22.5) characterised every band again for the range. A planted circuit fault on a model
+row would rerun all of the model bench at three corners.
+
+The locked limits now read the range, the overlap and the spur from the model bench and jitter from a noise bench,
+so the model bench characterises once for all of them (``doc/model.rst``, The model bench): every band at 0.35 V,
+vmid and VDD - 0.35 V, and only the two picked bands at vmid ± 0.1 V and with load runs, 52 curve runs and 10 load
+runs where the old bench ran 80 and 10. It then runs the spur's lock deck at the model's band and trim code. The
+drift cases leave it for a bench of their own, the noise decks go to the noise bench at tt, the spur bench is gone,
+and the oscillator bench keeps only its pushing runs, which no row reads, so ``signoff run`` leaves it out.
+
+Against the old benches at tt on bc46b69 (runs base-model and base-spur below) the new bench gave the same range,
+overlap, bandwidth, margin and spur to the printed digit, and the margin over the span moved by 0.01 degree. The
+lock time rose from 32.413 to 32.825 us (N = 24) and from 31.500 to 32.388 us (N = 25), and the self-test reading
+fell from 0.0189 % (band 0) to 0.0113 % (band 9). Both move because the bands that the search only visits are now
+given at vmid alone: the model holds such a band at its vmid frequency from the first instant, where a band with a
+whole curve follows the node as it settles through the hold switch, so the search's windows and band 0's
+self-test count no longer see that settling. The varactor load now comes from the picked bands 7 and 3 and not from
+bands 0 and 15, and it agrees within 2 % at every point (1.833 against 1.867 pF at 0.35 V, 0.817 against 0.826 pF
+at 1.45 V, within 0.4 % between), which leaves the margin unchanged at the lock point. The recorded ripple, which
+the model reads but does not add, fell from 194.6 to 188.7 mV, since its largest run is no longer simulated.
+
+The six serial preset passes were kept. Read offline from base-model's own preset runs, the window ends start
+6.4 mV from their settled level in their first pass, 0.73 mV in their second and 0.10 mV in their third, against a
+1 mV check, so two end passes would leave under 30 % of margin at tt, and the vmid passes are 16 runs each and cost
+about 15 s of wall time a pass.
+
 Pump up and down currents apart in the long-pulse transient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -163,6 +163,51 @@ with ``spur_ripple_uv``, ``spur_kvco_mhz_per_v``, ``spur_vtune_v``, ``spur_load_
 If the logic leaves the picked band in the model, the run fails at the first use of a band that is held at vmid
 only.
 
+Run bm-tt (``signoff sim signoff/synth.toml model --corner tt --out build/signoff/bm-tt`` on commit 9a89425,
+2026-12-25 from 01:08 UTC, schematic with the extracted bank, with three other benches' runs on the machine) is
+checked below against the old model and spur benches on bc46b69 at tt: base-model (00:31 UTC, stopped after its
+characterisation, whose params file ``model run`` then read) and base-spur (00:56 UTC). The old oscillator bench's
+range and overlap are read here from base-model's curves at the same three points, through the same tuning table
+and ``measure bands``, since its runs at those points are the same decks with the same presets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Old benches, bc46b69
+     - bm-tt
+     - Tolerance, and why it moved
+   * - f_low_ghz, f_high_ghz, overlap_pct
+     - 1.7320, 2.1438, 83.55
+     - 1.7320, 2.1438, 83.55
+     - equal
+   * - bw_mhz, pm_deg
+     - 1.924, 60.84
+     - 1.924, 60.84
+     - equal
+   * - pm_deg_span, bw_mhz_span_low, bw_mhz_span_high
+     - 60.77, 1.691, 1.954
+     - 60.76, 1.692, 1.954
+     - 0.1 %, from the load of the picked bands against bands 0 and 15 (within 2 % at each point)
+   * - lock_us (N = 24 / N = 25)
+     - 32.413 / 31.500
+     - 32.825 / 32.388
+     - 3 %, because the bands that the search only visits hold their vmid frequency at once (below)
+   * - selftest_err_pct
+     - 0.0189 (band 0)
+     - 0.0113 (band 9)
+     - 0.01 points, for the same reason
+   * - spur_dbc, with its gain, lock vtune and static offset
+     - -96.97, 138.38 MHz/V, 0.8768 V, -6.417 ps
+     - -96.97, 138.38 MHz/V, 0.8768 V, -6.417 ps
+     - equal, at band 7 and trim code 14 in both
+
+A band given at vmid alone holds its vmid frequency from the moment the logic selects it, where a band with a whole
+curve follows the vtune node as it settles through the hold switch. So the search's count windows and band 0's
+self-test count no longer see that settling, and the lock time moves by up to 0.9 us. The model bench took 14.4
+minutes and 1364 CPU-seconds, against 24.3 minutes for base-model's characterisation alone and 11.8 minutes for
+base-spur, on the same loaded machine.
+
 Figures
 -------
 
