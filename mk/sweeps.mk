@@ -11,6 +11,6 @@ noise-corners: setup tools gds
 	    signoff sim signoff/synth.toml noise --corner $$corner --out build/noise_corners/$$corner || exit 1; \
 	done
 
-# Run ten seeded mismatch samples of the vtune monitor's deck at tt
+# Run ten seeded mismatch samples of the vtune monitor's deck at tt, three at a time
 vtmon-mismatch: setup
-	signoff sim benches/vtmon/mismatch.toml vtmon --corner tt --samples 10 --out build/vtmon_mismatch
+	signoff sim benches/vtmon/mismatch.toml vtmon --corner tt --samples 10 -j 3 --out build/vtmon_mismatch
