@@ -523,12 +523,14 @@ level at each flag edge.
 The thresholds follow VDD, because the taps are fractions of it. Every row was also met at the four crossings
 (``doc/crossings.rst``, run crossings-6).
 
-Mismatch is not judged in CI. Run vtmon-mc, ten mismatch samples at tt with the same bench on commit 288bfdc
-(2026-12-24 from 08:27 UTC, from a configuration outside ``signoff/`` that adds sampled copies of the threshold and
-hysteresis rows), spread the vt_hi trip by a sigma of 11.5 mV and the vt_lo trip by 14.8 mV. Every sample met the
-rows, with no false toggle, the least VDD minus the vt_hi trip being 0.406 V and the lowest vt_lo trip 0.403 V. At
-ss_hot, where both trips sit closest to the 0.38 V bound, three sigma of that spread would cross it, though not the
-0.35 V window margin.
+Mismatch is not judged in CI. ``make vtmon-mismatch`` runs ten seeded mismatch samples of the same deck at tt,
+three at a time, under ``benches/vtmon/mismatch.toml``, which adds sampled copies of the threshold, hysteresis and
+toggle rows and prints the sigma of each trip. Run vtmon-mm (commit 5823df1, 2026-12-25 from 01:42 UTC, 3.2
+minutes and 428 CPU-seconds) spread the vt_hi trip by a sigma of 11.5 mV and the vt_lo trip by 14.8 mV, as the
+earlier run vtmon-mc on 288bfdc did. Every sample met the rows, with no false toggle, the least VDD minus the vt_hi
+trip being 0.406 V and the lowest vt_lo trip 0.403 V, and the hysteresis ran from 38.2 to 60.5 mV (vt_hi) and from
+35.5 to 61.6 mV (vt_lo). At ss_hot, where both trips sit closest to the 0.38 V bound, three sigma of that spread
+would cross it, though not the 0.35 V window margin.
 
 Drift after calibration
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -567,6 +567,13 @@ sensitivities and device noise, with the reference source left out. The earlier 
      - 58 / 208
      - 58 / 208
 
+The noise bench gives the same figures from its own characterisation. Run nb-tt (``signoff sim signoff/synth.toml
+noise --corner tt --out build/signoff/nb-tt`` on commit 9a89425, 2026-12-25 from 01:24 UTC, schematic with the
+extracted bank) picked bands 7 and 3, as the model did, and gave 0.974 / 0.969 ps of jitter, -107.2 dBc/Hz at
+1 MHz at the output, -105.8 dBc/Hz free-running, tank Q 8.99, :math:`\Gamma_{rms}` 1.20 and 6.90 mW in the core, all
+within 0.2 dB or 1.3 % of noise-3 and equal to ci-12's 0.974 ps. It took 13.5 minutes and 1094 CPU-seconds: 4.0
+minutes for the 16 vmid runs, 7.1 for the picked bands in full, and 2.3 for the noise decks.
+
 The jitter estimate meets the 1.5 ps limit and the 1.2 ps stretch. In noise-1 the largest contributor was the
 oscillator's 1/f\ :sup:`3` noise from the bias cell's flicker noise on the tail gate (vbp). A slow change of the tail
 current is steered by the pair in step with the tank voltage, and the sensitivity measured here is about 32 degrees
