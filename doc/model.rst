@@ -204,7 +204,57 @@ and ``measure bands``, since its runs at those points are the same decks with th
 
 A band given at vmid alone holds its vmid frequency from the moment the logic selects it, where a band with a whole
 curve follows the vtune node as it settles through the hold switch. So the search's count windows and band 0's
-self-test count no longer see that settling, and the lock time moves by up to 0.9 us. The model bench took 14.4
+self-test count no longer see that settling, and the lock time moves by up to 0.9 us. At the other corners the bench ran on commit
+5823df1, whose benches equal 9a89425's: bm-ss (ss_hot, 01:46 UTC, 10.4 minutes, 1266 CPU-seconds) and bm-ff
+(ff_cold, 01:58 UTC, 10.5 minutes, 1405 CPU-seconds). They are set against rehearsal ci-12 (a3fbc52), whose
+circuits and benches the old benches on bc46b69 still were.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot, ci-12
+     - bm-ss
+     - ff_cold, ci-12
+     - bm-ff
+   * - f_low_ghz, f_high_ghz, overlap_pct
+     - 1.678, 2.111, 80.6
+     - 1.678, 2.111, 80.6
+     - 1.771, 2.154, 86.0
+     - 1.771, 2.155, 86.0
+   * - bw_mhz, pm_deg
+     - 2.132, 57.07
+     - 2.176, 57.07
+     - 1.819, 63.42
+     - 1.819, 63.41
+   * - pm_deg_span
+     - 56.11
+     - 55.65
+     - 63.34
+     - 63.33
+   * - lock_us
+     - 34.98
+     - 34.06
+     - 31.45
+     - 31.63
+   * - selftest_err_pct
+     - 0.010
+     - 0.0094
+     - 0.013
+     - 0.0097
+   * - spur_dbc
+     - -94.1
+     - -94.11
+     - -96.0
+     - -95.96
+
+At ss_hot the N = 25 channel trims to code 20 (44 units of pump current) and its bandwidth is 2.176 MHz, 2.1 % above
+ci-12's 2.132 MHz, about the 2.3 % of one code, and the least margin over the span falls from 56.11 to 55.65
+degrees, 0.65 degree above the row's 55. The trim reads the count difference of two 4 us windows, about 50 counts,
+and each count can move by one with the oscillator's phase at the start of its window, which the visited bands
+now reach by another path. The two codes are both outcomes that the logic can give, so the row's margin at ss_hot
+is about half a degree on one code either way, and not the 1.1 degrees that ci-12 showed. ci-12 printed no trim
+codes, so this reading of the move rests on the bandwidth's step alone. The model bench took 14.4
 minutes and 1364 CPU-seconds, against 24.3 minutes for base-model's characterisation alone and 11.8 minutes for
 base-spur, on the same loaded machine.
 
