@@ -112,7 +112,10 @@ Other figures from the oscillator bench in ci-12: oscillator gain 135.1 / 134.0 
 -266 MHz/V at DC and 82.8 / 96.8 / 82.2 MHz/V for a 10 MHz tone. The loop removes the DC pushing. The tone pushing
 is 61 to 72 % of the tuning gain, and most of it comes from the tail current, which follows VDD through the bias
 cell's VDD-proportional reference. The tail gate filter that design review case 24 asks for is not in the product
-yet (`signoff/pending`, tail-gate-filter).
+yet (`signoff/pending`, tail-gate-filter). The oscillator bench now runs only band 8 at vmid for the pushing, and in run
+vco-tt (below) it gave -228.88 MHz/V at DC, 82.83 MHz/V and -27.66 dBc sidebands for the tone, and a 2.038 V swing,
+as in ci-12. Its gain, load and ripple are no longer printed: the model bench's characterisation holds the load and
+ripple, and its picked bands hold the gain.
 
 ![Tuning curves](doc/img/tuning.png)
 
@@ -182,6 +185,24 @@ limit. The run is inside the limit but over the 90 minutes aimed at, and the ite
 stays open.
 
 On a machine with 2 cores, expect about three times as long.
+
+The model bench now characterises once for the range, the overlap, the loop model and the spur, the noise bench runs
+at tt alone, and `signoff run` no longer runs the spur or oscillator benches. The benches were run one at a time on
+the 8-core machine, with other work on it (load average about 9), each through `/usr/bin/time -v signoff sim
+signoff/synth.toml BENCH --corner C --out build/signoff/RUN`, on 2026-12-25. Every run was on the schematic with the
+extracted bank, and the benches of commits 9a89425 and 5823df1 are the same. base-model and base-spur are the old
+benches on bc46b69, for the check in `doc/model.rst`.
+
+| Run | Bench, corner | Commit | Start (UTC) | Wall (min) | CPU (s) |
+|---|---|---|---|---|---|
+| base-model | old model, tt, stopped after its characterisation | bc46b69 | 00:31 | 25.0 | 1574 |
+| base-spur | old spur, tt | bc46b69 | 00:56 | 11.8 | 701 |
+| bm-tt | model, tt | 9a89425 | 01:08 | 14.4 | 1364 |
+| nb-tt | noise, tt | 9a89425 | 01:24 | 13.5 | 1094 |
+| vco-tt | vco, tt | 9a89425 | 01:40 | 1.2 | 90 |
+| vtmon-mm | `make vtmon-mismatch`, ten samples at tt | 5823df1 | 01:42 | 3.2 | 428 |
+| bm-ss | model, ss_hot | 5823df1 | 01:46 | 10.4 | 1266 |
+| bm-ff | model, ff_cold | 5823df1 | 01:58 | 10.5 | 1405 |
 
 ## Files
 
