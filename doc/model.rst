@@ -643,6 +643,56 @@ oscillator, with its flicker part, is 27.7 dB above Leeson's floor with F = 1.
 
 .. image:: img/phase_noise.png
 
+Noise at the extreme corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make noise-corners`` runs the noise bench at ss_hot and then at ff_cold, outside CI. Run nc-1 (commit 695ef44,
+2026-12-25 from 02:09 UTC, schematic with the extracted bank, 21.9 minutes and 2146 CPU-seconds for both corners)
+ran the impulse sensitivity decks to the end at both corners, with their settling check passed, where the filter
+fault's copy of rehearsal ci-4 had failed that check at ss_hot. Every figure is an estimate from simulated
+sensitivities and device noise, with the reference source left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, nb-tt
+     - ss_hot, nc-1
+     - ff_cold, nc-1
+   * - Bands for N = 24 / N = 25
+     - 7 / 3
+     - 5 / 2
+     - 9 / 4
+   * - Random jitter, 10 kHz to 40 MHz, N = 24 / N = 25 (ps)
+     - 0.974 / 0.969
+     - 1.183 / 1.198
+     - 0.997 / 0.976
+   * - Output phase noise at 1 MHz, worse channel (dBc/Hz)
+     - -107.2
+     - -105.6
+     - -106.5
+   * - Free-running oscillator at 1 MHz, with the varactor bias (dBc/Hz)
+     - -105.8
+     - -108.3
+     - -103.5
+   * - Leeson with F = 1 (dBc/Hz), tank Q
+     - -133.5, 8.99
+     - -132.1, 9.06
+     - -135.4, 8.86
+   * - :math:`\Gamma_{rms}`, core power (mW)
+     - 1.20, 6.90
+     - 0.98, 5.54
+     - 1.38, 8.70
+   * - Bench wall time (min)
+     - 13.5
+     - 13.3
+     - 8.5
+
+Every corner meets the 1.5 ps limit that the specification sets at tt, and ss_hot comes within 2 fs of the 1.2 ps
+stretch. ss_hot is the worst because the free-running oscillator is quieter there but the loop's bandwidth is higher
+(2.18 MHz on N = 25), so more of the pump's noise reaches the output. At ff_cold the oscillator is 2.3 dB noisier
+than at tt, from a :math:`\Gamma_{rms}` of 1.38, and the jitter rises by 23 fs.
+
 Limits
 ------
 

@@ -203,6 +203,7 @@ benches on bc46b69, for the check in `doc/model.rst`.
 | vtmon-mm | `make vtmon-mismatch`, ten samples at tt | 5823df1 | 01:42 | 3.2 | 428 |
 | bm-ss | model, ss_hot | 5823df1 | 01:46 | 10.4 | 1266 |
 | bm-ff | model, ff_cold | 5823df1 | 01:58 | 10.5 | 1405 |
+| nc-1 | `make noise-corners`, noise at ss_hot then ff_cold | 695ef44 | 02:09 | 21.9 (13.3 and 8.5) | 2146 |
 
 ## Files
 
