@@ -13,9 +13,10 @@ ven ensrc 0 {vdd}
 ren ensrc en 1k
 vsel sel 0 0
 vcode code 0 {vdd}
-* The detector leaves its metastable operating point in the first 1.4 ns and lifts the nor series nodes of the
-* pump above VDD. Keep the hold to 20 ns, because a 2 ns hold moves the low-level figure by 0.9 ps at ss_hot.
-vholdsrc holdsrc 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+* The detector's operating point has dn asserted until the first edge pair at 22.5 ns. Release the hold after
+* that pair, because a hold released at 20 ns let the stale dn pulse pull about 130 fC from out at VDD - 0.35 V,
+* which took some 100 ns to settle.
+vholdsrc holdsrc 0 pwl(0 {vdd} 24n {vdd} 24.1n 0)
 rhold holdsrc hold 1k
 
 * Held out level, 0.35 V at level 0 and VDD - 0.35 V at level 1
@@ -55,54 +56,68 @@ cvset vset 0 20f
 * Tight trtol and chgtol hold the charge per cycle within 0.005 fC of a fixed 2.5 ps step, where a fixed 10 ps
 * step is 0.03 fC off, and let the step grow to 200 ps between edges, at a third of the points.
 .options method=trap trtol=1 chgtol=1e-16
-.tran 10p 150n 0 200p
+.tran 10p 125n 0 200p
 
 .control
 * One thread a run: the device loops' threads only spin while the other benches hold the cores
 set num_threads=1
-let cycles = 4
-let low = -20e-12
-let high = 20e-12
+
+* Search settings
+* Each window is two whole cycles that start and end 2.5 ns after a reference edge, where the pump is quiet.
+* The pump leaves the hold with a time constant of about 20 ns, so the run that lands near the zero is read
+* from 100 ns. The first run only places the second and gives the slope, both taken over the earlier window,
+* where the two runs settle alike, so it stops at 87.5 ns.
+let cycles = 2
+let place_from = 62.5e-9
+let place_to = 87.5e-9
+let measure_from = 100e-9
+let measure_to = 125e-9
+let spacing = 10e-12
+let least_spacing = 2e-12
+let slope = 100e-6 * cycles
+let guess = 0
+let trial = 0
+let newton = 0
+let charge_trial = 0
 let phases = vector(3)
 let index = 0
 
-foreach point 0 0.5 1
+* vmid first, so that its zero places the first run at either end of the window
+foreach point 0.5 0 1
   alterparam level = $point
+  let index = 2 * $point
 
-  * Net pump charge per cycle at two offsets
-  echo "static phase: level $point, offset -20 ps"
-  alterparam offset = $&low
+  * Net pump charge over a short run 10 ps before the guess
+  let trial = guess - spacing
+  echo "static phase: level $point, placing run"
+  alterparam offset = $&trial
   reset
-  run
-  meas tran charge_low integ i(vsense) from=100n to=150n
-  set qlow = $&charge_low
-  echo "static phase: level $point, offset +20 ps"
-  alterparam offset = $&high
-  reset
-  run
-  meas tran charge_high integ i(vsense) from=100n to=150n
-  set qhigh = $&charge_high
+  tran 10p $&place_to 0 200p
+  meas tran charge_place integ i(vsense) from=$&place_from to=$&place_to
+  let charge_trial = charge_place
 
-  * Zero crossing, then one secant step from it
-  let zero = low - $qlow * (high - low) / ($qhigh - $qlow)
-  set offsetzero = $&zero
-  echo "static phase: level $point, refining at the zero crossing"
-  alterparam offset = $offsetzero
+  * Newton step with the last slope, at least 2 ps from the first run
+  let newton = trial - charge_trial / slope
+  if abs(newton - trial) < least_spacing
+    let newton = trial - least_spacing
+  end
+  echo "static phase: level $point, measuring run"
+  alterparam offset = $&newton
   reset
-  run
-  meas tran charge_zero integ i(vsense) from=100n to=150n
-  meas tran held avg v(vtune) from=100n to=150n
-  meas tran supply_current avg i(vdd) from=100n to=150n
+  tran 10p $&measure_to 0 200p
+  meas tran charge_early integ i(vsense) from=$&place_from to=$&place_to
+  meas tran charge_zero integ i(vsense) from=$&measure_from to=$&measure_to
+  meas tran held avg v(vtune) from=$&measure_from to=$&measure_to
+  meas tran supply_current avg i(vdd) from=$&measure_from to=$&measure_to
   let supply_ua = -supply_current * 1e6
-  let slope = ($qhigh - $qlow) / (high - low)
-  let phase = ($offsetzero - charge_zero / slope) * 1e12
-  let phases[index] = phase
 
-  * Small-signal gain on each side of the static offset
-  let up_ua = ($qhigh - charge_zero) / (high - $offsetzero) / cycles * 1e6
-  let dn_ua = (charge_zero - $qlow) / ($offsetzero - low) / cycles * 1e6
-  echo "static phase: level $point, out $&held V, signed offset $&phase ps, up gain $&up_ua uA, down gain $&dn_ua uA, supply $&supply_ua uA"
-  let index = index + 1
+  * Slope from both runs over the same early window, where their settling cancels, then the last Newton step
+  let slope = (charge_early - charge_trial) / (newton - trial)
+  let phase = (newton - charge_zero / slope) * 1e12
+  let phases[index] = phase
+  let guess = phases[1] * 1e-12
+  let gain_ua = slope / cycles * 1e6
+  echo "static phase: level $point, out $&held V, signed offset $&phase ps, gain $&gain_ua uA, supply $&supply_ua uA"
 end
 
 * Each held level, then the worst
