@@ -63,10 +63,12 @@ cvset vset 0 20f
 set num_threads=1
 
 * Search settings
-* Each window is two whole cycles that start and end 2.5 ns after a reference edge, where the pump is quiet.
-* The pump leaves the hold with a time constant of about 20 ns, so the run that lands near the zero is read
-* from 100 ns. The first run only places the second and gives the slope, both taken over the earlier window,
-* where the two runs settle alike, so it stops at 87.5 ns.
+* Both windows are two whole cycles from 2.5 ns after a reference edge, where the pump is quiet. The pump
+* settles from the hold with a time constant of about 20 ns (the filter resistor against the vtune load, then the
+* replica loop), so the run that lands near the zero is read from 100 ns, within 0.3 ps of a 400 ns run. The
+* first run only places the second and gives the slope, which both runs take over the window that ends at
+* 87.5 ns, where they settle alike. The first run sits 10 ps from the guess so that the slope spans several ps
+* of pulse width, and the second at least 2 ps from it. The first Newton step takes the pump's nominal 100 uA.
 let cycles = 2
 let place_from = 62.5e-9
 let place_to = 87.5e-9
