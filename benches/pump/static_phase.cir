@@ -65,17 +65,20 @@ set num_threads=1
 * Search settings
 * Both windows are two whole cycles from 2.5 ns after a reference edge, where the pump is quiet. The pump
 * settles from the hold with a time constant of about 20 ns (the filter resistor against the vtune load, then the
-* replica loop), so the run that lands near the zero is read from 100 ns, within 0.3 ps of a 400 ns run. The
+* replica loop), so the run that lands near the zero is read from 100 ns, within 0.5 ps of a 400 ns run. The
 * first run only places the second and gives the slope, which both runs take over the window that ends at
-* 87.5 ns, where they settle alike. The first run sits 10 ps from the guess so that the slope spans several ps
-* of pulse width, and the second at least 2 ps from it. The first Newton step takes the pump's nominal 100 uA.
+* 87.5 ns, where they settle alike. The first run is placed 10 ps below the guess at vmid and 0.35 V, on the
+* side where the divider leads, clear of the gain step at zero offset. The zero at VDD - 0.35 V falls 5 to 15 ps
+* below vmid's, so there the first run is placed 10 ps above the guess. The second usually lands 10 to 25 ps
+* away, and at least 5 ps, so that the two-cycle windows' step noise of about 0.03 fC costs little slope. The
+* first Newton step takes the pump's nominal 100 uA.
 let cycles = 2
 let place_from = 62.5e-9
 let place_to = 87.5e-9
 let measure_from = 100e-9
 let measure_to = 125e-9
 let spacing = 10e-12
-let least_spacing = 2e-12
+let least_spacing = 5e-12
 let slope = 100e-6 * cycles
 let guess = 0
 let trial = 0
@@ -89,8 +92,8 @@ foreach point 0.5 0 1
   alterparam level = $point
   let index = 2 * $point
 
-  * Net pump charge over a short run 10 ps before the guess
-  let trial = guess - spacing
+  * Net pump charge over a short run 10 ps from the guess
+  let trial = guess + spacing * sign($point - 0.75)
   echo "static phase: level $point, placing run"
   alterparam offset = $&trial
   reset
@@ -98,7 +101,7 @@ foreach point 0.5 0 1
   meas tran charge_place integ i(vsense) from=$&place_from to=$&place_to
   let charge_trial = charge_place
 
-  * Newton step with the last slope, at least 2 ps from the first run
+  * Newton step with the last slope, at least 5 ps from the first run
   let newton = trial - charge_trial / slope
   if abs(newton - trial) < least_spacing
     let newton = trial - least_spacing
