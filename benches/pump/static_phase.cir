@@ -13,9 +13,9 @@ ven ensrc 0 {vdd}
 ren ensrc en 1k
 vsel sel 0 0
 vcode code 0 {vdd}
-* The detector's operating point has dn asserted until the first edge pair at 22.5 ns. Release the hold after
-* that pair, because a hold released at 20 ns let the stale dn pulse pull about 130 fC from out at VDD - 0.35 V,
-* which took some 100 ns to settle.
+* The detector's operating point has up or dn asserted, which one depending on the mismatch sample, until the
+* first edge pair at 22.5 ns. Release the hold after that pair, because a hold released at 20 ns let the stale
+* pulse move vtune by up to 230 mV, and the figure was still up to 5 ps off at 150 ns.
 vholdsrc holdsrc 0 pwl(0 {vdd} 24n {vdd} 24.1n 0)
 rhold holdsrc hold 1k
 
