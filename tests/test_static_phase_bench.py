@@ -52,15 +52,16 @@ def run_bench(tmp_path, cells):
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     print("static phase test: running ngspice", file=sys.stderr)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    text = done.stdout + done.stderr
     figures = {name: float(value) for name, value in FIGURE.findall(done.stdout)}
     signed = {float(level): float(value) for level, value in SIGNED.findall(done.stdout)}
-    return figures, signed, done.returncode, done.stdout + done.stderr
+    return figures, signed, done.returncode, text
 
 
 @pytest.mark.parametrize("phase_low, phase_high", [(-30e-12, 20e-12), (20e-12, -30e-12)])
 def test_worst_level_in_either_order(tmp_path, phase_low, phase_high):
-    figures, signed, code, _ = run_bench(tmp_path, QUIET_CELLS + stand_in_pump(phase_low, phase_high))
-    assert code == 0
+    figures, signed, code, text = run_bench(tmp_path, QUIET_CELLS + stand_in_pump(phase_low, phase_high))
+    assert code == 0 and "Error" not in text
     assert signed[0] == pytest.approx(phase_low * 1e12, abs=0.05)
     assert signed[0.5] == pytest.approx((phase_low + phase_high) / 2 * 1e12, abs=0.05)
     assert signed[1] == pytest.approx(phase_high * 1e12, abs=0.05)
@@ -71,8 +72,8 @@ def test_worst_level_in_either_order(tmp_path, phase_low, phase_high):
 
 @pytest.mark.parametrize("gain", [50e-6, 200e-6])
 def test_zero_does_not_depend_on_gain(tmp_path, gain):
-    figures, signed, code, _ = run_bench(tmp_path, QUIET_CELLS + stand_in_pump(35e-12, 5e-12, gain, gain))
-    assert code == 0
+    figures, signed, code, text = run_bench(tmp_path, QUIET_CELLS + stand_in_pump(35e-12, 5e-12, gain, gain))
+    assert code == 0 and "Error" not in text
     assert signed == pytest.approx({0: 35, 0.5: 20, 1: 5}, abs=0.05)
     assert figures["static_phase_ps"] == pytest.approx(35, abs=0.05)
 
@@ -82,16 +83,16 @@ def test_zero_does_not_depend_on_gain(tmp_path, gain):
                          [(35e-12, 5e-12, 110e-6, 90e-6), (-35e-12, 5e-12, 90e-6, 110e-6)])
 def test_gain_step_at_the_zero(tmp_path, phase_low, phase_high, up_gain, down_gain):
     cells = QUIET_CELLS + stand_in_pump(phase_low, phase_high, up_gain, down_gain)
-    figures, signed, code, _ = run_bench(tmp_path, cells)
-    assert code == 0
+    figures, signed, code, text = run_bench(tmp_path, cells)
+    assert code == 0 and "Error" not in text
     expected = {0: phase_low * 1e12, 0.5: (phase_low + phase_high) / 2 * 1e12, 1: phase_high * 1e12}
     assert signed == pytest.approx(expected, abs=1.2)
     assert figures["static_phase_ps"] == pytest.approx(35, abs=1.2)
 
 
 def test_first_run_on_the_zero(tmp_path):
-    figures, signed, code, _ = run_bench(tmp_path, QUIET_CELLS + stand_in_pump(-10e-12, -10e-12))
-    assert code == 0
+    figures, signed, code, text = run_bench(tmp_path, QUIET_CELLS + stand_in_pump(-10e-12, -10e-12))
+    assert code == 0 and "Error" not in text
     assert signed == pytest.approx({0: -10, 0.5: -10, 1: -10}, abs=0.05)
     assert figures["static_phase_ps"] == pytest.approx(10, abs=0.05)
 

@@ -93,7 +93,10 @@ foreach point 0.5 0 1
   let index = 2 * $point
 
   * Net pump charge over a short run 10 ps from the guess
-  let trial = guess + spacing * sign($point - 0.75)
+  let trial = guess - spacing
+  if $point > 0.75
+    let trial = guess + spacing
+  end
   echo "static phase: level $point, placing run"
   alterparam offset = $&trial
   reset
