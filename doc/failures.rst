@@ -721,6 +721,81 @@ truncation error with trtol=1 and chgtol=1e-16, which stays within 0.005 fC of a
 against 176 s. Releasing the hold at 2 ns instead of 20 ns was tried and moved the low-level figure by 0.9 ps,
 because the pump's nor series nodes start above VDD while the detector leaves its metastable operating point.
 
+Static phase deck read a stale detector pulse
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The detector's DC operating point has up or dn asserted, which one depending on the mismatch sample. The deck
+released the hold at 20 ns, before the first edge pair at 22.5 ns, so that stale pulse reached out for about 2.5
+ns. In tt sample 1 at VDD - 0.35 V it pulled vtune from 1.450 to 1.224 V, and in tt sample 7 at vmid it pushed
+vtune to 1.081 V. The filter and the pump's replica loop then took some 300 ns to settle, and the window from 100
+to 150 ns read the zero up to 5 ps off. In 400 ns reference runs (sp-ref, from 01:08 UTC), tt sample 7 at vmid read
+-37.0, -21.2, -16.0 and -14.3 ps over two-cycle windows from 75, 100, 125 and 150 ns and settled at -13.5 ps, where
+the deck had given -18.58 ps. tt sample 16 at VDD - 0.35 V settled at -12.2 ps against the deck's -16.86 ps. A
+sample that met the pulse is easy to spot, because the out level that the deck printed sits 5 to 8 mV off its held
+level.
+
+The hold is now released at 24 ns, after the detector's first reset. The same 400 ns runs then read -13.2 to -13.4
+ps (sample 7) and -12.5 to -12.3 ps (sample 16) from 75 ns on. The pump still settles from the hold with a time
+constant of about 20 ns, because the filter resistor charges the vtune load and the replica loop follows.
+
+Shorter static phase deck
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The deck ran nine 150 ns transients a sample (two bracketing offsets and a refining run at each of three levels),
+about 60 CPU-seconds a sample on one thread, 48 times in a CI run. It now runs two a level, vmid first. The first
+run stops at 87.5 ns, 10 ps from the guess (0 ps at vmid, then vmid's zero). It sits below the guess at vmid and
+0.35 V and above it at VDD - 0.35 V, whose zero falls 5 to 15 ps below vmid's. A Newton step from its charge places
+the second run, which goes to 125 ns. The slope comes from both runs over the same window from 62.5 to 87.5 ns,
+where they settle alike, and a last Newton step from the second run's charge between 100 and 125 ns gives the zero.
+Every window is two cycles long.
+
+The following were tried by hand on decks built from the bench's own sample decks (tree of commit bc46b69, or of
+the commit named, on 2026-12-25, schematic), and checked against 400 ns runs with two offsets 6 ps apart:
+
+- Reading the two-run search over windows from 50 to 125 ns (sp-windows, from 00:45 UTC). At VDD - 0.35 V the zero
+  moved from -26.2 to -23.5 ps (tt sample 1), from -37.1 to -34.3 ps (tt sample 3) and from -27.7 to -24.6 ps
+  (ss_hot sample 1), and ss_hot sample 1 at 0.35 V moved from -13.0 to -17.5 ps. A window from 100 ns stays within
+  about 0.5 ps of a 400 ns run.
+- Taking the slope from the first run's early window and the second run's late window (sp-mixed, from 00:54 UTC).
+  The slope then read 47 to 58 uA at 0.35 V, and the figure moved 0.4 ps (tt sample 3) and 1.0 ps (ss_hot sample
+  1).
+- Placing the first run 10 ps below the guess at every level (sp_new_tt, sp_new_ss_hot and sp_new_ff_cold,
+  commits 3604d3d and be81317, from 00:58 UTC). At VDD - 0.35 V the two runs of ss_hot sample 14 then fell 6 ps
+  apart and read -36.72 ps, where the 400 ns run settles at -36.0 ps.
+- Placing it above the guess at vmid as well (sp-above, from 01:20 UTC). That puts it across the gain step at zero
+  offset, and ss_hot sample 3 read -19.51 ps at vmid, where the 400 ns run settles at -20.3 ps.
+- Choosing the side of the first run with ``sign()`` (commit eec81bb). ngspice's control language has no such
+  function, so every run logged an error, which voids it in sign-off, while the search went on from the last
+  offset. The deck uses an ``if``, and its tests fail on any ngspice error.
+- Moving the offset within one transient (stop, alter and resume) to share the settling (sp-switch, from 00:38
+  UTC). A step from -17 to +3 ps at VDD - 0.35 V left the charge 0.85 fC short in the first cycle and 0.08 fC short
+  after five, so every offset still needs its own run from the hold.
+
+Each deck was then run on the 16 locked samples at every corner with ``signoff sim signoff/synth.toml pump --corner
+C --out build/signoff/NAME``, on the schematic. The old deck ran as sp_old_tt, sp_old_ss_hot and sp_old_ff_cold
+(commit bc46b69, ``-j 2``, 2026-12-25 from 00:31, 00:47 and 00:58 UTC), and the new one as sp_fin_tt, sp_fin_ss_hot
+and sp_fin_ff_cold (commit 7aff833, ``-j 3``, from 01:26, 01:29 and 01:33 UTC). The CPU time is the whole command's
+over its 16 samples, and a sample counts as moved when its figure moved by more than 1 ps.
+
+======= =========================== =========================== =============== =========================
+Corner  Worst of 16, old deck (ps)  Worst of 16, new deck (ps)  Samples moved   CPU a sample, old / new (s)
+======= =========================== =========================== =============== =========================
+tt      34.29                       34.44                       2 of 16         63.7 / 28.8
+ss_hot  37.49                       37.59                       1 of 16         57.7 / 28.7
+ff_cold 27.56                       27.69                       5 of 16         61.6 / 30.2
+======= =========================== =========================== =============== =========================
+
+The new deck simulates 47% of the old one's time and took 45 to 50% of its CPU time. The same run lengths took 25.4
+to 27.6 s a sample in sp_new_tt, sp_new_ss_hot and sp_new_ff_cold, so the CPU time moves by about 10% with the
+machine's load. The worst of 16 moved by 0.10 to 0.15 ps, but single samples moved by up to 4.4 ps (tt sample 16,
+16.86 to 12.47 ps), and single levels by up to 5.5 ps. Every level that moved by more than 1 ps had met the stale
+pulse in the old deck, whose printed out sat 5 to 8 mV off the held level, while the new deck holds out within 1.9
+mV. The old search with only the hold moved to 24 ns (run sp-old24, the same hand-built decks, from 01:13 UTC) gave
+the new deck's figures within 0.65 ps at the moved levels of tt samples 7, 10, 11 and 16 and ss_hot samples 3, 8,
+12 and 14, so the moves come from the release and not from the shorter search. Against 400 ns runs the new deck
+reads within 0.25 ps at every level checked (tt samples 7 and 16, ss_hot samples 3, 12 and 14), where the two-cycle
+windows of those runs scatter by about 0.2 ps at ss_hot.
+
 Characterisation held vset from an ideal source
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
