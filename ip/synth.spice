@@ -18,7 +18,7 @@ xfcounter dclk fc_en fc_clr q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 vdd vs
 * Phase detector, pump and filter
 xpfd ref div up upb dn dnb vdd vss pfd
 xpump up upb dn dnb vtune iref t0 t1 t2 t3 t4 hold vset vdd vss pump
-xfilter vtune vss loop_filter
+xfilter vtune c1 hold vset vdd vss loop_filter
 
 * Lock window
 xlockwin ref div up dn lead_ref lead_div vdd vss lockwin
@@ -40,7 +40,7 @@ cw_dnb dnb vss 2f          $ estimated wire load: PFD placed beside the pump
 cw_vbp vbp vss 6f          $ estimated wire load: bias line of about 100 um to the core tail
 cw_vbn vbn vss 6f          $ estimated wire load: bias line of about 100 um to the buffer tails
 cw_iref iref vss 3f        $ estimated wire load: bias cell placed next to the pump
-cw_vset vset vss 3f        $ estimated wire load: bias cell placed next to the pump
+cw_vset vset vss 4f        $ estimated wire load: bias cell placed next to the pump and the filter
 cw_lead_ref lead_ref vss 3f $ estimated wire load: flag route to the logic
 cw_lead_div lead_div vss 3f $ estimated wire load: flag route to the logic
 cw_vtmon vtune vss 2f      $ estimated wire load: about 40 um branch from the filter to the monitor

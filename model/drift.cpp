@@ -73,6 +73,8 @@ Params blend(const Params& home, const Params& far, double share)
     result.filter_c1_f = mix(home.filter_c1_f, far.filter_c1_f, share);
     result.filter_c2_f = mix(home.filter_c2_f, far.filter_c2_f, share);
     result.hold_r_ohm = mix(home.hold_r_ohm, far.hold_r_ohm, share);
+    result.precharge_r_ohm = mix(home.precharge_r_ohm, far.precharge_r_ohm, share);
+    result.bridge_r_ohm = mix(home.bridge_r_ohm, far.bridge_r_ohm, share);
     result.vset_v = mix(home.vset_v, far.vset_v, share);
     return result;
 }

@@ -39,13 +39,14 @@ FilterSegment::FilterSegment(const FilterState& start, const FilterInputs& in)
         return;
     }
 
-    // Held to vset: both nodes settle on vset plus the current through the hold switch
-    const double gr = 1.0 / in.r;
+    // Held to vset: both nodes settle on vset, moved by the current through the held network
+    const double across = 1.0 / in.r + std::max(0.0, in.bridge_conductance);
     const double gh = in.hold_conductance;
-    const double a11 = -(gr + gh) / in.c2;
-    const double a12 = gr / in.c2;
-    const double a21 = gr / in.c1;
-    const double a22 = -gr / in.c1;
+    const double gp = std::max(0.0, in.precharge_conductance);
+    const double a11 = -(across + gh) / in.c2;
+    const double a12 = across / in.c2;
+    const double a21 = across / in.c1;
+    const double a22 = -(across + gp) / in.c1;
     const double trace = a11 + a22;
     const double determinant = a11 * a22 - a12 * a21;
     const double root = std::sqrt(std::max(0.0, 0.25 * trace * trace - determinant));
@@ -54,16 +55,18 @@ FilterSegment::FilterSegment(const FilterState& start, const FilterInputs& in)
     rate[0] = -fast;
     rate[1] = -slow;
 
-    const double final_value = in.vset + in.current / gh;
-    const double y2 = start.vtune - final_value;
-    const double y1 = start.v1 - final_value;
+    const double network = gh * across + gp * across + gh * gp;
+    const double final_vtune = in.vset + in.current * (across + gp) / network;
+    const double final_v1 = in.vset + in.current * across / network;
+    const double y2 = start.vtune - final_vtune;
+    const double y1 = start.v1 - final_v1;
 
     // Expand exp(A t) by its two eigenvalues
     const double span = fast - slow;
-    v2.a = final_value;
+    v2.a = final_vtune;
     v2.p[0] = ((a11 - slow) * y2 + a12 * y1) / span;
     v2.p[1] = -((a11 - fast) * y2 + a12 * y1) / span;
-    v1.a = final_value;
+    v1.a = final_v1;
     v1.p[0] = (a21 * y2 + (a22 - slow) * y1) / span;
     v1.p[1] = -(a21 * y2 + (a22 - fast) * y1) / span;
 }

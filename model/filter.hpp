@@ -15,7 +15,10 @@ struct FilterInputs {
     double c1 = 0.0;
     double c2 = 0.0;
     double current = 0.0;
+    // Held network from vset: to vtune, to C1 past R, and between the two beside R
     double hold_conductance = 0.0;
+    double precharge_conductance = 0.0;
+    double bridge_conductance = 0.0;
     double vset = 0.0;
 };
 

@@ -161,7 +161,8 @@ Engine::Engine(const Params& params_in, const Scenario& scenario_in)
         params.require_band(scenario.bypass.band);
     build_curves();
 
-    const double start = scenario.start_vtune.value_or(params.vmid());
+    // Start a run from enable where the chip has its filter, discharged while it was off
+    const double start = scenario.start_vtune.value_or(scenario.bypass.enabled ? params.vmid() : 0.0);
     filter = {scenario.start_c1.value_or(start), start};
     if (scenario.held_offset_hz) {
         if (scenario.held_from_s > 0.0)
@@ -419,12 +420,16 @@ void Engine::advance(double end)
         inputs.r = params.filter_r_ohm;
         inputs.c1 = params.filter_c1_f;
         inputs.c2 = c2(v);
-        if (out.hold) {
+        if (!out.en) {
+            // Leave the filter floating, since the bias cell's ladder is off and vset with it
+        } else if (out.hold) {
             // Settle where the hold switch leaves the node, above vset by the ripple it rectifies
             const double vset = params.vset_v[out.vsel == 0 ? 1 : out.vsel == 1 ? 0 : 2];
             inputs.hold_conductance = 1.0 / params.hold_r_ohm;
+            inputs.precharge_conductance = 1.0 / params.precharge_r_ohm;
+            inputs.bridge_conductance = 1.0 / params.bridge_r_ohm;
             inputs.vset = oscillating() ? held_vtune(params, physical_band(), vset) : vset;
-        } else if (out.en) {
+        } else {
             double current = offset_current(out.trim, v);
             if (up)
                 current += pump_current(out.trim, v, true);

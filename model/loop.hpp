@@ -121,7 +121,8 @@ struct Scenario {
 
     Crossing crossing;
 
-    // Start state, vtune and C1 charged to it (vmid when empty), or C1 to its own level
+    // Start state, vtune and C1 charged to it, or C1 to its own level. When empty both start at 0 V in a run
+    // from enable, and at vmid in a run with the logic bypassed.
     std::optional<double> start_vtune;
     std::optional<double> start_c1;
 

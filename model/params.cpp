@@ -218,6 +218,12 @@ Params parse_params(const std::string& text, const std::string& name, Records re
         } else if (key == "hold_r_ohm") {
             params.hold_r_ohm = reader.scalar(record);
             reader.positive(record, params.hold_r_ohm);
+        } else if (key == "precharge_r_ohm") {
+            params.precharge_r_ohm = reader.scalar(record);
+            reader.positive(record, params.precharge_r_ohm);
+        } else if (key == "bridge_r_ohm") {
+            params.bridge_r_ohm = reader.scalar(record);
+            reader.positive(record, params.bridge_r_ohm);
         } else if (key == "vset_v") {
             const auto values = reader.numbers(record, 0, 3);
             if (!(values[0] < values[1] && values[1] < values[2]))
@@ -238,7 +244,7 @@ Params parse_params(const std::string& text, const std::string& name, Records re
     // Check completeness
     const char* required[] = {"corner", "vdd", "reference_hz", "vtune_points", "vtune_load_f", "vtune_ripple_v",
                               "pfd_overlap_s", "divider_delay_s", "filter_r_ohm", "filter_c1_f", "filter_c2_f",
-                              "hold_r_ohm", "vset_v"};
+                              "hold_r_ohm", "precharge_r_ohm", "bridge_r_ohm", "vset_v"};
     for (const char* key : required) {
         const bool kept_at_home = std::string(key) == "pfd_overlap_s" || std::string(key) == "divider_delay_s";
         if (records == Records::drift_end && kept_at_home)

@@ -41,7 +41,10 @@ struct Params {
     double filter_r_ohm = 0.0;
     double filter_c1_f = 0.0;
     double filter_c2_f = 0.0;
+    // Held network as a delta from the vset level: to vtune, to C1, and from vtune to C1 beside R
     double hold_r_ohm = 0.0;
+    double precharge_r_ohm = 0.0;
+    double bridge_r_ohm = 0.0;
     std::array<double, 3> vset_v{};
     std::optional<double> lockwin_s;
 

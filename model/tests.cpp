@@ -302,7 +302,12 @@ void test_vmid_only()
     const Calibration found = calibrate(params);
     check(found.band == reference.band && found.trim == reference.trim,
           "vmid file calibrates to band " + std::to_string(found.band) + ", trim " + std::to_string(found.trim));
-    check(found.counts == reference.counts, "count windows differ from the whole file's");
+    // Allow a count either way, since the start from 0 V runs through band 0's curve, which the vmid file lacks,
+    // and leaves the oscillator's phase a fraction of a cycle apart at each window
+    bool same = found.counts.size() == reference.counts.size();
+    for (std::size_t k = 0; same && k < found.counts.size(); ++k)
+        same = std::abs(found.counts[k] - reference.counts[k]) <= 1;
+    check(same, "count windows differ from the whole file's by more than one count");
 
     // Hold band 3 at vmid where the whole file holds it, and lift its node by its offset
     double interval = 0.0;
@@ -560,6 +565,33 @@ void test_filter()
         near(exact_integral, integral, 1e-6 * std::abs(integral), name + " integral of vtune");
     }
 
+    // Held network with the precharge path, against its DC solution by Cramer's rule and its C1 time constant
+    {
+        model::FilterInputs in;
+        in.r = 23400.0;
+        in.c1 = 48e-12;
+        in.c2 = 1.2e-12;
+        in.current = 2e-6;
+        in.hold_conductance = 1.0 / 18200.0;
+        in.precharge_conductance = 1.0 / 13000.0;
+        in.bridge_conductance = 1.0 / 2600.0;
+        in.vset = 0.9;
+        const model::FilterSegment segment({0.0, 0.0}, in);
+        const double across = 1.0 / in.r + in.bridge_conductance;
+        const double y11 = across + in.hold_conductance;
+        const double y22 = across + in.precharge_conductance;
+        const double drive1 = in.current + in.hold_conductance * in.vset;
+        const double drive2 = in.precharge_conductance * in.vset;
+        const double determinant = y11 * y22 - across * across;
+        const auto settled = segment.state(100e-6);
+        near(settled.vtune, (drive1 * y22 + across * drive2) / determinant, 1e-9, "held vtune with a current");
+        near(settled.v1, (y11 * drive2 + across * drive1) / determinant, 1e-9, "held C1 with a current");
+        const double source = 1.0 / (in.precharge_conductance +
+                                     in.hold_conductance * across / (in.hold_conductance + across));
+        near(1.0 / segment.slowest_rate(), in.c1 * source, 0.03 * in.c1 * source, "C1 precharge time constant");
+        near(1.0 / segment.slowest_rate(), 0.38e-6, 0.02e-6, "C1 precharge time constant near 0.38 us");
+    }
+
     // Conserve charge while pumping
     model::FilterInputs in;
     in.r = 23500.0;
@@ -569,6 +601,88 @@ void test_filter()
     const model::FilterSegment segment({0.9, 0.9}, in);
     const auto end = segment.state(3e-9);
     near(in.c1 * end.v1 + in.c2 * end.vtune, 20.5e-12 * 0.9 - 80e-6 * 3e-9, 1e-20, "charge after a pump pulse");
+}
+
+// Calibration from a drifted C1
+
+// A loop locked on channel 0 is drifted until vtune reaches low, then restarted on channel 1. Returns the
+// restart's first count, on bit 3 of the search.
+int restart_bit3_count(const model::Params& params, double low, double& c1_at_restart, double& offset)
+{
+    model::Scenario scenario;
+    scenario.writes.push_back({0.2e-6, model::reg_control, model::control_enable});
+    model::Loop loop(params, scenario);
+    if (!loop.run_until([](model::Loop& l) { return l.locked(); }, 60e-6))
+        throw model::Error("no lock on channel 0 before the drift");
+
+    // Find the offset that puts the locked band's vtune at low
+    const int band = loop.band();
+    const model::Curve curve = model::band_curve(params, band);
+    offset = 24 * params.reference_hz - curve.value(low);
+    model::Scenario drifted = scenario;
+    const double from = loop.time() + 10e-6;
+    drifted.band_drift = {{from, 0.0}, {from + 100e-6, offset}};
+    const double restart = from + 130e-6;
+    drifted.writes.push_back({restart, model::reg_control, model::control_enable | model::control_channel});
+    model::Loop run(params, drifted);
+    run.run_until(restart - 1e-6);
+    c1_at_restart = run.c1();
+    run.run_until(restart + 8e-6);
+    for (const model::CountWindow& window : run.count_windows()) {
+        if (window.start > restart)
+            return window.count;
+    }
+    throw model::Error("no count window after the restart");
+}
+
+// The same channel 1 search from enable with C1 and vtune at vmid
+int settled_bit3_count(const model::Params& params, double offset)
+{
+    model::Scenario scenario;
+    scenario.writes.push_back({0.2e-6, model::reg_control, model::control_enable | model::control_channel});
+    scenario.start_vtune = params.vmid();
+    scenario.band_offset_hz = offset;
+    model::Loop loop(params, scenario);
+    loop.run_until(7e-6);
+    if (loop.count_windows().empty())
+        throw model::Error("no count window from enable");
+    return loop.count_windows().front().count;
+}
+
+void test_precharge()
+{
+    // Take ss_hot-like values: 1.71 V, the vset ladder's levels, R and C1 high, and the held network of a
+    // source of 7.5 kOhm, a hold switch of 1.5 kOhm and a precharge switch of 1.1 kOhm
+    model::Params params = case_params();
+    params.vdd = 1.71;
+    params.vset_v = {0.76, 0.855, 0.95};
+    params.filter_r_ohm = 26.5e3;
+    params.filter_c1_f = 54e-12;
+    const double source = 7500.0, hold = 1500.0, precharge = 1100.0;
+    const double total = 1.0 / source + 1.0 / hold + 1.0 / precharge;
+    params.hold_r_ohm = source * hold * total;
+    params.precharge_r_ohm = source * precharge * total;
+    params.bridge_r_ohm = hold * precharge * total;
+
+    double c1 = 0.0, offset = 0.0;
+    const int restarted = restart_bit3_count(params, 0.40, c1, offset);
+    const int settled = settled_bit3_count(params, offset);
+    std::cerr << "precharge: C1 " << c1 << " V at the restart, bit 3 counts " << restarted << " after it and "
+              << settled << " from vmid\n";
+    near(c1, 0.40, 0.01, "C1 at the restart");
+    check(std::abs(restarted - settled) <= 2, "bit 3 reads " + std::to_string(restarted) + " after the restart, " +
+                                                   std::to_string(settled) + " from vmid");
+
+    // Without the precharge path C1 settles through R, and the same window reads several counts low
+    model::Params unswitched = params;
+    unswitched.hold_r_ohm = source + hold;
+    unswitched.precharge_r_ohm = 1e12;
+    unswitched.bridge_r_ohm = 1e12;
+    const int slow = restart_bit3_count(unswitched, 0.40, c1, offset);
+    const int slow_settled = settled_bit3_count(unswitched, offset);
+    std::cerr << "precharge: without the switch bit 3 counts " << slow << " against " << slow_settled << "\n";
+    check(slow_settled - slow >= 5, "without the precharge path bit 3 reads only " +
+                                        std::to_string(slow_settled - slow) + " counts low");
 }
 
 // Open-loop gain
@@ -1465,7 +1579,7 @@ const std::map<std::string, std::function<void()>> groups = {
     {"reading", test_reading}, {"linear", test_linear},   {"start", test_start},
     {"step_response", test_step_response}, {"phase_response", test_phase_response}, {"scenario", test_scenario}, {"logic", test_logic}, {"range_limit", test_range_limit},
     {"noise", test_noise},     {"restart", test_restart}, {"static_phase", test_static_phase},
-    {"monitor", test_monitor}, {"drift", test_drift},
+    {"monitor", test_monitor}, {"drift", test_drift}, {"precharge", test_precharge},
 };
 
 }  // namespace

@@ -1,7 +1,9 @@
 // Start-up, calibration and self-test sequencer
 
 module logic_sequencer #(
-    parameter int START_CYCLES  = 80,
+    // Start with the count window's own settling gives C1 1.3 us of precharge before the first count, so it
+    // settles to 3 time constants of vset's source at ss_hot from 0 V or from a rail trip
+    parameter int START_CYCLES  = 84,
     parameter int SETTLE_CYCLES = 20,
     parameter int COUNT_CYCLES  = 320,
     parameter int HALF_STEP     = 40,
@@ -265,7 +267,7 @@ module logic_sequencer #(
                 force_active <= force_codes;
 
             end else if (state != START && (channel_change || force_change || loss_restart || rail_restart)) begin
-                // Open the loop and calibrate afresh for the new channel or mode
+                // Open the loop and restart through Start, so C1 is precharged before any count
                 chan               <= channel;
                 force_active       <= force_codes;
                 window_abort       <= 1'b1;
@@ -273,12 +275,8 @@ module logic_sequencer #(
                 hold               <= 1'b1;
                 vsel               <= VMID;
                 calibration_done   <= 1'b0;
-                if (force_codes) begin
-                    state <= SETTLE;
-                    timer <= 7'(SETTLE_CYCLES - 1);
-                end else begin
-                    state <= SEARCH;
-                end
+                state              <= START;
+                timer              <= 7'(START_CYCLES - 1);
 
             end else begin
                 case (state)

@@ -235,6 +235,53 @@ def test_filter_that_is_no_rc_fails():
         bench.filter_elements(frequencies, lossy, 20e6)
 
 
+def held_points(source, hold, precharge, resistor, level=0.9, span=0.02):
+    """Source currents of a star network: a level behind source to a node joined by hold to out and by precharge
+    to C1, with R from out to C1. Each point gives the currents into the out and C1 sources in uA."""
+    def currents(out, c1, held):
+        conductances = [1 / source, 1 / hold if held else 0.0, 1 / precharge if held else 0.0]
+        node = (level * conductances[0] + out * conductances[1] + c1 * conductances[2]) / sum(conductances)
+        into_out = (node - out) * conductances[1] + (c1 - out) / resistor
+        into_c1 = (node - c1) * conductances[2] + (out - c1) / resistor
+        return into_out * 1e6, into_c1 * 1e6
+
+    points = {}
+    for held in ("high", "low"):
+        for node in ("out", "c1"):
+            for side, offset in (("up", span / 2), ("down", -span / 2)):
+                out = level + (offset if node == "out" else 0.0)
+                c1 = level + (offset if node == "c1" else 0.0)
+                points[(held, node, side)] = currents(out, c1, held == "high")
+    return points
+
+
+def test_held_network_known_star():
+    source, hold, precharge, resistor = 7000.0, 1400.0, 1000.0, 23400.0
+    network = bench.held_network(held_points(source, hold, precharge, resistor), 0.02)
+    total = 1 / source + 1 / hold + 1 / precharge
+    assert network["hold_r_ohm"] == pytest.approx(source * hold * total, rel=1e-6)
+    assert network["precharge_r_ohm"] == pytest.approx(source * precharge * total, rel=1e-6)
+    assert network["bridge_r_ohm"] == pytest.approx(hold * precharge * total, rel=1e-6)
+    assert network["hold_r_ohm"] == pytest.approx(18200, rel=0.01)
+
+
+def test_held_network_tells_the_switches_apart():
+    one = bench.held_network(held_points(7000.0, 1400.0, 1000.0, 23400.0), 0.02)
+    other = bench.held_network(held_points(7000.0, 1000.0, 1400.0, 23400.0), 0.02)
+    assert one["hold_r_ohm"] == pytest.approx(other["precharge_r_ohm"], rel=1e-6)
+    assert one["precharge_r_ohm"] == pytest.approx(other["hold_r_ohm"], rel=1e-6)
+    assert one["hold_r_ohm"] > one["precharge_r_ohm"]
+
+
+def test_held_network_fails_without_a_point_or_a_precharge_path():
+    points = held_points(7000.0, 1400.0, 1000.0, 23400.0)
+    del points[("high", "c1", "down")]
+    with pytest.raises(Failure, match="lacks"):
+        bench.held_network(points, 0.02)
+    with pytest.raises(Failure, match="no precharge path"):
+        bench.held_network(held_points(7000.0, 1400.0, 1e15, 23400.0), 0.02)
+
+
 def modulated_rises(f0, deviation, tone, stop):
     """Zero crossings of a carrier whose frequency is f0 + deviation sin(2 pi tone t)."""
     def phase(t):

@@ -22,7 +22,8 @@ def full_values():
         "pump_up_a": {code: [60e-6 + 2.5e-6 * code] * 5 for code in range(32)},
         "pump_dn_a": {code: [61e-6 + 2.5e-6 * code] * 5 for code in range(32)},
         "pfd_overlap_s": 3.0e-10, "divider_delay_s": 3.7e-10, "filter_r_ohm": 23500, "filter_c1_f": 20e-12,
-        "filter_c2_f": 0.2e-12, "hold_r_ohm": 400, "vset_v": [0.8, 0.9, 1.0], "static_phase_s": -1.9e-11,
+        "filter_c2_f": 0.2e-12, "hold_r_ohm": 400, "precharge_r_ohm": 1100, "bridge_r_ohm": 850,
+        "vset_v": [0.8, 0.9, 1.0], "static_phase_s": -1.9e-11,
     }
 
 
@@ -66,8 +67,8 @@ def test_comments_and_blank_lines_are_ignored():
     assert params.parse(text)["vdd"] == 1.8
 
 
-@pytest.mark.parametrize("record", ["vtune_ripple_v", "hold_r_ohm", "corner", "vset_v", "filter_c2_f",
-                                    "vtune_offset_v"])
+@pytest.mark.parametrize("record", ["vtune_ripple_v", "hold_r_ohm", "precharge_r_ohm", "bridge_r_ohm", "corner",
+                                    "vset_v", "filter_c2_f", "vtune_offset_v"])
 def test_missing_record_fails(record):
     text = "\n".join(line for line in lines_of(params.format_params(full_values()))
                      if not line.startswith(record + " "))

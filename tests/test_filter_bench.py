@@ -12,8 +12,8 @@ FIGURE = re.compile(r"^(filter_[a-z0-9_]+) = (\S+)$", re.M)
 
 
 def ideal_filter(resistance, c1, shunt=0.1e-12):
-    return (".subckt loop_filter vtune vss\n"
-            f"rzero vtune zero {resistance:g}\ncint zero vss {c1:g}\ncshunt vtune vss {shunt:g}\n"
+    return (".subckt loop_filter vtune c1 hold vset vdd vss\n"
+            f"rzero vtune c1 {resistance:g}\ncint c1 vss {c1:g}\ncshunt vtune vss {shunt:g}\n"
             ".ends loop_filter\n")
 
 

@@ -1,5 +1,5 @@
 * Loop filter stand-in
-.subckt loop_filter vtune vss
-rzero vtune zero 46k
-cone zero vss 12p
+.subckt loop_filter vtune c1 hold vset vdd vss
+rzero vtune c1 46k
+cone c1 vss 12p
 .ends

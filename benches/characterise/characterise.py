@@ -30,7 +30,7 @@ LEAVES = ["coil", "vco_core", "capbank", "lo_buffer", "prescaler", "counters", "
 PART_CELLS = {
     "osc": ["coil", "vco_core", "capbank", "lo_buffer", "bias", "pump", "loop_filter", "prescaler", "counters",
             "fcounter"],
-    "pump": ["bias", "pump"],
+    "pump": ["bias", "pump", "loop_filter"],
     "pfd": ["bias", "pump", "pfd"],
     "divider": ["prescaler", "counters", "fcounter", "pfd"],
     "filter": ["loop_filter"],
@@ -1034,6 +1034,39 @@ def load_bands(bands):
     return sorted({min(bands), max(bands)})
 
 
+def held_network(held, span):
+    """Delta of the held network from the vset level, as the model takes it: hold_r_ohm to vtune,
+    precharge_r_ohm to C1 and bridge_r_ohm between vtune and C1 beside R.
+
+    held maps (hold, stepped node, side) to the currents into the out and C1 sources in uA, with the stepped
+    node span V apart between its up and down sides. Hold low gives R alone, which is taken off the bridge.
+    """
+    def slope(hold, node):
+        try:
+            up, down = held[(hold, node, "up")], held[(hold, node, "down")]
+        except KeyError as missing:
+            raise Failure(f"the held network lacks the point {missing}") from None
+        # Current drawn from each source per volt of the stepped node
+        return [-(u - d) * 1e-6 / span for u, d in zip(up, down)]
+
+    out_out, c1_out = slope("high", "out")
+    out_c1, c1_c1 = slope("high", "c1")
+    _, c1_out_low = slope("low", "out")
+    across = -0.5 * (c1_out + out_c1)
+    resistor = -c1_out_low
+    # A bridge above ten times R would mean that the precharge switch never closed
+    if not (resistor > 0 and across > 1.1 * resistor):
+        raise Failure(f"the held network shows no precharge path: {across:.4g} S across with hold high, "
+                      f"{resistor:.4g} S with it low")
+    to_vtune, to_c1 = out_out - across, c1_c1 - across
+    if not (to_vtune > 0 and to_c1 > 0):
+        raise Failure(f"the held network has a conductance that is not positive: {to_vtune:.4g} S to vtune, "
+                      f"{to_c1:.4g} S to C1")
+    if abs(c1_out - out_c1) > 0.05 * across:
+        raise Failure(f"the held network is not reciprocal: {-c1_out:.4g} and {-out_c1:.4g} S")
+    return {"hold_r_ohm": 1 / to_vtune, "precharge_r_ohm": 1 / to_c1, "bridge_r_ohm": 1 / (across - resistor)}
+
+
 def pump_job(setup):
     vdd, vmid = setup.vdd, setup.vmid
     steps = []
@@ -1044,14 +1077,19 @@ def pump_job(setup):
                   f"echo \"vset {name} $&level\""]
     steps += ["alter vsel0 dc=0", "alter vsel1 dc=0"]
 
-    # Hold switch and ladder tap at vmid, from the current at 10 mV either side
-    steps.append(f"alter vhold dc={vdd:g}")
-    for side, offset in (("high", 0.01), ("low", -0.01)):
-        steps += [f"alter vout dc={vmid + offset:.5f}", "op", "let current = i(vout)*1e6",
-                  f"echo \"hold {side} $&current\""]
-    steps.append("alter vhold dc=0")
+    # Held network at vmid, from both sources' currents at 10 mV either side of out and of C1
+    for hold in ("high", "low"):
+        steps.append(f"alter vhold dc={vdd if hold == 'high' else 0:g}")
+        for node, other in (("out", "c1"), ("c1", "out")):
+            if hold == "low" and node == "c1":
+                continue
+            for side, offset in (("up", 0.01), ("down", -0.01)):
+                steps += [f"alter v{node} dc={vmid + offset:.5f}", f"alter v{other} dc={vmid:.5f}", "op",
+                          "let out_current = i(vout)*1e6", "let c1_current = i(vc1)*1e6",
+                          f"echo \"held {hold} {node} {side} $&out_current $&c1_current\""]
+    steps += ["alter vhold dc=0", f"alter vc1 dc={vmid:.5f}"]
 
-    # Pump currents against trim code and out
+    # Pump currents against trim code and out, C1 moved with out so R carries nothing
     for code in range(32):
         steps += [f"alter vt{bit} dc={vdd if (code >> bit) & 1 else 0:g}" for bit in range(5)]
         for direction in ("up", "dn"):
@@ -1059,18 +1097,19 @@ def pump_job(setup):
             steps += [f"alter vup dc={vdd if on else 0:g}", f"alter vupb dc={0 if on else vdd:g}",
                       f"alter vdn dc={0 if on else vdd:g}", f"alter vdnb dc={vdd if on else 0:g}"]
             for index, point in enumerate(setup.points):
-                steps += [f"alter vout dc={point:.5f}", "op", "let current = i(vout)*1e6",
-                          f"echo \"pump {direction} {code} {index} $&current\""]
+                steps += [f"alter vout dc={point:.5f}", f"alter vc1 dc={point:.5f}", "op",
+                          "let current = i(vout)*1e6", f"echo \"pump {direction} {code} {index} $&current\""]
     steps.append('echo "done pump"')
     deck = fill("pump.cir", {**setup.fields("pump"), "steps": "\n".join(steps)})
 
     def read(folder, text, done):
         levels = dict(re.findall(r"^vset (\w+) (\S+)$", text, re.M))
-        holds = dict(re.findall(r"^hold (\w+) (\S+)$", text, re.M))
+        held = {(hold, node, side): (float(out), float(c1)) for hold, node, side, out, c1 in
+                re.findall(r"^held (high|low) (out|c1) (up|down) (\S+) (\S+)$", text, re.M)}
         currents = re.findall(r"^pump (up|dn) (\d+) (\d) (\S+)$", text, re.M)
-        if set(levels) != {"vlo", "vmid", "vhi"} or set(holds) != {"high", "low"} or len(currents) != 320:
-            raise Failure(f"the pump deck printed {len(levels)} levels, {len(holds)} hold points and "
-                          f"{len(currents)} currents, not 3, 2 and 320")
+        if set(levels) != {"vlo", "vmid", "vhi"} or len(held) != 6 or len(currents) != 320:
+            raise Failure(f"the pump deck printed {len(levels)} levels, {len(held)} held points and "
+                          f"{len(currents)} currents, not 3, 6 and 320")
         up = {code: [0.0] * 5 for code in range(32)}
         dn = {code: [0.0] * 5 for code in range(32)}
         for direction, code, index, value in currents:
@@ -1080,15 +1119,12 @@ def pump_job(setup):
         for table, name in ((up, "up"), (dn, "dn")):
             if not all(value > 0 for values in table.values() for value in values):
                 raise Failure(f"a pump {name} current is not positive: {table}")
-        # The source takes current out of the switch when out sits above vset
-        step = (float(holds["low"]) - float(holds["high"])) * 1e-6
-        if not step > 0:
-            raise Failure("the hold switch conducts no current")
-        hold = 0.02 / step
+        network = held_network(held, 0.02)
         vset = [float(levels[name]) for name in ("vlo", "vmid", "vhi")]
         say(f"pump {up[TRIM_CODE][2] * 1e6:.2f} uA up, {dn[TRIM_CODE][2] * 1e6:.2f} uA down at code "
-            f"{TRIM_CODE} and vmid; hold {hold:.0f} Ohm; vset {vset}")
-        return {"pump_up_a": up, "pump_dn_a": dn, "hold_r_ohm": hold, "vset_v": vset}
+            f"{TRIM_CODE} and vmid; held network {network['hold_r_ohm']:.0f} Ohm to vtune, "
+            f"{network['precharge_r_ohm']:.0f} Ohm to C1, {network['bridge_r_ohm']:.0f} Ohm between; vset {vset}")
+        return {"pump_up_a": up, "pump_dn_a": dn, **network, "vset_v": vset}
 
     return Job("pump", setup.folder / "pump", deck, read)
 

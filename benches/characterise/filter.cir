@@ -4,7 +4,11 @@ Loop filter admittance {{name}}
 
 * Filter driven at vmid
 vdrive vtune 0 dc {{vmid}} ac 1
-xfilter vtune 0 loop_filter
+xfilter vtune c1 0 vset vdd 0 loop_filter
+
+* Precharge switch off, as in the closed loop
+vsupply vdd 0 {{vdd}}
+vset vset 0 {{vmid}}
 
 .control
 set wr_singlescale

@@ -23,7 +23,7 @@ xbuffer tank_p tank_n lo_p lo_n dclk vbn vdd 0 lo_buffer
 
 * vtune driven as the loop and the self-test drive it, from vset through the held pump with the filter on the node
 xpump up upb dn dnb vtune iref t0 t1 t2 t3 t4 hold vset vdd 0 pump
-xfilter vtune 0 loop_filter
+xfilter vtune c1 hold vset vdd 0 loop_filter
 vvaractor vtune varactor 0
 
 * vset from the bias cell's ladder, or from a source behind the tap's impedance and a copy of its decoupling

@@ -9,7 +9,7 @@ POINTS = 5
 # Records of each part: name, count of numbers (None when the record is keyed by a code)
 PART_RECORDS = {
     "osc": ["band", "vtune_offset_v", "vtune_load_f", "vtune_ripple_v"],
-    "pump": ["pump_up_a", "pump_dn_a", "hold_r_ohm", "vset_v"],
+    "pump": ["pump_up_a", "pump_dn_a", "hold_r_ohm", "precharge_r_ohm", "bridge_r_ohm", "vset_v"],
     "pfd": ["pfd_overlap_s"],
     "divider": ["divider_delay_s"],
     "filter": ["filter_r_ohm", "filter_c1_f", "filter_c2_f"],
@@ -25,7 +25,8 @@ KEYED = {"band": BANDS, "vtune_offset_v": BANDS, "pump_up_a": CODES, "pump_dn_a"
 WIDTHS = {
     "vdd": 1, "reference_hz": 1, "vtune_points": POINTS, "band": POINTS, "vtune_offset_v": POINTS,
     "vtune_load_f": POINTS, "vtune_ripple_v": 1, "pump_up_a": POINTS, "pump_dn_a": POINTS, "pfd_overlap_s": 1,
-    "divider_delay_s": 1, "filter_r_ohm": 1, "filter_c1_f": 1, "filter_c2_f": 1, "hold_r_ohm": 1, "vset_v": 3,
+    "divider_delay_s": 1, "filter_r_ohm": 1, "filter_c1_f": 1, "filter_c2_f": 1, "hold_r_ohm": 1,
+    "precharge_r_ohm": 1, "bridge_r_ohm": 1, "vset_v": 3,
     "lockwin_s": 1, "static_phase_s": 1,
 }
 
@@ -147,7 +148,7 @@ def format_params(params, parts=DEFAULT_PARTS, bands=range(BANDS)):
         if part in parts:
             lines += [f"{name} {params[name]:.6e}" for name in PART_RECORDS[part]]
     if "pump" in parts:
-        lines.append(f"hold_r_ohm {params['hold_r_ohm']:.6e}")
+        lines += [f"{name} {params[name]:.6e}" for name in ("hold_r_ohm", "precharge_r_ohm", "bridge_r_ohm")]
         lines.append(f"vset_v {_numbers(params['vset_v'])}")
     if "lockwin_s" in params:
         lines.append(f"lockwin_s {params['lockwin_s']:.6e}")

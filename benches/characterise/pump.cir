@@ -1,4 +1,4 @@
-Pump currents, hold switch and vset levels {{name}}
+Pump currents, held network and vset levels {{name}}
 .include "{{header}}"
 .include "{{netlist}}"
 
@@ -25,6 +25,12 @@ vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 0
+
+* Filter, C1 held by a source
+* The precharge switch joins C1 to the same vset node as the hold switch, so the held network is read as a
+* whole from the currents of both sources.
+xfilter out c1 hold vset vdd 0 loop_filter
+vc1 c1 0 {{vmid}}
 
 .control
 {{steps}}

@@ -28,7 +28,7 @@ xfcounter dclk fcen fcclr q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 vdd 0 fc
 xpfd ref div up upb dn dnb vdd 0 pfd
 xpump up upb dn dnb pumpout iref 0 0 0 0 vdd hold vset vdd 0 pump
 vsense pumpout vtune 0
-xfilter vtune 0 loop_filter
+xfilter vtune c1 hold vset vdd 0 loop_filter
 xlockwin ref div up dn lead_ref lead_div vdd 0 lockwin
 
 * The hold switch sets vtune at vset before the pump takes over

@@ -1,7 +1,11 @@
 Loop filter resistance and integrating capacitance
 * Drive the filter at mid-supply and read its impedance
 vdrive vtune 0 dc {vdd/2} ac 1
-xfilter vtune 0 loop_filter
+xfilter vtune c1 0 vset vdd 0 loop_filter
+
+* Precharge switch off, as in the closed loop
+vsupply vdd 0 {vdd}
+vset vset 0 {vdd/2}
 
 .control
 * One thread a run: the device loops' threads only spin while the other benches hold the cores

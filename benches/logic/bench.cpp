@@ -60,6 +60,8 @@ Params nominal_params()
     p.filter_c1_f = 20e-12;
     p.filter_c2_f = 0.2e-12;
     p.hold_r_ohm = 400;
+    p.precharge_r_ohm = 1100;
+    p.bridge_r_ohm = 850;
     p.vset_v = {0.8, 0.9, 1.0};
     p.lockwin_s = 1.0e-9;
     return p;

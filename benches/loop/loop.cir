@@ -50,7 +50,7 @@ ikick tank_n tank_p pulse(0 5m 0 10p 10p 80p 1)
 
 * Preset tuning voltage, filter, PFD and divider
 * vtune starts below C1 by the lift that the varactors give it as the oscillation builds.
-.ic v(vtune)={{vtune}} v(xsynth.xfilter.zero)={{vtune_c1}}
+.ic v(vtune)={{vtune}} v(xsynth.c1)={{vtune_c1}}
 {{start}}
 
 * Fixed 10 ps step. The static phase bench's trtol=1 and chgtol=1e-16 would remove about -10 ps of false charge

@@ -3,7 +3,11 @@ Loop filter noise current into vtune {{name}}
 .include "{{netlist}}"
 
 * Filter with vtune held, its current sensed
-xfilter vtune 0 loop_filter
+xfilter vtune c1 0 vset vdd 0 loop_filter
+
+* Precharge switch off, as in the closed loop
+vsupply vdd 0 {{vdd}}
+vset vset 0 {{vmid}}
 vtune vtune 0 dc {{vmid}} ac 1
 hsense sense 0 vtune 1
 

@@ -22,7 +22,7 @@ xbuffer tank_p tank_n lo_p lo_n dclk vbn vdd 0 lo_buffer
 * vtune held through the pump's hold switch at the level that gives the channel, with the filter on the node
 vset vset 0 {{vset}}
 xpump up upb dn dnb vtune iref t0 t1 t2 t3 t4 hold vset vdd 0 pump
-xfilter vtune 0 loop_filter
+xfilter vtune c1 hold vset vdd 0 loop_filter
 
 * Pump held at code 16, controls through a driver resistance
 rup up 0 1k

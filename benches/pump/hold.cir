@@ -18,9 +18,9 @@ vcode code 0 {vdd}
 * Bias, pump held and filter starting from 0 V
 xbias en vsel0 vsel1 iref vbp vbn vset vdd 0 bias
 xpump low vdd low vdd vtune iref low low low low code hold vset vdd 0 pump
-xfilter vtune 0 loop_filter
+xfilter vtune c1 hold vset vdd 0 loop_filter
 cvaractor vtune 0 0.5p
-.ic v(xfilter.zero)=0
+.ic v(c1)=0
 
 .options method=trap
 .tran 1n 12u 0 5n
@@ -30,12 +30,12 @@ run
 echo "hold: vset and vtune at the end of each level, and the C1 voltage"
 meas tran mid_vset find v(vset) at=3.99u
 meas tran mid_vtune find v(vtune) at=3.99u
-meas tran mid_c1 find v(xfilter.zero) at=3.99u
+meas tran mid_c1 find v(c1) at=3.99u
 meas tran low_vset find v(vset) at=7.99u
-meas tran low_c1 find v(xfilter.zero) at=7.99u
+meas tran low_c1 find v(c1) at=7.99u
 meas tran high_vset find v(vset) at=11.99u
-meas tran high_c1 find v(xfilter.zero) at=11.99u
+meas tran high_c1 find v(c1) at=11.99u
 * Settling of C1 to 2 mV of the new level after the low-to-high step
-meas tran high_settle_s when v(xfilter.zero)=v(vset)-2m cross=last
+meas tran high_settle_s when v(c1)=v(vset)-2m cross=last
 .endc
 .end

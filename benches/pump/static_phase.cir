@@ -43,7 +43,7 @@ xbias en sel sel iref vbp vbn vset vdd 0 bias
 xpfd ref div up upb dn dnb vdd 0 pfd
 xpump up upb dn dnb pumpout iref sel sel sel sel code hold level vdd 0 pump
 vsense pumpout vtune 0
-xfilter vtune 0 loop_filter
+xfilter vtune c1 hold level vdd 0 loop_filter
 
 * Oscillator loads on vtune, vbp and vbn
 cvaractor vtune 0 0.5p

@@ -47,7 +47,7 @@ xbias en sel sel iref vbp vbn vset vdd 0 bias
 xpfd ref div up upb dn dnb vdd 0 pfd
 xpump up upb dn dnb pumpout iref t0 t1 t2 t3 t4 hold level vdd 0 pump
 vsense pumpout vtune 0
-xfilter vtune 0 loop_filter
+xfilter vtune c1 hold level vdd 0 loop_filter
 
 * Varactor load measured at the lock vtune, and the oscillator's bias loads
 cvaractor vtune 0 {{load}}
