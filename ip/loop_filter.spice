@@ -71,13 +71,13 @@ xcint59 c1 vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 xcint60 c1 vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 
 * C1 precharge
-* While hold is high C1 is tied to vset past R, so it follows vset through the tap's own 6 to 7 kOhm (about
+* While hold is high C1 is tied to vset past R, so it follows vset through the tap's own 7 to 8 kOhm (about
 * 0.4 us) rather than through R as well (1.5 us). It starts near 0 V at enable and up to 0.5 V from vmid
 * after a monitor restart, and through R alone the first count window would read 20 counts low.
 xmprehinvn holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
 xmprehinvp holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum inverter
-xmpren c1 hold vset vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 1 kOhm with the pmos at vmid, small beside the tap
-xmprep c1 holdb vset vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; sized as the bias cell's level gates, whose off leakage on 48 pF is negligible
+xmpren c1 hold vset vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; about 0.9 kOhm with the pmos at vmid, small beside the tap's 7.4 kOhm
+xmprep c1 holdb vset vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; as the hold switch, whose off leakage on 48 pF is negligible
 
 * ripple shunt
 * Placed at the varactor gates, it takes part of the charge that they pump at twice the oscillator frequency.

@@ -1,9 +1,9 @@
 // Start-up, calibration and self-test sequencer
 
 module logic_sequencer #(
-    // Start with the count window's own settling gives C1 1.3 us of precharge before the first count, so it
-    // settles to 3 time constants of vset's source at ss_hot from 0 V or from a rail trip
-    parameter int START_CYCLES  = 84,
+    // Start and the count window's own settling give C1 1.5 us of precharge before the first count, three time
+    // constants of vset's source at ss_hot, from 0 V at enable or from a rail trip
+    parameter int START_CYCLES  = 100,
     parameter int SETTLE_CYCLES = 20,
     parameter int COUNT_CYCLES  = 320,
     parameter int HALF_STEP     = 40,

@@ -877,6 +877,104 @@ void case_monitor_recalibrates(Outcome& outcome, int channel, double target_vtun
                    << loop.band() << ", vtune " << format("%.3f", loop.vtune()) << " V";
 }
 
+// Recalibration from C1 at the low trip, band 8 placed just above the keep floor
+
+// Curves of 115 MHz/V across the window, the held network of the tap's 7 kOhm with a 1.4 kOhm hold switch and a
+// 1 kOhm precharge switch, and the filter's R and C1, so that C1 settles as on the chip
+Params precharge_params(bool switched)
+{
+    Params p = params();
+    for (int code = 0; code < band_count; ++code) {
+        const double middle = 2.130e9 - 21e6 * code;
+        for (int k = 0; k < vtune_point_count; ++k)
+            p.band[code][k] = middle + 115e6 * (p.vtune_points[k] - p.vmid());
+    }
+    p.filter_r_ohm = 23.4e3;
+    p.filter_c1_f = 48e-12;
+    const double source = 7000.0, hold = 1400.0, precharge = 1000.0;
+    const double total = 1.0 / source + 1.0 / hold + 1.0 / precharge;
+    p.hold_r_ohm = switched ? source * hold * total : source + hold;
+    p.precharge_r_ohm = switched ? source * precharge * total : 1e12;
+    p.bridge_r_ohm = switched ? hold * precharge * total : 1e12;
+    return p;
+}
+
+struct RestartResult {
+    int before = -1;
+    int after = -1;
+    double c1 = 0.0;
+    int first_count = 0;
+};
+
+RestartResult restart_from_trip(const Params& p, double static_hz, double final_hz, Outcome& outcome)
+{
+    // Creep to just above the trip, then cross it in 2 us, so the drift has ended before the first window
+    const Curve curve = band_curve(p, 5);
+    const double plateau_hz = channel_hz(0) - curve.value(monitor_margin_v + 0.02) - static_hz;
+    Scenario scenario = enabled(control_enable | control_rail_recalibrate);
+    scenario.band_offset_hz = static_hz;
+    scenario.band_drift = {{drift_start, 0.0}, {drift_start + drift_ramp, plateau_hz},
+                           {drift_start + drift_ramp + 20 * us, plateau_hz},
+                           {drift_start + drift_ramp + 22 * us, final_hz}};
+    Loop loop(p, scenario);
+    RestartResult result;
+    if (run_to_lock(loop, drift_start) < 0) {
+        outcome.require(false, "no lock before the drift");
+        return result;
+    }
+    result.before = loop.band();
+    const std::size_t windows = loop.count_windows().size();
+    loop.run_until([](Loop& l) { return l.hold(); }, drift_start + drift_ramp + 40 * us);
+    result.c1 = loop.c1();
+    if (run_to_lock(loop, loop.time() + 80 * us) < 0)
+        outcome.require(false, "no lock after the recalibration");
+    result.after = loop.band();
+    if (loop.count_windows().size() > windows)
+        result.first_count = loop.count_windows()[windows].count;
+    return result;
+}
+
+void case_monitor_precharge(Outcome& outcome)
+{
+    // Place band 8 ten counts above the keep floor at the drift's end, from band 5 locked near vmid
+    const Params p = precharge_params(true);
+    const double static_hz = -104.5e6;
+    const double floor_hz = (target_count(0) - half_step + 10) * reference_hz / count_cycles;
+    const double final_hz = floor_hz - band_curve(p, 8).value(held_vtune(p, 8, p.vmid())) - static_hz;
+
+    // Settled calibration at the drift's end, from vmid
+    Scenario settled_scenario = enabled(control_enable);
+    settled_scenario.band_offset_hz = static_hz + final_hz;
+    settled_scenario.start_vtune = p.vmid();
+    Loop settled(p, settled_scenario);
+    run_to_lock(settled, enable_at + 80 * us);
+    const int settled_band = settled.band();
+    const int settled_count = settled.count_windows().empty() ? 0 : settled.count_windows().front().count;
+    outcome.require(settled_band == 8 && std::abs(settled_count - (target_count(0) - half_step + 10)) <= 1,
+                    "set-up gives band " + std::to_string(settled_band) + " and a bit 3 count of " +
+                        std::to_string(settled_count) + ", not band 8 ten counts above the floor");
+
+    // Recalibrate from the trip
+    const RestartResult result = restart_from_trip(p, static_hz, final_hz, outcome);
+    outcome.require(result.before == 5, "band " + std::to_string(result.before) + " before the drift, not 5");
+    outcome.require(std::abs(result.c1 - monitor_margin_v) < 0.03,
+                    "C1 at " + format("%.3f", result.c1) + " V when the loop opened");
+    outcome.require(result.after == settled_band, "recalibrated to band " + std::to_string(result.after) +
+                                                      ", a settled calibration gives " +
+                                                      std::to_string(settled_band));
+    outcome.require(std::abs(result.first_count - settled_count) <= 2,
+                    "bit 3 reads " + std::to_string(result.first_count) + " after the trip against " +
+                        std::to_string(settled_count) + " settled");
+
+    // Without the precharge path C1 settles through R, and the same window reads several counts lower
+    const RestartResult unswitched = restart_from_trip(precharge_params(false), static_hz, final_hz, outcome);
+    outcome.require(unswitched.first_count <= result.first_count - 5,
+                    "without the precharge path bit 3 still reads " + std::to_string(unswitched.first_count));
+    outcome.detail << " C1 " << format("%.3f", result.c1) << " V at the trip, bit 3 reads " << result.first_count
+                   << " against " << settled_count << " settled, band " << result.before << " to " << result.after
+                   << "; without the precharge path " << unswitched.first_count << " and band " << unswitched.after;
+}
+
 // A comparator stuck high from reset, with the recalibration bit set
 void case_monitor_stuck(Outcome& outcome, int channel, bool high_side)
 {
@@ -1058,6 +1156,7 @@ std::vector<Case> cases()
     list.push_back({"vtune_monitor_low_n25", [](Outcome& o) { case_monitor_drift(o, 1, 0.425); }});
     list.push_back({"vtune_monitor_recalibrates_high_n25", [](Outcome& o) { case_monitor_recalibrates(o, 1, 1.40); }});
     list.push_back({"vtune_monitor_recalibrates_low_n24", [](Outcome& o) { case_monitor_recalibrates(o, 0, 0.40); }});
+    list.push_back({"vtune_monitor_recalibrates_from_c1_at_trip_n24", case_monitor_precharge});
     list.push_back({"vtune_monitor_stuck_high_n24", [](Outcome& o) { case_monitor_stuck(o, 0, true); }});
     list.push_back({"vtune_monitor_stuck_low_n25", [](Outcome& o) { case_monitor_stuck(o, 1, false); }});
     list.push_back({"vtune_monitor_forced_codes", case_monitor_forced});
