@@ -50,7 +50,7 @@ The coil is not inside ``synth``. Connect it across ``tank_p`` and ``tank_n``.
      - Pump trim, 60 uA + 2.5 uA x code (100 uA at code 16), t4 is the MSB
    * - hold
      - in
-     - 1 turns the pump off and ties vtune to vset
+     - 1 turns the pump off, ties vtune to vset and precharges C1 to vset past the filter resistor
    * - en
      - in
      - 1 turns the bias cell on
@@ -139,7 +139,7 @@ Logic ports
    * - ``hold``
      - out
      - 1
-     - Pump hold: both sources off and vtune tied to vset
+     - Pump hold: both sources off, vtune tied to vset and C1 precharged to it
    * - ``vsel``
      - out
      - 2
@@ -270,7 +270,8 @@ Blocks
      - Replica-matched charge pump with a 5-bit trim, current steering and a hold switch
    * - loop_filter
      - res_high_po R of 23.5 kOhm in series with a MIM C1 of 48 pF, and 0.1 pF of MIM from vtune to ground; the
-       varactors add about 1.25 pF at vmid to C2
+       varactors add about 1.25 pF at vmid to C2. A transmission gate sized as the hold switch ties C1 to vset
+       while hold is high
    * - lockwin
      - Two static master-slave flip-flops that sample up on the reference delayed about 1 ns, and dn on the
        divided clock delayed the same, with each delay a hvt pull-up ramp into a MIM
@@ -282,6 +283,38 @@ Blocks
      - Two comparators with cross-coupled loads on vtune, each behind a 370 kOhm res_xhigh_po filter, against the
        1/4 and 3/4 VDD taps of its own switched res_high_po ladder
 
+The loop filter's ports follow, since its C1 node is brought out for the characterisation's held-network deck and
+left unconnected elsewhere in ``synth``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - vtune
+     - Tuning node, R to C1 and the 0.1 pF shunt
+   * - c1
+     - R to C1 node
+   * - hold
+     - 1 closes the precharge switch from vset to c1
+   * - vset
+     - Held level from the bias cell
+   * - vdd, vss
+     - Supply for the switch's inverter, and ground of C1 and the shunt
+
+Start-up and calibration
+------------------------
+
+Setting the enable bit turns the bias cell, oscillator and dividers on and holds vtune at vmid for 100 reference
+cycles (1.25 us). The band search then counts four windows (bits 3 to 0), the pump trim two more, and the loop is
+closed on the chosen band and code. Every restart passes through the same Start, whether it follows a change of
+channel or of forced codes, a loss of lock with recalibration enabled or a flag of the vtune monitor. While
+``hold`` is high, C1 is charged to vset through the filter's precharge switch, so it settles with about 0.4 us
+from 0 V at enable or from the monitor's threshold at a restart, and the first count starts about 1.5 us after
+``hold`` rises. ``doc/logic.rst`` gives the steps and their cycle counts.
+
+Performance
+-----------
 Performance
 -----------
 

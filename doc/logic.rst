@@ -22,8 +22,8 @@ and reads fcounter three cycles after the gate closes.
      - Action
      - Cycles
    * - Start
-     - ``en`` high, ``hold`` high at vmid
-     - 80
+     - ``en`` high, ``hold`` high at vmid, C1 precharged to vset
+     - 100
    * - Band search
      - For bits 3 to 0, set the bit and count a window. The bit is kept while the count exceeds 320 N - 40. Every
        window is also checked against the divided count.
@@ -37,7 +37,13 @@ and reads fcounter three cycles after the gate closes.
        division and 20 cycles at vmid are over.
      - 23
 
-The whole calibration takes about 27.2 us from the enable write, and 26.2 us from a change of channel. The trim keeps Icp Kvco / N at its nominal value. With the pump current
+Every calibration passes through Start, whether it follows the enable write, a change of channel or of forced
+codes, a loss of lock or a monitor flag. While ``hold`` is high the loop filter ties C1 to vset past its resistor,
+and Start with the first window's 20 settling cycles gives C1 about 1.5 us to charge before the first count. C1
+starts near 0 V at enable and up to 0.5 V from vmid after a monitor flag, and through the resistor alone it would
+settle with a time constant of about 1.5 us and read bit 3 about 20 counts low. Through vset's own source of about
+7.5 kOhm it settles with about 0.4 us. The whole calibration takes about 27.5 us from the enable write or from any
+restart. The trim keeps Icp Kvco / N at its nominal value. With the pump current
 in units of 2.5 uA (24 + code), the code is
 
     code = round(40 x S x N / (24 x slope)) - 24
@@ -55,7 +61,8 @@ flag is seen. A window fails at the first cycle with a drift of 2 or a lead flag
 zero and the count of four restarts with a fresh window on the next cycle, so a loop that slipped cycles and
 settled again is reported locked 1024 cycles after its last failure. While locked, a drift of 2 or any lead flag is
 a loss of lock. Each loss sets the sticky flag, which stays set until you write 1 to status bit 1, and, with bit 2 of
-control set, restarts the calibration. A change of channel always opens the loop and calibrates afresh.
+control set, restarts the calibration. A change of channel always opens the loop and calibrates afresh, and a change
+of the forced-codes bit opens the loop and passes through Start to its new codes.
 
 The vtune monitor's flags ``vt_hi`` and ``vt_lo`` each pass through two ``clk`` flip-flops, like the lead flags,
 and show in register 10 while the loop is locked. While vtune is held (start, search, trim, self-test, reading) and
@@ -144,5 +151,10 @@ place a fault on a particular band assume the nominal curves.
        alone from the reading's hold until lock again
    * - Forced codes with the drift to the high threshold and control bit 6 set
      - Flag raised and cleared with vtune, no calibration window
+   * - Band curves of 115 MHz/V drifted from band 5 near vmid until vtune passes the low threshold, with control
+       bit 6 set, C1 48 pF and the held network of the chip, where the drift leaves band 8 ten counts above the
+       keep floor
+     - Recalibrated band equal to that of a calibration from vmid at the drift's end (band 8), bit 3 count within 2
+       of it, and at least 5 counts lower with the precharge path left out
 
 The logic's placement, routing and timing on sky130hd are described in ``doc/flow.rst``.

@@ -24,10 +24,14 @@ the voltage across R are
    v_2 - v_1 = d_\infty + (d_0 - d_\infty)\, e^{-t/\tau}, \qquad
    \tau = R \frac{C_1 C_2}{C_1 + C_2}, \quad d_\infty = \frac{I R C_1}{C_1 + C_2}
 
-so that vtune is :math:`v_2 = (Q_0 + I t + C_1 (v_2 - v_1)) / (C_1 + C_2)`. While ``hold`` is high the pump is off
-and vtune is tied to the vset level through ``hold_r_ohm``. The two node voltages then relax along the two
-eigenvalues of the network to vset plus the offset of the band in use, and the model uses that solution in the same
-closed form. The offset is interpolated linearly between the vtune points and held flat beyond them. It is left out
+so that vtune is :math:`v_2 = (Q_0 + I t + C_1 (v_2 - v_1)) / (C_1 + C_2)`. While ``hold`` is high the pump is off,
+the hold switch ties vtune to vset and the filter's precharge switch ties C1 to vset past R. Both switches hang on
+the same vset node behind the bias cell's tap, so the model takes the held network as a delta from the vset level:
+``hold_r_ohm`` to vtune, ``precharge_r_ohm`` to C1 and ``bridge_r_ohm`` from vtune to C1 beside R. The bridge
+carries the coupling through the shared source, which pulls vtune along with C1 while C1 charges. The two node
+voltages then relax along the two eigenvalues of the network to vset plus the offset of the band in use, and the
+model uses that solution in the same closed form. At tt the held network reads about 12 kOhm, 24 kOhm and 3 kOhm,
+so C1 settles with about 0.4 us, and vtune carries about 80 % of C1's error while it does. The offset is interpolated linearly between the vtune points and held flat beyond them. It is left out
 while the oscillator is off, since it comes from the tank's ripple.
 
 The oscillator phase, in cycles, is the integral of the band curve along vtune:
@@ -110,8 +114,19 @@ copy of the 2 pF. A loop held for microseconds leaves C1 with no current and vse
 cannot reach through the tap, so a source at the held point pins vset through 1 uH and 450 Ohm. The pin acts below
 a few MHz and leaves the tap and its capacitor to face the hold switch at twice the oscillator frequency. It also
 takes up the ladder's own error (+1.0, -0.4 and -1.9 mV at vlo, vmid and vhi at tt), because the model adds the
-recorded offset to the ladder's level ``vset_v``. The load runs step vset straight from the source. The pump deck reads ``hold_r_ohm`` through the ladder's tap, so in the model C1
-settles through the hold switch, the tap and R together, as it does on the chip.
+recorded offset to the ladder's level ``vset_v``. The load runs step vset straight from the source. The pump deck
+holds out and C1 on their own sources with the bias cell's vset on both switches, and reads the held network from
+the two sources' currents at 10 mV either side of vmid on each node, with hold high and, for R alone, low.
+
+Start state
+-----------
+
+A run from enable starts with vtune and C1 at 0 V, because the filter discharges while the chip is disabled. While
+``en`` is low the filter floats, since the ladder and vset are off. A restart (a change of channel, a loss of lock
+or a monitor flag) starts from wherever the loop left C1 and vtune, so a drift to the low threshold restarts the
+search from about 0.43 V. A run with the logic bypassed starts at vmid unless the scenario gives the voltages.
+The logic holds vtune and precharges C1 through Start and the first window's settling, about 1.5 us, before the
+first count, which leaves bit 3 within about a count of its settled value at ss_hot (test group ``precharge``).
 
 The band curves and the pump currents are given at five vtune points. They are interpolated with monotone piecewise
 cubic Hermite polynomials (PCHIP), which never overshoot the measured values, so the oscillator gain never changes
@@ -263,7 +278,8 @@ edge lists, the fcounter windows and the frequency history.
        window of a reference edge, a divided edge at the same instant included. The first synchroniser stage is
        overwritten through VPI after the edge.
    * - start_vtune, start_c1
-     - Start voltage of the vtune node (vmid when empty) and of C1 (the node's when empty)
+     - Start voltage of the vtune node (0 V from enable and vmid with the logic bypassed, when empty) and of C1
+       (the node's when empty)
    * - bypass
      - Fixed codes and start phase with the logic left out, as in ``model step``
 
@@ -274,7 +290,7 @@ Drift after calibration
 does, waits for lock and 20 us more, and then moves the tables linearly from HOME to FAR over L ms (1 ms unless
 given). It holds the FAR tables for 50 us more, and the Verilated logic watches throughout. The band curves of the
 bands that FAR holds, their node offsets, the varactor load, the pump currents of every code, the filter's R, C1
-and C2, the hold switch, the vset levels, the vtune points and the supply move. The divider delay, the PFD overlap,
+and C2, the held network, the vset levels, the vtune points and the supply move. The divider delay, the PFD overlap,
 the lock window and the static phase stay at HOME, so FAR may leave them out. The tables are stepped on every
 reference edge.
 

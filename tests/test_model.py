@@ -18,7 +18,7 @@ UNITS = ROOT / "build" / "model" / "model_tests"
 
 GROUPS = ["params", "partial", "vmid_only", "keying", "curve", "filter", "margin", "settle", "pairing", "reading", "linear", "start",
           "phase_response", "step_response", "scenario", "logic", "range_limit", "noise", "restart", "static_phase",
-          "monitor", "drift"]
+          "monitor", "drift", "precharge"]
 
 
 def say(text):
