@@ -229,3 +229,23 @@ with a failing case. The plan now carries every fix, and each fault has a test o
        from the bias cell's own vset.
      - The model bench at each corner, with the held vtune offsets and trim codes of the bias cell's vset set
        against an ideal-source run of the same corner in the issue's closing note.
+   * - 30
+     - C1 is near 0 V at enable and up to 0.5 V from vmid when the vtune monitor restarts the calibration. While
+       hold is high it settled through R and the tap (about 1.5 us), so the first count window read 20 to 24
+       counts low against a keep margin of 40, and a band close above the floor lost bit 3. The model started C1
+       at vmid, so neither case was simulated.
+     - Medium
+     - The loop filter ties C1 to vset past R through a transmission gate while hold is high. The model starts C1
+       and vtune at 0 V at enable and where the loop left them at a restart, and takes the held network from the
+       characterisation.
+     - The logic bench's case ``vtune_monitor_recalibrates_from_c1_at_trip_n24`` (band 8 ten counts above the
+       floor after a drift to the low trip, recalibrated to the band of a settled calibration), the model's
+       lock time from 0 V at every corner, and the pump part's held network.
+   * - 36
+     - C1 charges through vset's own source of about 7.5 kOhm, about 0.43 us, and a restart that went straight to
+       the search still read 13 counts low at ss_hot.
+     - Low
+     - Every restart passes through Start, which lasts 100 cycles, so hold and the precharge last about 1.5 us
+       before the first count.
+     - The model unit test group ``precharge``: a restart at ss_hot-like values with C1 at 0.40 V reads bit 3
+       within 2 counts of the same search from vmid, and 13 counts low without the precharge path.

@@ -1092,6 +1092,26 @@ the project), took 131 s against 115 s, so the follower explains about a seventh
 the slowdown, seen in runs made while the machine was loaded, has not been traced. The item ci-time is back in
 ``signoff/pending``.
 
+Calibration started from a discharged or drifted C1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+C1 discharges while the chip is disabled and is left up to 0.5 V from vmid when the vtune monitor restarts the
+calibration. With only the pump's hold switch on vtune, C1 charged through R and the ladder's tap, about 31 kOhm and
+1.5 us, and vtune followed about a quarter of C1's error, so the first count window read 20 to 24 counts low
+against a keep margin of 40 and a band close above the floor lost bit 3. The model started C1 at vmid and could not
+show it. The loop filter now has a transmission gate from vset to C1 that is closed while hold is high, every
+restart passes through Start, and the model starts from 0 V at enable and from the loop's own state at a restart.
+
+Precharge switch too narrow beside the tap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first precharge switch (nfet 4 um, pfet 8 um) read 1.8 kOhm at vmid at tt in the pump part of run pc-model-tt
+(commit 80b0cbf, 2026-12-25 from 00:36 UTC, stopped after that part), against 7.4 kOhm for the tap and 0.9 kOhm
+for the hold switch. C1 then charged with about 0.44 us, and because both switches share the tap, vtune carried 80 %
+of C1's error while it did. With Start at 84 cycles the bit 3 window at ss_hot would have read about 3 counts low
+after a monitor restart. The switch now has the hold switch's size (0.9 kOhm, run pc-model-tt on dd63bba) and Start
+lasts 100 cycles, so the first count starts about 1.5 us after hold rises.
+
 Tuning voltage monitor
 ----------------------
 
