@@ -1106,9 +1106,9 @@ Precharge switch too narrow beside the tap
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first precharge switch (nfet 4 um, pfet 8 um) read 1.8 kOhm at vmid at tt in the pump part of run pc-model-tt
-(commit 80b0cbf, 2026-12-25 from 00:36 UTC, stopped after that part), against 7.4 kOhm for the tap and 0.9 kOhm
-for the hold switch. C1 then charged with about 0.44 us, and because both switches share the tap, vtune carried 80 %
-of C1's error while it did. With Start at 84 cycles the bit 3 window at ss_hot would have read about 3 counts low
+(commit 80b0cbf, 2026-12-25 from 00:36 UTC, stopped after that part), against 7.4 kOhm for the tap and 0.9 kOhm for
+the hold switch. C1 then charged with about 0.44 us, and because both switches share the tap, vtune carried 80 % of
+C1's error while it did. With Start at 84 cycles a hand estimate put the bit 3 window at ss_hot about 3 counts low
 after a monitor restart. The switch now has the hold switch's size (0.9 kOhm, run pc-model-tt on dd63bba) and Start
 lasts 100 cycles, so the first count starts about 1.5 us after hold rises.
 

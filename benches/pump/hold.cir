@@ -35,8 +35,9 @@ meas tran low_vset find v(vset) at=7.99u
 meas tran low_c1 find v(c1) at=7.99u
 meas tran high_vset find v(vset) at=11.99u
 meas tran high_c1 find v(c1) at=11.99u
-* Precharge of C1 from 0 V to 10 mV of vset while held at vmid
-meas tran start_settle_s when v(c1)=v(vset)-10m cross=1
+* Precharge of C1 from 0 V to 10 mV of its settled vmid level, since vset itself sags while C1 charges
+let c1_error = mid_c1 - v(c1)
+meas tran start_settle_s when c1_error=10m fall=1
 * Settling of C1 to 2 mV of the new level after the low-to-high step
 meas tran high_settle_s when v(c1)=v(vset)-2m cross=last
 .endc
