@@ -313,6 +313,13 @@ channel or of forced codes, a loss of lock with recalibration enabled or a flag 
 from 0 V at enable or from the monitor's threshold at a restart, and the first count starts about 1.5 us after
 ``hold`` rises. ``doc/logic.rst`` gives the steps and their cycle counts.
 
+The hold deck (``benches/pump/run.sh benches/pump/hold.cir tt``, commit 7502851, 2026-12-25 at 01:32 UTC,
+schematic) takes C1 from 0 V to within 10 mV of its held level in 1.60 us at tt. In run pc-model-tt
+(``signoff sim signoff/synth.toml model --corner tt`` on commit dd63bba, 2026-12-25 from 00:39 UTC), the model on
+the schematic with the extracted bank, starting C1 and vtune at 0 V, locked to 1 ppm in 34.65 us at tt, with
+1.848 MHz of bandwidth and 61.39 degrees of margin. The filter part of the same run read R 23.50 kOhm and C1
+48.01 pF with the precharge switch open.
+
 Performance
 -----------
 Performance

@@ -30,8 +30,9 @@ the same vset node behind the bias cell's tap, so the model takes the held netwo
 ``hold_r_ohm`` to vtune, ``precharge_r_ohm`` to C1 and ``bridge_r_ohm`` from vtune to C1 beside R. The bridge
 carries the coupling through the shared source, which pulls vtune along with C1 while C1 charges. The two node
 voltages then relax along the two eigenvalues of the network to vset plus the offset of the band in use, and the
-model uses that solution in the same closed form. At tt the held network reads about 12 kOhm, 24 kOhm and 3 kOhm,
-so C1 settles with about 0.4 us, and vtune carries about 80 % of C1's error while it does. The offset is interpolated linearly between the vtune points and held flat beyond them. It is left out
+model uses that solution in the same closed form. In run pc-model-tt (commit dd63bba, 2026-12-25 from 00:39 UTC,
+schematic) the held network read 15.8, 15.8 and 1.9 kOhm at tt, so C1 settles with about 0.4 us, and vtune carries
+about 90 % of C1's error while it does. The offset is interpolated linearly between the vtune points and held flat beyond them. It is left out
 while the oscillator is off, since it comes from the tank's ripple.
 
 The oscillator phase, in cycles, is the integral of the band curve along vtune:
@@ -126,7 +127,9 @@ A run from enable starts with vtune and C1 at 0 V, because the filter discharges
 or a monitor flag) starts from wherever the loop left C1 and vtune, so a drift to the low threshold restarts the
 search from about 0.43 V. A run with the logic bypassed starts at vmid unless the scenario gives the voltages.
 The logic holds vtune and precharges C1 through Start and the first window's settling, about 1.5 us, before the
-first count, which leaves bit 3 within about a count of its settled value at ss_hot (test group ``precharge``).
+first count. The unit test group ``precharge`` restarts a search at ss_hot-like values (1.71 V, a 7.5 kOhm source,
+54 pF) with C1 at 0.40 V, and its bit 3 window reads 1 count below the same search from vmid, against 13 counts
+without the precharge path.
 
 The band curves and the pump currents are given at five vtune points. They are interpolated with monotone piecewise
 cubic Hermite polynomials (PCHIP), which never overshoot the measured values, so the oscillator gain never changes
