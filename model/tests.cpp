@@ -651,14 +651,14 @@ int settled_bit3_count(const model::Params& params, double offset)
 
 void test_precharge()
 {
-    // Take ss_hot-like values: 1.71 V, the vset ladder's levels, R and C1 high, and the held network of a
-    // source of 7.5 kOhm, a hold switch of 1.5 kOhm and a precharge switch of 1.1 kOhm
+    // Take ss_hot-like values: 1.71 V, the vset ladder's levels, R and C1 high, and the held network that the
+    // pump part reads at ss_hot, a source of 9.5 kOhm behind two switches of 1.5 kOhm
     model::Params params = case_params();
     params.vdd = 1.71;
     params.vset_v = {0.76, 0.855, 0.95};
     params.filter_r_ohm = 26.5e3;
     params.filter_c1_f = 54e-12;
-    const double source = 7500.0, hold = 1500.0, precharge = 1100.0;
+    const double source = 9500.0, hold = 1500.0, precharge = 1500.0;
     const double total = 1.0 / source + 1.0 / hold + 1.0 / precharge;
     params.hold_r_ohm = source * hold * total;
     params.precharge_r_ohm = source * precharge * total;

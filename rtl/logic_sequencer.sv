@@ -1,9 +1,9 @@
 // Start-up, calibration and self-test sequencer
 
 module logic_sequencer #(
-    // Start and the count window's own settling give C1 1.5 us of precharge before the first count, three time
-    // constants of vset's source at ss_hot, from 0 V at enable or from a rail trip
-    parameter int START_CYCLES  = 100,
+    // Start and the count window's own settling give C1 1.8 us of precharge before the first count, three time
+    // constants of vset's source at ss_hot, from 0 V at enable or from a rail trip. The timer holds at most 128.
+    parameter int START_CYCLES  = 124,
     parameter int SETTLE_CYCLES = 20,
     parameter int COUNT_CYCLES  = 320,
     parameter int HALF_STEP     = 40,
