@@ -242,8 +242,8 @@ with a failing case. The plan now carries every fix, and each fault has a test o
        floor after a drift to the low trip, recalibrated to the band of a settled calibration), the model's
        lock time from 0 V at every corner, and the pump part's held network.
    * - 36
-     - C1 charges through vset's own source of about 7.5 kOhm, about 0.43 us, and a restart that went straight to
-       the search still read 13 counts low at ss_hot.
+     - C1 charges through vset's own source, about 0.43 us by hand (the pump part later read 9.5 kOhm and about
+       0.6 us at ss_hot), and a restart that went straight to the search still read 13 counts low at ss_hot.
      - Low
      - Every restart passes through Start, which lasts 100 cycles, so hold and the precharge last about 1.5 us
        before the first count.
