@@ -1108,9 +1108,11 @@ Precharge switch too narrow beside the tap
 The first precharge switch (nfet 4 um, pfet 8 um) read 1.8 kOhm at vmid at tt in the pump part of run pc-model-tt
 (commit 80b0cbf, 2026-12-25 from 00:36 UTC, stopped after that part), against 7.4 kOhm for the tap and 0.9 kOhm for
 the hold switch. C1 then charged with about 0.44 us, and because both switches share the tap, vtune carried 80 % of
-C1's error while it did. With Start at 84 cycles a hand estimate put the bit 3 window at ss_hot about 3 counts low
-after a monitor restart. The switch now has the hold switch's size (0.9 kOhm, run pc-model-tt on dd63bba) and Start
-lasts 100 cycles, so the first count starts about 1.5 us after hold rises.
+C1's error while it did. The switch now has the hold switch's size (0.9 kOhm at tt in run pc-model-tt on dd63bba).
+The pump part of the first ss_hot run (commit 7502851, 2026-12-25 from 01:32 UTC, stopped after that part) then read
+the tap at 9.5 kOhm and each switch at 1.5 kOhm, so C1 settles with about 0.6 us there. On that held network the
+model's restart from C1 at 0.40 V read bit 3 3 counts low with Start at 100 cycles, and 2 counts low with Start at
+124 cycles (1.8 us before the first count), which the logic now uses.
 
 Tuning voltage monitor
 ----------------------
