@@ -317,8 +317,9 @@ The hold deck (``benches/pump/run.sh benches/pump/hold.cir tt``, commit 7502851,
 schematic) takes C1 from 0 V to within 10 mV of its held level in 1.60 us at tt. In run pc-model-tt
 (``signoff sim signoff/synth.toml model --corner tt`` on commit dd63bba, 2026-12-25 from 00:39 UTC), the model on
 the schematic with the extracted bank, starting C1 and vtune at 0 V, locked to 1 ppm in 34.65 us at tt, with
-1.848 MHz of bandwidth and 61.39 degrees of margin. The filter part of the same run read R 23.50 kOhm and C1
-48.01 pF with the precharge switch open.
+1.848 MHz of bandwidth and 61.39 degrees of margin. That run had Start at 100 cycles. The model binary alone, rerun
+with Start at 124 cycles on the same run's characterisation file, gave 35.11 us, which is not a bench figure. The
+filter part of the run read R 23.50 kOhm and C1 48.01 pF with the precharge switch open.
 
 Performance
 -----------
