@@ -319,7 +319,15 @@ schematic) takes C1 from 0 V to within 10 mV of its held level in 1.60 us at tt.
 the schematic with the extracted bank, starting C1 and vtune at 0 V, locked to 1 ppm in 34.65 us at tt, with
 1.848 MHz of bandwidth and 61.39 degrees of margin. That run had Start at 100 cycles. The model binary alone, rerun
 with Start at 124 cycles on the same run's characterisation file, gave 35.11 us, which is not a bench figure. The
-filter part of the run read R 23.50 kOhm and C1 48.01 pF with the precharge switch open.
+filter part of the run read R 23.50 kOhm and C1 48.01 pF with the precharge switch open. The open switch leaks at
+most 1.8 pA from C1 held 0.5 V from vmid at ss_hot, and about 1 pA at tt and ff_cold, which is ngspice's own gmin
+(``benches/pump/run.sh benches/pump/precharge_off.cir C`` for each corner C, commit 676b4ca, 2026-12-25 at 01:57
+UTC, schematic). A pA into C1 moves the loop's static phase by far under 0.1 ps.
+
+At ss_hot, run pc-model-ss_hot (``signoff sim signoff/synth.toml model --corner ss_hot`` on commit a53df6e, with
+Start at 124 cycles, 2026-12-25 from 01:36 UTC) read the held network at 20.5, 20.5 and 3.3 kOhm, R 26.72 kOhm and
+C1 54.04 pF, and the model from 0 V locked to 1 ppm in 35.41 us, with 2.133 MHz of bandwidth, 57.51 degrees of
+margin (56.09 over the span) and no loss of lock in the drift cases.
 
 Performance
 -----------
