@@ -327,7 +327,10 @@ UTC, schematic). A pA into C1 moves the loop's static phase by far under 0.1 ps.
 At ss_hot, run pc-model-ss_hot (``signoff sim signoff/synth.toml model --corner ss_hot`` on commit a53df6e, with
 Start at 124 cycles, 2026-12-25 from 01:36 UTC) read the held network at 20.5, 20.5 and 3.3 kOhm, R 26.72 kOhm and
 C1 54.04 pF, and the model from 0 V locked to 1 ppm in 35.41 us, with 2.133 MHz of bandwidth, 57.51 degrees of
-margin (56.09 over the span) and no loss of lock in the drift cases.
+margin (56.09 over the span) and no loss of lock in the drift cases. At ff_cold, run pc-model-ff_cold (the same
+command with ``--corner ff_cold`` on commit 676b4ca, whose circuits, logic and model equal a53df6e's, 2026-12-25
+from 01:57 UTC) read the held network at 12.0, 12.0 and 1.0 kOhm, R 20.16 kOhm and C1 42.32 pF, and the model
+locked in 33.70 us, with 1.773 MHz of bandwidth, 63.80 degrees of margin (63.68 over the span) and no loss of lock.
 
 Performance
 -----------
