@@ -317,9 +317,10 @@ The hold deck (``benches/pump/run.sh benches/pump/hold.cir tt``, commit 7502851,
 schematic) takes C1 from 0 V to within 10 mV of its held level in 1.60 us at tt. In run pc-model-tt
 (``signoff sim signoff/synth.toml model --corner tt`` on commit dd63bba, 2026-12-25 from 00:39 UTC), the model on
 the schematic with the extracted bank, starting C1 and vtune at 0 V, locked to 1 ppm in 34.65 us at tt, with
-1.848 MHz of bandwidth and 61.39 degrees of margin. That run had Start at 100 cycles. The model binary alone, rerun
-with Start at 124 cycles on the same run's characterisation file, gave 35.11 us, which is not a bench figure. The
-filter part of the run read R 23.50 kOhm and C1 48.01 pF with the precharge switch open. The open switch leaks at
+1.848 MHz of bandwidth and 61.39 degrees of margin. That run had Start at 100 cycles. With Start at 124 cycles, run
+pc-model-tt2 (the same command on commit bf8516a, 2026-12-25 from 02:14 UTC) locked in 35.11 us at tt, with
+1.879 MHz of bandwidth, 60.79 degrees of margin (60.71 over the span) and no loss of lock in the drift cases. Both
+runs' filter parts read R 23.50 kOhm and C1 48.01 pF with the precharge switch open. The open switch leaks at
 most 1.8 pA from C1 held 0.5 V from vmid at ss_hot, and about 1 pA at tt and ff_cold, which is ngspice's own gmin
 (``benches/pump/run.sh benches/pump/precharge_off.cir C`` for each corner C, commit 676b4ca, 2026-12-25 at 01:57
 UTC, schematic). A pA into C1 moves the loop's static phase by far under 0.1 ps.
