@@ -50,7 +50,7 @@ The coil is not inside ``synth``. Connect it across ``tank_p`` and ``tank_n``.
      - Pump trim, 60 uA + 2.5 uA x code (100 uA at code 16), t4 is the MSB
    * - hold
      - in
-     - 1 turns the pump off and ties vtune to vset
+     - 1 turns the pump off, ties vtune to vset and precharges C1 to vset past the filter resistor
    * - en
      - in
      - 1 turns the bias cell on
@@ -139,7 +139,7 @@ Logic ports
    * - ``hold``
      - out
      - 1
-     - Pump hold: both sources off and vtune tied to vset
+     - Pump hold: both sources off, vtune tied to vset and C1 precharged to it
    * - ``vsel``
      - out
      - 2
@@ -270,7 +270,8 @@ Blocks
      - Replica-matched charge pump with a 5-bit trim, current steering and a hold switch
    * - loop_filter
      - res_high_po R of 23.5 kOhm in series with a MIM C1 of 48 pF, and 0.1 pF of MIM from vtune to ground; the
-       varactors add about 1.25 pF at vmid to C2
+       varactors add about 1.25 pF at vmid to C2. A transmission gate sized as the hold switch ties C1 to vset
+       while hold is high
    * - lockwin
      - Two static master-slave flip-flops that sample up on the reference delayed about 1 ns, and dn on the
        divided clock delayed the same, with each delay a hvt pull-up ramp into a MIM
@@ -282,6 +283,58 @@ Blocks
      - Two comparators with cross-coupled loads on vtune, each behind a 370 kOhm res_xhigh_po filter, against the
        1/4 and 3/4 VDD taps of its own switched res_high_po ladder
 
+The loop filter's ports follow, since its C1 node is brought out for the characterisation's held-network deck and
+left unconnected elsewhere in ``synth``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - vtune
+     - Tuning node, R to C1 and the 0.1 pF shunt
+   * - c1
+     - R to C1 node
+   * - hold
+     - 1 closes the precharge switch from vset to c1
+   * - vset
+     - Held level from the bias cell
+   * - vdd, vss
+     - Supply for the switch's inverter, and ground of C1 and the shunt
+
+Start-up and calibration
+------------------------
+
+Setting the enable bit turns the bias cell, oscillator and dividers on and holds vtune at vmid for 124 reference
+cycles (1.55 us). The band search then counts four windows (bits 3 to 0), the pump trim two more, and the loop is
+closed on the chosen band and code. Every restart passes through the same Start, whether it follows a change of
+channel or of forced codes, a loss of lock with recalibration enabled or a flag of the vtune monitor. While
+``hold`` is high, C1 is charged to vset through the filter's precharge switch, so it settles with about 0.4 us at
+tt and 0.6 us at ss_hot from 0 V at enable or from the monitor's threshold at a restart, and the first count starts
+about 1.8 us after ``hold`` rises. ``doc/logic.rst`` gives the steps and their cycle counts.
+
+The hold deck (``benches/pump/run.sh benches/pump/hold.cir tt``, commit 7502851, 2026-12-25 at 01:32 UTC,
+schematic) takes C1 from 0 V to within 10 mV of its held level in 1.60 us at tt. In run pc-model-tt
+(``signoff sim signoff/synth.toml model --corner tt`` on commit dd63bba, 2026-12-25 from 00:39 UTC), the model on
+the schematic with the extracted bank, starting C1 and vtune at 0 V, locked to 1 ppm in 34.65 us at tt, with
+1.848 MHz of bandwidth and 61.39 degrees of margin. That run had Start at 100 cycles. With Start at 124 cycles, run
+pc-model-tt2 (the same command on commit bf8516a, 2026-12-25 from 02:14 UTC) locked in 35.11 us at tt, with
+1.879 MHz of bandwidth, 60.79 degrees of margin (60.71 over the span) and no loss of lock in the drift cases. Both
+runs' filter parts read R 23.50 kOhm and C1 48.01 pF with the precharge switch open. The open switch leaks at
+most 1.8 pA from C1 held 0.5 V from vmid at ss_hot, and about 1 pA at tt and ff_cold, which is ngspice's own gmin
+(``benches/pump/run.sh benches/pump/precharge_off.cir C`` for each corner C, commit 676b4ca, 2026-12-25 at 01:57
+UTC, schematic). A pA into C1 moves the loop's static phase by far under 0.1 ps.
+
+At ss_hot, run pc-model-ss_hot (``signoff sim signoff/synth.toml model --corner ss_hot`` on commit a53df6e, with
+Start at 124 cycles, 2026-12-25 from 01:36 UTC) read the held network at 20.5, 20.5 and 3.3 kOhm, R 26.72 kOhm and
+C1 54.04 pF, and the model from 0 V locked to 1 ppm in 35.41 us, with 2.133 MHz of bandwidth, 57.51 degrees of
+margin (56.09 over the span) and no loss of lock in the drift cases. At ff_cold, run pc-model-ff_cold (the same
+command with ``--corner ff_cold`` on commit 676b4ca, whose circuits, logic and model equal a53df6e's, 2026-12-25
+from 01:57 UTC) read the held network at 12.0, 12.0 and 1.0 kOhm, R 20.16 kOhm and C1 42.32 pF, and the model
+locked in 33.70 us, with 1.773 MHz of bandwidth, 63.80 degrees of margin (63.68 over the span) and no loss of lock.
+
+Performance
+-----------
 Performance
 -----------
 
