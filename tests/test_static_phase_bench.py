@@ -25,9 +25,9 @@ rvbp vbp vss 1k
 rvbn vbn vss 1k
 rvset vset vss 1k
 .ends bias
-.subckt loop_filter vtune vss
-rzero vtune zero 23.5k
-cint zero vss 48p
+.subckt loop_filter vtune c1 hold vset vdd vss
+rzero vtune c1 23.5k
+cint c1 vss 48p
 cshunt vtune vss 0.1p
 .ends loop_filter
 """
