@@ -233,10 +233,13 @@ double Engine::reference_time(long index) const
 {
     const double period = 1.0 / params.reference_hz;
     const double plain = scenario.first_reference_edge_s + index * period;
-    if (scenario.step_ppm == 0.0 || plain <= scenario.step_at_s)
+    if (plain <= scenario.step_at_s || (scenario.step_ppm == 0.0 && scenario.step_phase_s == 0.0))
         return plain;
+    if (scenario.step_ppm == 0.0)
+        return plain - scenario.step_phase_s;
     const double phase = (scenario.step_at_s - scenario.first_reference_edge_s) / period;
-    return scenario.step_at_s + (index - phase) * period / (1.0 + scenario.step_ppm * 1e-6);
+    return scenario.step_at_s + (index - phase) * period / (1.0 + scenario.step_ppm * 1e-6) -
+           scenario.step_phase_s;
 }
 
 bool Engine::stopped(double time) const

@@ -109,6 +109,8 @@ struct Scenario {
     double first_reference_edge_s = 12.5e-9;
     double step_at_s = 0.0;
     double step_ppm = 0.0;
+    // Every reference edge after step_at_s comes this much earlier
+    double step_phase_s = 0.0;
     double stop_at_s = -1.0;
     double stop_length_s = 0.0;
 

@@ -27,13 +27,13 @@ const char* usage_text =
     "  model drift HOME FAR [--modulus 24|25] [--ms L] [--trace FILE]\n"
     "  model step PARAMS --modulus 24|25 --band B --trim T --vtune V --start-phase-ps P [--start-ppm F]\n"
     "             --step-ppm S --step-at-ns T --stop-ns T --out FILE [--first-edge-ns T] [--vtune-c1 V]\n"
-    "             [--restart-phase-ps P1 --next-phase-ps P2 --curve-vtune V --curve-hz F]\n"
+    "             [--step-ps D]\n"
+    "  model load PARAMS --vtune V\n"
     "The phase error is the reference edge minus the divided edge; --start-phase-ps sets it at the first\n"
     "reference edge. The oscillator starts on its band's curve at the vtune node's voltage, or --start-ppm off\n"
-    "the channel. C1 starts at the node's voltage unless --vtune-c1 gives its own. With --restart-phase-ps the\n"
-    "run restarts at the second reference edge with that phase and C1 as the first edge left it, the band curve\n"
-    "moved through the closed loop's node voltage and frequency (--curve-vtune, --curve-hz), and the vtune node\n"
-    "at the voltage that brings the third edge at --next-phase-ps. The edges are given from the restart.\n"
+    "the channel. C1 starts at the node's voltage unless --vtune-c1 gives its own. At the step time the\n"
+    "reference steps by S ppm, and every later reference edge comes D ps earlier.\n"
+    "load gives the capacitance on vtune at the node voltage V, the filter's share and the varactors'.\n"
     "run with --channel calibrates and locks that channel alone, so the file may hold its band's curve and the\n"
     "other bands at vmid only, and gives that channel's figures and, for 24, the self-test.\n"
     "noise takes each channel's band and trim code from NOISE, and gives the random jitter from 10 kHz to 40 MHz,\n"
@@ -513,8 +513,7 @@ int step(const std::vector<std::string>& words)
 {
     const Arguments arguments(words, {"--modulus", "--band", "--trim", "--vtune", "--start-phase-ps", "--start-ppm",
                                       "--step-ppm", "--step-at-ns", "--stop-ns", "--out", "--first-edge-ns",
-                                      "--vtune-c1", "--restart-phase-ps", "--next-phase-ps", "--curve-vtune",
-                                      "--curve-hz"});
+                                      "--vtune-c1", "--step-ps"});
     if (arguments.positional.size() != 1)
         throw UsageError("step takes one PARAMS file");
     const model::Params params = model::read_params(arguments.positional[0]);
@@ -535,32 +534,13 @@ int step(const std::vector<std::string>& words)
     options.stop_s = arguments.number("--stop-ns") * 1e-9;
     if (arguments.has("--first-edge-ns"))
         options.first_edge_s = arguments.number("--first-edge-ns") * 1e-9;
+    if (arguments.has("--step-ps"))
+        options.step_phase_s = arguments.number("--step-ps") * 1e-12;
     const std::string out = arguments.text("--out");
 
     say("step: N = " + std::to_string(options.modulus) + ", band " + std::to_string(options.band) + ", trim " +
         std::to_string(options.trim));
-    const bool restart = arguments.has("--restart-phase-ps");
-    for (const char* option : {"--next-phase-ps", "--curve-vtune", "--curve-hz"}) {
-        if (arguments.has(option) != restart)
-            throw UsageError("--restart-phase-ps, --next-phase-ps, --curve-vtune and --curve-hz go together");
-    }
-    double start_ppm = 0.0;
-    std::vector<model::PhaseEdge> edges;
-    if (arguments.has("--restart-phase-ps")) {
-        options.restart_phase_s = arguments.number("--restart-phase-ps") * 1e-12;
-        options.next_phase_s = arguments.number("--next-phase-ps") * 1e-12;
-        options.curve_point = model::CurvePoint{arguments.number("--curve-vtune"), arguments.number("--curve-hz")};
-        const auto result = model::run_restarted(params, options);
-        edges = result.edges;
-        start_ppm = result.start_ppm;
-        print("restart_vtune", result.restart_vtune, 5);
-        print("restart_c1", result.restart_c1, 5);
-        print("head_vtune", result.head_vtune, 5);
-        print("curve_offset_hz", result.curve_offset_hz, 0);
-    } else {
-        edges = model::run_step(params, options);
-        start_ppm = model::start_error_ppm(params, options);
-    }
+    const std::vector<model::PhaseEdge> edges = model::run_step(params, options);
     print("static_phase_ps", params.static_phase_s.value_or(0.0) * 1e12, 3);
 
     std::ofstream file(out);
@@ -576,9 +556,27 @@ int step(const std::vector<std::string>& words)
     if (!file)
         throw model::Error(out + ": cannot write file");
     print("edges", static_cast<double>(edges.size()), 0);
-    print("start_ppm", start_ppm, 3);
+    print("start_ppm", model::start_error_ppm(params, options), 3);
     print("peak_ps", peak * 1e12, 3);
     print("last_ps", edges.back().error * 1e12, 3);
+    return 0;
+}
+
+int load(const std::vector<std::string>& words)
+{
+    const Arguments arguments(words, {"--vtune"});
+    if (arguments.positional.size() != 1)
+        throw UsageError("load takes one PARAMS file");
+    const model::Params params = model::read_params(arguments.positional[0]);
+    const double vtune = arguments.number("--vtune");
+    if (!(vtune > 0.0 && vtune < params.vdd))
+        throw UsageError("--vtune must lie between 0 V and VDD");
+
+    // Read the load as the loop does, held flat beyond the characterised points
+    const model::Curve varactors(params.vtune_points, params.vtune_load_f, model::Extend::hold);
+    print("varactor_pf", varactors.value(vtune) * 1e12, 5);
+    print("filter_c2_pf", params.filter_c2_f * 1e12, 5);
+    print("c2_pf", (params.filter_c2_f + varactors.value(vtune)) * 1e12, 5);
     return 0;
 }
 
@@ -598,6 +596,8 @@ int main(int argc, char** argv)
             return run(words);
         if (command == "step")
             return step(words);
+        if (command == "load")
+            return load(words);
         if (command == "noise")
             return noise(words);
         if (command == "drift")

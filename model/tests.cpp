@@ -888,95 +888,47 @@ void test_start()
     near(edges[1].error - edges[0].error, 500e-6 * 12.5e-9, 0.3e-12, "drift over the first cycle at +500 ppm");
 }
 
-// Restart at the second edge pair
+// Reference phase step, as the stepped run less the held one
 
-void test_restart()
+void test_phase_step()
 {
     const model::Params params = case_params();
     model::StepOptions options;
-    options.modulus = 25;
-    options.band = 6;
+    options.modulus = 24;
+    options.band = 10;
     options.trim = 16;
-    options.vtune = model::lock_vtune(params, options.band, options.modulus) + 0.01;
+    options.vtune = model::lock_vtune(params, options.band, options.modulus) + 0.005;
     options.start_phase_s = -20e-12;
-    options.step_ppm = 1000.0;
-    options.step_at_s = 50e-9;
     options.stop_s = 500e-9;
-    options.start_ppm.reset();
-    const auto plain = model::run_step(params, options);
+    const auto held = model::run_step(params, options);
+    options.step_phase_s = 200e-12;
+    const auto stepped = model::run_step(params, options);
+    check(held.size() == 40 && stepped.size() == 40,
+          "edges held / stepped: " + std::to_string(held.size()) + " / " + std::to_string(stepped.size()));
 
-    // Restarting on the model's own second and third pairs, with the curve through its own lock point, gives back
-    // its own run and finds the node voltage that its own run had at the restart
-    const double channel_hz = options.modulus * params.reference_hz;
-    const double lock = model::lock_vtune(params, options.band, options.modulus);
-    options.restart_phase_s = plain[1].error;
-    options.next_phase_s = plain[2].error;
-    options.curve_point = model::CurvePoint{lock, channel_hz};
-    const auto restarted = model::run_restarted(params, options);
-    check(restarted.edges.size() + 1 == plain.size(), "the restarted run gives " +
-                                                           std::to_string(restarted.edges.size()) + " edges, not " +
-                                                           std::to_string(plain.size() - 1));
-    double difference = 0.0;
-    for (std::size_t k = 0; k + 1 < plain.size() && k < restarted.edges.size(); ++k) {
-        difference = std::max(difference, std::abs(restarted.edges[k].error - plain[k + 1].error));
-        near(restarted.edges[k].reference, plain[k + 1].reference, 1e-15, "restarted reference edge");
+    // Compare the response with the linear loop from the first edge after the step
+    const model::LoopGain gain = model::operating_point(params, options.band, options.trim, options.modulus);
+    std::vector<double> times;
+    std::vector<double> response;
+    for (std::size_t k = 0; k < held.size() && k < stepped.size(); ++k) {
+        if (held[k].reference <= options.step_at_s) {
+            near(stepped[k].error, held[k].error, 1e-18, "phase before the step");
+            continue;
+        }
+        near(held[k].reference - stepped[k].reference, 200e-12, 1e-15, "reference edge moved by the step");
+        times.push_back(stepped[k].reference);
+        response.push_back(stepped[k].error - held[k].error);
     }
-    std::cerr << "restart: " << restarted.start_ppm << " ppm, largest difference from the plain run "
-              << difference * 1e12 << " ps\n";
-    near(difference, 0.0, 0.2e-12, "largest difference of the restarted run from the plain one");
-    near(restarted.curve_offset_hz, 0.0, 1.0, "curve offset through the model's own lock point");
-    near(restarted.restart_vtune, restarted.head_vtune, 20e-6, "node voltage found against the first run's");
-    model::StepOptions at_restart = options;
-    at_restart.vtune = restarted.restart_vtune;
-    at_restart.start_ppm.reset();
-    near(restarted.start_ppm, model::start_error_ppm(params, at_restart), 0.5, "frequency error at the restart");
-
-    // On a curve 1 MHz lower, restarting on that run's own pairs gives it back, from its own node voltage
-    const model::Curve curve = model::band_curve(params, options.band);
-    model::StepOptions low_curve = options;
-    low_curve.restart_phase_s.reset();
-    low_curve.curve_point.reset();
-    low_curve.vtune = options.vtune + 1e6 / curve.slope(lock);
-    low_curve.start_ppm = ((curve.value(low_curve.vtune) - 1e6) / channel_hz - 1.0) * 1e6;
-    const auto lower_plain = model::run_step(params, low_curve);
-    low_curve.restart_phase_s = lower_plain[1].error;
-    low_curve.next_phase_s = lower_plain[2].error;
-    low_curve.curve_point = model::CurvePoint{lock, channel_hz - 1e6};
-    const auto lower = model::run_restarted(params, low_curve);
-    near(lower.curve_offset_hz, -1e6, 1.0, "curve offset through a point 1 MHz below the curve");
-    difference = 0.0;
-    for (std::size_t k = 0; k + 1 < lower_plain.size() && k < lower.edges.size(); ++k)
-        difference = std::max(difference, std::abs(lower.edges[k].error - lower_plain[k + 1].error));
-    near(difference, 0.0, 0.2e-12, "largest difference of the restart on the lower curve from its plain run");
-    near(lower.restart_vtune, lower.head_vtune, 20e-6, "node voltage found on the lower curve");
-    near(lower.restart_vtune - restarted.restart_vtune, 1e6 / curve.slope(lock), 0.5e-3,
-         "node voltage at the restart on the lower curve against the plain curve");
-
-    // A divided edge 12.5 ps earlier at the third pair asks for the oscillator about 1000 ppm faster, from a node
-    // voltage higher by that share of the channel over the slope
-    options.next_phase_s = plain[2].error + 12.5e-12;
-    const auto faster = model::run_restarted(params, options);
-    near(faster.edges[0].error, plain[1].error, 0.01e-12, "phase at the restart");
-    near(faster.edges[1].error, options.next_phase_s, 0.01e-12, "phase at the next pair");
-    // The node's step decays through the filter during the cycle, so it starts above the cycle's mean of 1000 ppm
-    check(faster.start_ppm - restarted.start_ppm > 1000.0 && faster.start_ppm - restarted.start_ppm < 2000.0,
-          "frequency error for a divided edge 12.5 ps earlier is " + number(faster.start_ppm - restarted.start_ppm) +
-              " ppm above the plain restart, expected 1000 to 2000 ppm");
-    check(faster.restart_vtune > restarted.restart_vtune, "a faster start takes a higher node voltage");
-    near(faster.restart_c1, restarted.restart_c1, 1e-9, "C1 from the first run");
-
-    // Refuse a restart without its phase, or with the step before the third pair
-    model::StepOptions missing = options;
-    missing.restart_phase_s.reset();
-    throws([&] { model::run_restarted(params, missing); }, "needs the phase", "restart without a phase");
-    model::StepOptions pointless = options;
-    pointless.curve_point.reset();
-    throws([&] { model::run_restarted(params, pointless); }, "closed-loop point", "restart without a curve point");
-    pointless.curve_point = model::CurvePoint{lock, 0.0};
-    throws([&] { model::run_restarted(params, pointless); }, "positive frequency", "curve point at 0 Hz");
-    model::StepOptions early = options;
-    early.step_at_s = 20e-9;
-    throws([&] { model::run_restarted(params, early); }, "after the third edge pair", "step before the restart");
+    check(times.size() == 36, "edges after the step: " + std::to_string(times.size()));
+    near(response.front(), -200e-12, 0.01e-12, "response at the first edge after the step");
+    const auto linear =
+        model::linear_step_response(gain, params.reference_hz, 0.0, times[0], times, -200e-12, times[0]);
+    double difference = 0.0;
+    for (std::size_t k = 0; k < times.size(); ++k)
+        difference = std::max(difference, std::abs(response[k] - linear[k]));
+    std::cerr << "phase step: largest difference from the linear loop " << difference * 1e12 << " ps\n";
+    check(difference <= 0.1 * 200e-12, "the response to a 200 ps reference phase step differs from the linear loop by " +
+                                           number(difference * 1e12) + " ps");
 }
 
 // Static phase applied as the pump's offset current
@@ -1464,7 +1416,7 @@ const std::map<std::string, std::function<void()>> groups = {
     {"margin", test_margin},   {"settle", test_settle},   {"pairing", test_pairing},
     {"reading", test_reading}, {"linear", test_linear},   {"start", test_start},
     {"step_response", test_step_response}, {"phase_response", test_phase_response}, {"scenario", test_scenario}, {"logic", test_logic}, {"range_limit", test_range_limit},
-    {"noise", test_noise},     {"restart", test_restart}, {"static_phase", test_static_phase},
+    {"noise", test_noise},     {"phase_step", test_phase_step}, {"static_phase", test_static_phase},
     {"monitor", test_monitor}, {"drift", test_drift},
 };
 

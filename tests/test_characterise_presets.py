@@ -159,6 +159,21 @@ def test_reference_step_of_opposite_sign():
     assert edges[6] - edges[5] == pytest.approx(12.5e-9 / 0.999)
 
 
+def test_reference_phase_step_moves_later_edges():
+    plain = presets.reference_edges(1e-9, 100e-9)
+    edges = presets.reference_edges(1e-9, 100e-9, step_at=50e-9, step_s=200e-12)
+    assert edges[:4] == pytest.approx(plain[:4], abs=1e-18)
+    assert [a - b for a, b in zip(plain[4:], edges[4:])] == pytest.approx([200e-12] * (len(edges) - 4), abs=1e-18)
+
+    # A step the other way moves them later, and one longer than a period is refused
+    edges = presets.reference_edges(1e-9, 100e-9, step_at=50e-9, step_s=-300e-12)
+    assert edges[4] - plain[4] == pytest.approx(300e-12, abs=1e-18)
+    with pytest.raises(presets.PresetError, match="out of order"):
+        presets.reference_edges(1e-9, 100e-9, step_at=50e-9, step_s=13e-9)
+    with pytest.raises(presets.PresetError, match="needs a time"):
+        presets.reference_edges(1e-9, 100e-9, step_s=200e-12)
+
+
 def test_reference_pwl():
     text = presets.reference_pwl(1e-9, 30e-9, 1.8)
     points = [tuple(map(float, line.split()[1:])) for line in text.splitlines()]

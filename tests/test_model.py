@@ -17,7 +17,7 @@ MODEL = ROOT / "build" / "bin" / "model"
 UNITS = ROOT / "build" / "model" / "model_tests"
 
 GROUPS = ["params", "partial", "vmid_only", "keying", "curve", "filter", "margin", "settle", "pairing", "reading", "linear", "start",
-          "phase_response", "step_response", "scenario", "logic", "range_limit", "noise", "restart", "static_phase",
+          "phase_response", "step_response", "scenario", "logic", "range_limit", "noise", "phase_step", "static_phase",
           "monitor", "drift"]
 
 

@@ -97,8 +97,9 @@ def interpolate_vtune(points, target, vdd, offsets=None):
                       f"({points[0][1] / 1e9:.6f} to {points[-1][1] / 1e9:.6f} GHz there)")
 
 
-def reference_edges(first_edge, stop, step_at=None, step_ppm=0.0, reference_hz=REFERENCE_HZ):
-    """Rising edges of the reference, with a frequency step at step_at that keeps the phase continuous."""
+def reference_edges(first_edge, stop, step_at=None, step_ppm=0.0, reference_hz=REFERENCE_HZ, step_s=0.0):
+    """Rising edges of the reference, with a frequency step at step_at that keeps the phase continuous, and every
+    edge after step_at moved step_s earlier."""
     period = 1.0 / reference_hz
     scale = 1.0 + step_ppm * 1e-6
     if not scale > 0:
@@ -114,15 +115,22 @@ def reference_edges(first_edge, stop, step_at=None, step_ppm=0.0, reference_hz=R
         else:
             gap = period / scale
         rising.append(last + gap)
+    if step_s:
+        if step_at is None:
+            raise PresetError("a phase step needs a time")
+        rising = [edge - step_s if edge > step_at else edge for edge in rising]
+        if any(later <= earlier for earlier, later in zip(rising, rising[1:])):
+            raise PresetError(f"a phase step of {step_s:.3e} s puts the reference edges out of order")
     return rising
 
 
-def reference_pwl(first_edge, stop, vdd, step_at=None, step_ppm=0.0, reference_hz=REFERENCE_HZ, edge=EDGE_S):
+def reference_pwl(first_edge, stop, vdd, step_at=None, step_ppm=0.0, reference_hz=REFERENCE_HZ, edge=EDGE_S,
+                  step_s=0.0):
     """PWL points of the reference as SPICE continuation lines."""
     half = edge / 2
     if first_edge - half <= 0:
         raise PresetError(f"the first edge at {first_edge:.3e} s must come after its own half ramp")
-    rising = reference_edges(first_edge, stop, step_at, step_ppm, reference_hz)
+    rising = reference_edges(first_edge, stop, step_at, step_ppm, reference_hz, step_s)
     points = [(0.0, 0.0)]
     for index, start in enumerate(rising):
         following = rising[index + 1] if index + 1 < len(rising) else start + 1.0 / reference_hz

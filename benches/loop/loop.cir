@@ -56,12 +56,13 @@ ikick tank_n tank_p pulse(0 5m 0 10p 10p 80p 1)
 * Fixed 10 ps step. The static phase bench's trtol=1 and chgtol=1e-16 would remove about -10 ps of false charge
 * from the 2f0 ripple at the pump output, but make the 500 ns loops about five times as long.
 .options method=trap klu
-.save {{waves}} i(vdd)
+.save {{saves}} i(vdd)
 .tran {{sample}} {{stop}} 0 10p
 {{measures}}
 
 .control
 run
+{{derived}}
 linearize {{waves}}
 set wr_singlescale
 set wr_vecnames

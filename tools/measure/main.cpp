@@ -18,7 +18,7 @@ namespace {
 const char* usage_text =
     "usage:\n"
     "  measure phase FILE --ref NAME --div NAME --vth VOLTS [--last N] [--start N] [--cycles OUT.csv]\n"
-    "  measure compare CYCLES.csv --model FILE [--model-sign 1|-1] [--start N] [--skip N]\n"
+    "  measure compare CYCLES.csv --model FILE [--held CYCLES.csv --model-held FILE] [--model-sign 1|-1]\n"
     "  measure freq FILE --signal NAME [--minus NAME] --vth VOLTS [--from SECONDS] [--to SECONDS]\n"
     "  measure bands FILE\n";
 
@@ -141,8 +141,7 @@ int run_phase(const std::vector<std::string>& words)
 
 int run_compare(const std::vector<std::string>& words)
 {
-    const Arguments arguments = parse(words, {"--model", "--model-sign", "--start", "--skip"});
-    const std::string& model_path = arguments.text("--model");
+    const Arguments arguments = parse(words, {"--model", "--model-sign", "--held", "--model-held"});
     double sign = 1.0;
     if (arguments.has("--model-sign")) {
         const std::string& text = arguments.text("--model-sign");
@@ -150,36 +149,31 @@ int run_compare(const std::vector<std::string>& words)
             throw UsageError("--model-sign takes 1 or -1, not '" + text + "'");
         sign = text == "1" ? 1.0 : -1.0;
     }
-    const std::size_t start = arguments.has("--start") ? arguments.count("--start") : 0;
-    const std::size_t skip = arguments.has("--skip") ? arguments.count("--skip") : 0;
-    auto transistor = measure::read_edge_errors(arguments.file);
-    auto model = measure::read_edge_errors(model_path);
+    if (arguments.has("--held") != arguments.has("--model-held"))
+        throw UsageError("--held and --model-held go together");
 
     // Turn the model's errors round where it takes them the other way
-    for (double& error : model.errors)
-        error *= sign;
-    const measure::Comparison result = measure::compare_edges(transistor.errors, model.errors, skip);
-    double start_ppm = 0.0;
-    double model_start_ppm = 0.0;
-    if (start) {
-        // Take the transistors' drift from the edge that the model starts on
-        measure::EdgeSeries from = transistor;
-        const auto cut = static_cast<std::ptrdiff_t>(std::min(skip, from.errors.size()));
-        from.errors.erase(from.errors.begin(), from.errors.begin() + cut);
-        if (!from.times.empty())
-            from.times.erase(from.times.begin(), from.times.begin() + cut);
-        start_ppm = measure::start_drift_ppm(from, start);
-        model_start_ppm = measure::start_drift_ppm(model, start);
+    const auto model_edges = [&](const std::string& path) {
+        measure::EdgeSeries series = measure::read_edge_errors(path);
+        for (double& error : series.errors)
+            error *= sign;
+        return series;
+    };
+    const measure::EdgeSeries stepped = measure::read_edge_errors(arguments.file);
+    const measure::EdgeSeries model_stepped = model_edges(arguments.text("--model"));
+    measure::Comparison result;
+    if (arguments.has("--held")) {
+        const measure::EdgeSeries held = measure::read_edge_errors(arguments.text("--held"));
+        result = measure::compare_responses(held, stepped, model_edges(arguments.text("--model-held")),
+                                            model_stepped);
+    } else {
+        result = measure::compare_edges(stepped.errors, model_stepped.errors);
     }
     print("diff_pct", result.share);
     print("diff_ps", result.difference * 1e12);
     print("excursion_ps", result.excursion * 1e12);
     print("worst_edge", static_cast<long>(result.worst_edge));
     print("edges", static_cast<long>(result.edges));
-    if (start) {
-        print("start_ppm", start_ppm);
-        print("model_start_ppm", model_start_ppm);
-    }
     return 0;
 }
 

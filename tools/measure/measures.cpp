@@ -233,36 +233,14 @@ EdgeSeries read_edge_errors(const std::string& path)
     return series;
 }
 
-double start_drift_ppm(const EdgeSeries& series, std::size_t cycles)
-{
-    if (series.times.empty())
-        throw Error("the edges carry no t_ref_ns column, so their drift cannot be taken");
-    if (cycles == 0 || series.times.size() < cycles + 1)
-        throw Error("the start drift over " + std::to_string(cycles) + " cycles needs " +
-                    std::to_string(cycles + 1) + " edges");
-
-    auto edge = [&](std::size_t index) {
-        PhaseCycle cycle;
-        cycle.reference_time = series.times[index];
-        cycle.error = series.errors[index];
-        cycle.divider_time = cycle.reference_time + cycle.error;
-        return cycle;
-    };
-    return frequency_ppm(edge(0), edge(cycles));
-}
-
-Comparison compare_edges(const std::vector<double>& transistor, const std::vector<double>& model,
-                         std::size_t skip)
+Comparison compare_edges(const std::vector<double>& transistor, const std::vector<double>& model)
 {
     // Allow one edge more or less at the end of the run, where the two stop times can split an edge
-    if (transistor.size() < skip + 2)
-        throw Error("the transistor run holds fewer than two edges after the " + std::to_string(skip) +
-                    " skipped");
-    const std::size_t compared = transistor.size() - skip;
-    if (model.size() + 1 < compared || model.size() > compared + 1)
+    if (transistor.size() < 2)
+        throw Error("the transistor run holds fewer than two edges");
+    if (model.size() + 1 < transistor.size() || model.size() > transistor.size() + 1)
         throw Error("the model gives " + std::to_string(model.size()) + " edges and the transistor run " +
-                    std::to_string(compared) + " after the " + std::to_string(skip) +
-                    " skipped, so they cannot be paired one to one");
+                    std::to_string(transistor.size()) + ", so they cannot be paired one to one");
 
     Comparison result;
     for (double error : transistor)
@@ -270,16 +248,52 @@ Comparison compare_edges(const std::vector<double>& transistor, const std::vecto
     if (!(result.excursion > 0.0))
         throw Error("the transistor run has no excursion to compare against");
 
-    result.edges = std::min(compared, model.size());
+    result.edges = std::min(transistor.size(), model.size());
     for (std::size_t index = 0; index < result.edges; ++index) {
-        const double difference = std::abs(model[index] - transistor[index + skip]);
+        const double difference = std::abs(model[index] - transistor[index]);
         if (difference > result.difference) {
             result.difference = difference;
-            result.worst_edge = index + skip;
+            result.worst_edge = index;
         }
     }
     result.share = 100.0 * result.difference / result.excursion;
     return result;
+}
+
+namespace {
+
+// Stepped less held at each edge. Both runs start on the same edge, so edge k of one is edge k of the other,
+// and where both carry times, a pair more than a quarter period apart means an edge is missing.
+std::vector<double> response(const EdgeSeries& held, const EdgeSeries& stepped, const std::string& name)
+{
+    if (held.errors.size() < 2 || stepped.errors.size() < 2)
+        throw Error("the " + name + " runs hold fewer than two edges");
+    if (held.errors.size() + 1 < stepped.errors.size() || held.errors.size() > stepped.errors.size() + 1)
+        throw Error("the " + name + " held run gives " + std::to_string(held.errors.size()) +
+                    " edges and the stepped run " + std::to_string(stepped.errors.size()) +
+                    ", so they cannot be paired one to one");
+    const std::size_t count = std::min(held.errors.size(), stepped.errors.size());
+    if (!held.times.empty() && !stepped.times.empty()) {
+        const double quarter = 0.25 * (held.times[1] - held.times[0]);
+        for (std::size_t index = 0; index < count; ++index) {
+            if (std::abs(stepped.times[index] - held.times[index]) > quarter)
+                throw Error("edge " + std::to_string(index) + " of the " + name + " runs lies at " +
+                            format(held.times[index] * 1e9) + " ns held and " + format(stepped.times[index] * 1e9) +
+                            " ns stepped, so an edge is missing or extra");
+        }
+    }
+    std::vector<double> difference(count);
+    for (std::size_t index = 0; index < count; ++index)
+        difference[index] = stepped.errors[index] - held.errors[index];
+    return difference;
+}
+
+}  // namespace
+
+Comparison compare_responses(const EdgeSeries& held, const EdgeSeries& stepped, const EdgeSeries& model_held,
+                             const EdgeSeries& model_stepped)
+{
+    return compare_edges(response(held, stepped, "transistor"), response(model_held, model_stepped, "model"));
 }
 
 FrequencyResult measure_frequency(const Waveform& waveform, const std::string& signal,

@@ -77,11 +77,13 @@ PhaseResult summarize_phase(const PhaseRecord& record, std::size_t window, std::
 
 EdgeSeries read_edge_errors(const std::string& path);
 
-double start_drift_ppm(const EdgeSeries& series, std::size_t cycles);
+// The model's edges pair one to one with the transistor run's, with one edge more or less at the end
+Comparison compare_edges(const std::vector<double>& transistor, const std::vector<double>& model);
 
-// The model's first edge pairs with the transistor run's edge skip; the excursion spans the whole transistor run
-Comparison compare_edges(const std::vector<double>& transistor, const std::vector<double>& model,
-                         std::size_t skip = 0);
+// Responses to a step, the stepped run less the held run at each edge, in the model and on transistors.
+// The share is of the transistor response's largest excursion.
+Comparison compare_responses(const EdgeSeries& held, const EdgeSeries& stepped, const EdgeSeries& model_held,
+                             const EdgeSeries& model_stepped);
 
 FrequencyResult measure_frequency(const Waveform& waveform, const std::string& signal,
                                   const std::string& minus, double threshold,
