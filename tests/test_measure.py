@@ -368,30 +368,6 @@ def test_compare_model_sign(measure, tmp_path):
         assert measure("compare", transistor, "--model", model, "--model-sign", sign).returncode == 2
 
 
-def test_compare_start_drift(measure, tmp_path):
-    # Divider 12.5 ps a cycle early in the transistor run, 25 ps a cycle late in the model
-    transistor = edge_file(tmp_path, "t.csv", [100.0 - 12.5 * index for index in range(10)])
-    model = edge_file(tmp_path, "m.csv", [-(100.0 + 25.0 * index) for index in range(10)])
-    values = ok(measure("compare", transistor, "--model", model, "--model-sign", -1, "--start", 3))
-    assert values["start_ppm"] == pytest.approx((1 / (1 - 0.001) - 1) * 1e6, abs=0.1)
-    assert values["model_start_ppm"] == pytest.approx((1 / (1 + 0.002) - 1) * 1e6, abs=0.1)
-
-    # Take the drift over the first cycle alone
-    values = ok(measure("compare", model, "--model", transistor, "--model-sign", -1, "--start", 1))
-    assert values["start_ppm"] == pytest.approx((1 / (1 - 0.002) - 1) * 1e6, abs=0.1)
-
-
-def test_compare_start_needs_times(measure, tmp_path):
-    transistor = edge_file(tmp_path, "t.csv", TRANSISTOR_PS)
-    model = edge_file(tmp_path, "m.txt", TRANSISTOR_PS, header=False)
-    result = measure("compare", transistor, "--model", model, "--start", 3)
-    assert result.returncode == 1
-    assert "t_ref_ns" in result.stderr
-    result = measure("compare", transistor, "--model", transistor, "--start", 10)
-    assert result.returncode == 1
-    assert result.stdout == ""
-
-
 def test_compare_edge_counts(measure, tmp_path):
     transistor = edge_file(tmp_path, "t.csv", TRANSISTOR_PS)
     shorter = edge_file(tmp_path, "short.txt", TRANSISTOR_PS[:9], header=False)
@@ -675,35 +651,137 @@ def test_bad_command_line(measure, arguments):
     assert result.stdout == ""
 
 
-def test_compare_skips_the_first_edges(measure, tmp_path):
-    # The model starts at the transistors' second edge, 10 ps off at the fourth
-    model_ps = list(TRANSISTOR_PS[1:])
-    model_ps[3] += 10.0
-    transistor = edge_file(tmp_path, "t.csv", TRANSISTOR_PS)
-    model = edge_file(tmp_path, "m.csv", model_ps)
-    values = ok(measure("compare", transistor, "--model", model, "--skip", 1))
-    assert values["diff_ps"] == pytest.approx(10.0, abs=1e-6)
+# Step responses, stepped less held
+
+def sampled_loop(modulus, pump=100e-6, step_ps=0.0, step_ppm=0.0, static_ps=0.0, start_ps=20.0, edges=40):
+    """Edges of a sampled linear loop at the typical values, as (reference edge, divided minus reference edge).
+
+    Each reference edge puts the pump current times the phase error on C2 as one impulse, and the filter and the
+    oscillator phase then run in closed form to the next edge. After 50 ns every reference edge comes step_ps
+    earlier and the reference runs step_ppm faster. A static phase makes the loop settle at that error.
+    """
+    resistance, c1, c2, gain, reference_hz = 23.5e3, 48e-12, 1.3e-12, 135e6, 80e6
+    period = 1 / reference_hz
+    tau = resistance * c1 * c2 / (c1 + c2)
+    decay = math.exp(-period / tau)
+    v1 = v2 = 0.0
+    error = start_ps * 1e-12
+    reference = 5e-9
+    rows = []
+    stepped = False
+    for _ in range(edges):
+        rows.append((reference, error))
+
+        # Charge C2 and let it share with C1 through R until the next edge
+        v2 += pump * (error - static_ps * 1e-12) / c2
+        final = (c1 * v1 + c2 * v2) / (c1 + c2)
+        area = final * period + (v2 - final) * tau * (1 - decay)
+        v2 = final + (v2 - final) * decay
+        v1 = final + (v1 - final) * decay
+
+        # Advance the divided edge and the reference edge
+        gap, shift = period, 0.0
+        if reference + period > 50e-9:
+            gap = period / (1 + step_ppm * 1e-6)
+            if not stepped:
+                shift, stepped = step_ps * 1e-12, True
+        error += period - gain * area / modulus / reference_hz - gap + shift
+        reference += gap - shift
+    return rows
+
+
+def loop_files(tmp_path, name, rows, model=False):
+    """A cycles file of a loop, or a model's edges with the error the other way round."""
+    path = tmp_path / f"{name}.csv"
+    sign = -1 if model else 1
+    path.write_text("cycle,t_ref_ns,error_ps\n" + "".join(
+        f"{index},{time * 1e9:.6f},{sign * error * 1e12:.6f}\n" for index, (time, error) in enumerate(rows)))
+    return path
+
+
+def compare_responses(measure, tmp_path, transistor, model):
+    held, stepped = (loop_files(tmp_path, f"t_{name}", rows) for name, rows in zip(("held", "step"), transistor))
+    model_held, model_stepped = (loop_files(tmp_path, f"m_{name}", rows, model=True)
+                                 for name, rows in zip(("held", "step"), model))
+    return measure("compare", stepped, "--held", held, "--model", model_stepped, "--model-held", model_held,
+                   "--model-sign", -1)
+
+
+@pytest.mark.parametrize("modulus, step", [(24, {"step_ps": 200.0}), (25, {"step_ppm": 1000.0})],
+                         ids=["phase step", "frequency step"])
+def test_compare_responses_of_a_sampled_loop(measure, tmp_path, modulus, step):
+    # The transistor side settles 25 ps off, which the held run cancels
+    transistor = (sampled_loop(modulus, static_ps=-25.0), sampled_loop(modulus, static_ps=-25.0, **step))
+    exact = (sampled_loop(modulus), sampled_loop(modulus, **step))
+    values = ok(compare_responses(measure, tmp_path, transistor, exact))
+    print(f"N = {modulus}: exact loop {values['diff_pct']:.2f} % of {values['excursion_ps']:.1f} ps")
+    assert values["diff_pct"] < 5.0
+    assert values["excursion_ps"] == pytest.approx(200.0 if modulus == 24 else 77.7, abs=0.5)
+    assert values["edges"] == 40
+
+    # A pump 1.6 times too strong fails the row, and so does one 1.6 times too weak
+    for scale in (1.6, 1 / 1.6):
+        wrong = (sampled_loop(modulus, pump=scale * 100e-6), sampled_loop(modulus, pump=scale * 100e-6, **step))
+        values = ok(compare_responses(measure, tmp_path, transistor, wrong))
+        print(f"N = {modulus}: pump times {scale:.3f} {values['diff_pct']:.2f} %")
+        assert values["diff_pct"] > 20.0
+
+    # The absolute comparison of the stepped runs scores the settled offset instead
+    values = ok(measure("compare", loop_files(tmp_path, "t_step", transistor[1]),
+                        "--model", loop_files(tmp_path, "m_step", exact[1], model=True), "--model-sign", -1))
+    assert values["diff_ps"] == pytest.approx(25.0, abs=3.0)
+
+
+def test_compare_responses_known_answer(measure, tmp_path):
+    # Held runs 5 ps apart cancel, and the model's response is 1.5 times the transistors' at every edge
+    held = [(8e-9 + 12.5e-9 * index, 5e-12) for index in range(10)]
+    response = [0.0, 0.0, 0.0, 0.0, 200.0, 150.0, 90.0, 40.0, 10.0, -5.0]
+    stepped = [(time, error + value * 1e-12) for (time, error), value in zip(held, response)]
+    model_held = [(time, 0.0) for time, _ in held]
+    model_stepped = [(time, 1.5 * value * 1e-12) for (time, _), value in zip(held, response)]
+    values = ok(compare_responses(measure, tmp_path, (held, stepped), (model_held, model_stepped)))
+    assert values["diff_pct"] == pytest.approx(50.0, abs=1e-6)
+    assert values["diff_ps"] == pytest.approx(100.0, abs=1e-6)
     assert values["worst_edge"] == 4
-    assert values["edges"] == 9
 
-    # The excursion still spans the whole transistor run
-    assert values["excursion_ps"] == pytest.approx(200.0, abs=1e-6)
-    assert values["diff_pct"] == pytest.approx(5.0, abs=1e-6)
+    # The transistor response sets the share, so swapping the sides gives a third
+    values = ok(compare_responses(measure, tmp_path, (model_held, model_stepped), (held, stepped)))
+    assert values["diff_pct"] == pytest.approx(100.0 / 3, abs=1e-6)
+    assert values["excursion_ps"] == pytest.approx(300.0, abs=1e-6)
 
-    # Without the skip the edges pair one off, and a skip of 2 leaves the model an edge too many
-    assert ok(compare(measure, transistor, model))["diff_ps"] == pytest.approx(80.0, abs=1e-6)
-    long_model = edge_file(tmp_path, "long.csv", TRANSISTOR_PS + [0.0])
-    assert measure("compare", transistor, "--model", long_model, "--skip", 2).returncode == 1
-    for skip in ("0", "x", "-1"):
-        assert measure("compare", transistor, "--model", model, "--skip", skip).returncode == 2
+    # A worst edge late in the run and one early are both found
+    late = list(model_stepped)
+    late[9] = (late[9][0], late[9][1] + 400e-12)
+    assert ok(compare_responses(measure, tmp_path, (held, stepped), (model_held, late)))["worst_edge"] == 9
 
 
-def test_compare_skip_takes_the_drift_from_there(measure, tmp_path):
-    # Divider 12.5 ps a cycle early after a first edge 40 ps off the line
-    errors = [140.0] + [100.0 - 12.5 * index for index in range(1, 10)]
-    transistor = edge_file(tmp_path, "t.csv", errors)
-    model = edge_file(tmp_path, "m.csv", [-error for error in errors[1:]])
-    values = ok(measure("compare", transistor, "--model", model, "--model-sign", -1, "--start", 3, "--skip", 1))
-    assert values["start_ppm"] == pytest.approx((1 / (1 - 0.001) - 1) * 1e6, abs=0.1)
-    assert values["model_start_ppm"] == pytest.approx(values["start_ppm"], abs=0.1)
-    assert values["diff_pct"] == pytest.approx(0.0, abs=1e-6)
+def test_compare_responses_refuse_unpaired_runs(measure, tmp_path):
+    held = [(8e-9 + 12.5e-9 * index, 0.0) for index in range(10)]
+    stepped = [(time, 100e-12 if index > 3 else 0.0) for index, (time, _) in enumerate(held)]
+
+    # Two edges short, or an edge missing in the middle, cannot be paired
+    result = compare_responses(measure, tmp_path, (held, stepped[:8]), (held, stepped))
+    assert result.returncode == 1 and "paired one to one" in result.stderr
+    gapped = stepped[:5] + [(time + 12.5e-9, error) for time, error in stepped[6:]]
+    result = compare_responses(measure, tmp_path, (held, stepped), (held[:9], gapped))
+    assert result.returncode == 1 and "missing or extra" in result.stderr
+
+    # A held run without its model twin is a usage error, and a flat transistor response has nothing to compare
+    path = loop_files(tmp_path, "held", held)
+    assert measure("compare", path, "--held", path, "--model", path).returncode == 2
+    result = compare_responses(measure, tmp_path, (held, held), (held, stepped))
+    assert result.returncode == 1 and "excursion" in result.stderr
+
+
+@pytest.mark.parametrize("garbled", ["held", "model_held"])
+def test_compare_responses_refuse_a_garbled_run(measure, tmp_path, garbled):
+    rows = [(8e-9 + 12.5e-9 * index, 1e-12 * index) for index in range(10)]
+    files = {name: loop_files(tmp_path, name, rows) for name in ("held", "step", "model_held", "model_step")}
+    files[garbled].write_text("cycle,t_ref_ns,error_ps\n0,8,1.0\n1,20.5,x\n")
+    result = measure("compare", files["step"], "--held", files["held"], "--model", files["model_step"],
+                     "--model-held", files["model_held"])
+    assert result.returncode == 1 and result.stdout == "" and "not a number" in result.stderr
+    files[garbled].unlink()
+    result = measure("compare", files["step"], "--held", files["held"], "--model", files["model_step"],
+                     "--model-held", files["model_held"])
+    assert result.returncode == 1 and result.stdout == ""

@@ -159,8 +159,9 @@ int run_compare(const std::vector<std::string>& words)
             error *= sign;
         return series;
     };
+    const std::string& model_path = arguments.text("--model");
     const measure::EdgeSeries stepped = measure::read_edge_errors(arguments.file);
-    const measure::EdgeSeries model_stepped = model_edges(arguments.text("--model"));
+    const measure::EdgeSeries model_stepped = model_edges(model_path);
     measure::Comparison result;
     if (arguments.has("--held")) {
         const measure::EdgeSeries held = measure::read_edge_errors(arguments.text("--held"));
