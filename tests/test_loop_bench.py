@@ -76,42 +76,81 @@ def test_mean_over_refuses_a_window_off_the_wave():
             bench.mean_over(times, values, start, stop)
 
 
-def loop_wave(tmp_path, vtune, stop_ns=500.0, step_ps=5.0, name="v(vtune)"):
-    """A loop record with vtune given as a function of time in seconds."""
-    rows = [f" time v(ref) v(div) {name}"]
-    count = int(round(stop_ns * 1e3 / step_ps))
-    for index in range(count + 1):
-        time = index * step_ps * 1e-12
-        rows.append(f" {time:.6e} 0 0 {vtune(time):.9f}")
-    path = tmp_path / "loop.txt"
-    path.write_text("\n".join(rows) + "\n")
-    return path
+# Load on vtune from the phase step
+
+def load_records(load_f, charge_fc=18.0, ripple=(0.09, 0.1), stop_ns=70.0, grid_ps=20.0):
+    """Held and stepped loop records around a pulse of known charge at 55 ns into R, C1 and the given load.
+
+    The tank runs at 1.92 GHz and vtune carries ripple at twice that, a little larger in the stepped run, so the
+    difference holds ripple that only whole tank cycles remove.
+    """
+    resistance, c1, start, width = 23.5e3, 48e-12, 55e-9, 200e-12
+    frequency = 1.92e9
+    dt = 1e-12
+    node = zero = charge = 0.0
+    samples = {}
+    count = int(round(stop_ns * 1e3))
+    every = int(round(grid_ps))
+    for step in range(count + 1):
+        time = step * dt
+        if step % every == 0:
+            samples[step // every] = (time, node, zero, charge)
+        current = charge_fc * 1e-15 / width if start <= time < start + width else 0.0
+        leak = (node - zero) / resistance
+        node += (current - leak) * dt / load_f
+        zero += leak * dt / c1
+        charge += current * dt
+    held = {name: [] for name in ["time", "v(vtune)", bench.C1_NODE, "v(tank_p)", "v(tank_n)", "charge"]}
+    stepped = {name: [] for name in held}
+    for _, (time, node, zero, charge) in sorted(samples.items()):
+        tank = 0.5 * math.sin(2 * math.pi * frequency * time)
+        for record, amplitude, extra in ((held, ripple[0], 0.0), (stepped, ripple[1], 1.0)):
+            record["time"].append(time)
+            record["v(vtune)"].append(0.9 + amplitude * math.sin(4 * math.pi * frequency * time) + extra * node)
+            record[bench.C1_NODE].append(0.9 + extra * zero)
+            record["v(tank_p)"].append(tank)
+            record["v(tank_n)"].append(-tank)
+            record["charge"].append(1e-12 + extra * charge)
+    return held, stepped
 
 
-def test_closed_loop_point_takes_the_last_ten_cycles(tmp_path):
-    # 40 cycles from 6.5 ns, vtune 0.5 V before the last eleven edges and 0.88 V with 3.84 GHz ripple after them.
-    # The divided edge falls 1.25 ps further back each cycle, so the oscillator runs 100 ppm slow at N = 24.
-    errors = [20.0 + 1.25 * index for index in range(40)]
-    cycles = bench.read_cycles(cycles_file(tmp_path, errors))
-    window = cycles[-11][0] * 1e-9
-    path = loop_wave(tmp_path, lambda t: 0.5 if t < window else 0.88 + 0.09 * math.sin(2 * math.pi * 3.84e9 * t))
-    vtune, frequency = bench.closed_loop_point(path, cycles, 24)
-    assert vtune == pytest.approx(0.88, abs=2e-4)
-    assert frequency == pytest.approx(24 / 12.50125e-9, abs=1.0)
-    assert frequency / (24 * 80e6) - 1 == pytest.approx(-100e-6, abs=0.1e-6)
-
-    # A divided edge drawing forward each cycle gives a fast oscillator, at N = 25 here
-    errors = [20.0 - 1.25 * index for index in range(40)]
-    vtune, frequency = bench.closed_loop_point(path, bench.read_cycles(cycles_file(tmp_path, errors)), 25)
-    assert frequency == pytest.approx(25 / 12.49875e-9, abs=1.0)
+@pytest.mark.parametrize("load_f", [1.38e-12, 0.69e-12])
+def test_vtune_load_of_a_known_capacitance(load_f):
+    held, stepped = load_records(load_f)
+    load = bench.vtune_load(held, stepped, 55e-9, 55.2e-9, 67.5e-9, 23.5e3)
+    assert load["load"] == pytest.approx(load_f, rel=0.01)
+    assert load["charge"] == pytest.approx(18e-15, rel=1e-3)
+    assert 0.75 * 18e-15 / load_f < load["step"] < 18e-15 / load_f
+    assert 0.0 < load["through_r"] < 0.25 * load["charge"]
+    assert load["vtune"] == pytest.approx(0.9, abs=1e-3)
 
 
-def test_closed_loop_point_refuses_short_runs_and_missing_vtune(tmp_path):
-    path = loop_wave(tmp_path, lambda t: 0.9, stop_ns=200.0)
+def test_vtune_load_needs_the_charge_through_r():
+    # Without R the decay after the pulse would read as a larger load
+    held, stepped = load_records(1.38e-12)
+    load = bench.vtune_load(held, stepped, 55e-9, 55.2e-9, 67.5e-9, 1e12)
+    assert load["load"] > 1.38e-12 * 1.02
+
+
+def test_vtune_load_refuses_bad_records():
+    held, stepped = load_records(1.38e-12)
+
+    # A step too small to read, windows off the record or past the next edge, and runs on two grids all fail
     with pytest.raises(SystemExit):
-        bench.closed_loop_point(path, bench.read_cycles(cycles_file(tmp_path, [1.0] * 10)), 24)
+        bench.vtune_load(held, held, 55e-9, 55.2e-9, 67.5e-9, 23.5e3)
     with pytest.raises(SystemExit):
-        bench.closed_loop_point(path, bench.read_cycles(cycles_file(tmp_path, [1.0] * 40)), 24)
-    path = loop_wave(tmp_path, lambda t: 0.9, name="v(vtune_x)")
+        bench.vtune_load(held, stepped, 1e-9, 1.2e-9, 13.5e-9, 23.5e3)
     with pytest.raises(SystemExit):
-        bench.closed_loop_point(path, bench.read_cycles(cycles_file(tmp_path, [1.0] * 30)), 24)
+        bench.vtune_load(held, stepped, 55e-9, 55.2e-9, 58e-9, 23.5e3)
+    shifted = dict(stepped, time=[time + 1e-12 for time in stepped["time"]])
+    with pytest.raises(SystemExit):
+        bench.vtune_load(held, shifted, 55e-9, 55.2e-9, 67.5e-9, 23.5e3)
+
+
+def test_cycle_mean_takes_whole_cycles():
+    times = [index * 10e-12 for index in range(2001)]
+    tank = [math.sin(2 * math.pi * 1e9 * time) for time in times]
+    values = [1.0 + 0.3 * math.sin(2 * math.pi * 2e9 * time) for time in times]
+    assert bench.cycle_mean(times, values, tank, 1.2e-9, 14.7e-9) == pytest.approx(1.0, abs=1e-3)
+    with pytest.raises(SystemExit):
+        bench.cycle_mean(times, values, tank, 2.2e-9, 2.9e-9)
