@@ -266,6 +266,44 @@ def test_step_rejects_options(model, params_file, tmp_path, changes, message):
     assert message in result.stderr
 
 
+def test_step_moves_the_reference_by_a_phase_step(model, params_file, tmp_path):
+    # Held and stepped runs match up to 50 ns, then every reference edge comes 200 ps earlier
+    runs = {}
+    for name, step in (("held", 0), ("stepped", 200)):
+        out = tmp_path / f"{name}.csv"
+        result = model(*step_arguments(params_file, out, **{"--modulus": 24, "--band": 10, "--step-ppm": 0,
+                                                             "--step-ps": step, "--vtune": 0.93}))
+        assert result.returncode == 0, result.stderr
+        with open(out) as file:
+            runs[name] = [(float(row["t_ref_ns"]), float(row["error_ps"])) for row in csv.DictReader(file)]
+    held, stepped = runs["held"], runs["stepped"]
+    assert len(held) == len(stepped) == 40
+    for (held_time, held_error), (time, error) in zip(held, stepped):
+        if held_time < 50:
+            assert (time, error) == (held_time, held_error)
+        else:
+            assert held_time - time == pytest.approx(0.2, abs=1e-6)
+    first = next(index for index, (time, _) in enumerate(held) if time > 50)
+    assert stepped[first][1] - held[first][1] == pytest.approx(-200.0, abs=0.01)
+    assert abs(stepped[-1][1] - held[-1][1]) < 20
+
+
+def test_load_gives_the_filter_and_varactor_share(model, params_file):
+    # The case's varactors give 0.72 pF at 0.9 V and 0.80 pF at 0.8 V, held flat beyond the points
+    text = params_file.read_text()
+    c2 = float(re.search(r"^filter_c2_f (\S+)", text, re.M).group(1)) * 1e12
+    for vtune, varactors in ((0.9, 0.72), (0.8, 0.80), (1.7, 0.53)):
+        result = model("load", params_file, "--vtune", vtune)
+        assert result.returncode == 0, result.stderr
+        values = figures(result.stdout)
+        assert values["varactor_pf"] == pytest.approx(varactors, abs=1e-6)
+        assert values["filter_c2_pf"] == pytest.approx(c2, abs=1e-6)
+        assert values["c2_pf"] == pytest.approx(c2 + varactors, abs=1e-6)
+    assert model("load", params_file, "--vtune", 1.9).returncode == 2
+    assert model("load", params_file).returncode == 2
+    assert model("load", params_file, "--vtune", "x").returncode == 2
+
+
 # Curves keyed to the vtune node
 
 def lift_band(lines, band, offset):
