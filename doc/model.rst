@@ -194,33 +194,57 @@ loop.
 
    model step PARAMS --modulus 24|25 --band B --trim T --vtune V --start-phase-ps P [--start-ppm F]
               --step-ppm S --step-at-ns T --stop-ns T --out FILE [--first-edge-ns T] [--vtune-c1 V1]
-              [--restart-phase-ps P1 --next-phase-ps P2 --curve-vtune VC --curve-hz FC]
+              [--step-ps D]
+   model load PARAMS --vtune V
 
 The vtune node starts at V and C1 at V1, or at V without ``--vtune-c1``. The oscillator starts on its band's curve
 at V. With ``--start-ppm`` the band curve is slid so that the oscillator runs F ppm from N times the reference at V
 instead, which keeps the loop's gain, load and pump current those of V. The run prints the start error as
 ``start_ppm``. The first divided edge is placed so that the first reference edge minus it is P, with no divided edge
-before it, and the first reference edge is at 6.25 ns unless ``--first-edge-ns`` moves it. The reference takes a step of S ppm at the given time with
-its phase kept. FILE gets ``cycle,t_ref_ns,error_ps`` for each reference edge up to the stop, where the error is
-the reference edge minus its divided edge. Each reference edge must have exactly one divided edge within half a
-period, so a missing or extra divided edge stops the run with an error instead of shifting the pairing. The run
-prints the static phase that it applies as ``static_phase_ps``.
+before it, and the first reference edge is at 6.25 ns unless ``--first-edge-ns`` moves it. At the step time the
+reference takes a step of S ppm with its phase kept, and every reference edge after that time comes D ps earlier.
+FILE gets ``cycle,t_ref_ns,error_ps`` for each reference edge up to the stop, where the error is the reference edge
+minus its divided edge. Each reference edge must have exactly one divided edge within half a period, so a missing or
+extra divided edge stops the run with an error instead of shifting the pairing. The run prints the static phase that
+it applies as ``static_phase_ps``.
 
-The loop bench starts the model at the transistor run's second edge pair, because the first divided edge after the
-counters' preset comes early in every transistor run. With ``--restart-phase-ps`` the band curve is first moved
-so that it passes through frequency FC at node voltage VC, for the whole run. The bench takes that point from the
-transistor loop's own last ten reference cycles (the mean of vtune over those whole cycles and the frequency that
-their divided edges give), because the closed loop runs its band a few hundred ppm off the characterised curve.
-The run then goes from the first reference edge with phase P to just before the second, and keeps C1 there. It
-restarts at the second reference edge with phase P1, that C1 and the vtune node at the voltage that brings the
-third reference edge at phase P2, solved by secant steps to within 1 fs. The frequency that the second and third
-edges give is thus a state of the vtune node, which decays through the filter, and not a lasting move of the
-curve. This matters because the transistor oscillator is still leaving its start over the first 30 to 50 ns, and
-runs some 250 ppm below its settled curve at the second edge pair. FILE then begins at the second reference edge.
-The run prints the frequency error at the restart as ``start_ppm``, the state as ``restart_vtune`` and
-``restart_c1``, the node voltage that the first run left as ``head_vtune`` and the curve's move as
-``curve_offset_hz``. The bench compares from the second edge pair on (``measure compare --skip 1``), while the
-excursion is still the largest of the whole transistor run.
+``model load`` prints the capacitance that the model puts on vtune at node voltage V: the filter's own share
+(``filter_c2_pf``), the varactors' load read as the loop reads it (``varactor_pf``) and their sum (``c2_pf``).
+
+Comparison with the transistor loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench judges the model on the loop's response to a step, not on the absolute phase of one run. Each
+channel's transistor loop runs twice from the same preset state (the band, the vtune node and C1, and the bias
+nodes that the bench's open-loop passes settle), with the reference 20 ps ahead of the first divided edge: once
+held, and once stepped at 50 ns. N = 24 takes a 200 ps reference phase step and N = 25 a +1000 ppm reference
+frequency step. The model runs the same four cases from the same preset state, with the first reference edge where
+the deck puts it, and takes nothing from the transistor runs.
+
+The response is the stepped run less the held run at each reference edge. The start transient, the early first
+divided edge after the counters' preset, the static phase and the deck's own trap error on the pump's ripple are the
+same in both runs of a pair, so they cancel, and what is left is the loop's gain and dynamics. The figure is the
+largest difference between the model's response and the transistors' as a share of the transistor response's
+largest excursion (``measure compare STEPPED --held HELD --model M_STEPPED --model-held M_HELD``). On a sampled
+linear loop at the typical values (23.5 kOhm, 48 pF, 1.3 pF, 100 uA, 135 MHz/V), with 25 ps of static phase on the
+transistor side alone, the exact loop scores 0.0 % on both steps and a loop with 1.6 times the pump current scores
+25.8 % on the phase step and 40.5 % on the frequency step (``tests/test_measure.py``).
+
+The bench prints each run's settled phase (the mean over its last ten cycles), the static phase that the model
+applies, and the absolute comparison of each stepped run as ``absolute_phase_pct`` and ``absolute_freq_pct``, which
+no row judges.
+
+The paired phase hardly sees the load on vtune, which sets the phase margin, because a pulse's charge reaches the
+next edges through R whatever C2 is. The same runs therefore give the load that the transistor loop shows on vtune.
+The decks save the pump's charge on vtune (the integral of the output switches' drain currents), vtune and the C1
+node. The N = 24 stepped run less the held run leaves the extra charge of the first pulse after the phase step and
+the step of vtune, each averaged over whole tank cycles in a window that ends 0.2 ns before the stepped reference
+edge and in one from 1 to 5 ns after its divided edge. The charge that has left through R by the second window is
+taken off, with R from the bench's characterisation, and the rest over the step of vtune is the load
+(``load_pf``). ``model load`` gives the model's at the held run's vtune before the step (``model_load_pf``), and the
+project's row ``model_vtune_load`` holds the two within 10 %. The transistor side includes everything on the node
+besides the pump's output switches: the filter's MIM share, the varactors, the pump's own gates, the monitor and the
+wire.
 
 Scenarios
 ---------

@@ -28,12 +28,13 @@ const char* usage_text =
     "  model step PARAMS --modulus 24|25 --band B --trim T --vtune V --start-phase-ps P [--start-ppm F]\n"
     "             --step-ppm S --step-at-ns T --stop-ns T --out FILE [--first-edge-ns T] [--vtune-c1 V]\n"
     "             [--step-ps D]\n"
-    "  model load PARAMS --vtune V\n"
+    "  model load PARAMS --vtune V [--trim T]\n"
     "The phase error is the reference edge minus the divided edge; --start-phase-ps sets it at the first\n"
     "reference edge. The oscillator starts on its band's curve at the vtune node's voltage, or --start-ppm off\n"
     "the channel. C1 starts at the node's voltage unless --vtune-c1 gives its own. At the step time the\n"
     "reference steps by S ppm, and every later reference edge comes D ps earlier.\n"
-    "load gives the capacitance on vtune at the node voltage V, the filter's share and the varactors'.\n"
+    "load gives the capacitance on vtune at the node voltage V, the filter's share and the rest, and the\n"
+    "pump's up and down currents there at code T (16 unless given).\n"
     "run with --channel calibrates and locks that channel alone, so the file may hold its band's curve and the\n"
     "other bands at vmid only, and gives that channel's figures and, for 24, the self-test.\n"
     "noise takes each channel's band and trim code from NOISE, and gives the random jitter from 10 kHz to 40 MHz,\n"
@@ -564,19 +565,28 @@ int step(const std::vector<std::string>& words)
 
 int load(const std::vector<std::string>& words)
 {
-    const Arguments arguments(words, {"--vtune"});
+    const Arguments arguments(words, {"--vtune", "--trim"});
     if (arguments.positional.size() != 1)
         throw UsageError("load takes one PARAMS file");
     const model::Params params = model::read_params(arguments.positional[0]);
     const double vtune = arguments.number("--vtune");
     if (!(vtune > 0.0 && vtune < params.vdd))
         throw UsageError("--vtune must lie between 0 V and VDD");
+    const int trim = arguments.has("--trim") ? arguments.integer("--trim") : 16;
+    if (trim < 0 || trim >= model::trim_count)
+        throw UsageError("--trim must lie in 0 to 31");
 
     // Read the load as the loop does, held flat beyond the characterised points
-    const model::Curve varactors(params.vtune_points, params.vtune_load_f, model::Extend::hold);
-    print("varactor_pf", varactors.value(vtune) * 1e12, 5);
+    const model::Curve load(params.vtune_points, params.vtune_load_f, model::Extend::hold);
+    print("vtune_load_pf", load.value(vtune) * 1e12, 5);
     print("filter_c2_pf", params.filter_c2_f * 1e12, 5);
-    print("c2_pf", (params.filter_c2_f + varactors.value(vtune)) * 1e12, 5);
+    print("c2_pf", (params.filter_c2_f + load.value(vtune)) * 1e12, 5);
+
+    // Give the pump currents at the same point, which the pulse after a phase step also shows
+    const model::Curve up(params.vtune_points, params.pump_up_a[trim], model::Extend::hold);
+    const model::Curve down(params.vtune_points, params.pump_dn_a[trim], model::Extend::hold);
+    print("pump_up_ua", up.value(vtune) * 1e6, 3);
+    print("pump_dn_ua", down.value(vtune) * 1e6, 3);
     return 0;
 }
 

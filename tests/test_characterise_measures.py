@@ -647,3 +647,41 @@ def test_run_jobs_fail_when_the_load_cannot_be_read(monkeypatch):
 
     with pytest.raises(Failure, match="can't be read"):
         bench.run_jobs([FakeJob(name, []) for name in ("a", "b")], slots=2, full=unreadable)
+
+
+class PumpSetup:
+    vdd = 1.8
+    vmid = 0.9
+    points = [0.35, 0.8, 0.9, 1.0, 1.45]
+    folder = Path("unused")
+
+    def fields(self, name):
+        return {"name": name, "header": "header.spice", "netlist": "netlist.spice", "vdd": "1.8", "vmid": "0.9000"}
+
+
+def pump_log(loads):
+    lines = ["vset vlo 0.8", "vset vmid 0.9", "vset vhi 1.0", "hold high -1.2", "hold low 1.2"]
+    for code in range(32):
+        for direction, sign in (("up", 1), ("dn", -1)):
+            lines += [f"pump {direction} {code} {index} {sign * (60 + 2.5 * code):g}" for index in range(5)]
+    lines += [f"pump load {index} {value:g}" for index, value in loads]
+    return "\n".join(lines + ["done pump"]) + "\n"
+
+
+def test_pump_job_reads_the_output_capacitance():
+    job = bench.pump_job(PumpSetup())
+    assert "ac lin 1 2e+06 2e+06" in job.deck
+    assert job.deck.count("pump load") == 5
+    result = job.read(Path("unused"), pump_log(enumerate([319.0, 415.0, 418.0, 373.0, 360.0])), {})
+    assert result["pump_load_f"] == pytest.approx([0.319e-12, 0.415e-12, 0.418e-12, 0.373e-12, 0.360e-12])
+    assert result["pump_up_a"][16][2] == pytest.approx(100e-6)
+    assert result["pump_dn_a"][4][0] == pytest.approx(70e-6)
+
+
+@pytest.mark.parametrize("loads", [list(enumerate([400.0] * 4)), list(enumerate([400.0, -5.0, 400.0, 400.0, 400.0])),
+                                   list(enumerate([400.0, 400.0, 400.0, 400.0, 9000.0]))],
+                         ids=["point missing", "negative", "far too large"])
+def test_pump_job_refuses_a_bad_output_capacitance(loads):
+    job = bench.pump_job(PumpSetup())
+    with pytest.raises(Failure, match="output capacitance"):
+        job.read(Path("unused"), pump_log(loads), {})

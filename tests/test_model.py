@@ -288,15 +288,15 @@ def test_step_moves_the_reference_by_a_phase_step(model, params_file, tmp_path):
     assert abs(stepped[-1][1] - held[-1][1]) < 20
 
 
-def test_load_gives_the_filter_and_varactor_share(model, params_file):
-    # The case's varactors give 0.72 pF at 0.9 V and 0.80 pF at 0.8 V, held flat beyond the points
+def test_load_gives_the_filter_and_vtune_load(model, params_file):
+    # The case's load gives 0.72 pF at 0.9 V and 0.80 pF at 0.8 V, held flat beyond the points
     text = params_file.read_text()
     c2 = float(re.search(r"^filter_c2_f (\S+)", text, re.M).group(1)) * 1e12
     for vtune, varactors in ((0.9, 0.72), (0.8, 0.80), (1.7, 0.53)):
         result = model("load", params_file, "--vtune", vtune)
         assert result.returncode == 0, result.stderr
         values = figures(result.stdout)
-        assert values["varactor_pf"] == pytest.approx(varactors, abs=1e-6)
+        assert values["vtune_load_pf"] == pytest.approx(varactors, abs=1e-6)
         assert values["filter_c2_pf"] == pytest.approx(c2, abs=1e-6)
         assert values["c2_pf"] == pytest.approx(c2 + varactors, abs=1e-6)
     assert model("load", params_file, "--vtune", 1.9).returncode == 2

@@ -23,6 +23,9 @@ SLOTS = 3
 WINDOW_MARGIN_V = 0.35
 TRIM_STEP_V = 0.1
 TRIM_CODE = 16
+# The pump's gates on out load vtune by about 0.4 pF, a third of the varactors' load, so the model's C2 takes it too.
+# It is read at the loop's crossover.
+PUMP_LOAD_HZ = 2e6
 
 # Leaf cells that each part simulates
 LEAVES = ["coil", "vco_core", "capbank", "lo_buffer", "prescaler", "counters", "fcounter", "pfd", "pump",
@@ -1061,6 +1064,13 @@ def pump_job(setup):
             for index, point in enumerate(setup.points):
                 steps += [f"alter vout dc={point:.5f}", "op", "let current = i(vout)*1e6",
                           f"echo \"pump {direction} {code} {index} $&current\""]
+
+    # Capacitance of the pump's own output on vtune, both switches off at the middle code
+    steps += [f"alter vt{bit} dc={vdd if (TRIM_CODE >> bit) & 1 else 0:g}" for bit in range(5)]
+    steps += ["alter vup dc=0", f"alter vupb dc={vdd:g}", "alter vdn dc=0", f"alter vdnb dc={vdd:g}"]
+    for index, point in enumerate(setup.points):
+        steps += [f"alter vout dc={point:.5f}", f"ac lin 1 {PUMP_LOAD_HZ:g} {PUMP_LOAD_HZ:g}",
+                  f"let load = -imag(i(vout))/(2*pi*{PUMP_LOAD_HZ:g})*1e15", f"echo \"pump load {index} $&load\""]
     steps.append('echo "done pump"')
     deck = fill("pump.cir", {**setup.fields("pump"), "steps": "\n".join(steps)})
 
@@ -1068,6 +1078,13 @@ def pump_job(setup):
         levels = dict(re.findall(r"^vset (\w+) (\S+)$", text, re.M))
         holds = dict(re.findall(r"^hold (\w+) (\S+)$", text, re.M))
         currents = re.findall(r"^pump (up|dn) (\d+) (\d) (\S+)$", text, re.M)
+        loads = dict(re.findall(r"^pump load (\d) (\S+)$", text, re.M))
+        if sorted(loads) != [str(index) for index in range(len(setup.points))]:
+            raise Failure(f"the pump deck printed its output capacitance at points {sorted(loads)}, not at each of "
+                          f"the {len(setup.points)} vtune points")
+        output = [float(loads[str(index)]) * 1e-15 for index in range(len(setup.points))]
+        if not all(0.0 < value < 5e-12 for value in output):
+            raise Failure(f"the pump's output capacitance reads {output} F, outside 0 to 5 pF")
         if set(levels) != {"vlo", "vmid", "vhi"} or set(holds) != {"high", "low"} or len(currents) != 320:
             raise Failure(f"the pump deck printed {len(levels)} levels, {len(holds)} hold points and "
                           f"{len(currents)} currents, not 3, 2 and 320")
@@ -1088,7 +1105,8 @@ def pump_job(setup):
         vset = [float(levels[name]) for name in ("vlo", "vmid", "vhi")]
         say(f"pump {up[TRIM_CODE][2] * 1e6:.2f} uA up, {dn[TRIM_CODE][2] * 1e6:.2f} uA down at code "
             f"{TRIM_CODE} and vmid; hold {hold:.0f} Ohm; vset {vset}")
-        return {"pump_up_a": up, "pump_dn_a": dn, "hold_r_ohm": hold, "vset_v": vset}
+        say("pump output capacitance " + " ".join(f"{value * 1e12:.3f}" for value in output) + " pF")
+        return {"pump_up_a": up, "pump_dn_a": dn, "hold_r_ohm": hold, "vset_v": vset, "pump_load_f": output}
 
     return Job("pump", setup.folder / "pump", deck, read)
 

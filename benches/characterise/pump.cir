@@ -14,7 +14,7 @@ xbias en vsel0 vsel1 iref vbp vbn vset vdd 0 bias
 * Pump, out held by a source
 * The hold resistance is read through the ladder's tap, since C1 settles through both once the pump is held.
 xpump up upb dn dnb out iref t0 t1 t2 t3 t4 hold vset vdd 0 pump
-vout out 0 {{vmid}}
+vout out 0 dc {{vmid}} ac 1
 vup up 0 0
 vupb upb 0 {{vdd}}
 vdn dn 0 0
