@@ -14,8 +14,8 @@ pump pulse (the PFD reset), the lock-window samples and the clock falls that the
 the pump current, the pump code, the band and the hold state are constant, so the filter is advanced by its exact
 solution and no time step is involved.
 
-The filter has C1 in series with R from vtune to ground, and C2 on vtune. C2 is ``filter_c2_f`` plus the varactor
-load ``vtune_load_f`` at the vtune of the interval's start. With the pump current I on vtune, the total charge and
+The filter has C1 in series with R from vtune to ground, and C2 on vtune. C2 is ``filter_c2_f`` plus the load
+``vtune_load_f`` (the varactors and the pump's own output) at the vtune of the interval's start. With the pump current I on vtune, the total charge and
 the voltage across R are
 
 .. math::
@@ -113,6 +113,12 @@ takes up the ladder's own error (+1.0, -0.4 and -1.9 mV at vlo, vmid and vhi at 
 recorded offset to the ladder's level ``vset_v``. The load runs step vset straight from the source. The pump deck reads ``hold_r_ohm`` through the ladder's tap, so in the model C1
 settles through the hold switch, the tap and R together, as it does on the chip.
 
+The load runs sense the varactors' charge alone, but the pump's own gates on its output (the replica amplifier and
+the dump follower) load vtune by about 0.4 pF at tt, a third of the varactors' load. The pump deck therefore also
+reads the capacitance of the pump's output at each vtune point, from a small-signal run at 2 MHz (the loop's
+crossover) with both switches off at code 16, and the characterisation writes ``vtune_load_f`` as the varactors'
+load plus that capacitance. The monitor and the wire add about 15 fF more, which is left out.
+
 The band curves and the pump currents are given at five vtune points. They are interpolated with monotone piecewise
 cubic Hermite polynomials (PCHIP), which never overshoot the measured values, so the oscillator gain never changes
 sign between points. Beyond the window the band curve continues with its end slope, decaying over one segment width,
@@ -165,7 +171,7 @@ to calibrate or lock. Progress goes to stderr and the figures to stdout.
 
 The open-loop gain is read at the trimmed operating point, the vtune at which the chosen band gives the channel.
 There the pump current is the mean of the up and down currents at the code in use, the oscillator gain is the
-slope of the band curve, and C2 includes the varactor load:
+slope of the band curve, and C2 includes the load of the varactors and the pump's output:
 
 .. math::
 
