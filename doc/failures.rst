@@ -888,6 +888,55 @@ offset meets both rows at tt but leaves the ss_hot frequency step missed and fur
 stage took 20 to 21.5 minutes against 10 to 12 without the part, which would add about 10 minutes to a whole run.
 The part stays out of the loop bench.
 
+Model fitted to the run that it judged
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The restarted model took its band curve from the judged transistor run's own last ten cycles and solved its restart
+against that run's edges, and the figure was the largest absolute difference of the two phase records. R C1 is
+1.13 us against a 500 ns run, so the settled offsets (the transistor loop's static phase and the deck's trap error
+on the pump's ripple, 30 to 36 ps at tt) decided both rows, and a sampled linear loop showed that the figure could
+pass a model with 1.6 times the pump current and fail the exact one. The restart and the curve point are gone. Each
+channel's loop now runs held and stepped from the same preset state, the model runs the same four cases from that
+state, and the figure compares the responses, stepped less held (``doc/model.rst``, Comparison with the transistor
+loop). In run lt1-tt the rows read 4.86 % on the phase step and 14.32 % on the frequency step, where the absolute
+comparison of the same stepped runs read 11.80 % and 25.84 %.
+
+vtune load read low a third time, without the pump's gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench's load measure read 1.886 pF on vtune at 0.885 V in run lt1-tt (20.09 fC in the first pulse after
+the phase step, 1.29 fC of it gone through R, over a 9.97 mV step), against 1.350 pF in the model (28.43 %). The
+model's load comes from the oscillator part's load runs, which sense the varactors' charge alone. The pump's replica
+amplifier and dump follower put their gates on the pump's output, which is vtune. A small-signal run of bias, pump,
+monitor and filter alone at 0.885 V, tt, reads 0.42 pF for the pump at 1 to 5 MHz and 0.51 pF at 100 MHz, and 5 fF for
+the monitor, which with the 10 fF of wire accounts for the difference. The pump deck now reads its output
+capacitance at every vtune point at 2 MHz (0.319, 0.415, 0.418, 0.373 and 0.360 pF at 0.35, 0.8, 0.9, 1.0 and
+1.45 V at tt), and the characterisation adds it to ``vtune_load_f``.
+
+This lowers the model's phase margin. On lt1-tt's characterisation the model's margin function gives 61.72 degrees
+for band 7 at code 12 without the pump's load and 57.31 degrees with it, and 60.96 against 56.47 degrees for band 3
+(a calculation on the loop bench's file, not a model bench run). The model bench read 57.07 degrees at ss_hot in
+ci-12, so the margin row is likely to be missed there once the pump's gates are counted.
+
+Frequency-step tail faster on transistors than in the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In run lt1-tt the N = 25 responses agree within 3 ps up to their peak (71.6 against 70.2 ps at edge 15), but the
+transistors' tail falls faster (42.6 against 51.2 ps at edge 39), and that sets the 14.32 %. The records were traced
+cycle by cycle (stepped less held, vtune and the C1 node averaged over each reference cycle, and the pump's charge).
+C1 is not the cause: on transistors the pump's charge equals C1 times the C1 node's step plus C2 times vtune's to 1 %
+with C1 at 48 pF, and the C1 node's step follows the model's within 0.03 mV all along (3.71 against 3.73 mV at edge
+37). The transistor oscillator's gain there is about 2 % above the model's curve (13.21 mV for about 2.085 MHz,
+against 13.54 mV for 2.092 MHz). What differs is the charge per picosecond of phase. The first pulse after the phase
+step gives 100.4 uA (20.09 fC over 200 ps), the pump's DC current at the lock point is 101.1 uA, and the static phase
+part's two lead runs gave a slope of 102.7 uA in run m2a3-tt. Over the closed loop's own responses the transistors
+put 104.4 uA a picosecond on vtune up to edge 15 at N = 24, and about 114 uA up to edge 37 at N = 25, where the model
+puts 101 to 102 uA. The same charge with less phase gives the faster tail. The source of the extra charge was not
+found. Two candidates are the 190 mV ripple at twice the oscillator frequency at the pump output, which the pulse edges
+sample at a phase that moves with the loop's phase and which the deck's 10 ps trap step also turns into false
+charge, and the dump follower's lag behind out while vtune moves. Neither is in the model, and the next step is the
+static phase deck's charge against phase with that ripple on vtune.
+
 Averages over part of a tank cycle
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
