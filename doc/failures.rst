@@ -937,6 +937,24 @@ sample at a phase that moves with the loop's phase and which the deck's 10 ps tr
 charge, and the dump follower's lag behind out while vtune moves. Neither is in the model, and the next step is the
 static phase deck's charge against phase with that ripple on vtune.
 
+Frequency step at ss_hot after the paired comparison
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run ls1-ss_hot (``signoff sim signoff/synth.toml loop --corner ss_hot --out build/signoff/ls1-ss_hot`` on commit
+059b3fb, 2026-12-25 from 01:23 UTC, schematic with the extracted bank, with the pump's output capacitance in the
+model's load) met the phase step at 6.61 % and the load row at 7.17 % (1.914 pF on transistors, 1.776 pF in the
+model), and missed the frequency step at 22.21 %. The responses agree up to edge 8, and from there the transistors'
+falls faster, 73.0 against 80.5 ps at the peak and 58.4 against 74.6 ps at edge 22, the worst. The trace is the one
+at tt (Frequency-step tail faster on transistors than in the model): the first pulse after the phase step gives
+85.08 uA against the model's 84.81 uA, but over the responses the transistors put about 89.5 uA a picosecond on vtune
+up to edge 15 at N = 24 and about 95 uA up to edge 37 at N = 25.
+
+The model alone, replayed on ls1-ss_hot's transistor records and preset state without the pump's output capacitance
+(a replay, not a bench run), reads 7.41 % and 18.72 %. The lighter load meets the frequency row only by giving the
+loop a stronger proportional kick, which hides part of the missing charge, and it misses the load row by about as
+much as at tt, so the pump's capacitance stays in. No further attempt was run at ss_hot, because the extra charge
+per picosecond is not found yet and a pump gain scaled to close the gap would be fitted to the judged runs.
+
 Averages over part of a tank cycle
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
