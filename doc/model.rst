@@ -252,6 +252,88 @@ project's row ``model_vtune_load`` holds the two within 10 %. The transistor sid
 besides the pump's output switches: the filter's MIM share, the varactors, the pump's own gates, the monitor and the
 wire.
 
+Comparison runs
+~~~~~~~~~~~~~~~
+
+The table gives the loop bench's runs of the paired comparison, each ``signoff sim signoff/synth.toml loop --corner C
+--out build/signoff/NAME`` on the schematic with the drawn bank's capacitance-only extraction. Run lt1-tt is on
+commit 0219df7 (2026-12-25 from 00:35 UTC), before the pump's output capacitance entered the model's load. Runs
+ls1-ss_hot (from 01:23 UTC) and lf1-ff_cold (from 02:00 UTC) are on commit 059b3fb, with it. The model applies no
+static phase, since the loop bench does not run the static phase part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, lt1
+     - ss_hot, ls1
+     - ff_cold, lf1
+   * - Phase step, response difference (%)
+     - 4.86
+     - 6.61
+     - not finished
+   * - Frequency step, response difference (%)
+     - 14.32
+     - 22.21
+     - not finished
+   * - Transistor response's excursion, phase / frequency step (ps)
+     - 200.02 / 72.02
+     - 199.98 / 73.01
+     - not finished
+   * - Absolute comparison of the stepped runs, phase / frequency (%)
+     - 11.80 / 25.84
+     - 10.03 / 31.11
+     - not finished
+   * - Settled phase, N = 24 held / stepped (ps)
+     - -17.16 / -24.55
+     - -2.79 / -7.52
+     - not finished
+   * - Settled phase, N = 25 held / stepped (ps)
+     - -7.44 / 37.27
+     - -13.11 / 35.29
+     - not finished
+   * - Model's settled phase, N = 24 held / stepped (ps)
+     - 0.57 / -10.91
+     - -0.79 / -12.38
+     - not finished
+   * - Model's settled phase, N = 25 held / stepped (ps)
+     - 0.65 / 54.71
+     - -5.63 / 54.65
+     - not finished
+   * - Static phase that the model applies (ps)
+     - 0.00
+     - 0.00
+     - not finished
+   * - Load on vtune, transistors / model (pF)
+     - 1.8857 / 1.3496
+     - 1.9135 / 1.7763
+     - not finished
+   * - Load difference (%)
+     - 28.43
+     - 7.17
+     - not finished
+   * - First pulse's charge (fC), vtune step (mV), at vtune (V)
+     - 20.09 / 9.974 / 0.8853
+     - 17.02 / 8.434 / 0.8631
+     - not finished
+   * - First pulse's current, transistors / model's pump (uA)
+     - not printed on that commit
+     - 85.08 / 84.81
+     - not finished
+   * - lock_ps (ps), last_ppm (ppm), worst of four runs
+     - 40.46 / 54.6
+     - 38.96 / 63.8
+     - not finished
+   * - Power, N = 24 held (mW)
+     - 12.211
+     - 10.111
+     - not finished
+
+On lt1-tt's records the model with the pump's output capacitance, replayed alone from the same preset state (not a
+bench run), reads 3.49 % on the phase step and 14.36 % on the frequency step, and its load is 1.769 pF against the
+transistors' 1.886 pF (6.2 %). The frequency step's difference comes from the transistors' tail, which falls faster
+than the model's at every corner run. ``doc/failures.rst`` keeps the trace.
+
 Scenarios
 ---------
 
