@@ -271,63 +271,63 @@ static phase, since the loop bench does not run the static phase part.
    * - Phase step, response difference (%)
      - 4.86
      - 6.61
-     - not finished
+     - 1.51
    * - Frequency step, response difference (%)
      - 14.32
      - 22.21
-     - not finished
+     - 10.37
    * - Transistor response's excursion, phase / frequency step (ps)
      - 200.02 / 72.02
      - 199.98 / 73.01
-     - not finished
+     - 199.44 / 70.39
    * - Absolute comparison of the stepped runs, phase / frequency (%)
      - 11.80 / 25.84
      - 10.03 / 31.11
-     - not finished
+     - 18.35 / 36.54
    * - Settled phase, N = 24 held / stepped (ps)
      - -17.16 / -24.55
      - -2.79 / -7.52
-     - not finished
+     - 26.24 / 13.67
    * - Settled phase, N = 25 held / stepped (ps)
      - -7.44 / 37.27
      - -13.11 / 35.29
-     - not finished
+     - 29.77 / 73.74
    * - Model's settled phase, N = 24 held / stepped (ps)
      - 0.57 / -10.91
      - -0.79 / -12.38
-     - not finished
+     - -1.75 / -17.22
    * - Model's settled phase, N = 25 held / stepped (ps)
      - 0.65 / 54.71
      - -5.63 / 54.65
-     - not finished
+     - 0.15 / 50.53
    * - Static phase that the model applies (ps)
      - 0.00
      - 0.00
-     - not finished
+     - 0.00
    * - Load on vtune, transistors / model (pF)
      - 1.8857 / 1.3496
      - 1.9135 / 1.7763
-     - not finished
+     - 1.7710 / 1.6835
    * - Load difference (%)
      - 28.43
      - 7.17
-     - not finished
+     - 4.94
    * - First pulse's charge (fC), vtune step (mV), at vtune (V)
      - 20.09 / 9.974 / 0.8853
      - 17.02 / 8.434 / 0.8631
-     - not finished
+     - 24.14 / 12.603 / 0.9605
    * - First pulse's current, transistors / model's pump (uA)
      - not printed on that commit
      - 85.08 / 84.81
-     - not finished
+     - 120.70 / 123.20
    * - lock_ps (ps), last_ppm (ppm), worst of four runs
      - 40.46 / 54.6
      - 38.96 / 63.8
-     - not finished
+     - 79.78 / 98.9
    * - Power, N = 24 held (mW)
      - 12.211
      - 10.111
-     - not finished
+     - 14.907
 
 On lt1-tt's records the model with the pump's output capacitance, replayed alone from the same preset state (not a
 bench run), reads 3.49 % on the phase step and 14.36 % on the frequency step, and its load is 1.769 pF against the
