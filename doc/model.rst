@@ -332,7 +332,7 @@ static phase, since the loop bench does not run the static phase part.
 On lt1-tt's records the model with the pump's output capacitance, replayed alone from the same preset state (not a
 bench run), reads 3.49 % on the phase step and 14.36 % on the frequency step, and its load is 1.769 pF against the
 transistors' 1.886 pF (6.2 %). The frequency step's difference comes from the transistors' tail, which falls faster
-than the model's at every corner run. ``doc/failures.rst`` keeps the trace.
+than the model's at tt and ss_hot. ``doc/failures.rst`` keeps the trace.
 
 Scenarios
 ---------

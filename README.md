@@ -103,7 +103,7 @@ step, where the absolute comparison of the same stepped runs read 11.80 and 25.8
 from 01:23 UTC) read 6.61 % and 22.21 %, so the frequency step is still missed at ss_hot, because the
 transistors' tail falls faster than the model's. Run lf1-ff_cold (same commit, from 02:00 UTC) met both at 1.51 % and
 10.37 %, and the load row at 4.94 %.
-The same runs read 1.886 pF on vtune where the model had 1.350 pF, because the model's load left out the pump's own
+Run lt1-tt read 1.886 pF on vtune where the model had 1.350 pF, because the model's load left out the pump's own
 gates on its output (about 0.42 pF). The characterisation now adds the pump's output capacitance, which lowers the
 model's phase margin by about 4.5 degrees (`doc/failures.rst`).
 
