@@ -14,8 +14,8 @@ pump pulse (the PFD reset), the lock-window samples and the clock falls that the
 the pump current, the pump code, the band and the hold state are constant, so the filter is advanced by its exact
 solution and no time step is involved.
 
-The filter has C1 in series with R from vtune to ground, and C2 on vtune. C2 is ``filter_c2_f`` plus the varactor
-load ``vtune_load_f`` at the vtune of the interval's start. With the pump current I on vtune, the total charge and
+The filter has C1 in series with R from vtune to ground, and C2 on vtune. C2 is ``filter_c2_f`` plus the load
+``vtune_load_f`` (the varactors and the pump's own output) at the vtune of the interval's start. With the pump current I on vtune, the total charge and
 the voltage across R are
 
 .. math::
@@ -131,6 +131,12 @@ The logic holds vtune and precharges C1 through Start and the first window's set
 first count. The unit test group ``precharge`` restarts a search at ss_hot-like values (1.71 V, 54 pF, and the held
 network that the pump part reads at ss_hot, a 9.5 kOhm source behind two 1.5 kOhm switches) with C1 at 0.40 V. Its
 bit 3 window reads 2 counts below the same search from vmid, against 14 counts without the precharge path.
+
+The load runs sense the varactors' charge alone, but the pump's own gates on its output (the replica amplifier and
+the dump follower) load vtune by about 0.4 pF at tt, a third of the varactors' load. The pump deck therefore also
+reads the capacitance of the pump's output at each vtune point, from a small-signal run at 2 MHz (the loop's
+crossover) with both switches off at code 16, and the characterisation writes ``vtune_load_f`` as the varactors'
+load plus that capacitance. The monitor and the wire add about 15 fF more, which is left out.
 
 The band curves and the pump currents are given at five vtune points. They are interpolated with monotone piecewise
 cubic Hermite polynomials (PCHIP), which never overshoot the measured values, so the oscillator gain never changes
@@ -309,7 +315,7 @@ to calibrate or lock. Progress goes to stderr and the figures to stdout.
 
 The open-loop gain is read at the trimmed operating point, the vtune at which the chosen band gives the channel.
 There the pump current is the mean of the up and down currents at the code in use, the oscillator gain is the
-slope of the band curve, and C2 includes the varactor load:
+slope of the band curve, and C2 includes the load of the varactors and the pump's output:
 
 .. math::
 
@@ -338,33 +344,139 @@ loop.
 
    model step PARAMS --modulus 24|25 --band B --trim T --vtune V --start-phase-ps P [--start-ppm F]
               --step-ppm S --step-at-ns T --stop-ns T --out FILE [--first-edge-ns T] [--vtune-c1 V1]
-              [--restart-phase-ps P1 --next-phase-ps P2 --curve-vtune VC --curve-hz FC]
+              [--step-ps D]
+   model load PARAMS --vtune V
 
 The vtune node starts at V and C1 at V1, or at V without ``--vtune-c1``. The oscillator starts on its band's curve
 at V. With ``--start-ppm`` the band curve is slid so that the oscillator runs F ppm from N times the reference at V
 instead, which keeps the loop's gain, load and pump current those of V. The run prints the start error as
 ``start_ppm``. The first divided edge is placed so that the first reference edge minus it is P, with no divided edge
-before it, and the first reference edge is at 6.25 ns unless ``--first-edge-ns`` moves it. The reference takes a step of S ppm at the given time with
-its phase kept. FILE gets ``cycle,t_ref_ns,error_ps`` for each reference edge up to the stop, where the error is
-the reference edge minus its divided edge. Each reference edge must have exactly one divided edge within half a
-period, so a missing or extra divided edge stops the run with an error instead of shifting the pairing. The run
-prints the static phase that it applies as ``static_phase_ps``.
+before it, and the first reference edge is at 6.25 ns unless ``--first-edge-ns`` moves it. At the step time the
+reference takes a step of S ppm with its phase kept, and every reference edge after that time comes D ps earlier.
+FILE gets ``cycle,t_ref_ns,error_ps`` for each reference edge up to the stop, where the error is the reference edge
+minus its divided edge. Each reference edge must have exactly one divided edge within half a period, so a missing or
+extra divided edge stops the run with an error instead of shifting the pairing. The run prints the static phase that
+it applies as ``static_phase_ps``.
 
-The loop bench starts the model at the transistor run's second edge pair, because the first divided edge after the
-counters' preset comes early in every transistor run. With ``--restart-phase-ps`` the band curve is first moved
-so that it passes through frequency FC at node voltage VC, for the whole run. The bench takes that point from the
-transistor loop's own last ten reference cycles (the mean of vtune over those whole cycles and the frequency that
-their divided edges give), because the closed loop runs its band a few hundred ppm off the characterised curve.
-The run then goes from the first reference edge with phase P to just before the second, and keeps C1 there. It
-restarts at the second reference edge with phase P1, that C1 and the vtune node at the voltage that brings the
-third reference edge at phase P2, solved by secant steps to within 1 fs. The frequency that the second and third
-edges give is thus a state of the vtune node, which decays through the filter, and not a lasting move of the
-curve. This matters because the transistor oscillator is still leaving its start over the first 30 to 50 ns, and
-runs some 250 ppm below its settled curve at the second edge pair. FILE then begins at the second reference edge.
-The run prints the frequency error at the restart as ``start_ppm``, the state as ``restart_vtune`` and
-``restart_c1``, the node voltage that the first run left as ``head_vtune`` and the curve's move as
-``curve_offset_hz``. The bench compares from the second edge pair on (``measure compare --skip 1``), while the
-excursion is still the largest of the whole transistor run.
+``model load`` prints the capacitance that the model puts on vtune at node voltage V: the filter's own share
+(``filter_c2_pf``), the varactors' load read as the loop reads it (``varactor_pf``) and their sum (``c2_pf``).
+
+Comparison with the transistor loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench judges the model on the loop's response to a step, not on the absolute phase of one run. Each
+channel's transistor loop runs twice from the same preset state (the band, the vtune node and C1, and the bias
+nodes that the bench's open-loop passes settle), with the reference 20 ps ahead of the first divided edge: once
+held, and once stepped at 50 ns. N = 24 takes a 200 ps reference phase step and N = 25 a +1000 ppm reference
+frequency step. The model runs the same four cases from the same preset state, with the first reference edge where
+the deck puts it, and takes nothing from the transistor runs.
+
+The response is the stepped run less the held run at each reference edge. The start transient, the early first
+divided edge after the counters' preset, the static phase and the deck's own trap error on the pump's ripple are the
+same in both runs of a pair, so they cancel, and what is left is the loop's gain and dynamics. The figure is the
+largest difference between the model's response and the transistors' as a share of the transistor response's
+largest excursion (``measure compare STEPPED --held HELD --model M_STEPPED --model-held M_HELD``). On a sampled
+linear loop at the typical values (23.5 kOhm, 48 pF, 1.3 pF, 100 uA, 135 MHz/V), with 25 ps of static phase on the
+transistor side alone, the exact loop scores 0.0 % on both steps and a loop with 1.6 times the pump current scores
+25.8 % on the phase step and 40.5 % on the frequency step (``tests/test_measure.py``).
+
+The bench prints each run's settled phase (the mean over its last ten cycles), the static phase that the model
+applies, and the absolute comparison of each stepped run as ``absolute_phase_pct`` and ``absolute_freq_pct``, which
+no row judges.
+
+The paired phase hardly sees the load on vtune, which sets the phase margin, because a pulse's charge reaches the
+next edges through R whatever C2 is. The same runs therefore give the load that the transistor loop shows on vtune.
+The decks save the pump's charge on vtune (the integral of the output switches' drain currents), vtune and the C1
+node. The N = 24 stepped run less the held run leaves the extra charge of the first pulse after the phase step and
+the step of vtune, each averaged over whole tank cycles in a window that ends 0.2 ns before the stepped reference
+edge and in one from 1 to 5 ns after its divided edge. The charge that has left through R by the second window is
+taken off, with R from the bench's characterisation, and the rest over the step of vtune is the load
+(``load_pf``). ``model load`` gives the model's at the held run's vtune before the step (``model_load_pf``), and the
+project's row ``model_vtune_load`` holds the two within 10 %. The transistor side includes everything on the node
+besides the pump's output switches: the filter's MIM share, the varactors, the pump's own gates, the monitor and the
+wire.
+
+Comparison runs
+~~~~~~~~~~~~~~~
+
+The table gives the loop bench's runs of the paired comparison, each ``signoff sim signoff/synth.toml loop --corner C
+--out build/signoff/NAME`` on the schematic with the drawn bank's capacitance-only extraction. Run lt1-tt is on
+commit 0219df7 (2026-12-25 from 00:35 UTC), before the pump's output capacitance entered the model's load. Runs
+ls1-ss_hot (from 01:23 UTC) and lf1-ff_cold (from 02:00 UTC) are on commit 059b3fb, with it. The model applies no
+static phase, since the loop bench does not run the static phase part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, lt1
+     - ss_hot, ls1
+     - ff_cold, lf1
+   * - Phase step, response difference (%)
+     - 4.86
+     - 6.61
+     - 1.51
+   * - Frequency step, response difference (%)
+     - 14.32
+     - 22.21
+     - 10.37
+   * - Transistor response's excursion, phase / frequency step (ps)
+     - 200.02 / 72.02
+     - 199.98 / 73.01
+     - 199.44 / 70.39
+   * - Absolute comparison of the stepped runs, phase / frequency (%)
+     - 11.80 / 25.84
+     - 10.03 / 31.11
+     - 18.35 / 36.54
+   * - Settled phase, N = 24 held / stepped (ps)
+     - -17.16 / -24.55
+     - -2.79 / -7.52
+     - 26.24 / 13.67
+   * - Settled phase, N = 25 held / stepped (ps)
+     - -7.44 / 37.27
+     - -13.11 / 35.29
+     - 29.77 / 73.74
+   * - Model's settled phase, N = 24 held / stepped (ps)
+     - 0.57 / -10.91
+     - -0.79 / -12.38
+     - -1.75 / -17.22
+   * - Model's settled phase, N = 25 held / stepped (ps)
+     - 0.65 / 54.71
+     - -5.63 / 54.65
+     - 0.15 / 50.53
+   * - Static phase that the model applies (ps)
+     - 0.00
+     - 0.00
+     - 0.00
+   * - Load on vtune, transistors / model (pF)
+     - 1.8857 / 1.3496
+     - 1.9135 / 1.7763
+     - 1.7710 / 1.6835
+   * - Load difference (%)
+     - 28.43
+     - 7.17
+     - 4.94
+   * - First pulse's charge (fC), vtune step (mV), at vtune (V)
+     - 20.09 / 9.974 / 0.8853
+     - 17.02 / 8.434 / 0.8631
+     - 24.14 / 12.603 / 0.9605
+   * - First pulse's current, transistors / model's pump (uA)
+     - not printed on that commit
+     - 85.08 / 84.81
+     - 120.70 / 123.20
+   * - lock_ps (ps), last_ppm (ppm), worst of four runs
+     - 40.46 / 54.6
+     - 38.96 / 63.8
+     - 79.78 / 98.9
+   * - Power, N = 24 held (mW)
+     - 12.211
+     - 10.111
+     - 14.907
+
+On lt1-tt's records the model with the pump's output capacitance, replayed alone from the same preset state (not a
+bench run), reads 3.49 % on the phase step and 14.36 % on the frequency step, and its load is 1.769 pF against the
+transistors' 1.886 pF (6.2 %). The frequency step's difference comes from the transistors' tail, which falls faster
+than the model's at tt and ss_hot. ``doc/failures.rst`` keeps the trace.
 
 Scenarios
 ---------

@@ -23,6 +23,9 @@ SLOTS = 3
 WINDOW_MARGIN_V = 0.35
 TRIM_STEP_V = 0.1
 TRIM_CODE = 16
+# The pump's gates on out load vtune by about 0.4 pF, a third of the varactors' load. It is read at the loop's
+# crossover.
+PUMP_LOAD_HZ = 2e6
 
 # Leaf cells that each part simulates
 LEAVES = ["coil", "vco_core", "capbank", "lo_buffer", "prescaler", "counters", "fcounter", "pfd", "pump",
@@ -1137,6 +1140,13 @@ def pump_job(setup):
             for index, point in enumerate(setup.points):
                 steps += [f"alter vout dc={point:.5f}", f"alter vc1 dc={point:.5f}", "op",
                           "let current = i(vout)*1e6", f"echo \"pump {direction} {code} {index} $&current\""]
+
+    # Capacitance of the pump's own output on vtune, both switches off at the middle code
+    steps += [f"alter vt{bit} dc={vdd if (TRIM_CODE >> bit) & 1 else 0:g}" for bit in range(5)]
+    steps += ["alter vup dc=0", f"alter vupb dc={vdd:g}", "alter vdn dc=0", f"alter vdnb dc={vdd:g}"]
+    for index, point in enumerate(setup.points):
+        steps += [f"alter vout dc={point:.5f}", f"ac lin 1 {PUMP_LOAD_HZ:g} {PUMP_LOAD_HZ:g}",
+                  f"let load = -imag(i(vout))/(2*pi*{PUMP_LOAD_HZ:g})*1e15", f"echo \"pump load {index} $&load\""]
     steps.append('echo "done pump"')
     deck = fill("pump.cir", {**setup.fields("pump"), "steps": "\n".join(steps)})
 
@@ -1145,6 +1155,13 @@ def pump_job(setup):
         held = {(hold, node, side): (float(out), float(c1)) for hold, node, side, out, c1 in
                 re.findall(r"^held (high|low) (out|c1) (up|down) (\S+) (\S+)$", text, re.M)}
         currents = re.findall(r"^pump (up|dn) (\d+) (\d) (\S+)$", text, re.M)
+        loads = dict(re.findall(r"^pump load (\d) (\S+)$", text, re.M))
+        if sorted(loads) != [str(index) for index in range(len(setup.points))]:
+            raise Failure(f"the pump deck printed its output capacitance at points {sorted(loads)}, not at each of "
+                          f"the {len(setup.points)} vtune points")
+        output = [float(loads[str(index)]) * 1e-15 for index in range(len(setup.points))]
+        if not all(0.0 < value < 5e-12 for value in output):
+            raise Failure(f"the pump's output capacitance reads {output} F, outside 0 to 5 pF")
         if set(levels) != {"vlo", "vmid", "vhi"} or len(held) != 6 or len(currents) != 320:
             raise Failure(f"the pump deck printed {len(levels)} levels, {len(held)} held points and "
                           f"{len(currents)} currents, not 3, 6 and 320")
@@ -1162,7 +1179,8 @@ def pump_job(setup):
         say(f"pump {up[TRIM_CODE][2] * 1e6:.2f} uA up, {dn[TRIM_CODE][2] * 1e6:.2f} uA down at code "
             f"{TRIM_CODE} and vmid; held network {network['hold_r_ohm']:.0f} Ohm to vtune, "
             f"{network['precharge_r_ohm']:.0f} Ohm to C1, {network['bridge_r_ohm']:.0f} Ohm between; vset {vset}")
-        return {"pump_up_a": up, "pump_dn_a": dn, **network, "vset_v": vset}
+        say("pump output capacitance " + " ".join(f"{value * 1e12:.3f}" for value in output) + " pF")
+        return {"pump_up_a": up, "pump_dn_a": dn, **network, "vset_v": vset, "pump_load_f": output}
 
     return Job("pump", setup.folder / "pump", deck, read)
 
