@@ -139,7 +139,9 @@ def test_picked_script_writes_the_params_and_the_calibration(tmp_path, monkeypat
     def run_jobs(jobs, slots):
         done = finished([job for job in jobs if not job.name.startswith(("dclk", "pump", "pfd", "divider",
                                                                           "filter"))], setup)
-        done.update(pump={name: whole[name] for name in ("pump_up_a", "pump_dn_a", "hold_r_ohm", "vset_v")},
+        pump = {name: whole[name] for name in ("pump_up_a", "pump_dn_a", "hold_r_ohm", "precharge_r_ohm",
+                                               "bridge_r_ohm", "vset_v")}
+        done.update(pump={**pump, "pump_load_f": [0.4e-12] * 5},
                     pfd=whole["pfd_overlap_s"], divider=whole["divider_delay_s"],
                     filter={name: whole[name] for name in ("filter_r_ohm", "filter_c1_f", "filter_c2_f")})
         return done
