@@ -27,6 +27,10 @@ include $(wildcard mk/*.mk)
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# Bench runs at a time in a whole run, half again the cores. Seven long benches start first, and the rest, among
+# them 48 static phase samples of about half a minute, would otherwise queue for the one slot left.
+RUN_SLOTS = $(shell echo $$(( $$(nproc) * 3 / 2 )))
+
 setup:
 	@bash scripts/setup.sh
 
@@ -70,7 +74,7 @@ check: test gds
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config, started $$(date -u +%H:%M:%S)"; \
-	    signoff run $$config || exit 1; \
+	    signoff run -j $(RUN_SLOTS) $$config || exit 1; \
 	    echo "signoff run $$config, ended $$(date -u +%H:%M:%S)"; \
 	done
 
