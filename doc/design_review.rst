@@ -227,7 +227,38 @@ with a failing case. The plan now carries every fix, and each fault has a test o
      - vset is decoupled by about 2 pF of MIM in the bias cell, and the characterisation takes the held points
        from the bias cell's own vset.
      - The model bench at each corner, with the held vtune offsets and trim codes of the bias cell's vset set
-       against an ideal-source run of the same corner in the issue's closing note.
+       against an ideal-source run of the same corner, which is not kept in the project.
+   * - 27
+     - The loop bench moved the model's band curve through the judged transistor run's own last cycles, and its
+       figure, the largest edge difference over the largest excursion, was set by the settled offsets. A sampled
+       linear loop with the transistor side's static phase scored the exact model 13.7 and 56.9 % and a model
+       with 1.6 times the pump current 18.5 and 18.6 %.
+     - High
+     - Each channel's transistor loop runs held and stepped from the same preset state and 20 ps start phase, and
+       the model runs the same four cases from that state with nothing taken from the transistor runs. The
+       figure compares the responses, stepped less held at each reference edge, as a share of the transistor
+       response's largest excursion.
+     - The loop bench's ``model_phase_pct`` and ``model_freq_pct`` at every corner (rows model_phase_step and
+       model_frequency_step), with each run's settled phase and the absolute comparison printed without a row,
+       and the unit test of the comparison on a sampled linear loop at the tt values, where the exact loop scores
+       under 5 % and a loop with 1.6 times the pump current over 20 %.
+   * - 28
+     - Each process corner drifted in one direction only, so a loop calibrated cold at ss and warmed to 85 C, which
+       moves vtune up by about 0.42 V toward the vt_hi trip, was never run.
+     - Medium
+     - Every drift case runs both ways on the two characterisations that the drift bench has. Temperature and
+       supply are not moved together.
+     - The drift bench's ``to_END`` and ``from_END`` cases at every corner, both channels, and the row
+       drift_losses. The ss_hot warm case from -40 C stays locked but takes vtune past the characterised window
+       end (item ``drift-reach`` in ``signoff/pending``).
+   * - 29
+     - The free-running oscillator's 1/f\ :sup:`3` noise comes mostly from the bias reference, which every mirror
+       passes to the tail, and a filter on vbp itself carried the oscillator's start step onto the tail gate.
+     - Medium
+     - A large res_high_po at the gate of the tail branch's long nfets (node vbpn) with a capacitor to vss and the
+       hold bypass, so vbp stays a diode and the start step reaches the filtered node only through a small
+       gate-drain capacitance.
+     - Not built yet. The item ``tail-gate-filter`` in ``signoff/pending`` stands for it.
    * - 30
      - C1 is near 0 V at enable and up to 0.5 V from vmid when the vtune monitor restarts the calibration. While
        hold is high it settled through R and the tap (about 1.5 us), so the first count window read 20 to 24
@@ -240,6 +271,44 @@ with a failing case. The plan now carries every fix, and each fault has a test o
      - The logic bench's case ``vtune_monitor_recalibrates_from_c1_at_trip_n24`` (band 8 ten counts above the
        floor after a drift to the low trip, recalibrated to the band of a settled calibration), the model's
        lock time from 0 V at every corner, and the pump part's held network.
+   * - 31
+     - The model's vtune monitor had the typical corner's trips at every corner, where the transistor vt_lo trips
+       at 0.399 V at ss_hot and 0.455 V at ff_cold.
+     - Low
+     - The drift bench runs the vtune monitor's deck at home and at each far end and gives the model those trips
+       and hysteresis, blended along the path.
+     - The drift bench prints the trips that the model used and, for each case, the vtune at which the phase
+       margin first falls below 55 degrees, or that it never does.
+   * - 32
+     - A CI run of 766 CPU-minutes left no room for the 4 GHz mode's configuration beside the synthesizer's inside
+       120 minutes.
+     - High
+     - The benches are laid out for the rows (range, overlap and the spur from the model bench's own runs, jitter
+       from a noise bench at tt, drift on a bench of its own), the static phase deck is half as long, and each
+       bench's wall and CPU time is recorded so that the 4 GHz configuration can be budgeted from them.
+     - A clean-clone ``.ci/run`` with each bench's time in the README. The 4 GHz configuration is not built yet.
+   * - 33
+     - A sampled comparison hardly sees C2, so a model with 1.5 times too little varactor load passes both model
+       rows while its phase margin at ss_hot reads 58.9 degrees against the loop's 51.2.
+     - High
+     - The loop bench measures the load that the transistor loop shows on vtune after the phase step, and a row
+       of the project's own holds the model's load at that vtune within 10 % of it.
+     - The row model_vtune_load at every corner and the unit test of the load measure on a waveform with a known
+       load. The row is missed: the model leaves out the pump's own 0.42 pF on out, whose inclusion would take
+       the phase margin at ss_hot below 55 degrees (``signoff/pending``).
+   * - 34
+     - At ss the 4 GHz core's cross-coupled pair is about half its tank, so its temperature shift drifts vtune
+       past the varactors' reach.
+     - High
+     - A first-cut 4 GHz core is characterised at ss at both ends of temperature before its bank is sized.
+     - Not built yet: it belongs to the 4 GHz mode, which is still to come.
+   * - 35
+     - An AC-coupled CML divider free-runs near its self-resonance when its input is silent, so a dead 4 GHz band
+       reads as live.
+     - Medium
+     - The self-test flags a band dead when its count at vhi exceeds its count at vmid by less than a quarter of
+       the nominal slope.
+     - Not built yet: it belongs to the 4 GHz mode, which is still to come.
    * - 36
      - C1 charges through vset's own source, about 0.43 us by hand (the pump part later read 9.5 kOhm and about
        0.6 us at ss_hot), and a restart that went straight to the search still read 13 counts low at ss_hot.
