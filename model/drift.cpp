@@ -45,14 +45,15 @@ Params blend(const Params& home, const Params& far, double share)
     for (int code = 0; code < band_count; ++code) {
         if (!far.band_read[code])
             continue;
-        if (far.vmid_only[code])
-            throw Error("the drift's far end holds band " + std::to_string(code) + " at vmid only");
-        if (!home.band_read[code] || home.vmid_only[code])
-            throw Error("the drift's far end holds band " + std::to_string(code) + ", whose curve home lacks");
-        any = true;
+        if (!home.band_read[code] || home.vmid_only[code] != far.vmid_only[code])
+            throw Error("the drift's far end holds band " + std::to_string(code) +
+                        (far.vmid_only[code] ? " at vmid only, and home does not" : ", whose curve home lacks"));
+        any = any || !far.vmid_only[code];
     }
     if (!any)
-        throw Error("the drift's far end holds no band");
+        throw Error("the drift's far end holds no band curve");
+    if (home.monitor.has_value() != far.monitor.has_value())
+        throw Error("only one of the drift's ends gives the monitor's trips");
 
     Params result = home;
     result.vdd = mix(home.vdd, far.vdd, share);
@@ -60,6 +61,11 @@ Params blend(const Params& home, const Params& far, double share)
     for (int code = 0; code < band_count; ++code) {
         if (!far.band_read[code])
             continue;
+        if (far.vmid_only[code]) {
+            result.vmid_hz[code] = mix(home.vmid_hz[code], far.vmid_hz[code], share);
+            result.vmid_offset_v[code] = mix(home.vmid_offset_v[code], far.vmid_offset_v[code], share);
+            continue;
+        }
         result.band[code] = mix(home.band[code], far.band[code], share);
         result.vtune_offset_v[code] = mix(home.vtune_offset_v[code], far.vtune_offset_v[code], share);
     }
@@ -74,6 +80,14 @@ Params blend(const Params& home, const Params& far, double share)
     result.filter_c2_f = mix(home.filter_c2_f, far.filter_c2_f, share);
     result.hold_r_ohm = mix(home.hold_r_ohm, far.hold_r_ohm, share);
     result.vset_v = mix(home.vset_v, far.vset_v, share);
+    if (home.monitor) {
+        const MonitorTrips& near = *home.monitor;
+        const MonitorTrips& away = *far.monitor;
+        result.monitor = MonitorTrips{mix(near.high_trip_v, away.high_trip_v, share),
+                                      mix(near.high_hysteresis_v, away.high_hysteresis_v, share),
+                                      mix(near.low_trip_v, away.low_trip_v, share),
+                                      mix(near.low_hysteresis_v, away.low_hysteresis_v, share)};
+    }
     return result;
 }
 
@@ -83,9 +97,9 @@ DriftResult run_drift(const Params& home, const Params& far, const DriftOptions&
         throw Error("a drift runs at modulus 24 or 25, not " + std::to_string(options.modulus));
     if (!(options.length_s > 0.0 && options.dwell_s >= 0.0 && options.sample_s > 0.0))
         throw Error("a drift needs a positive length and sample interval");
-    blend(home, far, 1.0);
-
     DriftResult result;
+    result.trips_start = home.monitor_trips();
+    result.trips_end = blend(home, far, 1.0).monitor_trips();
     result.modulus = options.modulus;
     result.vmid = home.vmid();
     const std::string name = "n" + std::to_string(options.modulus);
@@ -132,6 +146,11 @@ DriftResult run_drift(const Params& home, const Params& far, const DriftOptions&
         try {
             const LoopGain gain = operating_point(running.params(), running.band(), running.trim(), options.modulus);
             const Margin at = loop_margin(gain);
+            if (!result.below_floor && at.phase_margin_deg < options.margin_floor_deg) {
+                result.below_floor = true;
+                result.floor_vtune = running.vtune();
+                result.floor_margin_deg = at.phase_margin_deg;
+            }
             result.pm_min_deg = std::min(result.pm_min_deg, at.phase_margin_deg);
             result.bw_min_hz = std::min(result.bw_min_hz, at.crossover_hz);
             result.bw_max_hz = std::max(result.bw_max_hz, at.crossover_hz);

@@ -9,8 +9,8 @@
 namespace model {
 
 // Tables a share of the way from home to far. The bands that far holds, the varactor load, the pump currents,
-// the filter, the supply and the vtune points move, and the divider, PFD, lock window and static phase stay at
-// home.
+// the filter, the supply, the vtune points and the monitor's trips move, and the divider, PFD, lock window and
+// static phase stay at home. A band held at vmid only moves only where both ends hold it so.
 Params blend(const Params& home, const Params& far, double share);
 
 struct DriftOptions {
@@ -22,6 +22,9 @@ struct DriftOptions {
 
     // Interval of the margin samples along the path
     double sample_s = 10e-6;
+
+    // Phase margin that the loop keeps after calibration
+    double margin_floor_deg = 55.0;
     std::string trace;
 };
 
@@ -50,6 +53,15 @@ struct DriftResult {
 
     // Margin samples whose operating point lay outside the band
     int unreachable = 0;
+
+    // vtune at the first margin sample below the floor, and that sample's margin
+    bool below_floor = false;
+    double floor_vtune = 0.0;
+    double floor_margin_deg = 0.0;
+
+    // Monitor trips at the start and at the end of the path
+    MonitorTrips trips_start;
+    MonitorTrips trips_end;
     std::vector<DriftSample> trace;
 };
 

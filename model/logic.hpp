@@ -1,6 +1,8 @@
 // Logic pins
 #pragma once
 
+#include "params.hpp"
+
 #include <cstdint>
 #include <memory>
 #include <string>
@@ -57,7 +59,11 @@ struct MonitorFlags {
     bool low = false;
 };
 
+// The typical trips at a supply
+MonitorTrips typical_trips(double vdd);
+
 // Comparator outputs at a vtune, given their outputs just before
+MonitorFlags monitor_flags(double vtune, const MonitorTrips& trips, MonitorFlags before);
 MonitorFlags monitor_flags(double vtune, double vdd, MonitorFlags before);
 
 }  // namespace model

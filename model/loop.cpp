@@ -347,7 +347,7 @@ void Engine::evaluate()
 {
     if (!logic)
         return;
-    monitor = monitor_flags(filter.vtune, params.vdd, monitor);
+    monitor = monitor_flags(filter.vtune, params.monitor_trips(), monitor);
     in.vt_hi = monitor.high || scenario.vt_hi_stuck;
     in.vt_lo = monitor.low || scenario.vt_lo_stuck;
     out = logic->evaluate(in);

@@ -24,7 +24,7 @@ const char* usage_text =
     "usage:\n"
     "  model run PARAMS [--trace DIR] [--channel 24|25]\n"
     "  model noise PARAMS NOISE [--table FILE]\n"
-    "  model drift HOME FAR [--modulus 24|25] [--ms L] [--trace FILE]\n"
+    "  model drift HOME FAR [--from home|far] [--modulus 24|25] [--ms L] [--trace FILE]\n"
     "  model step PARAMS --modulus 24|25 --band B --trim T --vtune V --start-phase-ps P [--start-ppm F]\n"
     "             --step-ppm S --step-at-ns T --stop-ns T --out FILE [--first-edge-ns T] [--vtune-c1 V]\n"
     "             [--restart-phase-ps P1 --next-phase-ps P2 --curve-vtune V --curve-hz F]\n"
@@ -40,8 +40,10 @@ const char* usage_text =
     "an estimate from simulated device noise and sensitivities without the reference source's own noise.\n"
     "drift calibrates on HOME from enable, waits for lock, then moves the band curves, pump currents, varactor\n"
     "load and filter linearly to FAR over L ms (1 unless given) and holds them 50 us, with the logic watching.\n"
-    "FAR may hold only the calibrated bands and leave out the divider and PFD, which stay at HOME. Both\n"
-    "channels run unless --modulus picks one, and --trace writes vtune and frequency against time.\n";
+    "FAR may hold only the calibrated bands and leave out the divider and PFD, which stay at HOME. With\n"
+    "--from far it calibrates on FAR, with HOME's divider and PFD, and drifts to HOME, so FAR must then hold\n"
+    "every band. Both channels run unless --modulus picks one, and --trace writes vtune and frequency against\n"
+    "time. A vtune_monitor_v record in both files gives the monitor's trips at each end.\n";
 
 class UsageError : public std::runtime_error {
 public:
@@ -419,11 +421,24 @@ int noise(const std::vector<std::string>& words)
     return 0;
 }
 
+void say_trips(const std::string& where, const model::MonitorTrips& trips, bool given)
+{
+    char text[200];
+    std::snprintf(text, sizeof text,
+                  "%s trips: vt_hi %.4f V, hysteresis %.1f mV, vt_lo %.4f V, hysteresis %.1f mV (%s)", where.c_str(),
+                  trips.high_trip_v, trips.high_hysteresis_v * 1e3, trips.low_trip_v, trips.low_hysteresis_v * 1e3,
+                  given ? "given" : "typical, scaled to vdd");
+    say(text);
+}
+
 int drift(const std::vector<std::string>& words)
 {
-    const Arguments arguments(words, {"--modulus", "--ms", "--trace"});
+    const Arguments arguments(words, {"--from", "--modulus", "--ms", "--trace"});
     if (arguments.positional.size() != 2)
         throw UsageError("drift takes a HOME and a FAR file");
+    const std::string from = arguments.has("--from") ? arguments.text("--from") : "home";
+    if (from != "home" && from != "far")
+        throw UsageError("--from takes home or far, not '" + from + "'");
     const model::Params home = model::read_params(arguments.positional[0]);
     const model::Params far = model::read_params(arguments.positional[1], model::Records::drift_end);
     std::vector<int> moduli = {24, 25};
@@ -439,21 +454,46 @@ int drift(const std::vector<std::string>& words)
         if (!(options.length_s > 0.0))
             throw UsageError("--ms takes a positive length");
     }
+
+    // Calibrate on FAR with the divider, PFD, lock window and static phase of HOME, which FAR leaves out
+    model::Params start = home;
+    model::Params end = far;
+    if (from == "far") {
+        if (!far.every_band())
+            throw model::Error(arguments.positional[1] + " lacks bands, so the calibration from enable cannot run "
+                               "on it");
+        start = far;
+        start.pfd_overlap_s = home.pfd_overlap_s;
+        start.divider_delay_s = home.divider_delay_s;
+        start.lockwin_s = home.lockwin_s;
+        start.static_phase_s = home.static_phase_s;
+        end = home;
+    }
     const std::string trace = arguments.has("--trace") ? arguments.text("--trace") : "";
-    say("drift from " + home.corner + " at " + std::to_string(home.vdd) + " V to " + arguments.positional[1] +
-        " at " + std::to_string(far.vdd) + " V over " + std::to_string(options.length_s * 1e3) + " ms");
+    say("drift from " + (from == "far" ? arguments.positional[1] : arguments.positional[0]) + " at " +
+        std::to_string(start.vdd) + " V to " + (from == "far" ? arguments.positional[0] : arguments.positional[1]) +
+        " at " + std::to_string(end.vdd) + " V over " + std::to_string(options.length_s * 1e3) + " ms");
+    say_trips("start", start.monitor_trips(), start.monitor.has_value());
+    say_trips("end", end.monitor_trips(), end.monitor.has_value());
 
     // Run each channel and keep its trace apart
     std::vector<model::DriftResult> results;
     for (int modulus : moduli) {
         options.modulus = modulus;
         options.trace = trace.empty() ? "" : trace + "_n" + std::to_string(modulus) + ".csv";
-        const model::DriftResult result = model::run_drift(home, far, options);
+        const model::DriftResult result = model::run_drift(start, end, options);
         char text[200];
         std::snprintf(text, sizeof text,
                       "n%d: band %d, trim %d, vtune %.4f V at the start and %.4f V at the end, losses %d, slips %d",
                       modulus, result.band, result.trim, result.vtune_start, result.vtune_end, result.losses,
                       result.slips);
+        say(text);
+        if (result.below_floor)
+            std::snprintf(text, sizeof text, "n%d: phase margin first below %.0f degrees at vtune %.4f V (%.2f degrees)",
+                          modulus, options.margin_floor_deg, result.floor_vtune, result.floor_margin_deg);
+        else
+            std::snprintf(text, sizeof text, "n%d: phase margin never below %.0f degrees", modulus,
+                          options.margin_floor_deg);
         say(text);
         if (result.unreachable > 0)
             say("n" + std::to_string(modulus) + ": " + std::to_string(result.unreachable) +
@@ -473,10 +513,23 @@ int drift(const std::vector<std::string>& words)
         results.push_back(result);
     }
 
+    // Give the trips used
+    const model::MonitorTrips& first = results.front().trips_start;
+    const model::MonitorTrips& last = results.front().trips_end;
+    print("drift_trip_hi_start_v", first.high_trip_v, 4);
+    print("drift_trip_lo_start_v", first.low_trip_v, 4);
+    print("drift_hysteresis_hi_start_mv", first.high_hysteresis_v * 1e3, 1);
+    print("drift_hysteresis_lo_start_mv", first.low_hysteresis_v * 1e3, 1);
+    print("drift_trip_hi_end_v", last.high_trip_v, 4);
+    print("drift_trip_lo_end_v", last.low_trip_v, 4);
+    print("drift_hysteresis_hi_end_mv", last.high_hysteresis_v * 1e3, 1);
+    print("drift_hysteresis_lo_end_mv", last.low_hysteresis_v * 1e3, 1);
+
     // Give each channel, then the worse
     int losses = 0;
     int slips = 0;
     int unreachable = 0;
+    int below = 0;
     double furthest = 0.0;
     double margin = 180.0;
     double bandwidth_low = 1e30;
@@ -490,9 +543,13 @@ int drift(const std::vector<std::string>& words)
         print("drift_bw_min_mhz" + name, result.bw_min_hz * 1e-6, 3);
         print("drift_bw_max_mhz" + name, result.bw_max_hz * 1e-6, 3);
         print("drift_unreachable" + name, result.unreachable, 0);
+        print("drift_pm_below_floor" + name, result.below_floor ? 1 : 0, 0);
+        if (result.below_floor)
+            print("drift_pm_floor_vtune_v" + name, result.floor_vtune, 4);
         losses += result.losses;
         slips = std::max(slips, result.slips);
         unreachable += result.unreachable;
+        below += result.below_floor ? 1 : 0;
         if (std::abs(result.vtune_furthest) > std::abs(furthest))
             furthest = result.vtune_furthest;
         margin = std::min(margin, result.pm_min_deg);
@@ -506,6 +563,7 @@ int drift(const std::vector<std::string>& words)
     print("drift_bw_min_mhz", bandwidth_low * 1e-6, 3);
     print("drift_bw_max_mhz", bandwidth_high * 1e-6, 3);
     print("drift_unreachable", unreachable, 0);
+    print("drift_pm_below_floor", below, 0);
     return 0;
 }
 

@@ -1,6 +1,8 @@
 // Characterisation file reader
 #include "params.hpp"
 
+#include "logic.hpp"
+
 #include <algorithm>
 #include <cerrno>
 #include <cmath>
@@ -226,6 +228,15 @@ Params parse_params(const std::string& text, const std::string& name, Records re
         } else if (key == "lockwin_s") {
             params.lockwin_s = reader.scalar(record);
             reader.positive(record, *params.lockwin_s);
+        } else if (key == "vtune_monitor_v") {
+            const auto values = reader.numbers(record, 0, 4);
+            const MonitorTrips trips{values[0], values[1], values[2], values[3]};
+            if (!(trips.high_hysteresis_v > 0.0 && trips.low_hysteresis_v > 0.0))
+                reader.fail(record.line, "vtune_monitor_v needs positive hysteresis on both flags");
+            if (!(trips.low_trip_v > 0.0 && trips.low_trip_v + trips.low_hysteresis_v <
+                                                 trips.high_trip_v - trips.high_hysteresis_v))
+                reader.fail(record.line, "vtune_monitor_v leaves the low flag's release above the high flag's");
+            params.monitor = trips;
         } else if (key == "static_phase_s") {
             params.static_phase_s = reader.scalar(record);
             if (!(std::abs(*params.static_phase_s) < 1e-9))
@@ -278,7 +289,14 @@ Params parse_params(const std::string& text, const std::string& name, Records re
     }
     if (params.vtune_points.back() >= params.vdd)
         reader.fail(0, "vtune_points must lie below vdd");
+    if (params.monitor && !(params.monitor->high_trip_v < params.vdd))
+        reader.fail(seen["vtune_monitor_v"], "vtune_monitor_v trips vt_hi at or above vdd");
     return params;
+}
+
+MonitorTrips Params::monitor_trips() const
+{
+    return monitor ? *monitor : typical_trips(vdd);
 }
 
 bool Params::every_band() const

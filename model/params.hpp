@@ -19,6 +19,15 @@ public:
     using std::runtime_error::runtime_error;
 };
 
+// vtune monitor trips. vt_hi rises above high_trip_v and falls below it less high_hysteresis_v, and vt_lo rises
+// below low_trip_v and falls above it plus low_hysteresis_v.
+struct MonitorTrips {
+    double high_trip_v = 0.0;
+    double high_hysteresis_v = 0.0;
+    double low_trip_v = 0.0;
+    double low_hysteresis_v = 0.0;
+};
+
 struct Params {
     std::string corner;
     double vdd = 0.0;
@@ -48,8 +57,12 @@ struct Params {
     // Divided edge minus reference edge where detector, pump, filter and lock window leave no net charge
     std::optional<double> static_phase_s;
 
+    // Trips of the monitor's own deck at this corner, or the typical ones scaled to vdd when absent
+    std::optional<MonitorTrips> monitor;
+
     double lock_window() const { return lockwin_s.value_or(1.0e-9); }
     double vmid() const { return vset_v[1]; }
+    MonitorTrips monitor_trips() const;
     bool every_band() const;
     void require_band(int code) const;
     void require_curve(int code, const std::string& use) const;

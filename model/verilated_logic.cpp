@@ -108,25 +108,34 @@ std::unique_ptr<Logic> make_logic()
     return std::make_unique<VerilatedLogic>();
 }
 
-MonitorFlags monitor_flags(double vtune, double vdd, MonitorFlags before)
+MonitorTrips typical_trips(double vdd)
+{
+    if (!std::isfinite(vdd) || vdd <= 2 * (monitor_margin_v + monitor_hysteresis_v))
+        throw Error("the vtune monitor's thresholds cross at a supply of " + std::to_string(vdd) + " V");
+    return {vdd - monitor_margin_v, monitor_hysteresis_v, monitor_margin_v, monitor_hysteresis_v};
+}
+
+MonitorFlags monitor_flags(double vtune, const MonitorTrips& trips, MonitorFlags before)
 {
     if (!std::isfinite(vtune))
         throw Error("the vtune monitor was given a vtune of " + std::to_string(vtune) + " V");
-    if (!std::isfinite(vdd) || vdd <= 2 * (monitor_margin_v + monitor_hysteresis_v))
-        throw Error("the vtune monitor's thresholds cross at a supply of " + std::to_string(vdd) + " V");
 
     // Trip at the margin, release past the hysteresis
     MonitorFlags flags = before;
-    const double high_trip = vdd - monitor_margin_v;
-    if (vtune > high_trip)
+    if (vtune > trips.high_trip_v)
         flags.high = true;
-    else if (vtune < high_trip - monitor_hysteresis_v)
+    else if (vtune < trips.high_trip_v - trips.high_hysteresis_v)
         flags.high = false;
-    if (vtune < monitor_margin_v)
+    if (vtune < trips.low_trip_v)
         flags.low = true;
-    else if (vtune > monitor_margin_v + monitor_hysteresis_v)
+    else if (vtune > trips.low_trip_v + trips.low_hysteresis_v)
         flags.low = false;
     return flags;
+}
+
+MonitorFlags monitor_flags(double vtune, double vdd, MonitorFlags before)
+{
+    return monitor_flags(vtune, typical_trips(vdd), before);
 }
 
 }  // namespace model
