@@ -1318,6 +1318,41 @@ void test_monitor()
     throws([&] { monitor_flags(0.9, 0.9, clear); }, "thresholds cross", "a supply below both thresholds");
     throws([&] { monitor_flags(0.9, std::nan(""), clear); }, "thresholds cross", "a supply that is not a number");
 
+    // Take given trips, with unequal hysteresis on the two sides
+    const model::MonitorTrips given{1.30, 0.060, 0.40, 0.020};
+    check(monitor_flags(1.31, given, clear).high, "1.31 V does not trip a high flag given at 1.30 V");
+    check(!monitor_flags(1.29, given, clear).high, "1.29 V trips a high flag given at 1.30 V");
+    check(monitor_flags(1.245, given, both).high, "1.245 V releases the high flag inside 60 mV");
+    check(!monitor_flags(1.235, given, both).high, "1.235 V keeps the high flag past 60 mV");
+    check(monitor_flags(0.39, given, clear).low, "0.39 V does not trip a low flag given at 0.40 V");
+    check(!monitor_flags(0.42, given, clear).low, "0.42 V trips a low flag given at 0.40 V, as the typical one would");
+    check(monitor_flags(0.415, given, both).low, "0.415 V releases the low flag inside 20 mV");
+    check(!monitor_flags(0.425, given, both).low, "0.425 V keeps the low flag past 20 mV");
+    throws([&] { monitor_flags(std::nan(""), given, clear); }, "vtune", "a vtune that is not a number, given trips");
+
+    // Read the trips from a characterisation file, or take the typical ones without them
+    const std::string trips_text = case_text() + "vtune_monitor_v 1.30 0.060 0.40 0.020\n";
+    const model::Params tripped = model::parse_params(trips_text, "trips");
+    check(tripped.monitor.has_value(), "the trips record was not read");
+    near(tripped.monitor_trips().high_trip_v, 1.30, 0.0, "given high trip");
+    near(tripped.monitor_trips().high_hysteresis_v, 0.060, 0.0, "given high hysteresis");
+    near(tripped.monitor_trips().low_trip_v, 0.40, 0.0, "given low trip");
+    near(tripped.monitor_trips().low_hysteresis_v, 0.020, 0.0, "given low hysteresis");
+    const model::Params untripped = model::parse_params(case_text(), "no trips");
+    near(untripped.monitor_trips().high_trip_v, untripped.vdd - model::monitor_margin_v, 1e-12, "typical high trip");
+    near(untripped.monitor_trips().low_trip_v, model::monitor_margin_v, 1e-12, "typical low trip");
+    const auto with_trips = [](const std::string& record) {
+        const std::string body = case_text() + record + "\n";
+        return [body] { model::parse_params(body, "trips"); };
+    };
+    throws(with_trips("vtune_monitor_v 1.30 0.060 0.40"), "takes 4 fields", "three trip figures");
+    throws(with_trips("vtune_monitor_v 1.30 0.060 0.4x 0.020"), "is not a number", "a garbled trip");
+    throws(with_trips("vtune_monitor_v 1.30 0.060 0.40 -0.020"), "positive hysteresis", "negative hysteresis");
+    throws(with_trips("vtune_monitor_v 0.45 0.060 0.40 0.020"), "release above", "crossed releases");
+    throws(with_trips("vtune_monitor_v 1.85 0.060 0.40 0.020"), "at or above vdd", "a high trip above vdd");
+    throws(with_trips("vtune_monitor_v 1.30 0.060 0.40 0.020\nvtune_monitor_v 1.30 0.060 0.40 0.020"), "repeated",
+           "two trips records");
+
     // Band drift, held before its first point and after its last
     const model::Params params = case_params();
     const double band_hz = params.band[8][2];
@@ -1369,6 +1404,18 @@ void test_monitor()
     const int returned = loop.read_register(model::reg_monitor);
     check(returned == model::monitor_sticky, "monitor reads " + std::to_string(returned) + " after the return");
     check(loop.locked(), "lock lost on the drift");
+
+    // Keep vt_hi low on the same plateau when the given trip lies above it, and raise it when it lies below
+    model::Params above = params;
+    above.monitor = model::MonitorTrips{params.vdd - model::monitor_margin_v + 0.05, 0.04, 0.40, 0.04};
+    model::Loop quiet(above, scenario);
+    quiet.run_until(170e-6);
+    check(!quiet.vt_hi() && !quiet.vt_lo(), "a flag raised at " + number(quiet.vtune()) + " V under a trip 30 mV above");
+    model::Params below = params;
+    below.monitor = model::MonitorTrips{params.vdd - model::monitor_margin_v - 0.01, 0.04, 0.40, 0.04};
+    model::Loop loud(below, scenario);
+    loud.run_until(170e-6);
+    check(loud.vt_hi(), "vt_hi low at " + number(loud.vtune()) + " V over a trip 30 mV below");
 }
 
 // Drift between two characterisations
@@ -1435,6 +1482,37 @@ void test_drift()
     model::Params stranger = far;
     stranger.reference_hz = 100e6;
     throws([&] { model::blend(home, stranger, 0.5); }, "reference", "a far end at another reference");
+
+    // Move the monitor's trips when both ends give them, and refuse them at one end alone
+    model::Params tripped_home = home;
+    tripped_home.monitor = model::MonitorTrips{1.37, 0.040, 0.43, 0.050};
+    model::Params tripped_far = far;
+    tripped_far.monitor = model::MonitorTrips{1.31, 0.060, 0.39, 0.030};
+    const model::MonitorTrips middle = model::blend(tripped_home, tripped_far, 0.25).monitor_trips();
+    near(middle.high_trip_v, 1.355, 1e-12, "high trip a quarter of the way");
+    near(middle.high_hysteresis_v, 0.045, 1e-12, "high hysteresis a quarter of the way");
+    near(middle.low_trip_v, 0.42, 1e-12, "low trip a quarter of the way");
+    near(middle.low_hysteresis_v, 0.045, 1e-12, "low hysteresis a quarter of the way");
+    model::Params swapped_home = home;
+    swapped_home.monitor = tripped_far.monitor;
+    model::Params swapped_far = far;
+    swapped_far.monitor = tripped_home.monitor;
+    near(model::blend(swapped_home, swapped_far, 0.25).monitor_trips().low_trip_v, 0.40, 1e-12,
+         "low trip a quarter of the way, ends swapped");
+    throws([&] { model::blend(tripped_home, far, 0.5); }, "only one", "trips at home alone");
+    throws([&] { model::blend(home, tripped_far, 0.5); }, "only one", "trips at the far end alone");
+
+    // Move bands held at vmid only where both ends hold them so
+    const std::string vmid_home_text = vmid_bands(case_text(), 10);
+    const model::Params vmid_home = model::parse_params(vmid_home_text, "vmid home");
+    model::Params vmid_far = vmid_home;
+    vmid_far.vmid_hz[3] -= 40e6;
+    vmid_far.band[10][2] -= 20e6;
+    const model::Params vmid_half = model::blend(vmid_home, vmid_far, 0.5);
+    near(vmid_half.vmid_hz[3], vmid_home.vmid_hz[3] - 20e6, 1.0, "band 3 at vmid halfway");
+    near(vmid_half.band[10][2], vmid_home.band[10][2] - 10e6, 1.0, "band 10 at vmid halfway");
+    throws([&] { model::blend(home, vmid_far, 0.5); }, "at vmid only", "a vmid-only band that home holds in full");
+    throws([&] { model::blend(vmid_home, far, 0.5); }, "curve home lacks", "a curve that home holds at vmid only");
 
     // Follow a drift the loop can hold to the far curve's lock point
     model::DriftOptions options;

@@ -337,3 +337,46 @@ def test_drift_refuses_a_missing_or_garbled_far_end(model, params_file, tmp_path
     assert result.returncode == 1 and "filter_r_ohm takes 1 fields" in result.stderr
     result = model("drift", params_file, FAR, "--modulus", "26")
     assert result.returncode == 2
+
+
+def shifted_far(lines, shift_hz):
+    """Every band moved by shift_hz, with no divider or PFD, as a far end that calibration can start from."""
+    far = []
+    for line in lines:
+        words = line.split("#", 1)[0].split()
+        if not words or words[0] in ("pfd_overlap_s", "divider_delay_s", "lockwin_s", "static_phase_s"):
+            continue
+        if words[0] == "band":
+            words = [words[0], words[1], *(f"{float(value) + shift_hz:.6e}" for value in words[2:])]
+        far.append(" ".join(words))
+    return far
+
+
+def test_drift_runs_back_from_the_far_end_with_each_end_trips(model, tmp_path):
+    lines = case_lines()
+    home = tmp_path / "home.txt"
+    home.write_text("\n".join(lines + ["vtune_monitor_v 1.368 0.043 0.428 0.046"]) + "\n")
+    far = tmp_path / "far.txt"
+    far.write_text("\n".join(shifted_far(lines, -20e6) + ["vtune_monitor_v 1.305 0.049 0.399 0.060"]) + "\n")
+
+    # Calibrate at home and drift down in frequency, then calibrate there and drift back
+    forward = model("drift", home, far, "--modulus", "24", "--ms", "0.3")
+    assert forward.returncode == 0, forward.stderr
+    back = model("drift", home, far, "--from", "far", "--modulus", "24", "--ms", "0.3")
+    assert back.returncode == 0, back.stderr
+    out, home_again = figures(forward.stdout), figures(back.stdout)
+    assert out["drift_losses"] == home_again["drift_losses"] == 0
+
+    # The bands fall on the way out, so vtune rises, and rise on the way back, so it falls
+    assert 100 < out["drift_vtune_mv"] < 250
+    assert -250 < home_again["drift_vtune_mv"] < -100
+    assert out["drift_trip_hi_start_v"] == home_again["drift_trip_hi_end_v"] == 1.368
+    assert out["drift_trip_lo_end_v"] == home_again["drift_trip_lo_start_v"] == 0.399
+    assert home_again["drift_hysteresis_lo_start_mv"] == 60.0 and home_again["drift_hysteresis_hi_end_mv"] == 43.0
+
+
+def test_drift_from_the_far_end_refuses_a_partial_file(model, params_file):
+    result = model("drift", params_file, FAR, "--from", "far", "--modulus", "24")
+    assert result.returncode == 1 and "lacks bands" in result.stderr
+    result = model("drift", params_file, FAR, "--from", "middle", "--modulus", "24")
+    assert result.returncode == 2 and "--from takes home or far" in result.stderr

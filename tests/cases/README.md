@@ -16,3 +16,6 @@ integrated jitter have known answers. It is not a corner of the design.
 `model_drift_far.txt` is written by `make_drift_far.py` from `model_params.txt` for the model's drift tests: bands 6
 and 10 only, 20 MHz lower, the pump 8% weaker, the load 5% and R 6% higher, and no divider or PFD records. It is
 made up and is not a corner of the design.
+
+`vtmon_printout.txt` is the printout of the vtune monitor's bench deck at tt on the schematic, from its
+transient's row count to the end, for the tests of the drift bench's reader of the monitor's trips.
