@@ -51,7 +51,7 @@ plots:
 	    --against build/signoff/vco_schematic/spec/vco/tt/tuning_table.txt --title "Tuning curves, tt, extracted bank"
 	python3 scripts/plots.py lock build/loop/tt/lock_n24.csv doc/img/lock_n24.png --title "Lock transient, N = 24, tt, extracted bank"
 	python3 scripts/plots.py acquisition build/model_bench/tt/trace doc/img/lock_model.png --title "Frequency from enable to lock, tt, model"
-	python3 scripts/plots.py drift build/signoff/synth.sim.model/spec/model/ss_hot/drift_cold_n24.csv doc/img/drift_ss_hot.png \
+	python3 scripts/plots.py drift build/signoff/synth.sim.drift/spec/drift/ss_hot/drift_to_cold_n24.csv doc/img/drift_ss_hot.png \
 	    --modulus 24 --title "Drift from 85 C to -40 C over 1 ms after calibration, N = 24, ss_hot, model"
 	python3 scripts/plots.py phase-noise build/signoff/synth.sim.model/spec/model/tt/phase_noise.csv doc/img/phase_noise.png \
 	    --title "Phase noise by source, N = 24, tt, model on the schematic with extracted bank:\nestimate from simulated sensitivities and device noise, reference source left out"

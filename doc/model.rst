@@ -51,11 +51,13 @@ at its sample has led by more than the window, and its flag (``lead_ref`` or ``l
 sample of that clock. The window is 1 ns when the characterisation has no ``lockwin_s`` record.
 
 The vtune monitor's two comparators are evaluated on the vtune node at every event, before the logic is. ``vt_hi``
-rises above VDD - 0.45 V and falls below VDD - 0.48 V, and ``vt_lo`` rises below 0.45 V and falls above 0.48 V,
-with VDD from the characterisation. The margin and hysteresis are ``monitor_margin_v`` and
-``monitor_hysteresis_v`` in ``model/logic.hpp``, nominal values until the vtmon block is characterised. Because
-the comparators see the node itself, the pump pulses through the filter resistor reach them, which is what the logic
-must ride out after each close.
+rises above its trip and falls below the trip less its hysteresis, and ``vt_lo`` rises below its trip and falls
+above the trip plus its hysteresis. The trips come from the characterisation's ``vtune_monitor_v`` record (vt_hi
+trip, its hysteresis, vt_lo trip, its hysteresis, all in volts), which the drift bench writes from the monitor's own
+deck at each end. Without the record the model takes vtmon's typical figures, a vt_hi trip 0.43 V below VDD, a
+vt_lo trip at 0.43 V and 44 mV of hysteresis on each (``monitor_margin_v`` and ``monitor_hysteresis_v`` in
+``model/logic.hpp``). Because the comparators see the node itself, the pump pulses through the filter resistor
+reach them, which is what the logic must ride out after each close.
 
 The transistor loop settles with a static phase that the PFD overlap and the pump mismatch alone do not give: the
 detector and pump, the real divided edge and the lock window's load on ref and div leave the divided edge about
@@ -270,17 +272,21 @@ edge lists, the fcounter windows and the frequency history.
 Drift after calibration
 -----------------------
 
-``model drift HOME FAR [--modulus 24|25] [--ms L] [--trace PREFIX]`` calibrates on HOME from enable as ``model run``
-does, waits for lock and 20 us more, and then moves the tables linearly from HOME to FAR over L ms (1 ms unless
-given). It holds the FAR tables for 50 us more, and the Verilated logic watches throughout. The band curves of the
-bands that FAR holds, their node offsets, the varactor load, the pump currents of every code, the filter's R, C1
-and C2, the hold switch, the vset levels, the vtune points and the supply move. The divider delay, the PFD overlap,
-the lock window and the static phase stay at HOME, so FAR may leave them out. The tables are stepped on every
-reference edge.
+``model drift HOME FAR [--from home|far] [--modulus 24|25] [--ms L] [--trace PREFIX]`` calibrates on HOME from
+enable as ``model run`` does, waits for lock and 20 us more, and then moves the tables linearly from HOME to FAR
+over L ms (1 ms unless given). It holds the FAR tables for 50 us more, and the Verilated logic watches throughout.
+The band curves of the bands that FAR holds, their node offsets, the bands that both hold at vmid only, the varactor
+load, the pump currents of every code, the filter's R, C1 and C2, the hold switch, the vset levels, the vtune
+points, the supply and the monitor's trips move. The divider delay, the PFD overlap, the lock window and the static
+phase stay at HOME, so FAR may leave them out. The tables are stepped on every reference edge.
 
-FAR must hold the band that calibration chose, or the run fails. Both channels run unless ``--modulus`` picks
-one, and ``--trace PREFIX`` writes ``PREFIX_n24.csv`` and ``PREFIX_n25.csv`` with vtune and the divided frequency
-every microsecond from the start of the drift.
+With ``--from far`` the run calibrates on FAR, with HOME's divider delay, PFD overlap, lock window and static phase,
+and drifts to HOME. FAR must then hold every band, at least at vmid, because the calibration from enable needs
+them. The end that the drift reaches must hold the band that calibration chose, or the run fails. Both ends give
+the monitor's trips, or neither does. Both channels run unless ``--modulus`` picks one, and ``--trace PREFIX``
+writes ``PREFIX_n24.csv`` and ``PREFIX_n25.csv`` with vtune and the divided frequency every microsecond from the
+start of the drift. The trips used at each end are printed as ``drift_trip_hi_start_v``, ``drift_trip_lo_end_v``
+and so on.
 
 .. list-table::
    :header-rows: 1
@@ -294,21 +300,16 @@ every microsecond from the start of the drift.
      - Largest count of reference cycles gained or lost against the divided clock, read in the middle of each
        reference period, the worse channel
    * - drift_vtune_mv
-     - Furthest excursion of vtune from the home vmid level, with its sign, the larger channel
+     - Furthest excursion of vtune from vmid at the start, with its sign, the larger channel
    * - drift_pm_min_deg, drift_bw_min_mhz, drift_bw_max_mhz
      - Least phase margin and the bandwidth's extremes at the operating point of the drifting tables, sampled
        every 10 us and at the end, over both channels
+   * - drift_pm_below_floor, drift_pm_floor_vtune_v_nN
+     - Channels whose margin fell below 55 degrees, and each such channel's vtune at the first sample below it
    * - drift_unreachable
      - Margin samples at which the drifting band could not give the channel between 0 V and VDD
    * - the same with _n24 and _n25
      - Each channel's own figures
-
-The model bench calibrates at its own corner and characterises the far end with the same process and supply
-(osc, pump and filter parts) on the two bands that calibration chose, with the varactor load taken on bands 0 and
-15 as at home. At ss_hot the far end is -40 C, at ff_cold it is 85 C, and at tt the far ends are -40 C, 85 C,
-1.71 V and 1.89 V. The far headers are copies of the corner's header with only ``.temp`` or the vdd parameter
-changed. The far runs go side by side within the characterisation's three slots when there are no more runs than
-slots, and otherwise one at a time with all three, as at tt. ``MODEL_DRIFT_SLOTS`` sets a smaller budget. The bench prints the cases' figures as ``drift_CASE_NAME`` and their sum or worst under the names above.
 
 Building and testing
 --------------------

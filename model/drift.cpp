@@ -45,10 +45,9 @@ Params blend(const Params& home, const Params& far, double share)
     for (int code = 0; code < band_count; ++code) {
         if (!far.band_read[code])
             continue;
-        if (!home.band_read[code] || home.vmid_only[code] != far.vmid_only[code])
-            throw Error("the drift's far end holds band " + std::to_string(code) +
-                        (far.vmid_only[code] ? " at vmid only, and home does not" : ", whose curve home lacks"));
-        any = any || !far.vmid_only[code];
+        if (!home.band_read[code])
+            throw Error("the drift's far end holds band " + std::to_string(code) + ", which home lacks");
+        any = any || (!far.vmid_only[code] && !home.vmid_only[code]);
     }
     if (!any)
         throw Error("the drift's far end holds no band curve");
@@ -59,7 +58,9 @@ Params blend(const Params& home, const Params& far, double share)
     result.vdd = mix(home.vdd, far.vdd, share);
     result.vtune_points = mix(home.vtune_points, far.vtune_points, share);
     for (int code = 0; code < band_count; ++code) {
-        if (!far.band_read[code])
+        // Keep a band that the two ends hold in different forms at home. Only the calibrated band, which both
+        // hold in full, acts while the loop stays locked.
+        if (!far.band_read[code] || far.vmid_only[code] != home.vmid_only[code])
             continue;
         if (far.vmid_only[code]) {
             result.vmid_hz[code] = mix(home.vmid_hz[code], far.vmid_hz[code], share);

@@ -10,7 +10,8 @@ namespace model {
 
 // Tables a share of the way from home to far. The bands that far holds, the varactor load, the pump currents,
 // the filter, the supply, the vtune points and the monitor's trips move, and the divider, PFD, lock window and
-// static phase stay at home. A band held at vmid only moves only where both ends hold it so.
+// static phase stay at home. A band held at vmid only moves where both ends hold it so, and a band that the
+// ends hold in different forms stays at home.
 Params blend(const Params& home, const Params& far, double share);
 
 struct DriftOptions {

@@ -1511,8 +1511,9 @@ void test_drift()
     const model::Params vmid_half = model::blend(vmid_home, vmid_far, 0.5);
     near(vmid_half.vmid_hz[3], vmid_home.vmid_hz[3] - 20e6, 1.0, "band 3 at vmid halfway");
     near(vmid_half.band[10][2], vmid_home.band[10][2] - 10e6, 1.0, "band 10 at vmid halfway");
-    throws([&] { model::blend(home, vmid_far, 0.5); }, "at vmid only", "a vmid-only band that home holds in full");
-    throws([&] { model::blend(vmid_home, far, 0.5); }, "curve home lacks", "a curve that home holds at vmid only");
+    check(model::blend(home, vmid_far, 0.5).band[3] == home.band[3], "band 3, which far holds at vmid only, moved");
+    check(model::blend(vmid_home, far, 0.5).vmid_hz[6] == vmid_home.vmid_hz[6],
+          "band 6, which home holds at vmid only, moved");
 
     // Follow a drift the loop can hold to the far curve's lock point
     model::DriftOptions options;

@@ -181,6 +181,7 @@ On a machine with 2 cores, expect about three times as long.
 | `model/` | The event-driven C++17 loop model around the Verilated logic, and its unit tests |
 | `benches/characterise/` | The characterisation script, which the oscillator, model, spur and loop benches each run in their own run folder for the blocks, bands and vtune points that they need |
 | `benches/model/`, `benches/spur/`, `benches/lockwin/`, `benches/filter/`, `benches/logic/` | Model, reference spur, lock window, loop filter and logic benches |
+| `benches/drift/` | Drift bench: the monitor's deck and a characterisation at home and at each far end, then the model's drift cases in both directions |
 | `flow/` | The logic's stock OpenROAD flow on sky130hd, its constraints and the script that prints violations and slack |
 | `benches/noise/` | Noise decks that the model bench runs for the jitter estimate: impulse sensitivity, device noise at the cycle's bias points, pump, filter and edges |
 | `benches/vco/` | Oscillator bench: range and overlap from the characterisation's curves, load, ripple, and supply pushing at DC and for a tone |
