@@ -425,6 +425,17 @@ made, and the drift row, which counts losses of lock only, passes. The candidate
 target point by the band's measured temperature coefficient, so that vtune starts higher at the hot end, or to
 keep the varactor load flatter at the low end of vtune. Neither has been tried.
 
+The drift from the far end refused the bands that only home held in full
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the drift bench's first run at tt (run drift-tt, commit c807c58, 2026-12-25 from 00:32 UTC), the cold end
+picked bands 9 and 5 against home's 7 and 3, so home held bands 2 to 9 in full and the cold end held bands 2, 4, 6
+and 8 at vmid only. The model refused to blend a band that the two ends hold in different forms, so both cold cases failed
+when the model was run on that run's files while its other ends were still being characterised. Such a band never
+acts while the loop holds its calibrated band, which both ends hold in full, so it now stays at the start's tables.
+The model binary was rebuilt at a606d19 before the bench reached its own model runs, and the run's figures come
+from it.
+
 Measurement tool
 ----------------
 

@@ -311,6 +311,31 @@ and so on.
    * - the same with _n24 and _n25
      - Each channel's own figures
 
+Drift bench
+~~~~~~~~~~~
+
+The drift bench (``benches/drift/run``) makes its own characterisations in its own run folder. Home is the
+corner's header. Each far end is a copy of it with only ``.temp`` or the vdd parameter changed: at ss_hot the far
+end is -40 C, at ff_cold it is 85 C, and at tt the far ends are -40 C, 85 C, 1.71 V and 1.89 V. Temperature and
+supply are never moved together.
+
+At home and at each far end the bench runs, in this order:
+
+#. the vtune monitor's own deck (``benches/vtmon/vtmon.cir``, the vtmon bench's deck) on that end's header, whose
+   trips and hysteresis go into the end's file as the ``vtune_monitor_v`` record;
+#. every band at vmid, which the calibration from enable needs, and the band that the band search then picks for
+   each channel;
+#. at five vtune points, its own picks and home's, with pump and filter (and at home, every end's picks, the divider
+   and the PFD), and the varactor load on the lowest and highest of all picked bands at every end, so only
+   temperature or supply moves the load.
+
+Each far end then gives two cases of both channels: ``to_END`` calibrates at home and drifts to the far end, and
+``from_END`` calibrates at the far end and drifts home (``model drift --from far``). The bench prints every case's
+figures as ``drift_CASE_NAME``, their sum or worst under the command's names, and the monitor figures of each end as
+``vtmon_END_NAME``. Its log gives, for each case and channel, the vtune at which the margin first falls below
+55 degrees (or that it never does), the least margin, the furthest vtune from vmid, the losses and the bandwidth
+range. The row ``drift_losses`` holds the sum to 0.
+
 Building and testing
 --------------------
 
