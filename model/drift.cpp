@@ -172,6 +172,9 @@ DriftResult run_drift(const Params& home, const Params& far, const DriftOptions&
         const long difference = static_cast<long>(running.reference_edges().size()) -
                                 static_cast<long>(running.divider_edges().size()) - offset;
         result.slips = std::max(result.slips, static_cast<int>(std::labs(difference)));
+        const Points& points = running.params().vtune_points;
+        result.outside_v =
+            std::max({result.outside_v, points.front() - running.vtune(), running.vtune() - points.back()});
         const double away = running.vtune() - result.vmid;
         if (std::abs(away) > std::abs(result.vtune_furthest))
             result.vtune_furthest = away;

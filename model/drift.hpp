@@ -55,6 +55,9 @@ struct DriftResult {
     // Margin samples whose operating point lay outside the band
     int unreachable = 0;
 
+    // Furthest distance of vtune beyond the characterised points, where the tables are extrapolated
+    double outside_v = 0.0;
+
     // vtune at the first margin sample below the floor, and that sample's margin
     bool below_floor = false;
     double floor_vtune = 0.0;

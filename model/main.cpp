@@ -531,6 +531,7 @@ int drift(const std::vector<std::string>& words)
     int unreachable = 0;
     int below = 0;
     double furthest = 0.0;
+    double outside = 0.0;
     double margin = 180.0;
     double bandwidth_low = 1e30;
     double bandwidth_high = 0.0;
@@ -544,12 +545,14 @@ int drift(const std::vector<std::string>& words)
         print("drift_bw_max_mhz" + name, result.bw_max_hz * 1e-6, 3);
         print("drift_unreachable" + name, result.unreachable, 0);
         print("drift_pm_below_floor" + name, result.below_floor ? 1 : 0, 0);
+        print("drift_outside_mv" + name, result.outside_v * 1e3, 1);
         if (result.below_floor)
             print("drift_pm_floor_vtune_v" + name, result.floor_vtune, 4);
         losses += result.losses;
         slips = std::max(slips, result.slips);
         unreachable += result.unreachable;
         below += result.below_floor ? 1 : 0;
+        outside = std::max(outside, result.outside_v);
         if (std::abs(result.vtune_furthest) > std::abs(furthest))
             furthest = result.vtune_furthest;
         margin = std::min(margin, result.pm_min_deg);
@@ -564,6 +567,7 @@ int drift(const std::vector<std::string>& words)
     print("drift_bw_max_mhz", bandwidth_high * 1e-6, 3);
     print("drift_unreachable", unreachable, 0);
     print("drift_pm_below_floor", below, 0);
+    print("drift_outside_mv", outside * 1e3, 1);
     return 0;
 }
 

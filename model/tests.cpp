@@ -1525,6 +1525,7 @@ void test_drift()
     near(held.vtune_end, model::lock_vtune(far, held.band, 24), 0.01, "vtune at the far end");
     check(held.vtune_furthest > 0.1, "vtune rises as the bands fall, furthest " + number(held.vtune_furthest));
     check(held.pm_min_deg > 50.0 && held.pm_min_deg < 70.0, "least margin along the path");
+    check(held.outside_v == 0.0, "the held drift left the characterised points by " + number(held.outside_v) + " V");
 
     // Lose lock when the band falls below the channel
     model::Params beyond = far;
@@ -1534,6 +1535,7 @@ void test_drift()
     check(lost.losses >= 1 && lost.slips > 2, "a 60 MHz drift loses lock (" + std::to_string(lost.losses) +
                                                   " losses, " + std::to_string(lost.slips) + " slips)");
     check(lost.unreachable > 0, "a 60 MHz drift leaves the band");
+    check(lost.outside_v > 0.2, "a 60 MHz drift stays within " + number(lost.outside_v) + " V of the points");
 }
 
 const std::map<std::string, std::function<void()>> groups = {

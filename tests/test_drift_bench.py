@@ -19,10 +19,11 @@ HEADER = """* ss
 PRINTOUT = (ROOT / "tests" / "cases" / "vtmon_printout.txt").read_text()
 
 
-def case(losses=0, slips=0, vtune=100.0, margin=60.0, low=1.0, high=2.0, below=0, trip_hi=1.37, trip_lo=0.43):
+def case(losses=0, slips=0, vtune=100.0, margin=60.0, low=1.0, high=2.0, below=0, trip_hi=1.37, trip_lo=0.43,
+         outside=0.0):
     return {"drift_losses": losses, "drift_slips": slips, "drift_vtune_mv": vtune, "drift_pm_min_deg": margin,
             "drift_bw_min_mhz": low, "drift_bw_max_mhz": high, "drift_unreachable": 0,
-            "drift_pm_below_floor": below, "drift_trip_hi_start_v": trip_hi, "drift_trip_lo_start_v": trip_lo,
+            "drift_pm_below_floor": below, "drift_outside_mv": outside, "drift_trip_hi_start_v": trip_hi, "drift_trip_lo_start_v": trip_lo,
             "drift_trip_hi_end_v": trip_hi - 0.02, "drift_trip_lo_end_v": trip_lo - 0.01}
 
 
@@ -116,7 +117,8 @@ def test_parse_figures_reads_and_refuses():
 def test_combine_takes_the_worst_of_both_directions(order):
     print(f"drift test: combining {' then '.join(order)}")
     values = {"to_cold": case(losses=1, slips=3, vtune=-420.0, margin=53.5, low=0.6, high=1.9, below=1),
-              "from_cold": case(losses=2, slips=1, vtune=380.0, margin=57.0, low=0.9, high=2.4, trip_hi=1.30)}
+              "from_cold": case(losses=2, slips=1, vtune=380.0, margin=57.0, low=0.9, high=2.4, trip_hi=1.30,
+                                outside=117.0)}
     values["to_cold"]["drift_pm_floor_vtune_v_n24"] = 0.4512
     summary = drift.combine({name: values[name] for name in order})
     assert summary["drift_losses"] == 3
@@ -125,6 +127,7 @@ def test_combine_takes_the_worst_of_both_directions(order):
     assert summary["drift_pm_min_deg"] == 53.5
     assert summary["drift_bw_min_mhz"] == 0.6 and summary["drift_bw_max_mhz"] == 2.4
     assert summary["drift_pm_below_floor"] == 1
+    assert summary["drift_outside_mv"] == 117.0
     assert summary["drift_from_cold_losses"] == 2 and summary["drift_to_cold_vtune_mv"] == -420.0
     assert summary["drift_to_cold_pm_floor_vtune_v_n24"] == 0.4512
     assert summary["drift_from_cold_trip_hi_start_v"] == 1.30 and summary["drift_to_cold_trip_hi_start_v"] == 1.37
@@ -140,6 +143,7 @@ def test_case_lines_say_where_the_margin_falls():
     figures["drift_pm_floor_vtune_v_n24"] = 0.4512
     lines = drift.case_lines("to_cold", figures)
     assert lines == ["to_cold n24: margin below 55 deg from vtune 0.4512 V, least 53.50 deg, vtune furthest "
-                     "-424.0 mV from vmid, losses 0, bandwidth 1.000 to 2.000 MHz"]
+                     "-424.0 mV from vmid, losses 0, bandwidth 1.000 to 2.000 MHz, 0.0 mV beyond the characterised "
+                     "points"]
     del figures["drift_pm_floor_vtune_v_n24"]
     assert "never below 55" in drift.case_lines("to_cold", figures)[0]

@@ -21,8 +21,8 @@ FAR_ENDS = {
 FAR_PARTS = ("osc", "pump", "filter")
 
 CASE_FIGURES = ("losses", "slips", "vtune_mv", "pm_min_deg", "bw_min_mhz", "bw_max_mhz", "unreachable",
-                "pm_below_floor")
-CHANNEL_FIGURES = ("losses", "vtune_mv", "pm_min_deg", "pm_below_floor", "pm_floor_vtune_v")
+                "pm_below_floor", "outside_mv")
+CHANNEL_FIGURES = ("losses", "vtune_mv", "pm_min_deg", "pm_below_floor", "pm_floor_vtune_v", "outside_mv")
 TRIP_FIGURES = ("trip_hi_start_v", "trip_lo_start_v", "trip_hi_end_v", "trip_lo_end_v")
 
 # Figures of the vtune monitor's deck that the model takes
@@ -134,6 +134,7 @@ def combine(cases):
         "drift_bw_max_mhz": max(figures["drift_bw_max_mhz"] for figures in cases.values()),
         "drift_unreachable": sum(figures["drift_unreachable"] for figures in cases.values()),
         "drift_pm_below_floor": sum(figures["drift_pm_below_floor"] for figures in cases.values()),
+        "drift_outside_mv": max(figures["drift_outside_mv"] for figures in cases.values()),
     }
     for case, figures in cases.items():
         for name in CASE_FIGURES + TRIP_FIGURES:
@@ -158,5 +159,6 @@ def case_lines(case, figures):
         lines.append(f"{case} n{modulus}: {where}, least {figures[f'drift_pm_min_deg{suffix}']:.2f} deg, "
                      f"vtune furthest {figures[f'drift_vtune_mv{suffix}']:+.1f} mV from vmid, "
                      f"losses {figures[f'drift_losses{suffix}']:g}, bandwidth "
-                     f"{figures[f'drift_bw_min_mhz{suffix}']:.3f} to {figures[f'drift_bw_max_mhz{suffix}']:.3f} MHz")
+                     f"{figures[f'drift_bw_min_mhz{suffix}']:.3f} to {figures[f'drift_bw_max_mhz{suffix}']:.3f} MHz, "
+                     f"{figures.get(f'drift_outside_mv{suffix}', 0.0):.1f} mV beyond the characterised points")
     return lines
