@@ -425,6 +425,37 @@ made, and the drift row, which counts losses of lock only, passes. The candidate
 target point by the band's measured temperature coefficient, so that vtune starts higher at the hot end, or to
 keep the varactor load flatter at the low end of vtune. Neither has been tried.
 
+The drift bench's run drift-ss (commit a606d19, 2026-12-25 from 01:43 UTC), with the monitor trips of the ss_hot
+deck and the varactor load on bands 2 and 8, gives 54.22 degrees at N = 24 and 54.02 at N = 25 on the same drift,
+below 55 degrees from vtune 0.471 and 0.553 V. It is still not fixed.
+
+The warm drift from -40 C at ss_hot runs past the characterised window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In run drift-ss the loop calibrated at ss, 1.71 V, -40 C picks band 8 at N = 24, trims to code 31 and locks at
+0.889 V. Warmed to 85 C over 1 ms it holds lock in the model, but vtune rises to 1.477 V, 117 mV past the top
+characterised point of 1.36 V, where the model extends the band curve and the pump currents beyond what was
+simulated. At 85 C band 8 gives only 1.9117 GHz at 1.36 V, 8.3 MHz short of the channel, so the case does not hold
+inside the checked window, although no loss is counted. The cause is the varactors' reach at the slow corner. The
+warm drift needs 0.62 V above vmid from this start and the cold drift needs 0.42 V below it, against 0.505 V either
+way to the window's ends at 1.71 V. Because the sum is larger than the window even with no band quantisation, no
+fixed move of the calibration's target point serves both directions, and the logic has no measure of temperature to
+choose the move by. Nothing has been tried on the circuit yet. The candidates are a wider varactor span at the cost
+of gain, or a temperature input to the calibration. The drift figures now give ``drift_outside_mv``, the distance
+that vtune went past the characterised points, so such a case shows in the figures.
+
+Calibration at tt and -40 C trims N = 25 to the top code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In run drift-tt the loop calibrated at tt, 1.8 V, -40 C picks band 5 at N = 25 and trims to code 31. The band's
+cold curve gives 16.2 MHz between 0.8 and 0.9 V but only 9.9 MHz between 0.9 and 1.0 V, and the trim's second count
+is taken on that flat side of vmid, so it reads a low gain and sets the most current. At the lock point the local
+slope is higher, and the bandwidth is 2.653 MHz at the start of the drift. The same flat step between vmid and
+vmid + 0.1 V shows in band 9 at -40 C and leads to code 31 at ss, -40 C on band 8. The bandwidth row is judged at
+the three corners, where it is met, so the drift does not fail a row, but the cause (a real kink in the cold curve or
+an artefact of the vmid point's held level) has not been found.
+
+
 The drift from the far end refused the bands that only home held in full
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

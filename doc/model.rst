@@ -336,6 +336,278 @@ figures as ``drift_CASE_NAME``, their sum or worst under the command's names, an
 55 degrees (or that it never does), the least margin, the furthest vtune from vmid, the losses and the bandwidth
 range. The row ``drift_losses`` holds the sum to 0.
 
+Drift results
+~~~~~~~~~~~~~
+
+Every figure below comes from the model on the characterisations of the schematic blocks with the extracted bank,
+which each drift bench run made at its own corner. Three runs were made, one at a time, with
+``signoff sim signoff/synth.toml drift --corner CORNER``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Commit
+     - Start (UTC)
+     - Wall (min)
+     - CPU (min)
+   * - drift-tt
+     - tt
+     - c807c58, model a606d19
+     - 2026-12-25 00:32
+     - 66.3
+     - 88.3
+   * - drift-ss
+     - ss_hot
+     - a606d19
+     - 2026-12-25 01:43
+     - 15.3
+     - 31.9
+   * - drift-ff
+     - ff_cold
+     - 22c3b38, model 2862bf6
+     - 2026-12-25 02:02
+     - FF_WALL
+     - FF_CPU
+
+In drift-tt the scripts were those of c807c58 and the model binary was rebuilt at a606d19 before the bench reached
+its model runs (see the note on refused mixed bands in ``doc/failures.rst``). In drift-ff the binary was rebuilt at
+2862bf6, which adds the ``drift_outside_mv`` figure and changes nothing else. No run lost lock or slipped a cycle in
+either direction, so ``drift_losses`` is 0 at every corner.
+
+The monitor trips that the model used came from each end's own monitor deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - End
+     - vt_hi trip (V)
+     - vt_hi hysteresis (mV)
+     - vt_lo trip (V)
+     - vt_lo hysteresis (mV)
+   * - tt, 1.8 V, 27 C
+     - 1.3681
+     - 42.7
+     - 0.4281
+     - 45.8
+   * - tt, -40 C
+     - 1.3650
+     - 36.9
+     - 0.4307
+     - 39.8
+   * - tt, 85 C
+     - 1.3704
+     - 46.8
+     - 0.4264
+     - 49.9
+   * - tt, 1.71 V
+     - 1.2997
+     - 40.9
+     - 0.4053
+     - 46.5
+   * - tt, 1.89 V
+     - 1.4363
+     - 44.0
+     - 0.4509
+     - 45.1
+   * - ss, 1.71 V, 85 C
+     - 1.3044
+     - 49.7
+     - 0.4001
+     - 58.0
+   * - ss, 1.71 V, -40 C
+     - 1.2984
+     - 38.9
+     - 0.4062
+     - 44.1
+FF_TRIPS
+
+Each case gives the band and trim code that calibration chose, vtune where the drift starts and ends, the furthest
+excursion from vmid, the least phase margin along the path, the vtune at the first 10 us sample with less than 55
+degrees, the bandwidth range and the losses of lock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Band / trim
+     - vtune (V)
+     - Furthest from vmid (mV)
+     - Least margin (deg)
+     - Below 55 deg from vtune (V)
+     - Bandwidth (MHz)
+     - Losses
+   * - tt, to cold, N = 24
+     - 7 / 14
+     - 0.8772 to 0.6448
+     - -254.8
+     - 60.83
+     - never
+     - 1.785 to 1.935
+     - 0
+   * - tt, to cold, N = 25
+     - 3 / 12
+     - 0.8780 to 0.6500
+     - -249.6
+     - 60.95
+     - never
+     - 1.782 to 1.923
+     - 0
+   * - tt, from cold, N = 24
+     - 9 / 14
+     - 0.9244 to 1.1818
+     - +283.4
+     - 63.47
+     - never
+     - 1.493 to 1.845
+     - 0
+   * - tt, from cold, N = 25
+     - 5 / 31
+     - 0.9408 to 1.1927
+     - +294.3
+     - 56.13
+     - never
+     - 2.210 to 2.653
+     - 0
+   * - tt, to hot, N = 24
+     - 7 / 14
+     - 0.8772 to 1.0710
+     - +171.4
+     - 60.83
+     - never
+     - 1.743 to 1.950
+     - 0
+   * - tt, to hot, N = 25
+     - 3 / 12
+     - 0.8780 to 1.0671
+     - +167.6
+     - 60.93
+     - never
+     - 1.754 to 1.941
+     - 0
+   * - tt, from hot, N = 24
+     - 6 / 15
+     - 0.9294 to 0.7379
+     - -162.7
+     - 59.04
+     - never
+     - 1.795 to 2.015
+     - 0
+   * - tt, from hot, N = 25
+     - 2 / 14
+     - 0.9234 to 0.7351
+     - -165.5
+     - 58.55
+     - never
+     - 1.841 to 2.050
+     - 0
+   * - tt, to low, N = 24
+     - 7 / 14
+     - 0.8772 to 0.7233
+     - -176.3
+     - 60.83
+     - never
+     - 1.752 to 1.935
+     - 0
+   * - tt, to low, N = 25
+     - 3 / 12
+     - 0.8780 to 0.7202
+     - -179.4
+     - 60.95
+     - never
+     - 1.748 to 1.923
+     - 0
+   * - tt, from low, N = 24
+     - 8 / 19
+     - 0.8618 to 1.0148
+     - +160.3
+     - 60.73
+     - never
+     - 1.849 to 2.051
+     - 0
+   * - tt, from low, N = 25
+     - 4 / 16
+     - 0.8657 to 1.0228
+     - +168.3
+     - 61.26
+     - never
+     - 1.827 to 1.999
+     - 0
+   * - tt, to high, N = 24
+     - 7 / 14
+     - 0.8772 to 1.0220
+     - +122.4
+     - 60.11
+     - never
+     - 1.934 to 2.042
+     - 0
+   * - tt, to high, N = 25
+     - 3 / 12
+     - 0.8780 to 1.0258
+     - +126.3
+     - 60.24
+     - never
+     - 1.923 to 2.031
+     - 0
+   * - tt, from high, N = 24
+     - 7 / 15
+     - 1.0220 to 0.8772
+     - +77.3
+     - 59.65
+     - never
+     - 1.978 to 2.089
+     - 0
+   * - tt, from high, N = 25
+     - 2 / 10
+     - 0.8945 to 0.7351
+     - -209.5
+     - 59.72
+     - never
+     - 1.676 to 1.970
+     - 0
+   * - ss_hot, to cold, N = 24
+     - 5 / 19
+     - 0.8599 to 0.4359
+     - -419.7
+     - 54.22
+     - 0.4709
+     - 1.946 to 2.158
+     - 0
+   * - ss_hot, to cold, N = 25
+     - 2 / 20
+     - 0.9228 to 0.4960
+     - -359.7
+     - 54.02
+     - 0.5527
+     - 2.080 to 2.239
+     - 0
+   * - ss_hot, from cold, N = 24
+     - 8 / 31
+     - 0.8890 to 1.4769
+     - +623.6
+     - 58.25
+     - never
+     - 1.216 to 2.400
+     - 0
+   * - ss_hot, from cold, N = 25
+     - 4 / 27
+     - 0.8059 to 1.3136
+     - +460.2
+     - 57.60
+     - never
+     - 1.771 to 2.393
+     - 0
+FF_ROWS
+
+At ss_hot the cold drift still takes the margin below 55 degrees, to 54.22 and 54.02 degrees, as vtune falls
+below about 0.47 V at N = 24 and 0.55 V at N = 25. The warm drift from -40 C holds lock, but at N = 24 it takes
+vtune from 0.889 to 1.477 V, 117 mV past the top characterised point (1.36 V). There the model extends the band
+curve and pump tables beyond what was simulated, and at 85 C band 8 reaches only 1.9117 GHz at 1.36 V, 8.3 MHz
+short of the channel, so this case is not shown to hold within the checked window (``doc/failures.rst``). At tt the
+loop calibrated at -40 C trims N = 25 to code 31, the top code, and its bandwidth then spans 2.210 to 2.653 MHz,
+above the 2.5 MHz that the specification sets at the corners.
+
 Building and testing
 --------------------
 
