@@ -575,6 +575,13 @@ at 1.89 V, -40 C on bands 9 and 4 and drifted to 85 C without a loss or a slip. 
 N = 24, 405 mV above vmid and 0.54 V below VDD, the least phase margin was 63.42 degrees, and the bandwidth fell to
 1.53 MHz, just inside its 1.5 MHz limit.
 
+The drift bench now runs every case in both directions, calibrating at home and at the far end, with each end's
+own monitor trips (``doc/model.rst``, Drift results). None of its cases at tt, ss_hot or ff_cold lost lock or
+slipped a cycle. At ss_hot the loop calibrated at -40 C and warmed to 85 C takes vtune 117 mV past the top
+characterised point at N = 24, so that case is not shown to hold inside the checked window
+(``doc/failures.rst``). The plot below is the cold drift at ss_hot, N = 24, from the drift bench's run drift-ss
+(commit a606d19, 2026-12-25 from 01:43 UTC), model on the schematic with the extracted bank.
+
 .. image:: img/drift_ss_hot.png
 
 Routed logic
