@@ -368,8 +368,8 @@ which each drift bench run made at its own corner. Three runs were made, one at 
      - ff_cold
      - 22c3b38, model 2862bf6
      - 2026-12-25 02:02
-     - FF_WALL
-     - FF_CPU
+     - 21.3
+     - 36.3
 
 In drift-tt the scripts were those of c807c58 and the model binary was rebuilt at a606d19 before the bench reached
 its model runs (see the note on refused mixed bands in ``doc/failures.rst``). In drift-ff the binary was rebuilt at
@@ -421,7 +421,16 @@ The monitor trips that the model used came from each end's own monitor deck:
      - 38.9
      - 0.4062
      - 44.1
-FF_TRIPS
+   * - ff, 1.89 V, -40 C
+     - 1.4312
+     - 34.7
+     - 0.4550
+     - 35.8
+   * - ff, 1.89 V, 85 C
+     - 1.4367
+     - 44.8
+     - 0.4524
+     - 42.4
 
 Each case gives the band and trim code that calibration chose, vtune where the drift starts and ends, the furthest
 excursion from vmid, the least phase margin along the path, the vtune at the first 10 us sample with less than 55
@@ -598,7 +607,38 @@ degrees, the bandwidth range and the losses of lock.
      - never
      - 1.771 to 2.393
      - 0
-FF_ROWS
+   * - ff_cold, to hot, N = 24
+     - 9 / 12
+     - 0.9548 to 1.3484
+     - +405.0
+     - 63.71
+     - never
+     - 1.530 to 1.839
+     - 0
+   * - ff_cold, to hot, N = 25
+     - 4 / 10
+     - 0.9267 to 1.2973
+     - +353.9
+     - 63.41
+     - never
+     - 1.594 to 1.844
+     - 0
+   * - ff_cold, from hot, N = 24
+     - 6 / 13
+     - 0.9514 to 0.5688
+     - -376.8
+     - 59.72
+     - never
+     - 1.587 to 2.024
+     - 0
+   * - ff_cold, from hot, N = 25
+     - 1 / 10
+     - 0.9033 to 0.5215
+     - -424.1
+     - 59.73
+     - never
+     - 1.509 to 1.976
+     - 0
 
 At ss_hot the cold drift still takes the margin below 55 degrees, to 54.22 and 54.02 degrees, as vtune falls
 below about 0.47 V at N = 24 and 0.55 V at N = 25. The warm drift from -40 C holds lock, but at N = 24 it takes
@@ -606,7 +646,15 @@ vtune from 0.889 to 1.477 V, 117 mV past the top characterised point (1.36 V). T
 curve and pump tables beyond what was simulated, and at 85 C band 8 reaches only 1.9117 GHz at 1.36 V, 8.3 MHz
 short of the channel, so this case is not shown to hold within the checked window (``doc/failures.rst``). At tt the
 loop calibrated at -40 C trims N = 25 to code 31, the top code, and its bandwidth then spans 2.210 to 2.653 MHz,
-above the 2.5 MHz that the specification sets at the corners.
+above the 2.5 MHz that the specification sets at the corners. At ff_cold both directions stay inside the
+characterised points, and the bandwidth falls to 1.509 MHz at N = 25 on the way from 85 C to -40 C.
+
+The bench is over its CPU aim of about 30 minutes at tt and 15 at ss_hot and ff_cold. Of the 91 CPU-minutes of
+characterisation in drift-tt, 27 went on the five runs of every band at vmid, 25 on the varactor load runs and the
+rest on the picked bands' curves, their bias presets, the pump and the divider. The loads on the two load bands
+differ by under 4% at ss_hot, so one load band would save about half of the load time. The far ends' runs at vmid
+are there because the model's calibration from enable requires every band in the file, although the logic's band
+search tries four bands and it sweeps all 16 only when the self-test is requested.
 
 Building and testing
 --------------------
