@@ -43,10 +43,8 @@ Params blend(const Params& home, const Params& far, double share)
         throw Error("the drift's two ends have different reference frequencies");
     bool any = false;
     for (int code = 0; code < band_count; ++code) {
-        if (!far.band_read[code])
+        if (!far.band_read[code] || !home.band_read[code])
             continue;
-        if (!home.band_read[code])
-            throw Error("the drift's far end holds band " + std::to_string(code) + ", which home lacks");
         any = any || (!far.vmid_only[code] && !home.vmid_only[code]);
     }
     if (!any)
@@ -58,9 +56,9 @@ Params blend(const Params& home, const Params& far, double share)
     result.vdd = mix(home.vdd, far.vdd, share);
     result.vtune_points = mix(home.vtune_points, far.vtune_points, share);
     for (int code = 0; code < band_count; ++code) {
-        // Keep a band that the two ends hold in different forms at home. Only the calibrated band, which both
-        // hold in full, acts while the loop stays locked.
-        if (!far.band_read[code] || far.vmid_only[code] != home.vmid_only[code])
+        // Keep a band that only one end holds, or that the two ends hold in different forms, as home holds it.
+        // Only the calibrated band, which both hold in full, acts while the loop stays locked.
+        if (!far.band_read[code] || !home.band_read[code] || far.vmid_only[code] != home.vmid_only[code])
             continue;
         if (far.vmid_only[code]) {
             result.vmid_hz[code] = mix(home.vmid_hz[code], far.vmid_hz[code], share);

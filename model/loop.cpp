@@ -71,6 +71,7 @@ public:
     double pump_current(int code, double v, bool up_side) const;
     double offset_current(int code, double v) const;
     int physical_band() const;
+    int visited_band() const;
     int modulus() const;
     double c2(double v) const;
     bool oscillating() const;
@@ -148,15 +149,6 @@ private:
 Engine::Engine(const Params& params_in, const Scenario& scenario_in)
     : params(params_in), scenario(scenario_in), random(scenario_in.crossing.seed)
 {
-    // Build the curves of the bands in the file, which must hold every band at least at vmid when the
-    // calibration from enable searches
-    if (!scenario.bypass.enabled && !params.every_band()) {
-        for (int code = 0; code < band_count; ++code) {
-            if (!params.band_read[code])
-                throw Error("the calibration from enable visits every band, so it needs each band at least at vmid, "
-                            "and band " + std::to_string(code) + " is not in the characterisation file");
-        }
-    }
     if (scenario.bypass.enabled && scenario.bypass.band >= 0 && scenario.bypass.band < band_count)
         params.require_band(scenario.bypass.band);
     build_curves();
@@ -264,6 +256,21 @@ int Engine::physical_band() const
     return code;
 }
 
+int Engine::visited_band() const
+{
+    // Fail on a band that the file lacks only once the logic visits it, since start-up and the search try few bands
+    const int band = physical_band();
+    if (params.band_read[band])
+        return band;
+    std::string held;
+    for (int code = 0; code < band_count; ++code) {
+        if (params.band_read[code])
+            held += (held.empty() ? "" : ", ") + std::to_string(code);
+    }
+    throw Error("the logic visits band " + std::to_string(band) + ", which the characterisation file lacks (it holds "
+                "band " + held + ")");
+}
+
 int Engine::modulus() const
 {
     if (scenario.forced_modulus > 0)
@@ -280,7 +287,7 @@ double Engine::frequency(double v) const
 {
     if (held)
         return (out.chan ? 25 : 24) * params.reference_hz + *scenario.held_offset_hz;
-    const int band = physical_band();
+    const int band = visited_band();
     if (params.vmid_only[band]) {
         // Give a band known only at vmid its vmid frequency, and only while the hold switch keeps it there
         if (!out.hold || out.vsel != 0)
@@ -423,7 +430,7 @@ void Engine::advance(double end)
             // Settle where the hold switch leaves the node, above vset by the ripple it rectifies
             const double vset = params.vset_v[out.vsel == 0 ? 1 : out.vsel == 1 ? 0 : 2];
             inputs.hold_conductance = 1.0 / params.hold_r_ohm;
-            inputs.vset = oscillating() ? held_vtune(params, physical_band(), vset) : vset;
+            inputs.vset = oscillating() ? held_vtune(params, visited_band(), vset) : vset;
         } else if (out.en) {
             double current = offset_current(out.trim, v);
             if (up)

@@ -459,9 +459,6 @@ int drift(const std::vector<std::string>& words)
     model::Params start = home;
     model::Params end = far;
     if (from == "far") {
-        if (!far.every_band())
-            throw model::Error(arguments.positional[1] + " lacks bands, so the calibration from enable cannot run "
-                               "on it");
         start = far;
         start.pfd_overlap_s = home.pfd_overlap_s;
         start.divider_delay_s = home.divider_delay_s;

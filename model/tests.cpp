@@ -190,6 +190,28 @@ std::string only_bands(const std::string& text, const std::set<int>& kept)
     return result;
 }
 
+struct Calibration {
+    int band = -1;
+    int trim = -1;
+    std::vector<int> counts;
+};
+
+Calibration calibrate(const model::Params& params)
+{
+    model::Scenario scenario;
+    scenario.writes.push_back({99e-9, model::reg_control, model::control_enable});
+    model::Loop loop(params, scenario);
+    loop.run_until([](model::Loop& running) { return (running.status() & model::status_calibrated) != 0; }, 80e-6);
+    Calibration result;
+    if (loop.status() & model::status_calibrated) {
+        result.band = loop.band();
+        result.trim = loop.trim();
+    }
+    for (const auto& window : loop.count_windows())
+        result.counts.push_back(window.count);
+    return result;
+}
+
 void test_partial()
 {
     const std::string text = case_text();
@@ -227,10 +249,8 @@ void test_partial()
     double interval = 0.0;
     throws([&] { settled_hold(partial, 3, 1, 0, interval); }, "band 3 is not in the characterisation file",
            "bypass on an absent band");
-    throws([&] { model::Loop loop(partial, model::Scenario{}); }, "the calibration from enable visits every band",
-           "calibration with two bands");
-    throws([&] { model::Loop loop(partial, model::Scenario{}); }, "band 0 is not in the characterisation file",
-           "calibration names the first absent band");
+    throws([&] { calibrate(partial); }, "the logic visits band 0, which the characterisation file lacks (it holds "
+           "band 8, 10)", "calibration names the first absent band it visits");
 
     // Fail on a garbled, unpaired or empty band record
     const auto parse = [](const std::string& body) { return [body] { model::parse_params(body, "partial"); }; };
@@ -256,28 +276,6 @@ std::string vmid_bands(const std::string& text, int kept)
                       number(whole.vtune_offset_v[band][2]) + "\n";
     }
     return only_bands(text, {kept}) + result;
-}
-
-struct Calibration {
-    int band = -1;
-    int trim = -1;
-    std::vector<int> counts;
-};
-
-Calibration calibrate(const model::Params& params)
-{
-    model::Scenario scenario;
-    scenario.writes.push_back({99e-9, model::reg_control, model::control_enable});
-    model::Loop loop(params, scenario);
-    loop.run_until([](model::Loop& running) { return (running.status() & model::status_calibrated) != 0; }, 80e-6);
-    Calibration result;
-    if (loop.status() & model::status_calibrated) {
-        result.band = loop.band();
-        result.trim = loop.trim();
-    }
-    for (const auto& window : loop.count_windows())
-        result.counts.push_back(window.count);
-    return result;
 }
 
 void test_vmid_only()
@@ -311,6 +309,24 @@ void test_vmid_only()
                                                      "vmid");
     near(model::held_vtune(lifted, 3, lifted.vmid()), 0.912, 1e-12, "lifted held level of band 3");
 
+    // Calibrate the same with only band 0, held through start-up, and the bands that the search visits, and fail
+    // once the logic visits a missing one
+    std::string searched;
+    std::istringstream lines(body);
+    for (std::string line; std::getline(lines, line);) {
+        if (line.rfind("band_vmid ", 0) != 0 || line.rfind("band_vmid 0 ", 0) == 0 || line.rfind("band_vmid 8 ", 0) == 0 ||
+            line.rfind("band_vmid 12 ", 0) == 0 || line.rfind("band_vmid 11 ", 0) == 0)
+            searched += line + "\n";
+    }
+    const model::Params few = model::parse_params(searched, "searched");
+    check(!few.every_band() && few.band_read[12] && !few.band_read[9], "searched bands read wrongly");
+    const Calibration narrow = calibrate(few);
+    check(narrow.band == reference.band && narrow.trim == reference.trim && narrow.counts == reference.counts,
+          "searched bands calibrate to band " + std::to_string(narrow.band) + ", trim " + std::to_string(narrow.trim));
+    const model::Params short_of_11 = model::parse_params(replace_line(searched, "band_vmid 11 ", ""), "searched");
+    throws([&] { calibrate(short_of_11); }, "the logic visits band 11, which the characterisation file lacks",
+           "calibration without band 11 at vmid");
+
     // Fail on any use of a vmid band away from the held vmid level
     throws([&] { model::band_curve(params, 3); }, "band 3 holds only its vmid point", "curve of band 3");
     throws([&] { model::held_vtune(params, 3, params.vset_v[0]); }, "band 3 holds only its vmid point, so it cannot "
@@ -343,8 +359,9 @@ void test_vmid_only()
     throws(parse(replace_line(body, "band_vmid 3 ", "band_vmid 3 2e9x 0")), "is not a number", "garbled band_vmid");
     throws(parse(replace_line(body, "band_vmid 3 ", "band_vmid 3 -2e9 0")), "needs a positive frequency",
            "negative band_vmid");
-    throws([&] { calibrate(model::parse_params(replace_line(body, "band_vmid 3 ", ""), "vmid")); },
-           "band 3 is not in the characterisation file", "calibration without band 3");
+    const Calibration without_3 = calibrate(model::parse_params(replace_line(body, "band_vmid 3 ", ""), "vmid"));
+    check(without_3.band == reference.band && without_3.counts == reference.counts,
+          "calibration without band 3, which the search never visits, differs");
 }
 
 void test_keying()

@@ -375,8 +375,9 @@ def test_drift_runs_back_from_the_far_end_with_each_end_trips(model, tmp_path):
     assert home_again["drift_hysteresis_lo_start_mv"] == 60.0 and home_again["drift_hysteresis_hi_end_mv"] == 43.0
 
 
-def test_drift_from_the_far_end_refuses_a_partial_file(model, params_file):
+def test_drift_from_the_far_end_fails_on_a_band_that_it_lacks(model, params_file):
     result = model("drift", params_file, FAR, "--from", "far", "--modulus", "24")
-    assert result.returncode == 1 and "lacks bands" in result.stderr
+    assert result.returncode == 1
+    assert "the logic visits band 0, which the characterisation file lacks (it holds band 6, 10)" in result.stderr
     result = model("drift", params_file, FAR, "--from", "middle", "--modulus", "24")
     assert result.returncode == 2 and "--from takes home or far" in result.stderr
