@@ -7,6 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "characterise"))
 
 import params as params_file  # noqa: E402
+import presets  # noqa: E402
 
 # Far ends of each corner: the other end of the temperature range, and at tt the supply's ends too
 FAR_ENDS = {
@@ -30,8 +31,34 @@ VTMON_FIGURES = ("hi_trip_v", "hi_hysteresis_mv", "lo_trip_v", "lo_hysteresis_mv
 VTMON_LINE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$", re.I)
 
 
+# The logic holds band 0 through start-up, before its search, so every end runs it at vmid
+STARTUP_BAND = 0
+
+
 class DriftError(ValueError):
     pass
+
+
+def search_stage(vmid_hz, moduli, levels=2):
+    """Bands to run at vmid next so that each modulus's band search can go levels bits further, with the start-up
+    band at the first stage. Empty once vmid_hz holds every band that the searches try."""
+    try:
+        wanted = {band for modulus in moduli for band in presets.search_trials(vmid_hz, modulus, levels)}
+    except presets.PresetError as error:
+        raise DriftError(f"band search: {error}") from None
+    if not vmid_hz:
+        wanted.add(STARTUP_BAND)
+    return sorted(wanted - set(vmid_hz))
+
+
+def share_slots(free, count):
+    """Decks each of count ready tasks may run side by side out of free, at least one each, the earlier tasks
+    taking what does not split evenly. Tasks past free get none and wait."""
+    if free < 1 or count < 1:
+        return []
+    if count >= free:
+        return [1] * free
+    return [free // count + (1 if index < free % count else 0) for index in range(count)]
 
 
 def far_header(text, temp=None, vdd=None):
