@@ -147,3 +147,34 @@ def test_case_lines_say_where_the_margin_falls():
                      "points"]
     del figures["drift_pm_floor_vtune_v_n24"]
     assert "never below 55" in drift.case_lines("to_cold", figures)[0]
+
+
+# Bands 19.8 MHz apart at vmid, falling from 2.066 GHz at band 0, near the tt ladder
+LADDER = {band: 2.0664e9 - 19.82e6 * band for band in range(16)}
+
+
+def test_search_stage_runs_start_up_and_the_searched_bands_alone():
+    print("drift test: band search stages")
+    assert drift.search_stage({}, (24, 25)) == [0, 4, 8, 12]
+    runs = {}
+    for _ in range(5):
+        wanted = drift.search_stage(runs, (24, 25))
+        if not wanted:
+            break
+        runs.update({band: LADDER[band] for band in wanted})
+    assert drift.search_stage(runs, (24, 25)) == []
+    assert 0 in runs and len(runs) < 12
+    for modulus in (24, 25):
+        assert drift.presets.pick_band(runs, modulus)[0] == drift.presets.pick_band(LADDER, modulus)[0]
+    assert drift.presets.pick_band(runs, 24)[0] == 7 and drift.presets.pick_band(runs, 25)[0] == 3
+
+
+def test_search_stage_refuses_a_search_that_looks_no_bit_ahead():
+    with pytest.raises(drift.DriftError, match="at least one bit"):
+        drift.search_stage({}, (24,), levels=0)
+
+
+@pytest.mark.parametrize("free, count, shares", [
+    (3, 2, [2, 1]), (3, 5, [1, 1, 1]), (5, 2, [3, 2]), (2, 2, [1, 1]), (1, 3, [1]), (0, 2, []), (3, 0, [])])
+def test_share_slots_splits_the_free_decks(free, count, shares):
+    assert drift.share_slots(free, count) == shares
