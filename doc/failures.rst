@@ -1191,6 +1191,17 @@ printed every figure as ci-10 did, with its search at 484.5 CPU-seconds against 
 about 38 CPU-minutes a whole run (12 edge runs, 18 loop search, 9 spur search), from tt costs only; no whole run
 has been made.
 
+Drift bench over its time with every band at vmid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drift bench took 66.3 minutes and 88.3 CPU-minutes at tt (run drift-tt), because it ran its five ends one
+after another and each end ran all 16 bands at vmid. The model's calibration from enable refused a file without
+every band, although the logic sweeps all 16 only for the self-test. The first attempt to accept a file with only
+the searched bands failed in the unit tests, since the logic holds band 0 through start-up, before its search, and
+the model settles the held node on that band. The model now fails only when the logic visits a band that the file
+lacks, naming the band, and the bench runs band 0 and the searched bands at vmid at every end, with the ends side
+by side. The figures of the runs that followed are in the drift results of ``doc/model.rst``.
+
 CI past its time limit with the deck benches on two threads
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

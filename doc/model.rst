@@ -281,8 +281,11 @@ points, the supply and the monitor's trips move. The divider delay, the PFD over
 phase stay at HOME, so FAR may leave them out. The tables are stepped on every reference edge.
 
 With ``--from far`` the run calibrates on FAR, with HOME's divider delay, PFD overlap, lock window and static phase,
-and drifts to HOME. FAR must then hold every band, at least at vmid, because the calibration from enable needs
-them. The end that the drift reaches must hold the band that calibration chose, or the run fails. Both ends give
+and drifts to HOME. The file that calibration runs on must hold, at least at vmid, band 0, which the logic holds
+through start-up, and every band that the band search visits. A file may leave out the other bands, and a run
+fails with the band's name only when the logic visits a band that the file lacks. While the tables move, a band
+that only one end holds stays as the starting end holds it. The end that the drift reaches must hold the band
+that calibration chose, or the run fails. Both ends give
 the monitor's trips, or neither does. Both channels run unless ``--modulus`` picks one, and ``--trace PREFIX``
 writes ``PREFIX_n24.csv`` and ``PREFIX_n25.csv`` with vtune and the divided frequency every microsecond from the
 start of the drift. The trips used at each end are printed as ``drift_trip_hi_start_v``, ``drift_trip_lo_end_v``
@@ -323,11 +326,16 @@ At home and at each far end the bench runs, in this order:
 
 #. the vtune monitor's own deck (``benches/vtmon/vtmon.cir``, the vtmon bench's deck) on that end's header, whose
    trips and hysteresis go into the end's file as the ``vtune_monitor_v`` record;
-#. every band at vmid, which the calibration from enable needs, and the band that the band search then picks for
-   each channel;
-#. at five vtune points, its own picks and home's, with pump and filter (and at home, every end's picks, the divider
-   and the PFD), and the varactor load on the lowest and highest of all picked bands at every end, so only
-   temperature or supply moves the load.
+#. band 0 and the bands that each channel's band search tries, at vmid with four bias passes, in stages that
+   each cover the next two bits of both searches (bands 0, 4, 8 and 12 first, then up to six more), and the band
+   that the search then picks for each channel;
+#. once every end's picks are known, at five vtune points, its own picks and home's, with pump and filter (and at
+   home, every end's picks, the divider and the PFD), and the varactor load on the lowest and highest of all
+   picked bands at every end, so only temperature or supply moves the load.
+
+The ends run side by side, each stage in a process of its own with the end's corner in its environment. They
+share the three decks that one characterisation runs alone (``--slots``), because signoff runs many benches at
+once. A stage that is ready takes an even share of the free decks, home first, and keeps it to its end.
 
 Each far end then gives two cases of both channels: ``to_END`` calibrates at home and drifts to the far end, and
 ``from_END`` calibrates at the far end and drifts home (``model drift --from far``). The bench prints every case's
@@ -649,12 +657,58 @@ loop calibrated at -40 C trims N = 25 to code 31, the top code, and its bandwidt
 above the 2.5 MHz that the specification sets at the corners. At ff_cold both directions stay inside the
 characterised points, and the bandwidth falls to 1.509 MHz at N = 25 on the way from 85 C to -40 C.
 
-The bench is over its CPU aim of about 30 minutes at tt and 15 at ss_hot and ff_cold. Of the 91 CPU-minutes of
-characterisation in drift-tt, 27 went on the five runs of every band at vmid, 25 on the varactor load runs and the
-rest on the picked bands' curves, their bias presets, the pump and the divider. The loads on the two load bands
-differ by under 4% at ss_hot, so one load band would save about half of the load time. The far ends' runs at vmid
-are there because the model's calibration from enable requires every band in the file, although the logic's band
-search tries four bands and it sweeps all 16 only when the self-test is requested.
+Drift bench cost
+~~~~~~~~~~~~~~~~
+
+The bench was then made leaner and rerun, one corner at a time, with ``signoff sim signoff/synth.toml drift
+--corner CORNER --out build/signoff/RUN``. Its scripts were those of 3632f28 in every run (6e05064 adds only unit
+tests). Wall and CPU time are those that ``time`` gave for the whole signoff command, CPU as user and system time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Commit
+     - Start (UTC)
+     - Wall (min)
+     - CPU (min)
+     - Against
+   * - drift2-ss
+     - ss_hot
+     - 3632f28
+     - 2026-12-25 02:31
+     - 14.4
+     - 29.6
+     - 15.3 / 31.9 in drift-ss
+   * - drift2-tt
+     - tt
+     - 6e05064
+     - 2026-12-25 02:46
+     - TT_WALL
+     - TT_CPU
+     - 66.3 / 88.3 in drift-tt
+FF_ROW
+Every figure that drift2-ss printed equals that of drift-ss, which lacked only the ``drift_outside_mv`` figures
+(117 mV in both). The band searches picked the same bands at every end, and the least margin (54.02 degrees), the
+bandwidth range (1.216 to 2.400 MHz), the furthest vtune (623.6 mV) and ``drift_losses`` (0) are unchanged.
+TT_TEXT
+
+Each end now runs 10 bands at vmid instead of 16. The ends run side by side, but the picked bands of home, which at
+tt are every end's picks, run only once all searches are done, and a stage keeps the decks that it started with.
+At ss_hot the far end's picked bands ran on one deck for 10.4 minutes, while home's took 6.0 minutes on two, so
+the wall time stays near that of the old run, and the CPU time fell by 2.3 minutes only. Most of the cost is in
+the picked bands' curves, their six bias passes and the varactor load runs, which this change does not touch.
+
+Two further cuts were weighed and not made:
+
+- The varactor load on one band instead of two. The model was rerun on the params files of drift-tt, drift-ss and
+  drift-ff with ``vtune_load_f`` taken from one load band alone. With the highest band, the least margin moved by
+  -0.05 degrees at ss_hot but by up to +0.29 degrees at tt (the drift from -40 C), the bandwidth by at most
+  0.007 MHz and vtune's reach not at all. With the lowest band, the ss_hot margin rose by 0.16 degrees. Either
+  band alone makes some case easier, so the load stays on two bands.
+- Four bias passes instead of six at the far ends. No run compared the curves at four and six passes at a far
+  end, so the far ends keep six.
 
 Building and testing
 --------------------
