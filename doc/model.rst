@@ -685,20 +685,25 @@ tests). Wall and CPU time are those that ``time`` gave for the whole signoff com
      - tt
      - 6e05064
      - 2026-12-25 02:46
-     - TT_WALL
-     - TT_CPU
+     - 32.8
+     - 80.6
      - 66.3 / 88.3 in drift-tt
-FF_ROW
+
 Every figure that drift2-ss printed equals that of drift-ss, which lacked only the ``drift_outside_mv`` figures
 (117 mV in both). The band searches picked the same bands at every end, and the least margin (54.02 degrees), the
 bandwidth range (1.216 to 2.400 MHz), the furthest vtune (623.6 mV) and ``drift_losses`` (0) are unchanged.
-TT_TEXT
+Every figure that drift2-tt printed equals that of drift-tt in the same way (least margin 56.13 degrees, bandwidth
+1.493 to 2.653 MHz, furthest vtune 294.3 mV, ``drift_outside_mv`` 0). The bench was not rerun at ff_cold, so
+drift-ff still gives that corner's figures and cost.
 
 Each end now runs 10 bands at vmid instead of 16. The ends run side by side, but the picked bands of home, which at
 tt are every end's picks, run only once all searches are done, and a stage keeps the decks that it started with.
 At ss_hot the far end's picked bands ran on one deck for 10.4 minutes, while home's took 6.0 minutes on two, so
-the wall time stays near that of the old run, and the CPU time fell by 2.3 minutes only. Most of the cost is in
-the picked bands' curves, their six bias passes and the varactor load runs, which this change does not touch.
+the wall time stays near that of the old run, and the CPU time fell by 2.3 minutes only. At tt each search took
+4.6 to 5.3 minutes on one deck, and home's eight picked bands took 16.7 minutes on one deck, which set the wall
+time. The CPU time fell by 7.7 minutes, and both runs remain well over the aim of about 30 CPU-minutes at tt and
+12 to 15 at ss_hot and ff_cold. Most of the cost is in the picked bands' curves, their six bias passes and the
+varactor load runs, which this change does not touch.
 
 Two further cuts were weighed and not made:
 
