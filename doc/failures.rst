@@ -425,6 +425,48 @@ made, and the drift row, which counts losses of lock only, passes. The candidate
 target point by the band's measured temperature coefficient, so that vtune starts higher at the hot end, or to
 keep the varactor load flatter at the low end of vtune. Neither has been tried.
 
+The drift bench's run drift-ss (commit a606d19, 2026-12-25 from 01:43 UTC), with the monitor trips of the ss_hot
+deck and the varactor load on bands 2 and 8, gives 54.22 degrees at N = 24 and 54.02 at N = 25 on the same drift,
+below 55 degrees from vtune 0.471 and 0.553 V. It is still not fixed.
+
+The warm drift from -40 C at ss_hot runs past the characterised window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In run drift-ss the loop calibrated at ss, 1.71 V, -40 C picks band 8 at N = 24, trims to code 31 and locks at
+0.889 V. Warmed to 85 C over 1 ms it holds lock in the model, but vtune rises to 1.477 V, 117 mV past the top
+characterised point of 1.36 V, where the model extends the band curve and the pump currents beyond what was
+simulated. At 85 C band 8 gives only 1.9117 GHz at 1.36 V, 8.3 MHz short of the channel, so the case does not hold
+inside the checked window, although no loss is counted. The cause is the varactors' reach at the slow corner. The
+warm drift needs 0.62 V above vmid from this start and the cold drift needs 0.42 V below it, against 0.505 V either
+way to the window's ends at 1.71 V. Because the sum is larger than the window even with no band quantisation, no
+fixed move of the calibration's target point serves both directions, and the logic has no measure of temperature to
+choose the move by. Nothing has been tried on the circuit yet. The candidates are a wider varactor span at the cost
+of gain, or a temperature input to the calibration. The drift figures now give ``drift_outside_mv``, the distance
+that vtune went past the characterised points, so such a case shows in the figures.
+
+Calibration at tt and -40 C trims N = 25 to the top code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In run drift-tt the loop calibrated at tt, 1.8 V, -40 C picks band 5 at N = 25 and trims to code 31. The band's
+cold curve gives 16.2 MHz between 0.8 and 0.9 V but only 9.9 MHz between 0.9 and 1.0 V, and the trim's second count
+is taken on that flat side of vmid, so it reads a low gain and sets the most current. At the lock point the local
+slope is higher, and the bandwidth is 2.653 MHz at the start of the drift. The same flat step between vmid and
+vmid + 0.1 V shows in band 9 at -40 C and leads to code 31 at ss, -40 C on band 8. The bandwidth row is judged at
+the three corners, where it is met, so the drift does not fail a row, but the cause (a real kink in the cold curve or
+an artefact of the vmid point's held level) has not been found.
+
+
+The drift from the far end refused the bands that only home held in full
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the drift bench's first run at tt (run drift-tt, commit c807c58, 2026-12-25 from 00:32 UTC), the cold end
+picked bands 9 and 5 against home's 7 and 3, so home held bands 2 to 9 in full and the cold end held bands 2, 4, 6
+and 8 at vmid only. The model refused to blend a band that the two ends hold in different forms, so both cold cases failed
+when the model was run on that run's files while its other ends were still being characterised. Such a band never
+acts while the loop holds its calibrated band, which both ends hold in full, so it now stays at the start's tables.
+The model binary was rebuilt at a606d19 before the bench reached its own model runs, and the run's figures come
+from it.
+
 Measurement tool
 ----------------
 
@@ -1312,6 +1354,17 @@ signoff/synth.toml spur --corner tt -j 2 --out build/signoff/spur-tt`` on 271bb2
 printed every figure as ci-10 did, with its search at 484.5 CPU-seconds against 659.0. The estimated saving is
 about 38 CPU-minutes a whole run (12 edge runs, 18 loop search, 9 spur search), from tt costs only; no whole run
 has been made.
+
+Drift bench over its time with every band at vmid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drift bench took 66.3 minutes and 88.3 CPU-minutes at tt (run drift-tt), because it ran its five ends one
+after another and each end ran all 16 bands at vmid. The model's calibration from enable refused a file without
+every band, although the logic sweeps all 16 only for the self-test. The first attempt to accept a file with only
+the searched bands failed in the unit tests, since the logic holds band 0 through start-up, before its search, and
+the model settles the held node on that band. The model now fails only when the logic visits a band that the file
+lacks, naming the band, and the bench runs band 0 and the searched bands at vmid at every end, with the ends side
+by side. The figures of the runs that followed are in the drift results of ``doc/model.rst``.
 
 CI past its time limit with the deck benches on two threads
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -56,11 +56,13 @@ at its sample has led by more than the window, and its flag (``lead_ref`` or ``l
 sample of that clock. The window is 1 ns when the characterisation has no ``lockwin_s`` record.
 
 The vtune monitor's two comparators are evaluated on the vtune node at every event, before the logic is. ``vt_hi``
-rises above VDD - 0.45 V and falls below VDD - 0.48 V, and ``vt_lo`` rises below 0.45 V and falls above 0.48 V,
-with VDD from the characterisation. The margin and hysteresis are ``monitor_margin_v`` and
-``monitor_hysteresis_v`` in ``model/logic.hpp``, nominal values until the vtmon block is characterised. Because
-the comparators see the node itself, the pump pulses through the filter resistor reach them, which is what the logic
-must ride out after each close.
+rises above its trip and falls below the trip less its hysteresis, and ``vt_lo`` rises below its trip and falls
+above the trip plus its hysteresis. The trips come from the characterisation's ``vtune_monitor_v`` record (vt_hi
+trip, its hysteresis, vt_lo trip, its hysteresis, all in volts), which the drift bench writes from the monitor's own
+deck at each end. Without the record the model takes vtmon's typical figures, a vt_hi trip 0.43 V below VDD, a
+vt_lo trip at 0.43 V and 44 mV of hysteresis on each (``monitor_margin_v`` and ``monitor_hysteresis_v`` in
+``model/logic.hpp``). Because the comparators see the node itself, the pump pulses through the filter resistor
+reach them, which is what the logic must ride out after each close.
 
 The transistor loop settles with a static phase that the PFD overlap and the pump mismatch alone do not give: the
 detector and pump, the real divided edge and the lock window's load on ref and div leave the divided edge about
@@ -527,17 +529,24 @@ edge lists, the fcounter windows and the frequency history.
 Drift after calibration
 -----------------------
 
-``model drift HOME FAR [--modulus 24|25] [--ms L] [--trace PREFIX]`` calibrates on HOME from enable as ``model run``
-does, waits for lock and 20 us more, and then moves the tables linearly from HOME to FAR over L ms (1 ms unless
-given). It holds the FAR tables for 50 us more, and the Verilated logic watches throughout. The band curves of the
-bands that FAR holds, their node offsets, the varactor load, the pump currents of every code, the filter's R, C1
-and C2, the held network, the vset levels, the vtune points and the supply move. The divider delay, the PFD overlap,
-the lock window and the static phase stay at HOME, so FAR may leave them out. The tables are stepped on every
-reference edge.
+``model drift HOME FAR [--from home|far] [--modulus 24|25] [--ms L] [--trace PREFIX]`` calibrates on HOME from
+enable as ``model run`` does, waits for lock and 20 us more, and then moves the tables linearly from HOME to FAR
+over L ms (1 ms unless given). It holds the FAR tables for 50 us more, and the Verilated logic watches throughout.
+The band curves of the bands that FAR holds, their node offsets, the bands that both hold at vmid only, the varactor
+load, the pump currents of every code, the filter's R, C1 and C2, the held network, the vset levels, the vtune
+points, the supply and the monitor's trips move. The divider delay, the PFD overlap, the lock window and the static
+phase stay at HOME, so FAR may leave them out. The tables are stepped on every reference edge.
 
-FAR must hold the band that calibration chose, or the run fails. Both channels run unless ``--modulus`` picks
-one, and ``--trace PREFIX`` writes ``PREFIX_n24.csv`` and ``PREFIX_n25.csv`` with vtune and the divided frequency
-every microsecond from the start of the drift.
+With ``--from far`` the run calibrates on FAR, with HOME's divider delay, PFD overlap, lock window and static phase,
+and drifts to HOME. The file that calibration runs on must hold, at least at vmid, band 0, which the logic holds
+through start-up, and every band that the band search visits. A file may leave out the other bands, and a run
+fails with the band's name only when the logic visits a band that the file lacks. While the tables move, a band
+that only one end holds stays as the starting end holds it. The end that the drift reaches must hold the band
+that calibration chose, or the run fails. Both ends give
+the monitor's trips, or neither does. Both channels run unless ``--modulus`` picks one, and ``--trace PREFIX``
+writes ``PREFIX_n24.csv`` and ``PREFIX_n25.csv`` with vtune and the divided frequency every microsecond from the
+start of the drift. The trips used at each end are printed as ``drift_trip_hi_start_v``, ``drift_trip_lo_end_v``
+and so on.
 
 .. list-table::
    :header-rows: 1
@@ -551,21 +560,417 @@ every microsecond from the start of the drift.
      - Largest count of reference cycles gained or lost against the divided clock, read in the middle of each
        reference period, the worse channel
    * - drift_vtune_mv
-     - Furthest excursion of vtune from the home vmid level, with its sign, the larger channel
+     - Furthest excursion of vtune from vmid at the start, with its sign, the larger channel
    * - drift_pm_min_deg, drift_bw_min_mhz, drift_bw_max_mhz
      - Least phase margin and the bandwidth's extremes at the operating point of the drifting tables, sampled
        every 10 us and at the end, over both channels
+   * - drift_pm_below_floor, drift_pm_floor_vtune_v_nN
+     - Channels whose margin fell below 55 degrees, and each such channel's vtune at the first sample below it
    * - drift_unreachable
      - Margin samples at which the drifting band could not give the channel between 0 V and VDD
    * - the same with _n24 and _n25
      - Each channel's own figures
 
-The model bench calibrates at its own corner and characterises the far end with the same process and supply
-(osc, pump and filter parts) on the two bands that calibration chose, with the varactor load taken on bands 0 and
-15 as at home. At ss_hot the far end is -40 C, at ff_cold it is 85 C, and at tt the far ends are -40 C, 85 C,
-1.71 V and 1.89 V. The far headers are copies of the corner's header with only ``.temp`` or the vdd parameter
-changed. The far runs go side by side within the characterisation's three slots when there are no more runs than
-slots, and otherwise one at a time with all three, as at tt. ``MODEL_DRIFT_SLOTS`` sets a smaller budget. The bench prints the cases' figures as ``drift_CASE_NAME`` and their sum or worst under the names above.
+Drift bench
+~~~~~~~~~~~
+
+The drift bench (``benches/drift/run``) makes its own characterisations in its own run folder. Home is the
+corner's header. Each far end is a copy of it with only ``.temp`` or the vdd parameter changed: at ss_hot the far
+end is -40 C, at ff_cold it is 85 C, and at tt the far ends are -40 C, 85 C, 1.71 V and 1.89 V. Temperature and
+supply are never moved together.
+
+At home and at each far end the bench runs, in this order:
+
+#. the vtune monitor's own deck (``benches/vtmon/vtmon.cir``, the vtmon bench's deck) on that end's header, whose
+   trips and hysteresis go into the end's file as the ``vtune_monitor_v`` record;
+#. band 0 and the bands that each channel's band search tries, at vmid with four bias passes, in stages that
+   each cover the next two bits of both searches (bands 0, 4, 8 and 12 first, then up to six more), and the band
+   that the search then picks for each channel;
+#. once every end's picks are known, at five vtune points, its own picks and home's, with pump and filter (and at
+   home, every end's picks, the divider and the PFD), and the varactor load on the lowest and highest of all
+   picked bands at every end, so only temperature or supply moves the load.
+
+The ends run side by side, each stage in a process of its own with the end's corner in its environment. They
+share the three decks that one characterisation runs alone (``--slots``), because signoff runs many benches at
+once. A stage that is ready takes an even share of the free decks, home first, and keeps it to its end.
+
+Each far end then gives two cases of both channels: ``to_END`` calibrates at home and drifts to the far end, and
+``from_END`` calibrates at the far end and drifts home (``model drift --from far``). The bench prints every case's
+figures as ``drift_CASE_NAME``, their sum or worst under the command's names, and the monitor figures of each end as
+``vtmon_END_NAME``. Its log gives, for each case and channel, the vtune at which the margin first falls below
+55 degrees (or that it never does), the least margin, the furthest vtune from vmid, the losses and the bandwidth
+range. The row ``drift_losses`` holds the sum to 0.
+
+Drift results
+~~~~~~~~~~~~~
+
+Every figure below comes from the model on the characterisations of the schematic blocks with the extracted bank,
+which each drift bench run made at its own corner. Three runs were made, one at a time, with
+``signoff sim signoff/synth.toml drift --corner CORNER``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Commit
+     - Start (UTC)
+     - Wall (min)
+     - CPU (min)
+   * - drift-tt
+     - tt
+     - c807c58, model a606d19
+     - 2026-12-25 00:32
+     - 66.3
+     - 88.3
+   * - drift-ss
+     - ss_hot
+     - a606d19
+     - 2026-12-25 01:43
+     - 15.3
+     - 31.9
+   * - drift-ff
+     - ff_cold
+     - 22c3b38, model 2862bf6
+     - 2026-12-25 02:02
+     - 21.3
+     - 36.3
+
+In drift-tt the scripts were those of c807c58 and the model binary was rebuilt at a606d19 before the bench reached
+its model runs (see the note on refused mixed bands in ``doc/failures.rst``). In drift-ff the binary was rebuilt at
+2862bf6, which adds the ``drift_outside_mv`` figure and changes nothing else. No run lost lock or slipped a cycle in
+either direction, so ``drift_losses`` is 0 at every corner.
+
+The monitor trips that the model used came from each end's own monitor deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - End
+     - vt_hi trip (V)
+     - vt_hi hysteresis (mV)
+     - vt_lo trip (V)
+     - vt_lo hysteresis (mV)
+   * - tt, 1.8 V, 27 C
+     - 1.3681
+     - 42.7
+     - 0.4281
+     - 45.8
+   * - tt, -40 C
+     - 1.3650
+     - 36.9
+     - 0.4307
+     - 39.8
+   * - tt, 85 C
+     - 1.3704
+     - 46.8
+     - 0.4264
+     - 49.9
+   * - tt, 1.71 V
+     - 1.2997
+     - 40.9
+     - 0.4053
+     - 46.5
+   * - tt, 1.89 V
+     - 1.4363
+     - 44.0
+     - 0.4509
+     - 45.1
+   * - ss, 1.71 V, 85 C
+     - 1.3044
+     - 49.7
+     - 0.4001
+     - 58.0
+   * - ss, 1.71 V, -40 C
+     - 1.2984
+     - 38.9
+     - 0.4062
+     - 44.1
+   * - ff, 1.89 V, -40 C
+     - 1.4312
+     - 34.7
+     - 0.4550
+     - 35.8
+   * - ff, 1.89 V, 85 C
+     - 1.4367
+     - 44.8
+     - 0.4524
+     - 42.4
+
+Each case gives the band and trim code that calibration chose, vtune where the drift starts and ends, the furthest
+excursion from vmid, the least phase margin along the path, the vtune at the first 10 us sample with less than 55
+degrees, the bandwidth range and the losses of lock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Band / trim
+     - vtune (V)
+     - Furthest from vmid (mV)
+     - Least margin (deg)
+     - Below 55 deg from vtune (V)
+     - Bandwidth (MHz)
+     - Losses
+   * - tt, to cold, N = 24
+     - 7 / 14
+     - 0.8772 to 0.6448
+     - -254.8
+     - 60.83
+     - never
+     - 1.785 to 1.935
+     - 0
+   * - tt, to cold, N = 25
+     - 3 / 12
+     - 0.8780 to 0.6500
+     - -249.6
+     - 60.95
+     - never
+     - 1.782 to 1.923
+     - 0
+   * - tt, from cold, N = 24
+     - 9 / 14
+     - 0.9244 to 1.1818
+     - +283.4
+     - 63.47
+     - never
+     - 1.493 to 1.845
+     - 0
+   * - tt, from cold, N = 25
+     - 5 / 31
+     - 0.9408 to 1.1927
+     - +294.3
+     - 56.13
+     - never
+     - 2.210 to 2.653
+     - 0
+   * - tt, to hot, N = 24
+     - 7 / 14
+     - 0.8772 to 1.0710
+     - +171.4
+     - 60.83
+     - never
+     - 1.743 to 1.950
+     - 0
+   * - tt, to hot, N = 25
+     - 3 / 12
+     - 0.8780 to 1.0671
+     - +167.6
+     - 60.93
+     - never
+     - 1.754 to 1.941
+     - 0
+   * - tt, from hot, N = 24
+     - 6 / 15
+     - 0.9294 to 0.7379
+     - -162.7
+     - 59.04
+     - never
+     - 1.795 to 2.015
+     - 0
+   * - tt, from hot, N = 25
+     - 2 / 14
+     - 0.9234 to 0.7351
+     - -165.5
+     - 58.55
+     - never
+     - 1.841 to 2.050
+     - 0
+   * - tt, to low, N = 24
+     - 7 / 14
+     - 0.8772 to 0.7233
+     - -176.3
+     - 60.83
+     - never
+     - 1.752 to 1.935
+     - 0
+   * - tt, to low, N = 25
+     - 3 / 12
+     - 0.8780 to 0.7202
+     - -179.4
+     - 60.95
+     - never
+     - 1.748 to 1.923
+     - 0
+   * - tt, from low, N = 24
+     - 8 / 19
+     - 0.8618 to 1.0148
+     - +160.3
+     - 60.73
+     - never
+     - 1.849 to 2.051
+     - 0
+   * - tt, from low, N = 25
+     - 4 / 16
+     - 0.8657 to 1.0228
+     - +168.3
+     - 61.26
+     - never
+     - 1.827 to 1.999
+     - 0
+   * - tt, to high, N = 24
+     - 7 / 14
+     - 0.8772 to 1.0220
+     - +122.4
+     - 60.11
+     - never
+     - 1.934 to 2.042
+     - 0
+   * - tt, to high, N = 25
+     - 3 / 12
+     - 0.8780 to 1.0258
+     - +126.3
+     - 60.24
+     - never
+     - 1.923 to 2.031
+     - 0
+   * - tt, from high, N = 24
+     - 7 / 15
+     - 1.0220 to 0.8772
+     - +77.3
+     - 59.65
+     - never
+     - 1.978 to 2.089
+     - 0
+   * - tt, from high, N = 25
+     - 2 / 10
+     - 0.8945 to 0.7351
+     - -209.5
+     - 59.72
+     - never
+     - 1.676 to 1.970
+     - 0
+   * - ss_hot, to cold, N = 24
+     - 5 / 19
+     - 0.8599 to 0.4359
+     - -419.7
+     - 54.22
+     - 0.4709
+     - 1.946 to 2.158
+     - 0
+   * - ss_hot, to cold, N = 25
+     - 2 / 20
+     - 0.9228 to 0.4960
+     - -359.7
+     - 54.02
+     - 0.5527
+     - 2.080 to 2.239
+     - 0
+   * - ss_hot, from cold, N = 24
+     - 8 / 31
+     - 0.8890 to 1.4769
+     - +623.6
+     - 58.25
+     - never
+     - 1.216 to 2.400
+     - 0
+   * - ss_hot, from cold, N = 25
+     - 4 / 27
+     - 0.8059 to 1.3136
+     - +460.2
+     - 57.60
+     - never
+     - 1.771 to 2.393
+     - 0
+   * - ff_cold, to hot, N = 24
+     - 9 / 12
+     - 0.9548 to 1.3484
+     - +405.0
+     - 63.71
+     - never
+     - 1.530 to 1.839
+     - 0
+   * - ff_cold, to hot, N = 25
+     - 4 / 10
+     - 0.9267 to 1.2973
+     - +353.9
+     - 63.41
+     - never
+     - 1.594 to 1.844
+     - 0
+   * - ff_cold, from hot, N = 24
+     - 6 / 13
+     - 0.9514 to 0.5688
+     - -376.8
+     - 59.72
+     - never
+     - 1.587 to 2.024
+     - 0
+   * - ff_cold, from hot, N = 25
+     - 1 / 10
+     - 0.9033 to 0.5215
+     - -424.1
+     - 59.73
+     - never
+     - 1.509 to 1.976
+     - 0
+
+At ss_hot the cold drift still takes the margin below 55 degrees, to 54.22 and 54.02 degrees, as vtune falls
+below about 0.47 V at N = 24 and 0.55 V at N = 25. The warm drift from -40 C holds lock, but at N = 24 it takes
+vtune from 0.889 to 1.477 V, 117 mV past the top characterised point (1.36 V). There the model extends the band
+curve and pump tables beyond what was simulated, and at 85 C band 8 reaches only 1.9117 GHz at 1.36 V, 8.3 MHz
+short of the channel, so this case is not shown to hold within the checked window (``doc/failures.rst``). At tt the
+loop calibrated at -40 C trims N = 25 to code 31, the top code, and its bandwidth then spans 2.210 to 2.653 MHz,
+above the 2.5 MHz that the specification sets at the corners. At ff_cold both directions stay inside the
+characterised points, and the bandwidth falls to 1.509 MHz at N = 25 on the way from 85 C to -40 C.
+
+Drift bench cost
+~~~~~~~~~~~~~~~~
+
+The bench was then made leaner and rerun, one corner at a time, with ``signoff sim signoff/synth.toml drift
+--corner CORNER --out build/signoff/RUN``. Its scripts were those of 3632f28 in every run (6e05064 adds only unit
+tests). Wall and CPU time are those that ``time`` gave for the whole signoff command, CPU as user and system time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Commit
+     - Start (UTC)
+     - Wall (min)
+     - CPU (min)
+     - Against
+   * - drift2-ss
+     - ss_hot
+     - 3632f28
+     - 2026-12-25 02:31
+     - 14.4
+     - 29.6
+     - 15.3 / 31.9 in drift-ss
+   * - drift2-tt
+     - tt
+     - 6e05064
+     - 2026-12-25 02:46
+     - 32.8
+     - 80.6
+     - 66.3 / 88.3 in drift-tt
+
+Every figure that drift2-ss printed equals that of drift-ss, which lacked only the ``drift_outside_mv`` figures
+(117 mV in both). The band searches picked the same bands at every end, and the least margin (54.02 degrees), the
+bandwidth range (1.216 to 2.400 MHz), the furthest vtune (623.6 mV) and ``drift_losses`` (0) are unchanged.
+Every figure that drift2-tt printed equals that of drift-tt in the same way (least margin 56.13 degrees, bandwidth
+1.493 to 2.653 MHz, furthest vtune 294.3 mV, ``drift_outside_mv`` 0). The bench was not rerun at ff_cold, so
+drift-ff still gives that corner's figures and cost.
+
+Each end now runs 10 bands at vmid instead of 16. The ends run side by side, but the picked bands of home, which at
+tt are every end's picks, run only once all searches are done, and a stage keeps the decks that it started with.
+At ss_hot the far end's picked bands ran on one deck for 10.4 minutes, while home's took 6.0 minutes on two, so
+the wall time stays near that of the old run, and the CPU time fell by 2.3 minutes only. At tt each search took
+4.6 to 5.3 minutes on one deck, and home's eight picked bands took 16.7 minutes on one deck, which set the wall
+time. The CPU time fell by 7.7 minutes, and both runs remain well over the aim of about 30 CPU-minutes at tt and
+12 to 15 at ss_hot and ff_cold. Most of the cost is in the picked bands' curves, their six bias passes and the
+varactor load runs, which this change does not touch.
+
+Two further cuts were weighed and not made:
+
+- The varactor load on one band instead of two. The model was rerun on the params files of drift-tt, drift-ss and
+  drift-ff with ``vtune_load_f`` taken from one load band alone. With the highest band, the least margin moved by
+  -0.05 degrees at ss_hot but by up to +0.29 degrees at tt (the drift from -40 C), the bandwidth by at most
+  0.007 MHz and vtune's reach not at all. With the lowest band, the ss_hot margin rose by 0.16 degrees. Either
+  band alone makes some case easier, so the load stays on two bands.
+- Four bias passes instead of six at the far ends. No run compared the curves at four and six passes at a far
+  end, so the far ends keep six.
 
 Building and testing
 --------------------

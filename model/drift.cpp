@@ -43,23 +43,28 @@ Params blend(const Params& home, const Params& far, double share)
         throw Error("the drift's two ends have different reference frequencies");
     bool any = false;
     for (int code = 0; code < band_count; ++code) {
-        if (!far.band_read[code])
+        if (!far.band_read[code] || !home.band_read[code])
             continue;
-        if (far.vmid_only[code])
-            throw Error("the drift's far end holds band " + std::to_string(code) + " at vmid only");
-        if (!home.band_read[code] || home.vmid_only[code])
-            throw Error("the drift's far end holds band " + std::to_string(code) + ", whose curve home lacks");
-        any = true;
+        any = any || (!far.vmid_only[code] && !home.vmid_only[code]);
     }
     if (!any)
-        throw Error("the drift's far end holds no band");
+        throw Error("the drift's far end holds no band curve");
+    if (home.monitor.has_value() != far.monitor.has_value())
+        throw Error("only one of the drift's ends gives the monitor's trips");
 
     Params result = home;
     result.vdd = mix(home.vdd, far.vdd, share);
     result.vtune_points = mix(home.vtune_points, far.vtune_points, share);
     for (int code = 0; code < band_count; ++code) {
-        if (!far.band_read[code])
+        // Keep a band that only one end holds, or that the two ends hold in different forms, as home holds it.
+        // Only the calibrated band, which both hold in full, acts while the loop stays locked.
+        if (!far.band_read[code] || !home.band_read[code] || far.vmid_only[code] != home.vmid_only[code])
             continue;
+        if (far.vmid_only[code]) {
+            result.vmid_hz[code] = mix(home.vmid_hz[code], far.vmid_hz[code], share);
+            result.vmid_offset_v[code] = mix(home.vmid_offset_v[code], far.vmid_offset_v[code], share);
+            continue;
+        }
         result.band[code] = mix(home.band[code], far.band[code], share);
         result.vtune_offset_v[code] = mix(home.vtune_offset_v[code], far.vtune_offset_v[code], share);
     }
@@ -76,6 +81,14 @@ Params blend(const Params& home, const Params& far, double share)
     result.precharge_r_ohm = mix(home.precharge_r_ohm, far.precharge_r_ohm, share);
     result.bridge_r_ohm = mix(home.bridge_r_ohm, far.bridge_r_ohm, share);
     result.vset_v = mix(home.vset_v, far.vset_v, share);
+    if (home.monitor) {
+        const MonitorTrips& near = *home.monitor;
+        const MonitorTrips& away = *far.monitor;
+        result.monitor = MonitorTrips{mix(near.high_trip_v, away.high_trip_v, share),
+                                      mix(near.high_hysteresis_v, away.high_hysteresis_v, share),
+                                      mix(near.low_trip_v, away.low_trip_v, share),
+                                      mix(near.low_hysteresis_v, away.low_hysteresis_v, share)};
+    }
     return result;
 }
 
@@ -85,9 +98,9 @@ DriftResult run_drift(const Params& home, const Params& far, const DriftOptions&
         throw Error("a drift runs at modulus 24 or 25, not " + std::to_string(options.modulus));
     if (!(options.length_s > 0.0 && options.dwell_s >= 0.0 && options.sample_s > 0.0))
         throw Error("a drift needs a positive length and sample interval");
-    blend(home, far, 1.0);
-
     DriftResult result;
+    result.trips_start = home.monitor_trips();
+    result.trips_end = blend(home, far, 1.0).monitor_trips();
     result.modulus = options.modulus;
     result.vmid = home.vmid();
     const std::string name = "n" + std::to_string(options.modulus);
@@ -134,6 +147,11 @@ DriftResult run_drift(const Params& home, const Params& far, const DriftOptions&
         try {
             const LoopGain gain = operating_point(running.params(), running.band(), running.trim(), options.modulus);
             const Margin at = loop_margin(gain);
+            if (!result.below_floor && at.phase_margin_deg < options.margin_floor_deg) {
+                result.below_floor = true;
+                result.floor_vtune = running.vtune();
+                result.floor_margin_deg = at.phase_margin_deg;
+            }
             result.pm_min_deg = std::min(result.pm_min_deg, at.phase_margin_deg);
             result.bw_min_hz = std::min(result.bw_min_hz, at.crossover_hz);
             result.bw_max_hz = std::max(result.bw_max_hz, at.crossover_hz);
@@ -154,6 +172,9 @@ DriftResult run_drift(const Params& home, const Params& far, const DriftOptions&
         const long difference = static_cast<long>(running.reference_edges().size()) -
                                 static_cast<long>(running.divider_edges().size()) - offset;
         result.slips = std::max(result.slips, static_cast<int>(std::labs(difference)));
+        const Points& points = running.params().vtune_points;
+        result.outside_v =
+            std::max({result.outside_v, points.front() - running.vtune(), running.vtune() - points.back()});
         const double away = running.vtune() - result.vmid;
         if (std::abs(away) > std::abs(result.vtune_furthest))
             result.vtune_furthest = away;

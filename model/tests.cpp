@@ -190,6 +190,28 @@ std::string only_bands(const std::string& text, const std::set<int>& kept)
     return result;
 }
 
+struct Calibration {
+    int band = -1;
+    int trim = -1;
+    std::vector<int> counts;
+};
+
+Calibration calibrate(const model::Params& params)
+{
+    model::Scenario scenario;
+    scenario.writes.push_back({99e-9, model::reg_control, model::control_enable});
+    model::Loop loop(params, scenario);
+    loop.run_until([](model::Loop& running) { return (running.status() & model::status_calibrated) != 0; }, 80e-6);
+    Calibration result;
+    if (loop.status() & model::status_calibrated) {
+        result.band = loop.band();
+        result.trim = loop.trim();
+    }
+    for (const auto& window : loop.count_windows())
+        result.counts.push_back(window.count);
+    return result;
+}
+
 void test_partial()
 {
     const std::string text = case_text();
@@ -227,10 +249,8 @@ void test_partial()
     double interval = 0.0;
     throws([&] { settled_hold(partial, 3, 1, 0, interval); }, "band 3 is not in the characterisation file",
            "bypass on an absent band");
-    throws([&] { model::Loop loop(partial, model::Scenario{}); }, "the calibration from enable visits every band",
-           "calibration with two bands");
-    throws([&] { model::Loop loop(partial, model::Scenario{}); }, "band 0 is not in the characterisation file",
-           "calibration names the first absent band");
+    throws([&] { calibrate(partial); }, "the logic visits band 0, which the characterisation file lacks (it holds "
+           "band 8, 10)", "calibration names the first absent band it visits");
 
     // Fail on a garbled, unpaired or empty band record
     const auto parse = [](const std::string& body) { return [body] { model::parse_params(body, "partial"); }; };
@@ -256,28 +276,6 @@ std::string vmid_bands(const std::string& text, int kept)
                       number(whole.vtune_offset_v[band][2]) + "\n";
     }
     return only_bands(text, {kept}) + result;
-}
-
-struct Calibration {
-    int band = -1;
-    int trim = -1;
-    std::vector<int> counts;
-};
-
-Calibration calibrate(const model::Params& params)
-{
-    model::Scenario scenario;
-    scenario.writes.push_back({99e-9, model::reg_control, model::control_enable});
-    model::Loop loop(params, scenario);
-    loop.run_until([](model::Loop& running) { return (running.status() & model::status_calibrated) != 0; }, 80e-6);
-    Calibration result;
-    if (loop.status() & model::status_calibrated) {
-        result.band = loop.band();
-        result.trim = loop.trim();
-    }
-    for (const auto& window : loop.count_windows())
-        result.counts.push_back(window.count);
-    return result;
 }
 
 void test_vmid_only()
@@ -316,6 +314,24 @@ void test_vmid_only()
                                                      "vmid");
     near(model::held_vtune(lifted, 3, lifted.vmid()), 0.912, 1e-12, "lifted held level of band 3");
 
+    // Calibrate the same with only band 0, held through start-up, and the bands that the search visits, and fail
+    // once the logic visits a missing one
+    std::string searched;
+    std::istringstream lines(body);
+    for (std::string line; std::getline(lines, line);) {
+        if (line.rfind("band_vmid ", 0) != 0 || line.rfind("band_vmid 0 ", 0) == 0 || line.rfind("band_vmid 8 ", 0) == 0 ||
+            line.rfind("band_vmid 12 ", 0) == 0 || line.rfind("band_vmid 11 ", 0) == 0)
+            searched += line + "\n";
+    }
+    const model::Params few = model::parse_params(searched, "searched");
+    check(!few.every_band() && few.band_read[12] && !few.band_read[9], "searched bands read wrongly");
+    const Calibration narrow = calibrate(few);
+    check(narrow.band == reference.band && narrow.trim == reference.trim && narrow.counts == reference.counts,
+          "searched bands calibrate to band " + std::to_string(narrow.band) + ", trim " + std::to_string(narrow.trim));
+    const model::Params short_of_11 = model::parse_params(replace_line(searched, "band_vmid 11 ", ""), "searched");
+    throws([&] { calibrate(short_of_11); }, "the logic visits band 11, which the characterisation file lacks",
+           "calibration without band 11 at vmid");
+
     // Fail on any use of a vmid band away from the held vmid level
     throws([&] { model::band_curve(params, 3); }, "band 3 holds only its vmid point", "curve of band 3");
     throws([&] { model::held_vtune(params, 3, params.vset_v[0]); }, "band 3 holds only its vmid point, so it cannot "
@@ -348,8 +364,9 @@ void test_vmid_only()
     throws(parse(replace_line(body, "band_vmid 3 ", "band_vmid 3 2e9x 0")), "is not a number", "garbled band_vmid");
     throws(parse(replace_line(body, "band_vmid 3 ", "band_vmid 3 -2e9 0")), "needs a positive frequency",
            "negative band_vmid");
-    throws([&] { calibrate(model::parse_params(replace_line(body, "band_vmid 3 ", ""), "vmid")); },
-           "band 3 is not in the characterisation file", "calibration without band 3");
+    const Calibration without_3 = calibrate(model::parse_params(replace_line(body, "band_vmid 3 ", ""), "vmid"));
+    check(without_3.band == reference.band && without_3.counts == reference.counts,
+          "calibration without band 3, which the search never visits, differs");
 }
 
 void test_keying()
@@ -1384,6 +1401,41 @@ void test_monitor()
     throws([&] { monitor_flags(0.9, 0.9, clear); }, "thresholds cross", "a supply below both thresholds");
     throws([&] { monitor_flags(0.9, std::nan(""), clear); }, "thresholds cross", "a supply that is not a number");
 
+    // Take given trips, with unequal hysteresis on the two sides
+    const model::MonitorTrips given{1.30, 0.060, 0.40, 0.020};
+    check(monitor_flags(1.31, given, clear).high, "1.31 V does not trip a high flag given at 1.30 V");
+    check(!monitor_flags(1.29, given, clear).high, "1.29 V trips a high flag given at 1.30 V");
+    check(monitor_flags(1.245, given, both).high, "1.245 V releases the high flag inside 60 mV");
+    check(!monitor_flags(1.235, given, both).high, "1.235 V keeps the high flag past 60 mV");
+    check(monitor_flags(0.39, given, clear).low, "0.39 V does not trip a low flag given at 0.40 V");
+    check(!monitor_flags(0.42, given, clear).low, "0.42 V trips a low flag given at 0.40 V, as the typical one would");
+    check(monitor_flags(0.415, given, both).low, "0.415 V releases the low flag inside 20 mV");
+    check(!monitor_flags(0.425, given, both).low, "0.425 V keeps the low flag past 20 mV");
+    throws([&] { monitor_flags(std::nan(""), given, clear); }, "vtune", "a vtune that is not a number, given trips");
+
+    // Read the trips from a characterisation file, or take the typical ones without them
+    const std::string trips_text = case_text() + "vtune_monitor_v 1.30 0.060 0.40 0.020\n";
+    const model::Params tripped = model::parse_params(trips_text, "trips");
+    check(tripped.monitor.has_value(), "the trips record was not read");
+    near(tripped.monitor_trips().high_trip_v, 1.30, 0.0, "given high trip");
+    near(tripped.monitor_trips().high_hysteresis_v, 0.060, 0.0, "given high hysteresis");
+    near(tripped.monitor_trips().low_trip_v, 0.40, 0.0, "given low trip");
+    near(tripped.monitor_trips().low_hysteresis_v, 0.020, 0.0, "given low hysteresis");
+    const model::Params untripped = model::parse_params(case_text(), "no trips");
+    near(untripped.monitor_trips().high_trip_v, untripped.vdd - model::monitor_margin_v, 1e-12, "typical high trip");
+    near(untripped.monitor_trips().low_trip_v, model::monitor_margin_v, 1e-12, "typical low trip");
+    const auto with_trips = [](const std::string& record) {
+        const std::string body = case_text() + record + "\n";
+        return [body] { model::parse_params(body, "trips"); };
+    };
+    throws(with_trips("vtune_monitor_v 1.30 0.060 0.40"), "takes 4 fields", "three trip figures");
+    throws(with_trips("vtune_monitor_v 1.30 0.060 0.4x 0.020"), "is not a number", "a garbled trip");
+    throws(with_trips("vtune_monitor_v 1.30 0.060 0.40 -0.020"), "positive hysteresis", "negative hysteresis");
+    throws(with_trips("vtune_monitor_v 0.45 0.060 0.40 0.020"), "release above", "crossed releases");
+    throws(with_trips("vtune_monitor_v 1.85 0.060 0.40 0.020"), "at or above vdd", "a high trip above vdd");
+    throws(with_trips("vtune_monitor_v 1.30 0.060 0.40 0.020\nvtune_monitor_v 1.30 0.060 0.40 0.020"), "repeated",
+           "two trips records");
+
     // Band drift, held before its first point and after its last
     const model::Params params = case_params();
     const double band_hz = params.band[8][2];
@@ -1435,6 +1487,18 @@ void test_monitor()
     const int returned = loop.read_register(model::reg_monitor);
     check(returned == model::monitor_sticky, "monitor reads " + std::to_string(returned) + " after the return");
     check(loop.locked(), "lock lost on the drift");
+
+    // Keep vt_hi low on the same plateau when the given trip lies above it, and raise it when it lies below
+    model::Params above = params;
+    above.monitor = model::MonitorTrips{params.vdd - model::monitor_margin_v + 0.05, 0.04, 0.40, 0.04};
+    model::Loop quiet(above, scenario);
+    quiet.run_until(170e-6);
+    check(!quiet.vt_hi() && !quiet.vt_lo(), "a flag raised at " + number(quiet.vtune()) + " V under a trip 30 mV above");
+    model::Params below = params;
+    below.monitor = model::MonitorTrips{params.vdd - model::monitor_margin_v - 0.01, 0.04, 0.40, 0.04};
+    model::Loop loud(below, scenario);
+    loud.run_until(170e-6);
+    check(loud.vt_hi(), "vt_hi low at " + number(loud.vtune()) + " V over a trip 30 mV below");
 }
 
 // Drift between two characterisations
@@ -1502,6 +1566,38 @@ void test_drift()
     stranger.reference_hz = 100e6;
     throws([&] { model::blend(home, stranger, 0.5); }, "reference", "a far end at another reference");
 
+    // Move the monitor's trips when both ends give them, and refuse them at one end alone
+    model::Params tripped_home = home;
+    tripped_home.monitor = model::MonitorTrips{1.37, 0.040, 0.43, 0.050};
+    model::Params tripped_far = far;
+    tripped_far.monitor = model::MonitorTrips{1.31, 0.060, 0.39, 0.030};
+    const model::MonitorTrips middle = model::blend(tripped_home, tripped_far, 0.25).monitor_trips();
+    near(middle.high_trip_v, 1.355, 1e-12, "high trip a quarter of the way");
+    near(middle.high_hysteresis_v, 0.045, 1e-12, "high hysteresis a quarter of the way");
+    near(middle.low_trip_v, 0.42, 1e-12, "low trip a quarter of the way");
+    near(middle.low_hysteresis_v, 0.045, 1e-12, "low hysteresis a quarter of the way");
+    model::Params swapped_home = home;
+    swapped_home.monitor = tripped_far.monitor;
+    model::Params swapped_far = far;
+    swapped_far.monitor = tripped_home.monitor;
+    near(model::blend(swapped_home, swapped_far, 0.25).monitor_trips().low_trip_v, 0.40, 1e-12,
+         "low trip a quarter of the way, ends swapped");
+    throws([&] { model::blend(tripped_home, far, 0.5); }, "only one", "trips at home alone");
+    throws([&] { model::blend(home, tripped_far, 0.5); }, "only one", "trips at the far end alone");
+
+    // Move bands held at vmid only where both ends hold them so
+    const std::string vmid_home_text = vmid_bands(case_text(), 10);
+    const model::Params vmid_home = model::parse_params(vmid_home_text, "vmid home");
+    model::Params vmid_far = vmid_home;
+    vmid_far.vmid_hz[3] -= 40e6;
+    vmid_far.band[10][2] -= 20e6;
+    const model::Params vmid_half = model::blend(vmid_home, vmid_far, 0.5);
+    near(vmid_half.vmid_hz[3], vmid_home.vmid_hz[3] - 20e6, 1.0, "band 3 at vmid halfway");
+    near(vmid_half.band[10][2], vmid_home.band[10][2] - 10e6, 1.0, "band 10 at vmid halfway");
+    check(model::blend(home, vmid_far, 0.5).band[3] == home.band[3], "band 3, which far holds at vmid only, moved");
+    check(model::blend(vmid_home, far, 0.5).vmid_hz[6] == vmid_home.vmid_hz[6],
+          "band 6, which home holds at vmid only, moved");
+
     // Follow a drift the loop can hold to the far curve's lock point
     model::DriftOptions options;
     options.length_s = 200e-6;
@@ -1512,6 +1608,7 @@ void test_drift()
     near(held.vtune_end, model::lock_vtune(far, held.band, 24), 0.01, "vtune at the far end");
     check(held.vtune_furthest > 0.1, "vtune rises as the bands fall, furthest " + number(held.vtune_furthest));
     check(held.pm_min_deg > 50.0 && held.pm_min_deg < 70.0, "least margin along the path");
+    check(held.outside_v == 0.0, "the held drift left the characterised points by " + number(held.outside_v) + " V");
 
     // Lose lock when the band falls below the channel
     model::Params beyond = far;
@@ -1521,6 +1618,7 @@ void test_drift()
     check(lost.losses >= 1 && lost.slips > 2, "a 60 MHz drift loses lock (" + std::to_string(lost.losses) +
                                                   " losses, " + std::to_string(lost.slips) + " slips)");
     check(lost.unreachable > 0, "a 60 MHz drift leaves the band");
+    check(lost.outside_v > 0.2, "a 60 MHz drift stays within " + number(lost.outside_v) + " V of the points");
 }
 
 const std::map<std::string, std::function<void()>> groups = {

@@ -221,6 +221,7 @@ benches on bc46b69, for the check in `doc/model.rst`.
 | `benches/characterise/` | The characterisation script, which the model, noise and loop benches each run in their own run folder for the blocks, bands and vtune points that they need |
 | `benches/model/` | Model bench: range and overlap from its own characterisation, the loop model from enable, and the detector, pump and filter in lock for the reference spur |
 | `benches/lockwin/`, `benches/filter/`, `benches/logic/` | Lock window, loop filter and logic benches |
+| `benches/drift/` | Drift bench: the monitor's deck and a characterisation at home and at each far end, then the model's drift cases in both directions |
 | `flow/` | The logic's stock OpenROAD flow on sky130hd, its constraints and the script that prints violations and slack |
 | `benches/noise/` | Noise bench for the jitter estimate: its own characterisation at the lock point, impulse sensitivity, device noise at the cycle's bias points, pump, filter and edges |
 | `benches/vco/` | Oscillator bench: supply pushing at DC and for a tone on one band at vmid |
