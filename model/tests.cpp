@@ -278,6 +278,18 @@ std::string vmid_bands(const std::string& text, int kept)
     return only_bands(text, {kept}) + result;
 }
 
+// Count windows equal within a count either way. A start from 0 V runs through band 0's curve, which a file
+// that holds band 0 at vmid alone lacks, so the oscillator's phase lands a fraction of a cycle apart at each window.
+bool within_one_count(const std::vector<int>& found, const std::vector<int>& reference)
+{
+    if (found.size() != reference.size())
+        return false;
+    for (std::size_t k = 0; k < found.size(); ++k)
+        if (std::abs(found[k] - reference[k]) > 1)
+            return false;
+    return true;
+}
+
 void test_vmid_only()
 {
     const std::string text = case_text();
@@ -300,12 +312,8 @@ void test_vmid_only()
     const Calibration found = calibrate(params);
     check(found.band == reference.band && found.trim == reference.trim,
           "vmid file calibrates to band " + std::to_string(found.band) + ", trim " + std::to_string(found.trim));
-    // Allow a count either way, since the start from 0 V runs through band 0's curve, which the vmid file lacks,
-    // and leaves the oscillator's phase a fraction of a cycle apart at each window
-    bool same = found.counts.size() == reference.counts.size();
-    for (std::size_t k = 0; same && k < found.counts.size(); ++k)
-        same = std::abs(found.counts[k] - reference.counts[k]) <= 1;
-    check(same, "count windows differ from the whole file's by more than one count");
+    check(within_one_count(found.counts, reference.counts),
+          "count windows differ from the whole file's by more than one count");
 
     // Hold band 3 at vmid where the whole file holds it, and lift its node by its offset
     double interval = 0.0;
@@ -326,7 +334,8 @@ void test_vmid_only()
     const model::Params few = model::parse_params(searched, "searched");
     check(!few.every_band() && few.band_read[12] && !few.band_read[9], "searched bands read wrongly");
     const Calibration narrow = calibrate(few);
-    check(narrow.band == reference.band && narrow.trim == reference.trim && narrow.counts == reference.counts,
+    check(narrow.band == reference.band && narrow.trim == reference.trim &&
+              within_one_count(narrow.counts, reference.counts),
           "searched bands calibrate to band " + std::to_string(narrow.band) + ", trim " + std::to_string(narrow.trim));
     const model::Params short_of_11 = model::parse_params(replace_line(searched, "band_vmid 11 ", ""), "searched");
     throws([&] { calibrate(short_of_11); }, "the logic visits band 11, which the characterisation file lacks",
@@ -365,7 +374,7 @@ void test_vmid_only()
     throws(parse(replace_line(body, "band_vmid 3 ", "band_vmid 3 -2e9 0")), "needs a positive frequency",
            "negative band_vmid");
     const Calibration without_3 = calibrate(model::parse_params(replace_line(body, "band_vmid 3 ", ""), "vmid"));
-    check(without_3.band == reference.band && without_3.counts == reference.counts,
+    check(without_3.band == reference.band && within_one_count(without_3.counts, reference.counts),
           "calibration without band 3, which the search never visits, differs");
 }
 
