@@ -335,8 +335,6 @@ locked in 33.70 us, with 1.773 MHz of bandwidth, 63.80 degrees of margin (63.68 
 
 Performance
 -----------
-Performance
------------
 
 The figures come from ci-12, the clean-clone rehearsal of ``.ci/run`` on commit a3fbc52 on 2026-12-24 from 16:51
 UTC, named in the README. Every bench that holds the oscillator simulated the drawn bank's capacitance-only

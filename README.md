@@ -32,11 +32,16 @@ kit has no coil). The logic, its self-checking bench and the C++ loop model arou
 and the model sets bandwidth, phase margin, lock time and the self-test reading at every corner from
 characterisation runs of the transistor blocks at that corner. The switched capacitor bank is drawn
 (`layout/capbank.py`), passes DRC and LVS under `signoff/capbank.toml`, and every bench that holds the oscillator
-simulates its extraction. The other blocks are schematics. The model gives a random jitter estimate from `.noise`
-of the blocks and the oscillator's impulse sensitivity (`doc/model.rst`), checked against Leeson's formula from the
-tank's measured Q, swing and power. The logic goes through the kit's stock
-OpenROAD flow on sky130hd as the `flow` bench (`flow/`, `doc/flow.rst`). Every row that is not met yet is listed in
-`signoff/pending`.
+simulates its extraction. The other blocks are schematics. The noise bench gives a random jitter estimate from
+`.noise` of the blocks and the oscillator's impulse sensitivity (`doc/model.rst`), checked against Leeson's formula
+from the tank's measured Q, swing and power. The logic goes through the kit's stock OpenROAD flow on sky130hd as the
+`flow` bench (`flow/`, `doc/flow.rst`).
+
+C1 is precharged to vset while hold is high, and every calibration, at enable and after a restart, passes through
+Start, so the first count window sees C1 settled. The model starts C1 and vtune at 0 V at enable. The loop bench
+judges the model on the loop's step responses, held and stepped runs from the same preset state, and the drift
+bench runs every drift case in both directions with each corner's monitor trips. The 4 GHz mode with quadrature
+outputs is not built yet. Every row that is not met yet, and every part not built, is listed in `signoff/pending`.
 
 ## Results
 
