@@ -103,6 +103,7 @@ module logic_sequencer #(
         SWEEP,
         SWEEP_WAIT,
         STUCK_SCAN,
+        STUCK_DONE,
         MEASURE_WAIT
     } state_t;
 
@@ -185,10 +186,10 @@ module logic_sequencer #(
     assign pair_moves  = !dead[pair_low] && !dead[pair_high]
                       && !pair_margin[14] && (pair_margin >= 15'(HALF_STEP));
 
-    // Flag the bits that no pair showed moving, counting the last pair as it is scanned
+    // Flag the bits that no pair showed moving, once the last pair has been scanned
     logic [3:0] stuck_found;
 
-    assign stuck_found = ~(moved | ((pair_moves && pair == 5'd31) ? 4'b1000 : 4'b0000));
+    assign stuck_found = ~moved;
 
     // Restart triggers
     logic channel_change;
@@ -481,19 +482,24 @@ module logic_sequencer #(
                         end
                         pair <= pair + 1'b1;
                         if (pair == 5'd31) begin
-                            stuck         <= stuck_found;
-                            selftest_done <= 1'b1;
-                            if (dead != '0) begin
-                                cause <= CAUSE_DEAD;
-                            end else if (stuck_found != 4'b0000) begin
-                                cause <= CAUSE_STUCK;
-                            end
-                            if (force_active) begin
-                                state <= SETTLE;
-                                timer <= 7'(SETTLE_CYCLES - 1);
-                            end else begin
-                                state <= SEARCH;
-                            end
+                            state <= STUCK_DONE;
+                        end
+                    end
+
+                    // Judge the bits a cycle after the last pair, so the count comparison ends in a register
+                    STUCK_DONE: begin
+                        stuck         <= stuck_found;
+                        selftest_done <= 1'b1;
+                        if (dead != '0) begin
+                            cause <= CAUSE_DEAD;
+                        end else if (stuck_found != 4'b0000) begin
+                            cause <= CAUSE_STUCK;
+                        end
+                        if (force_active) begin
+                            state <= SETTLE;
+                            timer <= 7'(SETTLE_CYCLES - 1);
+                        end else begin
+                            state <= SEARCH;
                         end
                     end
 
