@@ -118,7 +118,8 @@ DriftResult run_drift(const Params& home, const Params& far, const DriftOptions&
     if (!loop.run_until(settled, 150e-6))
         throw Error(name + ": no lock on the home tables within 150 us of enable");
     if (loop.status() & status_failed)
-        throw Error(name + ": calibration on the home tables failed");
+        throw Error(name + ": calibration on the home tables failed, cause " +
+                    std::to_string((loop.status() >> 5) & 7));
     loop.run_until(loop.time() + 20e-6);
     if (!loop.locked())
         throw Error(name + ": lock was lost within 20 us of being reported on the home tables");

@@ -1,9 +1,10 @@
 // Start-up, calibration and self-test sequencer
 
 module logic_sequencer #(
-    // Start and the count window's own settling give C1 1.8 us of precharge before the first count, three time
-    // constants of vset's source at ss_hot, from 0 V at enable or from a rail trip. The timer holds at most 128.
-    parameter int START_CYCLES  = 124,
+    // Start and the count window's own settling give C1 2.25 us of precharge before the first count, from 0 V at
+    // enable or from a rail trip. At ss, 1.71 V and -40 C vset's source is slow enough that 1.8 us left the first
+    // count low enough to drop bit 3 and stop the calibration with the band out of range.
+    parameter int START_CYCLES  = 160,
     parameter int SETTLE_CYCLES = 20,
     parameter int COUNT_CYCLES  = 320,
     parameter int HALF_STEP     = 40,
@@ -108,7 +109,7 @@ module logic_sequencer #(
     } state_t;
 
     state_t             state;
-    logic [6:0]         timer;
+    logic [7:0]         timer;
     logic [1:0]         bit_index;
     logic [3:0]         kept;
     logic               force_active;
@@ -262,7 +263,7 @@ module logic_sequencer #(
             end else if (state == IDLE) begin
                 // Bias, oscillator and dividers on
                 state        <= START;
-                timer        <= 7'(START_CYCLES - 1);
+                timer        <= 8'(START_CYCLES - 1);
                 en           <= 1'b1;
                 chan         <= channel;
                 force_active <= force_codes;
@@ -277,7 +278,7 @@ module logic_sequencer #(
                 vsel               <= VMID;
                 calibration_done   <= 1'b0;
                 state              <= START;
-                timer              <= 7'(START_CYCLES - 1);
+                timer              <= 8'(START_CYCLES - 1);
 
             end else begin
                 case (state)
@@ -287,7 +288,7 @@ module logic_sequencer #(
                         if (timer == 0) begin
                             if (force_codes) begin
                                 state <= SETTLE;
-                                timer <= 7'(SETTLE_CYCLES - 1);
+                                timer <= 8'(SETTLE_CYCLES - 1);
                             end else begin
                                 state <= SEARCH;
                             end
@@ -387,7 +388,7 @@ module logic_sequencer #(
                                               + 20'(N_NOMINAL) * 20'(slope_limited);
                                 denominator  <= 20'(2 * N_NOMINAL) * 20'(slope_limited);
                                 divide_start <= 1'b1;
-                                timer        <= 7'(SETTLE_CYCLES - 1);
+                                timer        <= 8'(SETTLE_CYCLES - 1);
                                 state        <= DIVIDE_WAIT;
                             end
                         end
@@ -497,7 +498,7 @@ module logic_sequencer #(
                         end
                         if (force_active) begin
                             state <= SETTLE;
-                            timer <= 7'(SETTLE_CYCLES - 1);
+                            timer <= 8'(SETTLE_CYCLES - 1);
                         end else begin
                             state <= SEARCH;
                         end
@@ -510,7 +511,7 @@ module logic_sequencer #(
                             reading_band <= band;
                             if (measure_from_closed) begin
                                 state <= SETTLE;
-                                timer <= 7'(SETTLE_CYCLES - 1);
+                                timer <= 8'(SETTLE_CYCLES - 1);
                             end else begin
                                 state <= FAILED;
                             end
