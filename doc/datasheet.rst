@@ -305,13 +305,13 @@ left unconnected elsewhere in ``synth``.
 Start-up and calibration
 ------------------------
 
-Setting the enable bit turns the bias cell, oscillator and dividers on and holds vtune at vmid for 124 reference
-cycles (1.55 us). The band search then counts four windows (bits 3 to 0), the pump trim two more, and the loop is
+Setting the enable bit turns the bias cell, oscillator and dividers on and holds vtune at vmid for 160 reference
+cycles (2.0 us). The band search then counts four windows (bits 3 to 0), the pump trim two more, and the loop is
 closed on the chosen band and code. Every restart passes through the same Start, whether it follows a change of
 channel or of forced codes, a loss of lock with recalibration enabled or a flag of the vtune monitor. While
 ``hold`` is high, C1 is charged to vset through the filter's precharge switch, so it settles with about 0.4 us at
 tt and 0.6 us at ss_hot from 0 V at enable or from the monitor's threshold at a restart, and the first count starts
-about 1.8 us after ``hold`` rises. ``doc/logic.rst`` gives the steps and their cycle counts.
+about 2.25 us after ``hold`` rises. ``doc/logic.rst`` gives the steps and their cycle counts.
 
 The hold deck (``benches/pump/run.sh benches/pump/hold.cir tt``, commit 7502851, 2026-12-25 at 01:32 UTC,
 schematic) takes C1 from 0 V to within 10 mV of its held level in 1.60 us at tt. In run pc-model-tt

@@ -313,7 +313,7 @@ with a failing case. The plan now carries every fix, and each fault has a test o
      - C1 charges through vset's own source, about 0.43 us by hand (the pump part later read 9.5 kOhm and about
        0.6 us at ss_hot), and a restart that went straight to the search still read 13 counts low at ss_hot.
      - Low
-     - Every restart passes through Start, which lasts 124 cycles, so hold and the precharge last about 1.8 us
+     - Every restart passes through Start, which lasts 160 cycles, so hold and the precharge last about 2.25 us
        before the first count.
      - The model unit test group ``precharge``: a restart at the ss_hot held network with C1 at 0.40 V reads bit 3
        within 2 counts of the same search from vmid, and 14 counts low without the precharge path.

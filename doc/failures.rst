@@ -1303,7 +1303,21 @@ C1's error while it did. The switch now has the hold switch's size (0.9 kOhm at 
 The pump part of the first ss_hot run (commit 7502851, 2026-12-25 from 01:32 UTC, stopped after that part) then read
 the tap at 9.5 kOhm and each switch at 1.5 kOhm, so C1 settles with about 0.6 us there. On that held network the
 model's restart from C1 at 0.40 V read bit 3 3 counts low with Start at 100 cycles, and 2 counts low with Start at
-124 cycles (1.8 us before the first count), which the logic now uses.
+124 cycles (1.8 us before the first count).
+
+Calibration from 0 V at ss and -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In rehearsal ci-13 (a clean-clone ``.ci/run`` of commit 2299daa, 2026-12-25 from 03:22 UTC) the drift bench at
+ss_hot stopped in its case that calibrates at the cold end (ss, 1.71 V, -40 C) and drifts home: the model's
+calibration from enable, with C1 and vtune at 0 V and Start at 124 cycles, stopped with the band out of range at
+N = 24, where the drift bench's own prediction from the vmid runs picked band 8. The precharge through vset's source
+is slower at the cold end, and the first count window still read low enough to drop bit 3. Rerunning the model on
+that run's two characterisation files with Start at 140, 160 and 200 cycles calibrated band 8 at code 31 (N = 24) and
+band 4 at code 26 (N = 25) each time, with no loss of lock. Start is now 160 cycles (2.0 us, about 2.25 us before the
+first count) on an 8-bit timer. The same reruns of the model on ci-13's model bench characterisations gave lock times
+of 35.56 / 35.59 / 34.11 us at tt / ss_hot / ff_cold, against the 40 us limit; no whole bench has run with 160 cycles
+yet.
 
 Tuning voltage monitor
 ----------------------

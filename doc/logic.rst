@@ -39,10 +39,10 @@ and reads fcounter three cycles after the gate closes.
 
 Every calibration passes through Start, whether it follows the enable write, a change of channel or of forced
 codes, a loss of lock or a monitor flag. While ``hold`` is high the loop filter ties C1 to vset past its resistor,
-and Start with the first window's 20 settling cycles gives C1 about 1.8 us to charge before the first count. C1
+and Start with the first window's 20 settling cycles gives C1 about 2.25 us to charge before the first count. C1
 starts near 0 V at enable and up to 0.5 V from vmid after a monitor flag, and through the resistor alone it would
 settle with a time constant of about 1.5 us and read bit 3 about 20 counts low. Through vset's own source (7.4 kOhm
-at tt, 9.5 kOhm at ss_hot) it settles with 0.4 to 0.6 us. The whole calibration takes about 27.8 us from the
+at tt, 9.5 kOhm at ss_hot) it settles with 0.4 to 0.6 us. The whole calibration takes about 28.3 us from the
 enable write or from any restart. The trim keeps Icp Kvco / N at its nominal value. With the pump current
 in units of 2.5 uA (24 + code), the code is
 

@@ -129,7 +129,7 @@ A run from enable starts with vtune and C1 at 0 V, because the filter discharges
 ``en`` is low the filter floats, since the ladder and vset are off. A restart (a change of channel, a loss of lock
 or a monitor flag) starts from wherever the loop left C1 and vtune, so a drift to the low threshold restarts the
 search from about 0.43 V. A run with the logic bypassed starts at vmid unless the scenario gives the voltages.
-The logic holds vtune and precharges C1 through Start and the first window's settling, about 1.8 us, before the
+The logic holds vtune and precharges C1 through Start and the first window's settling, about 2.25 us, before the
 first count. The unit test group ``precharge`` restarts a search at ss_hot-like values (1.71 V, 54 pF, and the held
 network that the pump part reads at ss_hot, a 9.5 kOhm source behind two 1.5 kOhm switches) with C1 at 0.40 V. Its
 bit 3 window reads 2 counts below the same search from vmid, against 14 counts without the precharge path.
