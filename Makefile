@@ -27,9 +27,9 @@ include $(wildcard mk/*.mk)
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# Bench runs at a time in a whole run, half again the cores. Seven long benches start first, and the rest, among
-# them 48 static phase samples of about half a minute, would otherwise queue for the one slot left.
-RUN_SLOTS = $(shell echo $$(( $$(nproc) * 3 / 2 )))
+# Bench runs at a time in a whole run, twice the cores. Seven long benches start first, and the rest, among them 48
+# static phase samples of about half a minute and the long drift benches, would otherwise queue for the one slot left.
+RUN_SLOTS = $(shell echo $$(( $$(nproc) * 2 )))
 
 setup:
 	@bash scripts/setup.sh
