@@ -46,76 +46,78 @@ outputs is not built yet. Every row that is not met yet, and every part not buil
 ## Results
 
 The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 85 C, resistors and capacitors high) and ff_cold (ff,
-1.89 V, -40 C, resistors and capacitors low). Each figure names its run and says whether it comes from the
-schematic or from the model. The model takes every parameter from the characterisation of the schematic blocks
-that the same bench runs at that corner.
+1.89 V, -40 C, resistors and capacitors low). Every bench that holds the oscillator simulates the drawn bank's
+capacitance-only extraction, and every other block is its schematic. Each bench characterises the blocks that its
+figures need in its own run folder, and the model takes every parameter from the characterisation that its own
+bench made at that corner.
 
-Run ci-12 is a clean-clone `.ci/run` of commit a3fbc52, started 2026-12-24 at 16:51 UTC with an empty HOME on the
-8-core development machine. It ran `signoff run` on `signoff/capbank.toml` and `signoff/synth.toml`, and every
-figure below comes from it. Every bench that holds the oscillator simulated the drawn bank's capacitance-only
-extraction, and every other block is its schematic. Each bench characterised the blocks that its figures need in its
-own run folder, and the model takes every parameter from the characterisation that its own bench made at that
-corner. The jitter row is an estimate from simulated sensitivities and device noise with the reference source left
-out, made at tt alone (`doc/model.rst`, Random jitter). The logic's flow rows stand in the tt column, but the flow
-times its own slow and fast corners (`doc/flow.rst`). The run's verdict was SIGNOFF OPEN, with only the two model
-rows missed, and both are in `signoff/pending`.
+Rehearsal ci-13 is a clean-clone `.ci/run` of commit 2299daa, started 2026-12-25 at 03:22 UTC with an empty HOME on
+the 8-core development machine. It had not finished when this was written: the table gives the figures of the
+benches that had ended by 04:40 UTC. The loop rows come from the loop bench's own runs on earlier commits with the
+same comparison (`doc/model.rst`, Comparison with the transistor loop), and they are marked so. Since 2299daa the
+self-test judges its stuck bits a cycle later and Start lasts 160 cycles, for the two failures that ci-13 showed
+(`doc/failures.rst`), so the model figures below are from Start at 124 cycles.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
-| Lowest frequency covered (GHz) | at most 1.915 | 1.732 | 1.678 | 1.771 | schematic with extracted bank, ci-12 |
-| Highest frequency covered (GHz) | at least 2.005 | 2.144 | 2.111 | 2.154 | schematic with extracted bank, ci-12 |
-| Least overlap of adjacent bands (%) | at least 30 | 83.5 | 80.6 | 86.0 | schematic with extracted bank, ci-12 |
-| Loop bandwidth after trim, worse channel (MHz) | 1.5 to 2.5 | 1.924 | 2.132 | 1.819 | model, ci-12 |
-| Phase margin after trim (deg) | at least 55 | 60.84 | 57.07 | 63.42 | model, ci-12 |
-| Lock time, enable to 1 ppm (us) | at most 40 | 32.41 | 34.98 | 31.45 | model, ci-12 |
-| Self-test reading against the oscillator bench (%) | at most 0.5 | 0.019 | 0.010 | 0.013 | model, ci-12 |
-| Reference spur at 80 MHz (dBc) | at most -42 | -97.0 | -94.1 | -96.0 | schematic with extracted bank, ci-12 |
-| Static phase error, worst of 16 samples at three vtune levels (ps) | at most 60 | 34.3 | 37.5 | 27.6 | schematic, ci-12 |
-| Transistor loop holds lock, lock_ps (ps) | at most 150 | 40.46 | 38.96 | 79.78 | schematic with extracted bank, ci-12 |
-| Model against transistors, phase step (%) | at most 20 | 23.68 | 10.23 | 4.25 | model and schematic with extracted bank, ci-12 |
-| Model against transistors, frequency step (%) | at most 20 | 54.61 | 24.51 | 7.07 | model and schematic with extracted bank, ci-12 |
-| Supply power in lock, N = 24 (mW) | at most 36 | 12.21 |  |  | schematic with extracted bank, ci-12 |
-| Failed cases of the logic bench, of 87 | 0 | 0 |  |  | register level, ci-12 |
-| Outputs unknown after reset, Icarus | 0 | 0 |  |  | register level, ci-12 |
-| Jitter, 10 kHz to 40 MHz, estimate without the reference source (ps) | at most 1.5 (stretch 1.2) | 0.974 |  |  | model on the schematic with extracted bank, ci-12 |
-| Routing and antenna violations of the logic after the stock flow | 0 | 0 |  |  | routed logic, ci-12 |
-| Worst setup slack of the logic, slow and fast, 5 % derate (ns) | at least 0 | 0.528 |  |  | routed logic, ci-12 |
-| Worst hold slack of the logic, slow and fast, 5 % derate (ns) | at least 0 | 0.112 |  |  | routed logic, ci-12 |
+| Lowest frequency covered (GHz) | at most 1.915 | 1.732 | 1.678 | 1.771 | schematic with extracted bank, ci-13 |
+| Highest frequency covered (GHz) | at least 2.005 | 2.144 | 2.111 | 2.155 | schematic with extracted bank, ci-13 |
+| Least overlap of adjacent bands (%) | at least 30 | 83.6 | 80.6 | 86.0 | schematic with extracted bank, ci-13 |
+| Loop bandwidth after trim, worse channel (MHz) | 1.5 to 2.5 | 1.848 | 1.890 | 1.773 | model, ci-13 |
+| Phase margin after trim (deg) | at least 55 | 61.39 | 58.00 | 63.81 | model, ci-13 |
+| Lock time, enable to 1 ppm (us) | at most 40 | 34.88 | 34.71 | 33.11 | model, ci-13 |
+| Self-test reading against the oscillator bench (%) | at most 0.5 | 0.010 | 0.012 | 0.011 | model, ci-13 |
+| Reference spur at 80 MHz (dBc) | at most -42 | -98.2 | -95.5 | -95.2 | schematic with extracted bank, ci-13 |
+| Static phase error, worst of 16 samples at three vtune levels (ps) | at most 60 | 34.6 | 37.5 | 28.0 | schematic, ci-13 |
+| Transistor loop holds lock, lock_ps (ps) | at most 150 | 40.46 | 38.96 | 79.78 | schematic with extracted bank, runs lt1-tt, ls1-ss_hot, lf1-ff_cold |
+| Model against transistors, phase step (%) | at most 20 | 4.86 | 6.61 | 1.51 | model and schematic with extracted bank, runs lt1-tt, ls1-ss_hot, lf1-ff_cold |
+| Model against transistors, frequency step (%) | at most 20 | 14.32 | 22.21 | 10.37 | model and schematic with extracted bank, runs lt1-tt, ls1-ss_hot, lf1-ff_cold |
+| Supply power in lock, N = 24 (mW) | at most 36 | 12.21 |  |  | schematic with extracted bank, run lt1-tt |
+| Failed cases of the logic bench, of 88 | 0 | 0 |  |  | register level, ci-13 |
+| Outputs unknown after reset, Icarus | 0 | 0 |  |  | register level, ci-13 |
+| Jitter, 10 kHz to 40 MHz, estimate without the reference source (ps) | at most 1.5 (stretch 1.2) | 0.981 |  |  | noise bench, model on the schematic with extracted bank, ci-13 |
+| Routing and antenna violations of the logic after the stock flow | 0 | 0 |  |  | routed logic, ci-13 |
+| Worst setup slack of the logic, slow and fast, 5 % derate (ns) | at least 0 | -1.568 |  |  | routed logic, ci-13, before the self-test change |
+| Worst hold slack of the logic, slow and fast, 5 % derate (ns) | at least 0 | 0.091 |  |  | routed logic, ci-13 |
+
+The runs lt1-tt (commit 0219df7, 2026-12-25 from 00:35 UTC), ls1-ss_hot (059b3fb, from 01:23 UTC) and lf1-ff_cold
+(fcd193b, from 02:00 UTC) are `signoff sim signoff/synth.toml loop --corner C` before the precharge was merged. The
+ss_hot and ff_cold runs had the pump's output capacitance in the model's load, which the model now leaves out: a
+replay of the model alone on ls1-ss_hot's transistor records without it read 18.72 % on the frequency step. The
+setup slack of ci-13 missed its row on a path from the self-test's pair counter to the calibration cause, which the
+self-test now ends in a register; the flow has not been rerun on the change yet, so that row is unconfirmed.
 
 The project adds rows of its own:
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
-| Least phase margin over the vtune span that calibration can leave (deg) | at least 55 | 60.77 | 56.11 | 63.34 | model, ci-12 |
-| Frequency error over the loop's last ten cycles, worse channel (ppm) | at most 160 | 54.6 | 63.8 | 98.9 | schematic with extracted bank, ci-12 |
+| Least phase margin over the vtune span that calibration can leave (deg) | at least 55 | 61.32 | 56.58 | 63.68 | model, ci-13 |
+| Frequency error over the loop's last ten cycles, worse channel (ppm) | at most 160 | 54.6 | 63.8 | 98.9 | schematic with extracted bank, runs lt1-tt, ls1-ss_hot, lf1-ff_cold |
+| Model's vtune load against the transistor loop's (%) | at most 10 | 28.43 |  |  | model and schematic with extracted bank, run lt1-tt |
+| Losses of lock in the drift cases, both channels and directions | 0 |  |  | 0 | model on the schematic with extracted bank, ci-13 |
 | Oscillator loop gain, band 15, at ss, 1.71 V, -40 C | at least 2.5 |  | 4.37 |  | schematic with extracted bank, ci-12 |
-| Lock window, reference ahead and divided clock ahead (ns) | 0.7 to 1.5 | 0.746 / 0.746 | 1.098 / 1.098 | 0.840 / 0.840 | schematic, ci-12 |
-| Loop filter zero resistance (kOhm) | 18 to 30 | 23.38 | 26.56 | 20.07 | schematic, ci-12 |
-| Loop filter integrating capacitance (pF) | 38 to 60 | 48.10 | 54.15 | 42.40 | schematic, ci-12 |
-| Losses of lock in the drift cases, both channels and directions | 0 | 0 | 0 | 0 | model on the schematic with extracted bank, ci-12 |
-| VDD minus the vtune at which vt_hi rises (V) | 0.38 to 0.52 | 0.432 | 0.406 | 0.458 | schematic, ci-12 |
-| vtune at which vt_lo rises (V) | 0.38 to 0.52 | 0.428 | 0.399 | 0.455 | schematic, ci-12 |
-| Hysteresis of vt_hi and vt_lo (mV) | 20 to 80 | 42.7 / 45.8 | 48.5 / 59.6 | 36.2 / 35.2 | schematic, ci-12 |
-| Monitor flag toggles with vtune held | 0 | 0 | 0 | 0 | schematic, ci-12 |
-| Monitor supply current (uA) | at most 30 | 15.8 | 12.8 | 19.8 | schematic, ci-12 |
+| Lock window, reference ahead and divided clock ahead (ns) | 0.7 to 1.5 | 0.746 / 0.746 | 1.098 / 1.098 | 0.840 / 0.840 | schematic, ci-13 |
+| Loop filter zero resistance (kOhm) | 18 to 30 | 23.38 | 26.56 | 20.07 | schematic, ci-13 |
+| Loop filter integrating capacitance (pF) | 38 to 60 | 48.11 | 54.16 | 42.41 | schematic, ci-13 |
+| VDD minus the vtune at which vt_hi rises (V) | 0.38 to 0.52 | 0.432 | 0.406 | 0.458 | schematic, ci-13 |
+| vtune at which vt_lo rises (V) | 0.38 to 0.52 | 0.428 | 0.399 | 0.455 | schematic, ci-13 |
+| Hysteresis of vt_hi and vt_lo (mV) | 20 to 80 | 42.7 / 45.8 | 48.5 / 59.6 | 36.2 / 35.2 | schematic, ci-13 |
+| Monitor flag toggles with vtune held | 0 | 0 | 0 | 0 | schematic, ci-13 |
+| Monitor supply current (uA) | at most 30 | 15.8 | 12.8 | 19.8 | schematic, ci-13 |
+
+The drift bench at ss_hot stopped in ci-13 in its case that calibrates at -40 C, where Start at 124 cycles left the
+first count window too low from 0 V. With Start at 160 cycles the model on that run's files calibrates and holds
+lock in both directions (`doc/failures.rst`); at tt the drift bench had not ended. At ff_cold, drift to and from
+85 C lost no lock, with 59.71 degrees of least margin and vtune at most 425 mV from vmid.
 
 The rows that are not met, and the parts not built, stand in `signoff/pending`. The loop bench judges the model
 on the loop's response to a step. Each channel's transistor loop runs held and stepped from the same preset state,
-the model runs the same four cases from that state, and each row compares the stepped run less the held one
-(`doc/model.rst`, Comparison with the transistor loop). Run lt1-tt (commit 0219df7, 2026-12-25 from 00:35 UTC,
-schematic with the extracted bank) met both model rows at tt, 4.86 % on the phase step and 14.32 % on the frequency
-step, where the absolute comparison of the same stepped runs read 11.80 and 25.84 %. Run ls1-ss_hot (commit 059b3fb,
-from 01:23 UTC) read 6.61 % and 22.21 %, so the frequency step is still missed at ss_hot, because the
-transistors' tail falls faster than the model's. Run lf1-ff_cold (same commit, from 02:00 UTC) met both at 1.51 % and
-10.37 %, and the load row at 4.94 %.
-Run lt1-tt read 1.886 pF on vtune where the model had 1.350 pF, because the model's load left out the pump's own
+the model runs the same four cases from that state, and each row compares the stepped run less the held one.
+Run lt1-tt read 1.886 pF on vtune where the model had 1.350 pF, because the model's load leaves out the pump's own
 gates on its output (about 0.42 pF). With that capacitance the model's phase margin falls by about 4.5 degrees,
-below the specification's 55 degrees at ss_hot, so the model's load leaves it out until the pump's gate area on its
-output is reduced, and the load row stands in `signoff/pending` (`doc/failures.rst`).
-
-The static phase error under mismatch had reached 70.8 ps at ss_hot once the vset capacitors changed the mismatch
-draws. The pump's dump follower now runs 40 uA a half, which holds dump within a few mV of out against the arrays'
-mismatch, and the row reads 34.3 / 37.5 / 27.6 ps.
+below the specification's 55 degrees at ss_hot, so the phase margin rows above are about 4.5 degrees better than
+the model gives with the whole node. The model's load leaves it out until the pump's gate area on its output is
+reduced, and the load row stands in `signoff/pending` (`doc/failures.rst`).
 
 Other figures from the oscillator bench in ci-12: oscillator gain 135.1 / 134.0 / 131.2 MHz/V near vmid on band 8
 (tt / ss_hot / ff_cold), vtune load 1.87 pF at 0.35 V and 0.83 pF at VDD - 0.35 V at tt, vtune ripple
@@ -125,8 +127,7 @@ is 61 to 72 % of the tuning gain, and most of it comes from the tail current, wh
 cell's VDD-proportional reference. The tail gate filter that design review case 24 asks for is not in the product
 yet (`signoff/pending`, tail-gate-filter). The oscillator bench now runs only band 8 at vmid for the pushing, and in run
 vco-tt (below) it gave -228.88 MHz/V at DC, 82.83 MHz/V and -27.66 dBc sidebands for the tone, and a 2.038 V swing,
-as in ci-12. Its gain, load and ripple are no longer printed: the model bench's characterisation holds the load and
-ripple, and its picked bands hold the gain.
+as in ci-12.
 
 ![Tuning curves](doc/img/tuning.png)
 
