@@ -185,16 +185,21 @@ runs only the benches that some row reads, so it leaves out the oscillator bench
 ## Run time
 
 Each bench characterises the blocks that its figures need in its own run folder, and nothing is kept between
-benches or runs. `signoff run` starts eight benches at a time in the order of the locked rows, so the loop benches
-start only after the 48 static phase samples. A bench runs up to three decks at once, and starts its second and
-third only while the machine has a free core. Every deck runs ngspice on one thread.
+benches or runs. `make check` gives `signoff run` twice as many bench runs at a time as the machine has cores, in
+the order of the rows, so the loop, model and noise benches start first and the static phase samples and the drift
+benches do not queue behind them. A characterisation runs up to three decks at once and starts its second and third
+only while the machine has a free core, the loop bench runs its four 500 ns loops at once, and every deck runs
+ngspice on one thread.
 
-Rehearsal ci-12 (commit a3fbc52, clean clone, empty HOME, 8 cores, 2026-12-24 from 16:51 UTC) took 112.1 minutes
-whole and 766 CPU-minutes, with 6116 s for the synthesizer's rows and 500 s for its six planted faults, which were
-all caught. The loop benches started 54 minutes into the rows and ended them 48 minutes later. Rehearsal ci-11
-(b3dbde5) had taken 125.3 minutes and 912 CPU-minutes, and stop 17's CI on 1225fdf was stopped at its 120-minute
-limit. The run is inside the limit but over the 90 minutes aimed at, and the item ci-time in `signoff/pending`
-stays open.
+Rehearsal ci-13 (commit 2299daa, clean clone, empty HOME, 8 cores, from 03:22 UTC) ran with 12 bench runs at a time,
+the loop bench's loops three at a time and the drift bench's ends on three decks in all. The model benches ended
+about 25 minutes in, the noise bench after 49.3 minutes and the drift bench at ff_cold after about 70. The load
+average stayed between 14 and 19. The loop benches' characterisations and open-loop passes took about 38 minutes,
+and their first three loops about 35 more, so a fourth loop after them would have ended the rows near 100 minutes,
+before a fault phase that still held the model bench's fault. ci-13 had not ended when this was written, so no whole
+wall or CPU time is given for it. The 45 minutes that a whole run must take are not met, and the item ci-time in
+`signoff/pending` stays open. Since ci-13 the loops run four at a time, the drift bench gives each end a deck, and
+the model bench's fault is left out of the fault phase.
 
 On a machine with 2 cores, expect about three times as long.
 
