@@ -336,13 +336,14 @@ locked in 33.70 us, with 1.773 MHz of bandwidth, 63.80 degrees of margin (63.68 
 Performance
 -----------
 
-The figures come from ci-12, the clean-clone rehearsal of ``.ci/run`` on commit a3fbc52 on 2026-12-24 from 16:51
-UTC, named in the README. Every bench that holds the oscillator simulated the drawn bank's capacitance-only
-extraction, and every other block its schematic. Each bench characterised the blocks that its figures need in its
-own run folder, and model figures take every parameter from that characterisation at that corner. The jitter row
-is an estimate from simulated sensitivities and device noise, with the reference source left out. The last rows
-are the project's own. The two model rows are missed and stand in ``signoff/pending``. That run took 112.1 minutes
-whole, inside CI's 120-minute limit but over the 90 minutes aimed at (README, Run time).
+The figures come from rehearsal ci-13, the clean-clone ``.ci/run`` of commit 2299daa on 2026-12-25 from 03:22 UTC
+named in the README, as far as it had run, and the transistor loop rows from the loop bench's runs lt1-tt,
+ls1-ss_hot and lf1-ff_cold on earlier commits, as the README says. Every bench that holds the oscillator simulated
+the drawn bank's capacitance-only extraction, and every other block its schematic. Each bench characterised the
+blocks that its figures need in its own run folder, and model figures take every parameter from that
+characterisation at that corner. The jitter row is an estimate from simulated sensitivities and device noise, with
+the reference source left out. The rows after the specification's are the project's own, and the rows that are not
+met stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -358,127 +359,139 @@ whole, inside CI's 120-minute limit but over the 90 minutes aimed at (README, Ru
      - 1.732
      - 1.678
      - 1.771
-     - schematic with extracted bank, ci-12
+     - schematic with extracted bank, ci-13
    * - Highest frequency covered (GHz)
      - at least 2.005
      - 2.144
      - 2.111
-     - 2.154
-     - schematic with extracted bank, ci-12
+     - 2.155
+     - schematic with extracted bank, ci-13
    * - Least overlap of adjacent bands (%)
      - at least 30
-     - 83.5
+     - 83.6
      - 80.6
      - 86.0
-     - schematic with extracted bank, ci-12
+     - schematic with extracted bank, ci-13
    * - Loop bandwidth after trim, worse channel (MHz)
      - 1.5 to 2.5
-     - 1.924
-     - 2.132
-     - 1.819
-     - model, ci-12
+     - 1.848
+     - 1.890
+     - 1.773
+     - model, ci-13
    * - Phase margin after trim (deg)
      - at least 55
-     - 60.84
-     - 57.07
-     - 63.42
-     - model, ci-12
+     - 61.39
+     - 58.00
+     - 63.81
+     - model, ci-13
    * - Lock time, enable to 1 ppm (us)
      - at most 40
-     - 32.41
-     - 34.98
-     - 31.45
-     - model, ci-12
+     - 34.88
+     - 34.71
+     - 33.11
+     - model, ci-13
    * - Self-test reading against the oscillator bench (%)
      - at most 0.5
-     - 0.019
      - 0.010
-     - 0.013
-     - model, ci-12
+     - 0.012
+     - 0.011
+     - model, ci-13
    * - Reference spur at 80 MHz (dBc)
      - at most -42
-     - -97.0
-     - -94.1
-     - -96.0
-     - schematic with extracted bank, ci-12
+     - -98.2
+     - -95.5
+     - -95.2
+     - schematic with extracted bank, ci-13
    * - Static phase error, worst of 16 samples at three vtune levels (ps)
      - at most 60
-     - 34.3
+     - 34.6
      - 37.5
-     - 27.6
-     - schematic, ci-12
+     - 28.0
+     - schematic, ci-13
    * - Transistor loop holds lock, lock_ps (ps)
      - at most 150
      - 40.46
      - 38.96
      - 79.78
-     - schematic with extracted bank, ci-12
+     - schematic with extracted bank, runs lt1-tt, ls1-ss_hot, lf1-ff_cold
    * - Model against transistors, phase step (%)
      - at most 20
-     - 23.68
-     - 10.23
-     - 4.25
-     - model and schematic with extracted bank, ci-12
+     - 4.86
+     - 6.61
+     - 1.51
+     - model and schematic with extracted bank, runs lt1-tt, ls1-ss_hot, lf1-ff_cold
    * - Model against transistors, frequency step (%)
      - at most 20
-     - 54.61
-     - 24.51
-     - 7.07
-     - model and schematic with extracted bank, ci-12
+     - 14.32
+     - 22.21
+     - 10.37
+     - model and schematic with extracted bank, runs lt1-tt, ls1-ss_hot, lf1-ff_cold
    * - Supply power in lock, N = 24 (mW)
      - at most 36
      - 12.21
      -
      -
-     - schematic with extracted bank, ci-12
-   * - Failed cases of the logic bench, of 87
+     - schematic with extracted bank, run lt1-tt
+   * - Failed cases of the logic bench, of 88
      - 0
      - 0
      -
      -
-     - register level, ci-12
+     - register level, ci-13
    * - Outputs unknown after reset, Icarus
      - 0
      - 0
      -
      -
-     - register level, ci-12
+     - register level, ci-13
    * - Jitter, 10 kHz to 40 MHz, estimate without the reference source (ps)
      - at most 1.5 (stretch 1.2)
-     - 0.974
+     - 0.981
      -
      -
-     - model on the schematic with extracted bank, ci-12
+     - noise bench, model on the schematic with extracted bank, ci-13
    * - Routing and antenna violations of the logic after the stock flow
      - 0
      - 0
      -
      -
-     - routed logic, ci-12
+     - routed logic, ci-13
    * - Worst setup slack of the logic, slow and fast, 5 % derate (ns)
      - at least 0
-     - 0.528
+     - -1.568
      -
      -
-     - routed logic, ci-12
+     - routed logic, ci-13, before the self-test change
    * - Worst hold slack of the logic, slow and fast, 5 % derate (ns)
      - at least 0
-     - 0.112
+     - 0.091
      -
      -
-     - routed logic, ci-12
+     - routed logic, ci-13
    * - Least phase margin over the vtune span that calibration can leave (deg)
      - at least 55
-     - 60.77
-     - 56.11
-     - 63.34
-     - model, ci-12
+     - 61.32
+     - 56.58
+     - 63.68
+     - model, ci-13
    * - Frequency error over the loop's last ten cycles, worse channel (ppm)
      - at most 160
      - 54.6
      - 63.8
      - 98.9
-     - schematic with extracted bank, ci-12
+     - schematic with extracted bank, runs lt1-tt, ls1-ss_hot, lf1-ff_cold
+   * - Model's vtune load against the transistor loop's (%)
+     - at most 10
+     - 28.43
+     -
+     -
+     - model and schematic with extracted bank, run lt1-tt
+   * - Losses of lock in the drift cases, both channels and directions
+     - 0
+     -
+     -
+     - 0
+     - model on the schematic with extracted bank, ci-13
    * - Oscillator loop gain, band 15, at ss, 1.71 V, -40 C
      - at least 2.5
      -
@@ -490,7 +503,49 @@ whole, inside CI's 120-minute limit but over the 90 minutes aimed at (README, Ru
      - 0.746 / 0.746
      - 1.098 / 1.098
      - 0.840 / 0.840
-     - schematic, ci-12
+     - schematic, ci-13
+   * - Loop filter zero resistance (kOhm)
+     - 18 to 30
+     - 23.38
+     - 26.56
+     - 20.07
+     - schematic, ci-13
+   * - Loop filter integrating capacitance (pF)
+     - 38 to 60
+     - 48.11
+     - 54.16
+     - 42.41
+     - schematic, ci-13
+   * - VDD minus the vtune at which vt_hi rises (V)
+     - 0.38 to 0.52
+     - 0.432
+     - 0.406
+     - 0.458
+     - schematic, ci-13
+   * - vtune at which vt_lo rises (V)
+     - 0.38 to 0.52
+     - 0.428
+     - 0.399
+     - 0.455
+     - schematic, ci-13
+   * - Hysteresis of vt_hi and vt_lo (mV)
+     - 20 to 80
+     - 42.7 / 45.8
+     - 48.5 / 59.6
+     - 36.2 / 35.2
+     - schematic, ci-13
+   * - Monitor flag toggles with vtune held
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, ci-13
+   * - Monitor supply current (uA)
+     - at most 30
+     - 15.8
+     - 12.8
+     - 19.8
+     - schematic, ci-13
 
 Supply pushing from the oscillator bench in ci-12 is -229 / -186 / -266 MHz/V at DC and 82.8 / 96.8 / 82.2 MHz/V
 for a 10 MHz supply tone (tt / ss_hot / ff_cold). The loop removes the DC part. The tone part is 61 to 72 % of the
