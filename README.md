@@ -56,7 +56,10 @@ the 8-core development machine. It had not finished when this was written: the t
 benches that had ended by 04:40 UTC. The loop rows come from the loop bench's own runs on earlier commits with the
 same comparison (`doc/model.rst`, Comparison with the transistor loop), and they are marked so. Since 2299daa the
 self-test judges its stuck bits a cycle later and Start lasts 160 cycles, for the two failures that ci-13 showed
-(`doc/failures.rst`), so the model figures below are from Start at 124 cycles.
+(`doc/failures.rst`), so the model figures below are from Start at 124 cycles. ci-13's loop benches ran their four
+loops and then stopped, because the bench still saved C1 under the filter's old inner node name, which the precharge
+had made a port; the bench now reads the synthesizer's c1 net, checked on a 0.3 ns run of the same deck. ci-13 was
+stopped at 04:50 UTC, before its fault phase, with SIGNOFF FAIL on those three failures.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
@@ -85,7 +88,9 @@ The runs lt1-tt (commit 0219df7, 2026-12-25 from 00:35 UTC), ls1-ss_hot (059b3fb
 ss_hot and ff_cold runs had the pump's output capacitance in the model's load, which the model now leaves out: a
 replay of the model alone on ls1-ss_hot's transistor records without it read 18.72 % on the frequency step. The
 setup slack of ci-13 missed its row on a path from the self-test's pair counter to the calibration cause, which the
-self-test now ends in a register; the flow has not been rerun on the change yet, so that row is unconfirmed.
+self-test now ends in a register. The flow bench on the final logic (run flow-fix2, `signoff sim signoff/synth.toml
+flow` on commit 49ef271, 2026-12-25 from 04:35 UTC) gave 0 violations, 0.490 ns of setup slack and 0.139 ns of hold
+slack.
 
 The project adds rows of its own:
 
@@ -94,7 +99,7 @@ The project adds rows of its own:
 | Least phase margin over the vtune span that calibration can leave (deg) | at least 55 | 61.32 | 56.58 | 63.68 | model, ci-13 |
 | Frequency error over the loop's last ten cycles, worse channel (ppm) | at most 160 | 54.6 | 63.8 | 98.9 | schematic with extracted bank, runs lt1-tt, ls1-ss_hot, lf1-ff_cold |
 | Model's vtune load against the transistor loop's (%) | at most 10 | 28.43 |  |  | model and schematic with extracted bank, run lt1-tt |
-| Losses of lock in the drift cases, both channels and directions | 0 |  |  | 0 | model on the schematic with extracted bank, ci-13 |
+| Losses of lock in the drift cases, both channels and directions | 0 | 0 |  | 0 | model on the schematic with extracted bank, ci-13 |
 | Oscillator loop gain, band 15, at ss, 1.71 V, -40 C | at least 2.5 |  | 4.37 |  | schematic with extracted bank, ci-12 |
 | Lock window, reference ahead and divided clock ahead (ns) | 0.7 to 1.5 | 0.746 / 0.746 | 1.098 / 1.098 | 0.840 / 0.840 | schematic, ci-13 |
 | Loop filter zero resistance (kOhm) | 18 to 30 | 23.38 | 26.56 | 20.07 | schematic, ci-13 |
@@ -107,8 +112,10 @@ The project adds rows of its own:
 
 The drift bench at ss_hot stopped in ci-13 in its case that calibrates at -40 C, where Start at 124 cycles left the
 first count window too low from 0 V. With Start at 160 cycles the model on that run's files calibrates and holds
-lock in both directions (`doc/failures.rst`); at tt the drift bench had not ended. At ff_cold, drift to and from
-85 C lost no lock, with 59.71 degrees of least margin and vtune at most 425 mV from vmid.
+lock in both directions (`doc/failures.rst`). At tt the four ends (-40 C, 85 C, 1.71 V and 1.89 V) lost no lock in
+either direction, with 56.16 degrees of least margin, vtune at most 294 mV from vmid and the bandwidth between 1.42
+and 2.65 MHz along the paths. At ff_cold, drift to and from 85 C lost no lock, with 59.71 degrees of least margin
+and vtune at most 425 mV from vmid.
 
 The rows that are not met, and the parts not built, stand in `signoff/pending`. The loop bench judges the model
 on the loop's response to a step. Each channel's transistor loop runs held and stepped from the same preset state,
@@ -195,8 +202,8 @@ Rehearsal ci-13 (commit 2299daa, clean clone, empty HOME, 8 cores, from 03:22 UT
 the loop bench's loops three at a time and the drift bench's ends on three decks in all. The model benches ended
 about 25 minutes in, the noise bench after 49.3 minutes and the drift bench at ff_cold after about 70. The load
 average stayed between 14 and 19. The loop benches' characterisations and open-loop passes took about 38 minutes,
-and their first three loops about 35 more, so a fourth loop after them would have ended the rows near 100 minutes,
-before a fault phase that still held the model bench's fault. ci-13 had not ended when this was written, so no whole
+and their first three loops about 35 more, so with the fourth loop the rows ended about 90 minutes in, before a
+fault phase that still held the model bench's fault. ci-13 was stopped at 04:50 UTC, after its rows, so no whole
 wall or CPU time is given for it. The 45 minutes that a whole run must take are not met, and the item ci-time in
 `signoff/pending` stays open. Since ci-13 the loops run four at a time, the drift bench gives each end a deck, and
 the model bench's fault is left out of the fault phase.
