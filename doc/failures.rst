@@ -1481,3 +1481,22 @@ filter's 14 us instead of through the diode, and the frequency is still moving w
 On the chip the oscillator runs for about 30 us with the bypass on before the loop closes. The filter is taken out
 of the product again. The fix to try is to preset vbp in the loop decks' open-loop passes, as the varactor bias
 nodes are.
+
+Self-test path past the slow corner's setup
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In rehearsal ci-13 (commit 2299daa, 2026-12-25 from 03:22 UTC) the flow bench read -1.568 ns of setup slack at the
+slow corner, on a path from the self-test's pair counter through the count mux, the margin subtraction and the
+stuck-bit flags into the calibration cause register. The same flow had read 0.484 ns with Start at 100 cycles
+(run pc-flow, commit 8aefb8e), so a change of one constant moved synthesis enough to expose a path with no margin.
+The self-test now judges its stuck bits in a state of its own, a cycle after the last pair, so the comparison ends
+in the ``moved`` register. Run flow-fix2 (commit 49ef271, from 04:35 UTC) read 0.490 ns of setup and 0.139 ns of
+hold slack, with no violation. The logic bench passes all 88 cases on the change.
+
+C1 probed under the filter's old node name
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ci-13's loop benches ran their four 500 ns loops and then stopped with ngspice's "no such vector
+xsynth.xfilter.zero", because the load measure saved C1 under the filter's inner node, which the precharge had made
+the filter's port ``c1``. The bench now saves the synthesizer's ``c1`` net. A 0.3 ns run of ci-13's own N = 24 deck
+with that name wrote the column, but no loop bench has run whole since.
