@@ -59,7 +59,11 @@ self-test judges its stuck bits a cycle later and Start lasts 160 cycles, for th
 (`doc/failures.rst`), so the model figures below are from Start at 124 cycles. ci-13's loop benches ran their four
 loops and then stopped, because the bench still saved C1 under the filter's old inner node name, which the precharge
 had made a port; the bench now reads the synthesizer's c1 net, checked on a 0.3 ns run of the same deck. ci-13 was
-stopped at 04:50 UTC, before its fault phase, with SIGNOFF FAIL on those three failures.
+stopped at 04:50 UTC, before its fault phase, with SIGNOFF FAIL on those three failures. Run loop-final-ss, the loop bench at ss_hot on
+the final loop bench and circuits (`signoff sim signoff/synth.toml loop --corner ss_hot` on commit 6b35b92, 2026-12-25
+from 04:50 UTC, alone on the machine, 17.9 minutes and 61.5 CPU-minutes, schematic with extracted bank), read 7.54 %
+on the phase step, 19.17 % on the frequency step, lock_ps 38.60 ps, 61.2 ppm over the last ten cycles, and the model's
+vtune load 28.46 % low (1.367 against 1.911 pF).
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
