@@ -255,3 +255,37 @@ def test_garbled_curves_fail(change, complaint):
     text = params.format_curves(curve_values())
     with pytest.raises(params.ParamsError, match=complaint):
         params.parse_curves(change(text))
+
+
+# Bias presets of the oscillator runs
+
+def bias_levels():
+    return {7: (1.749267, {0.35: {"quiet": 1.74950, "xp0": 1.90112}, 0.9: {"quiet": 1.74890, "xp0": 1.89626}}),
+            3: (1.749266, {0.9: {"quiet": 1.74900, "xp0": 1.88836}})}
+
+
+def test_bias_levels_round_trip(tmp_path):
+    path = tmp_path / "bias_levels.txt"
+    params.write_bias_levels(path, bias_levels())
+    read = params.read_bias_levels(path)
+    assert sorted(read) == [3, 7]
+    assert read[7][0] == pytest.approx(1.749267)
+    assert read[7][1][0.35] == pytest.approx({"quiet": 1.74950, "xp0": 1.90112})
+    assert read[3][1][0.9]["xp0"] == pytest.approx(1.88836)
+    assert params.parse_bias_levels("") == {}
+
+
+@pytest.mark.parametrize("change, complaint", [
+    (lambda text: text.replace("bias 3", "bais 3"), "unknown record"),
+    (lambda text: text.replace("bias 3", "bias 16"), "code"),
+    (lambda text: text + text.splitlines()[0] + "\n", "repeated"),
+    (lambda text: text.replace("1.749267 quiet 1.749500", "1.749300 quiet 1.749500"), "two settled levels"),
+    (lambda text: text.replace("quiet 1.749500 xp0", "xn0 1.749500 xp0"), "other nodes"),
+    (lambda text: text.replace("quiet 1.749000 xp0", "xp0 1.749000 xp0"), "node xp0 repeated"),
+    (lambda text: text.replace(" xp0 1.888360", " xp0"), "node-level pairs"),
+    (lambda text: text.replace("xp0 1.888360", "xp0 x"), "not a number"),
+])
+def test_garbled_bias_levels_fail(change, complaint):
+    text = params.format_bias_levels(bias_levels())
+    with pytest.raises(params.ParamsError, match=complaint):
+        params.parse_bias_levels(change(text))

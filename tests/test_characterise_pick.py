@@ -168,3 +168,24 @@ def test_picked_script_refuses_what_the_search_cannot_use(tmp_path, monkeypatch,
     with pytest.raises(SystemExit) as stop:
         run.main()
     assert stop.value.code != 0
+
+
+def test_script_writes_the_bias_levels_of_its_preset_runs(tmp_path):
+    run = script()
+    setup = FakeSetup(tmp_path)
+    setup.bias = ["quiet", "xp0"]
+    done = {"bias_levels": {7: (1.7493, {"quiet": 1.7489, "xp0": 1.8960})},
+            "bias_levels_at": {7: {0.9: {"quiet": 1.7489, "xp0": 1.8960}, 1.45: {"quiet": 1.7487, "xp0": 1.8890}}}}
+    path = tmp_path / "bias_levels.txt"
+    run.write_bias_levels(path, setup, done)
+    levels = params.read_bias_levels(path)
+    assert levels[7][0] == pytest.approx(1.7493)
+    assert levels[7][1][1.45]["xp0"] == pytest.approx(1.8890)
+
+    # A core without bias nodes leaves an empty file, and one with them but no preset run fails
+    setup.bias = []
+    run.write_bias_levels(path, setup, {})
+    assert params.read_bias_levels(path) == {}
+    setup.bias = ["quiet"]
+    with pytest.raises(characterise.Failure, match="no curve run was preset"):
+        run.write_bias_levels(path, setup, {})

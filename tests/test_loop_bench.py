@@ -3,6 +3,7 @@
 import importlib.machinery
 import importlib.util
 import math
+import sys
 from pathlib import Path
 
 import pytest
@@ -154,3 +155,46 @@ def test_cycle_mean_takes_whole_cycles():
     assert bench.cycle_mean(times, values, tank, 1.2e-9, 14.7e-9) == pytest.approx(1.0, abs=1e-3)
     with pytest.raises(SystemExit):
         bench.cycle_mean(times, values, tank, 2.2e-9, 2.9e-9)
+
+
+# Open-loop start presets
+
+sys.path.insert(0, str(RUN.parents[1] / "characterise"))
+import presets  # noqa: E402
+
+LEVELS = {7: (1.7493, {0.35: {"quiet": 1.7490, "xp0": 1.9100}, 0.9: {"quiet": 1.7489, "xp0": 1.8960},
+                       1.45: {"quiet": 1.7487, "xp0": 1.8890}})}
+
+
+def test_start_levels_take_the_presets_at_the_pick():
+    targets, history = bench.start_levels({"band": 7, "vtune": 0.625}, ["quiet", "xp0"], LEVELS, presets, "n24")
+    assert targets == pytest.approx({"vtune": 0.625, f"{bench.CORE}.quiet": 1.7493, f"{bench.CORE}.xp0": 1.7493})
+    assert history["vtune"] == [(0.0, None)]
+
+    # Halfway from 0.35 V to 0.9 V, 153 mV above the settled level
+    preset, offset = history[f"{bench.CORE}.xp0"][0]
+    assert preset == pytest.approx(0.1537, abs=1e-9) and offset is None
+    assert history[f"{bench.CORE}.quiet"][0][0] == pytest.approx(-0.00035, abs=1e-9)
+
+
+def test_start_levels_without_bias_nodes_preset_vtune_alone():
+    targets, history = bench.start_levels({"band": 3, "vtune": 0.88}, [], {}, presets, "n25")
+    assert targets == {"vtune": 0.88}
+    assert history == {"vtune": [(0.0, None)]}
+
+
+@pytest.mark.parametrize("band, bias", [(3, ["quiet"]), (7, ["quiet", "xn0"])])
+def test_start_levels_refuse_a_band_or_node_the_characterisation_lacks(band, bias):
+    with pytest.raises(SystemExit):
+        bench.start_levels({"band": band, "vtune": 0.88}, bias, LEVELS, presets, "n24")
+
+
+def test_refine_takes_the_first_offset_off_then_follows_the_secant():
+    runs = [(0.140, None)]
+    bench.refine(runs, 0.002, presets)
+    assert runs == [(0.140, 0.002), (pytest.approx(0.138), None)]
+
+    # The second run halved the offset for a 2 mV step, so the gain is 0.5 and the next step is 2 mV more
+    bench.refine(runs, 0.001, presets)
+    assert runs[-2] == (pytest.approx(0.138), 0.001)
+    assert runs[-1][0] == pytest.approx(0.136)

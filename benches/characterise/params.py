@@ -236,3 +236,61 @@ def write_curves(path, values):
     text = format_curves(values)
     with open(path, "w") as handle:
         handle.write(text)
+
+
+# Bias presets of the oscillator runs
+
+def format_bias_levels(levels):
+    """Settled level and preset levels of each band's bias nodes at each vtune level, read back.
+
+    levels maps a band to (settled level, {vtune level: {node: preset level}}).
+    """
+    lines = []
+    for band, (target, at) in sorted(levels.items()):
+        for vtune, nodes in sorted(at.items()):
+            lines.append(f"bias {band} {vtune:.4f} {target:.6f} " +
+                         " ".join(f"{node} {value:.6f}" for node, value in nodes.items()))
+    text = "".join(f"{line}\n" for line in lines)
+    parse_bias_levels(text)
+    return text
+
+
+def parse_bias_levels(text):
+    """Each band's (settled level, {vtune level: {node: preset level}}) from bias records."""
+    levels = {}
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#", 1)[0].split()
+        if not line:
+            continue
+        where = f"line {number} ({line[0]})"
+        if line[0] != "bias":
+            raise ParamsError(f"{where}: unknown record")
+        if len(line) < 6 or len(line) % 2:
+            raise ParamsError(f"{where}: expected a band, vtune, settled level and node-level pairs")
+        band = _code(line[1], BANDS, where)
+        vtune, target = _number(line[2], where), _number(line[3], where)
+        nodes = {}
+        for node, value in zip(line[4::2], line[5::2]):
+            if node in nodes:
+                raise ParamsError(f"{where}: node {node} repeated")
+            nodes[node] = _number(value, where)
+        known_target, at = levels.setdefault(band, (target, {}))
+        if abs(known_target - target) > 1e-9:
+            raise ParamsError(f"{where}: band {band} has two settled levels, {known_target} and {target}")
+        if vtune in at:
+            raise ParamsError(f"{where}: band {band} at {vtune:.4f} V repeated")
+        if at and set(nodes) != set(next(iter(at.values()))):
+            raise ParamsError(f"{where}: band {band} names other nodes at {vtune:.4f} V")
+        at[vtune] = nodes
+    return levels
+
+
+def read_bias_levels(path):
+    with open(path) as handle:
+        return parse_bias_levels(handle.read())
+
+
+def write_bias_levels(path, levels):
+    text = format_bias_levels(levels)
+    with open(path, "w") as handle:
+        handle.write(text)

@@ -55,10 +55,10 @@ def band_search(folder, vdd, say, slots=None):
     return runs
 
 
-def vmid_stage(folder, bands, vdd, say, slots=None):
+def vmid_stage(folder, bands, vdd, say, slots=None, passes=SEARCH_PASSES):
     """Run the given bands at vmid alone, without load runs. Returns each band's run there."""
     bands = sorted(set(bands))
-    run_script(["--out", folder, "--parts", "osc", "--points", "mid", "--no-loads", "--bias-passes", SEARCH_PASSES] +
+    run_script(["--out", folder, "--parts", "osc", "--points", "mid", "--no-loads", "--bias-passes", passes] +
                ([] if len(bands) == params_file.BANDS else ["--bands", ",".join(map(str, bands))]) +
                ([] if slots is None else ["--slots", slots]), "band characterisation", say)
     path = Path(folder) / "curves.txt"
@@ -69,7 +69,7 @@ def vmid_stage(folder, bands, vdd, say, slots=None):
     return runs
 
 
-def searched_bands(folder, vdd, moduli, say, slots=None, levels=2):
+def searched_bands(folder, vdd, moduli, say, slots=None, levels=2, passes=SEARCH_PASSES):
     """Run at vmid only the bands that the band search of each modulus tries, in stages that each cover the next
     levels bits of every search. Returns each band's run there."""
     started = time.monotonic()
@@ -85,21 +85,25 @@ def searched_bands(folder, vdd, moduli, say, slots=None, levels=2):
         if not wanted:
             break
         say(f"band search stage {stage + 1}: bands {', '.join(map(str, wanted))}")
-        runs.update(vmid_stage(Path(folder) / f"stage{stage + 1}", wanted, vdd, say, slots))
+        runs.update(vmid_stage(Path(folder) / f"stage{stage + 1}", wanted, vdd, say, slots, passes))
     else:
         raise StageError(f"the band search still wants bands after five stages of bands {sorted(runs)}")
     say(f"band characterisation of {len(runs)} bands took {(time.monotonic() - started) / 60:.1f} min")
     return runs
 
 
-def picked_bands(folder, bands, say, slots=None, parts=None):
+def picked_bands(folder, bands, say, slots=None, parts=None, load_bands=None, bias_passes=None, bias_levels=None):
     """Run the picked bands at every point with the pump, pfd, divider and filter, and any other parts asked for.
-    Returns the params file's path and records."""
+    load_bands narrows the load runs, bias_passes sets the preset passes, and bias_levels names a file for the
+    bias presets. Returns the params file's path and records."""
     started = time.monotonic()
     picked = sorted(set(bands))
     run_script(["--out", folder, "--bands", ",".join(map(str, picked))] +
                ([] if parts is None else ["--parts", ",".join(parts)]) +
-               ([] if slots is None else ["--slots", slots]), "characterisation", say)
+               ([] if slots is None else ["--slots", slots]) +
+               ([] if load_bands is None else ["--load-bands", ",".join(map(str, sorted(set(load_bands))))]) +
+               ([] if bias_passes is None else ["--bias-passes", bias_passes]) +
+               ([] if bias_levels is None else ["--bias-levels", bias_levels]), "characterisation", say)
     path = Path(folder) / "params.txt"
     try:
         records = params_file.read(path, bands=picked)
