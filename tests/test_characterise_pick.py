@@ -189,3 +189,23 @@ def test_script_writes_the_bias_levels_of_its_preset_runs(tmp_path):
     setup.bias = ["quiet"]
     with pytest.raises(characterise.Failure, match="no curve run was preset"):
         run.write_bias_levels(path, setup, {})
+
+
+def test_timing_step_sets_the_pfd_and_divider_steps(tmp_path):
+    setup = FakeSetup(tmp_path)
+    for job in (characterise.pfd_job, characterise.divider_job):
+        assert "tran 2p " in job(setup).deck
+        deck = job(setup, "10p").deck
+        assert "tran 10p " in deck and deck.rstrip().endswith(".end")
+        assert " 0 10p\n" in deck
+
+
+@pytest.mark.parametrize("step", ["10", "10ps", "p", "1e-11"])
+def test_script_refuses_a_garbled_timing_step(tmp_path, monkeypatch, step):
+    run = script()
+    monkeypatch.setattr(run.bench, "Setup", lambda folder, parts: FakeSetup(tmp_path))
+    monkeypatch.setattr(run.bench, "run_jobs", lambda jobs, slots: pytest.fail("no deck may run"))
+    monkeypatch.setattr(sys, "argv", ["run", "--out", str(tmp_path), "--timing-step", step])
+    with pytest.raises(SystemExit) as stop:
+        run.main()
+    assert stop.value.code != 0

@@ -125,9 +125,11 @@ def test_picked_bands_passes_the_loads_passes_and_levels(monkeypatch, tmp_path):
     monkeypatch.setattr(stages, "run_script", lambda arguments, what, say: calls.append(list(map(str, arguments))))
     monkeypatch.setattr(stages.params_file, "read", lambda path, bands: {"band": {band: [] for band in bands}})
     stages.picked_bands(tmp_path, [7, 3], say)
-    assert not {"--load-bands", "--bias-passes", "--bias-levels"} & set(calls[0])
-    stages.picked_bands(tmp_path, [7, 3], say, load_bands=[7], bias_passes=4, bias_levels=tmp_path / "levels.txt")
+    assert not {"--load-bands", "--bias-passes", "--bias-levels", "--timing-step"} & set(calls[0])
+    stages.picked_bands(tmp_path, [7, 3], say, load_bands=[7], bias_passes=4, bias_levels=tmp_path / "levels.txt",
+                        timing_step="10p")
     arguments = calls[1]
+    assert arguments[arguments.index("--timing-step") + 1] == "10p"
     assert arguments[arguments.index("--load-bands") + 1] == "7"
     assert arguments[arguments.index("--bias-passes") + 1] == "4"
     assert arguments[arguments.index("--bias-levels") + 1] == str(tmp_path / "levels.txt")

@@ -62,6 +62,8 @@ BIAS = {"stop": 6e-9, "window": (3.5e-9, 5.5e-9), "start_window": 0.1e-9, "passe
         "limit": 1e-3, "curve_limit": 2e-3, "instance": "xcore"}
 CLOCK_EDGE = 40e-12
 REFERENCE_EDGE = 60e-12
+# Fixed step of the PFD overlap and divider delay decks
+TIMING_STEP = "2p"
 
 # Output impedance of the bias cell's vset at vmid and tt, ladder tap and transmission gate (6.5 kOhm at vlo and
 # 8.2 kOhm at vhi)
@@ -1185,11 +1187,11 @@ def pump_job(setup):
     return Job("pump", setup.folder / "pump", deck, read)
 
 
-def pfd_job(setup):
+def pfd_job(setup, step=TIMING_STEP):
     period = 1.0 / REFERENCE_HZ
     fields = {**setup.fields("pfd"), "delay": "2n", "edge": f"{REFERENCE_EDGE:.4e}",
               "width": f"{period / 2 - REFERENCE_EDGE:.6e}", "period": f"{period:.6e}",
-              "stop": f"{2e-9 + 2.5 * period:.4e}", "step": "2p"}
+              "stop": f"{2e-9 + 2.5 * period:.4e}", "step": step}
     deck = fill("pfd.cir", fields)
 
     def read(folder, text, done):
@@ -1201,10 +1203,10 @@ def pfd_job(setup):
     return Job("pfd", setup.folder / "pfd", deck, read)
 
 
-def divider_job(setup):
+def divider_job(setup, step=TIMING_STEP):
     period = 1.0 / (MODULUS * REFERENCE_HZ)
     stop = 0.2e-9 + 2.6 * MODULUS * period
-    deck = fill("divider.cir", {**setup.fields("divider"), **clock_fields(setup, f"{stop:.4e}", "2p")})
+    deck = fill("divider.cir", {**setup.fields("divider"), **clock_fields(setup, f"{stop:.4e}", step)})
 
     def read(folder, text, done):
         wave = read_wrdata(folder / "divider.txt")

@@ -92,10 +92,12 @@ def searched_bands(folder, vdd, moduli, say, slots=None, levels=2, passes=SEARCH
     return runs
 
 
-def picked_bands(folder, bands, say, slots=None, parts=None, load_bands=None, bias_passes=None, bias_levels=None):
+def picked_bands(folder, bands, say, slots=None, parts=None, load_bands=None, bias_passes=None, bias_levels=None,
+                 timing_step=None):
     """Run the picked bands at every point with the pump, pfd, divider and filter, and any other parts asked for.
-    load_bands narrows the load runs, bias_passes sets the preset passes, and bias_levels names a file for the
-    bias presets. Returns the params file's path and records."""
+    load_bands narrows the load runs, bias_passes sets the preset passes, bias_levels names a file for the bias
+    presets, and timing_step sets the step of the PFD and divider decks. Returns the params file's path and
+    records."""
     started = time.monotonic()
     picked = sorted(set(bands))
     run_script(["--out", folder, "--bands", ",".join(map(str, picked))] +
@@ -103,7 +105,8 @@ def picked_bands(folder, bands, say, slots=None, parts=None, load_bands=None, bi
                ([] if slots is None else ["--slots", slots]) +
                ([] if load_bands is None else ["--load-bands", ",".join(map(str, sorted(set(load_bands))))]) +
                ([] if bias_passes is None else ["--bias-passes", bias_passes]) +
-               ([] if bias_levels is None else ["--bias-levels", bias_levels]), "characterisation", say)
+               ([] if bias_levels is None else ["--bias-levels", bias_levels]) +
+               ([] if timing_step is None else ["--timing-step", timing_step]), "characterisation", say)
     path = Path(folder) / "params.txt"
     try:
         records = params_file.read(path, bands=picked)
