@@ -68,7 +68,7 @@ def test_searched_bands_run_only_the_trials_of_both_searches(monkeypatch, tmp_pa
     # Bands 2.07 GHz less 20 MHz a code: N = 24 ends on band 7 and N = 25 on band 3
     stages_run = []
 
-    def stage(folder, bands, vdd, say, slots=None, passes=stages.SEARCH_PASSES):
+    def stage(folder, bands, vdd, say, slots=None):
         stages_run.append((Path(folder).name, list(bands)))
         return {band: table()[band][0] for band in bands}
 
@@ -84,7 +84,7 @@ def test_searched_bands_run_only_the_trials_of_both_searches(monkeypatch, tmp_pa
 def test_searched_bands_one_bit_a_stage(monkeypatch, tmp_path):
     asked = []
 
-    def stage(folder, bands, vdd, say, slots=None, passes=stages.SEARCH_PASSES):
+    def stage(folder, bands, vdd, say, slots=None):
         asked.append(list(bands))
         return {band: table()[band][0] for band in bands}
 
@@ -95,7 +95,7 @@ def test_searched_bands_one_bit_a_stage(monkeypatch, tmp_path):
 
 
 def test_searched_bands_fail_with_a_stage(monkeypatch, tmp_path):
-    def stage(folder, bands, vdd, say, slots=None, passes=stages.SEARCH_PASSES):
+    def stage(folder, bands, vdd, say, slots=None):
         raise stages.StageError(f"{folder}/curves.txt: no run of bands [8]")
 
     monkeypatch.setattr(stages, "vmid_stage", stage)
@@ -133,17 +133,6 @@ def test_picked_bands_passes_the_loads_passes_and_levels(monkeypatch, tmp_path):
     assert arguments[arguments.index("--load-bands") + 1] == "7"
     assert arguments[arguments.index("--bias-passes") + 1] == "4"
     assert arguments[arguments.index("--bias-levels") + 1] == str(tmp_path / "levels.txt")
-
-
-def test_searched_bands_pass_the_bias_passes_on(monkeypatch, tmp_path):
-    calls = []
-    monkeypatch.setattr(stages, "run_script", lambda arguments, what, say: calls.append(list(map(str, arguments))))
-    monkeypatch.setattr(stages.params_file, "read_curves",
-                        lambda path: {"curves": {band: table()[band] for band in range(16)}})
-    monkeypatch.setattr(stages, "vmid_runs", lambda curves, vdd, bands: {band: table()[band][0] for band in bands})
-    stages.searched_bands(tmp_path, 1.8, [24, 25], say, passes=2)
-    assert len(calls) == 2
-    assert all(arguments[arguments.index("--bias-passes") + 1] == "2" for arguments in calls)
 
 
 def test_picked_bands_fails_with_its_script(monkeypatch, tmp_path):

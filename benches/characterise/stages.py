@@ -55,10 +55,10 @@ def band_search(folder, vdd, say, slots=None):
     return runs
 
 
-def vmid_stage(folder, bands, vdd, say, slots=None, passes=SEARCH_PASSES):
+def vmid_stage(folder, bands, vdd, say, slots=None):
     """Run the given bands at vmid alone, without load runs. Returns each band's run there."""
     bands = sorted(set(bands))
-    run_script(["--out", folder, "--parts", "osc", "--points", "mid", "--no-loads", "--bias-passes", passes] +
+    run_script(["--out", folder, "--parts", "osc", "--points", "mid", "--no-loads", "--bias-passes", SEARCH_PASSES] +
                ([] if len(bands) == params_file.BANDS else ["--bands", ",".join(map(str, bands))]) +
                ([] if slots is None else ["--slots", slots]), "band characterisation", say)
     path = Path(folder) / "curves.txt"
@@ -69,7 +69,7 @@ def vmid_stage(folder, bands, vdd, say, slots=None, passes=SEARCH_PASSES):
     return runs
 
 
-def searched_bands(folder, vdd, moduli, say, slots=None, levels=2, passes=SEARCH_PASSES):
+def searched_bands(folder, vdd, moduli, say, slots=None, levels=2):
     """Run at vmid only the bands that the band search of each modulus tries, in stages that each cover the next
     levels bits of every search. Returns each band's run there."""
     started = time.monotonic()
@@ -85,7 +85,7 @@ def searched_bands(folder, vdd, moduli, say, slots=None, levels=2, passes=SEARCH
         if not wanted:
             break
         say(f"band search stage {stage + 1}: bands {', '.join(map(str, wanted))}")
-        runs.update(vmid_stage(Path(folder) / f"stage{stage + 1}", wanted, vdd, say, slots, passes))
+        runs.update(vmid_stage(Path(folder) / f"stage{stage + 1}", wanted, vdd, say, slots))
     else:
         raise StageError(f"the band search still wants bands after five stages of bands {sorted(runs)}")
     say(f"band characterisation of {len(runs)} bands took {(time.monotonic() - started) / 60:.1f} min")
