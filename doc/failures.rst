@@ -1376,6 +1376,38 @@ printed every figure as ci-10 did, with its search at 484.5 CPU-seconds against 
 about 38 CPU-minutes a whole run (12 edge runs, 18 loop search, 9 spur search), from tt costs only; no whole run
 has been made.
 
+Loop bench slow ahead of its loops
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run base-tt (the loop bench on commit 8c4ab0f at tt, 2026-12-25 from 06:55 UTC, schematic with the extracted bank,
+on a machine that other runs held at a load of 8 to 10) spent 9.9 minutes and about 16 CPU-minutes before its four
+loops started (its 71.5 CPU-minutes less about 55.6 in the loops, as ps read them at their end). The open-loop passes started the core's bias nodes at their operating point, about 89 mV below the
+level that they settle at once the tank swings, and needed six passes of two 8 ns decks to bring them within
+0.5 mV. The picked bands' characterisation ran its 94 ns load decks on both bands, although their loads differ by
+at most 0.2 % between 0.8 and 1.0 V (1.313 / 1.312 pF at 0.8 V and 1.235 / 1.237 pF at vmid, bands 7 and 3), and
+ran the PFD and divider decks at a 2 ps step.
+
+The open-loop passes now start the bias nodes from the presets that the characterisation's own oscillator runs of
+the same band settled on, taken straight between its vtune levels at the channel's vtune (``--bias-levels``). The
+core's settled level is the same in the oscillator fixture and in the loop deck to 1 uV at tt (1.749267 V), and the
+first pass lands within 0.6 mV on the bias nodes, so two passes do where six did. A pass after the first stops
+1 ns after the divider edge that the pass before found, where it stopped at 8 ns. The load runs take the N = 24
+band alone, the picked bands take four bias passes instead of six (one at vmid, then three with the window's ends,
+the least that the script allows), and the PFD and divider decks run at the loop decks' 10 ps. At tt the 10 ps
+step moves the PFD overlap from 300.8 to 301.7 ps and the divider delay from 371.78 to 371.84 ps, and the four
+passes leave every start offset within 0.07 mV and give the same curves to 10 kHz as six did.
+
+A first try with two bias passes in the band search as well stopped the bench (run cut1-tt, commit 9577000,
+2026-12-25 from 07:26 UTC): band 4 ended its last pass with xn0 33.49 mV from its level, against the script's 1 mV
+check. The band search keeps its four passes.
+
+Run cut2-tt (commit 287df74, from 07:28 UTC, the same machine load) spent 4.9 minutes and 10.0 CPU-minutes before
+its loops: 3.2 in the band search, 5.8 in the picked bands' characterisation and 1.0 in two open-loop passes. Every
+loop figure moved by far less than its margin (``doc/model.rst``, Loop bench cost). The aim of 4 CPU-minutes is
+not reached. What is left is set by what the model's file must hold: two whole curves, the load at five points and
+the pump at every trim code, which the characterisation cannot give in fewer runs, and the band search's nine bands
+with four bias passes each.
+
 Drift bench over its time with every band at vmid
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

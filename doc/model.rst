@@ -159,9 +159,8 @@ takes the mean divided-minus-reference phase and the net pump charge per cycle o
 from 180 ns, since the pump's pulse charge settles for about 150 ns from its start state. The static phase is read
 where the charge crosses zero between the two runs, and the part fails when the two do not bracket zero. The lead
 runs take the static phase bench's step control (trap with trtol=1 and chgtol=1e-16). The part adds two 232 ns
-runs with the divider at full speed, so it runs only when asked for (``--parts`` with ``static``). The loop bench
-asks for it in its second stage, and the model and noise benches do not. A file without ``static_phase_s``
-gives no pump offset.
+runs with the divider at full speed, so it runs only when asked for (``--parts`` with ``static``). The loop, model
+and noise benches leave it out. A file without ``static_phase_s`` gives no pump offset.
 
 The model bench
 ~~~~~~~~~~~~~~~
@@ -377,6 +376,12 @@ held, and once stepped at 50 ns. N = 24 takes a 200 ps reference phase step and 
 frequency step. The model runs the same four cases from the same preset state, with the first reference edge where
 the deck puts it, and takes nothing from the transistor runs.
 
+The open-loop passes start the bias nodes from the presets that the bench's own characterisation settled on for the
+channel's band, taken straight between its vtune levels at the channel's vtune, and vtune at the value that the
+band's curve gives for the channel. Each pass runs both channels to their first divider edge with the reference held
+low, and the passes end once vtune is within 3 mV and every bias node within 0.5 mV of its level over the last
+1.5 ns before that edge.
+
 The response is the stepped run less the held run at each reference edge. The start transient, the early first
 divided edge after the counters' preset, the static phase and the deck's own trap error on the pump's ripple are the
 same in both runs of a pair, so they cancel, and what is left is the loop's gain and dynamics. The figure is the
@@ -398,7 +403,8 @@ the step of vtune, each averaged over whole tank cycles in a window that ends 0.
 edge and in one from 1 to 5 ns after its divided edge. The charge that has left through R by the second window is
 taken off, with R from the bench's characterisation, and the rest over the step of vtune is the load
 (``load_pf``). ``model load`` gives the model's at the held run's vtune before the step (``model_load_pf``), and the
-project's row ``model_vtune_load`` holds the two within 10 %. The transistor side includes everything on the node
+project's row ``model_vtune_load`` holds the two within 10 %. The bench's load runs take the N = 24 band alone, so
+the model's load is that band's. The transistor side includes everything on the node
 besides the pump's output switches: the filter's MIM share, the varactors, the pump's own gates, the monitor and the
 wire.
 
@@ -483,6 +489,80 @@ On lt1-tt's records the model with the pump's output capacitance, replayed alone
 bench run), reads 3.49 % on the phase step and 14.36 % on the frequency step, and its load is 1.769 pF against the
 transistors' 1.886 pF (6.2 %). The frequency step's difference comes from the transistors' tail, which falls faster
 than the model's at tt and ss_hot. ``doc/failures.rst`` keeps the trace.
+
+Loop bench cost
+~~~~~~~~~~~~~~~
+
+Before its loops the bench runs three stages, each timed in its log with the CPU time of its finished processes:
+
+#. the band search, every band that either channel's search can try at vmid with four bias passes, two bits of
+   both searches a stage (nine bands at tt);
+#. the picked bands at every point with the pump, PFD, divider and filter, with four bias passes, the load runs
+   on the N = 24 band alone, the PFD and divider decks at 10 ps (``--timing-step 10p``), and the bias presets
+   written for the next stage (``--bias-levels``);
+#. the open-loop passes, two decks a pass, from the characterisation's bias presets.
+
+The runs below are ``signoff sim signoff/synth.toml loop --corner C --out build/signoff/NAME`` on the schematic with
+the drawn bank's capacitance-only extraction, one at a time, with other engineers' runs holding the machine at a
+load of 8 to 10. Wall and CPU time of the whole run are those that ``time`` gave for the signoff command, CPU as
+user and system time. Run base-tt is the bench as it was (commit 8c4ab0f, 2026-12-25 from 06:55 UTC), whose log
+gives no CPU time by stage. Run cut2-tt is on commit 287df74 (from 07:28 UTC).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - base-tt, wall (min)
+     - cut2-tt, wall / CPU (min)
+   * - Band search
+     - 2.8
+     - 2.0 / 3.2
+   * - Picked bands' characterisation
+     - 4.6
+     - 2.4 / 5.8
+   * - Open-loop passes
+     - 2.5 (six passes)
+     - 0.5 / 1.0 (two passes)
+   * - Four loops side by side
+     - 19.5
+     - 16.8 / 56.5
+   * - Whole run
+     - 29.5 / 71.5 CPU
+     - 21.7 / 66.6 CPU
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - base-tt
+     - cut2-tt
+   * - lock_ps (ps), last_ppm (ppm)
+     - 40.08 / 56.7
+     - 40.39 / 54.0
+   * - Phase step, response difference (%)
+     - 4.80
+     - 4.77
+   * - Frequency step, response difference (%)
+     - 14.02
+     - 14.03
+   * - Load on vtune, transistors / model (pF)
+     - 1.8850 / 1.3503
+     - 1.8855 / 1.3492
+   * - Load difference (%)
+     - 28.37
+     - 28.45
+   * - Power, N = 24 held (mW)
+     - 12.211
+     - 12.211
+   * - Start presets of vtune, N = 24 / N = 25 (mV)
+     - -5.0 / -16.0
+     - -6.7 / -18.7
+
+Both runs picked bands 7 and 3 with the same counts and the same vtune (0.8769 and 0.8777 V), and the two
+characterisations gave the same curves to 10 kHz. vtune starts a few millivolts apart, inside the 3 mV that the
+passes allow on their last offset, and every settled phase moved by less than 0.2 ps. The loops themselves were
+not changed, and at tt under this load they cost 56.5 CPU-minutes, over the 48 that the 45-minute CI budget gives
+them. The stages before them come to 10.0 CPU-minutes against an aim of 4 (``doc/failures.rst``).
 
 Scenarios
 ---------
