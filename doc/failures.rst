@@ -1403,8 +1403,10 @@ check. The band search keeps its four passes.
 
 Run cut2-tt (commit 287df74, from 07:28 UTC, the same machine load) spent 4.9 minutes and 10.0 CPU-minutes before
 its loops: 3.2 in the band search, 5.8 in the picked bands' characterisation and 1.0 in two open-loop passes. Every
-loop figure moved by far less than its margin (``doc/model.rst``, Loop bench cost). The aim of 4 CPU-minutes is
-not reached. What is left is set by what the model's file must hold: two whole curves, the load at five points and
+loop figure moved by far less than its margin (``doc/model.rst``, Loop bench cost). Run cut2-ff (the same commit
+at ff_cold, from 07:51 UTC) spent 8.0 minutes and 13.1 CPU-minutes before its loops, 6.5 of them in the picked
+bands' characterisation and 3.1 in four open-loop passes, since vtune's 70 mV lift there disturbs the bias nodes'
+first correction. Every row that it judges is met. The aim of 4 CPU-minutes is not reached. What is left is set by what the model's file must hold: two whole curves, the load at five points and
 the pump at every trim code, which the characterisation cannot give in fewer runs, and the band search's nine bands
 with four bias passes each.
 

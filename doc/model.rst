@@ -506,7 +506,8 @@ The runs below are ``signoff sim signoff/synth.toml loop --corner C --out build/
 the drawn bank's capacitance-only extraction, one at a time, with other engineers' runs holding the machine at a
 load of 8 to 10. Wall and CPU time of the whole run are those that ``time`` gave for the signoff command, CPU as
 user and system time. Run base-tt is the bench as it was (commit 8c4ab0f, 2026-12-25 from 06:55 UTC), whose log
-gives no CPU time by stage. Run cut2-tt is on commit 287df74 (from 07:28 UTC).
+gives no CPU time by stage. Runs cut2-tt (from 07:28 UTC) and cut2-ff (ff_cold, from 07:51 UTC) are on commit
+287df74. No run of the bench as it was was made at ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -514,21 +515,27 @@ gives no CPU time by stage. Run cut2-tt is on commit 287df74 (from 07:28 UTC).
    * - Stage
      - base-tt, wall (min)
      - cut2-tt, wall / CPU (min)
+     - cut2-ff, wall / CPU (min)
    * - Band search
      - 2.8
      - 2.0 / 3.2
+     - 2.8 / 3.5
    * - Picked bands' characterisation
      - 4.6
      - 2.4 / 5.8
+     - 3.5 / 6.5
    * - Open-loop passes
      - 2.5 (six passes)
      - 0.5 / 1.0 (two passes)
+     - 1.7 / 3.1 (four passes)
    * - Four loops side by side
      - 19.5
      - 16.8 / 56.5
+     - 18.7 / 66.4
    * - Whole run
      - 29.5 / 71.5 CPU
      - 21.7 / 66.6 CPU
+     - 26.7 / 79.6 CPU
 
 .. list-table::
    :header-rows: 1
@@ -536,33 +543,62 @@ gives no CPU time by stage. Run cut2-tt is on commit 287df74 (from 07:28 UTC).
    * - Figure
      - base-tt
      - cut2-tt
+     - cut2-ff
+   * - Bands, N = 24 / N = 25
+     - 7 / 3
+     - 7 / 3
+     - 9 / 4
    * - lock_ps (ps), last_ppm (ppm)
      - 40.08 / 56.7
      - 40.39 / 54.0
+     - 81.66 / 107.9
    * - Phase step, response difference (%)
      - 4.80
      - 4.77
+     - 6.07
    * - Frequency step, response difference (%)
      - 14.02
      - 14.03
+     - 12.26
    * - Load on vtune, transistors / model (pF)
      - 1.8850 / 1.3503
      - 1.8855 / 1.3492
+     - 1.7776 / 1.2998
    * - Load difference (%)
      - 28.37
      - 28.45
+     - 26.88
    * - Power, N = 24 held (mW)
      - 12.211
      - 12.211
+     - 14.907
    * - Start presets of vtune, N = 24 / N = 25 (mV)
      - -5.0 / -16.0
      - -6.7 / -18.7
+     - -67.8 / -74.3
 
 Both runs picked bands 7 and 3 with the same counts and the same vtune (0.8769 and 0.8777 V), and the two
 characterisations gave the same curves to 10 kHz. vtune starts a few millivolts apart, inside the 3 mV that the
 passes allow on their last offset, and every settled phase moved by less than 0.2 ps. The loops themselves were
-not changed, and at tt under this load they cost 56.5 CPU-minutes, over the 48 that the 45-minute CI budget gives
-them. The stages before them come to 10.0 CPU-minutes against an aim of 4 (``doc/failures.rst``).
+not changed, and under this load they cost 56.5 CPU-minutes at tt and 66.4 at ff_cold, over the 48 that the
+45-minute CI budget gives them. The stages before them come to 10.0 CPU-minutes at tt and 13.1 at ff_cold, against
+an aim of 4 (``doc/failures.rst``).
+
+At ff_cold the varactors lift vtune by about 70 mV as the oscillation builds, against 7 to 19 mV at tt. The first
+pass starts vtune with no lift, and that offset pulls the bias nodes 1.5 to 1.8 mV from their levels, so the passes
+took four rounds there. Each node's preset follows its own secant, so the pass after vtune's large correction reads
+the bias nodes' response to vtune as their own gain and overshoots (+1.15 mV, then -1.66 mV, then within 0.05 mV).
+A solve of all nodes together, as the characterisation's own passes make, would likely save one pass at ff_cold.
+It was not tried.
+
+A 20 ns copy of the N = 24 held deck at tt shows where the loops spend their time. It took 2035 time points at the
+fixed 10 ps with none rejected, 3.9 Newton iterations a point, and 78 % of the transient's time in the device load,
+against 6 % in factorisation. With KLU it took 39.9 CPU-seconds and with the default sparse solver 50.2, so KLU
+stays. The operating point under the ``.ic`` presets takes about 900 iterations (about 7 s of each deck), and
+``noopiter`` saved 0.3 s of it, so it was left out. No option that keeps trap, the step and the tolerances
+shortens the device load, and the held and stepped decks share their first 50 ns, but ngspice cannot continue two
+runs from one saved state, and an ``.ic`` of every node at 50 ns would drop the integrator's history and so change
+what is simulated.
 
 Scenarios
 ---------
