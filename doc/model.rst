@@ -503,11 +503,11 @@ Before its loops the bench runs three stages, each timed in its log with the CPU
 #. the open-loop passes, two decks a pass, from the characterisation's bias presets.
 
 The runs below are ``signoff sim signoff/synth.toml loop --corner C --out build/signoff/NAME`` on the schematic with
-the drawn bank's capacitance-only extraction, one at a time, with other engineers' runs holding the machine at a
-load of 8 to 10. Wall and CPU time of the whole run are those that ``time`` gave for the signoff command, CPU as
+the drawn bank's capacitance-only extraction, one at a time, while other runs held the machine at a load of 8 to
+10. Wall and CPU time of the whole run are those that ``time`` gave for the signoff command, CPU as
 user and system time. Run base-tt is the bench as it was (commit 8c4ab0f, 2026-12-25 from 06:55 UTC), whose log
 gives no CPU time by stage. Runs cut2-tt (from 07:28 UTC) and cut2-ff (ff_cold, from 07:51 UTC) are on commit
-287df74. No run of the bench as it was was made at ff_cold.
+287df74. The bench as it was has no run at ff_cold on these circuits.
 
 .. list-table::
    :header-rows: 1
