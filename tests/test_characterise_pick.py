@@ -168,3 +168,52 @@ def test_picked_script_refuses_what_the_search_cannot_use(tmp_path, monkeypatch,
     with pytest.raises(SystemExit) as stop:
         run.main()
     assert stop.value.code != 0
+
+
+def test_bias_bands_must_hold_both_ends():
+    print("characterise: the bias passes' bands hold the lowest and highest band that takes presets")
+    run = script()
+    assert run.bias_bands("15,0,10,5", list(range(16))) == [0, 5, 10, 15]
+    assert run.bias_bands("3,7", [3, 7]) == [3, 7]
+    for text, needed in (("5,15", list(range(16))), ("0,10", list(range(16))), ("3,5,7", [3, 7]), ("0,x,15", [0, 15]),
+                         ("", [0, 15])):
+        with pytest.raises(characterise.Failure):
+            run.bias_bands(text, needed)
+
+
+class PresetSetup:
+    vmid = 0.9
+
+    def __init__(self, between):
+        self.between_bands = between
+
+
+def last_pass(bands, levels=(0.35, 0.9)):
+    """A last bias pass in one deck, with presets that rise by 10 mV a band and 1 mV a volt of vtune."""
+    return {(band, level): {"target": 1.6 + 0.001 * band,
+                            "offsets": {"quiet": (0.01 * band + 0.001 * level, 0.0), "xp0": (0.1 + 0.01 * band, 0.0)}}
+            for band in bands for level in levels}
+
+
+def test_kept_presets_fill_the_bands_between_the_run_ones():
+    done = {"bias5_0": last_pass([0, 5, 15])}
+    levels = characterise.kept_bias_levels(PresetSetup([1, 2, 3, 4, 6, 14]), done, ["bias5_0"])
+    assert sorted(levels) == [0, 1, 2, 3, 4, 5, 6, 14, 15]
+    target, values = levels[3]
+    assert target == pytest.approx(1.603)
+    assert values == pytest.approx({"quiet": 1.603 + 0.03 + 0.0009, "xp0": 1.603 + 0.13})
+    assert done["bias_levels_at"][14][0.35]["xp0"] == pytest.approx(1.614 + 0.24)
+    assert characterise.run_bias_levels(PresetSetup([]), done, ["bias5_0"], 2, 0.9)["xp0"] == pytest.approx(1.602 + 0.12)
+
+
+def test_kept_presets_without_bands_between_stay_as_run():
+    done = {"bias5_0": last_pass([0, 15])}
+    levels = characterise.kept_bias_levels(PresetSetup([]), done, ["bias5_0"])
+    assert sorted(levels) == [0, 15]
+    with pytest.raises(characterise.Failure):
+        characterise.run_bias_levels(PresetSetup([]), done, ["bias5_0"], 7, 0.9)
+
+
+def test_kept_presets_fail_for_a_band_outside_the_run_ones():
+    with pytest.raises(characterise.Failure, match="between two"):
+        characterise.kept_bias_levels(PresetSetup([9]), {"bias5_0": last_pass([0, 5])}, ["bias5_0"])

@@ -436,3 +436,32 @@ def test_level_presets_straight_between_the_nearest_levels():
         presets.level_presets({0.35: {"quiet": 1.65}, 0.9: levels[0.9]}, 0.5)
     with pytest.raises(presets.PresetError):
         presets.level_presets({}, 0.9)
+
+
+def test_band_between_takes_the_nearest_run_bands():
+    print("presets: a band between run bands takes their presets straight between them")
+    runs = {0: (1.60, {0.35: {"quiet": 1.65, "xp0": 1.80}, 0.9: {"quiet": 1.66, "xp0": 1.82}}),
+            5: (1.65, {0.35: {"quiet": 1.70, "xp0": 1.90}, 0.9: {"quiet": 1.61, "xp0": 1.92}}),
+            15: (1.55, {0.35: {"quiet": 1.60, "xp0": 2.10}, 0.9: {"quiet": 1.71, "xp0": 2.12}})}
+    target, levels = presets.band_between(runs, 2)
+    assert target == pytest.approx(1.62)
+    assert levels[0.35] == pytest.approx({"quiet": 1.67, "xp0": 1.84})
+    assert levels[0.9] == pytest.approx({"quiet": 1.64, "xp0": 1.86})
+    target, levels = presets.band_between(runs, 13)
+    assert target == pytest.approx(1.57)
+    assert levels[0.9] == pytest.approx({"quiet": 1.69, "xp0": 2.08})
+    assert presets.band_between(runs, 5) == runs[5]
+    backwards = dict(reversed(list(runs.items())))
+    assert presets.band_between(backwards, 2)[1][0.35] == pytest.approx({"quiet": 1.67, "xp0": 1.84})
+
+
+def test_band_between_fails_outside_the_run_bands_or_on_unlike_runs():
+    runs = {3: (1.6, {0.9: {"quiet": 1.66}}), 8: (1.6, {0.9: {"quiet": 1.67}})}
+    with pytest.raises(presets.PresetError, match="between two"):
+        presets.band_between(runs, 1)
+    with pytest.raises(presets.PresetError, match="between two"):
+        presets.band_between(runs, 9)
+    with pytest.raises(presets.PresetError, match="levels"):
+        presets.band_between({3: runs[3][0:1] + ({0.35: {"quiet": 1.6}},), 8: runs[8]}, 5)
+    with pytest.raises(presets.PresetError, match="different nodes"):
+        presets.band_between({3: (1.6, {0.9: {"xp0": 1.8}}), 8: runs[8]}, 5)

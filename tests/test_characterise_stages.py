@@ -196,3 +196,24 @@ def test_model_refuses_a_wrong_channel(model):
     result = subprocess.run([str(model), "run", str(CASE), "--channel", "23"], capture_output=True, text=True)
     assert result.returncode != 0
     assert "--channel takes 24 or 25" in result.stderr
+
+
+def test_band_search_passes_the_bias_bands(monkeypatch, tmp_path):
+    print("stages: the band search runs its bias passes on the bands asked for, and on every band otherwise")
+    calls = []
+    monkeypatch.setattr(stages, "run_script", lambda arguments, what, say: calls.append(list(map(str, arguments))))
+    monkeypatch.setattr(stages.params_file, "read_curves", lambda path: {"curves": table()})
+    stages.band_search(tmp_path, 1.8, say, bias_bands=(0, 5, 10, 15))
+    stages.band_search(tmp_path, 1.8, say)
+    assert calls[0][calls[0].index("--bias-bands") + 1] == "0,5,10,15"
+    assert "--bias-bands" not in calls[1]
+
+
+def test_picked_bands_passes_the_load_bands(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(stages, "run_script", lambda arguments, what, say: calls.append(list(map(str, arguments))))
+    monkeypatch.setattr(stages.params_file, "read", lambda path, bands: {"band": {band: [] for band in bands}})
+    stages.picked_bands(tmp_path, [7, 3], say, load_bands=[3])
+    stages.picked_bands(tmp_path, [7, 3], say)
+    assert calls[0][calls[0].index("--load-bands") + 1] == "3"
+    assert "--load-bands" not in calls[1]

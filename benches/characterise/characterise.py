@@ -57,7 +57,9 @@ OSC = {
 # that refine the presets from the offsets seen just after the swing builds up. The runs find them at vmid, and
 # in the last end_passes passes also at the two ends of the tuning window, since the start-up charge follows the
 # varactor capacitance; a curve run between levels takes its presets straight between the nearest two. Each step
-# solves the quiet node and the channels together, since each moves the other.
+# solves the quiet node and the channels together, since each moves the other. The presets move by under 2 mV from
+# one bank code to the next, so a characterisation may run the passes on a few bands and take the others straight
+# between the nearest two.
 BIAS = {"stop": 6e-9, "window": (3.5e-9, 5.5e-9), "start_window": 0.1e-9, "passes": 6, "end_passes": 3,
         "limit": 1e-3, "curve_limit": 2e-3, "instance": "xcore"}
 CLOCK_EDGE = 40e-12
@@ -498,6 +500,7 @@ class Setup:
         except presets.PresetError as error:
             raise Failure(f"{self.netlist}: {error}") from None
         self.vmid = self.vdd / 2
+        self.between_bands = []
         self.points = [WINDOW_MARGIN_V, self.vmid - TRIM_STEP_V, self.vmid, self.vmid + TRIM_STEP_V,
                        self.vdd - WINDOW_MARGIN_V]
 
@@ -932,6 +935,21 @@ def kept_bias_levels(setup, done, names):
     missing = sorted(band for band in at if band not in levels)
     if missing:
         raise Failure(f"the last bias pass ran bands {missing} without vmid")
+
+    # Take the bands that the passes left out straight between the nearest run bands
+    runs = {band: (levels[band][0], at[band]) for band in at}
+    between = sorted(set(setup.between_bands) - set(at))
+    for band in between:
+        try:
+            target, at[band] = presets.band_between(runs, band)
+        except presets.PresetError as error:
+            raise Failure(str(error)) from None
+        if setup.vmid not in at[band]:
+            raise Failure(f"band {band} has no presets at vmid")
+        levels[band] = (target, at[band][setup.vmid])
+    if between:
+        say(f"bands {', '.join(map(str, between))} take their presets between the run bands "
+            f"{', '.join(map(str, sorted(runs)))}")
     done["bias_levels"] = levels
     done["bias_levels_at"] = at
     return levels

@@ -372,3 +372,29 @@ def level_presets(levels, vtune):
             share = (vtune - v0) / (v1 - v0)
             return {node: levels[v0][node] + share * (levels[v1][node] - levels[v0][node]) for node in nodes}
     raise PresetError(f"no presets around {vtune}")
+
+
+def band_between(runs, band):
+    """Settled level and presets of a band that the bias passes left out, straight between the nearest run bands.
+
+    runs maps each run band to its settled level and a dict of vtune level to a dict of node to preset level. The
+    band must lie between two run bands, and both must hold the same levels and nodes.
+    """
+    if band in runs:
+        return runs[band]
+    below = [code for code in runs if code < band]
+    above = [code for code in runs if code > band]
+    if not below or not above:
+        raise PresetError(f"band {band} does not lie between two of the run bands {sorted(runs)}")
+    lower, upper = max(below), min(above)
+    (low_target, low_levels), (high_target, high_levels) = runs[lower], runs[upper]
+    if set(low_levels) != set(high_levels):
+        raise PresetError(f"bands {lower} and {upper} ran at different vtune levels, {sorted(low_levels)} and "
+                          f"{sorted(high_levels)}")
+    share = (band - lower) / (upper - lower)
+    levels = {}
+    for level, values in low_levels.items():
+        if set(values) != set(high_levels[level]):
+            raise PresetError(f"bands {lower} and {upper} preset different nodes at {level:.4f} V")
+        levels[level] = {node: value + share * (high_levels[level][node] - value) for node, value in values.items()}
+    return low_target + share * (high_target - low_target), levels

@@ -47,20 +47,24 @@ def vmid_runs(curves, vdd, bands=range(params_file.BANDS)):
     return {band: runs[0] for band, runs in curves.items()}
 
 
-def band_search(folder, vdd, say, slots=None):
-    """Run every band at vmid alone, for the band search. Returns each band's run there."""
+def band_search(folder, vdd, say, slots=None, bias_bands=None):
+    """Run every band at vmid alone, for the band search, with the bias passes on bias_bands when given. Returns
+    each band's run there."""
     started = time.monotonic()
-    runs = vmid_stage(folder, range(params_file.BANDS), vdd, say, slots)
+    runs = vmid_stage(folder, range(params_file.BANDS), vdd, say, slots, bias_bands)
     say(f"band characterisation took {(time.monotonic() - started) / 60:.1f} min")
     return runs
 
 
-def vmid_stage(folder, bands, vdd, say, slots=None):
-    """Run the given bands at vmid alone, without load runs. Returns each band's run there."""
+def vmid_stage(folder, bands, vdd, say, slots=None, bias_bands=None):
+    """Run the given bands at vmid alone, without load runs, with the bias passes on bias_bands when given.
+    Returns each band's run there."""
     bands = sorted(set(bands))
     run_script(["--out", folder, "--parts", "osc", "--points", "mid", "--no-loads", "--bias-passes", SEARCH_PASSES] +
                ([] if len(bands) == params_file.BANDS else ["--bands", ",".join(map(str, bands))]) +
-               ([] if slots is None else ["--slots", slots]), "band characterisation", say)
+               ([] if slots is None else ["--slots", slots]) +
+               ([] if bias_bands is None else ["--bias-bands", ",".join(map(str, bias_bands))]),
+               "band characterisation", say)
     path = Path(folder) / "curves.txt"
     try:
         runs = vmid_runs(params_file.read_curves(path)["curves"], vdd, bands)
@@ -92,14 +96,16 @@ def searched_bands(folder, vdd, moduli, say, slots=None, levels=2):
     return runs
 
 
-def picked_bands(folder, bands, say, slots=None, parts=None):
-    """Run the picked bands at every point with the pump, pfd, divider and filter, and any other parts asked for.
-    Returns the params file's path and records."""
+def picked_bands(folder, bands, say, slots=None, parts=None, load_bands=None):
+    """Run the picked bands at every point with the pump, pfd, divider and filter, and any other parts asked for,
+    with the load runs on load_bands when given. Returns the params file's path and records."""
     started = time.monotonic()
     picked = sorted(set(bands))
     run_script(["--out", folder, "--bands", ",".join(map(str, picked))] +
                ([] if parts is None else ["--parts", ",".join(parts)]) +
-               ([] if slots is None else ["--slots", slots]), "characterisation", say)
+               ([] if slots is None else ["--slots", slots]) +
+               ([] if load_bands is None else ["--load-bands", ",".join(map(str, sorted(set(load_bands))))]),
+               "characterisation", say)
     path = Path(folder) / "params.txt"
     try:
         records = params_file.read(path, bands=picked)
