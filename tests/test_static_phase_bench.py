@@ -44,9 +44,28 @@ def stand_in_pump(phase_low, phase_high, up_gain=100e-6, down_gain=100e-6):
             ".ends pump\n")
 
 
+# The deck moves the held level and the divider edge on their sources. The stand-in pump reads both as parameters,
+# so here each move sets the parameter as well and resets.
+LEVEL_ALTER = "  alter vlevel dc = $&held_level"
+EDGE_ALTER = "  alter @vdivsrc[pulse] = [ 0 $&supply $&delay 60e-12 60e-12 6.19e-9 12.5e-9 ]"
+
+
+def with_parameters(lines):
+    """The deck's lines with each source move also setting the parameter that the stand-in pump reads."""
+    assert lines.count(LEVEL_ALTER) == 1 and lines.count(EDGE_ALTER) == 2, "the deck's source moves have changed"
+    result = []
+    for line in lines:
+        result.append(line)
+        if line == LEVEL_ALTER:
+            result.append("  alterparam level = $point")
+        elif line == EDGE_ALTER:
+            result += ["  let stand_in_offset = delay - 22.5e-9", "  alterparam offset = $&stand_in_offset", "  reset"]
+    return result
+
+
 def run_bench(tmp_path, cells):
     """Run the deck on the given cells and return its figures, signed offsets, exit code and output."""
-    lines = DECK.read_text().splitlines()
+    lines = with_parameters(DECK.read_text().splitlines())
     body = [line for line in lines[1:] if not line.startswith(".include")]
     (tmp_path / "run.sp").write_text(lines[0] + "\n" + cells + "\n".join(body) + "\n")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")

@@ -57,6 +57,7 @@ cvset vset 0 20f
 * step is 0.03 fC off, and let the step grow to 200 ps between edges, at a third of the points.
 .options method=trap trtol=1 chgtol=1e-16
 .tran 10p 125n 0 200p
+.save i(vsense) v(vtune) i(vdd)
 
 .control
 * One thread a run: the device loops' threads only spin while the other benches hold the cores
@@ -87,9 +88,16 @@ let charge_trial = 0
 let phases = vector(3)
 let index = 0
 
+* Level and edge on their sources
+* Each run alters the held level and the divider edge on their sources, since a reset parses and expands the
+* whole netlist again, about an eighth of a sample's time. Each operating point then starts from the last run's
+* end, which moves a level's figure by up to 0.3 ps.
+let supply = @vdd[dc]
+
 * vmid first, so that its zero places the first run at either end of the window
 foreach point 0.5 0 1
-  alterparam level = $point
+  let held_level = 0.35 + $point * (supply - 0.7)
+  alter vlevel dc = $&held_level
   let index = 2 * $point
 
   * Net pump charge over a short run 10 ps from the guess
@@ -98,8 +106,8 @@ foreach point 0.5 0 1
     let trial = guess + spacing
   end
   echo "static phase: level $point, placing run"
-  alterparam offset = $&trial
-  reset
+  let delay = 22.5e-9 + trial
+  alter @vdivsrc[pulse] = [ 0 $&supply $&delay 60e-12 60e-12 6.19e-9 12.5e-9 ]
   tran 10p $&place_to 0 200p
   meas tran charge_place integ i(vsense) from=$&place_from to=$&place_to
   let charge_trial = charge_place
@@ -110,8 +118,8 @@ foreach point 0.5 0 1
     let newton = trial - least_spacing
   end
   echo "static phase: level $point, measuring run"
-  alterparam offset = $&newton
-  reset
+  let delay = 22.5e-9 + newton
+  alter @vdivsrc[pulse] = [ 0 $&supply $&delay 60e-12 60e-12 6.19e-9 12.5e-9 ]
   tran 10p $&measure_to 0 200p
   meas tran charge_early integ i(vsense) from=$&place_from to=$&place_to
   meas tran charge_zero integ i(vsense) from=$&measure_from to=$&measure_to
