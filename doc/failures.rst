@@ -1445,6 +1445,27 @@ The six serial preset passes were kept. Read offline from base-model's own prese
 1 mV check, so two end passes would leave under 30 % of margin at tt, and the vmid passes are 16 runs each and cost
 about 15 s of wall time a pass.
 
+Model bench past its time-out at ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the last whole run the model bench at ff_cold had not ended after its 90-minute time-out, with every bench
+loaded about two to one. Alone on the machine the same bench on 8c4ab0f ended normally (run ffc, 2026-12-25 from
+06:50 UTC, 9.6 minutes, every figure printed). None of its 47 characterisation decks or its lock deck ran long.
+The bias passes took 3.8 minutes, the curve and load decks 4.4 and the spur's lock run 1.4, and the decks' own run
+times add up to about 24 minutes. While the running tasks fill the machine's cores, a characterisation starts one
+deck at a time, so under a heavy load the bench runs its decks one after another, each slowed by the load. No deck
+was found that crawls or hangs, so the mend is the bench's own cost, which the next note gives.
+
+Model and noise benches over their share of a 45-minute run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench took 23 to 26 CPU-minutes a corner, a third of them in the six bias preset passes, which ran all
+16 bands at vmid and at both window ends. The passes now run on bands 0, 5, 10 and 15, and the other bands take
+their presets straight between the nearest two (``doc/model.rst``, The model bench). The spur's lock run settles
+for 12 reference cycles in place of 28. The noise bench's band search takes its presets the same way, and its
+picked characterisation runs the load decks on the 2.00 GHz channel's band alone. The runs and their figures are in
+``doc/model.rst`` (Bench cost).
+
 Pump up and down currents apart in the long-pulse transient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

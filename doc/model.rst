@@ -187,11 +187,17 @@ varactor load at all five points. The runs at the window's ends go on beside the
 
 The bench then runs ``model run`` on ``calibration.txt`` from enable, on both channels, and the detector, pump and
 filter in lock (``benches/model/lock.cir``) at the band and trim code that the model's logic chose for N = 24. The
-lock deck's varactor load and the spur's oscillator gain are read from ``params.txt`` at the lock vtune. The bench
+lock deck's varactor load and the spur's oscillator gain are read from ``params.txt`` at the lock vtune. Its lock
+run settles for 12 reference cycles before the 8-cycle window in which the ripple is read. The bench
 prints ``f_low_ghz``, ``f_high_ghz`` and ``overlap_pct``, every figure of ``model run`` below, and ``spur_dbc``
 with ``spur_ripple_uv``, ``spur_kvco_mhz_per_v``, ``spur_vtune_v``, ``spur_load_pf`` and ``spur_static_offset_ps``.
 If the logic leaves the picked band in the model, the run fails at the first use of a band that is held at vmid
 only.
+
+The six bias preset passes run on bands 0, 5, 10 and 15 alone (``--bias-bands``). Every other band takes its
+presets straight between the nearest two of those, since a preset moves by under 2 mV from one bank code to the
+next and almost in a straight line. The error of that line is under 0.35 mV on the varactor channels, which moves a
+band's frequency by about 2 ppm (1 mV of channel preset moves it by 7.5 ppm at ff_cold).
 
 Run bm-tt (``signoff sim signoff/synth.toml model --corner tt --out build/signoff/bm-tt`` on commit 9a89425,
 2026-12-25 from 01:08 UTC, schematic with the extracted bank, with three other benches' runs on the machine) is
@@ -287,6 +293,125 @@ is about half a degree on one code either way, and not the 1.1 degrees that ci-1
 codes, so this reading of the move rests on the bandwidth's step alone. The model bench took 14.4
 minutes and 1364 CPU-seconds, against 24.3 minutes for base-model's characterisation alone and 11.8 minutes for
 base-spur, on the same loaded machine.
+
+Bench cost
+~~~~~~~~~~
+
+A whole sign-off run must end within 45 minutes, and a planted fault on a model row reruns this bench at all three
+corners after the rows, so its processor time counts twice. The runs below are ``signoff sim signoff/synth.toml
+model --corner C --out build/signoff/NAME`` on the schematic with the extracted bank, 2026-12-25. Wall and CPU time
+are those of ``/usr/bin/time`` for the whole command, CPU as the user and system time of the command and its
+children. The machine was shared with other work. While its running tasks filled the cores, the characterisation
+ran one deck at a time, which set lean-tt's wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Commit
+     - Start (UTC)
+     - Wall (min)
+     - CPU (min)
+   * - base-tt
+     - tt
+     - 8c4ab0f
+     - 06:56
+     - 11.8
+     - 22.2
+   * - lean-tt
+     - tt
+     - d59e88a
+     - 07:09
+     - 16.3
+     - 16.1
+   * - ffc
+     - ff_cold
+     - 8c4ab0f
+     - 06:50
+     - 9.6
+     - about 24, from its decks' own times
+   * - lean-ffc
+     - ff_cold
+     - fdf3a0c
+     - 07:26
+     - 6.6
+     - 17.1
+   * - lean-ss
+     - ss_hot
+     - fdf3a0c
+     - 07:34
+     - 9.7
+     - 16.0
+
+In lean-tt the bias passes took 115 CPU-seconds against 433 in base-tt, and the lock deck 1.1 minutes against 1.7.
+The other decks are the same runs in both. In lean-tt the 52 curve runs took 415 CPU-seconds, the 10 load runs 243
+and the pump, divider, PFD and clock load decks 133. Those runs alone exceed 13 CPU-minutes, so a bench of 12
+CPU-minutes needs fewer or shorter oscillator runs than the range and the picked bands are given here.
+
+The figures are compared at tt with base-tt and at ff_cold with ffc, both on 8c4ab0f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - base-tt
+     - lean-tt
+     - ffc
+     - lean-ffc
+     - lean-ss
+   * - f_low_ghz, f_high_ghz, overlap_pct
+     - 1.7319, 2.1439, 83.561
+     - 1.7319, 2.1439, 83.561
+     - 1.7707, 2.1545, 86.021
+     - 1.7707, 2.1545, 86.021
+     - 1.6777, 2.1111, 80.586
+   * - bw_mhz, pm_deg
+     - 1.926, 60.79
+     - 1.879, 60.79
+     - 1.726, 63.81
+     - 1.726, 63.81
+     - 2.093, 57.57
+   * - trim codes, N = 24 / N = 25
+     - 14 / 12
+     - 14 / 11
+     - 10 / 9
+     - 10 / 9
+     - 19 / 18
+   * - pm_deg_span
+     - 60.72
+     - 60.72
+     - 63.77
+     - 63.77
+     - 56.59
+   * - lock_us
+     - 35.562
+     - 35.550
+     - 34.112
+     - 34.112
+     - 35.575
+   * - selftest_err_pct
+     - 0.0096
+     - 0.0116
+     - 0.0114
+     - 0.0123
+     - 0.0129
+   * - spur_dbc
+     - -97.56
+     - -97.55
+     - -96.24
+     - -96.23
+     - -93.47
+
+The band curves of lean-tt lie within 2.6 ppm of base-tt's, the loads within 0.01 % and the node offsets within 3
+uV. At tt the N = 25 channel trimmed to code 11 where base-tt gave 12, so its bandwidth fell from 1.926 to 1.879
+MHz, and the worse channel's bandwidth with it. The trim reads a count difference of about 50 counts, and a count
+can move by one with a change of a few ppm, as four of the self-test's 16 counts did. Both codes are outcomes that
+the logic can give, and the move is 12 % of the bandwidth's margin to its 1.5 MHz limit. The phase margin and the
+margin over the span did not move, the lock time moved by 0.012 us and the self-test reading by 0.002 points. At
+ff_cold every figure but the self-test reading and the spur is equal to ffc's. The spur moved by 0.01 dB at both
+corners with the shorter lock run, whose tone had settled to 0.005 dB after 12 cycles on ffc's own lock record. No
+run of 8c4ab0f at ss_hot was made, so lean-ss stands alone. Its margin over the span is 1.59 degrees above the row.
 
 Figures
 -------
@@ -995,7 +1120,10 @@ The jitter figure is an estimate from simulated device noise and sensitivities, 
 noise analysis and its devices are silent in transient. The reference source's own noise is left out of it, and of
 every phase noise figure below. The noise bench (``benches/noise/run``) makes its own characterisation at the lock
 point: every band at vmid alone for the band search, then the two bands that the search keeps in full with the
-pump, PFD, divider and filter (the loop bench's stages in ``benches/characterise/stages.py``). ``model run`` on that
+pump, PFD, divider and filter (the loop bench's stages in ``benches/characterise/stages.py``). The band search
+runs its bias passes on bands 0, 5, 10 and 15 and takes the other bands' presets between them, as the model bench
+does, and the picked bands' load runs are made on the 2.00 GHz channel's band alone. That band's load is within
+0.1 % of the larger of the two from 0.8 V to 1.45 V and 1 % at 0.35 V in run base-tt. ``model run`` on that
 file, with the other bands at vmid, calibrates both channels, and the bench runs the noise decks of
 ``benches/noise/`` at each channel's band, trim code and lock vtune and writes their densities to ``noise.txt``.
 ``model noise PARAMS NOISE [--table FILE]`` then takes them through the closed loop. The locked jitter rows read the
@@ -1163,6 +1291,13 @@ extracted bank) picked bands 7 and 3, as the model did, and gave 0.974 / 0.969 p
 1 MHz at the output, -105.8 dBc/Hz free-running, tank Q 8.99, :math:`\Gamma_{rms}` 1.20 and 6.90 mW in the core, all
 within 0.2 dB or 1.3 % of noise-3 and equal to ci-12's 0.974 ps. It took 13.5 minutes and 1094 CPU-seconds: 4.0
 minutes for the 16 vmid runs, 7.1 for the picked bands in full, and 2.3 for the noise decks.
+
+With its bias passes on four bands and one band's load runs, the bench gave 0.974 / 0.970 ps in run noise-lean
+(``signoff sim signoff/synth.toml noise --corner tt --out build/signoff/noise-lean`` on commit fdf3a0c, 2026-12-25
+from 07:44 UTC, schematic with the extracted bank), with the same bands 7 and 3, -107.19 dBc/Hz at 1 MHz at the
+output, -105.78 dBc/Hz free-running, tank Q 8.99, :math:`\Gamma_{rms}` 1.20 and 6.90 mW in the core. It took 10.3
+minutes and 12.8 CPU-minutes on a machine whose running tasks filled its cores, so every stage ran one deck at a
+time: 3.1 minutes for the band search, 4.7 for the picked bands and 2.4 for the noise decks.
 
 The jitter estimate meets the 1.5 ps limit and the 1.2 ps stretch. In noise-1 the largest contributor was the
 oscillator's 1/f\ :sup:`3` noise from the bias cell's flicker noise on the tail gate (vbp). A slow change of the tail
