@@ -1466,6 +1466,27 @@ for 12 reference cycles in place of 28. The noise bench's band search takes its 
 picked characterisation runs the load decks on the 2.00 GHz channel's band alone. The runs and their figures are in
 ``doc/model.rst`` (Bench cost).
 
+Static phase deck at 29 CPU-seconds a sample
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The static phase row runs its deck on 48 samples, about 29 CPU-seconds each. Before each of its six runs the deck
+reset the circuit, which sets up the netlist and its models again, about 0.5 s of a 5 s run.
+The deck now moves the held level and the divider edge by altering their sources and saves only the three vectors
+that it measures. Each run's operating point then starts from the last run's end. On tt sample 3, run side by side
+on the same machine, a sample took 26.7 s against 29.5 s, and its transients alone 25.9 s, so the deck cannot reach
+20 s a sample by its overheads. The search itself was kept, since these were tried on tt sample 3 and moved it:
+
+- A step limit of 500 ps in place of 200 ps moved the vmid level by 0.8 to 1.0 ps.
+- KLU gave no speed-up and moved a level by 0.04 ps.
+- Placing runs that stop at 75 ns, with their window from 50 ns, save 6 % of the simulated time and moved the vmid
+  level by 0.14 ps, but were not run on the other samples.
+
+Run sp-lean (``signoff sim signoff/synth.toml pump --corner tt,ss_hot,ff_cold -j 3 --out build/signoff/sp-lean`` on
+fdf3a0c, 2026-12-25 from 07:56 UTC, schematic) gave 34.52, 37.66 and 28.01 ps as the worst of 16 at tt, ss_hot and
+ff_cold, against 34.6, 37.5 and 28.0 ps of rehearsal ci-13. Samples 1 to 4 at tt moved by at most 0.08 ps against
+the old deck's (run sp-base-tt, 8c4ab0f, from 07:15 UTC). sp-lean took 8.2 minutes and 1332 CPU-seconds, 27.7 s a
+sample, with the machine's running tasks above its cores.
+
 Pump up and down currents apart in the long-pulse transient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

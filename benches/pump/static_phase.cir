@@ -90,7 +90,7 @@ let index = 0
 
 * Level and edge on their sources
 * Each run alters the held level and the divider edge on their sources, since a reset parses and expands the
-* whole netlist again, about an eighth of a sample's time. Each operating point then starts from the last run's
+* whole netlist again, about a tenth of a sample's time. Each operating point then starts from the last run's
 * end, which moves a level's figure by up to 0.3 ps.
 let supply = @vdd[dc]
 
