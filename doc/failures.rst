@@ -1463,8 +1463,11 @@ The model bench took 23 to 26 CPU-minutes a corner, a third of them in the six b
 16 bands at vmid and at both window ends. The passes now run on bands 0, 5, 10 and 15, and the other bands take
 their presets straight between the nearest two (``doc/model.rst``, The model bench). The spur's lock run settles
 for 12 reference cycles in place of 28. The noise bench's band search takes its presets the same way, and its
-picked characterisation runs the load decks on the 2.00 GHz channel's band alone. The runs and their figures are in
-``doc/model.rst`` (Bench cost).
+picked characterisation runs the load decks on the 2.00 GHz channel's band alone. At tt the model bench fell from
+22.2 to 16.1 CPU-minutes and the noise bench from 17.3 to 12.8, with the same figures but one trim code. Both stay
+above the 12 and 10 CPU-minutes aimed at, because the runs that their figures need, the oscillator runs above all,
+cost more than that by themselves. The runs and their figures are in ``doc/model.rst`` (Bench cost and Figures at
+tt).
 
 Static phase deck at 29 CPU-seconds a sample
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -337,6 +337,12 @@ ran one deck at a time, which set lean-tt's wall time.
      - 07:26
      - 6.6
      - 17.1
+   * - base-ss
+     - ss_hot
+     - 8c4ab0f
+     - 08:23
+     - 15.0
+     - 22.9
    * - lean-ss
      - ss_hot
      - fdf3a0c
@@ -349,7 +355,7 @@ The other decks are the same runs in both. In lean-tt the 52 curve runs took 415
 and the pump, divider, PFD and clock load decks 133. Those runs alone exceed 13 CPU-minutes, so a bench of 12
 CPU-minutes needs fewer or shorter oscillator runs than the range and the picked bands are given here.
 
-The figures are compared at tt with base-tt and at ff_cold with ffc, both on 8c4ab0f.
+The figures are compared with base-tt, ffc and base-ss, all on 8c4ab0f.
 
 .. list-table::
    :header-rows: 1
@@ -359,6 +365,7 @@ The figures are compared at tt with base-tt and at ff_cold with ffc, both on 8c4
      - lean-tt
      - ffc
      - lean-ffc
+     - base-ss
      - lean-ss
    * - f_low_ghz, f_high_ghz, overlap_pct
      - 1.7319, 2.1439, 83.561
@@ -366,11 +373,13 @@ The figures are compared at tt with base-tt and at ff_cold with ffc, both on 8c4
      - 1.7707, 2.1545, 86.021
      - 1.7707, 2.1545, 86.021
      - 1.6777, 2.1111, 80.586
+     - 1.6777, 2.1111, 80.586
    * - bw_mhz, pm_deg
      - 1.926, 60.79
      - 1.879, 60.79
      - 1.726, 63.81
      - 1.726, 63.81
+     - 2.093, 57.57
      - 2.093, 57.57
    * - trim codes, N = 24 / N = 25
      - 14 / 12
@@ -378,29 +387,34 @@ The figures are compared at tt with base-tt and at ff_cold with ffc, both on 8c4
      - 10 / 9
      - 10 / 9
      - 19 / 18
+     - 19 / 18
    * - pm_deg_span
      - 60.72
      - 60.72
      - 63.77
      - 63.77
+     - 56.58
      - 56.59
    * - lock_us
      - 35.562
      - 35.550
      - 34.112
      - 34.112
+     - 35.587
      - 35.575
    * - selftest_err_pct
      - 0.0096
      - 0.0116
      - 0.0114
      - 0.0123
+     - 0.0122
      - 0.0129
    * - spur_dbc
      - -97.56
      - -97.55
      - -96.24
      - -96.23
+     - -93.49
      - -93.47
 
 The band curves of lean-tt lie within 2.6 ppm of base-tt's, the loads within 0.01 % and the node offsets within 3
@@ -409,9 +423,10 @@ MHz, and the worse channel's bandwidth with it. The trim reads a count differenc
 can move by one with a change of a few ppm, as four of the self-test's 16 counts did. Both codes are outcomes that
 the logic can give, and the move is 12 % of the bandwidth's margin to its 1.5 MHz limit. The phase margin and the
 margin over the span did not move, the lock time moved by 0.012 us and the self-test reading by 0.002 points. At
-ff_cold every figure but the self-test reading and the spur is equal to ffc's. The spur moved by 0.01 dB at both
-corners with the shorter lock run, whose tone had settled to 0.005 dB after 12 cycles on ffc's own lock record. No
-run of 8c4ab0f at ss_hot was made, so lean-ss stands alone. Its margin over the span is 1.59 degrees above the row.
+ff_cold every figure but the self-test reading and the spur is equal to ffc's. The spur moved by 0.01 to 0.02 dB
+with the shorter lock run, whose tone had settled to 0.005 dB after 12 cycles on ffc's own lock record. At ss_hot
+the trim codes held, and the margin over the span moved from 56.58 to 56.59 degrees, 1.59 above the row, and the
+lock time by 0.012 us.
 
 Figures
 -------
@@ -1297,7 +1312,12 @@ With its bias passes on four bands and one band's load runs, the bench gave 0.97
 from 07:44 UTC, schematic with the extracted bank), with the same bands 7 and 3, -107.19 dBc/Hz at 1 MHz at the
 output, -105.78 dBc/Hz free-running, tank Q 8.99, :math:`\Gamma_{rms}` 1.20 and 6.90 mW in the core. It took 10.3
 minutes and 12.8 CPU-minutes on a machine whose running tasks filled its cores, so every stage ran one deck at a
-time: 3.1 minutes for the band search, 4.7 for the picked bands and 2.4 for the noise decks.
+time: 3.1 minutes for the band search, 4.7 for the picked bands and 2.4 for the noise decks. The same bench on
+8c4ab0f (run noise-base, from 08:08 UTC) took 9.4 minutes and 17.3 CPU-minutes and printed the same figures, but
+for the N = 25 channel. That channel trimmed to code 12 there and to code 11 in noise-lean, as in the model
+bench's runs at tt, and its jitter moved from 0.9685 to 0.9699 ps. The picked bands' curves are equal in both, so
+the count flipped on the other bands' vmid frequencies, which moved by a few ppm, or on the load at 0.35 V and
+0.8 V, which fell by 1 % and 0.07 %.
 
 The jitter estimate meets the 1.5 ps limit and the 1.2 ps stretch. In noise-1 the largest contributor was the
 oscillator's 1/f\ :sup:`3` noise from the bias cell's flicker noise on the tail gate (vbp). A slow change of the tail
