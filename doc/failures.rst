@@ -1479,6 +1479,51 @@ The six serial preset passes were kept. Read offline from base-model's own prese
 1 mV check, so two end passes would leave under 30 % of margin at tt, and the vmid passes are 16 runs each and cost
 about 15 s of wall time a pass.
 
+Model bench past its time-out at ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the last whole run the model bench at ff_cold had not ended after its 90-minute time-out, with every bench
+loaded about two to one. Alone on the machine the same bench on 8c4ab0f ended normally (run ffc, 2026-12-25 from
+06:50 UTC, 9.6 minutes, every figure printed). None of its 47 characterisation decks or its lock deck ran long.
+The bias passes took 3.8 minutes, the curve and load decks 4.4 and the spur's lock run 1.4, and the decks' own run
+times add up to about 24 minutes. While the running tasks fill the machine's cores, a characterisation starts one
+deck at a time, so under a heavy load the bench runs its decks one after another, each slowed by the load. No deck
+was found that crawls or hangs, so the mend is the bench's own cost, which the next note gives.
+
+Model and noise benches over their share of a 45-minute run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench took 23 to 26 CPU-minutes a corner, a third of them in the six bias preset passes, which ran all
+16 bands at vmid and at both window ends. The passes now run on bands 0, 5, 10 and 15, and the other bands take
+their presets straight between the nearest two (``doc/model.rst``, The model bench). The spur's lock run settles
+for 12 reference cycles in place of 28. The noise bench's band search takes its presets the same way, and its
+picked characterisation runs the load decks on the 2.00 GHz channel's band alone. At tt the model bench fell from
+22.2 to 16.1 CPU-minutes and the noise bench from 17.3 to 12.8, with the same figures but one trim code. Both stay
+above the 12 and 10 CPU-minutes aimed at, because the runs that their figures need, the oscillator runs above all,
+cost more than that by themselves. The runs and their figures are in ``doc/model.rst`` (Bench cost and Figures at
+tt).
+
+Static phase deck at 29 CPU-seconds a sample
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The static phase row runs its deck on 48 samples, about 29 CPU-seconds each. Before each of its six runs the deck
+reset the circuit, which sets up the netlist and its models again, about 0.5 s of a 5 s run.
+The deck now moves the held level and the divider edge by altering their sources and saves only the three vectors
+that it measures. Each run's operating point then starts from the last run's end. On tt sample 3, run side by side
+on the same machine, a sample took 26.7 s against 29.5 s, and its transients alone 25.9 s, so the deck cannot reach
+20 s a sample by its overheads. The search itself was kept, since these were tried on tt sample 3 and moved it:
+
+- A step limit of 500 ps in place of 200 ps moved the vmid level by 0.8 to 1.0 ps.
+- KLU gave no speed-up and moved a level by 0.04 ps.
+- Placing runs that stop at 75 ns, with their window from 50 ns, save 6 % of the simulated time and moved the vmid
+  level by 0.14 ps, but were not run on the other samples.
+
+Run sp-lean (``signoff sim signoff/synth.toml pump --corner tt,ss_hot,ff_cold -j 3 --out build/signoff/sp-lean`` on
+fdf3a0c, 2026-12-25 from 07:56 UTC, schematic) gave 34.52, 37.66 and 28.01 ps as the worst of 16 at tt, ss_hot and
+ff_cold, against 34.6, 37.5 and 28.0 ps of rehearsal ci-13. Samples 1 to 4 at tt moved by at most 0.08 ps against
+the old deck's (run sp-base-tt, 8c4ab0f, from 07:15 UTC). sp-lean took 8.2 minutes and 1332 CPU-seconds, 27.7 s a
+sample, with the machine's running tasks above its cores.
+
 Pump up and down currents apart in the long-pulse transient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
