@@ -436,3 +436,26 @@ def test_level_presets_straight_between_the_nearest_levels():
         presets.level_presets({0.35: {"quiet": 1.65}, 0.9: levels[0.9]}, 0.5)
     with pytest.raises(presets.PresetError):
         presets.level_presets({}, 0.9)
+
+
+def test_band_between_takes_a_preset_band_as_it_is():
+    print("presets test: bands between preset bands")
+    by_band = {2: {0.9: {"quiet": 0.10, "xp0": 1.00}}, 10: {0.9: {"quiet": 0.30, "xp0": 1.40}}}
+    assert presets.band_between(by_band, 2) is by_band[2]
+    middle = presets.band_between(by_band, 4)
+    assert middle[0.9]["quiet"] == pytest.approx(0.15)
+    assert middle[0.9]["xp0"] == pytest.approx(1.10)
+
+
+def test_band_between_takes_the_nearest_bands_on_either_side():
+    assert presets.band_between({0: 1.0, 4: 2.0, 12: 10.0}, 6) == pytest.approx(4.0)
+    assert presets.band_between({12: 10.0, 4: 2.0, 0: 1.0}, 3) == pytest.approx(1.75)
+
+
+def test_band_between_refuses_a_band_outside_or_unlike_levels():
+    with pytest.raises(presets.PresetError, match="outside"):
+        presets.band_between({2: 1.0, 10: 2.0}, 11)
+    with pytest.raises(presets.PresetError, match="outside"):
+        presets.band_between({2: 1.0, 10: 2.0}, 1)
+    with pytest.raises(presets.PresetError, match="different levels"):
+        presets.band_between({2: {0.9: {"quiet": 0.1}}, 10: {0.35: {"quiet": 0.2}}}, 5)

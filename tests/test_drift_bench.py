@@ -163,7 +163,7 @@ def test_search_stage_runs_start_up_and_the_searched_bands_alone():
             break
         runs.update({band: LADDER[band] for band in wanted})
     assert drift.search_stage(runs, (24, 25)) == []
-    assert 0 in runs and len(runs) < 12
+    assert 0 in runs and len(runs) < 16
     for modulus in (24, 25):
         assert drift.presets.pick_band(runs, modulus)[0] == drift.presets.pick_band(LADDER, modulus)[0]
     assert drift.presets.pick_band(runs, 24)[0] == 7 and drift.presets.pick_band(runs, 25)[0] == 3
@@ -174,7 +174,61 @@ def test_search_stage_refuses_a_search_that_looks_no_bit_ahead():
         drift.search_stage({}, (24,), levels=0)
 
 
-@pytest.mark.parametrize("free, count, shares", [
-    (3, 2, [2, 1]), (3, 5, [1, 1, 1]), (5, 2, [3, 2]), (2, 2, [1, 1]), (1, 3, [1]), (0, 2, []), (3, 0, [])])
-def test_share_slots_splits_the_free_decks(free, count, shares):
-    assert drift.share_slots(free, count) == shares
+def test_preset_bands_are_the_ends_of_the_bands():
+    print("drift test: preset and load bands")
+    assert drift.preset_bands([5, 2, 9, 7]) == [2, 9]
+    assert drift.preset_bands([4]) == [4]
+    with pytest.raises(drift.DriftError):
+        drift.preset_bands([])
+
+
+@pytest.mark.parametrize("picks", [[7, 3], [3, 7]])
+def test_load_band_is_the_higher_home_pick(picks):
+    assert drift.load_band(picks) == 7
+
+
+def test_load_band_needs_a_pick():
+    with pytest.raises(drift.DriftError):
+        drift.load_band([])
+
+
+def test_read_clock_load_reads_and_refuses(tmp_path):
+    path = tmp_path / "clock_load.txt"
+    path.write_text("2.537e-14\n")
+    assert drift.read_clock_load(path) == pytest.approx(25.37e-15)
+    for text, complaint in (("2.5e-14 3e-14\n", "2 fields"), ("", "0 fields"), ("many\n", "not a number"),
+                            ("2.5e-10\n", "not credible"), ("-2.5e-14\n", "not credible")):
+        path.write_text(text)
+        with pytest.raises(drift.DriftError, match=complaint):
+            drift.read_clock_load(path)
+    with pytest.raises(drift.DriftError, match="can't be read"):
+        drift.read_clock_load(tmp_path / "missing.txt")
+
+
+# The same ladder 4 MHz lower, which leaves every trial of both searches more than 20 counts from its threshold
+CLEAR = {band: frequency - 4e6 for band, frequency in LADDER.items()}
+
+
+def test_search_picks_follow_a_close_count_both_ways():
+    print("drift test: close counts")
+    ladder = dict(CLEAR)
+    assert drift.search_picks(ladder, (24, 25)) == [7, 3]
+
+    # Band 7 sits one count above the threshold at N = 24, so the search may also end on band 6
+    ladder[7] = (320 * 24 - 40 + 1) * 250e3
+    assert drift.search_picks(ladder, (24, 25)) == [7, 6, 3]
+    ladder[7] = (320 * 24 - 40 - 1) * 250e3
+    assert drift.search_picks(ladder, (24, 25)) == [6, 7, 3]
+
+    # Eleven counts clear is far enough
+    ladder[7] = (320 * 24 - 40 + 11) * 250e3
+    assert drift.search_picks(ladder, (24,)) == [7]
+
+
+def test_search_stage_runs_the_trials_of_a_close_count():
+    runs = {band: CLEAR[band] for band in (0, 4, 8, 12)}
+    assert drift.search_stage(runs, (24,), levels=1) == [6]
+    runs[8] = (320 * 24 - 40 + 5) * 250e3
+    assert drift.search_stage(runs, (24,), levels=1) == [6, 10]
+    with pytest.raises(drift.DriftError, match="band 10"):
+        drift.search_picks(runs, (24,))

@@ -1,5 +1,6 @@
 # Block characterisation at one corner
 
+import fcntl
 import math
 import os
 import re
@@ -655,14 +656,63 @@ def machine_full(read=lambda: Path("/proc/loadavg").read_text(), cores=None):
     return runnable_tasks(text) >= cores
 
 
-def run_jobs(jobs, slots=SLOTS, full=machine_full):
+class DeckPool:
+    """Decks that several scripts of one bench share, one lock file a deck in a folder of the bench's own.
+
+    A deck holds its file's lock while it runs. The kernel drops the lock when the holder ends, so a script that
+    dies never keeps a deck from the others.
+    """
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.files = sorted(path for path in self.folder.glob("deck*") if path.is_file()) \
+            if self.folder.is_dir() else []
+        if not self.files:
+            raise Failure(f"the deck pool {self.folder} holds no deck files")
+
+    @staticmethod
+    def create(folder, count):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        for index in range(count):
+            (folder / f"deck{index}").touch()
+        return DeckPool(folder)
+
+    def take(self):
+        """An open file holding a free deck's lock, or None while every deck is taken."""
+        for path in self.files:
+            handle = open(path, "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            return handle
+        return None
+
+    def wait(self, poll=0.2):
+        while True:
+            handle = self.take()
+            if handle is not None:
+                return handle
+            time.sleep(poll)
+
+    @staticmethod
+    def give(handle):
+        if handle is not None:
+            handle.close()
+
+
+def run_jobs(jobs, slots=SLOTS, full=machine_full, given=None, pool=None):
     """Run jobs at most slots at a time, in the order given, each after the jobs it waits for.
 
     A job starts beside others only while the machine has a free core, and one a poll, so that benches started
-    together do not all take the same free core.
+    together do not all take the same free core. given holds results known before the run, such as a clock load
+    measured earlier in the same bench, under the names of the jobs that would otherwise make them. With a pool,
+    every job also holds one of its decks while it runs, so scripts that share the pool run no more decks in all.
     """
     waiting = list(jobs)
-    running, done = [], {}
+    running, done, tokens = [], dict(given or {}), {}
     started = time.monotonic()
     try:
         while waiting or running:
@@ -671,6 +721,10 @@ def run_jobs(jobs, slots=SLOTS, full=machine_full):
                     break
                 if job.text is None:
                     job.prepare(done)
+                token = pool.take() if pool is not None else None
+                if pool is not None and token is None:
+                    break
+                tokens[job.name] = token
                 waiting.remove(job)
                 job.start()
                 running.append(job)
@@ -681,6 +735,7 @@ def run_jobs(jobs, slots=SLOTS, full=machine_full):
             time.sleep(0.2)
             for job in [job for job in running if job.process.poll() is not None]:
                 running.remove(job)
+                DeckPool.give(tokens.pop(job.name, None))
                 done[job.name] = job.finish(done)
                 say(f"{job.name} done in {time.monotonic() - job.started:.0f} s "
                     f"({(time.monotonic() - started) / 60:.1f} min in)")
@@ -689,6 +744,8 @@ def run_jobs(jobs, slots=SLOTS, full=machine_full):
             if job.process.poll() is None:
                 job.process.kill()
                 job.process.wait()
+        for token in tokens.values():
+            DeckPool.give(token)
     return done
 
 
@@ -938,12 +995,24 @@ def kept_bias_levels(setup, done, names):
 
 
 def run_bias_levels(setup, done, names, band, vtune):
-    """Preset levels of a run of band at vtune, straight between those found at the nearest levels either side."""
+    """Preset levels of a run of band at vtune, straight between those found at the nearest levels either side.
+
+    A band that the passes did not run takes its presets straight between the nearest preset bands either side,
+    since the presets move evenly with the band code.
+    """
     kept_bias_levels(setup, done, names)
     try:
-        return presets.level_presets(done["bias_levels_at"][band], vtune)
+        return presets.level_presets(presets.band_between(done["bias_levels_at"], band), vtune)
     except (KeyError, presets.PresetError) as error:
         raise Failure(f"band {band} at {vtune:.4f} V: no bias presets ({error})") from None
+
+
+def settled_level(levels, band):
+    """Settled level of the bias node of a band, straight between the nearest preset bands when it had no pass."""
+    try:
+        return presets.band_between({code: target for code, (target, _) in levels.items()}, band)
+    except presets.PresetError as error:
+        raise Failure(f"band {band}: no settled bias level ({error})") from None
 
 
 def _osc_chunks(runs):
@@ -994,7 +1063,8 @@ def curve_job(setup, name, runs, bias=None, after=(), count=None):
                 figures[run]["vset_mean"] = window_average(wave["time"], wave["v(vset)"], OSC["window"],
                                                            OSC["stop"])
                 if levels:
-                    offsets = bias_offsets(wave, setup.bias, levels[run[0]][0], OSC["window"], OSC["stop"])
+                    offsets = bias_offsets(wave, setup.bias, settled_level(levels, run[0]), OSC["window"],
+                                           OSC["stop"])
                     worst, offset = presets.worst_offset(offsets)
                     figures[run]["bias_offset"] = offset
                     if abs(offset) > BIAS["curve_limit"]:

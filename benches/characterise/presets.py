@@ -372,3 +372,28 @@ def level_presets(levels, vtune):
             share = (vtune - v0) / (v1 - v0)
             return {node: levels[v0][node] + share * (levels[v1][node] - levels[v0][node]) for node in nodes}
     raise PresetError(f"no presets around {vtune}")
+
+
+def band_between(by_band, band):
+    """A band's value, or one straight between the nearest bands on either side that by_band holds.
+
+    by_band maps a band code to a number or to a dict of keys to numbers (nested dicts too), the same keys at
+    every band. A band outside the codes that by_band holds has no value.
+    """
+    if band in by_band:
+        return by_band[band]
+    below = [code for code in by_band if code < band]
+    above = [code for code in by_band if code > band]
+    if not below or not above:
+        raise PresetError(f"band {band} lies outside the bands {sorted(by_band)} that were preset")
+    low, high = max(below), min(above)
+    share = (band - low) / (high - low)
+
+    def blend(first, second):
+        if isinstance(first, dict):
+            if not isinstance(second, dict) or set(first) != set(second):
+                raise PresetError(f"bands {low} and {high} were preset at different levels or nodes")
+            return {key: blend(first[key], second[key]) for key in first}
+        return first + share * (second - first)
+
+    return blend(by_band[low], by_band[high])

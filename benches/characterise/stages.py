@@ -55,12 +55,13 @@ def band_search(folder, vdd, say, slots=None):
     return runs
 
 
-def vmid_stage(folder, bands, vdd, say, slots=None):
-    """Run the given bands at vmid alone, without load runs. Returns each band's run there."""
+def vmid_stage(folder, bands, vdd, say, slots=None, options=()):
+    """Run the given bands at vmid alone, without load runs, with any further options of the script. Returns each
+    band's run there."""
     bands = sorted(set(bands))
     run_script(["--out", folder, "--parts", "osc", "--points", "mid", "--no-loads", "--bias-passes", SEARCH_PASSES] +
                ([] if len(bands) == params_file.BANDS else ["--bands", ",".join(map(str, bands))]) +
-               ([] if slots is None else ["--slots", slots]), "band characterisation", say)
+               ([] if slots is None else ["--slots", slots]) + list(options), "band characterisation", say)
     path = Path(folder) / "curves.txt"
     try:
         runs = vmid_runs(params_file.read_curves(path)["curves"], vdd, bands)

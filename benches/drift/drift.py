@@ -39,26 +39,100 @@ class DriftError(ValueError):
     pass
 
 
+# A band whose count at vmid lies this close to the search's threshold may be kept or dropped by the model's
+# calibration, whose window sees the held node settle, so the search is followed both ways there
+CLOSE_COUNTS = 10
+
+
 def search_stage(vmid_hz, moduli, levels=2):
-    """Bands to run at vmid next so that each modulus's band search can go levels bits further, with the start-up
-    band at the first stage. Empty once vmid_hz holds every band that the searches try."""
+    """Bands to run at vmid next so that each modulus's band search can go levels bits further, and every search
+    that a close count may take one bit further, with the start-up band at the first stage. Empty once vmid_hz
+    holds every band that the searches try."""
     try:
         wanted = {band for modulus in moduli for band in presets.search_trials(vmid_hz, modulus, levels)}
     except presets.PresetError as error:
         raise DriftError(f"band search: {error}") from None
+    for modulus in moduli:
+        wanted |= search_outcomes(vmid_hz, modulus)[1]
     if not vmid_hz:
         wanted.add(STARTUP_BAND)
     return sorted(wanted - set(vmid_hz))
 
 
-def share_slots(free, count):
-    """Decks each of count ready tasks may run side by side out of free, at least one each, the earlier tasks
-    taking what does not split evenly. Tasks past free get none and wait."""
-    if free < 1 or count < 1:
-        return []
-    if count >= free:
-        return [1] * free
-    return [free // count + (1 if index < free % count else 0) for index in range(count)]
+def search_outcomes(vmid_hz, modulus, close=CLOSE_COUNTS):
+    """Bands that the logic's search may end on, taking both ways at a trial whose count lies within close counts
+    of the threshold, and the trial bands that vmid_hz lacks to follow every way to its end."""
+    threshold = presets.WINDOW_CYCLES * modulus - presets.HALF_STEP_COUNTS
+    ends, missing = set(), set()
+
+    def follow(code, bits):
+        if not bits:
+            ends.add(code)
+            return
+        trial = code | bits[0]
+        if trial not in vmid_hz:
+            missing.add(trial)
+            return
+        margin = presets.window_count(vmid_hz[trial]) - threshold
+        if margin > -close:
+            follow(trial, bits[1:])
+        if margin <= close:
+            follow(code, bits[1:])
+
+    follow(0, (8, 4, 2, 1))
+    return ends, missing
+
+
+def search_picks(vmid_hz, moduli, close=CLOSE_COUNTS):
+    """Every band that the search of any modulus may end on, its own pick first."""
+    picks = []
+    for modulus in moduli:
+        try:
+            band, _ = presets.pick_band(vmid_hz, modulus)
+        except presets.PresetError as error:
+            raise DriftError(f"band search for N = {modulus}: {error}") from None
+        ends, missing = search_outcomes(vmid_hz, modulus, close)
+        if missing:
+            raise DriftError(f"band search for N = {modulus}: bands {sorted(missing)} were not run at vmid")
+        picks += [band] + sorted(ends - {band})
+    return picks
+
+
+def preset_bands(bands):
+    """Bands whose bias presets a characterisation refines: the lowest and highest, which every other band lies
+    between."""
+    if not bands:
+        raise DriftError("no bands to preset")
+    return sorted({min(bands), max(bands)})
+
+
+def read_clock_load(path):
+    """Divider and fcounter clock load in farads, as the characterisation script wrote it."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DriftError(f"{path} can't be read: {error.strerror}") from None
+    words = text.split()
+    if len(words) != 1:
+        raise DriftError(f"{path} holds {len(words)} fields, not one clock load")
+    try:
+        load = params_file._number(words[0], str(path))
+    except params_file.ParamsError as error:
+        raise DriftError(str(error)) from None
+    if not 1e-15 < load < 1e-12:
+        raise DriftError(f"{path}: a clock load of {load:g} F is not credible")
+    return load
+
+
+def load_band(home_picks):
+    """Band of the load runs at every end, the highest of home's picks, so only temperature or supply moves the load.
+
+    The load rises with the band code by one to three percent between the ends of the picked bands, so the highest
+    pick gives the largest of home's loads.
+    """
+    if not home_picks:
+        raise DriftError("home picked no band to take the load on")
+    return max(home_picks)
 
 
 def far_header(text, temp=None, vdd=None):
