@@ -1319,6 +1319,19 @@ first count) on an 8-bit timer. The same reruns of the model on ci-13's model be
 of 35.56 / 35.59 / 34.11 us at tt / ss_hot / ff_cold, against the 40 us limit; no whole bench has run with 160 cycles
 yet.
 
+Drift bench characterised a pick that the model's calibration dropped
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drift bench at tt on commit 8c4ab0f (run ref-tt, 2026-12-25 from 06:55 UTC, the first whole drift bench with
+Start at 160 cycles) stopped in its case that calibrates at 1.89 V. Band 7 read 0.9 counts above the search's
+threshold at vmid at N = 24, so the bench's prediction kept it and characterised band 7 in full. The model's count
+window, which sees the held node settle, dropped it, and the trim then needed band 6, which that end held at vmid
+only. Band 3 at N = 25 lay 4.5 counts below its threshold in the same run.
+
+The bench now follows the search both ways at every trial band within 10 counts of its threshold and characterises
+every band that the search may end on. At 1.89 V that adds band 6 at N = 24 and band 3 at N = 25. No other end of
+that run had a trial closer than 15 counts.
+
 Tuning voltage monitor
 ----------------------
 

@@ -587,16 +587,27 @@ At home and at each far end the bench runs, in this order:
 
 #. the vtune monitor's own deck (``benches/vtmon/vtmon.cir``, the vtmon bench's deck) on that end's header, whose
    trips and hysteresis go into the end's file as the ``vtune_monitor_v`` record;
-#. band 0 and the bands that each channel's band search tries, at vmid with four bias passes, in stages that
-   each cover the next two bits of both searches (bands 0, 4, 8 and 12 first, then up to six more), and the band
-   that the search then picks for each channel;
-#. once every end's picks are known, at five vtune points, its own picks and home's, with pump and filter (and at
-   home, every end's picks, the divider and the PFD), and the varactor load on the lowest and highest of all
-   picked bands at every end, so only temperature or supply moves the load.
+#. band 0 and the bands that each channel's band search tries, at vmid, in stages that each cover the next two bits
+   of both searches (bands 0, 4, 8 and 12 first, then up to six more);
+#. its own picks and home's at five vtune points, with pump and filter (at home, every end's picks, the divider
+   and the PFD), and the varactor load at the five points on the lowest of home's picks, the same band at every
+   end, so only temperature or supply moves the load.
 
-The ends run side by side, each stage in a process of its own with the end's corner in its environment. They
-share the three decks that one characterisation runs alone (``--slots``), because signoff runs many benches at
-once. A stage that is ready takes an even share of the free decks, home first, and keeps it to its end.
+The bench takes as a pick every band that a channel's search may end on. The model's count windows see the held
+node settle, so a trial band whose count at vmid lies within 10 counts of the threshold may be kept or dropped, and
+the bench follows the search both ways there. A stage runs further trial bands at vmid when a close count needs
+them.
+
+Only the lowest and highest band of each characterisation take the bias passes (four at vmid in a search stage,
+six with the window's ends for the picked bands). The presets move evenly with the band code, about 2 mV a code
+on the channel nodes, so every other band takes its presets straight between those two (``--bias-bands``), and
+its curve runs still check the bias nodes in their frequency window. The first search stage of an end measures
+the divider and fcounter clock load, which the end's later stages take as given (``--dclk-load``).
+
+Every stage runs in a process of its own with the end's corner in its environment, as soon as the stages that it
+needs are done. A far end's picked bands wait for its own search and home's, and home's for every search. All
+stages take their decks from one pool of three lock files in the run folder (``--deck-pool``), so the bench never
+runs more than three ngspice decks at once and no deck waits while another end has work.
 
 Each far end then gives two cases of both channels: ``to_END`` calibrates at home and drifts to the far end, and
 ``from_END`` calibrates at the far end and drifts home (``model drift --from far``). The bench prints every case's

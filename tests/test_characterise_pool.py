@@ -70,3 +70,28 @@ def test_jobs_wait_for_a_deck_of_the_pool(tmp_path):
     token = pool.take()
     assert token is not None
     characterise.DeckPool.give(token)
+
+
+def test_shorten_curves_moves_the_window_and_the_saving(monkeypatch):
+    monkeypatch.setattr(characterise, "OSC", dict(characterise.OSC))
+    characterise.shorten_curves(12e-9, 22.5e-9)
+    assert characterise.OSC["window"] == pytest.approx(12e-9)
+    assert characterise.OSC["stop"] == pytest.approx(22.5e-9)
+    assert characterise.OSC["save_from"] == pytest.approx(11.5e-9)
+    with pytest.raises(characterise.Failure, match="not a window"):
+        characterise.shorten_curves(22.5e-9, 12e-9)
+
+
+def test_shorten_loads_keeps_the_default_at_32_ns(monkeypatch):
+    default = dict(characterise.OSC)
+    monkeypatch.setattr(characterise, "OSC", dict(characterise.OSC))
+    characterise.shorten_loads(32e-9)
+    for window, expected in zip(characterise.OSC["load_windows"], default["load_windows"]):
+        assert window == pytest.approx(expected)
+    for key in ("load_ramps", "load_stop", "load_save_from"):
+        assert characterise.OSC[key] == pytest.approx(default[key])
+    characterise.shorten_loads(24e-9)
+    assert characterise.OSC["load_windows"][2] == pytest.approx((68e-9, 70e-9))
+    assert characterise.OSC["load_stop"] == pytest.approx(70e-9)
+    with pytest.raises(characterise.Failure, match="no time"):
+        characterise.shorten_loads(5e-9)

@@ -183,8 +183,8 @@ def test_preset_bands_are_the_ends_of_the_bands():
 
 
 @pytest.mark.parametrize("picks", [[7, 3], [3, 7]])
-def test_load_band_is_the_higher_home_pick(picks):
-    assert drift.load_band(picks) == 7
+def test_load_band_is_the_lowest_home_pick(picks):
+    assert drift.load_band(picks) == 3
 
 
 def test_load_band_needs_a_pick():

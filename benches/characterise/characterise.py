@@ -52,6 +52,26 @@ OSC = {
     "load_ramps": [30e-9, 62e-9], "load_ramp_time": 1e-9, "load_stop": 94e-9, "load_save_from": 27.5e-9,
 }
 
+
+
+def shorten_curves(start, stop):
+    """Move the frequency window of every curve run to start and stop, in seconds, and end the runs there.
+
+    With the bias nodes preset, a window from 12 ns reads within about 0.1 MHz of one from 20 ns.
+    """
+    if not 0.5e-9 < start < stop:
+        raise Failure(f"a curve window from {start * 1e9:g} to {stop * 1e9:g} ns is not a window")
+    OSC.update(window=start, stop=stop, save_from=start - 0.5e-9)
+
+
+def shorten_loads(hold):
+    """Hold every level of the load runs for hold seconds in place of 32 ns, each window the last 2 ns of a level."""
+    if not 6e-9 < hold:
+        raise Failure(f"a load level of {hold * 1e9:g} ns leaves no time to settle")
+    OSC.update(load_windows=[(k * hold - 4e-9, k * hold - 2e-9) for k in (1, 2, 3)],
+               load_ramps=[hold - 2e-9, 2 * hold - 2e-9], load_stop=3 * hold - 2e-9, load_save_from=hold - 4.5e-9)
+
+
 # Bias presets. The start-up step of the tank common mode pulls the varactor channels and the slow bias node
 # behind them away from their operating point, and that node takes microseconds to recover. Each band's runs
 # therefore start those nodes at the levels that leave them settled once the tank swings, found by short runs

@@ -125,14 +125,15 @@ def read_clock_load(path):
 
 
 def load_band(home_picks):
-    """Band of the load runs at every end, the highest of home's picks, so only temperature or supply moves the load.
+    """Band of the load runs at every end, the lowest of home's picks, so only temperature or supply moves the load.
 
-    The load rises with the band code by one to three percent between the ends of the picked bands, so the highest
-    pick gives the largest of home's loads.
+    Between the bands that the picks span, the lower band's load is the larger above vmid and the smaller near the
+    bottom of the window, by 1 to 3 percent either way. Above vmid, where the drift cases mostly run, the lowest
+    pick stands for the larger of the two.
     """
     if not home_picks:
         raise DriftError("home picked no band to take the load on")
-    return max(home_picks)
+    return min(home_picks)
 
 
 def far_header(text, temp=None, vdd=None):
