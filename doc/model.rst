@@ -604,6 +604,16 @@ on the channel nodes, so every other band takes its presets straight between tho
 its curve runs still check the bias nodes in their frequency window. The first search stage of an end measures
 the divider and fcounter clock load, which the end's later stages take as given (``--dclk-load``).
 
+Two runs are shorter than in the other benches. A curve run's frequency window starts at 12 ns and ends at
+22.5 ns (``--curve-window``) instead of 20 to 30.5 ns, and a load run holds each of its three levels 24 ns instead
+of 32 ns (``--load-hold``). With the bias nodes preset, the earlier window read 40 to 101 kHz below the later one on
+bands 3 and 7 at tt, at 0.35 V, vmid and 1.45 V, which is under 1 mV of vtune and under half a count of the search.
+The shorter load levels read band 7's load at tt within 0.6 % of the longer ones at all five points. Both
+comparisons come from two characterisations at tt on commit aa5d2e6 with the schematic blocks and the extracted
+bank, on the corner files of run cut1-tt (runs window-tt and hold-tt, 2026-12-25 from 07:46 UTC). Run window-tt
+saved bands 3 and 7 from 4.5 ns, so both windows were read from the same runs, and run hold-tt set the shorter
+levels against band 7's load in cut1-tt itself.
+
 Every stage runs in a process of its own with the end's corner in its environment, as soon as the stages that it
 needs are done. A far end's picked bands wait for its own search and home's, and home's for every search. All
 stages take their decks from one pool of three lock files in the run folder (``--deck-pool``), so the bench never

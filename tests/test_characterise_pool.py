@@ -95,3 +95,12 @@ def test_shorten_loads_keeps_the_default_at_32_ns(monkeypatch):
     assert characterise.OSC["load_stop"] == pytest.approx(70e-9)
     with pytest.raises(characterise.Failure, match="no time"):
         characterise.shorten_loads(5e-9)
+
+
+def test_shortened_runs_end_exactly_where_their_records_do(monkeypatch):
+    monkeypatch.setattr(characterise, "OSC", dict(characterise.OSC))
+    characterise.shorten_curves(float("12") * 1e-9, float("22.5") * 1e-9)
+    assert characterise.OSC["stop"] == float(f"{characterise.OSC['stop']:.4e}")
+    characterise.shorten_loads(float("24") * 1e-9)
+    assert characterise.OSC["load_stop"] == float(f"{characterise.OSC['load_stop']:.4e}")
+    assert characterise.OSC["load_windows"][2][1] == characterise.OSC["load_stop"]

@@ -61,15 +61,20 @@ def shorten_curves(start, stop):
     """
     if not 0.5e-9 < start < stop:
         raise Failure(f"a curve window from {start * 1e9:g} to {stop * 1e9:g} ns is not a window")
-    OSC.update(window=start, stop=stop, save_from=start - 0.5e-9)
+    # Round to the femtosecond, so the window ends exactly where the run's own record does
+    OSC.update(window=round(start, 15), stop=round(stop, 15), save_from=round(start - 0.5e-9, 15))
 
 
 def shorten_loads(hold):
     """Hold every level of the load runs for hold seconds in place of 32 ns, each window the last 2 ns of a level."""
     if not 6e-9 < hold:
         raise Failure(f"a load level of {hold * 1e9:g} ns leaves no time to settle")
-    OSC.update(load_windows=[(k * hold - 4e-9, k * hold - 2e-9) for k in (1, 2, 3)],
-               load_ramps=[hold - 2e-9, 2 * hold - 2e-9], load_stop=3 * hold - 2e-9, load_save_from=hold - 4.5e-9)
+    def exact(value):
+        return round(value, 15)
+
+    OSC.update(load_windows=[(exact(k * hold - 4e-9), exact(k * hold - 2e-9)) for k in (1, 2, 3)],
+               load_ramps=[exact(hold - 2e-9), exact(2 * hold - 2e-9)], load_stop=exact(3 * hold - 2e-9),
+               load_save_from=exact(hold - 4.5e-9))
 
 
 # Bias presets. The start-up step of the tank common mode pulls the varactor channels and the slow bias node
