@@ -1332,6 +1332,14 @@ The bench now follows the search both ways at every trial band within 10 counts 
 every band that the search may end on. At 1.89 V that adds band 6 at N = 24 and band 3 at N = 25. No other end of
 that run had a trial closer than 15 counts.
 
+Shortened curve window ended past its record
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drift bench at tt with curve windows from 12 to 22.5 ns (run cut2-tt, commit e92fec9, 2026-12-25 from
+08:07 UTC) stopped in its first search stage. The window's end, 22.5 times 1e-9 in floating point, came out one
+part in 1e16 past the run's last time point, 2.25e-8 s as ngspice wrote it, and the window average refused it. The
+shortened windows are now rounded to the femtosecond.
+
 Tuning voltage monitor
 ----------------------
 

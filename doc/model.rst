@@ -987,15 +987,233 @@ time. The CPU time fell by 7.7 minutes, and both runs remain well over the aim o
 12 to 15 at ss_hot and ff_cold. Most of the cost is in the picked bands' curves, their six bias passes and the
 varactor load runs, which this change does not touch.
 
-Two further cuts were weighed and not made:
+Leaner drift bench
+~~~~~~~~~~~~~~~~~~
 
-- The varactor load on one band instead of two. The model was rerun on the params files of drift-tt, drift-ss and
-  drift-ff with ``vtune_load_f`` taken from one load band alone. With the highest band, the least margin moved by
-  -0.05 degrees at ss_hot but by up to +0.29 degrees at tt (the drift from -40 C), the bandwidth by at most
-  0.007 MHz and vtune's reach not at all. With the lowest band, the ss_hot margin rose by 0.16 degrees. Either
-  band alone makes some case easier, so the load stays on two bands.
-- Four bias passes instead of six at the far ends. No run compared the curves at four and six passes at a far
-  end, so the far ends keep six.
+The bench now runs the stages of every end on one pool of three decks, presets the bias on two bands of each
+characterisation, takes the load on one band, runs shorter curve and load windows, and takes as a pick every band
+that a close count can make the model's search end on (see Drift bench above). The runs below were made with
+``signoff sim signoff/synth.toml drift --corner CORNER --out build/signoff/RUN``, one bench at a time, on the
+schematic blocks with the extracted bank, while other benches of about the same load ran on the machine (load
+average 5 to 9). CPU time is user and system time of the whole command from ``time``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Commit
+     - Start (UTC)
+     - Wall (min)
+     - CPU (min)
+     - Note
+   * - ref-tt
+     - tt
+     - 8c4ab0f
+     - 2026-12-25 06:55
+     - 34.1
+     - 79.1
+     - the bench before these changes, limited to three decks, stopped in from_high
+   * - cut1-tt
+     - tt
+     - aa5d2e6
+     - 2026-12-25 07:38
+     - 24.9
+     - 56.1
+     - pool, two preset bands, one load band (band 7), close counts. Runs window-tt, hold-tt and pump-tt took
+       decks from its pool, so its wall time is long
+   * - cut3-tt
+     - tt
+     - 65a8012
+     - 2026-12-25 08:22
+     - 17.9
+     - 49.2
+     - with the shorter windows and the load on band 3
+   * - cut-ss
+     - ss_hot
+     - 65a8012
+     - 2026-12-25 08:42
+     - SSWALL
+     - SSCPU
+     -
+
+ref-tt is the reference for the figures. It stopped in the case that calibrates at 1.89 V, because the model's
+calibration dropped a band that lay 0.9 counts above its threshold (``doc/failures.rst``), so that case has no
+reference. In cut3-tt every case of ref-tt keeps its bands and trim codes except from_cold at N = 24, whose trim
+code moved from 13 to 12. vtune's furthest excursion moved by at most 0.4 mV, and the least margin by at most
+0.06 degrees, except 0.37 degrees in from_cold at N = 24, where the trim code moved. The bandwidth moved by at most
+0.014 MHz at either end of its range, except from_cold at N = 24, which runs 0.037 MHz lower (1.420 to 1.767 MHz)
+with the lower trim code. ``drift_losses`` is 0 in both runs, and no case left the characterised points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Band / trim, ref-tt
+     - Band / trim, cut3-tt
+     - Furthest from vmid, ref-tt (mV)
+     - Furthest from vmid, cut3-tt (mV)
+     - Least margin, ref-tt (deg)
+     - Least margin, cut3-tt (deg)
+     - Bandwidth, ref-tt (MHz)
+     - Bandwidth, cut3-tt (MHz)
+   * - to_cold, N = 24
+     - 7 / 14
+     - 7 / 14
+     - -254.7
+     - -254.5
+     - 60.79
+     - 60.82
+     - 1.785 to 1.939
+     - 1.785 to 1.940
+   * - to_cold, N = 25
+     - 3 / 11
+     - 3 / 11
+     - -249.6
+     - -249.5
+     - 61.39
+     - 61.43
+     - 1.737 to 1.879
+     - 1.738 to 1.879
+   * - from_cold, N = 24
+     - 9 / 13
+     - 9 / 12
+     - +283.3
+     - +283.4
+     - 63.87
+     - 64.24
+     - 1.457 to 1.803
+     - 1.420 to 1.767
+   * - from_cold, N = 25
+     - 5 / 31
+     - 5 / 31
+     - +294.2
+     - +294.1
+     - 56.16
+     - 56.10
+     - 2.210 to 2.654
+     - 2.209 to 2.668
+   * - to_hot, N = 24
+     - 7 / 14
+     - 7 / 14
+     - +171.4
+     - +171.6
+     - 60.79
+     - 60.81
+     - 1.743 to 1.952
+     - 1.745 to 1.958
+   * - to_hot, N = 25
+     - 3 / 11
+     - 3 / 11
+     - +167.5
+     - +167.6
+     - 61.37
+     - 61.36
+     - 1.710 to 1.896
+     - 1.712 to 1.902
+   * - from_hot, N = 24
+     - 6 / 14
+     - 6 / 14
+     - -162.5
+     - -162.1
+     - 59.46
+     - 59.51
+     - 1.755 to 1.973
+     - 1.757 to 1.978
+   * - from_hot, N = 25
+     - 2 / 13
+     - 2 / 13
+     - -165.3
+     - -165.0
+     - 59.00
+     - 59.06
+     - 1.798 to 2.006
+     - 1.801 to 2.011
+   * - to_low, N = 24
+     - 7 / 14
+     - 7 / 14
+     - -176.1
+     - -175.7
+     - 60.79
+     - 60.82
+     - 1.752 to 1.939
+     - 1.753 to 1.940
+   * - to_low, N = 25
+     - 3 / 11
+     - 3 / 11
+     - -179.2
+     - -178.8
+     - 61.39
+     - 61.43
+     - 1.704 to 1.879
+     - 1.706 to 1.879
+   * - from_low, N = 24
+     - 8 / 18
+     - 8 / 18
+     - +160.2
+     - +160.3
+     - 61.12
+     - 61.11
+     - 1.811 to 2.010
+     - 1.813 to 2.018
+   * - from_low, N = 25
+     - 4 / 15
+     - 4 / 15
+     - +168.3
+     - +168.3
+     - 61.66
+     - 61.65
+     - 1.787 to 1.956
+     - 1.789 to 1.964
+   * - to_high, N = 24
+     - 7 / 14
+     - 7 / 14
+     - +122.3
+     - +122.4
+     - 60.09
+     - 60.08
+     - 1.936 to 2.045
+     - 1.939 to 2.051
+   * - to_high, N = 25
+     - 3 / 11
+     - 3 / 11
+     - +126.2
+     - +126.2
+     - 60.71
+     - 60.69
+     - 1.879 to 1.984
+     - 1.879 to 1.991
+   * - from_high, N = 24
+     - stopped
+     - 7 / 14
+     - 
+     - +77.3
+     - 
+     - 60.08
+     - 
+     - 1.939 to 2.051
+   * - from_high, N = 25
+     - stopped
+     - 2 / 8
+     - 
+     - -209.0
+     - 
+     - 60.79
+     - 
+     - 1.589 to 1.874
+
+The earlier windows shift every band by about the same 0.1 MHz, which moves a count by under half a count, so a
+trim code that lay near its boundary can move by one step, as in from_cold at N = 24. With the load on band 7
+(cut1-tt), the margins rose by up to 0.20 degrees. The same load taken from band 9 alone on ref-tt's files moved
+them by up to 0.26 degrees, and from band 2 alone by at most 0.04 degrees, so the bench takes the lowest of home's
+picks.
+
+In cut3-tt the decks took about 21 minutes in curve runs (43 decks), 10 in bias passes, 10 in load runs, 5 in the
+pump decks, 3 in the monitor decks and 2 in the clock load, divider and PFD decks. The aim of 25 CPU-minutes at tt
+and 10 at ss_hot and ff_cold is not met. The curve runs of the picked bands at every end, their bias passes at the
+window's ends, the five load runs and the pump's 320 operating points are the cost that is left at each end.
+The pump deck of cut1-tt's cold end rerun with ``option noopiter`` (run pump-tt, 2026-12-25 from 07:53 UTC) took
+the same 59 CPU-seconds and gave the same currents, so the pump deck is as it was.
 
 Building and testing
 --------------------
