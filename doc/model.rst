@@ -1033,9 +1033,9 @@ average 5 to 9). CPU time is user and system time of the whole command from ``ti
      - ss_hot
      - 65a8012
      - 2026-12-25 08:42
-     - SSWALL
-     - SSCPU
-     -
+     - 6.7
+     - 19.1
+     - the same bench at ss_hot
 
 ref-tt is the reference for the figures. It stopped in the case that calibrates at 1.89 V, because the model's
 calibration dropped a band that lay 0.9 counts above its threshold (``doc/failures.rst``), so that case has no
@@ -1201,6 +1201,58 @@ with the lower trim code. ``drift_losses`` is 0 in both runs, and no case left t
      - 60.79
      - 
      - 1.589 to 1.874
+
+At ss_hot (cut-ss) ``drift_losses`` is 0, the first whole ss_hot drift bench with Start at 160 cycles. Home's search
+at N = 25 had a close count, so band 1 joined bands 5 and 2 as a pick, and the cold end picked bands 8 and 4. The
+figures below compare with drift2-ss, which ran with Start at 124 cycles and the older bench, so they are not a
+like-for-like reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Band / trim
+     - vtune (V)
+     - Furthest from vmid (mV)
+     - Least margin (deg)
+     - Below 55 deg from vtune (V)
+     - Bandwidth (MHz)
+     - Least margin in drift2-ss (deg)
+   * - to_cold, N = 24
+     - 5 / 19
+     - 0.8605 to 0.4361
+     - -419.6
+     - 54.58
+     - 0.4568
+     - 1.949 to 2.160
+     - 54.22
+   * - to_cold, N = 25
+     - 2 / 18
+     - 0.9233 to 0.4964
+     - -359.2
+     - 55.25
+     - never
+     - 2.003 to 2.158
+     - 54.02
+   * - from_cold, N = 24
+     - 8 / 31
+     - 0.8897 to 1.4791
+     - +625.8
+     - 58.29
+     - never
+     - 1.205 to 2.405
+     - 58.25
+   * - from_cold, N = 25
+     - 4 / 26
+     - 0.8066 to 1.3144
+     - +461.1
+     - 57.97
+     - never
+     - 1.731 to 2.354
+     - 57.60
+
+The warm drift at N = 24 still ends 119.2 mV past the top characterised point (117 mV in drift2-ss), and the cold
+drift at N = 24 still takes the margin below 55 degrees. The ff_cold corner was not run.
 
 The earlier windows shift every band by about the same 0.1 MHz, which moves a count by under half a count, so a
 trim code that lay near its boundary can move by one step, as in from_cold at N = 24. With the load on band 7
