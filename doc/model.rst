@@ -1036,6 +1036,13 @@ average 5 to 9). CPU time is user and system time of the whole command from ``ti
      - 6.7
      - 19.1
      - the same bench at ss_hot
+   * - cut-ff
+     - ff_cold
+     - e754d69
+     - 2026-12-25 08:52
+     - 7.6
+     - 21.4
+     - the same bench at ff_cold
 
 ref-tt is the reference for the figures. It stopped in the case that calibrates at 1.89 V, because the model's
 calibration dropped a band that lay 0.9 counts above its threshold (``doc/failures.rst``), so that case has no
@@ -1252,7 +1259,16 @@ like-for-like reference.
      - 57.60
 
 The warm drift at N = 24 still ends 119.2 mV past the top characterised point (117 mV in drift2-ss), and the cold
-drift at N = 24 still takes the margin below 55 degrees. The ff_cold corner was not run.
+drift at N = 24 still takes the margin below 55 degrees.
+
+At ff_cold (cut-ff) ``drift_losses`` is also 0. Home's searches had close counts at both channels, so bands 4 and 5
+joined band 9 as picks, and bands 1 and 2 joined band 6 at 85 C. Calibrated at -40 C, the loop drifts to 85 C on
+band 9 with trim code 10 (0.9546 to 1.3481 V, least margin 64.45 degrees) at N = 24 and on band 4 with code 9
+(0.9262 to 1.2969 V, 63.89 degrees) at N = 25. Calibrated at 85 C, it drifts back on band 6 with code 11 (0.9516
+to 0.5678 V, 60.65 degrees) and on band 1 with code 10 (0.9034 to 0.5205 V, 59.80 degrees). No case left the
+characterised points. The bandwidth spans 1.448 to 1.981 MHz, where drift-ff gave 1.509 to 1.976 MHz, because
+the trim codes of the warm drift fell by one or two steps (12 to 10 and 10 to 9) with the later Start and the
+newer characterisation. The drift rows do not judge the bandwidth along a drift.
 
 The earlier windows shift every band by about the same 0.1 MHz, which moves a count by under half a count, so a
 trim code that lay near its boundary can move by one step, as in from_cold at N = 24. With the load on band 7
