@@ -1267,8 +1267,9 @@ band 9 with trim code 10 (0.9546 to 1.3481 V, least margin 64.45 degrees) at N =
 (0.9262 to 1.2969 V, 63.89 degrees) at N = 25. Calibrated at 85 C, it drifts back on band 6 with code 11 (0.9516
 to 0.5678 V, 60.65 degrees) and on band 1 with code 10 (0.9034 to 0.5205 V, 59.80 degrees). No case left the
 characterised points. The bandwidth spans 1.448 to 1.981 MHz, where drift-ff gave 1.509 to 1.976 MHz, because
-the trim codes of the warm drift fell by one or two steps (12 to 10 and 10 to 9) with the later Start and the
-newer characterisation. The drift rows do not judge the bandwidth along a drift.
+the warm drift's trim codes are two and one steps lower (10 and 9 against 12 and 10). drift-ff ran with Start at
+124 cycles and the older bench, and no run separates the two causes. The drift rows do not judge the bandwidth
+along a drift.
 
 The earlier windows shift every band by about the same 0.1 MHz, which moves a count by under half a count, so a
 trim code that lay near its boundary can move by one step, as in from_cold at N = 24. With the load on band 7
