@@ -1319,6 +1319,27 @@ first count) on an 8-bit timer. The same reruns of the model on ci-13's model be
 of 35.56 / 35.59 / 34.11 us at tt / ss_hot / ff_cold, against the 40 us limit; no whole bench has run with 160 cycles
 yet.
 
+Drift bench characterised a pick that the model's calibration dropped
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drift bench at tt on commit 8c4ab0f (run ref-tt, 2026-12-25 from 06:55 UTC, the first whole drift bench with
+Start at 160 cycles) stopped in its case that calibrates at 1.89 V. Band 7 read 0.9 counts above the search's
+threshold at vmid at N = 24, so the bench's prediction kept it and characterised band 7 in full. The model's count
+window, which sees the held node settle, dropped it, and the trim then needed band 6, which that end held at vmid
+only. Band 3 at N = 25 lay 4.5 counts below its threshold in the same run.
+
+The bench now follows the search both ways at every trial band within 10 counts of its threshold and characterises
+every band that the search may end on. At 1.89 V that adds band 6 at N = 24 and band 3 at N = 25. No other end of
+that run had a trial closer than 15 counts.
+
+Shortened curve window ended past its record
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drift bench at tt with curve windows from 12 to 22.5 ns (run cut2-tt, commit e92fec9, 2026-12-25 from
+08:07 UTC) stopped in its first search stage. The window's end, 22.5 times 1e-9 in floating point, came out one
+part in 1e16 past the run's last time point, 2.25e-8 s as ngspice wrote it, and the window average refused it. The
+shortened windows are now rounded to the femtosecond.
+
 Tuning voltage monitor
 ----------------------
 

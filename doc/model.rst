@@ -843,16 +843,37 @@ At home and at each far end the bench runs, in this order:
 
 #. the vtune monitor's own deck (``benches/vtmon/vtmon.cir``, the vtmon bench's deck) on that end's header, whose
    trips and hysteresis go into the end's file as the ``vtune_monitor_v`` record;
-#. band 0 and the bands that each channel's band search tries, at vmid with four bias passes, in stages that
-   each cover the next two bits of both searches (bands 0, 4, 8 and 12 first, then up to six more), and the band
-   that the search then picks for each channel;
-#. once every end's picks are known, at five vtune points, its own picks and home's, with pump and filter (and at
-   home, every end's picks, the divider and the PFD), and the varactor load on the lowest and highest of all
-   picked bands at every end, so only temperature or supply moves the load.
+#. band 0 and the bands that each channel's band search tries, at vmid, in stages that each cover the next two bits
+   of both searches (bands 0, 4, 8 and 12 first, then up to six more);
+#. its own picks and home's at five vtune points, with pump and filter (at home, every end's picks, the divider
+   and the PFD), and the varactor load at the five points on the lowest of home's picks, the same band at every
+   end, so only temperature or supply moves the load.
 
-The ends run side by side, each stage in a process of its own with the end's corner in its environment. They
-share the three decks that one characterisation runs alone (``--slots``), because signoff runs many benches at
-once. A stage that is ready takes an even share of the free decks, home first, and keeps it to its end.
+The bench takes as a pick every band that a channel's search may end on. The model's count windows see the held
+node settle, so a trial band whose count at vmid lies within 10 counts of the threshold may be kept or dropped, and
+the bench follows the search both ways there. A stage runs further trial bands at vmid when a close count needs
+them.
+
+Only the lowest and highest band of each characterisation take the bias passes (four at vmid in a search stage,
+six with the window's ends for the picked bands). The presets move evenly with the band code, about 2 mV a code
+on the channel nodes, so every other band takes its presets straight between those two (``--bias-bands``), and
+its curve runs still check the bias nodes in their frequency window. The first search stage of an end measures
+the divider and fcounter clock load, which the end's later stages take as given (``--dclk-load``).
+
+Two runs are shorter than in the other benches. A curve run's frequency window starts at 12 ns and ends at
+22.5 ns (``--curve-window``) instead of 20 to 30.5 ns, and a load run holds each of its three levels 24 ns instead
+of 32 ns (``--load-hold``). With the bias nodes preset, the earlier window read 40 to 101 kHz below the later one on
+bands 3 and 7 at tt, at 0.35 V, vmid and 1.45 V, which is under 1 mV of vtune and under half a count of the search.
+The shorter load levels read band 7's load at tt within 0.6 % of the longer ones at all five points. Both
+comparisons come from two characterisations at tt on commit aa5d2e6 with the schematic blocks and the extracted
+bank, on the corner files of run cut1-tt (runs window-tt and hold-tt, 2026-12-25 from 07:46 UTC). Run window-tt
+saved bands 3 and 7 from 4.5 ns, so both windows were read from the same runs, and run hold-tt set the shorter
+levels against band 7's load in cut1-tt itself.
+
+Every stage runs in a process of its own with the end's corner in its environment, as soon as the stages that it
+needs are done. A far end's picked bands wait for its own search and home's, and home's for every search. All
+stages take their decks from one pool of three lock files in the run folder (``--deck-pool``), so the bench never
+runs more than three ngspice decks at once and no deck waits while another end has work.
 
 Each far end then gives two cases of both channels: ``to_END`` calibrates at home and drifts to the far end, and
 ``from_END`` calibrates at the far end and drifts home (``model drift --from far``). The bench prints every case's
@@ -1222,15 +1243,302 @@ time. The CPU time fell by 7.7 minutes, and both runs remain well over the aim o
 12 to 15 at ss_hot and ff_cold. Most of the cost is in the picked bands' curves, their six bias passes and the
 varactor load runs, which this change does not touch.
 
-Two further cuts were weighed and not made:
+Leaner drift bench
+~~~~~~~~~~~~~~~~~~
 
-- The varactor load on one band instead of two. The model was rerun on the params files of drift-tt, drift-ss and
-  drift-ff with ``vtune_load_f`` taken from one load band alone. With the highest band, the least margin moved by
-  -0.05 degrees at ss_hot but by up to +0.29 degrees at tt (the drift from -40 C), the bandwidth by at most
-  0.007 MHz and vtune's reach not at all. With the lowest band, the ss_hot margin rose by 0.16 degrees. Either
-  band alone makes some case easier, so the load stays on two bands.
-- Four bias passes instead of six at the far ends. No run compared the curves at four and six passes at a far
-  end, so the far ends keep six.
+The bench now runs the stages of every end on one pool of three decks, presets the bias on two bands of each
+characterisation, takes the load on one band, runs shorter curve and load windows, and takes as a pick every band
+that a close count can make the model's search end on (see Drift bench above). The runs below were made with
+``signoff sim signoff/synth.toml drift --corner CORNER --out build/signoff/RUN``, one bench at a time, on the
+schematic blocks with the extracted bank, while other benches of about the same load ran on the machine (load
+average 5 to 9). CPU time is user and system time of the whole command from ``time``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Commit
+     - Start (UTC)
+     - Wall (min)
+     - CPU (min)
+     - Note
+   * - ref-tt
+     - tt
+     - 8c4ab0f
+     - 2026-12-25 06:55
+     - 34.1
+     - 79.1
+     - the bench before these changes, limited to three decks, stopped in from_high
+   * - cut1-tt
+     - tt
+     - aa5d2e6
+     - 2026-12-25 07:38
+     - 24.9
+     - 56.1
+     - pool, two preset bands, one load band (band 7), close counts. Runs window-tt, hold-tt and pump-tt took
+       decks from its pool, so its wall time is long
+   * - cut3-tt
+     - tt
+     - 65a8012
+     - 2026-12-25 08:22
+     - 17.9
+     - 49.2
+     - with the shorter windows and the load on band 3
+   * - cut-ss
+     - ss_hot
+     - 65a8012
+     - 2026-12-25 08:42
+     - 6.7
+     - 19.1
+     - the same bench at ss_hot
+   * - cut-ff
+     - ff_cold
+     - e754d69
+     - 2026-12-25 08:52
+     - 7.6
+     - 21.4
+     - the same bench at ff_cold
+
+ref-tt is the reference for the figures. It stopped in the case that calibrates at 1.89 V, because the model's
+calibration dropped a band that lay 0.9 counts above its threshold (``doc/failures.rst``), so that case has no
+reference. In cut3-tt every case of ref-tt keeps its bands and trim codes except from_cold at N = 24, whose trim
+code moved from 13 to 12. vtune's furthest excursion moved by at most 0.4 mV, and the least margin by at most
+0.06 degrees, except 0.37 degrees in from_cold at N = 24, where the trim code moved. The bandwidth moved by at most
+0.014 MHz at either end of its range, except from_cold at N = 24, which runs 0.037 MHz lower (1.420 to 1.767 MHz)
+with the lower trim code. ``drift_losses`` is 0 in both runs, and no case left the characterised points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Band / trim, ref-tt
+     - Band / trim, cut3-tt
+     - Furthest from vmid, ref-tt (mV)
+     - Furthest from vmid, cut3-tt (mV)
+     - Least margin, ref-tt (deg)
+     - Least margin, cut3-tt (deg)
+     - Bandwidth, ref-tt (MHz)
+     - Bandwidth, cut3-tt (MHz)
+   * - to_cold, N = 24
+     - 7 / 14
+     - 7 / 14
+     - -254.7
+     - -254.5
+     - 60.79
+     - 60.82
+     - 1.785 to 1.939
+     - 1.785 to 1.940
+   * - to_cold, N = 25
+     - 3 / 11
+     - 3 / 11
+     - -249.6
+     - -249.5
+     - 61.39
+     - 61.43
+     - 1.737 to 1.879
+     - 1.738 to 1.879
+   * - from_cold, N = 24
+     - 9 / 13
+     - 9 / 12
+     - +283.3
+     - +283.4
+     - 63.87
+     - 64.24
+     - 1.457 to 1.803
+     - 1.420 to 1.767
+   * - from_cold, N = 25
+     - 5 / 31
+     - 5 / 31
+     - +294.2
+     - +294.1
+     - 56.16
+     - 56.10
+     - 2.210 to 2.654
+     - 2.209 to 2.668
+   * - to_hot, N = 24
+     - 7 / 14
+     - 7 / 14
+     - +171.4
+     - +171.6
+     - 60.79
+     - 60.81
+     - 1.743 to 1.952
+     - 1.745 to 1.958
+   * - to_hot, N = 25
+     - 3 / 11
+     - 3 / 11
+     - +167.5
+     - +167.6
+     - 61.37
+     - 61.36
+     - 1.710 to 1.896
+     - 1.712 to 1.902
+   * - from_hot, N = 24
+     - 6 / 14
+     - 6 / 14
+     - -162.5
+     - -162.1
+     - 59.46
+     - 59.51
+     - 1.755 to 1.973
+     - 1.757 to 1.978
+   * - from_hot, N = 25
+     - 2 / 13
+     - 2 / 13
+     - -165.3
+     - -165.0
+     - 59.00
+     - 59.06
+     - 1.798 to 2.006
+     - 1.801 to 2.011
+   * - to_low, N = 24
+     - 7 / 14
+     - 7 / 14
+     - -176.1
+     - -175.7
+     - 60.79
+     - 60.82
+     - 1.752 to 1.939
+     - 1.753 to 1.940
+   * - to_low, N = 25
+     - 3 / 11
+     - 3 / 11
+     - -179.2
+     - -178.8
+     - 61.39
+     - 61.43
+     - 1.704 to 1.879
+     - 1.706 to 1.879
+   * - from_low, N = 24
+     - 8 / 18
+     - 8 / 18
+     - +160.2
+     - +160.3
+     - 61.12
+     - 61.11
+     - 1.811 to 2.010
+     - 1.813 to 2.018
+   * - from_low, N = 25
+     - 4 / 15
+     - 4 / 15
+     - +168.3
+     - +168.3
+     - 61.66
+     - 61.65
+     - 1.787 to 1.956
+     - 1.789 to 1.964
+   * - to_high, N = 24
+     - 7 / 14
+     - 7 / 14
+     - +122.3
+     - +122.4
+     - 60.09
+     - 60.08
+     - 1.936 to 2.045
+     - 1.939 to 2.051
+   * - to_high, N = 25
+     - 3 / 11
+     - 3 / 11
+     - +126.2
+     - +126.2
+     - 60.71
+     - 60.69
+     - 1.879 to 1.984
+     - 1.879 to 1.991
+   * - from_high, N = 24
+     - stopped
+     - 7 / 14
+     - 
+     - +77.3
+     - 
+     - 60.08
+     - 
+     - 1.939 to 2.051
+   * - from_high, N = 25
+     - stopped
+     - 2 / 8
+     - 
+     - -209.0
+     - 
+     - 60.79
+     - 
+     - 1.589 to 1.874
+
+At ss_hot (cut-ss) ``drift_losses`` is 0, the first whole ss_hot drift bench with Start at 160 cycles. Home's search
+at N = 25 had a close count, so band 1 joined bands 5 and 2 as a pick, and the cold end picked bands 8 and 4. The
+figures below compare with drift2-ss, which ran with Start at 124 cycles and the older bench, so they are not a
+like-for-like reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Band / trim
+     - vtune (V)
+     - Furthest from vmid (mV)
+     - Least margin (deg)
+     - Below 55 deg from vtune (V)
+     - Bandwidth (MHz)
+     - Least margin in drift2-ss (deg)
+   * - to_cold, N = 24
+     - 5 / 19
+     - 0.8605 to 0.4361
+     - -419.6
+     - 54.58
+     - 0.4568
+     - 1.949 to 2.160
+     - 54.22
+   * - to_cold, N = 25
+     - 2 / 18
+     - 0.9233 to 0.4964
+     - -359.2
+     - 55.25
+     - never
+     - 2.003 to 2.158
+     - 54.02
+   * - from_cold, N = 24
+     - 8 / 31
+     - 0.8897 to 1.4791
+     - +625.8
+     - 58.29
+     - never
+     - 1.205 to 2.405
+     - 58.25
+   * - from_cold, N = 25
+     - 4 / 26
+     - 0.8066 to 1.3144
+     - +461.1
+     - 57.97
+     - never
+     - 1.731 to 2.354
+     - 57.60
+
+The warm drift at N = 24 still ends 119.2 mV past the top characterised point (117 mV in drift2-ss), and the cold
+drift at N = 24 still takes the margin below 55 degrees.
+
+At ff_cold (cut-ff) ``drift_losses`` is also 0. Home's searches had close counts at both channels, so bands 4 and 5
+joined band 9 as picks, and bands 1 and 2 joined band 6 at 85 C. Calibrated at -40 C, the loop drifts to 85 C on
+band 9 with trim code 10 (0.9546 to 1.3481 V, least margin 64.45 degrees) at N = 24 and on band 4 with code 9
+(0.9262 to 1.2969 V, 63.89 degrees) at N = 25. Calibrated at 85 C, it drifts back on band 6 with code 11 (0.9516
+to 0.5678 V, 60.65 degrees) and on band 1 with code 10 (0.9034 to 0.5205 V, 59.80 degrees). No case left the
+characterised points. The bandwidth spans 1.448 to 1.981 MHz, where drift-ff gave 1.509 to 1.976 MHz, because
+the warm drift's trim codes are two and one steps lower (10 and 9 against 12 and 10). drift-ff ran with Start at
+124 cycles and the older bench, and no run separates the two causes. The drift rows do not judge the bandwidth
+along a drift.
+
+The earlier windows shift every band by about the same 0.1 MHz, which moves a count by under half a count, so a
+trim code that lay near its boundary can move by one step, as in from_cold at N = 24. With the load on band 7
+(cut1-tt), the margins rose by up to 0.20 degrees. The same load taken from band 9 alone on ref-tt's files moved
+them by up to 0.26 degrees, and from band 2 alone by at most 0.04 degrees, so the bench takes the lowest of home's
+picks.
+
+In cut3-tt the decks took about 21 minutes in curve runs (43 decks), 10 in bias passes, 10 in load runs, 5 in the
+pump decks, 3 in the monitor decks and 2 in the clock load, divider and PFD decks. The aim of 25 CPU-minutes at tt
+and 10 at ss_hot and ff_cold is not met. The curve runs of the picked bands at every end, their bias passes at the
+window's ends, the five load runs and the pump's 320 operating points are the cost that is left at each end.
+The pump deck of cut1-tt's cold end rerun with ``option noopiter`` (run pump-tt, 2026-12-25 from 07:53 UTC) took
+the same 59 CPU-seconds and gave the same currents, so the pump deck is as it was.
 
 Building and testing
 --------------------

@@ -1,5 +1,6 @@
 # Block characterisation at one corner
 
+import fcntl
 import math
 import os
 import re
@@ -50,6 +51,31 @@ OSC = {
     "load_step": 0.05, "load_windows": [(28e-9, 30e-9), (60e-9, 62e-9), (92e-9, 94e-9)],
     "load_ramps": [30e-9, 62e-9], "load_ramp_time": 1e-9, "load_stop": 94e-9, "load_save_from": 27.5e-9,
 }
+
+
+
+def shorten_curves(start, stop):
+    """Move the frequency window of every curve run to start and stop, in seconds, and end the runs there.
+
+    With the bias nodes preset, a window from 12 ns reads within about 0.1 MHz of one from 20 ns.
+    """
+    if not 0.5e-9 < start < stop:
+        raise Failure(f"a curve window from {start * 1e9:g} to {stop * 1e9:g} ns is not a window")
+    # Round to the femtosecond, so the window ends exactly where the run's own record does
+    OSC.update(window=round(start, 15), stop=round(stop, 15), save_from=round(start - 0.5e-9, 15))
+
+
+def shorten_loads(hold):
+    """Hold every level of the load runs for hold seconds in place of 32 ns, each window the last 2 ns of a level."""
+    if not 6e-9 < hold:
+        raise Failure(f"a load level of {hold * 1e9:g} ns leaves no time to settle")
+    def exact(value):
+        return round(value, 15)
+
+    OSC.update(load_windows=[(exact(k * hold - 4e-9), exact(k * hold - 2e-9)) for k in (1, 2, 3)],
+               load_ramps=[exact(hold - 2e-9), exact(2 * hold - 2e-9)], load_stop=exact(3 * hold - 2e-9),
+               load_save_from=exact(hold - 4.5e-9))
+
 
 # Bias presets. The start-up step of the tank common mode pulls the varactor channels and the slow bias node
 # behind them away from their operating point, and that node takes microseconds to recover. Each band's runs
@@ -660,14 +686,63 @@ def machine_full(read=lambda: Path("/proc/loadavg").read_text(), cores=None):
     return runnable_tasks(text) >= cores
 
 
-def run_jobs(jobs, slots=SLOTS, full=machine_full):
+class DeckPool:
+    """Decks that several scripts of one bench share, one lock file a deck in a folder of the bench's own.
+
+    A deck holds its file's lock while it runs. The kernel drops the lock when the holder ends, so a script that
+    dies never keeps a deck from the others.
+    """
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.files = sorted(path for path in self.folder.glob("deck*") if path.is_file()) \
+            if self.folder.is_dir() else []
+        if not self.files:
+            raise Failure(f"the deck pool {self.folder} holds no deck files")
+
+    @staticmethod
+    def create(folder, count):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        for index in range(count):
+            (folder / f"deck{index}").touch()
+        return DeckPool(folder)
+
+    def take(self):
+        """An open file holding a free deck's lock, or None while every deck is taken."""
+        for path in self.files:
+            handle = open(path, "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            return handle
+        return None
+
+    def wait(self, poll=0.2):
+        while True:
+            handle = self.take()
+            if handle is not None:
+                return handle
+            time.sleep(poll)
+
+    @staticmethod
+    def give(handle):
+        if handle is not None:
+            handle.close()
+
+
+def run_jobs(jobs, slots=SLOTS, full=machine_full, given=None, pool=None):
     """Run jobs at most slots at a time, in the order given, each after the jobs it waits for.
 
     A job starts beside others only while the machine has a free core, and one a poll, so that benches started
-    together do not all take the same free core.
+    together do not all take the same free core. given holds results known before the run, such as a clock load
+    measured earlier in the same bench, under the names of the jobs that would otherwise make them. With a pool,
+    every job also holds one of its decks while it runs, so scripts that share the pool run no more decks in all.
     """
     waiting = list(jobs)
-    running, done = [], {}
+    running, done, tokens = [], dict(given or {}), {}
     started = time.monotonic()
     try:
         while waiting or running:
@@ -676,6 +751,10 @@ def run_jobs(jobs, slots=SLOTS, full=machine_full):
                     break
                 if job.text is None:
                     job.prepare(done)
+                token = pool.take() if pool is not None else None
+                if pool is not None and token is None:
+                    break
+                tokens[job.name] = token
                 waiting.remove(job)
                 job.start()
                 running.append(job)
@@ -686,6 +765,7 @@ def run_jobs(jobs, slots=SLOTS, full=machine_full):
             time.sleep(0.2)
             for job in [job for job in running if job.process.poll() is not None]:
                 running.remove(job)
+                DeckPool.give(tokens.pop(job.name, None))
                 done[job.name] = job.finish(done)
                 say(f"{job.name} done in {time.monotonic() - job.started:.0f} s "
                     f"({(time.monotonic() - started) / 60:.1f} min in)")
@@ -694,6 +774,8 @@ def run_jobs(jobs, slots=SLOTS, full=machine_full):
             if job.process.poll() is None:
                 job.process.kill()
                 job.process.wait()
+        for token in tokens.values():
+            DeckPool.give(token)
     return done
 
 
@@ -966,6 +1048,15 @@ def run_bias_levels(setup, done, names, band, vtune):
         raise Failure(f"band {band} at {vtune:.4f} V: no bias presets ({error})") from None
 
 
+def settled_level(levels, band):
+    """Settled level of the bias node of a band, from its passes or taken between the run bands."""
+    try:
+        return levels[band][0]
+    except KeyError:
+        raise Failure(f"band {band}: no settled bias level, since the passes neither ran it nor took it between "
+                      f"the run bands") from None
+
+
 def _osc_chunks(runs):
     size = max(1, min(OSC["runs_per_deck"], math.ceil(len(runs) / SLOTS)))
     return [runs[index:index + size] for index in range(0, len(runs), size)]
@@ -1014,7 +1105,8 @@ def curve_job(setup, name, runs, bias=None, after=(), count=None):
                 figures[run]["vset_mean"] = window_average(wave["time"], wave["v(vset)"], OSC["window"],
                                                            OSC["stop"])
                 if levels:
-                    offsets = bias_offsets(wave, setup.bias, levels[run[0]][0], OSC["window"], OSC["stop"])
+                    offsets = bias_offsets(wave, setup.bias, settled_level(levels, run[0]), OSC["window"],
+                                           OSC["stop"])
                     worst, offset = presets.worst_offset(offsets)
                     figures[run]["bias_offset"] = offset
                     if abs(offset) > BIAS["curve_limit"]:

@@ -374,27 +374,30 @@ def level_presets(levels, vtune):
     raise PresetError(f"no presets around {vtune}")
 
 
-def band_between(runs, band):
-    """Settled level and presets of a band that the bias passes left out, straight between the nearest run bands.
+def band_between(by_band, band):
+    """A band's value, or one straight between the nearest bands on either side that by_band holds.
 
-    runs maps each run band to its settled level and a dict of vtune level to a dict of node to preset level. The
-    band must lie between two run bands, and both must hold the same levels and nodes.
+    by_band maps a band code to a number, or to a dict or tuple of numbers (nested too), the same keys at every
+    band. A band outside the codes that by_band holds has no value.
     """
-    if band in runs:
-        return runs[band]
-    below = [code for code in runs if code < band]
-    above = [code for code in runs if code > band]
+    if band in by_band:
+        return by_band[band]
+    below = [code for code in by_band if code < band]
+    above = [code for code in by_band if code > band]
     if not below or not above:
-        raise PresetError(f"band {band} does not lie between two of the run bands {sorted(runs)}")
-    lower, upper = max(below), min(above)
-    (low_target, low_levels), (high_target, high_levels) = runs[lower], runs[upper]
-    if set(low_levels) != set(high_levels):
-        raise PresetError(f"bands {lower} and {upper} ran at different vtune levels, {sorted(low_levels)} and "
-                          f"{sorted(high_levels)}")
-    share = (band - lower) / (upper - lower)
-    levels = {}
-    for level, values in low_levels.items():
-        if set(values) != set(high_levels[level]):
-            raise PresetError(f"bands {lower} and {upper} preset different nodes at {level:.4f} V")
-        levels[level] = {node: value + share * (high_levels[level][node] - value) for node, value in values.items()}
-    return low_target + share * (high_target - low_target), levels
+        raise PresetError(f"band {band} lies outside the bands {sorted(by_band)} that were preset, not between two of them")
+    low, high = max(below), min(above)
+    share = (band - low) / (high - low)
+
+    def blend(first, second):
+        if isinstance(first, dict):
+            if not isinstance(second, dict) or set(first) != set(second):
+                raise PresetError(f"bands {low} and {high} were preset at different levels or different nodes")
+            return {key: blend(first[key], second[key]) for key in first}
+        if isinstance(first, tuple):
+            if not isinstance(second, tuple) or len(first) != len(second):
+                raise PresetError(f"bands {low} and {high} were preset at different levels or different nodes")
+            return tuple(blend(one, other) for one, other in zip(first, second))
+        return first + share * (second - first)
+
+    return blend(by_band[low], by_band[high])

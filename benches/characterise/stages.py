@@ -56,14 +56,14 @@ def band_search(folder, vdd, say, slots=None, bias_bands=None):
     return runs
 
 
-def vmid_stage(folder, bands, vdd, say, slots=None, bias_bands=None):
-    """Run the given bands at vmid alone, without load runs, with the bias passes on bias_bands when given.
-    Returns each band's run there."""
+def vmid_stage(folder, bands, vdd, say, slots=None, bias_bands=None, options=()):
+    """Run the given bands at vmid alone, without load runs, with the bias passes on bias_bands when given and any
+    further options of the script. Returns each band's run there."""
     bands = sorted(set(bands))
     run_script(["--out", folder, "--parts", "osc", "--points", "mid", "--no-loads", "--bias-passes", SEARCH_PASSES] +
                ([] if len(bands) == params_file.BANDS else ["--bands", ",".join(map(str, bands))]) +
                ([] if slots is None else ["--slots", slots]) +
-               ([] if bias_bands is None else ["--bias-bands", ",".join(map(str, bias_bands))]),
+               ([] if bias_bands is None else ["--bias-bands", ",".join(map(str, bias_bands))]) + list(options),
                "band characterisation", say)
     path = Path(folder) / "curves.txt"
     try:
