@@ -51,7 +51,7 @@ def band_search(folder, vdd, say, slots=None, bias_bands=None):
     """Run every band at vmid alone, for the band search, with the bias passes on bias_bands when given. Returns
     each band's run there."""
     started = time.monotonic()
-    runs = vmid_stage(folder, range(params_file.BANDS), vdd, say, slots, bias_bands)
+    runs = vmid_stage(folder, range(params_file.BANDS), vdd, say, slots, bias_bands=bias_bands)
     say(f"band characterisation took {(time.monotonic() - started) / 60:.1f} min")
     return runs
 
