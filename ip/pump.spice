@@ -87,8 +87,8 @@ xmloadn2 vbpc an vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd
 
 * Replica amplifier, pmos pair
 xmtailp tp vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; 5 uA tail
-xminp1 bp1 rep tp vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; large area for offset, wide for input range near vdd - 0.35 V
-xminp2 bp2 out tp vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; matches minp1
+xminp1 bp1 rep tp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; wide for input range near vdd - 0.35 V, L = 0.5 um halves its gate area on out
+xminp2 bp2 out tp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; matches minp1
 xmloadp1 bp1 bp1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode load, long for offset
 xmfoldp1 vbpc bp1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sinks the minp1 current from vbpc
 xmloadp2 bp2 bp2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode load, long for offset
@@ -104,13 +104,13 @@ xmfoldp3 vbpc cp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd
 * The nmos half alone follows out near the top of the window, where a standard pfet diode load (1.2 V of
 * gate drive) would push mfinn1 into triode and leave dump 90 mV low, so its loads are lvt.
 xmftailn ftn iref vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 ; 40 uA tail, sixteen iref units
-xmfinn1 fan out ftn vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; weak inversion at 20 uA for gm, same gate area on out as before
-xmfinn2 dump dump ftn vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; matches mfinn1
+xmfinn1 fan out ftn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; weak inversion at 20 uA for gm, L = 0.5 um halves its gate area on out
+xmfinn2 dump dump ftn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; matches mfinn1
 xmfloadn1 fan fan vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; diode load, lvt so fan sits high enough for mfinn1 to stay saturated at VDD - 0.35 V
 xmfloadn2 dump fan vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; matches mfloadn1
 xmftailp ftp vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=16 ad=5.8 as=6.525 pd=46.32 ps=52.11 ; 40 uA tail, eight times mbiasp
-xmfinp1 fbp1 out ftp vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; weak inversion at 20 uA, same gate area on out as before
-xmfinp2 fbp2 dump ftp vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; matches mfinp1
+xmfinp1 fbp1 out ftp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; W/L of 80 keeps the follower's conductance, a quarter of the former gate area on out
+xmfinp2 fbp2 dump ftp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; matches mfinp1
 xmfloadp1 fbp1 fbp1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 ; diode load, long for offset
 xmffoldp1 dump fbp1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 ; sinks the mfinp1 current
 xmfloadp2 fbp2 fbp2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 ; diode load, long for offset
