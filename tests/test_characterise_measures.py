@@ -721,6 +721,7 @@ def pump_log(loads):
 def test_pump_job_reads_the_output_capacitance():
     job = bench.pump_job(PumpSetup())
     assert "ac lin 1 2e+06 2e+06" in job.deck
+    assert "imag(i(vpump))" in job.deck and "vpump out pumpout 0" in job.deck
     assert job.deck.count("pump load") == 5
     result = job.read(Path("unused"), pump_log(enumerate([319.0, 415.0, 418.0, 373.0, 360.0])), {})
     assert result["pump_load_f"] == pytest.approx([0.319e-12, 0.415e-12, 0.418e-12, 0.373e-12, 0.360e-12])

@@ -23,8 +23,8 @@ SLOTS = 3
 WINDOW_MARGIN_V = 0.35
 TRIM_STEP_V = 0.1
 TRIM_CODE = 16
-# The pump's gates on out load vtune by about 0.4 pF, a third of the varactors' load. It is read at the loop's
-# crossover.
+# The pump's gates on out load vtune by about 0.16 pF at tt, an eighth of the varactors' load. It is read at the
+# loop's crossover.
 PUMP_LOAD_HZ = 2e6
 
 # Leaf cells that each part simulates
@@ -1146,7 +1146,7 @@ def pump_job(setup):
     steps += ["alter vup dc=0", f"alter vupb dc={vdd:g}", "alter vdn dc=0", f"alter vdnb dc={vdd:g}"]
     for index, point in enumerate(setup.points):
         steps += [f"alter vout dc={point:.5f}", f"ac lin 1 {PUMP_LOAD_HZ:g} {PUMP_LOAD_HZ:g}",
-                  f"let load = -imag(i(vout))/(2*pi*{PUMP_LOAD_HZ:g})*1e15", f"echo \"pump load {index} $&load\""]
+                  f"let load = imag(i(vpump))/(2*pi*{PUMP_LOAD_HZ:g})*1e15", f"echo \"pump load {index} $&load\""]
     steps.append('echo "done pump"')
     deck = fill("pump.cir", {**setup.fields("pump"), "steps": "\n".join(steps)})
 

@@ -13,7 +13,9 @@ xbias en vsel0 vsel1 iref vbp vbn vset vdd 0 bias
 
 * Pump, out held by a source
 * The hold resistance is read through the ladder's tap, since C1 settles through both once the pump is held.
-xpump up upb dn dnb out iref t0 t1 t2 t3 t4 hold vset vdd 0 pump
+* vpump senses the pump's own output capacitance, without the filter's share, which the filter part reads.
+xpump up upb dn dnb pumpout iref t0 t1 t2 t3 t4 hold vset vdd 0 pump
+vpump out pumpout 0
 vout out 0 dc {{vmid}} ac 1
 vup up 0 0
 vupb upb 0 {{vdd}}
