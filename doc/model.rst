@@ -135,14 +135,11 @@ network that the pump part reads at ss_hot, a 9.5 kOhm source behind two 1.5 kOh
 bit 3 window reads 2 counts below the same search from vmid, against 14 counts without the precharge path.
 
 The load runs sense the varactors' charge alone, but the pump's own gates on its output (the replica amplifier and
-the dump follower) load vtune by about 0.4 pF at tt, a third of the varactors' load. The pump deck therefore also
-reads the capacitance of the pump's output at each vtune point, from a small-signal run at 2 MHz (the loop's
-crossover) with both switches off at code 16, and the characterisation logs it, together with the filter's 0.1 pF
-shunt that the deck also sees. It is not added to ``vtune_load_f`` yet. With it the model's phase margin falls by
-about 4.5 degrees, which takes the phase margin rows at ss_hot below the specification's 55 degrees, so the
-capacitance stays out until the pump's gate area on its output is reduced. The loop bench's load row, which sees
-the whole node, is missed until then and stands in ``signoff/pending``. The monitor and the wire add about 15 fF
-more.
+the dump follower) sit on vtune too, about 0.16 pF at tt. The pump deck therefore reads the capacitance of the
+pump's output pin at each vtune point, from a small-signal run at 2 MHz (the loop's crossover) with both switches
+off at code 16, and the characterisation adds it to ``vtune_load_f`` point by point. The deck senses the pump's pin
+through its own 0 V source, so the filter's shunt, which the filter part already counts in C2, is not counted twice.
+The vtune monitor and the wire add about 15 fF more, which the model leaves out.
 
 The band curves and the pump currents are given at five vtune points. They are interpolated with monotone piecewise
 cubic Hermite polynomials (PCHIP), which never overshoot the measured values, so the oscillator gain never changes

@@ -3,11 +3,13 @@
 .subckt loop_filter vtune c1 hold vset vdd vss
 
 * zero resistor
-xrzero vtune c1 vss sky130_fd_pr__res_high_po_0p35 l=22.65 ; 23.5 kOhm at tt, same width as the pump reference resistor
+* R is 7 % below the first 23.5 kOhm, which moves the pole of R with the vtune load up by as much. That buys back
+* the phase margin that the pump's own output capacitance costs, at 7 % less bandwidth.
+xrzero vtune c1 vss sky130_fd_pr__res_high_po_0p35 l=21.0 ; 21.9 kOhm at tt, same width as the pump reference resistor
 
 * integrating capacitor
 * A larger C1 would add phase margin against the varactor load (1.15 to 1.35 pF where the loop settles), but the
-* phase error left on the slow tail of a frequency step grows with R times C1. At 48 pF the zero sits near 140 kHz,
+* phase error left on the slow tail of a frequency step grows with R times C1. At 48 pF the zero sits near 150 kHz,
 * which cuts the tail's frequency error 450 ns after a 1000 ppm step to about two thirds of that at 24 pF.
 xcint1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 ; 0.8 pF, sixty plates
 xcint2 c1 vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85

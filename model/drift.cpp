@@ -69,6 +69,7 @@ Params blend(const Params& home, const Params& far, double share)
         result.vtune_offset_v[code] = mix(home.vtune_offset_v[code], far.vtune_offset_v[code], share);
     }
     result.vtune_load_f = mix(home.vtune_load_f, far.vtune_load_f, share);
+    result.pump_load_f = mix(home.pump_load_f, far.pump_load_f, share);
     result.vtune_ripple_v = mix(home.vtune_ripple_v, far.vtune_ripple_v, share);
     for (int code = 0; code < trim_count; ++code) {
         result.pump_up_a[code] = mix(home.pump_up_a[code], far.pump_up_a[code], share);

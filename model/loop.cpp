@@ -203,7 +203,7 @@ void Engine::build_curves()
         if (params.band_read[code] && !params.vmid_only[code])
             bands[code] = band_curve(params, code);
     }
-    load = Curve(params.vtune_points, params.vtune_load_f, Extend::hold);
+    load = Curve(params.vtune_points, params.vtune_load(), Extend::hold);
     for (int code = 0; code < trim_count; ++code) {
         up_curves[code] = Curve(params.vtune_points, params.pump_up_a[code], Extend::hold);
         down_curves[code] = Curve(params.vtune_points, params.pump_dn_a[code], Extend::hold);

@@ -33,8 +33,8 @@ const char* usage_text =
     "reference edge. The oscillator starts on its band's curve at the vtune node's voltage, or --start-ppm off\n"
     "the channel. C1 starts at the node's voltage unless --vtune-c1 gives its own. At the step time the\n"
     "reference steps by S ppm, and every later reference edge comes D ps earlier.\n"
-    "load gives the capacitance on vtune at the node voltage V, the filter's share and the rest, and the\n"
-    "pump's up and down currents there at code T (16 unless given).\n"
+    "load gives the capacitance on vtune at the node voltage V (the varactors', the pump's output, the filter's\n"
+    "share and their sum), and the pump's up and down currents there at code T (16 unless given).\n"
     "run with --channel calibrates and locks that channel alone, so the file may hold its band's curve and the\n"
     "other bands at vmid only, and gives that channel's figures and, for 24, the self-test.\n"
     "noise takes each channel's band and trim code from NOISE, and gives the random jitter from 10 kHz to 40 MHz,\n"
@@ -637,9 +637,11 @@ int load(const std::vector<std::string>& words)
 
     // Read the load as the loop does, held flat beyond the characterised points
     const model::Curve load(params.vtune_points, params.vtune_load_f, model::Extend::hold);
+    const model::Curve pump(params.vtune_points, params.pump_load_f, model::Extend::hold);
     print("vtune_load_pf", load.value(vtune) * 1e12, 5);
+    print("pump_load_pf", pump.value(vtune) * 1e12, 5);
     print("filter_c2_pf", params.filter_c2_f * 1e12, 5);
-    print("c2_pf", (params.filter_c2_f + load.value(vtune)) * 1e12, 5);
+    print("c2_pf", (params.filter_c2_f + load.value(vtune) + pump.value(vtune)) * 1e12, 5);
 
     // Give the pump currents at the same point, which the pulse after a phase step also shows
     const model::Curve up(params.vtune_points, params.pump_up_a[trim], model::Extend::hold);

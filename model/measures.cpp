@@ -135,7 +135,7 @@ namespace {
 LoopGain gain_at(const Params& params, int band, int trim, int modulus, double v)
 {
     const Curve frequency = band_curve(params, band);
-    const Curve load(params.vtune_points, params.vtune_load_f, Extend::hold);
+    const Curve load(params.vtune_points, params.vtune_load(), Extend::hold);
     const Curve up(params.vtune_points, params.pump_up_a.at(trim), Extend::hold);
     const Curve down(params.vtune_points, params.pump_dn_a.at(trim), Extend::hold);
 

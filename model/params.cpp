@@ -196,6 +196,12 @@ Params parse_params(const std::string& text, const std::string& name, Records re
                 if (value < 0.0)
                     reader.fail(record.line, "vtune_load_f must not be negative");
             }
+        } else if (key == "pump_load_f") {
+            params.pump_load_f = reader.points(record, 0);
+            for (double value : params.pump_load_f) {
+                if (value < 0.0)
+                    reader.fail(record.line, "pump_load_f must not be negative");
+            }
         } else if (key == "vtune_ripple_v") {
             params.vtune_ripple_v = reader.scalar(record);
             if (params.vtune_ripple_v < 0.0)
@@ -255,7 +261,7 @@ Params parse_params(const std::string& text, const std::string& name, Records re
     // Check completeness
     const char* required[] = {"corner", "vdd", "reference_hz", "vtune_points", "vtune_load_f", "vtune_ripple_v",
                               "pfd_overlap_s", "divider_delay_s", "filter_r_ohm", "filter_c1_f", "filter_c2_f",
-                              "hold_r_ohm", "precharge_r_ohm", "bridge_r_ohm", "vset_v"};
+                              "hold_r_ohm", "precharge_r_ohm", "bridge_r_ohm", "vset_v", "pump_load_f"};
     for (const char* key : required) {
         const bool kept_at_home = std::string(key) == "pfd_overlap_s" || std::string(key) == "divider_delay_s";
         if (records == Records::drift_end && kept_at_home)
@@ -298,6 +304,14 @@ Params parse_params(const std::string& text, const std::string& name, Records re
     if (params.monitor && !(params.monitor->high_trip_v < params.vdd))
         reader.fail(seen["vtune_monitor_v"], "vtune_monitor_v trips vt_hi at or above vdd");
     return params;
+}
+
+Points Params::vtune_load() const
+{
+    Points total{};
+    for (int index = 0; index < vtune_point_count; ++index)
+        total[index] = vtune_load_f[index] + pump_load_f[index];
+    return total;
 }
 
 MonitorTrips Params::monitor_trips() const

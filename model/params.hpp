@@ -43,6 +43,9 @@ struct Params {
     std::array<double, band_count> vmid_offset_v{};
     Points vtune_load_f{};
     double vtune_ripple_v = 0.0;
+
+    // The pump's own output capacitance, which shares vtune with the varactors
+    Points pump_load_f{};
     std::array<Points, trim_count> pump_up_a{};
     std::array<Points, trim_count> pump_dn_a{};
     double pfd_overlap_s = 0.0;
@@ -65,6 +68,7 @@ struct Params {
 
     double lock_window() const { return lockwin_s.value_or(1.0e-9); }
     double vmid() const { return vset_v[1]; }
+    Points vtune_load() const;
     MonitorTrips monitor_trips() const;
     bool every_band() const;
     void require_band(int code) const;

@@ -126,6 +126,7 @@ void test_params()
     const std::string text = case_text();
     const auto parse = [](const std::string& body) { return [body] { model::parse_params(body, "case"); }; };
     throws(parse(replace_line(text, "hold_r_ohm", "")), "missing record hold_r_ohm", "missing hold_r_ohm");
+    throws(parse(replace_line(text, "pump_load_f", "")), "missing record pump_load_f", "missing pump_load_f");
     throws(parse(replace_line(text, "band 7 ", "")), "missing record band 7", "missing band 7");
     throws(parse(replace_line(text, "pump_dn_a 31 ", "")), "missing record pump_dn_a 31", "missing pump_dn_a 31");
     throws(parse(text + "vdd 1.8\n"), "vdd is repeated", "repeated vdd");
@@ -768,6 +769,14 @@ void test_margin()
     check(point.kvco > 100e6 && point.kvco < 200e6, "Kvco is " + number(point.kvco));
     near(point.delay, 6.25e-9, 1e-15, "delay of half a reference period");
     throws([&] { model::operating_point(params, 0, 16, 24); }, "cannot reach", "band 0 at 1.92 GHz");
+
+    // Count the pump's own output in C2, and take the margin it costs
+    model::Params pumped = params;
+    pumped.pump_load_f.fill(0.16e-12);
+    const model::LoopGain loaded = model::operating_point(pumped, 10, 16, 24);
+    near(loaded.c2 - point.c2, 0.16e-12, 1e-18, "pump output in C2");
+    check(model::loop_margin(loaded).phase_margin_deg < model::loop_margin(point).phase_margin_deg - 0.5,
+          "the pump's 0.16 pF leaves the margin within 0.5 degrees");
 
     // Span the vtune where the band stays within 14.75 MHz of its vmid frequency
     const model::Span span = model::margin_span(params, 10, 16, 24, 14.75e6, 41);

@@ -24,6 +24,7 @@ def full_values():
         "pfd_overlap_s": 3.0e-10, "divider_delay_s": 3.7e-10, "filter_r_ohm": 23500, "filter_c1_f": 20e-12,
         "filter_c2_f": 0.2e-12, "hold_r_ohm": 400, "precharge_r_ohm": 1100, "bridge_r_ohm": 850,
         "vset_v": [0.8, 0.9, 1.0], "static_phase_s": -1.9e-11,
+        "pump_load_f": [0.17e-12, 0.15e-12, 0.16e-12, 0.16e-12, 0.18e-12],
     }
 
 
@@ -48,6 +49,7 @@ def test_round_trip_keeps_every_value():
     assert read["pump_dn_a"][0][4] == pytest.approx(61e-6, rel=1e-6)
     assert read["vset_v"] == pytest.approx([0.8, 0.9, 1.0])
     assert read["filter_c2_f"] == pytest.approx(0.2e-12)
+    assert read["pump_load_f"] == pytest.approx([0.17e-12, 0.15e-12, 0.16e-12, 0.16e-12, 0.18e-12])
     assert read["vtune_offset_v"][15][1] == pytest.approx(0.006)
     assert read["vtune_offset_v"][0][4] == pytest.approx(-0.0003)
     assert "lockwin_s" not in read
@@ -68,7 +70,7 @@ def test_comments_and_blank_lines_are_ignored():
 
 
 @pytest.mark.parametrize("record", ["vtune_ripple_v", "hold_r_ohm", "precharge_r_ohm", "bridge_r_ohm", "corner",
-                                    "vset_v", "filter_c2_f", "vtune_offset_v"])
+                                    "vset_v", "filter_c2_f", "vtune_offset_v", "pump_load_f"])
 def test_missing_record_fails(record):
     text = "\n".join(line for line in lines_of(params.format_params(full_values()))
                      if not line.startswith(record + " "))
@@ -111,6 +113,9 @@ def test_repeated_record_fails(record):
     ("vtune_offset_v 2 4.000000e-04", "vtune_offset_v 2"),
     ("vtune_points 0.3500 0.8000", "vtune_points 0.8000 0.3500"),
     ("vset_v 8.000000e-01 9.000000e-01", "vset_v 9.000000e-01 8.000000e-01"),
+    ("pump_load_f 1.700000e-13", "pump_load_f -1.700000e-13"),
+    ("pump_load_f 1.700000e-13 1.500000e-13 1.600000e-13 1.600000e-13 1.800000e-13",
+     "pump_load_f 1.700000e-13 1.500000e-13 1.600000e-13 1.600000e-13"),
 ])
 def test_garbled_record_fails(bad, good):
     text = params.format_params(full_values())

@@ -156,21 +156,8 @@ def test_picked_script_writes_the_params_and_the_calibration(tmp_path, monkeypat
     assert calibration.count("band_vmid ") == 14 and "band_vmid 9 " not in calibration
     assert "band_vmid 12 1.840000e+09 2.000000e-03" in calibration
     varactor = [farad for _, farad in params.read_curves(tmp_path / "curves.txt")["loads"]]
-    pump = [0.10e-12, 0.15e-12, 0.20e-12, 0.25e-12, 0.40e-12]
-    assert records["vtune_load_f"] == pytest.approx([held + own for held, own in zip(varactor, pump)], abs=1e-17)
-
-
-def test_pump_load_adds_to_the_varactor_load_point_by_point():
-    print("characterise: the pump's output capacitance adds to the varactor load at each vtune point")
-    run = script()
-    total = run.with_pump_load([1.2e-12, 1.0e-12, 0.8e-12], [0.3e-12, 0.2e-12, 0.1e-12])
-    assert total == pytest.approx([1.5e-12, 1.2e-12, 0.9e-12])
-
-
-def test_pump_load_on_other_points_fails():
-    run = script()
-    with pytest.raises(characterise.Failure, match="3 points and the pump's output capacitance 2"):
-        run.with_pump_load([1.2e-12, 1.0e-12, 0.8e-12], [0.3e-12, 0.2e-12])
+    assert records["vtune_load_f"] == pytest.approx(varactor, abs=1e-17)
+    assert records["pump_load_f"] == pytest.approx([0.10e-12, 0.15e-12, 0.20e-12, 0.25e-12, 0.40e-12], abs=1e-17)
 
 
 @pytest.mark.parametrize("words", [["--pick", "24", "--points", "lo,hi"], ["--pick", "24", "--bands", "3,4"],

@@ -198,6 +198,9 @@ def test_run_fails_outside_every_band(model, tmp_path):
     (lambda lines: lines + ["pfd_overlap_s 3e-10"], "pfd_overlap_s is repeated"),
     (lambda lines: lines + ["nokit_delay_s 1e-9"], "unknown record"),
     (lambda lines: [line.replace("hold_r_ohm 400", "hold_r_ohm 4OO") for line in lines], "is not a number"),
+    (lambda lines: [line for line in lines if not line.startswith("pump_load_f")], "missing record pump_load_f"),
+    (lambda lines: [line.replace("pump_load_f 0 0 0", "pump_load_f 0 -1e-13 0") for line in lines],
+     "pump_load_f must not be negative"),
     (lambda lines: [line for line in lines if not line.startswith("vtune_offset_v")],
      "missing record vtune_offset_v 0"),
     (lambda lines: lines + ["vtune_offset_v 7 0 0 0 0 0"], "vtune_offset_v 7 is repeated"),
@@ -302,6 +305,22 @@ def test_load_gives_the_filter_and_vtune_load(model, params_file):
     assert model("load", params_file, "--vtune", 1.9).returncode == 2
     assert model("load", params_file).returncode == 2
     assert model("load", params_file, "--vtune", "x").returncode == 2
+
+
+def test_load_adds_the_pump_output_to_c2(model, tmp_path):
+    # The pump's own 0.15 to 0.19 pF adds to the varactors' 0.72 pF at 0.9 V and 0.80 pF at 0.8 V
+    say("model load: the pump's output capacitance adds to C2 at the node voltage")
+    pumped = rewrite(tmp_path, lambda lines: [
+        "pump_load_f 0.19e-12 0.15e-12 0.16e-12 0.17e-12 0.18e-12" if line.startswith("pump_load_f") else line
+        for line in lines])
+    c2 = float(re.search(r"^filter_c2_f (\S+)", pumped.read_text(), re.M).group(1)) * 1e12
+    for vtune, varactors, pump in ((0.9, 0.72, 0.16), (0.8, 0.80, 0.15), (0.35, 0.89, 0.19)):
+        result = model("load", pumped, "--vtune", vtune)
+        assert result.returncode == 0, result.stderr
+        values = figures(result.stdout)
+        assert values["vtune_load_pf"] == pytest.approx(varactors, abs=1e-6)
+        assert values["pump_load_pf"] == pytest.approx(pump, abs=1e-6)
+        assert values["c2_pf"] == pytest.approx(c2 + varactors + pump, abs=1e-6)
 
 
 # Curves keyed to the vtune node

@@ -9,7 +9,7 @@ POINTS = 5
 # Records of each part: name, count of numbers (None when the record is keyed by a code)
 PART_RECORDS = {
     "osc": ["band", "vtune_offset_v", "vtune_load_f", "vtune_ripple_v"],
-    "pump": ["pump_up_a", "pump_dn_a", "hold_r_ohm", "precharge_r_ohm", "bridge_r_ohm", "vset_v"],
+    "pump": ["pump_up_a", "pump_dn_a", "hold_r_ohm", "precharge_r_ohm", "bridge_r_ohm", "vset_v", "pump_load_f"],
     "pfd": ["pfd_overlap_s"],
     "divider": ["divider_delay_s"],
     "filter": ["filter_r_ohm", "filter_c1_f", "filter_c2_f"],
@@ -26,7 +26,7 @@ WIDTHS = {
     "vdd": 1, "reference_hz": 1, "vtune_points": POINTS, "band": POINTS, "vtune_offset_v": POINTS,
     "vtune_load_f": POINTS, "vtune_ripple_v": 1, "pump_up_a": POINTS, "pump_dn_a": POINTS, "pfd_overlap_s": 1,
     "divider_delay_s": 1, "filter_r_ohm": 1, "filter_c1_f": 1, "filter_c2_f": 1, "hold_r_ohm": 1,
-    "precharge_r_ohm": 1, "bridge_r_ohm": 1, "vset_v": 3,
+    "precharge_r_ohm": 1, "bridge_r_ohm": 1, "vset_v": 3, "pump_load_f": POINTS,
     "lockwin_s": 1, "static_phase_s": 1,
 }
 
@@ -114,6 +114,9 @@ def parse(text, parts=DEFAULT_PARTS, bands=range(BANDS)):
             raise ParamsError(f"vtune_offset_v {code} leaves the band's node voltages out of order: {nodes}")
     if params["vdd"] <= 0:
         raise ParamsError(f"vdd must be positive: {params['vdd']}")
+    for name in ("vtune_load_f", "pump_load_f"):
+        if name in params and any(value < 0 for value in params[name]):
+            raise ParamsError(f"{name} must not be negative: {params[name]}")
     if "vset_v" in params and not params["vset_v"][0] < params["vset_v"][1] < params["vset_v"][2]:
         raise ParamsError(f"vset_v must hold vlo < vmid < vhi: {params['vset_v']}")
     return params
@@ -150,6 +153,7 @@ def format_params(params, parts=DEFAULT_PARTS, bands=range(BANDS)):
     if "pump" in parts:
         lines += [f"{name} {params[name]:.6e}" for name in ("hold_r_ohm", "precharge_r_ohm", "bridge_r_ohm")]
         lines.append(f"vset_v {_numbers(params['vset_v'])}")
+        lines.append(f"pump_load_f {_numbers(params['pump_load_f'])}")
     if "lockwin_s" in params:
         lines.append(f"lockwin_s {params['lockwin_s']:.6e}")
     if "static_phase_s" in params and "static" not in parts:
