@@ -340,6 +340,36 @@ from the skew of the switch drive (the dn switch turned on 16 ps late) and from 
 The gating NOR was widened, the sink units grown to 2 by 2 um and the replica doubled, giving -7.7 to 18.3 ps over
 eight tt samples.
 
+Pump's gates on vtune set by a starved follower half
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pump's own output loaded vtune by 0.418 pF at vmid and tt. An operating point of bias and pump alone showed
+where it sat. Near vmid the pmos half of the dump follower runs out of headroom, since its 40 uA tail pfet sits in
+triode with 6 mV across it and passes only 2.5 uA. Its tail node then stays put while out moves, so the whole gate
+of the 80/1 input pfet (0.26 pF) loads out. The nmos half's tail follows out at 0.82 of its swing, which leaves
+about 0.06 pF of its 40/1 gate, and the replica amplifier's inputs add about 0.07 pF.
+
+The follower's input pairs are now 40/0.5 for both halves, and the replica amplifier's pmos pair 20/0.5. The gate
+area on out falls to a half for the nmos pairs and to a quarter for the follower's pmos pair, while W/L stays at 80
+and 40, so the follower's conductance holds (201 / 391 / 377 uS at 0.35 V, vmid and VDD - 0.35 V at ss, 85 C, 1.71 V
+against 201 / 356 / 357 uS before). The output capacitance reads 0.157 / 0.163 / 0.177 pF at 0.35 V, vmid and
+1.45 V at tt (a small-signal run of bias and pump alone at 2 MHz, outside the benches), and the pump part of run
+mp1-ss_hot reads 0.146 to 0.168 pF at ss_hot. The pump's currents are unchanged (84.80 uA up and down at code 16
+and vmid at ss_hot). The static phase row reads 38.28 ps at ss_hot, worst of 16 samples at three levels, against
+37.5 ps before (run sp1-ss_hot, ``signoff sim signoff/synth.toml pump --corner ss_hot -j 3`` on commit a4c85c0,
+2026-12-25 from 06:59 UTC, schematic, 422 CPU-seconds). tt and ff_cold were not rerun.
+
+Pump's output counted twice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pump deck first read its output capacitance on the node that also holds the filter, so the reading held the
+filter's 0.1 pF shunt, which the filter part already gives as C2 (0.266 against 0.163 pF at vmid and tt, in
+small-signal runs with and without the filter). The deck now senses the pump's pin through its own 0 V source. The
+first version of the change then added the reading to ``vtune_load_f``, which the spur's lock deck also takes as
+the varactor load beside a real pump, so the pump stood there twice (a load of 1.417 pF in run mp1-ss_hot against
+1.261 pF for the varactors alone in run mp2-ss_hot). The reading is now a record of its own, ``pump_load_f``, which
+the model adds to C2.
+
 Closed loop
 -----------
 
@@ -1217,6 +1247,25 @@ against about 700 ppm in lf-ff-2, and the larger start error rides the same slow
 C1 doubled (kept) and a tenth more R with C1 at 42 pF (model only, rejected for the margin). The start error is the
 remaining cause, and it is the same preset state that the model rows miss on, so the row stays open until the loop
 starts where its bench says.
+
+Margin at ss_hot once the pump's output is in the load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the pump's 0.15 to 0.17 pF in the model's load and R at 23.5 kOhm, the model bench at ss_hot read 55.27
+degrees after trim and 54.36 degrees over the vtune span, with the bandwidth at 2.102 MHz (run mp1-ss_hot,
+``signoff sim signoff/synth.toml model --corner ss_hot -j 3`` on commit 66e7e82, 2026-12-25 from 07:05 UTC, 20.8
+minutes and 1252 CPU-seconds, model on the schematic with the extracted bank). The span row was missed by 0.64
+degrees.
+
+The model was then rerun on that run's own calibration file with the filter's values changed by hand (a
+calculation, not a bench run). R lowered by 5, 7 and 10 % gave 56.21, 56.96 and 58.07 degrees over the span, and
+the bandwidth fell to 1.842, 1.814 and 1.770 MHz. The 0.11 pF MIM shunt taken out gave 55.66 degrees, too little
+margin alone, and the shunt stays against the ripple at twice the oscillator frequency. C1 a quarter larger gave
+53.78 degrees with the bandwidth at 2.188 MHz. R is now 7 % lower, 21.9 kOhm
+at tt (res_high_po at L = 21 um), and the bench at ss_hot reads 57.82 degrees after trim and 56.95 degrees over the
+span, with the bandwidth at 1.814 MHz and lock in 35.28 us (run mp2-ss_hot, the same command on commit 45c17d1,
+2026-12-25 from 07:28 UTC, 9.8 minutes and 1296 CPU-seconds). Without the pump's output the same file gives 59.73
+and 58.72 degrees, so the pump's gates now cost about 1.8 degrees.
 
 Start window held a single tank cycle at ss_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -14,9 +14,9 @@ pump pulse (the PFD reset), the lock-window samples and the clock falls that the
 the pump current, the pump code, the band and the hold state are constant, so the filter is advanced by its exact
 solution and no time step is involved.
 
-The filter has C1 in series with R from vtune to ground, and C2 on vtune. C2 is ``filter_c2_f`` plus the load
-``vtune_load_f`` (the varactors' load) at the vtune of the interval's start. With the pump current I on vtune, the total charge and
-the voltage across R are
+The filter has C1 in series with R from vtune to ground, and C2 on vtune. C2 is ``filter_c2_f`` plus the loads
+``vtune_load_f`` (the varactors') and ``pump_load_f`` (the pump's own output) at the vtune of the interval's start.
+With the pump current I on vtune, the total charge and the voltage across R are
 
 .. math::
 
@@ -137,9 +137,10 @@ bit 3 window reads 2 counts below the same search from vmid, against 14 counts w
 The load runs sense the varactors' charge alone, but the pump's own gates on its output (the replica amplifier and
 the dump follower) sit on vtune too, about 0.16 pF at tt. The pump deck therefore reads the capacitance of the
 pump's output pin at each vtune point, from a small-signal run at 2 MHz (the loop's crossover) with both switches
-off at code 16, and the characterisation adds it to ``vtune_load_f`` point by point. The deck senses the pump's pin
-through its own 0 V source, so the filter's shunt, which the filter part already counts in C2, is not counted twice.
-The vtune monitor and the wire add about 15 fF more, which the model leaves out.
+off at code 16, and the characterisation writes it as ``pump_load_f``, which the model adds to C2 point by point.
+The deck senses the pump's pin through its own 0 V source, so the filter's shunt, which the filter part already
+counts in C2, is not counted twice. ``vtune_load_f`` stays the varactors' load alone, because the spur's lock deck
+puts it beside a real pump. The vtune monitor and the wire add about 15 fF more, which the model leaves out.
 
 The band curves and the pump currents are given at five vtune points. They are interpolated with monotone piecewise
 cubic Hermite polynomials (PCHIP), which never overshoot the measured values, so the oscillator gain never changes
