@@ -1267,6 +1267,54 @@ span, with the bandwidth at 1.814 MHz and lock in 35.28 us (run mp2-ss_hot, the 
 2026-12-25 from 07:28 UTC, 9.8 minutes and 1296 CPU-seconds). Without the pump's output the same file gives 59.73
 and 58.72 degrees, so the pump's gates now cost about 1.8 degrees.
 
+The model bench was then run at tt and ff_cold with the same command on commit a793ea7, whose circuits are
+45c17d1's (runs mp2-tt from 07:42 UTC, 15.3 minutes and 1415 CPU-seconds, and mp2-ff_cold from 07:59 UTC, 15.3
+minutes and 1489 CPU-seconds). Every row of the bench is met at all three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Pump output capacitance, 0.35 V to VDD - 0.35 V (pF)
+     - 0.156 to 0.175
+     - 0.146 to 0.168
+     - 0.143 to 0.190
+   * - Filter R (kOhm)
+     - 21.86
+     - 24.85
+     - 18.76
+   * - Bandwidth after trim, worse channel (MHz), 1.5 to 2.5
+     - 1.699
+     - 1.814
+     - 1.626
+   * - Phase margin after trim (deg), at least 55
+     - 61.72
+     - 57.82
+     - 61.80
+   * - Least phase margin over the vtune span (deg), at least 55
+     - 61.73
+     - 56.95
+     - 60.13
+   * - Bandwidth over the vtune span (MHz)
+     - 1.479 to 1.755
+     - 1.657 to 2.024
+     - 1.377 to 2.117
+   * - Lock time (us), at most 40
+     - 35.05
+     - 35.28
+     - 34.10
+   * - Reference spur (dBc), at most -42
+     - -93.86
+     - -91.95
+     - -92.42
+
+The cost is bandwidth. After trim it stays inside the specification's 1.5 to 2.5 MHz at every corner, but over the
+vtune span that calibration can leave it falls to 1.479 MHz at tt and 1.377 MHz at ff_cold, which no row judges.
+The filter's R at ff_cold is 18.76 kOhm against the filter row's 18 kOhm floor (filter bench not rerun).
+
 Start window held a single tank cycle at ss_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
