@@ -294,8 +294,9 @@ with a failing case. The plan now carries every fix, and each fault has a test o
      - The loop bench measures the load that the transistor loop shows on vtune after the phase step, and a row
        of the project's own holds the model's load at that vtune within 10 % of it.
      - The row model_vtune_load at every corner and the unit test of the load measure on a waveform with a known
-       load. The row is missed: the model leaves out the pump's own 0.42 pF on out, whose inclusion would take
-       the phase margin at ss_hot below 55 degrees (``signoff/pending``).
+       load. The model counts the pump's own output (about 0.16 pF once its gates were cut) beside the
+       varactors, and the row reads 4.05 % at tt (run lp1-tt). It has not been run at ss_hot or ff_cold on
+       that design.
    * - 34
      - At ss the 4 GHz core's cross-coupled pair is about half its tank, so its temperature shift drifts vtune
        past the varactors' reach.

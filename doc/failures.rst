@@ -357,7 +357,9 @@ against 201 / 356 / 357 uS before). The output capacitance reads 0.157 / 0.163 /
 mp1-ss_hot reads 0.146 to 0.168 pF at ss_hot. The pump's currents are unchanged (84.80 uA up and down at code 16
 and vmid at ss_hot). The static phase row reads 38.28 ps at ss_hot, worst of 16 samples at three levels, against
 37.5 ps before (run sp1-ss_hot, ``signoff sim signoff/synth.toml pump --corner ss_hot -j 3`` on commit a4c85c0,
-2026-12-25 from 06:59 UTC, schematic, 422 CPU-seconds). tt and ff_cold were not rerun.
+2026-12-25 from 06:59 UTC, schematic, 422 CPU-seconds). With the lower filter R as well (commit 92e6da7, runs
+sp2-ss_hot, sp2-tt and sp2-ff_cold from 08:42, 08:45 and 08:47 UTC, 2.6 to 2.8 minutes and 422 to 451 CPU-seconds
+each) the row reads 34.94 / 38.22 / 27.89 ps at tt / ss_hot / ff_cold, against 34.6 / 37.5 / 28.0 ps before.
 
 Pump's output counted twice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1071,6 +1073,37 @@ pairs (nfets 40/1 to 20/1, pfets 80/1 to 40/1) lowers the output capacitance fro
 (a small-signal run of bias and pump alone, 2026-12-25 at 03:05 UTC), which would win back about 1.7 degrees, and the
 replica amplifier's inputs hold most of the rest. Neither change has been run in the loop or against the static phase
 row yet, so the load row stands in ``signoff/pending``.
+
+The pump's gates were then cut to about 0.16 pF and the model counts them (Pump's gates on vtune set by a starved
+follower half, and Margin at ss_hot once the pump's output is in the load). The loop bench at tt then reads
+1.590 pF on transistors at 0.877 V (19.87 fC over an 11.48 mV step) against 1.526 pF in the model, of which
+1.259 pF are the varactors', so the row is met at 4.05 % (run lp1-tt, ``signoff sim signoff/synth.toml loop --corner
+tt -j 3`` on commit a793ea7, 2026-12-25 from 08:16 UTC, 24.2 minutes and 4661 CPU-seconds, schematic with the
+extracted bank). Every other row of the bench is met there too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - lp1-tt
+     - lt1-tt
+   * - Model's vtune load against the transistor loop's (%), at most 10
+     - 4.05
+     - 28.43
+   * - Phase step, response difference (%), at most 20
+     - 2.69
+     - 4.86
+   * - Frequency step, response difference (%), at most 20
+     - 11.64
+     - 14.32
+   * - Frequency error over the last ten cycles (ppm), at most 160
+     - 85.4
+     - 54.6
+
+lock_ps reads 49.24 ps (at most 150) and the power 12.229 mW (at most 36). The frequency error at the end of the
+run rose from 54.6 to 85.4 ppm, with the N = 25 stepped run the worst. Its cause was not traced, and both the lower
+R and the pump's lighter load change the step's tail. The loop bench was not run at ss_hot or ff_cold, where ci-13
+read 63.8 and 98.9 ppm, so the load row and this row are shown at tt alone.
 
 Frequency-step tail faster on transistors than in the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
