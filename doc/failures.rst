@@ -1601,10 +1601,10 @@ no change was kept.
 
 The cut in the pump's gates on out (Pump's gates on vtune set by a starved follower half) widens the difference.
 ``benches/pump/run.sh benches/pump/transient_matching.cir C`` gives 3.53 / 4.73 / 3.23 % at tt / ss_hot / ff_cold
-on commit 77322e1, against 2.47 / 3.93 / 2.35 % on the circuits of 8c4ab0f (2026-12-25 from 08:50 and 08:59 UTC,
+on the circuits of 45c17d1, against 2.47 / 3.93 / 2.35 % on the circuits of 8c4ab0f (2026-12-25 from 08:50 and 08:59 UTC,
 about 3.2 minutes each, schematic). The worst level is VDD - 0.35 V at every corner. The new pump with the old
-filter R gives 3.33 / 4.53 / 3.03 %, and with the replica amplifier's pmos pair back at 20/1 as well 3.56 / 4.74 /
-3.32 % (09:03 and 09:06 UTC), so the change comes from the dump follower's shorter input pairs. It now misses the
+filter R gives 3.33 / 4.53 / 3.03 %, and the circuits of 45c17d1 with the replica amplifier's pmos pair back at
+20/1 give 3.56 / 4.74 / 3.32 % (09:03 and 09:06 UTC), so the change comes from the dump follower's shorter input pairs. It now misses the
 plan's 3 % at tt as well as at ss_hot. No follower size that keeps the gate area down and the matching was tried.
 
 
