@@ -1300,9 +1300,9 @@ span, with the bandwidth at 1.814 MHz and lock in 35.28 us (run mp2-ss_hot, the 
 2026-12-25 from 07:28 UTC, 9.8 minutes and 1296 CPU-seconds). Without the pump's output the same file gives 59.73
 and 58.72 degrees, so the pump's gates now cost about 1.8 degrees.
 
-The model bench was then run at tt and ff_cold with the same command on commit a793ea7, whose circuits are
-45c17d1's (runs mp2-tt from 07:42 UTC, 15.3 minutes and 1415 CPU-seconds, and mp2-ff_cold from 07:59 UTC, 15.3
-minutes and 1489 CPU-seconds). Every row of the bench is met at all three corners.
+The model bench was then run at tt and ff_cold with the same command (run mp2-tt on commit 45c17d1 from 07:42
+UTC, 15.3 minutes and 1415 CPU-seconds, and run mp2-ff_cold on commit a793ea7, whose circuits are 45c17d1's, from
+07:59 UTC, 15.3 minutes and 1489 CPU-seconds). Every row of the bench is met at all three corners.
 
 .. list-table::
    :header-rows: 1
