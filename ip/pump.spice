@@ -118,6 +118,7 @@ xmffoldp2 fcp fbp2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=8 ad=2.32 as=2.9 
 xmfturn fcp fcp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; turns the mfinp2 current round
 xmffoldp3 dump fcp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; sources the mfinp2 current into dump
 xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF absorbs the charge of short single-sided pulses
+xcdumpgate dump vss sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4 ; 0.26 pF stands in for the gate that the follower's pmos pair no longer puts on dump, which held the long-pulse matching
 
 * Compensation
 * Miller capacitor from the amplifier output to the replica node splits the two high-impedance poles.
