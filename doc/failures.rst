@@ -1604,8 +1604,14 @@ The cut in the pump's gates on out (Pump's gates on vtune set by a starved follo
 on the circuits of 45c17d1, against 2.47 / 3.93 / 2.35 % on the circuits of 8c4ab0f (2026-12-25 from 08:50 and 08:59 UTC,
 about 3.2 minutes each, schematic). The worst level is VDD - 0.35 V at every corner. The new pump with the old
 filter R gives 3.33 / 4.53 / 3.03 %, and the circuits of 45c17d1 with the replica amplifier's pmos pair back at
-20/1 give 3.56 / 4.74 / 3.32 % (09:03 and 09:06 UTC), so the change comes from the dump follower's shorter input pairs. It now misses the
-plan's 3 % at tt as well as at ss_hot. No follower size that keeps the gate area down and the matching was tried.
+20/1 give 3.56 / 4.74 / 3.32 % (09:03 and 09:06 UTC), so the change comes from the dump follower's shorter input pairs.
+With the follower's pmos pair back at 80/1 alone, ss_hot reads 4.13 %, so most of the loss is that pair's gate on
+dump, which had held dump's charge while the pair was starved. dump now has 0.26 pF more MIM in its place, which
+leaves out's load alone (0.163 pF at vmid and tt, as before). The matching reads 2.20 / 3.92 / 1.91 % (the circuits
+of c3ccfda, from 09:14 UTC), and the static phase row 39.19 / 44.20 / 32.26 ps at tt / ss_hot / ff_cold (runs sp3-tt,
+sp3-ss_hot and sp3-ff_cold, ``signoff sim signoff/synth.toml pump --corner C -j 3``, from 09:20, 09:17 and 09:23
+UTC, 2.6 to 2.8 minutes and 429 to 451 CPU-seconds each, schematic), 4 to 6 ps above the runs without it. The
+model and loop benches were not rerun on this commit.
 
 
 Loop decks off frequency with the filtered tail gate
