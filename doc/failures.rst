@@ -340,6 +340,38 @@ from the skew of the switch drive (the dn switch turned on 16 ps late) and from 
 The gating NOR was widened, the sink units grown to 2 by 2 um and the replica doubled, giving -7.7 to 18.3 ps over
 eight tt samples.
 
+Pump's gates on vtune set by a starved follower half
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pump's own output loaded vtune by 0.418 pF at vmid and tt. An operating point of bias and pump alone showed
+where it sat. Near vmid the pmos half of the dump follower runs out of headroom, since its 40 uA tail pfet sits in
+triode with 6 mV across it and passes only 2.5 uA. Its tail node then stays put while out moves, so the whole gate
+of the 80/1 input pfet (0.26 pF) loads out. The nmos half's tail follows out at 0.82 of its swing, which leaves
+about 0.06 pF of its 40/1 gate, and the replica amplifier's inputs add about 0.07 pF.
+
+The follower's input pairs are now 40/0.5 for both halves, and the replica amplifier's pmos pair 20/0.5. The gate
+area on out falls to a half for the nmos pairs and to a quarter for the follower's pmos pair, while W/L stays at 80
+and 40, so the follower's conductance holds (201 / 391 / 377 uS at 0.35 V, vmid and VDD - 0.35 V at ss, 85 C, 1.71 V
+against 201 / 356 / 357 uS before). The output capacitance reads 0.157 / 0.163 / 0.177 pF at 0.35 V, vmid and
+1.45 V at tt (a small-signal run of bias and pump alone at 2 MHz, outside the benches), and the pump part of run
+mp1-ss_hot reads 0.146 to 0.168 pF at ss_hot. The pump's currents are unchanged (84.80 uA up and down at code 16
+and vmid at ss_hot). The static phase row reads 38.28 ps at ss_hot, worst of 16 samples at three levels, against
+37.5 ps before (run sp1-ss_hot, ``signoff sim signoff/synth.toml pump --corner ss_hot -j 3`` on commit a4c85c0,
+2026-12-25 from 06:59 UTC, schematic, 422 CPU-seconds). With the lower filter R as well (commit 92e6da7, runs
+sp2-ss_hot, sp2-tt and sp2-ff_cold from 08:42, 08:45 and 08:47 UTC, 2.6 to 2.8 minutes and 422 to 451 CPU-seconds
+each) the row reads 34.94 / 38.22 / 27.89 ps at tt / ss_hot / ff_cold, against 34.6 / 37.5 / 28.0 ps before.
+
+Pump's output counted twice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pump deck first read its output capacitance on the node that also holds the filter, so the reading held the
+filter's 0.1 pF shunt, which the filter part already gives as C2 (0.266 against 0.163 pF at vmid and tt, in
+small-signal runs with and without the filter). The deck now senses the pump's pin through its own 0 V source. The
+first version of the change then added the reading to ``vtune_load_f``, which the spur's lock deck also takes as
+the varactor load beside a real pump, so the pump stood there twice (a load of 1.417 pF in run mp1-ss_hot against
+1.261 pF for the varactors alone in run mp2-ss_hot). The reading is now a record of its own, ``pump_load_f``, which
+the model adds to C2.
+
 Closed loop
 -----------
 
@@ -1042,6 +1074,37 @@ pairs (nfets 40/1 to 20/1, pfets 80/1 to 40/1) lowers the output capacitance fro
 replica amplifier's inputs hold most of the rest. Neither change has been run in the loop or against the static phase
 row yet, so the load row stands in ``signoff/pending``.
 
+The pump's gates were then cut to about 0.16 pF and the model counts them (Pump's gates on vtune set by a starved
+follower half, and Margin at ss_hot once the pump's output is in the load). The loop bench at tt then reads
+1.590 pF on transistors at 0.877 V (19.87 fC over an 11.48 mV step) against 1.526 pF in the model, of which
+1.259 pF are the varactors', so the row is met at 4.05 % (run lp1-tt, ``signoff sim signoff/synth.toml loop --corner
+tt -j 3`` on commit a793ea7, 2026-12-25 from 08:16 UTC, 24.2 minutes and 4661 CPU-seconds, schematic with the
+extracted bank). Every other row of the bench is met there too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - lp1-tt
+     - lt1-tt
+   * - Model's vtune load against the transistor loop's (%), at most 10
+     - 4.05
+     - 28.43
+   * - Phase step, response difference (%), at most 20
+     - 2.69
+     - 4.86
+   * - Frequency step, response difference (%), at most 20
+     - 11.64
+     - 14.32
+   * - Frequency error over the last ten cycles (ppm), at most 160
+     - 85.4
+     - 54.6
+
+lock_ps reads 49.24 ps (at most 150) and the power 12.229 mW (at most 36). The frequency error at the end of the
+run rose from 54.6 to 85.4 ppm, with the N = 25 stepped run the worst. Its cause was not traced, and both the lower
+R and the pump's lighter load change the step's tail. The loop bench was not run at ss_hot or ff_cold, where ci-13
+read 63.8 and 98.9 ppm, so the load row and this row are shown at tt alone.
+
 Frequency-step tail faster on transistors than in the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1217,6 +1280,73 @@ against about 700 ppm in lf-ff-2, and the larger start error rides the same slow
 C1 doubled (kept) and a tenth more R with C1 at 42 pF (model only, rejected for the margin). The start error is the
 remaining cause, and it is the same preset state that the model rows miss on, so the row stays open until the loop
 starts where its bench says.
+
+Margin at ss_hot once the pump's output is in the load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the pump's 0.15 to 0.17 pF in the model's load and R at 23.5 kOhm, the model bench at ss_hot read 55.27
+degrees after trim and 54.36 degrees over the vtune span, with the bandwidth at 2.102 MHz (run mp1-ss_hot,
+``signoff sim signoff/synth.toml model --corner ss_hot -j 3`` on commit 66e7e82, 2026-12-25 from 07:05 UTC, 20.8
+minutes and 1252 CPU-seconds, model on the schematic with the extracted bank). The span row was missed by 0.64
+degrees.
+
+The model was then rerun on that run's own calibration file with the filter's values changed by hand (a
+calculation, not a bench run). R lowered by 5, 7 and 10 % gave 56.21, 56.96 and 58.07 degrees over the span, and
+the bandwidth fell to 1.842, 1.814 and 1.770 MHz. The 0.11 pF MIM shunt taken out gave 55.66 degrees, too little
+margin alone, and the shunt stays against the ripple at twice the oscillator frequency. C1 a quarter larger gave
+53.78 degrees with the bandwidth at 2.188 MHz. R is now 7 % lower, 21.9 kOhm
+at tt (res_high_po at L = 21 um), and the bench at ss_hot reads 57.82 degrees after trim and 56.95 degrees over the
+span, with the bandwidth at 1.814 MHz and lock in 35.28 us (run mp2-ss_hot, the same command on commit 45c17d1,
+2026-12-25 from 07:28 UTC, 9.8 minutes and 1296 CPU-seconds). Without the pump's output the same file gives 59.73
+and 58.72 degrees, so the pump's gates now cost about 1.8 degrees.
+
+The model bench was then run at tt and ff_cold with the same command (run mp2-tt on commit 45c17d1 from 07:42
+UTC, 15.3 minutes and 1415 CPU-seconds, and run mp2-ff_cold on commit a793ea7, whose circuits are 45c17d1's, from
+07:59 UTC, 15.3 minutes and 1489 CPU-seconds). Every row of the bench is met at all three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Pump output capacitance, 0.35 V to VDD - 0.35 V (pF)
+     - 0.156 to 0.175
+     - 0.146 to 0.168
+     - 0.143 to 0.190
+   * - Filter R (kOhm)
+     - 21.86
+     - 24.85
+     - 18.76
+   * - Bandwidth after trim, worse channel (MHz), 1.5 to 2.5
+     - 1.699
+     - 1.814
+     - 1.626
+   * - Phase margin after trim (deg), at least 55
+     - 61.72
+     - 57.82
+     - 61.80
+   * - Least phase margin over the vtune span (deg), at least 55
+     - 61.73
+     - 56.95
+     - 60.13
+   * - Bandwidth over the vtune span (MHz)
+     - 1.479 to 1.755
+     - 1.657 to 2.024
+     - 1.377 to 2.117
+   * - Lock time (us), at most 40
+     - 35.05
+     - 35.28
+     - 34.10
+   * - Reference spur (dBc), at most -42
+     - -93.86
+     - -91.95
+     - -92.42
+
+The cost is bandwidth. After trim it stays inside the specification's 1.5 to 2.5 MHz at every corner, but over the
+vtune span that calibration can leave it falls to 1.479 MHz at tt and 1.377 MHz at ff_cold, which no row judges.
+The filter's R at ff_cold is 18.76 kOhm against the filter row's 18 kOhm floor (filter bench not rerun).
 
 Start window held a single tank cycle at ss_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1568,6 +1698,20 @@ pump were run at ss_hot to find what sets the difference, none kept:
 So neither the dump follower's settling nor the sink gate's coupling sets the vmid difference, and the cause is
 still open. The row stays in ``signoff/pending`` with these figures. The static phase bench was not rerun, because
 no change was kept.
+
+The cut in the pump's gates on out (Pump's gates on vtune set by a starved follower half) widens the difference.
+``benches/pump/run.sh benches/pump/transient_matching.cir C`` gives 3.53 / 4.73 / 3.23 % at tt / ss_hot / ff_cold
+on the circuits of 45c17d1, against 2.47 / 3.93 / 2.35 % on the circuits of 8c4ab0f (2026-12-25 from 08:50 and 08:59 UTC,
+about 3.2 minutes each, schematic). The worst level is VDD - 0.35 V at every corner. The new pump with the old
+filter R gives 3.33 / 4.53 / 3.03 %, and the circuits of 45c17d1 with the replica amplifier's pmos pair back at
+20/1 give 3.56 / 4.74 / 3.32 % (09:03 and 09:06 UTC), so the change comes from the dump follower's shorter input pairs.
+With the follower's pmos pair back at 80/1 alone, ss_hot reads 4.13 %, so most of the loss is that pair's gate on
+dump, which had held dump's charge while the pair was starved. dump now has 0.26 pF more MIM in its place, which
+leaves out's load alone (0.163 pF at vmid and tt, as before). The matching reads 2.20 / 3.92 / 1.91 % (the circuits
+of c3ccfda, from 09:14 UTC), and the static phase row 39.19 / 44.20 / 32.26 ps at tt / ss_hot / ff_cold (runs sp3-tt,
+sp3-ss_hot and sp3-ff_cold, ``signoff sim signoff/synth.toml pump --corner C -j 3``, from 09:20, 09:17 and 09:23
+UTC, 2.6 to 2.8 minutes and 429 to 451 CPU-seconds each, schematic), 4 to 6 ps above the runs without it. The
+model and loop benches were not rerun on this commit.
 
 
 Loop decks off frequency with the filtered tail gate
