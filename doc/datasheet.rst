@@ -269,8 +269,8 @@ Blocks
    * - pump
      - Replica-matched charge pump with a 5-bit trim, current steering and a hold switch
    * - loop_filter
-     - res_high_po R of 23.5 kOhm in series with a MIM C1 of 48 pF, and 0.1 pF of MIM from vtune to ground; the
-       varactors add about 1.25 pF at vmid to C2. A transmission gate sized as the hold switch ties C1 to vset
+     - res_high_po R of 21.9 kOhm in series with a MIM C1 of 48 pF, and 0.1 pF of MIM from vtune to ground; the
+       varactors add about 1.25 pF at vmid and the pump's own gates about 0.16 pF to C2. A transmission gate sized as the hold switch ties C1 to vset
        while hold is high
    * - lockwin
      - Two static master-slave flip-flops that sample up on the reference delayed about 1 ns, and dn on the

@@ -231,15 +231,22 @@ def parse_curves(text):
     return values
 
 
-def read_curves(path):
+def _read_with(path, parse):
     with open(path) as handle:
-        return parse_curves(handle.read())
+        return parse(handle.read())
+
+
+def _write_text(path, text):
+    with open(path, "w") as handle:
+        handle.write(text)
+
+
+def read_curves(path):
+    return _read_with(path, parse_curves)
 
 
 def write_curves(path, values):
-    text = format_curves(values)
-    with open(path, "w") as handle:
-        handle.write(text)
+    _write_text(path, format_curves(values))
 
 
 # Bias presets of the oscillator runs
@@ -290,11 +297,8 @@ def parse_bias_levels(text):
 
 
 def read_bias_levels(path):
-    with open(path) as handle:
-        return parse_bias_levels(handle.read())
+    return _read_with(path, parse_bias_levels)
 
 
 def write_bias_levels(path, levels):
-    text = format_bias_levels(levels)
-    with open(path, "w") as handle:
-        handle.write(text)
+    _write_text(path, format_bias_levels(levels))

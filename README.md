@@ -123,12 +123,12 @@ and vtune at most 425 mV from vmid.
 
 The rows that are not met, and the parts not built, stand in `signoff/pending`. The loop bench judges the model
 on the loop's response to a step. Each channel's transistor loop runs held and stepped from the same preset state,
-the model runs the same four cases from that state, and each row compares the stepped run less the held one.
-Run lt1-tt read 1.886 pF on vtune where the model had 1.350 pF, because the model's load leaves out the pump's own
-gates on its output (about 0.42 pF). With that capacitance the model's phase margin falls by about 4.5 degrees,
-below the specification's 55 degrees at ss_hot, so the phase margin rows above are about 4.5 degrees better than
-the model gives with the whole node. The model's load leaves it out until the pump's gate area on its output is
-reduced, and the load row stands in `signoff/pending` (`doc/failures.rst`).
+the model runs the same four cases from that state, and each row compares the stepped run less the held one. The
+same runs give the load that the transistor loop shows on vtune. The pump's own gates on its output once added
+about 0.42 pF there, which the model left out. The dump follower and replica amplifier now have shorter input
+pairs, which leave about 0.16 pF at tt, and the model adds the pump's output capacitance to C2 at every vtune point.
+With that load the filter resistor came down from 23.5 to 21.9 kOhm at tt to keep the phase margin at ss_hot
+(`doc/failures.rst`).
 
 Other figures from the oscillator bench in ci-12: oscillator gain 135.1 / 134.0 / 131.2 MHz/V near vmid on band 8
 (tt / ss_hot / ff_cold), vtune load 1.87 pF at 0.35 V and 0.83 pF at VDD - 0.35 V at tt, vtune ripple
