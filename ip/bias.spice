@@ -1,6 +1,6 @@
 * Pump and oscillator bias
 
-.subckt bias en vsel0 vsel1 iref vbp vbn vset vdd vss
+.subckt bias en hold vsel0 vsel1 iref vbp vbn vset vdd vss
 
 * Enable inverter
 xmeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
@@ -66,9 +66,32 @@ xmvbnoff vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as
 xmvbpsrc vbpn pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 ; 5:1 with the 1 um reference diode, 50 uA
 xmvbpn vbpn vbpn vss vss sky130_fd_pr__nfet_01v8 w=24 l=6 nf=4 ad=3.48 as=5.22 pd=26.32 ps=39.48 ; 144 um2 at about 0.3 V overdrive, sixty times the area of mvbn
 xmvbpnoff vbpn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls the branch gate to vss when off
-xmvbpfeed vbp vbpn vss vss sky130_fd_pr__nfet_01v8 w=96 l=6 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22 ; four times mvbpn, sinks 200 uA from the vbp diode
+xmvbpfeed vbp vbpf vss vss sky130_fd_pr__nfet_01v8 w=96 l=6 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22 ; four times mvbpn, sinks 200 uA from the vbp diode
 xmvbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80.8 l=0.5 nf=16 ad=11.716 as=13.181 pd=85.44 ps=96.12 ; vbp contract device at 200 uA, twice the old 40/0.5 diode, 1 % wider to hold the old tail current
 xmvbpoff vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls vbp to vdd when off
+
+* Tail gate filter
+* The filter sits at the gate of the long feed nfet (vbpf), not on vbp, so vbp stays a 200 uA diode: the
+* oscillator's start-up step reaches vbpf only through the feed's gate-drain overlap (about 30 fF against 10 pF),
+* and a supply tone moves vbp with VDD while the feed current, and so the tail's Vsg, stays put. Above the corner
+* the reference's flicker noise and its share of VDD no longer reach the tail. The corner sits near 4 kHz, far
+* below the loop bandwidth, so the loop takes out what the filter passes. The resistor's own noise falls as
+* 1/(C sqrt(R)) above the corner, so the resistor is the larger part.
+xrvbpf1 vbpn vbpr1 vss sky130_fd_pr__res_high_po_0p35 l=1000 ; four 1 MOhm segments, 4 MOhm in all
+xrvbpf2 vbpr1 vbpr2 vss sky130_fd_pr__res_high_po_0p35 l=1000 ; one equal segment
+xrvbpf3 vbpr2 vbpr3 vss sky130_fd_pr__res_high_po_0p35 l=1000 ; one equal segment
+xrvbpf4 vbpr3 vbpf vss sky130_fd_pr__res_high_po_0p35 l=1000 ; one equal segment
+xcvbpf vss vbpf vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=6 ad=8.7 as=10.15 pd=62.9 ps=73.05 ; 4.7 pF of gate, inverted at about 0.8 V, with the feed's 4.8 pF puts the corner near 4 kHz
+
+* Filter bypass while hold is high
+* While the logic holds vtune (start, band search, trim) the switch joins vbpf to the diode, so the filter capacitor
+* charges from the diode's 50 uA and settles with the diode's 1/gm before the first count window. It opens when
+* the loop closes. A transmission gate, because vbpf sits near 0.8 V where either half alone is weak at ss; the
+* two halves' channel charges are of opposite sign and partly cancel as hold falls.
+xmholdinvn holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
+xmholdinvp holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum inverter
+xmvbpfn vbpn hold vbpf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 1 kOhm at tt, 10 ns against the filter capacitor
+xmvbpfp vbpn holdb vbpf vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches the nfet's resistance near 0.8 V
 
 * Level select
 xms0invn vsel0b vsel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter

@@ -4,7 +4,7 @@
 + vdd vss
 
 * Bias
-xbias en vsel0 vsel1 iref vbp vbn vset vdd vss bias
+xbias en hold vsel0 vsel1 iref vbp vbn vset vdd vss bias
 
 * Oscillator, bank and output buffer on the tank
 xcore tank_p tank_n vtune vbp vdd vss vco_core

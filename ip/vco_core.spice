@@ -45,9 +45,17 @@ xquietmim17 quiet vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 xquietmim18 quiet vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 xquietmim19 quiet vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 
+* varactor well
+* The varactor wells sit on VDD behind an RC near 500 kHz. A 10 MHz supply tone on the wells moved the varactors'
+* threshold through the body and gave about 60 MHz/V of pushing, nearly all of the oscillator's tone pushing. The
+* resistor stays small because the channel peaks forward-bias the well junctions slightly, and their rectified
+* current lifts the well by its drop.
+xwellres well vdd vss sky130_fd_pr__res_high_po_0p35 l=4 $ about 5 kOhm
+xwelldecap vss well vss vss sky130_fd_pr__nfet_01v8 w=800 l=10 nf=80 ad=116 as=118.32 pd=823.2 ps=839.66 $ 64 pF of gate, inverted at VDD
+
 * varactor segments
 * Each pfet_01v8 works in inversion with its gate on vtune and its channel AC-coupled to the tank, and its
-* well stays on VDD so the channel peaks keep below the junction knee. All eight share one offset, since the
+* well stays at VDD so the channel peaks keep below the junction knee. All eight share one offset, since the
 * tank swing of about 0.5 V a side already spreads each C-V step over more than 0.6 V of vtune. The 0.5 um
 * length keeps the overlap share of the vtune load low, and the channel at 0.97 VDD centres the steepest part of
 * the curve on vmid.
@@ -57,35 +65,35 @@ xquietmim19 quiet vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 xcouplep0a outp xp0 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.07 pF, two per segment, about seven times the varactor in full inversion
 xcouplep0b outp xp0 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ coupling plate
 xlegp0 xp0 quiet vss sky130_fd_pr__res_high_po_0p35 l=2.7 $ 3.65 kOhm, about 9 ns with the plates
-xvarp0 xp0 vtune xp0 vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=8 ad=10.15 as=12.687 pd=72.32 ps=90.4 $ four per side give 140 MHz/V over vmid +-0.15 V at tt
+xvarp0 xp0 vtune xp0 well sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=8 ad=10.15 as=12.687 pd=72.32 ps=90.4 $ four per side give 140 MHz/V over vmid +-0.15 V at tt
 xcouplep1a outp xp1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ coupling plate
 xcouplep1b outp xp1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ coupling plate
 xlegp1 xp1 quiet vss sky130_fd_pr__res_high_po_0p35 l=2.7 $ segment leg
-xvarp1 xp1 vtune xp1 vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=8 ad=10.15 as=12.687 pd=72.32 ps=90.4 $ varactor
+xvarp1 xp1 vtune xp1 well sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=8 ad=10.15 as=12.687 pd=72.32 ps=90.4 $ varactor
 xcouplep2a outp xp2 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ coupling plate
 xcouplep2b outp xp2 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ coupling plate
 xlegp2 xp2 quiet vss sky130_fd_pr__res_high_po_0p35 l=2.7 $ segment leg
-xvarp2 xp2 vtune xp2 vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=8 ad=10.15 as=12.687 pd=72.32 ps=90.4 $ varactor
+xvarp2 xp2 vtune xp2 well sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=8 ad=10.15 as=12.687 pd=72.32 ps=90.4 $ varactor
 xcouplep3a outp xp3 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ coupling plate
 xcouplep3b outp xp3 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ coupling plate
 xlegp3 xp3 quiet vss sky130_fd_pr__res_high_po_0p35 l=2.7 $ segment leg
-xvarp3 xp3 vtune xp3 vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=8 ad=10.15 as=12.687 pd=72.32 ps=90.4 $ varactor
+xvarp3 xp3 vtune xp3 well sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=8 ad=10.15 as=12.687 pd=72.32 ps=90.4 $ varactor
 xcouplen0a outn xn0 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ coupling plate
 xcouplen0b outn xn0 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ coupling plate
 xlegn0 xn0 quiet vss sky130_fd_pr__res_high_po_0p35 l=2.7 $ segment leg
-xvarn0 xn0 vtune xn0 vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=8 ad=10.15 as=12.687 pd=72.32 ps=90.4 $ varactor
+xvarn0 xn0 vtune xn0 well sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=8 ad=10.15 as=12.687 pd=72.32 ps=90.4 $ varactor
 xcouplen1a outn xn1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ coupling plate
 xcouplen1b outn xn1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ coupling plate
 xlegn1 xn1 quiet vss sky130_fd_pr__res_high_po_0p35 l=2.7 $ segment leg
-xvarn1 xn1 vtune xn1 vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=8 ad=10.15 as=12.687 pd=72.32 ps=90.4 $ varactor
+xvarn1 xn1 vtune xn1 well sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=8 ad=10.15 as=12.687 pd=72.32 ps=90.4 $ varactor
 xcouplen2a outn xn2 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ coupling plate
 xcouplen2b outn xn2 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ coupling plate
 xlegn2 xn2 quiet vss sky130_fd_pr__res_high_po_0p35 l=2.7 $ segment leg
-xvarn2 xn2 vtune xn2 vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=8 ad=10.15 as=12.687 pd=72.32 ps=90.4 $ varactor
+xvarn2 xn2 vtune xn2 well sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=8 ad=10.15 as=12.687 pd=72.32 ps=90.4 $ varactor
 xcouplen3a outn xn3 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ coupling plate
 xcouplen3b outn xn3 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ coupling plate
 xlegn3 xn3 quiet vss sky130_fd_pr__res_high_po_0p35 l=2.7 $ segment leg
-xvarn3 xn3 vtune xn3 vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=8 ad=10.15 as=12.687 pd=72.32 ps=90.4 $ varactor
+xvarn3 xn3 vtune xn3 well sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=8 ad=10.15 as=12.687 pd=72.32 ps=90.4 $ varactor
 
 * centring capacitor
 * Two plates in opposite directions keep the bottom-plate load equal on both sides. The drawn bank's off state

@@ -19,7 +19,7 @@ rupb upb vss 1k
 rdn dn vss 1k
 rdnb dnb vss 1k
 .ends pfd
-.subckt bias en vsel0 vsel1 iref vbp vbn vset vdd vss
+.subckt bias en hold vsel0 vsel1 iref vbp vbn vset vdd vss
 riref iref vss 1k
 rvbp vbp vss 1k
 rvbn vbn vss 1k

@@ -13,7 +13,11 @@ vsel0 selsrc0 0 0
 rvsel0 selsrc0 vsel0 1k
 vsel1 selsrc1 0 0
 rvsel1 selsrc1 vsel1 1k
-xbias en vsel0 vsel1 iref vbp vbn vsetbias vdd 0 bias
+* The bias hold is high, as in the band search and the self-test, unless a run lowers it to put the tail gate
+* filter in.
+vbiashold biasholdsrc 0 {{vdd}}
+rbiashold biasholdsrc biashold 1k
+xbias en biashold vsel0 vsel1 iref vbp vbn vsetbias vdd 0 bias
 
 * Tank, bank and buffer
 xcore tank_p tank_n varactor vbp vdd 0 vco_core

@@ -16,7 +16,7 @@ rdiv divsrc div 100
 ren en vdd 1k
 rvsel0 vsel0 0 1k
 rvsel1 vsel1 0 1k
-xbias en vsel0 vsel1 iref vbp vbn vset vdd 0 bias
+xbias en 0 vsel0 vsel1 iref vbp vbn vset vdd 0 bias
 xpfd ref div up upb dn dnb vdd 0 pfd
 xpump up upb dn dnb out iref 0 0 0 0 vdd 0 vset vdd 0 pump
 vout out 0 {{vmid}}

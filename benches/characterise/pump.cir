@@ -9,7 +9,7 @@ vsupply vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vsel0 vsel0 0 0
 vsel1 vsel1 0 0
-xbias en vsel0 vsel1 iref vbp vbn vset vdd 0 bias
+xbias en hold vsel0 vsel1 iref vbp vbn vset vdd 0 bias
 
 * Pump, out held by a source
 * The hold resistance is read through the ladder's tap, since C1 settles through both once the pump is held.

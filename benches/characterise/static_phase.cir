@@ -22,7 +22,7 @@ vrefsrc refsrc 0 pulse(0 {{vdd}} {refdelay} {{ref_edge}} {{ref_edge}} {{ref_widt
 rref refsrc ref 50
 
 * Divider, fcounter, detector, pump at code 16, filter and lock window as in the synthesizer
-xbias en vsel0 vsel1 iref vbp vbn vset vdd 0 bias
+xbias en hold vsel0 vsel1 iref vbp vbn vset vdd 0 bias
 xdivider dclk chan div vdd 0 divider
 xfcounter dclk fcen fcclr q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 vdd 0 fcounter
 xpfd ref div up upb dn dnb vdd 0 pfd

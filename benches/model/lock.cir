@@ -43,7 +43,7 @@ cdnb dnb 0 3f
 cvset vset 0 20f
 
 * Bias, detector, pump and filter
-xbias en sel sel iref vbp vbn vset vdd 0 bias
+xbias en hold sel sel iref vbp vbn vset vdd 0 bias
 xpfd ref div up upb dn dnb vdd 0 pfd
 xpump up upb dn dnb pumpout iref t0 t1 t2 t3 t4 hold level vdd 0 pump
 vsense pumpout vtune 0

@@ -17,12 +17,13 @@ ltop topforce top 1e6
 vbpdc bpforce 0 0
 lvbp bpforce vbp 1e6
 
-* Bias cell on the tail gate, enabled
+* Bias cell on the tail gate, enabled, its hold low as in the closed loop, so the tail gate filter is in
 ven ensrc 0 {{vdd}}
 ren ensrc en 1k
 rvsel0 vsel0 0 1k
 rvsel1 vsel1 0 1k
-xbias en vsel0 vsel1 iref vbp vbn vsetbias vdd 0 bias
+rbiashold biashold 0 1k
+xbias en biashold vsel0 vsel1 iref vbp vbn vsetbias vdd 0 bias
 cw_vbp vbp 0 6f
 cw_vbn vbn 0 6f
 cw_iref iref 0 3f

@@ -11,7 +11,7 @@ ven ensrc 0 {{vdd}}
 ren ensrc en 1k
 rvsel0 vsel0 0 1k
 rvsel1 vsel1 0 1k
-xbias en vsel0 vsel1 iref vbp vbn vsetbias vdd 0 bias
+xbias en hold vsel0 vsel1 iref vbp vbn vsetbias vdd 0 bias
 
 * Tank, bank and buffer
 xcore tank_p tank_n vtune vbp vdd 0 vco_core

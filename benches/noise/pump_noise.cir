@@ -9,7 +9,7 @@ vsupply vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vsel0 vsel0 0 0
 vsel1 vsel1 0 0
-xbias en vsel0 vsel1 iref vbp vbn vsetbias vdd 0 bias
+xbias en hold vsel0 vsel1 iref vbp vbn vsetbias vdd 0 bias
 
 * Pump alone, out held at the lock vtune, its current sensed
 xpump up upb dn dnb out iref t0 t1 t2 t3 t4 hold vset vdd 0 pump

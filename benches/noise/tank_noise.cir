@@ -7,12 +7,13 @@ Tank and varactor bias noise {{name}}
 * Supply
 vsupply vdd 0 {{vdd}}
 
-* Bias, enabled, for the buffer
+* Bias, enabled, for the buffer, its hold low as in the closed loop
 ven ensrc 0 {{vdd}}
 ren ensrc en 1k
 rvsel0 vsel0 0 1k
 rvsel1 vsel1 0 1k
-xbias en vsel0 vsel1 iref vbp vbn vsetbias vdd 0 bias
+rbiashold biashold 0 1k
+xbias en biashold vsel0 vsel1 iref vbp vbn vsetbias vdd 0 bias
 
 * Tank nodes held at the cycle's common mode, driven differentially for the admittance
 vholdp tank_p 0 dc {{common}} ac 0.5

@@ -11,7 +11,7 @@ vsel0 vsel0 0 0
 vsel1 vsel1 0 0
 
 * Bias loaded by the pump at code 16 and by one unit of each consumer
-xbias en vsel0 vsel1 irefbias vbp vbn vset vdd 0 bias
+xbias en 0 vsel0 vsel1 irefbias vbp vbn vset vdd 0 bias
 vmeasref irefbias iref 0
 xpump 0 vdd 0 vdd vset iref 0 0 0 0 vdd 0 vset vdd 0 pump
 vmeasp vdd vbpunit 0

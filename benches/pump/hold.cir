@@ -16,7 +16,7 @@ vlow low 0 0
 vcode code 0 {vdd}
 
 * Bias, pump held and filter starting from 0 V
-xbias en vsel0 vsel1 iref vbp vbn vset vdd 0 bias
+xbias en hold vsel0 vsel1 iref vbp vbn vset vdd 0 bias
 xpump low vdd low vdd vtune iref low low low low code hold vset vdd 0 pump
 xfilter vtune c1 hold vset vdd 0 loop_filter
 cvaractor vtune 0 0.5p

@@ -37,7 +37,7 @@ cdnb dnb 0 3f
 * Bias, detector, pump at code 16 and filter
 * The hold switch takes its level from the bench so that out can start at either end of the window. The
 * bias cell's own vset only sees its wire load here.
-xbias en sel sel iref vbp vbn vset vdd 0 bias
+xbias en hold sel sel iref vbp vbn vset vdd 0 bias
 xpfd ref div up upb dn dnb vdd 0 pfd
 xpump up upb dn dnb pumpout iref sel sel sel sel code hold level vdd 0 pump
 vsense pumpout vtune 0

@@ -6,12 +6,13 @@ Oscillator small-signal loop gain in band 15
 .include ../../ip/bias.spice
 .param vdd=1.8
 
-* Supply, bias and vtune at vmid, band 15
+* Supply, bias held as at start-up, and vtune at vmid, band 15
 vsupply vdd 0 {vdd}
 ren en vdd 1k
 rvsel0 vsel0 0 1k
 rvsel1 vsel1 0 1k
-xbias en vsel0 vsel1 iref vbp vbn vsetbias vdd 0 bias
+rhold hold vdd 1k
+xbias en hold vsel0 vsel1 iref vbp vbn vsetbias vdd 0 bias
 vtune vtune 0 {vdd/2}
 vbit0 b0 0 {vdd}
 vbit1 b1 0 {vdd}
