@@ -248,6 +248,10 @@ def test_netlist_pieces(tmp_path):
     lines = noise.device_lines(path, "vco_core", ("xnp",))
     assert noise.placed(lines["xnp"], {"outp": "p", "outn": "n", "vss": "0"}) == \
         "xnp p n 0 0 sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 nf=60"
+    assert noise.placed(lines["xnp"], {"outp": "p", "outn": "n", "vss": "0"}, strict=True) == \
+        "xnp p n 0 0 sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 nf=60"
+    with pytest.raises(Failure, match="terminals vss"):
+        noise.placed(lines["xnp"], {"outp": "p", "outn": "n"}, strict=True)
     with pytest.raises(Failure, match="no device xmissing"):
         noise.device_lines(path, "vco_core", ("xmissing",))
     path.write_text(NETLIST.replace("xnn outn", "xnq outn"))

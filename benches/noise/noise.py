@@ -284,10 +284,13 @@ def varactor_channels(netlist):
     return nodes
 
 
-def placed(words, mapping, name=None):
-    """A device line with its terminals renamed."""
+def placed(words, mapping, name=None, strict=False):
+    """A device line with its terminals renamed. With strict, a terminal that mapping lacks fails."""
     terminals = [word for word in words[1:] if "=" not in word][:-1]
     rest = words[1 + len(terminals):]
+    loose = [t for t in terminals if t.lower() not in mapping]
+    if strict and loose:
+        raise Failure(f"{words[0]} has terminals {', '.join(loose)} that the deck does not place")
     return " ".join([name or words[0]] + [mapping.get(t.lower(), t) for t in terminals] + rest)
 
 
@@ -369,7 +372,11 @@ def isf_figures(kicked, reference, carrier):
 
 def core_noise_job(setup, isf):
     devices = device_lines(setup.netlist, "vco_core", ACTIVE)
-    mapping = {"outp": "p", "outn": "n", "top": "top", "vbp": "vbp", "vdd": "vdd", "vss": "0"}
+
+    # Tie the pair's well to VDD, since its decoupling makes it an AC ground like VDD in the noise decks
+    mapping = {"outp": "p", "outn": "n", "top": "top", "vbp": "vbp", "vdd": "vdd", "well": "vdd", "vss": "0"}
+    for words in devices.values():
+        placed(words, mapping, strict=True)
     models = {name: [word for word in words[1:] if "=" not in word][-1] for name, words in devices.items()}
 
     def deck(done):
