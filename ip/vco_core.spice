@@ -8,8 +8,8 @@
 xtail top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1600 l=0.5 nf=320 ad=232 as=233.45 pd=1692.8 ps=1703.38 $ about 20 units of the 80.8 um vbp diode, loop gain 3.1 at ss_hot in band 15
 
 * cross-coupled pairs
-xpp outp outn top well sky130_fd_pr__pfet_01v8_lvt w=360 l=0.35 nf=36 ad=52.2 as=55.1 pd=370.44 ps=391.02 $ lvt for headroom at ss and -40 C, at its minimum length
-xpn outn outp top well sky130_fd_pr__pfet_01v8_lvt w=360 l=0.35 nf=36 ad=52.2 as=55.1 pd=370.44 ps=391.02 $ matches xpp
+xpp outp outn top vdd sky130_fd_pr__pfet_01v8_lvt w=360 l=0.35 nf=36 ad=52.2 as=55.1 pd=370.44 ps=391.02 $ lvt for headroom at ss and -40 C, at its minimum length
+xpn outn outp top vdd sky130_fd_pr__pfet_01v8_lvt w=360 l=0.35 nf=36 ad=52.2 as=55.1 pd=370.44 ps=391.02 $ matches xpp
 xnp outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98 $ lvt and wide for gm at ss_hot
 xnn outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98 $ matches xnp
 
@@ -45,12 +45,12 @@ xquietmim17 quiet vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 xquietmim18 quiet vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 xquietmim19 quiet vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 
-* quiet well
-* The wells of the varactors and of the pfet pair sit on VDD behind an RC near 500 kHz. A 10 MHz supply tone on
-* those wells moved the devices' thresholds and drain junctions and gave about 60 MHz/V of pushing at tt, nearly
-* all of the oscillator's tone pushing. The tail keeps its well on VDD with its source. The resistor stays small
-* because the varactor channel peaks forward-bias their well junctions slightly, and the rectified current lifts
-* the well by its drop.
+* varactor well
+* The varactor wells sit on VDD behind an RC near 500 kHz. A 10 MHz supply tone on the wells moved the varactors'
+* threshold through the body and gave about 60 MHz/V of pushing, nearly all of the oscillator's tone pushing. The
+* resistor stays small because the channel peaks forward-bias the well junctions slightly, and their rectified
+* current lifts the well by its drop. The pair's wells stay on VDD, because their share of the pushing partly
+* cancels the tail's, which comes through the tail's drain conductance.
 xwellres well vdd vss sky130_fd_pr__res_high_po_0p35 l=4 $ about 5 kOhm
 xwelldecap vss well vss vss sky130_fd_pr__nfet_01v8 w=800 l=10 nf=80 ad=116 as=118.32 pd=823.2 ps=839.66 $ 64 pF of gate, inverted at VDD
 

@@ -373,8 +373,7 @@ def isf_figures(kicked, reference, carrier):
 def core_noise_job(setup, isf):
     devices = device_lines(setup.netlist, "vco_core", ACTIVE)
 
-    # Tie the pair's well to VDD, since its decoupling makes it an AC ground like VDD in the noise decks
-    mapping = {"outp": "p", "outn": "n", "top": "top", "vbp": "vbp", "vdd": "vdd", "well": "vdd", "vss": "0"}
+    mapping = {"outp": "p", "outn": "n", "top": "top", "vbp": "vbp", "vdd": "vdd", "vss": "0"}
     for words in devices.values():
         placed(words, mapping, strict=True)
     models = {name: [word for word in words[1:] if "=" not in word][-1] for name, words in devices.items()}
