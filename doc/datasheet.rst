@@ -139,7 +139,8 @@ Logic ports
    * - ``hold``
      - out
      - 1
-     - Pump hold: both sources off, vtune tied to vset and C1 precharged to it
+     - Pump hold: both sources off, vtune tied to vset and C1 precharged to it. It also bypasses the bias cell's
+       tail gate filter
    * - ``vsel``
      - out
      - 2
@@ -253,7 +254,7 @@ Blocks
    * - vco_core
      - nfet_01v8_lvt and pfet_01v8_lvt cross-coupled pairs under a pfet_01v8 tail of 20 bias units, four
        inversion-mode pfet_01v8 varactors a side on vtune whose channels sit on a bias node filtered at about
-       280 kHz, and a fixed MIM that centres the bands
+       280 kHz and whose wells sit on VDD behind an RC near 500 kHz, and a fixed MIM that centres the bands
    * - capbank
      - 15 repeated units of MIM, nfet_01v8_lvt switch and MIM, binary-weighted to 4 bits
    * - lo_buffer
@@ -278,7 +279,9 @@ Blocks
    * - bias
      - Pump reference of 4/18 VDD across res_high_po, so pump current times filter resistance is free of the
        resistor corner; vbn and the vset ladder; vbp from its own long-channel branch of the reference, for low
-       flicker noise on the oscillator tail
+       flicker noise on the oscillator tail, whose feed gate is filtered by 4 MOhm of res_high_po and about
+       7.7 pF of nfet gate (a corner near 5 kHz), with a transmission gate that bypasses the resistor while hold
+       is high
    * - vtmon
      - Two comparators with cross-coupled loads on vtune, each behind a 370 kOhm res_xhigh_po filter, against the
        1/4 and 3/4 VDD taps of its own switched res_high_po ladder

@@ -199,10 +199,11 @@ with a failing case. The plan now carries every fix, and each fault has a test o
      - High
      - The tail gate is filtered by a large res_high_po with its capacitor returned to VDD, and a switch bypasses
        the resistor while the logic holds vtune, so the gate settles before the first count window.
-     - Partly built. The tail now has its own long-channel bias branch, and ``jitter_ps`` at tt meets the stretch
-       row. The gate filter with its bypass, a start-up bench and a tone-pushing row were built and run in
-       rehearsal ci-11, where the loop decks missed lock_frequency at ff_cold, so they are not in the product
-       yet. The item ``tail-gate-filter`` in ``signoff/pending`` stands for them.
+     - The filter sits at the gate of the tail branch's feed nfet, as case 29 gives. The startup bench runs
+       the bias cell and oscillator from enable with hold high (row tail_startup, tail current within 0.1 % by
+       1.25 us, every corner), the oscillator bench prints the 10 MHz tone pushing over the tuning gain (row
+       tone_pushing, at most 0.25, every corner), and the noise bench's ``jitter_ps`` at tt meets the stretch
+       row. The loop bench's rows at every corner run with the filter in.
    * - 25
      - Every transistor run's first divided edge after the counters' preset comes early, so a model started from
        edge 0 carries up to 20 ps through the run. The transistor loop also settles at a static phase
@@ -258,7 +259,10 @@ with a failing case. The plan now carries every fix, and each fault has a test o
      - A large res_high_po at the gate of the tail branch's long nfets (node vbpn) with a capacitor to vss and the
        hold bypass, so vbp stays a diode and the start step reaches the filtered node only through a small
        gate-drain capacitance.
-     - Not built yet. The item ``tail-gate-filter`` in ``signoff/pending`` stands for it.
+     - Built (4 MOhm and 7.7 pF, bypassed while hold is high). The noise bench at tt prints ``jitter_ps``, and
+       its params file the white and 1/f\ :sup:`3` parts (``osc_white_rad2hz``, ``osc_flicker_rad2hz2``). The
+       rows tone_pushing, tail_startup and lock_frequency answer the rest. The tail's share of the white part was
+       not split out, and no capacitor from the tail node to VDD was added.
    * - 30
      - C1 is near 0 V at enable and up to 0.5 V from vmid when the vtune monitor restarts the calibration. While
        hold is high it settled through R and the tap (about 1.5 us), so the first count window read 20 to 24

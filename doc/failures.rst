@@ -746,6 +746,34 @@ carried the start-up step onto the gate, and the frequency drifted 5 MHz over 35
 at 10 MHz is 57 MHz/V at tt, and most of what is left comes from the tail current, which follows VDD through the
 bias cell's VDD-proportional reference.
 
+Tone pushing through the oscillator's wells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the tail feed's gate filtered, the oscillator bench still read 64.93 MHz/V for a 10 mV, 10 MHz supply tone at
+tt, 0.498 of the 130.4 MHz/V tuning gain near vmid (run vco-tt, ``signoff sim signoff/synth.toml vco --corner tt``
+on the bias change over eb4b60b, 2026-12-25 from 11:12 UTC, schematic with the extracted bank). The filter had
+removed the path through the reference, so the tone reached the oscillator elsewhere.
+
+Cause. Copies of that run's tone deck, each with one part moved onto a clean supply (run tone-split, from
+11:18 UTC), read 4.71 MHz/V with the varactor wells clean, 63.6 with the quiet divider clean, 65.6 with the bank
+clean and 64.9 with the buffer clean. The varactor bodies sat on VDD, so the tone moved their threshold and their
+channel-to-well junctions against vtune.
+
+Fix (commit 08e2285). The varactor wells sit on their own node behind about 5 kOhm and 64 pF of nfet gate to vss,
+a corner near 500 kHz. A first RC of 20 kOhm and 32 pF read 5.61 MHz/V in a copy of the deck, but the well rose by
+up to 5 mV over the 0.2 us run, lifted by the junctions' rectified current at the channel peaks, which moved the
+frequency by 0.29 MHz, so the resistor went down by four. The bench then read 6.91 MHz/V at tt (0.053 of
+130.4 MHz/V, run vco-tt2 from 11:23 UTC), 30.35 MHz/V at ss_hot (0.220 of 137.9) and 18.59 MHz/V at ff_cold (0.157
+of 118.7, run vco-corners from 11:26 UTC), against the project's row of 0.25.
+
+The pfet pair's wells were then put on the same node (commit 0759dde), since at ss_hot they carried about
+22 MHz/V of the rest (tone-split at ss_hot). The bench read 23.81, 7.54 and 44.39 MHz/V at tt, ss_hot and ff_cold
+(run vco3 from 11:41 UTC), 0.375 of the gain at ff_cold. With the pair off the supply, the tail's own share showed.
+At ff_cold a deck with the tail's gate driven exactly VDD minus its bias still read 29.7 MHz/V, so most of it
+comes through the tail's drain conductance, and 20 pF from vbp to VDD changed nothing (44.65 MHz/V). The pair's
+wells went back to VDD (commit 1f55fcc), where their share partly cancels the tail's. A longer tail or a cascode
+would remove that path, at the cost of the headroom that the slow cold corner needs, and was not tried.
+
 Fast vtune ramp read the varactor load low
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
