@@ -204,7 +204,7 @@ At ss_cold the characterisation stopped in its last curve deck, because in band 
 nodes sat 2.0006 mV from their settled level in the frequency window, against the 2 mV that a curve run may leave
 (``doc/failures.rst``, Channel nodes still settling at the top of the window at ss_cold). The figures in
 parentheses are not the bench's. They were read with the characterisation's own curve and band measures from its 76
-finished curve runs and from the four runs of the deck that the failure cut short, run again by hand from the same
+finished curve runs and from the four runs of the deck that the failure cut short, run again on their own from the same
 deck. They include the run that failed the check, whose 2 mV moves its frequency by about 0.1 MHz. At ss_rc_low the
 characterisation failed before its curve runs, because after six preset passes the quiet node of band 3 still
 started 1.06 mV from its settled level, against 1 mV (``doc/failures.rst``, Quiet node preset overshot at
@@ -219,7 +219,7 @@ ss_cold and within 0.11 mV at ss_rc_low, at all three levels (band 3's quiet nod
 within 0.01 mV). In the frequency windows the channels sat at most 1.80 mV low at ss_cold (band 0 at 0.955 V; at
 1.36 V 1.32 to 1.60 mV, against 2.0006 mV before) and 0.81 mV at ss_rc_low, against 2 mV. The ss_cold margin is
 thin, about 10 %. The tank bench's loop gain and the swing in crossings-4 are the same as in crossings-3, and the
-range and overlap at ss_cold are those read by hand from crossings-3's runs. The tuning gain in band 8 was 130.9
+range and overlap at ss_cold are those read from crossings-3's runs. The tuning gain in band 8 was 130.9
 and 134.7 MHz/V, and the supply pushing -223 and -238 MHz/V at DC and 46 and 71 MHz/V for a 10 MHz tone. The
 oscillator bench took 16.1 and 14.2 minutes, its characterisation 14.5 and 12.4.
 

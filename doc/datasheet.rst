@@ -316,6 +316,13 @@ channel or of forced codes, a loss of lock with recalibration enabled or a flag 
 tt and 0.6 us at ss_hot from 0 V at enable or from the monitor's threshold at a restart, and the first count starts
 about 2.25 us after ``hold`` rises. ``doc/logic.rst`` gives the steps and their cycle counts.
 
+``hold`` also bypasses the bias cell's tail gate filter, so the filter capacitor charges from the tail branch's
+own 50 uA at enable and holds its level once the loop closes. The startup bench runs the bias cell and the
+oscillator from enable with ``hold`` high and reads the tail current within 0.1 % of its final value 0.611 us
+after enable at tt, 0.871 us at ss_hot and 0.428 us at ff_cold (runs startup-tt, startup-ss and startup-ff,
+2026-12-25 from 11:12, 11:19 and 11:26 UTC, schematic), against the first count window at 2.25 us and the project's
+row of 1.25 us (tail_startup).
+
 The hold deck (``benches/pump/run.sh benches/pump/hold.cir tt``, commit 7502851, 2026-12-25 at 01:32 UTC,
 schematic) takes C1 from 0 V to within 10 mV of its held level in 1.60 us at tt. In run pc-model-tt
 (``signoff sim signoff/synth.toml model --corner tt`` on commit dd63bba, 2026-12-25 from 00:39 UTC), the model on
@@ -550,9 +557,13 @@ met stand in ``signoff/pending``.
      - 19.8
      - schematic, ci-13
 
-Supply pushing from the oscillator bench in ci-12 is -229 / -186 / -266 MHz/V at DC and 82.8 / 96.8 / 82.2 MHz/V
-for a 10 MHz supply tone (tt / ss_hot / ff_cold). The loop removes the DC part. The tone part is 61 to 72 % of the
-tuning gain, because the tail current follows VDD through the bias cell's reference.
+Supply pushing from the oscillator bench is -225.9 / -183.3 / -259.9 MHz/V at DC and 6.91 / 30.35 / 18.59 MHz/V
+for a 10 mV, 10 MHz supply tone with the tail gate filter in (tt / ss_hot / ff_cold, runs vco-tt2 and vco-corners,
+``signoff sim signoff/synth.toml vco`` on commit 08e2285, 2026-12-25 from 11:23 UTC, schematic with the extracted
+bank). The tone part is 0.053 / 0.220 / 0.157 of the tuning gain on the same band near vmid (130.4 / 137.9 /
+118.7 MHz/V), against the project's row of 0.25 (tone_pushing). The loop removes the DC part. The tail gate filter
+keeps the reference's share of VDD off the tail, and the varactor wells sit behind their own RC. What is left
+comes mostly from the tail's drain conductance, partly cancelled by the pfet pair's wells on VDD.
 
 Tuning voltage monitor
 ----------------------

@@ -315,7 +315,7 @@ with a failing case. The plan now carries every fix, and each fault has a test o
        the nominal slope.
      - Not built yet: it belongs to the 4 GHz mode, which is still to come.
    * - 36
-     - C1 charges through vset's own source, about 0.43 us by hand (the pump part later read 9.5 kOhm and about
+     - C1 charges through vset's own source, about 0.43 us by hand calculation (the pump part later read 9.5 kOhm and about
        0.6 us at ss_hot), and a restart that went straight to the search still read 13 counts low at ss_hot.
      - Low
      - Every restart passes through Start, which lasts 160 cycles, so hold and the precharge last about 2.25 us

@@ -755,7 +755,7 @@ on the bias change over eb4b60b, 2026-12-25 from 11:12 UTC, schematic with the e
 removed the path through the reference, so the tone reached the oscillator elsewhere.
 
 Cause. Copies of that run's tone deck, each with one part moved onto a clean supply (run tone-split, from
-11:18 UTC), read 4.71 MHz/V with the varactor wells clean, 63.6 with the quiet divider clean, 65.6 with the bank
+11:16 UTC), read 4.71 MHz/V with the varactor wells clean, 63.6 with the quiet divider clean, 65.6 with the bank
 clean and 64.9 with the buffer clean. The varactor bodies sat on VDD, so the tone moved their threshold and their
 channel-to-well junctions against vtune.
 
@@ -766,10 +766,11 @@ frequency by 0.29 MHz, so the resistor went down by four. The bench then read 6.
 130.4 MHz/V, run vco-tt2 from 11:23 UTC), 30.35 MHz/V at ss_hot (0.220 of 137.9) and 18.59 MHz/V at ff_cold (0.157
 of 118.7, run vco-corners from 11:26 UTC), against the project's row of 0.25.
 
-The pfet pair's wells were then put on the same node (commit 0759dde), since at ss_hot they carried about
-22 MHz/V of the rest (tone-split at ss_hot). The bench read 23.81, 7.54 and 44.39 MHz/V at tt, ss_hot and ff_cold
-(run vco3 from 11:41 UTC), 0.375 of the gain at ff_cold. With the pair off the supply, the tail's own share showed.
-At ff_cold a deck with the tail's gate driven exactly VDD minus its bias still read 29.7 MHz/V, so most of it
+The pfet pair's wells were then put on the same node (commit 0759dde), since at ss_hot they carried about 22 MHz/V
+of the rest (tone-split at ss_hot, from 11:30 UTC). The bench read 23.81, 7.54 and 44.39 MHz/V at tt, ss_hot and
+ff_cold (run vco3 from 11:38 UTC), 0.375 of the gain at ff_cold. With the pair off the supply, the tail's own share
+showed. In copies of vco3's ff_cold tone deck (run tone-tail, from 11:48 UTC), the tail and bias cell on a clean
+supply read 3.25 MHz/V, and the tail's gate driven exactly VDD minus its bias still read 29.7 MHz/V, so most of it
 comes through the tail's drain conductance, and 20 pF from vbp to VDD changed nothing (44.65 MHz/V). The pair's
 wells went back to VDD (commit 1f55fcc), where their share partly cancels the tail's. A longer tail or a cascode
 would remove that path, at the cost of the headroom that the slow cold corner needs, and was not tried.
@@ -790,6 +791,17 @@ real held pump and keyed to vset, and the characterisation writes the offset of 
 
 Pump and bias
 -------------
+
+Tail gate filter slowed the start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The filter capacitor at the feed's gate charges from the 50 uA branch while the bypass is on, where the bias cell
+alone had settled in 0.32 us. The start-up bench (``benches/startup``, the bias cell and the oscillator on band 8
+from enable with hold high) gave 0.611 us at tt (run startup-tt, 11:12 UTC) and 0.871 us at ss_hot (run
+startup-ss, 11:19 UTC), both on the bias change before the well change, and 0.428 us at ff_cold (run startup-ff on
+commit 08e2285, 11:26 UTC), against 1.25 us before the first count window. The bypass is a transmission gate,
+because vbpf sits near 0.85 V where a lone nfet has little overdrive at ss_hot. A larger capacitor, for a lower
+corner, would slow the charge in proportion, so the corner stays near 5 kHz.
 
 Dump follower clipped at the top of the vtune window
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -851,7 +863,7 @@ the second run, which goes to 125 ns. The slope comes from both runs over the sa
 where they settle alike, and a last Newton step from the second run's charge between 100 and 125 ns gives the zero.
 Every window is two cycles long.
 
-The following were tried by hand on decks built from the bench's own sample decks (tree of commit bc46b69, or of
+The following were tried on decks built from the bench's own sample decks (tree of commit bc46b69, or of
 the commit named, on 2026-12-25, schematic), and checked against 400 ns runs with two offsets 6 ps apart:
 
 - Reading the two-run search over windows from 50 to 125 ns (sp-windows, from 00:45 UTC). At VDD - 0.35 V the zero
@@ -968,7 +980,7 @@ Static phase part measured on an unsettled pump
 The first static phase part held vtune at vset for 12 ns and measured the pump charge over three reference cycles
 from 20 ns. At ff_cold its first run read -28 fC a cycle at a phase of -2.6 ps, where a settled pump gives well
 under 1 fC. A 250 ns run at ff_cold with the divided edge 22.6 ps ahead (commit cbbb449's deck, 12 ns hold, with the stop
-moved to 250 ns, run by hand in build/static_ff on 2026-12-23 from 21:05 UTC) shows why: the pulse charge a cycle is +14.0, +4.5, +1.9,
+moved to 250 ns, run in build/static_ff on 2026-12-23 from 21:05 UTC) shows why: the pulse charge a cycle is +14.0, +4.5, +1.9,
 +0.1, -0.43, -0.57 and -0.61 fC at 31, 56, 81, 106, 144, 181 and 231 ns, and the quiet current between pulses falls
 from -4 uA to -24 nA over the same time. The pump leaves its start state (op with the hold on) over about 150 ns.
 The lead runs now measure over whole cycles from 180 ns to 232 ns. Over the three cycles from 180 ns that run read
@@ -1318,7 +1330,7 @@ degrees after trim and 54.36 degrees over the vtune span, with the bandwidth at 
 minutes and 1252 CPU-seconds, model on the schematic with the extracted bank). The span row was missed by 0.64
 degrees.
 
-The model was then rerun on that run's own calibration file with the filter's values changed by hand (a
+The model was then rerun on that run's own calibration file with the filter's values changed in the file (a
 calculation, not a bench run). R lowered by 5, 7 and 10 % gave 56.21, 56.96 and 58.07 degrees over the span, and
 the bandwidth fell to 1.842, 1.814 and 1.770 MHz. The 0.11 pF MIM shunt taken out gave 55.66 degrees, too little
 margin alone, and the shunt stays against the ripple at twice the oscillator frequency. C1 a quarter larger gave
@@ -1750,9 +1762,18 @@ b3dbde5, 2026-12-24 from 10:43 UTC, schematic with the extracted bank) gave lock
 against 160, and lock_ps rose to 74.7 / 58.9 / 136.4 ps from 40.1 / 38.6 / 79.2 ps in ci-10. The loop decks start
 the oscillator with hold low, so the step that the starting oscillation couples onto vbp decays through the
 filter's 14 us instead of through the diode, and the frequency is still moving when the last ten cycles are read.
-On the chip the oscillator runs for about 30 us with the bypass on before the loop closes. The filter is taken out
-of the product again. The fix to try is to preset vbp in the loop decks' open-loop passes, as the varactor bias
-nodes are.
+On the chip the oscillator runs for about 30 us with the bypass on before the loop closes. The filter was taken out
+of the product again.
+
+Fix (commit 08e2285). The filter now sits at the gate of the tail branch's long feed nfet (vbpf), with 4 MOhm of
+res_high_po and 7.7 pF, so vbp stays a 200 uA diode and the start step reaches the filtered node only through the
+feed's gate-drain overlap. Two copies of the ff_cold N = 25 held loop deck, run for 120 ns from the same preset state
+with the filter in and with it bypassed (run tail-ab, 2026-12-25 from 12:13 UTC), gave the same frequency within
+5 kHz over the whole run, and vbpf stayed at 0.86737 V within 10 uV. The loop bench with the filter in (runs loop-tt
+and loop-ff_cold, ``signoff sim signoff/synth.toml loop --corner C`` on commit 08e2285, 2026-12-25 from 11:26 UTC,
+schematic with the extracted bank) read lock_ps 49.04 and 119.37 ps and lock_frequency 87 and 154.5 ppm at tt and
+ff_cold, the worst of each in the N = 25 stepped run. No run of the loop bench at ff_cold on the pump of commit
+eb4b60b without the filter was made, so the thin margin at ff_cold is not traced.
 
 Self-test path past the slow corner's setup
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

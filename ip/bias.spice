@@ -72,16 +72,16 @@ xmvbpoff vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 
 * Tail gate filter
 * The filter sits at the gate of the long feed nfet (vbpf), not on vbp, so vbp stays a 200 uA diode: the
-* oscillator's start-up step reaches vbpf only through the feed's gate-drain overlap (about 30 fF against 10 pF),
+* oscillator's start-up step reaches vbpf only through the feed's gate-drain overlap (about 30 fF against 7.7 pF),
 * and a supply tone moves vbp with VDD while the feed current, and so the tail's Vsg, stays put. Above the corner
-* the reference's flicker noise and its share of VDD no longer reach the tail. The corner sits near 4 kHz, far
+* the reference's flicker noise and its share of VDD no longer reach the tail. The corner sits near 5 kHz, far
 * below the loop bandwidth, so the loop takes out what the filter passes. The resistor's own noise falls as
 * 1/(C sqrt(R)) above the corner, so the resistor is the larger part.
 xrvbpf1 vbpn vbpr1 vss sky130_fd_pr__res_high_po_0p35 l=1000 ; four 1 MOhm segments, 4 MOhm in all
 xrvbpf2 vbpr1 vbpr2 vss sky130_fd_pr__res_high_po_0p35 l=1000 ; one equal segment
 xrvbpf3 vbpr2 vbpr3 vss sky130_fd_pr__res_high_po_0p35 l=1000 ; one equal segment
 xrvbpf4 vbpr3 vbpf vss sky130_fd_pr__res_high_po_0p35 l=1000 ; one equal segment
-xcvbpf vss vbpf vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=6 ad=8.7 as=10.15 pd=62.9 ps=73.05 ; 4.7 pF of gate, inverted at about 0.8 V, with the feed's 4.8 pF puts the corner near 4 kHz
+xcvbpf vss vbpf vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=6 ad=8.7 as=10.15 pd=62.9 ps=73.05 ; 4.7 pF of gate, inverted at about 0.8 V, 7.7 pF with the feed's gate
 
 * Filter bypass while hold is high
 * While the logic holds vtune (start, band search, trim) the switch joins vbpf to the diode, so the filter capacitor

@@ -40,7 +40,9 @@ from the tank's measured Q, swing and power. The logic goes through the kit's st
 C1 is precharged to vset while hold is high, and every calibration, at enable and after a restart, passes through
 Start, so the first count window sees C1 settled. The model starts C1 and vtune at 0 V at enable. The loop bench
 judges the model on the loop's step responses, held and stepped runs from the same preset state, and the drift
-bench runs every drift case in both directions with each corner's monitor trips. The 4 GHz mode with quadrature
+bench runs every drift case in both directions with each corner's monitor trips. The oscillator tail's feed is
+filtered below about 5 kHz and bypassed while the logic holds vtune, and the varactor wells sit behind their own RC,
+so a 10 MHz supply tone pushes the oscillator by at most 0.22 of its tuning gain. The 4 GHz mode with quadrature
 outputs is not built yet. Every row that is not met yet, and every part not built, is listed in `signoff/pending`.
 
 ## Results
@@ -132,13 +134,11 @@ With that load the filter resistor came down from 23.5 to 21.9 kOhm at tt to kee
 
 Other figures from the oscillator bench in ci-12: oscillator gain 135.1 / 134.0 / 131.2 MHz/V near vmid on band 8
 (tt / ss_hot / ff_cold), vtune load 1.87 pF at 0.35 V and 0.83 pF at VDD - 0.35 V at tt, vtune ripple
-189 / 139 / 262 mV peak to peak, tank swing 2.04 / 1.84 / 2.28 V peak to peak, and supply pushing of -229 / -186 /
--266 MHz/V at DC and 82.8 / 96.8 / 82.2 MHz/V for a 10 MHz tone. The loop removes the DC pushing. The tone pushing
-is 61 to 72 % of the tuning gain, and most of it comes from the tail current, which follows VDD through the bias
-cell's VDD-proportional reference. The tail gate filter that design review case 24 asks for is not in the product
-yet (`signoff/pending`, tail-gate-filter). The oscillator bench now runs only band 8 at vmid for the pushing, and in run
-vco-tt (below) it gave -228.88 MHz/V at DC, 82.83 MHz/V and -27.66 dBc sidebands for the tone, and a 2.038 V swing,
-as in ci-12.
+189 / 139 / 262 mV peak to peak, and tank swing 2.04 / 1.84 / 2.28 V peak to peak. The oscillator bench now runs
+band 8 alone for the supply pushing and its own tuning gain there. With the tail gate filter in and the varactor
+wells behind their RC, a 10 mV, 10 MHz supply tone pushes by 6.91 / 30.35 / 18.59 MHz/V, 0.053 / 0.220 / 0.157 of
+the tuning gain, where it was 61 to 72 % before, and the DC pushing is -225.9 / -183.3 / -259.9 MHz/V, which the
+loop removes (runs vco-tt2 and vco-corners, commit 08e2285, `doc/failures.rst`).
 
 ![Tuning curves](doc/img/tuning.png)
 
@@ -183,7 +183,7 @@ targets each run one bench or sweep:
 | `make model-bench` | The model bench at tt: range, overlap, the loop model's figures and the reference spur |
 | `make noise-bench` | The noise bench at tt, the jitter estimate and its breakdown |
 | `make noise-corners` | The noise bench at ss_hot and ff_cold, outside CI, into `build/noise_corners/` |
-| `make vco` | The oscillator's supply pushing at DC and for a 10 MHz tone at tt, which no row reads yet |
+| `make vco` | The oscillator bench at tt: supply pushing at DC and for a 10 MHz tone, and the tuning gain on the same band |
 | `make model-schematic` | The model bench at tt on the schematic bank, for the tuning plot's comparison |
 | `make vtmon-mismatch` | Ten seeded mismatch samples of the vtune monitor's deck at tt, outside CI (`benches/vtmon/mismatch.toml`) |
 | `make crossings` | Each block's shortest bench once at the crossing corners, outside CI (`doc/crossings.rst`) |
@@ -191,7 +191,7 @@ targets each run one bench or sweep:
 | `make plots` | The plots in `doc/img/` from the last runs of the targets above (it needs matplotlib, which the tests do not install) |
 
 While you design, `signoff sim signoff/synth.toml BENCH --corner tt` runs one bench at one corner. `signoff run`
-runs only the benches that some row reads, so it leaves out the oscillator bench.
+runs only the benches that some row reads.
 
 ## Run time
 
@@ -247,7 +247,8 @@ benches on bc46b69, for the check in `doc/model.rst`.
 | `benches/drift/` | Drift bench: the monitor's deck and a characterisation at home and at each far end, then the model's drift cases in both directions |
 | `flow/` | The logic's stock OpenROAD flow on sky130hd, its constraints and the script that prints violations and slack |
 | `benches/noise/` | Noise bench for the jitter estimate: its own characterisation at the lock point, impulse sensitivity, device noise at the cycle's bias points, pump, filter and edges |
-| `benches/vco/` | Oscillator bench: supply pushing at DC and for a tone on one band at vmid |
+| `benches/vco/` | Oscillator bench: supply pushing at DC and for a tone on one band at vmid, and the tuning gain there |
+| `benches/startup/` | Start-up bench: the bias cell and oscillator from enable with hold high, for the tail current's settling |
 | `benches/vtmon/` | The vtune monitor's deck, and the configuration of its mismatch sweep |
 | `benches/tank/` | Small-signal loop gain of the oscillator in band 15, for the cold corner |
 | `benches/loop/` | Loop bench: the two transistor loops from the characterisation's presets, and the model on the same two cases |
