@@ -1744,3 +1744,17 @@ ci-13's loop benches ran their four 500 ns loops and then stopped with ngspice's
 xsynth.xfilter.zero", because the load measure saved C1 under the filter's inner node, which the precharge had made
 the filter's port ``c1``. The bench now saves the synthesizer's ``c1`` net. A 0.3 ns run of ci-13's own N = 24 deck
 with that name wrote the column, but no loop bench has run whole since.
+
+4 GHz core
+----------
+
+The 2 GHz pair drifted the 4 GHz core past the varactors' reach
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first vco4_core kept the 2 GHz core's pair (360 um lvt pfets, 300 um lvt nfets) with coil4 at 1.0 nH. At ss it
+ran 173.5 MHz faster at -40 C than at 85 C at vmid, so a core calibrated at vmid at 85 C needed 0.604 V less vtune
+at -40 C, and one calibrated at -40 C could not reach its frequency at 85 C below 1.6 V (run base360, schematic,
+2026-12-25 11:35 UTC). A smaller coil with more fixed MIM cut the move only to 0.507 V at 0.7 nH, for a loop gain of
+2.63 at ss and 85 C. With the varactors removed the core still moved 148 MHz, and nearly all of it followed the
+pfets' gate area. The pfets are now 100 um, which leaves a move of +0.383 and -0.317 V at ss with a loop gain of
+4.03 at -40 C and 3.12 at 85 C (run vco4-1, commit c21f890, 2026-12-25 11:33 UTC).
