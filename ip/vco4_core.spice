@@ -7,7 +7,7 @@ xtail top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1600 l=0.5 nf=320 ad=232 as=233.
 
 * cross-coupled pairs
 * The pfet pair's gate area, not the coil, sets most of the drift with temperature. At ss the 360 um pfets of the
-* 2 GHz core moved the 4 GHz core by 173 MHz from -40 to 85 C, 0.60 V of vtune, and 100 um pfets move it by 88 MHz.
+* 2 GHz core moved the 4 GHz core by 173 MHz from -40 to 85 C, 0.60 V of vtune, and 100 um pfets move it by 91 MHz.
 * The 1.0 nH coil's parallel loss is close to the 2 GHz coil's, so the smaller pair still has the gain.
 xpp outp outn top vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ loop gain 4.0 at ss, -40 C, 1.71 V, lvt for the tail's headroom there
 xpn outn outp top vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ matches xpp
@@ -73,5 +73,11 @@ xcouplen1a outn xn1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ coupling plate
 xcouplen1b outn xn1 sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ coupling plate
 xlegn1 xn1 quiet vss sky130_fd_pr__res_high_po_0p35 l=2.7 $ segment leg
 xvarn1 xn1 vtune xn1 well sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9 $ varactor
+
+* fixed pair
+* Two plates facing opposite ways keep the bottom-plate load equal on both sides. The pair holds the fixed share of
+* the tank that grew when the pfet pair shrank, and puts band 0 at vmid about 60 MHz over 4.01 GHz at ss_hot.
+xfixedp outp outn sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3 $ 0.30 pF each
+xfixedn outn outp sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3 $ matches xfixedp
 
 .ends vco4_core

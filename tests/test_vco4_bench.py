@@ -155,3 +155,46 @@ def test_loop_gain_reader(tmp_path):
     (tmp_path / "loop_gain.txt").write_text(text.replace("gloss", "gtank"))
     with pytest.raises(Failure, match="no column gloss"):
         job.read(tmp_path, "", {})
+
+
+def bank_lines(codes=range(16), capacitance=lambda code: 60.0 + 30.0 * code, conductance=lambda code: 10.0 + code):
+    return "".join(f"bank code {code} c_ff {capacitance(code)} g_us {conductance(code)}\n" for code in codes)
+
+
+def test_bank_table_known_answers():
+    print("vco4 test: bank capacitance and Q from the AC lines")
+    table = bench.bank_table("noise above\n" + bank_lines() + "done bank_q\n")
+    assert len(table) == 16
+    assert table[0][0] == pytest.approx(60.0) and table[15][0] == pytest.approx(510.0)
+    # Q = 2 pi f C / G: 60 fF against 10 uS at 4 GHz, 510 fF against 25 uS
+    assert table[0][1] == pytest.approx(2 * math.pi * 4e9 * 60e-15 / 10e-6)
+    assert table[15][1] == pytest.approx(2 * math.pi * 4e9 * 510e-15 / 25e-6)
+    # Lines in any order land at their own code
+    shuffled = bank_lines(codes=reversed(range(16)))
+    assert bench.bank_table(shuffled) == table
+
+
+def test_bank_table_refuses_missing_or_garbled_lines():
+    with pytest.raises(Failure, match="missing \\[7\\]"):
+        bench.bank_table(bank_lines(codes=[code for code in range(16) if code != 7]))
+    with pytest.raises(Failure, match="twice"):
+        bench.bank_table(bank_lines() + "bank code 3 c_ff 150 g_us 13\n")
+    with pytest.raises(Failure, match="no numbers"):
+        bench.bank_table(bank_lines().replace("c_ff 150.0", "c_ff nan?"))
+    with pytest.raises(Failure, match="give no Q"):
+        bench.bank_table(bank_lines(conductance=lambda code: 0.0 if code == 5 else 10.0))
+    with pytest.raises(Failure, match="printed 0 codes"):
+        bench.bank_table("")
+
+
+def test_bank_figures_pick_the_worst_in_either_order():
+    print("vco4 test: bank steps and least Q")
+    table = [(60.0, 90.0), (95.0, 40.0), (120.0, 55.0), (150.0, 30.0)]
+    figures = bench.bank_figures(table)
+    assert figures["c_band0_ff"] == 60.0 and figures["c_band15_ff"] == 150.0
+    assert figures["step_min_ff"] == pytest.approx(25.0) and figures["step_max_ff"] == pytest.approx(35.0)
+    assert figures["q_band15"] == 30.0 and figures["q_min"] == 30.0
+    flipped = [(60.0, 30.0), (85.0, 55.0), (120.0, 40.0), (150.0, 90.0)]
+    figures = bench.bank_figures(flipped)
+    assert figures["step_min_ff"] == pytest.approx(25.0) and figures["step_max_ff"] == pytest.approx(35.0)
+    assert figures["q_band15"] == 90.0 and figures["q_min"] == 30.0

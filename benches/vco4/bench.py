@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 # 4 GHz core bench
 
+import argparse
+import math
 import os
 import re
 import sys
@@ -19,7 +21,7 @@ GAIN_HALF_SPAN_V = 0.05
 # The checked window ends this far from either rail
 WINDOW_MARGIN_V = 0.35
 # Each plate of the pair that stands in for capbank4 at mid-range, a side in um
-FIXED_UM = 14.65
+FIXED_UM = 7.87
 BIAS_PORTS = "en hold vsel0 vsel1 iref"
 STEP = 5e-12
 STOP = 40e-9
@@ -27,6 +29,12 @@ STOP = 40e-9
 WINDOW_START = 30e-9
 MIN_CYCLES = 30
 SLOTS = 2
+# The core's range, twice the LO's 1.915 to 2.005 GHz
+CORE_LOW_HZ = 3.83e9
+CORE_HIGH_HZ = 4.01e9
+BANK_HZ = 4e9
+BANK_CODES = 16
+BANK_LINE = re.compile(r"^bank code (\S+) c_ff (\S+) g_us (\S+)\s*$", re.M)
 
 
 def say(text):
@@ -101,6 +109,34 @@ def target_window(points, home, far, low, high):
     return (vtune_for(points, home, shared_low), vtune_for(points, home, shared_high), shared_high - shared_low)
 
 
+def bank_table(text, codes=BANK_CODES, frequency_hz=BANK_HZ):
+    """Capacitance in fF and Q of the bank at each code, from the AC deck's "bank code" lines."""
+    found = {}
+    for match in BANK_LINE.finditer(text):
+        try:
+            code, capacitance, conductance = int(match[1]), float(match[2]), float(match[3])
+        except ValueError:
+            raise fixture.Failure(f"the bank line {match[0].strip()!r} holds no numbers") from None
+        if code in found:
+            raise fixture.Failure(f"the bank deck printed code {code} twice")
+        if not (math.isfinite(capacitance) and capacitance > 0 and math.isfinite(conductance) and conductance > 0):
+            raise fixture.Failure(f"code {code} reads {capacitance:g} fF and {conductance:g} uS, which give no Q")
+        quality = 2 * math.pi * frequency_hz * capacitance * 1e-15 / (conductance * 1e-6)
+        found[code] = (capacitance, quality)
+    missing = [code for code in range(codes) if code not in found]
+    if missing or len(found) != codes:
+        raise fixture.Failure(f"the bank deck printed {len(found)} codes, missing {missing or 'none'} of 0 to "
+                              f"{codes - 1}")
+    return [found[code] for code in range(codes)]
+
+
+def bank_figures(table):
+    """End capacitances, least and largest step between adjacent codes, and Q with every bit on and at worst."""
+    steps = [high[0] - low[0] for low, high in zip(table, table[1:])]
+    return {"c_band0_ff": table[0][0], "c_band15_ff": table[-1][0], "step_min_ff": min(steps),
+            "step_max_ff": max(steps), "q_band15": table[-1][1], "q_min": min(quality for _, quality in table)}
+
+
 def header_at(text, temp):
     """The corner's header with its one .temp line set to temp."""
     pattern = r"^\.temp[ \t]+\S+[ \t]*$"
@@ -135,7 +171,8 @@ def setup():
         corner, vdd, temp = "tt", 1.8, 27.0
         header_text = f"* typical corner\n.lib {library} tt\n.temp 27\n.param vdd=1.8\n"
         netlist = ROOT / "ip" / "bias.spice"
-    for path in (netlist, ROOT / "ip" / "coil4.spice", ROOT / "ip" / "vco4_core.spice"):
+    cells = [ROOT / "ip" / f"{cell}.spice" for cell in ("coil4", "vco4_core", "capbank4")]
+    for path in (netlist, *cells):
         if not path.exists():
             raise fixture.Failure(f"{path} is missing")
     return folder, corner, vdd, temp, header_text, netlist
@@ -144,7 +181,7 @@ def setup():
 def fields(name, header, netlist, vdd):
     return {"name": name, "header": header, "netlist": netlist, "coil": ROOT / "ip" / "coil4.spice",
             "core": ROOT / "ip" / "vco4_core.spice", "vdd": f"{vdd:g}", "vmid": f"{vdd / 2:.4f}",
-            "bias_ports": BIAS_PORTS, "fixed_um": f"{FIXED_UM:g}"}
+            "bias_ports": BIAS_PORTS, "fixed_um": f"{FIXED_UM:g}", "bank": ROOT / "ip" / "capbank4.spice"}
 
 
 def tune_job(folder, tag, header, netlist, vdd):
@@ -182,10 +219,56 @@ def loop_gain_job(folder, header, netlist, vdd):
     return fixture.Job("loop_gain", folder / "loop_gain", deck, read)
 
 
+def bands_job(folder, header, netlist, vdd):
+    values = {**fields("bands", header, netlist, vdd), "step": f"{STEP:.3e}", "stop": f"{STOP:.3e}",
+              "start": f"{WINDOW_START - 1e-9:.3e}", "window_low": f"{WINDOW_MARGIN_V:g}",
+              "window_high": f"{vdd - WINDOW_MARGIN_V:g}"}
+    deck = fixture.fill("bands.cir", values, folder=HERE)
+
+    def read(run, text, done):
+        wave = fixture.read_wrdata(run / "bands.txt")
+        found = []
+        for index in range(6):
+            for side in "pn":
+                if f"v({side}{index})" not in wave:
+                    raise fixture.Failure(f"{run}/bands.txt has no column v({side}{index})")
+            found.append(frequency(wave["time"], wave[f"v(p{index})"], wave[f"v(n{index})"], WINDOW_START))
+        return {0: found[:3], 15: found[3:]}
+
+    return fixture.Job("bands", folder / "bands", deck, read)
+
+
+def bank_job(folder, header, vdd):
+    deck = fixture.fill("bank_q.cir", fields("bank", header, "", vdd), folder=HERE)
+    return fixture.Job("bank_q", folder / "bank_q", deck, lambda run, text, done: bank_table(text))
+
+
+def run_bank(folder, corner, vdd, header_text, netlist):
+    """Band 0 and band 15 with the core at the window's ends and vmid, and the bank's C and Q at 4 GHz."""
+    header = folder / "header_home.spice"
+    header.write_text(header_text)
+    say(f"{corner}, {vdd:g} V: bank bands and Q")
+    done = fixture.run_jobs([bands_job(folder, header, netlist, vdd), bank_job(folder, header, vdd)], slots=SLOTS)
+    for band, values in done["bands"].items():
+        for place, value in zip(("low", "vmid", "high"), values):
+            print(f"f_band{band}_{place}_ghz = {value / 1e9:.4f}")
+    print(f"top_margin_mhz = {(done['bands'][0][1] - CORE_HIGH_HZ) / 1e6:.1f}")
+    print(f"bottom_margin_mhz = {(CORE_LOW_HZ - done['bands'][15][1]) / 1e6:.1f}")
+    for name, value in bank_figures(done["bank_q"]).items():
+        print(f"{name} = {value:.2f}")
+
+
 def main():
+    parser = argparse.ArgumentParser(description="4 GHz core bench")
+    parser.add_argument("--bank", action="store_true", help="run capbank4's end bands and Q instead of the core")
+    options = parser.parse_args()
     started = time.monotonic()
     try:
         folder, corner, vdd, temp, header_text, netlist = setup()
+        if options.bank:
+            run_bank(folder, corner, vdd, header_text, netlist)
+            say(f"done in {time.monotonic() - started:.0f} s")
+            return
         vmid = vdd / 2
         temperatures = {"home": temp}
         temperatures.update({end: value for end, value in ENDS_C.items() if value != temp})
