@@ -2,8 +2,8 @@
 =====================
 
 The 4 GHz mode runs a second LC core at twice the LO, 3.83 to 4.01 GHz, whose output a divider by 2 brings to the
-LO in quadrature. This page covers the core and its coil, characterised before the core's band switch (capbank4)
-is sized. The divider, buffers, bank and loop of the mode are not built yet.
+LO in quadrature. This page covers the core and its coil, which were characterised first, and the schematic band
+switch (capbank4) sized from their figures. The divider, buffers and loop of the mode are not built yet.
 
 The core, ``vco4_core``, is a complementary cross-coupled pair under a pfet tail mirrored from the bias cell's
 vbp, like the 2 GHz core. Its varactors are inversion-mode pfet_01v8 devices with the gate on vtune and the
@@ -35,6 +35,15 @@ Ports
    * - coil4
      - p, n
      - Across the tank, in the same order as coil
+   * - capbank4
+     - outp, outn
+     - Across the tank
+   * -
+     - b0 to b3
+     - Band code, high to add capacitance (band 15 is the lowest frequency)
+   * -
+     - vdd, vss
+     - Supply of the bit inverters
 
 Sizes
 -----
@@ -61,6 +70,13 @@ Sizes
    * - Quiet bias and well RC
      - as in the 2 GHz core
      - Same start-up charge, supply rejection and tone pushing
+   * - Fixed pair
+     - two MIM plates of 12.3 um facing opposite ways
+     - The fixed share of the tank that grew when the pfet pair shrank; puts band 0 at vmid about 60 MHz above
+       4.01 GHz at ss_hot
+   * - capbank4 units
+     - 1, 2, 4 and 8 units a bit; a unit is two 5.7 um MIM plates with a 22/0.15 um nfet_01v8_lvt switch between
+     - About 30 fF and 33 MHz a unit at tt, so that band 15 lies about 50 MHz under 3.83 GHz at ff_cold
    * - coil4
      - 1.0 nH, 2.17 Ohm series, 106 and 83 fF of oxide over 152 and 225 Ohm of substrate
      - Q 10.0 across the ports at 4 GHz, 1.02 nH seen across the ports there
@@ -69,17 +85,18 @@ Running the bench
 -----------------
 
 ``make vco4`` runs the bench ``vco4`` of ``benches/vco4/vco4.toml`` through ``signoff sim`` at tt, ss_cold and
-ss_hot in turn, each in its own folder ``build/vco4/CORNER``, in about 75 s in all. The configuration includes the
-synthesizer's configuration for its corners and adds ss_cold (ss, 1.71 V, -40 C, res and cap high). It lives
-beside the bench rather than with the signed-off configurations, so CI does not run it. Set ``VCO4_CORNERS`` to run
-fewer.
+ss_hot, and then the bench ``capbank4`` at the same corners and ff_cold, one at a time, each in its own folder under
+``build/vco4``. The core runs take about 20 s each and the bank runs about 2 minutes each. The configuration
+includes the synthesizer's configuration for its corners and adds ss_cold (ss, 1.71 V, -40 C, res and cap high). It
+lives beside the bench rather than with the signed-off configurations, so CI does not run it. Set ``VCO4_CORNERS``
+to run fewer, and ``VCO4_BANK_CORNERS`` for the bank.
 
-At each corner the bench runs nine copies of the core with coil4 and a centring pair, one at each vtune point from
-0.2 to 1.6 V, all fed from the bias cell with hold and enable high. The centring pair, two MIM plates of 14.65 um
-facing opposite ways, stands in for the bank at mid-range. Each transient runs 40 ns with trap and a 5 ps step,
+At each corner the core bench runs nine copies of the core with coil4 and a centring pair, one at each vtune point
+from 0.2 to 1.6 V, all fed from the bias cell with hold and enable high. The centring pair, two MIM plates of 7.87
+um facing opposite ways, stands in for the bank at mid-range. Each transient runs 40 ns with trap and a 5 ps step,
 and the frequency is read over the whole cycles from 30 ns. The same deck runs again at each end of the temperature
-range that differs from the corner's own (-40 and 85 C), with the corner's header and only its temperature
-changed. An AC deck at vmid (VDD/2) gives the small-signal loop gain at the corner's temperature, as the 2 GHz tank
+range that differs from the corner's own (-40 and 85 C), with the corner's header and only its temperature changed.
+An AC deck at vmid (VDD/2) gives the small-signal loop gain at the corner's temperature, as the 2 GHz tank
 bench does. The bench prints:
 
 .. list-table::
@@ -104,12 +121,19 @@ bench does. The bench prints:
      - The frequencies that both curves reach inside the checked window (0.35 V from either rail), and the
        calibration targets at the corner's temperature that keep vtune inside the window at that end
 
+The bank bench runs the core with coil4 and capbank4 at band 0 and band 15, each at the window's ends and at vmid,
+and an AC deck that drives the bank alone at 4 GHz at each of the 16 codes, with its tank nodes at the core's
+common mode of 0.5 V. It prints the six frequencies (f_bandB_low_ghz, f_bandB_vmid_ghz, f_bandB_high_ghz), how far
+band 0 at vmid lies above 4.01 GHz and band 15 at vmid below 3.83 GHz (top_margin_mhz, bottom_margin_mhz), the
+bank's capacitance at both ends and its least and largest step between adjacent codes, and its Q with every bit
+on (q_band15) and at worst over the codes (q_min).
+
 Results
 -------
 
-The figures below come from the schematic, in run vco4-1: ``make vco4`` on commit c21f890, 2026-12-25 from
-11:33:18 to 11:34:31 UTC. The bank is replaced by the fixed centring pair, and no extraction, mismatch or noise is
-included.
+The figures below come from the schematic, in run vco4-2: ``make vco4`` on commit 01c3719, 2026-12-25 from
+12:06:45 to 12:16:16 UTC. In the core runs the bank is replaced by the fixed centring pair, and no extraction,
+mismatch or noise is included anywhere.
 
 .. list-table::
    :header-rows: 1
@@ -119,37 +143,37 @@ included.
      - ss_cold, 1.71 V, -40 C
      - ss_hot, 1.71 V, 85 C
    * - Frequency at 0.4 V (GHz)
-     - 3.8026
-     - 3.7808
-     - 3.7097
+     - 3.8014
+     - 3.7746
+     - 3.7037
    * - at 0.8 V
-     - 3.8939
-     - 3.8961
-     - 3.8050
+     - 3.8927
+     - 3.8895
+     - 3.7986
    * - at 0.9 V
-     - 3.9222
-     - 3.9238
-     - 3.8336
+     - 3.9210
+     - 3.9170
+     - 3.8271
    * - at 1.0 V
-     - 3.9504
      - 3.9491
-     - 3.8613
+     - 3.9423
+     - 3.8547
    * - at 1.4 V
-     - 4.0472
-     - 4.0141
-     - 3.9459
+     - 4.0458
+     - 4.0069
+     - 3.9389
    * - at vmid (VDD/2)
-     - 3.9222
-     - 3.9116
-     - 3.8207
+     - 3.9210
+     - 3.9049
+     - 3.8143
    * - Tuning gain near vmid (MHz/V)
-     - 283.2
-     - 275.3
-     - 285.9
+     - 283.0
+     - 274.2
+     - 284.6
    * - Small-signal loop gain at vmid
      - 4.33
-     - 4.03
-     - 3.12
+     - 4.01
+     - 3.11
    * - Core current (mA)
      - 3.80
      - 3.31
@@ -158,13 +182,62 @@ included.
 The tank totals about 1.61 pF at vmid at tt, from 3.92 GHz and the coil's 1.02 nH. The loop gain at ss, -40 C and
 1.71 V is 4.0, against the 2.5 that the plan asks for.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Bank figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Band 0 at 0.35 V, vmid, VDD - 0.35 V (GHz)
+     - 4.008, 4.156, 4.310
+     - 4.011, 4.180, 4.298
+     - 3.932, 4.072, 4.213
+     - 4.052, 4.205, 4.378
+   * - Band 15 at 0.35 V, vmid, VDD - 0.35 V (GHz)
+     - 3.564, 3.679, 3.790
+     - 3.500, 3.632, 3.702
+     - 3.439, 3.545, 3.646
+     - 3.657, 3.778, 3.903
+   * - Band 0 at vmid above 4.01 GHz (MHz)
+     - 146.1
+     - 169.5
+     - 62.0
+     - 194.8
+   * - Band 15 at vmid below 3.83 GHz (MHz)
+     - 151.1
+     - 198.2
+     - 284.9
+     - 52.2
+   * - Bank capacitance, band 0 and band 15 (fF)
+     - 63.7, 512.9
+     - 67.8, 590.5
+     - 68.4, 589.8
+     - 58.9, 442.0
+   * - Step between adjacent codes (fF)
+     - 29.93 to 29.98
+     - 34.84 to 34.89
+     - 34.75 to 34.80
+     - 25.53 to 25.58
+   * - Bank Q at 4 GHz, every bit on
+     - 37.3
+     - 35.5
+     - 23.6
+     - 60.0
+
+At every corner run, band 0 and band 15 at vmid lie outside 3.83 to 4.01 GHz, so the channels calibrate near vmid
+and keep the varactors' reach for drift. A band spans about 300 MHz over the window and the bands step by 26 to
+35 MHz, so adjacent bands overlap by far more than 30%. The bank's Q with every bit on is 23.6 at ss_hot against
+the 20 asked for, which leaves little for the extraction.
+
 Temperature drift
 -----------------
 
-At ss the core runs 90.8 MHz faster at -40 C than at 85 C at vmid. Calibrated at vmid at -40 C, it needs vtune at
-vmid + 0.383 V once at 85 C (run vco4-1, ss_cold). Calibrated at vmid at 85 C, it needs vmid - 0.317 V once at
+At ss the core runs 90.6 MHz faster at -40 C than at 85 C at vmid. Calibrated at vmid at -40 C, it needs vtune at
+vmid + 0.383 V once at 85 C (run vco4-2, ss_cold). Calibrated at vmid at 85 C, it needs vmid - 0.317 V once at
 -40 C (ss_hot). Both lie inside the varactors' reach of about +-0.5 V (0.35 to 1.36 V at 1.71 V). At tt the moves
-are -0.168 V to -40 C and +0.124 V to 85 C. A calibration target of 0.654 to 0.953 V would hold either end inside
+are -0.168 V to -40 C and +0.124 V to 85 C. A calibration target of 0.654 to 0.952 V would hold either end inside
 the window at ss, so vmid (0.855 V) keeps 0.1 V to spare above and 0.2 V below.
 
 With the 2 GHz core's pair (360 um pfets) the same bench gave a shift of 173.5 MHz and a move of 0.604 V from 85 to
@@ -173,10 +246,11 @@ third remedy, a smaller coil with more fixed MIM, was tried first and bought lit
 why: the frequency still moved by 148 MHz at 4.39 GHz between the ends (run nv), so most of the drift comes from
 the cross-coupled pair. In the pair it comes from the pfets' gate area: at ss the shift fell from 173 MHz with
 360 um pfets to 118, 90 and 76 MHz with 200, 120 and 80 um (runs p200, p120 and p80), while 200 um nfets in place of
-300 um changed it by 3 MHz (run p200n200). The remedy
-taken is therefore the third one applied to the pair instead of the coil: the coil stays at 1.0 nH, the pfets shrink
-to 100 um, and the fixed capacitance that the bank and the centring pair carry grows to hold the frequency. It
-costs loop gain at 85 C (3.62 to 3.12 at ss_hot). The bank is to be sized from these numbers.
+300 um changed it by 3 MHz (run p200n200). The remedy taken is therefore the third one applied to the pair instead of
+the coil: the coil stays at 1.0 nH, the pfets shrink to 100 um, and a fixed MIM pair in the core takes the place of
+their capacitance. It costs loop gain at 85 C (3.62 to 3.11 at ss_hot). capbank4 was sized afterwards from run
+vco4-1 and from the same bench at ff_cold (run ff-1, commit 6902e7a, 2026-12-25 11:39 UTC), which put the core at
+3.995 GHz at vmid.
 
 .. list-table::
    :header-rows: 1
@@ -216,24 +290,28 @@ costs loop gain at 85 C (3.62 to 3.12 at ss_hot). The bank is to be sized from t
      - -0.382
      - past 1.6 V
      - 2.65, 1.88
-   * - vco4-1
+   * - vco4-2
      - 1.0
      - 100
-     - 90.8
+     - 90.6
      - -0.317
      - +0.383
-     - 4.03, 3.12
+     - 4.01, 3.11
 
-base360 and coil07 ran the bench of commit c21f890 with the core (and for coil07 the coil, the varactor width and
-the centring pair) edited in place and not committed, 2026-12-25 from 11:35 to 11:37 UTC. a06, a05, nv, p200,
-p120, p80 and p200n200 ran the same way from 11:20 to 11:28 UTC, before the bias cell's hold port and the varactor
-well RC were merged from main (nv with the varactors taken out). The merge hardly moves these figures: base360
-gives 173.5 MHz where the same core gave 173.4 MHz before it. The smaller coils had their varactors widened to hold about 280 MHz/V. All are schematic runs.
+Run vco4-1 (``make vco4`` on commit c21f890, 2026-12-25 from 11:33:18 to 11:34:31 UTC) had the fixed pair in the
+bench rather than in the core, and read the same vtune moves to the millivolt. base360 and coil07 ran the bench of
+commit c21f890 with the core (and for coil07 the coil, the varactor width and the centring pair) edited in place and
+not committed, 2026-12-25 from 11:35 to 11:37 UTC. a06, a05, nv, p200, p120, p80 and p200n200 ran the same way from
+11:20 to 11:28 UTC, before the bias cell's hold port and the varactor well RC were merged from main (nv with the
+varactors taken out). The merge hardly moves these figures: base360 gives 173.5 MHz where the same core gave 173.4
+MHz before it. The smaller coils had their varactors widened to hold about 280 MHz/V. All are schematic runs.
 
 What was not run
 ----------------
 
-The core was not run at ff_cold or at the crossings other than ss_cold, nor under mismatch, and its supply pushing,
-phase noise and start-up from enable were not measured. The drift figures are static: each end is a separate
-operating point, and the loop, the bank's own temperature shift and the vtune monitor are not in them. The bank is
-a fixed MIM pair, so its switches' capacitance and loss are missing from every figure here.
+The core bench ran at ff_cold only in ff-1, before the fixed pair moved into the core, and at no crossing other than
+ss_cold. It ran under no mismatch, and the core's supply pushing, phase noise and start-up from enable were not
+measured. The drift figures are static: each end is a separate operating point, and the loop and the vtune monitor
+are not in them. In the core runs the bank is a fixed MIM pair, so the switches' capacitance and loss are missing
+from the tuning and drift figures. The bank is a schematic: it has not been drawn or extracted, only bands 0 and 15
+were run with the core, and its bands have not been characterised by the model bench.

@@ -187,7 +187,7 @@ targets each run one bench or sweep:
 | `make model-schematic` | The model bench at tt on the schematic bank, for the tuning plot's comparison |
 | `make vtmon-mismatch` | Ten seeded mismatch samples of the vtune monitor's deck at tt, outside CI (`benches/vtmon/mismatch.toml`) |
 | `make crossings` | Each block's shortest bench once at the crossing corners, outside CI (`doc/crossings.rst`) |
-| `make vco4` | The 4 GHz core with its coil and a centring pair at tt, ss_cold and ss_hot: tuning, loop gain and temperature drift, outside CI |
+| `make vco4` | The 4 GHz core with its coil and a centring pair at tt, ss_cold and ss_hot (tuning, loop gain, temperature drift), and the 4 GHz bank's end bands and Q at those corners and ff_cold, outside CI |
 | `make logic` | The logic bench |
 | `make plots` | The plots in `doc/img/` from the last runs of the targets above (it needs matplotlib, which the tests do not install) |
 
@@ -254,7 +254,7 @@ benches on bc46b69, for the check in `doc/model.rst`.
 | `benches/loop/` | Loop bench: the two transistor loops from the characterisation's presets, and the model on the same two cases |
 | `benches/bank/` | The bank's Q and capacitance at 2 GHz over the 16 codes, on its extraction |
 | `benches/crossings/` | The crossing corners and the runner of `make crossings` |
-| `benches/vco4/` | The 4 GHz core's bench, run by `make vco4` |
+| `benches/vco4/` | The 4 GHz core and bank benches, run by `make vco4` |
 | `benches/divider/`, `benches/pump/` | Block benches used while designing |
 | `benches/behavioural/` | Behavioural stand-ins used to close the loop first; never part of the IP |
 | `tools/measure/` | C++ measurement tool (phase error, frequency, band coverage) |
