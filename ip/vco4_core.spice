@@ -76,8 +76,8 @@ xvarn1 xn1 vtune xn1 well sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=8 ad=10.44 as=13
 
 * fixed pair
 * Two plates facing opposite ways keep the bottom-plate load equal on both sides. The pair holds the fixed share of
-* the tank that grew when the pfet pair shrank, and puts band 0 at vmid about 60 MHz over 4.01 GHz at ss_hot.
-xfixedp outp outn sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3 $ 0.30 pF each
-xfixedn outn outp sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3 $ matches xfixedp
+* the tank that grew when the pfet pair shrank, and puts band 0 at vmid about 50 MHz over 4.01 GHz at ss_hot.
+xfixedp outp outn sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ 0.30 pF each
+xfixedn outn outp sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ matches xfixedp
 
 .ends vco4_core

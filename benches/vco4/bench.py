@@ -21,7 +21,7 @@ GAIN_HALF_SPAN_V = 0.05
 # The checked window ends this far from either rail
 WINDOW_MARGIN_V = 0.35
 # Each plate of the pair that stands in for capbank4 at mid-range, a side in um
-FIXED_UM = 7.87
+FIXED_UM = 8.03
 BIAS_PORTS = "en hold vsel0 vsel1 iref"
 STEP = 5e-12
 STOP = 40e-9
