@@ -71,12 +71,13 @@ Sizes
      - as in the 2 GHz core
      - Same start-up charge, supply rejection and tone pushing
    * - Fixed pair
-     - two MIM plates of 12.3 um facing opposite ways
-     - The fixed share of the tank that grew when the pfet pair shrank; puts band 0 at vmid about 60 MHz above
+     - two MIM plates of 12.2 um facing opposite ways
+     - The fixed share of the tank that grew when the pfet pair shrank; puts band 0 at vmid about 50 MHz above
        4.01 GHz at ss_hot
    * - capbank4 units
-     - 1, 2, 4 and 8 units a bit; a unit is two 5.7 um MIM plates with a 22/0.15 um nfet_01v8_lvt switch between
-     - About 30 fF and 33 MHz a unit at tt, so that band 15 lies about 50 MHz under 3.83 GHz at ff_cold
+     - 1, 2, 4 and 8 units a bit; a unit is two 5.7 um MIM plates with a 30/0.15 um nfet_01v8_lvt switch between
+     - About 29 fF and 30 MHz a unit at tt, so that band 15 lies about 47 MHz under 3.83 GHz at ff_cold; the
+       switch width gives Q 33 with every bit on at ss_hot
    * - coil4
      - 1.0 nH, 2.17 Ohm series, 106 and 83 fF of oxide over 152 and 225 Ohm of substrate
      - Q 10.0 across the ports at 4 GHz, 1.02 nH seen across the ports there
@@ -92,7 +93,7 @@ lives beside the bench rather than with the signed-off configurations, so CI doe
 to run fewer, and ``VCO4_BANK_CORNERS`` for the bank.
 
 At each corner the core bench runs nine copies of the core with coil4 and a centring pair, one at each vtune point
-from 0.2 to 1.6 V, all fed from the bias cell with hold and enable high. The centring pair, two MIM plates of 7.87
+from 0.2 to 1.6 V, all fed from the bias cell with hold and enable high. The centring pair, two MIM plates of 8.03
 um facing opposite ways, stands in for the bank at mid-range. Each transient runs 40 ns with trap and a 5 ps step,
 and the frequency is read over the whole cycles from 30 ns. The same deck runs again at each end of the temperature
 range that differs from the corner's own (-40 and 85 C), with the corner's header and only its temperature changed.
@@ -131,8 +132,8 @@ on (q_band15) and at worst over the codes (q_min).
 Results
 -------
 
-The figures below come from the schematic, in run vco4-2: ``make vco4`` on commit 01c3719, 2026-12-25 from
-12:06:45 to 12:16:16 UTC. In the core runs the bank is replaced by the fixed centring pair, and no extraction,
+The figures below come from the schematic, in run vco4-3: ``make vco4`` on commit 4b80221, 2026-12-25 from
+12:23:48 to 12:33:51 UTC. In the core runs the bank is replaced by the fixed centring pair, and no extraction,
 mismatch or noise is included anywhere.
 
 .. list-table::
@@ -143,32 +144,32 @@ mismatch or noise is included anywhere.
      - ss_cold, 1.71 V, -40 C
      - ss_hot, 1.71 V, 85 C
    * - Frequency at 0.4 V (GHz)
-     - 3.8014
-     - 3.7746
-     - 3.7037
+     - 3.8010
+     - 3.7741
+     - 3.7032
    * - at 0.8 V
-     - 3.8927
-     - 3.8895
-     - 3.7986
+     - 3.8922
+     - 3.8889
+     - 3.7980
    * - at 0.9 V
-     - 3.9210
-     - 3.9170
-     - 3.8271
+     - 3.9205
+     - 3.9164
+     - 3.8265
    * - at 1.0 V
-     - 3.9491
-     - 3.9423
-     - 3.8547
+     - 3.9486
+     - 3.9417
+     - 3.8541
    * - at 1.4 V
-     - 4.0458
-     - 4.0069
-     - 3.9389
+     - 4.0452
+     - 4.0063
+     - 3.9382
    * - at vmid (VDD/2)
-     - 3.9210
-     - 3.9049
-     - 3.8143
+     - 3.9205
+     - 3.9043
+     - 3.8137
    * - Tuning gain near vmid (MHz/V)
-     - 283.0
-     - 274.2
+     - 282.9
+     - 274.1
      - 284.6
    * - Small-signal loop gain at vmid
      - 4.33
@@ -191,51 +192,52 @@ The tank totals about 1.61 pF at vmid at tt, from 3.92 GHz and the coil's 1.02 n
      - ss_hot
      - ff_cold
    * - Band 0 at 0.35 V, vmid, VDD - 0.35 V (GHz)
-     - 4.008, 4.156, 4.310
-     - 4.011, 4.180, 4.298
-     - 3.932, 4.072, 4.213
-     - 4.052, 4.205, 4.378
+     - 3.998, 4.146, 4.298
+     - 4.001, 4.169, 4.286
+     - 3.923, 4.062, 4.201
+     - 4.041, 4.194, 4.364
    * - Band 15 at 0.35 V, vmid, VDD - 0.35 V (GHz)
-     - 3.564, 3.679, 3.790
-     - 3.500, 3.632, 3.702
-     - 3.439, 3.545, 3.646
-     - 3.657, 3.778, 3.903
+     - 3.571, 3.685, 3.795
+     - 3.508, 3.639, 3.709
+     - 3.446, 3.552, 3.652
+     - 3.663, 3.783, 3.907
    * - Band 0 at vmid above 4.01 GHz (MHz)
-     - 146.1
-     - 169.5
-     - 62.0
-     - 194.8
+     - 135.9
+     - 159.1
+     - 51.9
+     - 183.9
    * - Band 15 at vmid below 3.83 GHz (MHz)
-     - 151.1
-     - 198.2
-     - 284.9
-     - 52.2
+     - 145.2
+     - 191.5
+     - 278.1
+     - 46.9
    * - Bank capacitance, band 0 and band 15 (fF)
-     - 63.7, 512.9
-     - 67.8, 590.5
-     - 68.4, 589.8
-     - 58.9, 442.0
+     - 82.1, 513.1
+     - 87.5, 590.8
+     - 88.3, 590.4
+     - 75.8, 442.1
    * - Step between adjacent codes (fF)
-     - 29.93 to 29.98
-     - 34.84 to 34.89
-     - 34.75 to 34.80
-     - 25.53 to 25.58
+     - 28.72 to 28.77
+     - 33.54 to 33.59
+     - 33.46 to 33.51
+     - 24.40 to 24.45
    * - Bank Q at 4 GHz, every bit on
-     - 37.3
-     - 35.5
-     - 23.6
-     - 60.0
+     - 51.7
+     - 48.9
+     - 33.0
+     - 82.6
 
 At every corner run, band 0 and band 15 at vmid lie outside 3.83 to 4.01 GHz, so the channels calibrate near vmid
-and keep the varactors' reach for drift. A band spans about 300 MHz over the window and the bands step by 26 to
-35 MHz, so adjacent bands overlap by far more than 30%. The bank's Q with every bit on is 23.6 at ss_hot against
-the 20 asked for, which leaves little for the extraction.
+and keep the varactors' reach for drift. A band spans about 300 MHz over the window and the bands step by 24 to
+34 MHz, so adjacent bands overlap by far more than 30%. The bank's least Q with every bit on is 33.0 at ss_hot,
+against the 20 asked for. With 22 um switches it was 23.6 (run vco4-2, ``make vco4`` on commit 01c3719,
+2026-12-25 from 12:06:45 to 12:16:16 UTC), which would have left little for the extraction.
 
 Temperature drift
 -----------------
 
 At ss the core runs 90.6 MHz faster at -40 C than at 85 C at vmid. Calibrated at vmid at -40 C, it needs vtune at
-vmid + 0.383 V once at 85 C (run vco4-2, ss_cold). Calibrated at vmid at 85 C, it needs vmid - 0.317 V once at
+vmid + 0.384 V once at 85 C (run vco4-3, ss_cold). Calibrated at vmid at 85 C, it needs vmid - 0.317 V once at
 -40 C (ss_hot). Both lie inside the varactors' reach of about +-0.5 V (0.35 to 1.36 V at 1.71 V). At tt the moves
 are -0.168 V to -40 C and +0.124 V to 85 C. A calibration target of 0.654 to 0.952 V would hold either end inside
 the window at ss, so vmid (0.855 V) keeps 0.1 V to spare above and 0.2 V below.
@@ -290,21 +292,22 @@ vco4-1 and from the same bench at ff_cold (run ff-1, commit 6902e7a, 2026-12-25 
      - -0.382
      - past 1.6 V
      - 2.65, 1.88
-   * - vco4-2
+   * - vco4-3
      - 1.0
      - 100
      - 90.6
      - -0.317
-     - +0.383
+     - +0.384
      - 4.01, 3.11
 
-Run vco4-1 (``make vco4`` on commit c21f890, 2026-12-25 from 11:33:18 to 11:34:31 UTC) had the fixed pair in the
-bench rather than in the core, and read the same vtune moves to the millivolt. base360 and coil07 ran the bench of
-commit c21f890 with the core (and for coil07 the coil, the varactor width and the centring pair) edited in place and
-not committed, 2026-12-25 from 11:35 to 11:37 UTC. a06, a05, nv, p200, p120, p80 and p200n200 ran the same way from
-11:20 to 11:28 UTC, before the bias cell's hold port and the varactor well RC were merged from main (nv with the
-varactors taken out). The merge hardly moves these figures: base360 gives 173.5 MHz where the same core gave 173.4
-MHz before it. The smaller coils had their varactors widened to hold about 280 MHz/V. All are schematic runs.
+Run vco4-1 (``make vco4`` on commit c21f890, 2026-12-25 from 11:33:18 to 11:34:31 UTC) had the whole fixed pair in
+the bench rather than in the core, and read the same vtune moves within a millivolt. base360 and coil07 ran the
+bench of commit c21f890 with the core (and for coil07 the coil, the varactor width and the centring pair) edited in
+place and not committed, 2026-12-25 from 11:35 to 11:37 UTC. a06, a05, nv, p200, p120, p80 and p200n200 ran the same
+way from 11:20 to 11:28 UTC, before the bias cell's hold port and the varactor well RC were merged from main (nv
+with the varactors taken out). The merge hardly moves these figures: base360 gives 173.5 MHz where the same core
+gave 173.4 MHz before it. The smaller coils had their varactors widened to hold about 280 MHz/V. All are schematic
+runs.
 
 What was not run
 ----------------
