@@ -306,7 +306,10 @@ with a failing case. The plan now carries every fix, and each fault has a test o
        past the varactors' reach.
      - High
      - A first-cut 4 GHz core is characterised at ss at both ends of temperature before its bank is sized.
-     - Not built yet: it belongs to the 4 GHz mode, which is still to come.
+     - ``make vco4`` runs the core at tt and at ss at -40 and 85 C. With the 2 GHz core's 360 um pfet pair the
+       vtune move reached 0.60 V, so the pair went to 100 um with fixed MIM in its place, which gives +0.384 and
+       -0.317 V at ss against about 0.5 V of reach (run vco4-3, ``doc/vco4.rst``). synth4's drift cases are not
+       built yet.
    * - 35
      - An AC-coupled CML divider free-runs near its self-resonance when its input is silent, so a dead 4 GHz band
        reads as live.
