@@ -240,3 +240,17 @@ def test_printed_figures():
         bench.printed("div_ma = 1\ndiv_ma = 2\n", "div_ma")
     with pytest.raises(Failure, match="as"):
         bench.printed("div_ma = nan-ish\n", "div_ma")
+
+
+def test_edge_rate_of_known_waves():
+    print("div2iq test: edge rate of a 2 GHz and a 1 GHz CMOS wave, and of a flat one")
+    record = times()
+    fast = square(record, 2e9, low=0.0, high=1.8)
+    slow = square(record, 1e9, low=0.0, high=1.8)
+    assert bench.edge_rate(record, fast, 0.9, 8e-9) == pytest.approx(2e9, rel=0.1)
+    assert bench.edge_rate(record, slow, 0.9, 8e-9) == pytest.approx(1e9, rel=0.1)
+    assert bench.edge_rate(record, [1.8] * len(record), 0.9, 8e-9) == 0
+    with pytest.raises(Failure, match="outside"):
+        bench.edge_rate(record, fast, 0.9, 25e-9)
+    with pytest.raises(Failure, match="does not match"):
+        bench.edge_rate(record, fast[:-2], 0.9, 8e-9)

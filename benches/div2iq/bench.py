@@ -24,8 +24,8 @@ FINE_COUNT = 6
 SENSE_DIVIDERS = 6
 # The tank's common mode, which the input coupling blocks
 COMMON_V = 0.5
-# About the input of one lo_buffer on each output in the decks without buffers
-STANDING_LOAD = "20f"
+# The input of one lo_buffer on each output in the decks without buffers, 12.8 fF at 2 GHz in a small-signal run
+STANDING_LOAD = "13f"
 BIAS_PORTS = "en hold vsel0 vsel1 iref"
 SENSE = {"step": 2e-12, "stop": 20e-9, "window": 8e-9}
 SELF = {"step": 2e-12, "stop": 20e-9, "window": 8e-9}
@@ -182,6 +182,14 @@ def sensitivity(amplitudes, passes):
     return amplitudes[index], (amplitudes[index - 1] if index > 0 else 0.0)
 
 
+def edge_rate(times, values, level, start):
+    """Rising crossings of level from start to the record's end, per second; 0 for a signal that never rises."""
+    _checked_record(times, values)
+    if not times[0] <= start < times[-1]:
+        raise Failure(f"the window from {start:.3g} s lies outside the record")
+    return len(fixture.crossings(times, values, level, True, start=start)) / (times[-1] - start)
+
+
 def farthest(values, centre):
     """The value farthest from centre, the first of equals."""
     if not values:
@@ -331,6 +339,19 @@ def core_job(folder, header, netlist, vdd, buffers):
     return fixture.Job(name, folder / name, deck, read)
 
 
+def silent_job(folder, header, netlist, vdd):
+    deck = fixture.fill("silent.cir", fields("silent", header, netlist, vdd, SELF), folder=HERE)
+
+    def read(run, text, done):
+        path = run / "silent.txt"
+        wave = fixture.read_wrdata(path)
+        ip, inn, dclk = columns(wave, path, ["v(ip)", "v(in)", "v(dclk4)"])
+        return {"frequency": frequency(wave["time"], difference(ip, inn), SELF["window"]),
+                "dclk_rate": edge_rate(wave["time"], dclk, vdd / 2, SELF["window"])}
+
+    return fixture.Job("silent", folder / "silent", deck, read)
+
+
 def run_sensitivity(folder, corner, vdd, header, netlist, slots):
     say(f"{corner}, {vdd:g} V: self-resonance and the first pass at {len(FREQUENCIES_HZ)} frequencies")
     jobs = [self_job(folder, header, netlist, vdd)]
@@ -370,10 +391,13 @@ def run_sensitivity(folder, corner, vdd, header, netlist, slots):
     print(f"sensitivity_worst_mv = {worst * 1e3:.1f}")
 
 
-def run_core(folder, corner, vdd, header, netlist, buffers):
+def run_core(folder, corner, vdd, header, netlist, buffers, slots):
     say(f"{corner}, {vdd:g} V: 4 GHz core at band {BAND} and vmid driving the divider"
-        + (" and the I and Q buffers" if buffers else ""))
-    done = fixture.run_jobs([core_job(folder, header, netlist, vdd, buffers)], slots=1)
+        + (" and the I and Q buffers, then the same with the input silent" if buffers else ""))
+    jobs = [core_job(folder, header, netlist, vdd, buffers)]
+    if buffers:
+        jobs.append(silent_job(folder, header, netlist, vdd))
+    done = fixture.run_jobs(jobs, slots=slots)
     result = done["iq" if buffers else "core"]
     print(f"tank_ghz = {result['tank_hz'] / 1e9:.4f}")
     print(f"tank_amplitude_v = {result['tank_swing']:.3f}")
@@ -394,6 +418,9 @@ def run_core(folder, corner, vdd, header, netlist, buffers):
             print(f"duty_{name}_pct = {100 * value:.2f}")
         print(f"duty_worst_pct = {100 * farthest(duties, 0.5):.2f}")
         print(f"buffers_ma = {result['buffers_ma']:.3f}")
+        silent = done["silent"]
+        print(f"self_buffered_ghz = {silent['frequency'] / 1e9:.4f}")
+        print(f"dclk4_silent_ghz = {silent['dclk_rate'] / 1e9:.4f}")
 
 
 def main():
@@ -410,7 +437,7 @@ def main():
             raise Failure(f"{options.slots} slots run nothing")
         folder, corner, vdd, header, netlist = setup()
         if options.core or options.iq:
-            run_core(folder, corner, vdd, header, netlist, options.iq)
+            run_core(folder, corner, vdd, header, netlist, options.iq, options.slots)
         else:
             run_sensitivity(folder, corner, vdd, header, netlist, options.slots)
     except Failure as error:
