@@ -316,7 +316,10 @@ with a failing case. The plan now carries every fix, and each fault has a test o
      - Medium
      - The self-test flags a band dead when its count at vhi exceeds its count at vmid by less than a quarter of
        the nominal slope.
-     - Not built yet: it belongs to the 4 GHz mode, which is still to come.
+     - The divider's side is measured by ``make div2iq``: with the input silent div2iq free-runs at 3.3 to 4.7 GHz
+       with its buffers, and dclk4 carries sporadic edges at 0.17 to 1.33 GHz on average, below DEAD_COUNT's rate
+       at ss_hot and above it at tt and ff_cold (run div2iq-2, schematic). The self-test by slope, its logic
+       bench case and the transistor deck with the core disabled are not built yet.
    * - 36
      - C1 charges through vset's own source, about 0.43 us by hand calculation (the pump part later read 9.5 kOhm and about
        0.6 us at ss_hot), and a restart that went straight to the search still read 13 counts low at ss_hot.

@@ -1807,3 +1807,33 @@ at -40 C, and one calibrated at -40 C could not reach its frequency at 85 C belo
 2.63 at ss and 85 C. With the varactors removed the core still moved 148 MHz, and nearly all of it followed the
 pfets' gate area. The pfets are now 100 um, which leaves a move of +0.383 and -0.317 V at ss with a loop gain of
 4.03 at -40 C and 3.12 at 85 C (run vco4-1, commit c21f890, 2026-12-25 11:33 UTC).
+
+Quadrature divider
+------------------
+
+Equal pairs and light loads free-ran at 11 GHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An early div2iq had equal 8 um tracking and latching pairs, 510 Ohm loads and no load on its outputs. With the input
+silent it ran as a ring at 11.0 GHz, and driven at 3.4 and 4.4 GHz it still ran near 10.4 GHz at 160 mV of
+differential drive, because the band lay far below its self-resonance (scratch deck at tt, plain kit library,
+2026-12-25 about 12:40 UTC, not committed). The latching pair is now twice the tracking pair, the loads are about
+740 Ohm, and the benches load each output with 13 fF for the buffer's input, which brings the self-resonance to
+about 3.7 GHz (3.9 GHz with the buffers themselves) and the sensitivity to 0.11 to 0.13 V at tt.
+
+Slow gate bias skewed the quadrature by 5 degrees
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clock gates were first biased through 230 kOhm, as in lo_buffer, which with the 105 fF coupling gave a 24 ns
+time constant. The tank's start-up step and the slow fall of its common mode were still on the gates 30 ns in, 58 mV
+apart, so the clock's duty was 47.6 % and Q lagged I by 84.86 degrees on the 4 GHz core at tt (run core-tt-1,
+uncommitted tree of commit ca12d87, 2026-12-25 12:42 UTC). The gate resistors are now about 35 kOhm, a 4 ns time
+constant with the corner still near 45 MHz, and the same run reads 89.99 degrees (run core-tt-2).
+
+A balanced divider under a balanced drive never left its symmetric state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first sensitivity deck the dividers driven hardest sat with both outputs equal for the whole run, since a
+perfectly matched circuit from a balanced operating point has nothing to break its symmetry, while the weakly driven
+ones were pushed off it by their free-running mode. The run read those amplitudes as failures. Every divider in the
+benches now gets a 100 ps current pulse of 0.5 mA on one output at 0.2 ns.

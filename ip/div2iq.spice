@@ -14,11 +14,11 @@ xgaten gn vcm vss sky130_fd_pr__res_xhigh_po_0p35 l=6 $ matches xgatep
 xmtail mtail vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 $ 20 vbn units, 1 mA, half the divider's 3.6 mW
 xmclkt mtrack gp mtail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ lvt and 12 um, so about 0.13 V of drive divides while the tank sees about 25 fF a side
 xmclkh mhold gn mtail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ matches xmclkt
-xmdatap in qn mtrack vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ lvt, steers the whole tail on the other latch's 0.65 V swing
+xmdatap in qn mtrack vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ lvt, steers the whole tail on the other latch's swing of about 0.85 V
 xmdatan ip qp mtrack vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ matches xmdatap
 xmkeepp in ip mhold vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ twice the tracking pair for a firm hold and a self-resonance near 3.9 GHz, above the 2.2 GHz it must reach
 xmkeepn ip in mhold vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matches xmkeepp
-xmloadp vdd ip vss sky130_fd_pr__res_high_po_1p41 l=2 $ about 740 Ohm for 0.65 V of swing, 1.41 um wide for the 1 mA it carries
+xmloadp vdd ip vss sky130_fd_pr__res_high_po_1p41 l=2 $ about 740 Ohm, about 0.85 V of swing a side at tt, 1.41 um wide for the 1 mA it carries
 xmloadn vdd in vss sky130_fd_pr__res_high_po_1p41 l=2 $ matches xmloadp
 
 * slave latch, Q

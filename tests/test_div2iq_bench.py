@@ -1,15 +1,17 @@
 # Quadrature divider bench
 
+import importlib.util
 import math
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches" / "div2iq"))
 
-import bench  # noqa: E402
+# Load the bench under its own name, because the 4 GHz core's bench is also a module named bench
+SPEC = importlib.util.spec_from_file_location("div2iq_bench", ROOT / "benches" / "div2iq" / "bench.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
 
 Failure = bench.Failure
 STEP = 1e-12
