@@ -195,9 +195,10 @@ against its 3.6 mW budget. At ss_hot the current falls to 1.61 mA, mostly becaus
 1.71 V (their drains sat at 0.22 V in a scratch operating point at ss and 85 C without the resistor corner), which
 costs swing but not division. With nominal devices the quadrature error is under 0.3 degrees at every output and
 corner, against the 1.5 degrees allowed under mismatch. The duty at the CMOS outputs is 47.40 to 49.67 %, so the
-ff_cold corner leaves 0.4 points of the 3 % allowed before mismatch. lo_buffer's output P/N ratio was trimmed for 50
-% on the 2 GHz tank's sine rather than on the divider's square drive, so a trim of the I and Q buffers' own drivers
-is the likely next step if the mismatch samples miss the row.
+ff_cold corner leaves 0.4 points of the 3 % allowed before mismatch. Both outputs of each buffer sit low together
+while the divider's own duty is 50.00 %, so the offset arises inside the buffer, whose output P/N ratio was trimmed
+on the 2 GHz tank's sine, where it reads 48.2 to 51.6 % over its corners (see Design failures, LO buffer lost cycles
+at slow and cold). A trim of the I and Q buffers' own drivers is the likely next step if the mismatch samples miss the row.
 
 The divider loads each tank node with about 25 fF (a small-signal run at 4 GHz), which the core bench's centring
 pair and capbank4's margins leave out. Across a 1.6 pF tank that should lower the core by about 15 MHz, which was not

@@ -34,7 +34,7 @@ CORE = {"step": 2e-12, "stop": 40e-9, "window": 30e-9}
 BAND = 8
 # A dividing output holds every period within this share of two input periods
 PERIOD_TOLERANCE = 0.01
-# A rise counts only once the output has passed this share of its own peak-to-peak swing on either side of zero
+# A rise counts only once the output has passed this share of its own amplitude on either side of zero
 HYSTERESIS_SHARE = 0.25
 MIN_CYCLES = 12
 EXPECTED_LAG_DEG = 90.0
