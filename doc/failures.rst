@@ -1828,7 +1828,7 @@ The clock gates were first biased through 230 kOhm, as in lo_buffer, which with 
 time constant. The tank's start-up step and the slow fall of its common mode were still on the gates 30 ns in, 58 mV
 apart, so the clock's duty was 47.6 % and Q lagged I by 84.86 degrees on the 4 GHz core at tt (run core-tt-1,
 uncommitted tree of commit ca12d87, 2026-12-25 12:42 UTC). The gate resistors are now about 35 kOhm, a 4 ns time
-constant with the corner still near 45 MHz, and the same run reads 89.99 degrees (run core-tt-2).
+constant with the corner still near 45 MHz, and the same run reads 89.99 degrees (run core-tt-2, 12:44 UTC).
 
 A balanced divider under a balanced drive never left its symmetric state
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
