@@ -318,10 +318,9 @@ about 2.25 us after ``hold`` rises. ``doc/logic.rst`` gives the steps and their 
 
 ``hold`` also bypasses the bias cell's tail gate filter, so the filter capacitor charges from the tail branch's
 own 50 uA at enable and holds its level once the loop closes. The startup bench runs the bias cell and the
-oscillator from enable with ``hold`` high and reads the tail current within 0.1 % of its final value 0.611 us
-after enable at tt, 0.871 us at ss_hot and 0.428 us at ff_cold (runs startup-tt, startup-ss and startup-ff,
-2026-12-25 from 11:12, 11:19 and 11:26 UTC, schematic), against the first count window at 2.25 us and the project's
-row of 1.25 us (tail_startup).
+oscillator from enable with ``hold`` high and reads the tail current within 0.1 % of its final value 0.612 us
+after enable at tt, 0.866 us at ss_hot and 0.428 us at ff_cold (ci-15, schematic), against the first count window
+at 2.25 us and the project's row of 1.25 us (tail_startup).
 
 The hold deck (``benches/pump/run.sh benches/pump/hold.cir tt``, commit 7502851, 2026-12-25 at 01:32 UTC,
 schematic) takes C1 from 0 V to within 10 mV of its held level in 1.60 us at tt. In run pc-model-tt
@@ -346,14 +345,12 @@ locked in 33.70 us, with 1.773 MHz of bandwidth, 63.80 degrees of margin (63.68 
 Performance
 -----------
 
-The figures come from rehearsal ci-13, the clean-clone ``.ci/run`` of commit 2299daa on 2026-12-25 from 03:22 UTC
-named in the README, as far as it had run, and the transistor loop rows from the loop bench's runs lt1-tt,
-ls1-ss_hot and lf1-ff_cold on earlier commits, as the README says. Every bench that holds the oscillator simulated
-the drawn bank's capacitance-only extraction, and every other block its schematic. Each bench characterised the
-blocks that its figures need in its own run folder, and model figures take every parameter from that
-characterisation at that corner. The jitter row is an estimate from simulated sensitivities and device noise, with
-the reference source left out. The rows after the specification's are the project's own, and the rows that are not
-met stand in ``signoff/pending``.
+The figures come from rehearsal ci-15, the clean-clone ``.ci/run`` of commit a452675 on 2026-12-25 from 12:20 UTC
+named in the README. Every bench that holds the oscillator simulated the drawn bank's capacitance-only extraction,
+and every other block its schematic. Each bench characterised the blocks that its figures need in its own run
+folder, and model figures take every parameter from that characterisation at that corner. The jitter row is an
+estimate from simulated sensitivities and device noise, with the reference source left out. The rows after the
+hold slack are the project's own, and the items that are not met stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -368,202 +365,225 @@ met stand in ``signoff/pending``.
      - at most 1.915
      - 1.732
      - 1.678
-     - 1.771
-     - schematic with extracted bank, ci-13
+     - 1.772
+     - model bench on the schematic with extracted bank, ci-15
    * - Highest frequency covered (GHz)
      - at least 2.005
-     - 2.144
-     - 2.111
+     - 2.145
+     - 2.112
      - 2.155
-     - schematic with extracted bank, ci-13
+     - model bench on the schematic with extracted bank, ci-15
    * - Least overlap of adjacent bands (%)
      - at least 30
-     - 83.6
+     - 83.5
      - 80.6
-     - 86.0
-     - schematic with extracted bank, ci-13
+     - 85.9
+     - model bench on the schematic with extracted bank, ci-15
    * - Loop bandwidth after trim, worse channel (MHz)
      - 1.5 to 2.5
-     - 1.848
-     - 1.890
-     - 1.773
-     - model, ci-13
+     - 1.728
+     - 1.817
+     - 1.628
+     - model, ci-15
    * - Phase margin after trim (deg)
      - at least 55
-     - 61.39
-     - 58.00
-     - 63.81
-     - model, ci-13
+     - 61.53
+     - 57.79
+     - 61.69
+     - model, ci-15
    * - Lock time, enable to 1 ppm (us)
      - at most 40
-     - 34.88
-     - 34.71
-     - 33.11
-     - model, ci-13
+     - 34.91
+     - 35.14
+     - 33.79
+     - model, ci-15
    * - Self-test reading against the oscillator bench (%)
      - at most 0.5
-     - 0.010
-     - 0.012
      - 0.011
-     - model, ci-13
+     - 0.010
+     - 0.010
+     - model, ci-15
    * - Reference spur at 80 MHz (dBc)
      - at most -42
-     - -98.2
-     - -95.5
-     - -95.2
-     - schematic with extracted bank, ci-13
+     - -93.2
+     - -91.6
+     - -92.4
+     - schematic with extracted bank, ci-15
    * - Static phase error, worst of 16 samples at three vtune levels (ps)
      - at most 60
-     - 34.6
-     - 37.5
-     - 28.0
-     - schematic, ci-13
+     - 41.6
+     - 47.8
+     - 33.6
+     - schematic, ci-15
    * - Transistor loop holds lock, lock_ps (ps)
      - at most 150
-     - 40.46
-     - 38.96
-     - 79.78
-     - schematic with extracted bank, runs lt1-tt, ls1-ss_hot, lf1-ff_cold
+     - 49.04
+     - 50.33
+     - 119.37
+     - schematic with extracted bank, ci-15
    * - Model against transistors, phase step (%)
      - at most 20
-     - 4.86
-     - 6.61
-     - 1.51
-     - model and schematic with extracted bank, runs lt1-tt, ls1-ss_hot, lf1-ff_cold
+     - 2.72
+     - 6.06
+     - 2.11
+     - model and schematic with extracted bank, ci-15
    * - Model against transistors, frequency step (%)
      - at most 20
-     - 14.32
-     - 22.21
-     - 10.37
-     - model and schematic with extracted bank, runs lt1-tt, ls1-ss_hot, lf1-ff_cold
+     - 11.48
+     - 10.99
+     - 5.44
+     - model and schematic with extracted bank, ci-15
    * - Supply power in lock, N = 24 (mW)
      - at most 36
-     - 12.21
+     - 12.23
      -
      -
-     - schematic with extracted bank, run lt1-tt
-   * - Failed cases of the logic bench, of 88
+     - schematic with extracted bank, ci-15
+   * - Failed cases of the logic bench
      - 0
      - 0
      -
      -
-     - register level, ci-13
+     - register level, ci-15
    * - Outputs unknown after reset, Icarus
      - 0
      - 0
      -
      -
-     - register level, ci-13
+     - register level, ci-15
    * - Jitter, 10 kHz to 40 MHz, estimate without the reference source (ps)
      - at most 1.5 (stretch 1.2)
-     - 0.981
+     - 0.978
      -
      -
-     - noise bench, model on the schematic with extracted bank, ci-13
+     - noise bench, model on the schematic with extracted bank, ci-15
    * - Routing and antenna violations of the logic after the stock flow
      - 0
      - 0
      -
      -
-     - routed logic, ci-13
+     - routed logic, ci-15
    * - Worst setup slack of the logic, slow and fast, 5 % derate (ns)
      - at least 0
-     - -1.568
+     - 0.490
      -
      -
-     - routed logic, ci-13, before the self-test change
+     - routed logic, ci-15
    * - Worst hold slack of the logic, slow and fast, 5 % derate (ns)
      - at least 0
-     - 0.091
+     - 0.139
      -
      -
-     - routed logic, ci-13
+     - routed logic, ci-15
    * - Least phase margin over the vtune span that calibration can leave (deg)
      - at least 55
-     - 61.32
-     - 56.58
-     - 63.68
-     - model, ci-13
+     - 61.53
+     - 56.92
+     - 60.13
+     - model, ci-15
    * - Frequency error over the loop's last ten cycles, worse channel (ppm)
      - at most 160
-     - 54.6
-     - 63.8
-     - 98.9
-     - schematic with extracted bank, runs lt1-tt, ls1-ss_hot, lf1-ff_cold
+     - 87.0
+     - 74.3
+     - 154.5
+     - schematic with extracted bank, ci-15
    * - Model's vtune load against the transistor loop's (%)
      - at most 10
-     - 28.43
-     -
-     -
-     - model and schematic with extracted bank, run lt1-tt
+     - 4.27
+     - 3.59
+     - 4.23
+     - model and schematic with extracted bank, ci-15
    * - Losses of lock in the drift cases, both channels and directions
      - 0
-     -
-     -
      - 0
-     - model on the schematic with extracted bank, ci-13
+     - 0
+     - 0
+     - model on the schematic with extracted bank, ci-15
+   * - Least phase margin along the drift cases (deg)
+     - at least 55
+     - 59.55
+     - 55.10
+     - 60.49
+     - model on the schematic with extracted bank, ci-15
+   * - 10 MHz supply tone pushing over the tuning gain
+     - at most 0.25
+     - 0.051
+     - 0.220
+     - 0.157
+     - schematic with extracted bank, ci-15
+   * - Tail current within 0.1 % from enable, hold high (us)
+     - at most 1.25
+     - 0.612
+     - 0.866
+     - 0.428
+     - schematic, ci-15
    * - Oscillator loop gain, band 15, at ss, 1.71 V, -40 C
      - at least 2.5
      -
      - 4.37
      -
-     - schematic with extracted bank, ci-12
+     - schematic with extracted bank, ci-15
    * - Lock window, reference ahead and divided clock ahead (ns)
      - 0.7 to 1.5
      - 0.746 / 0.746
      - 1.098 / 1.098
      - 0.840 / 0.840
-     - schematic, ci-13
+     - schematic, ci-15
+   * - Lock window at ss, 1.71 V, -40 C (ns)
+     - 0.7 to 1.5
+     -
+     - 1.449 / 1.449
+     -
+     - schematic, ci-15
    * - Loop filter zero resistance (kOhm)
      - 18 to 30
-     - 23.38
-     - 26.56
-     - 20.07
-     - schematic, ci-13
+     - 21.75
+     - 24.71
+     - 18.67
+     - schematic, ci-15
    * - Loop filter integrating capacitance (pF)
      - 38 to 60
      - 48.11
      - 54.16
      - 42.41
-     - schematic, ci-13
+     - schematic, ci-15
    * - VDD minus the vtune at which vt_hi rises (V)
      - 0.38 to 0.52
      - 0.432
      - 0.406
      - 0.458
-     - schematic, ci-13
+     - schematic, ci-15
    * - vtune at which vt_lo rises (V)
      - 0.38 to 0.52
      - 0.428
      - 0.399
      - 0.455
-     - schematic, ci-13
+     - schematic, ci-15
    * - Hysteresis of vt_hi and vt_lo (mV)
      - 20 to 80
      - 42.7 / 45.8
      - 48.5 / 59.6
      - 36.2 / 35.2
-     - schematic, ci-13
+     - schematic, ci-15
    * - Monitor flag toggles with vtune held
      - 0
      - 0
      - 0
      - 0
-     - schematic, ci-13
+     - schematic, ci-15
    * - Monitor supply current (uA)
      - at most 30
      - 15.8
      - 12.8
      - 19.8
-     - schematic, ci-13
+     - schematic, ci-15
 
-Supply pushing from the oscillator bench is -225.9 / -183.3 / -259.9 MHz/V at DC and 6.91 / 30.35 / 18.59 MHz/V
-for a 10 mV, 10 MHz supply tone with the tail gate filter in (tt / ss_hot / ff_cold, runs vco-tt2 and vco-corners,
-``signoff sim signoff/synth.toml vco`` on commit 08e2285, 2026-12-25 from 11:23 UTC, schematic with the extracted
-bank). The tone part is 0.053 / 0.220 / 0.157 of the tuning gain on the same band near vmid (130.4 / 137.9 /
-118.7 MHz/V), against the project's row of 0.25 (tone_pushing). The loop removes the DC part. The tail gate filter
-keeps the reference's share of VDD off the tail, and the varactor wells sit behind their own RC. What is left
-comes mostly from the tail's drain conductance, partly cancelled by the pfet pair's wells on VDD.
+Supply pushing from the oscillator bench in ci-15 is -225.8 / -183.3 / -259.9 MHz/V at DC and 6.91 / 30.35 /
+18.59 MHz/V for a 10 mV, 10 MHz supply tone with the tail gate filter in (tt / ss_hot / ff_cold, schematic with the
+extracted bank). The tone part is 0.051 / 0.220 / 0.157 of the tuning gain on the same band near vmid (134.8 /
+137.9 / 118.7 MHz/V), against the project's row of 0.25. The loop removes the DC part. The tail gate filter keeps
+the reference's share of VDD off the tail, and the varactor wells sit behind their own RC. What is left comes
+mostly from the tail's drain conductance, partly cancelled by the pfet pair's wells on VDD.
 
 Tuning voltage monitor
 ----------------------

@@ -189,9 +189,9 @@ with a failing case. The plan now carries every fix, and each fault has a test o
      - Built. The model bench calibrates at its corner, characterises the two calibrated bands again at the
        other end of temperature (and at tt at 1.71 and 1.89 V), moves the tables over 1 ms and counts losses of
        lock (row ``drift_losses``, every corner). The vtmon block has its own deck bench and rows, and the logic
-       bench has cases for the monitor's flags, the sticky bit and the recalibration they start. The least
-       phase margin along the ss_hot cold drift is below 55 degrees, with no row on it yet (item
-       ``drift-phase-margin`` in ``signoff/pending``).
+       bench has cases for the monitor's flags, the sticky bit and the recalibration they start. The row
+       drift_margin holds the least phase margin along every drift case at 55 degrees or more at every corner
+       (55.10 at ss_hot in ci-15).
    * - 24
      - The bias cell's flicker noise reaches the 3.9 mA tail through a 40:1 mirror. A small gate resistor adds
        its own noise and carries the start-up step onto the gate, and a large RC returned to vss ramps the tail

@@ -169,6 +169,15 @@ gaps of 0.21 um), and LVS failed with 28.25 um in the layout against 30 um in th
 corner of a bent body as half a square, so the ten corners took 1.75 um off. The lanes are now 5.115 um, which
 Magic reads as 29.99 um.
 
+Filter fault patch left on the old resistor line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In rehearsal ci-15 the planted filter resistor fault did not apply (``1 out of 1 hunk FAILED``), so signoff ended
+SIGNOFF FAIL with every row met. The filter's zero resistor had gone from l=22.65 to l=21.0 with new comment lines
+above it, and the patch still held the old line. The patch now holds the present line (commit 78ffc4c), every
+patch in ``tests/faults`` applies to a clean clone with ``patch --dry-run``, and on a patched copy the filter bench
+reads 10.37 kOhm at tt against 18 to 30 kOhm.
+
 Filter fault past its 60 minutes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1693,6 +1702,21 @@ picked characterisation runs the load decks on the 2.00 GHz channel's band alone
 above the 12 and 10 CPU-minutes aimed at, because the runs that their figures need, the oscillator runs above all,
 cost more than that by themselves. The runs and their figures are in ``doc/model.rst`` (Bench cost and Figures at
 tt).
+
+Whole run still over 45 minutes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Rehearsal ci-15 (commit a452675, clean clone, empty HOME, 8 cores, 2026-12-25 from 12:20 UTC) took 109.2 minutes
+and 733 CPU-minutes, after the cuts of the notes above and with the oscillator and start-up benches back in the
+rows. The synthesizer's rows took 88.6 minutes and were set by the three loop benches, which ended 86.6 to 88.6
+minutes in after 88 to 92 CPU-minutes each. With about 20 runnable tasks on 8 cores, each loop bench's
+characterisation started its decks one at a time, and its four 500 ns loops shared the cores with eleven others.
+The fault phase added 18.5 minutes, most of it the pump reference fault's model bench at three corners.
+
+Cause. The CPU time alone, 733 minutes, needs 92 minutes of 8 cores, twice the 45 minutes, before any ordering.
+The loop decks hold every block of the synthesizer for 500 ns at a 10 ps step, four decks a corner, and they
+are about 40 % of the total. Three recorded attempts (this note and the two above) cut the bench costs, and no
+further cut that keeps the plan's runs was found. The item ci-time stays in ``signoff/pending`` with these figures.
 
 Static phase deck at 29 CPU-seconds a sample
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

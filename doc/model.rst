@@ -1751,6 +1751,15 @@ oscillator's 1/f\ :sup:`3` part at 1 MHz falls by about 10 dB, to -106.1 dBc/Hz.
 figure, 12 dB above the white part. Its remaining sources are the bias reference itself: the reference diode and the
 reference amplifier's mirror loads give over 70 % of the tail current's noise at 10 kHz.
 
+The tail branch's feed gate is now filtered by 4 MOhm and 7.7 pF, a corner near 5 kHz, bypassed while hold is high.
+With the filter in, run noise-tt (``signoff sim signoff/synth.toml noise --corner tt --out build/w/noise-tt`` on
+commit 08e2285, 2026-12-25 from 11:26 UTC, schematic with the extracted bank) and rehearsal ci-15 both gave
+0.978 / 0.969 ps, -106.78 dBc/Hz at 1 MHz at the output and -105.86 dBc/Hz free-running, with a white part of
+3.06 rad\ :sup:`2` Hz and a flicker constant of 4.86e7 rad\ :sup:`2` Hz\ :sup:`2` (``noise.txt`` of the run). The
+filter moved the estimate by under 0.5 %. The bench takes each source's flicker constant from its excess at
+10 kHz and extends it as 1/f, so it sees the filter only at 10 kHz, where about half of the reference's noise
+amplitude still passes, and not the fall above it. The estimate therefore errs high for the reference's share.
+
 In the closed loop the pump and the oscillator now share the output. The pump leads below about 140 kHz (-98.3 dBc/Hz
 at 10 kHz, with its flicker noise raising the lowest decade) and from about 500 kHz to 28 MHz (-109.6 against
 -111.2 dBc/Hz at 1 MHz), and the two are within 0.3 dB between. The white part of the oscillator matches the plan's

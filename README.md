@@ -54,92 +54,80 @@ capacitance-only extraction, and every other block is its schematic. Each bench 
 figures need in its own run folder, and the model takes every parameter from the characterisation that its own
 bench made at that corner.
 
-Rehearsal ci-13 is a clean-clone `.ci/run` of commit 2299daa, started 2026-12-25 at 03:22 UTC with an empty HOME on
-the 8-core development machine. It had not finished when this was written: the table gives the figures of the
-benches that had ended by 04:40 UTC. The loop rows come from the loop bench's own runs on earlier commits with the
-same comparison (`doc/model.rst`, Comparison with the transistor loop), and they are marked so. Since 2299daa the
-self-test judges its stuck bits a cycle later and Start lasts 160 cycles, for the two failures that ci-13 showed
-(`doc/failures.rst`), so the model figures below are from Start at 124 cycles. ci-13's loop benches ran their four
-loops and then stopped, because the bench still saved C1 under the filter's old inner node name, which the precharge
-had made a port; the bench now reads the synthesizer's c1 net, checked on a 0.3 ns run of the same deck. ci-13 was
-stopped at 04:50 UTC, before its fault phase, with SIGNOFF FAIL on those three failures. Run loop-final-ss, the loop bench at ss_hot on
-the final loop bench and circuits (`signoff sim signoff/synth.toml loop --corner ss_hot` on commit 6b35b92, 2026-12-25
-from 04:50 UTC, alone on the machine, 17.9 minutes and 61.5 CPU-minutes, schematic with extracted bank), read 7.54 %
-on the phase step, 19.17 % on the frequency step, lock_ps 38.60 ps, 61.2 ppm over the last ten cycles, and the model's
-vtune load 28.46 % low (1.367 against 1.911 pF).
+Rehearsal ci-15 is a clean-clone `.ci/run` of commit a452675, started 2026-12-25 at 12:19:58 UTC with an empty
+HOME on the 8-core development machine. It ran for 109.2 minutes. Every row of the specification and every row of
+the project's own was met, and six of the seven planted faults were caught. The seventh, the filter resistor fault,
+did not apply, because its patch still held the filter's old resistor line, so the run ended SIGNOFF FAIL. The patch
+now holds the 21.0 um resistor (commit 78ffc4c). On a patched copy of that commit the filter bench reads 10.37 kOhm
+at tt against 18 to 30, and the fault phase alone was run again on a clean clone of the final commit (run ci-15f,
+Run time below). The tables give ci-15's figures.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
-| Lowest frequency covered (GHz) | at most 1.915 | 1.732 | 1.678 | 1.771 | schematic with extracted bank, ci-13 |
-| Highest frequency covered (GHz) | at least 2.005 | 2.144 | 2.111 | 2.155 | schematic with extracted bank, ci-13 |
-| Least overlap of adjacent bands (%) | at least 30 | 83.6 | 80.6 | 86.0 | schematic with extracted bank, ci-13 |
-| Loop bandwidth after trim, worse channel (MHz) | 1.5 to 2.5 | 1.848 | 1.890 | 1.773 | model, ci-13 |
-| Phase margin after trim (deg) | at least 55 | 61.39 | 58.00 | 63.81 | model, ci-13 |
-| Lock time, enable to 1 ppm (us) | at most 40 | 34.88 | 34.71 | 33.11 | model, ci-13 |
-| Self-test reading against the oscillator bench (%) | at most 0.5 | 0.010 | 0.012 | 0.011 | model, ci-13 |
-| Reference spur at 80 MHz (dBc) | at most -42 | -98.2 | -95.5 | -95.2 | schematic with extracted bank, ci-13 |
-| Static phase error, worst of 16 samples at three vtune levels (ps) | at most 60 | 34.6 | 37.5 | 28.0 | schematic, ci-13 |
-| Transistor loop holds lock, lock_ps (ps) | at most 150 | 40.46 | 38.96 | 79.78 | schematic with extracted bank, runs lt1-tt, ls1-ss_hot, lf1-ff_cold |
-| Model against transistors, phase step (%) | at most 20 | 4.86 | 6.61 | 1.51 | model and schematic with extracted bank, runs lt1-tt, ls1-ss_hot, lf1-ff_cold |
-| Model against transistors, frequency step (%) | at most 20 | 14.32 | 22.21 | 10.37 | model and schematic with extracted bank, runs lt1-tt, ls1-ss_hot, lf1-ff_cold |
-| Supply power in lock, N = 24 (mW) | at most 36 | 12.21 |  |  | schematic with extracted bank, run lt1-tt |
-| Failed cases of the logic bench, of 88 | 0 | 0 |  |  | register level, ci-13 |
-| Outputs unknown after reset, Icarus | 0 | 0 |  |  | register level, ci-13 |
-| Jitter, 10 kHz to 40 MHz, estimate without the reference source (ps) | at most 1.5 (stretch 1.2) | 0.981 |  |  | noise bench, model on the schematic with extracted bank, ci-13 |
-| Routing and antenna violations of the logic after the stock flow | 0 | 0 |  |  | routed logic, ci-13 |
-| Worst setup slack of the logic, slow and fast, 5 % derate (ns) | at least 0 | -1.568 |  |  | routed logic, ci-13, before the self-test change |
-| Worst hold slack of the logic, slow and fast, 5 % derate (ns) | at least 0 | 0.091 |  |  | routed logic, ci-13 |
-
-The runs lt1-tt (commit 0219df7, 2026-12-25 from 00:35 UTC), ls1-ss_hot (059b3fb, from 01:23 UTC) and lf1-ff_cold
-(fcd193b, from 02:00 UTC) are `signoff sim signoff/synth.toml loop --corner C` before the precharge was merged. The
-ss_hot and ff_cold runs had the pump's output capacitance in the model's load, which the model now leaves out: a
-replay of the model alone on ls1-ss_hot's transistor records without it read 18.72 % on the frequency step. The
-setup slack of ci-13 missed its row on a path from the self-test's pair counter to the calibration cause, which the
-self-test now ends in a register. The flow bench on the final logic (run flow-fix2, `signoff sim signoff/synth.toml
-flow` on commit 49ef271, 2026-12-25 from 04:35 UTC) gave 0 violations, 0.490 ns of setup slack and 0.139 ns of hold
-slack.
+| Lowest frequency covered (GHz) | at most 1.915 | 1.732 | 1.678 | 1.772 | model bench on the schematic with extracted bank, ci-15 |
+| Highest frequency covered (GHz) | at least 2.005 | 2.145 | 2.112 | 2.155 | model bench on the schematic with extracted bank, ci-15 |
+| Least overlap of adjacent bands (%) | at least 30 | 83.5 | 80.6 | 85.9 | model bench on the schematic with extracted bank, ci-15 |
+| Loop bandwidth after trim, worse channel (MHz) | 1.5 to 2.5 | 1.728 | 1.817 | 1.628 | model, ci-15 |
+| Phase margin after trim (deg) | at least 55 | 61.53 | 57.79 | 61.69 | model, ci-15 |
+| Lock time, enable to 1 ppm (us) | at most 40 | 34.91 | 35.14 | 33.79 | model, ci-15 |
+| Self-test reading against the oscillator bench (%) | at most 0.5 | 0.011 | 0.010 | 0.010 | model, ci-15 |
+| Reference spur at 80 MHz (dBc) | at most -42 | -93.2 | -91.6 | -92.4 | schematic with extracted bank, ci-15 |
+| Static phase error, worst of 16 samples at three vtune levels (ps) | at most 60 | 41.6 | 47.8 | 33.6 | schematic, ci-15 |
+| Transistor loop holds lock, lock_ps (ps) | at most 150 | 49.04 | 50.33 | 119.37 | schematic with extracted bank, ci-15 |
+| Model against transistors, phase step (%) | at most 20 | 2.72 | 6.06 | 2.11 | model and schematic with extracted bank, ci-15 |
+| Model against transistors, frequency step (%) | at most 20 | 11.48 | 10.99 | 5.44 | model and schematic with extracted bank, ci-15 |
+| Supply power in lock, N = 24 (mW) | at most 36 | 12.23 |  |  | schematic with extracted bank, ci-15 |
+| Failed cases of the logic bench | 0 | 0 |  |  | register level, ci-15 |
+| Outputs unknown after reset, Icarus | 0 | 0 |  |  | register level, ci-15 |
+| Jitter, 10 kHz to 40 MHz, estimate without the reference source (ps) | at most 1.5 (stretch 1.2) | 0.978 |  |  | noise bench, model on the schematic with extracted bank, ci-15 |
+| Routing and antenna violations of the logic after the stock flow | 0 | 0 |  |  | routed logic, ci-15 |
+| Worst setup slack of the logic, slow and fast, 5 % derate (ns) | at least 0 | 0.490 |  |  | routed logic, ci-15 |
+| Worst hold slack of the logic, slow and fast, 5 % derate (ns) | at least 0 | 0.139 |  |  | routed logic, ci-15 |
 
 The project adds rows of its own:
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
-| Least phase margin over the vtune span that calibration can leave (deg) | at least 55 | 61.32 | 56.58 | 63.68 | model, ci-13 |
-| Frequency error over the loop's last ten cycles, worse channel (ppm) | at most 160 | 54.6 | 63.8 | 98.9 | schematic with extracted bank, runs lt1-tt, ls1-ss_hot, lf1-ff_cold |
-| Model's vtune load against the transistor loop's (%) | at most 10 | 28.43 |  |  | model and schematic with extracted bank, run lt1-tt |
-| Losses of lock in the drift cases, both channels and directions | 0 | 0 |  | 0 | model on the schematic with extracted bank, ci-13 |
-| Oscillator loop gain, band 15, at ss, 1.71 V, -40 C | at least 2.5 |  | 4.37 |  | schematic with extracted bank, ci-12 |
-| Lock window, reference ahead and divided clock ahead (ns) | 0.7 to 1.5 | 0.746 / 0.746 | 1.098 / 1.098 | 0.840 / 0.840 | schematic, ci-13 |
-| Loop filter zero resistance (kOhm) | 18 to 30 | 23.38 | 26.56 | 20.07 | schematic, ci-13 |
-| Loop filter integrating capacitance (pF) | 38 to 60 | 48.11 | 54.16 | 42.41 | schematic, ci-13 |
-| VDD minus the vtune at which vt_hi rises (V) | 0.38 to 0.52 | 0.432 | 0.406 | 0.458 | schematic, ci-13 |
-| vtune at which vt_lo rises (V) | 0.38 to 0.52 | 0.428 | 0.399 | 0.455 | schematic, ci-13 |
-| Hysteresis of vt_hi and vt_lo (mV) | 20 to 80 | 42.7 / 45.8 | 48.5 / 59.6 | 36.2 / 35.2 | schematic, ci-13 |
-| Monitor flag toggles with vtune held | 0 | 0 | 0 | 0 | schematic, ci-13 |
-| Monitor supply current (uA) | at most 30 | 15.8 | 12.8 | 19.8 | schematic, ci-13 |
+| Least phase margin over the vtune span that calibration can leave (deg) | at least 55 | 61.53 | 56.92 | 60.13 | model, ci-15 |
+| Frequency error over the loop's last ten cycles, worse channel (ppm) | at most 160 | 87.0 | 74.3 | 154.5 | schematic with extracted bank, ci-15 |
+| Model's vtune load against the transistor loop's (%) | at most 10 | 4.27 | 3.59 | 4.23 | model and schematic with extracted bank, ci-15 |
+| Losses of lock in the drift cases, both channels and directions | 0 | 0 | 0 | 0 | model on the schematic with extracted bank, ci-15 |
+| Least phase margin along the drift cases (deg) | at least 55 | 59.55 | 55.10 | 60.49 | model on the schematic with extracted bank, ci-15 |
+| 10 MHz supply tone pushing over the tuning gain | at most 0.25 | 0.051 | 0.220 | 0.157 | schematic with extracted bank, ci-15 |
+| Tail current within 0.1 % from enable, hold high (us) | at most 1.25 | 0.612 | 0.866 | 0.428 | schematic, ci-15 |
+| Oscillator loop gain, band 15, at ss, 1.71 V, -40 C | at least 2.5 |  | 4.37 |  | schematic with extracted bank, ci-15 |
+| Lock window, reference ahead and divided clock ahead (ns) | 0.7 to 1.5 | 0.746 / 0.746 | 1.098 / 1.098 | 0.840 / 0.840 | schematic, ci-15 |
+| Lock window at ss, 1.71 V, -40 C (ns) | 0.7 to 1.5 |  | 1.449 / 1.449 |  | schematic, ci-15 |
+| Loop filter zero resistance (kOhm) | 18 to 30 | 21.75 | 24.71 | 18.67 | schematic, ci-15 |
+| Loop filter integrating capacitance (pF) | 38 to 60 | 48.11 | 54.16 | 42.41 | schematic, ci-15 |
+| VDD minus the vtune at which vt_hi rises (V) | 0.38 to 0.52 | 0.432 | 0.406 | 0.458 | schematic, ci-15 |
+| vtune at which vt_lo rises (V) | 0.38 to 0.52 | 0.428 | 0.399 | 0.455 | schematic, ci-15 |
+| Hysteresis of vt_hi and vt_lo (mV) | 20 to 80 | 42.7 / 45.8 | 48.5 / 59.6 | 36.2 / 35.2 | schematic, ci-15 |
+| Monitor flag toggles with vtune held | 0 | 0 | 0 | 0 | schematic, ci-15 |
+| Monitor supply current (uA) | at most 30 | 15.8 | 12.8 | 19.8 | schematic, ci-15 |
 
-The drift bench at ss_hot stopped in ci-13 in its case that calibrates at -40 C, where Start at 124 cycles left the
-first count window too low from 0 V. With Start at 160 cycles the model on that run's files calibrates and holds
-lock in both directions (`doc/failures.rst`). At tt the four ends (-40 C, 85 C, 1.71 V and 1.89 V) lost no lock in
-either direction, with 56.16 degrees of least margin, vtune at most 294 mV from vmid and the bandwidth between 1.42
-and 2.65 MHz along the paths. At ff_cold, drift to and from 85 C lost no lock, with 59.71 degrees of least margin
-and vtune at most 425 mV from vmid.
+The drift bench lost no lock at any corner in either direction. At tt the four ends (-40 C, 85 C, 1.71 V and
+1.89 V) kept 59.55 degrees of least margin, vtune at most 285 mV from vmid and the bandwidth between 1.35 and
+1.96 MHz along the paths. At ff_cold, drift to and from 85 C kept 60.49 degrees and vtune at most 500 mV from vmid.
+At ss_hot the least margin was 55.10 degrees (N = 25, drift to -40 C), and the warm drift from -40 C took vtune
+624 mV above vmid, 117 mV past the characterised window end (item drift-reach in `signoff/pending`). The row drift_margin
+was added after ci-15. It reads the drift bench's least margin (drift_pm_min_deg), which ci-15 printed at every
+corner, and run drift-ss (the drift bench at ss_hot on the final commit) checks it.
 
 The rows that are not met, and the parts not built, stand in `signoff/pending`. The loop bench judges the model
 on the loop's response to a step. Each channel's transistor loop runs held and stepped from the same preset state,
 the model runs the same four cases from that state, and each row compares the stepped run less the held one. The
-same runs give the load that the transistor loop shows on vtune. The pump's own gates on its output once added
-about 0.42 pF there, which the model left out. The dump follower and replica amplifier now have shorter input
-pairs, which leave about 0.16 pF at tt, and the model adds the pump's output capacitance to C2 at every vtune point.
-With that load the filter resistor came down from 23.5 to 21.9 kOhm at tt to keep the phase margin at ss_hot
-(`doc/failures.rst`).
+same runs give the load that the transistor loop shows on vtune, and the model counts the pump's own output
+capacitance in C2 beside the varactors (`doc/failures.rst`). The frequency error at ff_cold, 154.5 ppm against 160,
+comes from the N = 25 stepped run, whose held twin reads 87.5 ppm.
 
 Other figures from the oscillator bench in ci-12: oscillator gain 135.1 / 134.0 / 131.2 MHz/V near vmid on band 8
 (tt / ss_hot / ff_cold), vtune load 1.87 pF at 0.35 V and 0.83 pF at VDD - 0.35 V at tt, vtune ripple
 189 / 139 / 262 mV peak to peak, and tank swing 2.04 / 1.84 / 2.28 V peak to peak. The oscillator bench now runs
 band 8 alone for the supply pushing and its own tuning gain there. With the tail gate filter in and the varactor
-wells behind their RC, a 10 mV, 10 MHz supply tone pushes by 6.91 / 30.35 / 18.59 MHz/V, 0.053 / 0.220 / 0.157 of
-the tuning gain, where it was 61 to 72 % before, and the DC pushing is -225.9 / -183.3 / -259.9 MHz/V, which the
-loop removes (runs vco-tt2 and vco-corners, commit 08e2285, `doc/failures.rst`).
+wells behind their RC, a 10 mV, 10 MHz supply tone pushes by 6.91 / 30.35 / 18.59 MHz/V in ci-15, 0.051 / 0.220 /
+0.157 of the tuning gain, where it was 61 to 72 % before, and the DC pushing is -225.8 / -183.3 / -259.9 MHz/V,
+which the loop removes (`doc/failures.rst`).
 
 ![Tuning curves](doc/img/tuning.png)
 
@@ -205,22 +193,35 @@ benches do not queue behind them. A characterisation runs up to three decks at o
 only while the machine has a free core, the loop bench runs its four 500 ns loops at once, and every deck runs
 ngspice on one thread.
 
-Rehearsal ci-13 (commit 2299daa, clean clone, empty HOME, 8 cores, from 03:22 UTC) ran with 12 bench runs at a time,
-the loop bench's loops three at a time and the drift bench's ends on three decks in all. The model benches ended
-about 25 minutes in, the noise bench after 49.3 minutes and the drift bench at ff_cold after about 70. The load
-average stayed between 14 and 19. The loop benches' characterisations and open-loop passes took about 38 minutes,
-and their first three loops about 35 more, so with the fourth loop the rows ended about 90 minutes in, before a
-fault phase that still held the model bench's fault. ci-13 was stopped at 04:50 UTC, after its rows, so no whole
-wall or CPU time is given for it. The 45 minutes that a whole run must take are not met, and the item ci-time in
-`signoff/pending` stays open. Since ci-13 the loops run four at a time, the drift bench gives each end a deck, and
-the model bench's fault is left out of the fault phase.
+Rehearsal ci-15 (commit a452675, clean clone, empty HOME, 8 cores, from 12:19:58 UTC) took 109.2 minutes of wall
+time and 733 CPU-minutes (43623 s user and 387 s system, `/usr/bin/time -v` around `.ci/run`). Until about
+13:30 UTC two helpers' oscillator and divider decks shared the machine, at most two ngspice runs at a time. The build and unit tests took
+2 minutes, the bank's configuration 14 seconds, the synthesizer's rows 88.6 minutes and its fault phase
+18.5 minutes. The load average stayed near 20. The loop benches set the end of the rows:
 
-On a machine with 2 cores, expect about three times as long.
+| Bench, corner | Ended after (min) | Wall (min) | CPU (min) |
+|---|---|---|---|
+| loop, tt / ss_hot / ff_cold | 87.1 / 86.6 / 88.6 | 87.0 / 86.6 / 88.6 | 89.5 / 88.2 / 91.6 |
+| drift, tt / ss_hot / ff_cold | 88.4 / 62.8 / 70.4 | | |
+| noise, tt | 64.3 | 64.2 | 23.1 |
+| model, tt / ss_hot / ff_cold | 29.8 / 29.3 / 31.7 | 29.7 / 29.2 / 31.6 | 25.9 / 25.3 / 28.3 |
+| vco, tt / ss_hot / ff_cold | 29.4 / 29.2 / 31.4 | 15.1 / 14.8 / 14.5 | |
+| flow | 46.4 | 32.1 | |
+| logic | 14.3 | | |
+
+The wall and CPU minutes are those that each bench printed, and "ended after" counts from the start of the
+synthesizer's rows (12:22:03 UTC). The drift, vco, flow and logic benches print no CPU figure, and the deck benches
+(startup, lockwin, vtmon, filter, tank and the 48 static phase samples) print no time at all. The 45 minutes that a
+whole run must take are not met, and the item ci-time in `signoff/pending` stays open. The fault phase reran the
+model bench at three corners for the pump reference fault, which reads a model row, about 50 CPU-minutes.
+
+On a machine with 2 cores, 733 CPU-minutes take at least six hours, so the 120 minutes of CI need 8 cores.
 
 The model bench now characterises once for the range, the overlap, the loop model and the spur, the noise bench runs
-at tt alone, and `signoff run` no longer runs the spur or oscillator benches. The benches were run one at a time on
-the 8-core machine, with other work on it (load average about 9), each through `/usr/bin/time -v signoff sim
-signoff/synth.toml BENCH --corner C --out build/signoff/RUN`, on 2026-12-25. Every run was on the schematic with the
+at tt alone, and `signoff run` no longer runs the spur bench. The benches up to nc-1 were run one at a time on
+the 8-core machine, with other work on it (load average about 9), and the runs from startup-tt on side by side
+(load average 8 to 10), each through `/usr/bin/time -v signoff sim
+signoff/synth.toml BENCH --corner C --out build/signoff/RUN` (`build/w/RUN` from startup-tt on), on 2026-12-25. Every run was on the schematic with the
 extracted bank, and the benches of commits 9a89425 and 5823df1 are the same. base-model and base-spur are the old
 benches on bc46b69, for the check in `doc/model.rst`.
 
@@ -235,6 +236,14 @@ benches on bc46b69, for the check in `doc/model.rst`.
 | bm-ss | model, ss_hot | 5823df1 | 01:46 | 10.4 | 1266 |
 | bm-ff | model, ff_cold | 5823df1 | 01:58 | 10.5 | 1405 |
 | nc-1 | `make noise-corners`, noise at ss_hot then ff_cold | 695ef44 | 02:09 | 21.9 (13.3 and 8.5) | 2146 |
+| startup-tt | startup, tt | bias change over eb4b60b | 11:12 | 5.9 | 355 |
+| startup-ss | startup, ss_hot | bias change over eb4b60b | 11:19 | 5.2 | 311 |
+| vco-tt2 | vco, tt | 08e2285 | 11:23 | 2.1 | 185 |
+| vco-corners | vco, ss_hot and ff_cold side by side | 08e2285 | 11:26 | 2.6 | 424 |
+| startup-ff | startup, ff_cold | 08e2285 | 11:26 | 9.1 | 470 |
+| noise-tt | noise, tt | 08e2285 | 11:26 | 13.8 | 1255 |
+| loop-tt | loop, tt | 08e2285 | 11:26 | 38.8 | 5506 |
+| loop-ff_cold | loop, ff_cold | 08e2285 | 11:26 | 40.1 | 5832 |
 
 ## Files
 
