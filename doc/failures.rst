@@ -1861,3 +1861,25 @@ In the first sensitivity deck the dividers driven hardest sat with both outputs 
 perfectly matched circuit from a balanced operating point has nothing to break its symmetry, while the weakly driven
 ones were pushed off it by their free-running mode. The run read those amplitudes as failures. Every divider in the
 benches now gets a 100 ps current pulse of 0.5 mA on one output at 0.2 ns.
+
+Clock multiplexer and varactor switches
+---------------------------------------
+
+One pull-down stack gave the two inputs different duties
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first dclk_mux had one series nfet pair in its output NAND, 4/0.15 um each, with the dclk2 gate's output on the
+top device. At ss_hot and 2.2 GHz dclk's duty was 51.53 % with core low and 49.08 % with core high, from the same
+50.11 % input, and the rise delay 128.1 against 143.4 ps, most likely because the selected clock switched the top
+device in one mode and the bottom one in the other, where the output must also charge the node between the two
+(scratch run try_mux_ss_hot, uncommitted tree before commit 8da4edc, 2026-12-25 about 14:24 UTC). The pull-down is now
+two stacks of 2 um devices in opposite order, and the duties read 49.94 and 49.90 % (run dclkmux-1).
+
+Standard-threshold switches left 3.3 kOhm at vmid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first varactor_switch had a transmission gate of a 4/0.15 um nfet_01v8 and an 8/0.15 um pfet_01v8. It read 3306
+Ohm at vmid at ss_hot and 2030 Ohm at tt, since body effect raises both thresholds with the channel at VDD/2 and
+leaves each device little drive there (scratch runs try_switch, uncommitted tree before commit 8da4edc, 2026-12-25
+about 14:21 UTC). Three times the width read 1043 Ohm at ss_hot. Low-threshold devices, an 8/0.15 um nfet_01v8_lvt and
+a 16/0.35 um pfet_01v8_lvt, read at most 716 Ohm over the window at ss_hot with 9.2 fF off (run dclkmux-1).
