@@ -42,8 +42,8 @@ Start, so the first count window sees C1 settled. The model starts C1 and vtune 
 judges the model on the loop's step responses, held and stepped runs from the same preset state, and the drift
 bench runs every drift case in both directions with each corner's monitor trips. The oscillator tail's feed is
 filtered below about 5 kHz and bypassed while the logic holds vtune, and the varactor wells sit behind their own RC,
-so a 10 MHz supply tone pushes the oscillator by at most 0.22 of its tuning gain. The 4 GHz mode's core, bank and
-quadrature divider are built as schematics, and its loop is not built yet. Every row that is not met yet, and every
+so a 10 MHz supply tone pushes the oscillator by at most 0.22 of its tuning gain. The 4 GHz mode's core, bank,
+quadrature divider, clock multiplexer and varactor switch are built as schematics, and its loop is not built yet. Every row that is not met yet, and every
 part not built, is listed in `signoff/pending`.
 
 ## Results
@@ -178,6 +178,7 @@ targets each run one bench or sweep:
 | `make crossings` | Each block's shortest bench once at the crossing corners, outside CI (`doc/crossings.rst`) |
 | `make vco4` | The 4 GHz core with its coil and a centring pair at tt, ss_cold and ss_hot (tuning, loop gain, temperature drift), and the 4 GHz bank's end bands and Q at those corners and ff_cold, outside CI |
 | `make div2iq` | The 4 GHz mode's divider by 2 at tt, ss_hot and ff_cold: input sensitivity and self-resonance, and the quadrature and duty on the 4 GHz core at its outputs and at the I and Q buffers' outputs, outside CI |
+| `make dclkmux` | The 4 GHz mode's clock multiplexer at 2.2 GHz from either input at ss_hot, and the varactor switch's on resistance and off capacitance at tt, ss_hot and ff_cold, outside CI |
 | `make logic` | The logic bench |
 | `make plots` | The plots in `doc/img/` from the last runs of the targets above (it needs matplotlib, which the tests do not install) |
 
@@ -268,6 +269,7 @@ benches on bc46b69, for the check in `doc/model.rst`.
 | `benches/crossings/` | The crossing corners and the runner of `make crossings` |
 | `benches/vco4/` | The 4 GHz core and bank benches, run by `make vco4` |
 | `benches/div2iq/` | The quadrature divider's benches, run by `make div2iq` |
+| `benches/dclkmux/` | The clock multiplexer's and varactor switch's benches, run by `make dclkmux` |
 | `benches/divider/`, `benches/pump/` | Block benches used while designing |
 | `benches/behavioural/` | Behavioural stand-ins used to close the loop first; never part of the IP |
 | `tools/measure/` | C++ measurement tool (phase error, frequency, band coverage) |
