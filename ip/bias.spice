@@ -71,7 +71,7 @@ xmvbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80.8 l=0.5 nf=16 ad=11.716 as=13
 xmvbpoff vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls vbp to vdd when off
 
 * Tail gate filter
-* The filter sits at the gate of the long feed nfet (vbpf), not on vbp, so vbp stays a 200 uA diode: the
+* The filter sits at the gate of the long feed nfet (vbpf), not on vbp, so vbp stays a 200 uA diode. The
 * oscillator's start-up step reaches vbpf only through the feed's gate-drain overlap (about 30 fF against 7.7 pF),
 * and a supply tone moves vbp with VDD while the feed current, and so the tail's Vsg, stays put. Above the corner
 * the reference's flicker noise and its share of VDD no longer reach the tail. The corner sits near 5 kHz, far
@@ -86,7 +86,7 @@ xcvbpf vss vbpf vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=6 ad=8.7 as=10.15 p
 * Filter bypass while hold is high
 * While the logic holds vtune (start, band search, trim) the switch joins vbpf to the diode, so the filter capacitor
 * charges from the diode's 50 uA and settles with the diode's 1/gm before the first count window. It opens when
-* the loop closes. A transmission gate, because vbpf sits near 0.8 V where either half alone is weak at ss; the
+* the loop closes. A transmission gate, because vbpf sits near 0.8 V where either half alone is weak at ss. The
 * two halves' channel charges are of opposite sign and partly cancel as hold falls.
 xmholdinvn holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
 xmholdinvp holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum inverter
