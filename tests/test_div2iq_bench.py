@@ -256,3 +256,16 @@ def test_edge_rate_of_known_waves():
         bench.edge_rate(record, fast, 0.9, 25e-9)
     with pytest.raises(Failure, match="does not match"):
         bench.edge_rate(record, fast[:-2], 0.9, 8e-9)
+
+
+def test_departure_in_either_order():
+    print("div2iq test: the departure that the quadrature rows judge, in both orders")
+    assert bench.departure([0.474, 0.515], 0.5) == pytest.approx(0.026)
+    assert bench.departure([0.515, 0.474], 0.5) == pytest.approx(0.026)
+    assert bench.departure([-1.6, 0.7], 0.0) == pytest.approx(1.6)
+    assert bench.departure([0.7, -1.6], 0.0) == pytest.approx(1.6)
+    assert bench.departure([1.6, -0.7], 0.0) == pytest.approx(1.6)
+    with pytest.raises(Failure):
+        bench.departure([], 0.5)
+    with pytest.raises(Failure):
+        bench.departure([0.5, float("inf")], 0.5)

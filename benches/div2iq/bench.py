@@ -199,6 +199,11 @@ def farthest(values, centre):
     return max(values, key=lambda value: abs(value - centre))
 
 
+def departure(values, centre):
+    """The largest distance of any value from centre."""
+    return abs(farthest(values, centre) - centre)
+
+
 def fine_grid(low, high, count=FINE_COUNT):
     """count amplitudes evenly between low (failed) and high (divided), high included and low left out."""
     if not 0 <= low < high or count < 1:
@@ -413,10 +418,12 @@ def run_core(folder, corner, vdd, header, netlist, buffers, slots):
         print(f"lo_lag_n_deg = {cmos['lag_n']:.2f}")
         errors = [quadrature_error(cmos["lag"]), quadrature_error(cmos["lag_n"])]
         print(f"quadrature_error_deg = {farthest(errors, 0.0):.2f}")
+        print(f"phase_error_deg = {departure(errors, 0.0):.3f}")
         duties = [cmos["duty_i"], cmos["duty_i_n"], cmos["duty_q"], cmos["duty_q_n"]]
         for name, value in zip(("i_p", "i_n", "q_p", "q_n"), duties):
             print(f"duty_{name}_pct = {100 * value:.2f}")
         print(f"duty_worst_pct = {100 * farthest(duties, 0.5):.2f}")
+        print(f"duty_error_pct = {100 * departure(duties, 0.5):.3f}")
         print(f"buffers_ma = {result['buffers_ma']:.3f}")
         silent = done["silent"]
         print(f"self_buffered_ghz = {silent['frequency'] / 1e9:.4f}")
