@@ -178,6 +178,7 @@ targets each run one bench or sweep:
 | `make crossings` | Each block's shortest bench once at the crossing corners, outside CI (`doc/crossings.rst`) |
 | `make vco4` | The 4 GHz core with its coil and a centring pair at tt, ss_cold and ss_hot (tuning, loop gain, temperature drift), and the 4 GHz bank's end bands and Q at those corners and ff_cold, outside CI |
 | `make div2iq` | The 4 GHz mode's divider by 2 at tt, ss_hot and ff_cold: input sensitivity and self-resonance, and the quadrature and duty on the 4 GHz core at its outputs and at the I and Q buffers' outputs, outside CI |
+| `make div2iq-mismatch` | 16 seeded mismatch samples of the divider and I and Q buffers on the 4 GHz core at tt, ss_hot and ff_cold, for the quadrature rows, outside CI (`benches/div2iq/mismatch.toml`) |
 | `make logic` | The logic bench |
 | `make plots` | The plots in `doc/img/` from the last runs of the targets above (it needs matplotlib, which the tests do not install) |
 
