@@ -73,6 +73,13 @@ ff_cold, one run at a time, each in its own folder under ``build/div2iq``. The c
 synthesizer's configuration for its corners, and lives beside the bench, so CI does not run it. Set
 ``DIV2IQ_CORNERS`` or ``DIV2IQ_BENCHES`` to run fewer. A whole run takes about 11 minutes on a loaded machine.
 
+``make div2iq-mismatch`` runs the bench ``iq`` under ``benches/div2iq/mismatch.toml`` with 16 seeded mismatch
+samples at each corner of ``DIV2IQ_MISMATCH_CORNERS`` (tt, ss_hot and ff_cold unless you set it), three samples
+at a time, each corner in its own folder under ``build/div2iq_mismatch``. Sample n uses seed n at every corner. The
+configuration holds sampled copies of the quadrature_error and quadrature_duty rows with the same limits, which read
+``phase_error_deg`` (the larger departure of lo_lag_deg and lo_lag_n_deg from 90 degrees) and ``duty_error_pct``
+(the largest departure of the four CMOS duties from 50 %). One corner takes about 8 minutes.
+
 The bench ``div2iq`` drives six dividers in one deck from ideal differential sines at 0.5 V common mode through their
 own input coupling, at amplitudes of 10 to 320 mV (differential peak), at 3.4, 3.9 and 4.4 GHz. A divider divides
 correctly when, from 8 to 20 ns, both I and Q rise once every two input periods, each period within 1 %. A second
@@ -112,6 +119,9 @@ dclk4.
      - Lag of lo_q_p behind lo_i_p and of lo_q_n behind lo_i_n, and the larger error from 90 degrees
    * - duty_i_p_pct ... duty_q_n_pct, duty_worst_pct
      - Duty of each CMOS output, and the one farthest from 50 %
+   * - phase_error_deg, duty_error_pct
+     - The larger of the two lags' departures from 90 degrees, and the worst duty's departure from 50 %, which the
+       quadrature rows judge
    * - buffers_ma
      - Supply current of the two buffers
    * - self_buffered_ghz, dclk4_silent_ghz
@@ -198,11 +208,67 @@ corner, against the 1.5 degrees allowed under mismatch. The duty at the CMOS out
 ff_cold corner leaves 0.4 points of the 3 % allowed before mismatch. Both outputs of each buffer sit low together
 while the divider's own duty is 50.00 %, so the offset arises inside the buffer, whose output P/N ratio was trimmed
 on the 2 GHz tank's sine, where it reads 48.2 to 51.6 % over its corners (see Design failures, LO buffer lost cycles
-at slow and cold). A trim of the I and Q buffers' own drivers is the likely next step if the mismatch samples miss the row.
+at slow and cold). Under mismatch both rows are missed, as the next section shows.
 
 The divider loads each tank node with about 25 fF (a small-signal run at 4 GHz), which the core bench's centring
 pair and capbank4's margins leave out. Across a 1.6 pF tank that should lower the core by about 15 MHz, which was not
 measured.
+
+Mismatch
+--------
+
+The figures below come from the schematic with the kit's mismatch models switched on for every device of the core,
+the bias cell, the divider and both buffers, 16 samples at each corner (seeds 1 to 16). Run iqmm-tt was
+``signoff sim benches/div2iq/mismatch.toml iq --corner tt -j 3`` on commit 60684a1, 2026-12-25 from 14:21:09 to
+14:29:16 UTC. Run iqmm-ff was the same at ff_cold, from 14:29:27 to 14:36:46 UTC, and run iqmm-ss the same at
+ss_hot with two samples at a time, from 14:36:51 to 14:45:32 UTC. The spread is the sample standard deviation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure over 16 samples
+     - tt (iqmm-tt)
+     - ss_hot (iqmm-ss)
+     - ff_cold (iqmm-ff)
+   * - phase_error_deg, least to worst (limit 1.5)
+     - 0.375 to 4.945
+     - 0.259 to 4.492
+     - 0.418 to 4.032
+   * - phase_error_deg, spread
+     - 1.52
+     - 1.51
+     - 1.17
+   * - Samples over 1.5 degrees
+     - 11
+     - 11
+     - 9
+   * - duty_error_pct, least to worst (limit 3)
+     - 1.707 to 2.477
+     - 0.595 to 1.522
+     - 2.655 to 3.155
+   * - duty_error_pct, spread
+     - 0.215
+     - 0.254
+     - 0.140
+   * - Samples over 3 %
+     - 0
+     - 0
+     - 4
+   * - Lag of Q behind I at the divider (degrees)
+     - 89.07 to 90.99
+     - 88.87 to 91.06
+     - 89.26 to 90.86
+   * - Lag at the CMOS outputs, lo_i_p to lo_q_p and lo_i_n to lo_q_n (degrees)
+     - 85.58 to 91.71, 85.06 to 94.30
+     - 86.11 to 91.50, 85.51 to 94.14
+     - 86.64 to 91.29, 85.97 to 93.35
+
+The quadrature_error row is missed at every corner, in 9 to 11 samples of 16, worst in sample 16 at tt (4.945
+degrees) and ff_cold (4.032) and in sample 11 at ss_hot (4.492). The quadrature_duty row is met at tt and ss_hot and
+missed at ff_cold in samples 3, 9, 11 and 12 (worst 3.155 % in sample 3, lo_q_n at 46.85 %). The divider itself
+stays within 1.13 degrees of quadrature in every sample, so most of the phase error arises in the two lo_buffers.
+The duty error is the buffer's nominal offset (47.40 % at ff_cold) widened by mismatch. See Design failures,
+Quadrature divider, for the cause found. No circuit was changed.
 
 Dead-band check
 ---------------
@@ -218,9 +284,11 @@ count alone, which supports the plan's dead-band test by slope, since none of th
 What was not run
 ----------------
 
-No mismatch sample was run, so the quadrature_error and quadrature_duty rows, which take the worst of 16 samples at
-every corner, are not judged by these figures, and the bench named iq here is the nominal run only. The core ran at
-band 8 and vmid alone, and the divider was not run on the core's end bands. The sensitivity decks load each output
-with a fixed 13 fF, and the divider was not run from the tank with the 2 GHz core's idle path, dclk_mux or the
-prescaler on dclk4. Nothing was run at ss_cold, the crossing corners, a supply other than each corner's own, or with
-noise, and the divider's phase noise is not estimated. The divider is a schematic and has not been drawn.
+The mismatch samples ran on the schematic only, on the core at band 8 and vmid, with seeds 1 to 16 and no other draw.
+The quadrature rows are judged there by ``make div2iq-mismatch`` outside CI, because the 4 GHz mode has no
+configuration that includes its locked limits yet. Every block is sampled at once, so the shares of the divider and
+of the buffers come from the lags at their outputs, and only one sample (16 at tt) was probed inside the buffers. The
+core ran at band 8 and vmid alone, and the divider was not run on the core's end bands. The sensitivity decks load
+each output with a fixed 13 fF, and the divider was not run from the tank with the 2 GHz core's idle path, dclk_mux
+or the prescaler on dclk4. Nothing was run at ss_cold, the crossing corners, a supply other than each corner's own,
+or with noise, and the divider's phase noise is not estimated. The divider is a schematic and has not been drawn.

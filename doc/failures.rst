@@ -1861,3 +1861,25 @@ In the first sensitivity deck the dividers driven hardest sat with both outputs 
 perfectly matched circuit from a balanced operating point has nothing to break its symmetry, while the weakly driven
 ones were pushed off it by their free-running mode. The run read those amplitudes as failures. Every divider in the
 benches now gets a 100 ps current pulse of 0.5 mA on one output at 0.2 ns.
+
+Buffer mismatch skewed the quadrature by up to 5 degrees
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 16 seeded mismatch samples of the iq bench on the schematic, the I to Q phase at the CMOS outputs departed from
+90 degrees by up to 4.945 degrees at tt (run iqmm-tt, commit 60684a1, 2026-12-25 14:21 UTC) and 4.032 at ff_cold
+(run iqmm-ff, 14:29 UTC) and 4.492 at ss_hot (run iqmm-ss, 14:36 UTC), against the 1.5 degrees of
+quadrature_error, while the divider's own outputs stayed within 1.13 degrees. Sample 16 at tt was rerun from its own deck and seed with the buffers' inner nodes written out (run
+iqmm-diag16, 14:37 UTC, a scratch copy of the deck that was not committed), and it gave the same 85.58 and 85.06
+degrees. The lag of Q behind I was 90.01 degrees at the divider, 90.19 at the CML outputs and 90.87 at the inputs of
+the first inverters, then 86.97 after the self-biased first inverters with their keeper and 84.74 after the second
+stage. The skew therefore comes from the delay mismatch of the buffers' CMOS stages, whose devices are all 0.15 um
+long, on the slow edge that the 34 fF coupling gives the first inverter. At 1.94 GHz a degree is 1.43 ps, so the
+two buffers differ by about 7 ps.
+
+No circuit was changed, because lo_buffer also serves the 2 GHz mode, where its sizes and P/N trim are judged at
+every corner. By the square-root area rule, cutting the spread threefold needs about ten times the area in those
+stages, which would be a separate buffer for I and Q with its own trim. Note that the divider alone spreads the
+phase by a sigma of 0.49 degrees at tt, so it needs a share of the budget too. At ff_cold the same runs miss
+quadrature_duty in four samples (worst 3.155 %, lo_q_n at 46.85 %), because the buffer's nominal duty there is
+already 47.40 % and mismatch adds about 0.14 points of spread, so that buffer also needs its P/N retrimmed on the
+4 GHz outputs.
