@@ -112,7 +112,8 @@ The drift bench lost no lock at any corner in either direction. At tt the four e
 At ss_hot the least margin was 55.10 degrees (N = 25, drift to -40 C), and the warm drift from -40 C took vtune
 624 mV above vmid, 117 mV past the characterised window end (item drift-reach in `signoff/pending`). The row drift_margin
 was added after ci-15. It reads the drift bench's least margin (drift_pm_min_deg), which ci-15 printed at every
-corner, and run drift-ss (the drift bench at ss_hot on the final commit) checks it.
+corner. Run drift-ss (`signoff sim signoff/synth.toml drift --corner ss_hot` with the row in, from 14:17 UTC,
+26 minutes and 1838 CPU-seconds) read the row as met at 55.1 degrees.
 
 The rows that are not met, and the parts not built, stand in `signoff/pending`. The loop bench judges the model
 on the loop's response to a step. Each channel's transistor loop runs held and stepped from the same preset state,
