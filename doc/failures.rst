@@ -176,7 +176,10 @@ In rehearsal ci-15 the planted filter resistor fault did not apply (``1 out of 1
 SIGNOFF FAIL with every row met. The filter's zero resistor had gone from l=22.65 to l=21.0 with new comment lines
 above it, and the patch still held the old line. The patch now holds the present line (commit 78ffc4c), every
 patch in ``tests/faults`` applies to a clean clone with ``patch --dry-run``, and on a patched copy the filter bench
-reads 10.37 kOhm at tt against 18 to 30 kOhm.
+reads 10.37 kOhm at tt against 18 to 30 kOhm. Run ci-15f (``signoff run signoff/synth.toml --only faults`` on a
+clean clone of 78ffc4c, from 14:12 UTC) applied the patch and missed the row at all three corners (8.75 to
+11.99 kOhm), but judged no fault, because the clean rows that the fault phase compares against, run afresh with
+``--only``, did not finish within signoff's 60 minutes. A whole run after the fix was not made.
 
 Filter fault past its 60 minutes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

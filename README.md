@@ -59,8 +59,11 @@ HOME on the 8-core development machine. It ran for 109.2 minutes. Every row of t
 the project's own was met, and six of the seven planted faults were caught. The seventh, the filter resistor fault,
 did not apply, because its patch still held the filter's old resistor line, so the run ended SIGNOFF FAIL. The patch
 now holds the 21.0 um resistor (commit 78ffc4c). On a patched copy of that commit the filter bench reads 10.37 kOhm
-at tt against 18 to 30, and the fault phase alone was run again on a clean clone of the final commit (run ci-15f,
-Run time below). The tables give ci-15's figures.
+at tt against 18 to 30. Run ci-15f, `signoff run signoff/synth.toml --only faults` on a clean clone of 78ffc4c from
+14:12 UTC, applied the patch, and its fault run missed filter_resistance at all three corners (8.75 to 11.99 kOhm).
+That run first reruns the rows that the faults compare against, three loop benches among them, and they did not
+finish within signoff's 60 minutes, so ci-15f judged no fault. The whole `.ci/run` was not repeated on the final
+commit. The tables give ci-15's figures.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
