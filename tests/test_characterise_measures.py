@@ -736,3 +736,39 @@ def test_pump_job_refuses_a_bad_output_capacitance(loads):
     job = bench.pump_job(PumpSetup())
     with pytest.raises(Failure, match="output capacitance"):
         job.read(Path("unused"), pump_log(loads), {})
+
+
+def test_block_corner_from_signoff(tmp_path, monkeypatch):
+    print("block corner: signoff's header, netlist, supply and corner are taken as given")
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* corner\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    folder, corner, vdd, got_header, got_netlist = bench.block_corner(tmp_path / "run", ("bias",), ("bias",))
+    assert (corner, vdd, got_header, got_netlist) == ("ss_hot", 1.71, header, netlist)
+    assert folder.is_dir()
+
+
+@pytest.mark.parametrize("vdd, cells, match", [("", ("bias",), "SIGNOFF_VDD"), ("1.8 V", ("bias",), "SIGNOFF_VDD"),
+                                               ("1.8", ("nocell",), "nocell.spice is missing")])
+def test_block_corner_fails_on_a_bad_environment(tmp_path, monkeypatch, vdd, cells, match):
+    print(f"block corner: supply {vdd!r} with cells {cells} must fail")
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* corner\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    with pytest.raises(bench.Failure, match=match):
+        bench.block_corner(tmp_path / "run", ("bias",), cells)
+
+
+def test_block_corner_without_signoff_or_kit(tmp_path, monkeypatch):
+    print("block corner: no signoff header and no PDK_ROOT must fail")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(bench.Failure, match="PDK_ROOT"):
+        bench.block_corner(tmp_path / "run", ("bias",), ("bias",))

@@ -468,6 +468,38 @@ def parse_points(text, bands):
     return plan, every if load is None else load
 
 
+def block_corner(folder, leaves, cells):
+    """Run folder, corner, supply, header and leaf netlist of a block bench outside the synthesizer's leaves.
+
+    signoff's environment gives them. Without it the typical corner is written into folder with the given leaves as
+    the netlist. Every file in cells must exist.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if header and netlist:
+        try:
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError):
+            raise Failure("signoff set a header but no readable SIGNOFF_VDD") from None
+        corner = os.environ.get("SIGNOFF_CORNER") or "corner"
+        header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    else:
+        pdk = os.environ.get("PDK_ROOT")
+        if not pdk:
+            raise Failure("PDK_ROOT is not set, and signoff gave no header")
+        library = Path(pdk) / "sky130A/libs.tech/combined/sky130.lib.spice"
+        corner, vdd = "tt", 1.8
+        header = folder / "header.spice"
+        header.write_text(f"* typical corner\n.lib {library} tt\n.temp 27\n.param vdd=1.8\n")
+        netlist = folder / "netlist.spice"
+        netlist.write_text("".join((ROOT / "ip" / f"{leaf}.spice").read_text() + "\n" for leaf in leaves))
+    for path in (header, netlist, *(ROOT / "ip" / f"{cell}.spice" for cell in cells)):
+        if not path.exists():
+            raise Failure(f"{path} is missing")
+    return folder, corner, vdd, header, netlist
+
+
 class Setup:
     """Corner, supply, header, leaf netlist and run folder."""
 

@@ -215,33 +215,8 @@ def fine_grid(low, high, count=FINE_COUNT):
 
 def setup():
     """Header, netlist, supply and run folder from signoff, or the typical corner without it."""
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "div2iq" / "tt").resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if header and netlist:
-        try:
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except (KeyError, ValueError):
-            raise Failure("signoff set a header but no readable SIGNOFF_VDD") from None
-        corner = os.environ.get("SIGNOFF_CORNER") or "corner"
-        header = Path(header).resolve()
-        netlist = Path(netlist).resolve()
-    else:
-        pdk = os.environ.get("PDK_ROOT")
-        if not pdk:
-            raise Failure("PDK_ROOT is not set, and signoff gave no header")
-        library = Path(pdk) / "sky130A/libs.tech/combined/sky130.lib.spice"
-        corner, vdd = "tt", 1.8
-        header = folder / "header.spice"
-        header.write_text(f"* typical corner\n.lib {library} tt\n.temp 27\n.param vdd=1.8\n")
-        netlist = folder / "netlist.spice"
-        netlist.write_text("".join((ROOT / "ip" / f"{cell}.spice").read_text() + "\n"
-                                   for cell in ("bias", "lo_buffer")))
-    cells = [ROOT / "ip" / f"{cell}.spice" for cell in ("div2iq", "coil4", "vco4_core", "capbank4")]
-    for path in (header, netlist, *cells):
-        if not path.exists():
-            raise Failure(f"{path} is missing")
-    return folder, corner, vdd, header, netlist
+    return fixture.block_corner(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "div2iq" / "tt",
+                                ("bias", "lo_buffer"), ("div2iq", "coil4", "vco4_core", "capbank4"))
 
 
 def fields(name, header, netlist, vdd, run):
