@@ -379,7 +379,7 @@ hold slack are the project's own, and the items that are not met stand in ``sign
      - 80.6
      - 85.9
      - model bench on the schematic with extracted bank, ci-15
-   * - Loop bandwidth after trim, worse channel (MHz)
+   * - Loop bandwidth after trim, open-loop unity-gain frequency, worse channel (MHz)
      - 1.5 to 2.5
      - 1.728
      - 1.817
@@ -403,7 +403,7 @@ hold slack are the project's own, and the items that are not met stand in ``sign
      - 0.010
      - 0.010
      - model, ci-15
-   * - Reference spur at 80 MHz (dBc)
+   * - Reference spur at 80 MHz, detector, pump and filter without the lock window (dBc)
      - at most -42
      - -93.2
      - -91.6

@@ -23,7 +23,7 @@ and reads fcounter three cycles after the gate closes.
      - Cycles
    * - Start
      - ``en`` high, ``hold`` high at vmid, C1 precharged to vset
-     - 124
+     - 160
    * - Band search
      - For bits 3 to 0, set the bit and count a window. The bit is kept while the count exceeds 320 N - 40. Every
        window is also checked against the divided count.

@@ -185,9 +185,11 @@ varactor load at all five points. The runs at the window's ends go on beside the
 The bench then runs ``model run`` on ``calibration.txt`` from enable, on both channels, and the detector, pump and
 filter in lock (``benches/model/lock.cir``) at the band and trim code that the model's logic chose for N = 24. The
 lock deck's varactor load and the spur's oscillator gain are read from ``params.txt`` at the lock vtune. Its lock
-run settles for 12 reference cycles before the 8-cycle window in which the ripple is read. The bench
-prints ``f_low_ghz``, ``f_high_ghz`` and ``overlap_pct``, every figure of ``model run`` below, and ``spur_dbc``
-with ``spur_ripple_uv``, ``spur_kvco_mhz_per_v``, ``spur_vtune_v``, ``spur_load_pf`` and ``spur_static_offset_ps``.
+run settles for 12 reference cycles before the 8-cycle window in which the ripple is read. The lock window, which also
+samples up and dn in the synthesizer, is not in this deck, so the figure leaves out the ripple that its load adds.
+The bench prints ``f_low_ghz``, ``f_high_ghz`` and ``overlap_pct``, every figure of ``model run`` below, and
+``spur_dbc`` with ``spur_ripple_uv``, ``spur_kvco_mhz_per_v``, ``spur_vtune_v``, ``spur_load_pf`` and
+``spur_static_offset_ps``.
 If the logic leaves the picked band in the model, the run fails at the first use of a band that is held at vmid
 only.
 

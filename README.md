@@ -70,11 +70,11 @@ commit. The tables give ci-15's figures.
 | Lowest frequency covered (GHz) | at most 1.915 | 1.732 | 1.678 | 1.772 | model bench on the schematic with extracted bank, ci-15 |
 | Highest frequency covered (GHz) | at least 2.005 | 2.145 | 2.112 | 2.155 | model bench on the schematic with extracted bank, ci-15 |
 | Least overlap of adjacent bands (%) | at least 30 | 83.5 | 80.6 | 85.9 | model bench on the schematic with extracted bank, ci-15 |
-| Loop bandwidth after trim, worse channel (MHz) | 1.5 to 2.5 | 1.728 | 1.817 | 1.628 | model, ci-15 |
+| Loop bandwidth after trim, open-loop unity-gain frequency, worse channel (MHz) | 1.5 to 2.5 | 1.728 | 1.817 | 1.628 | model, ci-15 |
 | Phase margin after trim (deg) | at least 55 | 61.53 | 57.79 | 61.69 | model, ci-15 |
 | Lock time, enable to 1 ppm (us) | at most 40 | 34.91 | 35.14 | 33.79 | model, ci-15 |
 | Self-test reading against the oscillator bench (%) | at most 0.5 | 0.011 | 0.010 | 0.010 | model, ci-15 |
-| Reference spur at 80 MHz (dBc) | at most -42 | -93.2 | -91.6 | -92.4 | schematic with extracted bank, ci-15 |
+| Reference spur at 80 MHz, detector, pump and filter without the lock window (dBc) | at most -42 | -93.2 | -91.6 | -92.4 | schematic with extracted bank, ci-15 |
 | Static phase error, worst of 16 samples at three vtune levels (ps) | at most 60 | 41.6 | 47.8 | 33.6 | schematic, ci-15 |
 | Transistor loop holds lock, lock_ps (ps) | at most 150 | 49.04 | 50.33 | 119.37 | schematic with extracted bank, ci-15 |
 | Model against transistors, phase step (%) | at most 20 | 2.72 | 6.06 | 2.11 | model and schematic with extracted bank, ci-15 |
