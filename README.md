@@ -62,8 +62,14 @@ now holds the 21.0 um resistor (commit 78ffc4c). On a patched copy of that commi
 at tt against 18 to 30. Run ci-15f, `signoff run signoff/synth.toml --only faults` on a clean clone of 78ffc4c from
 14:12 UTC, applied the patch, and its fault run missed filter_resistance at all three corners (8.75 to 11.99 kOhm).
 That run first reruns the rows that the faults compare against, three loop benches among them, and they did not
-finish within signoff's 60 minutes, so ci-15f judged no fault. The whole `.ci/run` was not repeated on the final
-commit. The tables give ci-15's figures.
+finish within signoff's 60 minutes, so ci-15f judged no fault.
+
+Rehearsal ci-16 is a clean-clone `.ci/run` of commit e04e513, started 2026-12-26 at 02:09:53 UTC with an empty
+HOME on the same machine. Both configurations ended SIGNOFF PASS: every row was met and all seven planted faults
+were caught. It ran for 125.3 minutes and 880 CPU-minutes, the synthesizer's rows 97.1 minutes and its fault phase
+26.4. It also runs the drift_margin row and the filter resistor fault, which ci-15 did not; no run separates their
+shares of the longer time. Its worst figures, those that signoff's report holds, equal ci-15's. The commit after
+it changes only this paragraph and the ci-time row of `signoff/pending`. The tables give ci-15's figures.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
