@@ -64,12 +64,10 @@ at tt against 18 to 30. Run ci-15f, `signoff run signoff/synth.toml --only fault
 That run first reruns the rows that the faults compare against, three loop benches among them, and they did not
 finish within signoff's 60 minutes, so ci-15f judged no fault.
 
-Rehearsal ci-16 is a clean-clone `.ci/run` of commit e04e513, started 2026-12-26 at 02:09:53 UTC with an empty
-HOME on the same machine. Both configurations ended SIGNOFF PASS: every row was met and all seven planted faults
-were caught. It ran for 125.3 minutes and 880 CPU-minutes, the synthesizer's rows 97.1 minutes and its fault phase
-26.4. It also runs the drift_margin row and the filter resistor fault, which ci-15 did not; no run separates their
-shares of the longer time. Its worst figures, those that signoff's report holds, equal ci-15's. The commit after
-it changes only this paragraph and the ci-time row of `signoff/pending`. The tables give ci-15's figures.
+Rehearsal ci-16, a clean-clone `.ci/run` of commit e04e513 with an empty HOME from 2026-12-26 02:09:53 UTC, ended
+SIGNOFF PASS on both configurations: every row was met and all seven planted faults were caught. Its times are
+under Run time. Its worst figures, those that signoff's report holds, equal ci-15's. The tables give ci-15's
+figures at each corner.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
@@ -205,29 +203,33 @@ benches do not queue behind them. A characterisation runs up to three decks at o
 only while the machine has a free core, the loop bench runs its four 500 ns loops at once, and every deck runs
 ngspice on one thread.
 
-Rehearsal ci-15 (commit a452675, clean clone, empty HOME, 8 cores, from 12:19:58 UTC) took 109.2 minutes of wall
-time and 733 CPU-minutes (43623 s user and 387 s system, `/usr/bin/time -v` around `.ci/run`). Until about
-13:30 UTC two helpers' oscillator and divider decks shared the machine, at most two ngspice runs at a time. The build and unit tests took
-2 minutes, the bank's configuration 14 seconds, the synthesizer's rows 88.6 minutes and its fault phase
-18.5 minutes. The load average stayed near 20. The loop benches set the end of the rows:
+Rehearsal ci-16 (commit e04e513, clean clone, empty HOME, 8 cores, 2026-12-26 from 02:09:53 UTC) took 125.3
+minutes of wall time and 880 CPU-minutes (52335 s user and 435 s system, `/usr/bin/time -v` around `.ci/run`), with
+nothing else on the machine. The build and unit tests took 1.6 minutes, the bank's configuration 13 seconds, the
+synthesizer's rows 97.1 minutes and its fault phase 26.4 minutes. The load average stayed near 20. The loop benches
+set the end of the rows:
 
 | Bench, corner | Ended after (min) | Wall (min) | CPU (min) |
 |---|---|---|---|
-| loop, tt / ss_hot / ff_cold | 87.1 / 86.6 / 88.6 | 87.0 / 86.6 / 88.6 | 89.5 / 88.2 / 91.6 |
-| drift, tt / ss_hot / ff_cold | 88.4 / 62.8 / 70.4 | | |
-| noise, tt | 64.3 | 64.2 | 23.1 |
-| model, tt / ss_hot / ff_cold | 29.8 / 29.3 / 31.7 | 29.7 / 29.2 / 31.6 | 25.9 / 25.3 / 28.3 |
-| vco, tt / ss_hot / ff_cold | 29.4 / 29.2 / 31.4 | 15.1 / 14.8 / 14.5 | |
-| flow | 46.4 | 32.1 | |
-| logic | 14.3 | | |
+| loop, tt / ss_hot / ff_cold | 95.3 / 92.2 / 97.1 | 95.2 / 92.2 / 97.0 | 114.5 / 108.4 / 120.3 |
+| drift, tt / ss_hot / ff_cold | 95.2 / 61.2 / 70.6 | 84.3 / 50.3 / 59.7 | 108.8 / 38.5 / 46.4 |
+| noise, tt | 63.3 | 63.2 | 26.2 |
+| model, tt / ss_hot / ff_cold | 29.0 / 28.3 / 30.3 | 29.0 / 28.3 / 30.3 | 25.7 / 25.0 / 27.6 |
+| vco, tt / ss_hot / ff_cold | 27.8 / 27.6 / 30.3 | 16.9 / 16.5 / 16.4 | |
+| flow | 42.5 | 31.6 | |
+| logic | 11.0 | | |
 
-The wall and CPU minutes are those that each bench printed, and "ended after" counts from the start of the
-synthesizer's rows (12:22:03 UTC). The drift, vco, flow and logic benches print no CPU figure, and the deck benches
-(startup, lockwin, vtmon, filter, tank and the 48 static phase samples) print no time at all. The 45 minutes that a
-whole run must take are not met, and the item ci-time in `signoff/pending` stays open. The fault phase reran the
-model bench at three corners for the pump reference fault, which reads a model row, about 50 CPU-minutes.
+The wall and CPU minutes are those that each bench printed, but the flow's wall time, which is read from its run
+folder's times; "ended after" counts from the start of the synthesizer's rows (02:11:42 UTC). The vco, flow and
+logic benches print no CPU figure, and the deck benches (startup, lockwin, vtmon, filter, tank and the 48 static
+phase samples) print no time at all. The fault phase is set by the pump reference fault, which reads a model row
+and reruns the model bench at three corners (03:48:48 to 04:15:08 UTC); the other six faults ended within 6
+minutes. Rehearsal ci-15 (a452675, 2026-12-25 from 12:19:58 UTC, two helpers' decks on the machine until about
+13:30) took 109.2 minutes and 733 CPU-minutes, its loop benches 88 to 92 CPU-minutes each; no run separates the
+causes of ci-16's higher CPU time. The 45 minutes that a whole run must take are not met, and the item ci-time in
+`signoff/pending` stays open.
 
-On a machine with 2 cores, 733 CPU-minutes take at least six hours, so the 120 minutes of CI need 8 cores.
+On a machine with 2 cores, 880 CPU-minutes take more than seven hours, so the 120 minutes of CI need 8 cores.
 
 The model bench now characterises once for the range, the overlap, the loop model and the spur, the noise bench runs
 at tt alone, and `signoff run` no longer runs the spur bench. The benches up to nc-1 were run one at a time on
