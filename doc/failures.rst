@@ -1742,6 +1742,30 @@ ff_cold, against 34.6, 37.5 and 28.0 ps of rehearsal ci-13. Samples 1 to 4 at tt
 the old deck's (run sp-base-tt, 8c4ab0f, from 07:15 UTC). sp-lean took 8.2 minutes and 1332 CPU-seconds, 27.7 s a
 sample, with the machine's running tasks above its cores.
 
+Whole run past CI's two hours
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Rehearsal ci-16 (commit e04e513) took 125.3 minutes, and the CI run of that commit was stopped at its limit of
+7200 seconds, in the synthesizer's rows. The rows took 97.1 minutes with about 20 runnable tasks on 8 cores, and the
+fault phase 26.4 minutes.
+
+Cause. Two costs that no figure needs. Every loop deck held the whole fcounter, 382 of the synthesizer's 1126
+transistors, though the deck ties fc_en low, so the counter's clock gate stays shut and its fourteen stages never
+switch: the twelve 500 ns decks took about 23 CPU-minutes each. In the fault phase signoff splits its bench slots
+evenly among the seven planted faults, so with twice the cores (16 slots) the pump reference fault had two, and its
+model bench ran two corners and then the third, 26 minutes with the machine mostly idle.
+
+Fix. The loop bench cuts the fcounter in its decks to its clock front end (clear and clock inverters, both
+retiming flip-flops, the clock gate and its driver, 30 transistors), which loads dclk as the whole block does; it
+fails if the deck does not tie fc_en low, if a device that it leaves out sits on the clock, or if a kept gate has
+no kept driver. ``make check`` gives ``signoff run`` three times the cores, so each fault has three slots. The
+ff_cold N = 25 stepped deck of ci-16, run again with the front end alone (2026-12-26 from 06:30 UTC, schematic with
+the extracted bank), took 722 CPU-seconds against about 23 CPU-minutes, and its 40 divider edges stayed within
+0.0002 ps of ci-16's (lock 119.37 ps, 154.50 ppm, as ci-16). Run loop-front-tt (``signoff sim signoff/synth.toml
+loop --corner tt --out build/w/loop-front-tt``, from 06:33 UTC, alone on the machine) took 20.1 minutes and 65.6
+CPU-minutes, its four loops 46.6 CPU-minutes, and printed lock 49.03 ps, 87.1 ppm, 12.229 mW, model rows 2.72 and
+11.47 % and load error 4.27 %, against ci-16's 49.04 ps, 87.0 ppm, 12.229 mW, 2.72, 11.48 and 4.27 %.
+
 Pump up and down currents apart in the long-pulse transient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

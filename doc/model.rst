@@ -516,6 +516,12 @@ held, and once stepped at 50 ns. N = 24 takes a 200 ps reference phase step and 
 frequency step. The model runs the same four cases from the same preset state, with the first reference edge where
 the deck puts it, and takes nothing from the transistor runs.
 
+The decks hold every block of the synthesizer as transistors but the fcounter's counter stages. The deck ties fc_en
+low, so the counter's clock gate stays shut, and the bench writes a copy of the synthesizer whose fcounter is its
+clock front end alone: the clear and clock inverters, both retiming flip-flops, and the gate with its driver, 30 of
+its 382 transistors, which load dclk as the whole block does. The bench fails if the deck does not tie fc_en low, if a
+transistor that it leaves out sits on the clock, or if a kept gate has no kept driver.
+
 The open-loop passes start the bias nodes from the presets that the bench's own characterisation settled on for the
 channel's band, taken straight between its vtune levels at the channel's vtune, and vtune at the value that the
 band's curve gives for the channel. Each pass runs both channels to their first divider edge with the reference held

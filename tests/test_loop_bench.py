@@ -198,3 +198,41 @@ def test_refine_takes_the_first_offset_off_then_follows_the_secant():
     bench.refine(runs, 0.001, presets)
     assert runs[-2] == (pytest.approx(0.138), 0.001)
     assert runs[-1][0] == pytest.approx(0.136)
+
+
+# The loop decks' fcounter
+
+SYNTH = ("* synthesizer\n.subckt synth dclk fc_en vdd vss\n"
+         "xfcounter dclk fc_en 0 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 vdd vss fcounter\n.ends synth\n")
+SIGNOFF_CELLS = Path(__file__).resolve().parent.parent / "ip" / "fcounter.spice"
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "characterise"))
+from netlist import NetlistError  # noqa: E402
+
+
+def test_stopped_counter_writes_the_front_end_and_points_synth_at_it(tmp_path):
+    synth = tmp_path / "synth.spice"
+    synth.write_text(SYNTH)
+    target, counts = bench.stopped_counter(SIGNOFF_CELLS, synth, tmp_path)
+    text = target.read_text()
+    assert target == tmp_path / "synth_loop.spice"
+    assert ".subckt fcounter_front clk en clr q0" in text and ".ends fcounter_front" in text
+    assert "q13 vdd vss fcounter_front\n" in text and "vss fcounter\n" not in text
+    # The clock inverters, both retiming flip-flops and the gate with its driver, of the whole counter's transistors
+    assert counts[1] == 30 and counts[0] > 10 * counts[1]
+
+
+@pytest.mark.parametrize("synth_text", [SYNTH.replace("xfcounter", "xcounter"), SYNTH + SYNTH])
+def test_stopped_counter_needs_one_fcounter_line(tmp_path, synth_text):
+    synth = tmp_path / "synth.spice"
+    synth.write_text(synth_text)
+    with pytest.raises(NetlistError, match="one xfcounter line"):
+        bench.stopped_counter(SIGNOFF_CELLS, synth, tmp_path)
+
+
+def test_stopped_counter_refuses_a_deck_that_may_enable_the_counter(tmp_path, monkeypatch):
+    (tmp_path / "loop.cir").write_text("rfcen fc_en vdd 1k\n")
+    synth = tmp_path / "synth.spice"
+    synth.write_text(SYNTH)
+    monkeypatch.setattr(bench, "HERE", tmp_path)
+    with pytest.raises(NetlistError, match="does not tie fc_en low"):
+        bench.stopped_counter(SIGNOFF_CELLS, synth, tmp_path)

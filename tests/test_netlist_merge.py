@@ -114,3 +114,52 @@ def test_blocks_ignore_comments_and_order():
 def test_garbled_blocks_fail(text, complaint):
     with pytest.raises(netlist.NetlistError, match=complaint):
         netlist.subcircuits(text)
+
+
+# Clock front end of a block whose later stages sit behind a shut clock gate
+
+P = "sky130_fd_pr__pfet_01v8 w=1 l=0.15"
+N = "sky130_fd_pr__nfet_01v8 w=0.5 l=0.15"
+
+
+def counter(*extra):
+    return "\n".join([
+        ".subckt count clk en q0 q1 vdd vss",
+        f"xck_p clkb clk vdd vdd {P}", f"xck_n clkb clk vss vss {N}",
+        f"xgate_p g clkb vdd vdd {P}", f"xgate_n g en vss vss {N}",
+        f"xst_p q0 g vdd vdd {P}", f"xst_n q0 g vss vss {N}",
+        f"xhold_p q1 q0 vdd vdd {P}", f"xhold_n q1 q0 vss vss {N}",
+        *extra, ".ends", ""])
+
+
+def test_front_end_keeps_the_named_devices_and_ties_the_ports_that_they_leave():
+    text, counts = netlist.front_end(counter(), "count", ("xck", "xgate"), "clk", "vss", "count_front")
+    lines = text.splitlines()
+    assert lines[0] == ".subckt count_front clk en q0 q1 vdd vss"
+    assert [line.split()[0] for line in lines[1:-1]] == ["xck_p", "xck_n", "xgate_p", "xgate_n", "rtie_q0", "rtie_q1"]
+    assert lines[-2] == "rtie_q1 q1 vss 1g" and lines[-1] == ".ends count_front"
+    assert counts == (8, 4)
+
+
+def test_front_end_keeps_a_port_that_a_kept_device_reaches():
+    text, counts = netlist.front_end(counter(), "count", ("xck", "xgate", "xst"), "clk", "vss", "front")
+    assert "rtie_q0" not in text and "rtie_q1 q1 vss 1g" in text
+    assert counts == (8, 6)
+
+
+@pytest.mark.parametrize("extra, keep, complaint", [
+    ([f"xload_n x clk vss vss {N}"], ("xck", "xgate"), "xload_n of count sit on clk"),
+    ([], ("xck", "xst"), "gates on g, which nothing kept drives"),
+    (["r1 q1 vss 1k"], ("xck", "xgate"), "not one kit transistor"),
+    ([], ("xnothing",), "no device of count starts with xnothing"),
+])
+def test_front_end_refuses_a_cut_that_changes_the_clock_or_floats(extra, keep, complaint):
+    with pytest.raises(netlist.NetlistError, match=complaint):
+        netlist.front_end(counter(*extra), "count", keep, "clk", "vss", "front")
+
+
+def test_front_end_needs_the_cell_and_its_ports():
+    with pytest.raises(netlist.NetlistError, match="no subcircuit nocell"):
+        netlist.front_end(counter(), "nocell", ("xck",), "clk", "vss", "front")
+    with pytest.raises(netlist.NetlistError, match="no port gnd"):
+        netlist.front_end(counter(), "count", ("xck",), "clk", "gnd", "front")

@@ -132,3 +132,43 @@ def subcircuits(text):
     if not blocks:
         raise NetlistError("the netlist defines no subcircuit")
     return blocks
+
+
+def front_end(text, cell, keep, clock, ground, name):
+    """The subcircuit cell of the netlist text, cut to the devices whose names start with one of keep, as name.
+
+    For a block whose later stages sit behind a clock gate that stays shut through a run. Every device with a terminal
+    on the port clock must be kept, so that the clock sees the whole input load, and every gate of a kept device must
+    sit on a port or on a net that a kept device drives, so that nothing kept floats. Each port that no kept device
+    reaches is tied to the port ground through 1 GOhm, which keeps the matrix whole. Every line of the cell must be a
+    kit transistor. Returns the text and the transistor counts before and after.
+    """
+    blocks = subcircuits(text)
+    if cell.lower() not in blocks:
+        raise NetlistError(f"the netlist has no subcircuit {cell}")
+    lines = blocks[cell.lower()].splitlines()
+    ports = lines[0].split()[2:]
+    for port in (clock, ground):
+        if port not in ports:
+            raise NetlistError(f"{cell} has no port {port}")
+    devices = []
+    for line in lines[1:-1]:
+        found = _instance(line.split("$")[0])
+        if line.startswith("+") or found is None:
+            raise NetlistError(f"{cell} holds a line that is not one kit transistor: {line[:80]}")
+        devices.append((found[0], found[1], line.split("$")[0].rstrip()))
+    kept = [device for device in devices if device[0].lower().startswith(tuple(word.lower() for word in keep))]
+    if not kept:
+        raise NetlistError(f"no device of {cell} starts with {', '.join(keep)}")
+    kept_names = {device[0] for device in kept}
+    loading = [device[0] for device in devices if device[0] not in kept_names and clock in device[1]]
+    if loading:
+        raise NetlistError(f"{', '.join(loading)} of {cell} sit on {clock} but are not kept, so the clock would lose load")
+    driven = {net for device in kept for net in (device[1][0], device[1][2])}
+    floating = sorted({device[1][1] for device in kept} - driven - set(ports))
+    if floating:
+        raise NetlistError(f"the kept devices of {cell} have gates on {', '.join(floating)}, which nothing kept drives")
+    reached = {net for device in kept for net in device[1]}
+    ties = [f"rtie_{port} {port} {ground} 1g" for port in ports if port not in reached]
+    body = [f".subckt {name} {' '.join(ports)}"] + [device[2] for device in kept] + ties + [f".ends {name}"]
+    return "\n".join(body) + "\n", (len(devices), len(kept))

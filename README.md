@@ -197,11 +197,13 @@ runs only the benches that some row reads.
 ## Run time
 
 Each bench characterises the blocks that its figures need in its own run folder, and nothing is kept between
-benches or runs. `make check` gives `signoff run` twice as many bench runs at a time as the machine has cores, in
-the order of the rows, so the loop, model and noise benches start first and the static phase samples and the drift
-benches do not queue behind them. A characterisation runs up to three decks at once and starts its second and third
+benches or runs. `make check` gives `signoff run` three times as many bench runs at a time as the machine has cores,
+so the long benches start first and the static phase samples and the short benches do not queue behind them, and
+so signoff's fault phase, which splits those slots among the seven planted faults, runs the pump reference fault's
+three model corners at once. A characterisation runs up to three decks at once and starts its second and third
 only while the machine has a free core, the loop bench runs its four 500 ns loops at once, and every deck runs
-ngspice on one thread.
+ngspice on one thread. The loop decks hold the fcounter's clock front end alone, since they tie fc_en low and its
+counter stages never switch (`doc/failures.rst`, Whole run past CI's two hours).
 
 Rehearsal ci-16 (commit e04e513, clean clone, empty HOME, 8 cores, 2026-12-26 from 02:09:53 UTC) took 125.3
 minutes of wall time and 880 CPU-minutes (52335 s user and 435 s system, `/usr/bin/time -v` around `.ci/run`), with
