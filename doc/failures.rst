@@ -1759,7 +1759,9 @@ Fix. The loop bench cuts the fcounter in its decks to its clock front end (clear
 retiming flip-flops, the clock gate and its driver, 30 transistors), which loads dclk as the whole block does; it
 fails if the deck does not tie fc_en low, if a device that it leaves out sits on the clock, or if a kept gate has
 no kept driver. ``make check`` gives ``signoff run`` three times the cores, so each fault has three slots. The
-ff_cold N = 25 stepped deck of ci-16, run again with the front end alone (2026-12-26 from 06:30 UTC, schematic with
+first 60 ns of ci-16's tt N = 24 held deck took 108 CPU-seconds with the cut (2026-12-26 from 06:31 UTC) against 173
+without it (from 06:26 UTC), each run beside one to three others on the 8-core machine, and every saved wave agreed
+within 2.3 uV. The ff_cold N = 25 stepped deck of ci-16, run again with the front end alone (2026-12-26 from 06:30 UTC, schematic with
 the extracted bank), took 722 CPU-seconds against about 23 CPU-minutes, and its 40 divider edges stayed within
 0.0002 ps of ci-16's (lock 119.37 ps, 154.50 ppm, as ci-16). Run loop-front-tt (``signoff sim signoff/synth.toml
 loop --corner tt --out build/w/loop-front-tt``, from 06:33 UTC, alone on the machine) took 20.1 minutes and 65.6
