@@ -1761,12 +1761,21 @@ fails if the deck does not tie fc_en low, if a device that it leaves out sits on
 no kept driver. ``make check`` gives ``signoff run`` three times the cores, so each fault has three slots. The
 first 60 ns of ci-16's tt N = 24 held deck took 108 CPU-seconds with the cut (2026-12-26 from 06:31 UTC) against 173
 without it (from 06:26 UTC), each run beside one to three others on the 8-core machine, and every saved wave agreed
-within 2.3 uV. The ff_cold N = 25 stepped deck of ci-16, run again with the front end alone (2026-12-26 from 06:30 UTC, schematic with
-the extracted bank), took 722 CPU-seconds against about 23 CPU-minutes, and its 40 divider edges stayed within
-0.0002 ps of ci-16's (lock 119.37 ps, 154.50 ppm, as ci-16). Run loop-front-tt (``signoff sim signoff/synth.toml
+within 2.3 uV. The ff_cold N = 25 stepped deck of ci-16, run again with the front end alone (2026-12-26 from 06:30
+UTC, schematic with the extracted bank), took 722 CPU-seconds against about 23 CPU-minutes, and its 40 divider edges
+stayed within 0.0002 ps of ci-16's (lock 119.37 ps, 154.50 ppm, as ci-16). Run loop-front-tt (``signoff sim signoff/synth.toml
 loop --corner tt --out build/w/loop-front-tt``, from 06:33 UTC, alone on the machine) took 20.1 minutes and 65.6
 CPU-minutes, its four loops 46.6 CPU-minutes, and printed lock 49.03 ps, 87.1 ppm, 12.229 mW, model rows 2.72 and
 11.47 % and load error 4.27 %, against ci-16's 49.04 ps, 87.0 ppm, 12.229 mW, 2.72, 11.48 and 4.27 %.
+
+The three slots a core then starved a short bench. Rehearsal ci-17 (commit 83a1aa2, clean clone, empty HOME,
+2026-12-26 from 07:03 UTC) took 101.5 minutes and 773 CPU-minutes, its rows 86.7 and its fault phase 12.7 minutes,
+with a load average near 27 for the first half hour. The start-up deck at ff_cold, about 6 minutes alone, had not
+finished after signoff's 30, so tail_startup had no value there and the run ended SIGNOFF FAIL; every other row was
+met and all seven faults were caught. The start-up and lock window benches now have 60 minutes (commit 5bd8194), and
+rehearsal ci-18 of that commit (from 08:48 UTC) ended SIGNOFF PASS in 87.6 minutes and 666 CPU-minutes, its rows 71.6
+and its fault phase 14.3 minutes, the start-up decks 24 to 27 minutes each. No run separates the causes of the 15
+minutes between ci-17 and ci-18, and a whole run still takes about twice the 45 minutes (item ci-time).
 
 Pump up and down currents apart in the long-pulse transient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -64,10 +64,12 @@ at tt against 18 to 30. Run ci-15f, `signoff run signoff/synth.toml --only fault
 That run first reruns the rows that the faults compare against, three loop benches among them, and they did not
 finish within signoff's 60 minutes, so ci-15f judged no fault.
 
-Rehearsal ci-16, a clean-clone `.ci/run` of commit e04e513 with an empty HOME from 2026-12-26 02:09:53 UTC, ended
+Rehearsal ci-18, a clean-clone `.ci/run` of commit 5bd8194 with an empty HOME from 2026-12-26 08:48:34 UTC, ended
 SIGNOFF PASS on both configurations: every row was met and all seven planted faults were caught. Its times are
-under Run time. Its worst figures, those that signoff's report holds, equal ci-15's. The tables give ci-15's
-figures at each corner.
+under Run time. Its worst figures, those that signoff's report holds, equal ci-16's (e04e513) but for the loop
+bench's, whose decks now hold the fcounter's clock front end alone: lock 49.03 ps at tt and 119.36 ps at ff_cold,
+model rows 6.07 and 11.47 %, and the frequency error 154.1 ppm at ff_cold, against ci-16's 49.04, 119.37, 6.06,
+11.48 and 154.5. The tables give ci-15's figures at each corner.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|---|
@@ -205,33 +207,39 @@ only while the machine has a free core, the loop bench runs its four 500 ns loop
 ngspice on one thread. The loop decks hold the fcounter's clock front end alone, since they tie fc_en low and its
 counter stages never switch (`doc/failures.rst`, Whole run past CI's two hours).
 
-Rehearsal ci-16 (commit e04e513, clean clone, empty HOME, 8 cores, 2026-12-26 from 02:09:53 UTC) took 125.3
-minutes of wall time and 880 CPU-minutes (52335 s user and 435 s system, `/usr/bin/time -v` around `.ci/run`), with
-nothing else on the machine. The build and unit tests took 1.6 minutes, the bank's configuration 13 seconds, the
-synthesizer's rows 97.1 minutes and its fault phase 26.4 minutes. The load average stayed near 20. The loop benches
-set the end of the rows:
+Rehearsal ci-18 (commit 5bd8194, clean clone, empty HOME, 8 cores, 2026-12-26 from 08:48:34 UTC) took 87.6
+minutes of wall time and 666 CPU-minutes (39593 s user and 364 s system, `/usr/bin/time -v` around `.ci/run`), with
+nothing else on the machine. The build and unit tests took 1.4 minutes, the bank's configuration 12 seconds, the
+synthesizer's rows 71.6 minutes and its fault phase 14.3 minutes. The one-minute load average read 27 and 22 at 9
+and 29 minutes into the rows, and 17 at 48. The drift bench at tt and the loop benches set the end of the rows:
 
 | Bench, corner | Ended after (min) | Wall (min) | CPU (min) |
 |---|---|---|---|
-| loop, tt / ss_hot / ff_cold | 95.3 / 92.2 / 97.1 | 95.2 / 92.2 / 97.0 | 114.5 / 108.4 / 120.3 |
-| drift, tt / ss_hot / ff_cold | 95.2 / 61.2 / 70.6 | 84.3 / 50.3 / 59.7 | 108.8 / 38.5 / 46.4 |
-| noise, tt | 63.3 | 63.2 | 26.2 |
-| model, tt / ss_hot / ff_cold | 29.0 / 28.3 / 30.3 | 29.0 / 28.3 / 30.3 | 25.7 / 25.0 / 27.6 |
-| vco, tt / ss_hot / ff_cold | 27.8 / 27.6 / 30.3 | 16.9 / 16.5 / 16.4 | |
-| flow | 42.5 | 31.6 | |
-| logic | 11.0 | | |
+| loop, tt / ss_hot / ff_cold | 69.7 / 69.4 / 70.8 | 69.7 / 69.3 / 70.8 | 64.8 / 64.2 / 67.1 |
+| drift, tt / ss_hot / ff_cold | 71.6 / 49.3 / 59.7 | 64.0 / 41.6 / 48.9 | 86.5 / 33.3 / 39.0 |
+| noise, tt | 57.9 | 57.8 | 22.5 |
+| model, tt / ss_hot / ff_cold | 28.3 / 28.1 / 28.9 | 28.3 / 28.1 / 28.8 | 24.1 / 23.6 / 25.3 |
+| startup, tt / ss_hot / ff_cold | 35.5 / 34.7 / 37.6 | 24.6 / 23.6 / 26.5 | |
+| vco, tt / ss_hot / ff_cold | 28.9 / 28.5 / 29.5 | 18.0 / 17.6 / 18.5 | |
+| flow | 38.6 | 31.1 | |
+| logic | 7.6 | | |
 
-The wall and CPU minutes are those that each bench printed, but the flow's wall time, which is read from its run
-folder's times; "ended after" counts from the start of the synthesizer's rows (02:11:42 UTC). The vco, flow and
-logic benches print no CPU figure, and the deck benches (startup, lockwin, vtmon, filter, tank and the 48 static
-phase samples) print no time at all. The fault phase is set by the pump reference fault, which reads a model row
-and reruns the model bench at three corners (03:48:48 to 04:15:08 UTC); the other six faults ended within 6
-minutes. Rehearsal ci-15 (a452675, 2026-12-25 from 12:19:58 UTC, two helpers' decks on the machine until about
-13:30) took 109.2 minutes and 733 CPU-minutes, its loop benches 88 to 92 CPU-minutes each; no run separates the
-causes of ci-16's higher CPU time. The 45 minutes that a whole run must take are not met, and the item ci-time in
-`signoff/pending` stays open.
+The wall and CPU minutes are those that each bench printed, but those of the startup, vco and flow benches, which
+are read from their run folders' times; "ended after" counts from the start of the synthesizer's rows (08:50:09
+UTC). The vco, flow and logic benches print no CPU figure, and the deck benches (startup, lockwin, vtmon, filter,
+tank and the 48 static phase samples) print no time at all. In the fault phase the pump reference fault reran the
+model bench at its three corners at once, and it set the phase's 14.3 minutes.
 
-On a machine with 2 cores, 880 CPU-minutes take more than seven hours, so the 120 minutes of CI need 8 cores.
+Rehearsal ci-17 (commit 83a1aa2, from 07:03:18 UTC) ran the same benches but with signoff's 30 minutes for the
+start-up and lock window decks. It took 101.5 minutes and 773 CPU-minutes, its rows 86.7 and its fault phase 12.7,
+and met every row but one: the start-up deck at ff_cold had not finished after 30 minutes, so the run ended SIGNOFF
+FAIL (`doc/failures.rst`, Whole run past CI's two hours). Its loop benches took 83 to 86 minutes and 77 to 80
+CPU-minutes each. No run separates the causes of the 15 minutes and 107 CPU-minutes between ci-17 and ci-18.
+Rehearsal ci-16 (e04e513, twice the cores in slots and the whole fcounter in the loop decks) took 125.3 minutes and
+880 CPU-minutes, its rows 97.1 and its fault phase 26.4. The 45 minutes that a whole run must take are not met, and
+the item ci-time in `signoff/pending` stays open.
+
+On a machine with 2 cores, 666 CPU-minutes take more than five hours, so the 120 minutes of CI need 8 cores.
 
 The model bench now characterises once for the range, the overlap, the loop model and the spur, the noise bench runs
 at tt alone, and `signoff run` no longer runs the spur bench. The benches up to nc-1 were run one at a time on
