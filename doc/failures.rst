@@ -1770,7 +1770,7 @@ CPU-minutes, its four loops 46.6 CPU-minutes, and printed lock 49.03 ps, 87.1 pp
 
 The three slots a core then starved a short bench. Rehearsal ci-17 (commit 83a1aa2, clean clone, empty HOME,
 2026-12-26 from 07:03 UTC) took 101.5 minutes and 773 CPU-minutes, its rows 86.7 and its fault phase 12.7 minutes,
-with a load average near 27 for the first half hour. The start-up deck at ff_cold, about 6 minutes alone, had not
+with a one-minute load average of 24 to 30 over its first 40 minutes. The start-up deck at ff_cold, about 6 minutes alone, had not
 finished after signoff's 30, so tail_startup had no value there and the run ended SIGNOFF FAIL; every other row was
 met and all seven faults were caught. The start-up and lock window benches now have 60 minutes (commit 5bd8194), and
 rehearsal ci-18 of that commit (from 08:48 UTC) ended SIGNOFF PASS in 87.6 minutes and 666 CPU-minutes, its rows 71.6
