@@ -28,9 +28,9 @@ include $(wildcard mk/*.mk)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Bench runs at a time in a whole run, three times the cores. Ten long benches start first, and the rest, among them
-# 48 static phase samples, would otherwise queue behind them. signoff's fault phase splits the
-# slots evenly among the seven planted faults, so three a core gives the pump reference fault, which reruns the model
-# bench, its three corners at once where twice the cores ran two and then the third.
+# 48 static phase samples, would otherwise queue behind them. signoff's fault phase splits the slots evenly among the
+# seven planted faults, so on 8 cores each fault has three, and the pump reference fault, which reruns the model
+# bench, runs its three corners at once, where twice the cores ran two and then the third.
 RUN_SLOTS = $(shell echo $$(( $$(nproc) * 3 )))
 
 setup:
